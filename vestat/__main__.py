@@ -1,0 +1,3 @@
+from vestat.cli import main
+
+main()

@@ -1,0 +1,319 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from vestat.decks import POWER_UP_PS
+from vestat.errors import VestatError
+from vestat.logic import Function, assignments, sensitizing_states
+
+SUPPLIES = ("VDD", "VSS")
+
+
+class CellError(VestatError):
+    pass
+
+
+@dataclass
+class Arc:
+    related: str
+    output: str
+    timing_type: str
+    timing_sense: str
+    side: dict = field(default_factory=dict)
+
+    @property
+    def name(self):
+        return f"{self.related}_{self.output}"
+
+
+@dataclass
+class Stimulus:
+    sources: list
+    measures: list
+    expected: list
+    levels: dict
+    stop_ps: float
+    window_ps: float = None
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: object
+    ports: list
+    inputs: list
+    outputs: list
+    functions: dict
+    arcs: list
+    devices: list
+    ff: dict = None
+    clock: str = None
+
+    @property
+    def signal_ports(self):
+        return [p for p in self.ports if p not in SUPPLIES]
+
+
+@dataclass
+class Levels:
+    vdd: float
+    delay_pct: float
+    slew_low_pct: float
+    slew_high_pct: float
+    stimulus_slew_ps: float
+
+    @property
+    def delay(self):
+        return self.vdd * self.delay_pct / 100
+
+    @property
+    def slew_low(self):
+        return self.vdd * self.slew_low_pct / 100
+
+    @property
+    def slew_high(self):
+        return self.vdd * self.slew_high_pct / 100
+
+    def ramp(self, slew_ps):
+        return slew_ps / ((self.slew_high_pct - self.slew_low_pct) / 100)
+
+    @classmethod
+    def from_header(cls, header, stimulus_slew_ps):
+        for edge in ("rise", "fall"):
+            if header[f"input_threshold_pct_{edge}"] != header[f"output_threshold_pct_{edge}"]:
+                raise CellError("the kit header has different input and output thresholds")
+        if header["slew_lower_threshold_pct_rise"] != header["slew_lower_threshold_pct_fall"] \
+                or header["slew_upper_threshold_pct_rise"] != header["slew_upper_threshold_pct_fall"]:
+            raise CellError("the kit header has different slew thresholds for rise and fall")
+        if float(header["slew_derate_from_library"]) != 1.0:
+            raise CellError("the kit header has a slew derate other than 1")
+        return cls(float(header["nom_voltage"]), float(header["output_threshold_pct_rise"]),
+                   float(header["slew_lower_threshold_pct_rise"]), float(header["slew_upper_threshold_pct_rise"]),
+                   stimulus_slew_ps)
+
+
+def pwl(points):
+    words = []
+    for time_ps, volts in points:
+        words.append(f"{time_ps:.4f}p {volts:.6g}")
+    return "pwl(" + " ".join(words) + ")"
+
+
+def settle_ps(ramp_ps, load_ff):
+    return ramp_ps + 100.0 + 20.0 * load_ff
+
+
+def first_event_ps(levels, load_ff):
+    return POWER_UP_PS + settle_ps(levels.ramp(levels.stimulus_slew_ps), load_ff)
+
+
+def _edge_measures(levels, trigger, trigger_edge, output, output_edge, start, window):
+    threshold = levels.delay
+    low, high = levels.slew_low, levels.slew_high
+    first, second = (low, high) if output_edge == "rise" else (high, low)
+    return [
+        f".meas tran cell_{output_edge} trig v({trigger}) val={threshold:.6g} td={start:.4f}p {trigger_edge}=1 "
+        f"targ v({output}) val={threshold:.6g} td={start:.4f}p {output_edge}=1",
+        f".meas tran {output_edge}_transition trig v({output}) val={first:.6g} td={start:.4f}p {output_edge}=1 "
+        f"targ v({output}) val={second:.6g} td={start:.4f}p {output_edge}=1",
+        f".meas tran level_{output_edge} find v({output}) at={start:.4f}p",
+        f".meas tran supply_{output_edge} integ i(vdd) from={start:.4f}p to={start + window:.4f}p",
+        f".meas tran leak_{output_edge} avg i(vdd) from={start + window - 20:.4f}p to={start + window:.4f}p",
+    ]
+
+
+EDGE_MEASURES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                 "level_rise", "level_fall", "supply_rise", "supply_fall", "leak_rise", "leak_fall"]
+
+
+def _input_measures(pin, start_rise, start_fall, window):
+    node = pin.lower()
+    return [
+        f".meas tran input_rise integ i(v{node}) from={start_rise:.4f}p to={start_rise + window:.4f}p",
+        f".meas tran input_fall integ i(v{node}) from={start_fall:.4f}p to={start_fall + window:.4f}p",
+    ]
+
+
+class Combinational:
+    name = "combinational"
+
+    def build(self, name, ports, devices, spec):
+        if "=" not in spec:
+            raise CellError(f"{name}: a combinational cell needs OUTPUT=FUNCTION in its cell list line")
+        output, text = spec.split("=", 1)
+        function = Function(text)
+        signals = [p for p in ports if p not in SUPPLIES]
+        if output not in signals:
+            raise CellError(f"{name}: output {output} is not a port of the cell")
+        inputs = [p for p in signals if p != output]
+        unknown = set(function.variables) - set(inputs)
+        if unknown:
+            raise CellError(f"{name}: function {text} names {sorted(unknown)}, which are not inputs")
+        arcs = []
+        for pin in inputs:
+            states = sensitizing_states(function, pin, inputs)
+            if not states:
+                raise CellError(f"{name}: output {output} does not depend on {pin}")
+            if len(states) > 1:
+                raise CellError(f"{name}: arc {pin} to {output} has {len(states)} side states; "
+                                "the combinational class takes cells with one")
+            side, sense = states[0]
+            arcs.append(Arc(pin, output, "combinational", sense, side))
+        return Cell(name, self, ports, inputs, [output], {output: text}, arcs, devices)
+
+    def edge(self, cell, arc, levels, slew_ps, load_ff):
+        ramp = levels.ramp(slew_ps)
+        window = settle_ps(ramp, load_ff)
+        start = first_event_ps(levels, load_ff)
+        second = start + window
+        stop = second + window
+        vdd = levels.vdd
+        sources = []
+        for pin in cell.inputs:
+            node = pin.lower()
+            if pin == arc.related:
+                wave = pwl([(0, 0), (start, 0), (start + ramp, vdd), (second, vdd), (second + ramp, 0), (stop, 0)])
+                sources.append(f"v{node} {node} 0 {wave}")
+            else:
+                sources.append(f"v{node} {node} 0 {vdd * arc.side[pin]:.6g}")
+        rising_output = "rise" if arc.timing_sense == "positive_unate" else "fall"
+        falling_output = "fall" if rising_output == "rise" else "rise"
+        related = arc.related.lower()
+        output = arc.output.lower()
+        measures = _edge_measures(levels, related, "rise", output, rising_output, start, window)
+        measures += _edge_measures(levels, related, "fall", output, falling_output, second, window)
+        measures += _input_measures(arc.related, start, second, window)
+        expected = {"rise": "low", "fall": "high"}
+        return Stimulus(sources, measures, EDGE_MEASURES + ["input_rise", "input_fall"],
+                        {f"level_{edge}": expected[edge] for edge in ("rise", "fall")}, stop, window)
+
+    def leakage_states(self, cell):
+        return list(assignments(cell.inputs))
+
+    def leakage(self, cell, state, levels):
+        sources = [f"v{pin.lower()} {pin.lower()} 0 {levels.vdd * state[pin]:.6g}" for pin in cell.inputs]
+        output = cell.outputs[0]
+        level = "high" if Function(cell.functions[output])(state) else "low"
+        measures = [f".meas tran level_out find v({output.lower()}) at=600p",
+                    ".meas tran leakage avg i(vdd) from=400p to=600p"]
+        return Stimulus(sources, measures, ["level_out", "leakage"], {"level_out": level}, 600.0)
+
+    def when(self, cell, state):
+        return " & ".join(pin if state[pin] else f"!{pin}" for pin in cell.inputs)
+
+    def capacitance(self, cell, pin, levels, slew_ps, load_ff):
+        arc = next(a for a in cell.arcs if a.related == pin)
+        return self.edge(cell, arc, levels, slew_ps, load_ff)
+
+
+class FlipFlopRising:
+    """Rising-edge D flip-flop with an inverted output, pins CLK, D and QN."""
+
+    name = "flip_flop_rising"
+    clock = "CLK"
+    data = "D"
+    output = "QN"
+
+    def build(self, name, ports, devices, spec):
+        if spec:
+            raise CellError(f"{name}: the flip_flop_rising class takes no function in the cell list")
+        for pin in ("CLK", "D", "QN"):
+            if pin not in ports:
+                raise CellError(f"{name}: flip_flop_rising needs port {pin}")
+        arcs = [Arc("CLK", "QN", "rising_edge", "non_unate")]
+        ff = {"variables": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"}
+        return Cell(name, self, ports, ["CLK", "D"], ["QN"], {"QN": "IQN"}, arcs, devices, ff, "CLK")
+
+    def _timeline(self, levels, slew_ps, load_ff):
+        ramp = levels.ramp(slew_ps)
+        write_ramp = levels.ramp(levels.stimulus_slew_ps)
+        write_window = settle_ps(write_ramp, load_ff)
+        window = settle_ps(ramp, load_ff)
+        setup = 150.0
+        write = POWER_UP_PS + 50.0
+        first = write + write_window + 50.0 + write_ramp + setup
+        second = first + window + ramp + 50.0 + write_ramp + setup
+        return ramp, write_ramp, write_window, window, write, first, second
+
+    def edge(self, cell, arc, levels, slew_ps, load_ff):
+        vdd = levels.vdd
+        ramp, write_ramp, write_window, window, write, first, second = self._timeline(levels, slew_ps, load_ff)
+        stop = second + window
+        clock = pwl([
+            (0, 0), (write, 0), (write + write_ramp, vdd),
+            (write + write_window, vdd), (write + write_window + write_ramp, 0),
+            (first, 0), (first + ramp, vdd), (first + window, vdd), (first + window + ramp, 0),
+            (second, 0), (second + ramp, vdd), (stop, vdd)])
+        data_rise = write + write_window + write_ramp + 50.0
+        data_fall = first + window + ramp + 50.0
+        data = pwl([(0, 0), (data_rise, 0), (data_rise + write_ramp, vdd),
+                    (data_fall, vdd), (data_fall + write_ramp, 0), (stop, 0)])
+        sources = [f"vclk clk 0 {clock}", f"vd d 0 {data}"]
+        measures = _edge_measures(levels, "clk", "rise", "qn", "fall", first, window)
+        measures += _edge_measures(levels, "clk", "rise", "qn", "rise", second, window)
+        return Stimulus(sources, measures, list(EDGE_MEASURES),
+                        {"level_fall": "high", "level_rise": "low"}, stop, window)
+
+    def capacitance(self, cell, pin, levels, slew_ps, load_ff):
+        vdd = levels.vdd
+        ramp = levels.ramp(slew_ps)
+        window = settle_ps(ramp, load_ff)
+        start = first_event_ps(levels, load_ff)
+        second = start + window
+        stop = second + window
+        toggle = pwl([(0, 0), (start, 0), (start + ramp, vdd), (second, vdd), (second + ramp, 0), (stop, 0)])
+        other = "D" if pin == "CLK" else "CLK"
+        sources = [f"v{pin.lower()} {pin.lower()} 0 {toggle}", f"v{other.lower()} {other.lower()} 0 0"]
+        return Stimulus(sources, _input_measures(pin, start, second, window),
+                        ["input_rise", "input_fall"], {}, stop, window)
+
+    def leakage_states(self, cell):
+        return list(assignments(["CLK", "D", "QN"]))
+
+    def leakage(self, cell, state, levels):
+        vdd = levels.vdd
+        ramp = levels.ramp(levels.stimulus_slew_ps)
+        stored = 1 - state["QN"]
+        clock = [(0, 0), (60, 0), (60 + ramp, vdd), (300, vdd)]
+        if not state["CLK"]:
+            clock += [(300 + ramp, 0)]
+        clock += [(1200, vdd * state["CLK"])]
+        data = [(0, vdd * stored), (400, vdd * stored), (400 + ramp, vdd * state["D"]), (1200, vdd * state["D"])]
+        sources = [f"vclk clk 0 {pwl(clock)}", f"vd d 0 {pwl(data)}"]
+        measures = [".meas tran level_out find v(qn) at=1200p",
+                    ".meas tran leakage avg i(vdd) from=1000p to=1200p"]
+        return Stimulus(sources, measures, ["level_out", "leakage"],
+                        {"level_out": "high" if state["QN"] else "low"}, 1200.0)
+
+    def when(self, cell, state):
+        return " & ".join(pin if state[pin] else f"!{pin}" for pin in ("CLK", "D", "QN"))
+
+
+CLASSES = {kind.name: kind for kind in (Combinational(), FlipFlopRising())}
+
+
+def read_cell_list(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CellError(f"{path}: no such cell list")
+    entries = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        if len(words) not in (2, 3):
+            raise CellError(f"{path}:{number}: expected 'CELL CLASS [OUTPUT=FUNCTION]', got {line!r}")
+        if words[1] not in CLASSES:
+            raise CellError(f"{path}:{number}: unknown cell class {words[1]!r}; known: {sorted(CLASSES)}")
+        entries.append((words[0], words[1], words[2] if len(words) == 3 else ""))
+    if not entries:
+        raise CellError(f"{path}: the cell list is empty")
+    names = [e[0] for e in entries]
+    if len(set(names)) != len(names):
+        raise CellError(f"{path}: a cell is listed twice")
+    return entries
+
+
+def build_cell(entry, flat):
+    name, kind, spec = entry
+    return CLASSES[kind].build(name, flat.ports, flat.devices, spec)

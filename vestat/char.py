@@ -1,0 +1,228 @@
+import csv
+import os
+import subprocess
+import time
+from datetime import datetime, timezone
+from pathlib import Path
+
+from vestat import cells as cellmod
+from vestat import config as configmod
+from vestat import decks, kit, liberty, netlist
+from vestat.errors import VestatError
+from vestat.ngspice import Runner
+from vestat.sensitivity import device_sigmas, point_decks, reduce_point
+
+TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+
+
+class CharError(VestatError):
+    pass
+
+
+class Setup:
+    def __init__(self, config_path="config/local.toml", build="build", workers=None):
+        self.config = configmod.load(config_path)
+        self.build = Path(build)
+        kit_config = self.config["kit"]
+        self.header = kit.read_header(kit_config["header"])
+        self.levels = cellmod.Levels.from_header(self.header, float(self.config["characterisation"]["stimulus_slew_ps"]))
+        self.config["temperature"] = f"{self.header['nom_temperature']:g}"
+        self.grid = kit.delay_grid(self.header)
+        self.sigma_one_fin = float(self.config["variation"]["vth_sigma_one_fin_mv"]) * 1e-3
+        self.runner = Runner(self.build, kit_config["osdi"], workers)
+        self.subckts = None
+
+    def cell(self, entry):
+        if self.subckts is None:
+            self.subckts = netlist.read_subckts(self.config["kit"]["netlist"])
+        name = entry[0]
+        flat = netlist.flatten_cell(self.subckts, name)
+        path = self.build / "netlist" / f"{name}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        if not path.is_file() or path.read_text() != flat.text:
+            path.write_text(flat.text)
+        cell = cellmod.build_cell(entry, flat)
+        cell.netlist = path.resolve()
+        return cell
+
+    def deck_config(self, cell):
+        return {**self.config, "cells_netlist": cell.netlist}
+
+
+def run_label():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "unknown", ""
+    if dirty:
+        commit += " with uncommitted changes"
+    return commit, datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def characterise_arc(setup, cell, arc, slews, loads):
+    sigmas = device_sigmas(cell, setup.sigma_one_fin)
+    plan = []
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            stimulus = cell.kind.edge(cell, arc, setup.levels, slew, load)
+            plan.append((i, j, slew, load, stimulus,
+                         point_decks(setup, cell, arc, stimulus, slew, load, sigmas, "edge.sp")))
+    flat = [deck for *_, group in plan for deck in group]
+    results = setup.runner.run(flat, progress=progress_line(f"{cell.name} {arc.name}"))
+
+    tables = {name: [[None] * len(loads) for _ in slews] for name in TABLES}
+    sigma_tables = {f"ocv_sigma_{name}": [[None] * len(loads) for _ in slews] for name in TABLES}
+    power = {"rise_power": [[None] * len(loads) for _ in slews], "fall_power": [[None] * len(loads) for _ in slews]}
+    rows = []
+    position = 0
+    for i, j, slew, load, stimulus, group in plan:
+        values = results[position:position + len(group)]
+        position += len(group)
+        reduced = reduce_point(values, sigmas, TABLES)
+        for name in TABLES:
+            tables[name][i][j] = reduced[name]["mean"] * 1e12
+            sigma_tables[f"ocv_sigma_{name}"][i][j] = reduced[name]["sigma"] * 1e12
+            for device, (minus, plus) in reduced[name]["deltas"].items():
+                rows.append({"arc": arc.name, "slew_ps": slew, "load_ff": load, "table": name, "device": device,
+                             "sigma_v": sigmas[device], "delta_minus_ps": minus * 1e12, "delta_plus_ps": plus * 1e12})
+        nominal = values[0]
+        for edge in ("rise", "fall"):
+            power[f"{edge}_power"][i][j] = internal_energy(nominal, edge, setup.levels.vdd, load, stimulus.window_ps)
+    return tables, sigma_tables, power, rows
+
+
+def internal_energy(measures, edge, vdd, load_ff, window_ps):
+    charge = -measures[f"supply_{edge}"]
+    leakage = -measures[f"leak_{edge}"]
+    energy = vdd * (charge - leakage * window_ps * 1e-12)
+    if edge == "rise":
+        energy -= load_ff * 1e-15 * vdd * vdd
+    return energy * 1e15
+
+
+def pin_capacitance(setup, cell, pin):
+    slew = float(setup.config["characterisation"]["capacitance_slew_ps"])
+    load = float(setup.config["characterisation"]["capacitance_load_ff"])
+    stimulus = cell.kind.capacitance(cell, pin, setup.levels, slew, load)
+    loads = {output: load for output in cell.outputs}
+    deck = decks.make("edge.sp", f"{cell.name}/capacitance/{pin}", f"capacitance {cell.name} {pin}",
+                      setup.deck_config(cell), cell, stimulus, setup.levels.vdd, {}, loads)
+    measures = setup.runner.run([deck])[0]
+    rise = -measures["input_rise"] / setup.levels.vdd * 1e15
+    fall = measures["input_fall"] / setup.levels.vdd * 1e15
+    for edge, value in (("rise", rise), ("fall", fall)):
+        if not value > 0:
+            raise CharError(f"{cell.name} pin {pin}: the {edge} input charge gives {value:.4g} fF")
+    return {"capacitance": max(rise, fall), "rise_capacitance": rise, "fall_capacitance": fall}
+
+
+def leakage(setup, cell):
+    states = cell.kind.leakage_states(cell)
+    deck_list = []
+    for state in states:
+        stimulus = cell.kind.leakage(cell, state, setup.levels)
+        label = "".join(f"{pin}{level}" for pin, level in state.items())
+        deck_list.append(decks.make("leakage.sp", f"{cell.name}/leakage/{label}", f"leakage {cell.name} {label}",
+                                    setup.deck_config(cell), cell, stimulus, setup.levels.vdd, {}, None))
+    results = setup.runner.run(deck_list)
+    entries = []
+    for state, measures in zip(states, results):
+        power = -measures["leakage"] * setup.levels.vdd * 1e12
+        if not power > 0:
+            raise CharError(f"{cell.name}: leakage in state {state} is {power:.4g} pW")
+        entries.append((cell.kind.when(cell, state), power))
+    return {"cell_leakage_power": sum(p for _, p in entries) / len(entries), "states": entries}
+
+
+def characterise(setup, entry, slews=None, loads=None):
+    started = child_cpu()
+    wall = time.time()
+    cell = setup.cell(entry)
+    slews = slews or setup.grid[0]
+    loads = loads or setup.grid[1]
+    pins = []
+    for pin in cell.inputs:
+        pins.append({"name": pin, "direction": "input", "clock": pin == cell.clock,
+                     **pin_capacitance(setup, cell, pin)})
+    rows = []
+    for output in cell.outputs:
+        timing, powers = [], []
+        for arc in [a for a in cell.arcs if a.output == output]:
+            tables, sigma_tables, power, arc_rows = characterise_arc(setup, cell, arc, slews, loads)
+            rows += arc_rows
+            timing.append({"related_pin": arc.related, "timing_type": arc.timing_type,
+                           "timing_sense": arc.timing_sense, "template": "delay_template_7x7",
+                           "index_1": list(slews), "index_2": list(loads), "tables": {**tables, **sigma_tables}})
+            powers.append({"related_pin": arc.related, "template": "power_template_7x7",
+                           "index_1": list(slews), "index_2": list(loads), **power})
+        pins.append({"name": output, "direction": "output", "function": cell.functions[output],
+                     "max_capacitance": max(loads), "timing": timing, "internal_power": powers})
+    model = {
+        "name": cell.name,
+        "area": kit.cell_area(setup.config["kit"]["lef"], cell.name),
+        "pg_pins": [("VDD", "primary_power"), ("VSS", "primary_ground")],
+        "leakage": leakage(setup, cell),
+        "ff": cell.ff,
+        "pins": pins,
+    }
+    return model, rows, child_cpu() - started, time.time() - wall
+
+
+def child_cpu():
+    times = os.times()
+    return times.children_user + times.children_system
+
+
+def progress_line(label):
+    def show(done, total):
+        end = "\n" if done == total else "\r"
+        print(f"{label}: {done} of {total} runs", end=end, flush=True)
+    return show
+
+
+def write_rows(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def library_comment(setup, commit, date):
+    return (f"written by vestat char at commit {commit} on {date}; threshold sigma "
+            f"{setup.sigma_one_fin * 1e3:g} mV for one fin, divided by sqrt(nfin)")
+
+
+def run(args):
+    setup = Setup(args.config, args.build, args.workers)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    commit, date = run_label()
+    comment = library_comment(setup, commit, date)
+    header = {**setup.header, "name": setup.config["kit"]["library"]}
+    entries = [entry for path in args.cells for entry in cellmod.read_cell_list(path)]
+    if args.only:
+        entries = [entry for entry in entries if entry[0] in args.only]
+        if not entries:
+            raise CharError(f"none of {args.only} is in the cell lists")
+    for entry in entries:
+        model, rows, cpu, wall = characterise(setup, entry)
+        write_rows(setup.build / "char" / f"{entry[0]}.csv", rows)
+        liberty.write_cell_library(out / f"{entry[0]}.lib", header, model, comment)
+        simulated = setup.runner.counts
+        print(f"{entry[0]}: wrote {out / (entry[0] + '.lib')} ({cpu:.1f} s ngspice CPU, {wall:.1f} s wall, "
+              f"{simulated['simulated']} runs simulated and {simulated['cached']} from the cache so far)")
+
+
+def register(subparsers):
+    parser = subparsers.add_parser("char", help="characterise the listed cells and write one Liberty file a cell")
+    parser.add_argument("--cells", nargs="+", required=True, help="cell list files")
+    parser.add_argument("--only", nargs="+", help="characterise only these cells of the lists")
+    parser.add_argument("--config", default="config/local.toml")
+    parser.add_argument("--out", required=True, help="folder for the per-cell Liberty files")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: nproc)")
+    parser.set_defaults(func=run)

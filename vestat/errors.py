@@ -1,0 +1,2 @@
+class VestatError(Exception):
+    pass

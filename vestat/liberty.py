@@ -1,0 +1,572 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString
+
+from vestat.errors import VestatError
+from vestat.kit import NOMINALS, THRESHOLDS, UNITS, VOLTAGE_LEVELS
+
+
+class LibertyError(VestatError):
+    pass
+
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+POWER_TABLES = ("rise_power", "fall_power")
+TRANSITION_TABLES = ("rise_transition", "fall_transition")
+SIGMA_PREFIX = "ocv_sigma_"
+
+TIMING_TABLES = {
+    "combinational": DELAY_TABLES,
+    "rising_edge": DELAY_TABLES,
+    "falling_edge": DELAY_TABLES,
+    "setup_rising": CONSTRAINT_TABLES,
+    "setup_falling": CONSTRAINT_TABLES,
+    "hold_rising": CONSTRAINT_TABLES,
+    "hold_falling": CONSTRAINT_TABLES,
+}
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+PG_TYPES = ("primary_power", "primary_ground")
+
+# the tables are written in these units, so a header in any other unit is refused
+PROJECT_UNITS = {
+    "time_unit": "1ps",
+    "voltage_unit": "1V",
+    "leakage_power_unit": "1pW",
+    "capacitive_load_unit": (1, "ff"),
+}
+
+CELL_HEAD = re.compile(r'^cell\s*\(\s*"?([^"\s()]+)"?\s*\)$')
+NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
+
+
+def write_library(path, header, cells, comment):
+    _check_header(header)
+    _check_comment(comment)
+    if not cells:
+        raise LibertyError(f"{path}: no cells to write")
+    names = set()
+    texts = []
+    for cell in cells:
+        _check_cell(cell, header)
+        if cell["name"] in names:
+            raise LibertyError(f"{path}: cell {cell['name']} is given twice")
+        names.add(cell["name"])
+        texts.append(_cell_text(cell))
+    _write(path, _library_text(header, comment, texts))
+
+
+def write_cell_library(path, header, cell, comment):
+    write_library(path, header, [cell], comment)
+
+
+def merge(paths, out_path, header, comment):
+    _check_header(header)
+    _check_comment(comment)
+    if not paths:
+        raise LibertyError(f"{out_path}: no libraries to merge")
+    owners = {}
+    texts = []
+    for path in paths:
+        path = Path(path)
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise LibertyError(f"{path}: cannot read library: {error.strerror}") from None
+        groups = _cell_groups(path, text)
+        if not groups:
+            raise LibertyError(f"{path}: no cell group")
+        for name, group in groups:
+            if name in owners:
+                raise LibertyError(f"cell {name} is in both {owners[name]} and {path}")
+            owners[name] = path
+            texts.append("  " + group + "\n")
+    _write(out_path, _library_text(header, comment, texts))
+
+
+def read_tables(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read library: {error.strerror}") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"{path}: does not parse: {error}") from None
+
+    tables = {}
+    for cell in library.get_groups("cell"):
+        cell_name = _group_name(path, cell)
+        for pin in cell.get_groups("pin"):
+            pin_name = _group_name(path, pin)
+            for timing in pin.get_groups("timing"):
+                where = f"{path}: cell {cell_name} pin {pin_name} timing group"
+                related = _read_attribute(timing, "related_pin", where)
+                timing_type = _read_attribute(timing, "timing_type", where)
+                for table in timing.groups:
+                    key = (cell_name, pin_name, related, timing_type, table.group_name)
+                    if key in tables:
+                        raise LibertyError(f"{where} {related} {timing_type} has {table.group_name} twice")
+                    tables[key] = _read_table(table, f"{where} {related} {timing_type} table {table.group_name}")
+    if not tables:
+        raise LibertyError(f"{path}: no timing tables")
+    return tables
+
+
+def _write(path, text):
+    try:
+        Path(path).write_text(text)
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot write library: {error.strerror}") from None
+
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def _exact(value):
+    return f"{value:.15g}"
+
+
+def _index(values, form=_number):
+    return '"' + ", ".join(form(value) for value in values) + '"'
+
+
+def _library_text(header, comment, cell_texts):
+    lines = [f"library ({header['name']}) {{", f"  /* {comment} */", f'  comment : "{comment}";']
+    lines.append(f"  delay_model : {header['delay_model']};")
+
+    # units
+    for key in UNITS:
+        lines.append(f'  {key} : "{header[key]}";')
+    scale, unit = header["capacitive_load_unit"]
+    lines.append(f"  capacitive_load_unit ({_exact(scale)}, {unit});")
+    for name, volts in header["voltage_map"]:
+        lines.append(f"  voltage_map ({name}, {_exact(volts)});")
+
+    # thresholds and nominal corner
+    for key in THRESHOLDS + ("slew_derate_from_library", "default_max_transition") + NOMINALS:
+        lines.append(f"  {key} : {_exact(header[key])};")
+    conditions = header["operating_conditions"]
+    lines.append(f"  operating_conditions ({conditions['name']}) {{")
+    for key in ("process", "temperature", "voltage"):
+        lines.append(f"    {key} : {_exact(conditions[key])};")
+    lines.append("  }")
+    lines.append(f"  default_operating_conditions : {header['default_operating_conditions']};")
+
+    # templates
+    for template in header["templates"]:
+        lines.append(f"  {template['group']} ({template['name']}) {{")
+        for axis in (1, 2):
+            if f"variable_{axis}" in template:
+                lines.append(f"    variable_{axis} : {template[f'variable_{axis}']};")
+        for axis in (1, 2):
+            if f"index_{axis}" in template:
+                lines.append(f"    index_{axis} ({_index(template[f'index_{axis}'], _exact)});")
+        lines.append("  }")
+
+    # voltage levels
+    for group, levels in VOLTAGE_LEVELS.items():
+        lines.append(f"  {group} ({header[group]['name']}) {{")
+        for key in levels:
+            lines.append(f"    {key} : {_exact(header[group][key])};")
+        lines.append("  }")
+
+    return "\n".join(lines) + "\n" + "".join(cell_texts) + "}\n"
+
+
+def _cell_text(cell):
+    lines = [f"  cell ({cell['name']}) {{", f"    area : {_number(cell['area'])};"]
+    for name, pg_type in cell["pg_pins"]:
+        lines += [f"    pg_pin ({name}) {{", f"      pg_type : {pg_type};", f"      voltage_name : {name};", "    }"]
+
+    # leakage
+    leakage = cell["leakage"]
+    lines.append(f"    cell_leakage_power : {_number(leakage['cell_leakage_power'])};")
+    for when, value in leakage["states"]:
+        lines += [
+            "    leakage_power () {",
+            f'      when : "{when}";',
+            f"      value : {_number(value)};",
+            "      related_pg_pin : VDD;",
+            "    }",
+        ]
+
+    if cell["ff"] is not None:
+        ff = cell["ff"]
+        lines += [
+            f"    ff ({ff['variables'][0]}, {ff['variables'][1]}) {{",
+            f'      clocked_on : "{ff["clocked_on"]}";',
+            f'      next_state : "{ff["next_state"]}";',
+            "    }",
+        ]
+
+    for pin in cell["pins"]:
+        lines += _pin_lines(pin)
+    lines.append("  }")
+    return "\n".join(lines) + "\n"
+
+
+def _pin_lines(pin):
+    lines = [f"    pin ({pin['name']}) {{", f"      direction : {pin['direction']};"]
+    if pin["direction"] == "output":
+        lines.append(f'      function : "{pin["function"]}";')
+    lines += ["      related_power_pin : VDD;", "      related_ground_pin : VSS;"]
+    if pin["direction"] == "input":
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            lines.append(f"      {key} : {_number(pin[key])};")
+        if pin["clock"]:
+            lines.append("      clock : true;")
+    else:
+        lines.append(f"      max_capacitance : {_number(pin['max_capacitance'])};")
+
+    for timing in pin.get("timing", []):
+        lines += ["      timing () {", f'        related_pin : "{timing["related_pin"]}";']
+        if timing["timing_sense"] is not None:
+            lines.append(f"        timing_sense : {timing['timing_sense']};")
+        lines.append(f"        timing_type : {timing['timing_type']};")
+        means = TIMING_TABLES[timing["timing_type"]]
+        for name in means:
+            lines += _table_lines(name, timing, timing["tables"][name], sigma=False)
+        for name in means:
+            sigma = SIGMA_PREFIX + name
+            if sigma in timing["tables"]:
+                lines += _table_lines(sigma, timing, timing["tables"][sigma], sigma=True)
+        lines.append("      }")
+
+    for power in pin.get("internal_power", []):
+        lines += ["      internal_power () {", f'        related_pin : "{power["related_pin"]}";', "        related_pg_pin : VDD;"]
+        for name in POWER_TABLES:
+            lines += _table_lines(name, power, power[name], sigma=False)
+        lines.append("      }")
+
+    lines.append("    }")
+    return lines
+
+
+def _table_lines(name, group, values, sigma):
+    lines = [f"        {name} ({group['template']}) {{"]
+    if sigma:
+        lines.append("          sigma_type : early_and_late;")
+    lines.append(f"          index_1 ({_index(group['index_1'])});")
+    lines.append(f"          index_2 ({_index(group['index_2'])});")
+    rows = [_index(row) for row in values]
+    lines.append("          values ( \\")
+    for number, row in enumerate(rows):
+        ending = ", \\" if number < len(rows) - 1 else " \\"
+        lines.append(f"            {row}{ending}")
+    lines.append("          );")
+    lines.append("        }")
+    return lines
+
+
+def _check_comment(comment):
+    if not isinstance(comment, str) or not comment:
+        raise LibertyError("library comment is empty")
+    for forbidden, label in (('"', "a double quote"), ("*/", "'*/'"), ("\\", "a backslash"), ("\n", "a line break")):
+        if forbidden in comment:
+            raise LibertyError(f"library comment holds {label}, which Liberty cannot carry there: {comment!r}")
+
+
+def _check_header(header):
+    required = (
+        ("name", "delay_model", "capacitive_load_unit", "voltage_map", "slew_derate_from_library")
+        + ("default_max_transition", "operating_conditions", "default_operating_conditions", "templates")
+        + UNITS
+        + THRESHOLDS
+        + NOMINALS
+        + tuple(VOLTAGE_LEVELS)
+    )
+    for key in required:
+        if key not in header:
+            raise LibertyError(f"header has no {key}")
+    if not isinstance(header["name"], str) or not NAME.match(header["name"]):
+        raise LibertyError(f"header name is not a Liberty name: {header['name']!r}")
+    for key, unit in PROJECT_UNITS.items():
+        given = tuple(header[key]) if isinstance(header[key], (list, tuple)) else header[key]
+        if given != unit:
+            raise LibertyError(f"header {key} is {given}, but the tables are written in {unit}")
+
+
+def _check_cell(cell, header):
+    for key in ("name", "area", "pg_pins", "leakage", "ff", "pins"):
+        if key not in cell:
+            raise LibertyError(f"cell {cell.get('name', '?')} has no {key}")
+    where = f"cell {cell['name']}"
+    if not isinstance(cell["name"], str) or not NAME.match(cell["name"]):
+        raise LibertyError(f"{where}: name is not a Liberty name")
+    _finite(cell["area"], f"{where} area", positive=True)
+    _check_pg_pins(cell, header, where)
+    _check_leakage(cell["leakage"], where)
+    _check_ff(cell["ff"], where)
+
+    names = [pin.get("name") for pin in cell["pins"]]
+    for name in names:
+        if not isinstance(name, str) or not NAME.match(name):
+            raise LibertyError(f"{where}: pin name {name!r} is not a Liberty name")
+    if len(set(names)) != len(names):
+        raise LibertyError(f"{where}: a pin name is given twice: {names}")
+    inputs = {pin["name"] for pin in cell["pins"] if pin.get("direction") == "input"}
+    for pin in cell["pins"]:
+        _check_pin(pin, inputs, header, f"{where} pin {pin.get('name')}")
+
+
+def _check_pg_pins(cell, header, where):
+    mapped = {name for name, _ in header["voltage_map"]}
+    pg_pins = dict(cell["pg_pins"])
+    for name, pg_type in cell["pg_pins"]:
+        if pg_type not in PG_TYPES:
+            raise LibertyError(f"{where} pg_pin {name}: pg_type {pg_type} is not one of {', '.join(PG_TYPES)}")
+        if name not in mapped:
+            raise LibertyError(f"{where} pg_pin {name}: the header has no voltage_map for it")
+    for name, pg_type in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        if pg_pins.get(name) != pg_type:
+            raise LibertyError(f"{where}: needs pg_pin {name} of pg_type {pg_type}, which every pin relates to")
+
+
+def _check_leakage(leakage, where):
+    if "cell_leakage_power" not in leakage or "states" not in leakage:
+        raise LibertyError(f"{where}: leakage needs cell_leakage_power and states")
+    _finite(leakage["cell_leakage_power"], f"{where} cell_leakage_power")
+    for when, value in leakage["states"]:
+        if not isinstance(when, str) or not when or '"' in when:
+            raise LibertyError(f"{where} leakage state {when!r}: when is not a Liberty expression")
+        _finite(value, f"{where} leakage state {when}")
+
+
+def _check_ff(ff, where):
+    if ff is None:
+        return
+    for key in ("variables", "clocked_on", "next_state"):
+        if key not in ff:
+            raise LibertyError(f"{where} ff: has no {key}")
+    if len(ff["variables"]) != 2 or not all(NAME.match(str(name)) for name in ff["variables"]):
+        raise LibertyError(f"{where} ff: variables are not two names: {ff['variables']}")
+    for key in ("clocked_on", "next_state"):
+        if not isinstance(ff[key], str) or not ff[key] or '"' in ff[key]:
+            raise LibertyError(f"{where} ff: {key} is not a Liberty expression: {ff[key]!r}")
+
+
+def _check_pin(pin, inputs, header, where):
+    direction = pin.get("direction")
+    if direction == "input":
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance", "clock"):
+            if key not in pin:
+                raise LibertyError(f"{where}: has no {key}")
+            if key != "clock":
+                _finite(pin[key], f"{where} {key}", positive=True)
+        if not isinstance(pin["clock"], bool):
+            raise LibertyError(f"{where}: clock is not true or false: {pin['clock']!r}")
+    elif direction == "output":
+        for key in ("function", "max_capacitance"):
+            if key not in pin:
+                raise LibertyError(f"{where}: has no {key}")
+        if not isinstance(pin["function"], str) or not pin["function"] or '"' in pin["function"]:
+            raise LibertyError(f"{where}: function is not a Liberty expression: {pin['function']!r}")
+        _finite(pin["max_capacitance"], f"{where} max_capacitance", positive=True)
+    else:
+        raise LibertyError(f"{where}: direction {direction!r} is neither input nor output")
+
+    for timing in pin.get("timing", []):
+        _check_timing(timing, inputs, header, pin["name"], where)
+    for power in pin.get("internal_power", []):
+        _check_power(power, inputs, header, pin["name"], where)
+
+
+def _check_timing(timing, inputs, header, pin_name, where):
+    for key in ("related_pin", "timing_type", "timing_sense", "template", "index_1", "index_2", "tables"):
+        if key not in timing:
+            raise LibertyError(f"{where} timing group: has no {key}")
+    timing_type = timing["timing_type"]
+    arc = f"{where} arc {timing['related_pin']}->{pin_name} {timing_type}"
+    if timing["related_pin"] not in inputs:
+        raise LibertyError(f"{arc}: related_pin {timing['related_pin']} is not an input of the cell")
+    if timing_type not in TIMING_TABLES:
+        raise LibertyError(f"{arc}: timing_type {timing_type} is not one of {', '.join(TIMING_TABLES)}")
+    sense = timing["timing_sense"]
+    if sense is None and timing_type == "combinational":
+        raise LibertyError(f"{arc}: a combinational arc needs a timing_sense")
+    if sense is not None and sense not in TIMING_SENSES:
+        raise LibertyError(f"{arc}: timing_sense {sense} is not one of {', '.join(TIMING_SENSES)}")
+    _check_template(timing, header, "lu_table_template", arc)
+
+    means = TIMING_TABLES[timing_type]
+    tables = timing["tables"]
+    for name in tables:
+        mean = name[len(SIGMA_PREFIX):] if name.startswith(SIGMA_PREFIX) else name
+        if mean not in means:
+            raise LibertyError(f"{arc} table {name}: not a table of a {timing_type} arc")
+        if mean != name and mean not in tables:
+            raise LibertyError(f"{arc} table {name}: the sigma table has no {mean} mean table")
+    for name in means:
+        if name not in tables:
+            raise LibertyError(f"{arc} table {name}: missing")
+    for name, values in tables.items():
+        table = f"{arc} table {name}"
+        _check_values(values, timing, table)
+        if name.startswith(SIGMA_PREFIX) or name in TRANSITION_TABLES:
+            _check_not_negative(values, table)
+
+
+def _check_power(power, inputs, header, pin_name, where):
+    for key in ("related_pin", "template", "index_1", "index_2") + POWER_TABLES:
+        if key not in power:
+            raise LibertyError(f"{where} internal_power group: has no {key}")
+    arc = f"{where} internal_power {power['related_pin']}->{pin_name}"
+    if power["related_pin"] not in inputs:
+        raise LibertyError(f"{arc}: related_pin {power['related_pin']} is not an input of the cell")
+    _check_template(power, header, "power_lut_template", arc)
+    for name in POWER_TABLES:
+        _check_values(power[name], power, f"{arc} table {name}")
+
+
+def _check_template(group, header, kind, where):
+    matches = [template for template in header["templates"] if template["name"] == group["template"]]
+    if not matches:
+        raise LibertyError(f"{where}: template {group['template']} is not in the header")
+    template = matches[0]
+    if template["group"] != kind or "index_2" not in template:
+        raise LibertyError(f"{where}: template {group['template']} is not a two-variable {kind}")
+    for axis in ("index_1", "index_2"):
+        values = group[axis]
+        if len(values) == 0:
+            raise LibertyError(f"{where}: {axis} is empty")
+        for value in values:
+            _finite(value, f"{where} {axis}")
+        if any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise LibertyError(f"{where}: {axis} does not increase: {list(values)}")
+
+
+def _check_values(values, group, where):
+    rows, columns = len(group["index_1"]), len(group["index_2"])
+    if not isinstance(values, (list, tuple, np.ndarray)) or not all(isinstance(row, (list, tuple, np.ndarray)) for row in values):
+        raise LibertyError(f"{where}: is not a 2-D list of numbers")
+    shape = (len(values), {len(row) for row in values})
+    if shape[0] != rows or shape[1] != {columns}:
+        found = f"{shape[0]} rows of {'/'.join(str(width) for width in sorted(shape[1])) or 0} values"
+        raise LibertyError(f"{where}: is {found}, but index_1 by index_2 is {rows}x{columns}")
+    for row in values:
+        for value in row:
+            _finite(value, where)
+
+
+def _check_not_negative(values, where):
+    least = min(min(row) for row in values)
+    if least < 0:
+        raise LibertyError(f"{where}: has a negative value {least:g}")
+
+
+def _finite(value, where, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise LibertyError(f"{where}: {value!r} is not a number")
+    if not math.isfinite(value):
+        raise LibertyError(f"{where}: {value} is not finite")
+    if positive and value <= 0:
+        raise LibertyError(f"{where}: {value:g} is not above zero")
+
+
+def _cell_groups(path, text):
+    groups = []
+    depth = 0
+    statement = 0
+    start = None
+    name = None
+    index = 0
+    while index < len(text):
+        # skip comments and quoted strings, whose braces do not count
+        if text.startswith("/*", index):
+            end = text.find("*/", index + 2)
+            if end < 0:
+                raise LibertyError(f"{path}: a comment opened at line {_line(text, index)} is not closed")
+            if not text[statement:index].strip():
+                statement = end + 2
+            index = end + 2
+            continue
+        char = text[index]
+        if char == '"':
+            end = text.find('"', index + 1)
+            if end < 0:
+                raise LibertyError(f"{path}: a quoted string opened at line {_line(text, index)} is not closed")
+            index = end + 1
+            continue
+
+        if char == "{":
+            if depth == 1:
+                head = text[statement:index].strip()
+                match = CELL_HEAD.match(head)
+                if match is None and re.match(r"cell\b", head):
+                    raise LibertyError(f"{path}: garbled cell group at line {_line(text, index)}: {head}")
+                if match is not None:
+                    start = index - len(text[statement:index].lstrip())
+                    name = match.group(1)
+            depth += 1
+            statement = index + 1
+        elif char == "}":
+            depth -= 1
+            if depth < 0:
+                raise LibertyError(f"{path}: unbalanced braces, a '}}' at line {_line(text, index)} closes nothing")
+            if depth == 1 and start is not None:
+                if any(existing == name for existing, _ in groups):
+                    raise LibertyError(f"{path}: cell {name} is in the file twice")
+                groups.append((name, text[start : index + 1]))
+                start = None
+            statement = index + 1
+        elif char == ";":
+            statement = index + 1
+        index += 1
+
+    if depth != 0:
+        raise LibertyError(f"{path}: unbalanced braces, {depth} group(s) not closed at the end of the file")
+    return groups
+
+
+def _line(text, index):
+    return text.count("\n", 0, index) + 1
+
+
+def _group_name(path, group):
+    if len(group.args) != 1:
+        raise LibertyError(f"{path}: {group.group_name} group has no single name: {group.args}")
+    return str(group.args[0].value if isinstance(group.args[0], EscapedString) else group.args[0])
+
+
+def _read_attribute(group, key, where):
+    values = group.get_attributes(key)
+    if len(values) != 1:
+        raise LibertyError(f"{where}: has {len(values)} {key} attributes, expected one")
+    value = values[0]
+    return value.value if isinstance(value, EscapedString) else str(value)
+
+
+def _read_table(table, where):
+    result = {}
+    for key in ("index_1", "index_2", "values"):
+        values = table.get_attributes(key)
+        if len(values) != 1:
+            raise LibertyError(f"{where}: has {len(values)} {key} attributes, expected one")
+        rows = values[0]
+        if not isinstance(rows, list) or not all(isinstance(row, EscapedString) for row in rows):
+            raise LibertyError(f"{where}: {key} is not a list of quoted numbers")
+        try:
+            numbers = [[float(word) for word in row.value.split(",")] for row in rows]
+        except ValueError:
+            raise LibertyError(f"{where}: {key} is garbled") from None
+        if not all(math.isfinite(number) for row in numbers for number in row):
+            raise LibertyError(f"{where}: {key} has a value that is not finite")
+        if key == "values":
+            if len({len(row) for row in numbers}) != 1:
+                raise LibertyError(f"{where}: values rows differ in length")
+            result[key] = np.array(numbers, dtype=float)
+        elif len(numbers) != 1:
+            raise LibertyError(f"{where}: {key} has {len(numbers)} rows, expected one")
+        else:
+            result[key] = numbers[0]
+    expected = (len(result["index_1"]), len(result["index_2"]))
+    if result["values"].ndim != 2 or result["values"].shape != expected:
+        raise LibertyError(f"{where}: values are {result['values'].shape}, but index_1 by index_2 is {expected}")
+    return result

@@ -1,0 +1,187 @@
+import concurrent.futures
+import hashlib
+import json
+import math
+import os
+import queue
+import re
+import shutil
+import subprocess
+import threading
+from pathlib import Path
+
+from vestat.errors import VestatError
+
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE | re.MULTILINE)
+MEASURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+END = re.compile(r"^vestat_end\s*=\s*(\S+)\s*$", re.MULTILINE)
+STOP_TIME = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+class RunError(VestatError):
+    pass
+
+
+def _file_digest(path, cache={}):
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: a file that the decks load is missing")
+    stat = path.stat()
+    key = (str(path.resolve()), stat.st_mtime_ns, stat.st_size)
+    if key not in cache:
+        cache[key] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return cache[key]
+
+
+def ngspice_version(executable="ngspice"):
+    if shutil.which(executable) is None:
+        raise RunError(f"{executable} is not on PATH")
+    result = subprocess.run([executable, "-v"], capture_output=True, text=True)
+    match = re.search(r"ngspice-\S+", result.stdout + result.stderr)
+    if result.returncode != 0 or not match:
+        raise RunError(f"{executable} -v did not print a version")
+    return match.group(0)
+
+
+def spice_time(word):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)([a-z]*)", word.lower())
+    if not match:
+        raise RunError(f"{word!r} is not a time")
+    scale = {"": 1.0, "s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15,
+             "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    if match.group(2) not in scale:
+        raise RunError(f"{word!r} has an unknown unit")
+    return float(match.group(1)) * scale[match.group(2)]
+
+
+def parse_output(deck, output):
+    name = deck.name
+    end = END.findall(output)
+    if "condition met: stop" in output:
+        raise RunError(f"deck {name}: the run hit its stop count of time points and did not finish")
+    if not end:
+        raise RunError(f"deck {name}: ngspice ended without the end marker (the run aborted)")
+    stop = STOP_TIME.search(deck.text)
+    if not stop:
+        raise RunError(f"deck {name}: the deck has no .tran line")
+    last = float(end[-1])
+    wanted = spice_time(stop.group(1))
+    if not math.isfinite(last) or abs(last - wanted) > 1e-9 * wanted:
+        raise RunError(f"deck {name}: the transient ended at {last:.4g} s before its stop time {wanted:.4g} s "
+                       "(ngspice aborted the run)")
+
+    found = {}
+    for line in output.splitlines():
+        match = MEASURE.match(line.strip())
+        if match and match.group(1).lower() in [e.lower() for e in deck.expected]:
+            key = next(e for e in deck.expected if e.lower() == match.group(1).lower())
+            if key in found:
+                raise RunError(f"deck {name}: measure {key} is printed twice")
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise RunError(f"deck {name}: measure {key} is not a number ({match.group(2)!r})") from None
+            if not math.isfinite(value):
+                raise RunError(f"deck {name}: measure {key} is {value}")
+            found[key] = value
+    missing = [e for e in deck.expected if e not in found]
+    if missing:
+        failures = [line.strip() for line in output.splitlines() if "failed" in line or "out of interval" in line]
+        detail = f" ({'; '.join(failures[:4])})" if failures else ""
+        raise RunError(f"deck {name}: measure {', '.join(missing)} is absent{detail}")
+
+    for key, level in deck.levels.items():
+        value = found[key]
+        if level == "high" and value < 0.9 * deck.vdd or level == "low" and value > 0.1 * deck.vdd:
+            raise RunError(f"deck {name}: {key} is {value:.4g} V where the state set before the edge makes it {level}")
+    return found
+
+
+class Runner:
+    def __init__(self, root, osdi, workers=None, executable="ngspice"):
+        self.root = Path(root)
+        self.executable = executable
+        self.workers = workers or os.cpu_count() or 1
+        self.osdi = Path(osdi)
+        self.version = ngspice_version(executable)
+        self.spiceinit = f"set num_threads=1\nosdi {self.osdi}\n"
+        self.cache_dir = self.root / "cache"
+        self.runs_dir = self.root / "runs"
+        self.failed_dir = self.root / "failed"
+        self.counts = {"cached": 0, "simulated": 0}
+        self._lock = threading.Lock()
+
+    def key(self, deck):
+        text = INCLUDE.sub(lambda m: f".include sha256:{_file_digest(m.group(1))}", deck.text)
+        init = self.spiceinit.replace(str(self.osdi), f"sha256:{_file_digest(self.osdi)}")
+        digest = hashlib.sha256()
+        for part in (self.version, init, text, json.dumps([deck.expected, deck.levels, deck.vdd])):
+            digest.update(part.encode())
+            digest.update(b"\0")
+        return digest.hexdigest()
+
+    def _cache_path(self, key):
+        return self.cache_dir / key[:2] / f"{key}.json"
+
+    def _simulate(self, deck, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(self.spiceinit)
+        (folder / "deck.sp").write_text(deck.text)
+        result = subprocess.run([self.executable, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        try:
+            if result.returncode != 0:
+                raise RunError(f"deck {deck.name}: ngspice exited with status {result.returncode}")
+            return parse_output(deck, output)
+        except RunError:
+            self.failed_dir.mkdir(parents=True, exist_ok=True)
+            safe = re.sub(r"[^A-Za-z0-9_.+-]", "_", deck.name)
+            (self.failed_dir / f"{safe}.sp").write_text(deck.text)
+            (self.failed_dir / f"{safe}.out").write_text(output)
+            raise
+
+    def run(self, decks, progress=None):
+        results = [None] * len(decks)
+        pending = []
+        for i, deck in enumerate(decks):
+            key = self.key(deck)
+            path = self._cache_path(key)
+            if path.is_file():
+                results[i] = json.loads(path.read_text())["measures"]
+                self.counts["cached"] += 1
+            else:
+                pending.append((i, deck, key))
+        if not pending:
+            return results
+
+        folders = queue.Queue()
+        for worker in range(min(self.workers, len(pending))):
+            folders.put(self.runs_dir / f"worker{worker}")
+
+        def task(deck, key):
+            folder = folders.get()
+            try:
+                measures = self._simulate(deck, folder)
+            finally:
+                folders.put(folder)
+            path = self._cache_path(key)
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporary = path.with_suffix(f".{threading.get_ident()}.tmp")
+            temporary.write_text(json.dumps({"deck": deck.name, "measures": measures}))
+            temporary.replace(path)
+            with self._lock:
+                self.counts["simulated"] += 1
+            return measures
+
+        with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.workers, len(pending))) as pool:
+            futures = {pool.submit(task, deck, key): i for i, deck, key in pending}
+            try:
+                for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+                    results[futures[future]] = future.result()
+                    if progress:
+                        progress(done, len(pending))
+            except BaseException:
+                for future in futures:
+                    future.cancel()
+                raise
+        return results
