@@ -33,6 +33,7 @@ class Stimulus:
     levels: dict
     stop_ps: float
     window_ps: float = None
+    max_step_ps: float = None
 
 
 @dataclass
@@ -60,6 +61,8 @@ class Levels:
     slew_low_pct: float
     slew_high_pct: float
     stimulus_slew_ps: float
+    leakage_stop_ps: float
+    leakage_max_step_ps: float
 
     @property
     def delay(self):
@@ -77,7 +80,7 @@ class Levels:
         return slew_ps / ((self.slew_high_pct - self.slew_low_pct) / 100)
 
     @classmethod
-    def from_header(cls, header, stimulus_slew_ps):
+    def from_header(cls, header, characterisation):
         for edge in ("rise", "fall"):
             if header[f"input_threshold_pct_{edge}"] != header[f"output_threshold_pct_{edge}"]:
                 raise CellError("the kit header has different input and output thresholds")
@@ -88,7 +91,8 @@ class Levels:
             raise CellError("the kit header has a slew derate other than 1")
         return cls(float(header["nom_voltage"]), float(header["output_threshold_pct_rise"]),
                    float(header["slew_lower_threshold_pct_rise"]), float(header["slew_upper_threshold_pct_rise"]),
-                   stimulus_slew_ps)
+                   float(characterisation["stimulus_slew_ps"]), float(characterisation["leakage_stop_us"]) * 1e6,
+                   float(characterisation["leakage_max_step_ns"]) * 1e3)
 
 
 def pwl(points):
@@ -131,6 +135,14 @@ def _input_measures(pin, start_rise, start_fall, window):
         f".meas tran input_rise integ i(v{node}) from={start_rise:.4f}p to={start_rise + window:.4f}p",
         f".meas tran input_fall integ i(v{node}) from={start_fall:.4f}p to={start_fall + window:.4f}p",
     ]
+
+
+def _leakage_stimulus(sources, output, level, levels):
+    stop = levels.leakage_stop_ps
+    measures = [f".meas tran level_out find v({output.lower()}) at={stop:.4f}p",
+                f".meas tran leakage avg i(vdd) from={0.9 * stop:.4f}p to={stop:.4f}p"]
+    return Stimulus(sources, measures, ["level_out", "leakage"], {"level_out": level}, stop,
+                    max_step_ps=levels.leakage_max_step_ps)
 
 
 class Combinational:
@@ -193,9 +205,7 @@ class Combinational:
         sources = [f"v{pin.lower()} {pin.lower()} 0 {levels.vdd * state[pin]:.6g}" for pin in cell.inputs]
         output = cell.outputs[0]
         level = "high" if Function(cell.functions[output])(state) else "low"
-        measures = [f".meas tran level_out find v({output.lower()}) at=600p",
-                    ".meas tran leakage avg i(vdd) from=400p to=600p"]
-        return Stimulus(sources, measures, ["level_out", "leakage"], {"level_out": level}, 600.0)
+        return _leakage_stimulus(sources, output, level, levels)
 
     def when(self, cell, state):
         return " & ".join(pin if state[pin] else f"!{pin}" for pin in cell.inputs)
@@ -230,7 +240,7 @@ class FlipFlopRising:
         window = settle_ps(ramp, load_ff)
         setup = 150.0
         write = POWER_UP_PS + 50.0
-        first = write + write_window + 50.0 + write_ramp + setup
+        first = write + write_window + 2 * write_ramp + 50.0 + setup
         second = first + window + ramp + 50.0 + write_ramp + setup
         return ramp, write_ramp, write_window, window, write, first, second
 
@@ -276,13 +286,11 @@ class FlipFlopRising:
         clock = [(0, 0), (60, 0), (60 + ramp, vdd), (300, vdd)]
         if not state["CLK"]:
             clock += [(300 + ramp, 0)]
-        clock += [(1200, vdd * state["CLK"])]
-        data = [(0, vdd * stored), (400, vdd * stored), (400 + ramp, vdd * state["D"]), (1200, vdd * state["D"])]
+        stop = levels.leakage_stop_ps
+        clock += [(stop, vdd * state["CLK"])]
+        data = [(0, vdd * stored), (400, vdd * stored), (400 + ramp, vdd * state["D"]), (stop, vdd * state["D"])]
         sources = [f"vclk clk 0 {pwl(clock)}", f"vd d 0 {pwl(data)}"]
-        measures = [".meas tran level_out find v(qn) at=1200p",
-                    ".meas tran leakage avg i(vdd) from=1000p to=1200p"]
-        return Stimulus(sources, measures, ["level_out", "leakage"],
-                        {"level_out": "high" if state["QN"] else "low"}, 1200.0)
+        return _leakage_stimulus(sources, "QN", "high" if state["QN"] else "low", levels)
 
     def when(self, cell, state):
         return " & ".join(pin if state[pin] else f"!{pin}" for pin in ("CLK", "D", "QN"))

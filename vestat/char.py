@@ -1,6 +1,7 @@
 import csv
 import os
 import subprocess
+import sys
 import time
 from datetime import datetime, timezone
 from pathlib import Path
@@ -25,7 +26,7 @@ class Setup:
         self.build = Path(build)
         kit_config = self.config["kit"]
         self.header = kit.read_header(kit_config["header"])
-        self.levels = cellmod.Levels.from_header(self.header, float(self.config["characterisation"]["stimulus_slew_ps"]))
+        self.levels = cellmod.Levels.from_header(self.header, self.config["characterisation"])
         self.config["temperature"] = f"{self.header['nom_temperature']:g}"
         self.grid = kit.delay_grid(self.header)
         self.sigma_one_fin = float(self.config["variation"]["vth_sigma_one_fin_mv"]) * 1e-3
@@ -95,6 +96,9 @@ def characterise_arc(setup, cell, arc, slews, loads):
 
 
 def internal_energy(measures, edge, vdd, load_ff, window_ps):
+    for name in (f"supply_{edge}", f"leak_{edge}"):
+        if name not in measures:
+            raise CharError(f"the edge run has no {name} for the internal power of the {edge} edge")
     charge = -measures[f"supply_{edge}"]
     leakage = -measures[f"leak_{edge}"]
     energy = vdd * (charge - leakage * window_ps * 1e-12)
@@ -177,9 +181,19 @@ def child_cpu():
 
 
 def progress_line(label):
+    started = time.time()
+    interactive = sys.stdout.isatty()
+    shown = [0]
+
     def show(done, total):
-        end = "\n" if done == total else "\r"
-        print(f"{label}: {done} of {total} runs", end=end, flush=True)
+        elapsed = time.time() - started
+        remaining = elapsed / done * (total - done)
+        text = f"{label}: {done} of {total} runs done, {total - done} to go, about {remaining:.0f} s left"
+        if interactive:
+            print(text, end="\n" if done == total else "\r", flush=True)
+        elif done == total or done >= shown[0] + max(1, total // 4):
+            shown[0] = done
+            print(text, flush=True)
     return show
 
 

@@ -5,6 +5,7 @@ import math
 from pathlib import Path
 
 from vestat import liberty, stats
+from vestat.char import run_label
 from vestat.config import load
 from vestat.errors import VestatError
 
@@ -106,6 +107,55 @@ def write_checked(path, rows):
             writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in row.items()})
 
 
+REPORT_FIELDS = ["mc_sigma_ps", "mc_low_ps", "mc_high_ps", "cv_low_ps", "cv_high_ps", "seed"]
+
+
+def report_number(row, key):
+    try:
+        value = float(row[key])
+    except KeyError:
+        raise CheckError(f"the results have no {key} column, which the report needs") from None
+    except (TypeError, ValueError):
+        raise CheckError(f"{row['cell']} {row['table']} {row['point']}: {key} is {row[key]!r}, not a number") from None
+    if not math.isfinite(value):
+        raise CheckError(f"{row['cell']} {row['table']} {row['point']}: {key} is {value}")
+    return value
+
+
+def write_report(path, rows, config, command):
+    montecarlo = config["montecarlo"]
+    for row in rows:
+        for key in REPORT_FIELDS[:-1]:
+            row[key] = report_number(row, key)
+        if "seed" not in row:
+            raise CheckError("the results have no seed column, which the report needs")
+    commit, date = run_label()
+    seeds = sorted({row["seed"] for row in rows if row.get("seed")})
+    samples = sorted({str(row["samples"]) for row in rows})
+    lines = [
+        "# Sigma at unseen points",
+        "",
+        f"Written by `{command}` at commit {commit} on {date} from the Monte Carlo results it names. "
+        f"Threshold sigma {config['variation']['vth_sigma_one_fin_mv']:g} mV for one fin, divided by sqrt(nfin). "
+        f"Sample seed {', '.join(seeds)}, {', '.join(samples)} samples a point, "
+        f"{montecarlo['bootstrap_resamples']} bootstrap resamples with seed {montecarlo['bootstrap_seed']}. "
+        f"Bound {montecarlo['bound_pct']:g}% of the control-variate reference or {montecarlo['bound_ps']:g} ps, "
+        "whichever is larger. Times in ps, intervals at 95%.",
+        "",
+        "| Cell | Arc | Table | Point | Library | MC | MC interval | CV | CV interval | Error | Limit | Result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lines.append(
+            f"| {row['cell']} | {row['related_pin']} to {row['pin']} | {row['table']} | {row['point']} | "
+            f"{row['library_sigma_ps']:.3f} | {float(row['mc_sigma_ps']):.3f} | "
+            f"{float(row['mc_low_ps']):.3f} to {float(row['mc_high_ps']):.3f} | {row['cv_sigma_ps']:.3f} | "
+            f"{float(row['cv_low_ps']):.3f} to {float(row['cv_high_ps']):.3f} | {row['error_ps']:+.3f} | "
+            f"{row['limit_ps']:.3f} | {'pass' if row['passed'] else 'miss'} |")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def run_sigma(args):
     config = load(args.config)
     montecarlo = config["montecarlo"]
@@ -115,6 +165,9 @@ def run_sigma(args):
     print_table(rows)
     if args.out:
         write_checked(args.out, rows)
+    if args.report:
+        command = f"vestat check sigma --results {' '.join(args.results)} --lib {' '.join(args.lib)}"
+        write_report(args.report, rows, config, command)
     misses = [row for row in rows if not row["passed"]]
     if misses:
         worst = stats.worst(misses, "error_ps")
@@ -132,4 +185,5 @@ def register(subparsers):
     sigma.add_argument("--lib", nargs="+", required=True, help="folders searched in order for CELL.lib")
     sigma.add_argument("--config", default="config/local.toml")
     sigma.add_argument("--out", help="CSV of the checked rows")
+    sigma.add_argument("--report", help="Markdown table of the checked rows")
     sigma.set_defaults(func=run_sigma)

@@ -44,19 +44,19 @@ def fill(text, fields, template_name):
 
 
 def parameters(shifts):
-    return " ".join(f"dvt{k}={value:.9g}" for k, value in sorted(shifts.items()))
+    return " ".join(f"dvt{k}={value:.12g}" for k, value in sorted(shifts.items()))
 
 
 def instance_ports(cell):
     return " ".join(p.lower() for p in cell.ports)
 
 
-def simulation_fields(config, stop_ps):
+def simulation_fields(config, stop_ps, max_step_ps=None):
     simulation = config["simulation"]
     return {
         "method": simulation["method"],
         "step": f"{simulation['step_ps']}p",
-        "max_step": f"{simulation['max_step_ps']}p",
+        "max_step": f"{max_step_ps or simulation['max_step_ps']}p",
         "stop": f"{stop_ps:.4f}p",
         "stop_points": int(simulation["stop_points"]),
         "temperature": config["temperature"],
@@ -77,6 +77,6 @@ def make(template_name, name, title, config, cell, stimulus, vdd, shifts, loads)
     }
     if loads is not None:
         fields["loads"] = "\n".join(f"cload_{pin.lower()} {pin.lower()} 0 {value:.6g}f" for pin, value in loads.items())
-    fields.update(simulation_fields(config, stimulus.stop_ps))
+    fields.update(simulation_fields(config, stimulus.stop_ps, stimulus.max_step_ps))
     text = fill(template(template_name), fields, template_name)
     return Deck(name, text, stimulus.expected, stimulus.levels, vdd)

@@ -25,7 +25,7 @@ def _tokens(text):
 
 
 class Function:
-    """A Liberty function string, with ! and ' for not, & and * for and, ^ for xor and | and + for or."""
+    """A Liberty function: ! and ' invert, then ^, then & or * or juxtaposition, then | or +."""
 
     def __init__(self, text):
         self.text = text
@@ -49,25 +49,25 @@ class Function:
         return token
 
     def _or(self):
-        node = self._xor()
+        node = self._and()
         while self._peek() in ("|", "+"):
             self._take()
-            node = ("or", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._and()
-        while self._peek() == "^":
-            self._take()
-            node = ("xor", node, self._and())
+            node = ("or", node, self._and())
         return node
 
     def _and(self):
-        node = self._unary()
+        node = self._xor()
         while self._peek() in ("&", "*") or (self._peek() not in (None, ")", "|", "+", "^", "'")):
             if self._peek() in ("&", "*"):
                 self._take()
-            node = ("and", node, self._unary())
+            node = ("and", node, self._xor())
+        return node
+
+    def _xor(self):
+        node = self._unary()
+        while self._peek() == "^":
+            self._take()
+            node = ("xor", node, self._unary())
         return node
 
     def _unary(self):

@@ -74,6 +74,10 @@ def selected_points(config, names):
     points = config["montecarlo"].get("point", [])
     if not points:
         raise MonteCarloError("config has no [[montecarlo.point]] entries")
+    for point in points:
+        for key in ("name", "slew_ps", "load_ff"):
+            if key not in point:
+                raise MonteCarloError(f"a [[montecarlo.point]] entry has no {key}: {point}")
     known = {p["name"]: p for p in points}
     unknown = [n for n in names if n not in known]
     if unknown:

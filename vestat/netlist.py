@@ -182,16 +182,19 @@ def element_totals(lines):
     return counts, sums
 
 
-_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+_SCALE = [("meg", 1e6), ("mil", 25.4e-6), ("t", 1e12), ("g", 1e9), ("k", 1e3), ("m", 1e-3), ("u", 1e-6),
+          ("n", 1e-9), ("p", 1e-12), ("f", 1e-15), ("a", 1e-18)]
 
 
 def spice_number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-zA-Z]*", word.lower())
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", word)
     if not match:
         raise NetlistError(f"{word!r} is not a SPICE number")
     value = float(match.group(1))
-    if match.group(2):
-        value *= _SCALE[match.group(2)]
+    suffix = match.group(2).lower()
+    for prefix, scale in _SCALE:
+        if suffix.startswith(prefix):
+            return value * scale
     return value
 
 

@@ -22,15 +22,17 @@ class RunError(VestatError):
     pass
 
 
-def _file_digest(path, cache={}):
+def file_digest(path, memo=None):
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path}: a file that the decks load is missing")
-    stat = path.stat()
-    key = (str(path.resolve()), stat.st_mtime_ns, stat.st_size)
-    if key not in cache:
-        cache[key] = hashlib.sha256(path.read_bytes()).hexdigest()
-    return cache[key]
+    key = str(path.resolve())
+    if memo is None or key not in memo:
+        digest = hashlib.sha256(path.read_bytes()).hexdigest()
+        if memo is None:
+            return digest
+        memo[key] = digest
+    return memo[key]
 
 
 def ngspice_version(executable="ngspice"):
@@ -64,7 +66,10 @@ def parse_output(deck, output):
     stop = STOP_TIME.search(deck.text)
     if not stop:
         raise RunError(f"deck {name}: the deck has no .tran line")
-    last = float(end[-1])
+    try:
+        last = float(end[-1])
+    except ValueError:
+        raise RunError(f"deck {name}: the end marker {end[-1]!r} is not a time") from None
     wanted = spice_time(stop.group(1))
     if not math.isfinite(last) or abs(last - wanted) > 1e-9 * wanted:
         raise RunError(f"deck {name}: the transient ended at {last:.4g} s before its stop time {wanted:.4g} s "
@@ -91,6 +96,12 @@ def parse_output(deck, output):
         raise RunError(f"deck {name}: measure {', '.join(missing)} is absent{detail}")
 
     for key, level in deck.levels.items():
+        if level not in ("high", "low"):
+            raise RunError(f"deck {name}: level check {key} expects {level!r}, not high or low")
+        if key not in found:
+            raise RunError(f"deck {name}: level check {key} is not among the deck's measures")
+        if deck.vdd is None or not deck.vdd > 0:
+            raise RunError(f"deck {name}: a level check needs the deck's supply voltage")
         value = found[key]
         if level == "high" and value < 0.9 * deck.vdd or level == "low" and value > 0.1 * deck.vdd:
             raise RunError(f"deck {name}: {key} is {value:.4g} V where the state set before the edge makes it {level}")
@@ -111,9 +122,9 @@ class Runner:
         self.counts = {"cached": 0, "simulated": 0}
         self._lock = threading.Lock()
 
-    def key(self, deck):
-        text = INCLUDE.sub(lambda m: f".include sha256:{_file_digest(m.group(1))}", deck.text)
-        init = self.spiceinit.replace(str(self.osdi), f"sha256:{_file_digest(self.osdi)}")
+    def key(self, deck, memo=None):
+        text = INCLUDE.sub(lambda m: f".include sha256:{file_digest(m.group(1), memo)}", deck.text)
+        init = self.spiceinit.replace(str(self.osdi), f"sha256:{file_digest(self.osdi, memo)}")
         digest = hashlib.sha256()
         for part in (self.version, init, text, json.dumps([deck.expected, deck.levels, deck.vdd])):
             digest.update(part.encode())
@@ -143,8 +154,9 @@ class Runner:
     def run(self, decks, progress=None):
         results = [None] * len(decks)
         pending = []
+        digests = {}
         for i, deck in enumerate(decks):
-            key = self.key(deck)
+            key = self.key(deck, digests)
             path = self._cache_path(key)
             if path.is_file():
                 results[i] = json.loads(path.read_text())["measures"]

@@ -9,8 +9,11 @@ class SensitivityError(VestatError):
 
 
 def device_sigmas(cell, sigma_one_fin):
-    if not sigma_one_fin > 0:
+    if not (math.isfinite(sigma_one_fin) and sigma_one_fin > 0):
         raise SensitivityError(f"threshold sigma {sigma_one_fin} V is not positive")
+    for device in cell.devices:
+        if not device.nfin > 0:
+            raise SensitivityError(f"{cell.name}: device NM{device.index} has {device.nfin} fins")
     return {device.index: sigma_one_fin / math.sqrt(device.nfin) for device in cell.devices}
 
 
@@ -38,6 +41,11 @@ def reduce_point(values, sigmas, names):
     nominal = values[0]
     reduced = {}
     for name in names:
+        for position, run in enumerate(values):
+            if name not in run:
+                raise SensitivityError(f"run {position} of the point has no {name}")
+            if not math.isfinite(run[name]):
+                raise SensitivityError(f"run {position} of the point gives {name} = {run[name]}")
         deltas = {}
         total = 0.0
         for position, device in enumerate(sigmas):

@@ -1,15 +1,3 @@
-"""Statistics of the cell Monte Carlo at unseen table points.
-
-All times are in ps. The reference sigma at a point is the control-variate
-estimate sqrt(s_mc^2 - s_lin^2 + sigma_lin^2), where s_mc and s_lin are the
-sample standard deviations (ddof=1) of the simulated values and of the linear
-sensitivity model evaluated on the same random draws, and sigma_lin is the
-model's root-sum-square sigma. The library sigma at the point is the Liberty
-table interpolated bilinearly, as OpenSTA does, and the two are compared
-against a bound of a percentage of the reference or a floor in ps, whichever
-is larger.
-"""
-
 import math
 import numbers
 from collections.abc import Mapping
@@ -28,7 +16,6 @@ MIN_RESAMPLES = 100
 
 
 def _real(name, value):
-    """`value` as a float; a bool, a string or None is not a number here."""
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise StatsError(f"{name} {value!r} is not a number")
     return float(value)
@@ -56,7 +43,6 @@ def _non_negative(name, value):
 
 
 def _array(name, values):
-    """A one-dimensional array of finite values."""
     try:
         array = numpy.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
@@ -76,7 +62,6 @@ def _enough(name, array):
 
 
 def _samples(name, values):
-    """A one-dimensional array of at least MIN_SAMPLES finite values."""
     return _enough(name, _array(name, values))
 
 
@@ -89,13 +74,11 @@ def _paired(mc, lin):
 
 
 def plain_sigma(mc):
-    """Sample standard deviation (ddof=1) of the simulated values."""
     mc = _samples("mc", mc)
     return float(numpy.std(mc, ddof=1))
 
 
 def control_variate_sigma(mc, lin, sigma_lin):
-    """sqrt(s_mc^2 - s_lin^2 + sigma_lin^2), with sample standard deviations (ddof=1)."""
     mc, lin = _paired(mc, lin)
     sigma_lin = _non_negative("sigma_lin", sigma_lin)
     var_mc = float(numpy.var(mc, ddof=1))
@@ -110,14 +93,6 @@ def control_variate_sigma(mc, lin, sigma_lin):
 
 
 def bootstrap_intervals(mc, lin, sigma_lin, resamples, seed):
-    """95% percentile intervals of the plain and the control-variate sigma.
-
-    The sample index is resampled with replacement `resamples` times from
-    numpy.random.Generator(numpy.random.PCG64(seed)), and each resample of the
-    index feeds both estimators, so the two intervals come from the same draws.
-    Returns {"plain": (low, high), "control_variate": (low, high)}, the 2.5 and
-    97.5 percentiles.
-    """
     mc, lin = _paired(mc, lin)
     sigma_lin = _non_negative("sigma_lin", sigma_lin)
     control_variate_sigma(mc, lin, sigma_lin)
@@ -165,14 +140,8 @@ def _axis(name, index):
 
 
 def _bracket(name, axis, x):
-    """Lower and upper grid positions around x and the fraction of the way from one to the other.
-
-    The last interval is closed at its top, so a point on the last grid value
-    uses the last interval with a fraction of 1, as OpenSTA's findAxisIndex
-    does. An axis of one value admits only that value.
-    """
     if not axis[0] <= x <= axis[-1]:
-        raise StatsError(f"{name} {x!r} is outside the table's range {axis[0]!r} to {axis[-1]!r}")
+        raise StatsError(f"{name} {x!r} is outside the table's range {float(axis[0])!r} to {float(axis[-1])!r}")
     if axis.size == 1:
         return 0, 0, 0.0
     low = min(int(numpy.searchsorted(axis, x, side="right")) - 1, axis.size - 2)
@@ -181,13 +150,6 @@ def _bracket(name, axis, x):
 
 
 def bilinear(index_1, index_2, values, x, y):
-    """Value of a Liberty table at (x, y), interpolated as OpenSTA does.
-
-    index_1 is the row axis (input slew), index_2 the column axis (load), and
-    values[i][j] is the value at (index_1[i], index_2[j]). The lookup is linear
-    in each axis between the bracketing grid points. A point outside the grid
-    is an error; nothing is extrapolated.
-    """
     axis_1 = _axis("index_1", index_1)
     axis_2 = _axis("index_2", index_2)
     try:
@@ -213,10 +175,6 @@ def bilinear(index_1, index_2, values, x, y):
 
 
 def within_bound(library_sigma, reference, bound_pct, bound_ps):
-    """Error of the library sigma against the reference and whether it is within the bound.
-
-    The limit is the larger of bound_pct percent of the reference and bound_ps.
-    """
     library_sigma = _positive("library sigma", library_sigma)
     reference = _positive("reference sigma", reference)
     bound_pct = _non_negative("bound_pct", bound_pct)
@@ -232,7 +190,6 @@ def within_bound(library_sigma, reference, bound_pct, bound_ps):
 
 
 def worst(rows, key):
-    """The row whose `key` has the largest magnitude (the first of equal ones)."""
     rows = list(rows)
     if not rows:
         raise StatsError(f"no rows to find the worst {key} in")

@@ -1,0 +1,18 @@
+* rc step over a long transient
+vin in 0 pwl(0 0 100p 0 120p 0.7)
+r1 in out 1k
+c1 out 0 20f
+
+.tran 1p 10n 0 1p uic
+
+.meas tran level_high find v(out) at=9n
+
+.control
+stop after 50
+run
+set numdgt=12
+let vestat_end = time[length(time)-1]
+print vestat_end
+quit 0
+.endc
+.end

@@ -1,0 +1,299 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from vestat import cells, netlist
+from vestat.cells import Arc, CellError, Combinational, FlipFlopRising, Levels, read_cell_list
+from vestat.errors import VestatError
+
+KIT_NETLIST = Path(os.path.expandvars("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"))
+CHARACTERISATION = {"stimulus_slew_ps": 20.0, "leakage_stop_us": 20.0, "leakage_max_step_ns": 20.0}
+LEVELS = Levels(0.7, 50.0, 10.0, 90.0, 20.0, 20e6, 20e3)
+SETUP_PS = 150.0
+
+
+@pytest.fixture(scope="module")
+def flat():
+    assert KIT_NETLIST.is_file(), f"kit netlist {KIT_NETLIST} is missing"
+    subckts = netlist.read_subckts(KIT_NETLIST)
+    names = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+    return {name: netlist.flatten_cell(subckts, name) for name in names}
+
+
+def write_list(tmp_path, text):
+    path = tmp_path / "cells.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_cell_list(tmp_path):
+    path = write_list(tmp_path, "\n".join([
+        "# cell class function",
+        "INVx1_ASAP7_75t_R combinational Y=!A",
+        "",
+        "NAND2xp5_ASAP7_75t_R   combinational   Y=!(A&B)   # two inputs",
+        "DFFHQNx1_ASAP7_75t_R flip_flop_rising",
+    ]))
+    assert read_cell_list(path) == [
+        ("INVx1_ASAP7_75t_R", "combinational", "Y=!A"),
+        ("NAND2xp5_ASAP7_75t_R", "combinational", "Y=!(A&B)"),
+        ("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", ""),
+    ]
+
+
+def test_cell_list_unknown_class(tmp_path):
+    path = write_list(tmp_path, "INVx1_ASAP7_75t_R combinational Y=!A\nINVx2_ASAP7_75t_R nokit_class Y=!A\n")
+    with pytest.raises(CellError, match=r"cells.txt:2: unknown cell class 'nokit_class'"):
+        read_cell_list(path)
+
+
+def test_cell_list_duplicate(tmp_path):
+    path = write_list(tmp_path, "INVx1_ASAP7_75t_R combinational Y=!A\nINVx1_ASAP7_75t_R combinational Y=!A\n")
+    with pytest.raises(CellError, match="cells.txt: a cell is listed twice"):
+        read_cell_list(path)
+
+
+@pytest.mark.parametrize("line", [
+    "INVx1_ASAP7_75t_R",
+    "INVx1_ASAP7_75t_R combinational Y=!A extra",
+    "NAND2xp5_ASAP7_75t_R combinational Y=!(A & B)",
+])
+def test_cell_list_word_count(tmp_path, line):
+    path = write_list(tmp_path, "BUFx2_ASAP7_75t_R combinational Y=A\n" + line + "\n")
+    with pytest.raises(CellError, match=r"cells.txt:2: expected 'CELL CLASS \[OUTPUT=FUNCTION\]'"):
+        read_cell_list(path)
+
+
+@pytest.mark.parametrize("text", ["", "# no cells\n\n   \n"])
+def test_cell_list_empty(tmp_path, text):
+    with pytest.raises(CellError, match="cells.txt: the cell list is empty"):
+        read_cell_list(write_list(tmp_path, text))
+
+
+def test_cell_list_missing(tmp_path):
+    with pytest.raises(CellError, match="nokit.txt: no such cell list"):
+        read_cell_list(tmp_path / "nokit.txt")
+
+
+@pytest.mark.parametrize("name, spec, arcs", [
+    ("INVx1_ASAP7_75t_R", "Y=!A", [Arc("A", "Y", "combinational", "negative_unate", {})]),
+    ("BUFx2_ASAP7_75t_R", "Y=A", [Arc("A", "Y", "combinational", "positive_unate", {})]),
+    ("NAND2xp5_ASAP7_75t_R", "Y=!(A&B)", [Arc("A", "Y", "combinational", "negative_unate", {"B": 1}),
+                                          Arc("B", "Y", "combinational", "negative_unate", {"A": 1})]),
+])
+def test_combinational_build(flat, name, spec, arcs):
+    cell = cells.build_cell((name, "combinational", spec), flat[name])
+    assert cell.name == name
+    assert cell.arcs == arcs
+    assert cell.inputs == [arc.related for arc in arcs]
+    assert cell.outputs == ["Y"]
+    assert cell.functions == {"Y": spec.split("=", 1)[1]}
+    assert cell.signal_ports == cell.inputs + ["Y"]
+    assert cell.devices == flat[name].devices
+
+
+@pytest.mark.parametrize("name, spec, message", [
+    ("INVx1_ASAP7_75t_R", "Z=!A", "INVx1_ASAP7_75t_R: output Z is not a port of the cell"),
+    ("INVx1_ASAP7_75t_R", "VDD=!A", "INVx1_ASAP7_75t_R: output VDD is not a port of the cell"),
+    ("INVx1_ASAP7_75t_R", "Y=!B", r"INVx1_ASAP7_75t_R: function !B names \['B'\], which are not inputs"),
+    ("INVx1_ASAP7_75t_R", "Y=!Y", r"INVx1_ASAP7_75t_R: function !Y names \['Y'\], which are not inputs"),
+    ("NAND2xp5_ASAP7_75t_R", "Y=!B", "NAND2xp5_ASAP7_75t_R: output Y does not depend on A"),
+    ("NAND2xp5_ASAP7_75t_R", "!(A&B)", "NAND2xp5_ASAP7_75t_R: a combinational cell needs OUTPUT=FUNCTION"),
+    ("BUFx2_ASAP7_75t_R", "", "BUFx2_ASAP7_75t_R: a combinational cell needs OUTPUT=FUNCTION"),
+])
+def test_combinational_build_fails(flat, name, spec, message):
+    with pytest.raises(CellError, match=message):
+        cells.build_cell((name, "combinational", spec), flat[name])
+
+
+def test_combinational_several_side_states():
+    with pytest.raises(CellError, match="XOR: arc A to Y has 2 side states"):
+        Combinational().build("XOR", ["VSS", "VDD", "A", "B", "Y"], [], "Y=A^B")
+
+
+def test_combinational_garbled_function(flat):
+    with pytest.raises(VestatError, match="function '!\\(A' ends early"):
+        cells.build_cell(("INVx1_ASAP7_75t_R", "combinational", "Y=!(A"), flat["INVx1_ASAP7_75t_R"])
+
+
+def test_flip_flop_build(flat):
+    cell = cells.build_cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", ""), flat["DFFHQNx1_ASAP7_75t_R"])
+    assert cell.arcs == [Arc("CLK", "QN", "rising_edge", "non_unate")]
+    assert cell.inputs == ["CLK", "D"]
+    assert cell.outputs == ["QN"]
+    assert cell.clock == "CLK"
+
+
+def test_flip_flop_takes_no_function(flat):
+    with pytest.raises(CellError, match="DFFHQNx1_ASAP7_75t_R: the flip_flop_rising class takes no function"):
+        cells.build_cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", "QN=!D"), flat["DFFHQNx1_ASAP7_75t_R"])
+
+
+def test_flip_flop_needs_ports():
+    with pytest.raises(CellError, match="LATCH: flip_flop_rising needs port QN"):
+        FlipFlopRising().build("LATCH", ["VSS", "VDD", "CLK", "D", "Q"], [], "")
+
+
+def parse_pwl(source):
+    match = re.fullmatch(r"v\w+ (\w+) 0 pwl\((.*)\)", source)
+    assert match, source
+    words = match.group(2).split()
+    assert len(words) % 2 == 0, source
+    points = []
+    for time, volts in zip(words[::2], words[1::2]):
+        assert time.endswith("p"), source
+        points.append((float(time[:-1]), float(volts)))
+    assert all(a[0] <= b[0] for a, b in zip(points, points[1:])), source
+    return match.group(1), points
+
+
+def value_at(points, time):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1 and t1 > t0:
+            return v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    raise AssertionError(f"time {time} ps is outside the waveform")
+
+
+def crossings(points, level, direction):
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if direction == "rise" and v0 < level <= v1 or direction == "fall" and v0 > level >= v1:
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
+
+
+def ramps(points):
+    return [(t0, t1, v1 > v0) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def parse_measures(measures):
+    parsed = {}
+    for line in measures:
+        words = line.split()
+        assert words[:2] == [".meas", "tran"], line
+        parsed[words[2]] = line
+    return parsed
+
+
+def word_value(line, key, occurrence=0):
+    values = re.findall(rf"\b{key}=(\S+)", line)
+    assert len(values) > occurrence, line
+    return float(values[occurrence].rstrip("p"))
+
+
+@pytest.fixture
+def flip_flop(flat):
+    return cells.build_cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", ""), flat["DFFHQNx1_ASAP7_75t_R"])
+
+
+POINTS = [(5.0, 0.5), (20.0, 2.88), (56.5685, 8.14587), (226.274, 32.5835)]
+
+
+def flip_flop_waves(cell, slew, load):
+    stimulus = cell.kind.edge(cell, cell.arcs[0], LEVELS, slew, load)
+    waves = dict(parse_pwl(source) for source in stimulus.sources)
+    assert sorted(waves) == ["clk", "d"]
+    clock_edges = crossings(waves["clk"], LEVELS.delay, "rise")
+    assert len(clock_edges) == 3, "a write edge and two measured edges"
+    return stimulus, waves, clock_edges
+
+
+@pytest.mark.parametrize("slew, load", POINTS)
+def test_flip_flop_edge_triggers(flip_flop, slew, load):
+    stimulus, waves, clock_edges = flip_flop_waves(flip_flop, slew, load)
+    measures = parse_measures(stimulus.measures)
+    assert sorted(measures) == sorted(stimulus.expected)
+    rising = [(t0, t1) for t0, t1, up in ramps(waves["clk"]) if up]
+
+    for name, edge in (("cell_fall", 1), ("cell_rise", 2)):
+        line = measures[name]
+        assert re.search(r"trig v\(clk\) val=\S+ td=\S+ rise=1 targ v\(qn\)", line), line
+        threshold = word_value(line, "val")
+        start = word_value(line, "td")
+        assert threshold == pytest.approx(LEVELS.delay)
+        trigger = next(t for t in crossings(waves["clk"], threshold, "rise") if t >= start)
+        assert trigger == pytest.approx(clock_edges[edge], abs=1e-3)
+        assert rising[edge][0] == pytest.approx(start, abs=1e-3)
+        assert rising[edge][1] - rising[edge][0] == pytest.approx(slew / 0.8, abs=1e-3)
+
+    # output edges follow the captured data
+    assert "fall=1" in measures["cell_fall"].split("targ")[1]
+    assert "rise=1" in measures["cell_rise"].split("targ")[1]
+
+
+@pytest.mark.parametrize("slew, load", POINTS)
+def test_flip_flop_levels_before_edges(flip_flop, slew, load):
+    stimulus, waves, clock_edges = flip_flop_waves(flip_flop, slew, load)
+    measures = parse_measures(stimulus.measures)
+    assert stimulus.levels == {"level_fall": "high", "level_rise": "low"}
+
+    # data captured by each clock edge sets qn to its inverse
+    captured = [value_at(waves["d"], time) for time in clock_edges]
+    assert captured == [0.0, LEVELS.vdd, 0.0]
+    for name, edge in (("level_fall", 1), ("level_rise", 2)):
+        at = word_value(measures[name], "at")
+        assert clock_edges[edge - 1] < at < clock_edges[edge]
+        state = "high" if captured[edge - 1] == 0.0 else "low"
+        assert stimulus.levels[name] == state
+
+
+@pytest.mark.parametrize("slew, load", POINTS)
+@pytest.mark.parametrize("edge", [1, 2])
+def test_flip_flop_data_setup(flip_flop, slew, load, edge):
+    stimulus, waves, clock_edges = flip_flop_waves(flip_flop, slew, load)
+    clock_rises = [t0 for t0, t1, up in ramps(waves["clk"]) if up]
+    data_ramps = ramps(waves["d"])
+    assert len(data_ramps) == 2
+
+    # clock low through every data ramp
+    for t0, t1, _ in data_ramps:
+        assert value_at(waves["clk"], t0) == 0.0 and value_at(waves["clk"], t1) == 0.0
+        assert all(volts == 0.0 for time, volts in waves["clk"] if t0 <= time <= t1)
+
+    t0, t1, _ = data_ramps[edge - 1]
+    assert clock_rises[edge - 1] < t0
+    assert clock_rises[edge] - t1 >= SETUP_PS - 1e-3
+
+
+@pytest.mark.parametrize("slew", [5.0, 20.0, 226.274])
+def test_ramp(slew):
+    assert LEVELS.ramp(slew) == pytest.approx(slew / 0.8, rel=1e-12)
+
+
+def test_levels():
+    assert LEVELS.delay == pytest.approx(0.35)
+    assert LEVELS.slew_low == pytest.approx(0.07)
+    assert LEVELS.slew_high == pytest.approx(0.63)
+
+
+def header(**changes):
+    values = {"nom_voltage": 0.7, "slew_derate_from_library": 1.0}
+    for edge in ("rise", "fall"):
+        values[f"input_threshold_pct_{edge}"] = 50.0
+        values[f"output_threshold_pct_{edge}"] = 50.0
+        values[f"slew_lower_threshold_pct_{edge}"] = 10.0
+        values[f"slew_upper_threshold_pct_{edge}"] = 90.0
+    values.update(changes)
+    return values
+
+
+def test_levels_from_header():
+    assert Levels.from_header(header(), CHARACTERISATION) == LEVELS
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"input_threshold_pct_rise": 49.0}, "different input and output thresholds"),
+    ({"output_threshold_pct_fall": 51.0}, "different input and output thresholds"),
+    ({"slew_lower_threshold_pct_fall": 20.0}, "different slew thresholds for rise and fall"),
+    ({"slew_upper_threshold_pct_rise": 80.0}, "different slew thresholds for rise and fall"),
+    ({"slew_derate_from_library": 0.5}, "a slew derate other than 1"),
+])
+def test_levels_from_header_fails(changes, message):
+    with pytest.raises(CellError, match=message):
+        Levels.from_header(header(**changes), CHARACTERISATION)
+
+
+def test_errors_are_vestat_errors():
+    assert issubclass(CellError, VestatError)

@@ -1,0 +1,290 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from vestat import ngspice
+from vestat.decks import Deck
+from vestat.errors import VestatError
+from vestat.ngspice import RunError, Runner, parse_output
+
+KIT_OSDI = Path(os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"))
+DECKS = Path(__file__).resolve().parent / "cases" / "decks"
+VDD = 0.7
+END = "vestat_end = 4.000000000000e-10\n"
+
+
+def deck(name, expected, levels=None, text=None):
+    if text is None:
+        text = (DECKS / f"{name}.sp").read_text()
+    return Deck(name, text, expected, levels or {}, VDD)
+
+
+def good_deck(levels=None):
+    return deck("rc_good", ["delay", "level_high", "level_low"],
+                {"level_high": "high", "level_low": "low"} if levels is None else levels)
+
+
+@pytest.fixture
+def runner(tmp_path):
+    assert KIT_OSDI.is_file(), f"kit OSDI file {KIT_OSDI} is missing"
+    return Runner(tmp_path / "build", KIT_OSDI, workers=2)
+
+
+def test_version(runner):
+    assert runner.version == "ngspice-45"
+
+
+def test_executable_missing(tmp_path):
+    with pytest.raises(RunError, match="nokit_ngspice is not on PATH"):
+        Runner(tmp_path / "build", KIT_OSDI, executable="nokit_ngspice")
+
+
+def test_good_deck(runner):
+    measures = runner.run([good_deck()])[0]
+    assert sorted(measures) == ["delay", "level_high", "level_low"]
+    assert 0 < measures["delay"] < 60e-12
+    assert measures["level_high"] > 0.9 * VDD
+    assert measures["level_low"] < 0.1 * VDD
+    assert runner.counts == {"cached": 0, "simulated": 1}
+
+
+def test_second_run_from_cache(runner, tmp_path):
+    first = runner.run([good_deck()])
+    second = runner.run([good_deck()])
+    assert second == first
+    assert runner.counts == {"cached": 1, "simulated": 1}
+
+    fresh = Runner(tmp_path / "build", KIT_OSDI)
+    assert fresh.run([good_deck()]) == first
+    assert fresh.counts == {"cached": 1, "simulated": 0}
+
+
+def test_runaway_deck(runner):
+    with pytest.raises(RunError, match=r"deck rc_runaway: the transient ended at 1\.073e-10 s before its stop time 4e-10 s"):
+        runner.run([deck("rc_runaway", ["level_high"])])
+    assert runner.counts == {"cached": 0, "simulated": 0}
+
+
+def test_undefined_model_deck(runner):
+    with pytest.raises(RunError, match="deck rc_undefined_model: ngspice exited with status 1"):
+        runner.run([deck("rc_undefined_model", ["level_high"])])
+    failed = runner.failed_dir
+    assert (failed / "rc_undefined_model.sp").read_text() == (DECKS / "rc_undefined_model.sp").read_text()
+    assert "could not find a valid modelname" in (failed / "rc_undefined_model.out").read_text()
+
+
+def test_stop_count_deck(runner):
+    with pytest.raises(RunError, match="deck rc_stop: the run hit its stop count of time points"):
+        runner.run([deck("rc_stop", ["level_high"])])
+
+
+def test_absent_measure_deck(runner):
+    with pytest.raises(RunError, match=r"deck rc_absent: measure delay is absent \(Error: measure +delay +trig\(TARG\)"):
+        runner.run([deck("rc_absent", ["delay", "level_high"])])
+
+
+def test_measure_printed_twice_deck(runner):
+    with pytest.raises(RunError, match="deck rc_twice: measure level_high is printed twice"):
+        runner.run([deck("rc_twice", ["level_high"])])
+
+
+def test_wrong_level_deck(runner):
+    with pytest.raises(RunError, match="deck rc_good: level_high is 0.7 V where the state set before the edge "
+                                       "makes it low"):
+        runner.run([good_deck({"level_high": "low"})])
+
+
+def test_failure_is_not_cached(runner):
+    with pytest.raises(RunError):
+        runner.run([good_deck({"level_high": "low"})])
+    with pytest.raises(RunError):
+        runner.run([good_deck({"level_high": "low"})])
+    assert runner.counts == {"cached": 0, "simulated": 0}
+
+
+def test_parse_good_output():
+    output = "delay = 1.5e-11 targ= 1.2e-10\nlevel_high = 6.999994e-01\nlevel_low = 0\n" + END
+    assert parse_output(good_deck(), output) == {"delay": 1.5e-11, "level_high": 0.6999994, "level_low": 0.0}
+
+
+@pytest.mark.parametrize("word", ["failed", "0.7V7", "-"])
+def test_parse_measure_not_a_number(word):
+    with pytest.raises(RunError, match=f"deck rc_good: measure level_high is not a number \\('{word}'\\)"):
+        parse_output(good_deck({}), f"delay = 1e-11\nlevel_high = {word}\nlevel_low = 0\n" + END)
+
+
+@pytest.mark.parametrize("word", ["nan", "inf", "-inf"])
+def test_parse_measure_not_finite(word):
+    with pytest.raises(RunError, match=f"deck rc_good: measure delay is {word}"):
+        parse_output(good_deck({}), f"delay = {word}\nlevel_high = 0.7\nlevel_low = 0\n" + END)
+
+
+def test_parse_measure_absent():
+    with pytest.raises(RunError, match=r"deck rc_good: measure level_low is absent$"):
+        parse_output(good_deck({}), "delay = 1e-11\nlevel_high = 0.7\n" + END)
+
+
+def test_parse_measure_printed_twice():
+    with pytest.raises(RunError, match="deck rc_good: measure delay is printed twice"):
+        parse_output(good_deck({}), "delay = 1e-11\ndelay = 1e-11\nlevel_high = 0.7\nlevel_low = 0\n" + END)
+
+
+def test_parse_empty_output():
+    with pytest.raises(RunError, match=r"deck rc_good: ngspice ended without the end marker \(the run aborted\)"):
+        parse_output(good_deck(), "")
+
+
+def test_parse_end_before_stop_time():
+    with pytest.raises(RunError, match="deck rc_good: the transient ended at 3.99e-10 s before its stop time 4e-10 s"):
+        parse_output(good_deck(), "delay = 1e-11\nlevel_high = 0.7\nlevel_low = 0\nvestat_end = 3.99e-10\n")
+
+
+def test_parse_end_not_finite():
+    with pytest.raises(RunError, match="deck rc_good: the transient ended at nan s"):
+        parse_output(good_deck(), "delay = 1e-11\nlevel_high = 0.7\nlevel_low = 0\nvestat_end = nan\n")
+
+
+def test_parse_end_garbled():
+    with pytest.raises(RunError, match="deck rc_good"):
+        parse_output(good_deck(), "delay = 1e-11\nlevel_high = 0.7\nlevel_low = 0\nvestat_end = 4e-10s\n")
+
+
+def test_parse_deck_without_tran():
+    text = (DECKS / "rc_good.sp").read_text().replace(".tran 1p 400p 0 1p uic", "")
+    with pytest.raises(RunError, match="deck rc_good: the deck has no .tran line"):
+        parse_output(deck("rc_good", ["level_high"], text=text), "level_high = 0.7\n" + END)
+
+
+@pytest.mark.parametrize("level, value, passes", [
+    ("high", 0.6301, True),
+    ("high", 0.6299, False),
+    ("low", 0.0699, True),
+    ("low", 0.0701, False),
+])
+def test_parse_level_limits(level, value, passes):
+    output = f"delay = 1e-11\nlevel_high = {value}\nlevel_low = 0\n" + END
+    checked = good_deck({"level_high": level})
+    if passes:
+        assert parse_output(checked, output)["level_high"] == value
+    else:
+        with pytest.raises(RunError, match=f"deck rc_good: level_high is {value} V where the state set before "
+                                           f"the edge makes it {level}"):
+            parse_output(checked, output)
+
+
+def test_parse_level_unknown_state():
+    with pytest.raises(RunError, match="deck rc_good"):
+        parse_output(good_deck({"level_high": "hi"}), "delay = 1e-11\nlevel_high = 0.1\nlevel_low = 0\n" + END)
+
+
+def test_parse_level_on_unexpected_measure():
+    checked = deck("rc_good", ["level_high"], {"level_low": "low"})
+    with pytest.raises(RunError, match="deck rc_good"):
+        parse_output(checked, "level_high = 0.7\n" + END)
+
+
+def test_parse_level_without_vdd():
+    checked = Deck("rc_good", (DECKS / "rc_good.sp").read_text(), ["level_high"], {"level_high": "high"})
+    with pytest.raises(RunError, match="deck rc_good"):
+        parse_output(checked, "level_high = 0.7\n" + END)
+
+
+def include_deck(path):
+    text = (DECKS / "rc_good.sp").read_text().replace("r1 in out 1k\n", f'.include "{path}"\n')
+    return deck("rc_included", ["delay", "level_high", "level_low"], text=text)
+
+
+def test_key_follows_included_content(runner, tmp_path):
+    included = tmp_path / "a" / "resistor.sp"
+    included.parent.mkdir()
+    included.write_text("r1 in out 1k\n")
+    key = runner.key(include_deck(included))
+
+    included.write_text("r1 in out 1.5k\n")
+    assert runner.key(include_deck(included)) != key
+
+
+def test_key_ignores_included_path(runner, tmp_path):
+    first = tmp_path / "a" / "resistor.sp"
+    second = tmp_path / "b" / "moved.sp"
+    for path in (first, second):
+        path.parent.mkdir()
+        path.write_text("r1 in out 1k\n")
+    assert runner.key(include_deck(first)) == runner.key(include_deck(second))
+
+
+def test_included_deck_runs(runner, tmp_path):
+    included = tmp_path / "resistor.sp"
+    included.write_text("r1 in out 1k\n")
+    assert runner.run([include_deck(included)]) == runner.run([good_deck()])
+
+
+def test_key_follows_same_size_rewrite(runner, tmp_path):
+    included = tmp_path / "resistor.sp"
+    included.write_text("r1 in out 1k\n")
+    stat = included.stat()
+    key = runner.key(include_deck(included))
+
+    included.write_text("r1 in out 2k\n")
+    os.utime(included, ns=(stat.st_atime_ns, stat.st_mtime_ns))
+    assert runner.key(include_deck(included)) != key
+
+
+def test_key_included_file_missing(runner, tmp_path):
+    with pytest.raises(RunError, match="nokit.sp: a file that the decks load is missing"):
+        runner.key(include_deck(tmp_path / "nokit.sp"))
+
+
+def test_key_follows_osdi_content(tmp_path):
+    osdi = tmp_path / "a" / "model.osdi"
+    osdi.parent.mkdir()
+    osdi.write_bytes(b"first model")
+    runner = Runner(tmp_path / "build", osdi)
+    key = runner.key(good_deck())
+
+    osdi.write_bytes(b"second model, longer")
+    assert runner.key(good_deck()) != key
+
+
+def test_key_ignores_osdi_path(tmp_path):
+    keys = []
+    for folder in ("a", "b"):
+        osdi = tmp_path / folder / "model.osdi"
+        osdi.parent.mkdir()
+        shutil.copyfile(KIT_OSDI, osdi)
+        keys.append(Runner(tmp_path / "build", osdi).key(good_deck()))
+    assert keys[0] == keys[1]
+
+
+def test_key_osdi_missing(tmp_path):
+    runner = Runner(tmp_path / "build", tmp_path / "nokit.osdi")
+    with pytest.raises(RunError, match="nokit.osdi: a file that the decks load is missing"):
+        runner.key(good_deck())
+
+
+def test_key_follows_version(runner):
+    key = runner.key(good_deck())
+    runner.version = "ngspice-44"
+    assert runner.key(good_deck()) != key
+
+
+def test_key_is_stable(runner, tmp_path):
+    other = Runner(tmp_path / "other", KIT_OSDI)
+    assert runner.key(good_deck()) == other.key(good_deck())
+
+
+@pytest.mark.parametrize("word, seconds", [("400p", 4e-10), ("1.5ns", 1.5e-9), ("2e-9", 2e-9), ("10u", 1e-5)])
+def test_spice_time(word, seconds):
+    assert ngspice.spice_time(word) == pytest.approx(seconds, rel=1e-12)
+
+
+@pytest.mark.parametrize("word, message", [("4x", "has an unknown unit"), ("p4", "is not a time"), ("", "is not a time")])
+def test_spice_time_garbled(word, message):
+    with pytest.raises(RunError, match=message):
+        ngspice.spice_time(word)
+
+
+def test_errors_are_vestat_errors():
+    assert issubclass(RunError, VestatError)

@@ -1,0 +1,37 @@
+# vestat
+
+vestat characterises ASAP7 standard cells for statistical timing. It runs the kit's own transistor netlists in ngspice 45 with the kit's BSIM-CMG models, fits a mean table and a sensitivity sigma table for every delay and transition arc, and writes Liberty files whose timing groups carry the Liberty Variation Format tables `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition` and `ocv_sigma_fall_transition`. OpenSTA reads them in its `normal` statistical mode and Yosys reads them for mapping. The sigma tables are then checked against a Monte Carlo run at table points that the fit never saw.
+
+The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its figures and the runs that made them are in `doc/method.rst`.
+
+## Use
+
+On a fresh machine with the tools below, from the project's root:
+
+| Command | Job |
+|---|---|
+| `make lib` | installs the Python environment in `.venv` and merges the committed cell libraries into `lib/merged/vestat_asap7_RVT_TT.lib` |
+| `make test` | the unit tests, a fresh characterisation of the CI sample cells, the Monte Carlo at the CI points, the sigma check and sign-off |
+
+`make test` is the command that `.ci/run` calls. Characterising a cell again is an explicit step, `make cell CELL=DFFHQNx1_ASAP7_75t_R`, which writes `lib/DFFHQNx1_ASAP7_75t_R.lib` and resumes from the run cache in `build/cache/`.
+
+| Command | Job |
+|---|---|
+| `vestat char --cells cells/comb_r.txt --out lib` | characterise the listed cells and write one Liberty file a cell |
+| `vestat mc --cells cells/ci_sample.txt --points middle last --out build/mc/points.csv` | Monte Carlo at the unseen points of `config/local.toml` |
+| `vestat check sigma --results build/mc/points.csv --lib lib` | library sigma against the Monte Carlo reference, with the bound of `config/local.toml` |
+| `vestat rss --means 0.1 0.1 0.1 0.1 --sigmas 0.01 0.01 0.01 0.01 --nsigma 3 --flat 1.10` | path mean, path sigma, statistical late and flat late of a list of stages |
+| `vestat merge lib/*.lib --out lib/merged/vestat_asap7_RVT_TT.lib` | merge per-cell files under one header |
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with OSDI | every simulation |
+| the ASAP7 kit in `$PDK_ROOT/asap7` | netlists, `7nm_TT.pm` and `bsimcmg.osdi` |
+| OpenROAD flow scripts in `$FLOW_HOME` | the shipped Liberty header (units, thresholds, templates) and the LEF cell areas |
+| `sta` (OpenSTA 3.1.0) and `yosys` | reading the written library |
+| `signoff` | the project's sign-off, run by `make test` as `signoff run signoff/vestat.toml` |
+| Python 3.11 | the package and its tests (numpy, scipy, pandas, matplotlib, liberty-parser, pytest) |
+
+`signoff` is a tool that the project needs and does not contain. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every figure not yet met and every part of the plan not yet built.
