@@ -11,7 +11,7 @@ MERGED := lib/merged/vestat_asap7_RVT_TT.lib
 CELL_LIBS := $(sort $(wildcard lib/*.lib))
 CI_MC := build/mc/ci.csv
 
-.PHONY: all venv lib cell sample mc-ci check-sigma unit signoff test clean
+.PHONY: all venv lib cell sample mc-ci mc-report check-sigma unit signoff test clean
 
 all: lib
 
@@ -39,6 +39,10 @@ $(CI_MC): $(VENV)/.installed
 	$(VESTAT) mc --cells cells/ci_sample.txt cells/seq_r.txt --points middle --out $@ --workers $(WORKERS)
 
 mc-ci: $(CI_MC)
+
+mc-report: $(VENV)/.installed
+	$(VESTAT) mc --cells $(CELL_LISTS) --points middle last --out build/mc/points.csv --workers $(WORKERS)
+	$(VESTAT) check sigma --results build/mc/points.csv --lib lib --out reports/mc_unseen.csv --report reports/mc_unseen.md
 
 check-sigma: $(VENV)/.installed
 	$(VESTAT) check sigma --results $(CI_MC) --lib build/sample lib --out build/mc/ci_checked.csv

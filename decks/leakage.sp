@@ -1,7 +1,7 @@
 * {title}
 .include "{models}"
 .include "{cells}"
-.options noinit method={method}
+.options noinit method={method} klu
 .temp {temperature}
 
 vdd vdd 0 {supply}
@@ -9,8 +9,9 @@ vss vss 0 0
 {sources}
 
 xdut {ports} {cell} {parameters}
+{initial}
 
-.tran {step} {stop} 0 {max_step} uic
+.tran {step} {stop} 0 {max_step}
 
 {measures}
 

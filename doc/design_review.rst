@@ -85,3 +85,37 @@ Findings of the first review
      - medium
      - A 0.3 ps constraint bound and a ``df/dt`` span set from the measured run-to-run noise.
      - Not built yet, ``plan:constraints:DFFHQNx1_ASAP7_75t_R``.
+
+Cases of the second review
+--------------------------
+
+Each case that held for the plan is entered here with the run or reasoning that showed it. The probes of cases 2 and 5 ran DFFHQNx1 in ngspice with 20 ps clock and data slews and a 2.88 fF load on QN, on the project's flat netlist and deck form (305 runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - Case
+     - What showed it
+     - Resolution
+   * - 1
+     - The path gate tests vestat's slew-aware RSS and only reports OpenSTA's own statistical sigma, so OpenSTA can be 24% low on a four-stage path while CI stays green.
+     - Worked from the plan's arithmetic. Four stages of 2 ps delay sigma, 4 ps transition sigma and a 0.2 ps/ps slope give 4.0 ps in OpenSTA against 5.25 ps slew-aware. The first review's probe of four INVx1 stages gave 2.24 ps against a Monte Carlo 2.88 ps.
+     - Not built yet. The rule stands in ``plan:paths:opensta_sigma_gate``: the path sigma bound applies to OpenSTA's statistical sigma against the Monte Carlo, and the slew-aware RSS is a diagnostic beside it.
+   * - 2
+     - Constraint sigma from ``df/dv`` over ``df/dt`` fails where the criterion jumps between pass and fail.
+     - At the hold solved by bisection the criterion is a step. Each of the three devices that move the hold most flips the outcome at plus or minus one sigma, so the predicted shift equals the offset step of the ``df/dt`` pair (1.000 ps) whatever the device does. Re-bisecting each device's shifted hold gave 0.669 to 0.762 ps, so the prediction was 31% to 50% high, and for a device that never flips it had the wrong sign.
+     - Not built yet. The rule stands in ``plan:constraints:sigma_by_resolve``: the constraint sigma re-solves the offset at plus and minus one sigma of each device with a short bisection around the nominal offset and takes half the difference.
+   * - 3
+     - CI does not test the committed sigma tables of the sequential cells, and a miss at an unseen point in the release run fails nothing in CI.
+     - Read from the plan. Sign-off does not judge sigma, and the sample views are compared only with committed sample views.
+     - Fixed for the cells built so far: the committed Monte Carlo results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and ``make check-sigma`` applies the bound to them against ``lib/`` in CI and fails when a table changed after its Monte Carlo. The sample views on the release grid are not built yet, ``plan:sample_view:release_grid``.
+   * - 4
+     - The run cache ignored the netlist, models and simulator, so a corrected netlist returned the old tables.
+     - Read from the plan, whose key was the deck text alone.
+     - Fixed. The key covers the deck text with each included file replaced by the digest of its content, the ``.spiceinit`` with the OSDI binary's digest, and the ngspice version (``tests/test_ngspice.py``).
+   * - 5
+     - The flip-flop hold criterion puts no limit on clock-to-output delay, so bisection places the hold next to metastability.
+     - With D falling at an offset h after the capturing clock edge, QN either never crosses 50% or falls and stays low with an excursion of 1.5 mV, far under the 70 mV limit. Between h = 9.1045 ps and about 11.8 ps the value survives while the delay is more than 10% over its 66.94 ps reference, up to 199 ps. A bisection to 0.05 ps solved h = 9.14 ps, where the delay is 120.6 ps, 1.80 times the reference.
+     - Not built yet. The rule stands in ``plan:constraints:hold_delay_limit``: hold also requires the clock-to-output delay with the output switching to stay within 10% of its value with ample hold, and latches take the data-to-output equivalent.

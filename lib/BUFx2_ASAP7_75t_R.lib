@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit c0f7d2a with uncommitted changes on 2026-12-19 21:39 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit c0f7d2a with uncommitted changes on 2026-12-19 21:39 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit b7c653d with uncommitted changes on 2026-12-19 22:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit b7c653d with uncommitted changes on 2026-12-19 22:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -84,24 +84,24 @@ library (vestat_asap7_RVT_TT) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 106.253;
+    cell_leakage_power : 95.4614;
     leakage_power () {
       when : "!A";
-      value : 116.816;
+      value : 95.1019;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 95.6905;
+      value : 95.821;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.531586;
-      rise_capacitance : 0.531586;
-      fall_capacitance : 0.531446;
+      capacitance : 0.531201;
+      rise_capacitance : 0.531201;
+      fall_capacitance : 0.531114;
     }
     pin (Y) {
       direction : output;
@@ -117,52 +117,52 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.6985, 17.7102, 21.1511, 27.3526, 39.2404, 62.7421, 109.611", \
-            "17.1944, 19.2009, 22.6319, 28.837, 40.7294, 64.2361, 111.106", \
-            "20.2273, 22.2193, 25.6421, 31.848, 43.7543, 67.272, 114.149", \
-            "25.9618, 27.9726, 31.3928, 37.5998, 49.5166, 73.054, 119.946", \
-            "34.4364, 36.6041, 40.1677, 46.4652, 58.4263, 81.9472, 128.839", \
-            "46.1619, 48.6396, 52.4744, 58.8946, 70.8505, 94.4326, 141.313", \
-            "61.7719, 64.7729, 69.2165, 76.0442, 88.0389, 111.482, 158.359" \
+            "15.6529, 17.667, 21.105, 27.298, 39.1801, 62.6793, 109.548", \
+            "17.1814, 19.1903, 22.6175, 28.814, 40.7017, 64.2063, 111.076", \
+            "20.2424, 22.235, 25.6546, 31.8534, 43.7554, 67.2716, 114.148", \
+            "25.9687, 27.9814, 31.4052, 37.6063, 49.5179, 73.053, 119.944", \
+            "34.4417, 36.6159, 40.1847, 46.4796, 58.4359, 81.9542, 128.845", \
+            "46.1657, 48.6432, 52.4842, 58.9073, 70.8592, 94.439, 141.318", \
+            "61.7736, 64.7728, 69.2202, 76.0526, 88.0469, 111.487, 158.363" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.97565, 10.9862, 17.0825, 29.5424, 54.9301, 106.242, 209.276", \
-            "7.92769, 10.9825, 17.0576, 29.5468, 54.9342, 106.242, 209.275", \
-            "7.98902, 11.0216, 17.1042, 29.5518, 54.9308, 106.241, 209.276", \
-            "8.46365, 11.4065, 17.3564, 29.687, 54.9834, 106.252, 209.275", \
-            "9.9802, 12.7906, 18.5119, 30.4879, 55.4372, 106.456, 209.312", \
-            "12.6972, 15.3776, 20.6423, 32.0142, 56.4262, 106.957, 209.6", \
-            "16.8529, 19.6766, 24.6799, 35.1205, 58.3391, 107.981, 210.075" \
+            "8.06992, 11.0457, 17.1165, 29.553, 54.9288, 106.239, 209.276", \
+            "8.02861, 11.0493, 17.0926, 29.5567, 54.9307, 106.237, 209.275", \
+            "8.06943, 11.0766, 17.1315, 29.5587, 54.9264, 106.237, 209.275", \
+            "8.52904, 11.4749, 17.398, 29.7061, 54.9856, 106.248, 209.275", \
+            "10.1554, 12.865, 18.5714, 30.5185, 55.4468, 106.454, 209.311", \
+            "12.797, 15.443, 20.6921, 32.0491, 56.4441, 106.959, 209.599", \
+            "16.914, 19.731, 24.7222, 35.1517, 58.3586, 107.989, 210.074" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "17.09, 19.0558, 22.2676, 27.7715, 37.9326, 57.7493, 97.1736", \
-            "18.5973, 20.557, 23.7666, 29.2749, 39.4383, 59.2572, 98.6815", \
-            "21.7001, 23.6501, 26.8546, 32.3679, 42.5416, 62.368, 101.797", \
-            "27.849, 29.7985, 33.0069, 38.5306, 48.7223, 68.5637, 108.004", \
-            "37.3958, 39.5527, 42.9832, 48.6976, 58.9685, 78.7931, 118.222", \
-            "50.5422, 53.0142, 56.8344, 62.8933, 73.38, 93.3233, 132.728", \
-            "68.081, 71.007, 75.4508, 82.1607, 93.0569, 113.028, 152.428" \
+            "17.0332, 18.9999, 22.2115, 27.7116, 37.8683, 57.6828, 97.1067", \
+            "18.571, 20.5315, 23.7411, 29.2465, 39.4058, 59.2227, 98.6466", \
+            "21.6986, 23.6494, 26.8542, 32.3649, 42.5346, 62.3592, 101.788", \
+            "27.8486, 29.8033, 33.0143, 38.5359, 48.723, 68.5621, 108.002", \
+            "37.3989, 39.5574, 42.9921, 48.7091, 58.9775, 78.7998, 118.228", \
+            "50.5438, 53.0155, 56.838, 62.901, 73.3881, 93.3289, 132.732", \
+            "68.0829, 71.0076, 75.4515, 82.1641, 93.0632, 113.032, 152.432" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.60546, 10.0613, 14.8638, 24.5225, 44.1333, 83.9739, 164.385", \
-            "7.59133, 10.03, 14.8738, 24.5235, 44.1321, 83.9685, 164.386", \
-            "7.60687, 10.057, 14.8758, 24.5386, 44.1382, 83.9717, 164.387", \
-            "7.98898, 10.37, 15.0964, 24.6376, 44.1804, 83.9886, 164.388", \
-            "9.76182, 12.044, 16.5884, 25.7745, 44.8699, 84.3039, 164.449", \
-            "12.6384, 14.9662, 19.3047, 28.0539, 46.5615, 85.3206, 164.963", \
-            "17.0685, 19.4687, 23.759, 32.057, 49.5537, 87.2411, 165.983" \
+            "7.71067, 10.1423, 14.9184, 24.5425, 44.1372, 83.9722, 164.384", \
+            "7.68336, 10.1087, 14.9204, 24.5448, 44.1381, 83.967, 164.385", \
+            "7.69915, 10.1298, 14.9196, 24.559, 44.1423, 83.9695, 164.385", \
+            "8.09879, 10.4524, 15.1514, 24.6655, 44.1873, 83.9869, 164.386", \
+            "9.8596, 12.1268, 16.6563, 25.8094, 44.8859, 84.3067, 164.448", \
+            "12.7081, 15.0384, 19.3599, 28.0917, 46.5826, 85.3276, 164.963", \
+            "17.1262, 19.5278, 23.8038, 32.0911, 49.5756, 87.2519, 165.985" \
           );
         }
         ocv_sigma_cell_rise (delay_template_7x7) {
@@ -170,13 +170,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.583777, 0.615325, 0.672598, 0.790851, 1.0696, 1.70192, 3.05352", \
-            "0.64999, 0.680566, 0.734034, 0.845657, 1.1093, 1.72731, 3.06786", \
-            "0.794304, 0.823254, 0.871506, 0.968142, 1.20533, 1.78989, 3.10375", \
-            "1.28376, 1.28548, 1.31042, 1.38057, 1.56094, 2.05331, 3.27044", \
-            "2.46773, 2.47335, 2.48567, 2.52262, 2.60904, 2.94269, 3.90803", \
-            "4.68551, 4.69638, 4.70849, 4.73019, 4.79105, 4.98943, 5.60868", \
-            "8.8006, 8.82043, 8.84756, 8.87183, 8.90055, 9.00458, 9.38424" \
+            "0.579676, 0.611493, 0.669119, 0.788236, 1.06712, 1.7003, 3.0524", \
+            "0.64668, 0.677718, 0.7314, 0.842996, 1.10737, 1.72574, 3.06678", \
+            "0.787946, 0.817566, 0.866644, 0.963335, 1.20184, 1.78729, 3.10187", \
+            "1.27677, 1.28509, 1.30865, 1.37799, 1.55832, 2.05137, 3.26922", \
+            "2.46753, 2.47306, 2.48549, 2.52198, 2.60865, 2.94243, 3.90805", \
+            "4.68592, 4.69619, 4.7082, 4.73017, 4.79052, 4.98934, 5.60853", \
+            "8.79943, 8.82112, 8.84711, 8.87165, 8.90117, 9.00432, 9.3842" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -184,13 +184,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.162228, 0.242704, 0.376187, 0.720585, 1.37039, 2.67962, 5.27947", \
-            "0.146169, 0.204152, 0.380254, 0.706076, 1.37742, 2.6831, 5.28046", \
-            "0.161798, 0.225003, 0.377005, 0.71663, 1.37465, 2.68113, 5.27937", \
-            "0.0787831, 0.159506, 0.345052, 0.697122, 1.37181, 2.68125, 5.28071", \
-            "0.0400308, 0.117781, 0.317865, 0.660459, 1.35, 2.67251, 5.27283", \
-            "0.13839, 0.117159, 0.237977, 0.597804, 1.30952, 2.65532, 5.27905", \
-            "0.325202, 0.313676, 0.302013, 0.495583, 1.2066, 2.61148, 5.27135" \
+            "0.166693, 0.246131, 0.375116, 0.721501, 1.36778, 2.6793, 5.27986", \
+            "0.142632, 0.20489, 0.375228, 0.705596, 1.37747, 2.68342, 5.28046", \
+            "0.167985, 0.223323, 0.376694, 0.714116, 1.37427, 2.68135, 5.27951", \
+            "0.0896394, 0.161838, 0.344516, 0.692719, 1.37077, 2.68132, 5.28088", \
+            "0.0474998, 0.11686, 0.320858, 0.654003, 1.34836, 2.67244, 5.27304", \
+            "0.123609, 0.11416, 0.234691, 0.594029, 1.30962, 2.65444, 5.27905", \
+            "0.312092, 0.316433, 0.296994, 0.500033, 1.20605, 2.61244, 5.27125" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -198,13 +198,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.698474, 0.735743, 0.794178, 0.890883, 1.08835, 1.5517, 2.59569", \
-            "0.760151, 0.797045, 0.853588, 0.946418, 1.13585, 1.58499, 2.61547", \
-            "0.894925, 0.930552, 0.982853, 1.06682, 1.23844, 1.66009, 2.66168", \
-            "1.28311, 1.30543, 1.34545, 1.41359, 1.55343, 1.91251, 2.83216", \
-            "2.45543, 2.46091, 2.47314, 2.50224, 2.56005, 2.80778, 3.521", \
-            "4.60289, 4.61348, 4.63065, 4.65449, 4.70474, 4.8506, 5.28683", \
-            "8.49059, 8.51392, 8.54661, 8.58751, 8.63195, 8.71603, 8.99025" \
+            "0.695295, 0.732405, 0.79107, 0.888108, 1.08583, 1.54993, 2.59446", \
+            "0.756936, 0.793876, 0.850582, 0.943725, 1.13342, 1.58311, 2.61412", \
+            "0.889352, 0.924757, 0.977106, 1.06134, 1.23335, 1.65585, 2.65837", \
+            "1.28587, 1.30712, 1.34552, 1.41332, 1.55321, 1.91244, 2.83219", \
+            "2.45523, 2.46072, 2.47298, 2.50126, 2.55955, 2.80735, 3.52065", \
+            "4.60263, 4.61324, 4.63039, 4.65426, 4.7045, 4.85041, 5.28667", \
+            "8.49043, 8.51376, 8.54639, 8.58725, 8.63177, 8.71595, 8.99006" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -212,13 +212,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.186549, 0.223784, 0.305666, 0.515916, 0.977932, 1.8945, 3.71505", \
-            "0.206394, 0.226515, 0.31408, 0.527276, 0.976753, 1.89245, 3.71521", \
-            "0.185695, 0.219536, 0.311757, 0.513714, 0.977035, 1.89292, 3.71571", \
-            "0.125215, 0.111064, 0.244915, 0.502974, 0.969695, 1.89174, 3.71549", \
-            "0.0364747, 0.0735889, 0.209246, 0.431917, 0.925023, 1.87051, 3.70667", \
-            "0.169518, 0.143808, 0.185636, 0.379496, 0.875784, 1.83499, 3.69392", \
-            "0.507709, 0.499409, 0.471595, 0.460987, 0.803513, 1.76726, 3.66425" \
+            "0.188424, 0.226443, 0.300824, 0.517584, 0.977055, 1.894, 3.71543", \
+            "0.20217, 0.221757, 0.314412, 0.522736, 0.976155, 1.89244, 3.71564", \
+            "0.18682, 0.217934, 0.310973, 0.512892, 0.976718, 1.89292, 3.71532", \
+            "0.104334, 0.10366, 0.246079, 0.500986, 0.968428, 1.89151, 3.71489", \
+            "0.0327772, 0.0720531, 0.206629, 0.431239, 0.923741, 1.8698, 3.70561", \
+            "0.165076, 0.151334, 0.186504, 0.377931, 0.875725, 1.8343, 3.69375", \
+            "0.507387, 0.498151, 0.47188, 0.461119, 0.803112, 1.76671, 3.66383" \
           );
         }
       }
@@ -229,26 +229,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.33231, 0.346445, 0.363221, 0.378364, 0.387274, 0.39218, 0.394468", \
-            "0.326851, 0.340025, 0.356305, 0.371657, 0.381415, 0.386721, 0.389222", \
-            "0.318243, 0.329321, 0.343949, 0.359763, 0.371593, 0.378603, 0.382019", \
-            "0.308797, 0.316922, 0.329225, 0.344326, 0.35827, 0.368037, 0.373494", \
-            "0.310642, 0.315342, 0.324229, 0.337125, 0.351624, 0.363844, 0.371847", \
-            "0.331598, 0.332, 0.336372, 0.345669, 0.358629, 0.371969, 0.382332", \
-            "0.391363, 0.385607, 0.383918, 0.387629, 0.396725, 0.408987, 0.420742" \
+            "0.332533, 0.346578, 0.363193, 0.377741, 0.386847, 0.39176, 0.394048", \
+            "0.326963, 0.340165, 0.356333, 0.371321, 0.381219, 0.386511, 0.388942", \
+            "0.319714, 0.33077, 0.34551, 0.361268, 0.373231, 0.380283, 0.383769", \
+            "0.307729, 0.315977, 0.328259, 0.343248, 0.357206, 0.366987, 0.372444", \
+            "0.311024, 0.315867, 0.324747, 0.33716, 0.351708, 0.363914, 0.371917", \
+            "0.331873, 0.332231, 0.336554, 0.345795, 0.358755, 0.371969, 0.382402", \
+            "0.391559, 0.385782, 0.384016, 0.387727, 0.396795, 0.409057, 0.420811" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.647221, 0.661176, 0.677177, 0.690655, 0.698709, 0.702986, 0.70483", \
-            "0.640764, 0.653966, 0.670087, 0.683597, 0.691965, 0.69649, 0.69886", \
-            "0.631932, 0.643529, 0.658377, 0.672505, 0.68266, 0.688435, 0.691392", \
-            "0.624322, 0.633032, 0.645985, 0.660596, 0.673084, 0.681327, 0.685964", \
-            "0.628253, 0.63296, 0.642557, 0.655927, 0.669633, 0.68036, 0.687155", \
-            "0.654821, 0.653566, 0.658076, 0.668046, 0.681029, 0.693291, 0.702266", \
-            "0.725596, 0.714443, 0.710813, 0.714873, 0.724625, 0.736555, 0.747008" \
+            "0.645114, 0.658889, 0.674642, 0.687883, 0.695849, 0.700105, 0.701958", \
+            "0.63986, 0.653072, 0.668889, 0.682185, 0.690499, 0.694991, 0.697327", \
+            "0.631598, 0.643097, 0.657825, 0.671837, 0.681943, 0.687705, 0.690671", \
+            "0.624483, 0.633073, 0.645875, 0.660362, 0.672774, 0.68098, 0.685599", \
+            "0.628686, 0.633265, 0.642695, 0.656043, 0.669709, 0.680408, 0.687191", \
+            "0.655075, 0.653805, 0.658257, 0.668168, 0.681094, 0.693318, 0.702279", \
+            "0.725766, 0.714627, 0.71097, 0.714979, 0.724692, 0.736587, 0.747022" \
           );
         }
       }

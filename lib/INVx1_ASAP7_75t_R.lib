@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit c0f7d2a with uncommitted changes on 2026-12-19 21:39 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit c0f7d2a with uncommitted changes on 2026-12-19 21:39 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit b7c653d with uncommitted changes on 2026-12-19 22:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit b7c653d with uncommitted changes on 2026-12-19 22:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -84,24 +84,24 @@ library (vestat_asap7_RVT_TT) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 36.5236;
+    cell_leakage_power : 36.4353;
     leakage_power () {
       when : "!A";
-      value : 35.3959;
+      value : 35.3336;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 37.6512;
+      value : 37.5369;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.615154;
-      rise_capacitance : 0.615154;
-      fall_capacitance : 0.615124;
+      capacitance : 0.614944;
+      rise_capacitance : 0.614817;
+      fall_capacitance : 0.614944;
     }
     pin (Y) {
       direction : output;
@@ -117,52 +117,52 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.73923, 9.75417, 15.6627, 27.3793, 50.7379, 97.4129, 190.729", \
-            "8.27654, 11.2968, 17.2336, 28.9768, 52.3573, 99.0446, 192.368", \
-            "11.2795, 14.4436, 20.3901, 32.1644, 55.5764, 102.286, 195.623", \
-            "15.6572, 20.1638, 26.7792, 38.5737, 62.0207, 108.763, 202.124", \
-            "21.6626, 28.2942, 37.8522, 51.447, 74.9424, 121.726, 215.123", \
-            "29.6399, 39.3381, 53.4272, 73.1759, 100.782, 147.676, 241.131", \
-            "40.1897, 53.9796, 74.4933, 103.608, 143.793, 199.445, 293.141" \
+            "6.67767, 9.68808, 15.5916, 27.3039, 50.6594, 97.3332, 190.649", \
+            "8.2496, 11.2656, 17.1976, 28.937, 52.3155, 99.0013, 192.325", \
+            "11.2726, 14.4335, 20.3756, 32.1465, 55.5566, 102.265, 195.601", \
+            "15.6503, 20.1604, 26.7764, 38.5672, 62.0121, 108.753, 202.113", \
+            "21.6576, 28.2908, 37.8507, 51.4465, 74.9395, 121.722, 215.118", \
+            "29.637, 39.3357, 53.4255, 73.1752, 100.782, 147.674, 241.129", \
+            "40.1881, 53.9782, 74.4921, 103.607, 143.793, 199.445, 293.14" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "8.88694, 15.2591, 28.0293, 53.5791, 104.682, 206.896, 411.325", \
-            "9.36561, 15.4112, 28.0244, 53.575, 104.683, 206.896, 411.325", \
-            "11.3187, 16.7887, 28.6506, 53.6001, 104.683, 206.896, 411.325", \
-            "16.2795, 21.1077, 31.7982, 55.2352, 104.845, 206.896, 411.325", \
-            "23.8837, 30.5331, 40.7603, 61.9221, 108.449, 207.342, 411.325", \
-            "35.2789, 44.9154, 59.0288, 80.0536, 122.197, 214.917, 412.356", \
-            "52.2311, 66.3471, 86.8744, 116.013, 158.654, 242.788, 427.878" \
+            "8.9022, 15.2665, 28.0314, 53.5785, 104.683, 206.897, 411.325", \
+            "9.39833, 15.4252, 28.024, 53.5761, 104.683, 206.896, 411.325", \
+            "11.3641, 16.8139, 28.6633, 53.6026, 104.683, 206.896, 411.325", \
+            "16.344, 21.1394, 31.8145, 55.2439, 104.847, 206.896, 411.325", \
+            "23.9333, 30.5701, 40.7804, 61.9316, 108.454, 207.343, 411.325", \
+            "35.3144, 44.9424, 59.0476, 80.0649, 122.202, 214.919, 412.356", \
+            "52.2569, 66.367, 86.8888, 116.023, 158.659, 242.79, 427.878" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.01818, 8.53645, 13.4939, 23.3369, 42.9728, 82.1812, 160.465", \
-            "7.51292, 10.06, 15.0432, 24.9073, 44.5581, 83.7759, 162.067", \
-            "10.2435, 13.1334, 18.143, 28.0358, 47.7104, 86.9449, 165.25", \
-            "14.0855, 18.2494, 24.3571, 34.3138, 54.0166, 93.2771, 171.605", \
-            "19.3487, 25.3944, 34.1853, 46.7378, 66.6529, 105.949, 184.315", \
-            "26.321, 35.0769, 47.878, 66.0076, 91.4842, 131.317, 209.744", \
-            "35.3052, 47.8388, 66.3625, 92.7758, 129.625, 180.962, 260.605" \
+            "5.95683, 8.47128, 13.4237, 23.2628, 42.8963, 82.1033, 160.387", \
+            "7.48366, 10.0278, 15.0079, 24.869, 44.5183, 83.7346, 162.026", \
+            "10.2278, 13.1217, 18.1279, 28.0183, 47.6915, 86.9247, 165.229", \
+            "14.0728, 18.2407, 24.353, 34.3071, 54.0082, 93.2676, 171.595", \
+            "19.3401, 25.3877, 34.1809, 46.7358, 66.6498, 105.945, 184.311", \
+            "26.3156, 35.0725, 47.8747, 66.0054, 91.4832, 131.316, 209.742", \
+            "35.3019, 47.8361, 66.3603, 92.7742, 129.624, 180.961, 260.604" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "6.9467, 11.8744, 21.8111, 41.7091, 81.5001, 161.082, 320.249", \
-            "7.46162, 12.1329, 21.8276, 41.7117, 81.4977, 161.08, 320.248", \
-            "9.49182, 13.6128, 22.6577, 41.8386, 81.499, 161.081, 320.248", \
-            "13.6921, 17.874, 25.9518, 43.7963, 81.9082, 161.081, 320.248", \
-            "20.2266, 25.8514, 34.7546, 50.8026, 86.1735, 162.078, 320.249", \
-            "30.6105, 38.4226, 50.2367, 68.3873, 100.532, 170.976, 322.455", \
-            "47.0057, 58.2191, 74.7299, 98.9986, 135.685, 200.042, 340.635" \
+            "6.98855, 11.8908, 21.8226, 41.7155, 81.5021, 161.083, 320.249", \
+            "7.53476, 12.1752, 21.8374, 41.7154, 81.5004, 161.081, 320.248", \
+            "9.54651, 13.6543, 22.6809, 41.8463, 81.5013, 161.081, 320.248", \
+            "13.7759, 17.9282, 25.9742, 43.8088, 81.9133, 161.082, 320.249", \
+            "20.2939, 25.8968, 34.787, 50.8156, 86.1801, 162.08, 320.249", \
+            "30.6525, 38.4569, 50.2623, 68.4036, 100.539, 170.98, 322.457", \
+            "47.0359, 58.2439, 74.749, 99.0117, 135.693, 200.046, 340.637" \
           );
         }
         ocv_sigma_cell_rise (delay_template_7x7) {
@@ -170,13 +170,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.272335, 0.400404, 0.65158, 1.1498, 2.14384, 4.12719, 8.09271", \
-            "0.321796, 0.454595, 0.710411, 1.21143, 2.20471, 4.18947, 8.15551", \
-            "0.524371, 0.570694, 0.827289, 1.33137, 2.32682, 4.31306, 8.27986", \
-            "1.0024, 1.0227, 1.07183, 1.57249, 2.57155, 4.5594, 8.52776", \
-            "1.88048, 1.95773, 2.01513, 2.07765, 3.06259, 5.0521, 9.023", \
-            "3.45824, 3.66669, 3.8613, 3.99747, 4.11119, 6.04271, 10.0133", \
-            "6.39371, 6.76096, 7.23044, 7.66404, 7.96058, 8.17938, 12.0029" \
+            "0.268015, 0.396857, 0.648865, 1.14701, 2.141, 4.12411, 8.08981", \
+            "0.319265, 0.451865, 0.70734, 1.20907, 2.20239, 4.18709, 8.15316", \
+            "0.523947, 0.568176, 0.825413, 1.32973, 2.32541, 4.31168, 8.27856", \
+            "1.00198, 1.02242, 1.07029, 1.57147, 2.5707, 4.5585, 8.52701", \
+            "1.88014, 1.95747, 2.01496, 2.0769, 3.06205, 5.0516, 9.02265", \
+            "3.45807, 3.66648, 3.86114, 3.99737, 4.11092, 6.04241, 10.0131", \
+            "6.39367, 6.76088, 7.23034, 7.66395, 7.96053, 8.17938, 12.0028" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -184,13 +184,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.30892, 0.551365, 0.99996, 1.92517, 3.76755, 7.4517, 14.8203", \
-            "0.231734, 0.4842, 1.00758, 1.92469, 3.7667, 7.45125, 14.8204", \
-            "0.0793417, 0.330549, 0.854064, 1.88342, 3.7671, 7.4518, 14.8204", \
-            "0.0597645, 0.110601, 0.600465, 1.613, 3.65085, 7.45165, 14.8203", \
-            "0.344416, 0.23371, 0.229525, 1.13028, 3.1289, 7.1884, 14.8201", \
-            "0.86811, 0.806862, 0.598707, 0.503287, 2.20954, 6.16653, 14.2653", \
-            "1.55489, 1.78751, 1.73399, 1.33244, 1.07111, 4.36402, 12.2406" \
+            "0.30823, 0.554685, 1.00153, 1.92638, 3.76735, 7.4516, 14.8203", \
+            "0.226814, 0.48078, 1.00719, 1.92471, 3.76735, 7.4515, 14.8204", \
+            "0.0782882, 0.330853, 0.853062, 1.88186, 3.7675, 7.45185, 14.8205", \
+            "0.0596454, 0.107913, 0.60021, 1.61258, 3.6502, 7.45165, 14.8204", \
+            "0.344326, 0.234297, 0.227478, 1.13012, 3.12865, 7.18815, 14.8201", \
+            "0.866953, 0.805423, 0.598106, 0.502448, 2.20944, 6.16643, 14.2652", \
+            "1.55339, 1.7872, 1.73363, 1.3324, 1.07072, 4.36402, 12.2405" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -198,13 +198,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.235795, 0.338364, 0.541491, 0.94267, 1.74155, 3.33675, 6.52175", \
-            "0.290291, 0.399681, 0.602431, 1.00565, 1.80591, 3.40152, 6.58674", \
-            "0.524604, 0.522414, 0.725165, 1.13121, 1.93262, 3.52937, 6.71541", \
-            "1.00887, 1.02636, 1.03237, 1.38175, 2.18525, 3.78437, 6.97186", \
-            "1.91433, 1.97936, 2.02654, 2.05251, 2.69352, 4.29333, 7.48394", \
-            "3.59622, 3.75958, 3.91551, 4.02488, 4.08541, 5.31698, 8.5066", \
-            "6.76277, 7.07071, 7.44041, 7.78367, 8.02048, 8.15047, 10.562" \
+            "0.234138, 0.334536, 0.538488, 0.939601, 1.73844, 3.33384, 6.51885", \
+            "0.286304, 0.397169, 0.599921, 1.00332, 1.80371, 3.39938, 6.58459", \
+            "0.524175, 0.519852, 0.723709, 1.1297, 1.93133, 3.5282, 6.71426", \
+            "1.00847, 1.02608, 1.0318, 1.38085, 2.1845, 3.78374, 6.97126", \
+            "1.9141, 1.97912, 2.02637, 2.05243, 2.69303, 4.29298, 7.48359", \
+            "3.59609, 3.75945, 3.91537, 4.02479, 4.08537, 5.31668, 8.50635", \
+            "6.76273, 7.07065, 7.44034, 7.78362, 8.02044, 8.15042, 10.562" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -212,13 +212,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.206075, 0.38053, 0.700835, 1.3508, 2.64118, 5.224, 10.3883", \
-            "0.116548, 0.303852, 0.690065, 1.34744, 2.64202, 5.224, 10.3891", \
-            "0.0166951, 0.163718, 0.545957, 1.27182, 2.64087, 5.2248, 10.3888", \
-            "0.0224971, 0.0363538, 0.298417, 1.0152, 2.46856, 5.22395, 10.3889", \
-            "0.133302, 0.109097, 0.0470064, 0.551752, 1.95999, 4.85465, 10.3884", \
-            "0.353395, 0.359741, 0.29154, 0.183118, 1.06816, 3.85133, 9.62241", \
-            "0.560536, 0.726832, 0.786224, 0.675058, 0.447104, 2.11192, 7.63898" \
+            "0.20384, 0.38147, 0.704585, 1.35169, 2.64158, 5.2242, 10.3886", \
+            "0.114128, 0.298325, 0.686285, 1.34669, 2.64152, 5.2241, 10.389", \
+            "0.0242931, 0.16524, 0.545462, 1.27077, 2.64092, 5.22495, 10.3889", \
+            "0.022737, 0.0431955, 0.298636, 1.01479, 2.46813, 5.2241, 10.389", \
+            "0.136239, 0.110244, 0.0472323, 0.551634, 1.95967, 4.8544, 10.3885", \
+            "0.353218, 0.358355, 0.291872, 0.183207, 1.068, 3.85123, 9.62231", \
+            "0.559534, 0.726528, 0.786179, 0.674849, 0.447175, 2.11182, 7.63909" \
           );
         }
       }
@@ -229,26 +229,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.24081, 0.247662, 0.252627, 0.255494, 0.246912, 0.190276, 0.0141399", \
-            "0.233339, 0.240795, 0.248301, 0.253094, 0.246172, 0.191058, 0.0163011", \
-            "0.227452, 0.233501, 0.241344, 0.248226, 0.244095, 0.191655, 0.0190555", \
-            "0.228401, 0.230287, 0.235212, 0.242085, 0.240686, 0.192599, 0.02402", \
-            "0.240424, 0.237747, 0.236793, 0.239067, 0.238069, 0.195794, 0.0343327", \
-            "0.275574, 0.266975, 0.257748, 0.250392, 0.24387, 0.206884, 0.0564294", \
-            "0.357542, 0.341434, 0.320909, 0.298321, 0.277022, 0.24012, 0.105126" \
+            "0.235454, 0.242307, 0.24716, 0.249916, 0.241304, 0.184704, 0.00862505", \
+            "0.230318, 0.237974, 0.245438, 0.250174, 0.243239, 0.188109, 0.0133822", \
+            "0.225792, 0.232108, 0.239972, 0.246816, 0.242659, 0.190224, 0.0175676", \
+            "0.228656, 0.229783, 0.23461, 0.241438, 0.240015, 0.191926, 0.0233522", \
+            "0.240415, 0.237817, 0.236681, 0.23881, 0.237773, 0.195464, 0.0340048", \
+            "0.275566, 0.266982, 0.257769, 0.250365, 0.243759, 0.206759, 0.0563059", \
+            "0.357542, 0.341441, 0.320923, 0.298335, 0.277018, 0.24006, 0.105069" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0474687, -0.04129, -0.0378444, -0.0348912, -0.0340958, -0.033293, -0.0327292", \
-            "-0.0554419, -0.04791, -0.0420217, -0.0375912, -0.0353901, -0.0338546, -0.0326141", \
-            "-0.0628488, -0.0557864, -0.0482306, -0.0417745, -0.0376762, -0.0348507, -0.0327368", \
-            "-0.0649846, -0.0611667, -0.0548221, -0.047397, -0.0413033, -0.0365549, -0.0326674", \
-            "-0.0561253, -0.0573873, -0.056152, -0.0515661, -0.0453342, -0.0387296, -0.0321742", \
-            "-0.0253633, -0.0334537, -0.0408205, -0.0449248, -0.0443179, -0.0388751, -0.0297668", \
-            "0.0511703, 0.0334493, 0.0129603, -0.00682532, -0.0217027, -0.0268411, -0.0199537" \
+            "-0.0476541, -0.0414169, -0.0379667, -0.0350178, -0.0342422, -0.0334453, -0.0328838", \
+            "-0.055493, -0.0478387, -0.0419111, -0.0374682, -0.0352762, -0.0337438, -0.0326413", \
+            "-0.0629277, -0.055794, -0.0482094, -0.0417507, -0.0376624, -0.0348432, -0.032733", \
+            "-0.0650287, -0.0611871, -0.054825, -0.0473923, -0.0413058, -0.0365639, -0.0326806", \
+            "-0.0561329, -0.0573828, -0.0561423, -0.0515564, -0.0453299, -0.0387319, -0.0321812", \
+            "-0.0253686, -0.0334528, -0.0408139, -0.0449202, -0.0443179, -0.0388811, -0.0297707", \
+            "0.0511687, 0.0334514, 0.0129686, -0.00681815, -0.0216977, -0.0268419, -0.0199618" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit c0f7d2a with uncommitted changes on 2026-12-19 21:39 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit c0f7d2a with uncommitted changes on 2026-12-19 21:39 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit b7c653d with uncommitted changes on 2026-12-19 22:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit b7c653d with uncommitted changes on 2026-12-19 22:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -84,42 +84,42 @@ library (vestat_asap7_RVT_TT) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 994.039;
+    cell_leakage_power : 35.0452;
     leakage_power () {
       when : "!A & !B";
-      value : 35.3262;
+      value : 21.9664;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B";
-      value : 3855.41;
+      value : 32.7085;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 35.3156;
+      value : 35.3791;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 50.0999;
+      value : 50.1269;
       related_pg_pin : VDD;
     }
     pin (A) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.479287;
-      rise_capacitance : 0.479287;
-      fall_capacitance : 0.478321;
+      capacitance : 0.478681;
+      rise_capacitance : 0.478681;
+      fall_capacitance : 0.478376;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.515354;
-      rise_capacitance : 0.515349;
-      fall_capacitance : 0.515354;
+      capacitance : 0.51535;
+      rise_capacitance : 0.51519;
+      fall_capacitance : 0.51535;
     }
     pin (Y) {
       direction : output;
@@ -135,52 +135,52 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "10.0122, 14.4589, 23.2623, 40.7673, 75.4645, 143.99, 279.871", \
-            "11.5569, 16.0286, 24.8553, 42.385, 77.1206, 145.706, 281.645", \
-            "14.7128, 19.1937, 28.0455, 45.6088, 80.4123, 149.116, 285.176", \
-            "20.5502, 25.5977, 34.4688, 52.0661, 86.9707, 155.891, 292.195", \
-            "28.9864, 36.261, 47.2291, 65.012, 100.036, 169.307, 306.098", \
-            "40.7392, 51.3422, 67.2554, 90.2963, 126.073, 195.798, 333.471", \
-            "57.0813, 72.2525, 95.4126, 128.957, 176.318, 248.152, 387.09" \
+            "9.94283, 14.3854, 23.1847, 40.6868, 75.3836, 143.909, 279.791", \
+            "11.5237, 15.9914, 24.8148, 42.3425, 77.0769, 145.662, 281.601", \
+            "14.7026, 19.1793, 28.0279, 45.5892, 80.3914, 149.095, 285.154", \
+            "20.5468, 25.5961, 34.4632, 52.0581, 86.9614, 155.881, 292.185", \
+            "28.9831, 36.2592, 47.2289, 65.0097, 100.032, 169.302, 306.093", \
+            "40.7369, 51.3405, 67.2546, 90.2962, 126.072, 195.797, 333.469", \
+            "57.08, 72.2514, 95.4118, 128.956, 176.318, 248.152, 387.09" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "14.6675, 24.2448, 43.4064, 81.7257, 158.364, 311.609, 618.063", \
-            "14.8294, 24.2399, 43.4002, 81.7298, 158.364, 311.608, 618.063", \
-            "16.1532, 24.9861, 43.5512, 81.7298, 158.365, 311.608, 618.063", \
-            "20.3364, 28.3288, 45.622, 82.2825, 158.365, 311.609, 618.062", \
-            "29.3101, 37.4013, 52.9678, 87.0126, 159.826, 311.608, 618.062", \
-            "42.9275, 54.2908, 71.5652, 102.364, 169.87, 314.995, 618.063", \
-            "62.926, 79.4281, 103.897, 139.707, 201.209, 335.644, 625.427" \
+            "14.6726, 24.2477, 43.4067, 81.7272, 158.364, 311.608, 618.062", \
+            "14.8511, 24.2421, 43.4012, 81.7299, 158.364, 311.608, 618.062", \
+            "16.1845, 25.0066, 43.557, 81.7295, 158.364, 311.608, 618.062", \
+            "20.3689, 28.3486, 45.6328, 82.2865, 158.364, 311.608, 618.062", \
+            "29.3481, 37.4285, 52.9792, 87.0188, 159.829, 311.608, 618.062", \
+            "42.9576, 54.3119, 71.5794, 102.37, 169.874, 314.997, 618.062", \
+            "62.9482, 79.4443, 103.908, 139.715, 201.213, 335.646, 625.427" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "9.25462, 13.6168, 22.2967, 39.5978, 73.938, 141.448, 274.326", \
-            "10.4233, 14.8104, 23.511, 40.8293, 75.1906, 142.739, 275.66", \
-            "12.6359, 17.0609, 25.7902, 43.1348, 77.5324, 145.15, 278.153", \
-            "16.163, 21.33, 30.3163, 47.7021, 82.1634, 149.913, 283.08", \
-            "21.3787, 28.0306, 38.7092, 56.8166, 91.3892, 159.382, 292.875", \
-            "28.169, 37.5778, 51.6687, 73.469, 109.759, 178.182, 312.313", \
-            "36.2207, 49.8076, 69.8284, 98.9127, 142.983, 215.361, 350.708" \
+            "9.19041, 13.5493, 22.2257, 39.5251, 73.8647, 141.376, 274.255", \
+            "10.4149, 14.7997, 23.4982, 40.815, 75.1761, 142.725, 275.648", \
+            "12.6376, 17.0605, 25.7882, 43.1314, 77.5286, 145.147, 278.151", \
+            "16.159, 21.3308, 30.3167, 47.7013, 82.162, 149.912, 283.08", \
+            "21.3716, 28.0277, 38.7095, 56.8171, 91.3891, 159.382, 292.876", \
+            "28.1633, 37.5736, 51.667, 73.4692, 109.759, 178.183, 312.315", \
+            "36.2166, 49.8044, 69.8262, 98.9119, 142.983, 215.361, 350.709" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.9097, 21.8548, 39.7519, 75.5698, 147.206, 290.481, 577.034", \
-            "13.0753, 21.8695, 39.7537, 75.5702, 147.206, 290.481, 577.033", \
-            "14.0273, 22.5248, 39.9911, 75.5702, 147.205, 290.48, 577.033", \
-            "17.0173, 24.8088, 41.5108, 76.2257, 147.21, 290.481, 577.034", \
-            "22.8254, 31.1003, 46.639, 79.5949, 148.727, 290.576, 577.034", \
-            "33.3946, 42.7911, 59.4445, 90.4603, 155.895, 293.904, 577.378", \
-            "51.322, 63.0812, 82.6044, 116.22, 178.198, 308.746, 584.585" \
+            "12.9207, 21.8551, 39.7514, 75.5701, 147.206, 290.481, 577.034", \
+            "13.0994, 21.8749, 39.7537, 75.571, 147.206, 290.481, 577.033", \
+            "14.0611, 22.5477, 39.9994, 75.57, 147.206, 290.48, 577.033", \
+            "17.0697, 24.8345, 41.5275, 76.232, 147.21, 290.481, 577.034", \
+            "22.8648, 31.1286, 46.6557, 79.6041, 148.731, 290.577, 577.034", \
+            "33.4297, 42.8149, 59.46, 90.4695, 155.9, 293.905, 577.379", \
+            "51.3483, 63.1007, 82.6171, 116.228, 178.203, 308.748, 584.586" \
           );
         }
         ocv_sigma_cell_rise (delay_template_7x7) {
@@ -188,13 +188,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.508063, 0.740229, 1.19764, 2.11088, 3.9196, 7.50115, 14.634", \
-            "0.57676, 0.809891, 1.27226, 2.18541, 3.99718, 7.58127, 14.7161", \
-            "0.719415, 0.95372, 1.41804, 2.33479, 4.15063, 7.74047, 14.8789", \
-            "1.24802, 1.27027, 1.71241, 2.63336, 4.45547, 8.05584, 15.203", \
-            "2.37467, 2.44146, 2.4899, 3.23208, 5.06083, 8.67965, 15.8458", \
-            "4.3965, 4.6183, 4.81071, 4.93965, 6.27304, 9.9099, 17.1134", \
-            "7.98297, 8.49952, 9.07037, 9.54005, 9.83672, 12.3548, 19.6008" \
+            "0.503883, 0.736682, 1.19404, 2.10727, 3.91607, 7.4975, 14.6304", \
+            "0.57305, 0.806287, 1.26891, 2.18243, 3.99421, 7.57832, 14.7131", \
+            "0.716523, 0.951359, 1.41596, 2.3329, 4.14893, 7.73877, 14.8773", \
+            "1.24769, 1.26876, 1.71108, 2.63226, 4.45448, 8.05494, 15.2021", \
+            "2.37428, 2.44121, 2.48973, 3.23136, 5.06026, 8.67915, 15.8453", \
+            "4.39625, 4.61808, 4.81056, 4.93956, 6.27264, 9.90965, 17.1131", \
+            "7.98286, 8.49938, 9.07026, 9.53995, 9.83686, 12.3547, 19.6006" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -202,13 +202,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.640763, 1.067, 1.92026, 3.61875, 7.00774, 13.7886, 27.3467", \
-            "0.588425, 1.06962, 1.92236, 3.6158, 7.00865, 13.7883, 27.3469", \
-            "0.396309, 0.878062, 1.81936, 3.61603, 7.00785, 13.7883, 27.3468", \
-            "0.151809, 0.573364, 1.50252, 3.37553, 7.008, 13.7882, 27.3467", \
-            "0.296755, 0.210892, 0.949085, 2.75037, 6.46819, 13.7876, 27.3465", \
-            "0.924043, 0.793668, 0.526923, 1.73922, 5.2658, 12.6513, 27.3234", \
-            "1.95201, 2.04235, 1.80378, 1.24066, 3.33341, 10.2966, 25.0068" \
+            "0.639124, 1.06883, 1.92228, 3.6194, 7.0077, 13.7889, 27.3467", \
+            "0.583381, 1.06597, 1.92224, 3.61636, 7.00865, 13.7883, 27.3468", \
+            "0.393623, 0.877502, 1.81834, 3.61626, 7.008, 13.7884, 27.3469", \
+            "0.146256, 0.573702, 1.50175, 3.37468, 7.0082, 13.7883, 27.3468", \
+            "0.296007, 0.208191, 0.948732, 2.75014, 6.46784, 13.7877, 27.3465", \
+            "0.924528, 0.792944, 0.526793, 1.73908, 5.26566, 12.6512, 27.3234", \
+            "1.9514, 2.04179, 1.80354, 1.2407, 3.33343, 10.2965, 25.0068" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -216,13 +216,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.29513, 0.459117, 0.788376, 1.4503, 2.77071, 5.38615, 10.6011", \
-            "0.36105, 0.511447, 0.826755, 1.47985, 2.79533, 5.40806, 10.6221", \
-            "0.549784, 0.644888, 0.922996, 1.54442, 2.8402, 5.44325, 10.6518", \
-            "1.04893, 1.07408, 1.20532, 1.74246, 2.96956, 5.53178, 10.7178", \
-            "2.01402, 2.04441, 2.0956, 2.32819, 3.37626, 5.79786, 10.8973", \
-            "3.81338, 3.92317, 4.02036, 4.13477, 4.57207, 6.63137, 11.4395", \
-            "7.15712, 7.42355, 7.71372, 7.96085, 8.20994, 9.05617, 13.131" \
+            "0.293471, 0.45663, 0.786561, 1.44892, 2.76943, 5.38476, 10.5995", \
+            "0.35924, 0.51002, 0.825929, 1.47937, 2.79517, 5.4082, 10.622", \
+            "0.547786, 0.644145, 0.922531, 1.5443, 2.84035, 5.44352, 10.6521", \
+            "1.04867, 1.07391, 1.20488, 1.74215, 2.96942, 5.5318, 10.7178", \
+            "2.01373, 2.04424, 2.09551, 2.32794, 3.37608, 5.79777, 10.8972", \
+            "3.8133, 3.92302, 4.02024, 4.1347, 4.57191, 6.63131, 11.4395", \
+            "7.1571, 7.42348, 7.71365, 7.96076, 8.2099, 9.05612, 13.131" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -230,13 +230,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.307946, 0.570039, 1.06076, 2.04204, 4.00678, 7.93904, 15.8017", \
-            "0.285999, 0.562084, 1.05878, 2.04141, 4.00667, 7.93941, 15.8015", \
-            "0.237979, 0.513746, 1.02012, 2.04069, 4.0067, 7.9391, 15.8017", \
-            "0.167806, 0.397136, 0.924582, 1.958, 3.99362, 7.93898, 15.8019", \
-            "0.072112, 0.270765, 0.705399, 1.75718, 3.82467, 7.88597, 15.8017", \
-            "0.0830905, 0.187753, 0.486985, 1.33048, 3.40353, 7.54816, 15.6701", \
-            "0.328154, 0.406935, 0.525707, 0.980256, 2.58677, 6.70039, 14.9785" \
+            "0.307788, 0.569267, 1.0622, 2.04269, 4.00709, 7.939, 15.8019", \
+            "0.284693, 0.562796, 1.05956, 2.04175, 4.00678, 7.93941, 15.8016", \
+            "0.240168, 0.513471, 1.01947, 2.04074, 4.00679, 7.93914, 15.8018", \
+            "0.167375, 0.397084, 0.924405, 1.95762, 3.99355, 7.93902, 15.8019", \
+            "0.0730823, 0.27096, 0.705196, 1.75693, 3.82448, 7.88587, 15.8018", \
+            "0.0834876, 0.187831, 0.486972, 1.33042, 3.4035, 7.54808, 15.67", \
+            "0.328607, 0.407033, 0.525688, 0.980367, 2.58669, 6.70042, 14.9784" \
           );
         }
       }
@@ -248,52 +248,52 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "9.36542, 13.8921, 22.7462, 40.281, 74.9942, 143.53, 279.418", \
-            "10.8155, 15.3861, 24.295, 41.876, 76.6424, 145.245, 281.193", \
-            "13.8853, 18.45, 27.4025, 45.0476, 79.9045, 148.634, 284.702", \
-            "19.29, 24.7425, 33.7152, 51.4172, 86.4044, 155.363, 291.674", \
-            "26.9198, 34.7918, 46.2728, 64.2482, 99.3783, 168.706, 305.496", \
-            "37.4613, 48.9438, 65.6365, 89.2796, 125.299, 195.104, 332.763", \
-            "51.9976, 68.4307, 92.7537, 127.23, 175.261, 247.357, 386.292" \
+            "9.31133, 13.8284, 22.6755, 40.2072, 74.9184, 143.454, 279.343", \
+            "10.7877, 15.3544, 24.2586, 41.8364, 76.6015, 145.203, 281.151", \
+            "13.8776, 18.4378, 27.3867, 45.029, 79.8847, 148.613, 284.681", \
+            "19.2866, 24.7421, 33.7102, 51.4097, 86.3955, 155.353, 291.664", \
+            "26.9164, 34.79, 46.2726, 64.2462, 99.3747, 168.702, 305.491", \
+            "37.4589, 48.9421, 65.6355, 89.2795, 125.298, 195.103, 332.761", \
+            "51.9962, 68.4295, 92.7528, 127.23, 175.261, 247.356, 386.291" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "13.255, 22.8357, 41.9797, 80.274, 156.878, 310.084, 616.496", \
-            "13.3774, 22.8233, 41.975, 80.2775, 156.878, 310.083, 616.496", \
-            "14.7932, 23.5467, 42.0753, 80.2777, 156.878, 310.084, 616.496", \
-            "19.2534, 27.0086, 44.146, 80.7732, 156.878, 310.084, 616.495", \
-            "28.2348, 36.4227, 51.6423, 85.4959, 158.272, 310.084, 616.496", \
-            "41.4727, 53.1419, 70.5995, 101.025, 168.32, 313.412, 616.495", \
-            "61.043, 77.9775, 102.762, 138.73, 199.855, 334.075, 623.841" \
+            "13.2569, 22.838, 41.9801, 80.2737, 156.878, 310.084, 616.496", \
+            "13.3939, 22.8267, 41.9763, 80.2778, 156.878, 310.083, 616.495", \
+            "14.8204, 23.5615, 42.0803, 80.2778, 156.878, 310.083, 616.496", \
+            "19.2939, 27.0277, 44.1564, 80.777, 156.878, 310.084, 616.495", \
+            "28.2761, 36.4524, 51.6537, 85.5021, 158.274, 310.083, 616.495", \
+            "41.502, 53.1632, 70.6142, 101.031, 168.323, 313.414, 616.495", \
+            "61.065, 77.9938, 102.773, 138.738, 199.858, 334.076, 623.842" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "9.19401, 13.6002, 22.3084, 39.6241, 73.9679, 141.471, 274.336", \
-            "10.5378, 14.9878, 23.73, 41.0757, 75.4458, 142.989, 275.897", \
-            "13.339, 17.8067, 26.5888, 43.9714, 78.389, 146.009, 279.003", \
-            "17.866, 23.453, 32.3715, 49.7904, 84.2767, 152.037, 285.201", \
-            "23.9299, 31.8238, 43.5319, 61.5109, 96.0744, 164.069, 297.563", \
-            "31.7364, 42.9627, 59.6059, 83.6519, 119.735, 188.072, 322.172", \
-            "41.3338, 57.1487, 80.8234, 115.087, 163.851, 235.902, 371.026" \
+            "9.13837, 13.5391, 22.2418, 39.5546, 73.8971, 141.401, 274.267", \
+            "10.5117, 14.9576, 23.6969, 41.0402, 75.4094, 142.953, 275.862", \
+            "13.3278, 17.7943, 26.5742, 43.955, 78.3719, 145.992, 278.987", \
+            "17.8575, 23.4487, 32.366, 49.7834, 84.269, 152.029, 285.195", \
+            "23.9235, 31.8191, 43.5295, 61.5084, 96.0713, 164.066, 297.56", \
+            "31.7323, 42.9594, 59.6034, 83.6506, 119.734, 188.071, 322.172", \
+            "41.3311, 57.1466, 80.8217, 115.086, 163.85, 235.901, 371.027" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.9109, 21.8551, 39.7522, 75.5698, 147.206, 290.481, 577.034", \
-            "13.0603, 21.8507, 39.7561, 75.5693, 147.204, 290.48, 577.033", \
-            "14.5785, 22.729, 39.9265, 75.5698, 147.206, 290.481, 577.033", \
-            "18.9838, 26.268, 42.2074, 76.2514, 147.204, 290.481, 577.034", \
-            "26.3569, 35.0962, 49.77, 81.2974, 148.98, 290.481, 577.033", \
-            "38.0504, 49.0738, 66.8783, 96.8698, 159.612, 294.711, 577.071", \
-            "56.7204, 71.5725, 94.5387, 130.599, 191.114, 316.579, 586.688" \
+            "12.9239, 21.8596, 39.7524, 75.5703, 147.206, 290.481, 577.034", \
+            "13.0837, 21.8566, 39.7577, 75.5705, 147.205, 290.48, 577.033", \
+            "14.6056, 22.7459, 39.9318, 75.5705, 147.206, 290.481, 577.033", \
+            "19.0344, 26.2832, 42.2171, 76.2557, 147.204, 290.481, 577.034", \
+            "26.3995, 35.1234, 49.7805, 81.3029, 148.982, 290.481, 577.033", \
+            "38.0859, 49.099, 66.8932, 96.8762, 159.615, 294.712, 577.072", \
+            "56.7469, 71.5922, 94.5521, 130.607, 191.118, 316.58, 586.688" \
           );
         }
         ocv_sigma_cell_rise (delay_template_7x7) {
@@ -301,13 +301,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.468424, 0.706268, 1.17252, 2.08605, 3.89683, 7.47907, 14.6126", \
-            "0.529199, 0.774738, 1.2408, 2.1602, 3.97355, 7.55905, 14.6946", \
-            "0.665019, 0.907743, 1.38154, 2.30585, 4.12539, 7.71684, 14.8569", \
-            "1.24586, 1.25153, 1.66624, 2.59682, 4.42599, 8.02979, 15.1789", \
-            "2.35384, 2.43582, 2.49148, 3.18719, 5.02495, 8.64917, 15.8176", \
-            "4.34408, 4.59869, 4.80896, 4.94282, 6.22921, 9.87267, 17.0793", \
-            "7.91226, 8.46947, 9.0692, 9.54724, 9.84354, 12.3117, 19.5604" \
+            "0.464961, 0.702865, 1.16881, 2.08269, 3.89331, 7.4756, 14.6092", \
+            "0.525527, 0.771107, 1.23787, 2.15742, 3.97067, 7.55625, 14.6919", \
+            "0.661731, 0.905362, 1.37968, 2.30401, 4.12369, 7.71529, 14.8553", \
+            "1.24543, 1.25034, 1.66492, 2.59572, 4.42502, 8.02889, 15.1781", \
+            "2.35345, 2.43556, 2.49133, 3.18645, 5.02438, 8.64862, 15.8172", \
+            "4.34385, 4.59848, 4.80881, 4.94274, 6.22886, 9.87237, 17.079", \
+            "7.91218, 8.46935, 9.06907, 9.54719, 9.84349, 12.3114, 19.5603" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -315,13 +315,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.571205, 0.99678, 1.84845, 3.54504, 6.93305, 13.7123, 27.2686", \
-            "0.498975, 1.00349, 1.8508, 3.5433, 6.9344, 13.712, 27.2687", \
-            "0.321544, 0.798986, 1.76037, 3.54282, 6.93355, 13.7122, 27.2688", \
-            "0.0537614, 0.496124, 1.42914, 3.30636, 6.9333, 13.7117, 27.2686", \
-            "0.309123, 0.144788, 0.871706, 2.6762, 6.39986, 13.7117, 27.2685", \
-            "0.932066, 0.799436, 0.498324, 1.65736, 5.18671, 12.5793, 27.2479", \
-            "1.82442, 1.97044, 1.75835, 1.2166, 3.24187, 10.2137, 24.9266" \
+            "0.57577, 0.99985, 1.84947, 3.54561, 6.93285, 13.7124, 27.2686", \
+            "0.499139, 1.0035, 1.8507, 3.54368, 6.93445, 13.712, 27.2687", \
+            "0.318981, 0.79852, 1.75954, 3.54324, 6.9336, 13.7122, 27.2688", \
+            "0.0474434, 0.496269, 1.42883, 3.30573, 6.9334, 13.7118, 27.2687", \
+            "0.308955, 0.144491, 0.871371, 2.67596, 6.39946, 13.7118, 27.2685", \
+            "0.931248, 0.798726, 0.498629, 1.65718, 5.18656, 12.5791, 27.2479", \
+            "1.82348, 1.97004, 1.75807, 1.21664, 3.24172, 10.2136, 24.9266" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -329,13 +329,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.343778, 0.516124, 0.852003, 1.51783, 2.83982, 5.45493, 10.6686", \
-            "0.400057, 0.574192, 0.911375, 1.57888, 2.90207, 5.51763, 10.7314", \
-            "0.520802, 0.693204, 1.0316, 1.70076, 3.02529, 5.64245, 10.8561", \
-            "1.02912, 1.04512, 1.27664, 1.94665, 3.27311, 5.89266, 11.1059", \
-            "1.95578, 2.01207, 2.05382, 2.4482, 3.77289, 6.39538, 11.608", \
-            "3.67819, 3.83265, 3.97257, 4.07057, 4.79016, 7.40854, 12.6199", \
-            "6.93509, 7.22575, 7.57779, 7.88964, 8.10363, 9.46877, 14.6625" \
+            "0.341879, 0.513009, 0.849024, 1.51509, 2.83718, 5.45243, 10.6661", \
+            "0.397445, 0.571875, 0.909433, 1.57697, 2.90029, 5.51587, 10.7296", \
+            "0.518573, 0.691796, 1.03027, 1.69962, 3.02426, 5.64154, 10.8551", \
+            "1.02882, 1.04492, 1.27575, 1.94591, 3.2725, 5.89215, 11.1055", \
+            "1.95554, 2.01188, 2.05373, 2.44769, 3.77251, 6.39512, 11.6077", \
+            "3.67807, 3.83253, 3.97247, 4.07051, 4.78987, 7.4084, 12.6197", \
+            "6.93505, 7.22569, 7.57773, 7.88955, 8.10358, 9.46863, 14.6624" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -343,13 +343,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.316172, 0.56904, 1.06319, 2.04166, 4.00707, 7.9389, 15.8017", \
-            "0.264041, 0.570696, 1.05865, 2.0412, 4.00779, 7.93916, 15.8017", \
-            "0.149935, 0.417672, 0.975512, 2.04219, 4.00787, 7.93876, 15.8018", \
-            "0.154272, 0.224473, 0.735733, 1.84332, 4.00653, 7.93925, 15.8017", \
-            "0.16621, 0.197629, 0.407596, 1.38383, 3.57099, 7.92953, 15.8017", \
-            "0.373285, 0.389447, 0.414529, 0.785482, 2.68114, 7.01577, 15.6961", \
-            "0.607394, 0.794944, 0.870634, 0.87442, 1.56213, 5.28266, 13.8741" \
+            "0.317986, 0.568793, 1.06228, 2.04255, 4.00673, 7.9389, 15.8019", \
+            "0.264111, 0.571953, 1.05977, 2.04112, 4.00785, 7.93918, 15.8018", \
+            "0.151497, 0.417808, 0.975017, 2.04247, 4.00803, 7.93876, 15.8018", \
+            "0.156054, 0.224964, 0.735717, 1.84315, 4.00673, 7.93932, 15.8018", \
+            "0.164763, 0.1971, 0.407213, 1.38388, 3.57084, 7.92957, 15.8017", \
+            "0.373666, 0.389279, 0.414403, 0.785204, 2.68114, 7.01576, 15.696", \
+            "0.607441, 0.795108, 0.870663, 0.874409, 1.56199, 5.28261, 13.8741" \
           );
         }
       }
@@ -360,26 +360,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.271746, 0.273749, 0.274043, 0.247873, 0.0461935, -0.658431, -2.38308", \
-            "0.267595, 0.270626, 0.272435, 0.248055, 0.050112, -0.650376, -2.37207", \
-            "0.262869, 0.266411, 0.269339, 0.248117, 0.057593, -0.634486, -2.35069", \
-            "0.261202, 0.263204, 0.265977, 0.249034, 0.07176, -0.603816, -2.30838", \
-            "0.267394, 0.26626, 0.266164, 0.253276, 0.0985015, -0.545079, -2.22561", \
-            "0.290309, 0.284568, 0.278687, 0.267275, 0.147751, -0.435318, -2.06588", \
-            "0.348456, 0.336535, 0.321378, 0.304033, 0.230497, -0.238551, -1.76346" \
+            "0.268047, 0.269976, 0.270249, 0.244162, 0.0427853, -0.661475, -2.38577", \
+            "0.265663, 0.268687, 0.27045, 0.246123, 0.048358, -0.651953, -2.37354", \
+            "0.261944, 0.2655, 0.268407, 0.247208, 0.0567612, -0.635258, -2.35134", \
+            "0.260853, 0.262811, 0.265567, 0.248634, 0.0713987, -0.604117, -2.30866", \
+            "0.267459, 0.266264, 0.26601, 0.253122, 0.0983604, -0.545213, -2.22574", \
+            "0.290324, 0.284583, 0.278703, 0.267232, 0.147718, -0.435332, -2.06598", \
+            "0.348464, 0.336542, 0.321386, 0.304045, 0.230506, -0.238579, -1.76349" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0263428, -0.0241617, -0.0233438, -0.0221865, -0.0216936, -0.020128, -0.0183478", \
-            "-0.0295539, -0.0265963, -0.0246983, -0.023096, -0.0215956, -0.0185438, -0.0149386", \
-            "-0.0335634, -0.0300122, -0.0269617, -0.0244502, -0.0213692, -0.0154164, -0.00846407", \
-            "-0.0365509, -0.0335172, -0.0299755, -0.0264638, -0.0209556, -0.00956382, 0.00424215", \
-            "-0.0347219, -0.0337616, -0.0316331, -0.0282498, -0.0198607, 0.000970469, 0.0281901", \
-            "-0.0194723, -0.022853, -0.02527, -0.0254024, -0.0159999, 0.0186695, 0.0710465", \
-            "0.0298386, 0.017809, 0.0053302, -0.00482723, -0.00150394, 0.0463246, 0.14064" \
+            "-0.0264661, -0.024253, -0.0234218, -0.022263, -0.0217762, -0.0202127, -0.0184313", \
+            "-0.0295403, -0.0265368, -0.0246219, -0.0230098, -0.0215109, -0.0184578, -0.0149504", \
+            "-0.0335955, -0.0300159, -0.0269541, -0.0244393, -0.021362, -0.0154113, -0.00845854", \
+            "-0.0365638, -0.0335266, -0.0299831, -0.0264683, -0.0209674, -0.00958055, 0.00422516", \
+            "-0.0347089, -0.0337512, -0.0316263, -0.0282479, -0.0198703, 0.000951247, 0.0281706", \
+            "-0.0194595, -0.0228415, -0.0252627, -0.0254023, -0.016011, 0.0186381, 0.071013", \
+            "0.0298419, 0.0178135, 0.00533947, -0.00482295, -0.00151944, 0.0462829, 0.140589" \
           );
         }
       }
@@ -390,26 +390,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.2338, 0.240519, 0.244124, 0.220897, 0.0233598, -0.676758, -2.39792", \
-            "0.22517, 0.23382, 0.240384, 0.220082, 0.0269301, -0.668755, -2.3869", \
-            "0.216082, 0.224784, 0.233476, 0.217777, 0.0331183, -0.653677, -2.36618", \
-            "0.211823, 0.217042, 0.225068, 0.214682, 0.0446901, -0.624774, -2.32544", \
-            "0.217463, 0.21751, 0.220534, 0.213591, 0.0672003, -0.569018, -2.24544", \
-            "0.24125, 0.235419, 0.230433, 0.222364, 0.110661, -0.463566, -2.08968", \
-            "0.300596, 0.287863, 0.272446, 0.255932, 0.186911, -0.272715, -1.79152" \
+            "0.230592, 0.237152, 0.240639, 0.217425, 0.0201394, -0.679632, -2.40045", \
+            "0.223394, 0.232049, 0.238547, 0.218268, 0.0252725, -0.670214, -2.38825", \
+            "0.215163, 0.223916, 0.232589, 0.216912, 0.0323216, -0.654458, -2.36685", \
+            "0.211572, 0.216657, 0.224668, 0.214293, 0.0443394, -0.625077, -2.3258", \
+            "0.217492, 0.217517, 0.220384, 0.213435, 0.0670712, -0.569153, -2.24557", \
+            "0.241252, 0.235426, 0.230448, 0.222319, 0.110619, -0.463651, -2.0897", \
+            "0.300598, 0.28787, 0.272453, 0.25595, 0.186912, -0.27274, -1.79156" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0308425, -0.0267712, -0.0247707, -0.0228895, -0.0220458, -0.0202824, -0.018406", \
-            "-0.0366865, -0.0311657, -0.0273332, -0.024494, -0.0223068, -0.0188762, -0.015083", \
-            "-0.0433556, -0.0371341, -0.0314805, -0.027029, -0.0227384, -0.016091, -0.00878086", \
-            "-0.0473292, -0.0427221, -0.0367342, -0.0307584, -0.0233919, -0.0108202, 0.00362927", \
-            "-0.0434952, -0.0429099, -0.0399033, -0.0344972, -0.0238484, -0.00124172, 0.0270624", \
-            "-0.0235435, -0.0288113, -0.0326047, -0.0326682, -0.0216934, 0.015056, 0.0690562", \
-            "0.0301185, 0.0164481, 0.00169929, -0.0105674, -0.00785625, 0.0411809, 0.137342" \
+            "-0.0309347, -0.0268404, -0.0248253, -0.0229551, -0.0221189, -0.0203601, -0.0184841", \
+            "-0.0366786, -0.0310955, -0.0272438, -0.0244, -0.0222163, -0.0187863, -0.0150907", \
+            "-0.0433764, -0.0371179, -0.0314538, -0.0270049, -0.022722, -0.0160795, -0.00877047", \
+            "-0.0473534, -0.0427306, -0.0367353, -0.0307563, -0.023399, -0.0108336, 0.00361467", \
+            "-0.043499, -0.0429065, -0.0398975, -0.0344938, -0.0238563, -0.00125988, 0.0270432", \
+            "-0.0235419, -0.0288084, -0.0325994, -0.0326673, -0.0217044, 0.0150259, 0.0690237", \
+            "0.0301187, 0.0164528, 0.00170751, -0.0105635, -0.00787079, 0.0411399, 0.137291" \
           );
         }
       }

@@ -9,8 +9,9 @@ from vestat.cells import Arc, CellError, Combinational, FlipFlopRising, Levels, 
 from vestat.errors import VestatError
 
 KIT_NETLIST = Path(os.path.expandvars("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"))
-CHARACTERISATION = {"stimulus_slew_ps": 20.0, "leakage_stop_us": 20.0, "leakage_max_step_ns": 20.0}
-LEVELS = Levels(0.7, 50.0, 10.0, 90.0, 20.0, 20e6, 20e3)
+STORAGE = "storage=N_M6_d,N_M3_d,N_M7_d,N_M10_d"
+CHARACTERISATION = {"stimulus_slew_ps": 20.0}
+LEVELS = Levels(0.7, 50.0, 10.0, 90.0, 20.0)
 SETUP_PS = 150.0
 
 
@@ -34,12 +35,12 @@ def test_read_cell_list(tmp_path):
         "INVx1_ASAP7_75t_R combinational Y=!A",
         "",
         "NAND2xp5_ASAP7_75t_R   combinational   Y=!(A&B)   # two inputs",
-        "DFFHQNx1_ASAP7_75t_R flip_flop_rising",
+        f"DFFHQNx1_ASAP7_75t_R flip_flop_rising {STORAGE}",
     ]))
     assert read_cell_list(path) == [
         ("INVx1_ASAP7_75t_R", "combinational", "Y=!A"),
         ("NAND2xp5_ASAP7_75t_R", "combinational", "Y=!(A&B)"),
-        ("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", ""),
+        ("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", STORAGE),
     ]
 
 
@@ -119,21 +120,34 @@ def test_combinational_garbled_function(flat):
 
 
 def test_flip_flop_build(flat):
-    cell = cells.build_cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", ""), flat["DFFHQNx1_ASAP7_75t_R"])
+    cell = cells.build_cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", STORAGE), flat["DFFHQNx1_ASAP7_75t_R"])
     assert cell.arcs == [Arc("CLK", "QN", "rising_edge", "non_unate")]
     assert cell.inputs == ["CLK", "D"]
     assert cell.outputs == ["QN"]
     assert cell.clock == "CLK"
 
 
-def test_flip_flop_takes_no_function(flat):
-    with pytest.raises(CellError, match="DFFHQNx1_ASAP7_75t_R: the flip_flop_rising class takes no function"):
-        cells.build_cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", "QN=!D"), flat["DFFHQNx1_ASAP7_75t_R"])
+@pytest.mark.parametrize("spec", ["QN=!D", "", "storage=N_M6_d,N_M3_d,N_M7_d"])
+def test_flip_flop_needs_its_storage_nodes(flat, spec):
+    with pytest.raises(CellError, match="DFFHQNx1_ASAP7_75t_R: flip_flop_rising needs storage="):
+        cells.build_cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", spec), flat["DFFHQNx1_ASAP7_75t_R"])
+
+
+@pytest.mark.parametrize("clock, data, output", [(0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 1, 1)])
+def test_flip_flop_leakage_holds_the_state(flat, clock, data, output):
+    cell = cells.build_cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", STORAGE), flat["DFFHQNx1_ASAP7_75t_R"])
+    stimulus = cell.kind.leakage(cell, {"CLK": clock, "D": data, "QN": output}, LEVELS)
+    stored = 1 - output
+    master = data if clock == 0 else stored
+    assert stimulus.initial == [f".ic v(xdut.n_m6_d)={0.7 * master:g} v(xdut.n_m3_d)={0.7 * (1 - master):g} "
+                                f"v(xdut.n_m7_d)={0.7 * stored:g} v(xdut.n_m10_d)={0.7 * output:g}"]
+    assert stimulus.sources == [f"vclk clk 0 {0.7 * clock:g}", f"vd d 0 {0.7 * data:g}"]
+    assert stimulus.levels == {"level_out": "high" if output else "low"}
 
 
 def test_flip_flop_needs_ports():
     with pytest.raises(CellError, match="LATCH: flip_flop_rising needs port QN"):
-        FlipFlopRising().build("LATCH", ["VSS", "VDD", "CLK", "D", "Q"], [], "")
+        FlipFlopRising().build("LATCH", ["VSS", "VDD", "CLK", "D", "Q"], [], STORAGE)
 
 
 def parse_pwl(source):
@@ -185,7 +199,7 @@ def word_value(line, key, occurrence=0):
 
 @pytest.fixture
 def flip_flop(flat):
-    return cells.build_cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", ""), flat["DFFHQNx1_ASAP7_75t_R"])
+    return cells.build_cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", STORAGE), flat["DFFHQNx1_ASAP7_75t_R"])
 
 
 POINTS = [(5.0, 0.5), (20.0, 2.88), (56.5685, 8.14587), (226.274, 32.5835)]

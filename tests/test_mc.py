@@ -12,8 +12,7 @@ from vestat.netlist import Device
 from vestat.sensitivity import device_sigmas, point_label
 
 SIGMA_ONE_FIN = 0.025
-LEVELS = Levels(vdd=0.7, delay_pct=50.0, slew_low_pct=10.0, slew_high_pct=90.0, stimulus_slew_ps=20.0,
-                leakage_stop_ps=2e7, leakage_max_step_ps=2e4)
+LEVELS = Levels(vdd=0.7, delay_pct=50.0, slew_low_pct=10.0, slew_high_pct=90.0, stimulus_slew_ps=20.0)
 POINT = {"name": "middle", "slew_ps": 56.5685, "load_ff": 8.14587}
 PARAMETER = re.compile(r"\bdvt(\d+)=(\S+)")
 

@@ -157,6 +157,12 @@ def test_parse_deck_without_tran():
         parse_output(deck("rc_good", ["level_high"], text=text), "level_high = 0.7\n" + END)
 
 
+def test_parse_operating_point_that_failed():
+    output = "Warning: source stepping failed\nDC solution failed -\nlevel_high = 0.7\n" + END
+    with pytest.raises(RunError, match="deck rc_good: the operating point did not converge"):
+        parse_output(deck("rc_good", ["level_high"]), output)
+
+
 @pytest.mark.parametrize("level, value, passes", [
     ("high", 0.6301, True),
     ("high", 0.6299, False),

@@ -13,7 +13,7 @@ from vestat.stats import (
     worst,
 )
 
-# ---------------------------------------------------------------- bilinear
+# bilinear
 
 # Non-uniform indices and values 1 + 2*i + 7*j + 0.5*i*j, so every corner of
 # every cell differs and a swapped axis or a wrong interval shows up.
@@ -121,7 +121,7 @@ def test_bilinear_garbled_point_fails(x, y):
         bilinear(INDEX_1, INDEX_2, VALUES, x, y)
 
 
-# ------------------------------------------------------- control variate
+# control variate
 
 # Ten samples: mc = 10 + d_mc, lin = 10 + d_lin.
 D_MC = [1, -1, 2, -2, 3, -3, 0, 0, 1, -1]
@@ -198,7 +198,7 @@ def test_plain_sigma_garbled_input_fails(mc):
         plain_sigma(mc)
 
 
-# ------------------------------------------------------------- bootstrap
+# bootstrap
 
 
 def normal_sample(seed=1729, samples=500):
@@ -285,7 +285,7 @@ def test_bootstrap_checks_its_samples():
         bootstrap_intervals(numpy.append(mc[:-1], numpy.nan), lin, sigma_lin, 200, 4242)
 
 
-# ----------------------------------------------------------------- bound
+# bound
 
 
 @pytest.mark.parametrize(
@@ -349,7 +349,7 @@ def test_bound_garbled_limits_fail(bound_pct, bound_ps):
         within_bound(2.0, 2.0, bound_pct, bound_ps)
 
 
-# ----------------------------------------------------------------- worst
+# worst
 
 
 def test_worst_positive_largest_in_both_orders():

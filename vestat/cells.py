@@ -33,7 +33,7 @@ class Stimulus:
     levels: dict
     stop_ps: float
     window_ps: float = None
-    max_step_ps: float = None
+    initial: list = None
 
 
 @dataclass
@@ -61,8 +61,6 @@ class Levels:
     slew_low_pct: float
     slew_high_pct: float
     stimulus_slew_ps: float
-    leakage_stop_ps: float
-    leakage_max_step_ps: float
 
     @property
     def delay(self):
@@ -91,8 +89,7 @@ class Levels:
             raise CellError("the kit header has a slew derate other than 1")
         return cls(float(header["nom_voltage"]), float(header["output_threshold_pct_rise"]),
                    float(header["slew_lower_threshold_pct_rise"]), float(header["slew_upper_threshold_pct_rise"]),
-                   float(characterisation["stimulus_slew_ps"]), float(characterisation["leakage_stop_us"]) * 1e6,
-                   float(characterisation["leakage_max_step_ns"]) * 1e3)
+                   float(characterisation["stimulus_slew_ps"]))
 
 
 def pwl(points):
@@ -137,12 +134,14 @@ def _input_measures(pin, start_rise, start_fall, window):
     ]
 
 
-def _leakage_stimulus(sources, output, level, levels):
-    stop = levels.leakage_stop_ps
+LEAKAGE_STOP_PS = 1000.0
+
+
+def _leakage_stimulus(sources, output, level, initial):
+    stop = LEAKAGE_STOP_PS
     measures = [f".meas tran level_out find v({output.lower()}) at={stop:.4f}p",
-                f".meas tran leakage avg i(vdd) from={0.9 * stop:.4f}p to={stop:.4f}p"]
-    return Stimulus(sources, measures, ["level_out", "leakage"], {"level_out": level}, stop,
-                    max_step_ps=levels.leakage_max_step_ps)
+                f".meas tran leakage avg i(vdd) from={0.8 * stop:.4f}p to={stop:.4f}p"]
+    return Stimulus(sources, measures, ["level_out", "leakage"], {"level_out": level}, stop, initial=initial)
 
 
 class Combinational:
@@ -205,7 +204,7 @@ class Combinational:
         sources = [f"v{pin.lower()} {pin.lower()} 0 {levels.vdd * state[pin]:.6g}" for pin in cell.inputs]
         output = cell.outputs[0]
         level = "high" if Function(cell.functions[output])(state) else "low"
-        return _leakage_stimulus(sources, output, level, levels)
+        return _leakage_stimulus(sources, output, level, [])
 
     def when(self, cell, state):
         return " & ".join(pin if state[pin] else f"!{pin}" for pin in cell.inputs)
@@ -224,14 +223,18 @@ class FlipFlopRising:
     output = "QN"
 
     def build(self, name, ports, devices, spec):
-        if spec:
-            raise CellError(f"{name}: the flip_flop_rising class takes no function in the cell list")
+        storage = spec.split("=", 1)[1].split(",") if spec.startswith("storage=") else []
+        if len(storage) != 4:
+            raise CellError(f"{name}: flip_flop_rising needs storage=MASTER,MASTER_BAR,SLAVE,SLAVE_BAR in the cell "
+                            "list, the nodes that hold D, its inverse, the stored value and its inverse")
         for pin in ("CLK", "D", "QN"):
             if pin not in ports:
                 raise CellError(f"{name}: flip_flop_rising needs port {pin}")
         arcs = [Arc("CLK", "QN", "rising_edge", "non_unate")]
         ff = {"variables": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"}
-        return Cell(name, self, ports, ["CLK", "D"], ["QN"], {"QN": "IQN"}, arcs, devices, ff, "CLK")
+        cell = Cell(name, self, ports, ["CLK", "D"], ["QN"], {"QN": "IQN"}, arcs, devices, ff, "CLK")
+        cell.storage = storage
+        return cell
 
     def _timeline(self, levels, slew_ps, load_ff):
         ramp = levels.ramp(slew_ps)
@@ -281,16 +284,13 @@ class FlipFlopRising:
 
     def leakage(self, cell, state, levels):
         vdd = levels.vdd
-        ramp = levels.ramp(levels.stimulus_slew_ps)
         stored = 1 - state["QN"]
-        clock = [(0, 0), (60, 0), (60 + ramp, vdd), (300, vdd)]
-        if not state["CLK"]:
-            clock += [(300 + ramp, 0)]
-        stop = levels.leakage_stop_ps
-        clock += [(stop, vdd * state["CLK"])]
-        data = [(0, vdd * stored), (400, vdd * stored), (400 + ramp, vdd * state["D"]), (stop, vdd * state["D"])]
-        sources = [f"vclk clk 0 {pwl(clock)}", f"vd d 0 {pwl(data)}"]
-        return _leakage_stimulus(sources, "QN", "high" if state["QN"] else "low", levels)
+        held = state["D"] if not state["CLK"] else stored
+        master, master_bar, slave, slave_bar = cell.storage
+        levels_at = {master: held, master_bar: 1 - held, slave: stored, slave_bar: 1 - stored}
+        initial = ".ic " + " ".join(f"v(xdut.{node.lower()})={vdd * level:.6g}" for node, level in levels_at.items())
+        sources = [f"vclk clk 0 {vdd * state['CLK']:.6g}", f"vd d 0 {vdd * state['D']:.6g}"]
+        return _leakage_stimulus(sources, "QN", "high" if state["QN"] else "low", [initial])
 
     def when(self, cell, state):
         return " & ".join(pin if state[pin] else f"!{pin}" for pin in ("CLK", "D", "QN"))

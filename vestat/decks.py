@@ -7,7 +7,7 @@ from vestat.errors import VestatError
 DECK_DIR = Path(__file__).resolve().parent.parent / "decks"
 FIELD = re.compile(r"\{([a-z_]+)\}")
 
-# every deck powers up from all nodes at zero (uic), because the operating point of a
+# an edge deck powers up from all nodes at zero (uic), because the operating point of a
 # flip-flop with a load on its output often fails to converge in ngspice
 POWER_UP_PS = 10.0
 
@@ -51,12 +51,12 @@ def instance_ports(cell):
     return " ".join(p.lower() for p in cell.ports)
 
 
-def simulation_fields(config, stop_ps, max_step_ps=None):
+def simulation_fields(config, stop_ps):
     simulation = config["simulation"]
     return {
         "method": simulation["method"],
         "step": f"{simulation['step_ps']}p",
-        "max_step": f"{max_step_ps or simulation['max_step_ps']}p",
+        "max_step": f"{simulation['max_step_ps']}p",
         "stop": f"{stop_ps:.4f}p",
         "stop_points": int(simulation["stop_points"]),
         "temperature": config["temperature"],
@@ -68,15 +68,17 @@ def make(template_name, name, title, config, cell, stimulus, vdd, shifts, loads)
         "title": title,
         "models": config["kit"]["models"],
         "cells": config["cells_netlist"],
-        "supply": f"pwl(0 0 {POWER_UP_PS:g}p {vdd:.6g})",
+        "supply": f"{vdd:.6g}" if stimulus.initial is not None else f"pwl(0 0 {POWER_UP_PS:g}p {vdd:.6g})",
         "sources": "\n".join(stimulus.sources),
         "ports": instance_ports(cell),
         "cell": cell.name,
         "parameters": parameters(shifts),
         "measures": "\n".join(stimulus.measures),
     }
+    if stimulus.initial is not None:
+        fields["initial"] = "\n".join(stimulus.initial)
     if loads is not None:
         fields["loads"] = "\n".join(f"cload_{pin.lower()} {pin.lower()} 0 {value:.6g}f" for pin, value in loads.items())
-    fields.update(simulation_fields(config, stimulus.stop_ps, stimulus.max_step_ps))
+    fields.update(simulation_fields(config, stimulus.stop_ps))
     text = fill(template(template_name), fields, template_name)
     return Deck(name, text, stimulus.expected, stimulus.levels, vdd)

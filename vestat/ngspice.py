@@ -16,6 +16,7 @@ INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?\s*$', re.IGNORECASE | re.MULTI
 MEASURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 END = re.compile(r"^vestat_end\s*=\s*(\S+)\s*$", re.MULTILINE)
 STOP_TIME = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+OP_FAILED = re.compile(r"DC solution failed|operating point could not be simulated|op failed", re.IGNORECASE)
 
 
 class RunError(VestatError):
@@ -74,6 +75,8 @@ def parse_output(deck, output):
     if not math.isfinite(last) or abs(last - wanted) > 1e-9 * wanted:
         raise RunError(f"deck {name}: the transient ended at {last:.4g} s before its stop time {wanted:.4g} s "
                        "(ngspice aborted the run)")
+    if OP_FAILED.search(output):
+        raise RunError(f"deck {name}: the operating point did not converge")
 
     found = {}
     for line in output.splitlines():
