@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* merged by vestat merge at commit b7c653d with uncommitted changes on 2026-12-19 22:59 UTC from BUFx2_ASAP7_75t_R.lib, DFFHQNx1_ASAP7_75t_R.lib, INVx1_ASAP7_75t_R.lib, NAND2xp5_ASAP7_75t_R.lib; each cell's own comment names the run that wrote it */
-  comment : "merged by vestat merge at commit b7c653d with uncommitted changes on 2026-12-19 22:59 UTC from BUFx2_ASAP7_75t_R.lib, DFFHQNx1_ASAP7_75t_R.lib, INVx1_ASAP7_75t_R.lib, NAND2xp5_ASAP7_75t_R.lib; each cell's own comment names the run that wrote it";
+  /* merged by vestat merge at commit 072a868 with uncommitted changes on 2026-12-19 23:00 UTC from BUFx2_ASAP7_75t_R.lib, DFFHQNx1_ASAP7_75t_R.lib, INVx1_ASAP7_75t_R.lib, NAND2xp5_ASAP7_75t_R.lib; each cell's own comment names the run that wrote it */
+  comment : "merged by vestat merge at commit 072a868 with uncommitted changes on 2026-12-19 23:00 UTC from BUFx2_ASAP7_75t_R.lib, DFFHQNx1_ASAP7_75t_R.lib, INVx1_ASAP7_75t_R.lib, NAND2xp5_ASAP7_75t_R.lib; each cell's own comment names the run that wrote it";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
