@@ -1,7 +1,7 @@
 * {title}
 .include "{models}"
 .include "{cells}"
-.options noinit method={method}
+.options noinit method={method} klu
 .temp {temperature}
 
 vdd vdd 0 {supply}

@@ -37,12 +37,12 @@ Every deck sets ``.temp 25`` from the kit header's nominal temperature. An edge 
 
 A flip-flop deck writes a known value with a clocked write before the first measured edge, captures a 1 on the first measured clock edge and a 0 on the second, and changes D only while CLK is low and at least 150 ps before the next rising edge. The output level just before each measured edge is a measure, and a level on the wrong side of 10% or 90% of the supply is an error.
 
-A leakage deck starts from the operating point, solved with ngspice's KLU solver. A flip-flop's stored value comes from ``.ic`` on the four storage nodes that its cell list line names, which for DFFHQNx1 are the master nodes ``N_M6_d`` and ``N_M3_d`` and the slave nodes ``N_M7_d`` and ``N_M10_d``. ngspice holds them during the operating point and releases them for the transient. With the default SPARSE solver the operating point of BUFx2 with A low failed on its first iteration with the threshold sources in series with the gates and converged without them. A transient from power-up is no substitute, since a stack node charged only by leakage takes microseconds to settle. In NAND2xp5 with A low and B high the mean supply current between 400 ps and 600 ps after power-up gave 3,854 pW, against 32.8 pW over the last 2 us of 20 us, and a 20 us run of DFFHQNx1 with CLK and D low and QN high stalled at sub-picosecond steps after 7.4 ns.
+A leakage deck starts from the operating point. A flip-flop's stored value comes from ``.ic`` on the four storage nodes that its cell list line names, which for DFFHQNx1 are the master nodes ``N_M6_d`` and ``N_M3_d`` and the slave nodes ``N_M7_d`` and ``N_M10_d``. ngspice holds them during the operating point and releases them for the transient. A transient from power-up is no substitute, since a stack node charged only by leakage takes microseconds to settle. In NAND2xp5 with A low and B high the mean supply current between 400 ps and 600 ps after power-up gave 3,854 pW, against 32.8 pW over the last 2 us of 20 us.
 
 Runs
 ----
 
-``vestat/ngspice.py`` runs each deck in its own worker folder under ``build/runs/``, with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets ``num_threads=1``. There are as many workers as ``nproc`` reports unless ``--workers`` gives fewer. The transient step and its maximum are 1 ps, and the integration method is ``gear``. Under ``trap`` one Monte Carlo sample of BUFx2 at 226 ps and 32.6 fF collapsed to sub-picosecond steps and hit the stop count, while ``gear`` finished it in 3,321 time points. ``gear`` costs more on BUFx2 at large loads, where it took 13,147 time points at 320 ps and 46.08 fF against 4,815 for ``trap``, for a ``cell_rise`` within 0.01 ps.
+``vestat/ngspice.py`` runs each deck in its own worker folder under ``build/runs/``, with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets ``num_threads=1``. There are as many workers as ``nproc`` reports unless ``--workers`` gives fewer. The transient step and its maximum are 1 ps, the integration method is ``gear``, and every deck selects ngspice's KLU solver. With the default SPARSE solver and the threshold sources in series with the gates, the runs chattered at sub-picosecond steps in quiet stretches. One Monte Carlo sample of BUFx2 at the middle point took 37 s under ``gear`` against 0.09 s with KLU, another at the last point stalled under ``trap`` until its stop count against 0.24 s with KLU, and the operating point of BUFx2 with A low failed on its first iteration. The delays of these samples agree within 0.01 ps between the solvers where both finish.
 
 A run is bounded by ``stop after 200000`` time points, because ngspice has no total iteration limit. Each control block ends by printing the last time point and quitting. A run is an error, which names the deck and stops the cell, in each of these cases.
 

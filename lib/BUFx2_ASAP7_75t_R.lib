@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 072a868 on 2026-12-19 23:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 072a868 on 2026-12-19 23:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 2a1125b with uncommitted changes on 2026-12-19 23:03 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 2a1125b with uncommitted changes on 2026-12-19 23:03 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -117,13 +117,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.6529, 17.667, 21.105, 27.298, 39.1801, 62.6793, 109.548", \
-            "17.1814, 19.1903, 22.6175, 28.814, 40.7017, 64.2063, 111.076", \
-            "20.2424, 22.235, 25.6546, 31.8534, 43.7554, 67.2716, 114.148", \
-            "25.9687, 27.9814, 31.4052, 37.6063, 49.5179, 73.053, 119.944", \
-            "34.4417, 36.6159, 40.1847, 46.4796, 58.4359, 81.9542, 128.845", \
-            "46.1657, 48.6432, 52.4842, 58.9073, 70.8592, 94.439, 141.318", \
-            "61.7736, 64.7728, 69.2202, 76.0526, 88.0469, 111.487, 158.363" \
+            "15.6527, 17.6671, 21.105, 27.298, 39.18, 62.6792, 109.548", \
+            "17.1823, 19.1903, 22.6175, 28.814, 40.7018, 64.2064, 111.076", \
+            "20.2414, 22.235, 25.6546, 31.8534, 43.7554, 67.2715, 114.148", \
+            "25.9663, 27.9814, 31.4052, 37.6064, 49.5179, 73.053, 119.944", \
+            "34.4426, 36.6159, 40.1847, 46.4796, 58.4359, 81.9542, 128.845", \
+            "46.1635, 48.6432, 52.4842, 58.9074, 70.8594, 94.4389, 141.318", \
+            "61.771, 64.7735, 69.2193, 76.0526, 88.0476, 111.487, 158.363" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -131,12 +131,12 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "8.06992, 11.0457, 17.1165, 29.553, 54.9288, 106.239, 209.276", \
-            "8.02861, 11.0493, 17.0926, 29.5567, 54.9307, 106.237, 209.275", \
-            "8.06943, 11.0766, 17.1315, 29.5587, 54.9264, 106.237, 209.275", \
-            "8.52904, 11.4749, 17.398, 29.7061, 54.9856, 106.248, 209.275", \
-            "10.1554, 12.865, 18.5714, 30.5185, 55.4468, 106.454, 209.311", \
-            "12.797, 15.443, 20.6921, 32.0491, 56.4441, 106.959, 209.599", \
-            "16.914, 19.731, 24.7222, 35.1517, 58.3586, 107.989, 210.074" \
+            "8.02838, 11.0493, 17.0926, 29.5567, 54.9307, 106.237, 209.275", \
+            "8.06903, 11.0766, 17.1315, 29.5587, 54.9264, 106.237, 209.275", \
+            "8.55597, 11.4749, 17.398, 29.7061, 54.9856, 106.248, 209.275", \
+            "10.0924, 12.865, 18.5714, 30.5185, 55.4463, 106.454, 209.311", \
+            "12.7691, 15.443, 20.6921, 32.0491, 56.4444, 106.959, 209.599", \
+            "16.9035, 19.7493, 24.7124, 35.1517, 58.3554, 107.984, 210.074" \
           );
         }
         cell_fall (delay_template_7x7) {
@@ -144,23 +144,23 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "17.0332, 18.9999, 22.2115, 27.7116, 37.8683, 57.6828, 97.1067", \
-            "18.571, 20.5315, 23.7411, 29.2465, 39.4058, 59.2227, 98.6466", \
-            "21.6986, 23.6494, 26.8542, 32.3649, 42.5346, 62.3592, 101.788", \
-            "27.8486, 29.8033, 33.0143, 38.5359, 48.723, 68.5621, 108.002", \
+            "18.571, 20.5315, 23.7411, 29.2465, 39.4058, 59.2227, 98.6465", \
+            "21.6986, 23.6494, 26.8542, 32.3649, 42.5345, 62.3592, 101.788", \
+            "27.8486, 29.8033, 33.0143, 38.5358, 48.723, 68.5621, 108.002", \
             "37.3989, 39.5574, 42.9921, 48.7091, 58.9775, 78.7998, 118.228", \
-            "50.5438, 53.0155, 56.838, 62.901, 73.3881, 93.3289, 132.732", \
-            "68.0829, 71.0076, 75.4515, 82.1641, 93.0632, 113.032, 152.432" \
+            "50.5438, 53.0155, 56.8379, 62.9009, 73.3881, 93.3289, 132.732", \
+            "68.0829, 71.0076, 75.4514, 82.164, 93.0632, 113.032, 152.432" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.71067, 10.1423, 14.9184, 24.5425, 44.1372, 83.9722, 164.384", \
+            "7.71067, 10.1423, 14.9184, 24.5425, 44.1372, 83.9722, 164.385", \
             "7.68336, 10.1087, 14.9204, 24.5448, 44.1381, 83.967, 164.385", \
-            "7.69915, 10.1298, 14.9196, 24.559, 44.1423, 83.9695, 164.385", \
-            "8.09879, 10.4524, 15.1514, 24.6655, 44.1873, 83.9869, 164.386", \
-            "9.8596, 12.1268, 16.6563, 25.8094, 44.8859, 84.3067, 164.448", \
+            "7.69915, 10.1298, 14.9196, 24.559, 44.1423, 83.9695, 164.384", \
+            "8.09879, 10.4524, 15.1514, 24.6655, 44.1873, 83.9869, 164.387", \
+            "9.8596, 12.1268, 16.6563, 25.8094, 44.8859, 84.3066, 164.448", \
             "12.7081, 15.0384, 19.3599, 28.0917, 46.5826, 85.3276, 164.963", \
             "17.1262, 19.5278, 23.8038, 32.0911, 49.5756, 87.2519, 165.985" \
           );
@@ -170,13 +170,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.579676, 0.611493, 0.669119, 0.788236, 1.06712, 1.7003, 3.0524", \
-            "0.64668, 0.677718, 0.7314, 0.842996, 1.10737, 1.72574, 3.06678", \
-            "0.787946, 0.817566, 0.866644, 0.963335, 1.20184, 1.78729, 3.10187", \
-            "1.27677, 1.28509, 1.30865, 1.37799, 1.55832, 2.05137, 3.26922", \
-            "2.46753, 2.47306, 2.48549, 2.52198, 2.60865, 2.94243, 3.90805", \
-            "4.68592, 4.69619, 4.7082, 4.73017, 4.79052, 4.98934, 5.60853", \
-            "8.79943, 8.82112, 8.84711, 8.87165, 8.90117, 9.00432, 9.3842" \
+            "0.579685, 0.611436, 0.66912, 0.788143, 1.06711, 1.7003, 3.0524", \
+            "0.646668, 0.677569, 0.731397, 0.843178, 1.10738, 1.72574, 3.06678", \
+            "0.787958, 0.817586, 0.866641, 0.963251, 1.20184, 1.78729, 3.10187", \
+            "1.27679, 1.28512, 1.30865, 1.37784, 1.55833, 2.05137, 3.26928", \
+            "2.46754, 2.47317, 2.48546, 2.52218, 2.60865, 2.94243, 3.90796", \
+            "4.68532, 4.69612, 4.70821, 4.73011, 4.79064, 4.9893, 5.60853", \
+            "8.80139, 8.8218, 8.84687, 8.87163, 8.90138, 9.00434, 9.38403" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -184,13 +184,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.166693, 0.246131, 0.375116, 0.721501, 1.36778, 2.6793, 5.27986", \
-            "0.142632, 0.20489, 0.375228, 0.705596, 1.37747, 2.68342, 5.28046", \
-            "0.167985, 0.223323, 0.376694, 0.714116, 1.37427, 2.68135, 5.27951", \
-            "0.0896394, 0.161838, 0.344516, 0.692719, 1.37077, 2.68132, 5.28088", \
-            "0.0474998, 0.11686, 0.320858, 0.654003, 1.34836, 2.67244, 5.27304", \
-            "0.123609, 0.11416, 0.234691, 0.594029, 1.30962, 2.65444, 5.27905", \
-            "0.312092, 0.316433, 0.296994, 0.500033, 1.20605, 2.61244, 5.27125" \
+            "0.166724, 0.246129, 0.375116, 0.721501, 1.36777, 2.67934, 5.27986", \
+            "0.142638, 0.204873, 0.375228, 0.705579, 1.37747, 2.68342, 5.28046", \
+            "0.167992, 0.223323, 0.376694, 0.714049, 1.37427, 2.68135, 5.27951", \
+            "0.0892584, 0.161875, 0.343488, 0.69285, 1.37077, 2.68132, 5.28088", \
+            "0.0418956, 0.116816, 0.31958, 0.650981, 1.34827, 2.67237, 5.27304", \
+            "0.129654, 0.114245, 0.235901, 0.593836, 1.30826, 2.65458, 5.27905", \
+            "0.292056, 0.32812, 0.295974, 0.500119, 1.20933, 2.61218, 5.27114" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -198,13 +198,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.695295, 0.732405, 0.79107, 0.888108, 1.08583, 1.54993, 2.59446", \
-            "0.756936, 0.793876, 0.850582, 0.943725, 1.13342, 1.58311, 2.61412", \
-            "0.889352, 0.924757, 0.977106, 1.06134, 1.23335, 1.65585, 2.65837", \
-            "1.28587, 1.30712, 1.34552, 1.41332, 1.55321, 1.91244, 2.83219", \
-            "2.45523, 2.46072, 2.47298, 2.50126, 2.55955, 2.80735, 3.52065", \
-            "4.60263, 4.61324, 4.63039, 4.65426, 4.7045, 4.85041, 5.28667", \
-            "8.49043, 8.51376, 8.54639, 8.58725, 8.63177, 8.71595, 8.99006" \
+            "0.695296, 0.732405, 0.79107, 0.88811, 1.08583, 1.54992, 2.59434", \
+            "0.756942, 0.793881, 0.850583, 0.943723, 1.13343, 1.5831, 2.61421", \
+            "0.889346, 0.924756, 0.977106, 1.06135, 1.23336, 1.65585, 2.6585", \
+            "1.28587, 1.30712, 1.34552, 1.41332, 1.55321, 1.91244, 2.83221", \
+            "2.45523, 2.46073, 2.47299, 2.50126, 2.55956, 2.80735, 3.52073", \
+            "4.60263, 4.61324, 4.63039, 4.65425, 4.7045, 4.85045, 5.28671", \
+            "8.49043, 8.51376, 8.54639, 8.58724, 8.63173, 8.71596, 8.9901" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -212,13 +212,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.188424, 0.226443, 0.300824, 0.517584, 0.977055, 1.894, 3.71543", \
-            "0.20217, 0.221757, 0.314412, 0.522736, 0.976155, 1.89244, 3.71564", \
-            "0.18682, 0.217934, 0.310973, 0.512892, 0.976718, 1.89292, 3.71532", \
-            "0.104334, 0.10366, 0.246079, 0.500986, 0.968428, 1.89151, 3.71489", \
-            "0.0327772, 0.0720531, 0.206629, 0.431239, 0.923741, 1.8698, 3.70561", \
-            "0.165076, 0.151334, 0.186504, 0.377931, 0.875725, 1.8343, 3.69375", \
-            "0.507387, 0.498151, 0.47188, 0.461119, 0.803112, 1.76671, 3.66383" \
+            "0.188425, 0.226439, 0.300824, 0.517587, 0.977051, 1.894, 3.71459", \
+            "0.20217, 0.221754, 0.314409, 0.522729, 0.976152, 1.89245, 3.71556", \
+            "0.18682, 0.21793, 0.310978, 0.512897, 0.976722, 1.89292, 3.71582", \
+            "0.104335, 0.10366, 0.246083, 0.500986, 0.968427, 1.89151, 3.71432", \
+            "0.032776, 0.0720469, 0.206633, 0.431236, 0.923748, 1.8698, 3.70653", \
+            "0.165076, 0.151338, 0.186506, 0.377936, 0.875729, 1.83429, 3.69378", \
+            "0.507383, 0.498151, 0.471877, 0.461116, 0.80311, 1.76671, 3.66376" \
           );
         }
       }
@@ -229,26 +229,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.332533, 0.346578, 0.363193, 0.377741, 0.386847, 0.39176, 0.394048", \
-            "0.326963, 0.340165, 0.356333, 0.371321, 0.381219, 0.386511, 0.388942", \
-            "0.319714, 0.33077, 0.34551, 0.361268, 0.373231, 0.380283, 0.383769", \
-            "0.307729, 0.315977, 0.328259, 0.343248, 0.357206, 0.366987, 0.372444", \
-            "0.311024, 0.315867, 0.324747, 0.33716, 0.351708, 0.363914, 0.371917", \
-            "0.331873, 0.332231, 0.336554, 0.345795, 0.358755, 0.371969, 0.382402", \
-            "0.391559, 0.385782, 0.384016, 0.387727, 0.396795, 0.409057, 0.420811" \
+            "0.332323, 0.346578, 0.363193, 0.378196, 0.386987, 0.3919, 0.394189", \
+            "0.327033, 0.340165, 0.356333, 0.371552, 0.381289, 0.386581, 0.389082", \
+            "0.31955, 0.33077, 0.34551, 0.36138, 0.37328, 0.380354, 0.38384", \
+            "0.307771, 0.315977, 0.328259, 0.343304, 0.35722, 0.366987, 0.372444", \
+            "0.311049, 0.315867, 0.324747, 0.337188, 0.351715, 0.363914, 0.371917", \
+            "0.331878, 0.332231, 0.336554, 0.345809, 0.358762, 0.371969, 0.382402", \
+            "0.391566, 0.385782, 0.383953, 0.387734, 0.396802, 0.409057, 0.420812" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.645114, 0.658889, 0.674642, 0.687883, 0.695849, 0.700105, 0.701958", \
-            "0.63986, 0.653072, 0.668889, 0.682185, 0.690499, 0.694991, 0.697327", \
-            "0.631598, 0.643097, 0.657825, 0.671837, 0.681943, 0.687705, 0.690671", \
-            "0.624483, 0.633073, 0.645875, 0.660362, 0.672774, 0.68098, 0.685599", \
-            "0.628686, 0.633265, 0.642695, 0.656043, 0.669709, 0.680408, 0.687191", \
-            "0.655075, 0.653805, 0.658257, 0.668168, 0.681094, 0.693318, 0.702279", \
-            "0.725766, 0.714627, 0.71097, 0.714979, 0.724692, 0.736587, 0.747022" \
+            "0.645114, 0.658889, 0.674642, 0.687884, 0.69585, 0.700107, 0.70196", \
+            "0.640013, 0.653073, 0.668888, 0.682186, 0.6905, 0.694992, 0.697329", \
+            "0.631599, 0.643097, 0.657826, 0.671839, 0.681945, 0.687706, 0.690673", \
+            "0.624484, 0.633073, 0.645876, 0.660363, 0.672775, 0.680982, 0.685601", \
+            "0.628687, 0.633266, 0.642696, 0.656046, 0.669711, 0.68041, 0.687193", \
+            "0.655078, 0.653807, 0.658259, 0.668171, 0.681096, 0.693321, 0.702278", \
+            "0.725767, 0.714629, 0.710972, 0.714991, 0.724697, 0.736596, 0.747031" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 072a868 on 2026-12-19 23:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 072a868 on 2026-12-19 23:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 2a1125b with uncommitted changes on 2026-12-19 23:03 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 2a1125b with uncommitted changes on 2026-12-19 23:03 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -161,11 +161,11 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "48.8635, 53.9281, 62.1598, 75.823, 100.102, 147.045, 240.387", \
-            "50.3753, 55.4401, 63.6714, 77.3345, 101.614, 148.556, 241.9", \
+            "50.3753, 55.4401, 63.6714, 77.3353, 101.614, 148.556, 241.9", \
             "53.4052, 58.47, 66.7014, 80.3649, 104.644, 151.586, 244.93", \
-            "59.057, 64.123, 72.3546, 86.0189, 110.296, 157.239, 250.584", \
-            "67.8132, 72.8827, 81.1163, 94.7806, 119.059, 166.002, 259.349", \
-            "80.1776, 85.2506, 93.4849, 107.148, 131.424, 178.367, 271.716", \
+            "59.057, 64.123, 72.3546, 86.0181, 110.296, 157.239, 250.584", \
+            "67.8132, 72.8828, 81.1164, 94.7807, 119.059, 166.002, 259.349", \
+            "80.1776, 85.2506, 93.4845, 107.148, 131.424, 178.367, 271.716", \
             "97.3117, 102.39, 110.625, 124.298, 148.579, 195.523, 288.871" \
           );
         }
@@ -178,21 +178,21 @@ library (vestat_asap7_RVT_TT) {
             "18.5156, 25.5722, 38.1504, 62.2138, 110.989, 210.622, 413.037", \
             "18.5198, 25.5818, 38.1497, 62.2155, 110.988, 210.623, 413.037", \
             "18.5301, 25.5844, 38.1581, 62.2218, 110.995, 210.625, 413.037", \
-            "18.5479, 25.6047, 38.1621, 62.2318, 110.992, 210.623, 413.038", \
-            "18.5569, 25.6168, 38.1838, 62.2612, 111.015, 210.636, 413.037" \
+            "18.5479, 25.6047, 38.1619, 62.2318, 110.992, 210.623, 413.038", \
+            "18.5673, 25.6228, 38.1835, 62.2608, 111.014, 210.635, 413.037" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.119, 53.6478, 62.3656, 75.3446, 96.9401, 137.02, 215.793", \
-            "49.6536, 55.1801, 63.8995, 76.8771, 98.4736, 138.553, 217.327", \
-            "52.7019, 58.2296, 66.9497, 79.9281, 101.525, 141.605, 220.38", \
-            "58.4371, 63.9635, 72.6849, 85.6681, 107.265, 147.346, 226.125", \
-            "67.4011, 72.92, 81.6384, 94.6233, 116.226, 156.309, 235.092", \
-            "80.1167, 85.6316, 94.3507, 107.347, 128.963, 169.051, 247.842", \
-            "97.949, 103.443, 112.146, 125.142, 146.762, 186.859, 265.664" \
+            "48.1192, 53.6478, 62.3656, 75.3442, 96.9401, 137.02, 215.793", \
+            "49.6541, 55.1801, 63.8995, 76.8778, 98.4736, 138.553, 217.327", \
+            "52.7019, 58.2296, 66.9497, 79.9284, 101.525, 141.605, 220.38", \
+            "58.437, 63.9635, 72.6849, 85.667, 107.265, 147.346, 226.124", \
+            "67.4011, 72.92, 81.6384, 94.6235, 116.226, 156.309, 235.092", \
+            "80.1161, 85.6316, 94.3507, 107.347, 128.963, 169.051, 247.842", \
+            "97.949, 103.443, 112.147, 125.142, 146.762, 186.859, 265.664" \
           );
         }
         fall_transition (delay_template_7x7) {
@@ -201,11 +201,11 @@ library (vestat_asap7_RVT_TT) {
           values ( \
             "19.7146, 26.1249, 36.4349, 55.2133, 92.3376, 168.861, 326.347", \
             "19.7328, 26.1036, 36.4364, 55.2203, 92.3367, 168.86, 326.347", \
-            "19.7288, 26.1251, 36.4458, 55.2177, 92.3387, 168.86, 326.348", \
-            "19.7686, 26.1391, 36.4622, 55.2311, 92.345, 168.864, 326.348", \
-            "19.7764, 26.1499, 36.4754, 55.238, 92.3478, 168.864, 326.348", \
-            "19.8296, 26.2279, 36.5331, 55.2888, 92.3795, 168.883, 326.354", \
-            "19.8638, 26.2757, 36.5678, 55.3044, 92.3831, 168.885, 326.361" \
+            "19.7288, 26.1251, 36.4458, 55.2232, 92.3387, 168.86, 326.347", \
+            "19.7686, 26.1391, 36.4622, 55.2371, 92.345, 168.864, 326.348", \
+            "19.7763, 26.1499, 36.4754, 55.2442, 92.3478, 168.864, 326.348", \
+            "19.8088, 26.2279, 36.5331, 55.289, 92.3795, 168.883, 326.354", \
+            "19.8642, 26.2757, 36.5678, 55.299, 92.3831, 168.886, 326.361" \
           );
         }
         ocv_sigma_cell_rise (delay_template_7x7) {
@@ -213,13 +213,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.82954, 1.96668, 2.18672, 2.51208, 3.30243, 5.11823, 8.97288", \
-            "1.85247, 1.98809, 2.20546, 2.52923, 3.31511, 5.12642, 8.97769", \
-            "1.91034, 2.04189, 2.25476, 2.57184, 3.34806, 5.14787, 8.98992", \
-            "2.15787, 2.27556, 2.4681, 2.76092, 3.49535, 5.24465, 9.04591", \
-            "3.01882, 3.10414, 3.2482, 3.47624, 4.08396, 5.65416, 9.28928", \
-            "5.01048, 5.06264, 5.15268, 5.29774, 5.7163, 6.92581, 10.1139", \
-            "9.00726, 9.03694, 9.08819, 9.17256, 9.42055, 10.1994, 12.5842" \
+            "1.82951, 1.96673, 2.18671, 2.51206, 3.30244, 5.11823, 8.97298", \
+            "1.85243, 1.98804, 2.20579, 2.52922, 3.31522, 5.1264, 8.97782", \
+            "1.91044, 2.04211, 2.25473, 2.57168, 3.34821, 5.14787, 8.98992", \
+            "2.15808, 2.2755, 2.46794, 2.76091, 3.49533, 5.24465, 9.0459", \
+            "3.0187, 3.10414, 3.2482, 3.47624, 4.08397, 5.65416, 9.28926", \
+            "5.01045, 5.06265, 5.15265, 5.29774, 5.71628, 6.9258, 10.1139", \
+            "9.00707, 9.03688, 9.08812, 9.17302, 9.41999, 10.1993, 12.5842" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -227,13 +227,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.644611, 0.860068, 1.18452, 2.00202, 3.80539, 7.50766, 14.9746", \
-            "0.686947, 0.872712, 1.18592, 2.00233, 3.80646, 7.50741, 14.9752", \
-            "0.661012, 0.867257, 1.1843, 2.00173, 3.8045, 7.50762, 14.9749", \
-            "0.680275, 0.871191, 1.1853, 2.00242, 3.80642, 7.50712, 14.9751", \
-            "0.651938, 0.864325, 1.18467, 2.00136, 3.80503, 7.50762, 14.9747", \
-            "0.676202, 0.870726, 1.18506, 2.00193, 3.80687, 7.50587, 14.9751", \
-            "0.655277, 0.862442, 1.18437, 2.00031, 3.80669, 7.50603, 14.9741" \
+            "0.64461, 0.860068, 1.18452, 2.00202, 3.80539, 7.50766, 14.9746", \
+            "0.686953, 0.872707, 1.18592, 2.00233, 3.80646, 7.50741, 14.9752", \
+            "0.662621, 0.8673, 1.18427, 2.00172, 3.8045, 7.50761, 14.9749", \
+            "0.680272, 0.871192, 1.1853, 2.00242, 3.80642, 7.50712, 14.9751", \
+            "0.651939, 0.864342, 1.18453, 2.00165, 3.80503, 7.50762, 14.9747", \
+            "0.689434, 0.870765, 1.18583, 2.00134, 3.80638, 7.50597, 14.9751", \
+            "0.678091, 0.87315, 1.1895, 2.00093, 3.80712, 7.50629, 14.9741" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -241,13 +241,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "2.58949, 2.79989, 2.99725, 3.20435, 3.75194, 5.03299, 7.94853", \
-            "2.6064, 2.81523, 3.01272, 3.21781, 3.76336, 5.04154, 7.95386", \
-            "2.64548, 2.85175, 3.04606, 3.24896, 3.7902, 5.06164, 7.96695", \
-            "2.85312, 3.04488, 3.22789, 3.42065, 3.93904, 5.17459, 8.03964", \
-            "3.59996, 3.7558, 3.90833, 4.0697, 4.51508, 5.62615, 8.338", \
-            "5.48182, 5.58748, 5.69204, 5.80869, 6.12699, 6.98659, 9.3113", \
-            "9.41815, 9.47992, 9.54182, 9.61107, 9.80977, 10.3697, 12.0601" \
+            "2.58956, 2.79986, 2.99738, 3.20445, 3.75196, 5.03298, 7.94853", \
+            "2.60631, 2.81521, 3.01251, 3.21768, 3.7634, 5.04155, 7.95385", \
+            "2.64548, 2.85177, 3.04539, 3.24896, 3.7902, 5.06166, 7.96697", \
+            "2.85315, 3.04488, 3.22814, 3.42075, 3.93898, 5.17463, 8.03964", \
+            "3.59996, 3.75578, 3.90782, 4.06969, 4.51509, 5.62615, 8.338", \
+            "5.48191, 5.58757, 5.69229, 5.80869, 6.12703, 6.9866, 9.3113", \
+            "9.41805, 9.47982, 9.54162, 9.61104, 9.80959, 10.3696, 12.0601" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -255,13 +255,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.06104, 1.03787, 1.06638, 1.47668, 2.5725, 5.20564, 10.4798", \
-            "1.04534, 1.03364, 1.06334, 1.48208, 2.57108, 5.20419, 10.4803", \
-            "1.05099, 1.03907, 1.06695, 1.47843, 2.57325, 5.20413, 10.4799", \
-            "1.04762, 1.03097, 1.06072, 1.48008, 2.56914, 5.20348, 10.4802", \
-            "1.03719, 1.0234, 1.06054, 1.47831, 2.56891, 5.20319, 10.48", \
-            "1.04249, 1.01829, 1.05756, 1.47319, 2.57055, 5.20349, 10.4788", \
-            "1.01157, 0.994036, 1.03579, 1.46158, 2.56446, 5.20318, 10.4793" \
+            "1.06112, 1.03779, 1.06639, 1.47669, 2.5725, 5.20564, 10.4798", \
+            "1.04536, 1.03363, 1.06334, 1.48209, 2.57108, 5.20419, 10.4803", \
+            "1.05099, 1.03906, 1.06408, 1.47845, 2.57324, 5.20413, 10.4799", \
+            "1.04762, 1.03098, 1.06046, 1.48008, 2.56914, 5.20348, 10.4802", \
+            "1.0372, 1.0234, 1.05786, 1.47835, 2.5689, 5.20319, 10.48", \
+            "1.04156, 1.02158, 1.06025, 1.47204, 2.57047, 5.20349, 10.4788", \
+            "1.01368, 1.00051, 1.03467, 1.46121, 2.56481, 5.2032, 10.4793" \
           );
         }
       }
@@ -272,26 +272,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.979666, 0.995089, 1.00624, 1.00426, 0.972869, 0.883092, 0.682398", \
-            "0.97549, 0.989658, 1.00066, 0.999259, 0.968701, 0.8796, 0.679098", \
-            "0.96978, 0.982254, 0.992475, 0.992162, 0.963216, 0.875296, 0.675483", \
-            "0.967351, 0.977026, 0.985943, 0.98747, 0.961917, 0.87696, 0.678988", \
-            "0.976946, 0.982807, 0.989803, 0.994323, 0.977425, 0.901448, 0.709616", \
-            "0.999425, 1.00323, 1.00891, 1.01577, 1.01291, 0.960454, 0.788985", \
-            "1.05212, 1.05561, 1.06123, 1.06819, 1.07395, 1.05776, 0.940207" \
+            "0.979666, 0.995088, 1.00624, 1.00426, 0.972869, 0.88323, 0.682394", \
+            "0.975489, 0.989658, 1.00066, 0.999342, 0.9687, 0.879598, 0.679163", \
+            "0.96978, 0.982253, 0.992474, 0.992162, 0.963215, 0.875294, 0.675479", \
+            "0.967351, 0.977025, 0.985942, 0.987483, 0.961916, 0.876958, 0.679054", \
+            "0.976946, 0.982806, 0.989803, 0.994322, 0.977424, 0.901447, 0.709614", \
+            "0.999425, 1.00323, 1.00896, 1.01577, 1.01291, 0.960453, 0.788985", \
+            "1.05213, 1.05562, 1.06124, 1.06818, 1.07395, 1.05776, 0.940277" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.889144, 0.926055, 0.958255, 0.974121, 0.980822, 0.984485, 0.987199", \
-            "0.887283, 0.922707, 0.953364, 0.968774, 0.97567, 0.979387, 0.982007", \
-            "0.883958, 0.917688, 0.945906, 0.96063, 0.967304, 0.971051, 0.973687", \
-            "0.886489, 0.912896, 0.936337, 0.949428, 0.955936, 0.9597, 0.962828", \
-            "0.90588, 0.920819, 0.935766, 0.946066, 0.95248, 0.956393, 0.959792", \
-            "0.935467, 0.940469, 0.948516, 0.956733, 0.963149, 0.967266, 0.971244", \
-            "0.982196, 0.98458, 0.990543, 0.998102, 1.0048, 1.00947, 1.01417" \
+            "0.889332, 0.926055, 0.958255, 0.974023, 0.980829, 0.984484, 0.98722", \
+            "0.886168, 0.922707, 0.953364, 0.968881, 0.97567, 0.979387, 0.982126", \
+            "0.883992, 0.917688, 0.945905, 0.960622, 0.967304, 0.971051, 0.973871", \
+            "0.886524, 0.912896, 0.936337, 0.949447, 0.955935, 0.959699, 0.962738", \
+            "0.905887, 0.920811, 0.935766, 0.946134, 0.95248, 0.956392, 0.959786", \
+            "0.93546, 0.940469, 0.948516, 0.956756, 0.963142, 0.967251, 0.971293", \
+            "0.982196, 0.984572, 0.990543, 0.998134, 1.0048, 1.00949, 1.01414" \
           );
         }
       }

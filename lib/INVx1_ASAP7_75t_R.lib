@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 072a868 on 2026-12-19 23:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 072a868 on 2026-12-19 23:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 2a1125b with uncommitted changes on 2026-12-19 23:03 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 2a1125b with uncommitted changes on 2026-12-19 23:03 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -185,10 +185,10 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "0.30823, 0.554685, 1.00153, 1.92638, 3.76735, 7.4516, 14.8203", \
-            "0.226814, 0.48078, 1.00719, 1.92471, 3.76735, 7.4515, 14.8204", \
+            "0.226814, 0.48078, 1.00719, 1.92471, 3.76735, 7.45155, 14.8204", \
             "0.0782882, 0.330853, 0.853062, 1.88186, 3.7675, 7.45185, 14.8205", \
             "0.0596454, 0.107913, 0.60021, 1.61258, 3.6502, 7.45165, 14.8204", \
-            "0.344326, 0.234297, 0.227478, 1.13012, 3.12865, 7.18815, 14.8201", \
+            "0.344326, 0.234297, 0.227478, 1.13012, 3.12865, 7.18815, 14.8202", \
             "0.866953, 0.805423, 0.598106, 0.502448, 2.20944, 6.16643, 14.2652", \
             "1.55339, 1.7872, 1.73363, 1.3324, 1.07072, 4.36402, 12.2405" \
           );
@@ -218,7 +218,7 @@ library (vestat_asap7_RVT_TT) {
             "0.022737, 0.0431955, 0.298636, 1.01479, 2.46813, 5.2241, 10.389", \
             "0.136239, 0.110244, 0.0472323, 0.551634, 1.95967, 4.8544, 10.3885", \
             "0.353218, 0.358355, 0.291872, 0.183207, 1.068, 3.85123, 9.62231", \
-            "0.559534, 0.726528, 0.786179, 0.674849, 0.447175, 2.11182, 7.63909" \
+            "0.559531, 0.726528, 0.786179, 0.674849, 0.447175, 2.11182, 7.63909" \
           );
         }
       }
@@ -229,11 +229,11 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.235454, 0.242307, 0.24716, 0.249916, 0.241304, 0.184704, 0.00862505", \
+            "0.235454, 0.242307, 0.24716, 0.249916, 0.241304, 0.184704, 0.00862498", \
             "0.230318, 0.237974, 0.245438, 0.250174, 0.243239, 0.188109, 0.0133822", \
-            "0.225792, 0.232108, 0.239972, 0.246816, 0.242659, 0.190224, 0.0175676", \
-            "0.228656, 0.229783, 0.23461, 0.241438, 0.240015, 0.191926, 0.0233522", \
-            "0.240415, 0.237817, 0.236681, 0.23881, 0.237773, 0.195464, 0.0340048", \
+            "0.225792, 0.232108, 0.239972, 0.246816, 0.242659, 0.190223, 0.0175676", \
+            "0.228656, 0.229783, 0.23461, 0.241438, 0.240015, 0.191926, 0.0233521", \
+            "0.240415, 0.237817, 0.236681, 0.23881, 0.237773, 0.195464, 0.0340047", \
             "0.275566, 0.266982, 0.257769, 0.250365, 0.243759, 0.206759, 0.0563059", \
             "0.357542, 0.341441, 0.320923, 0.298335, 0.277018, 0.24006, 0.105069" \
           );
@@ -242,13 +242,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0476541, -0.0414169, -0.0379667, -0.0350178, -0.0342422, -0.0334453, -0.0328838", \
-            "-0.055493, -0.0478387, -0.0419111, -0.0374682, -0.0352762, -0.0337438, -0.0326413", \
-            "-0.0629277, -0.055794, -0.0482094, -0.0417507, -0.0376624, -0.0348432, -0.032733", \
+            "-0.0476542, -0.0414169, -0.0379668, -0.0350178, -0.0342422, -0.0334453, -0.0328837", \
+            "-0.055493, -0.0478388, -0.0419111, -0.0374682, -0.0352762, -0.0337438, -0.0326411", \
+            "-0.0629277, -0.055794, -0.0482093, -0.0417507, -0.0376624, -0.0348432, -0.032733", \
             "-0.0650287, -0.0611871, -0.054825, -0.0473923, -0.0413058, -0.0365639, -0.0326806", \
-            "-0.0561329, -0.0573828, -0.0561423, -0.0515564, -0.0453299, -0.0387319, -0.0321812", \
-            "-0.0253686, -0.0334528, -0.0408139, -0.0449202, -0.0443179, -0.0388811, -0.0297707", \
-            "0.0511687, 0.0334514, 0.0129686, -0.00681815, -0.0216977, -0.0268419, -0.0199618" \
+            "-0.0561329, -0.0573828, -0.0561423, -0.0515563, -0.04533, -0.0387318, -0.0321811", \
+            "-0.0253685, -0.0334528, -0.0408139, -0.0449202, -0.0443179, -0.0388811, -0.0297706", \
+            "0.0511687, 0.0334514, 0.0129687, -0.00681812, -0.0216977, -0.0268419, -0.0199617" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 072a868 on 2026-12-19 23:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 072a868 on 2026-12-19 23:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 2a1125b with uncommitted changes on 2026-12-19 23:03 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 2a1125b with uncommitted changes on 2026-12-19 23:03 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -208,7 +208,7 @@ library (vestat_asap7_RVT_TT) {
             "0.146256, 0.573702, 1.50175, 3.37468, 7.0082, 13.7883, 27.3468", \
             "0.296007, 0.208191, 0.948732, 2.75014, 6.46784, 13.7877, 27.3465", \
             "0.924528, 0.792944, 0.526793, 1.73908, 5.26566, 12.6512, 27.3234", \
-            "1.9514, 2.04179, 1.80354, 1.2407, 3.33343, 10.2965, 25.0068" \
+            "1.95139, 2.04179, 1.80354, 1.2407, 3.33343, 10.2965, 25.0068" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -363,23 +363,23 @@ library (vestat_asap7_RVT_TT) {
             "0.268047, 0.269976, 0.270249, 0.244162, 0.0427853, -0.661475, -2.38577", \
             "0.265663, 0.268687, 0.27045, 0.246123, 0.048358, -0.651953, -2.37354", \
             "0.261944, 0.2655, 0.268407, 0.247208, 0.0567612, -0.635258, -2.35134", \
-            "0.260853, 0.262811, 0.265567, 0.248634, 0.0713987, -0.604117, -2.30866", \
+            "0.260853, 0.262811, 0.265567, 0.248634, 0.0713988, -0.604117, -2.30866", \
             "0.267459, 0.266264, 0.26601, 0.253122, 0.0983604, -0.545213, -2.22574", \
             "0.290324, 0.284583, 0.278703, 0.267232, 0.147718, -0.435332, -2.06598", \
-            "0.348464, 0.336542, 0.321386, 0.304045, 0.230506, -0.238579, -1.76349" \
+            "0.348464, 0.336542, 0.321386, 0.304045, 0.230506, -0.238579, -1.7635" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0264661, -0.024253, -0.0234218, -0.022263, -0.0217762, -0.0202127, -0.0184313", \
-            "-0.0295403, -0.0265368, -0.0246219, -0.0230098, -0.0215109, -0.0184578, -0.0149504", \
-            "-0.0335955, -0.0300159, -0.0269541, -0.0244393, -0.021362, -0.0154113, -0.00845854", \
-            "-0.0365638, -0.0335266, -0.0299831, -0.0264683, -0.0209674, -0.00958055, 0.00422516", \
-            "-0.0347089, -0.0337512, -0.0316263, -0.0282479, -0.0198703, 0.000951247, 0.0281706", \
-            "-0.0194595, -0.0228415, -0.0252627, -0.0254023, -0.016011, 0.0186381, 0.071013", \
-            "0.0298419, 0.0178135, 0.00533947, -0.00482295, -0.00151944, 0.0462829, 0.140589" \
+            "-0.026466, -0.0242529, -0.0234218, -0.022263, -0.0217762, -0.0202127, -0.0184313", \
+            "-0.0295403, -0.0265368, -0.0246219, -0.0230097, -0.0215109, -0.0184577, -0.0149504", \
+            "-0.0335954, -0.0300159, -0.026954, -0.0244393, -0.021362, -0.0154112, -0.00845843", \
+            "-0.0365638, -0.0335266, -0.029983, -0.0264683, -0.0209673, -0.00958048, 0.00422525", \
+            "-0.0347089, -0.0337512, -0.0316262, -0.0282479, -0.0198703, 0.000951306, 0.0281707", \
+            "-0.0194595, -0.0228415, -0.0252627, -0.0254022, -0.016011, 0.0186382, 0.071013", \
+            "0.029842, 0.0178136, 0.00533958, -0.00482281, -0.00151939, 0.046283, 0.140589" \
           );
         }
       }
@@ -391,25 +391,25 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "0.230592, 0.237152, 0.240639, 0.217425, 0.0201394, -0.679632, -2.40045", \
-            "0.223394, 0.232049, 0.238547, 0.218268, 0.0252725, -0.670214, -2.38825", \
+            "0.223394, 0.232049, 0.238547, 0.218267, 0.0252725, -0.670214, -2.38825", \
             "0.215163, 0.223916, 0.232589, 0.216912, 0.0323216, -0.654458, -2.36685", \
-            "0.211572, 0.216657, 0.224668, 0.214293, 0.0443394, -0.625077, -2.3258", \
-            "0.217492, 0.217517, 0.220384, 0.213435, 0.0670712, -0.569153, -2.24557", \
-            "0.241252, 0.235426, 0.230448, 0.222319, 0.110619, -0.463651, -2.0897", \
-            "0.300598, 0.28787, 0.272453, 0.25595, 0.186912, -0.27274, -1.79156" \
+            "0.211572, 0.216657, 0.224675, 0.214293, 0.0443394, -0.625077, -2.3258", \
+            "0.217492, 0.217517, 0.220383, 0.213435, 0.0670712, -0.569153, -2.24557", \
+            "0.241252, 0.235426, 0.230447, 0.222319, 0.110619, -0.463651, -2.0897", \
+            "0.300597, 0.28787, 0.272453, 0.25595, 0.186912, -0.27274, -1.79156" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0309347, -0.0268404, -0.0248253, -0.0229551, -0.0221189, -0.0203601, -0.0184841", \
-            "-0.0366786, -0.0310955, -0.0272438, -0.0244, -0.0222163, -0.0187863, -0.0150907", \
-            "-0.0433764, -0.0371179, -0.0314538, -0.0270049, -0.022722, -0.0160795, -0.00877047", \
-            "-0.0473534, -0.0427306, -0.0367353, -0.0307563, -0.023399, -0.0108336, 0.00361467", \
-            "-0.043499, -0.0429065, -0.0398975, -0.0344938, -0.0238563, -0.00125988, 0.0270432", \
-            "-0.0235419, -0.0288084, -0.0325994, -0.0326673, -0.0217044, 0.0150259, 0.0690237", \
-            "0.0301187, 0.0164528, 0.00170751, -0.0105635, -0.00787079, 0.0411399, 0.137291" \
+            "-0.0309347, -0.0268404, -0.0248253, -0.0229552, -0.0221189, -0.0203601, -0.018484", \
+            "-0.0366786, -0.0310955, -0.0272438, -0.0243999, -0.0222162, -0.0187863, -0.0150906", \
+            "-0.0433764, -0.0371179, -0.0314538, -0.0270048, -0.022722, -0.0160795, -0.00877043", \
+            "-0.0473534, -0.0427306, -0.0367353, -0.0307563, -0.023399, -0.0108336, 0.00361478", \
+            "-0.043499, -0.0429064, -0.0398974, -0.0344938, -0.0238563, -0.00125982, 0.0270433", \
+            "-0.0235419, -0.0288083, -0.0325993, -0.0326673, -0.0217044, 0.015026, 0.0690238", \
+            "0.0301188, 0.0164528, 0.00170762, -0.0105633, -0.0078708, 0.04114, 0.137292" \
           );
         }
       }
