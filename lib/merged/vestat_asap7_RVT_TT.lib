@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* merged by vestat merge at commit 072a868 with uncommitted changes on 2026-12-19 23:00 UTC from BUFx2_ASAP7_75t_R.lib, DFFHQNx1_ASAP7_75t_R.lib, INVx1_ASAP7_75t_R.lib, NAND2xp5_ASAP7_75t_R.lib; each cell's own comment names the run that wrote it */
-  comment : "merged by vestat merge at commit 072a868 with uncommitted changes on 2026-12-19 23:00 UTC from BUFx2_ASAP7_75t_R.lib, DFFHQNx1_ASAP7_75t_R.lib, INVx1_ASAP7_75t_R.lib, NAND2xp5_ASAP7_75t_R.lib; each cell's own comment names the run that wrote it";
+  /* merged by vestat merge at commit 733619c with uncommitted changes on 2026-12-19 23:08 UTC from BUFx2_ASAP7_75t_R.lib, DFFHQNx1_ASAP7_75t_R.lib, INVx1_ASAP7_75t_R.lib, NAND2xp5_ASAP7_75t_R.lib; each cell's own comment names the run that wrote it */
+  comment : "merged by vestat merge at commit 733619c with uncommitted changes on 2026-12-19 23:08 UTC from BUFx2_ASAP7_75t_R.lib, DFFHQNx1_ASAP7_75t_R.lib, INVx1_ASAP7_75t_R.lib, NAND2xp5_ASAP7_75t_R.lib; each cell's own comment names the run that wrote it";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -117,13 +117,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "15.6529, 17.667, 21.105, 27.298, 39.1801, 62.6793, 109.548", \
-            "17.1814, 19.1903, 22.6175, 28.814, 40.7017, 64.2063, 111.076", \
-            "20.2424, 22.235, 25.6546, 31.8534, 43.7554, 67.2716, 114.148", \
-            "25.9687, 27.9814, 31.4052, 37.6063, 49.5179, 73.053, 119.944", \
-            "34.4417, 36.6159, 40.1847, 46.4796, 58.4359, 81.9542, 128.845", \
-            "46.1657, 48.6432, 52.4842, 58.9073, 70.8592, 94.439, 141.318", \
-            "61.7736, 64.7728, 69.2202, 76.0526, 88.0469, 111.487, 158.363" \
+            "15.6527, 17.6671, 21.105, 27.298, 39.18, 62.6792, 109.548", \
+            "17.1823, 19.1903, 22.6175, 28.814, 40.7018, 64.2064, 111.076", \
+            "20.2414, 22.235, 25.6546, 31.8534, 43.7554, 67.2715, 114.148", \
+            "25.9663, 27.9814, 31.4052, 37.6064, 49.5179, 73.053, 119.944", \
+            "34.4426, 36.6159, 40.1847, 46.4796, 58.4359, 81.9542, 128.845", \
+            "46.1635, 48.6432, 52.4842, 58.9074, 70.8594, 94.4389, 141.318", \
+            "61.771, 64.7735, 69.2193, 76.0526, 88.0476, 111.487, 158.363" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -131,12 +131,12 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "8.06992, 11.0457, 17.1165, 29.553, 54.9288, 106.239, 209.276", \
-            "8.02861, 11.0493, 17.0926, 29.5567, 54.9307, 106.237, 209.275", \
-            "8.06943, 11.0766, 17.1315, 29.5587, 54.9264, 106.237, 209.275", \
-            "8.52904, 11.4749, 17.398, 29.7061, 54.9856, 106.248, 209.275", \
-            "10.1554, 12.865, 18.5714, 30.5185, 55.4468, 106.454, 209.311", \
-            "12.797, 15.443, 20.6921, 32.0491, 56.4441, 106.959, 209.599", \
-            "16.914, 19.731, 24.7222, 35.1517, 58.3586, 107.989, 210.074" \
+            "8.02838, 11.0493, 17.0926, 29.5567, 54.9307, 106.237, 209.275", \
+            "8.06903, 11.0766, 17.1315, 29.5587, 54.9264, 106.237, 209.275", \
+            "8.55597, 11.4749, 17.398, 29.7061, 54.9856, 106.248, 209.275", \
+            "10.0924, 12.865, 18.5714, 30.5185, 55.4463, 106.454, 209.311", \
+            "12.7691, 15.443, 20.6921, 32.0491, 56.4444, 106.959, 209.599", \
+            "16.9035, 19.7493, 24.7124, 35.1517, 58.3554, 107.984, 210.074" \
           );
         }
         cell_fall (delay_template_7x7) {
@@ -144,23 +144,23 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "17.0332, 18.9999, 22.2115, 27.7116, 37.8683, 57.6828, 97.1067", \
-            "18.571, 20.5315, 23.7411, 29.2465, 39.4058, 59.2227, 98.6466", \
-            "21.6986, 23.6494, 26.8542, 32.3649, 42.5346, 62.3592, 101.788", \
-            "27.8486, 29.8033, 33.0143, 38.5359, 48.723, 68.5621, 108.002", \
+            "18.571, 20.5315, 23.7411, 29.2465, 39.4058, 59.2227, 98.6465", \
+            "21.6986, 23.6494, 26.8542, 32.3649, 42.5345, 62.3592, 101.788", \
+            "27.8486, 29.8033, 33.0143, 38.5358, 48.723, 68.5621, 108.002", \
             "37.3989, 39.5574, 42.9921, 48.7091, 58.9775, 78.7998, 118.228", \
-            "50.5438, 53.0155, 56.838, 62.901, 73.3881, 93.3289, 132.732", \
-            "68.0829, 71.0076, 75.4515, 82.1641, 93.0632, 113.032, 152.432" \
+            "50.5438, 53.0155, 56.8379, 62.9009, 73.3881, 93.3289, 132.732", \
+            "68.0829, 71.0076, 75.4514, 82.164, 93.0632, 113.032, 152.432" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "7.71067, 10.1423, 14.9184, 24.5425, 44.1372, 83.9722, 164.384", \
+            "7.71067, 10.1423, 14.9184, 24.5425, 44.1372, 83.9722, 164.385", \
             "7.68336, 10.1087, 14.9204, 24.5448, 44.1381, 83.967, 164.385", \
-            "7.69915, 10.1298, 14.9196, 24.559, 44.1423, 83.9695, 164.385", \
-            "8.09879, 10.4524, 15.1514, 24.6655, 44.1873, 83.9869, 164.386", \
-            "9.8596, 12.1268, 16.6563, 25.8094, 44.8859, 84.3067, 164.448", \
+            "7.69915, 10.1298, 14.9196, 24.559, 44.1423, 83.9695, 164.384", \
+            "8.09879, 10.4524, 15.1514, 24.6655, 44.1873, 83.9869, 164.387", \
+            "9.8596, 12.1268, 16.6563, 25.8094, 44.8859, 84.3066, 164.448", \
             "12.7081, 15.0384, 19.3599, 28.0917, 46.5826, 85.3276, 164.963", \
             "17.1262, 19.5278, 23.8038, 32.0911, 49.5756, 87.2519, 165.985" \
           );
@@ -170,13 +170,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.579676, 0.611493, 0.669119, 0.788236, 1.06712, 1.7003, 3.0524", \
-            "0.64668, 0.677718, 0.7314, 0.842996, 1.10737, 1.72574, 3.06678", \
-            "0.787946, 0.817566, 0.866644, 0.963335, 1.20184, 1.78729, 3.10187", \
-            "1.27677, 1.28509, 1.30865, 1.37799, 1.55832, 2.05137, 3.26922", \
-            "2.46753, 2.47306, 2.48549, 2.52198, 2.60865, 2.94243, 3.90805", \
-            "4.68592, 4.69619, 4.7082, 4.73017, 4.79052, 4.98934, 5.60853", \
-            "8.79943, 8.82112, 8.84711, 8.87165, 8.90117, 9.00432, 9.3842" \
+            "0.579685, 0.611436, 0.66912, 0.788143, 1.06711, 1.7003, 3.0524", \
+            "0.646668, 0.677569, 0.731397, 0.843178, 1.10738, 1.72574, 3.06678", \
+            "0.787958, 0.817586, 0.866641, 0.963251, 1.20184, 1.78729, 3.10187", \
+            "1.27679, 1.28512, 1.30865, 1.37784, 1.55833, 2.05137, 3.26928", \
+            "2.46754, 2.47317, 2.48546, 2.52218, 2.60865, 2.94243, 3.90796", \
+            "4.68532, 4.69612, 4.70821, 4.73011, 4.79064, 4.9893, 5.60853", \
+            "8.80139, 8.8218, 8.84687, 8.87163, 8.90138, 9.00434, 9.38403" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -184,13 +184,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.166693, 0.246131, 0.375116, 0.721501, 1.36778, 2.6793, 5.27986", \
-            "0.142632, 0.20489, 0.375228, 0.705596, 1.37747, 2.68342, 5.28046", \
-            "0.167985, 0.223323, 0.376694, 0.714116, 1.37427, 2.68135, 5.27951", \
-            "0.0896394, 0.161838, 0.344516, 0.692719, 1.37077, 2.68132, 5.28088", \
-            "0.0474998, 0.11686, 0.320858, 0.654003, 1.34836, 2.67244, 5.27304", \
-            "0.123609, 0.11416, 0.234691, 0.594029, 1.30962, 2.65444, 5.27905", \
-            "0.312092, 0.316433, 0.296994, 0.500033, 1.20605, 2.61244, 5.27125" \
+            "0.166724, 0.246129, 0.375116, 0.721501, 1.36777, 2.67934, 5.27986", \
+            "0.142638, 0.204873, 0.375228, 0.705579, 1.37747, 2.68342, 5.28046", \
+            "0.167992, 0.223323, 0.376694, 0.714049, 1.37427, 2.68135, 5.27951", \
+            "0.0892584, 0.161875, 0.343488, 0.69285, 1.37077, 2.68132, 5.28088", \
+            "0.0418956, 0.116816, 0.31958, 0.650981, 1.34827, 2.67237, 5.27304", \
+            "0.129654, 0.114245, 0.235901, 0.593836, 1.30826, 2.65458, 5.27905", \
+            "0.292056, 0.32812, 0.295974, 0.500119, 1.20933, 2.61218, 5.27114" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -198,13 +198,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.695295, 0.732405, 0.79107, 0.888108, 1.08583, 1.54993, 2.59446", \
-            "0.756936, 0.793876, 0.850582, 0.943725, 1.13342, 1.58311, 2.61412", \
-            "0.889352, 0.924757, 0.977106, 1.06134, 1.23335, 1.65585, 2.65837", \
-            "1.28587, 1.30712, 1.34552, 1.41332, 1.55321, 1.91244, 2.83219", \
-            "2.45523, 2.46072, 2.47298, 2.50126, 2.55955, 2.80735, 3.52065", \
-            "4.60263, 4.61324, 4.63039, 4.65426, 4.7045, 4.85041, 5.28667", \
-            "8.49043, 8.51376, 8.54639, 8.58725, 8.63177, 8.71595, 8.99006" \
+            "0.695296, 0.732405, 0.79107, 0.88811, 1.08583, 1.54992, 2.59434", \
+            "0.756942, 0.793881, 0.850583, 0.943723, 1.13343, 1.5831, 2.61421", \
+            "0.889346, 0.924756, 0.977106, 1.06135, 1.23336, 1.65585, 2.6585", \
+            "1.28587, 1.30712, 1.34552, 1.41332, 1.55321, 1.91244, 2.83221", \
+            "2.45523, 2.46073, 2.47299, 2.50126, 2.55956, 2.80735, 3.52073", \
+            "4.60263, 4.61324, 4.63039, 4.65425, 4.7045, 4.85045, 5.28671", \
+            "8.49043, 8.51376, 8.54639, 8.58724, 8.63173, 8.71596, 8.9901" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -212,13 +212,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.188424, 0.226443, 0.300824, 0.517584, 0.977055, 1.894, 3.71543", \
-            "0.20217, 0.221757, 0.314412, 0.522736, 0.976155, 1.89244, 3.71564", \
-            "0.18682, 0.217934, 0.310973, 0.512892, 0.976718, 1.89292, 3.71532", \
-            "0.104334, 0.10366, 0.246079, 0.500986, 0.968428, 1.89151, 3.71489", \
-            "0.0327772, 0.0720531, 0.206629, 0.431239, 0.923741, 1.8698, 3.70561", \
-            "0.165076, 0.151334, 0.186504, 0.377931, 0.875725, 1.8343, 3.69375", \
-            "0.507387, 0.498151, 0.47188, 0.461119, 0.803112, 1.76671, 3.66383" \
+            "0.188425, 0.226439, 0.300824, 0.517587, 0.977051, 1.894, 3.71459", \
+            "0.20217, 0.221754, 0.314409, 0.522729, 0.976152, 1.89245, 3.71556", \
+            "0.18682, 0.21793, 0.310978, 0.512897, 0.976722, 1.89292, 3.71582", \
+            "0.104335, 0.10366, 0.246083, 0.500986, 0.968427, 1.89151, 3.71432", \
+            "0.032776, 0.0720469, 0.206633, 0.431236, 0.923748, 1.8698, 3.70653", \
+            "0.165076, 0.151338, 0.186506, 0.377936, 0.875729, 1.83429, 3.69378", \
+            "0.507383, 0.498151, 0.471877, 0.461116, 0.80311, 1.76671, 3.66376" \
           );
         }
       }
@@ -229,26 +229,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.332533, 0.346578, 0.363193, 0.377741, 0.386847, 0.39176, 0.394048", \
-            "0.326963, 0.340165, 0.356333, 0.371321, 0.381219, 0.386511, 0.388942", \
-            "0.319714, 0.33077, 0.34551, 0.361268, 0.373231, 0.380283, 0.383769", \
-            "0.307729, 0.315977, 0.328259, 0.343248, 0.357206, 0.366987, 0.372444", \
-            "0.311024, 0.315867, 0.324747, 0.33716, 0.351708, 0.363914, 0.371917", \
-            "0.331873, 0.332231, 0.336554, 0.345795, 0.358755, 0.371969, 0.382402", \
-            "0.391559, 0.385782, 0.384016, 0.387727, 0.396795, 0.409057, 0.420811" \
+            "0.332323, 0.346578, 0.363193, 0.378196, 0.386987, 0.3919, 0.394189", \
+            "0.327033, 0.340165, 0.356333, 0.371552, 0.381289, 0.386581, 0.389082", \
+            "0.31955, 0.33077, 0.34551, 0.36138, 0.37328, 0.380354, 0.38384", \
+            "0.307771, 0.315977, 0.328259, 0.343304, 0.35722, 0.366987, 0.372444", \
+            "0.311049, 0.315867, 0.324747, 0.337188, 0.351715, 0.363914, 0.371917", \
+            "0.331878, 0.332231, 0.336554, 0.345809, 0.358762, 0.371969, 0.382402", \
+            "0.391566, 0.385782, 0.383953, 0.387734, 0.396802, 0.409057, 0.420812" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.645114, 0.658889, 0.674642, 0.687883, 0.695849, 0.700105, 0.701958", \
-            "0.63986, 0.653072, 0.668889, 0.682185, 0.690499, 0.694991, 0.697327", \
-            "0.631598, 0.643097, 0.657825, 0.671837, 0.681943, 0.687705, 0.690671", \
-            "0.624483, 0.633073, 0.645875, 0.660362, 0.672774, 0.68098, 0.685599", \
-            "0.628686, 0.633265, 0.642695, 0.656043, 0.669709, 0.680408, 0.687191", \
-            "0.655075, 0.653805, 0.658257, 0.668168, 0.681094, 0.693318, 0.702279", \
-            "0.725766, 0.714627, 0.71097, 0.714979, 0.724692, 0.736587, 0.747022" \
+            "0.645114, 0.658889, 0.674642, 0.687884, 0.69585, 0.700107, 0.70196", \
+            "0.640013, 0.653073, 0.668888, 0.682186, 0.6905, 0.694992, 0.697329", \
+            "0.631599, 0.643097, 0.657826, 0.671839, 0.681945, 0.687706, 0.690673", \
+            "0.624484, 0.633073, 0.645876, 0.660363, 0.672775, 0.680982, 0.685601", \
+            "0.628687, 0.633266, 0.642696, 0.656046, 0.669711, 0.68041, 0.687193", \
+            "0.655078, 0.653807, 0.658259, 0.668171, 0.681096, 0.693321, 0.702278", \
+            "0.725767, 0.714629, 0.710972, 0.714991, 0.724697, 0.736596, 0.747031" \
           );
         }
       }
@@ -341,11 +341,11 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "48.8635, 53.9281, 62.1598, 75.823, 100.102, 147.045, 240.387", \
-            "50.3753, 55.4401, 63.6714, 77.3345, 101.614, 148.556, 241.9", \
+            "50.3753, 55.4401, 63.6714, 77.3353, 101.614, 148.556, 241.9", \
             "53.4052, 58.47, 66.7014, 80.3649, 104.644, 151.586, 244.93", \
-            "59.057, 64.123, 72.3546, 86.0189, 110.296, 157.239, 250.584", \
-            "67.8132, 72.8827, 81.1163, 94.7806, 119.059, 166.002, 259.349", \
-            "80.1776, 85.2506, 93.4849, 107.148, 131.424, 178.367, 271.716", \
+            "59.057, 64.123, 72.3546, 86.0181, 110.296, 157.239, 250.584", \
+            "67.8132, 72.8828, 81.1164, 94.7807, 119.059, 166.002, 259.349", \
+            "80.1776, 85.2506, 93.4845, 107.148, 131.424, 178.367, 271.716", \
             "97.3117, 102.39, 110.625, 124.298, 148.579, 195.523, 288.871" \
           );
         }
@@ -358,21 +358,21 @@ library (vestat_asap7_RVT_TT) {
             "18.5156, 25.5722, 38.1504, 62.2138, 110.989, 210.622, 413.037", \
             "18.5198, 25.5818, 38.1497, 62.2155, 110.988, 210.623, 413.037", \
             "18.5301, 25.5844, 38.1581, 62.2218, 110.995, 210.625, 413.037", \
-            "18.5479, 25.6047, 38.1621, 62.2318, 110.992, 210.623, 413.038", \
-            "18.5569, 25.6168, 38.1838, 62.2612, 111.015, 210.636, 413.037" \
+            "18.5479, 25.6047, 38.1619, 62.2318, 110.992, 210.623, 413.038", \
+            "18.5673, 25.6228, 38.1835, 62.2608, 111.014, 210.635, 413.037" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "48.119, 53.6478, 62.3656, 75.3446, 96.9401, 137.02, 215.793", \
-            "49.6536, 55.1801, 63.8995, 76.8771, 98.4736, 138.553, 217.327", \
-            "52.7019, 58.2296, 66.9497, 79.9281, 101.525, 141.605, 220.38", \
-            "58.4371, 63.9635, 72.6849, 85.6681, 107.265, 147.346, 226.125", \
-            "67.4011, 72.92, 81.6384, 94.6233, 116.226, 156.309, 235.092", \
-            "80.1167, 85.6316, 94.3507, 107.347, 128.963, 169.051, 247.842", \
-            "97.949, 103.443, 112.146, 125.142, 146.762, 186.859, 265.664" \
+            "48.1192, 53.6478, 62.3656, 75.3442, 96.9401, 137.02, 215.793", \
+            "49.6541, 55.1801, 63.8995, 76.8778, 98.4736, 138.553, 217.327", \
+            "52.7019, 58.2296, 66.9497, 79.9284, 101.525, 141.605, 220.38", \
+            "58.437, 63.9635, 72.6849, 85.667, 107.265, 147.346, 226.124", \
+            "67.4011, 72.92, 81.6384, 94.6235, 116.226, 156.309, 235.092", \
+            "80.1161, 85.6316, 94.3507, 107.347, 128.963, 169.051, 247.842", \
+            "97.949, 103.443, 112.147, 125.142, 146.762, 186.859, 265.664" \
           );
         }
         fall_transition (delay_template_7x7) {
@@ -381,11 +381,11 @@ library (vestat_asap7_RVT_TT) {
           values ( \
             "19.7146, 26.1249, 36.4349, 55.2133, 92.3376, 168.861, 326.347", \
             "19.7328, 26.1036, 36.4364, 55.2203, 92.3367, 168.86, 326.347", \
-            "19.7288, 26.1251, 36.4458, 55.2177, 92.3387, 168.86, 326.348", \
-            "19.7686, 26.1391, 36.4622, 55.2311, 92.345, 168.864, 326.348", \
-            "19.7764, 26.1499, 36.4754, 55.238, 92.3478, 168.864, 326.348", \
-            "19.8296, 26.2279, 36.5331, 55.2888, 92.3795, 168.883, 326.354", \
-            "19.8638, 26.2757, 36.5678, 55.3044, 92.3831, 168.885, 326.361" \
+            "19.7288, 26.1251, 36.4458, 55.2232, 92.3387, 168.86, 326.347", \
+            "19.7686, 26.1391, 36.4622, 55.2371, 92.345, 168.864, 326.348", \
+            "19.7763, 26.1499, 36.4754, 55.2442, 92.3478, 168.864, 326.348", \
+            "19.8088, 26.2279, 36.5331, 55.289, 92.3795, 168.883, 326.354", \
+            "19.8642, 26.2757, 36.5678, 55.299, 92.3831, 168.886, 326.361" \
           );
         }
         ocv_sigma_cell_rise (delay_template_7x7) {
@@ -393,13 +393,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.82954, 1.96668, 2.18672, 2.51208, 3.30243, 5.11823, 8.97288", \
-            "1.85247, 1.98809, 2.20546, 2.52923, 3.31511, 5.12642, 8.97769", \
-            "1.91034, 2.04189, 2.25476, 2.57184, 3.34806, 5.14787, 8.98992", \
-            "2.15787, 2.27556, 2.4681, 2.76092, 3.49535, 5.24465, 9.04591", \
-            "3.01882, 3.10414, 3.2482, 3.47624, 4.08396, 5.65416, 9.28928", \
-            "5.01048, 5.06264, 5.15268, 5.29774, 5.7163, 6.92581, 10.1139", \
-            "9.00726, 9.03694, 9.08819, 9.17256, 9.42055, 10.1994, 12.5842" \
+            "1.82951, 1.96673, 2.18671, 2.51206, 3.30244, 5.11823, 8.97298", \
+            "1.85243, 1.98804, 2.20579, 2.52922, 3.31522, 5.1264, 8.97782", \
+            "1.91044, 2.04211, 2.25473, 2.57168, 3.34821, 5.14787, 8.98992", \
+            "2.15808, 2.2755, 2.46794, 2.76091, 3.49533, 5.24465, 9.0459", \
+            "3.0187, 3.10414, 3.2482, 3.47624, 4.08397, 5.65416, 9.28926", \
+            "5.01045, 5.06265, 5.15265, 5.29774, 5.71628, 6.9258, 10.1139", \
+            "9.00707, 9.03688, 9.08812, 9.17302, 9.41999, 10.1993, 12.5842" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -407,13 +407,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.644611, 0.860068, 1.18452, 2.00202, 3.80539, 7.50766, 14.9746", \
-            "0.686947, 0.872712, 1.18592, 2.00233, 3.80646, 7.50741, 14.9752", \
-            "0.661012, 0.867257, 1.1843, 2.00173, 3.8045, 7.50762, 14.9749", \
-            "0.680275, 0.871191, 1.1853, 2.00242, 3.80642, 7.50712, 14.9751", \
-            "0.651938, 0.864325, 1.18467, 2.00136, 3.80503, 7.50762, 14.9747", \
-            "0.676202, 0.870726, 1.18506, 2.00193, 3.80687, 7.50587, 14.9751", \
-            "0.655277, 0.862442, 1.18437, 2.00031, 3.80669, 7.50603, 14.9741" \
+            "0.64461, 0.860068, 1.18452, 2.00202, 3.80539, 7.50766, 14.9746", \
+            "0.686953, 0.872707, 1.18592, 2.00233, 3.80646, 7.50741, 14.9752", \
+            "0.662621, 0.8673, 1.18427, 2.00172, 3.8045, 7.50761, 14.9749", \
+            "0.680272, 0.871192, 1.1853, 2.00242, 3.80642, 7.50712, 14.9751", \
+            "0.651939, 0.864342, 1.18453, 2.00165, 3.80503, 7.50762, 14.9747", \
+            "0.689434, 0.870765, 1.18583, 2.00134, 3.80638, 7.50597, 14.9751", \
+            "0.678091, 0.87315, 1.1895, 2.00093, 3.80712, 7.50629, 14.9741" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -421,13 +421,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "2.58949, 2.79989, 2.99725, 3.20435, 3.75194, 5.03299, 7.94853", \
-            "2.6064, 2.81523, 3.01272, 3.21781, 3.76336, 5.04154, 7.95386", \
-            "2.64548, 2.85175, 3.04606, 3.24896, 3.7902, 5.06164, 7.96695", \
-            "2.85312, 3.04488, 3.22789, 3.42065, 3.93904, 5.17459, 8.03964", \
-            "3.59996, 3.7558, 3.90833, 4.0697, 4.51508, 5.62615, 8.338", \
-            "5.48182, 5.58748, 5.69204, 5.80869, 6.12699, 6.98659, 9.3113", \
-            "9.41815, 9.47992, 9.54182, 9.61107, 9.80977, 10.3697, 12.0601" \
+            "2.58956, 2.79986, 2.99738, 3.20445, 3.75196, 5.03298, 7.94853", \
+            "2.60631, 2.81521, 3.01251, 3.21768, 3.7634, 5.04155, 7.95385", \
+            "2.64548, 2.85177, 3.04539, 3.24896, 3.7902, 5.06166, 7.96697", \
+            "2.85315, 3.04488, 3.22814, 3.42075, 3.93898, 5.17463, 8.03964", \
+            "3.59996, 3.75578, 3.90782, 4.06969, 4.51509, 5.62615, 8.338", \
+            "5.48191, 5.58757, 5.69229, 5.80869, 6.12703, 6.9866, 9.3113", \
+            "9.41805, 9.47982, 9.54162, 9.61104, 9.80959, 10.3696, 12.0601" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -435,13 +435,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.06104, 1.03787, 1.06638, 1.47668, 2.5725, 5.20564, 10.4798", \
-            "1.04534, 1.03364, 1.06334, 1.48208, 2.57108, 5.20419, 10.4803", \
-            "1.05099, 1.03907, 1.06695, 1.47843, 2.57325, 5.20413, 10.4799", \
-            "1.04762, 1.03097, 1.06072, 1.48008, 2.56914, 5.20348, 10.4802", \
-            "1.03719, 1.0234, 1.06054, 1.47831, 2.56891, 5.20319, 10.48", \
-            "1.04249, 1.01829, 1.05756, 1.47319, 2.57055, 5.20349, 10.4788", \
-            "1.01157, 0.994036, 1.03579, 1.46158, 2.56446, 5.20318, 10.4793" \
+            "1.06112, 1.03779, 1.06639, 1.47669, 2.5725, 5.20564, 10.4798", \
+            "1.04536, 1.03363, 1.06334, 1.48209, 2.57108, 5.20419, 10.4803", \
+            "1.05099, 1.03906, 1.06408, 1.47845, 2.57324, 5.20413, 10.4799", \
+            "1.04762, 1.03098, 1.06046, 1.48008, 2.56914, 5.20348, 10.4802", \
+            "1.0372, 1.0234, 1.05786, 1.47835, 2.5689, 5.20319, 10.48", \
+            "1.04156, 1.02158, 1.06025, 1.47204, 2.57047, 5.20349, 10.4788", \
+            "1.01368, 1.00051, 1.03467, 1.46121, 2.56481, 5.2032, 10.4793" \
           );
         }
       }
@@ -452,26 +452,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.979666, 0.995089, 1.00624, 1.00426, 0.972869, 0.883092, 0.682398", \
-            "0.97549, 0.989658, 1.00066, 0.999259, 0.968701, 0.8796, 0.679098", \
-            "0.96978, 0.982254, 0.992475, 0.992162, 0.963216, 0.875296, 0.675483", \
-            "0.967351, 0.977026, 0.985943, 0.98747, 0.961917, 0.87696, 0.678988", \
-            "0.976946, 0.982807, 0.989803, 0.994323, 0.977425, 0.901448, 0.709616", \
-            "0.999425, 1.00323, 1.00891, 1.01577, 1.01291, 0.960454, 0.788985", \
-            "1.05212, 1.05561, 1.06123, 1.06819, 1.07395, 1.05776, 0.940207" \
+            "0.979666, 0.995088, 1.00624, 1.00426, 0.972869, 0.88323, 0.682394", \
+            "0.975489, 0.989658, 1.00066, 0.999342, 0.9687, 0.879598, 0.679163", \
+            "0.96978, 0.982253, 0.992474, 0.992162, 0.963215, 0.875294, 0.675479", \
+            "0.967351, 0.977025, 0.985942, 0.987483, 0.961916, 0.876958, 0.679054", \
+            "0.976946, 0.982806, 0.989803, 0.994322, 0.977424, 0.901447, 0.709614", \
+            "0.999425, 1.00323, 1.00896, 1.01577, 1.01291, 0.960453, 0.788985", \
+            "1.05213, 1.05562, 1.06124, 1.06818, 1.07395, 1.05776, 0.940277" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.889144, 0.926055, 0.958255, 0.974121, 0.980822, 0.984485, 0.987199", \
-            "0.887283, 0.922707, 0.953364, 0.968774, 0.97567, 0.979387, 0.982007", \
-            "0.883958, 0.917688, 0.945906, 0.96063, 0.967304, 0.971051, 0.973687", \
-            "0.886489, 0.912896, 0.936337, 0.949428, 0.955936, 0.9597, 0.962828", \
-            "0.90588, 0.920819, 0.935766, 0.946066, 0.95248, 0.956393, 0.959792", \
-            "0.935467, 0.940469, 0.948516, 0.956733, 0.963149, 0.967266, 0.971244", \
-            "0.982196, 0.98458, 0.990543, 0.998102, 1.0048, 1.00947, 1.01417" \
+            "0.889332, 0.926055, 0.958255, 0.974023, 0.980829, 0.984484, 0.98722", \
+            "0.886168, 0.922707, 0.953364, 0.968881, 0.97567, 0.979387, 0.982126", \
+            "0.883992, 0.917688, 0.945905, 0.960622, 0.967304, 0.971051, 0.973871", \
+            "0.886524, 0.912896, 0.936337, 0.949447, 0.955935, 0.959699, 0.962738", \
+            "0.905887, 0.920811, 0.935766, 0.946134, 0.95248, 0.956392, 0.959786", \
+            "0.93546, 0.940469, 0.948516, 0.956756, 0.963142, 0.967251, 0.971293", \
+            "0.982196, 0.984572, 0.990543, 0.998134, 1.0048, 1.00949, 1.01414" \
           );
         }
       }
@@ -588,10 +588,10 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "0.30823, 0.554685, 1.00153, 1.92638, 3.76735, 7.4516, 14.8203", \
-            "0.226814, 0.48078, 1.00719, 1.92471, 3.76735, 7.4515, 14.8204", \
+            "0.226814, 0.48078, 1.00719, 1.92471, 3.76735, 7.45155, 14.8204", \
             "0.0782882, 0.330853, 0.853062, 1.88186, 3.7675, 7.45185, 14.8205", \
             "0.0596454, 0.107913, 0.60021, 1.61258, 3.6502, 7.45165, 14.8204", \
-            "0.344326, 0.234297, 0.227478, 1.13012, 3.12865, 7.18815, 14.8201", \
+            "0.344326, 0.234297, 0.227478, 1.13012, 3.12865, 7.18815, 14.8202", \
             "0.866953, 0.805423, 0.598106, 0.502448, 2.20944, 6.16643, 14.2652", \
             "1.55339, 1.7872, 1.73363, 1.3324, 1.07072, 4.36402, 12.2405" \
           );
@@ -621,7 +621,7 @@ library (vestat_asap7_RVT_TT) {
             "0.022737, 0.0431955, 0.298636, 1.01479, 2.46813, 5.2241, 10.389", \
             "0.136239, 0.110244, 0.0472323, 0.551634, 1.95967, 4.8544, 10.3885", \
             "0.353218, 0.358355, 0.291872, 0.183207, 1.068, 3.85123, 9.62231", \
-            "0.559534, 0.726528, 0.786179, 0.674849, 0.447175, 2.11182, 7.63909" \
+            "0.559531, 0.726528, 0.786179, 0.674849, 0.447175, 2.11182, 7.63909" \
           );
         }
       }
@@ -632,11 +632,11 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.235454, 0.242307, 0.24716, 0.249916, 0.241304, 0.184704, 0.00862505", \
+            "0.235454, 0.242307, 0.24716, 0.249916, 0.241304, 0.184704, 0.00862498", \
             "0.230318, 0.237974, 0.245438, 0.250174, 0.243239, 0.188109, 0.0133822", \
-            "0.225792, 0.232108, 0.239972, 0.246816, 0.242659, 0.190224, 0.0175676", \
-            "0.228656, 0.229783, 0.23461, 0.241438, 0.240015, 0.191926, 0.0233522", \
-            "0.240415, 0.237817, 0.236681, 0.23881, 0.237773, 0.195464, 0.0340048", \
+            "0.225792, 0.232108, 0.239972, 0.246816, 0.242659, 0.190223, 0.0175676", \
+            "0.228656, 0.229783, 0.23461, 0.241438, 0.240015, 0.191926, 0.0233521", \
+            "0.240415, 0.237817, 0.236681, 0.23881, 0.237773, 0.195464, 0.0340047", \
             "0.275566, 0.266982, 0.257769, 0.250365, 0.243759, 0.206759, 0.0563059", \
             "0.357542, 0.341441, 0.320923, 0.298335, 0.277018, 0.24006, 0.105069" \
           );
@@ -645,13 +645,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0476541, -0.0414169, -0.0379667, -0.0350178, -0.0342422, -0.0334453, -0.0328838", \
-            "-0.055493, -0.0478387, -0.0419111, -0.0374682, -0.0352762, -0.0337438, -0.0326413", \
-            "-0.0629277, -0.055794, -0.0482094, -0.0417507, -0.0376624, -0.0348432, -0.032733", \
+            "-0.0476542, -0.0414169, -0.0379668, -0.0350178, -0.0342422, -0.0334453, -0.0328837", \
+            "-0.055493, -0.0478388, -0.0419111, -0.0374682, -0.0352762, -0.0337438, -0.0326411", \
+            "-0.0629277, -0.055794, -0.0482093, -0.0417507, -0.0376624, -0.0348432, -0.032733", \
             "-0.0650287, -0.0611871, -0.054825, -0.0473923, -0.0413058, -0.0365639, -0.0326806", \
-            "-0.0561329, -0.0573828, -0.0561423, -0.0515564, -0.0453299, -0.0387319, -0.0321812", \
-            "-0.0253686, -0.0334528, -0.0408139, -0.0449202, -0.0443179, -0.0388811, -0.0297707", \
-            "0.0511687, 0.0334514, 0.0129686, -0.00681815, -0.0216977, -0.0268419, -0.0199618" \
+            "-0.0561329, -0.0573828, -0.0561423, -0.0515563, -0.04533, -0.0387318, -0.0321811", \
+            "-0.0253685, -0.0334528, -0.0408139, -0.0449202, -0.0443179, -0.0388811, -0.0297706", \
+            "0.0511687, 0.0334514, 0.0129687, -0.00681812, -0.0216977, -0.0268419, -0.0199617" \
           );
         }
       }
@@ -791,7 +791,7 @@ library (vestat_asap7_RVT_TT) {
             "0.146256, 0.573702, 1.50175, 3.37468, 7.0082, 13.7883, 27.3468", \
             "0.296007, 0.208191, 0.948732, 2.75014, 6.46784, 13.7877, 27.3465", \
             "0.924528, 0.792944, 0.526793, 1.73908, 5.26566, 12.6512, 27.3234", \
-            "1.9514, 2.04179, 1.80354, 1.2407, 3.33343, 10.2965, 25.0068" \
+            "1.95139, 2.04179, 1.80354, 1.2407, 3.33343, 10.2965, 25.0068" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -946,23 +946,23 @@ library (vestat_asap7_RVT_TT) {
             "0.268047, 0.269976, 0.270249, 0.244162, 0.0427853, -0.661475, -2.38577", \
             "0.265663, 0.268687, 0.27045, 0.246123, 0.048358, -0.651953, -2.37354", \
             "0.261944, 0.2655, 0.268407, 0.247208, 0.0567612, -0.635258, -2.35134", \
-            "0.260853, 0.262811, 0.265567, 0.248634, 0.0713987, -0.604117, -2.30866", \
+            "0.260853, 0.262811, 0.265567, 0.248634, 0.0713988, -0.604117, -2.30866", \
             "0.267459, 0.266264, 0.26601, 0.253122, 0.0983604, -0.545213, -2.22574", \
             "0.290324, 0.284583, 0.278703, 0.267232, 0.147718, -0.435332, -2.06598", \
-            "0.348464, 0.336542, 0.321386, 0.304045, 0.230506, -0.238579, -1.76349" \
+            "0.348464, 0.336542, 0.321386, 0.304045, 0.230506, -0.238579, -1.7635" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0264661, -0.024253, -0.0234218, -0.022263, -0.0217762, -0.0202127, -0.0184313", \
-            "-0.0295403, -0.0265368, -0.0246219, -0.0230098, -0.0215109, -0.0184578, -0.0149504", \
-            "-0.0335955, -0.0300159, -0.0269541, -0.0244393, -0.021362, -0.0154113, -0.00845854", \
-            "-0.0365638, -0.0335266, -0.0299831, -0.0264683, -0.0209674, -0.00958055, 0.00422516", \
-            "-0.0347089, -0.0337512, -0.0316263, -0.0282479, -0.0198703, 0.000951247, 0.0281706", \
-            "-0.0194595, -0.0228415, -0.0252627, -0.0254023, -0.016011, 0.0186381, 0.071013", \
-            "0.0298419, 0.0178135, 0.00533947, -0.00482295, -0.00151944, 0.0462829, 0.140589" \
+            "-0.026466, -0.0242529, -0.0234218, -0.022263, -0.0217762, -0.0202127, -0.0184313", \
+            "-0.0295403, -0.0265368, -0.0246219, -0.0230097, -0.0215109, -0.0184577, -0.0149504", \
+            "-0.0335954, -0.0300159, -0.026954, -0.0244393, -0.021362, -0.0154112, -0.00845843", \
+            "-0.0365638, -0.0335266, -0.029983, -0.0264683, -0.0209673, -0.00958048, 0.00422525", \
+            "-0.0347089, -0.0337512, -0.0316262, -0.0282479, -0.0198703, 0.000951306, 0.0281707", \
+            "-0.0194595, -0.0228415, -0.0252627, -0.0254022, -0.016011, 0.0186382, 0.071013", \
+            "0.029842, 0.0178136, 0.00533958, -0.00482281, -0.00151939, 0.046283, 0.140589" \
           );
         }
       }
@@ -974,25 +974,25 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "0.230592, 0.237152, 0.240639, 0.217425, 0.0201394, -0.679632, -2.40045", \
-            "0.223394, 0.232049, 0.238547, 0.218268, 0.0252725, -0.670214, -2.38825", \
+            "0.223394, 0.232049, 0.238547, 0.218267, 0.0252725, -0.670214, -2.38825", \
             "0.215163, 0.223916, 0.232589, 0.216912, 0.0323216, -0.654458, -2.36685", \
-            "0.211572, 0.216657, 0.224668, 0.214293, 0.0443394, -0.625077, -2.3258", \
-            "0.217492, 0.217517, 0.220384, 0.213435, 0.0670712, -0.569153, -2.24557", \
-            "0.241252, 0.235426, 0.230448, 0.222319, 0.110619, -0.463651, -2.0897", \
-            "0.300598, 0.28787, 0.272453, 0.25595, 0.186912, -0.27274, -1.79156" \
+            "0.211572, 0.216657, 0.224675, 0.214293, 0.0443394, -0.625077, -2.3258", \
+            "0.217492, 0.217517, 0.220383, 0.213435, 0.0670712, -0.569153, -2.24557", \
+            "0.241252, 0.235426, 0.230447, 0.222319, 0.110619, -0.463651, -2.0897", \
+            "0.300597, 0.28787, 0.272453, 0.25595, 0.186912, -0.27274, -1.79156" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0309347, -0.0268404, -0.0248253, -0.0229551, -0.0221189, -0.0203601, -0.0184841", \
-            "-0.0366786, -0.0310955, -0.0272438, -0.0244, -0.0222163, -0.0187863, -0.0150907", \
-            "-0.0433764, -0.0371179, -0.0314538, -0.0270049, -0.022722, -0.0160795, -0.00877047", \
-            "-0.0473534, -0.0427306, -0.0367353, -0.0307563, -0.023399, -0.0108336, 0.00361467", \
-            "-0.043499, -0.0429065, -0.0398975, -0.0344938, -0.0238563, -0.00125988, 0.0270432", \
-            "-0.0235419, -0.0288084, -0.0325994, -0.0326673, -0.0217044, 0.0150259, 0.0690237", \
-            "0.0301187, 0.0164528, 0.00170751, -0.0105635, -0.00787079, 0.0411399, 0.137291" \
+            "-0.0309347, -0.0268404, -0.0248253, -0.0229552, -0.0221189, -0.0203601, -0.018484", \
+            "-0.0366786, -0.0310955, -0.0272438, -0.0243999, -0.0222162, -0.0187863, -0.0150906", \
+            "-0.0433764, -0.0371179, -0.0314538, -0.0270048, -0.022722, -0.0160795, -0.00877043", \
+            "-0.0473534, -0.0427306, -0.0367353, -0.0307563, -0.023399, -0.0108336, 0.00361478", \
+            "-0.043499, -0.0429064, -0.0398974, -0.0344938, -0.0238563, -0.00125982, 0.0270433", \
+            "-0.0235419, -0.0288083, -0.0325993, -0.0326673, -0.0217044, 0.015026, 0.0690238", \
+            "0.0301188, 0.0164528, 0.00170762, -0.0105633, -0.0078708, 0.04114, 0.137292" \
           );
         }
       }
