@@ -1,0 +1,46 @@
+# Sigma at unseen points
+
+Written by `vestat check sigma --results build/mc/points.csv --lib lib` at commit ed17e45 on 2026-12-19 23:12 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
+
+| Cell | Arc | Table | Point | Library | MC | MC interval | CV | CV interval | Error | Limit | Result |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| INVx1_ASAP7_75t_R | A to Y | cell_rise | middle | 2.192 | 2.276 | 2.109 to 2.438 | 2.206 | 2.180 to 2.236 | -0.014 | 0.300 | pass |
+| INVx1_ASAP7_75t_R | A to Y | cell_fall | middle | 1.964 | 2.087 | 1.963 to 2.206 | 1.930 | 1.913 to 1.947 | +0.034 | 0.300 | pass |
+| INVx1_ASAP7_75t_R | A to Y | rise_transition | middle | 2.250 | 2.351 | 2.168 to 2.532 | 2.280 | 2.227 to 2.340 | -0.030 | 0.300 | pass |
+| INVx1_ASAP7_75t_R | A to Y | fall_transition | middle | 1.417 | 1.535 | 1.441 to 1.627 | 1.422 | 1.391 to 1.453 | -0.005 | 0.300 | pass |
+| INVx1_ASAP7_75t_R | A to Y | cell_rise | last | 8.547 | 8.465 | 7.907 to 8.992 | 8.569 | 8.498 to 8.643 | -0.022 | 0.857 | pass |
+| INVx1_ASAP7_75t_R | A to Y | cell_fall | last | 7.678 | 7.586 | 7.076 to 8.050 | 7.503 | 7.438 to 7.570 | +0.176 | 0.750 | pass |
+| INVx1_ASAP7_75t_R | A to Y | rise_transition | last | 8.736 | 8.702 | 8.105 to 9.266 | 8.814 | 8.672 to 8.962 | -0.077 | 0.881 | pass |
+| INVx1_ASAP7_75t_R | A to Y | fall_transition | last | 5.479 | 5.518 | 5.139 to 5.868 | 5.465 | 5.342 to 5.593 | +0.015 | 0.546 | pass |
+| NAND2xp5_ASAP7_75t_R | A to Y | cell_rise | middle | 3.636 | 3.568 | 3.356 to 3.784 | 3.641 | 3.602 to 3.684 | -0.005 | 0.364 | pass |
+| NAND2xp5_ASAP7_75t_R | A to Y | cell_fall | middle | 2.462 | 2.477 | 2.318 to 2.630 | 2.431 | 2.408 to 2.457 | +0.031 | 0.300 | pass |
+| NAND2xp5_ASAP7_75t_R | A to Y | rise_transition | middle | 4.635 | 4.575 | 4.298 to 4.865 | 4.668 | 4.592 to 4.750 | -0.032 | 0.467 | pass |
+| NAND2xp5_ASAP7_75t_R | A to Y | fall_transition | middle | 2.723 | 2.730 | 2.543 to 2.918 | 2.758 | 2.713 to 2.806 | -0.034 | 0.300 | pass |
+| NAND2xp5_ASAP7_75t_R | A to Y | cell_rise | last | 13.913 | 14.224 | 13.307 to 15.093 | 14.024 | 13.845 to 14.184 | -0.110 | 1.402 | pass |
+| NAND2xp5_ASAP7_75t_R | A to Y | cell_fall | last | 9.502 | 8.692 | 8.177 to 9.178 | 9.364 | 9.312 to 9.418 | +0.138 | 0.936 | pass |
+| NAND2xp5_ASAP7_75t_R | A to Y | rise_transition | last | 17.760 | 18.244 | 17.038 to 19.383 | 17.997 | 17.644 to 18.314 | -0.237 | 1.800 | pass |
+| NAND2xp5_ASAP7_75t_R | A to Y | fall_transition | last | 10.588 | 9.793 | 9.169 to 10.398 | 10.741 | 10.635 to 10.849 | -0.153 | 1.074 | pass |
+| NAND2xp5_ASAP7_75t_R | B to Y | cell_rise | middle | 3.600 | 3.575 | 3.351 to 3.776 | 3.571 | 3.528 to 3.615 | +0.028 | 0.357 | pass |
+| NAND2xp5_ASAP7_75t_R | B to Y | cell_fall | middle | 2.703 | 2.777 | 2.600 to 2.943 | 2.709 | 2.683 to 2.737 | -0.006 | 0.300 | pass |
+| NAND2xp5_ASAP7_75t_R | B to Y | rise_transition | middle | 4.564 | 4.539 | 4.258 to 4.790 | 4.534 | 4.449 to 4.618 | +0.030 | 0.453 | pass |
+| NAND2xp5_ASAP7_75t_R | B to Y | fall_transition | middle | 2.553 | 2.693 | 2.523 to 2.854 | 2.578 | 2.535 to 2.623 | -0.025 | 0.300 | pass |
+| NAND2xp5_ASAP7_75t_R | B to Y | cell_rise | last | 13.875 | 13.953 | 13.043 to 14.784 | 13.905 | 13.729 to 14.065 | -0.030 | 1.390 | pass |
+| NAND2xp5_ASAP7_75t_R | B to Y | cell_fall | last | 10.417 | 9.698 | 9.074 to 10.350 | 10.522 | 10.433 to 10.632 | -0.104 | 1.052 | pass |
+| NAND2xp5_ASAP7_75t_R | B to Y | rise_transition | last | 17.683 | 17.826 | 16.643 to 18.905 | 17.759 | 17.415 to 18.076 | -0.076 | 1.776 | pass |
+| NAND2xp5_ASAP7_75t_R | B to Y | fall_transition | last | 9.878 | 9.263 | 8.645 to 9.925 | 10.041 | 9.893 to 10.232 | -0.163 | 1.004 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | cell_rise | middle | 1.910 | 1.873 | 1.754 to 1.989 | 1.888 | 1.884 to 1.892 | +0.023 | 0.300 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | cell_fall | middle | 1.908 | 1.823 | 1.716 to 1.929 | 1.872 | 1.868 to 1.877 | +0.035 | 0.300 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | rise_transition | middle | 0.960 | 0.981 | 0.921 to 1.042 | 0.969 | 0.960 to 0.979 | -0.010 | 0.300 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | fall_transition | middle | 0.670 | 0.649 | 0.604 to 0.692 | 0.672 | 0.664 to 0.679 | -0.002 | 0.300 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | cell_rise | last | 6.868 | 7.223 | 6.751 to 7.607 | 6.850 | 6.821 to 6.878 | +0.018 | 0.685 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | cell_fall | last | 6.604 | 6.906 | 6.384 to 7.416 | 6.641 | 6.597 to 6.692 | -0.036 | 0.664 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | rise_transition | last | 3.730 | 3.562 | 3.334 to 3.789 | 3.760 | 3.725 to 3.799 | -0.030 | 0.376 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | fall_transition | last | 2.583 | 2.652 | 2.472 to 2.833 | 2.608 | 2.572 to 2.644 | -0.025 | 0.300 | pass |
+| DFFHQNx1_ASAP7_75t_R | CLK to QN | cell_rise | middle | 3.340 | 3.267 | 3.047 to 3.482 | 3.309 | 3.285 to 3.336 | +0.030 | 0.331 | pass |
+| DFFHQNx1_ASAP7_75t_R | CLK to QN | cell_fall | middle | 3.892 | 3.930 | 3.658 to 4.205 | 3.913 | 3.867 to 3.967 | -0.022 | 0.391 | pass |
+| DFFHQNx1_ASAP7_75t_R | CLK to QN | rise_transition | middle | 2.749 | 2.669 | 2.488 to 2.842 | 2.747 | 2.714 to 2.785 | +0.002 | 0.300 | pass |
+| DFFHQNx1_ASAP7_75t_R | CLK to QN | fall_transition | middle | 1.931 | 1.957 | 1.829 to 2.081 | 1.940 | 1.914 to 1.966 | -0.009 | 0.300 | pass |
+| DFFHQNx1_ASAP7_75t_R | CLK to QN | cell_rise | last | 9.464 | 9.638 | 9.069 to 10.177 | 9.279 | 9.200 to 9.360 | +0.185 | 0.928 | pass |
+| DFFHQNx1_ASAP7_75t_R | CLK to QN | cell_fall | last | 9.242 | 10.058 | 9.415 to 10.672 | 9.088 | 9.004 to 9.173 | +0.154 | 0.909 | pass |
+| DFFHQNx1_ASAP7_75t_R | CLK to QN | rise_transition | last | 10.600 | 11.023 | 10.309 to 11.702 | 10.650 | 10.491 to 10.813 | -0.051 | 1.065 | pass |
+| DFFHQNx1_ASAP7_75t_R | CLK to QN | fall_transition | last | 7.389 | 7.996 | 7.421 to 8.554 | 7.461 | 7.318 to 7.613 | -0.072 | 0.746 | pass |
