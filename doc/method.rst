@@ -90,3 +90,69 @@ Monte Carlo at unseen points
 Each sample draws every device's shift from a normal distribution with numpy's PCG64 generator, seeded from the configured seed and the point's name, and one ``edge.sp`` run a sample gives all four quantities. A sample whose run fails is an error and is never dropped. At each point the 2N+1 sensitivity runs of that point give a linear model, evaluated on the same draws. The reference is the control-variate estimate ``sqrt(s_mc^2 - s_lin^2 + sigma_lin^2)``, where ``s_mc`` and ``s_lin`` are the sample standard deviations of the simulated and the linear values and ``sigma_lin`` is the root-sum-square at the point. A bootstrap of 2,000 resamples with a fixed seed gives the 95% interval of the plain and of the control-variate sigma.
 
 ``vestat check sigma`` interpolates the library's sigma table bilinearly at the point, as OpenSTA does, and requires it within 10% of the reference or 0.3 ps, whichever is larger. A cell whose table misses stays out of the written library. The committed results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and the check fails when a table changed after its Monte Carlo ran.
+
+Run times
+---------
+
+The table gives the CPU time of one nominal run of each deck kind, the least of three runs of the ngspice process, measured on 2026-12-19 at commit 733619c while other runs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - ``edge.sp`` at middle (s)
+     - ``edge.sp`` at last (s)
+     - ``leakage.sp`` (s)
+   * - INVx1_ASAP7_75t_R
+     - 0.03
+     - 0.10
+     - 0.03
+   * - NAND2xp5_ASAP7_75t_R
+     - 0.05
+     - 0.18
+     - 0.06
+   * - BUFx2_ASAP7_75t_R
+     - 0.07
+     - 0.21
+     - 0.08
+   * - DFFHQNx1_ASAP7_75t_R
+     - 0.53
+     - 1.19
+     - 0.63
+
+The characterisation run at commit 733619c that wrote the committed libraries took 2,196 s of ngspice CPU for DFFHQNx1, whose CLK to QN tables need 2,401 runs, and 12 s, 74 s and 75 s for INVx1, NAND2xp5 and BUFx2. ``make mc-report`` at commit ed17e45 ran the Monte Carlo at both points of every table, 5,170 runs.
+
+CI
+--
+
+``.ci/run`` installs the Python environment, checks that ngspice, ``sta``, ``yosys`` and ``signoff`` run, calls ``make test`` and prints ``signoff/pending`` and the time of each step. ``make test`` runs these steps in order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Runs
+     - ngspice CPU (s)
+     - Wall on 8 cores (s)
+   * - unit tests
+     - small decks
+     - not measured
+     - 4
+   * - combinational sample, whole, into ``build/sample/``
+     - 1,776
+     - 172
+     - 25
+   * - Monte Carlo at the middle point of the sample cells and DFFHQNx1 CLK to QN
+     - 2,585
+     - 504
+     - 66
+   * - sigma check of the fresh and the committed Monte Carlo results
+     - 0
+     - 0
+     - 2
+   * - ``signoff run signoff/vestat.toml`` with its two faults
+     - sign-off's own
+     - not measured
+     - 18
+
+These figures come from ``.ci/run`` on a fresh clone at commit 137c1af on 2026-12-19, which took 142 s in all on 8 cores with the installation.
