@@ -48,6 +48,8 @@ class Cell:
     devices: list
     ff: dict = None
     clock: str = None
+    storage: list = None
+    netlist: Path = None
 
     @property
     def signal_ports(self):
@@ -186,12 +188,12 @@ class Combinational:
                 sources.append(f"v{node} {node} 0 {wave}")
             else:
                 sources.append(f"v{node} {node} 0 {vdd * arc.side[pin]:.6g}")
-        rising_output = "rise" if arc.timing_sense == "positive_unate" else "fall"
-        falling_output = "fall" if rising_output == "rise" else "rise"
+        after_rise = "rise" if arc.timing_sense == "positive_unate" else "fall"
+        after_fall = "fall" if after_rise == "rise" else "rise"
         related = arc.related.lower()
         output = arc.output.lower()
-        measures = _edge_measures(levels, related, "rise", output, rising_output, start, window)
-        measures += _edge_measures(levels, related, "fall", output, falling_output, second, window)
+        measures = _edge_measures(levels, related, "rise", output, after_rise, start, window)
+        measures += _edge_measures(levels, related, "fall", output, after_fall, second, window)
         measures += _input_measures(arc.related, start, second, window)
         expected = {"rise": "low", "fall": "high"}
         return Stimulus(sources, measures, EDGE_MEASURES + ["input_rise", "input_fall"],
@@ -232,9 +234,7 @@ class FlipFlopRising:
                 raise CellError(f"{name}: flip_flop_rising needs port {pin}")
         arcs = [Arc("CLK", "QN", "rising_edge", "non_unate")]
         ff = {"variables": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"}
-        cell = Cell(name, self, ports, ["CLK", "D"], ["QN"], {"QN": "IQN"}, arcs, devices, ff, "CLK")
-        cell.storage = storage
-        return cell
+        return Cell(name, self, ports, ["CLK", "D"], ["QN"], {"QN": "IQN"}, arcs, devices, ff, "CLK", storage)
 
     def _timeline(self, levels, slew_ps, load_ff):
         ramp = levels.ramp(slew_ps)

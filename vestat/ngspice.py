@@ -23,16 +23,13 @@ class RunError(VestatError):
     pass
 
 
-def file_digest(path, memo=None):
+def file_digest(path, memo):
     path = Path(path)
     if not path.is_file():
         raise RunError(f"{path}: a file that the decks load is missing")
     key = str(path.resolve())
-    if memo is None or key not in memo:
-        digest = hashlib.sha256(path.read_bytes()).hexdigest()
-        if memo is None:
-            return digest
-        memo[key] = digest
+    if key not in memo:
+        memo[key] = hashlib.sha256(path.read_bytes()).hexdigest()
     return memo[key]
 
 
@@ -126,6 +123,7 @@ class Runner:
         self._lock = threading.Lock()
 
     def key(self, deck, memo=None):
+        memo = {} if memo is None else memo
         text = INCLUDE.sub(lambda m: f".include sha256:{file_digest(m.group(1), memo)}", deck.text)
         init = self.spiceinit.replace(str(self.osdi), f"sha256:{file_digest(self.osdi, memo)}")
         digest = hashlib.sha256()
