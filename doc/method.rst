@@ -134,25 +134,31 @@ CI
      - Runs
      - ngspice CPU (s)
      - Wall on 8 cores (s)
+     - Wall on 2 cores (s)
    * - unit tests
      - small decks
      - not measured
      - 4
+     - 5
    * - combinational sample, whole, into ``build/sample/``
      - 1,776
      - 172
      - 25
+     - 99
    * - Monte Carlo at the middle point of the sample cells and DFFHQNx1 CLK to QN
      - 2,585
      - 504
      - 66
+     - 311
    * - sigma check of the fresh and the committed Monte Carlo results
      - 0
      - 0
+     - 2
      - 2
    * - ``signoff run signoff/vestat.toml`` with its two faults
      - sign-off's own
      - not measured
      - 18
+     - 19
 
-These figures come from ``.ci/run`` on a fresh clone at commit 137c1af on 2026-12-19, which took 142 s in all on 8 cores with the installation.
+These figures come from two runs of ``.ci/run`` on fresh clones at commit 137c1af on 2026-12-19, one on 8 cores and one held to 2 cores with ``taskset``. They took 142 s and 470 s in all with the installation. The ngspice CPU column is from the 8-core run, and the 2-core run spent 590 s of ngspice CPU in the Monte Carlo step.
