@@ -307,24 +307,17 @@ def test_reference_sigma_not_positive(capsys, folders, tmp_path):
     assert "reference sigma 0.0 is not positive" in err
 
 
-@pytest.mark.parametrize("changes, name", [({"slew": 200.0}, "index_1 point 200.0"),
-                                           ({"load": 0.5}, "index_2 point 0.5")], ids=["slew", "load"])
-def test_point_outside_the_table(capsys, folders, tmp_path, changes, name):
+@pytest.mark.parametrize("changes, message", [
+    ({"slew": 200.0}, "index_1 point 200.0 is outside the table's range 10.0 to 160.0"),
+    ({"load": 0.5}, "index_2 point 0.5 is outside the table's range 1.0 to 16.0"),
+], ids=["slew", "load"])
+def test_point_outside_the_table(capsys, folders, tmp_path, changes, message):
     results = write_results(tmp_path / "results.csv", [result_row("cell_rise", 7.0, **changes)])
 
     status, _, err = run_check(capsys, folders, [results])
 
     assert status == 1
-    assert f"{name} is outside the table's range" in err
-
-
-def test_point_outside_the_table_names_the_range(capsys, folders, tmp_path):
-    results = write_results(tmp_path / "results.csv", [result_row("cell_rise", 7.0, slew=200.0)])
-
-    status, _, err = run_check(capsys, folders, [results])
-
-    assert status == 1
-    assert "index_1 point 200.0 is outside the table's range 10.0 to 160.0" in err
+    assert message in err
 
 
 def test_library_file_missing(capsys, folders, tmp_path):

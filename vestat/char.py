@@ -125,8 +125,6 @@ def pin_capacitance(setup, cell, pin):
 
 def leakage(setup, cell):
     states = cell.kind.leakage_states(cell)
-    if not states:
-        return None
     deck_list = []
     for state in states:
         stimulus = cell.kind.leakage(cell, state, setup.levels)

@@ -107,7 +107,7 @@ def write_checked(path, rows):
             writer.writerow({k: (f"{v:.6g}" if isinstance(v, float) else v) for k, v in row.items()})
 
 
-REPORT_FIELDS = ["mc_sigma_ps", "mc_low_ps", "mc_high_ps", "cv_low_ps", "cv_high_ps", "seed"]
+REPORT_NUMBERS = ["mc_sigma_ps", "mc_low_ps", "mc_high_ps", "cv_low_ps", "cv_high_ps"]
 
 
 def report_number(row, key):
@@ -125,7 +125,7 @@ def report_number(row, key):
 def write_report(path, rows, config, command):
     montecarlo = config["montecarlo"]
     for row in rows:
-        for key in REPORT_FIELDS[:-1]:
+        for key in REPORT_NUMBERS:
             row[key] = report_number(row, key)
         if "seed" not in row:
             raise CheckError("the results have no seed column, which the report needs")
@@ -148,9 +148,9 @@ def write_report(path, rows, config, command):
     for row in rows:
         lines.append(
             f"| {row['cell']} | {row['related_pin']} to {row['pin']} | {row['table']} | {row['point']} | "
-            f"{row['library_sigma_ps']:.3f} | {float(row['mc_sigma_ps']):.3f} | "
-            f"{float(row['mc_low_ps']):.3f} to {float(row['mc_high_ps']):.3f} | {row['cv_sigma_ps']:.3f} | "
-            f"{float(row['cv_low_ps']):.3f} to {float(row['cv_high_ps']):.3f} | {row['error_ps']:+.3f} | "
+            f"{row['library_sigma_ps']:.3f} | {row['mc_sigma_ps']:.3f} | "
+            f"{row['mc_low_ps']:.3f} to {row['mc_high_ps']:.3f} | {row['cv_sigma_ps']:.3f} | "
+            f"{row['cv_low_ps']:.3f} to {row['cv_high_ps']:.3f} | {row['error_ps']:+.3f} | "
             f"{row['limit_ps']:.3f} | {'pass' if row['passed'] else 'miss'} |")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")

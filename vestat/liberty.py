@@ -186,9 +186,8 @@ def _cell_text(cell):
         lines += [f"    pg_pin ({name}) {{", f"      pg_type : {pg_type};", f"      voltage_name : {name};", "    }"]
 
     # leakage
-    leakage = cell["leakage"] or {"states": []}
-    if cell["leakage"] is not None:
-        lines.append(f"    cell_leakage_power : {_number(leakage['cell_leakage_power'])};")
+    leakage = cell["leakage"]
+    lines.append(f"    cell_leakage_power : {_number(leakage['cell_leakage_power'])};")
     for when, value in leakage["states"]:
         lines += [
             "    leakage_power () {",
@@ -303,8 +302,7 @@ def _check_cell(cell, header):
         raise LibertyError(f"{where}: name is not a Liberty name")
     _finite(cell["area"], f"{where} area", positive=True)
     _check_pg_pins(cell, header, where)
-    if cell["leakage"] is not None:
-        _check_leakage(cell["leakage"], where)
+    _check_leakage(cell["leakage"], where)
     _check_ff(cell["ff"], where)
 
     names = [pin.get("name") for pin in cell["pins"]]
