@@ -40,7 +40,7 @@ def made(template_name):
 
 
 def test_templates_found():
-    assert TEMPLATES == ["edge.sp", "leakage.sp"]
+    assert TEMPLATES == ["constraint.sp", "edge.sp", "leakage.sp"]
 
 
 def test_fill():

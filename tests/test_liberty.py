@@ -106,7 +106,7 @@ def flop_cell(header):
     index_1, index_2 = kit.delay_grid(header)
     constraint_1, constraint_2 = kit.constraint_grid(header)
     checks = []
-    for timing_type, base in (("setup_rising", 7.65432), ("hold_rising", -3.45679)):
+    for timing_type, base, sigma in (("setup_rising", 7.65432, 0.234568), ("hold_rising", -3.45679, 0.198765)):
         checks.append(
             {
                 "related_pin": "CLK",
@@ -118,8 +118,8 @@ def flop_cell(header):
                 "tables": {
                     "rise_constraint": table(constraint_1, constraint_2, base, 0.345679),
                     "fall_constraint": table(constraint_1, constraint_2, base + 1.5, 0.456789),
-                    "ocv_sigma_rise_constraint": table(constraint_1, constraint_2, 0.234568, 0.00345679),
-                    "ocv_sigma_fall_constraint": table(constraint_1, constraint_2, 0.245679, 0.00456789),
+                    "ocv_sigma_rise_constraint": table(constraint_1, constraint_2, sigma, 0.00345679),
+                    "ocv_sigma_fall_constraint": table(constraint_1, constraint_2, sigma + 0.0111111, 0.00456789),
                 },
             }
         )
@@ -132,6 +132,19 @@ def flop_cell(header):
         "index_2": index_2,
         "tables": delay_tables(index_1, index_2, 20.0),
     }
+    pulse_index = kit.find_template(header, "mpw_constraint_template_7x7")["index_1"]
+    pulse_width = {
+        "related_pin": "CLK",
+        "timing_type": "min_pulse_width",
+        "timing_sense": None,
+        "template": "mpw_constraint_template_7x7",
+        "index_1": pulse_index,
+        "index_2": None,
+        "tables": {
+            "rise_constraint": [[35.4321 + 0.123457 * slew for slew in pulse_index]],
+            "fall_constraint": [[30.8642 + 0.135802 * slew for slew in pulse_index]],
+        },
+    }
     return {
         "name": "DFFHQNx1_ASAP7_75t_R",
         "area": 0.2916,
@@ -139,7 +152,7 @@ def flop_cell(header):
         "leakage": {"cell_leakage_power": 45.6789, "states": [("CLK&D", 44.4444), ("!CLK&!D", 46.6667)]},
         "ff": {"variables": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"},
         "pins": [
-            input_pin("CLK", clock=True),
+            dict(input_pin("CLK", clock=True), timing=[pulse_width]),
             dict(input_pin("D"), timing=checks),
             {
                 "name": "QN",
@@ -186,7 +199,10 @@ def test_round_trip_values(written):
     assert set(tables) == set(expected)
     for key, (index_1, index_2, values) in expected.items():
         np.testing.assert_allclose(tables[key]["index_1"], index_1, rtol=1e-4, atol=0, err_msg=str(key))
-        np.testing.assert_allclose(tables[key]["index_2"], index_2, rtol=1e-4, atol=0, err_msg=str(key))
+        if index_2 is None:
+            assert tables[key]["index_2"] is None, key
+        else:
+            np.testing.assert_allclose(tables[key]["index_2"], index_2, rtol=1e-4, atol=0, err_msg=str(key))
         np.testing.assert_allclose(tables[key]["values"], np.array(values), rtol=1e-4, atol=0, err_msg=str(key))
 
 
@@ -218,6 +234,17 @@ def test_layout(written):
     edge = text.index("timing_type : rising_edge;")
     group = text.rindex("timing () {", 0, edge)
     assert "timing_sense" not in text[group:edge]
+
+    pulse = [line.strip() for line in text[text.index("rise_constraint (mpw_constraint_template_7x7)") :].splitlines()]
+    assert pulse[1].startswith("index_1 (")
+    assert re.fullmatch(r'values \("[0-9.]+(, [0-9.]+){6}"\);', pulse[2]), pulse[2]
+    assert pulse[3] == "}"
+
+
+def test_header_pulse_width_template(header):
+    template = kit.find_template(header, "mpw_constraint_template_7x7")
+    assert template["variable_1"] == "constrained_pin_transition"
+    assert "index_2" not in template
 
 
 def test_sta_reads_without_warning(written, tmp_path):
@@ -391,9 +418,9 @@ def test_read_tables_garbled(written):
         read_tables(path)
 
 
-def edit_first_values(path, change):
+def edit_first_values(path, change, table="cell_rise ("):
     text = path.read_text()
-    start = text.index("values ( \\", text.index("cell_rise ("))
+    start = text.index("values (", text.index(table))
     end = text.index(");", start)
     path.write_text(text[:start] + change(text[start:end]) + text[end:])
 
@@ -411,6 +438,21 @@ def edit_first_values(path, change):
 def test_read_tables_bad_values(written, change, message):
     path, _ = written
     edit_first_values(path, change)
+    with pytest.raises(VestatError, match=message):
+        read_tables(path)
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [
+        (lambda values: values.replace(", ", ", x", 1), "table fall_constraint: values is garbled"),
+        (lambda values: re.sub(r'"[0-9.]+, ', '"', values), r"values are \(1, 6\), but a one-variable table is \(1, 7\)"),
+    ],
+    ids=["garbled", "short"],
+)
+def test_read_tables_bad_pulse_width(written, change, message):
+    path, _ = written
+    edit_first_values(path, change, "fall_constraint (mpw_constraint_template_7x7)")
     with pytest.raises(VestatError, match=message):
         read_tables(path)
 
@@ -457,8 +499,8 @@ CELL_FAILURES = [
     ),
     (
         "missing constraint",
-        lambda cells: drop(arc(cells[1], "D", 1)["tables"], "fall_constraint", "ocv_sigma_fall_constraint"),
-        r"cell DFFHQNx1_ASAP7_75t_R pin D arc CLK->D hold_rising table fall_constraint: missing",
+        lambda cells: drop(arc(cells[1], "D")["tables"], "fall_constraint", "ocv_sigma_fall_constraint"),
+        r"cell DFFHQNx1_ASAP7_75t_R pin D arc CLK->D setup_rising table fall_constraint: missing",
     ),
     (
         "sigma without mean",
@@ -499,6 +541,36 @@ CELL_FAILURES = [
         "negative constraint sigma",
         lambda cells: set_value(arc(cells[1], "D")["tables"]["ocv_sigma_rise_constraint"], 6, 0, -1e-6),
         r"arc CLK->D setup_rising table ocv_sigma_rise_constraint: has a negative value",
+    ),
+    (
+        "constraint with sense",
+        lambda cells: arc(cells[1], "D", 1).update(timing_sense="positive_unate"),
+        r"arc CLK->D hold_rising: a hold_rising arc takes no timing_sense",
+    ),
+    (
+        "constraint on pulse width template",
+        lambda cells: arc(cells[1], "D").update(template="mpw_constraint_template_7x7"),
+        r"arc CLK->D setup_rising: template mpw_constraint_template_7x7 is not a two-variable lu_table_template",
+    ),
+    (
+        "pulse width on constraint template",
+        lambda cells: arc(cells[1], "CLK").update(template="constraint_template_7x7"),
+        r"arc CLK->CLK min_pulse_width: template constraint_template_7x7 is not a one-variable lu_table_template",
+    ),
+    (
+        "zero pulse width",
+        lambda cells: set_value(arc(cells[1], "CLK")["tables"]["rise_constraint"], 0, 3, 0.0),
+        r"pin CLK arc CLK->CLK min_pulse_width table rise_constraint: has a value 0, but a pulse width must be above zero",
+    ),
+    (
+        "pulse width of two rows",
+        lambda cells: arc(cells[1], "CLK")["tables"]["fall_constraint"].append([40.0] * 7),
+        r"table fall_constraint: is 2 rows of 7 values, but a one-variable table is 1 row of 7 values",
+    ),
+    (
+        "pulse width sigma",
+        lambda cells: arc(cells[1], "CLK")["tables"].update(ocv_sigma_rise_constraint=[[1.0] * 7]),
+        r"min_pulse_width table ocv_sigma_rise_constraint: a min_pulse_width arc takes no sigma table",
     ),
     (
         "negative transition",

@@ -34,6 +34,16 @@ class Stimulus:
     stop_ps: float
     window_ps: float = None
     initial: list = None
+    optional: list = None
+
+
+CONSTRAINT_CHECKS = ("reference", "setup", "hold", "high_pulse", "low_pulse")
+
+
+@dataclass
+class Reference:
+    delay_ps: float
+    transition_ps: float
 
 
 @dataclass
@@ -99,6 +109,22 @@ def pwl(points):
     for time_ps, volts in points:
         words.append(f"{time_ps:.4f}p {volts:.6g}")
     return "pwl(" + " ".join(words) + ")"
+
+
+def _ramp(start_ps, ramp_ps, low, high):
+    return [(start_ps, low), (start_ps + ramp_ps, high)]
+
+
+def _pulse(middle_ps, width_ps, ramp_ps, rest, peak):
+    """A pulse whose 50% points lie `width_ps` apart from `middle_ps` on; a pulse narrower than its
+    ramp turns back before the rail, at the same slope."""
+    start = middle_ps - ramp_ps / 2
+    if width_ps >= ramp_ps:
+        return [(start, rest), (start + ramp_ps, peak), (start + width_ps, peak),
+                (start + width_ps + ramp_ps, rest)]
+    top = rest + (peak - rest) * (0.5 + width_ps / (2 * ramp_ps))
+    turn = start + ramp_ps / 2 + width_ps / 2
+    return [(start, rest), (turn, top), (start + width_ps + ramp_ps, rest)]
 
 
 def settle_ps(ramp_ps, load_ff):
@@ -266,6 +292,13 @@ class FlipFlopRising:
         return Stimulus(sources, measures, list(EDGE_MEASURES),
                         {"level_fall": "high", "level_rise": "low"}, stop, window)
 
+    # timing type, check and the value captured for the rise and the fall table
+    constraint_arcs = [
+        ("D", "setup_rising", "setup", {"rise_constraint": 1, "fall_constraint": 0}),
+        ("D", "hold_rising", "hold", {"rise_constraint": 0, "fall_constraint": 1}),
+    ]
+    pulse_checks = {"rise_constraint": "high_pulse", "fall_constraint": "low_pulse"}
+
     def capacitance(self, cell, pin, levels, slew_ps, load_ff):
         vdd = levels.vdd
         ramp = levels.ramp(slew_ps)
@@ -278,6 +311,107 @@ class FlipFlopRising:
         sources = [f"v{pin.lower()} {pin.lower()} 0 {toggle}", f"v{other.lower()} {other.lower()} 0 0"]
         return Stimulus(sources, _input_measures(pin, start, second, window),
                         ["input_rise", "input_fall"], {}, stop, window)
+
+    def constraint(self, cell, levels, check, captured, data_slew_ps, clock_slew_ps, load_ff, offset_ps,
+                   reference=None):
+        """One capture of `captured` on the tested rising clock edge after a clocked write of its inverse.
+
+        setup moves the D edge to `offset_ps` before the clock edge, hold moves the D edge back to
+        the old value `offset_ps` after it, and the pulse checks set the width of the clock's high
+        or low pulse before the capture; all offsets run between 50% points."""
+        if check not in CONSTRAINT_CHECKS:
+            raise CellError(f"{cell.name}: unknown constraint check {check!r}")
+        if captured not in (0, 1):
+            raise CellError(f"{cell.name}: the captured value is {captured!r}, not 0 or 1")
+        if (check == "reference") != (reference is None):
+            raise CellError(f"{cell.name}: a {check} run needs {'no ' if check == 'reference' else ''}reference")
+
+        vdd = levels.vdd
+        old = 1 - captured
+        write_ramp = levels.ramp(levels.stimulus_slew_ps)
+        data_ramp = levels.ramp(data_slew_ps)
+        clock_ramp = levels.ramp(clock_slew_ps)
+        ample = 150.0 + data_ramp + clock_ramp
+        if check != "reference" and not -ample <= offset_ps <= ample:
+            raise CellError(f"{cell.name}: {check} offset {offset_ps:.4g} ps lies outside the deck's "
+                            f"+/-{ample:.4g} ps")
+        if check in ("high_pulse", "low_pulse") and offset_ps <= 0:
+            raise CellError(f"{cell.name}: a pulse of {offset_ps:.4g} ps is not a pulse")
+
+        # write, then the tested edge
+        write = POWER_UP_PS + 50.0
+        write_end = write + settle_ps(write_ramp, load_ff) + write_ramp
+        capture = write_end + 50.0 + ample + data_ramp + clock_ramp / 2
+        tail = settle_ps(clock_ramp, load_ff)
+        if check == "hold":
+            tail += max(offset_ps, 0.0) + data_ramp
+            if offset_ps - data_ramp / 2 < -ample + data_ramp / 2 + 10.0:
+                raise CellError(f"{cell.name}: a hold offset of {offset_ps:.4g} ps leaves D no pulse to capture")
+        elif check == "setup":
+            tail += max(-offset_ps, 0.0) + data_ramp
+        elif check == "high_pulse":
+            tail += offset_ps + clock_ramp
+        if reference is not None:
+            tail = max(tail, 1.1 * reference.delay_ps + 2 * reference.transition_ps + 50.0)
+        stop = capture + tail
+
+        # clock
+        if check == "low_pulse":
+            fall = capture - offset_ps
+            clock = [(0, 0), (write, 0)] + _ramp(write, write_ramp, 0, vdd) \
+                + _pulse(fall, offset_ps, clock_ramp, vdd, 0) + [(stop, vdd)]
+        else:
+            clock = [(0, 0), (write, 0)] + _ramp(write, write_ramp, 0, vdd) \
+                + _ramp(write_end - write_ramp, write_ramp, vdd, 0)
+            if check == "high_pulse":
+                clock += _pulse(capture, offset_ps, clock_ramp, 0, vdd) + [(stop, 0)]
+            else:
+                clock += _ramp(capture - clock_ramp / 2, clock_ramp, 0, vdd) + [(stop, vdd)]
+
+        # data
+        if check == "setup":
+            moved = capture - offset_ps
+            data = [(0, vdd * old)] + _ramp(moved - data_ramp / 2, data_ramp, vdd * old, vdd * captured)
+        elif check == "hold":
+            arrive = capture - ample
+            back = capture + offset_ps
+            data = [(0, vdd * old)] + _ramp(arrive - data_ramp / 2, data_ramp, vdd * old, vdd * captured) \
+                + _ramp(back - data_ramp / 2, data_ramp, vdd * captured, vdd * old)
+        elif check == "low_pulse":
+            arrive = write + write_ramp + 50.0 + data_ramp / 2
+            if arrive + data_ramp / 2 + 20.0 > capture - offset_ps - clock_ramp / 2:
+                raise CellError(f"{cell.name}: a low pulse of {offset_ps:.4g} ps leaves D no time to settle")
+            data = [(0, vdd * old)] + _ramp(arrive - data_ramp / 2, data_ramp, vdd * old, vdd * captured)
+        else:
+            arrive = capture - ample
+            data = [(0, vdd * old)] + _ramp(arrive - write_ramp / 2, write_ramp, vdd * old, vdd * captured)
+        data.append((stop, data[-1][1]))
+        sources = [f"vclk clk 0 {pwl(clock)}", f"vd d 0 {pwl(data)}"]
+
+        # measures
+        output = "fall" if captured else "rise"
+        threshold = levels.delay
+        before = (capture - offset_ps if check == "low_pulse" else capture) - clock_ramp / 2 - 1.0
+        measures = [
+            f".meas tran level_before find v(qn) at={before:.4f}p",
+            f".meas tran delay trig v(clk) val={threshold:.6g} td={before:.4f}p rise=1 "
+            f"targ v(qn) val={threshold:.6g} td={before:.4f}p {output}=1",
+            f".meas tran level_end find v(qn) at={stop - 1.0:.4f}p",
+        ]
+        expected = ["level_before", "delay", "level_end"]
+        if check == "reference":
+            first, second = (levels.slew_low, levels.slew_high) if output == "rise" else (levels.slew_high, levels.slew_low)
+            measures.append(f".meas tran transition trig v(qn) val={first:.6g} td={before:.4f}p {output}=1 "
+                            f"targ v(qn) val={second:.6g} td={before:.4f}p {output}=1")
+            expected.append("transition")
+        elif check == "hold":
+            settled = capture + 1.1 * reference.delay_ps + 2 * reference.transition_ps
+            extreme = "max" if output == "fall" else "min"
+            measures.append(f".meas tran excursion {extreme} v(qn) from={settled:.4f}p to={stop:.4f}p")
+            expected.append("excursion")
+        optional = [] if check == "reference" else ["delay"]
+        levels_before = {"level_before": "low" if old else "high"}
+        return Stimulus(sources, measures, expected, levels_before, stop, optional=optional)
 
     def leakage_states(self, cell):
         return list(assignments(["CLK", "D", "QN"]))

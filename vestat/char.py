@@ -1,3 +1,4 @@
+import concurrent.futures
 import csv
 import os
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 
 from vestat import cells as cellmod
 from vestat import config as configmod
-from vestat import decks, kit, liberty, netlist
+from vestat import decks, kit, liberty, netlist, probes
 from vestat.errors import VestatError
 from vestat.ngspice import Runner
 from vestat.sensitivity import device_sigmas, point_decks, reduce_point
@@ -29,6 +30,7 @@ class Setup:
         self.levels = cellmod.Levels.from_header(self.header, self.config["characterisation"])
         self.config["temperature"] = f"{self.header['nom_temperature']:g}"
         self.grid = kit.delay_grid(self.header)
+        self.constraint_grid = kit.constraint_grid(self.header)
         self.sigma_one_fin = float(self.config["variation"]["vth_sigma_one_fin_mv"]) * 1e-3
         self.runner = Runner(self.build, kit_config["osdi"], workers)
         self.subckts = None
@@ -141,16 +143,103 @@ def leakage(setup, cell):
     return {"cell_leakage_power": sum(p for _, p in entries) / len(entries), "states": entries}
 
 
-def characterise(setup, entry, slews=None, loads=None):
+FIRST_BRACKET = {"setup": (-10.0, 30.0), "hold": (-10.0, 30.0), "high_pulse": (4.0, 60.0), "low_pulse": (4.0, 60.0)}
+
+
+def neighbour_bracket(solved, previous_slew, slew):
+    # the constraint moves by up to a tenth of the slew step between neighbouring points
+    half = max(2.0, 0.1 * abs(slew - previous_slew))
+    return solved - half, solved + half
+
+
+def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, with_sigma):
+    row = []
+    for j, clock_slew in enumerate(clock_slews):
+        if j == 0:
+            bracket = FIRST_BRACKET[check]
+        else:
+            bracket = neighbour_bracket(row[-1]["offset"], clock_slews[j - 1], clock_slew)
+        point = probes.Point(check, captured, data_slew, clock_slew, load)
+        row.append(probes.solve_point(setup, cell, point, bracket, with_sigma))
+    return row
+
+
+def pulse_row(setup, cell, check, clock_slews, load):
+    """The wider of the pulses that capture a 1 and a 0, so one table serves both values of D."""
+    solved = []
+    for j, clock_slew in enumerate(clock_slews):
+        widths = []
+        for captured in (0, 1):
+            if j == 0:
+                bracket = FIRST_BRACKET[check]
+            else:
+                low, high = neighbour_bracket(solved[-1]["widths"][captured], clock_slews[j - 1], clock_slew)
+                bracket = (max(low, 1.0), high)
+            point = probes.Point(check, captured, setup.levels.stimulus_slew_ps, clock_slew, load)
+            widths.append(probes.solve_point(setup, cell, point, bracket, with_sigma=False))
+        solved.append({"widths": [width["offset"] for width in widths], "offset": max(w["offset"] for w in widths),
+                       "runs": sum(width["runs"] for width in widths)})
+    return solved
+
+
+def characterise_constraints(setup, cell, data_slews, clock_slews, with_sigma=True):
+    load = float(setup.config["characterisation"]["constraint_load_ff"])
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4 * setup.runner.workers) as pool:
+        for pin, timing_type, check, captured_by_table in cell.kind.constraint_arcs:
+            for table, captured in captured_by_table.items():
+                for i, data_slew in enumerate(data_slews):
+                    jobs[(pin, timing_type, table, i)] = pool.submit(
+                        constraint_row, setup, cell, check, captured, data_slew, clock_slews, load, with_sigma)
+        for table, check in cell.kind.pulse_checks.items():
+            jobs[(cell.clock, "min_pulse_width", table, 0)] = pool.submit(
+                pulse_row, setup, cell, check, clock_slews, load)
+        solved = {key: job.result() for key, job in jobs.items()}
+
+    groups = {}
+    rows = []
+    for (pin, timing_type, table, i), row in solved.items():
+        group = groups.setdefault((pin, timing_type), {"tables": {}})
+        values = group["tables"].setdefault(table, {})
+        values[i] = [point["offset"] for point in row]
+        if timing_type != "min_pulse_width" and with_sigma:
+            group["tables"].setdefault(f"ocv_sigma_{table}", {})[i] = [point["sigma"] for point in row]
+        for j, point in enumerate(row):
+            rows.append({"pin": pin, "timing_type": timing_type, "table": table,
+                         "data_slew_ps": data_slews[i] if timing_type != "min_pulse_width" else clock_slews[j],
+                         "clock_slew_ps": clock_slews[j], "offset_ps": point["offset"],
+                         "sigma_ps": point.get("sigma", ""), "runs": point["runs"],
+                         "strong": " ".join(str(d) for d in point.get("strong", []))})
+
+    timing = {}
+    for (pin, timing_type), group in groups.items():
+        tables = {name: [values[i] for i in sorted(values)] for name, values in group["tables"].items()}
+        if timing_type == "min_pulse_width":
+            entry = {"related_pin": cell.clock, "timing_type": timing_type, "timing_sense": None,
+                     "template": "mpw_constraint_template_7x7", "index_1": list(clock_slews), "index_2": None,
+                     "tables": tables}
+        else:
+            entry = {"related_pin": cell.clock, "timing_type": timing_type, "timing_sense": None,
+                     "template": "constraint_template_7x7", "index_1": list(data_slews),
+                     "index_2": list(clock_slews), "tables": tables}
+        timing.setdefault(pin, []).append(entry)
+    return timing, rows
+
+
+def characterise(setup, entry, slews=None, loads=None, constraint_slews=None, with_constraints=True):
     started = child_cpu()
     wall = time.time()
     cell = setup.cell(entry)
     slews = slews or setup.grid[0]
     loads = loads or setup.grid[1]
+    constraint_timing, constraint_rows = {}, []
+    if with_constraints and getattr(cell.kind, "constraint_arcs", None):
+        data_slews, clock_slews = constraint_slews or setup.constraint_grid
+        constraint_timing, constraint_rows = characterise_constraints(setup, cell, data_slews, clock_slews)
     pins = []
     for pin in cell.inputs:
         pins.append({"name": pin, "direction": "input", "clock": pin == cell.clock,
-                     **pin_capacitance(setup, cell, pin)})
+                     **pin_capacitance(setup, cell, pin), "timing": constraint_timing.get(pin, [])})
     rows = []
     for output in cell.outputs:
         timing, powers = [], []
@@ -172,7 +261,7 @@ def characterise(setup, entry, slews=None, loads=None):
         "ff": cell.ff,
         "pins": pins,
     }
-    return model, rows, child_cpu() - started, time.time() - wall
+    return model, rows, constraint_rows, child_cpu() - started, time.time() - wall
 
 
 def child_cpu():
@@ -222,9 +311,17 @@ def run(args):
         entries = [entry for entry in entries if entry[0] in args.only]
         if not entries:
             raise CharError(f"none of {args.only} is in the cell lists")
+    grid = {}
+    if args.grid == "sample":
+        sample = setup.config["sample"]
+        grid = {"slews": [float(sample["slew_ps"])], "loads": [float(sample["load_ff"])],
+                "constraint_slews": ([float(sample["data_slew_ps"])], [float(sample["clock_slew_ps"])])}
     for entry in entries:
-        model, rows, cpu, wall = characterise(setup, entry)
-        write_rows(setup.build / "char" / f"{entry[0]}.csv", rows)
+        model, rows, constraint_rows, cpu, wall = characterise(setup, entry, **grid)
+        folder = setup.build / "char" / args.grid
+        write_rows(folder / f"{entry[0]}.csv", rows)
+        if constraint_rows:
+            write_rows(folder / f"{entry[0]}.constraints.csv", constraint_rows)
         liberty.write_cell_library(out / f"{entry[0]}.lib", header, model, comment)
         simulated = setup.runner.counts
         print(f"{entry[0]}: wrote {out / (entry[0] + '.lib')} ({cpu:.1f} s ngspice CPU, {wall:.1f} s wall, "
@@ -237,6 +334,8 @@ def register(subparsers):
     parser.add_argument("--only", nargs="+", help="characterise only these cells of the lists")
     parser.add_argument("--config", default="config/local.toml")
     parser.add_argument("--out", required=True, help="folder for the per-cell Liberty files")
+    parser.add_argument("--grid", choices=["kit", "sample"], default="kit",
+                        help="the kit's grid, or the one-point sample grid of the configuration")
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: nproc)")
     parser.set_defaults(func=run)

@@ -23,6 +23,7 @@ class Deck:
     expected: list
     levels: dict = field(default_factory=dict)
     vdd: float = None
+    optional: list = field(default_factory=list)
 
 
 def template(name):
@@ -81,4 +82,4 @@ def make(template_name, name, title, config, cell, stimulus, vdd, shifts, loads)
         fields["loads"] = "\n".join(f"cload_{pin.lower()} {pin.lower()} 0 {value:.6g}f" for pin, value in loads.items())
     fields.update(simulation_fields(config, stimulus.stop_ps))
     text = fill(template(template_name), fields, template_name)
-    return Deck(name, text, stimulus.expected, stimulus.levels, vdd)
+    return Deck(name, text, stimulus.expected, stimulus.levels, vdd, list(stimulus.optional or []))

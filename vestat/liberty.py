@@ -28,6 +28,7 @@ TIMING_TABLES = {
     "setup_falling": CONSTRAINT_TABLES,
     "hold_rising": CONSTRAINT_TABLES,
     "hold_falling": CONSTRAINT_TABLES,
+    "min_pulse_width": CONSTRAINT_TABLES,
 }
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
 PG_TYPES = ("primary_power", "primary_ground")
@@ -254,13 +255,16 @@ def _table_lines(name, group, values, sigma):
     if sigma:
         lines.append("          sigma_type : early_and_late;")
     lines.append(f"          index_1 ({_index(group['index_1'])});")
-    lines.append(f"          index_2 ({_index(group['index_2'])});")
-    rows = [_index(row) for row in values]
-    lines.append("          values ( \\")
-    for number, row in enumerate(rows):
-        ending = ", \\" if number < len(rows) - 1 else " \\"
-        lines.append(f"            {row}{ending}")
-    lines.append("          );")
+    if group["index_2"] is None:
+        lines.append(f"          values ({_index(values[0])});")
+    else:
+        lines.append(f"          index_2 ({_index(group['index_2'])});")
+        rows = [_index(row) for row in values]
+        lines.append("          values ( \\")
+        for number, row in enumerate(rows):
+            ending = ", \\" if number < len(rows) - 1 else " \\"
+            lines.append(f"            {row}{ending}")
+        lines.append("          );")
     lines.append("        }")
     return lines
 
@@ -393,14 +397,19 @@ def _check_timing(timing, inputs, header, pin_name, where):
         raise LibertyError(f"{arc}: a combinational arc needs a timing_sense")
     if sense is not None and sense not in TIMING_SENSES:
         raise LibertyError(f"{arc}: timing_sense {sense} is not one of {', '.join(TIMING_SENSES)}")
-    _check_template(timing, header, "lu_table_template", arc)
-
     means = TIMING_TABLES[timing_type]
+    if sense is not None and means == CONSTRAINT_TABLES:
+        raise LibertyError(f"{arc}: a {timing_type} arc takes no timing_sense")
+    pulse_width = timing_type == "min_pulse_width"
+    _check_template(timing, header, "lu_table_template", 1 if pulse_width else 2, arc)
+
     tables = timing["tables"]
     for name in tables:
         mean = name[len(SIGMA_PREFIX):] if name.startswith(SIGMA_PREFIX) else name
         if mean not in means:
             raise LibertyError(f"{arc} table {name}: not a table of a {timing_type} arc")
+        if mean != name and pulse_width:
+            raise LibertyError(f"{arc} table {name}: a min_pulse_width arc takes no sigma table")
         if mean != name and mean not in tables:
             raise LibertyError(f"{arc} table {name}: the sigma table has no {mean} mean table")
     for name in means:
@@ -411,6 +420,8 @@ def _check_timing(timing, inputs, header, pin_name, where):
         _check_values(values, timing, table)
         if name.startswith(SIGMA_PREFIX) or name in TRANSITION_TABLES:
             _check_not_negative(values, table)
+        if pulse_width:
+            _check_above_zero(values, table)
 
 
 def _check_power(power, inputs, header, pin_name, where):
@@ -420,19 +431,26 @@ def _check_power(power, inputs, header, pin_name, where):
     arc = f"{where} internal_power {power['related_pin']}->{pin_name}"
     if power["related_pin"] not in inputs:
         raise LibertyError(f"{arc}: related_pin {power['related_pin']} is not an input of the cell")
-    _check_template(power, header, "power_lut_template", arc)
+    _check_template(power, header, "power_lut_template", 2, arc)
     for name in POWER_TABLES:
         _check_values(power[name], power, f"{arc} table {name}")
 
 
-def _check_template(group, header, kind, where):
+def _check_template(group, header, kind, variables, where):
     matches = [template for template in header["templates"] if template["name"] == group["template"]]
     if not matches:
         raise LibertyError(f"{where}: template {group['template']} is not in the header")
     template = matches[0]
-    if template["group"] != kind or "index_2" not in template:
-        raise LibertyError(f"{where}: template {group['template']} is not a two-variable {kind}")
-    for axis in ("index_1", "index_2"):
+    count = 2 if "index_2" in template else 1
+    if template["group"] != kind or count != variables:
+        label = "two-variable" if variables == 2 else "one-variable"
+        raise LibertyError(f"{where}: template {group['template']} is not a {label} {kind}")
+    if variables == 1 and group["index_2"] is not None:
+        raise LibertyError(f"{where}: has index_2, but template {group['template']} has one variable")
+    if variables == 2 and group["index_2"] is None:
+        raise LibertyError(f"{where}: has no index_2, but template {group['template']} has two variables")
+
+    for axis in ("index_1", "index_2")[:variables]:
         values = group[axis]
         if len(values) == 0:
             raise LibertyError(f"{where}: {axis} is empty")
@@ -443,13 +461,18 @@ def _check_template(group, header, kind, where):
 
 
 def _check_values(values, group, where):
-    rows, columns = len(group["index_1"]), len(group["index_2"])
+    if group["index_2"] is None:
+        rows, columns = 1, len(group["index_1"])
+        expected = f"a one-variable table is 1 row of {columns} values"
+    else:
+        rows, columns = len(group["index_1"]), len(group["index_2"])
+        expected = f"index_1 by index_2 is {rows}x{columns}"
     if not isinstance(values, (list, tuple, np.ndarray)) or not all(isinstance(row, (list, tuple, np.ndarray)) for row in values):
         raise LibertyError(f"{where}: is not a 2-D list of numbers")
     shape = (len(values), {len(row) for row in values})
     if shape[0] != rows or shape[1] != {columns}:
         found = f"{shape[0]} rows of {'/'.join(str(width) for width in sorted(shape[1])) or 0} values"
-        raise LibertyError(f"{where}: is {found}, but index_1 by index_2 is {rows}x{columns}")
+        raise LibertyError(f"{where}: is {found}, but {expected}")
     for row in values:
         for value in row:
             _finite(value, where)
@@ -459,6 +482,12 @@ def _check_not_negative(values, where):
     least = min(min(row) for row in values)
     if least < 0:
         raise LibertyError(f"{where}: has a negative value {least:g}")
+
+
+def _check_above_zero(values, where):
+    least = min(min(row) for row in values)
+    if least <= 0:
+        raise LibertyError(f"{where}: has a value {least:g}, but a pulse width must be above zero")
 
 
 def _finite(value, where, positive=False):
@@ -544,9 +573,11 @@ def _read_attribute(group, key, where):
 
 
 def _read_table(table, where):
-    result = {}
+    result = {"index_2": None}
     for key in ("index_1", "index_2", "values"):
         values = table.get_attributes(key)
+        if key == "index_2" and not values:
+            continue
         if len(values) != 1:
             raise LibertyError(f"{where}: has {len(values)} {key} attributes, expected one")
         rows = values[0]
@@ -566,7 +597,13 @@ def _read_table(table, where):
             raise LibertyError(f"{where}: {key} has {len(numbers)} rows, expected one")
         else:
             result[key] = numbers[0]
-    expected = (len(result["index_1"]), len(result["index_2"]))
-    if result["values"].ndim != 2 or result["values"].shape != expected:
-        raise LibertyError(f"{where}: values are {result['values'].shape}, but index_1 by index_2 is {expected}")
+
+    if result["index_2"] is None:
+        expected = (1, len(result["index_1"]))
+        label = "a one-variable table"
+    else:
+        expected = (len(result["index_1"]), len(result["index_2"]))
+        label = "index_1 by index_2"
+    if result["values"].shape != expected:
+        raise LibertyError(f"{where}: values are {result['values'].shape}, but {label} is {expected}")
     return result

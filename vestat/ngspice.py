@@ -17,6 +17,7 @@ MEASURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 END = re.compile(r"^vestat_end\s*=\s*(\S+)\s*$", re.MULTILINE)
 STOP_TIME = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 OP_FAILED = re.compile(r"DC solution failed|operating point could not be simulated|op failed", re.IGNORECASE)
+MEASURE_FAILED = re.compile(r"^Error: measure\s+([A-Za-z_][A-Za-z0-9_]*)\s", re.MULTILINE)
 
 
 class RunError(VestatError):
@@ -89,6 +90,10 @@ def parse_output(deck, output):
             if not math.isfinite(value):
                 raise RunError(f"deck {name}: measure {key} is {value}")
             found[key] = value
+    failed = {match.lower() for match in MEASURE_FAILED.findall(output)}
+    for key in deck.optional:
+        if key not in found and key.lower() in failed:
+            found[key] = None
     missing = [e for e in deck.expected if e not in found]
     if missing:
         failures = [line.strip() for line in output.splitlines() if "failed" in line or "out of interval" in line]
@@ -98,7 +103,7 @@ def parse_output(deck, output):
     for key, level in deck.levels.items():
         if level not in ("high", "low"):
             raise RunError(f"deck {name}: level check {key} expects {level!r}, not high or low")
-        if key not in found:
+        if found.get(key) is None:
             raise RunError(f"deck {name}: level check {key} is not among the deck's measures")
         if deck.vdd is None or not deck.vdd > 0:
             raise RunError(f"deck {name}: a level check needs the deck's supply voltage")
@@ -122,12 +127,19 @@ class Runner:
         self.counts = {"cached": 0, "simulated": 0}
         self._lock = threading.Lock()
 
+        # one folder a running ngspice, shared by every caller, so that searches on many
+        # threads never run more than `workers` simulations at once
+        self._folders = queue.Queue()
+        for worker in range(self.workers):
+            self._folders.put(self.runs_dir / f"worker{worker}")
+
     def key(self, deck, memo=None):
         memo = {} if memo is None else memo
         text = INCLUDE.sub(lambda m: f".include sha256:{file_digest(m.group(1), memo)}", deck.text)
         init = self.spiceinit.replace(str(self.osdi), f"sha256:{file_digest(self.osdi, memo)}")
         digest = hashlib.sha256()
-        for part in (self.version, init, text, json.dumps([deck.expected, deck.levels, deck.vdd])):
+        checks = [deck.expected, deck.levels, deck.vdd] + ([deck.optional] if deck.optional else [])
+        for part in (self.version, init, text, json.dumps(checks)):
             digest.update(part.encode())
             digest.update(b"\0")
         return digest.hexdigest()
@@ -167,16 +179,12 @@ class Runner:
         if not pending:
             return results
 
-        folders = queue.Queue()
-        for worker in range(min(self.workers, len(pending))):
-            folders.put(self.runs_dir / f"worker{worker}")
-
         def task(deck, key):
-            folder = folders.get()
+            folder = self._folders.get()
             try:
                 measures = self._simulate(deck, folder)
             finally:
-                folders.put(folder)
+                self._folders.put(folder)
             path = self._cache_path(key)
             path.parent.mkdir(parents=True, exist_ok=True)
             temporary = path.with_suffix(f".{threading.get_ident()}.tmp")

@@ -1,0 +1,26 @@
+* {title}
+.include "{models}"
+.include "{cells}"
+.options noinit method={method} klu
+.temp {temperature}
+
+vdd vdd 0 {supply}
+vss vss 0 0
+{sources}
+
+xdut {ports} {cell} {parameters}
+{loads}
+
+.tran {step} {stop} 0 {max_step} uic
+
+{measures}
+
+.control
+stop after {stop_points}
+run
+set numdgt=12
+let vestat_end = time[length(time)-1]
+print vestat_end
+quit 0
+.endc
+.end

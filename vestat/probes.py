@@ -1,0 +1,167 @@
+import concurrent.futures
+import math
+from dataclasses import dataclass
+
+from vestat import constraint, decks
+from vestat.cells import Reference
+from vestat.errors import VestatError
+from vestat.sensitivity import device_sigmas
+
+DELAY_LIMIT = 0.10
+EXCURSION_LIMIT = 0.10
+SLOPE_SPAN_PS = 1.0
+
+
+class ProbeError(VestatError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    check: str
+    captured: int
+    data_slew_ps: float
+    clock_slew_ps: float
+    load_ff: float
+
+    @property
+    def label(self):
+        return (f"{self.check}/capture{self.captured}/{self.data_slew_ps:g}ps/{self.clock_slew_ps:g}ps/"
+                f"{self.load_ff:g}fF")
+
+
+def shift_label(shifts):
+    if not shifts:
+        return "nominal"
+    return "_".join(f"dvt{device}{'+' if value > 0 else '-'}{abs(value) * 1e3:.6g}mV"
+                    for device, value in sorted(shifts.items()))
+
+
+def constraint_deck(setup, cell, point, shifts, offset, reference):
+    stimulus = cell.kind.constraint(cell, setup.levels, point.check, point.captured, point.data_slew_ps,
+                                    point.clock_slew_ps, point.load_ff, offset, reference)
+    label = f"{cell.name}/{point.label}/{shift_label(shifts)}/{offset:.6g}ps"
+    return decks.make("constraint.sp", label, f"constraint.sp {label}", setup.deck_config(cell), cell, stimulus,
+                      setup.levels.vdd, shifts, {output: point.load_ff for output in cell.outputs})
+
+
+def references(setup, cell, point, shift_list):
+    """Clock-to-output delay and transition with ample setup and hold, one run a shift vector."""
+    deck_list = [constraint_deck(setup, cell, point_reference(setup, point), shifts, 0.0, None)
+                 for shifts in shift_list]
+    results = setup.runner.run(deck_list)
+    found = []
+    for deck, measures in zip(deck_list, results):
+        _check_end(deck.name, measures, point.captured, setup.levels.vdd)
+        delay, transition = measures["delay"] * 1e12, measures["transition"] * 1e12
+        if not (delay > 0 and transition > 0):
+            raise ProbeError(f"deck {deck.name}: reference delay {delay:.4g} ps and transition {transition:.4g} ps")
+        found.append(Reference(delay, transition))
+    return found
+
+
+def point_reference(setup, point):
+    # the reference's D edge lies far from the clock at the stimulus slew, so one reference run
+    # serves every data slew and both setup and hold of the same captured value
+    return Point("reference", point.captured, setup.levels.stimulus_slew_ps, point.clock_slew_ps, point.load_ff)
+
+
+def _check_end(name, measures, captured, vdd):
+    level = measures["level_end"]
+    if not _stored(level, captured, vdd):
+        raise ProbeError(f"deck {name}: with ample setup and hold the output ends at {level:.4g} V, "
+                         f"not at the level of a stored {captured}")
+
+
+def _stored(level, captured, vdd):
+    # the output is QN, so a stored 1 is a low output
+    return level < 0.1 * vdd if captured else level > 0.9 * vdd
+
+
+def outcome(point, offset, measures, reference, vdd):
+    if not _stored(measures["level_end"], point.captured, vdd):
+        return constraint.Probe(offset, False, None, True)
+    delay = measures["delay"]
+    if delay is None:
+        return constraint.Probe(offset, False, None, False)
+    delay *= 1e12
+    limit = DELAY_LIMIT * reference.delay_ps
+    if point.check == "hold":
+        margins = [(limit - abs(delay - reference.delay_ps)) / limit]
+        excursion = measures["excursion"]
+        distance = excursion if point.captured else vdd - excursion
+        margins.append((EXCURSION_LIMIT * vdd - distance) / (EXCURSION_LIMIT * vdd))
+        margin = min(margins)
+    else:
+        margin = (reference.delay_ps + limit - delay) / limit
+    return constraint.Probe(offset, margin >= 0, margin, False)
+
+
+def evaluator(setup, cell, point, shifts, reference):
+    def evaluate(offsets):
+        deck_list = [constraint_deck(setup, cell, point, shifts, offset, reference) for offset in offsets]
+        results = setup.runner.run(deck_list)
+        return [outcome(point, offset, measures, reference, setup.levels.vdd)
+                for offset, measures in zip(offsets, results)]
+    return evaluate
+
+
+def solve_point(setup, cell, point, bracket, with_sigma=True):
+    """The constraint at one table point and, with sigma, its screened re-solve sigma."""
+    sigmas = device_sigmas(cell, setup.sigma_one_fin)
+    nominal_reference = references(setup, cell, point, [{}])[0]
+    low, high = bracket
+    offset, probes = constraint.solve(evaluator(setup, cell, point, {}, nominal_reference), low, high)
+    result = {"offset": offset, "runs": len(probes) + 1, "reference_ps": nominal_reference.delay_ps}
+    if not with_sigma:
+        return result
+
+    # slope of the margin
+    evaluate = evaluator(setup, cell, point, {}, nominal_reference)
+    below, above = evaluate([offset - SLOPE_SPAN_PS, offset + SLOPE_SPAN_PS])
+    if below.margin is not None and not below.wrong_state:
+        slope = (above.margin - below.margin) / (2 * SLOPE_SPAN_PS)
+    else:
+        at = evaluate([offset])[0]
+        slope = (above.margin - at.margin) / SLOPE_SPAN_PS
+        result["runs"] += 1
+    result["runs"] += 2
+    if not (math.isfinite(slope) and slope > 0):
+        raise ProbeError(f"{cell.name} {point.label}: the margin's slope at {offset:.4g} ps is {slope:.4g} a ps")
+
+    # screening pairs
+    shift_list = [{device: sign * sigma} for device, sigma in sigmas.items() for sign in (-1, 1)]
+    shifted = references(setup, cell, point, shift_list)
+    deck_list = [constraint_deck(setup, cell, point, shifts, offset, reference)
+                 for shifts, reference in zip(shift_list, shifted)]
+    measured = setup.runner.run(deck_list)
+    screening = [outcome(point, offset, measures, reference, setup.levels.vdd)
+                 for measures, reference in zip(measured, shifted)]
+    result["runs"] += 2 * len(shift_list)
+    pairs = {device: (screening[2 * i], screening[2 * i + 1]) for i, device in enumerate(sigmas)}
+    estimates, strong = constraint.screen(slope, pairs)
+
+    # re-solve the strong devices
+    def resolve(device, position):
+        moves = []
+        for side, sign in ((0, -1), (1, 1)):
+            index = 2 * position + side
+            estimate = estimates[device]
+            signed = None if estimate is None else sign * estimate
+            found, runs = constraint.resolve(
+                evaluator(setup, cell, point, shift_list[index], shifted[index]), offset, screening[index],
+                signed, slope)
+            moves.append((found, len(runs)))
+        return device, moves
+
+    resolved = {}
+    positions = {device: i for i, device in enumerate(sigmas)}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(strong))) as pool:
+        for device, moves in pool.map(lambda device: resolve(device, positions[device]), strong):
+            resolved[device] = (moves[0][0], moves[1][0])
+            result["runs"] += moves[0][1] + moves[1][1]
+    result["sigma"] = constraint.sigma(estimates, resolved)
+    result["strong"] = list(strong)
+    result["estimates"] = estimates
+    result["resolved"] = resolved
+    return result
