@@ -10,8 +10,11 @@ CELL_LISTS := cells/comb_r.txt cells/seq_r.txt
 MERGED := lib/merged/vestat_asap7_RVT_TT.lib
 CELL_LIBS := $(sort $(wildcard lib/*.lib))
 CI_MC := build/mc/ci.csv
+CI_CONSTRAINT_MC := build/mc/ci_constraint.csv
+CI_VALUES := build/mc/ci_values.csv
+SAMPLE_VIEWS := build/sample_views
 
-.PHONY: all venv lib cell sample mc-ci mc-report check-sigma unit signoff test clean
+.PHONY: all venv lib cell means sample views mc-ci mc-report screening-report check-sigma check-sample unit signoff test clean
 
 all: lib
 
@@ -32,21 +35,50 @@ cell: $(VENV)/.installed
 	test -n "$(CELL)" || { echo "make cell needs CELL=<cell name>"; exit 1; }
 	$(VESTAT) char --cells $(CELL_LISTS) --only $(CELL) --out lib --workers $(WORKERS)
 
+means: $(VENV)/.installed
+	test -n "$(CELL)" || { echo "make means needs CELL=<cell name>"; exit 1; }
+	$(VESTAT) char --cells $(CELL_LISTS) --only $(CELL) --means-only --out lib --workers $(WORKERS)
+
 sample: $(VENV)/.installed
 	$(VESTAT) char --cells cells/ci_sample.txt --out build/sample --workers $(WORKERS)
+
+views: $(VENV)/.installed
+	$(VESTAT) char --cells cells/seq_r.txt --grid sample --out $(SAMPLE_VIEWS) --workers $(WORKERS)
+
+check-sample: $(VENV)/.installed
+	$(VESTAT) check sample --views $(wildcard $(SAMPLE_VIEWS)/*.lib) --lib lib
 
 $(CI_MC): $(VENV)/.installed
 	$(VESTAT) mc --cells cells/ci_sample.txt cells/seq_r.txt --points middle --out $@ --workers $(WORKERS)
 
-mc-ci: $(CI_MC)
+$(CI_CONSTRAINT_MC): $(VENV)/.installed
+	$(VESTAT) mc --kind constraint --cells cells/seq_r.txt --points middle --tables setup_rising:rise_constraint \
+	    --samples 100 --lib lib --out $@ --workers $(WORKERS)
+
+$(CI_VALUES): $(VENV)/.installed
+	$(VESTAT) mc --kind value --cells cells/seq_r.txt --points middle last --lib lib --out $@ --workers $(WORKERS)
+
+mc-ci: $(CI_MC) $(CI_CONSTRAINT_MC) $(CI_VALUES)
 
 mc-report: $(VENV)/.installed
 	$(VESTAT) mc --cells $(CELL_LISTS) --points middle last --out build/mc/points.csv --workers $(WORKERS)
-	$(VESTAT) check sigma --results build/mc/points.csv --lib lib --out reports/mc_unseen.csv --report reports/mc_unseen.md
+	$(VESTAT) mc --kind constraint --cells cells/seq_r.txt --points middle \
+	    --tables setup_rising:rise_constraint hold_rising:fall_constraint --lib lib --out build/mc/constraints.csv \
+	    --workers $(WORKERS)
+	$(VESTAT) check sigma --results build/mc/points.csv build/mc/constraints.csv --lib lib \
+	    --out reports/mc_unseen.csv --report reports/mc_unseen.md
+
+screening-report: $(VENV)/.installed
+	$(VESTAT) mc --kind screening --cells cells/seq_r.txt --points check_160_320 check_320_80 check_10_160 \
+	    --tables setup_rising:rise_constraint hold_rising:fall_constraint --lib lib --out reports/screening.csv \
+	    --workers $(WORKERS)
+	$(VESTAT) check screening --results reports/screening.csv --report reports/screening.md
 
 check-sigma: $(VENV)/.installed
-	$(VESTAT) check sigma --results $(CI_MC) --lib build/sample lib --out build/mc/ci_checked.csv
+	$(VESTAT) check sigma --results $(CI_MC) $(CI_CONSTRAINT_MC) --lib build/sample lib --out build/mc/ci_checked.csv
 	$(VESTAT) check sigma --results reports/mc_unseen.csv --lib lib
+	$(VESTAT) check constraints --results $(CI_VALUES) --lib lib
+	$(VESTAT) check screening --results reports/screening.csv
 
 unit: $(VENV)/.installed
 	$(PYTEST) -q tests
@@ -55,7 +87,7 @@ signoff:
 	signoff run signoff/vestat.toml
 
 test: $(VENV)/.installed
-	@for step in unit lib sample mc-ci check-sigma signoff; do \
+	@for step in unit lib sample views check-sample mc-ci check-sigma signoff; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || exit 1; \
 	    echo "step $$step took $$(( $$(date +%s) - begin )) s"; \

@@ -44,12 +44,12 @@ Findings of the first review
      - A bracket from the neighbouring point cannot hold the setup at the last related-slew point, and the bracket edge is written.
      - high
      - Both ends are simulated first and must disagree, and the bracket doubles up to six times.
-     - Not built yet, ``plan:constraints:DFFHQNx1_ASAP7_75t_R``.
+     - ``vestat/constraint.py``, with stubs whose root lies outside the first bracket above and below, and one beyond six doublings (``tests/test_constraint.py``).
    * - 7
      - The failing side of a bisection counted as a run error, and an aborted run could move the bracket.
      - high
      - Pass, fail and error outcomes, with hold judged by the stored value and the excursion.
-     - The delay decks treat an aborted run, a run stopped at its count and a missing end marker as errors (``tests/test_ngspice.py``). The constraint outcomes are not built yet, ``plan:constraints:DFFHQNx1_ASAP7_75t_R``.
+     - The delay decks treat an aborted run, a run stopped at its count and a missing end marker as errors (``tests/test_ngspice.py``). A constraint run is a pass, a fail (wrong final level, no output crossing, missed criterion) or an error (``tests/test_probes.py``, ``tests/test_ngspice.py``), and a stub whose every probe is an error stops the search (``tests/test_constraint.py``).
    * - 8
      - OpenSTA looks delays up at the mean slew, so transition sigma never reaches the next stage and the plain RSS reads 22% low on four INVx1 stages.
      - high
@@ -79,12 +79,12 @@ Findings of the first review
      - CI rewrote only the combinational cells, so a change to a sequential writer left committed cells stale.
      - medium
      - A one-point sample view of each sequential cell, rebuilt in CI and compared by ``[[rebuilt]]``.
-     - The combinational cells are rebuilt whole in CI and compared by ``[[rebuilt]]``. The sequential sample views are not built yet, ``plan:sample_view:DFFHQNx1_ASAP7_75t_R``.
+     - The combinational cells are rebuilt whole in CI and compared by ``[[rebuilt]]``. DFFHQNx1's sample view in ``tests/cases/sample/`` is rebuilt in CI, compared by ``[[rebuilt]]`` and by ``make check-sample`` with the committed full tables. The other sequential cells are not built yet.
    * - 14
      - The 0.5 ps constraint bound had no measured reason and ``df/dt`` from runs 1 ps apart is noise-bound.
      - medium
      - A 0.3 ps constraint bound and a ``df/dt`` span set from the measured run-to-run noise.
-     - Not built yet, ``plan:constraints:DFFHQNx1_ASAP7_75t_R``.
+     - The slope span of 1 ps gives two runs 35 times the measured scatter of the setup margin (``doc/method.rst``, Constraint sigma). The constraint Monte Carlo applies the 0.3 ps bound in CI.
 
 Cases of the second review
 --------------------------
@@ -119,3 +119,62 @@ Each case that held for the plan is entered here with the run or reasoning that 
      - The flip-flop hold criterion puts no limit on clock-to-output delay, so bisection places the hold next to metastability.
      - With D falling at an offset h after the capturing clock edge, QN either never crosses 50% or falls and stays low with an excursion of 1.5 mV, far under the 70 mV limit. Between h = 9.1045 ps and about 11.8 ps the value survives while the delay is more than 10% over its 66.94 ps reference, up to 199 ps. A bisection to 0.05 ps solved h = 9.14 ps, where the delay is 120.6 ps, 1.80 times the reference.
      - Not built yet. The rule stands in ``plan:constraints:hold_delay_limit``: hold also requires the clock-to-output delay with the output switching to stay within 10% of its value with ample hold, and latches take the data-to-output equivalent.
+
+Findings of the reviews of the changed plan
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 15
+     - Re-solving every device costs about 6N+12 runs a constraint point, which brings CI to 67 to 82 minutes on 2 cores.
+     - high
+     - A central pair a device at the solved offset and the margin's slope give each device's estimate, and only devices whose pair flips the stored value or whose estimate is strong are re-solved. The sample view carries one setup and one hold group on a point of the release grid, checked against the committed full table.
+     - ``tests/test_constraint.py`` drives the screening with a stub of known margins, one device just past the cut on each side and one whose pair ends in the wrong state. ``make check-sample`` compares the sample view with ``lib/``.
+   * - 16
+     - OpenSTA's path sigma is low by a one-sided bias, so a correct library fails top-20 paths on a bound sized for sampling noise.
+     - high
+     - A control variate for the path Monte Carlo from each stage's cell sensitivity runs, with the slew term, and a timer-only miss listed as a 'tool:' row with both figures.
+     - Not built yet, ``plan:paths:control_variate``.
+   * - 17
+     - The worst endpoint arrival in ``normal`` mode can belong to another path than the scalar worst, giving a derived sigma 78% high.
+     - medium
+     - The ``normal`` process times each scalar path's exact pins, and the run fails when the two processes disagree.
+     - Not built yet, ``plan:paths:exact_pins``.
+   * - 18
+     - The clock gate's disabling-edge hold allowed GCLK's rise to move by 10% of the pulse, and its dip criterion is flat where the secant starts.
+     - medium
+     - GCLK's edges each within 10% of their delay with ample hold, in the same run, and its dip under 10% of the supply, with bisection where the margin is flat.
+     - Not built yet, ``plan:cell:ICGx2_ASAP7_75t_R``.
+   * - 19
+     - The path mean had two definitions, and a falling-edge launch or an input delay puts the ideal edge time into OpenSTA's arrival.
+     - medium
+     - One definition, from the clock source's launching 50% crossing, within 10% of the ngspice figure.
+     - Not built yet, ``plan:paths:mean_definition``.
+   * - 20
+     - Setting the state by ``.ic`` still needs a restoring write, and the kit netlist names no storage nets.
+     - high
+     - The reference delay is measured once a shift vector and reused.
+     - The constraint deck sets its state by a clocked write and checks the output level before the tested edge. One reference run a shift vector serves every data slew and both setup and hold of one captured value. The one-capture run after ``.ic`` was not built, because the clocked write already makes a run one write and one capture.
+   * - 21
+     - A re-solve secant from the estimate needs four runs, and its first point repeats the screening run.
+     - high
+     - The screening run is the secant's first point, nominal plus estimate the second, and the stop is a margin within the slope times 0.05 ps.
+     - ``vestat/constraint.py``, ``tests/test_constraint.py::test_resolve_linear_margin_by_secant``, which converges in two runs on a linear margin.
+   * - 22
+     - A secant from the neighbouring point's solution converges only within 1 to 2 ps, and setup moves 13 ps between the last two slews.
+     - medium
+     - A bracket from the neighbouring point sized to the slew step.
+     - Each point after the first of a row starts from the previous value plus and minus a tenth of the slew step, at least 2 ps. The extrapolated prediction and false position were not built, because the doubling bracket already holds a root that lies outside.
+   * - 23
+     - The only probe point was a screening point, so a check there compares the rule with itself, and the cuts were set at 40 ps.
+     - medium
+     - Check points at (160, 320), (320, 80) and (10, 160) ps, a relative cut of 2% of the sum of squares, and a fallback bracket scaled with the estimate.
+     - ``vestat mc --kind screening`` compares the screened sigma with a re-solve of every device at the three check points, ``reports/screening.md``.
+

@@ -61,6 +61,64 @@ Mean and sigma tables
 
 Each arc is characterised on the kit's 7 by 7 delay grid, read from the shipped Liberty header. At each point the nominal run gives the four mean tables. For each device ``k`` with sigma ``s_k``, a run with ``dvt<k> = -s_k`` and one with ``dvt<k> = +s_k`` give the sensitivity ``(v_plus - v_minus) / (2 s_k)`` of each measured value, and the table sigma is the root-sum-square of ``(v_plus - v_minus) / 2`` over all devices. A point costs 2N+1 runs for N devices. Both one-sided differences are kept in ``build/char/CELL.csv``.
 
+Constraints
+-----------
+
+Setup, hold and pulse width come from ``decks/constraint.sp``, one capture a run. The deck powers up as the edge deck does, writes the inverse of the tested value with a clocked write at the stimulus slew, and then applies the tested clock edge with the table's clock slew. The constrained D edge carries the table's data slew. Offsets run between 50% points, positive where D leads the clock for setup and where D follows it for hold. The output level just before the tested edge is a level check, so a failed write is an error. A constraint run loads QN with ``constraint_load_ff`` of ``config/local.toml``, 2.88 fF.
+
+Each table point starts with a reference run, a capture with the D edge 150 ps plus both ramps ahead of the clock and no later D edge, which gives the reference clock-to-output delay and output transition. The D edge of the reference run has the stimulus slew, so one reference run a shift vector serves every data slew of a clock slew and both setup and hold of the same captured value.
+
+A run has one of three outcomes. It passes when the output ends within 10% of the rail of the captured value and meets the criterion below. It fails when the output ends elsewhere, when the output never crosses 50% after the clock edge, or when it misses the criterion. It is an error when ngspice aborts it, when it lacks its end marker or any other measure, or when the level before the edge is wrong, and an error stops the cell. Each criterion is a margin normalised to its limit, zero at the limit and positive when met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Liberty table
+     - Criterion
+   * - setup
+     - ``setup_rising``, ``rise_constraint`` captures a 1 and ``fall_constraint`` a 0
+     - clock-to-output delay no more than 10% over the reference
+   * - hold
+     - ``hold_rising``, ``rise_constraint`` has D rising after the clock and keeps a 0, ``fall_constraint`` keeps a 1
+     - clock-to-output delay within 10% of the reference, and QN no further than 10% of the supply from its rail from 1.1 reference delays plus two reference transitions after the clock edge to the end of the run
+   * - high pulse
+     - ``min_pulse_width`` ``rise_constraint`` on CLK
+     - the capture through a clock pulse of the tested width meets the setup criterion, for a captured 1 and a 0, and the table takes the wider pulse
+   * - low pulse
+     - ``min_pulse_width`` ``fall_constraint`` on CLK
+     - as for the high pulse, with D changed while the clock is high and the low pulse before the capturing edge
+
+A pulse narrower than its own ramp turns back before the rail at the same slope, so its 50% width is still the tested width.
+
+The search simulates both ends of its bracket and needs the low end to fail and the high end to pass. When both agree the bracket moves towards the root and doubles, up to six times, and then the cell stops with an error. Bisection then narrows the bracket to 0.05 ps, and the table takes its passing end. A search stops with an error after 40 runs. The first point of a row starts from -10 to 30 ps (4 to 60 ps for a pulse), and each further point from the previous point's value plus and minus a tenth of the clock slew step, at least 2 ps.
+
+Constraint sigma
+----------------
+
+The sigma of a constraint is the root-sum-square over devices of the move of the solved offset when that device's threshold shifts by one sigma. At the solved offset ``t0``, two nominal runs at ``t0`` plus and minus 1 ps give the margin's slope. A run at ``t0`` with each device at minus and at plus its sigma, each with its own reference run, gives each device's margin pair, and ``-(m_plus - m_minus) / (2 slope)`` estimates its move. A device is re-solved when its pair lacks a margin or ends in the wrong state, or when its estimate squared exceeds 2% of the sum of the squares. A re-solve runs a secant from the screening run and ``t0`` plus the signed estimate, and stops when the offset moves by less than 0.05 ps or the margin is within the slope times 0.05 ps. A secant that meets a run without a margin, a flat margin or six runs without converging falls back to the search in a bracket of ``t0`` plus and minus the larger of 4 ps and three estimates. Half the difference of the two re-solved offsets is the device's contribution, and the other devices keep their estimates.
+
+The 1 ps slope span follows from the run-to-run noise of the margin. Forty-one nominal runs of DFFHQNx1 at 40 ps on D and CLK, from ``t0`` less 1 ps to ``t0`` plus 1 ps in steps of 0.05 ps, scattered about a quadratic fit by 0.039 of the normalised margin for setup (0.057 ps of offset) and 0.0024 for hold (0.007 ps). The two slope runs differ by 35 times the setup scatter.
+
+Constraint Monte Carlo and unseen constraint values
+---------------------------------------------------
+
+``vestat mc --kind constraint`` checks a constraint sigma table at the middle point of ``config/local.toml``, 56.5685 ps on D and on CLK. It solves the point afresh with its screened sigma, which gives the offset ``t0``, the margin's slope and each device's move per volt. Each sample draws every device's shift as the delay Monte Carlo does, runs its own reference, a run at ``t0``, and a re-solve from there with the linear model's move as the estimate, the same secant with the same fallback as a strong device's re-solve. A sample that errs stops the run. The linear model on the same draws gives the control-variate reference, and ``vestat check sigma`` requires the library's sigma table, interpolated bilinearly, within 0.3 ps of it.
+
+``vestat mc --kind value`` searches every constraint table afresh at the middle point and at the last-interval point, 226.274 ps on D and CLK, from a bracket of the library's interpolated value plus and minus 4 ps, which the search widens where the value lies outside. ``vestat check constraints`` requires the library value within 5% of the fresh value or 2 ps, whichever is larger.
+
+``vestat mc --kind screening`` solves a point twice, once with the screened rule and once re-solving every device, at three check points away from the middle point, (160, 320), (320, 80) and (10, 160) ps on D and CLK. ``vestat check screening`` requires the screened sigma within 2% or 0.03 ps of the full re-solve, a tenth of the constraint sigma bound.
+
+Sample views
+------------
+
+``vestat char --grid sample`` writes a complete Liberty cell on the one-point grid of ``[sample]`` in ``config/local.toml``, 40 ps input slew into 5.76 fF for the delay arcs and 40 ps on D and CLK for the constraints and pulse widths, with the same code as the full grid. CI writes DFFHQNx1's view afresh into ``build/sample_views/``. ``[[rebuilt]]`` compares it with ``tests/cases/sample/``, and ``make check-sample`` compares every entry with the committed full table at the same grid point, means within 1% or 0.1 ps and sigmas within 3% or 0.05 ps. The view's search starts from the first bracket of a row where the full table starts from its neighbour, so the two solutions may differ by the 0.05 ps resolution of the search.
+
+Long-channel fault
+------------------
+
+``tests/faults/long_channel.patch`` doubles the channel length of NM11, the n-type device of DFFHQNx1's output stage, in the prepared netlist. Its build, ``make means CELL=DFFHQNx1_ASAP7_75t_R lib``, reruns the nominal edge decks of the kit grid and rewrites only the delay and transition means of ``lib/DFFHQNx1_ASAP7_75t_R.lib``, leaving its other tables as they were, and merges the library. Sign-off's ``arcs`` check, which simulates the kit's own netlist, must then fail.
+
 Capacitance, leakage and internal power
 ---------------------------------------
 

@@ -311,3 +311,142 @@ def test_levels_from_header_fails(changes, message):
 
 def test_errors_are_vestat_errors():
     assert issubclass(CellError, VestatError)
+
+
+REFERENCE = cells.Reference(40.0, 30.0)
+LOAD_FF = 2.88
+SLEWS = [(20.0, 20.0), (320.0, 80.0)]
+CHECK_OFFSETS = [("reference", 0.0), ("setup", -20.0), ("setup", 0.0), ("setup", 35.0), ("hold", -5.0),
+                 ("hold", 12.0), ("high_pulse", 15.0), ("high_pulse", 140.0), ("low_pulse", 15.0),
+                 ("low_pulse", 140.0)]
+
+
+def constraint_waves(cell, check, captured, slews, offset):
+    reference = None if check == "reference" else REFERENCE
+    stimulus = cell.kind.constraint(cell, LEVELS, check, captured, *slews, LOAD_FF, offset, reference)
+    waves = dict(parse_pwl(source) for source in stimulus.sources)
+    assert sorted(waves) == ["clk", "d"]
+    for points in waves.values():
+        assert points[-1][0] == pytest.approx(stimulus.stop_ps, abs=1e-3)
+    measures = parse_measures(stimulus.measures)
+    assert sorted(measures) == sorted(stimulus.expected)
+    return stimulus, waves, measures
+
+
+def capture_edge(waves, measures):
+    line = measures["delay"]
+    assert re.search(r"trig v\(clk\) val=\S+ td=\S+ rise=1 targ v\(qn\)", line), line
+    assert word_value(line, "val") == pytest.approx(LEVELS.delay)
+    start = word_value(line, "td")
+    return next(t for t in crossings(waves["clk"], LEVELS.delay, "rise") if t > start)
+
+
+@pytest.mark.parametrize("slews", SLEWS)
+@pytest.mark.parametrize("captured", [0, 1])
+@pytest.mark.parametrize("check, offset", CHECK_OFFSETS)
+def test_constraint_writes_then_captures(flip_flop, check, offset, captured, slews):
+    stimulus, waves, measures = constraint_waves(flip_flop, check, captured, slews, offset)
+    clock, data = waves["clk"], waves["d"]
+    write, capture = crossings(clock, LEVELS.delay, "rise")
+    assert capture_edge(waves, measures) == pytest.approx(capture, abs=1e-3)
+
+    # d holds the inverse through the write edge
+    write_end = next(t1 for t0, t1, up in ramps(clock) if up)
+    assert data[0][1] == LEVELS.vdd * (1 - captured)
+    assert ramps(data)[0][0] > write_end
+
+    # output checks
+    before = word_value(measures["level_before"], "at")
+    assert write_end < before < capture
+    assert value_at(clock, before) == (LEVELS.vdd if check == "low_pulse" else 0.0)
+    assert word_value(measures["level_end"], "at") == pytest.approx(stimulus.stop_ps - 1.0)
+    output = "fall" if captured else "rise"
+    assert f"{output}=1" in measures["delay"].split("targ")[1]
+    assert stimulus.optional == ([] if check == "reference" else ["delay"])
+
+
+@pytest.mark.parametrize("slews", SLEWS)
+@pytest.mark.parametrize("captured", [0, 1])
+@pytest.mark.parametrize("offset", [-20.0, 0.0, 35.0])
+def test_constraint_setup_moves_the_data_edge(flip_flop, offset, captured, slews):
+    _, waves, measures = constraint_waves(flip_flop, "setup", captured, slews, offset)
+    capture = capture_edge(waves, measures)
+    arrive, leave = ("rise", "fall") if captured else ("fall", "rise")
+    assert crossings(waves["d"], LEVELS.delay, arrive) == [pytest.approx(capture - offset, abs=1e-3)]
+    assert crossings(waves["d"], LEVELS.delay, leave) == []
+    [(t0, t1, _)] = ramps(waves["d"])
+    assert t1 - t0 == pytest.approx(LEVELS.ramp(slews[0]), abs=1e-3)
+
+
+@pytest.mark.parametrize("slews", SLEWS)
+@pytest.mark.parametrize("captured", [0, 1])
+@pytest.mark.parametrize("offset", [-5.0, 12.0])
+def test_constraint_hold_returns_the_old_value(flip_flop, offset, captured, slews):
+    stimulus, waves, measures = constraint_waves(flip_flop, "hold", captured, slews, offset)
+    capture = capture_edge(waves, measures)
+    clock_start = next(t0 for t0, t1, up in ramps(waves["clk"]) if up and t0 < capture < t1)
+    arrive, leave = ("rise", "fall") if captured else ("fall", "rise")
+    [(_, arrived, _), _] = ramps(waves["d"])
+    assert clock_start - arrived >= SETUP_PS - 1e-3
+    assert len(crossings(waves["d"], LEVELS.delay, arrive)) == 1
+    assert crossings(waves["d"], LEVELS.delay, leave) == [pytest.approx(capture + offset, abs=1e-3)]
+    assert waves["d"][-1][1] == LEVELS.vdd * (1 - captured)
+
+    # excursion after the reference output edge
+    line = measures["excursion"]
+    assert line.split()[3] == ("max" if captured else "min")
+    settled = capture + 1.1 * REFERENCE.delay_ps + 2 * REFERENCE.transition_ps
+    assert word_value(line, "from") == pytest.approx(settled, abs=1e-3)
+    assert word_value(line, "to") == pytest.approx(stimulus.stop_ps, abs=1e-3)
+
+
+@pytest.mark.parametrize("slews", SLEWS)
+@pytest.mark.parametrize("captured", [0, 1])
+@pytest.mark.parametrize("check", ["high_pulse", "low_pulse"])
+@pytest.mark.parametrize("width", [15.0, 140.0])
+def test_constraint_pulse_width(flip_flop, check, width, captured, slews):
+    _, waves, measures = constraint_waves(flip_flop, check, captured, slews, width)
+    clock = waves["clk"]
+    capture = capture_edge(waves, measures)
+    fall = crossings(clock, LEVELS.delay, "fall")[-1]
+    start, end = (capture, fall) if check == "high_pulse" else (fall, capture)
+    assert end - start == pytest.approx(width, abs=1e-3)
+
+    # a narrow pulse turns back before the rail at the ramp's slope
+    ramp = LEVELS.ramp(slews[1])
+    inside = [volts for time, volts in clock if start < time < end]
+    extreme = max(inside) if check == "high_pulse" else min(inside)
+    rail = LEVELS.vdd if check == "high_pulse" else 0.0
+    assert (extreme != rail) == (width < ramp)
+    for (t0, v0), (t1, v1) in zip(clock, clock[1:]):
+        if v0 != v1 and start - ramp < t0 < end + ramp:
+            assert abs(v1 - v0) / (t1 - t0) == pytest.approx(LEVELS.vdd / ramp, rel=1e-4)
+
+
+@pytest.mark.parametrize("check, offset", CHECK_OFFSETS)
+def test_constraint_pwl_times_increase(flip_flop, check, offset):
+    _, waves, _ = constraint_waves(flip_flop, check, 1, SLEWS[0], offset)
+    for points in waves.values():
+        assert all(a[0] < b[0] for a, b in zip(points, points[1:])), points
+
+
+@pytest.mark.parametrize("check", cells.CONSTRAINT_CHECKS)
+@pytest.mark.parametrize("captured, level", [(1, "high"), (0, "low")])
+def test_constraint_level_before_capture(flip_flop, check, captured, level):
+    stimulus, _, _ = constraint_waves(flip_flop, check, captured, SLEWS[0], 20.0)
+    assert stimulus.levels == {"level_before": level}
+
+
+@pytest.mark.parametrize("check, offset, reference, message", [
+    ("setup", 200.5, REFERENCE, r"setup offset 200.5 ps lies outside the deck's \+/-200 ps"),
+    ("hold", -200.5, REFERENCE, r"hold offset -200.5 ps lies outside the deck's \+/-200 ps"),
+    ("high_pulse", 0.0, REFERENCE, "a pulse of 0 ps is not a pulse"),
+    ("low_pulse", -10.0, REFERENCE, "a pulse of -10 ps is not a pulse"),
+    ("hold", -175.0, REFERENCE, "a hold offset of -175 ps leaves D no pulse to capture"),
+    ("recovery", 0.0, REFERENCE, "unknown constraint check 'recovery'"),
+    ("reference", 0.0, REFERENCE, "a reference run needs no reference"),
+    ("hold", 0.0, None, "a hold run needs a reference"),
+])
+def test_constraint_refuses(flip_flop, check, offset, reference, message):
+    with pytest.raises(CellError, match=f"DFFHQNx1_ASAP7_75t_R: {message}"):
+        flip_flop.kind.constraint(flip_flop, LEVELS, check, 1, 20.0, 20.0, LOAD_FF, offset, reference)

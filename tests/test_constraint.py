@@ -163,6 +163,16 @@ def test_resolve_falls_back_on_a_flat_margin():
     assert 5.0 <= offset <= 5.05
 
 
+def test_resolve_falls_back_when_a_secant_step_leaves_the_bracket():
+    def margin(offset):
+        return (-0.3 + 1e-5 * (offset - 4.0),) if offset < 4.9 else (0.3 * (offset - 5.0),)
+
+    offset, probes = resolve(stub(margin), 4.0, probe(4.0, -0.3), 0.1, 0.3)
+
+    assert all(abs(found.offset - 4.0) <= 4.0 for found in probes)
+    assert 5.0 <= offset <= 5.05
+
+
 @pytest.mark.parametrize("estimate", [None, 0.0])
 def test_resolve_without_an_estimate_bisects_the_default_bracket(estimate):
     calls = []

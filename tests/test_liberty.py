@@ -10,7 +10,7 @@ import pytest
 
 from vestat import kit
 from vestat.errors import VestatError
-from vestat.liberty import merge, read_tables, write_cell_library, write_library
+from vestat.liberty import LibertyError, merge, read_tables, replace_tables, write_cell_library, write_library
 
 KIT_LIBERTY = "$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SEQ_RVT_TT_nldm_220123.lib"
 COMMENT = "vestat test library"
@@ -707,3 +707,112 @@ def test_comment_refused(tmp_path, header, comment):
 def test_no_cells(tmp_path, header):
     with pytest.raises(VestatError, match="no cells to write"):
         write_library(tmp_path / "bad.lib", header, [], COMMENT)
+
+
+# replace tables
+
+NAND = "NAND2xp5_ASAP7_75t_R"
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+SEVEN = [[10.0 + i + 0.125 * j for j in range(7)] for i in range(7)]
+
+
+def block(lines, cell, pin, related, timing_type, name):
+    heads = [f"  cell ({cell})", f"    pin ({pin})", f'        related_pin : "{related}";',
+             f"        timing_type : {timing_type};", f"        {name} ("]
+    number = 0
+    for head in heads:
+        number = next(i for i in range(number, len(lines)) if lines[i].startswith(head))
+    return number, lines.index("        }", number)
+
+
+def test_replace_tables_with_the_same_values_keeps_every_byte(written):
+    path, cells = written
+    before = path.read_bytes()
+    tables = arc(cells[1], "D", 1)["tables"]
+    means = {name: tables[name] for name in ("rise_constraint", "fall_constraint")}
+
+    replace_tables(path, FLOP, "D", "CLK", "hold_rising", means)
+
+    assert path.read_bytes() == before
+
+
+@pytest.mark.parametrize("cell, pin, related, timing_type, names", [
+    (NAND, "Y", "A", "combinational", ("cell_rise", "fall_transition")),
+    (NAND, "Y", "B", "combinational", ("cell_fall",)),
+    (FLOP, "D", "CLK", "setup_rising", ("rise_constraint",)),
+    (FLOP, "D", "CLK", "hold_rising", ("fall_constraint", "rise_constraint")),
+    (FLOP, "QN", "CLK", "rising_edge", ("rise_transition",)),
+])
+def test_replace_tables_round_trip(written, cell, pin, related, timing_type, names):
+    path, _ = written
+    before = read_tables(path)
+    old_lines = path.read_text().splitlines()
+    group = (cell, pin, related, timing_type)
+    tables = {name: [[round(1.5 * value + 1.0, 3) for value in row] for row in before[group + (name,)]["values"]]
+              for name in names}
+
+    replace_tables(path, cell, pin, related, timing_type, tables)
+
+    after = read_tables(path)
+    assert after.keys() == before.keys()
+    for key, table in before.items():
+        assert after[key]["index_1"] == table["index_1"] and after[key]["index_2"] == table["index_2"], key
+        if key[:4] == group and key[4] in tables:
+            np.testing.assert_allclose(after[key]["values"], tables[key[4]], rtol=0, atol=1e-9, err_msg=str(key))
+        else:
+            np.testing.assert_array_equal(after[key]["values"], table["values"], err_msg=str(key))
+
+    # only the value rows of the replaced tables change
+    new_lines = path.read_text().splitlines()
+    assert len(new_lines) == len(old_lines)
+    rows = set()
+    for name in names:
+        start, end = block(old_lines, cell, pin, related, timing_type, name)
+        assert old_lines[start:start + 4] == new_lines[start:start + 4]
+        assert old_lines[start + 3].strip() == "values ( \\"
+        rows |= set(range(start + 4, end - 1))
+    changed = {number for number, (old, new) in enumerate(zip(old_lines, new_lines)) if old != new}
+    assert changed and changed <= rows
+
+
+@pytest.mark.parametrize("pin, related, timing_type, tables, message", [
+    ("Y", "A", "combinational", {"cell_rise": SEVEN, "ocv_sigma_cell_rise": SEVEN},
+     "only mean tables are replaced, not ocv_sigma_cell_rise"),
+    ("Y", "A", "combinational", {"cell_rise": SEVEN, "rise_constraint": SEVEN},
+     "has no table rise_constraint to replace"),
+    ("Y", "C", "combinational", {"cell_rise": SEVEN}, "has no table cell_rise to replace"),
+    ("Y", "A", "rising_edge", {"cell_rise": SEVEN}, "has no table cell_rise to replace"),
+    ("A", "A", "combinational", {"cell_rise": SEVEN}, "has no table cell_rise to replace"),
+    ("Y", "A", "combinational", {"cell_rise": SEVEN[:6]}, "is 6 rows of 7 values, but index_1 by index_2 is 7x7"),
+    ("Y", "A", "combinational", {"cell_rise": [row[:6] for row in SEVEN]}, "is 7 rows of 6 values"),
+    ("Y", "A", "combinational", {"cell_rise": SEVEN[:6] + [SEVEN[6] + [1.0]]}, "is 7 rows of 7/8 values"),
+    ("Y", "A", "combinational", {"cell_rise": SEVEN[:6] + [SEVEN[6][:6] + [math.nan]]}, "nan is not finite"),
+    ("Y", "A", "combinational", {"cell_rise": SEVEN[:6] + [SEVEN[6][:6] + ["1.0"]]}, "'1.0' is not a number"),
+], ids=["sigma", "table not in group", "related pin", "timing type", "pin", "rows", "columns", "ragged", "nan", "text"])
+def test_replace_tables_refused(written, pin, related, timing_type, tables, message):
+    path, _ = written
+    before = path.read_bytes()
+
+    with pytest.raises(LibertyError, match=message):
+        replace_tables(path, NAND, pin, related, timing_type, tables)
+
+    assert path.read_bytes() == before
+
+
+def test_replace_tables_missing_file(tmp_path):
+    with pytest.raises(LibertyError, match="absent.lib: cannot read library"):
+        replace_tables(tmp_path / "absent.lib", NAND, "Y", "A", "combinational", {"cell_rise": SEVEN})
+
+
+@pytest.mark.parametrize("cell, pin, related, timing_type", [
+    (NAND, "Y", "A", "combinational"),
+    (FLOP, "QN", "CLK", "rising_edge"),
+])
+def test_replace_tables_refuses_a_table_outside_the_timing_group(written, cell, pin, related, timing_type):
+    path, _ = written
+    before = path.read_bytes()
+
+    with pytest.raises(LibertyError, match="has no table rise_power to replace"):
+        replace_tables(path, cell, pin, related, timing_type, {"rise_power": SEVEN})
+
+    assert path.read_bytes() == before

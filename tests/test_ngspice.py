@@ -294,3 +294,49 @@ def test_spice_time_garbled(word, message):
 
 def test_errors_are_vestat_errors():
     assert issubclass(RunError, VestatError)
+
+
+FAILED_DELAY = "Error: measure  delay  trig(TARG) : out of interval\n"
+
+
+def optional_deck(name, expected, optional, levels=None):
+    return Deck(name, (DECKS / f"{name}.sp").read_text(), expected, levels or {}, VDD, list(optional))
+
+
+def test_parse_optional_measure_that_failed():
+    checked = optional_deck("rc_good", ["delay", "level_high", "level_low"], ["delay"])
+    output = FAILED_DELAY + "level_high = 0.7\nlevel_low = 0\n" + END
+    assert parse_output(checked, output) == {"delay": None, "level_high": 0.7, "level_low": 0.0}
+
+
+def test_parse_optional_measure_absent():
+    checked = optional_deck("rc_good", ["delay", "level_high", "level_low"], ["delay"])
+    with pytest.raises(RunError, match=r"deck rc_good: measure delay is absent$"):
+        parse_output(checked, "level_high = 0.7\nlevel_low = 0\n" + END)
+
+
+def test_parse_failed_measure_not_optional():
+    with pytest.raises(RunError, match=r"deck rc_good: measure delay is absent \(Error: measure +delay"):
+        parse_output(good_deck({}), FAILED_DELAY + "level_high = 0.7\nlevel_low = 0\n" + END)
+
+
+def test_parse_level_on_failed_optional_measure():
+    checked = optional_deck("rc_good", ["delay", "level_high"], ["level_high"], {"level_high": "high"})
+    output = "delay = 1e-11\n" + FAILED_DELAY.replace("delay", "level_high") + END
+    with pytest.raises(RunError, match="deck rc_good: level check level_high"):
+        parse_output(checked, output)
+
+
+def test_optional_measure_that_failed_deck(runner):
+    checked = optional_deck("rc_absent", ["delay", "level_high"], ["delay"])
+    measures = runner.run([checked])[0]
+    assert measures["delay"] is None
+    assert measures["level_high"] > 0.9 * VDD
+    assert runner.run([checked]) == [measures]
+    assert runner.counts == {"cached": 1, "simulated": 1}
+
+
+def test_key_follows_optional(runner):
+    expected = ["delay", "level_high", "level_low"]
+    plain = runner.key(optional_deck("rc_good", expected, []))
+    assert runner.key(optional_deck("rc_good", expected, ["delay"])) != plain

@@ -5,10 +5,12 @@ import pytest
 
 from vestat.errors import VestatError
 from vestat.stats import (
+    StatsError,
     bilinear,
     bootstrap_intervals,
     control_variate_sigma,
     plain_sigma,
+    value_within_bound,
     within_bound,
     worst,
 )
@@ -347,6 +349,67 @@ def test_bound_garbled_sigma_fails(library, reference):
 def test_bound_garbled_limits_fail(bound_pct, bound_ps):
     with pytest.raises(VestatError):
         within_bound(2.0, 2.0, bound_pct, bound_ps)
+
+
+# value bound
+
+
+@pytest.mark.parametrize(
+    "library, passed",
+    [
+        (-18.99, False),  # 5% of |-20 ps| is 1 ps
+        (-19.01, True),
+        (-20.99, True),
+        (-21.01, False),
+    ],
+)
+def test_value_bound_negative_reference(library, passed):
+    result = value_within_bound(library, -20.0, 5.0, 0.5)
+    assert result["limit_ps"] == pytest.approx(1.0, abs=1e-12)
+    assert result["error_ps"] == pytest.approx(library + 20.0, abs=1e-12)
+    assert result["passed"] is passed
+
+
+@pytest.mark.parametrize(
+    "library, reference, passed",
+    [
+        (11.99, 10.0, True),  # 5% of 10 ps is 0.5 ps, so the 2 ps floor applies
+        (12.01, 10.0, False),
+        (8.01, 10.0, True),
+        (7.99, 10.0, False),
+        (1.99, 0.0, True),
+        (-2.01, 0.0, False),
+        (0.5, -1.0, True),
+        (1.01, -1.0, False),
+    ],
+)
+def test_value_bound_floor(library, reference, passed):
+    result = value_within_bound(library, reference, 5.0, 2.0)
+    assert result["limit_ps"] == pytest.approx(2.0, abs=1e-12)
+    assert result["error_ps"] == pytest.approx(library - reference, abs=1e-12)
+    assert result["passed"] is passed
+
+
+def test_value_bound_takes_the_larger_limit():
+    assert value_within_bound(100.0, 100.0, 5.0, 2.0)["limit_ps"] == pytest.approx(5.0)
+    assert value_within_bound(-100.0, -100.0, 5.0, 6.0)["limit_ps"] == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("library, reference", [
+    (math.nan, 1.0), (math.inf, 1.0), (-math.inf, 1.0), (None, 1.0), ("1.0", 1.0), (True, 1.0),
+    (1.0, math.nan), (1.0, -math.inf), (1.0, None), (1.0, "1.0"), (1.0, False),
+])
+def test_value_bound_garbled_value_fails(library, reference):
+    with pytest.raises(StatsError):
+        value_within_bound(library, reference, 5.0, 2.0)
+
+
+@pytest.mark.parametrize("bound_pct, bound_ps", [
+    (-5.0, 2.0), (5.0, -2.0), (math.nan, 2.0), (5.0, math.inf), (None, 2.0),
+])
+def test_value_bound_garbled_limits_fail(bound_pct, bound_ps):
+    with pytest.raises(StatsError):
+        value_within_bound(1.0, 1.0, bound_pct, bound_ps)
 
 
 # worst

@@ -324,7 +324,7 @@ class FlipFlopRising:
         if captured not in (0, 1):
             raise CellError(f"{cell.name}: the captured value is {captured!r}, not 0 or 1")
         if (check == "reference") != (reference is None):
-            raise CellError(f"{cell.name}: a {check} run needs {'no ' if check == 'reference' else ''}reference")
+            raise CellError(f"{cell.name}: a {check} run needs {'no' if check == 'reference' else 'a'} reference")
 
         vdd = levels.vdd
         old = 1 - captured
@@ -358,11 +358,10 @@ class FlipFlopRising:
         # clock
         if check == "low_pulse":
             fall = capture - offset_ps
-            clock = [(0, 0), (write, 0)] + _ramp(write, write_ramp, 0, vdd) \
-                + _pulse(fall, offset_ps, clock_ramp, vdd, 0) + [(stop, vdd)]
+            clock = [(0, 0)] + _ramp(write, write_ramp, 0, vdd) + _pulse(fall, offset_ps, clock_ramp, vdd, 0) \
+                + [(stop, vdd)]
         else:
-            clock = [(0, 0), (write, 0)] + _ramp(write, write_ramp, 0, vdd) \
-                + _ramp(write_end - write_ramp, write_ramp, vdd, 0)
+            clock = [(0, 0)] + _ramp(write, write_ramp, 0, vdd) + _ramp(write_end - write_ramp, write_ramp, vdd, 0)
             if check == "high_pulse":
                 clock += _pulse(capture, offset_ps, clock_ramp, 0, vdd) + [(stop, 0)]
             else:
@@ -378,10 +377,7 @@ class FlipFlopRising:
             data = [(0, vdd * old)] + _ramp(arrive - data_ramp / 2, data_ramp, vdd * old, vdd * captured) \
                 + _ramp(back - data_ramp / 2, data_ramp, vdd * captured, vdd * old)
         elif check == "low_pulse":
-            arrive = write + write_ramp + 50.0 + data_ramp / 2
-            if arrive + data_ramp / 2 + 20.0 > capture - offset_ps - clock_ramp / 2:
-                raise CellError(f"{cell.name}: a low pulse of {offset_ps:.4g} ps leaves D no time to settle")
-            data = [(0, vdd * old)] + _ramp(arrive - data_ramp / 2, data_ramp, vdd * old, vdd * captured)
+            data = [(0, vdd * old)] + _ramp(write + write_ramp + 50.0, write_ramp, vdd * old, vdd * captured)
         else:
             arrive = capture - ample
             data = [(0, vdd * old)] + _ramp(arrive - write_ramp / 2, write_ramp, vdd * old, vdd * captured)

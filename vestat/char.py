@@ -97,6 +97,22 @@ def characterise_arc(setup, cell, arc, slews, loads):
     return tables, sigma_tables, power, rows
 
 
+def nominal_tables(setup, cell, arc, slews, loads):
+    """Mean delay and transition tables from the nominal runs alone, the same decks as a full point's."""
+    sigmas = device_sigmas(cell, setup.sigma_one_fin)
+    deck_list = []
+    for slew in slews:
+        for load in loads:
+            stimulus = cell.kind.edge(cell, arc, setup.levels, slew, load)
+            deck_list.append(point_decks(setup, cell, arc, stimulus, slew, load, sigmas, "edge.sp")[0])
+    results = setup.runner.run(deck_list, progress=progress_line(f"{cell.name} {arc.name} means"))
+    tables = {}
+    for name in TABLES:
+        values = [result[name] * 1e12 for result in results]
+        tables[name] = [values[i * len(loads):(i + 1) * len(loads)] for i in range(len(slews))]
+    return tables
+
+
 def internal_energy(measures, edge, vdd, load_ff, window_ps):
     for name in (f"supply_{edge}", f"leak_{edge}"):
         if name not in measures:
@@ -311,6 +327,15 @@ def run(args):
         entries = [entry for entry in entries if entry[0] in args.only]
         if not entries:
             raise CharError(f"none of {args.only} is in the cell lists")
+    if args.means_only:
+        for entry in entries:
+            cell = setup.cell(entry)
+            path = out / f"{cell.name}.lib"
+            for arc in cell.arcs:
+                tables = nominal_tables(setup, cell, arc, *setup.grid)
+                liberty.replace_tables(path, cell.name, arc.output, arc.related, arc.timing_type, tables)
+            print(f"{cell.name}: rewrote the delay and transition means of {path}, its other tables as they were")
+        return
     grid = {}
     if args.grid == "sample":
         sample = setup.config["sample"]
@@ -334,6 +359,8 @@ def register(subparsers):
     parser.add_argument("--only", nargs="+", help="characterise only these cells of the lists")
     parser.add_argument("--config", default="config/local.toml")
     parser.add_argument("--out", required=True, help="folder for the per-cell Liberty files")
+    parser.add_argument("--means-only", action="store_true",
+                        help="rewrite only the delay and transition means of an existing CELL.lib in --out")
     parser.add_argument("--grid", choices=["kit", "sample"], default="kit",
                         help="the kit's grid, or the one-point sample grid of the configuration")
     parser.add_argument("--build", default="build")

@@ -61,7 +61,10 @@ def sigma_digest(tables, cell):
     return hashlib.sha256(json.dumps(entries).encode()).hexdigest()
 
 
-def check_sigma(rows, folders, bound_pct, bound_ps):
+CONSTRAINT_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling")
+
+
+def check_sigma(rows, folders, bound_pct, bound_ps, constraint_bound_ps=None):
     loaded = {}
     checked = []
     for row in rows:
@@ -80,7 +83,12 @@ def check_sigma(rows, folders, bound_pct, bound_ps):
         if recorded and recorded != digest:
             raise CheckError(f"{cell}: its sigma tables changed since these Monte Carlo results were recorded; "
                              "run the Monte Carlo again")
-        bound = stats.within_bound(library_sigma, row["cv_sigma_ps"], bound_pct, bound_ps)
+        if row["timing_type"] in CONSTRAINT_TYPES:
+            if constraint_bound_ps is None:
+                raise CheckError(f"{cell}: a constraint row needs the constraint sigma bound")
+            bound = stats.within_bound(library_sigma, row["cv_sigma_ps"], 0.0, constraint_bound_ps)
+        else:
+            bound = stats.within_bound(library_sigma, row["cv_sigma_ps"], bound_pct, bound_ps)
         checked.append({**row, "library_sigma_ps": library_sigma, "error_ps": bound["error_ps"],
                         "error_pct": bound["error_pct"], "limit_ps": bound["limit_ps"],
                         "passed": bound["passed"], "tables_sha256": digest})
@@ -88,10 +96,11 @@ def check_sigma(rows, folders, bound_pct, bound_ps):
 
 
 def print_table(rows):
-    print(f"{'cell':22} {'arc':8} {'table':16} {'point':7} {'library':>8} {'cv mc':>8} {'error':>7} {'limit':>6}")
+    print(f"{'cell':22} {'arc':8} {'table':30} {'point':7} {'library':>8} {'cv mc':>8} {'error':>7} {'limit':>6}")
     for row in rows:
         verdict = "" if row["passed"] else "  MISS"
-        print(f"{row['cell']:22} {row['related_pin'] + '>' + row['pin']:8} {row['table']:16} {row['point']:7} "
+        print(f"{row['cell']:22} {row['related_pin'] + '>' + row['pin']:8} {row['timing_type'] + ' ' + row['table']:30} "
+              f"{row['point']:7} "
               f"{row['library_sigma_ps']:8.3f} {row['cv_sigma_ps']:8.3f} {row['error_ps']:+7.3f} "
               f"{row['limit_ps']:6.3f}{verdict}")
 
@@ -122,6 +131,10 @@ def report_number(row, key):
     return value
 
 
+def arc_table(row):
+    return f"{row['timing_type']} {row['table']}" if row["timing_type"] in CONSTRAINT_TYPES else row["table"]
+
+
 def write_report(path, rows, config, command):
     montecarlo = config["montecarlo"]
     for row in rows:
@@ -147,7 +160,7 @@ def write_report(path, rows, config, command):
     ]
     for row in rows:
         lines.append(
-            f"| {row['cell']} | {row['related_pin']} to {row['pin']} | {row['table']} | {row['point']} | "
+            f"| {row['cell']} | {row['related_pin']} to {row['pin']} | {arc_table(row)} | {row['point']} | "
             f"{row['library_sigma_ps']:.3f} | {row['mc_sigma_ps']:.3f} | "
             f"{row['mc_low_ps']:.3f} to {row['mc_high_ps']:.3f} | {row['cv_sigma_ps']:.3f} | "
             f"{row['cv_low_ps']:.3f} to {row['cv_high_ps']:.3f} | {row['error_ps']:+.3f} | "
@@ -161,7 +174,9 @@ def run_sigma(args):
     montecarlo = config["montecarlo"]
     rows = []
     for path in args.results:
-        rows += check_sigma(read_results(path), args.lib, float(montecarlo["bound_pct"]), float(montecarlo["bound_ps"]))
+        constraint_bound = montecarlo.get("constraint_bound_ps")
+        rows += check_sigma(read_results(path), args.lib, float(montecarlo["bound_pct"]), float(montecarlo["bound_ps"]),
+                            None if constraint_bound is None else float(constraint_bound))
     print_table(rows)
     if args.out:
         write_checked(args.out, rows)
@@ -172,9 +187,195 @@ def run_sigma(args):
     if misses:
         worst = stats.worst(misses, "error_ps")
         raise CheckError(f"{len(misses)} of {len(rows)} sigma figures miss their bound; the worst is "
-                         f"{worst['cell']} {worst['related_pin']} to {worst['pin']} {worst['table']} at "
+                         f"{worst['cell']} {worst['related_pin']} to {worst['pin']} {arc_table(worst)} at "
                          f"{worst['point']}, {worst['error_ps']:+.3f} ps against a limit of {worst['limit_ps']:.3f} ps")
     print(f"all {len(rows)} sigma figures within their bound")
+
+
+VALUE_FIELDS = ["cell", "pin", "related_pin", "timing_type", "table", "point", "slew_ps", "load_ff", "fresh_ps"]
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such constraint value file")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [f for f in VALUE_FIELDS if f not in (reader.fieldnames or [])]
+        if missing:
+            raise CheckError(f"{path}: columns {missing} are missing")
+        rows = list(reader)
+    if not rows:
+        raise CheckError(f"{path}: no constraint value rows")
+    for number, row in enumerate(rows, 2):
+        for key in ("slew_ps", "load_ff", "fresh_ps"):
+            try:
+                row[key] = float(row[key])
+            except (TypeError, ValueError):
+                raise CheckError(f"{path}:{number}: {key} is {row[key]!r}, not a number") from None
+            if not math.isfinite(row[key]):
+                raise CheckError(f"{path}:{number}: {key} is {row[key]}")
+    return rows
+
+
+def check_values(rows, folders, bound_pct, bound_ps):
+    loaded = {}
+    checked = []
+    for row in rows:
+        cell = row["cell"]
+        if cell not in loaded:
+            loaded[cell] = liberty.read_tables(library_file(cell, folders))
+        key = (cell, row["pin"], row["related_pin"], row["timing_type"], row["table"])
+        if key not in loaded[cell]:
+            raise CheckError(f"{cell}: the library has no {row['timing_type']} {row['table']} on {row['pin']}")
+        table = loaded[cell][key]
+        value = stats.bilinear(table["index_1"], table["index_2"], table["values"], row["slew_ps"], row["load_ff"])
+        bound = stats.value_within_bound(value, row["fresh_ps"], bound_pct, bound_ps)
+        checked.append({**row, "library_ps": value, **bound})
+    return checked
+
+
+def run_constraints(args):
+    config = load(args.config)
+    montecarlo = config["montecarlo"]
+    rows = []
+    for path in args.results:
+        rows += check_values(read_values(path), args.lib, float(montecarlo["value_bound_pct"]),
+                             float(montecarlo["value_bound_ps"]))
+    print(f"{'cell':22} {'table':30} {'point':7} {'library':>8} {'fresh':>8} {'error':>7} {'limit':>6}")
+    for row in rows:
+        verdict = "" if row["passed"] else "  MISS"
+        print(f"{row['cell']:22} {row['timing_type'] + ' ' + row['table']:30} {row['point']:7} "
+              f"{row['library_ps']:8.3f} {row['fresh_ps']:8.3f} {row['error_ps']:+7.3f} {row['limit_ps']:6.3f}{verdict}")
+    if args.out:
+        write_checked(args.out, rows)
+    misses = [row for row in rows if not row["passed"]]
+    if misses:
+        worst = stats.worst(misses, "error_ps")
+        raise CheckError(f"{len(misses)} of {len(rows)} constraint values miss their bound; the worst is "
+                         f"{worst['cell']} {worst['timing_type']} {worst['table']} at {worst['point']}, "
+                         f"{worst['error_ps']:+.3f} ps against a limit of {worst['limit_ps']:.3f} ps")
+    print(f"all {len(rows)} constraint values within their bound")
+
+
+def grid_value(table, x, y, where):
+    """The full table's entry at a grid point; the sample view's point must lie on the grid."""
+    try:
+        if table["index_2"] is None:
+            return float(table["values"][0][table["index_1"].index(x)])
+        return float(table["values"][table["index_1"].index(x)][table["index_2"].index(y)])
+    except ValueError:
+        raise CheckError(f"{where}: the sample point ({x:g}, {y}) is not a point of the full table's grid") from None
+
+
+def check_sample(view_paths, folders, mean_pct, mean_ps, sigma_pct, sigma_ps):
+    checked = []
+    for path in view_paths:
+        view = liberty.read_tables(path)
+        cells = {key[0] for key in view}
+        if len(cells) != 1:
+            raise CheckError(f"{path}: a sample view holds one cell, not {sorted(cells)}")
+        cell = cells.pop()
+        full = liberty.read_tables(library_file(cell, folders))
+        for key, table in sorted(view.items()):
+            where = f"{cell} {key[2]} to {key[1]} {key[3]} {key[4]}"
+            if key not in full:
+                raise CheckError(f"{where}: the full library has no such table")
+            if len(table["index_1"]) != 1 or table["index_2"] is not None and len(table["index_2"]) != 1:
+                raise CheckError(f"{path}: {where} is not a one-point table")
+            x = table["index_1"][0]
+            y = None if table["index_2"] is None else table["index_2"][0]
+            value = float(table["values"][0][0])
+            committed = grid_value(full[key], x, y, where)
+            sigma = key[4].startswith("ocv_sigma_")
+            limit = max((sigma_pct if sigma else mean_pct) / 100 * abs(committed), sigma_ps if sigma else mean_ps)
+            checked.append({"where": where, "view": value, "committed": committed, "error": value - committed,
+                            "limit": limit, "passed": abs(value - committed) <= limit})
+    if not checked:
+        raise CheckError("no sample view to check")
+    return checked
+
+
+def run_sample(args):
+    sample = load(args.config)["sample"]
+    rows = check_sample(args.views, args.lib, float(sample["mean_pct"]), float(sample["mean_ps"]),
+                        float(sample["sigma_pct"]), float(sample["sigma_ps"]))
+    for row in rows:
+        verdict = "" if row["passed"] else "  MISS"
+        print(f"{row['where']:58} {row['view']:9.4f} {row['committed']:9.4f} {row['error']:+8.4f} "
+              f"{row['limit']:7.4f}{verdict}")
+    misses = [row for row in rows if not row["passed"]]
+    if misses:
+        worst = stats.worst(misses, "error")
+        raise CheckError(f"{len(misses)} of {len(rows)} sample view entries differ from the committed full table; "
+                         f"the worst is {worst['where']}, {worst['error']:+.4f} against {worst['limit']:.4f}")
+    print(f"all {len(rows)} sample view entries agree with the committed full tables")
+
+
+SCREENING_FIELDS = ["cell", "timing_type", "table", "point", "slew_ps", "load_ff", "screened_sigma_ps",
+                    "screened_devices", "screened_runs", "full_sigma_ps", "full_devices", "full_runs"]
+
+
+def read_screening(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such screening result file")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        missing = [f for f in SCREENING_FIELDS if f not in (reader.fieldnames or [])]
+        if missing:
+            raise CheckError(f"{path}: columns {missing} are missing")
+        rows = list(reader)
+    if not rows:
+        raise CheckError(f"{path}: no screening rows")
+    for number, row in enumerate(rows, 2):
+        for key in SCREENING_FIELDS[4:]:
+            try:
+                row[key] = float(row[key])
+            except (TypeError, ValueError):
+                raise CheckError(f"{path}:{number}: {key} is {row[key]!r}, not a number") from None
+            if not math.isfinite(row[key]):
+                raise CheckError(f"{path}:{number}: {key} is {row[key]}")
+    return rows
+
+
+def check_screening(rows, bound_pct, bound_ps):
+    return [{**row, **stats.value_within_bound(row["screened_sigma_ps"], row["full_sigma_ps"], bound_pct, bound_ps)}
+            for row in rows]
+
+
+def run_screening(args):
+    montecarlo = load(args.config)["montecarlo"]
+    bound_pct, bound_ps = float(montecarlo["screening_bound_pct"]), float(montecarlo["screening_bound_ps"])
+    rows = check_screening(read_screening(args.results), bound_pct, bound_ps)
+    lines = [
+        "# Screened constraint sigma at the check points",
+        "",
+        f"Written by `vestat check screening --results {args.results}` at commit {run_label()[0]} on "
+        f"{run_label()[1]}. Each row solves the point, screens every device and re-solves the strong ones, and "
+        "then re-solves every device. The screened sigma must lie within "
+        f"{bound_pct:g}% or {bound_ps:g} ps of the full re-solve. Times in ps.",
+        "",
+        "| Cell | Table | Data slew | Clock slew | Screened | Devices | Runs | Full | Devices | Runs | Error | "
+        "Limit | Result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['timing_type']} {row['table']} | {row['slew_ps']:g} | {row['load_ff']:g} | "
+                     f"{row['screened_sigma_ps']:.3f} | {row['screened_devices']:.0f} | {row['screened_runs']:.0f} | "
+                     f"{row['full_sigma_ps']:.3f} | {row['full_devices']:.0f} | {row['full_runs']:.0f} | "
+                     f"{row['error_ps']:+.3f} | {row['limit_ps']:.3f} | {'pass' if row['passed'] else 'miss'} |")
+    print("\n".join(lines[5:]))
+    if args.report:
+        Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.report).write_text("\n".join(lines) + "\n")
+    misses = [row for row in rows if not row["passed"]]
+    if misses:
+        worst = stats.worst(misses, "error_ps")
+        raise CheckError(f"{len(misses)} of {len(rows)} screened sigmas miss the full re-solve; the worst is "
+                         f"{worst['timing_type']} {worst['table']} at {worst['point']}, {worst['error_ps']:+.3f} ps "
+                         f"against a limit of {worst['limit_ps']:.3f} ps")
+    print(f"all {len(rows)} screened sigmas within their bound")
 
 
 def register(subparsers):
@@ -187,3 +388,19 @@ def register(subparsers):
     sigma.add_argument("--out", help="CSV of the checked rows")
     sigma.add_argument("--report", help="Markdown table of the checked rows")
     sigma.set_defaults(func=run_sigma)
+    values = checks.add_parser("constraints", help="library constraint values against a fresh search at unseen points")
+    values.add_argument("--results", nargs="+", required=True, help="constraint value CSV files")
+    values.add_argument("--lib", nargs="+", required=True, help="folders searched in order for CELL.lib")
+    values.add_argument("--config", default="config/local.toml")
+    values.add_argument("--out", help="CSV of the checked rows")
+    values.set_defaults(func=run_constraints)
+    sample = checks.add_parser("sample", help="sample views against the committed full tables at the same point")
+    sample.add_argument("--views", nargs="+", required=True, help="sample view Liberty files")
+    sample.add_argument("--lib", nargs="+", required=True, help="folders searched in order for CELL.lib")
+    sample.add_argument("--config", default="config/local.toml")
+    sample.set_defaults(func=run_sample)
+    screening = checks.add_parser("screening", help="screened constraint sigma against a re-solve of every device")
+    screening.add_argument("--results", required=True, help="screening result CSV")
+    screening.add_argument("--config", default="config/local.toml")
+    screening.add_argument("--report", help="Markdown table of the checked rows")
+    screening.set_defaults(func=run_screening)

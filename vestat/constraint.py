@@ -124,10 +124,12 @@ def screen(slope, pairs, cut=0.02):
     return estimates, sorted(strong)
 
 
-def secant(evaluate, nominal, margin, estimate, slope, resolution, max_secant, probes):
+def secant(evaluate, nominal, margin, estimate, slope, resolution, max_secant, probes, width):
     previous, previous_margin = nominal, margin
     offset = nominal + estimate
     for _ in range(max_secant):
+        if abs(offset - nominal) > width:
+            return None
         (probe,) = measure(evaluate, [offset], probes, math.inf)
         if not usable(probe) or probe.margin == previous_margin:
             return None
@@ -156,14 +158,16 @@ def resolve(evaluate, nominal, screening, estimate, slope, resolution=0.05, max_
     if not math.isclose(screening.offset, nominal, rel_tol=1e-9, abs_tol=1e-9):
         raise ConstraintError(f"screening probe at {screening.offset:g} ps, nominal offset {nominal:g} ps")
 
+    # a secant step beyond the fallback bracket is taken as a failed secant, because a near-flat
+    # stretch of margin can throw it far outside the deck's window
     probes = []
+    width = bracket if estimate is None else max(bracket, 3 * abs(estimate))
     if usable(screening) and estimate:
-        offset = secant(evaluate, nominal, screening.margin, estimate, slope, resolution, max_secant, probes)
+        offset = secant(evaluate, nominal, screening.margin, estimate, slope, resolution, max_secant, probes, width)
         if offset is not None:
             return offset, probes
 
     # fall back to bisection
-    width = bracket if estimate is None else max(bracket, 3 * abs(estimate))
     offset, searched = solve(evaluate, nominal - width, nominal + width, resolution)
     return offset, probes + searched
 

@@ -89,6 +89,73 @@ def merge(paths, out_path, header, comment):
     _write(out_path, _library_text(header, comment, texts))
 
 
+def replace_tables(path, cell_name, pin_name, related_pin, timing_type, tables):
+    """Rewrite the named tables of one timing group in a library this writer wrote, leaving every other
+    line as it was."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read library: {error.strerror}") from None
+    where = f"{path}: cell {cell_name} pin {pin_name} {related_pin} {timing_type}"
+    sigma = [name for name in tables if name.startswith(SIGMA_PREFIX)]
+    if sigma:
+        raise LibertyError(f"{where}: only mean tables are replaced, not {', '.join(sigma)}")
+    cell, pin, timing, related, kind = None, None, None, None, None
+    done = set()
+    out = []
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        stripped = line.strip()
+        if stripped.startswith("cell ("):
+            cell = stripped[len("cell ("):].split(")")[0]
+        elif stripped.startswith("pin ("):
+            pin = stripped[len("pin ("):].split(")")[0]
+        elif stripped == "timing () {":
+            timing, related, kind = line[: len(line) - len(stripped)], None, None
+        elif stripped == "}" and timing is not None and line[: len(line) - len(stripped)] == timing:
+            timing, related, kind = None, None, None
+        elif stripped.startswith("related_pin :") and timing is not None:
+            related = stripped.split(":", 1)[1].strip().strip(";").strip('"')
+        elif stripped.startswith("timing_type :") and timing is not None:
+            kind = stripped.split(":", 1)[1].strip().strip(";")
+        name = stripped.split(" (", 1)[0]
+        if ((cell, pin, related, kind) == (cell_name, pin_name, related_pin, timing_type) and name in tables
+                and stripped.endswith("{")):
+            group = {"template": stripped.split("(", 1)[1].split(")")[0]}
+            end = index
+            while lines[end].strip() != "}":
+                if lines[end].strip().startswith("index_1"):
+                    group["index_1"] = _index_values(lines[end], where)
+                elif lines[end].strip().startswith("index_2"):
+                    group["index_2"] = _index_values(lines[end], where)
+                end += 1
+                if end == len(lines):
+                    raise LibertyError(f"{where}: table {name} is not closed")
+            if "index_1" not in group or "index_2" not in group:
+                raise LibertyError(f"{where}: table {name} has no two indexes")
+            values = tables[name]
+            _check_values(values, group, f"{where} table {name}")
+            out += _table_lines(name, group, values, sigma=False)
+            done.add(name)
+            index = end + 1
+            continue
+        out.append(line)
+        index += 1
+    missing = sorted(set(tables) - done)
+    if missing:
+        raise LibertyError(f"{where}: has no table {', '.join(missing)} to replace")
+    _write(path, "\n".join(out) + "\n")
+
+
+def _index_values(line, where):
+    try:
+        return [float(word) for word in line.split('"')[1].split(",")]
+    except (IndexError, ValueError):
+        raise LibertyError(f"{where}: garbled index line {line.strip()!r}") from None
+
+
 def read_tables(path):
     path = Path(path)
     try:

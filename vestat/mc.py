@@ -1,3 +1,4 @@
+import concurrent.futures
 import csv
 import time
 import zlib
@@ -6,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from vestat import cells as cellmod
-from vestat import decks, stats
+from vestat import constraint, decks, liberty, probes, stats
 from vestat.char import TABLES, Setup, child_cpu, progress_line
 from vestat.errors import VestatError
 from vestat.sensitivity import device_sigmas, point_decks, point_label, sensitivities
@@ -70,6 +71,127 @@ def point_results(setup, cell, arc, point, samples):
     return rows
 
 
+VALUE_FIELDS = ["cell", "pin", "related_pin", "timing_type", "table", "point", "slew_ps", "load_ff", "fresh_ps",
+                "runs"]
+
+
+def constraint_arc(cell, timing_type, table):
+    for pin, kind, check, captured in getattr(cell.kind, "constraint_arcs", []):
+        if kind == timing_type and table in captured:
+            return pin, check, captured[table]
+    raise MonteCarloError(f"{cell.name} has no {timing_type} {table}")
+
+
+def predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_slew):
+    """A bracket around the library's own value, widened by the search where it misses."""
+    key = (cell.name, pin, cell.clock, timing_type, table)
+    if key not in library:
+        raise MonteCarloError(f"the library of {cell.name} has no {timing_type} {table} on {pin}")
+    entry = library[key]
+    value = stats.bilinear(entry["index_1"], entry["index_2"], entry["values"], data_slew, clock_slew)
+    return value - 4.0, value + 4.0
+
+
+def constraint_point_results(setup, cell, library, timing_type, table, point, samples):
+    montecarlo = setup.config["montecarlo"]
+    pin, check, captured = constraint_arc(cell, timing_type, table)
+    data_slew, clock_slew = float(point["data_slew_ps"]), float(point["clock_slew_ps"])
+    load = float(setup.config["characterisation"]["constraint_load_ff"])
+    where = probes.Point(check, captured, data_slew, clock_slew, load)
+    bracket = predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_slew)
+    solved = probes.solve_point(setup, cell, where, bracket)
+    nominal, slope = solved["offset"], solved["slope"]
+
+    sigmas = device_sigmas(cell, setup.sigma_one_fin)
+    label = f"{cell.name}/{pin}/{timing_type}/{table}/{point['name']}"
+    shifts = draws(montecarlo["seed"], label, samples, sigmas)
+    gradient = np.array([solved["sensitivities"][device] for device in sigmas])
+    linear = nominal + shifts @ gradient
+
+    def sample(number):
+        values = dict(zip(sigmas, shifts[number]))
+        reference = probes.references(setup, cell, where, [values])[0]
+        evaluate = probes.evaluator(setup, cell, where, values, reference)
+        screening = evaluate([nominal])[0]
+        offset, _ = constraint.resolve(evaluate, nominal, screening, float(linear[number] - nominal), slope)
+        return offset
+
+    show = progress_line(f"{label} Monte Carlo")
+    simulated = np.zeros(samples)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2 * setup.runner.workers) as pool:
+        futures = {pool.submit(sample, number): number for number in range(samples)}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            simulated[futures[future]] = future.result()
+            show(done, samples)
+
+    sigma_lin = solved["sigma"]
+    intervals = stats.bootstrap_intervals(simulated, linear, sigma_lin, int(montecarlo["bootstrap_resamples"]),
+                                          int(montecarlo["bootstrap_seed"]))
+    return [{
+        "cell": cell.name, "pin": pin, "related_pin": cell.clock, "timing_type": timing_type, "table": table,
+        "point": point["name"], "slew_ps": data_slew, "load_ff": clock_slew, "samples": samples,
+        "seed": montecarlo["seed"], "nominal_ps": nominal, "sigma_lin_ps": sigma_lin,
+        "mc_sigma_ps": stats.plain_sigma(simulated),
+        "mc_low_ps": intervals["plain"][0], "mc_high_ps": intervals["plain"][1],
+        "cv_sigma_ps": stats.control_variate_sigma(simulated, linear, sigma_lin),
+        "cv_low_ps": intervals["control_variate"][0], "cv_high_ps": intervals["control_variate"][1],
+    }]
+
+
+def constraint_values(setup, cell, library, point):
+    """A fresh search at an unseen point for every constraint table of the cell."""
+    data_slew, clock_slew = float(point["data_slew_ps"]), float(point["clock_slew_ps"])
+    load = float(setup.config["characterisation"]["constraint_load_ff"])
+    jobs = []
+    for pin, timing_type, check, captured_by_table in cell.kind.constraint_arcs:
+        for table, captured in captured_by_table.items():
+            where = probes.Point(check, captured, data_slew, clock_slew, load)
+            bracket = predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_slew)
+            jobs.append((pin, timing_type, table, where, bracket))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        solved = list(pool.map(lambda job: probes.solve_point(setup, cell, job[3], job[4], with_sigma=False), jobs))
+    return [{"cell": cell.name, "pin": pin, "related_pin": cell.clock, "timing_type": timing_type, "table": table,
+             "point": point["name"], "slew_ps": data_slew, "load_ff": clock_slew, "fresh_ps": result["offset"],
+             "runs": result["runs"]}
+            for (pin, timing_type, table, _, _), result in zip(jobs, solved)]
+
+
+SCREENING_FIELDS = ["cell", "pin", "related_pin", "timing_type", "table", "point", "slew_ps", "load_ff",
+                    "screened_sigma_ps", "screened_devices", "screened_runs", "full_sigma_ps", "full_devices",
+                    "full_runs"]
+
+
+def screening_check(setup, cell, library, timing_type, table, point):
+    """The screened sigma against a re-solve of every device at a point away from the screening points."""
+    pin, check, captured = constraint_arc(cell, timing_type, table)
+    data_slew, clock_slew = float(point["data_slew_ps"]), float(point["clock_slew_ps"])
+    load = float(setup.config["characterisation"]["constraint_load_ff"])
+    where = probes.Point(check, captured, data_slew, clock_slew, load)
+    bracket = predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_slew)
+    screened = probes.solve_point(setup, cell, where, bracket)
+    full = probes.solve_point(setup, cell, where, bracket, cut=0.0)
+    return [{"cell": cell.name, "pin": pin, "related_pin": cell.clock, "timing_type": timing_type, "table": table,
+             "point": point["name"], "slew_ps": data_slew, "load_ff": clock_slew,
+             "screened_sigma_ps": screened["sigma"], "screened_devices": len(screened["strong"]),
+             "screened_runs": screened["runs"], "full_sigma_ps": full["sigma"], "full_devices": len(full["strong"]),
+             "full_runs": full["runs"]}]
+
+
+def selected_constraint_points(config, names):
+    entries = config["montecarlo"].get("constraint_point", [])
+    if any("name" not in entry for entry in entries):
+        raise MonteCarloError("a [[montecarlo.constraint_point]] entry has no name")
+    points = {entry["name"]: entry for entry in entries}
+    unknown = [n for n in names if n not in points]
+    if unknown:
+        raise MonteCarloError(f"unknown constraint point {unknown}; config has {sorted(points)}")
+    for name in names:
+        for key in ("data_slew_ps", "clock_slew_ps"):
+            if key not in points[name]:
+                raise MonteCarloError(f"constraint point {name} has no {key}")
+    return [points[n] for n in names]
+
+
 def selected_points(config, names):
     points = config["montecarlo"].get("point", [])
     if not points:
@@ -85,11 +207,11 @@ def selected_points(config, names):
     return [known[n] for n in names]
 
 
-def write_results(path, rows):
+def write_results(path, rows, fields=FIELDS):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=FIELDS)
+        writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
         for row in rows:
             writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
@@ -98,6 +220,8 @@ def write_results(path, rows):
 
 def run(args):
     setup = Setup(args.config, args.build, args.workers)
+    if args.kind != "delay":
+        return run_constraints(setup, args)
     points = selected_points(setup.config, args.points)
     samples = args.samples or int(setup.config["montecarlo"]["samples"])
     if samples < 10:
@@ -121,6 +245,56 @@ def run(args):
           f"{time.time() - wall:.0f} s wall")
 
 
+def run_constraints(setup, args):
+    points = selected_constraint_points(setup.config, args.points)
+    samples = args.samples or int(setup.config["montecarlo"]["constraint_samples"])
+    if args.kind == "constraint" and samples < 10:
+        raise MonteCarloError(f"{samples} samples are too few for a sigma")
+    if not args.lib:
+        raise MonteCarloError("constraint runs need --lib, the folders whose CELL.lib predicts the search bracket")
+    entries = [entry for path in args.cells for entry in cellmod.read_cell_list(path)]
+    if args.only:
+        entries = [entry for entry in entries if entry[0] in args.only]
+        if not entries:
+            raise MonteCarloError(f"none of {args.only} is in the cell lists")
+    entries = [entry for entry in entries if getattr(cellmod.CLASSES[entry[1]], "constraint_arcs", None)]
+    if not entries:
+        raise MonteCarloError("none of the listed cells has constraint arcs")
+    tables = [item.split(":") for item in args.tables or []]
+    if any(len(item) != 2 for item in tables):
+        raise MonteCarloError(f"--tables takes TIMING_TYPE:TABLE, got {args.tables}")
+    if args.kind != "value" and not tables:
+        raise MonteCarloError(f"a {args.kind} run needs --tables")
+
+    rows = []
+    started, wall = child_cpu(), time.time()
+    for entry in entries:
+        cell = setup.cell(entry)
+        library = liberty.read_tables(library_path(args.lib, cell.name))
+        for point in points:
+            if args.kind == "value":
+                rows += constraint_values(setup, cell, library, point)
+            elif args.kind == "screening":
+                for timing_type, table in tables:
+                    rows += screening_check(setup, cell, library, timing_type, table, point)
+            else:
+                for timing_type, table in tables:
+                    rows += constraint_point_results(setup, cell, library, timing_type, table, point, samples)
+    fields = {"value": VALUE_FIELDS, "screening": SCREENING_FIELDS, "constraint": FIELDS}[args.kind]
+    write_results(args.out, rows, fields)
+    print(f"wrote {args.out}: {len(rows)} rows, {setup.runner.counts['simulated']} runs simulated and "
+          f"{setup.runner.counts['cached']} from the cache, {child_cpu() - started:.0f} s ngspice CPU, "
+          f"{time.time() - wall:.0f} s wall")
+
+
+def library_path(folders, cell):
+    for folder in folders:
+        path = Path(folder) / f"{cell}.lib"
+        if path.is_file():
+            return path
+    raise MonteCarloError(f"no library file for {cell} in {', '.join(folders)}")
+
+
 def register(subparsers):
     parser = subparsers.add_parser("mc", help="Monte Carlo at unseen table points")
     parser.add_argument("--cells", nargs="+", required=True, help="cell list files")
@@ -132,4 +306,9 @@ def register(subparsers):
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--out", required=True, help="CSV of the results")
+    parser.add_argument("--kind", choices=["delay", "constraint", "value", "screening"], default="delay",
+                        help="delay and transition sigma, constraint sigma, constraint values by a fresh search, "
+                        "or the screened constraint sigma against a re-solve of every device")
+    parser.add_argument("--tables", nargs="+", help="constraint tables as TIMING_TYPE:TABLE")
+    parser.add_argument("--lib", nargs="+", help="folders searched in order for CELL.lib (constraint kinds)")
     parser.set_defaults(func=run)

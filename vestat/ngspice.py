@@ -92,7 +92,7 @@ def parse_output(deck, output):
             found[key] = value
     failed = {match.lower() for match in MEASURE_FAILED.findall(output)}
     for key in deck.optional:
-        if key not in found and key.lower() in failed:
+        if key in deck.expected and key not in found and key.lower() in failed:
             found[key] = None
     missing = [e for e in deck.expected if e not in found]
     if missing:
@@ -103,8 +103,10 @@ def parse_output(deck, output):
     for key, level in deck.levels.items():
         if level not in ("high", "low"):
             raise RunError(f"deck {name}: level check {key} expects {level!r}, not high or low")
-        if found.get(key) is None:
+        if key not in found:
             raise RunError(f"deck {name}: level check {key} is not among the deck's measures")
+        if found[key] is None:
+            raise RunError(f"deck {name}: level check {key} found no value (its measure failed)")
         if deck.vdd is None or not deck.vdd > 0:
             raise RunError(f"deck {name}: a level check needs the deck's supply voltage")
         value = found[key]

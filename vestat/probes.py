@@ -10,6 +10,7 @@ from vestat.sensitivity import device_sigmas
 DELAY_LIMIT = 0.10
 EXCURSION_LIMIT = 0.10
 SLOPE_SPAN_PS = 1.0
+SCREEN_CUT = 0.02
 
 
 class ProbeError(VestatError):
@@ -79,6 +80,10 @@ def _stored(level, captured, vdd):
 
 
 def outcome(point, offset, measures, reference, vdd):
+    wanted = ["level_end", "delay"] + (["excursion"] if point.check == "hold" else [])
+    missing = [name for name in wanted if name not in measures]
+    if missing:
+        raise ProbeError(f"{point.label} at {offset:.6g} ps: the run has no {', '.join(missing)}")
     if not _stored(measures["level_end"], point.captured, vdd):
         return constraint.Probe(offset, False, None, True)
     delay = measures["delay"]
@@ -106,13 +111,14 @@ def evaluator(setup, cell, point, shifts, reference):
     return evaluate
 
 
-def solve_point(setup, cell, point, bracket, with_sigma=True):
-    """The constraint at one table point and, with sigma, its screened re-solve sigma."""
+def solve_point(setup, cell, point, bracket, with_sigma=True, cut=SCREEN_CUT):
+    """The constraint at one table point and, with sigma, its screened re-solve sigma; a cut of zero
+    re-solves every device."""
     sigmas = device_sigmas(cell, setup.sigma_one_fin)
     nominal_reference = references(setup, cell, point, [{}])[0]
     low, high = bracket
     offset, probes = constraint.solve(evaluator(setup, cell, point, {}, nominal_reference), low, high)
-    result = {"offset": offset, "runs": len(probes) + 1, "reference_ps": nominal_reference.delay_ps}
+    result = {"offset": offset, "runs": len(probes) + 1, "reference": nominal_reference}
     if not with_sigma:
         return result
 
@@ -139,7 +145,7 @@ def solve_point(setup, cell, point, bracket, with_sigma=True):
                  for measures, reference in zip(measured, shifted)]
     result["runs"] += 2 * len(shift_list)
     pairs = {device: (screening[2 * i], screening[2 * i + 1]) for i, device in enumerate(sigmas)}
-    estimates, strong = constraint.screen(slope, pairs)
+    estimates, strong = constraint.screen(slope, pairs, cut)
 
     # re-solve the strong devices
     def resolve(device, position):
@@ -162,6 +168,8 @@ def solve_point(setup, cell, point, bracket, with_sigma=True):
             result["runs"] += moves[0][1] + moves[1][1]
     result["sigma"] = constraint.sigma(estimates, resolved)
     result["strong"] = list(strong)
-    result["estimates"] = estimates
-    result["resolved"] = resolved
+    result["slope"] = slope
+    result["sensitivities"] = {
+        device: ((resolved[device][1] - resolved[device][0]) / 2 if device in resolved else estimates[device]) / sigma
+        for device, sigma in sigmas.items()}
     return result

@@ -189,6 +189,16 @@ def within_bound(library_sigma, reference, bound_pct, bound_ps):
     }
 
 
+def value_within_bound(library_value, reference, bound_pct, bound_ps):
+    library_value = _finite("library value", library_value)
+    reference = _finite("reference value", reference)
+    bound_pct = _non_negative("bound_pct", bound_pct)
+    bound_ps = _non_negative("bound_ps", bound_ps)
+    error_ps = library_value - reference
+    limit_ps = max(bound_pct / 100 * abs(reference), bound_ps)
+    return {"error_ps": error_ps, "limit_ps": limit_ps, "passed": abs(error_ps) <= limit_ps}
+
+
 def worst(rows, key):
     rows = list(rows)
     if not rows:

@@ -1,0 +1,169 @@
+import os
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from vestat import cells, config, mc, netlist
+from vestat.cells import Combinational
+from vestat.errors import VestatError
+
+KIT_NETLIST = Path(os.path.expandvars("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"))
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+STORAGE = "storage=N_M6_d,N_M3_d,N_M7_d,N_M10_d"
+DATA = [10.0, 40.0, 160.0]
+CLOCK = [20.0, 80.0, 320.0]
+SETUP_RISE = [[12.0, 14.0, 19.0], [15.0, 18.0, 24.0], [30.0, 36.0, 52.0]]
+HOLD_FALL = [[-3.0, -1.0, 2.5], [-5.5, -4.0, -0.5], [-35.0, -50.0, -72.0]]
+
+
+@pytest.fixture(scope="module")
+def flip_flop():
+    assert KIT_NETLIST.is_file(), f"kit netlist {KIT_NETLIST} is missing"
+    subckts = netlist.read_subckts(KIT_NETLIST)
+    return cells.build_cell((FLOP, "flip_flop_rising", STORAGE), netlist.flatten_cell(subckts, FLOP))
+
+
+def library():
+    return {
+        (FLOP, "D", "CLK", "setup_rising", "rise_constraint"): {"index_1": DATA, "index_2": CLOCK,
+                                                                "values": np.array(SETUP_RISE)},
+        (FLOP, "D", "CLK", "hold_rising", "fall_constraint"): {"index_1": DATA, "index_2": CLOCK,
+                                                               "values": np.array(HOLD_FALL)},
+    }
+
+
+# constraint arcs
+
+@pytest.mark.parametrize("timing_type, table, expected", [
+    ("setup_rising", "rise_constraint", ("D", "setup", 1)),
+    ("setup_rising", "fall_constraint", ("D", "setup", 0)),
+    ("hold_rising", "rise_constraint", ("D", "hold", 0)),
+    ("hold_rising", "fall_constraint", ("D", "hold", 1)),
+])
+def test_constraint_arc(flip_flop, timing_type, table, expected):
+    assert mc.constraint_arc(flip_flop, timing_type, table) == expected
+
+
+@pytest.mark.parametrize("timing_type, table", [
+    ("setup_falling", "rise_constraint"),
+    ("min_pulse_width", "rise_constraint"),
+    ("setup_rising", "cell_rise"),
+    ("hold_rising", "ocv_sigma_fall_constraint"),
+])
+def test_constraint_arc_unknown(flip_flop, timing_type, table):
+    with pytest.raises(mc.MonteCarloError, match=f"{FLOP} has no {timing_type} {table}"):
+        mc.constraint_arc(flip_flop, timing_type, table)
+
+
+def test_constraint_arc_of_a_cell_without_constraints():
+    inverter = SimpleNamespace(name="INVx1_ASAP7_75t_R", kind=Combinational(), clock=None)
+
+    with pytest.raises(mc.MonteCarloError, match="INVx1_ASAP7_75t_R has no setup_rising rise_constraint"):
+        mc.constraint_arc(inverter, "setup_rising", "rise_constraint")
+
+
+def test_constraint_arc_takes_the_first_matching_arc():
+    kind = SimpleNamespace(constraint_arcs=[("D", "setup_rising", "setup", {"rise_constraint": 1}),
+                                            ("SE", "setup_rising", "scan", {"rise_constraint": 0})])
+    cell = SimpleNamespace(name="SDFx1", kind=kind, clock="CLK")
+
+    assert mc.constraint_arc(cell, "setup_rising", "rise_constraint") == ("D", "setup", 1)
+
+
+# predicted bracket
+
+@pytest.mark.parametrize("timing_type, table, data, clock, value", [
+    # 0.375 x 12 + 0.375 x 15 + 0.125 x 18 + 0.125 x 14
+    ("setup_rising", "rise_constraint", 25.0, 35.0, 14.125),
+    # 0.1875 x 18 + 0.5625 x 36 + 0.1875 x 52 + 0.0625 x 24
+    ("setup_rising", "rise_constraint", 130.0, 140.0, 34.875),
+    # 0.375 x 15 + 0.375 x 30 + 0.125 x 36 + 0.125 x 18
+    ("setup_rising", "rise_constraint", 100.0, 35.0, 23.625),
+    ("setup_rising", "rise_constraint", 40.0, 320.0, 24.0),
+    # 0.1875 x -4 + 0.5625 x -50 + 0.1875 x -72 + 0.0625 x -0.5
+    ("hold_rising", "fall_constraint", 130.0, 140.0, -42.40625),
+], ids=["first interval", "last interval", "mixed intervals", "grid point", "negative"])
+def test_predicted_bracket(flip_flop, timing_type, table, data, clock, value):
+    low, high = mc.predicted_bracket(library(), flip_flop, "D", timing_type, table, data, clock)
+
+    assert low == pytest.approx(value - 4.0, abs=1e-9)
+    assert high == pytest.approx(value + 4.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("pin, timing_type, table, clock", [
+    ("D", "setup_rising", "fall_constraint", "CLK"),
+    ("D", "hold_rising", "rise_constraint", "CLK"),
+    ("QN", "setup_rising", "rise_constraint", "CLK"),
+    ("D", "setup_rising", "rise_constraint", "CK"),
+], ids=["table", "timing type", "pin", "clock"])
+def test_predicted_bracket_table_missing(pin, timing_type, table, clock):
+    cell = SimpleNamespace(name=FLOP, clock=clock)
+
+    with pytest.raises(mc.MonteCarloError, match=f"the library of {FLOP} has no {timing_type} {table} on {pin}"):
+        mc.predicted_bracket(library(), cell, pin, timing_type, table, 25.0, 35.0)
+
+
+@pytest.mark.parametrize("data, clock", [(5.0, 35.0), (25.0, 400.0), (25.0, float("nan"))])
+def test_predicted_bracket_outside_the_table(flip_flop, data, clock):
+    with pytest.raises(VestatError):
+        mc.predicted_bracket(library(), flip_flop, "D", "setup_rising", "rise_constraint", data, clock)
+
+
+# constraint points
+
+POINTS = {"montecarlo": {
+    "point": [{"name": "far", "slew_ps": 226.274, "load_ff": 32.5835}],
+    "constraint_point": [
+        {"name": "middle", "data_slew_ps": 56.5685, "clock_slew_ps": 56.5685},
+        {"name": "check_320_80", "data_slew_ps": 320.0, "clock_slew_ps": 80.0},
+        {"name": "check_10_160", "data_slew_ps": 10.0, "clock_slew_ps": 160.0},
+    ],
+}}
+
+
+def test_constraint_points_in_the_order_asked():
+    points = mc.selected_constraint_points(POINTS, ["check_10_160", "middle"])
+
+    assert [(p["name"], p["data_slew_ps"], p["clock_slew_ps"]) for p in points] == [
+        ("check_10_160", 10.0, 160.0), ("middle", 56.5685, 56.5685)]
+
+
+def test_constraint_points_from_the_configuration_file(tmp_path):
+    path = tmp_path / "points.toml"
+    path.write_text('[kit]\nlibrary = "vestat_test"\n\n[variation]\n\n[simulation]\n\n[montecarlo]\nseed = 1729\n\n'
+                    '[[montecarlo.constraint_point]]\nname = "last"\ndata_slew_ps = 226.274\nclock_slew_ps = 160.0\n')
+
+    points = mc.selected_constraint_points(config.load(path), ["last"])
+
+    assert points == [{"name": "last", "data_slew_ps": 226.274, "clock_slew_ps": 160.0}]
+
+
+@pytest.mark.parametrize("names", [["far"], ["middle", "last"], ["Middle"]])
+def test_constraint_point_unknown(names):
+    with pytest.raises(mc.MonteCarloError, match="unknown constraint point"):
+        mc.selected_constraint_points(POINTS, names)
+
+
+def test_constraint_points_missing_from_the_configuration():
+    with pytest.raises(mc.MonteCarloError, match=r"unknown constraint point \['middle'\]; config has \[\]"):
+        mc.selected_constraint_points({"montecarlo": {}}, ["middle"])
+
+
+@pytest.mark.parametrize("key", ["data_slew_ps", "clock_slew_ps"])
+def test_constraint_point_key_missing(key):
+    points = {"montecarlo": {"constraint_point": [{"name": "middle", "data_slew_ps": 56.5685,
+                                                   "clock_slew_ps": 56.5685}]}}
+    del points["montecarlo"]["constraint_point"][0][key]
+
+    with pytest.raises(mc.MonteCarloError, match=f"constraint point middle has no {key}"):
+        mc.selected_constraint_points(points, ["middle"])
+
+
+def test_constraint_point_without_a_name():
+    points = {"montecarlo": {"constraint_point": [{"name": "middle", "data_slew_ps": 56.5685, "clock_slew_ps": 56.5685},
+                                                  {"data_slew_ps": 320.0, "clock_slew_ps": 80.0}]}}
+
+    with pytest.raises(mc.MonteCarloError, match="has no name"):
+        mc.selected_constraint_points(points, ["middle"])
