@@ -106,11 +106,11 @@ Each case that held for the plan is entered here with the run or reasoning that 
    * - 2
      - Constraint sigma from ``df/dv`` over ``df/dt`` fails where the criterion jumps between pass and fail.
      - At the hold solved by bisection the criterion is a step. Each of the three devices that move the hold most flips the outcome at plus or minus one sigma, so the predicted shift equals the offset step of the ``df/dt`` pair (1.000 ps) whatever the device does. Re-bisecting each device's shifted hold gave 0.669 to 0.762 ps, so the prediction was 31% to 50% high, and for a device that never flips it had the wrong sign.
-     - Not built yet. The rule stands in ``plan:constraints:sigma_by_resolve``: the constraint sigma re-solves the offset at plus and minus one sigma of each device with a short bisection around the nominal offset and takes half the difference.
+     - Fixed. Each device whose screening pair flips the stored value or whose estimate is strong is re-solved at plus and minus one sigma, by a secant from the screening run with a search as fallback, and half the difference of the two offsets is its contribution (``vestat/constraint.py``, ``tests/test_constraint.py``). The screened sigma is compared with a re-solve of every device at three check points in ``reports/screening.md``.
    * - 3
      - CI does not test the committed sigma tables of the sequential cells, and a miss at an unseen point in the release run fails nothing in CI.
      - Read from the plan. Sign-off does not judge sigma, and the sample views are compared only with committed sample views.
-     - Fixed for the cells built so far: the committed Monte Carlo results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and ``make check-sigma`` applies the bound to them against ``lib/`` in CI and fails when a table changed after its Monte Carlo. The sample views on the release grid are not built yet, ``plan:sample_view:release_grid``.
+     - Fixed for the cells built so far: the committed Monte Carlo results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and ``make check-sigma`` applies the bound to them against ``lib/`` in CI and fails when a table changed after its Monte Carlo. DFFHQNx1's sample view lies on the release grid, and ``make check-sample`` compares it with the committed full table in CI. The other sequential cells are not built yet.
    * - 4
      - The run cache ignored the netlist, models and simulator, so a corrected netlist returned the old tables.
      - Read from the plan, whose key was the deck text alone.
@@ -118,7 +118,7 @@ Each case that held for the plan is entered here with the run or reasoning that 
    * - 5
      - The flip-flop hold criterion puts no limit on clock-to-output delay, so bisection places the hold next to metastability.
      - With D falling at an offset h after the capturing clock edge, QN either never crosses 50% or falls and stays low with an excursion of 1.5 mV, far under the 70 mV limit. Between h = 9.1045 ps and about 11.8 ps the value survives while the delay is more than 10% over its 66.94 ps reference, up to 199 ps. A bisection to 0.05 ps solved h = 9.14 ps, where the delay is 120.6 ps, 1.80 times the reference.
-     - Not built yet. The rule stands in ``plan:constraints:hold_delay_limit``: hold also requires the clock-to-output delay with the output switching to stay within 10% of its value with ample hold, and latches take the data-to-output equivalent.
+     - Fixed for the flip-flop. Hold also requires the clock-to-output delay within 10% of its reference with ample hold (``vestat/probes.py``, ``tests/test_probes.py``). DFFHQNx1's hold with D falling at 20 ps on D and CLK solved to 11.84 ps, where the delay limit binds. The latches' data-to-output equivalent stands in ``plan:cell:DHLx1_ASAP7_75t_R``.
 
 Findings of the reviews of the changed plan
 -------------------------------------------

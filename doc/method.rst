@@ -178,7 +178,43 @@ The table gives the CPU time of one nominal run of each deck kind, the least of 
      - 1.19
      - 0.63
 
-The characterisation run at commit 733619c that wrote the committed libraries took 2,196 s of ngspice CPU for DFFHQNx1, whose CLK to QN tables need 2,401 runs, and 12 s, 74 s and 75 s for INVx1, NAND2xp5 and BUFx2. ``make mc-report`` at commit ed17e45 ran the Monte Carlo at both points of every table, 5,170 runs.
+One nominal ``constraint.sp`` run of DFFHQNx1, a setup capture of a 1, took 0.45 s at the middle point (56.6 ps on D and CLK) and 0.89 s at the last-interval point (226 ps), measured the same way on 2026-12-20 at commit 8b9dcb0.
+
+The characterisation run at commit 733619c that wrote the committed combinational libraries took 12 s, 74 s and 75 s of ngspice CPU for INVx1, NAND2xp5 and BUFx2. The run of ``make cell CELL=DFFHQNx1_ASAP7_75t_R`` at commit 8b9dcb0 that wrote the committed DFFHQNx1 took 22,071 s of ngspice CPU and 2,790 s of wall time on 8 cores, with 28,447 runs simulated and 7,327 taken from its own cache (reference runs shared between points). Its CLK to QN tables are the same 2,401 runs that took 2,196 s at commit 733619c, so the constraint and pulse-width tables took about 19,900 s. Their search, screening and re-solves came to 33,363 runs counted point by point, a reference run counted at each point that used it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Points
+     - Runs
+     - Most devices re-solved at a point
+   * - ``setup_rising`` ``rise_constraint``
+     - 49
+     - 8,056
+     - 14
+   * - ``setup_rising`` ``fall_constraint``
+     - 49
+     - 6,936
+     - 8
+   * - ``hold_rising`` ``rise_constraint``
+     - 49
+     - 11,373
+     - 14
+   * - ``hold_rising`` ``fall_constraint``
+     - 49
+     - 6,642
+     - 11
+   * - ``min_pulse_width`` ``rise_constraint``
+     - 7
+     - 176
+     - no sigma
+   * - ``min_pulse_width`` ``fall_constraint``
+     - 7
+     - 180
+     - no sigma
+
+The constraint tables miss their budget of 4 CPU-hours on the slower host. At 1.67 s against 0.53 s for the nominal edge deck, about 19,900 s here is about 17 CPU-hours there, and the row ``plan:constraints:cost_budget`` in ``signoff/pending`` holds it. ``make mc-report`` at commit ed17e45 ran the delay Monte Carlo at both points of every table, 5,170 runs.
 
 CI
 --

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 733619c on 2026-12-19 23:08 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 733619c on 2026-12-19 23:08 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 8b9dcb0 on 2026-12-20 04:15 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 8b9dcb0 on 2026-12-20 04:15 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -137,6 +137,18 @@ library (vestat_asap7_RVT_TT) {
       rise_capacitance : 0.469331;
       fall_capacitance : 0.469354;
       clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("42.9375, 42.9688, 43.4688, 46.375, 55.875, 74.8438, 103.219");
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          values ("25.5469, 25.9844, 28.3594, 36.3906, 48.7344, 65.4531, 87.7344");
+        }
+      }
     }
     pin (D) {
       direction : input;
@@ -145,6 +157,122 @@ library (vestat_asap7_RVT_TT) {
       capacitance : 0.544881;
       rise_capacitance : 0.544724;
       fall_capacitance : 0.544881;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "9.25781, 7.88281, 5.69531, 2.69531, -1.21094, -6.39844, -13.3047", \
+            "10.5078, 9.10156, 6.97656, 4.00781, 0.101562, -5.11719, -12.0859", \
+            "12.6172, 11.2109, 9.05469, 6.05469, 2.11719, -3.13281, -10.1328", \
+            "16.5234, 15.0234, 12.5859, 9.33594, 5.27344, -0.0078125, -7.07031", \
+            "22.0312, 20.5, 17.7812, 14.0312, 9.59375, 4.125, -2.9375", \
+            "30.0391, 28.3828, 25.3828, 21.0078, 15.8203, 9.69531, 2.25781", \
+            "40.9766, 39.2578, 36.0078, 31.1328, 25.1016, 18.0703, 9.63281" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "1.36719, -0.0703125, -3.25781, -9.38281, -18.7266, -31.3203, -47.8203", \
+            "2.53906, 1.07031, -2.02344, -8.02344, -17.3359, -29.8984, -46.4297", \
+            "4.6875, 3.1875, 0.1875, -5.78125, -15.0625, -27.75, -44.375", \
+            "9.14062, 7.54688, 4.45312, -1.51562, -10.9531, -24.0469, -41.2031", \
+            "16.4062, 14.7812, 11.5312, 5.46875, -4.15625, -17.9688, -36.3125", \
+            "26.9922, 25.3047, 21.8984, 15.6484, 5.92969, -8.32031, -28.1641", \
+            "41.7578, 40.0078, 36.5703, 30.1016, 20.1641, 5.69531, -15.1797" \
+          );
+        }
+        ocv_sigma_rise_constraint (constraint_template_7x7) {
+          sigma_type : early_and_late;
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "1.19934, 1.06362, 1.10453, 1.55602, 2.61821, 4.70474, 8.61553", \
+            "1.20025, 1.11138, 1.13553, 1.53379, 2.62701, 4.70898, 8.63486", \
+            "1.33803, 1.2195, 1.19237, 1.56979, 2.63227, 4.71735, 8.6445", \
+            "1.6154, 1.57221, 1.55956, 1.80847, 2.72132, 4.76637, 8.68198", \
+            "2.36879, 2.36412, 2.42074, 2.5225, 3.20279, 5.02291, 8.80349", \
+            "3.9996, 4.01638, 4.02283, 4.11864, 4.52468, 5.88799, 9.30322", \
+            "7.08067, 7.0717, 7.06462, 7.10524, 7.33407, 8.23557, 10.8919" \
+          );
+        }
+        ocv_sigma_fall_constraint (constraint_template_7x7) {
+          sigma_type : early_and_late;
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "1.57802, 1.58048, 1.683, 2.01606, 2.91515, 5.0141, 9.11023", \
+            "1.61079, 1.56666, 1.65047, 2.0025, 2.90085, 5.02139, 9.11092", \
+            "1.66255, 1.64344, 1.72941, 2.04739, 2.95796, 5.04893, 9.11973", \
+            "1.87301, 1.86677, 1.89758, 2.20029, 3.12227, 5.17791, 9.23747", \
+            "2.59537, 2.60797, 2.60794, 2.80249, 3.60912, 5.5791, 9.5196", \
+            "4.0734, 4.07049, 4.11061, 4.21505, 4.79457, 6.49173, 10.2846", \
+            "6.99776, 7.00281, 7.02693, 7.11577, 7.48162, 8.70428, 11.9858" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "-4.10156, -2.97656, -1.22656, 1.24219, 4.67969, 9.36719, 15.5859", \
+            "-5.23438, -4.29688, -2.54688, -0.078125, 3.39062, 8.14062, 14.3906", \
+            "-7.34375, -6.34375, -4.59375, -2.0625, 1.40625, 6.21875, 12.5312", \
+            "-10.3516, -9.25781, -7.44531, -4.91406, -1.47656, 3.24219, 9.55469", \
+            "-14.6875, -13.4375, -11.4062, -8.625, -5.0625, -0.375, 5.75", \
+            "-20.5469, -19.2031, -16.9844, -13.8906, -9.98438, -5.01562, 1.17188", \
+            "-28.3594, -27.0156, -24.6719, -21.4219, -17.2344, -11.8594, -5.17188" \
+          );
+        }
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "11.2109, 12.6797, 15.6172, 21.2109, 29.3359, 40.5547, 55.4297", \
+            "9.53125, 11, 13.9688, 19.6562, 27.8438, 39.1562, 54.1562", \
+            "7.34375, 8.8125, 11.8125, 17.5625, 25.8438, 37.2812, 52.375", \
+            "4.80469, 6.24219, 9.27344, 15.0859, 23.5234, 35.0547, 50.2422", \
+            "1.25, 2.59375, 5.59375, 11.75, 20.6875, 32.6562, 48.0938", \
+            "-4.0625, -2.8125, -0.03125, 6.375, 16.2812, 29.4688, 45.9375", \
+            "-11.25, -10.0938, -7.65625, -1.8125, 8.5625, 23.5, 41.9375" \
+          );
+        }
+        ocv_sigma_rise_constraint (constraint_template_7x7) {
+          sigma_type : early_and_late;
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.45757, 0.632095, 0.887002, 1.52042, 2.53653, 4.60077, 8.50153", \
+            "0.519993, 0.638063, 0.897929, 1.54451, 2.56399, 4.59218, 8.50498", \
+            "0.970822, 1.19251, 1.11743, 1.63353, 2.5638, 4.63349, 8.52569", \
+            "1.17813, 1.21458, 1.55565, 1.74054, 2.69912, 4.69567, 8.57774", \
+            "2.09868, 2.12121, 2.18849, 2.46552, 3.17649, 4.94889, 8.67804", \
+            "3.77387, 3.77837, 3.80715, 3.96694, 4.43248, 5.79734, 9.15547", \
+            "6.80758, 6.80063, 6.84141, 6.88185, 7.16547, 8.05959, 10.6884" \
+          );
+        }
+        ocv_sigma_fall_constraint (constraint_template_7x7) {
+          sigma_type : early_and_late;
+          index_1 ("5, 10, 20, 40, 80, 160, 320");
+          index_2 ("5, 10, 20, 40, 80, 160, 320");
+          values ( \
+            "0.933031, 0.974289, 1.07497, 1.50503, 2.59458, 4.73329, 8.76734", \
+            "1.04766, 1.08541, 1.17214, 1.57276, 2.6127, 4.73598, 8.77045", \
+            "1.2865, 1.31287, 1.35024, 1.71484, 2.6694, 4.75344, 8.77869", \
+            "1.84875, 1.87746, 1.90239, 2.10046, 2.90574, 4.87813, 8.81846", \
+            "2.99587, 3.01626, 3.03811, 3.14911, 3.66338, 5.27333, 8.99194", \
+            "4.65629, 4.65461, 4.78337, 5.08651, 5.50525, 6.63611, 9.71858", \
+            "7.57271, 7.50612, 7.51272, 8.03729, 8.91595, 9.83016, 12.0357" \
+          );
+        }
+      }
     }
     pin (QN) {
       direction : output;

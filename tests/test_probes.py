@@ -1,6 +1,6 @@
 import pytest
 
-from vestat import constraint
+from vestat import constraint, probes
 from vestat.cells import Reference
 from vestat.constraint import Probe
 from vestat.probes import Point, ProbeError, outcome
@@ -93,3 +93,14 @@ def test_garbled_measures():
     del measures["level_end"]
     with pytest.raises((KeyError, ProbeError), match="level_end"):
         outcome(point("setup", 1), OFFSET, measures, REFERENCE, VDD)
+
+
+def test_shift_labels_stay_short():
+    assert probes.shift_label({}) == "nominal"
+    assert probes.shift_label({3: 0.0125}) == "dvt3+12.5mV"
+    assert probes.shift_label({3: -0.01}) == "dvt3-10mV"
+
+    draw = {device: 0.001 * (device - 12) for device in range(24)}
+    label = probes.shift_label(draw)
+    assert len(label) < 24
+    assert label != probes.shift_label({**draw, 5: 0.002})

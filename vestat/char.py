@@ -251,7 +251,10 @@ def characterise(setup, entry, slews=None, loads=None, constraint_slews=None, wi
     constraint_timing, constraint_rows = {}, []
     if with_constraints and getattr(cell.kind, "constraint_arcs", None):
         data_slews, clock_slews = constraint_slews or setup.constraint_grid
+        begun = child_cpu()
         constraint_timing, constraint_rows = characterise_constraints(setup, cell, data_slews, clock_slews)
+        print(f"{cell.name}: constraint tables took {sum(row['runs'] for row in constraint_rows)} runs and "
+              f"{child_cpu() - begun:.0f} s ngspice CPU", flush=True)
     pins = []
     for pin in cell.inputs:
         pins.append({"name": pin, "direction": "input", "clock": pin == cell.clock,

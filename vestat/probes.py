@@ -1,4 +1,5 @@
 import concurrent.futures
+import hashlib
 import math
 from dataclasses import dataclass
 
@@ -34,8 +35,12 @@ class Point:
 def shift_label(shifts):
     if not shifts:
         return "nominal"
-    return "_".join(f"dvt{device}{'+' if value > 0 else '-'}{abs(value) * 1e3:.6g}mV"
-                    for device, value in sorted(shifts.items()))
+    if len(shifts) > 1:
+        # a Monte Carlo draw shifts every device, so its name carries a digest to stay short
+        text = ",".join(f"{device}:{value:.12g}" for device, value in sorted(shifts.items()))
+        return f"draw{hashlib.sha256(text.encode()).hexdigest()[:12]}"
+    ((device, value),) = shifts.items()
+    return f"dvt{device}{'+' if value > 0 else '-'}{abs(value) * 1e3:.6g}mV"
 
 
 def constraint_deck(setup, cell, point, shifts, offset, reference):

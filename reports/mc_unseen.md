@@ -1,6 +1,6 @@
 # Sigma at unseen points
 
-Written by `vestat check sigma --results build/mc/points.csv --lib lib` at commit ed17e45 on 2026-12-19 23:12 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
+Written by `vestat check sigma --results build/mc/points.csv build/mc/constraints.csv --lib lib` at commit 8b9dcb0 with uncommitted changes on 2026-12-20 05:10 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 200, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
 
 | Cell | Arc | Table | Point | Library | MC | MC interval | CV | CV interval | Error | Limit | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -44,3 +44,5 @@ Written by `vestat check sigma --results build/mc/points.csv --lib lib` at commi
 | DFFHQNx1_ASAP7_75t_R | CLK to QN | cell_fall | last | 9.242 | 10.058 | 9.415 to 10.672 | 9.088 | 9.004 to 9.173 | +0.154 | 0.909 | pass |
 | DFFHQNx1_ASAP7_75t_R | CLK to QN | rise_transition | last | 10.600 | 11.023 | 10.309 to 11.702 | 10.650 | 10.491 to 10.813 | -0.051 | 1.065 | pass |
 | DFFHQNx1_ASAP7_75t_R | CLK to QN | fall_transition | last | 7.389 | 7.996 | 7.421 to 8.554 | 7.461 | 7.318 to 7.613 | -0.072 | 0.746 | pass |
+| DFFHQNx1_ASAP7_75t_R | CLK to D | setup_rising rise_constraint | middle | 2.442 | 2.373 | 2.131 to 2.603 | 2.401 | 2.374 to 2.427 | +0.041 | 0.300 | pass |
+| DFFHQNx1_ASAP7_75t_R | CLK to D | hold_rising fall_constraint | middle | 2.818 | 2.623 | 2.333 to 2.902 | 2.766 | 2.745 to 2.786 | +0.053 | 0.300 | pass |
