@@ -1,6 +1,6 @@
 # Sigma at unseen points
 
-Written by `vestat check sigma --results build/mc/points.csv build/mc/constraints.csv --lib lib` at commit 8b9dcb0 with uncommitted changes on 2026-12-20 05:10 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 200, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
+Written by `vestat check sigma --results build/mc/points.csv build/mc/constraints.csv --lib lib` at commit 3b7fa74 on 2026-12-20 05:13 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 200, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
 
 | Cell | Arc | Table | Point | Library | MC | MC interval | CV | CV interval | Error | Limit | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Screened constraint sigma at the check points
 
-Written by `vestat check screening --results reports/screening.csv` at commit 8b9dcb0 with uncommitted changes on 2026-12-20 05:12 UTC. Each row solves the point, screens every device and re-solves the strong ones, and then re-solves every device. The screened sigma must lie within 2% or 0.03 ps of the full re-solve. Times in ps.
+Written by `vestat check screening --results reports/screening.csv` at commit 3b7fa74 with uncommitted changes on 2026-12-20 05:13 UTC. Each row solves the point, screens every device and re-solves the strong ones, and then re-solves every device. The screened sigma must lie within 2% or 0.03 ps of the full re-solve. Times in ps.
 
 | Cell | Table | Data slew | Clock slew | Screened | Devices | Runs | Full | Devices | Runs | Error | Limit | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
