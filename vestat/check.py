@@ -18,20 +18,20 @@ class CheckError(VestatError):
     pass
 
 
-def read_results(path):
+def read_rows(path, fields, numbers, what, rows_what=None):
     path = Path(path)
     if not path.is_file():
-        raise CheckError(f"{path}: no such Monte Carlo result file")
+        raise CheckError(f"{path}: no such {what} file")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        missing = [f for f in RESULT_FIELDS if f not in (reader.fieldnames or [])]
+        missing = [f for f in fields if f not in (reader.fieldnames or [])]
         if missing:
             raise CheckError(f"{path}: columns {missing} are missing")
         rows = list(reader)
     if not rows:
-        raise CheckError(f"{path}: no result rows")
+        raise CheckError(f"{path}: no {rows_what or what} rows")
     for number, row in enumerate(rows, 2):
-        for key in ("slew_ps", "load_ff", "cv_sigma_ps"):
+        for key in numbers:
             try:
                 value = float(row[key])
             except (TypeError, ValueError):
@@ -40,6 +40,10 @@ def read_results(path):
                 raise CheckError(f"{path}:{number}: {key} is {value}")
             row[key] = value
     return rows
+
+
+def read_results(path):
+    return read_rows(path, RESULT_FIELDS, ("slew_ps", "load_ff", "cv_sigma_ps"), "Monte Carlo result", "result")
 
 
 def library_file(cell, folders):
@@ -196,26 +200,7 @@ VALUE_FIELDS = ["cell", "pin", "related_pin", "timing_type", "table", "point", "
 
 
 def read_values(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such constraint value file")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [f for f in VALUE_FIELDS if f not in (reader.fieldnames or [])]
-        if missing:
-            raise CheckError(f"{path}: columns {missing} are missing")
-        rows = list(reader)
-    if not rows:
-        raise CheckError(f"{path}: no constraint value rows")
-    for number, row in enumerate(rows, 2):
-        for key in ("slew_ps", "load_ff", "fresh_ps"):
-            try:
-                row[key] = float(row[key])
-            except (TypeError, ValueError):
-                raise CheckError(f"{path}:{number}: {key} is {row[key]!r}, not a number") from None
-            if not math.isfinite(row[key]):
-                raise CheckError(f"{path}:{number}: {key} is {row[key]}")
-    return rows
+    return read_rows(path, VALUE_FIELDS, ("slew_ps", "load_ff", "fresh_ps"), "constraint value")
 
 
 def check_values(rows, folders, bound_pct, bound_ps):
@@ -317,26 +302,7 @@ SCREENING_FIELDS = ["cell", "timing_type", "table", "point", "slew_ps", "load_ff
 
 
 def read_screening(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such screening result file")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        missing = [f for f in SCREENING_FIELDS if f not in (reader.fieldnames or [])]
-        if missing:
-            raise CheckError(f"{path}: columns {missing} are missing")
-        rows = list(reader)
-    if not rows:
-        raise CheckError(f"{path}: no screening rows")
-    for number, row in enumerate(rows, 2):
-        for key in SCREENING_FIELDS[4:]:
-            try:
-                row[key] = float(row[key])
-            except (TypeError, ValueError):
-                raise CheckError(f"{path}:{number}: {key} is {row[key]!r}, not a number") from None
-            if not math.isfinite(row[key]):
-                raise CheckError(f"{path}:{number}: {key} is {row[key]}")
-    return rows
+    return read_rows(path, SCREENING_FIELDS, SCREENING_FIELDS[4:], "screening result")
 
 
 def check_screening(rows, bound_pct, bound_ps):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from vestat import cells as cellmod
-from vestat import constraint, decks, liberty, probes, stats
+from vestat import check, constraint, decks, liberty, probes, stats
 from vestat.char import TABLES, Setup, child_cpu, progress_line
 from vestat.errors import VestatError
 from vestat.sensitivity import device_sigmas, point_decks, point_label, sensitivities
@@ -92,13 +92,18 @@ def predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_s
     return value - 4.0, value + 4.0
 
 
-def constraint_point_results(setup, cell, library, timing_type, table, point, samples):
-    montecarlo = setup.config["montecarlo"]
+def unseen_point(setup, cell, library, timing_type, table, point):
     pin, check, captured = constraint_arc(cell, timing_type, table)
     data_slew, clock_slew = float(point["data_slew_ps"]), float(point["clock_slew_ps"])
     load = float(setup.config["characterisation"]["constraint_load_ff"])
     where = probes.Point(check, captured, data_slew, clock_slew, load)
-    bracket = predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_slew)
+    return pin, where, predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_slew)
+
+
+def constraint_point_results(setup, cell, library, timing_type, table, point, samples):
+    montecarlo = setup.config["montecarlo"]
+    pin, where, bracket = unseen_point(setup, cell, library, timing_type, table, point)
+    data_slew, clock_slew = where.data_slew_ps, where.clock_slew_ps
     solved = probes.solve_point(setup, cell, where, bracket)
     nominal, slope = solved["offset"], solved["slope"]
 
@@ -140,20 +145,16 @@ def constraint_point_results(setup, cell, library, timing_type, table, point, sa
 
 def constraint_values(setup, cell, library, point):
     """A fresh search at an unseen point for every constraint table of the cell."""
-    data_slew, clock_slew = float(point["data_slew_ps"]), float(point["clock_slew_ps"])
-    load = float(setup.config["characterisation"]["constraint_load_ff"])
     jobs = []
-    for pin, timing_type, check, captured_by_table in cell.kind.constraint_arcs:
-        for table, captured in captured_by_table.items():
-            where = probes.Point(check, captured, data_slew, clock_slew, load)
-            bracket = predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_slew)
-            jobs.append((pin, timing_type, table, where, bracket))
+    for _, timing_type, _, captured_by_table in cell.kind.constraint_arcs:
+        for table in captured_by_table:
+            jobs.append((timing_type, table, *unseen_point(setup, cell, library, timing_type, table, point)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         solved = list(pool.map(lambda job: probes.solve_point(setup, cell, job[3], job[4], with_sigma=False), jobs))
     return [{"cell": cell.name, "pin": pin, "related_pin": cell.clock, "timing_type": timing_type, "table": table,
-             "point": point["name"], "slew_ps": data_slew, "load_ff": clock_slew, "fresh_ps": result["offset"],
-             "runs": result["runs"]}
-            for (pin, timing_type, table, _, _), result in zip(jobs, solved)]
+             "point": point["name"], "slew_ps": where.data_slew_ps, "load_ff": where.clock_slew_ps,
+             "fresh_ps": result["offset"], "runs": result["runs"]}
+            for (timing_type, table, pin, where, _), result in zip(jobs, solved)]
 
 
 SCREENING_FIELDS = ["cell", "pin", "related_pin", "timing_type", "table", "point", "slew_ps", "load_ff",
@@ -163,11 +164,8 @@ SCREENING_FIELDS = ["cell", "pin", "related_pin", "timing_type", "table", "point
 
 def screening_check(setup, cell, library, timing_type, table, point):
     """The screened sigma against a re-solve of every device at a point away from the screening points."""
-    pin, check, captured = constraint_arc(cell, timing_type, table)
-    data_slew, clock_slew = float(point["data_slew_ps"]), float(point["clock_slew_ps"])
-    load = float(setup.config["characterisation"]["constraint_load_ff"])
-    where = probes.Point(check, captured, data_slew, clock_slew, load)
-    bracket = predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_slew)
+    pin, where, bracket = unseen_point(setup, cell, library, timing_type, table, point)
+    data_slew, clock_slew = where.data_slew_ps, where.clock_slew_ps
     screened = probes.solve_point(setup, cell, where, bracket)
     full = probes.solve_point(setup, cell, where, bracket, cut=0.0)
     return [{"cell": cell.name, "pin": pin, "related_pin": cell.clock, "timing_type": timing_type, "table": table,
@@ -270,7 +268,7 @@ def run_constraints(setup, args):
     started, wall = child_cpu(), time.time()
     for entry in entries:
         cell = setup.cell(entry)
-        library = liberty.read_tables(library_path(args.lib, cell.name))
+        library = liberty.read_tables(check.library_file(cell.name, args.lib))
         for point in points:
             if args.kind == "value":
                 rows += constraint_values(setup, cell, library, point)
@@ -285,14 +283,6 @@ def run_constraints(setup, args):
     print(f"wrote {args.out}: {len(rows)} rows, {setup.runner.counts['simulated']} runs simulated and "
           f"{setup.runner.counts['cached']} from the cache, {child_cpu() - started:.0f} s ngspice CPU, "
           f"{time.time() - wall:.0f} s wall")
-
-
-def library_path(folders, cell):
-    for folder in folders:
-        path = Path(folder) / f"{cell}.lib"
-        if path.is_file():
-            return path
-    raise MonteCarloError(f"no library file for {cell} in {', '.join(folders)}")
 
 
 def register(subparsers):
