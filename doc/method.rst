@@ -32,6 +32,9 @@ Deck templates are plain ngspice decks in ``decks/`` with ``{name}`` fields that
    * - ``leakage.sp``
      - one input state, and for a flip-flop one stored value, from its operating point through a 1 ns transient
      - the output level at the end and the mean supply current over the last 200 ps
+   * - ``constraint.sp``
+     - a clocked write and one tested capture, with the D edge or the clock pulse at the tested offset
+     - ``delay`` from the tested clock edge to the output, the output level before the edge and at the end, and ``transition`` (reference runs) or ``excursion`` (hold runs)
 
 Every deck sets ``.temp 25`` from the kit header's nominal temperature. An edge deck powers up from all nodes at zero with ``uic`` while the supply ramps to 0.7 V in 10 ps, and its stimulus starts only after the outputs have settled. The operating point of DFFHQNx1 with a load on QN did not converge in ngspice (gmin and source stepping both failed), while the same flip-flop without the load converged, so no deck relies on it.
 
@@ -232,27 +235,47 @@ CI
    * - unit tests
      - small decks
      - not measured
-     - 4
-     - 5
+     - 6
+     - 7
    * - combinational sample, whole, into ``build/sample/``
      - 1,776
-     - 172
-     - 25
-     - 99
-   * - Monte Carlo at the middle point of the sample cells and DFFHQNx1 CLK to QN
+     - 168
+     - 24
+     - 87
+   * - DFFHQNx1's sample view into ``build/sample_views/``
+     - 696
+     - 302
+     - 44
+     - 155
+   * - sample view against the committed full table
+     - 0
+     - 0
+     - 0
+     - 1
+   * - delay Monte Carlo at the middle point of the sample cells and DFFHQNx1 CLK to QN
      - 2,585
-     - 504
-     - 66
-     - 311
-   * - sigma check of the fresh and the committed Monte Carlo results
+     - 583
+     - 69
+     - 297
+   * - constraint Monte Carlo, DFFHQNx1 setup of a 1 at the middle point, 100 samples
+     - 803
+     - 403
+     - 55
+     - 206
+   * - fresh constraint values at the middle and last points
+     - 76
+     - 59
+     - 14
+     - 30
+   * - sigma, constraint value and screening checks
      - 0
      - 0
-     - 2
-     - 2
-   * - ``signoff run signoff/vestat.toml`` with its two faults
-     - sign-off's own
+     - 3
+     - 3
+   * - ``signoff run signoff/vestat.toml`` with its three faults
+     - sign-off's own and 49 for the long-channel build
      - not measured
-     - 18
-     - 19
+     - 67
+     - 90
 
-These figures come from two runs of ``.ci/run`` on fresh clones at commit 137c1af on 2026-12-19, one on 8 cores and one held to 2 cores with ``taskset``. They took 142 s and 470 s in all with the installation. The ngspice CPU column is from the 8-core run, and the 2-core run spent 590 s of ngspice CPU in the Monte Carlo step.
+These figures come from two runs of ``.ci/run`` on fresh clones at commit e43aaae on 2026-12-20, one on 8 cores and one held to 2 cores with ``taskset``. They took 311 s and 905 s in all with the installation. The runs and ngspice CPU columns are from the 2-core run. Its 1,515 s of ngspice CPU, scaled by 1.67 s against 0.53 s for the nominal DFFHQNx1 edge deck and shared by 2 cores, come to 40 minutes on the slower host, under the 50 minutes that CI allows itself.
