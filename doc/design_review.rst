@@ -161,7 +161,7 @@ Findings of the reviews of the changed plan
      - Setting the state by ``.ic`` still needs a restoring write, and the kit netlist names no storage nets.
      - high
      - The reference delay is measured once a shift vector and reused.
-     - The constraint deck sets its state by a clocked write and checks the output level before the tested edge. One reference run a shift vector serves every data slew and both setup and hold of one captured value. The one-capture run after ``.ic`` was not built, because the clocked write already makes a run one write and one capture.
+     - The constraint deck sets its state by a clocked write and checks the output level before the tested edge. One reference run a shift vector serves every data slew and both setup and hold of one captured value. The one-capture run after ``.ic`` was not built, because the clocked write already makes a run one write and one capture. The budget of 4 CPU-hours on the slower host is missed by about four times and stands in ``plan:constraints:cost_budget``.
    * - 21
      - A re-solve secant from the estimate needs four runs, and its first point repeats the screening run.
      - high
@@ -176,5 +176,5 @@ Findings of the reviews of the changed plan
      - The only probe point was a screening point, so a check there compares the rule with itself, and the cuts were set at 40 ps.
      - medium
      - Check points at (160, 320), (320, 80) and (10, 160) ps, a relative cut of 2% of the sum of squares, and a fallback bracket scaled with the estimate.
-     - ``vestat mc --kind screening`` compares the screened sigma with a re-solve of every device at the three check points, ``reports/screening.md``.
+     - The run of ``make screening-report`` whose results stand in ``reports/screening.csv`` solved setup of a 1 and hold of a 1 at the three check points with the screened rule and with every device re-solved. The screened sigma came within 0.020 ps of the full re-solve at all six, with 4 to 11 devices re-solved of 24 (``reports/screening.md``, checked again in CI).
 
