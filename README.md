@@ -2,7 +2,7 @@
 
 vestat characterises ASAP7 standard cells for statistical timing. It runs the kit's own transistor netlists in ngspice 45 with the kit's BSIM-CMG models, fits a mean table and a sensitivity sigma table for every delay and transition arc, solves setup, hold and pulse width by a search on the offset with a sigma from re-solving the strong devices, and writes Liberty files whose timing groups carry the Liberty Variation Format tables `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint`. OpenSTA reads them in its `normal` statistical mode and Yosys reads them for mapping. The sigma tables are then checked against a Monte Carlo run at table points that the fit never saw.
 
-The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its run times and the runs that made them are in `doc/method.rst`. `reports/mc_unseen.md`, written by `make mc-report`, compares every sigma table with the Monte Carlo at its two unseen points and names the run that made it.
+The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its run times and the runs that made them are in `doc/method.rst`. `reports/mc_unseen.md`, written by `make mc-report`, compares every delay and transition sigma table with the Monte Carlo at its two unseen points and DFFHQNx1's setup and hold sigma at the middle point, and names the run that made it. `reports/screening.md`, written by `make screening-report`, compares the screened constraint sigma with a re-solve of every device at three check points.
 
 ## Use
 
