@@ -168,7 +168,7 @@ def neighbour_bracket(solved, previous_slew, slew):
     return solved - half, solved + half
 
 
-def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, with_sigma):
+def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load):
     row = []
     for j, clock_slew in enumerate(clock_slews):
         if j == 0:
@@ -176,7 +176,7 @@ def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, w
         else:
             bracket = neighbour_bracket(row[-1]["offset"], clock_slews[j - 1], clock_slew)
         point = probes.Point(check, captured, data_slew, clock_slew, load)
-        row.append(probes.solve_point(setup, cell, point, bracket, with_sigma))
+        row.append(probes.solve_point(setup, cell, point, bracket))
     return row
 
 
@@ -198,7 +198,7 @@ def pulse_row(setup, cell, check, clock_slews, load):
     return solved
 
 
-def characterise_constraints(setup, cell, data_slews, clock_slews, with_sigma=True):
+def characterise_constraints(setup, cell, data_slews, clock_slews):
     load = float(setup.config["characterisation"]["constraint_load_ff"])
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=4 * setup.runner.workers) as pool:
@@ -206,7 +206,7 @@ def characterise_constraints(setup, cell, data_slews, clock_slews, with_sigma=Tr
             for table, captured in captured_by_table.items():
                 for i, data_slew in enumerate(data_slews):
                     jobs[(pin, timing_type, table, i)] = pool.submit(
-                        constraint_row, setup, cell, check, captured, data_slew, clock_slews, load, with_sigma)
+                        constraint_row, setup, cell, check, captured, data_slew, clock_slews, load)
         for table, check in cell.kind.pulse_checks.items():
             jobs[(cell.clock, "min_pulse_width", table, 0)] = pool.submit(
                 pulse_row, setup, cell, check, clock_slews, load)
@@ -218,7 +218,7 @@ def characterise_constraints(setup, cell, data_slews, clock_slews, with_sigma=Tr
         group = groups.setdefault((pin, timing_type), {"tables": {}})
         values = group["tables"].setdefault(table, {})
         values[i] = [point["offset"] for point in row]
-        if timing_type != "min_pulse_width" and with_sigma:
+        if timing_type != "min_pulse_width":
             group["tables"].setdefault(f"ocv_sigma_{table}", {})[i] = [point["sigma"] for point in row]
         for j, point in enumerate(row):
             rows.append({"pin": pin, "timing_type": timing_type, "table": table,
@@ -242,14 +242,14 @@ def characterise_constraints(setup, cell, data_slews, clock_slews, with_sigma=Tr
     return timing, rows
 
 
-def characterise(setup, entry, slews=None, loads=None, constraint_slews=None, with_constraints=True):
+def characterise(setup, entry, slews=None, loads=None, constraint_slews=None):
     started = child_cpu()
     wall = time.time()
     cell = setup.cell(entry)
     slews = slews or setup.grid[0]
     loads = loads or setup.grid[1]
     constraint_timing, constraint_rows = {}, []
-    if with_constraints and getattr(cell.kind, "constraint_arcs", None):
+    if getattr(cell.kind, "constraint_arcs", None):
         data_slews, clock_slews = constraint_slews or setup.constraint_grid
         begun = child_cpu()
         constraint_timing, constraint_rows = characterise_constraints(setup, cell, data_slews, clock_slews)

@@ -46,6 +46,14 @@ def read_results(path):
     return read_rows(path, RESULT_FIELDS, ("slew_ps", "load_ff", "cv_sigma_ps"), "Monte Carlo result", "result")
 
 
+def settle(rows, key, figures, missed, met, describe):
+    misses = [row for row in rows if not row["passed"]]
+    if misses:
+        worst = stats.worst(misses, key)
+        raise CheckError(f"{len(misses)} of {len(rows)} {figures} {missed}; the worst is {describe(worst)}")
+    print(f"all {len(rows)} {figures} {met}")
+
+
 def library_file(cell, folders):
     for folder in folders:
         path = Path(folder) / f"{cell}.lib"
@@ -187,13 +195,9 @@ def run_sigma(args):
     if args.report:
         command = f"vestat check sigma --results {' '.join(args.results)} --lib {' '.join(args.lib)}"
         write_report(args.report, rows, config, command)
-    misses = [row for row in rows if not row["passed"]]
-    if misses:
-        worst = stats.worst(misses, "error_ps")
-        raise CheckError(f"{len(misses)} of {len(rows)} sigma figures miss their bound; the worst is "
-                         f"{worst['cell']} {worst['related_pin']} to {worst['pin']} {arc_table(worst)} at "
+    settle(rows, "error_ps", "sigma figures", "miss their bound", "within their bound",
+           lambda worst: f"{worst['cell']} {worst['related_pin']} to {worst['pin']} {arc_table(worst)} at "
                          f"{worst['point']}, {worst['error_ps']:+.3f} ps against a limit of {worst['limit_ps']:.3f} ps")
-    print(f"all {len(rows)} sigma figures within their bound")
 
 
 VALUE_FIELDS = ["cell", "pin", "related_pin", "timing_type", "table", "point", "slew_ps", "load_ff", "fresh_ps"]
@@ -234,13 +238,9 @@ def run_constraints(args):
               f"{row['library_ps']:8.3f} {row['fresh_ps']:8.3f} {row['error_ps']:+7.3f} {row['limit_ps']:6.3f}{verdict}")
     if args.out:
         write_checked(args.out, rows)
-    misses = [row for row in rows if not row["passed"]]
-    if misses:
-        worst = stats.worst(misses, "error_ps")
-        raise CheckError(f"{len(misses)} of {len(rows)} constraint values miss their bound; the worst is "
-                         f"{worst['cell']} {worst['timing_type']} {worst['table']} at {worst['point']}, "
+    settle(rows, "error_ps", "constraint values", "miss their bound", "within their bound",
+           lambda worst: f"{worst['cell']} {worst['timing_type']} {worst['table']} at {worst['point']}, "
                          f"{worst['error_ps']:+.3f} ps against a limit of {worst['limit_ps']:.3f} ps")
-    print(f"all {len(rows)} constraint values within their bound")
 
 
 def grid_value(table, x, y, where):
@@ -289,12 +289,9 @@ def run_sample(args):
         verdict = "" if row["passed"] else "  MISS"
         print(f"{row['where']:58} {row['view']:9.4f} {row['committed']:9.4f} {row['error']:+8.4f} "
               f"{row['limit']:7.4f}{verdict}")
-    misses = [row for row in rows if not row["passed"]]
-    if misses:
-        worst = stats.worst(misses, "error")
-        raise CheckError(f"{len(misses)} of {len(rows)} sample view entries differ from the committed full table; "
-                         f"the worst is {worst['where']}, {worst['error']:+.4f} against {worst['limit']:.4f}")
-    print(f"all {len(rows)} sample view entries agree with the committed full tables")
+    settle(rows, "error", "sample view entries", "differ from the committed full table",
+           "agree with the committed full tables",
+           lambda worst: f"{worst['where']}, {worst['error']:+.4f} against {worst['limit']:.4f}")
 
 
 SCREENING_FIELDS = ["cell", "timing_type", "table", "point", "slew_ps", "load_ff", "screened_sigma_ps",
@@ -335,13 +332,9 @@ def run_screening(args):
     if args.report:
         Path(args.report).parent.mkdir(parents=True, exist_ok=True)
         Path(args.report).write_text("\n".join(lines) + "\n")
-    misses = [row for row in rows if not row["passed"]]
-    if misses:
-        worst = stats.worst(misses, "error_ps")
-        raise CheckError(f"{len(misses)} of {len(rows)} screened sigmas miss the full re-solve; the worst is "
-                         f"{worst['timing_type']} {worst['table']} at {worst['point']}, {worst['error_ps']:+.3f} ps "
+    settle(rows, "error_ps", "screened sigmas", "miss the full re-solve", "within their bound",
+           lambda worst: f"{worst['timing_type']} {worst['table']} at {worst['point']}, {worst['error_ps']:+.3f} ps "
                          f"against a limit of {worst['limit_ps']:.3f} ps")
-    print(f"all {len(rows)} screened sigmas within their bound")
 
 
 def register(subparsers):

@@ -107,12 +107,17 @@ def outcome(point, offset, measures, reference, vdd):
     return constraint.Probe(offset, margin >= 0, margin, False)
 
 
+def outcomes(setup, cell, point, runs):
+    """Simulate (shifts, reference, offset) runs together and judge each."""
+    deck_list = [constraint_deck(setup, cell, point, shifts, offset, reference) for shifts, reference, offset in runs]
+    results = setup.runner.run(deck_list)
+    return [outcome(point, offset, measures, reference, setup.levels.vdd)
+            for (_, reference, offset), measures in zip(runs, results)]
+
+
 def evaluator(setup, cell, point, shifts, reference):
     def evaluate(offsets):
-        deck_list = [constraint_deck(setup, cell, point, shifts, offset, reference) for offset in offsets]
-        results = setup.runner.run(deck_list)
-        return [outcome(point, offset, measures, reference, setup.levels.vdd)
-                for offset, measures in zip(offsets, results)]
+        return outcomes(setup, cell, point, [(shifts, reference, offset) for offset in offsets])
     return evaluate
 
 
@@ -121,16 +126,19 @@ def solve_point(setup, cell, point, bracket, with_sigma=True, cut=SCREEN_CUT):
     re-solves every device."""
     sigmas = device_sigmas(cell, setup.sigma_one_fin)
     nominal_reference = references(setup, cell, point, [{}])[0]
+    evaluate = evaluator(setup, cell, point, {}, nominal_reference)
     low, high = bracket
-    offset, probes = constraint.solve(evaluator(setup, cell, point, {}, nominal_reference), low, high)
+    offset, probes = constraint.solve(evaluate, low, high)
     result = {"offset": offset, "runs": len(probes) + 1, "reference": nominal_reference}
     if not with_sigma:
         return result
 
     # slope of the margin
-    evaluate = evaluator(setup, cell, point, {}, nominal_reference)
     below, above = evaluate([offset - SLOPE_SPAN_PS, offset + SLOPE_SPAN_PS])
-    if below.margin is not None and not below.wrong_state:
+    if above.margin is None:
+        raise ProbeError(f"{cell.name} {point.label}: the run {SLOPE_SPAN_PS:g} ps above the solved "
+                         f"{offset:.4g} ps gives no margin")
+    if below.margin is not None:
         slope = (above.margin - below.margin) / (2 * SLOPE_SPAN_PS)
     else:
         at = evaluate([offset])[0]
@@ -143,11 +151,8 @@ def solve_point(setup, cell, point, bracket, with_sigma=True, cut=SCREEN_CUT):
     # screening pairs
     shift_list = [{device: sign * sigma} for device, sigma in sigmas.items() for sign in (-1, 1)]
     shifted = references(setup, cell, point, shift_list)
-    deck_list = [constraint_deck(setup, cell, point, shifts, offset, reference)
-                 for shifts, reference in zip(shift_list, shifted)]
-    measured = setup.runner.run(deck_list)
-    screening = [outcome(point, offset, measures, reference, setup.levels.vdd)
-                 for measures, reference in zip(measured, shifted)]
+    screening = outcomes(setup, cell, point, [(shifts, reference, offset)
+                                              for shifts, reference in zip(shift_list, shifted)])
     result["runs"] += 2 * len(shift_list)
     pairs = {device: (screening[2 * i], screening[2 * i + 1]) for i, device in enumerate(sigmas)}
     estimates, strong = constraint.screen(slope, pairs, cut)

@@ -177,16 +177,8 @@ def bilinear(index_1, index_2, values, x, y):
 def within_bound(library_sigma, reference, bound_pct, bound_ps):
     library_sigma = _positive("library sigma", library_sigma)
     reference = _positive("reference sigma", reference)
-    bound_pct = _non_negative("bound_pct", bound_pct)
-    bound_ps = _non_negative("bound_ps", bound_ps)
-    error_ps = library_sigma - reference
-    limit_ps = max(bound_pct / 100 * reference, bound_ps)
-    return {
-        "error_ps": error_ps,
-        "error_pct": 100 * error_ps / reference,
-        "limit_ps": limit_ps,
-        "passed": abs(error_ps) <= limit_ps,
-    }
+    bound = value_within_bound(library_sigma, reference, bound_pct, bound_ps)
+    return {**bound, "error_pct": 100 * bound["error_ps"] / reference}
 
 
 def value_within_bound(library_value, reference, bound_pct, bound_ps):
