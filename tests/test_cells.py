@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from vestat import cells, netlist
-from vestat.cells import Arc, CellError, Combinational, FlipFlopRising, Levels, read_cell_list
+from vestat.cells import Arc, CellError, Combinational, FlipFlop, Levels, read_cell_list
 from vestat.errors import VestatError
 
 KIT_NETLIST = Path(os.path.expandvars("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"))
@@ -147,7 +147,7 @@ def test_flip_flop_leakage_holds_the_state(flat, clock, data, output):
 
 def test_flip_flop_needs_ports():
     with pytest.raises(CellError, match="LATCH: flip_flop_rising needs port QN"):
-        FlipFlopRising().build("LATCH", ["VSS", "VDD", "CLK", "D", "Q"], [], STORAGE)
+        FlipFlop("flip_flop_rising", False).build("LATCH", ["VSS", "VDD", "CLK", "D", "Q"], [], STORAGE)
 
 
 def parse_pwl(source):
@@ -430,7 +430,7 @@ def test_constraint_pwl_times_increase(flip_flop, check, offset):
         assert all(a[0] < b[0] for a, b in zip(points, points[1:])), points
 
 
-@pytest.mark.parametrize("check", cells.CONSTRAINT_CHECKS)
+@pytest.mark.parametrize("check", cells.FlipFlop.checks)
 @pytest.mark.parametrize("captured, level", [(1, "high"), (0, "low")])
 def test_constraint_level_before_capture(flip_flop, check, captured, level):
     stimulus, _, _ = constraint_waves(flip_flop, check, captured, SLEWS[0], 20.0)

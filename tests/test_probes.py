@@ -1,11 +1,12 @@
 import pytest
 
 from vestat import constraint, probes
-from vestat.cells import Reference
+from vestat.cells import CLASSES, Reference
 from vestat.constraint import Probe
 from vestat.probes import Point, ProbeError, outcome
 
 VDD = 0.7
+FLOP = CLASSES["flip_flop_rising"]
 REFERENCE = Reference(40.0, 30.0)
 OFFSET = 12.5
 
@@ -27,7 +28,7 @@ def measured(captured, delay_ps, excursion=None, level_end=None):
 
 
 def probe(check, captured, delay_ps, excursion=None, level_end=None):
-    found = outcome(point(check, captured), OFFSET, measured(captured, delay_ps, excursion, level_end),
+    found = outcome(FLOP, point(check, captured), OFFSET, measured(captured, delay_ps, excursion, level_end),
                     REFERENCE, VDD)
     constraint.require_consistent(found)
     return found
@@ -92,7 +93,7 @@ def test_garbled_measures():
     measures = measured(1, 41.0)
     del measures["level_end"]
     with pytest.raises((KeyError, ProbeError), match="level_end"):
-        outcome(point("setup", 1), OFFSET, measures, REFERENCE, VDD)
+        outcome(FLOP, point("setup", 1), OFFSET, measures, REFERENCE, VDD)
 
 
 def test_shift_labels_stay_short():

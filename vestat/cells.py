@@ -37,7 +37,8 @@ class Stimulus:
     optional: list = None
 
 
-CONSTRAINT_CHECKS = ("reference", "setup", "hold", "high_pulse", "low_pulse")
+CONSTRAINT_CHECKS = ("reference", "setup", "hold", "high_pulse", "low_pulse", "pulse_reference")
+REFERENCE_CHECKS = ("reference", "pulse_reference")
 
 
 @dataclass
@@ -60,6 +61,7 @@ class Cell:
     clock: str = None
     storage: list = None
     netlist: Path = None
+    latch: dict = None
 
     @property
     def signal_ports(self):
@@ -242,25 +244,43 @@ class Combinational:
         return self.edge(cell, arc, levels, slew_ps, load_ff)
 
 
-class FlipFlopRising:
-    """Rising-edge D flip-flop with an inverted output, pins CLK, D and QN."""
+class Clocked:
+    """Shared by the flip-flops and latches. Their stimuli are written for an effective clock
+    that captures (or opens) on its rise, and a cell clocked on the falling edge gets that
+    waveform inverted on CLK."""
 
-    name = "flip_flop_rising"
     clock = "CLK"
     data = "D"
-    output = "QN"
+    inverted_clock = False
+    inverted_output = False
 
-    def build(self, name, ports, devices, spec):
-        storage = spec.split("=", 1)[1].split(",") if spec.startswith("storage=") else []
-        if len(storage) != 4:
-            raise CellError(f"{name}: flip_flop_rising needs storage=MASTER,MASTER_BAR,SLAVE,SLAVE_BAR in the cell "
-                            "list, the nodes that hold D, its inverse, the stored value and its inverse")
-        for pin in ("CLK", "D", "QN"):
+    def clock_edge(self, edge):
+        if not self.inverted_clock:
+            return edge
+        return "fall" if edge == "rise" else "rise"
+
+    def clock_source(self, points, vdd):
+        if self.inverted_clock:
+            points = [(time_ps, vdd - volts) for time_ps, volts in points]
+        return f"vclk clk 0 {pwl(points)}"
+
+    def output_edge(self, captured):
+        """The output's edge when the cell stores `captured` over its inverse."""
+        return "fall" if bool(captured) == self.inverted_output else "rise"
+
+    def stored(self, level, captured, vdd):
+        return level > 0.9 * vdd if self.output_edge(captured) == "rise" else level < 0.1 * vdd
+
+    def _check_ports(self, name, ports):
+        for pin in (self.clock, self.data, self.output):
             if pin not in ports:
-                raise CellError(f"{name}: flip_flop_rising needs port {pin}")
-        arcs = [Arc("CLK", "QN", "rising_edge", "non_unate")]
-        ff = {"variables": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"}
-        return Cell(name, self, ports, ["CLK", "D"], ["QN"], {"QN": "IQN"}, arcs, devices, ff, "CLK", storage)
+                raise CellError(f"{name}: {self.name} needs port {pin}")
+
+    def _storage(self, name, spec, count, form):
+        storage = spec.split("=", 1)[1].split(",") if spec.startswith("storage=") else []
+        if len(storage) != count:
+            raise CellError(f"{name}: {self.name} needs storage={form} in the cell list")
+        return storage
 
     def _timeline(self, levels, slew_ps, load_ff):
         ramp = levels.ramp(slew_ps)
@@ -273,31 +293,29 @@ class FlipFlopRising:
         second = first + window + ramp + 50.0 + write_ramp + setup
         return ramp, write_ramp, write_window, window, write, first, second
 
-    def edge(self, cell, arc, levels, slew_ps, load_ff):
+    def clocked_edge(self, cell, levels, slew_ps, load_ff):
+        """A write of 0, then the tested clock edges storing a 1 and then a 0."""
         vdd = levels.vdd
         ramp, write_ramp, write_window, window, write, first, second = self._timeline(levels, slew_ps, load_ff)
         stop = second + window
-        clock = pwl([
+        clock = [
             (0, 0), (write, 0), (write + write_ramp, vdd),
             (write + write_window, vdd), (write + write_window + write_ramp, 0),
             (first, 0), (first + ramp, vdd), (first + window, vdd), (first + window + ramp, 0),
-            (second, 0), (second + ramp, vdd), (stop, vdd)])
+            (second, 0), (second + ramp, vdd), (stop, vdd)]
         data_rise = write + write_window + write_ramp + 50.0
         data_fall = first + window + ramp + 50.0
         data = pwl([(0, 0), (data_rise, 0), (data_rise + write_ramp, vdd),
                     (data_fall, vdd), (data_fall + write_ramp, 0), (stop, 0)])
-        sources = [f"vclk clk 0 {clock}", f"vd d 0 {data}"]
-        measures = _edge_measures(levels, "clk", "rise", "qn", "fall", first, window)
-        measures += _edge_measures(levels, "clk", "rise", "qn", "rise", second, window)
+        sources = [self.clock_source(clock, vdd), f"vd d 0 {data}"]
+        output = self.output.lower()
+        trigger = self.clock_edge("rise")
+        one, zero = self.output_edge(1), self.output_edge(0)
+        measures = _edge_measures(levels, "clk", trigger, output, one, first, window)
+        measures += _edge_measures(levels, "clk", trigger, output, zero, second, window)
+        before = {"rise": "low", "fall": "high"}
         return Stimulus(sources, measures, list(EDGE_MEASURES),
-                        {"level_fall": "high", "level_rise": "low"}, stop, window)
-
-    # timing type, check and the value captured for the rise and the fall table
-    constraint_arcs = [
-        ("D", "setup_rising", "setup", {"rise_constraint": 1, "fall_constraint": 0}),
-        ("D", "hold_rising", "hold", {"rise_constraint": 0, "fall_constraint": 1}),
-    ]
-    pulse_checks = {"rise_constraint": "high_pulse", "fall_constraint": "low_pulse"}
+                        {f"level_{one}": before[one], f"level_{zero}": before[zero]}, stop, window)
 
     def capacitance(self, cell, pin, levels, slew_ps, load_ff):
         vdd = levels.vdd
@@ -306,37 +324,92 @@ class FlipFlopRising:
         start = first_event_ps(levels, load_ff)
         second = start + window
         stop = second + window
-        toggle = pwl([(0, 0), (start, 0), (start + ramp, vdd), (second, vdd), (second + ramp, 0), (stop, 0)])
-        other = "D" if pin == "CLK" else "CLK"
-        sources = [f"v{pin.lower()} {pin.lower()} 0 {toggle}", f"v{other.lower()} {other.lower()} 0 0"]
+        toggle = [(0, 0), (start, 0), (start + ramp, vdd), (second, vdd), (second + ramp, 0), (stop, 0)]
+        if pin == self.clock:
+            sources = [f"vclk clk 0 {pwl(toggle)}", "vd d 0 0"]
+        else:
+            sources = [f"vd d 0 {pwl(toggle)}", f"vclk clk 0 {vdd * self.inverted_clock:.6g}"]
         return Stimulus(sources, _input_measures(pin, start, second, window),
                         ["input_rise", "input_fall"], {}, stop, window)
 
-    def constraint(self, cell, levels, check, captured, data_slew_ps, clock_slew_ps, load_ff, offset_ps,
-                   reference=None):
-        """One capture of `captured` on the tested rising clock edge after a clocked write of its inverse.
+    def _leakage_sources(self, state, vdd):
+        return [f"vclk clk 0 {vdd * state[self.clock]:.6g}", f"vd d 0 {vdd * state[self.data]:.6g}"]
 
-        setup moves the D edge to `offset_ps` before the clock edge, hold moves the D edge back to
-        the old value `offset_ps` after it, and the pulse checks set the width of the clock's high
-        or low pulse before the capture; all offsets run between 50% points."""
+    def _initial(self, levels_at, vdd):
+        return ".ic " + " ".join(f"v(xdut.{node.lower()})={vdd * level:.6g}" for node, level in levels_at.items())
+
+    def when(self, cell, state):
+        return " & ".join(pin if state[pin] else f"!{pin}" for pin in (self.clock, self.data, self.output))
+
+    def _checked(self, cell, check, captured, offset_ps, reference, ample):
         if check not in CONSTRAINT_CHECKS:
             raise CellError(f"{cell.name}: unknown constraint check {check!r}")
         if captured not in (0, 1):
             raise CellError(f"{cell.name}: the captured value is {captured!r}, not 0 or 1")
-        if (check == "reference") != (reference is None):
-            raise CellError(f"{cell.name}: a {check} run needs {'no' if check == 'reference' else 'a'} reference")
+        if (check in REFERENCE_CHECKS) != (reference is None):
+            raise CellError(f"{cell.name}: a {check} run needs {'no' if check in REFERENCE_CHECKS else 'a'} "
+                            "reference")
+        if check not in REFERENCE_CHECKS and not -ample <= offset_ps <= ample:
+            raise CellError(f"{cell.name}: {check} offset {offset_ps:.4g} ps lies outside the deck's "
+                            f"+/-{ample:.4g} ps")
+        if check in ("high_pulse", "low_pulse") and offset_ps <= 0:
+            raise CellError(f"{cell.name}: a pulse of {offset_ps:.4g} ps is not a pulse")
+        if check not in self.checks:
+            raise CellError(f"{cell.name}: {self.name} has no {check} check")
 
+
+class FlipFlop(Clocked):
+    """D flip-flop with an inverted output, pins CLK, D and QN."""
+
+    output = "QN"
+    inverted_output = True
+    checks = ("reference", "setup", "hold", "high_pulse", "low_pulse")
+
+    def __init__(self, name, falling):
+        self.name = name
+        self.inverted_clock = falling
+        edge = "falling" if falling else "rising"
+        self.edge_type = f"{edge}_edge"
+        self.clocked_on = "!CLK" if falling else "CLK"
+        # timing type, check and the value captured for the rise and the fall table
+        self.constraint_arcs = [
+            ("D", f"setup_{edge}", "setup", {"rise_constraint": 1, "fall_constraint": 0}),
+            ("D", f"hold_{edge}", "hold", {"rise_constraint": 0, "fall_constraint": 1}),
+        ]
+        # the checks name the effective clock's pulses, the tables CLK's own
+        if falling:
+            self.pulse_checks = {"rise_constraint": "low_pulse", "fall_constraint": "high_pulse"}
+        else:
+            self.pulse_checks = {"rise_constraint": "high_pulse", "fall_constraint": "low_pulse"}
+
+    def build(self, name, ports, devices, spec):
+        storage = self._storage(name, spec, 4, "MASTER,MASTER_BAR,SLAVE,SLAVE_BAR, the nodes that hold D, "
+                                "its inverse, the stored value and its inverse")
+        self._check_ports(name, ports)
+        arcs = [Arc("CLK", "QN", self.edge_type, "non_unate")]
+        ff = {"variables": ("IQ", "IQN"), "clocked_on": self.clocked_on, "next_state": "D"}
+        return Cell(name, self, ports, ["CLK", "D"], ["QN"], {"QN": "IQN"}, arcs, devices, ff, "CLK", storage)
+
+    def edge(self, cell, arc, levels, slew_ps, load_ff):
+        return self.clocked_edge(cell, levels, slew_ps, load_ff)
+
+    def reference_check(self, check):
+        return "reference"
+
+    def constraint(self, cell, levels, check, captured, data_slew_ps, clock_slew_ps, load_ff, offset_ps,
+                   reference=None):
+        """One capture of `captured` on the tested clock edge after a clocked write of its inverse.
+
+        setup moves the D edge to `offset_ps` before the clock edge, hold moves the D edge back to
+        the old value `offset_ps` after it, and the pulse checks set the width of the effective
+        clock's high or low pulse before the capture; all offsets run between 50% points."""
         vdd = levels.vdd
         old = 1 - captured
         write_ramp = levels.ramp(levels.stimulus_slew_ps)
         data_ramp = levels.ramp(data_slew_ps)
         clock_ramp = levels.ramp(clock_slew_ps)
         ample = 150.0 + data_ramp + clock_ramp
-        if check != "reference" and not -ample <= offset_ps <= ample:
-            raise CellError(f"{cell.name}: {check} offset {offset_ps:.4g} ps lies outside the deck's "
-                            f"+/-{ample:.4g} ps")
-        if check in ("high_pulse", "low_pulse") and offset_ps <= 0:
-            raise CellError(f"{cell.name}: a pulse of {offset_ps:.4g} ps is not a pulse")
+        self._checked(cell, check, captured, offset_ps, reference, ample)
 
         # write, then the tested edge
         write = POWER_UP_PS + 50.0
@@ -382,31 +455,22 @@ class FlipFlopRising:
             arrive = capture - ample
             data = [(0, vdd * old)] + _ramp(arrive - write_ramp / 2, write_ramp, vdd * old, vdd * captured)
         data.append((stop, data[-1][1]))
-        sources = [f"vclk clk 0 {pwl(clock)}", f"vd d 0 {pwl(data)}"]
+        sources = [self.clock_source(clock, vdd), f"vd d 0 {pwl(data)}"]
 
         # measures
-        output = "fall" if captured else "rise"
-        threshold = levels.delay
+        output = self.output_edge(captured)
         before = (capture - offset_ps if check == "low_pulse" else capture) - clock_ramp / 2 - 1.0
-        measures = [
-            f".meas tran level_before find v(qn) at={before:.4f}p",
-            f".meas tran delay trig v(clk) val={threshold:.6g} td={before:.4f}p rise=1 "
-            f"targ v(qn) val={threshold:.6g} td={before:.4f}p {output}=1",
-            f".meas tran level_end find v(qn) at={stop - 1.0:.4f}p",
-        ]
+        measures = _capture_measures(levels, "clk", self.clock_edge("rise"), "qn", output, before, stop)
         expected = ["level_before", "delay", "level_end"]
         if check == "reference":
-            first, second = (levels.slew_low, levels.slew_high) if output == "rise" else (levels.slew_high, levels.slew_low)
-            measures.append(f".meas tran transition trig v(qn) val={first:.6g} td={before:.4f}p {output}=1 "
-                            f"targ v(qn) val={second:.6g} td={before:.4f}p {output}=1")
+            measures.append(_transition_measure(levels, "qn", output, before))
             expected.append("transition")
         elif check == "hold":
             settled = capture + 1.1 * reference.delay_ps + 2 * reference.transition_ps
-            extreme = "max" if output == "fall" else "min"
-            measures.append(f".meas tran excursion {extreme} v(qn) from={settled:.4f}p to={stop:.4f}p")
+            measures.append(_excursion_measure("qn", output, settled, stop))
             expected.append("excursion")
         optional = [] if check == "reference" else ["delay"]
-        levels_before = {"level_before": "low" if old else "high"}
+        levels_before = {"level_before": "high" if output == "fall" else "low"}
         return Stimulus(sources, measures, expected, levels_before, stop, optional=optional)
 
     def leakage_states(self, cell):
@@ -415,18 +479,169 @@ class FlipFlopRising:
     def leakage(self, cell, state, levels):
         vdd = levels.vdd
         stored = 1 - state["QN"]
-        held = state["D"] if not state["CLK"] else stored
+        open_master = state["CLK"] == self.inverted_clock
+        held = state["D"] if open_master else stored
         master, master_bar, slave, slave_bar = cell.storage
         levels_at = {master: held, master_bar: 1 - held, slave: stored, slave_bar: 1 - stored}
-        initial = ".ic " + " ".join(f"v(xdut.{node.lower()})={vdd * level:.6g}" for node, level in levels_at.items())
-        sources = [f"vclk clk 0 {vdd * state['CLK']:.6g}", f"vd d 0 {vdd * state['D']:.6g}"]
-        return _leakage_stimulus(sources, "QN", "high" if state["QN"] else "low", [initial])
-
-    def when(self, cell, state):
-        return " & ".join(pin if state[pin] else f"!{pin}" for pin in ("CLK", "D", "QN"))
+        return _leakage_stimulus(self._leakage_sources(state, vdd), "QN", "high" if state["QN"] else "low",
+                                 [self._initial(levels_at, vdd)])
 
 
-CLASSES = {kind.name: kind for kind in (Combinational(), FlipFlopRising())}
+class Latch(Clocked):
+    """D latch with a true output, pins CLK, D and Q, transparent while the effective clock is high."""
+
+    output = "Q"
+    checks = ("reference", "pulse_reference", "setup", "hold", "high_pulse")
+
+    def __init__(self, name, low_enable):
+        self.name = name
+        self.inverted_clock = low_enable
+        self.open_level = 0 if low_enable else 1
+        self.enable = "!CLK" if low_enable else "CLK"
+        self.edge_type = "falling_edge" if low_enable else "rising_edge"
+        # setup and hold run against the closing edge
+        closing = "rising" if low_enable else "falling"
+        self.constraint_arcs = [
+            ("D", f"setup_{closing}", "setup", {"rise_constraint": 1, "fall_constraint": 0}),
+            ("D", f"hold_{closing}", "hold", {"rise_constraint": 0, "fall_constraint": 1}),
+        ]
+        self.pulse_checks = {("fall_constraint" if low_enable else "rise_constraint"): "high_pulse"}
+
+    def build(self, name, ports, devices, spec):
+        storage = self._storage(name, spec, 2, "STORED,STORED_BAR, the nodes that hold the stored value and "
+                                "its inverse")
+        self._check_ports(name, ports)
+        arcs = [Arc("CLK", "Q", self.edge_type, "non_unate"),
+                Arc("D", "Q", "combinational", "positive_unate", {"CLK": self.open_level})]
+        latch = {"variables": ("IQ", "IQN"), "enable": self.enable, "data_in": "D"}
+        return Cell(name, self, ports, ["CLK", "D"], ["Q"], {"Q": "IQ"}, arcs, devices, None, "CLK", storage,
+                    latch=latch)
+
+    def edge(self, cell, arc, levels, slew_ps, load_ff):
+        if arc.timing_type == "combinational":
+            return Combinational().edge(cell, arc, levels, slew_ps, load_ff)
+        return self.clocked_edge(cell, levels, slew_ps, load_ff)
+
+    def reference_check(self, check):
+        return "pulse_reference" if check == "high_pulse" else "reference"
+
+    def constraint(self, cell, levels, check, captured, data_slew_ps, clock_slew_ps, load_ff, offset_ps,
+                   reference=None):
+        """One closing edge after the open latch took the inverse of `captured`, or one enabling
+        pulse of a closed latch.
+
+        setup moves the D edge to `offset_ps` before the closing edge and measures the data-to-output
+        delay; hold brings D back to the old value `offset_ps` after it; high_pulse opens the latch
+        for `offset_ps` with D set long before and measures the clock-to-output delay. The
+        reference runs are a setup with ample time and a pulse that stays open."""
+        vdd = levels.vdd
+        old = 1 - captured
+        write_ramp = levels.ramp(levels.stimulus_slew_ps)
+        data_ramp = levels.ramp(data_slew_ps)
+        clock_ramp = levels.ramp(clock_slew_ps)
+        ample = 150.0 + data_ramp + clock_ramp
+        self._checked(cell, check, captured, offset_ps, reference, ample)
+        if check == "reference":
+            check, offset_ps = "setup", ample
+
+        # open the latch on the old value, then the tested edge
+        write = POWER_UP_PS + 50.0
+        written = write + write_ramp + settle_ps(write_ramp, load_ff)
+        capture = written + 50.0 + ample + data_ramp + clock_ramp / 2
+        tail = settle_ps(clock_ramp, load_ff)
+        if check == "hold":
+            tail += max(offset_ps, 0.0) + data_ramp
+            if offset_ps - data_ramp / 2 < -ample + data_ramp / 2 + 10.0:
+                raise CellError(f"{cell.name}: a hold offset of {offset_ps:.4g} ps leaves D no pulse to capture")
+        elif check == "setup":
+            tail += max(-offset_ps, 0.0) + data_ramp
+        elif check == "high_pulse":
+            tail += offset_ps + clock_ramp
+        if reference is not None:
+            tail = max(tail, 1.1 * reference.delay_ps + 2 * reference.transition_ps + 50.0)
+        stop = capture + tail
+
+        # clock
+        clock = [(0, 0)] + _ramp(write, write_ramp, 0, vdd)
+        if check in ("high_pulse", "pulse_reference"):
+            clock += _ramp(written, write_ramp, vdd, 0)
+            if check == "high_pulse":
+                clock += _pulse(capture, offset_ps, clock_ramp, 0, vdd) + [(stop, 0)]
+            else:
+                clock += _ramp(capture - clock_ramp / 2, clock_ramp, 0, vdd) + [(stop, vdd)]
+        else:
+            clock += _ramp(capture - clock_ramp / 2, clock_ramp, vdd, 0) + [(stop, 0)]
+
+        # data
+        if check == "setup":
+            edge = capture - offset_ps
+        elif check == "hold":
+            edge = capture - ample
+        else:
+            edge = written + write_ramp + 50.0 + data_ramp / 2
+        data = [(0, vdd * old)] + _ramp(edge - data_ramp / 2, data_ramp, vdd * old, vdd * captured)
+        if check == "hold":
+            data += _ramp(capture + offset_ps - data_ramp / 2, data_ramp, vdd * captured, vdd * old)
+        data.append((stop, data[-1][1]))
+        sources = [self.clock_source(clock, vdd), f"vd d 0 {pwl(data)}"]
+
+        # measures
+        output = self.output_edge(captured)
+        if check in ("high_pulse", "pulse_reference"):
+            before = capture - clock_ramp / 2 - 1.0
+            measures = _capture_measures(levels, "clk", self.clock_edge("rise"), "q", output, before, stop)
+        else:
+            before = edge - data_ramp / 2 - 1.0
+            data_edge = "rise" if captured else "fall"
+            measures = _capture_measures(levels, "d", data_edge, "q", output, before, stop)
+        expected = ["level_before", "delay", "level_end"]
+        if reference is None:
+            measures.append(_transition_measure(levels, "q", output, before))
+            expected.append("transition")
+        elif check == "hold":
+            settled = edge + 1.1 * reference.delay_ps + 2 * reference.transition_ps
+            measures.append(_excursion_measure("q", output, settled, stop))
+            expected.append("excursion")
+        optional = [] if reference is None else ["delay"]
+        levels_before = {"level_before": "high" if output == "fall" else "low"}
+        return Stimulus(sources, measures, expected, levels_before, stop, optional=optional)
+
+    def leakage_states(self, cell):
+        return [state for state in assignments(["CLK", "D", "Q"])
+                if state["CLK"] != self.open_level or state["Q"] == state["D"]]
+
+    def leakage(self, cell, state, levels):
+        vdd = levels.vdd
+        stored, stored_bar = cell.storage
+        levels_at = {stored: state["Q"], stored_bar: 1 - state["Q"]}
+        return _leakage_stimulus(self._leakage_sources(state, vdd), "Q", "high" if state["Q"] else "low",
+                                 [self._initial(levels_at, vdd)])
+
+
+def _capture_measures(levels, trigger, trigger_edge, node, output, before, stop):
+    threshold = levels.delay
+    return [
+        f".meas tran level_before find v({node}) at={before:.4f}p",
+        f".meas tran delay trig v({trigger}) val={threshold:.6g} td={before:.4f}p {trigger_edge}=1 "
+        f"targ v({node}) val={threshold:.6g} td={before:.4f}p {output}=1",
+        f".meas tran level_end find v({node}) at={stop - 1.0:.4f}p",
+    ]
+
+
+def _transition_measure(levels, node, output, before):
+    first, second = (levels.slew_low, levels.slew_high) if output == "rise" else (levels.slew_high, levels.slew_low)
+    return (f".meas tran transition trig v({node}) val={first:.6g} td={before:.4f}p {output}=1 "
+            f"targ v({node}) val={second:.6g} td={before:.4f}p {output}=1")
+
+
+def _excursion_measure(node, output, settled, stop):
+    extreme = "max" if output == "fall" else "min"
+    return f".meas tran excursion {extreme} v({node}) from={settled:.4f}p to={stop:.4f}p"
+
+
+CLASSES = {kind.name: kind for kind in (
+    Combinational(), FlipFlop("flip_flop_rising", False), FlipFlop("flip_flop_falling", True),
+    Latch("latch_high", False), Latch("latch_low", True))}
 
 
 def read_cell_list(path):

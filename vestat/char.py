@@ -278,6 +278,7 @@ def characterise(setup, entry, slews=None, loads=None, constraint_slews=None):
         "pg_pins": [("VDD", "primary_power"), ("VSS", "primary_ground")],
         "leakage": leakage(setup, cell),
         "ff": cell.ff,
+        "latch": cell.latch,
         "pins": pins,
     }
     return model, rows, constraint_rows, child_cpu() - started, time.time() - wall

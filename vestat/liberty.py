@@ -273,6 +273,14 @@ def _cell_text(cell):
             f'      next_state : "{ff["next_state"]}";',
             "    }",
         ]
+    latch = cell.get("latch")
+    if latch is not None:
+        lines += [
+            f"    latch ({latch['variables'][0]}, {latch['variables'][1]}) {{",
+            f'      enable : "{latch["enable"]}";',
+            f'      data_in : "{latch["data_in"]}";',
+            "    }",
+        ]
 
     for pin in cell["pins"]:
         lines += _pin_lines(pin)
@@ -298,7 +306,7 @@ def _pin_lines(pin):
         if timing["timing_sense"] is not None:
             lines.append(f"        timing_sense : {timing['timing_sense']};")
         lines.append(f"        timing_type : {timing['timing_type']};")
-        means = TIMING_TABLES[timing["timing_type"]]
+        means = [name for name in TIMING_TABLES[timing["timing_type"]] if name in timing["tables"]]
         for name in means:
             lines += _table_lines(name, timing, timing["tables"][name], sigma=False)
         for name in means:
@@ -375,6 +383,9 @@ def _check_cell(cell, header):
     _check_pg_pins(cell, header, where)
     _check_leakage(cell["leakage"], where)
     _check_ff(cell["ff"], where)
+    _check_latch(cell.get("latch"), where)
+    if cell["ff"] is not None and cell.get("latch") is not None:
+        raise LibertyError(f"{where}: has both an ff and a latch group")
 
     names = [pin.get("name") for pin in cell["pins"]]
     for name in names:
@@ -421,6 +432,19 @@ def _check_ff(ff, where):
     for key in ("clocked_on", "next_state"):
         if not isinstance(ff[key], str) or not ff[key] or '"' in ff[key]:
             raise LibertyError(f"{where} ff: {key} is not a Liberty expression: {ff[key]!r}")
+
+
+def _check_latch(latch, where):
+    if latch is None:
+        return
+    for key in ("variables", "enable", "data_in"):
+        if key not in latch:
+            raise LibertyError(f"{where} latch: has no {key}")
+    if len(latch["variables"]) != 2 or not all(NAME.match(str(name)) for name in latch["variables"]):
+        raise LibertyError(f"{where} latch: variables are not two names: {latch['variables']}")
+    for key in ("enable", "data_in"):
+        if not isinstance(latch[key], str) or not latch[key] or '"' in latch[key]:
+            raise LibertyError(f"{where} latch: {key} is not a Liberty expression: {latch[key]!r}")
 
 
 def _check_pin(pin, inputs, header, where):
@@ -479,9 +503,13 @@ def _check_timing(timing, inputs, header, pin_name, where):
             raise LibertyError(f"{arc} table {name}: a min_pulse_width arc takes no sigma table")
         if mean != name and mean not in tables:
             raise LibertyError(f"{arc} table {name}: the sigma table has no {mean} mean table")
-    for name in means:
+    # a latch checks only its enabling pulse, so a min_pulse_width group may carry one table
+    required = [] if pulse_width else means
+    for name in required:
         if name not in tables:
             raise LibertyError(f"{arc} table {name}: missing")
+    if not tables:
+        raise LibertyError(f"{arc}: has no table")
     for name, values in tables.items():
         table = f"{arc} table {name}"
         _check_values(values, timing, table)

@@ -52,13 +52,13 @@ def constraint_deck(setup, cell, point, shifts, offset, reference):
 
 
 def references(setup, cell, point, shift_list):
-    """Clock-to-output delay and transition with ample setup and hold, one run a shift vector."""
-    deck_list = [constraint_deck(setup, cell, point_reference(setup, point), shifts, 0.0, None)
+    """The output's delay and transition with ample setup and hold, one run a shift vector."""
+    deck_list = [constraint_deck(setup, cell, point_reference(setup, cell, point), shifts, 0.0, None)
                  for shifts in shift_list]
     results = setup.runner.run(deck_list)
     found = []
     for deck, measures in zip(deck_list, results):
-        _check_end(deck.name, measures, point.captured, setup.levels.vdd)
+        _check_end(cell.kind, deck.name, measures, point.captured, setup.levels.vdd)
         delay, transition = measures["delay"] * 1e12, measures["transition"] * 1e12
         if not (delay > 0 and transition > 0):
             raise ProbeError(f"deck {deck.name}: reference delay {delay:.4g} ps and transition {transition:.4g} ps")
@@ -66,30 +66,28 @@ def references(setup, cell, point, shift_list):
     return found
 
 
-def point_reference(setup, point):
-    # the reference's D edge lies far from the clock at the stimulus slew, so one reference run
-    # serves every data slew and both setup and hold of the same captured value
-    return Point("reference", point.captured, setup.levels.stimulus_slew_ps, point.clock_slew_ps, point.load_ff)
+def point_reference(setup, cell, point):
+    # a flip-flop's reference D edge lies far from the clock at the stimulus slew, so one
+    # reference run serves every data slew and both setup and hold of the same captured value;
+    # a latch's data-to-output reference runs at the point's own data slew
+    check = cell.kind.reference_check(point.check)
+    data_slew = point.data_slew_ps if check == "reference" and cell.latch else setup.levels.stimulus_slew_ps
+    return Point(check, point.captured, data_slew, point.clock_slew_ps, point.load_ff)
 
 
-def _check_end(name, measures, captured, vdd):
+def _check_end(kind, name, measures, captured, vdd):
     level = measures["level_end"]
-    if not _stored(level, captured, vdd):
+    if not kind.stored(level, captured, vdd):
         raise ProbeError(f"deck {name}: with ample setup and hold the output ends at {level:.4g} V, "
                          f"not at the level of a stored {captured}")
 
 
-def _stored(level, captured, vdd):
-    # the output is QN, so a stored 1 is a low output
-    return level < 0.1 * vdd if captured else level > 0.9 * vdd
-
-
-def outcome(point, offset, measures, reference, vdd):
+def outcome(kind, point, offset, measures, reference, vdd):
     wanted = ["level_end", "delay"] + (["excursion"] if point.check == "hold" else [])
     missing = [name for name in wanted if name not in measures]
     if missing:
         raise ProbeError(f"{point.label} at {offset:.6g} ps: the run has no {', '.join(missing)}")
-    if not _stored(measures["level_end"], point.captured, vdd):
+    if not kind.stored(measures["level_end"], point.captured, vdd):
         return constraint.Probe(offset, False, None, True)
     delay = measures["delay"]
     if delay is None:
@@ -99,7 +97,7 @@ def outcome(point, offset, measures, reference, vdd):
     if point.check == "hold":
         margins = [(limit - abs(delay - reference.delay_ps)) / limit]
         excursion = measures["excursion"]
-        distance = excursion if point.captured else vdd - excursion
+        distance = excursion if kind.output_edge(point.captured) == "fall" else vdd - excursion
         margins.append((EXCURSION_LIMIT * vdd - distance) / (EXCURSION_LIMIT * vdd))
         margin = min(margins)
     else:
@@ -111,7 +109,7 @@ def outcomes(setup, cell, point, runs):
     """Simulate (shifts, reference, offset) runs together and judge each."""
     deck_list = [constraint_deck(setup, cell, point, shifts, offset, reference) for shifts, reference, offset in runs]
     results = setup.runner.run(deck_list)
-    return [outcome(point, offset, measures, reference, setup.levels.vdd)
+    return [outcome(cell.kind, point, offset, measures, reference, setup.levels.vdd)
             for (_, reference, offset), measures in zip(runs, results)]
 
 
