@@ -13,6 +13,12 @@ CI_MC := build/mc/ci.csv
 CI_CONSTRAINT_MC := build/mc/ci_constraint.csv
 CI_VALUES := build/mc/ci_values.csv
 SAMPLE_VIEWS := build/sample_views
+CI_FLOP := DFFHQNx1_ASAP7_75t_R
+CI_MC_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/ci_sample.txt) $(CI_FLOP)
+ALL_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' $(CELL_LISTS))
+SEQ_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/seq_r.txt)
+MC_POINTS := $(patsubst %,build/mc/points/%.csv,$(ALL_CELLS))
+MC_CONSTRAINTS := $(patsubst %,build/mc/constraints/%.csv,$(SEQ_CELLS))
 
 .PHONY: all venv lib cell means sample views mc-ci mc-report screening-report check-sigma check-sample unit signoff test clean
 
@@ -49,23 +55,31 @@ check-sample: $(VENV)/.installed
 	$(VESTAT) check sample --views $(wildcard $(SAMPLE_VIEWS)/*.lib) --lib lib
 
 $(CI_MC): $(VENV)/.installed
-	$(VESTAT) mc --cells cells/ci_sample.txt cells/seq_r.txt --points middle --out $@ --workers $(WORKERS)
+	$(VESTAT) mc --cells cells/ci_sample.txt cells/seq_r.txt --only $(CI_MC_CELLS) --points middle --out $@ \
+	    --workers $(WORKERS)
 
 $(CI_CONSTRAINT_MC): $(VENV)/.installed
-	$(VESTAT) mc --kind constraint --cells cells/seq_r.txt --points middle --tables setup_rising:rise_constraint \
-	    --samples 100 --lib lib --out $@ --workers $(WORKERS)
+	$(VESTAT) mc --kind constraint --cells cells/seq_r.txt --only $(CI_FLOP) --points middle \
+	    --tables setup_rising:rise_constraint --samples 100 --lib lib --out $@ --workers $(WORKERS)
 
 $(CI_VALUES): $(VENV)/.installed
-	$(VESTAT) mc --kind value --cells cells/seq_r.txt --points middle last --lib lib --out $@ --workers $(WORKERS)
+	$(VESTAT) mc --kind value --cells cells/seq_r.txt --only $(CI_FLOP) --points middle last --lib lib --out $@ \
+	    --workers $(WORKERS)
 
 mc-ci: $(CI_MC) $(CI_CONSTRAINT_MC) $(CI_VALUES)
 
-mc-report: $(VENV)/.installed
-	$(VESTAT) mc --cells $(CELL_LISTS) --points middle last --out build/mc/points.csv --workers $(WORKERS)
-	$(VESTAT) mc --kind constraint --cells cells/seq_r.txt --points middle \
-	    --tables setup_rising:rise_constraint hold_rising:fall_constraint --lib lib --out build/mc/constraints.csv \
+# one resumable target a cell, each in its own build folder so that two may run at once
+build/mc/points/%.csv: | $(VENV)/.installed
+	$(VESTAT) mc --cells $(CELL_LISTS) --only $* --points middle last --out $@ --build build/mc_runs/$* \
 	    --workers $(WORKERS)
-	$(VESTAT) check sigma --results build/mc/points.csv build/mc/constraints.csv --lib lib \
+
+build/mc/constraints/%.csv: lib/%.lib | $(VENV)/.installed
+	$(VESTAT) mc --kind constraint --cells cells/seq_r.txt --only $* --points middle \
+	    --tables setup:rise_constraint hold:fall_constraint --lib lib --out $@ --build build/mc_runs/$* \
+	    --workers $(WORKERS)
+
+mc-report: $(MC_POINTS) $(MC_CONSTRAINTS)
+	$(VESTAT) check sigma --results $(MC_POINTS) $(MC_CONSTRAINTS) --lib lib \
 	    --out reports/mc_unseen.csv --report reports/mc_unseen.md
 
 screening-report: $(VENV)/.installed

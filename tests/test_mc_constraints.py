@@ -37,10 +37,12 @@ def library():
 # constraint arcs
 
 @pytest.mark.parametrize("timing_type, table, expected", [
-    ("setup_rising", "rise_constraint", ("D", "setup", 1)),
-    ("setup_rising", "fall_constraint", ("D", "setup", 0)),
-    ("hold_rising", "rise_constraint", ("D", "hold", 0)),
-    ("hold_rising", "fall_constraint", ("D", "hold", 1)),
+    ("setup_rising", "rise_constraint", ("D", "setup_rising", "setup", 1)),
+    ("setup_rising", "fall_constraint", ("D", "setup_rising", "setup", 0)),
+    ("hold_rising", "rise_constraint", ("D", "hold_rising", "hold", 0)),
+    ("hold_rising", "fall_constraint", ("D", "hold_rising", "hold", 1)),
+    ("setup", "rise_constraint", ("D", "setup_rising", "setup", 1)),
+    ("hold", "fall_constraint", ("D", "hold_rising", "hold", 1)),
 ])
 def test_constraint_arc(flip_flop, timing_type, table, expected):
     assert mc.constraint_arc(flip_flop, timing_type, table) == expected
@@ -49,6 +51,7 @@ def test_constraint_arc(flip_flop, timing_type, table, expected):
 @pytest.mark.parametrize("timing_type, table", [
     ("setup_falling", "rise_constraint"),
     ("min_pulse_width", "rise_constraint"),
+    ("high_pulse", "rise_constraint"),
     ("setup_rising", "cell_rise"),
     ("hold_rising", "ocv_sigma_fall_constraint"),
 ])
@@ -69,7 +72,7 @@ def test_constraint_arc_takes_the_first_matching_arc():
                                             ("SE", "setup_rising", "scan", {"rise_constraint": 0})])
     cell = SimpleNamespace(name="SDFx1", kind=kind, clock="CLK")
 
-    assert mc.constraint_arc(cell, "setup_rising", "rise_constraint") == ("D", "setup", 1)
+    assert mc.constraint_arc(cell, "setup_rising", "rise_constraint") == ("D", "setup_rising", "setup", 1)
 
 
 # predicted bracket

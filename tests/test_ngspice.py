@@ -1,5 +1,7 @@
 import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -340,3 +342,19 @@ def test_key_follows_optional(runner):
     expected = ["delay", "level_high", "level_low"]
     plain = runner.key(optional_deck("rc_good", expected, []))
     assert runner.key(optional_deck("rc_good", expected, ["delay"])) != plain
+
+
+def test_second_process_on_one_build_folder_stops(tmp_path):
+    runs = tmp_path / "build" / "runs"
+    Runner(tmp_path / "build", KIT_OSDI, workers=1)
+    holder = subprocess.run(
+        [sys.executable, "-c", "import sys; from pathlib import Path; from vestat.ngspice import claim; "
+         "claim(Path(sys.argv[1]))", str(runs)],
+        capture_output=True, text=True, env={**os.environ, "PYTHONPATH": str(Path(__file__).resolve().parent.parent)})
+    assert holder.returncode != 0
+    assert "is in use by another vestat process" in holder.stderr
+
+
+def test_one_process_may_open_its_build_folder_twice(tmp_path):
+    Runner(tmp_path / "build", KIT_OSDI, workers=1)
+    Runner(tmp_path / "build", KIT_OSDI, workers=1)

@@ -198,12 +198,14 @@ def pulse_row(setup, cell, check, clock_slews, load):
     return solved
 
 
-def characterise_constraints(setup, cell, data_slews, clock_slews):
+def characterise_constraints(setup, cell, data_slews, clock_slews, view_tables=None):
     load = float(setup.config["characterisation"]["constraint_load_ff"])
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=4 * setup.runner.workers) as pool:
         for pin, timing_type, check, captured_by_table in cell.kind.constraint_arcs:
             for table, captured in captured_by_table.items():
+                if view_tables is not None and view_tables.get(check) != table:
+                    continue
                 for i, data_slew in enumerate(data_slews):
                     jobs[(pin, timing_type, table, i)] = pool.submit(
                         constraint_row, setup, cell, check, captured, data_slew, clock_slews, load)
@@ -242,7 +244,7 @@ def characterise_constraints(setup, cell, data_slews, clock_slews):
     return timing, rows
 
 
-def characterise(setup, entry, slews=None, loads=None, constraint_slews=None):
+def characterise(setup, entry, slews=None, loads=None, constraint_slews=None, view_tables=None):
     started = child_cpu()
     wall = time.time()
     cell = setup.cell(entry)
@@ -252,7 +254,8 @@ def characterise(setup, entry, slews=None, loads=None, constraint_slews=None):
     if getattr(cell.kind, "constraint_arcs", None):
         data_slews, clock_slews = constraint_slews or setup.constraint_grid
         begun = child_cpu()
-        constraint_timing, constraint_rows = characterise_constraints(setup, cell, data_slews, clock_slews)
+        constraint_timing, constraint_rows = characterise_constraints(setup, cell, data_slews, clock_slews,
+                                                                      view_tables)
         print(f"{cell.name}: constraint tables took {sum(row['runs'] for row in constraint_rows)} runs and "
               f"{child_cpu() - begun:.0f} s ngspice CPU", flush=True)
     pins = []
@@ -319,6 +322,22 @@ def library_comment(setup, commit, date):
             f"{setup.sigma_one_fin * 1e3:g} mV for one fin, divided by sqrt(nfin)")
 
 
+SAMPLE_KEYS = ("slew_ps", "load_ff", "data_slew_ps", "clock_slew_ps", "setup_table", "hold_table")
+
+
+def sample_section(config):
+    sample = config.get("sample")
+    if sample is None:
+        raise CharError("the configuration has no [sample] section for the sample grid")
+    missing = [key for key in SAMPLE_KEYS if key not in sample]
+    if missing:
+        raise CharError(f"[sample] has no {', '.join(missing)}")
+    for key in ("setup_table", "hold_table"):
+        if sample[key] not in liberty.CONSTRAINT_TABLES:
+            raise CharError(f"[sample] {key} is {sample[key]!r}, not one of {', '.join(liberty.CONSTRAINT_TABLES)}")
+    return sample
+
+
 def run(args):
     setup = Setup(args.config, args.build, args.workers)
     out = Path(args.out)
@@ -342,16 +361,17 @@ def run(args):
         return
     grid = {}
     if args.grid == "sample":
-        sample = setup.config["sample"]
+        sample = sample_section(setup.config)
         grid = {"slews": [float(sample["slew_ps"])], "loads": [float(sample["load_ff"])],
-                "constraint_slews": ([float(sample["data_slew_ps"])], [float(sample["clock_slew_ps"])])}
+                "constraint_slews": ([float(sample["data_slew_ps"])], [float(sample["clock_slew_ps"])]),
+                "view_tables": {"setup": sample["setup_table"], "hold": sample["hold_table"]}}
     for entry in entries:
         model, rows, constraint_rows, cpu, wall = characterise(setup, entry, **grid)
         folder = setup.build / "char" / args.grid
         write_rows(folder / f"{entry[0]}.csv", rows)
         if constraint_rows:
             write_rows(folder / f"{entry[0]}.constraints.csv", constraint_rows)
-        liberty.write_cell_library(out / f"{entry[0]}.lib", header, model, comment)
+        liberty.write_cell_library(out / f"{entry[0]}.lib", header, model, comment, view=args.grid == "sample")
         simulated = setup.runner.counts
         print(f"{entry[0]}: wrote {out / (entry[0] + '.lib')} ({cpu:.1f} s ngspice CPU, {wall:.1f} s wall, "
               f"{simulated['simulated']} runs simulated and {simulated['cached']} from the cache so far)")

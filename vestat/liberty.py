@@ -45,7 +45,7 @@ CELL_HEAD = re.compile(r'^cell\s*\(\s*"?([^"\s()]+)"?\s*\)$')
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
-def write_library(path, header, cells, comment):
+def write_library(path, header, cells, comment, view=False):
     _check_header(header)
     _check_comment(comment)
     if not cells:
@@ -53,7 +53,7 @@ def write_library(path, header, cells, comment):
     names = set()
     texts = []
     for cell in cells:
-        _check_cell(cell, header)
+        _check_cell(cell, header, view)
         if cell["name"] in names:
             raise LibertyError(f"{path}: cell {cell['name']} is given twice")
         names.add(cell["name"])
@@ -61,8 +61,9 @@ def write_library(path, header, cells, comment):
     _write(path, _library_text(header, comment, texts))
 
 
-def write_cell_library(path, header, cell, comment):
-    write_library(path, header, [cell], comment)
+def write_cell_library(path, header, cell, comment, view=False):
+    """One cell's library; a sample view may carry a subset of each constraint group's tables."""
+    write_library(path, header, [cell], comment, view)
 
 
 def merge(paths, out_path, header, comment):
@@ -372,7 +373,7 @@ def _check_header(header):
             raise LibertyError(f"header {key} is {given}, but the tables are written in {unit}")
 
 
-def _check_cell(cell, header):
+def _check_cell(cell, header, view=False):
     for key in ("name", "area", "pg_pins", "leakage", "ff", "pins"):
         if key not in cell:
             raise LibertyError(f"cell {cell.get('name', '?')} has no {key}")
@@ -395,7 +396,7 @@ def _check_cell(cell, header):
         raise LibertyError(f"{where}: a pin name is given twice: {names}")
     inputs = {pin["name"] for pin in cell["pins"] if pin.get("direction") == "input"}
     for pin in cell["pins"]:
-        _check_pin(pin, inputs, header, f"{where} pin {pin.get('name')}")
+        _check_pin(pin, inputs, header, f"{where} pin {pin.get('name')}", view)
 
 
 def _check_pg_pins(cell, header, where):
@@ -447,7 +448,7 @@ def _check_latch(latch, where):
             raise LibertyError(f"{where} latch: {key} is not a Liberty expression: {latch[key]!r}")
 
 
-def _check_pin(pin, inputs, header, where):
+def _check_pin(pin, inputs, header, where, view=False):
     direction = pin.get("direction")
     if direction == "input":
         for key in ("capacitance", "rise_capacitance", "fall_capacitance", "clock"):
@@ -468,12 +469,12 @@ def _check_pin(pin, inputs, header, where):
         raise LibertyError(f"{where}: direction {direction!r} is neither input nor output")
 
     for timing in pin.get("timing", []):
-        _check_timing(timing, inputs, header, pin["name"], where)
+        _check_timing(timing, inputs, header, pin["name"], where, view)
     for power in pin.get("internal_power", []):
         _check_power(power, inputs, header, pin["name"], where)
 
 
-def _check_timing(timing, inputs, header, pin_name, where):
+def _check_timing(timing, inputs, header, pin_name, where, view=False):
     for key in ("related_pin", "timing_type", "timing_sense", "template", "index_1", "index_2", "tables"):
         if key not in timing:
             raise LibertyError(f"{where} timing group: has no {key}")
@@ -504,7 +505,7 @@ def _check_timing(timing, inputs, header, pin_name, where):
         if mean != name and mean not in tables:
             raise LibertyError(f"{arc} table {name}: the sigma table has no {mean} mean table")
     # a latch checks only its enabling pulse, so a min_pulse_width group may carry one table
-    required = [] if pulse_width else means
+    required = [] if pulse_width or (view and means == CONSTRAINT_TABLES) else means
     for name in required:
         if name not in tables:
             raise LibertyError(f"{arc} table {name}: missing")

@@ -76,9 +76,10 @@ VALUE_FIELDS = ["cell", "pin", "related_pin", "timing_type", "table", "point", "
 
 
 def constraint_arc(cell, timing_type, table):
+    """The arc of a table named by its timing type, or by its check (setup, hold) for any clock edge."""
     for pin, kind, check, captured in getattr(cell.kind, "constraint_arcs", []):
-        if kind == timing_type and table in captured:
-            return pin, check, captured[table]
+        if timing_type in (kind, check) and table in captured:
+            return pin, kind, check, captured[table]
     raise MonteCarloError(f"{cell.name} has no {timing_type} {table}")
 
 
@@ -93,16 +94,16 @@ def predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_s
 
 
 def unseen_point(setup, cell, library, timing_type, table, point):
-    pin, check, captured = constraint_arc(cell, timing_type, table)
+    pin, timing_type, check, captured = constraint_arc(cell, timing_type, table)
     data_slew, clock_slew = float(point["data_slew_ps"]), float(point["clock_slew_ps"])
     load = float(setup.config["characterisation"]["constraint_load_ff"])
     where = probes.Point(check, captured, data_slew, clock_slew, load)
-    return pin, where, predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_slew)
+    return pin, timing_type, where, predicted_bracket(library, cell, pin, timing_type, table, data_slew, clock_slew)
 
 
 def constraint_point_results(setup, cell, library, timing_type, table, point, samples):
     montecarlo = setup.config["montecarlo"]
-    pin, where, bracket = unseen_point(setup, cell, library, timing_type, table, point)
+    pin, timing_type, where, bracket = unseen_point(setup, cell, library, timing_type, table, point)
     data_slew, clock_slew = where.data_slew_ps, where.clock_slew_ps
     solved = probes.solve_point(setup, cell, where, bracket)
     nominal, slope = solved["offset"], solved["slope"]
@@ -148,13 +149,13 @@ def constraint_values(setup, cell, library, point):
     jobs = []
     for _, timing_type, _, captured_by_table in cell.kind.constraint_arcs:
         for table in captured_by_table:
-            jobs.append((timing_type, table, *unseen_point(setup, cell, library, timing_type, table, point)))
+            jobs.append((table, *unseen_point(setup, cell, library, timing_type, table, point)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         solved = list(pool.map(lambda job: probes.solve_point(setup, cell, job[3], job[4], with_sigma=False), jobs))
     return [{"cell": cell.name, "pin": pin, "related_pin": cell.clock, "timing_type": timing_type, "table": table,
              "point": point["name"], "slew_ps": where.data_slew_ps, "load_ff": where.clock_slew_ps,
              "fresh_ps": result["offset"], "runs": result["runs"]}
-            for (timing_type, table, pin, where, _), result in zip(jobs, solved)]
+            for (table, pin, timing_type, where, _), result in zip(jobs, solved)]
 
 
 SCREENING_FIELDS = ["cell", "pin", "related_pin", "timing_type", "table", "point", "slew_ps", "load_ff",
@@ -164,7 +165,7 @@ SCREENING_FIELDS = ["cell", "pin", "related_pin", "timing_type", "table", "point
 
 def screening_check(setup, cell, library, timing_type, table, point):
     """The screened sigma against a re-solve of every device at a point away from the screening points."""
-    pin, where, bracket = unseen_point(setup, cell, library, timing_type, table, point)
+    pin, timing_type, where, bracket = unseen_point(setup, cell, library, timing_type, table, point)
     data_slew, clock_slew = where.data_slew_ps, where.clock_slew_ps
     screened = probes.solve_point(setup, cell, where, bracket)
     full = probes.solve_point(setup, cell, where, bracket, cut=0.0)
@@ -299,6 +300,7 @@ def register(subparsers):
     parser.add_argument("--kind", choices=["delay", "constraint", "value", "screening"], default="delay",
                         help="delay and transition sigma, constraint sigma, constraint values by a fresh search, "
                         "or the screened constraint sigma against a re-solve of every device")
-    parser.add_argument("--tables", nargs="+", help="constraint tables as TIMING_TYPE:TABLE")
+    parser.add_argument("--tables", nargs="+",
+                        help="constraint tables as TIMING_TYPE:TABLE, or CHECK:TABLE with setup or hold for any edge")
     parser.add_argument("--lib", nargs="+", help="folders searched in order for CELL.lib (constraint kinds)")
     parser.set_defaults(func=run)

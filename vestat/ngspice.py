@@ -1,4 +1,5 @@
 import concurrent.futures
+import fcntl
 import hashlib
 import json
 import math
@@ -115,6 +116,26 @@ def parse_output(deck, output):
     return found
 
 
+_CLAIMED = {}
+
+
+def claim(runs_dir):
+    """Hold the run folder for this process, so that a second process on the same build folder
+    stops instead of sharing worker folders and reading another run's output."""
+    runs_dir.mkdir(parents=True, exist_ok=True)
+    key = str(runs_dir.resolve())
+    if key in _CLAIMED:
+        return
+    handle = (runs_dir / "owner.lock").open("w")
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        handle.close()
+        raise RunError(f"{runs_dir} is in use by another vestat process; give each concurrent run its own "
+                       "--build folder") from None
+    _CLAIMED[key] = handle
+
+
 class Runner:
     def __init__(self, root, osdi, workers=None, executable="ngspice"):
         self.root = Path(root)
@@ -128,6 +149,8 @@ class Runner:
         self.failed_dir = self.root / "failed"
         self.counts = {"cached": 0, "simulated": 0}
         self._lock = threading.Lock()
+
+        claim(self.runs_dir)
 
         # one folder a running ngspice, shared by every caller, so that searches on many
         # threads never run more than `workers` simulations at once
