@@ -33,14 +33,16 @@ Deck templates are plain ngspice decks in ``decks/`` with ``{name}`` fields that
      - one input state, and for a flip-flop one stored value, from its operating point through a 1 ns transient
      - the output level at the end and the mean supply current over the last 200 ps
    * - ``constraint.sp``
-     - a clocked write and one tested capture, with the D edge or the clock pulse at the tested offset
-     - ``delay`` from the tested clock edge to the output, the output level before the edge and at the end, and ``transition`` (reference runs) or ``excursion`` (hold runs)
+     - a flip-flop's clocked write and one tested capture, or a latch opened on the old value and one closing edge or enabling pulse, with the D edge or the clock pulse at the tested offset
+     - ``delay`` from the tested edge to the output, the output level before the edge and at the end, and ``transition`` (reference runs) or ``excursion`` (hold runs)
 
 Every deck sets ``.temp 25`` from the kit header's nominal temperature. An edge deck powers up from all nodes at zero with ``uic`` while the supply ramps to 0.7 V in 10 ps, and its stimulus starts only after the outputs have settled. The operating point of DFFHQNx1 with a load on QN did not converge in ngspice (gmin and source stepping both failed), while the same flip-flop without the load converged, so no deck relies on it.
 
 A flip-flop deck writes a known value with a clocked write before the first measured edge, captures a 1 on the first measured clock edge and a 0 on the second, and changes D only while CLK is low and at least 150 ps before the next rising edge. The output level just before each measured edge is a measure, and a level on the wrong side of 10% or 90% of the supply is an error.
 
-A leakage deck starts from the operating point. A flip-flop's stored value comes from ``.ic`` on the four storage nodes that its cell list line names, which for DFFHQNx1 are the master nodes ``N_M6_d`` and ``N_M3_d`` and the slave nodes ``N_M7_d`` and ``N_M10_d``. ngspice holds them during the operating point and releases them for the transient. A transient from power-up is no substitute, since a stack node charged only by leakage takes microseconds to settle. In NAND2xp5 with A low and B high the mean supply current between 400 ps and 600 ps after power-up gave 3,854 pW, against 32.8 pW over the last 2 us of 20 us.
+The decks of every clocked cell are written for an effective clock that captures, or opens a latch, on its rise. A cell clocked on the falling edge (DFFLQNx2, and DLLx1, which is open while CLK is low) gets the same waveform inverted on CLK, and its clock measures trigger on CLK's fall. A latch's CLK to Q deck is the flip-flop's waveform, in which each measured edge opens the latch on a D that changed while it was closed. Its D to Q deck holds CLK at the open level and toggles D as the combinational deck does.
+
+A leakage deck starts from the operating point. A flip-flop's stored value comes from ``.ic`` on the four storage nodes that its cell list line names, which for DFFHQNx1 and DFFLQNx2 are the master nodes ``N_M6_d`` and ``N_M3_d`` and the slave nodes ``N_M7_d`` and ``N_M10_d``. The master holds D while it is open (CLK low for DFFHQNx1, high for DFFLQNx2) and the stored value otherwise. A latch has the two nodes ``N_M6_d`` and ``N_M3_d``, which hold Q and its inverse. ngspice holds them during the operating point and releases them for the transient. A transient from power-up is no substitute, since a stack node charged only by leakage takes microseconds to settle. In NAND2xp5 with A low and B high the mean supply current between 400 ps and 600 ps after power-up gave 3,854 pW, against 32.8 pW over the last 2 us of 20 us.
 
 Runs
 ----
@@ -67,9 +69,11 @@ Each arc is characterised on the kit's 7 by 7 delay grid, read from the shipped 
 Constraints
 -----------
 
-Setup, hold and pulse width come from ``decks/constraint.sp``, one capture a run. The deck powers up as the edge deck does, writes the inverse of the tested value with a clocked write at the stimulus slew, and then applies the tested clock edge with the table's clock slew. The constrained D edge carries the table's data slew. Offsets run between 50% points, positive where D leads the clock for setup and where D follows it for hold. The output level just before the tested edge is a level check, so a failed write is an error. A constraint run loads QN with ``constraint_load_ff`` of ``config/local.toml``, 2.88 fF.
+Setup, hold and pulse width come from ``decks/constraint.sp``, one capture a run. The deck powers up as the edge deck does, writes the inverse of the tested value with a clocked write at the stimulus slew, and then applies the tested clock edge with the table's clock slew. The constrained D edge carries the table's data slew. Offsets run between 50% points, positive where D leads the clock for setup and where D follows it for hold. The output level just before the tested edge is a level check, so a failed write is an error. A constraint run loads the output with ``constraint_load_ff`` of ``config/local.toml``, 2.88 fF.
 
-Each table point starts with a reference run, a capture with the D edge 150 ps plus both ramps ahead of the clock and no later D edge, which gives the reference clock-to-output delay and output transition. The D edge of the reference run has the stimulus slew, so one reference run a shift vector serves every data slew of a clock slew and both setup and hold of the same captured value.
+A flip-flop's table point starts with a reference run, a capture with the D edge 150 ps plus both ramps ahead of the clock and no later D edge, which gives the reference clock-to-output delay and output transition. The D edge of the reference run has the stimulus slew, so one reference run a shift vector serves every data slew of a clock slew and both setup and hold of the same captured value.
+
+A latch's deck opens the latch while D holds the old value and closes it on the tested edge, the falling CLK edge of DHLx1 and the rising edge of DLLx1, so its setup and hold tables are ``setup_falling`` and ``hold_falling`` or ``setup_rising`` and ``hold_rising``. The D edge that carries the new value arrives while the latch is open, and the delay that the criteria judge runs from that D edge to Q. The reference run is the setup run with the D edge 150 ps plus both ramps ahead of the closing edge, at the table's own data slew, since the data-to-output delay depends on it. The pulse-width deck closes the latch on the old value, changes D while it is closed, and opens it for the tested width. Its reference run opens the latch and leaves it open, and the delay runs from the opening clock edge to Q.
 
 A run has one of three outcomes. It passes when the output ends within 10% of the rail of the captured value and meets the criterion below. It fails when the output ends elsewhere, when the output never crosses 50% after the clock edge, or when it misses the criterion. It is an error when ngspice aborts it, when it lacks its end marker or any other measure, or when the level before the edge is wrong, and an error stops the cell. Each criterion is a margin normalised to its limit, zero at the limit and positive when met.
 
@@ -91,6 +95,17 @@ A run has one of three outcomes. It passes when the output ends within 10% of th
    * - low pulse
      - ``min_pulse_width`` ``fall_constraint`` on CLK
      - as for the high pulse, with D changed while the clock is high and the low pulse before the capturing edge
+   * - latch setup
+     - ``setup_falling`` (DHLx1) or ``setup_rising`` (DLLx1), ``rise_constraint`` captures a 1 and ``fall_constraint`` a 0
+     - data-to-output delay through the open latch no more than 10% over the reference, with the D edge the offset ahead of the closing edge
+   * - latch hold
+     - ``hold_falling`` or ``hold_rising``, ``rise_constraint`` keeps a 0 and ``fall_constraint`` a 1
+     - data-to-output delay of the arriving D edge within 10% of the reference, and Q no further than 10% of the supply from its rail from 1.1 reference delays plus two reference transitions after that D edge to the end of the run, with D back at the old value the offset after the closing edge
+   * - latch enabling pulse
+     - ``min_pulse_width`` ``rise_constraint`` (DHLx1) or ``fall_constraint`` (DLLx1) on CLK
+     - clock-to-output delay through an enabling pulse of the tested width no more than 10% over that of a latch left open, for a captured 1 and a 0, and the table takes the wider pulse
+
+The flip-flop rows name the rising flip-flop's tables. DFFLQNx2 writes the same checks as ``setup_falling`` and ``hold_falling``. Its clock is inverted, so the pulse that starts with the capturing edge is a low pulse of CLK, written as the ``fall_constraint`` of ``min_pulse_width``, and the pulse before that edge is a high pulse of CLK, the ``rise_constraint``.
 
 A pulse narrower than its own ramp turns back before the rail at the same slope, so its 50% width is still the tested width.
 

@@ -19,7 +19,8 @@ SETUP_PS = 150.0
 def flat():
     assert KIT_NETLIST.is_file(), f"kit netlist {KIT_NETLIST} is missing"
     subckts = netlist.read_subckts(KIT_NETLIST)
-    names = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+    names = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R",
+             "DFFLQNx2_ASAP7_75t_R"]
     return {name: netlist.flatten_cell(subckts, name) for name in names}
 
 
@@ -450,3 +451,79 @@ def test_constraint_level_before_capture(flip_flop, check, captured, level):
 def test_constraint_refuses(flip_flop, check, offset, reference, message):
     with pytest.raises(CellError, match=f"DFFHQNx1_ASAP7_75t_R: {message}"):
         flip_flop.kind.constraint(flip_flop, LEVELS, check, 1, 20.0, 20.0, LOAD_FF, offset, reference)
+
+
+# falling flip-flop
+
+FALLING = "DFFLQNx2_ASAP7_75t_R"
+
+
+@pytest.fixture
+def falling_flip_flop(flat):
+    return cells.build_cell((FALLING, "flip_flop_falling", STORAGE), flat[FALLING])
+
+
+def assert_clock_inverted(rising, falling):
+    (_, clock), (_, inverse) = parse_pwl(rising.sources[0]), parse_pwl(falling.sources[0])
+    assert [time for time, _ in inverse] == [time for time, _ in clock]
+    assert [volts for _, volts in inverse] == pytest.approx([LEVELS.vdd - volts for _, volts in clock], abs=1e-6)
+    assert inverse[0][1] == LEVELS.vdd
+    assert falling.sources[1:] == rising.sources[1:]
+
+
+def clock_falls(line):
+    return re.sub(r"(trig v\(clk\) val=\S+ td=\S+) rise=1", r"\1 fall=1", line)
+
+
+def test_falling_flip_flop_build(falling_flip_flop):
+    kind = falling_flip_flop.kind
+    assert falling_flip_flop.arcs == [Arc("CLK", "QN", "falling_edge", "non_unate")]
+    assert falling_flip_flop.ff == {"variables": ("IQ", "IQN"), "clocked_on": "!CLK", "next_state": "D"}
+    assert kind.constraint_arcs == [
+        ("D", "setup_falling", "setup", {"rise_constraint": 1, "fall_constraint": 0}),
+        ("D", "hold_falling", "hold", {"rise_constraint": 0, "fall_constraint": 1}),
+    ]
+
+    # the tables name CLK's pulses, the checks the effective clock's
+    assert kind.pulse_checks == {"rise_constraint": "low_pulse", "fall_constraint": "high_pulse"}
+    assert cells.CLASSES["flip_flop_rising"].pulse_checks == {"rise_constraint": "high_pulse",
+                                                              "fall_constraint": "low_pulse"}
+
+
+@pytest.mark.parametrize("slew, load", POINTS)
+def test_falling_flip_flop_edge_inverts_the_clock(flip_flop, falling_flip_flop, slew, load):
+    rising = flip_flop.kind.edge(flip_flop, flip_flop.arcs[0], LEVELS, slew, load)
+    falling = falling_flip_flop.kind.edge(falling_flip_flop, falling_flip_flop.arcs[0], LEVELS, slew, load)
+    assert_clock_inverted(rising, falling)
+
+    measures = parse_measures(falling.measures)
+    for name in ("cell_rise", "cell_fall"):
+        assert re.search(r"trig v\(clk\) val=0.35 td=\S+ fall=1 targ v\(qn\)", measures[name]), measures[name]
+    assert falling.measures == [clock_falls(line) for line in rising.measures]
+    assert (falling.expected, falling.levels, falling.stop_ps) == (rising.expected, rising.levels, rising.stop_ps)
+
+
+@pytest.mark.parametrize("captured", [0, 1])
+@pytest.mark.parametrize("check, offset", CHECK_OFFSETS)
+def test_falling_flip_flop_constraint_inverts_the_clock(flip_flop, falling_flip_flop, check, offset, captured):
+    reference = None if check == "reference" else REFERENCE
+    rising, falling = (cell.kind.constraint(cell, LEVELS, check, captured, *SLEWS[1], LOAD_FF, offset, reference)
+                       for cell in (flip_flop, falling_flip_flop))
+    assert_clock_inverted(rising, falling)
+
+    delay = parse_measures(falling.measures)["delay"]
+    assert re.search(r"trig v\(clk\) val=0.35 td=\S+ fall=1 targ v\(qn\)", delay), delay
+    assert falling.measures == [clock_falls(line) for line in rising.measures]
+    assert (falling.expected, falling.levels, falling.optional) == (rising.expected, rising.levels, rising.optional)
+
+
+@pytest.mark.parametrize("clock, data, output", [(1, 1, 1), (1, 0, 0), (0, 1, 1), (0, 0, 0)])
+def test_falling_flip_flop_leakage_opens_the_master_on_a_high_clock(falling_flip_flop, clock, data, output):
+    stimulus = falling_flip_flop.kind.leakage(falling_flip_flop, {"CLK": clock, "D": data, "QN": output}, LEVELS)
+    stored = 1 - output
+    assert data != stored
+    master = data if clock == 1 else stored
+    assert stimulus.initial == [f".ic v(xdut.n_m6_d)={0.7 * master:g} v(xdut.n_m3_d)={0.7 * (1 - master):g} "
+                                f"v(xdut.n_m7_d)={0.7 * stored:g} v(xdut.n_m10_d)={0.7 * output:g}"]
+    assert stimulus.sources == [f"vclk clk 0 {0.7 * clock:g}", f"vd d 0 {0.7 * data:g}"]
+    assert stimulus.levels == {"level_out": "high" if output else "low"}

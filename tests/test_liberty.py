@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from vestat import kit
 from vestat.errors import VestatError
@@ -816,3 +817,113 @@ def test_replace_tables_refuses_a_table_outside_the_timing_group(written, cell, 
         replace_tables(path, cell, pin, related, timing_type, {"rise_power": SEVEN})
 
     assert path.read_bytes() == before
+
+
+# latch
+
+LATCH = "DHLx1_ASAP7_75t_R"
+
+
+def latch_cell(header):
+    index_1, index_2 = kit.delay_grid(header)
+    cell = flop_cell(header)
+    clock, data, output = cell["pins"]
+    del clock["timing"][0]["tables"]["fall_constraint"]
+    for check in data["timing"]:
+        check["timing_type"] = check["timing_type"].replace("rising", "falling")
+    data_to_output = {"related_pin": "D", "timing_type": "combinational", "timing_sense": "positive_unate",
+                      "template": "delay_template_7x7", "index_1": index_1, "index_2": index_2,
+                      "tables": delay_tables(index_1, index_2, 10.0)}
+    output.update(name="Q", function="IQ", timing=output["timing"] + [data_to_output])
+    cell.update(name=LATCH, ff=None, latch={"variables": ("IQ", "IQN"), "enable": "CLK", "data_in": "D"})
+    return cell
+
+
+def test_latch_group_round_trip(tmp_path, header):
+    path = tmp_path / "latch.lib"
+    cell = latch_cell(header)
+    write_cell_library(path, header, cell, COMMENT)
+
+    text = path.read_text()
+    assert '    latch (IQ, IQN) {\n      enable : "CLK";\n      data_in : "D";\n    }\n' in text
+    assert "ff (" not in text
+    [group] = parse_liberty(text).get_groups("cell")[0].get_groups("latch")
+    assert group.args == ["IQ", "IQN"]
+    assert (group["enable"].value, group["data_in"].value) == ("CLK", "D")
+    assert set(read_tables(path)) == set(expected_tables([cell]))
+
+    code, output = run_sta(tmp_path, path)
+    assert code == 0 and "Warning" not in output and "Error" not in output, output
+
+
+def test_latch_pulse_width_has_one_table(tmp_path, header):
+    path = tmp_path / "latch.lib"
+    write_cell_library(path, header, latch_cell(header), COMMENT)
+
+    text = path.read_text()
+    start = text.index("timing_type : min_pulse_width;")
+    group = text[start:text.index("\n      }\n", start)]
+    assert "rise_constraint (mpw_constraint_template_7x7)" in group
+    assert "fall_constraint" not in group
+    tables = read_tables(path)
+    assert (LATCH, "CLK", "CLK", "min_pulse_width", "rise_constraint") in tables
+    assert (LATCH, "CLK", "CLK", "min_pulse_width", "fall_constraint") not in tables
+
+
+def set_enable(cell, value):
+    cell["latch"]["enable"] = value
+
+
+LATCH_FAILURES = [
+    (
+        "ff and latch",
+        lambda cell: cell.update(ff={"variables": ("IQ", "IQN"), "clocked_on": "CLK", "next_state": "D"}),
+        r"cell DHLx1_ASAP7_75t_R: has both an ff and a latch group",
+    ),
+    (
+        "quoted enable",
+        lambda cell: set_enable(cell, 'CLK"'),
+        r"cell DHLx1_ASAP7_75t_R latch: enable is not a Liberty expression: 'CLK\"'",
+    ),
+    (
+        "empty enable",
+        lambda cell: set_enable(cell, ""),
+        r"cell DHLx1_ASAP7_75t_R latch: enable is not a Liberty expression: ''",
+    ),
+    (
+        "no enable",
+        lambda cell: cell["latch"].pop("enable"),
+        r"cell DHLx1_ASAP7_75t_R latch: has no enable",
+    ),
+    (
+        "setup without fall",
+        lambda cell: drop(arc(cell, "D")["tables"], "fall_constraint", "ocv_sigma_fall_constraint"),
+        r"cell DHLx1_ASAP7_75t_R pin D arc CLK->D setup_falling table fall_constraint: missing",
+    ),
+]
+
+
+@pytest.mark.parametrize("label, change, message", LATCH_FAILURES, ids=[case[0] for case in LATCH_FAILURES])
+def test_latch_validation(tmp_path, header, label, change, message):
+    path = tmp_path / "bad.lib"
+    cell = latch_cell(header)
+    change(cell)
+    with pytest.raises(LibertyError, match=message):
+        write_cell_library(path, header, cell, COMMENT)
+    assert not path.exists()
+
+
+def test_latch_unbalanced_enable_refused(tmp_path, header):
+    cell = latch_cell(header)
+    set_enable(cell, "!(CLK")
+    with pytest.raises(LibertyError, match="latch: enable is not a Liberty expression"):
+        write_cell_library(tmp_path / "bad.lib", header, cell, COMMENT)
+
+
+@pytest.mark.parametrize("key, text", [("clocked_on", "(CLK"), ("next_state", "D &"), ("next_state", "")])
+def test_garbled_ff_expression_refused(tmp_path, header, key, text):
+    cell = flop_cell(header)
+    cell["ff"][key] = text
+    with pytest.raises(LibertyError, match=f"ff: {key} is not a Liberty expression"):
+        write_cell_library(tmp_path / "bad.lib", header, cell, COMMENT)
+    assert not (tmp_path / "bad.lib").exists()

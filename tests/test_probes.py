@@ -1,7 +1,10 @@
+import math
+from types import SimpleNamespace
+
 import pytest
 
 from vestat import constraint, probes
-from vestat.cells import CLASSES, Reference
+from vestat.cells import CLASSES, Levels, Reference
 from vestat.constraint import Probe
 from vestat.probes import Point, ProbeError, outcome
 
@@ -105,3 +108,101 @@ def test_shift_labels_stay_short():
     label = probes.shift_label(draw)
     assert len(label) < 24
     assert label != probes.shift_label({**draw, 5: 0.002})
+
+
+# latch
+
+LATCH = CLASSES["latch_high"]
+
+
+def latch_measured(captured, delay_ps, excursion=None, level_end=None):
+    # q ends high for a stored 1
+    rail = VDD if captured else 0.0
+    return {"level_before": VDD - rail, "delay": delay_ps * 1e-12,
+            "level_end": rail if level_end is None else level_end,
+            "excursion": rail if excursion is None else excursion}
+
+
+def latch_probe(check, captured, delay_ps, excursion=None, level_end=None):
+    found = outcome(LATCH, point(check, captured), OFFSET, latch_measured(captured, delay_ps, excursion, level_end),
+                    REFERENCE, VDD)
+    constraint.require_consistent(found)
+    return found
+
+
+@pytest.mark.parametrize("check", ["setup", "hold", "high_pulse"])
+@pytest.mark.parametrize("captured, level_end, stored", [
+    (1, 0.631, True),
+    (1, 0.629, False),
+    (0, 0.069, True),
+    (0, 0.071, False),
+])
+def test_latch_final_level(check, captured, level_end, stored):
+    found = latch_probe(check, captured, 41.0, level_end=level_end)
+    assert found.wrong_state == (not stored)
+    assert found.passed == stored
+
+
+@pytest.mark.parametrize("captured, excursion, passed", [
+    (1, 0.631, True),
+    (1, 0.629, False),
+    (0, 0.069, True),
+    (0, 0.071, False),
+])
+def test_latch_hold_excursion_limit(captured, excursion, passed):
+    found = latch_probe("hold", captured, REFERENCE.delay_ps, excursion)
+    assert found.passed == passed
+    assert found.margin == pytest.approx(1 / 70 if passed else -1 / 70)
+    assert not found.wrong_state
+
+
+@pytest.mark.parametrize("captured", [0, 1])
+@pytest.mark.parametrize("delay_ps, distance, margin", [
+    # delay (4 - 1) / 4 against excursion (0.07 - 0.049) / 0.07
+    (41.0, 0.049, 0.3),
+    # delay (4 - 3) / 4 against excursion (0.07 - 0.021) / 0.07
+    (37.0, 0.021, 0.25),
+])
+def test_latch_hold_margin_is_the_worse(captured, delay_ps, distance, margin):
+    excursion = VDD - distance if captured else distance
+    assert latch_probe("hold", captured, delay_ps, excursion) == Probe(OFFSET, True, pytest.approx(margin), False)
+
+
+@pytest.mark.parametrize("check, name", [("setup", "level_end"), ("high_pulse", "delay"), ("hold", "excursion")])
+def test_latch_missing_measure(check, name):
+    measures = latch_measured(1, 41.0)
+    del measures[name]
+    with pytest.raises(ProbeError, match=f"has no {name}"):
+        outcome(LATCH, point(check, 1), OFFSET, measures, REFERENCE, VDD)
+
+
+@pytest.mark.parametrize("name", ["level_end", "delay", "excursion"])
+def test_latch_nan_measure_fails(name):
+    measures = latch_measured(1, 41.0)
+    measures[name] = math.nan
+    with pytest.raises(ProbeError, match=f"no finite {name}"):
+        outcome(LATCH, point("hold", 1), OFFSET, measures, REFERENCE, VDD)
+
+
+@pytest.mark.parametrize("name", ["level_end", "excursion"])
+def test_latch_measure_without_value_fails(name):
+    measures = latch_measured(1, 41.0)
+    measures[name] = None
+    with pytest.raises(ProbeError, match="no finite level_end or excursion"):
+        outcome(LATCH, point("hold", 1), OFFSET, measures, REFERENCE, VDD)
+
+
+@pytest.mark.parametrize("kind, check, reference_check, data_slew", [
+    ("latch_high", "setup", "reference", 160.0),
+    ("latch_low", "hold", "reference", 160.0),
+    ("latch_high", "high_pulse", "pulse_reference", 20.0),
+    ("flip_flop_rising", "setup", "reference", 20.0),
+    ("flip_flop_falling", "low_pulse", "reference", 20.0),
+])
+def test_point_reference(kind, check, reference_check, data_slew):
+    storage = "storage=N_M6_d,N_M3_d" if kind.startswith("latch") else "storage=N_M6_d,N_M3_d,N_M7_d,N_M10_d"
+    output = "Q" if kind.startswith("latch") else "QN"
+    cell = CLASSES[kind].build("CELL", ["VSS", "VDD", "CLK", "D", output], [], storage)
+    setup = SimpleNamespace(levels=Levels(VDD, 50.0, 10.0, 90.0, 20.0))
+    found = probes.point_reference(setup, cell, Point(check, 1, 160.0, 80.0, 2.88))
+    assert found == Point(reference_check, 1, data_slew, 80.0, 2.88)

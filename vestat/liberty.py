@@ -8,6 +8,7 @@ from liberty.types import EscapedString
 
 from vestat.errors import VestatError
 from vestat.kit import NOMINALS, THRESHOLDS, UNITS, VOLTAGE_LEVELS
+from vestat.logic import Function, LogicError
 
 
 class LibertyError(VestatError):
@@ -431,8 +432,7 @@ def _check_ff(ff, where):
     if len(ff["variables"]) != 2 or not all(NAME.match(str(name)) for name in ff["variables"]):
         raise LibertyError(f"{where} ff: variables are not two names: {ff['variables']}")
     for key in ("clocked_on", "next_state"):
-        if not isinstance(ff[key], str) or not ff[key] or '"' in ff[key]:
-            raise LibertyError(f"{where} ff: {key} is not a Liberty expression: {ff[key]!r}")
+        _check_expression(ff[key], f"{where} ff: {key}")
 
 
 def _check_latch(latch, where):
@@ -444,8 +444,16 @@ def _check_latch(latch, where):
     if len(latch["variables"]) != 2 or not all(NAME.match(str(name)) for name in latch["variables"]):
         raise LibertyError(f"{where} latch: variables are not two names: {latch['variables']}")
     for key in ("enable", "data_in"):
-        if not isinstance(latch[key], str) or not latch[key] or '"' in latch[key]:
-            raise LibertyError(f"{where} latch: {key} is not a Liberty expression: {latch[key]!r}")
+        _check_expression(latch[key], f"{where} latch: {key}")
+
+
+def _check_expression(text, where):
+    if not isinstance(text, str) or not text or '"' in text:
+        raise LibertyError(f"{where} is not a Liberty expression: {text!r}")
+    try:
+        Function(text)
+    except LogicError as error:
+        raise LibertyError(f"{where} is not a Liberty expression: {error}") from None
 
 
 def _check_pin(pin, inputs, header, where, view=False):
