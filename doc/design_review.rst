@@ -29,7 +29,7 @@ Findings of the first review
      - A CLK-to-Q pushout criterion gives DHLx1 a 218 ps setup, ICGx2's disabling edges have no pulse to push out, and a probe that does not capture stopped the cell.
      - high
      - A criterion for each class, and a non-capturing probe is a fail outcome.
-     - Not built yet, ``plan:cell:DHLx1_ASAP7_75t_R`` and ``plan:cell:ICGx2_ASAP7_75t_R``.
+     - Fixed for the latches. DHLx1 and DLLx1 judge the data-to-output delay against the closing edge, and a run that does not capture is a fail outcome. ``tests/test_latch.py`` checks the waveform of one DHLx1 ``setup_falling`` point (40 ps on D and CLK, 10 ps offset) by hand and compares the ngspice delay with the 50% crossings of the same run's waveform. The clock gate stands in ``plan:cell:ICGx2_ASAP7_75t_R``.
    * - 4
      - The ``.tran`` that ``write_path_spice`` writes forces a 0.1 ps maximum step, and every register on GCLK is a full side load.
      - high
@@ -118,7 +118,7 @@ Each case that held for the plan is entered here with the run or reasoning that 
    * - 5
      - The flip-flop hold criterion puts no limit on clock-to-output delay, so bisection places the hold next to metastability.
      - With D falling at an offset h after the capturing clock edge, QN either never crosses 50% or falls and stays low with an excursion of 1.5 mV, far under the 70 mV limit. Between h = 9.1045 ps and about 11.8 ps the value survives while the delay is more than 10% over its 66.94 ps reference, up to 199 ps. A bisection to 0.05 ps solved h = 9.14 ps, where the delay is 120.6 ps, 1.80 times the reference.
-     - Fixed for the flip-flop. Hold also requires the clock-to-output delay within 10% of its reference with ample hold (``vestat/probes.py``, ``tests/test_probes.py``). DFFHQNx1's hold with D falling at 20 ps on D and CLK solved to 11.84 ps, where the delay limit binds. The latches' data-to-output equivalent stands in ``plan:cell:DHLx1_ASAP7_75t_R``.
+     - Fixed for the flip-flop. Hold also requires the clock-to-output delay within 10% of its reference with ample hold (``vestat/probes.py``, ``tests/test_probes.py``). DFFHQNx1's hold with D falling at 20 ps on D and CLK solved to 11.84 ps, where the delay limit binds. The latches have the data-to-output equivalent, the delay of the arriving D edge within 10% of its reference and Q within 10% of the supply from its rail after it.
 
 Findings of the reviews of the changed plan
 -------------------------------------------

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 8b9dcb0 with uncommitted changes on 2026-12-20 05:03 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 8b9dcb0 with uncommitted changes on 2026-12-20 05:03 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit ad125c8 on 2026-12-20 16:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit ad125c8 on 2026-12-20 16:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -167,13 +167,6 @@ library (vestat_asap7_RVT_TT) {
             "9.33594" \
           );
         }
-        fall_constraint (constraint_template_7x7) {
-          index_1 ("40");
-          index_2 ("40");
-          values ( \
-            "-1.48438" \
-          );
-        }
         ocv_sigma_rise_constraint (constraint_template_7x7) {
           sigma_type : early_and_late;
           index_1 ("40");
@@ -182,38 +175,15 @@ library (vestat_asap7_RVT_TT) {
             "1.80847" \
           );
         }
-        ocv_sigma_fall_constraint (constraint_template_7x7) {
-          sigma_type : early_and_late;
-          index_1 ("40");
-          index_2 ("40");
-          values ( \
-            "2.21502" \
-          );
-        }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_rising;
-        rise_constraint (constraint_template_7x7) {
-          index_1 ("40");
-          index_2 ("40");
-          values ( \
-            "-4.92188" \
-          );
-        }
         fall_constraint (constraint_template_7x7) {
           index_1 ("40");
           index_2 ("40");
           values ( \
             "15.0781" \
-          );
-        }
-        ocv_sigma_rise_constraint (constraint_template_7x7) {
-          sigma_type : early_and_late;
-          index_1 ("40");
-          index_2 ("40");
-          values ( \
-            "1.74963" \
           );
         }
         ocv_sigma_fall_constraint (constraint_template_7x7) {
