@@ -130,7 +130,7 @@ Constraint Monte Carlo and unseen constraint values
 Sample views
 ------------
 
-``vestat char --grid sample`` writes a complete Liberty cell on the one-point grid of ``[sample]`` in ``config/local.toml``, 40 ps input slew into 5.76 fF for the delay arcs and 40 ps on D and CLK for the constraints and pulse widths, with the same code as the full grid. CI writes DFFHQNx1's view afresh into ``build/sample_views/``. ``[[rebuilt]]`` compares it with ``tests/cases/sample/``, and ``make check-sample`` compares every entry with the committed full table at the same grid point, means within 1% or 0.1 ps and sigmas within 3% or 0.05 ps. The view's search starts from the first bracket of a row where the full table starts from its neighbour, so the two solutions may differ by the 0.05 ps resolution of the search.
+``vestat char --grid sample`` writes a Liberty cell on the one-point grid of ``[sample]`` in ``config/local.toml``, 40 ps input slew into 5.76 fF for the delay arcs and 40 ps on D and CLK for the constraints and pulse widths, with the same code as the full grid. A view carries every delay arc, the pulse widths, leakage, capacitance and internal power, and of the constraints one setup table (``rise_constraint``) and one hold table (``fall_constraint``). Both capture a 1, so they share their reference runs. CI writes the view of every sequential cell afresh into ``build/sample_views/``. ``[[rebuilt]]`` compares it with ``tests/cases/sample/``, and ``make check-sample`` compares every entry with the committed full table at the same grid point, means within 1% or 0.1 ps and sigmas within 3% or 0.05 ps. The view's search starts from the first bracket of a row where the full table starts from its neighbour, so the two solutions may differ by the 0.05 ps resolution of the search.
 
 Long-channel fault
 ------------------
@@ -140,7 +140,7 @@ Long-channel fault
 Capacitance, leakage and internal power
 ---------------------------------------
 
-Input capacitance is the charge that the input source delivers over an edge window divided by the supply, measured with ``edge.sp`` at a 20 ps slew into 2.88 fF. ``rise_capacitance`` comes from the rising edge, ``fall_capacitance`` from the falling one, and ``capacitance`` is the larger. Leakage is measured in every input state of a combinational cell and in every state of CLK, D and QN of a flip-flop, and ``cell_leakage_power`` is their mean. Internal energy of an output edge is the supply charge over its window times the supply, less the window's leakage and, for a rising output, less the load's C V squared.
+Input capacitance is the charge that the input source delivers over an edge window divided by the supply, measured with ``edge.sp`` at a 20 ps slew into 2.88 fF. ``rise_capacitance`` comes from the rising edge, ``fall_capacitance`` from the falling one, and ``capacitance`` is the larger. Leakage is measured in every input state of a combinational cell, in every state of CLK, D and QN of a flip-flop, and in the six states of CLK, D and Q of a latch that can hold (Q equals D while the latch is open), and ``cell_leakage_power`` is their mean. A latch's capacitance runs hold CLK at the closed level while D toggles. Internal energy of an output edge is the supply charge over its window times the supply, less the window's leakage and, for a rising output, less the load's C V squared.
 
 Monte Carlo at unseen points
 ----------------------------

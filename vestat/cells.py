@@ -341,6 +341,25 @@ class Clocked:
     def when(self, cell, state):
         return " & ".join(pin if state[pin] else f"!{pin}" for pin in (self.clock, self.data, self.output))
 
+    def _constraint_times(self, cell, check, offset_ps, write_ramp, data_ramp, clock_ramp, load_ff, ample,
+                          reference):
+        """Start and end of the write, the tested edge and the end of a constraint run."""
+        write = POWER_UP_PS + 50.0
+        write_end = write + settle_ps(write_ramp, load_ff) + write_ramp
+        capture = write_end + 50.0 + ample + data_ramp + clock_ramp / 2
+        tail = settle_ps(clock_ramp, load_ff)
+        if check == "hold":
+            tail += max(offset_ps, 0.0) + data_ramp
+            if offset_ps - data_ramp / 2 < -ample + data_ramp / 2 + 10.0:
+                raise CellError(f"{cell.name}: a hold offset of {offset_ps:.4g} ps leaves D no pulse to capture")
+        elif check == "setup":
+            tail += max(-offset_ps, 0.0) + data_ramp
+        elif check == "high_pulse":
+            tail += offset_ps + clock_ramp
+        if reference is not None:
+            tail = max(tail, 1.1 * reference.delay_ps + 2 * reference.transition_ps + 50.0)
+        return write, write_end, capture, capture + tail
+
     def _checked(self, cell, check, captured, offset_ps, reference, ample):
         if check not in CONSTRAINT_CHECKS:
             raise CellError(f"{cell.name}: unknown constraint check {check!r}")
@@ -412,21 +431,8 @@ class FlipFlop(Clocked):
         self._checked(cell, check, captured, offset_ps, reference, ample)
 
         # write, then the tested edge
-        write = POWER_UP_PS + 50.0
-        write_end = write + settle_ps(write_ramp, load_ff) + write_ramp
-        capture = write_end + 50.0 + ample + data_ramp + clock_ramp / 2
-        tail = settle_ps(clock_ramp, load_ff)
-        if check == "hold":
-            tail += max(offset_ps, 0.0) + data_ramp
-            if offset_ps - data_ramp / 2 < -ample + data_ramp / 2 + 10.0:
-                raise CellError(f"{cell.name}: a hold offset of {offset_ps:.4g} ps leaves D no pulse to capture")
-        elif check == "setup":
-            tail += max(-offset_ps, 0.0) + data_ramp
-        elif check == "high_pulse":
-            tail += offset_ps + clock_ramp
-        if reference is not None:
-            tail = max(tail, 1.1 * reference.delay_ps + 2 * reference.transition_ps + 50.0)
-        stop = capture + tail
+        write, write_end, capture, stop = self._constraint_times(cell, check, offset_ps, write_ramp, data_ramp,
+                                                                 clock_ramp, load_ff, ample, reference)
 
         # clock
         if check == "low_pulse":
@@ -545,21 +551,8 @@ class Latch(Clocked):
             check, offset_ps = "setup", ample
 
         # open the latch on the old value, then the tested edge
-        write = POWER_UP_PS + 50.0
-        written = write + write_ramp + settle_ps(write_ramp, load_ff)
-        capture = written + 50.0 + ample + data_ramp + clock_ramp / 2
-        tail = settle_ps(clock_ramp, load_ff)
-        if check == "hold":
-            tail += max(offset_ps, 0.0) + data_ramp
-            if offset_ps - data_ramp / 2 < -ample + data_ramp / 2 + 10.0:
-                raise CellError(f"{cell.name}: a hold offset of {offset_ps:.4g} ps leaves D no pulse to capture")
-        elif check == "setup":
-            tail += max(-offset_ps, 0.0) + data_ramp
-        elif check == "high_pulse":
-            tail += offset_ps + clock_ramp
-        if reference is not None:
-            tail = max(tail, 1.1 * reference.delay_ps + 2 * reference.transition_ps + 50.0)
-        stop = capture + tail
+        write, written, capture, stop = self._constraint_times(cell, check, offset_ps, write_ramp, data_ramp,
+                                                               clock_ramp, load_ff, ample, reference)
 
         # clock
         clock = [(0, 0)] + _ramp(write, write_ramp, 0, vdd)

@@ -384,8 +384,8 @@ def _check_cell(cell, header, view=False):
     _finite(cell["area"], f"{where} area", positive=True)
     _check_pg_pins(cell, header, where)
     _check_leakage(cell["leakage"], where)
-    _check_ff(cell["ff"], where)
-    _check_latch(cell.get("latch"), where)
+    _check_storage("ff", cell["ff"], where)
+    _check_storage("latch", cell.get("latch"), where)
     if cell["ff"] is not None and cell.get("latch") is not None:
         raise LibertyError(f"{where}: has both an ff and a latch group")
 
@@ -423,28 +423,19 @@ def _check_leakage(leakage, where):
         _finite(value, f"{where} leakage state {when}")
 
 
-def _check_ff(ff, where):
-    if ff is None:
-        return
-    for key in ("variables", "clocked_on", "next_state"):
-        if key not in ff:
-            raise LibertyError(f"{where} ff: has no {key}")
-    if len(ff["variables"]) != 2 or not all(NAME.match(str(name)) for name in ff["variables"]):
-        raise LibertyError(f"{where} ff: variables are not two names: {ff['variables']}")
-    for key in ("clocked_on", "next_state"):
-        _check_expression(ff[key], f"{where} ff: {key}")
+STORAGE_GROUPS = {"ff": ("clocked_on", "next_state"), "latch": ("enable", "data_in")}
 
 
-def _check_latch(latch, where):
-    if latch is None:
+def _check_storage(kind, group, where):
+    if group is None:
         return
-    for key in ("variables", "enable", "data_in"):
-        if key not in latch:
-            raise LibertyError(f"{where} latch: has no {key}")
-    if len(latch["variables"]) != 2 or not all(NAME.match(str(name)) for name in latch["variables"]):
-        raise LibertyError(f"{where} latch: variables are not two names: {latch['variables']}")
-    for key in ("enable", "data_in"):
-        _check_expression(latch[key], f"{where} latch: {key}")
+    for key in ("variables",) + STORAGE_GROUPS[kind]:
+        if key not in group:
+            raise LibertyError(f"{where} {kind}: has no {key}")
+    if len(group["variables"]) != 2 or not all(NAME.match(str(name)) for name in group["variables"]):
+        raise LibertyError(f"{where} {kind}: variables are not two names: {group['variables']}")
+    for key in STORAGE_GROUPS[kind]:
+        _check_expression(group[key], f"{where} {kind}: {key}")
 
 
 def _check_expression(text, where):

@@ -2,7 +2,7 @@
 
 vestat characterises ASAP7 standard cells for statistical timing. It runs the kit's own transistor netlists in ngspice 45 with the kit's BSIM-CMG models, fits a mean table and a sensitivity sigma table for every delay and transition arc, solves setup, hold and pulse width by a search on the offset with a sigma from re-solving the strong devices, and writes Liberty files whose timing groups carry the Liberty Variation Format tables `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint`. OpenSTA reads them in its `normal` statistical mode and Yosys reads them for mapping. The sigma tables are then checked against a Monte Carlo run at table points that the fit never saw.
 
-The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its run times and the runs that made them are in `doc/method.rst`. `reports/mc_unseen.md`, written by `make mc-report`, compares every delay and transition sigma table with the Monte Carlo at its two unseen points and DFFHQNx1's setup and hold sigma at the middle point, and names the run that made it. `reports/screening.md`, written by `make screening-report`, compares the screened constraint sigma with a re-solve of every device at three check points.
+The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its run times and the runs that made them are in `doc/method.rst`. `reports/mc_unseen.md`, written by `make mc-report`, compares every delay and transition sigma table with the Monte Carlo at its two unseen points and one setup and one hold sigma table of each sequential cell at the middle point, and names the run that made it. `reports/screening.md`, written by `make screening-report`, compares the screened constraint sigma with a re-solve of every device at three check points.
 
 ## Use
 
@@ -13,14 +13,24 @@ On a fresh machine with the tools below, from the project's root:
 | `make lib` | installs the Python environment in `.venv` and merges the committed cell libraries into `lib/merged/vestat_asap7_RVT_TT.lib` |
 | `make test` | the unit tests, a fresh characterisation of the CI sample cells and of the sequential sample views, the delay and constraint Monte Carlo at the CI points, the sigma, constraint and sample checks, and sign-off |
 
-`make test` is the command that `.ci/run` calls. Characterising a cell again is an explicit step, `make cell CELL=DFFHQNx1_ASAP7_75t_R`, which writes `lib/DFFHQNx1_ASAP7_75t_R.lib` and resumes from the run cache in `build/cache/`.
+`make test` is the command that `.ci/run` calls. Characterising a cell again is an explicit step, `make cell CELL=DFFHQNx1_ASAP7_75t_R`, which writes `lib/DFFHQNx1_ASAP7_75t_R.lib` and resumes from the run cache in `build/cache/`. Two vestat processes never share a `--build` folder, and the second stops with an error.
+
+The cell lists name each cell's class. `cells/comb_r.txt` holds the combinational cells with their functions, and `cells/seq_r.txt` the sequential cells with the storage nodes that the leakage runs set.
+
+| Class | Cells | Liberty |
+|---|---|---|
+| `combinational` | INVx1, NAND2xp5, BUFx2 | `function`, `combinational` arcs |
+| `flip_flop_rising` | DFFHQNx1 | `ff` clocked on `CLK`, CLK to QN `rising_edge`, D `setup_rising` and `hold_rising` |
+| `flip_flop_falling` | DFFLQNx2 | `ff` clocked on `!CLK`, CLK to QN `falling_edge`, D `setup_falling` and `hold_falling` |
+| `latch_high` | DHLx1 | `latch` enabled by `CLK`, CLK to Q `rising_edge`, D to Q `combinational`, D `setup_falling` and `hold_falling` |
+| `latch_low` | DLLx1 | `latch` enabled by `!CLK`, CLK to Q `falling_edge`, D to Q `combinational`, D `setup_rising` and `hold_rising` |
 
 | Command | Job |
 |---|---|
 | `vestat char --cells cells/comb_r.txt --out lib` | characterise the listed cells and write one Liberty file a cell |
 | `vestat char --cells cells/seq_r.txt --grid sample --out build/sample_views` | the one-point sample view of each sequential cell, on the grid point of `[sample]` in `config/local.toml` |
 | `vestat mc --cells cells/ci_sample.txt --points middle last --out build/mc/points.csv` | Monte Carlo at the unseen points of `config/local.toml` |
-| `vestat mc --kind constraint --cells cells/seq_r.txt --points middle --tables setup_rising:rise_constraint --lib lib --out build/mc/setup.csv` | constraint Monte Carlo, one search a sample |
+| `vestat mc --kind constraint --cells cells/seq_r.txt --points middle --tables setup:rise_constraint --lib lib --out build/mc/setup.csv` | constraint Monte Carlo, one search a sample, of the table named by its timing type or by its check |
 | `vestat mc --kind value --cells cells/seq_r.txt --points middle last --lib lib --out build/mc/values.csv` | a fresh search of every constraint table at the unseen points |
 | `vestat check constraints --results build/mc/values.csv --lib lib` | library constraint values against the fresh search |
 | `vestat check sample --views build/sample_views/*.lib --lib lib` | sample views against the committed full tables at the same point |
