@@ -15,10 +15,12 @@ CI_VALUES := build/mc/ci_values.csv
 SAMPLE_VIEWS := build/sample_views
 CI_FLOP := DFFHQNx1_ASAP7_75t_R
 CI_MC_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/ci_sample.txt) $(CI_FLOP)
-ALL_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' $(CELL_LISTS))
 SEQ_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/seq_r.txt)
-MC_POINTS := $(patsubst %,build/mc/points/%.csv,$(ALL_CELLS))
-MC_CONSTRAINTS := $(patsubst %,build/mc/constraints/%.csv,$(SEQ_CELLS))
+# a cell gets its Monte Carlo and its sample view once its library is written
+LIB_CELLS := $(basename $(notdir $(CELL_LIBS)))
+VIEW_CELLS := $(basename $(notdir $(wildcard tests/cases/sample/*.lib)))
+MC_POINTS := $(patsubst %,build/mc/points/%.csv,$(LIB_CELLS))
+MC_CONSTRAINTS := $(patsubst %,build/mc/constraints/%.csv,$(filter $(SEQ_CELLS),$(LIB_CELLS)))
 
 .PHONY: all venv lib cell means sample views mc-ci mc-report screening-report check-sigma check-sample unit signoff test clean
 
@@ -49,14 +51,15 @@ sample: $(VENV)/.installed
 	$(VESTAT) char --cells cells/ci_sample.txt --out build/sample --workers $(WORKERS)
 
 views: $(VENV)/.installed
-	$(VESTAT) char --cells cells/seq_r.txt --grid sample --out $(SAMPLE_VIEWS) --workers $(WORKERS)
+	$(VESTAT) char --cells cells/seq_r.txt --only $(VIEW_CELLS) --grid sample --out $(SAMPLE_VIEWS) --workers $(WORKERS)
 
 check-sample: $(VENV)/.installed
 	$(VESTAT) check sample --views $(wildcard $(SAMPLE_VIEWS)/*.lib) --lib lib
 
+# CI draws 200 samples a point where the committed report draws 500, to stay within its time on 2 cores
 $(CI_MC): $(VENV)/.installed
-	$(VESTAT) mc --cells cells/ci_sample.txt cells/seq_r.txt --only $(CI_MC_CELLS) --points middle --out $@ \
-	    --workers $(WORKERS)
+	$(VESTAT) mc --cells cells/ci_sample.txt cells/seq_r.txt --only $(CI_MC_CELLS) --points middle --samples 200 \
+	    --out $@ --workers $(WORKERS)
 
 $(CI_CONSTRAINT_MC): $(VENV)/.installed
 	$(VESTAT) mc --kind constraint --cells cells/seq_r.txt --only $(CI_FLOP) --points middle \
