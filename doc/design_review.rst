@@ -110,7 +110,7 @@ Each case that held for the plan is entered here with the run or reasoning that 
    * - 3
      - CI does not test the committed sigma tables of the sequential cells, and a miss at an unseen point in the release run fails nothing in CI.
      - Read from the plan. Sign-off does not judge sigma, and the sample views are compared only with committed sample views.
-     - Fixed for the cells built so far: the committed Monte Carlo results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and ``make check-sigma`` applies the bound to them against ``lib/`` in CI and fails when a table changed after its Monte Carlo. DFFHQNx1's sample view lies on the release grid, and ``make check-sample`` compares it with the committed full table in CI. The other sequential cells are not built yet.
+     - Fixed for the cells built so far: the committed Monte Carlo results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and ``make check-sigma`` applies the bound to them against ``lib/`` in CI and fails when a table changed after its Monte Carlo. The sample views of DFFHQNx1, DHLx1 and DLLx1 lie on the release grid, and ``make check-sample`` compares them with the committed full tables in CI. DFFLQNx2, SDFHx1 and ICGx2 have no written library yet.
    * - 4
      - The run cache ignored the netlist, models and simulator, so a corrected netlist returned the old tables.
      - Read from the plan, whose key was the deck text alone.
@@ -118,7 +118,7 @@ Each case that held for the plan is entered here with the run or reasoning that 
    * - 5
      - The flip-flop hold criterion puts no limit on clock-to-output delay, so bisection places the hold next to metastability.
      - With D falling at an offset h after the capturing clock edge, QN either never crosses 50% or falls and stays low with an excursion of 1.5 mV, far under the 70 mV limit. Between h = 9.1045 ps and about 11.8 ps the value survives while the delay is more than 10% over its 66.94 ps reference, up to 199 ps. A bisection to 0.05 ps solved h = 9.14 ps, where the delay is 120.6 ps, 1.80 times the reference.
-     - Fixed for the flip-flop. Hold also requires the clock-to-output delay within 10% of its reference with ample hold (``vestat/probes.py``, ``tests/test_probes.py``). DFFHQNx1's hold with D falling at 20 ps on D and CLK solved to 11.84 ps, where the delay limit binds. The latches have the data-to-output equivalent, the delay of the arriving D edge within 10% of its reference and Q within 10% of the supply from its rail after it.
+     - Fixed. Hold also requires the clock-to-output delay within 10% of its reference with ample hold (``vestat/probes.py``, ``tests/test_probes.py``). DFFHQNx1's hold with D falling at 20 ps on D and CLK solved to 11.84 ps, where the delay limit binds. The latches have the data-to-output equivalent, the delay of the arriving D edge within 10% of its reference and Q within 10% of the supply from its rail after it.
 
 Findings of the reviews of the changed plan
 -------------------------------------------

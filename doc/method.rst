@@ -234,6 +234,32 @@ The characterisation run at commit 733619c that wrote the committed combinationa
 
 The constraint tables miss their budget of 4 CPU-hours on the slower host. At 1.67 s against 0.53 s for the nominal edge deck, about 19,900 s here is about 17 CPU-hours there, and the row ``plan:constraints:cost_budget`` in ``signoff/pending`` holds it. ``make mc-report`` at commit ed17e45 ran the delay Monte Carlo at both points of every table, 5,170 runs.
 
+The latches were characterised at commit fd67138 on another host, where the nominal DFFHQNx1 edge deck at the middle point took 2.0 s to 2.3 s with every core busy, against 0.53 s on the host of the figures above. Each ran as ``make cell`` with 7 workers on 8 cores that other runs shared, so their wall times are long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - ngspice CPU (s)
+     - Constraint and pulse tables (s)
+     - Runs simulated
+     - Runs from the cache
+     - Constraint runs counted point by point
+   * - DHLx1_ASAP7_75t_R
+     - 21,102
+     - 17,458
+     - 22,241
+     - 2,542
+     - 21,541
+   * - DLLx1_ASAP7_75t_R
+     - 17,632
+     - 14,141
+     - 13,728 in the second run
+     - 10,543
+     - 21,029
+
+DLLx1's run was stopped once, after 4,382 s of ngspice CPU, and started again with more workers. The second run took 13,250 s and found the first run's results in the cache. The table adds the CPU of the two, and the count of the first run's simulations was not recorded. A latch's reference runs depend on the data slew, so fewer of them come from the cache than a flip-flop's. Each latch's CLK to Q and D to Q tables are 1,617 runs each.
+
 CI
 --
 
