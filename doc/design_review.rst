@@ -29,7 +29,7 @@ Findings of the first review
      - A CLK-to-Q pushout criterion gives DHLx1 a 218 ps setup, ICGx2's disabling edges have no pulse to push out, and a probe that does not capture stopped the cell.
      - high
      - A criterion for each class, and a non-capturing probe is a fail outcome.
-     - Fixed for the latches. DHLx1 and DLLx1 judge the data-to-output delay against the closing edge, and a run that does not capture is a fail outcome. ``tests/test_latch.py`` checks the waveform of one DHLx1 ``setup_falling`` point (40 ps on D and CLK, 10 ps offset) by hand and compares the ngspice delay with the 50% crossings of the same run's waveform. The clock gate stands in ``plan:cell:ICGx2_ASAP7_75t_R``.
+     - Fixed for the latches. DHLx1 and DLLx1 judge the data-to-output delay against the closing edge, and a run that does not capture is a fail outcome. ``tests/test_latch.py`` compares the waveform of one DHLx1 ``setup_falling`` point (40 ps on D and CLK, 10 ps offset) with edge times worked out in the test from the supply, the slews and the offset, and compares the ngspice delay with the 50% crossings of the same run's waveform. The clock gate stands in ``plan:cell:ICGx2_ASAP7_75t_R``.
    * - 4
      - The ``.tran`` that ``write_path_spice`` writes forces a 0.1 ps maximum step, and every register on GCLK is a full side load.
      - high

@@ -9,6 +9,8 @@ from vestat import probes
 from vestat.cells import CLASSES, Arc, CellError, Levels, Reference
 from vestat.char import Setup
 
+from test_cells import crossings
+
 CONFIG = Path(__file__).resolve().parent.parent / "config" / "local.toml"
 LEVELS = Levels(0.7, 50.0, 10.0, 90.0, 20.0)
 STORAGE = "storage=N_M6_d,N_M3_d"
@@ -36,14 +38,6 @@ def waves(cell, stimulus):
     assert sorted(found) == ["clk", "d"]
     if cell.kind.name == "latch_low":
         found["clk"] = [(time, LEVELS.vdd - volts) for time, volts in found["clk"]]
-    return found
-
-
-def crossings(points, level, direction):
-    found = []
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if direction == "rise" and v0 < level <= v1 or direction == "fall" and v0 > level >= v1:
-            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
     return found
 
 

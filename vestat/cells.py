@@ -341,6 +341,12 @@ class Clocked:
     def when(self, cell, state):
         return " & ".join(pin if state[pin] else f"!{pin}" for pin in (self.clock, self.data, self.output))
 
+    def _ramps(self, levels, data_slew_ps, clock_slew_ps):
+        """The write, data and clock ramps of a constraint run and its ample setup or hold."""
+        data_ramp = levels.ramp(data_slew_ps)
+        clock_ramp = levels.ramp(clock_slew_ps)
+        return levels.ramp(levels.stimulus_slew_ps), data_ramp, clock_ramp, 150.0 + data_ramp + clock_ramp
+
     def _constraint_times(self, cell, check, offset_ps, write_ramp, data_ramp, clock_ramp, load_ff, ample,
                           reference):
         """Start and end of the write, the tested edge and the end of a constraint run."""
@@ -424,10 +430,7 @@ class FlipFlop(Clocked):
         clock's high or low pulse before the capture; all offsets run between 50% points."""
         vdd = levels.vdd
         old = 1 - captured
-        write_ramp = levels.ramp(levels.stimulus_slew_ps)
-        data_ramp = levels.ramp(data_slew_ps)
-        clock_ramp = levels.ramp(clock_slew_ps)
-        ample = 150.0 + data_ramp + clock_ramp
+        write_ramp, data_ramp, clock_ramp, ample = self._ramps(levels, data_slew_ps, clock_slew_ps)
         self._checked(cell, check, captured, offset_ps, reference, ample)
 
         # write, then the tested edge
@@ -542,10 +545,7 @@ class Latch(Clocked):
         reference runs are a setup with ample time and a pulse that stays open."""
         vdd = levels.vdd
         old = 1 - captured
-        write_ramp = levels.ramp(levels.stimulus_slew_ps)
-        data_ramp = levels.ramp(data_slew_ps)
-        clock_ramp = levels.ramp(clock_slew_ps)
-        ample = 150.0 + data_ramp + clock_ramp
+        write_ramp, data_ramp, clock_ramp, ample = self._ramps(levels, data_slew_ps, clock_slew_ps)
         self._checked(cell, check, captured, offset_ps, reference, ample)
         if check == "reference":
             check, offset_ps = "setup", ample
