@@ -263,7 +263,7 @@ DLLx1's run was stopped once, after 4,382 s of ngspice CPU, and started again wi
 CI
 --
 
-``.ci/run`` installs the Python environment, checks that ngspice, ``sta``, ``yosys`` and ``signoff`` run, calls ``make test`` and prints ``signoff/pending`` and the time of each step. ``make test`` runs these steps in order.
+``.ci/run`` installs the Python environment, checks that ngspice, ``sta``, ``yosys`` and ``signoff`` run, calls ``make test`` and prints ``signoff/pending`` and the time of each step. ``make test`` runs these steps in order. The delay Monte Carlo of CI draws 200 samples a point, where the committed report draws 500.
 
 .. list-table::
    :header-rows: 1
@@ -271,52 +271,42 @@ CI
    * - Step
      - Runs
      - ngspice CPU (s)
-     - Wall on 8 cores (s)
      - Wall on 2 cores (s)
    * - unit tests
      - small decks
      - not measured
-     - 6
-     - 7
+     - 19
    * - combinational sample, whole, into ``build/sample/``
      - 1,776
-     - 168
-     - 24
-     - 87
-   * - DFFHQNx1's sample view into ``build/sample_views/``
-     - 696
-     - 302
-     - 44
-     - 155
-   * - sample view against the committed full table
+     - 398
+     - 207
+   * - sample views of DFFHQNx1, DHLx1 and DLLx1 into ``build/sample_views/``
+     - 953
+     - 772
+     - 398
+   * - sample views against the committed full tables
      - 0
      - 0
-     - 0
-     - 1
-   * - delay Monte Carlo at the middle point of the sample cells and DFFHQNx1 CLK to QN
-     - 2,585
-     - 583
-     - 69
-     - 297
+     - 2
+   * - delay Monte Carlo at the middle point of the sample cells and DFFHQNx1 CLK to QN, 200 samples
+     - 1,085
+     - 624
+     - 320
    * - constraint Monte Carlo, DFFHQNx1 setup of a 1 at the middle point, 100 samples
      - 803
-     - 403
-     - 55
-     - 206
-   * - fresh constraint values at the middle and last points
+     - 775
+     - 400
+   * - fresh constraint values of DFFHQNx1 at the middle and last points
      - 76
-     - 59
-     - 14
-     - 30
+     - 128
+     - 67
    * - sigma, constraint value and screening checks
      - 0
      - 0
-     - 3
-     - 3
+     - 7
    * - ``signoff run signoff/vestat.toml`` with its three faults
-     - sign-off's own and 49 for the long-channel build
+     - sign-off's own and the long-channel build
      - not measured
-     - 67
-     - 90
+     - 215
 
-These figures come from two runs of ``.ci/run`` on fresh clones at commit e43aaae on 2026-12-20, one on 8 cores and one held to 2 cores with ``taskset``. They took 311 s and 905 s in all with the installation. The runs and ngspice CPU columns are from the 2-core run. Its 1,515 s of ngspice CPU, scaled by 1.67 s against 0.53 s for the nominal DFFHQNx1 edge deck and shared by 2 cores, come to 40 minutes on the slower host, under the 50 minutes that CI allows itself.
+These figures come from one run of ``.ci/run`` on a fresh clone at commit 375485b on 2026-12-20, held to 2 cores with ``taskset`` on the host of the latch runs while other runs used its other cores. It took 1,702 s in all with the installation, under the 50 minutes that CI allows itself, and its ngspice CPU came to 2,697 s.
