@@ -110,7 +110,7 @@ Each case that held for the plan is entered here with the run or reasoning that 
    * - 3
      - CI does not test the committed sigma tables of the sequential cells, and a miss at an unseen point in the release run fails nothing in CI.
      - Read from the plan. Sign-off does not judge sigma, and the sample views are compared only with committed sample views.
-     - Fixed for the cells built so far: the committed Monte Carlo results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and ``make check-sigma`` applies the bound to them against ``lib/`` in CI and fails when a table changed after its Monte Carlo. The sample views of DFFHQNx1, DHLx1 and DLLx1 lie on the release grid, and ``make check-sample`` compares them with the committed full tables in CI. DFFLQNx2, SDFHx1 and ICGx2 have no written library yet.
+     - Fixed for the cells built so far: the committed Monte Carlo results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and ``make check-sigma`` applies the bound to them against ``lib/`` in CI and fails when a table changed after its Monte Carlo. The sample views of DFFHQNx1, DHLx1 and DLLx1 lie on the release grid, and ``make check-sample`` compares them with the committed full tables in CI. DFFLQNx2 stands out of ``lib/`` on a leakage miss, and SDFHx1 and ICGx2 have no written library yet.
    * - 4
      - The run cache ignored the netlist, models and simulator, so a corrected netlist returned the old tables.
      - Read from the plan, whose key was the deck text alone.

@@ -234,7 +234,7 @@ The characterisation run at commit 733619c that wrote the committed combinationa
 
 The constraint tables miss their budget of 4 CPU-hours on the slower host. At 1.67 s against 0.53 s for the nominal edge deck, about 19,900 s here is about 17 CPU-hours there, and the row ``plan:constraints:cost_budget`` in ``signoff/pending`` holds it. ``make mc-report`` at commit ed17e45 ran the delay Monte Carlo at both points of every table, 5,170 runs.
 
-The latches were characterised at commit fd67138 on another host, where the nominal DFFHQNx1 edge deck at the middle point took 2.0 s to 2.3 s with every core busy, against 0.53 s on the host of the figures above. Each ran as ``make cell`` with 7 workers on 8 cores that other runs shared, so their wall times are long.
+DFFLQNx2 and the latches were characterised at commit fd67138 on another host, where the nominal DFFHQNx1 edge deck at the middle point took 2.0 s to 2.3 s with every core busy, against 0.53 s on the host of the figures above. Each ran as ``make cell`` with 4 to 8 workers on 8 cores that other runs shared, so their wall times are long.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +245,12 @@ The latches were characterised at commit fd67138 on another host, where the nomi
      - Runs simulated
      - Runs from the cache
      - Constraint runs counted point by point
+   * - DFFLQNx2_ASAP7_75t_R
+     - 45,935
+     - 41,804
+     - 14,593 in the last run
+     - 29,097
+     - 41,083
    * - DHLx1_ASAP7_75t_R
      - 21,102
      - 17,458
@@ -258,7 +264,7 @@ The latches were characterised at commit fd67138 on another host, where the nomi
      - 10,543
      - 21,029
 
-DLLx1's run was stopped once, after 4,382 s of ngspice CPU, and started again with more workers. The second run took 13,250 s and found the first run's results in the cache. The table adds the CPU of the two, and the count of the first run's simulations was not recorded. A latch's reference runs depend on the data slew, so fewer of them come from the cache than a flip-flop's. Each latch's CLK to Q and D to Q tables are 1,617 runs each.
+DFFLQNx2's run was stopped twice to change its worker count, after 13,512 s and 12,785 s of ngspice CPU, and its last run took 19,638 s with the earlier runs' results in the cache. An earlier start in another build folder, stopped after about 2,500 s, is not counted, since no later run used its results. DFFLQNx2's library is not in ``lib/``, since sign-off found one of its leakage states 1.61 times its own figure (``signoff/pending``). DLLx1's run was stopped once, after 4,382 s of ngspice CPU, and started again with more workers. The second run took 13,250 s and found the first run's results in the cache. The table adds the CPU of each cell's runs, and the counts of the earlier runs' simulations were not recorded. A latch's reference runs depend on the data slew, so fewer of them come from the cache than a flip-flop's. Each latch's CLK to Q and D to Q tables are 1,617 runs each.
 
 CI
 --
