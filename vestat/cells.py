@@ -470,17 +470,7 @@ class FlipFlop(Clocked):
         output = self.output_edge(captured)
         before = (capture - offset_ps if check == "low_pulse" else capture) - clock_ramp / 2 - 1.0
         measures = _capture_measures(levels, "clk", self.clock_edge("rise"), "qn", output, before, stop)
-        expected = ["level_before", "delay", "level_end"]
-        if check == "reference":
-            measures.append(_transition_measure(levels, "qn", output, before))
-            expected.append("transition")
-        elif check == "hold":
-            settled = capture + 1.1 * reference.delay_ps + 2 * reference.transition_ps
-            measures.append(_excursion_measure("qn", output, settled, stop))
-            expected.append("excursion")
-        optional = [] if check == "reference" else ["delay"]
-        levels_before = {"level_before": "high" if output == "fall" else "low"}
-        return Stimulus(sources, measures, expected, levels_before, stop, optional=optional)
+        return _capture_stimulus(levels, sources, measures, check, "qn", output, before, capture, stop, reference)
 
     def leakage_states(self, cell):
         return list(assignments(["CLK", "D", "QN"]))
@@ -587,17 +577,7 @@ class Latch(Clocked):
             before = edge - data_ramp / 2 - 1.0
             data_edge = "rise" if captured else "fall"
             measures = _capture_measures(levels, "d", data_edge, "q", output, before, stop)
-        expected = ["level_before", "delay", "level_end"]
-        if reference is None:
-            measures.append(_transition_measure(levels, "q", output, before))
-            expected.append("transition")
-        elif check == "hold":
-            settled = edge + 1.1 * reference.delay_ps + 2 * reference.transition_ps
-            measures.append(_excursion_measure("q", output, settled, stop))
-            expected.append("excursion")
-        optional = [] if reference is None else ["delay"]
-        levels_before = {"level_before": "high" if output == "fall" else "low"}
-        return Stimulus(sources, measures, expected, levels_before, stop, optional=optional)
+        return _capture_stimulus(levels, sources, measures, check, "q", output, before, edge, stop, reference)
 
     def leakage_states(self, cell):
         return [state for state in assignments(["CLK", "D", "Q"])
@@ -609,6 +589,22 @@ class Latch(Clocked):
         levels_at = {stored: state["Q"], stored_bar: 1 - state["Q"]}
         return _leakage_stimulus(self._leakage_sources(state, vdd), "Q", "high" if state["Q"] else "low",
                                  [self._initial(levels_at, vdd)])
+
+
+def _capture_stimulus(levels, sources, measures, check, node, output, before, edge, stop, reference):
+    """A constraint run's stimulus: a reference run also measures the transition, and a hold run
+    the output's excursion from the settling of the edge at `edge` to the end."""
+    expected = ["level_before", "delay", "level_end"]
+    if reference is None:
+        measures.append(_transition_measure(levels, node, output, before))
+        expected.append("transition")
+    elif check == "hold":
+        settled = edge + 1.1 * reference.delay_ps + 2 * reference.transition_ps
+        measures.append(_excursion_measure(node, output, settled, stop))
+        expected.append("excursion")
+    optional = [] if reference is None else ["delay"]
+    levels_before = {"level_before": "high" if output == "fall" else "low"}
+    return Stimulus(sources, measures, expected, levels_before, stop, optional=optional)
 
 
 def _capture_measures(levels, trigger, trigger_edge, node, output, before, stop):
