@@ -870,6 +870,27 @@ def test_latch_pulse_width_has_one_table(tmp_path, header):
     assert (LATCH, "CLK", "CLK", "min_pulse_width", "fall_constraint") not in tables
 
 
+def test_flop_pulse_width_needs_both_tables(tmp_path, header):
+    cell = flop_cell(header)
+    clock = next(pin for pin in cell["pins"] if pin["name"] == "CLK")
+    del clock["timing"][0]["tables"]["fall_constraint"]
+    with pytest.raises(LibertyError, match="min_pulse_width table fall_constraint: missing"):
+        write_cell_library(tmp_path / "bad.lib", header, cell, COMMENT)
+    assert not (tmp_path / "bad.lib").exists()
+
+
+def test_view_may_carry_one_setup_table(tmp_path, header):
+    cell = flop_cell(header)
+    data = next(pin for pin in cell["pins"] if pin["name"] == "D")
+    setup = next(timing for timing in data["timing"] if timing["timing_type"] == "setup_rising")
+    for name in ("fall_constraint", "ocv_sigma_fall_constraint"):
+        setup["tables"].pop(name, None)
+    with pytest.raises(LibertyError, match="setup_rising table fall_constraint: missing"):
+        write_cell_library(tmp_path / "full.lib", header, cell, COMMENT)
+    write_cell_library(tmp_path / "view.lib", header, cell, COMMENT, view=True)
+    assert "fall_constraint" not in (tmp_path / "view.lib").read_text().split("setup_rising")[1].split("timing ()")[0]
+
+
 def set_enable(cell, value):
     cell["latch"]["enable"] = value
 

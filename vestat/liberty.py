@@ -397,7 +397,7 @@ def _check_cell(cell, header, view=False):
         raise LibertyError(f"{where}: a pin name is given twice: {names}")
     inputs = {pin["name"] for pin in cell["pins"] if pin.get("direction") == "input"}
     for pin in cell["pins"]:
-        _check_pin(pin, inputs, header, f"{where} pin {pin.get('name')}", view)
+        _check_pin(pin, inputs, header, f"{where} pin {pin.get('name')}", _partial(cell, view))
 
 
 def _check_pg_pins(cell, header, where):
@@ -447,7 +447,16 @@ def _check_expression(text, where):
         raise LibertyError(f"{where} is not a Liberty expression: {error}") from None
 
 
-def _check_pin(pin, inputs, header, where, view=False):
+def _partial(cell, view):
+    """Timing types whose groups may carry a subset of their tables: a latch checks only its
+    enabling pulse, and a sample view carries one setup and one hold table."""
+    partial = {"min_pulse_width"} if cell.get("latch") is not None else set()
+    if view:
+        partial |= {timing_type for timing_type, means in TIMING_TABLES.items() if means == CONSTRAINT_TABLES}
+    return partial
+
+
+def _check_pin(pin, inputs, header, where, partial=frozenset()):
     direction = pin.get("direction")
     if direction == "input":
         for key in ("capacitance", "rise_capacitance", "fall_capacitance", "clock"):
@@ -468,12 +477,12 @@ def _check_pin(pin, inputs, header, where, view=False):
         raise LibertyError(f"{where}: direction {direction!r} is neither input nor output")
 
     for timing in pin.get("timing", []):
-        _check_timing(timing, inputs, header, pin["name"], where, view)
+        _check_timing(timing, inputs, header, pin["name"], where, partial)
     for power in pin.get("internal_power", []):
         _check_power(power, inputs, header, pin["name"], where)
 
 
-def _check_timing(timing, inputs, header, pin_name, where, view=False):
+def _check_timing(timing, inputs, header, pin_name, where, partial=frozenset()):
     for key in ("related_pin", "timing_type", "timing_sense", "template", "index_1", "index_2", "tables"):
         if key not in timing:
             raise LibertyError(f"{where} timing group: has no {key}")
@@ -503,8 +512,7 @@ def _check_timing(timing, inputs, header, pin_name, where, view=False):
             raise LibertyError(f"{arc} table {name}: a min_pulse_width arc takes no sigma table")
         if mean != name and mean not in tables:
             raise LibertyError(f"{arc} table {name}: the sigma table has no {mean} mean table")
-    # a latch checks only its enabling pulse, so a min_pulse_width group may carry one table
-    required = [] if pulse_width or (view and means == CONSTRAINT_TABLES) else means
+    required = [] if timing_type in partial else means
     for name in required:
         if name not in tables:
             raise LibertyError(f"{arc} table {name}: missing")
