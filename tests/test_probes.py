@@ -188,7 +188,7 @@ def test_latch_nan_measure_fails(name):
 def test_latch_measure_without_value_fails(name):
     measures = latch_measured(1, 41.0)
     measures[name] = None
-    with pytest.raises(ProbeError, match="no finite level_end or excursion"):
+    with pytest.raises(ProbeError, match=f"no finite {name}$"):
         outcome(LATCH, point("hold", 1), OFFSET, measures, REFERENCE, VDD)
 
 

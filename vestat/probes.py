@@ -87,10 +87,11 @@ def outcome(kind, point, offset, measures, reference, vdd):
     missing = [name for name in wanted if name not in measures]
     if missing:
         raise ProbeError(f"{point.label} at {offset:.6g} ps: the run has no {', '.join(missing)}")
-    garbled = [name for name in wanted if measures[name] is not None and not math.isfinite(measures[name])]
-    if garbled or measures["level_end"] is None or point.check == "hold" and measures["excursion"] is None:
-        raise ProbeError(f"{point.label} at {offset:.6g} ps: the run gives no finite "
-                         f"{', '.join(garbled) or 'level_end or excursion'}")
+    # only the delay may be absent, when the output never crosses
+    garbled = [name for name in wanted if measures[name] is None and name != "delay"
+               or measures[name] is not None and not math.isfinite(measures[name])]
+    if garbled:
+        raise ProbeError(f"{point.label} at {offset:.6g} ps: the run gives no finite {', '.join(garbled)}")
     if not kind.stored(measures["level_end"], point.captured, vdd):
         return constraint.Probe(offset, False, None, True)
     delay = measures["delay"]
