@@ -159,3 +159,116 @@ def test_constraint_point_of_data_alone():
 
     assert point == Point("setup", 1, 40.0, 20.0, 2.88)
     assert point.label == "setup/capture1/40ps/20ps/2.88fF"
+
+
+# run label
+
+import subprocess
+from pathlib import Path
+
+from vestat import char
+from vestat.char import listing, run_label
+
+
+def git(root, *words):
+    return subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True, check=True).stdout
+
+
+@pytest.fixture
+def checkout(tmp_path, monkeypatch):
+    # keep the user's git settings and any repository above tmp_path out of the test
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path))
+    monkeypatch.setenv("GIT_CONFIG_GLOBAL", "/dev/null")
+    monkeypatch.setenv("GIT_CONFIG_NOSYSTEM", "1")
+    for role in ("AUTHOR", "COMMITTER"):
+        monkeypatch.setenv(f"GIT_{role}_NAME", "vestat test")
+        monkeypatch.setenv(f"GIT_{role}_EMAIL", "test@example.com")
+
+    root = tmp_path / "project"
+    files = {
+        "vestat/__init__.py": "",
+        "vestat/char.py": "TABLES = []\n",
+        "decks/edge.sp": "* edge\n",
+        "config/local.toml": "[variation]\nvth_sigma_one_fin_mv = 25.0\n",
+        "cells/seq_r.txt": "DFFHQNx1_ASAP7_75t_R flip_flop_rising\n",
+        "Makefile": "all:\n",
+        "pyproject.toml": "[project]\nname = \"vestat\"\n",
+        "lib/X.lib": "library (X) {\n}\n",
+        "lib/merged/vestat.lib": "library (vestat) {\n}\n",
+        "reports/mc_unseen.md": "# report\n",
+    }
+    for name, text in files.items():
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(text)
+    git(root.parent, "init", "-q", str(root))
+    git(root, "add", ".")
+    git(root, "commit", "-q", "-m", "first")
+    return root, git(root, "rev-parse", "--short", "HEAD").strip()
+
+
+def test_run_label_of_a_clean_checkout_with_rewritten_outputs(checkout):
+    root, commit = checkout
+    (root / "lib/X.lib").write_text("library (X) {\n  comment : \"rewritten\";\n}\n")
+    (root / "lib/merged/vestat.lib").write_text("library (vestat) {\n}\n\n")
+    (root / "reports/mc_unseen.md").write_text("# report, rewritten\n")
+
+    label, date = run_label(root)
+
+    assert label == commit
+    assert date.endswith(" UTC")
+
+
+def test_run_label_names_a_changed_package_file(checkout):
+    root, commit = checkout
+    (root / "vestat/char.py").write_text("TABLES = ['cell_rise']\n")
+    (root / "lib/X.lib").write_text("")
+
+    assert run_label(root)[0] == f"{commit} with uncommitted changes to vestat/char.py"
+
+
+def test_run_label_counts_staged_and_new_inputs(checkout):
+    root, commit = checkout
+    (root / "decks/edge.sp").write_text("* edge, staged\n")
+    git(root, "add", "decks/edge.sp")
+    (root / "vestat/new.py").write_text("")
+
+    assert run_label(root)[0] == f"{commit} with uncommitted changes to decks/edge.sp and vestat/new.py"
+
+
+def test_run_label_names_three_inputs_and_counts_the_rest(checkout):
+    root, commit = checkout
+    for name in ("Makefile", "pyproject.toml", "cells/seq_r.txt", "config/local.toml", "vestat/__init__.py"):
+        (root / name).write_text((root / name).read_text() + "\n")
+
+    assert run_label(root)[0] == (f"{commit} with uncommitted changes to Makefile, cells/seq_r.txt, "
+                                  "config/local.toml and 2 more files")
+
+
+def test_run_label_outside_a_git_checkout(checkout, tmp_path):
+    plain = tmp_path / "plain"
+    plain.mkdir()
+
+    assert run_label(plain)[0] == "unknown (not a git checkout)"
+
+
+def test_run_label_fails_in_a_checkout_without_a_commit(checkout, tmp_path):
+    empty = tmp_path / "empty"
+    git(tmp_path, "init", "-q", str(empty))
+
+    with pytest.raises(CharError, match="git rev-parse --short failed"):
+        run_label(empty)
+
+
+def test_run_label_judges_the_package_checkout_by_default():
+    assert run_label()[0] == run_label(Path(char.__file__).resolve().parent.parent)[0]
+
+
+@pytest.mark.parametrize("count, expected", [
+    (1, "a"),
+    (2, "a and b"),
+    (3, "a, b and c"),
+    (4, "a, b, c and 1 more file"),
+    (6, "a, b, c and 3 more files"),
+])
+def test_listing_names_three_paths_then_a_count(count, expected):
+    assert listing(["a", "b", "c", "d", "e", "f"][:count]) == expected

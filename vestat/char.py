@@ -15,6 +15,8 @@ from vestat.ngspice import Runner
 from vestat.sensitivity import device_sigmas, point_decks, reduce_point
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+PROJECT = Path(__file__).resolve().parent.parent
+INPUTS = ("vestat", "decks", "config", "cells", "Makefile", "pyproject.toml")
 
 
 class CharError(VestatError):
@@ -22,7 +24,8 @@ class CharError(VestatError):
 
 
 class Setup:
-    def __init__(self, config_path="config/local.toml", build="build", workers=None):
+    def __init__(self, config_path=configmod.DEFAULT_PATH, build="build", workers=None, simulate=True):
+        self.config_path = config_path
         self.config = configmod.load(config_path)
         self.build = Path(build)
         kit_config = self.config["kit"]
@@ -32,14 +35,18 @@ class Setup:
         self.grid = kit.delay_grid(self.header)
         self.constraint_grid = kit.constraint_grid(self.header)
         self.sigma_one_fin = float(self.config["variation"]["vth_sigma_one_fin_mv"]) * 1e-3
-        self.runner = Runner(self.build, kit_config["osdi"], workers)
+        # a dry run neither checks ngspice nor claims the build folder
+        self.runner = Runner(self.build, kit_config["osdi"], workers) if simulate else None
         self.subckts = None
 
-    def cell(self, entry):
+    def flat_cell(self, name):
         if self.subckts is None:
             self.subckts = netlist.read_subckts(self.config["kit"]["netlist"])
+        return netlist.flatten_cell(self.subckts, name)
+
+    def cell(self, entry):
         name = entry[0]
-        flat = netlist.flatten_cell(self.subckts, name)
+        flat = self.flat_cell(name)
         path = self.build / "netlist" / f"{name}.sp"
         path.parent.mkdir(parents=True, exist_ok=True)
         if not path.is_file() or path.read_text() != flat.text:
@@ -52,17 +59,56 @@ class Setup:
         return {**self.config, "cells_netlist": cell.netlist}
 
 
-def run_label():
+def run_label(root=PROJECT):
+    return commit_label(Path(root)), datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def commit_label(root):
+    """The commit of the checkout at root, and any of the run's inputs that differ from it."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                                check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown", ""
-    if dirty:
-        commit += " with uncommitted changes"
-    return commit, datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        inside = git(root, "rev-parse", "--is-inside-work-tree")
+    except OSError:
+        return "unknown (git is not on PATH)"
+    if inside.returncode != 0 and "not a git repository" in inside.stderr:
+        return "unknown (not a git checkout)"
+    commit = git_output(root, "rev-parse", "--short", "HEAD").strip()
+
+    # outputs under lib/ and reports/ are tracked but are no input of a run
+    status = git_output(root, "status", "--porcelain", "-z", "--untracked-files=all", "--", *INPUTS)
+    changed = []
+    fields = iter(status.split("\0"))
+    for field in fields:
+        if not field:
+            continue
+        changed.append(field[3:])
+        if field[0] in "RC":
+            next(fields)
+    if not changed:
+        return commit
+    return f"{commit} with uncommitted changes to {listing(sorted(changed))}"
+
+
+def git(root, *words):
+    # git's messages are matched, so they must not be translated
+    return subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True,
+                          env={**os.environ, "LC_ALL": "C"})
+
+
+def git_output(root, *words):
+    result = git(root, *words)
+    if result.returncode != 0:
+        raise CharError(f"git {' '.join(words[:2])} failed in {root} for the run label: {result.stderr.strip()}")
+    return result.stdout
+
+
+def listing(paths):
+    named = list(paths[:3])
+    more = len(paths) - len(named)
+    if more:
+        named.append(f"{more} more file" + ("s" if more > 1 else ""))
+    if len(named) == 1:
+        return named[0]
+    return ", ".join(named[:-1]) + " and " + named[-1]
 
 
 def characterise_arc(setup, cell, arc, slews, loads):
@@ -216,25 +262,31 @@ def pulse_row(setup, cell, check, clock_slews, load):
     return solved
 
 
+def constraint_tables(cell, view_tables=None):
+    chosen = []
+    first_pin = cell.kind.constraint_arcs[0][0]
+    for pin, timing_type, check, level_by_table in cell.kind.constraint_arcs:
+        # a sample view carries one setup and one hold table of the first constrained pin
+        if view_tables is not None and pin != first_pin:
+            continue
+        for table, level in level_by_table.items():
+            if view_tables is None or view_tables.get(check) == table:
+                chosen.append((pin, timing_type, check, table, level))
+    return chosen
+
+
 def characterise_constraints(setup, cell, data_slews, clock_slews, view_tables=None):
     load = float(setup.config["characterisation"]["constraint_load_ff"])
     jobs = {}
     variants = {}
-    first_pin = cell.kind.constraint_arcs[0][0]
     with concurrent.futures.ThreadPoolExecutor(max_workers=4 * setup.runner.workers) as pool:
-        for pin, timing_type, check, level_by_table in cell.kind.constraint_arcs:
-            # a sample view carries one setup and one hold table of the first constrained pin
-            if view_tables is not None and pin != first_pin:
-                continue
-            for table, level in level_by_table.items():
-                if view_tables is not None and view_tables.get(check) != table:
-                    continue
-                variants[(pin, timing_type, table)] = cell.kind.variants(pin, level)
-                for i, data_slew in enumerate(data_slews):
-                    jobs[(pin, timing_type, table, i)] = [
-                        pool.submit(constraint_row, setup, cell, check, captured, data_slew, clock_slews, load, pin,
-                                    side, level)
-                        for side, captured in variants[(pin, timing_type, table)]]
+        for pin, timing_type, check, table, level in constraint_tables(cell, view_tables):
+            variants[(pin, timing_type, table)] = cell.kind.variants(pin, level)
+            for i, data_slew in enumerate(data_slews):
+                jobs[(pin, timing_type, table, i)] = [
+                    pool.submit(constraint_row, setup, cell, check, captured, data_slew, clock_slews, load, pin,
+                                side, level)
+                    for side, captured in variants[(pin, timing_type, table)]]
         for table, check in cell.kind.pulse_checks.items():
             jobs[(cell.clock, "min_pulse_width", table, 0)] = [pool.submit(
                 pulse_row, setup, cell, check, clock_slews, load)]
@@ -375,18 +427,62 @@ def sample_section(config):
     return sample
 
 
+def sample_grid(config):
+    sample = sample_section(config)
+    return {"slews": [float(sample["slew_ps"])], "loads": [float(sample["load_ff"])],
+            "constraint_slews": ([float(sample["data_slew_ps"])], [float(sample["clock_slew_ps"])]),
+            "view_tables": {"setup": sample["setup_table"], "hold": sample["hold_table"]}}
+
+
+def numbers(values, unit):
+    return ", ".join(f"{value:g}" for value in values) + f" {unit}"
+
+
+def print_plan(setup, entries, grid_name, grid, out, means_only):
+    print(f"configuration {setup.config_path}, threshold sigma {setup.sigma_one_fin * 1e3:g} mV for one fin, "
+          "divided by sqrt(nfin)")
+    slews, loads = grid.get("slews", setup.grid[0]), grid.get("loads", setup.grid[1])
+    print(f"{grid_name} delay grid, slews {numbers(slews, 'ps')}, loads {numbers(loads, 'fF')}")
+    cells = [(entry, cellmod.build_cell(entry, setup.flat_cell(entry[0]))) for entry in entries]
+    constrained = not means_only and any(getattr(cell.kind, "constraint_arcs", None) for _, cell in cells)
+    if constrained:
+        data_slews, clock_slews = grid.get("constraint_slews", setup.constraint_grid)
+        print(f"{grid_name} constraint grid, data slews {numbers(data_slews, 'ps')}, "
+              f"clock slews {numbers(clock_slews, 'ps')}")
+
+    for entry, cell in cells:
+        action = "rewrite the means of" if means_only else "write"
+        print(f"{cell.name} ({entry[1]}) would {action} {out / (cell.name + '.lib')}")
+        print("  delay arcs " + ", ".join(f"{arc.name} {arc.timing_type}" for arc in cell.arcs))
+        if constrained and getattr(cell.kind, "constraint_arcs", None):
+            tables = [f"{pin} {timing_type} {table}"
+                      for pin, timing_type, _, table, _ in constraint_tables(cell, grid.get("view_tables"))]
+            tables += [f"{cell.clock} min_pulse_width {table}" for table in cell.kind.pulse_checks]
+            print("  constraint tables " + ", ".join(tables))
+
+    print(f"dry run at commit {run_label()[0]}, no ngspice run and no file written")
+
+
 def run(args):
-    setup = Setup(args.config, args.build, args.workers)
+    config_path = configmod.chosen_path(args)
+    setup = Setup(config_path, args.build, args.workers, simulate=not args.dry_run)
     out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    commit, date = run_label()
-    comment = library_comment(setup, commit, date)
     header = {**setup.header, "name": setup.config["kit"]["library"]}
     entries = [entry for path in args.cells for entry in cellmod.read_cell_list(path)]
     if args.only:
         entries = [entry for entry in entries if entry[0] in args.only]
         if not entries:
             raise CharError(f"none of {args.only} is in the cell lists")
+
+    # the means are rewritten on the kit's grid, whatever --grid says
+    grid_name = "kit" if args.means_only else args.grid
+    grid = sample_grid(setup.config) if grid_name == "sample" else {}
+    if args.dry_run:
+        print_plan(setup, entries, grid_name, grid, out, args.means_only)
+        return
+
+    out.mkdir(parents=True, exist_ok=True)
+    commit, date = run_label()
     if args.means_only:
         for entry in entries:
             cell = setup.cell(entry)
@@ -396,12 +492,8 @@ def run(args):
                 liberty.replace_tables(path, cell.name, arc.output, arc.related, arc.timing_type, tables)
             print(f"{cell.name}: rewrote the delay and transition means of {path}, its other tables as they were")
         return
-    grid = {}
-    if args.grid == "sample":
-        sample = sample_section(setup.config)
-        grid = {"slews": [float(sample["slew_ps"])], "loads": [float(sample["load_ff"])],
-                "constraint_slews": ([float(sample["data_slew_ps"])], [float(sample["clock_slew_ps"])]),
-                "view_tables": {"setup": sample["setup_table"], "hold": sample["hold_table"]}}
+
+    comment = library_comment(setup, commit, date)
     for entry in entries:
         model, rows, constraint_rows, cpu, wall = characterise(setup, entry, **grid)
         folder = setup.build / "char" / args.grid
@@ -418,7 +510,7 @@ def register(subparsers):
     parser = subparsers.add_parser("char", help="characterise the listed cells and write one Liberty file a cell")
     parser.add_argument("--cells", nargs="+", required=True, help="cell list files")
     parser.add_argument("--only", nargs="+", help="characterise only these cells of the lists")
-    parser.add_argument("--config", default="config/local.toml")
+    configmod.add_option(parser)
     parser.add_argument("--out", required=True, help="folder for the per-cell Liberty files")
     parser.add_argument("--means-only", action="store_true",
                         help="rewrite only the delay and transition means of an existing CELL.lib in --out")
@@ -426,4 +518,6 @@ def register(subparsers):
                         help="the kit's grid, or the one-point sample grid of the configuration")
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: nproc)")
+    parser.add_argument("--dry-run", action="store_true",
+                        help="print the cells, arcs, grid and threshold sigma of the run and simulate nothing")
     parser.set_defaults(func=run)

@@ -311,11 +311,12 @@ def run_screening(args):
     montecarlo = load(args.config)["montecarlo"]
     bound_pct, bound_ps = float(montecarlo["screening_bound_pct"]), float(montecarlo["screening_bound_ps"])
     rows = check_screening(read_screening(args.results), bound_pct, bound_ps)
+    commit, date = run_label()
     lines = [
         "# Screened constraint sigma at the check points",
         "",
-        f"Written by `vestat check screening --results {args.results}` at commit {run_label()[0]} on "
-        f"{run_label()[1]}. Each row solves the point, screens every device and re-solves the strong ones, and "
+        f"Written by `vestat check screening --results {args.results}` at commit {commit} on {date}. "
+        "Each row solves the point, screens every device and re-solves the strong ones, and "
         "then re-solves every device. The screened sigma must lie within "
         f"{bound_pct:g}% or {bound_ps:g} ps of the full re-solve. Times in ps.",
         "",

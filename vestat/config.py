@@ -16,7 +16,24 @@ def expand(path):
     return Path(text)
 
 
-def load(path="config/local.toml"):
+DEFAULT_PATH = "config/local.toml"
+
+
+def add_option(parser):
+    parser.add_argument("--vth-sigma", metavar="FILE",
+                        help=f"the configuration that states the threshold sigma and the kit (default: {DEFAULT_PATH})")
+    parser.add_argument("--config", metavar="FILE", help="the same file as --vth-sigma, by its older name")
+
+
+def chosen_path(args):
+    given = [path for path in (args.vth_sigma, args.config) if path is not None]
+    if len(given) == 2 and Path(given[0]).resolve() != Path(given[1]).resolve():
+        raise ConfigError(f"--vth-sigma {args.vth_sigma} and --config {args.config} name different files; "
+                          "give the configuration once")
+    return given[0] if given else DEFAULT_PATH
+
+
+def load(path=DEFAULT_PATH):
     path = Path(path)
     if not path.is_file():
         raise ConfigError(f"{path}: no such configuration file")

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from vestat import cells as cellmod
+from vestat import config as configmod
 from vestat import check, constraint, decks, liberty, probes, stats
 from vestat.char import TABLES, Setup, child_cpu, constraint_point, progress_line
 from vestat.errors import VestatError
@@ -243,7 +244,7 @@ def write_results(path, rows, fields=FIELDS):
 
 
 def run(args):
-    setup = Setup(args.config, args.build, args.workers)
+    setup = Setup(configmod.chosen_path(args), args.build, args.workers)
     if args.kind != "delay":
         return run_constraints(setup, args)
     points = selected_points(setup.config, args.points)
@@ -318,7 +319,7 @@ def register(subparsers):
     parser.add_argument("--arcs", nargs="+", help="only these arcs, named RELATED_OUTPUT")
     parser.add_argument("--points", nargs="+", default=["middle"], help="point names from the configuration")
     parser.add_argument("--samples", type=int, help="samples a point (default: the configuration's)")
-    parser.add_argument("--config", default="config/local.toml")
+    configmod.add_option(parser)
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--out", required=True, help="CSV of the results")

@@ -29,7 +29,7 @@ The cell lists name each cell's class. `cells/comb_r.txt` holds the combinationa
 
 | Command | Job |
 |---|---|
-| `vestat char --cells cells/comb_r.txt --out lib` | characterise the listed cells and write one Liberty file a cell |
+| `vestat char --cells cells/seq_r.txt --vth-sigma config/local.toml --out lib/` | characterise the listed cells with the threshold sigma of `config/local.toml` and write one Liberty file a cell |
 | `vestat char --cells cells/seq_r.txt --grid sample --out build/sample_views` | the one-point sample view of each sequential cell, on the grid point of `[sample]` in `config/local.toml` |
 | `vestat mc --cells cells/ci_sample.txt --points middle last --out build/mc/points.csv` | Monte Carlo at the unseen points of `config/local.toml` |
 | `vestat mc --kind constraint --cells cells/seq_r.txt --points middle --tables setup:rise_constraint --lib lib --out build/mc/setup.csv` | constraint Monte Carlo, one search a sample, of the table named by its timing type or by its check |
@@ -37,8 +37,16 @@ The cell lists name each cell's class. `cells/comb_r.txt` holds the combinationa
 | `vestat check constraints --results build/mc/values.csv --lib lib` | library constraint values against the fresh search |
 | `vestat check sample --views build/sample_views/*.lib --lib lib` | sample views against the committed full tables at the same point |
 | `vestat check sigma --results build/mc/points.csv --lib lib` | library sigma against the Monte Carlo reference, with the bound of `config/local.toml` |
-| `vestat rss --means 0.1 0.1 0.1 0.1 --sigmas 0.01 0.01 0.01 0.01 --nsigma 3 --flat 1.10` | path mean, path sigma, statistical late and flat late of a list of stages |
+| `vestat rss --means 0.1,0.1,0.1,0.1 --sigmas 0.01,0.01,0.01,0.01 --nsigma 3 --flat 1.10` | path mean, path sigma, statistical late and flat late of a list of stages |
 | `vestat merge lib/*.lib --out lib/merged/vestat_asap7_RVT_TT.lib` | merge per-cell files under one header |
+
+The file named by `--vth-sigma` states the threshold sigma assumption together with the kit paths, the grids and the Monte Carlo settings, and `vestat char` and `vestat mc` read `config/local.toml` when the option is not given. `--config` is the older name of the same option. A command that gives both with different files stops with an error before it reads either. `vestat char --dry-run` reads the configuration, the cell lists, the kit header and the kit netlist, prints the cells, arcs, grid and threshold sigma that the run would use, and runs no ngspice and writes no file.
+
+`vestat rss` takes its lists with commas or with spaces, so `vestat rss --means 0.1 0.1 0.1 0.1 --sigmas 0.01 0.01 0.01 0.01 --nsigma 3 --flat 1.10` gives the same figures.
+
+## Run label
+
+Every library and report that vestat writes names the commit of the project's checkout that wrote it. The label marks the commit as having uncommitted changes only when an input of the run differs from it. The inputs are the package in `vestat/`, the deck templates in `decks/`, the configuration in `config/`, the cell lists in `cells/`, the `Makefile` and `pyproject.toml`, and a new file in those folders that git does not ignore counts as well. The label names up to three changed inputs and then gives the count of the others. The outputs under `lib/` and `reports/` are tracked but never make the label dirty, so a run at a clean commit that rewrites `lib/` and then merges labels the merged library with that commit alone. Outside a git checkout the label reads `unknown (not a git checkout)`.
 
 ## Tools
 
