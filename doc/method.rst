@@ -196,6 +196,53 @@ Each sample draws every device's shift from a normal distribution with numpy's P
 
 ``vestat check sigma`` interpolates the library's sigma table bilinearly at the point, as OpenSTA does, and requires it within 10% of the reference or 0.3 ps, whichever is larger. A cell whose table misses stays out of the written library. The committed results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and the check fails when a table changed after its Monte Carlo ran. ``make mc-report`` runs one target a cell, ``build/mc/points/CELL.csv`` and, for a sequential cell, ``build/mc/constraints/CELL.csv`` with one setup and one hold table, each in a build folder of its own. The committed report was written at commit 27230bb from the latches' results of those targets (delay runs of 2,132 for each latch, 3,020 s and 3,044 s of ngspice CPU; constraint runs of 2,188 and 2,292, 1,434 s and 1,577 s) and from the committed results of the other cells, which ``vestat check sigma`` read from the earlier ``reports/mc_unseen.csv`` and judged again against ``lib/``.
 
+Statistical timing in OpenSTA
+-----------------------------
+
+OpenSTA 3.1.0 in its ``normal`` statistical mode reads the delay and transition sigma tables and moves each arrival and slew by ``sta::pocv_quantile``, 3.0, times the sigma. It applies neither ``ocv_sigma_rise_constraint`` nor ``ocv_sigma_fall_constraint``, so a setup or hold time is its mean table in both modes. The ``sta`` binary holds the name ``ocv_sigma_{}_constraiint`` among its strings, and a library whose two constraint sigma tables carry that misspelled name does move its checks. vestat therefore adds the constraint sigma to the slack sigma itself, in the path comparison of ``vestat paths``. That comparison is not built yet and stands as the row ``plan:paths`` in ``signoff/pending``.
+
+``tests/test_sta.py`` holds this statement. It runs ``tcl/sigma_modes.tcl`` in ``sta`` on ``tests/cases/two_flops.v``, two DFFHQNx1 with an INVx1 between, under ``tests/cases/two_flops.sdc``, which sets 40 ps on the ports and propagates the clock. Each mode runs in a process of its own, because sta 3.1.0 stops with a segmentation fault when the mode changes after a timing update. ``vestat/sta.py`` reads the reports. A missing ``sta``, a crash, a non-zero exit, a time-out, a warning or error from ``sta``, and an absent or garbled report line are each an error. The test fails when the arrival or slew at r1/QN is equal in both modes or when the setup or hold time at r2 differs between them, and its message then says that this statement must change.
+
+The table gives the figures of the command that the test runs in each mode, here from the project's root with the merged library of commit edac11f.
+
+.. code-block:: sh
+
+   VESTAT_LIBERTY=lib/merged/vestat_asap7_RVT_TT.lib VESTAT_NETLIST=tests/cases/two_flops.v \
+   VESTAT_SDC=tests/cases/two_flops.sdc VESTAT_POCV_MODE=normal sta -no_init -no_splash -exit tcl/sigma_modes.tcl
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``scalar`` (ps)
+     - ``normal`` (ps)
+   * - r1 CLK to QN falling, arrival on the setup path
+     - 57.631
+     - 66.106
+   * - r1/QN falling slew
+     - 18.839
+     - 21.989
+   * - r1 CLK to QN rising, arrival on the hold path
+     - 58.317
+     - 51.894
+   * - r1/QN rising slew
+     - 17.488
+     - 15.531
+   * - ``library setup time`` at r2, D rising
+     - -3.953
+     - -3.953
+   * - ``library hold time`` at r2, D falling
+     - 20.275
+     - 20.275
+   * - setup slack
+     - 428.260
+     - 419.659
+   * - hold slack
+     - 46.898
+     - 40.329
+
+The normal arrivals are the mean moved by three times the ``Delay sigma(late)`` of 2.825 ps and the ``Delay sigma(early)`` of 2.141 ps that ``report_dcalc`` prints on the two CLK to QN arcs. On the setup and hold arcs it prints the table value and ``Check =`` with no sigma line. The library's constraint sigma at these two checks, interpolated at the slews of the report, is 1.535 ps for the setup and 1.546 ps for the hold time. With the misspelled table names the same normal run prints -8.558 ps on the setup line and 24.913 ps on the hold line, three sigma past the mean, while ``report_dcalc`` still prints no sigma on those arcs. ``test_misspelled_tables_move_setup_and_hold`` keeps that run.
+
 Run times
 ---------
 

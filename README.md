@@ -1,6 +1,8 @@
 # vestat
 
-vestat characterises ASAP7 standard cells for statistical timing. It runs the kit's own transistor netlists in ngspice 45 with the kit's BSIM-CMG models, fits a mean table and a sensitivity sigma table for every delay and transition arc, solves setup, hold and pulse width by a search on the offset with a sigma from re-solving the strong devices, and writes Liberty files whose timing groups carry the Liberty Variation Format tables `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint`. OpenSTA reads them in its `normal` statistical mode and Yosys reads them for mapping. The sigma tables are then checked against a Monte Carlo run at table points that the fit never saw.
+vestat characterises ASAP7 standard cells for statistical timing. It runs the kit's own transistor netlists in ngspice 45 with the kit's BSIM-CMG models, fits a mean table and a sensitivity sigma table for every delay and transition arc, solves setup, hold and pulse width by a search on the offset with a sigma from re-solving the strong devices, and writes Liberty files whose timing groups carry the Liberty Variation Format tables `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint`. Yosys reads them for mapping. The sigma tables are then checked against a Monte Carlo run at table points that the fit never saw.
+
+OpenSTA 3.1.0 in its `normal` statistical mode reads the four delay and transition sigma tables and moves arrivals and slews by them. It applies neither constraint sigma table, because it looks them up under the misspelled names `ocv_sigma_rise_constraiint` and `ocv_sigma_fall_constraiint`, so its setup and hold times are the mean tables in both modes. vestat therefore adds the constraint sigma to the slack sigma itself, in the path comparison of `vestat paths`. That comparison is not built yet and stands as the row `plan:paths` in `signoff/pending`. `tests/test_sta.py` runs `sta` on a small netlist of the project's own in both modes and fails when either part of this statement stops holding. The figures it measured are in `doc/method.rst`.
 
 The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its run times and the runs that made them are in `doc/method.rst`. `reports/mc_unseen.md`, written by `make mc-report`, compares every delay and transition sigma table with the Monte Carlo at its two unseen points and one setup and one hold sigma table of each sequential cell at the middle point, and names the run that made it. `reports/screening.md`, written by `make screening-report`, compares the screened constraint sigma with a re-solve of every device at three check points.
 
