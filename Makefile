@@ -22,7 +22,7 @@ VIEW_CELLS := $(basename $(notdir $(wildcard tests/cases/sample/*.lib)))
 MC_POINTS := $(patsubst %,build/mc/points/%.csv,$(LIB_CELLS))
 MC_CONSTRAINTS := $(patsubst %,build/mc/constraints/%.csv,$(filter $(SEQ_CELLS),$(LIB_CELLS)))
 
-.PHONY: all venv lib cell means sample views mc-ci mc-report screening-report check-sigma check-sample unit signoff test clean
+.PHONY: all venv lib cell means sample views mc-ci mc-report screening-report history-report check-sigma check-sample unit signoff test clean
 
 all: lib
 
@@ -92,11 +92,21 @@ screening-report: $(VENV)/.installed
 	    --workers $(WORKERS)
 	$(VESTAT) check screening --results reports/screening.csv --report reports/screening.md
 
+ICG := ICGx2_ASAP7_75t_R
+ICG_TABLES := setup_rising:rise_constraint setup_rising:fall_constraint hold_rising:rise_constraint \
+    hold_rising:fall_constraint
+
+history-report: $(VENV)/.installed
+	$(VESTAT) mc --kind history --cells cells/seq_r.txt --only $(ICG) --points sample --tables $(ICG_TABLES) \
+	    --out reports/history.csv --workers $(WORKERS)
+	$(VESTAT) check history --results reports/history.csv --report reports/history.md
+
 check-sigma: $(VENV)/.installed
 	$(VESTAT) check sigma --results $(CI_MC) $(CI_CONSTRAINT_MC) --lib build/sample lib --out build/mc/ci_checked.csv
 	$(VESTAT) check sigma --results reports/mc_unseen.csv --lib lib
 	$(VESTAT) check constraints --results $(CI_VALUES) --lib lib
 	$(VESTAT) check screening --results reports/screening.csv
+	$(VESTAT) check history --results reports/history.csv
 
 unit: $(VENV)/.installed
 	$(PYTEST) -q tests

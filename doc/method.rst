@@ -130,13 +130,29 @@ The clock gate's rows follow, with ENA or SE as the constrained pin and the othe
      - ``hold_rising`` ``fall_constraint``, the pin falls after the clock edge
      - CLK pulses in the same run, GCLK's rise delay and fall delay each within 10% of the reference's, and GCLK no lower than 90% of the supply from 1.1 reference delays plus two reference transitions after the rising clock edge to just before the falling one
 
-The clock gate's reference run holds the pin high throughout and pulses CLK, and gives the rise delay, the fall delay and the rise transition. It has the stimulus slew on the pin, so it serves every data slew. The gate has no pulse-width table.
+The clock gate's reference run raises the pin with ample setup and pulses CLK, and gives the rise delay, the fall delay and the rise transition. It has the stimulus slew on the pin, so it serves every data slew. The gate has no pulse-width table.
 
 SDFHx1 is judged as the rising flip-flop, with a side state on the data inputs that are not constrained. D is judged with SE low and SI at D's old value, and SI with SE high and D at SI's old value, so that a leak through the unselected input opposes the capture. SE is judged under both states in which D and SI differ, and each table point takes the greater constraint of the two with that state's sigma. The tables of every pin give its level on the clock edge, so a ``rise_constraint`` of SE is judged with SE rising to select SI. The write before the tested edge stores the inverse of the captured value, which the pin's old level selects.
 
 The flip-flop rows name the rising flip-flop's tables. DFFLQNx2 writes the same checks as ``setup_falling`` and ``hold_falling``. Its clock is inverted, so the pulse that starts with the capturing edge is a low pulse of CLK, written as the ``fall_constraint`` of ``min_pulse_width``, and the pulse before that edge is a high pulse of CLK, the ``rise_constraint``.
 
 A pulse narrower than its own ramp turns back before the rail at the same slope, so its 50% width is still the tested width.
+
+A constraint deck gives the cell a full clock cycle that stores the inverse of the tested value before the tested edge, because the charge that an earlier phase leaves on stack and transmission-gate nodes moves a result near the boundary. The table shows how each class meets this rule. The latch's setup and hold decks meet it only in part and stand in ``plan:constraints:latch_history``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Class
+     - Cycle before the tested edge
+   * - flip-flop and scan flip-flop
+     - The clocked write at the stimulus slew stores the inverse of the captured value, and its clock returns to the idle level before the tested edge.
+   * - latch
+     - For the pulse width, the write's enabling pulse opens the latch on the old value and closes it before the tested pulse. For setup and hold, the write only opens the latch, which passes the old value until the tested closing edge and sees no closing edge before it.
+   * - clock gate
+     - A rising and a falling CLK edge at the stimulus slew, with the pin at its old level, close the latch on the inverse of the tested level and reopen it. Each phase lasts the settling time of a stimulus edge into the constraint load.
+
+A clock-gate deck without that cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate point and its screened sigma once after one prior cycle and once after two, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the two-cycle sigma.
 
 The search simulates both ends of its bracket and needs the low end to fail and the high end to pass. When both agree the bracket moves towards the root and doubles, up to six times, and then the cell stops with an error. Bisection then narrows the bracket to 0.05 ps, and the table takes its passing end. A search stops with an error after 40 runs. The first point of a row starts from -10 to 30 ps (4 to 60 ps for a pulse), and each further point from the previous point's value plus and minus a tenth of the clock slew step, at least 2 ps.
 

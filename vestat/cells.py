@@ -634,6 +634,8 @@ class ClockGate:
     clock = "CLK"
     output = "GCLK"
     checks = ("reference", "setup", "hold")
+    # full clock cycles before the tested edge, each capturing the inverse of the tested level
+    prior_cycles = 1
     pulse_checks = {}
     statetable = {"inputs": ("CLK", "ENA", "SE"), "internal": ("IQ",),
                   "rows": ("L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N")}
@@ -759,9 +761,15 @@ class ClockGate:
                             f"+/-{ample:.4g} ps")
         if check == "hold" and offset_ps - data_ramp / 2 < -ample + data_ramp / 2 + 10.0:
             raise CellError(f"{cell.name}: a hold offset of {offset_ps:.4g} ps leaves {pin} no pulse")
+        if not (isinstance(self.prior_cycles, int) and self.prior_cycles >= 1):
+            raise CellError(f"{cell.name}: a clock-gate deck needs at least one clock cycle before the tested "
+                            f"edge, not {self.prior_cycles!r}")
 
         # timeline
-        capture = POWER_UP_PS + 50.0 + settle_ps(write_ramp, load_ff) + ample + data_ramp + clock_ramp / 2
+        settle = settle_ps(write_ramp, load_ff)
+        cycle = 2 * (write_ramp + settle)
+        first = POWER_UP_PS + 50.0
+        capture = first + self.prior_cycles * cycle + settle + ample + data_ramp + clock_ramp / 2
         pulsed = check == "reference" or (check == "hold" and captured)
         fall = capture + ample + data_ramp + clock_ramp / 2 + 50.0
         if pulsed:
@@ -771,15 +779,20 @@ class ClockGate:
             if reference is not None:
                 stop = max(stop, capture + 1.1 * reference.delay_ps + 2 * reference.transition_ps + 50.0)
 
-        # clock
-        clock = [(0, 0)] + _ramp(capture - clock_ramp / 2, clock_ramp, 0, vdd)
+        # prior cycles, then the tested edge
+        clock = [(0, 0)]
+        for k in range(self.prior_cycles):
+            rise = first + k * cycle
+            clock += _ramp(rise, write_ramp, 0, vdd) + _ramp(rise + write_ramp + settle, write_ramp, vdd, 0)
+        clock += _ramp(capture - clock_ramp / 2, clock_ramp, 0, vdd)
         if pulsed:
             clock += _ramp(fall - clock_ramp / 2, clock_ramp, vdd, 0)
         clock.append((stop, clock[-1][1]))
 
         # enable
         if check == "reference":
-            data = [(0, vdd * level)]
+            arrive = capture - ample
+            data = [(0, vdd * old)] + _ramp(arrive - data_ramp / 2, data_ramp, vdd * old, vdd * level)
         elif check == "setup":
             moved = capture - offset_ps
             data = [(0, vdd * old)] + _ramp(moved - data_ramp / 2, data_ramp, vdd * old, vdd * level)

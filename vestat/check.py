@@ -338,6 +338,67 @@ def run_screening(args):
                          f"against a limit of {worst['limit_ps']:.3f} ps")
 
 
+HISTORY_FIELDS = ["cell", "pin", "timing_type", "table", "point", "data_slew_ps", "clock_slew_ps", "one_offset_ps",
+                  "one_sigma_ps", "one_runs", "two_offset_ps", "two_sigma_ps", "two_runs"]
+
+
+def read_history(path):
+    return read_rows(path, HISTORY_FIELDS, HISTORY_FIELDS[5:], "prior cycle result")
+
+
+def check_history(rows, bound_ps, bound_pct):
+    """One prior clock cycle against two: the constraints within the search's resolution and the
+    sigmas within a share of the two-cycle sigma."""
+    checked = []
+    for row in rows:
+        offset_error = row["one_offset_ps"] - row["two_offset_ps"]
+        sigma_error = row["one_sigma_ps"] - row["two_sigma_ps"]
+        sigma_limit = bound_pct / 100 * abs(row["two_sigma_ps"])
+        checked.append({**row, "offset_error_ps": offset_error, "sigma_error_ps": sigma_error,
+                        "sigma_limit_ps": sigma_limit,
+                        "passed": abs(offset_error) <= bound_ps and abs(sigma_error) <= sigma_limit})
+    return checked
+
+
+def run_history(args):
+    montecarlo = load(args.config)["montecarlo"]
+    for key in ("history_bound_ps", "history_bound_pct"):
+        if key not in montecarlo:
+            raise CheckError(f"{args.config}: [montecarlo] has no {key}")
+    bound_ps, bound_pct = float(montecarlo["history_bound_ps"]), float(montecarlo["history_bound_pct"])
+    rows = check_history(read_history(args.results), bound_ps, bound_pct)
+    commit, date = run_label()
+    lines = [
+        "# Constraints after one and two prior clock cycles",
+        "",
+        f"Written by `vestat check history --results {args.results}` at commit {commit} on {date} from the results "
+        "of `vestat mc --kind history`, which `make history-report` runs. Each row solves the point and its "
+        "screened sigma once with one full clock cycle before the tested edge and once with two. The constraints "
+        "must agree within "
+        f"{bound_ps:g} ps and the sigmas within {bound_pct:g}% of the two-cycle sigma. Times in ps.",
+        "",
+        "| Cell | Pin | Table | Data slew | Clock slew | One cycle | Sigma | Runs | Two cycles | Sigma | Runs | "
+        "Error | Sigma error | Limit | Result |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lines.append(
+            f"| {row['cell']} | {row['pin']} | {row['timing_type']} {row['table']} | {row['data_slew_ps']:g} | "
+            f"{row['clock_slew_ps']:g} | {row['one_offset_ps']:.3f} | {row['one_sigma_ps']:.3f} | "
+            f"{row['one_runs']:.0f} | {row['two_offset_ps']:.3f} | {row['two_sigma_ps']:.3f} | "
+            f"{row['two_runs']:.0f} | "
+            f"{row['offset_error_ps']:+.3f} | {row['sigma_error_ps']:+.3f} | {row['sigma_limit_ps']:.3f} | "
+            f"{'pass' if row['passed'] else 'FAIL'} |")
+    failed = [row for row in rows if not row["passed"]]
+    if args.report:
+        Path(args.report).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines[6:]))
+    if failed:
+        raise CheckError(f"{len(failed)} of {len(rows)} points differ between one and two prior cycles beyond "
+                         f"{bound_ps:g} ps or {bound_pct:g}% of the sigma")
+    print(f"all {len(rows)} points agree between one and two prior cycles")
+
+
 def register(subparsers):
     parser = subparsers.add_parser("check", help="project checks of the written library")
     checks = parser.add_subparsers(dest="check", required=True)
@@ -364,3 +425,8 @@ def register(subparsers):
     screening.add_argument("--config", default="config/local.toml")
     screening.add_argument("--report", help="Markdown table of the checked rows")
     screening.set_defaults(func=run_screening)
+    history = checks.add_parser("history", help="a clock gate's constraints after one prior clock cycle against two")
+    history.add_argument("--results", required=True, help="prior cycle result CSV")
+    history.add_argument("--config", default="config/local.toml")
+    history.add_argument("--report", help="Markdown table of the checked rows")
+    history.set_defaults(func=run_history)

@@ -1,5 +1,7 @@
 import concurrent.futures
+import copy
 import csv
+import dataclasses
 import time
 import zlib
 from pathlib import Path
@@ -9,7 +11,7 @@ import numpy as np
 from vestat import cells as cellmod
 from vestat import config as configmod
 from vestat import check, constraint, decks, liberty, probes, stats
-from vestat.char import TABLES, Setup, child_cpu, constraint_point, progress_line
+from vestat.char import FIRST_BRACKET, TABLES, Setup, child_cpu, constraint_point, progress_line
 from vestat.errors import VestatError
 from vestat.sensitivity import device_sigmas, point_decks, point_label, sensitivities
 
@@ -202,6 +204,47 @@ def screening_check(setup, cell, library, timing_type, table, point):
              "full_runs": full["runs"]}]
 
 
+HISTORY_FIELDS = ["cell", "pin", "timing_type", "table", "point", "data_slew_ps", "clock_slew_ps",
+                  "one_offset_ps", "one_sigma_ps", "one_runs", "two_offset_ps", "two_sigma_ps", "two_runs"]
+
+
+def history_check(setup, cell, timing_type, table, point):
+    """A table point solved with its screened sigma after one prior clock cycle and after two."""
+    if not hasattr(cell.kind, "prior_cycles"):
+        raise MonteCarloError(f"{cell.name}: {cell.kind.name} writes its own clocked history and has no prior "
+                              "cycle count to compare")
+    load = float(setup.config["characterisation"]["constraint_load_ff"])
+    data_slew, clock_slew = float(point["data_slew_ps"]), float(point["clock_slew_ps"])
+    pins = [arc_pin for arc_pin, kind, check, levels in cell.kind.constraint_arcs
+            if timing_type in (kind, check) and table in levels]
+    if not pins:
+        raise MonteCarloError(f"{cell.name} has no {timing_type} {table}")
+
+    def solve(arc_pin, cycles):
+        pin, kind_name, check, level = constraint_arc(cell, timing_type, table, arc_pin)
+        where = variant_points(cell, check, pin, level, data_slew, clock_slew, load)
+        if len(where) != 1:
+            raise MonteCarloError(f"{cell.name} {pin} {kind_name} {table} is judged under {len(where)} side states")
+        kind = copy.copy(cell.kind)
+        kind.prior_cycles = cycles
+        solved = probes.solve_point(setup, dataclasses.replace(cell, kind=kind), where[0], FIRST_BRACKET[check])
+        return kind_name, solved
+
+    # both histories of every pin at once
+    rows = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2 * len(pins)) as pool:
+        jobs = {(arc_pin, cycles): pool.submit(solve, arc_pin, cycles) for arc_pin in pins for cycles in (1, 2)}
+        for arc_pin in pins:
+            row = {"cell": cell.name, "pin": arc_pin, "table": table, "point": point["name"],
+                   "data_slew_ps": data_slew, "clock_slew_ps": clock_slew}
+            for cycles, name in ((1, "one"), (2, "two")):
+                kind_name, solved = jobs[(arc_pin, cycles)].result()
+                row.update({"timing_type": kind_name, f"{name}_offset_ps": solved["offset"],
+                            f"{name}_sigma_ps": solved["sigma"], f"{name}_runs": solved["runs"]})
+            rows.append({field: row[field] for field in HISTORY_FIELDS})
+    return rows
+
+
 def selected_constraint_points(config, names):
     entries = config["montecarlo"].get("constraint_point", [])
     if any("name" not in entry for entry in entries):
@@ -275,7 +318,7 @@ def run_constraints(setup, args):
     samples = args.samples or int(setup.config["montecarlo"]["constraint_samples"])
     if args.kind == "constraint" and samples < 10:
         raise MonteCarloError(f"{samples} samples are too few for a sigma")
-    if not args.lib:
+    if not args.lib and args.kind != "history":
         raise MonteCarloError("constraint runs need --lib, the folders whose CELL.lib predicts the search bracket")
     entries = [entry for path in args.cells for entry in cellmod.read_cell_list(path)]
     if args.only:
@@ -295,17 +338,21 @@ def run_constraints(setup, args):
     started, wall = child_cpu(), time.time()
     for entry in entries:
         cell = setup.cell(entry)
-        library = liberty.read_tables(check.library_file(cell.name, args.lib))
+        library = None if args.kind == "history" else liberty.read_tables(check.library_file(cell.name, args.lib))
         for point in points:
             if args.kind == "value":
                 rows += constraint_values(setup, cell, library, point)
             elif args.kind == "screening":
                 for timing_type, table in tables:
                     rows += screening_check(setup, cell, library, timing_type, table, point)
+            elif args.kind == "history":
+                for timing_type, table in tables:
+                    rows += history_check(setup, cell, timing_type, table, point)
             else:
                 for timing_type, table in tables:
                     rows += constraint_point_results(setup, cell, library, timing_type, table, point, samples)
-    fields = {"value": VALUE_FIELDS, "screening": SCREENING_FIELDS, "constraint": FIELDS}[args.kind]
+    fields = {"value": VALUE_FIELDS, "screening": SCREENING_FIELDS, "history": HISTORY_FIELDS,
+              "constraint": FIELDS}[args.kind]
     write_results(args.out, rows, fields)
     print(f"wrote {args.out}: {len(rows)} rows, {setup.runner.counts['simulated']} runs simulated and "
           f"{setup.runner.counts['cached']} from the cache, {child_cpu() - started:.0f} s ngspice CPU, "
@@ -323,9 +370,10 @@ def register(subparsers):
     parser.add_argument("--build", default="build")
     parser.add_argument("--workers", type=int)
     parser.add_argument("--out", required=True, help="CSV of the results")
-    parser.add_argument("--kind", choices=["delay", "constraint", "value", "screening"], default="delay",
+    parser.add_argument("--kind", choices=["delay", "constraint", "value", "screening", "history"], default="delay",
                         help="delay and transition sigma, constraint sigma, constraint values by a fresh search, "
-                        "or the screened constraint sigma against a re-solve of every device")
+                        "the screened constraint sigma against a re-solve of every device, or a clock gate's "
+                        "constraint after one prior clock cycle against two")
     parser.add_argument("--tables", nargs="+",
                         help="constraint tables as TIMING_TYPE:TABLE, or CHECK:TABLE with setup or hold for any edge")
     parser.add_argument("--lib", nargs="+", help="folders searched in order for CELL.lib (constraint kinds)")
