@@ -22,7 +22,8 @@ VIEW_CELLS := $(basename $(notdir $(wildcard tests/cases/sample/*.lib)))
 MC_POINTS := $(patsubst %,build/mc/points/%.csv,$(LIB_CELLS))
 MC_CONSTRAINTS := $(patsubst %,build/mc/constraints/%.csv,$(filter $(SEQ_CELLS),$(LIB_CELLS)))
 
-.PHONY: all venv lib cell means sample views mc-ci mc-report screening-report check-sigma check-sample unit signoff test clean
+.PHONY: all venv lib cell means sample views mc-ci mc-report screening-report check-sigma check-sample check-mapping unit \
+    signoff test clean
 
 all: lib
 
@@ -98,6 +99,10 @@ check-sigma: $(VENV)/.installed
 	$(VESTAT) check constraints --results $(CI_VALUES) --lib lib
 	$(VESTAT) check screening --results reports/screening.csv
 
+check-mapping: $(VENV)/.installed
+	$(VESTAT) map --rtl tests/cases/counter_shift.v --top counter_shift --sdc tests/cases/counter_shift.sdc \
+	    --lib $(MERGED) --out build/mapping
+
 unit: $(VENV)/.installed
 	$(PYTEST) -q tests
 
@@ -105,7 +110,7 @@ signoff:
 	signoff run signoff/vestat.toml
 
 test: $(VENV)/.installed
-	@for step in unit lib sample views check-sample mc-ci check-sigma signoff; do \
+	@for step in unit lib check-mapping sample views check-sample mc-ci check-sigma signoff; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || exit 1; \
 	    echo "step $$step took $$(( $$(date +%s) - begin )) s"; \

@@ -4,7 +4,7 @@ import sys
 
 from vestat.errors import VestatError
 
-COMMANDS = ["rss", "char", "mc", "check", "merge"]
+COMMANDS = ["rss", "char", "mc", "check", "merge", "mapping"]
 
 
 def main(argv=None):

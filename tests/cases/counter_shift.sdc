@@ -1,0 +1,5 @@
+create_clock -name clock -period 500 [get_ports clock]
+set_input_transition 40 [all_inputs]
+set_input_delay 0 -clock clock [get_ports {enable serial_in}]
+set_output_delay 0 -clock clock [all_outputs]
+set_propagated_clock [all_clocks]
