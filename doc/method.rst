@@ -243,6 +243,76 @@ The table gives the figures of the command that the test runs in each mode, here
 
 The normal arrivals are the mean moved by three times the ``Delay sigma(late)`` of 2.825 ps and the ``Delay sigma(early)`` of 2.141 ps that ``report_dcalc`` prints on the two CLK to QN arcs. On the setup and hold arcs it prints the table value and ``Check =`` with no sigma line. The library's constraint sigma at these two checks, interpolated at the slews of the report, is 1.535 ps for the setup and 1.546 ps for the hold time. With the misspelled table names the same normal run prints -8.558 ps on the setup line and 24.913 ps on the hold line, three sigma past the mean, while ``report_dcalc`` still prints no sigma on those arcs. ``test_misspelled_tables_move_setup_and_hold`` keeps that run.
 
+Mapping with Yosys
+------------------
+
+``make check-mapping`` maps a small design of the project's own with the merged library and checks the result in three ways. ``tests/cases/counter_shift.v`` holds a 4-bit counter with an enable and a 4-bit shift register whose input is ``serial_in`` exclusive-or the counter's top bit, on one clock and with no reset. Every register drives an output port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Use
+   * - ``clock``
+     - input
+     - 1
+     - rising edge of all registers
+   * - ``enable``
+     - input
+     - 1
+     - the counter counts when high and holds when low
+   * - ``serial_in``
+     - input
+     - 1
+     - shifted into ``shifted[0]`` after an exclusive-or with ``count[3]``
+   * - ``count``
+     - output
+     - 4
+     - the counter register
+   * - ``shifted``
+     - output
+     - 4
+     - the shift register
+
+``vestat map`` runs ``tcl/yosys_map.tcl`` in ``yosys -c``, which reads the design, runs ``synth -flatten``, maps the registers with ``dfflibmap`` and the logic with ``abc``, both on the merged library, and writes the netlist and its cell counts into ``build/mapping/``. It sets ``TMPDIR`` to ``/tmp`` for Yosys, since its ``abc`` hangs under a long ``TMPDIR``. A cell in the netlist that the library does not hold is an error. ``dfflibmap`` maps each register to DFFHQNx1, whose only output is QN, and puts an inverter after QN, so the flop stores the register's own value.
+
+``tcl/yosys_prove.tcl`` then proves the netlist equal to the design. It reads the library without ``-lib``, so that each cell becomes a model of its ``function``, ``ff`` or ``latch`` group, flattens the netlist onto these models and requires that no cell of the library is left as a blackbox. ``miter -equiv`` compares the two at every output on every cycle, and ``sat -verify -tempinduct -set-init-zero -maxsteps 8`` proves the miter's assertion by temporal induction with every register of both sides at zero in the base case. The induction step starts from any state in which the outputs agree, and the outputs are the registers, so the proof holds from every common start and not only from zero. A failed base case, a step still failing at the eighth length and a Yosys run past 120 s are each an error.
+
+``tcl/mapped_sta.tcl`` reads the merged library and the netlist in ``sta``, links it, reads ``tests/cases/counter_shift.sdc`` (a 500 ps clock, 40 ps on the inputs, zero input and output delays and a propagated clock), runs ``check_setup -verbose`` and ``report_checks -path_delay min_max``. ``vestat/sta.py`` fails the run on any line that begins with ``Warning`` or ``Error``, ``check_setup`` must print nothing, and the report must hold one min and one max path with their slacks.
+
+The command below, run from the project's root at commit 5aa1d9c with the merged library of commit 404d49a, printed the figures of the table. ``make check-mapping`` ran it in 3.6 s of wall time on one core.
+
+.. code-block:: sh
+
+   vestat map --rtl tests/cases/counter_shift.v --top counter_shift --sdc tests/cases/counter_shift.sdc \
+       --lib lib/merged/vestat_asap7_RVT_TT.lib --out build/mapping
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result
+     - Value
+   * - DFFHQNx1_ASAP7_75t_R
+     - 8
+   * - INVx1_ASAP7_75t_R
+     - 16
+   * - NAND2xp5_ASAP7_75t_R
+     - 15
+   * - cells in all
+     - 39
+   * - induction length of the proof
+     - 1
+   * - ``sta`` warnings and errors
+     - 0
+   * - setup slack (ps)
+     - 319.847
+   * - hold slack (ps)
+     - 10.249
+
+``tests/test_mapping.py`` runs the same steps and adds the cases that must fail. Swapping the D nets of two flops or replacing an inverter by BUFx2 in the netlist fails the proof. Two rings of ten registers that agree from zero but need more than eight induction steps fail as undecided. A proof script that reads the library with ``-lib`` stops at the blackbox check. A missing ``yosys``, a missing library, a library without DFFHQNx1, a netlist with a cell that the library lacks and an SDC that names an absent port are each an error.
+
 Run times
 ---------
 
@@ -358,6 +428,10 @@ CI
      - small decks
      - not measured
      - 19
+   * - mapping check of ``counter_shift``
+     - 0
+     - 0
+     - not measured
    * - combinational sample, whole, into ``build/sample/``
      - 1,776
      - 398

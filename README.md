@@ -13,7 +13,8 @@ On a fresh machine with the tools below, from the project's root:
 | Command | Job |
 |---|---|
 | `make lib` | installs the Python environment in `.venv` and merges the committed cell libraries into `lib/merged/vestat_asap7_RVT_TT.lib` |
-| `make test` | the unit tests, a fresh characterisation of the CI sample cells and of the sequential sample views, the delay and constraint Monte Carlo at the CI points, the sigma, constraint and sample checks, and sign-off |
+| `make test` | the unit tests, the mapping check, a fresh characterisation of the CI sample cells and of the sequential sample views, the delay and constraint Monte Carlo at the CI points, the sigma, constraint and sample checks, and sign-off |
+| `make check-mapping` | maps `tests/cases/counter_shift.v` with the merged library in Yosys, proves the netlist equal to the design and reads it in `sta` with no warning |
 
 `make test` is the command that `.ci/run` calls. Characterising a cell again is an explicit step, `make cell CELL=DFFHQNx1_ASAP7_75t_R`, which writes `lib/DFFHQNx1_ASAP7_75t_R.lib` and resumes from the run cache in `build/cache/`. Two vestat processes never share a `--build` folder, and the second stops with an error.
 
@@ -41,6 +42,7 @@ The cell lists name each cell's class. `cells/comb_r.txt` holds the combinationa
 | `vestat check sigma --results build/mc/points.csv --lib lib` | library sigma against the Monte Carlo reference, with the bound of `config/local.toml` |
 | `vestat rss --means 0.1,0.1,0.1,0.1 --sigmas 0.01,0.01,0.01,0.01 --nsigma 3 --flat 1.10` | path mean, path sigma, statistical late and flat late of a list of stages |
 | `vestat merge lib/*.lib --out lib/merged/vestat_asap7_RVT_TT.lib` | merge per-cell files under one header |
+| `vestat map --rtl tests/cases/counter_shift.v --top counter_shift --sdc tests/cases/counter_shift.sdc --out build/mapping` | map a design with `dfflibmap` and `abc` on the merged library, prove the netlist equal to the design by temporal induction, and read it in `sta` under the SDC |
 
 The file named by `--vth-sigma` states the threshold sigma assumption together with the kit paths, the grids and the Monte Carlo settings, and `vestat char` and `vestat mc` read `config/local.toml` when the option is not given. `--config` is the older name of the same option. A command that gives both with different files stops with an error before it reads either. `vestat char --dry-run` reads the configuration, the cell lists, the kit header and the kit netlist, prints the cells, arcs, grid and threshold sigma that the run would use, and runs no ngspice and writes no file.
 
