@@ -1,25 +1,25 @@
 * {title}
 .include "{models}"
 .include "{cells}"
-.options noinit method={method} klu
+.options klu gmin={gmin} abstol={abstol} reltol={reltol}
 .temp {temperature}
 
-vdd vdd 0 {supply}
-vss vss 0 0
+vdd vdd 0 {vdd}
+vss vss 0 {vss}
 {sources}
 
 xdut {ports} {cell} {parameters}
-{initial}
 
-.tran {step} {stop} 0 {max_step}
-
-{measures}
+vrelease release 0 1
+{holders}
 
 .control
-stop after {stop_points}
-run
+optran 1 1 1 1n 1n 0
+dc vrelease 1 0 -0.25
 set numdgt=12
-let vestat_end = time[length(time)-1]
+let last = length(v(release)) - 1
+{measures}
+let vestat_end = v(release)[last]
 print vestat_end
 quit 0
 .endc

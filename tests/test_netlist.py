@@ -277,6 +277,20 @@ def test_spice_number_garbled(word):
         netlist.spice_number(word)
 
 
+def test_floor_resistors_raises_only_the_resistors_below_the_floor():
+    text = "\n".join([".subckt TINY VSS VDD A Y", "+ dvt0=0", "rp1_1 N_1 N_2 1e-05", "rp1_2 N_2 N_3 0.0308642",
+                      "cp1_1 N_1 vss 1e-05f", "NM0 Y A_vt0 VSS VSS nmos_rvt L=2e-08 nfin=1", ".ends", ""])
+    floored = netlist.floor_resistors(text, 1e-3).splitlines()
+    assert floored[2] == "rp1_1 N_1 N_2 0.001"
+    assert floored[3:] == text.splitlines()[3:]
+
+
+def test_floor_resistors_keeps_every_resistor_of_a_kit_cell_at_or_above_the_floor(subckts):
+    floored = netlist.floor_resistors(netlist.flatten_cell(subckts, "DFFHQNx1_ASAP7_75t_R").text, 1e-3)
+    values = [netlist.spice_number(line.split()[3]) for line in floored.splitlines() if line.startswith("r")]
+    assert values and min(values) == 1e-3
+
+
 def test_errors_are_vestat_errors():
     assert issubclass(NetlistError, VestatError)
 

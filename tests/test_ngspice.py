@@ -93,7 +93,7 @@ def test_measure_printed_twice_deck(runner):
 
 
 def test_wrong_level_deck(runner):
-    with pytest.raises(RunError, match="deck rc_good: level_high is 0.7 V where the state set before the edge "
+    with pytest.raises(RunError, match="deck rc_good: level_high is 0.7 V where the state the deck sets "
                                        "makes it low"):
         runner.run([good_deck({"level_high": "low"})])
 
@@ -177,8 +177,8 @@ def test_parse_level_limits(level, value, passes):
     if passes:
         assert parse_output(checked, output)["level_high"] == value
     else:
-        with pytest.raises(RunError, match=f"deck rc_good: level_high is {value} V where the state set before "
-                                           f"the edge makes it {level}"):
+        with pytest.raises(RunError, match=f"deck rc_good: level_high is {value} V where the state the deck "
+                                           f"sets makes it {level}"):
             parse_output(checked, output)
 
 

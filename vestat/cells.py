@@ -193,14 +193,15 @@ def _input_measures(pin, start_rise, start_fall, window):
     ]
 
 
-LEAKAGE_STOP_PS = 1000.0
-
-
-def _leakage_stimulus(sources, output, level, initial):
-    stop = LEAKAGE_STOP_PS
-    measures = [f".meas tran level_out find v({output.lower()}) at={stop:.4f}p",
-                f".meas tran leakage avg i(vdd) from={0.8 * stop:.4f}p to={stop:.4f}p"]
-    return Stimulus(sources, measures, ["level_out", "leakage"], {"level_out": level}, stop, initial=initial)
+@dataclass
+class LeakageState:
+    """A held state: input levels, the output's level and the level of every storage node, with the
+    nodes of the latch that holds it."""
+    inputs: dict
+    output: str
+    level: int
+    storage: dict = field(default_factory=dict)
+    holding: tuple = ()
 
 
 class Combinational:
@@ -259,11 +260,10 @@ class Combinational:
     def leakage_states(self, cell):
         return list(assignments(cell.inputs))
 
-    def leakage(self, cell, state, levels):
-        sources = [f"v{pin.lower()} {pin.lower()} 0 {levels.vdd * state[pin]:.6g}" for pin in cell.inputs]
+    def leakage(self, cell, state):
         output = cell.outputs[0]
-        level = "high" if Function(cell.functions[output])(state) else "low"
-        return _leakage_stimulus(sources, output, level, [])
+        return LeakageState({pin: state[pin] for pin in cell.inputs}, output,
+                            int(Function(cell.functions[output])(state)))
 
     def when(self, cell, state):
         return " & ".join(pin if state[pin] else f"!{pin}" for pin in cell.inputs)
@@ -374,12 +374,6 @@ class Clocked:
         sources += self.statics(vdd, self.capacitance_side.get(pin), skip=(pin,))
         return Stimulus(sources, _input_measures(pin, start, second, window),
                         ["input_rise", "input_fall"], {}, stop, window)
-
-    def _leakage_sources(self, state, vdd):
-        return [f"vclk clk 0 {vdd * state[self.clock]:.6g}", f"vd d 0 {vdd * state[self.data]:.6g}"]
-
-    def _initial(self, levels_at, vdd):
-        return ".ic " + " ".join(f"v(xdut.{node.lower()})={vdd * level:.6g}" for node, level in levels_at.items())
 
     def when(self, cell, state):
         return " & ".join(pin if state[pin] else f"!{pin}" for pin in (self.clock, self.data, self.output))
@@ -544,15 +538,14 @@ class FlipFlop(Clocked):
     def leakage_states(self, cell):
         return list(assignments(["CLK", "D", "QN"]))
 
-    def leakage(self, cell, state, levels):
-        vdd = levels.vdd
+    def leakage(self, cell, state):
         stored = 1 - state["QN"]
         open_master = state["CLK"] == self.inverted_clock
         held = state["D"] if open_master else stored
         master, master_bar, slave, slave_bar = cell.storage
-        levels_at = {master: held, master_bar: 1 - held, slave: stored, slave_bar: 1 - stored}
-        return _leakage_stimulus(self._leakage_sources(state, vdd), "QN", "high" if state["QN"] else "low",
-                                 [self._initial(levels_at, vdd)])
+        storage = {master: held, master_bar: 1 - held, slave: stored, slave_bar: 1 - stored}
+        holding = (slave, slave_bar) if open_master else (master, master_bar)
+        return LeakageState({"CLK": state["CLK"], "D": state["D"]}, "QN", state["QN"], storage, holding)
 
 
 class ScanFlipFlop(FlipFlop):
@@ -606,21 +599,14 @@ class ScanFlipFlop(FlipFlop):
     def leakage_states(self, cell):
         return list(assignments(["CLK", "D", "SE", "SI", "QN"]))
 
-    def leakage(self, cell, state, levels):
-        # set only the latch that holds: forcing the open one leaves its stack nodes off their
-        # equilibrium, and they drift for nanoseconds after the operating point
-        vdd = levels.vdd
+    def leakage(self, cell, state):
         stored = 1 - state["QN"]
+        held = (state["SI"] if state["SE"] else state["D"]) if not state["CLK"] else stored
         master, master_bar, slave, slave_bar = cell.storage
-        if state["CLK"]:
-            levels_at = {master: stored, master_bar: 1 - stored}
-        else:
-            levels_at = {slave: stored, slave_bar: 1 - stored}
-        return _leakage_stimulus(self._leakage_sources(state, vdd), "QN", "high" if state["QN"] else "low",
-                                 [self._initial(levels_at, vdd)])
-
-    def _leakage_sources(self, state, vdd):
-        return [f"v{pin.lower()} {pin.lower()} 0 {vdd * state[pin]:.6g}" for pin in ("CLK", "D", "SE", "SI")]
+        storage = {master: held, master_bar: 1 - held, slave: stored, slave_bar: 1 - stored}
+        holding = (master, master_bar) if state["CLK"] else (slave, slave_bar)
+        inputs = {pin: state[pin] for pin in ("CLK", "D", "SE", "SI")}
+        return LeakageState(inputs, "QN", state["QN"], storage, holding)
 
     def when(self, cell, state):
         return " & ".join(pin if state[pin] else f"!{pin}" for pin in ("CLK", "D", "SE", "SI", "QN"))
@@ -679,18 +665,13 @@ class ClockGate:
     def leakage_states(self, cell):
         return [state for state in assignments(["CLK", "ENA", "SE", "GCLK"]) if state["CLK"] or not state["GCLK"]]
 
-    def leakage(self, cell, state, levels):
-        # the open latch is left to the operating point, since forcing it leaves its stack nodes
-        # off their equilibrium; with CLK high GCLK shows the value the latch holds
-        vdd = levels.vdd
+    def leakage(self, cell, state):
+        # with CLK low the open latch follows ENA | SE, and with CLK high GCLK shows what it holds
         stored, stored_bar = cell.storage
-        sources = [f"v{pin.lower()} {pin.lower()} 0 {vdd * state[pin]:.6g}" for pin in ("CLK", "ENA", "SE")]
-        initial = []
-        if state["CLK"]:
-            held = state["GCLK"]
-            initial.append(".ic " + " ".join(f"v(xdut.{node.lower()})={vdd * level:.6g}"
-                                             for node, level in ((stored, held), (stored_bar, 1 - held))))
-        return _leakage_stimulus(sources, "GCLK", "high" if state["GCLK"] else "low", initial)
+        held = state["GCLK"] if state["CLK"] else int(state["ENA"] or state["SE"])
+        holding = (stored, stored_bar) if state["CLK"] else ()
+        inputs = {pin: state[pin] for pin in ("CLK", "ENA", "SE")}
+        return LeakageState(inputs, "GCLK", state["GCLK"], {stored: held, stored_bar: 1 - held}, holding)
 
     def when(self, cell, state):
         return " & ".join(pin if state[pin] else f"!{pin}" for pin in ("CLK", "ENA", "SE", "GCLK"))
@@ -918,12 +899,11 @@ class Latch(Clocked):
         return [state for state in assignments(["CLK", "D", "Q"])
                 if state["CLK"] != self.open_level or state["Q"] == state["D"]]
 
-    def leakage(self, cell, state, levels):
-        vdd = levels.vdd
+    def leakage(self, cell, state):
         stored, stored_bar = cell.storage
-        levels_at = {stored: state["Q"], stored_bar: 1 - state["Q"]}
-        return _leakage_stimulus(self._leakage_sources(state, vdd), "Q", "high" if state["Q"] else "low",
-                                 [self._initial(levels_at, vdd)])
+        holding = (stored, stored_bar) if state["CLK"] != self.open_level else ()
+        return LeakageState({"CLK": state["CLK"], "D": state["D"]}, "Q", state["Q"],
+                            {stored: state["Q"], stored_bar: 1 - state["Q"]}, holding)
 
 
 def _capture_stimulus(levels, sources, measures, check, node, output, before, edge, stop, reference):

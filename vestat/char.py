@@ -58,6 +58,13 @@ class Setup:
     def deck_config(self, cell):
         return {**self.config, "cells_netlist": cell.netlist}
 
+    def leakage_config(self, cell):
+        path = self.build / "netlist" / f"{cell.name}_leakage.sp"
+        text = netlist.floor_resistors(cell.netlist.read_text(), LEAKAGE_RESISTANCE_FLOOR)
+        if not path.is_file() or path.read_text() != text:
+            path.write_text(text)
+        return {**self.config, "cells_netlist": path.resolve()}
+
 
 def run_label(root=PROJECT):
     return commit_label(Path(root)), datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
@@ -187,22 +194,93 @@ def pin_capacitance(setup, cell, pin):
     return {"capacitance": max(rise, fall), "rise_capacitance": rise, "fall_capacitance": fall}
 
 
+# a route holds every storage node or the holding latch alone, and solves at ngspice's own
+# relative tolerance or at a tenth of it
+LEAKAGE_ROUTES = ("storage", "storage_fine", "holding", "holding_fine")
+FINE_RELTOL = 1e-4
+BALANCE_LIMIT = 0.01
+
+# raise the kit's 10 micro-ohm shorts to a milliohm in the leakage netlist. At 0.7 V their 1e5 S
+# leaves rounding residuals of picoamperes in the solved currents, and a milliohm changes no leakage.
+LEAKAGE_RESISTANCE_FLOOR = 1e-3
+
+
+def held_nodes(state, route):
+    """The storage nodes that a route holds before it releases them: every storage node, or the latch
+    that holds the state alone."""
+    if route in ("storage", "storage_fine"):
+        return tuple(state.storage)
+    if route in ("holding", "holding_fine"):
+        return tuple(state.holding)
+    raise CharError(f"unknown leakage route {route!r}; known: {', '.join(LEAKAGE_ROUTES)}")
+
+
+def leakage_decks(setup, cell, when, state, route):
+    label = when.replace(" ", "").replace("&", "_").replace("!", "n")
+    return [decks.leakage(f"{cell.name}/leakage/{label}/{route}/{ground}", f"leakage {cell.name} {when} {route}",
+                          setup.leakage_config(cell), cell, state, setup.levels.vdd, held_nodes(state, route), ground,
+                          FINE_RELTOL if route.endswith("_fine") else decks.LEAKAGE_RELTOL)
+            for ground in decks.GROUNDS]
+
+
+def leakage_current(cell, when, state, grounded):
+    """The current that VDD and the high inputs deliver, each read in the run that grounds its own rail,
+    checked against the current that VSS and the low inputs return, read with VSS as ground."""
+    at_vss, at_vdd = grounded["vss"], grounded["vdd"]
+    returned = at_vss["current_vss"] + sum(at_vss[f"current_{pin.lower()}"]
+                                           for pin, level in state.inputs.items() if not level)
+    delivered = at_vdd["current_vdd"] - sum(at_vdd[f"current_{pin.lower()}"]
+                                            for pin, level in state.inputs.items() if level)
+    if not returned > 0 or not delivered > 0:
+        raise CharError(f"{cell.name}: in state {when} VDD and the high inputs deliver {delivered * 1e12:.4g} pA "
+                        f"and VSS and the low inputs return {returned * 1e12:.4g} pA")
+    if abs(delivered - returned) > BALANCE_LIMIT * returned:
+        raise CharError(f"{cell.name}: in state {when} VDD and the high inputs deliver {delivered * 1e12:.4g} pA "
+                        f"where VSS and the low inputs return {returned * 1e12:.4g} pA, "
+                        f"{abs(delivered / returned - 1) * 100:.2f}% apart against {BALANCE_LIMIT * 100:g}%")
+    return delivered, returned
+
+
 def leakage(setup, cell):
-    states = cell.kind.leakage_states(cell)
-    deck_list = []
-    for state in states:
-        stimulus = cell.kind.leakage(cell, state, setup.levels)
-        label = "".join(f"{pin}{level}" for pin, level in state.items())
-        deck_list.append(decks.make("leakage.sp", f"{cell.name}/leakage/{label}", f"leakage {cell.name} {label}",
-                                    setup.deck_config(cell), cell, stimulus, setup.levels.vdd, {}, None))
-    results = setup.runner.run(deck_list)
-    entries = []
-    for state, measures in zip(states, results):
-        power = -measures["leakage"] * setup.levels.vdd * 1e12
-        if not power > 0:
-            raise CharError(f"{cell.name}: leakage in state {state} is {power:.4g} pW")
-        entries.append((cell.kind.when(cell, state), power))
-    return {"cell_leakage_power": sum(p for _, p in entries) / len(entries), "states": entries}
+    """Each state's leakage from its DC operating point, reached by the first route that holds the
+    state's levels, with the route, both currents and the CPU time of the step."""
+    started = child_cpu()
+    states = [(cell.kind.when(cell, state), cell.kind.leakage(cell, state)) for state in cell.kind.leakage_states(cell)]
+    found = {}
+    tried = {when: [] for when, _ in states}
+    held_before = {when: [] for when, _ in states}
+    for route in LEAKAGE_ROUTES:
+        waiting = [(when, state) for when, state in states
+                   if when not in found and (held_nodes(state, route), route.endswith("_fine")) not in held_before[when]]
+        if not waiting:
+            continue
+        deck_list = [deck for when, state in waiting for deck in leakage_decks(setup, cell, when, state, route)]
+        results = setup.runner.attempt(deck_list)
+        for k, (when, state) in enumerate(waiting):
+            held_before[when].append((held_nodes(state, route), route.endswith("_fine")))
+            pair = results[2 * k:2 * k + 2]
+            failures = [str(result) for result in pair if isinstance(result, Exception)]
+            if failures:
+                tried[when].append(f"{route}: {failures[0]}")
+                continue
+            try:
+                delivered, returned = leakage_current(cell, when, state, dict(zip(decks.GROUNDS, pair)))
+            except CharError as error:
+                tried[when].append(f"{route}: {error}")
+                continue
+            found[when] = {"route": route, "returned": returned, "delivered": delivered}
+    missing = [when for when, _ in states if when not in found]
+    if missing:
+        raise CharError(f"{cell.name}: no route reached state {missing[0]} ({'; '.join(tried[missing[0]])})"
+                        + (f", and {len(missing) - 1} more states failed" if len(missing) > 1 else ""))
+
+    vdd = setup.levels.vdd
+    entries = [(when, found[when]["delivered"] * vdd * 1e12) for when, _ in states]
+    rows = [{"state": when, "route": found[when]["route"], "leakage_pw": found[when]["delivered"] * vdd * 1e12,
+             "returned_pa": found[when]["returned"] * 1e12, "delivered_pa": found[when]["delivered"] * 1e12}
+            for when, _ in states]
+    return {"cell_leakage_power": sum(p for _, p in entries) / len(entries), "states": entries, "rows": rows,
+            "cpu_s": child_cpu() - started}
 
 
 FIRST_BRACKET = {"setup": (-10.0, 30.0), "hold": (-10.0, 30.0), "high_pulse": (4.0, 60.0), "low_pulse": (4.0, 60.0)}

@@ -24,6 +24,7 @@ class Deck:
     levels: dict = field(default_factory=dict)
     vdd: float = None
     optional: list = field(default_factory=list)
+    analysis: str = "tran"
 
 
 def template(name):
@@ -83,3 +84,60 @@ def make(template_name, name, title, config, cell, stimulus, vdd, shifts, loads)
     fields.update(simulation_fields(config, stimulus.stop_ps))
     text = fill(template(template_name), fields, template_name)
     return Deck(name, text, stimulus.expected, stimulus.levels, vdd, list(stimulus.optional or []))
+
+
+# the leakage run holds the storage nodes with conductances of 1 S that follow the supply and
+# releases them to zero in a DC sweep, so each step starts from the last one's solution
+LEAKAGE_ABSTOL = 1e-15
+# lower gmin, since ngspice leaves it between every node and ground after source stepping, and
+# at 1e-12 S it carries tens of picoamperes past the supply sources
+LEAKAGE_GMIN = 1e-15
+LEAKAGE_RELTOL = 1e-3
+GROUNDS = ("vss", "vdd")
+
+
+def leakage(name, title, config, cell, state, vdd, held, ground, reltol=LEAKAGE_RELTOL):
+    """The operating point of `state` with the nodes `held` released, simulated with `ground`
+    as the circuit's ground, so that its own current is read where rounding is least."""
+    if ground not in GROUNDS:
+        raise DeckError(f"deck {name}: the ground rail is {ground!r}, not one of {', '.join(GROUNDS)}")
+    unknown = [node for node in held if node not in state.storage]
+    if unknown:
+        raise DeckError(f"deck {name}: held node {unknown[0]} is not a storage node of the state")
+    low = 0.0 if ground == "vss" else -vdd
+    sources = [f"v{pin.lower()} {pin.lower()} 0 {low + vdd * level:.6g}" for pin, level in state.inputs.items()]
+    holders = [f"bhold{k} xdut.{node.lower()} 0 i = (v(xdut.{node.lower()}) - v(vss) - {state.storage[node]} * "
+               f"(v(vdd) - v(vss))) * v(release)" for k, node in enumerate(held)]
+
+    # levels and currents at the released point
+    output = state.output.lower()
+    lets = {"level_out": f"v({output})[last] - v(vss)[last]"}
+    for node in state.storage:
+        lets[f"level_{node.lower()}"] = f"v(xdut.{node.lower()})[last] - v(vss)[last]"
+    lets["current_vdd"] = "-vdd#branch[last]"
+    lets["current_vss"] = "vss#branch[last]"
+    for pin in state.inputs:
+        lets[f"current_{pin.lower()}"] = f"v{pin.lower()}#branch[last]"
+    measures = [f"let {key} = {value}" for key, value in lets.items()] + [f"print {' '.join(lets)}"]
+
+    fields = {
+        "title": title,
+        "models": config["kit"]["models"],
+        "cells": config["cells_netlist"],
+        "gmin": f"{LEAKAGE_GMIN:g}",
+        "abstol": f"{LEAKAGE_ABSTOL:g}",
+        "reltol": f"{reltol:g}",
+        "temperature": config["temperature"],
+        "vdd": f"{low + vdd:.6g}",
+        "vss": f"{low:.6g}",
+        "sources": "\n".join(sources),
+        "ports": instance_ports(cell),
+        "cell": cell.name,
+        "parameters": "",
+        "holders": "\n".join(holders),
+        "measures": "\n".join(measures),
+    }
+    text = fill(template("leakage.sp"), fields, "leakage.sp")
+    levels = {"level_out": "high" if state.level else "low"}
+    levels.update({f"level_{node.lower()}": "high" if level else "low" for node, level in state.storage.items()})
+    return Deck(name, text, list(lets), levels, vdd, analysis="release")

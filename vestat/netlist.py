@@ -157,6 +157,17 @@ def flatten_cell(subckts, cell):
     return FlatCell(cell, top.ports, devices, text)
 
 
+def floor_resistors(text, floor):
+    """The flat subcircuit text with every resistor below `floor` ohms raised to it."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "r" and spice_number(words[3]) < floor:
+            line = " ".join(words[:3] + [f"{floor:g}"] + words[4:])
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def prepare(kit_netlist, cells, out_path):
     subckts = read_subckts(kit_netlist)
     flats = [flatten_cell(subckts, cell) for cell in cells]

@@ -18,6 +18,7 @@ MEASURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 END = re.compile(r"^vestat_end\s*=\s*(\S+)\s*$", re.MULTILINE)
 STOP_TIME = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 OP_FAILED = re.compile(r"DC solution failed|operating point could not be simulated|op failed", re.IGNORECASE)
+RELEASE_ABORTED = re.compile(r"simulation\(s\) aborted|Transient op failed", re.IGNORECASE)
 MEASURE_FAILED = re.compile(r"^Error: measure\s+([A-Za-z_][A-Za-z0-9_]*)\s", re.MULTILINE)
 
 
@@ -63,17 +64,24 @@ def parse_output(deck, output):
         raise RunError(f"deck {name}: the run hit its stop count of time points and did not finish")
     if not end:
         raise RunError(f"deck {name}: ngspice ended without the end marker (the run aborted)")
-    stop = STOP_TIME.search(deck.text)
-    if not stop:
-        raise RunError(f"deck {name}: the deck has no .tran line")
     try:
         last = float(end[-1])
     except ValueError:
-        raise RunError(f"deck {name}: the end marker {end[-1]!r} is not a time") from None
-    wanted = spice_time(stop.group(1))
-    if not math.isfinite(last) or abs(last - wanted) > 1e-9 * wanted:
-        raise RunError(f"deck {name}: the transient ended at {last:.4g} s before its stop time {wanted:.4g} s "
-                       "(ngspice aborted the run)")
+        raise RunError(f"deck {name}: the end marker {end[-1]!r} is not a number") from None
+    if deck.analysis == "release":
+        if RELEASE_ABORTED.search(output) or last != 0.0:
+            raise RunError(f"deck {name}: the DC sweep that releases the held nodes stopped short of zero "
+                           "(ngspice aborted the run)")
+    elif deck.analysis == "tran":
+        stop = STOP_TIME.search(deck.text)
+        if not stop:
+            raise RunError(f"deck {name}: the deck has no .tran line")
+        wanted = spice_time(stop.group(1))
+        if not math.isfinite(last) or abs(last - wanted) > 1e-9 * wanted:
+            raise RunError(f"deck {name}: the transient ended at {last:.4g} s before its stop time {wanted:.4g} s "
+                           "(ngspice aborted the run)")
+    else:
+        raise RunError(f"deck {name}: unknown analysis {deck.analysis!r}")
     if OP_FAILED.search(output):
         raise RunError(f"deck {name}: the operating point did not converge")
 
@@ -112,7 +120,7 @@ def parse_output(deck, output):
             raise RunError(f"deck {name}: a level check needs the deck's supply voltage")
         value = found[key]
         if level == "high" and value < 0.9 * deck.vdd or level == "low" and value > 0.1 * deck.vdd:
-            raise RunError(f"deck {name}: {key} is {value:.4g} V where the state set before the edge makes it {level}")
+            raise RunError(f"deck {name}: {key} is {value:.4g} V where the state the deck sets makes it {level}")
     return found
 
 
@@ -189,7 +197,11 @@ class Runner:
             (self.failed_dir / f"{safe}.out").write_text(output)
             raise
 
-    def run(self, decks, progress=None):
+    def attempt(self, decks, progress=None):
+        """As run, but a deck that fails gives its RunError in place of its measures."""
+        return self.run(decks, progress, keep_errors=True)
+
+    def run(self, decks, progress=None, keep_errors=False):
         results = [None] * len(decks)
         pending = []
         digests = {}
@@ -208,6 +220,10 @@ class Runner:
             folder = self._folders.get()
             try:
                 measures = self._simulate(deck, folder)
+            except RunError as error:
+                if not keep_errors:
+                    raise
+                return error
             finally:
                 self._folders.put(folder)
             path = self._cache_path(key)
