@@ -137,13 +137,12 @@ def test_flip_flop_needs_its_storage_nodes(flat, spec):
 @pytest.mark.parametrize("clock, data, output", [(0, 0, 1), (0, 1, 0), (1, 0, 0), (1, 1, 1)])
 def test_flip_flop_leakage_holds_the_state(flat, clock, data, output):
     cell = cells.build_cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", STORAGE), flat["DFFHQNx1_ASAP7_75t_R"])
-    stimulus = cell.kind.leakage(cell, {"CLK": clock, "D": data, "QN": output}, LEVELS)
+    state = cell.kind.leakage(cell, {"CLK": clock, "D": data, "QN": output})
     stored = 1 - output
     master = data if clock == 0 else stored
-    assert stimulus.initial == [f".ic v(xdut.n_m6_d)={0.7 * master:g} v(xdut.n_m3_d)={0.7 * (1 - master):g} "
-                                f"v(xdut.n_m7_d)={0.7 * stored:g} v(xdut.n_m10_d)={0.7 * output:g}"]
-    assert stimulus.sources == [f"vclk clk 0 {0.7 * clock:g}", f"vd d 0 {0.7 * data:g}"]
-    assert stimulus.levels == {"level_out": "high" if output else "low"}
+    assert state.storage == {"N_M6_d": master, "N_M3_d": 1 - master, "N_M7_d": stored, "N_M10_d": output}
+    assert state.holding == (("N_M7_d", "N_M10_d") if clock == 0 else ("N_M6_d", "N_M3_d"))
+    assert (state.inputs, state.output, state.level) == ({"CLK": clock, "D": data}, "QN", output)
 
 
 def test_flip_flop_needs_ports():
@@ -519,11 +518,10 @@ def test_falling_flip_flop_constraint_inverts_the_clock(flip_flop, falling_flip_
 
 @pytest.mark.parametrize("clock, data, output", [(1, 1, 1), (1, 0, 0), (0, 1, 1), (0, 0, 0)])
 def test_falling_flip_flop_leakage_opens_the_master_on_a_high_clock(falling_flip_flop, clock, data, output):
-    stimulus = falling_flip_flop.kind.leakage(falling_flip_flop, {"CLK": clock, "D": data, "QN": output}, LEVELS)
+    state = falling_flip_flop.kind.leakage(falling_flip_flop, {"CLK": clock, "D": data, "QN": output})
     stored = 1 - output
     assert data != stored
     master = data if clock == 1 else stored
-    assert stimulus.initial == [f".ic v(xdut.n_m6_d)={0.7 * master:g} v(xdut.n_m3_d)={0.7 * (1 - master):g} "
-                                f"v(xdut.n_m7_d)={0.7 * stored:g} v(xdut.n_m10_d)={0.7 * output:g}"]
-    assert stimulus.sources == [f"vclk clk 0 {0.7 * clock:g}", f"vd d 0 {0.7 * data:g}"]
-    assert stimulus.levels == {"level_out": "high" if output else "low"}
+    assert state.storage == {"N_M6_d": master, "N_M3_d": 1 - master, "N_M7_d": stored, "N_M10_d": output}
+    assert state.holding == (("N_M7_d", "N_M10_d") if clock == 1 else ("N_M6_d", "N_M3_d"))
+    assert (state.inputs, state.level) == ({"CLK": clock, "D": data}, output)

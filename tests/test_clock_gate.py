@@ -460,18 +460,19 @@ def test_when(state, when):
 
 
 def test_leakage_with_clk_low_leaves_the_open_latch_to_ena_or_se():
-    stimulus = KIND.leakage(gate(), {"CLK": 0, "ENA": 0, "SE": 1, "GCLK": 0}, LEVELS)
-    assert stimulus.sources == ["vclk clk 0 0", "vena ena 0 0", "vse se 0 0.7"]
-    assert stimulus.initial == []
-    assert stimulus.levels == {"level_out": "low"}
-    assert "v(gclk)" in parse_measures(stimulus.measures)["level_out"]
+    state = KIND.leakage(gate(), {"CLK": 0, "ENA": 0, "SE": 1, "GCLK": 0})
+    assert state.inputs == {"CLK": 0, "ENA": 0, "SE": 1}
+    assert state.storage == {"N_M3_d": 1, "N_M6_d": 0}
+    assert state.holding == ()
+    assert (state.output, state.level) == ("GCLK", 0)
 
 
 def test_leakage_with_clk_high_holds_gclk():
-    stimulus = KIND.leakage(gate(), {"CLK": 1, "ENA": 1, "SE": 0, "GCLK": 0}, LEVELS)
-    assert stimulus.sources == ["vclk clk 0 0.7", "vena ena 0 0.7", "vse se 0 0"]
-    assert stimulus.initial == [".ic v(xdut.n_m3_d)=0 v(xdut.n_m6_d)=0.7"]
-    assert stimulus.levels == {"level_out": "low"}
+    state = KIND.leakage(gate(), {"CLK": 1, "ENA": 1, "SE": 0, "GCLK": 0})
+    assert state.inputs == {"CLK": 1, "ENA": 1, "SE": 0}
+    assert state.storage == {"N_M3_d": 0, "N_M6_d": 1}
+    assert state.holding == ("N_M3_d", "N_M6_d")
+    assert (state.output, state.level) == ("GCLK", 0)
 
 
 # capacitance

@@ -116,10 +116,18 @@ def test_leakage_states_are_the_consistent_six(kind, states):
 @pytest.mark.parametrize("data, output", [(0, 1), (1, 0)])
 def test_leakage_holds_the_output_not_the_data(kind, closed, data, output):
     cell = latch(kind)
-    stimulus = cell.kind.leakage(cell, {"CLK": closed, "D": data, "Q": output}, LEVELS)
-    assert stimulus.initial == [f".ic v(xdut.n_m6_d)={0.7 * output:g} v(xdut.n_m3_d)={0.7 * (1 - output):g}"]
-    assert stimulus.sources == [f"vclk clk 0 {0.7 * closed:g}", f"vd d 0 {0.7 * data:g}"]
-    assert stimulus.levels == {"level_out": "high" if output else "low"}
+    state = cell.kind.leakage(cell, {"CLK": closed, "D": data, "Q": output})
+    assert state.storage == {"N_M6_d": output, "N_M3_d": 1 - output}
+    assert state.holding == ("N_M6_d", "N_M3_d")
+    assert (state.inputs, state.output, state.level) == ({"CLK": closed, "D": data}, "Q", output)
+
+
+@pytest.mark.parametrize("kind, open_level", [("latch_high", 1), ("latch_low", 0)])
+def test_open_latch_has_no_holding_latch(kind, open_level):
+    cell = latch(kind)
+    state = cell.kind.leakage(cell, {"CLK": open_level, "D": 1, "Q": 1})
+    assert state.storage == {"N_M6_d": 1, "N_M3_d": 0}
+    assert state.holding == ()
 
 
 # refusals

@@ -301,34 +301,35 @@ def test_when_names_every_pin():
     {"CLK": 0, "D": 1, "SE": 0, "SI": 0, "QN": 1},
     {"CLK": 0, "D": 0, "SE": 0, "SI": 1, "QN": 0},
 ])
-def test_leakage_with_the_clock_low_sets_only_the_slave(state):
-    stimulus = KIND.leakage(scan(), state, LEVELS)
+def test_leakage_with_the_clock_low_holds_the_slave(state):
+    leak = KIND.leakage(scan(), state)
     stored = 1 - state["QN"]
+    selected = state["SI"] if state["SE"] else state["D"]
     assert NEXT_STATE(state) != stored
-    assert stimulus.initial == [f".ic v(xdut.n_m10_d)={VDD * stored:g} v(xdut.n_m13_d)={VDD * state['QN']:g}"]
-    assert stimulus.sources == [f"v{pin.lower()} {pin.lower()} 0 {VDD * state[pin]:g}"
-                                for pin in ("CLK", "D", "SE", "SI")]
-    assert stimulus.levels == {"level_out": "high" if state["QN"] else "low"}
+    assert leak.storage == {"N_M9_d": selected, "N_M6_d": 1 - selected, "N_M10_d": stored, "N_M13_d": state["QN"]}
+    assert leak.holding == ("N_M10_d", "N_M13_d")
+    assert leak.inputs == {pin: state[pin] for pin in ("CLK", "D", "SE", "SI")}
+    assert (leak.output, leak.level) == ("QN", state["QN"])
 
 
 @pytest.mark.parametrize("state", [
     {"CLK": 1, "D": 1, "SE": 0, "SI": 1, "QN": 1},
     {"CLK": 1, "D": 0, "SE": 1, "SI": 0, "QN": 0},
 ])
-def test_leakage_with_the_clock_high_sets_the_master_to_the_stored_value(state):
-    stimulus = KIND.leakage(scan(), state, LEVELS)
+def test_leakage_with_the_clock_high_holds_the_master_at_the_stored_value(state):
+    leak = KIND.leakage(scan(), state)
     stored = 1 - state["QN"]
     assert NEXT_STATE(state) != stored
-    assert stimulus.initial == [f".ic v(xdut.n_m9_d)={VDD * stored:g} v(xdut.n_m6_d)={VDD * state['QN']:g}"]
-    assert stimulus.levels == {"level_out": "high" if state["QN"] else "low"}
+    assert leak.storage == {"N_M9_d": stored, "N_M6_d": state["QN"], "N_M10_d": stored, "N_M13_d": state["QN"]}
+    assert leak.holding == ("N_M9_d", "N_M6_d")
 
 
-def test_leakage_sets_one_latch_in_every_state():
+def test_leakage_holds_one_latch_in_every_state():
     cell = scan()
     for state in KIND.leakage_states(cell):
-        [initial] = KIND.leakage(cell, state, LEVELS).initial
-        nodes = re.findall(r"v\(xdut\.(\w+)\)", initial)
-        assert nodes == (["n_m9_d", "n_m6_d"] if state["CLK"] else ["n_m10_d", "n_m13_d"]), state
+        leak = KIND.leakage(cell, state)
+        assert leak.holding == (("N_M9_d", "N_M6_d") if state["CLK"] else ("N_M10_d", "N_M13_d")), state
+        assert set(leak.storage) == {"N_M9_d", "N_M6_d", "N_M10_d", "N_M13_d"}
 
 
 # probe points
@@ -362,17 +363,15 @@ def test_point_reference_of_a_data_only_point():
 
 # leakage operating point
 
-@pytest.mark.xfail(strict=True, raises=RunError,
-                   reason="the operating point under KLU fails on a singular matrix at internal nodes of the BSIM-CMG "
-                          "devices in 17 of SDFHx1's 32 leakage states")
 def test_leakage_operating_point_with_clock_high_and_a_stored_zero(tmp_path):
+    # this state failed under KLU on a singular matrix when its latch was forced by .ic
     setup = char.Setup(Path(__file__).resolve().parent.parent / "config" / "local.toml", tmp_path / "build",
-                       workers=1)
+                       workers=2)
     cell = setup.cell((NAME, "scan_flip_flop_rising", STORAGE))
     state = {"CLK": 1, "D": 0, "SE": 0, "SI": 0, "QN": 1}
-    stimulus = cell.kind.leakage(cell, state, setup.levels)
-    deck = decks.make("leakage.sp", f"{NAME}/leakage/CLK1D0SE0SI0QN1", f"leakage {NAME}", setup.deck_config(cell),
-                      cell, stimulus, setup.levels.vdd, {}, None)
-    measures = setup.runner.run([deck])[0]
-    assert measures["level_out"] > 0.9 * setup.levels.vdd
-    assert -measures["leakage"] * setup.levels.vdd > 0
+    when = KIND.when(cell, state)
+    leak = KIND.leakage(cell, state)
+    grounded = dict(zip(decks.GROUNDS, setup.runner.run(char.leakage_decks(setup, cell, when, leak, "storage"))))
+    delivered, returned = char.leakage_current(cell, when, leak, grounded)
+    assert grounded["vss"]["level_out"] > 0.9 * setup.levels.vdd
+    assert abs(delivered - returned) <= char.BALANCE_LIMIT * returned

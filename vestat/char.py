@@ -194,10 +194,8 @@ def pin_capacitance(setup, cell, pin):
     return {"capacitance": max(rise, fall), "rise_capacitance": rise, "fall_capacitance": fall}
 
 
-# a route holds every storage node or the holding latch alone, and solves at ngspice's own
-# relative tolerance or at a tenth of it
-LEAKAGE_ROUTES = ("storage", "storage_fine", "holding", "holding_fine")
-FINE_RELTOL = 1e-4
+# a route holds every storage node, or the latch that holds the state alone, before it releases them
+LEAKAGE_ROUTES = ("storage", "holding")
 BALANCE_LIMIT = 0.01
 
 # raise the kit's 10 micro-ohm shorts to a milliohm in the leakage netlist. At 0.7 V their 1e5 S
@@ -208,9 +206,9 @@ LEAKAGE_RESISTANCE_FLOOR = 1e-3
 def held_nodes(state, route):
     """The storage nodes that a route holds before it releases them: every storage node, or the latch
     that holds the state alone."""
-    if route in ("storage", "storage_fine"):
+    if route == "storage":
         return tuple(state.storage)
-    if route in ("holding", "holding_fine"):
+    if route == "holding":
         return tuple(state.holding)
     raise CharError(f"unknown leakage route {route!r}; known: {', '.join(LEAKAGE_ROUTES)}")
 
@@ -218,8 +216,7 @@ def held_nodes(state, route):
 def leakage_decks(setup, cell, when, state, route):
     label = when.replace(" ", "").replace("&", "_").replace("!", "n")
     return [decks.leakage(f"{cell.name}/leakage/{label}/{route}/{ground}", f"leakage {cell.name} {when} {route}",
-                          setup.leakage_config(cell), cell, state, setup.levels.vdd, held_nodes(state, route), ground,
-                          FINE_RELTOL if route.endswith("_fine") else decks.LEAKAGE_RELTOL)
+                          setup.leakage_config(cell), cell, state, setup.levels.vdd, held_nodes(state, route), ground)
             for ground in decks.GROUNDS]
 
 
@@ -251,13 +248,13 @@ def leakage(setup, cell):
     held_before = {when: [] for when, _ in states}
     for route in LEAKAGE_ROUTES:
         waiting = [(when, state) for when, state in states
-                   if when not in found and (held_nodes(state, route), route.endswith("_fine")) not in held_before[when]]
+                   if when not in found and held_nodes(state, route) not in held_before[when]]
         if not waiting:
             continue
         deck_list = [deck for when, state in waiting for deck in leakage_decks(setup, cell, when, state, route)]
         results = setup.runner.attempt(deck_list)
         for k, (when, state) in enumerate(waiting):
-            held_before[when].append((held_nodes(state, route), route.endswith("_fine")))
+            held_before[when].append(held_nodes(state, route))
             pair = results[2 * k:2 * k + 2]
             failures = [str(result) for result in pair if isinstance(result, Exception)]
             if failures:
@@ -439,11 +436,14 @@ def characterise(setup, entry, slews=None, loads=None, constraint_slews=None, vi
                      "attributes": attributes.get(output, {})})
     if cell.statetable is not None:
         pins += [{"name": node, "direction": "internal"} for node in cell.statetable["internal"]]
+    measured_leakage = leakage(setup, cell)
+    print(f"{cell.name}: leakage of {len(measured_leakage['rows'])} states took "
+          f"{measured_leakage['cpu_s']:.1f} s ngspice CPU", flush=True)
     model = {
         "name": cell.name,
         "area": kit.cell_area(setup.config["kit"]["lef"], cell.name),
         "pg_pins": [("VDD", "primary_power"), ("VSS", "primary_ground")],
-        "leakage": leakage(setup, cell),
+        "leakage": measured_leakage,
         "ff": cell.ff,
         "latch": cell.latch,
         "statetable": cell.statetable,
@@ -578,6 +578,7 @@ def run(args):
         write_rows(folder / f"{entry[0]}.csv", rows)
         if constraint_rows:
             write_rows(folder / f"{entry[0]}.constraints.csv", constraint_rows)
+        write_rows(folder / f"{entry[0]}.leakage.csv", model["leakage"]["rows"])
         liberty.write_cell_library(out / f"{entry[0]}.lib", header, model, comment, view=args.grid == "sample")
         simulated = setup.runner.counts
         print(f"{entry[0]}: wrote {out / (entry[0] + '.lib')} ({cpu:.1f} s ngspice CPU, {wall:.1f} s wall, "

@@ -96,7 +96,7 @@ LEAKAGE_RELTOL = 1e-3
 GROUNDS = ("vss", "vdd")
 
 
-def leakage(name, title, config, cell, state, vdd, held, ground, reltol=LEAKAGE_RELTOL):
+def leakage(name, title, config, cell, state, vdd, held, ground):
     """The operating point of `state` with the nodes `held` released, simulated with `ground`
     as the circuit's ground, so that its own current is read where rounding is least."""
     if ground not in GROUNDS:
@@ -126,7 +126,7 @@ def leakage(name, title, config, cell, state, vdd, held, ground, reltol=LEAKAGE_
         "cells": config["cells_netlist"],
         "gmin": f"{LEAKAGE_GMIN:g}",
         "abstol": f"{LEAKAGE_ABSTOL:g}",
-        "reltol": f"{reltol:g}",
+        "reltol": f"{LEAKAGE_RELTOL:g}",
         "temperature": config["temperature"],
         "vdd": f"{low + vdd:.6g}",
         "vss": f"{low:.6g}",

@@ -188,6 +188,66 @@ def read_tables(path):
     return tables
 
 
+def _leakage_lines(leakage):
+    lines = [f"    cell_leakage_power : {_number(leakage['cell_leakage_power'])};"]
+    for when, value in leakage["states"]:
+        lines += [
+            "    leakage_power () {",
+            f'      when : "{when}";',
+            f"      value : {_number(value)};",
+            "      related_pg_pin : VDD;",
+            "    }",
+        ]
+    return lines
+
+
+def replace_leakage(path, cell_name, leakage, note):
+    """Rewrite the leakage of one cell in a one-cell library this writer wrote, leaving every other
+    line as it was, and add `note` to the library's comment."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read library: {error.strerror}") from None
+    where = f"{path}: cell {cell_name}"
+    _check_leakage(leakage, where)
+    _check_comment(note)
+    cells = [line.strip()[len("cell ("):].split(")")[0] for line in lines if line.startswith("  cell (")]
+    if cells != [cell_name]:
+        raise LibertyError(f"{where}: the library holds the cells {cells}, not {cell_name} alone")
+
+    # comment
+    comments = [i for i, line in enumerate(lines) if line.startswith("  /* ") or line.startswith("  comment : ")]
+    if len(comments) != 2:
+        raise LibertyError(f"{path}: no library comment to add the note to")
+    old = lines[comments[1]][len('  comment : "'):-len('";')]
+    lines[comments[0]] = f"  /* {old}; {note} */"
+    lines[comments[1]] = f'  comment : "{old}; {note}";'
+
+    # leakage groups
+    out, first, index = [], None, 0
+    while index < len(lines):
+        line = lines[index]
+        if line.startswith("    cell_leakage_power :"):
+            first = len(out) if first is None else first
+            index += 1
+            continue
+        if line == "    leakage_power () {":
+            first = len(out) if first is None else first
+            while lines[index] != "    }":
+                index += 1
+                if index == len(lines):
+                    raise LibertyError(f"{where}: a leakage_power group is not closed")
+            index += 1
+            continue
+        out.append(line)
+        index += 1
+    if first is None:
+        raise LibertyError(f"{where}: no leakage to replace")
+    out[first:first] = _leakage_lines(leakage)
+    _write(path, "\n".join(out) + "\n")
+
+
 def _write(path, text):
     try:
         Path(path).write_text(text)
@@ -258,16 +318,7 @@ def _cell_text(cell):
         lines += [f"    pg_pin ({name}) {{", f"      pg_type : {pg_type};", f"      voltage_name : {name};", "    }"]
 
     # leakage
-    leakage = cell["leakage"]
-    lines.append(f"    cell_leakage_power : {_number(leakage['cell_leakage_power'])};")
-    for when, value in leakage["states"]:
-        lines += [
-            "    leakage_power () {",
-            f'      when : "{when}";',
-            f"      value : {_number(value)};",
-            "      related_pg_pin : VDD;",
-            "    }",
-        ]
+    lines += _leakage_lines(cell["leakage"])
 
     if cell["ff"] is not None:
         ff = cell["ff"]
