@@ -178,3 +178,28 @@ Findings of the reviews of the changed plan
      - Check points at (160, 320), (320, 80) and (10, 160) ps, a relative cut of 2% of the sum of squares, and a fallback bracket scaled with the estimate.
      - The run of ``make screening-report`` whose results stand in ``reports/screening.csv`` solved setup of a 1 and hold of a 1 at the three check points with the screened rule and with every device re-solved. The screened sigma came within 0.020 ps of the full re-solve at all six, with 4 to 11 devices re-solved of 24 (``reports/screening.md``, checked again in CI).
 
+   * - 24
+     - A 5% match against a 20 us hold after a clocked write fails a correct operating point, and transient windows are unfit for the check, since VDD's current rose from 156 pW to 302 pW within 2 ns while the nodes stood still.
+     - high
+     - Leakage is the current of the state's DC operating point, VDD's current must equal what VSS and the inputs return within 1%, and a second route to the same state gives the same current within 1%.
+     - Built in ``decks/leakage.sp`` and ``vestat/char.py`` (``doc/method.rst``, Decks). Each state runs once with each rail as ground and each current is read on its own ground. The kit's 10 micro-ohm resistors are raised to 1 milliohm and gmin is set to 1e-15 S in the leakage deck, because the first left picoampere residuals in the solved currents and the second fed 96 pA into one balance. All 80 states of the nine cells balanced within 0.35% (``reports/leakage.md``). ``tests/test_leakage.py`` holds the level and balance limits, in both orders, and the second route for DFFLQNx2's ``!CLK & !D & QN`` and DHLx1's ``!CLK & D & !Q``.
+   * - 25
+     - A nodeset is released before the final solve, so SDFHx1's singular states still fail, and ``rshunt`` adds current.
+     - high
+     - The route to the stored value's basin is measured on every state and named, and the level check turns a wrong basin into an error.
+     - Built. Conductances that follow the supply hold the storage nodes and a DC sweep releases them to zero, and every storage node and the output must lie within 10% of the supply from the state's level. All 32 of SDFHx1's states and every state of the other cells reached their levels on the first route, which holds every storage node (``reports/leakage.md`` names the route of each state). No ``rshunt`` is used.
+   * - 26
+     - A tested run that starts from the DC operating point leaves a flip-flop's slave or a closed latch's value undefined, and the 3.5x saving was measured on ICGx2 alone.
+     - high
+     - The start lever reaches the stored value by the leakage route, with its level check, and is adopted class by class with its saving measured.
+     - Not built. Every tested run still starts from power-up with a clocked history, ``plan:constraints:dc_start``.
+   * - 27
+     - A start without clocked history moved one device's delay difference from 0.626 to 0.785 ps, and the constraint Monte Carlo shares the deck, so it cannot catch this.
+     - high
+     - Every constraint deck, the clock gate's included, has a full clock cycle that captures the opposite value before the tested edge, judged against two prior cycles.
+     - Built for the flip-flops, the scan flip-flop and the clock gate. ICGx2's decks have one prior cycle and a deck without it is refused (``tests/test_clock_gate.py``). ``reports/history.md`` compares one and two prior cycles at one point of each of ICGx2's eight tables. The latches' setup and hold decks open the latch once and close it only at the tested edge, ``plan:constraints:latch_history``.
+   * - 28
+     - A continuous margin for a glitch-judged table crosses zero where the latch node crosses its level, not where the 10% GCLK criterion changes.
+     - medium
+     - The continuous quantity only seeds the search, and every solve ends in a 0.05 ps bracket whose ends the glitch criterion judges.
+     - Not built. The glitch-judged tables keep the search on the glitch criterion itself, ``plan:constraints:glitch_seed``.

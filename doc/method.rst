@@ -30,8 +30,8 @@ Deck templates are plain ngspice decks in ``decks/`` with ``{name}`` fields that
      - one related-pin edge up and one down at a table point, into the table's load
      - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, the output level before each edge, the supply charge and the end current of each edge window, and the input charge of each edge
    * - ``leakage.sp``
-     - one input state, and for a flip-flop one stored value, from its operating point through a 1 ns transient
-     - the output level at the end and the mean supply current over the last 200 ps
+     - one input state and stored value, held and released to its DC operating point, with VSS or VDD as ground
+     - every storage node's level, the output's level and every source's current at the released point
    * - ``constraint.sp``
      - a flip-flop's clocked write and one tested capture, a latch opened on the old value and one closing edge or enabling pulse, or one rising CLK edge of the clock gate, with the constrained pin's edge or the clock pulse at the tested offset
      - ``delay`` from the tested edge to the output, the output level before the edge and at the end, and ``transition`` (reference runs) or ``excursion`` (hold runs); the clock gate's runs measure GCLK's ``peak``, ``fall_delay`` and ``dip`` as its criteria need
@@ -42,11 +42,17 @@ A flip-flop deck writes a known value with a clocked write before the first meas
 
 The decks of every clocked cell are written for an effective clock that captures, or opens a latch, on its rise. A cell clocked on the falling edge (DFFLQNx2, and DLLx1, which is open while CLK is low) gets the same waveform inverted on CLK, and its clock measures trigger on CLK's fall. A latch's CLK to Q deck is the flip-flop's waveform, in which each measured edge opens the latch on a D that changed while it was closed. Its D to Q deck holds CLK at the open level and toggles D as the combinational deck does.
 
-A leakage deck starts from the operating point. A flip-flop's stored value comes from ``.ic`` on the four storage nodes that its cell list line names, which for DFFHQNx1 and DFFLQNx2 are the master nodes ``N_M6_d`` and ``N_M3_d`` and the slave nodes ``N_M7_d`` and ``N_M10_d``. The master holds D while it is open (CLK low for DFFHQNx1, high for DFFLQNx2) and the stored value otherwise. A latch has the two nodes ``N_M6_d`` and ``N_M3_d``, which hold Q and its inverse. ngspice holds them during the operating point and releases them for the transient.
+Leakage is the supply current at each state's DC operating point, found by ``decks/leakage.sp`` and ``vestat/char.py``. The deck drives the inputs at the state's levels and holds the state's storage nodes with conductances of 1 S to targets that follow the supply, so that ngspice's source stepping ramps them together. A DC sweep then releases the conductances to zero in four steps, each starting from the last one's solution, and the last step is the free operating point. ngspice's own transient fallback of the operating point is bounded to 1 ns. The deck prints every storage node's level, the output's level and every source's current at the released point. Each storage node and the output must lie within 10% of the supply from the level that the state names, and a state that settles into the other value, a sweep that stops short of zero and a missing line are errors that name the cell and the state.
 
-The scan flip-flop and the clock gate set only the latch that holds. SDFHx1's master nodes are ``N_M9_d`` and ``N_M6_d`` and its slave nodes ``N_M10_d`` and ``N_M13_d``, and ICGx2's latch nodes are ``N_M3_d`` and ``N_M6_d``. Each was found from a transient that wrote both values in both clock phases, as the node whose level followed the stored value. An open latch is left to the operating point, because forcing it leaves its stack nodes off their equilibrium. With ICGx2's latch forced in the state ``!CLK & ENA & !SE & !GCLK`` the mean supply current over the last 200 ps gave 388.7 pW, and sign-off's own run of that state gave 265.4 pW. Left to the operating point, the same deck gave 268.5 pW. For SDFHx1 the operating point under KLU fails in 17 of its 32 states with the holding latch forced, and in 7 with all four nodes forced, on a singular matrix at internal nodes of the BSIM-CMG devices. The SPARSE solver did not finish one such state within 300 s.
+The storage nodes are those of the cell list line. A flip-flop's master nodes hold D while the master is open and the stored value otherwise, and its slave nodes hold the stored value. DFFHQNx1 and DFFLQNx2 name ``N_M6_d`` and ``N_M3_d`` for the master and ``N_M7_d`` and ``N_M10_d`` for the slave, and SDFHx1 names ``N_M9_d``, ``N_M6_d``, ``N_M10_d`` and ``N_M13_d``, with its master holding the selected input while it is open. A latch's ``N_M6_d`` and ``N_M3_d`` hold Q and its inverse, and ICGx2's ``N_M3_d`` and ``N_M6_d`` hold ENA | SE while CLK is low and the stored enable while it is high. Each was found from a transient that wrote both values in both clock phases, as the node whose level followed the stored value.
 
-A hold after a clocked write avoids the forced operating point. A 1 ns transient writes the state as in use, and a transient of 20 us with steps of up to 50 ns then starts from every node's written voltage. In DFFLQNx2's state ``!CLK & !D & QN`` this gave 195.6 pW over the last 2 us, against 181.9 pW in sign-off's own run and 293.5 pW from the ``.ic`` deck, in 3 s of CPU. It is not adopted, because the same hold ran into steps of 1e-20 s at the threshold-source node of the clock input in DFFLQNx2's states with CLK high, and ICGx2's hold runs did not finish within 90 s at steps of up to 2 ns. A transient from power-up is no substitute, since a stack node charged only by leakage takes microseconds to settle. In NAND2xp5 with A low and B high the mean supply current between 400 ps and 600 ps after power-up gave 3,854 pW, against 32.8 pW over the last 2 us of 20 us.
+A route is the set of nodes held before the release. The first route holds every storage node and the second holds only the latch that holds the state, or nothing where no latch is closed. A state that fails on the first route is tried on the second, and the report names the route that each state took.
+
+Each state runs twice, once with VSS as the circuit's ground and once with VDD as ground and every source moved down by the supply. ngspice reads the current of a rail that sits at 0.7 V poorly. In DFFLQNx2's state ``!CLK & !D & QN`` the VDD current read 453.9 pA with VSS as ground and 256.7 pA with VDD as ground. The figure is therefore the current that VDD and the high inputs deliver, read in the run grounded at VDD, and the current that VSS and the low inputs return, read in the run grounded at VSS, must agree with it within 1%.
+
+Two settings make that balance hold. The kit's netlists carry 10 micro-ohm resistors, three or four in each sequential cell, whose 1e5 S leaves rounding residuals of picoamperes in the solved currents and moved a stack node of DHLx1 by 8 mV between the two grounds. The leakage deck reads a copy of the flat cell, ``build/netlist/CELL_leakage.sp``, whose resistors are raised to at least 1 milliohm, which changes no leakage current by a measurable amount. After source stepping, ngspice also leaves its gmin between every node and ground, which fed 96 pA into DLLx1's supply balance with CLK low and D high, so the deck sets gmin to 1e-15 S. With both, all 80 states of the nine cells reached their levels on the first route and balanced within 0.35% (``reports/leakage.md``, written by ``vestat leakage``). ``tests/test_leakage.py`` reaches DFFLQNx2's state ``!CLK & !D & QN`` and DHLx1's state ``!CLK & D & !Q`` a second way, with only one node of the holding latch held, and requires the same current within 1%.
+
+Earlier forms of the deck are not used. A 1 ns transient after ``.ic`` on the storage nodes gave DFFLQNx2 293.5 pW in ``!CLK & !D & QN``, where sign-off's own run gave 181.9 pW, because a stack node charged only by leakage takes microseconds to settle. Operating points with ``.nodeset`` met a singular matrix at internal device nodes and settled into the other value once gmin stepping dropped the nodesets, and ``.ic`` forcing failed under KLU in 17 of SDFHx1's 32 states.
 
 Runs
 ----
@@ -332,7 +338,7 @@ The command below, run from the project's root at commit 5aa1d9c with the merged
 Run times
 ---------
 
-The table gives the CPU time of one nominal run of each deck kind, the least of three runs of the ngspice process, measured on 2026-12-19 at commit 733619c while other runs shared the machine.
+The table gives the CPU time of one nominal run of each deck kind, the least of three runs of the ngspice process, measured on 2026-12-19 at commit 733619c while other runs shared the machine. Its ``leakage.sp`` column is the transient deck of that commit. The DC deck's CPU for all the states of each cell is in ``reports/leakage.md``.
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +432,7 @@ DFFLQNx2 and the latches were characterised at commit fd67138 on another host, w
      - 10,543
      - 21,029
 
-DFFLQNx2's run was stopped twice to change its worker count, after 13,512 s and 12,785 s of ngspice CPU, and its last run took 19,638 s with the earlier runs' results in the cache. An earlier start in another build folder, stopped after about 2,500 s, is not counted, since no later run used its results. DFFLQNx2's library is not in ``lib/``, since sign-off found one of its leakage states 1.61 times its own figure (``signoff/pending``). DLLx1's run was stopped once, after 4,382 s of ngspice CPU, and started again with more workers. The second run took 13,250 s and found the first run's results in the cache. The table adds the CPU of each cell's runs, and the counts of the earlier runs' simulations were not recorded. A latch's reference runs depend on the data slew, so fewer of them come from the cache than a flip-flop's. Each latch's CLK to Q and D to Q tables are 1,617 runs each.
+DFFLQNx2's run was stopped twice to change its worker count, after 13,512 s and 12,785 s of ngspice CPU, and its last run took 19,638 s with the earlier runs' results in the cache. An earlier start in another build folder, stopped after about 2,500 s, is not counted, since no later run used its results. DFFLQNx2's library was left out of ``lib/`` while its leakage came from the ``.ic`` transient deck, since sign-off found one state 1.61 times its own figure. It is back in ``lib/`` with its tables from that run and its leakage from the DC deck, rewritten by ``vestat leakage --rewrite``. DLLx1's run was stopped once, after 4,382 s of ngspice CPU, and started again with more workers. The second run took 13,250 s and found the first run's results in the cache. The table adds the CPU of each cell's runs, and the counts of the earlier runs' simulations were not recorded. A latch's reference runs depend on the data slew, so fewer of them come from the cache than a flip-flop's. Each latch's CLK to Q and D to Q tables are 1,617 runs each.
 
 CI
 --

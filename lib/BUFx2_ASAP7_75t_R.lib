@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 733619c on 2026-12-19 23:08 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 733619c on 2026-12-19 23:08 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit f10d661 on 2026-12-21 03:19 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit f10d661 on 2026-12-21 03:19 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -84,15 +84,15 @@ library (vestat_asap7_RVT_TT) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 95.4614;
+    cell_leakage_power : 98.9351;
     leakage_power () {
       when : "!A";
-      value : 95.1019;
+      value : 101.195;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 95.821;
+      value : 96.6749;
       related_pg_pin : VDD;
     }
     pin (A) {

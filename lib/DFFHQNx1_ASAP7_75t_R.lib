@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 8b9dcb0 on 2026-12-20 04:15 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 8b9dcb0 on 2026-12-20 04:15 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 8b9dcb0 on 2026-12-20 04:15 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC */
+  comment : "written by vestat char at commit 8b9dcb0 on 2026-12-20 04:15 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -84,45 +84,45 @@ library (vestat_asap7_RVT_TT) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 161.643;
+    cell_leakage_power : 167.971;
     leakage_power () {
       when : "!CLK & !D & !QN";
-      value : 180.68;
+      value : 190.148;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & QN";
-      value : 152.721;
+      value : 163.183;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !QN";
-      value : 161.57;
+      value : 176.018;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & QN";
-      value : 173.758;
+      value : 188.474;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !QN";
-      value : 170.976;
+      value : 171.27;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & QN";
-      value : 146.769;
+      value : 146.992;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & !QN";
-      value : 145.772;
+      value : 146.132;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & QN";
-      value : 160.894;
+      value : 161.551;
       related_pg_pin : VDD;
     }
     ff (IQ, IQN) {

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit fd67138 on 2026-12-20 16:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit fd67138 on 2026-12-20 16:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit fd67138 on 2026-12-20 16:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC */
+  comment : "written by vestat char at commit fd67138 on 2026-12-20 16:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -84,35 +84,35 @@ library (vestat_asap7_RVT_TT) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 134.859;
+    cell_leakage_power : 139.019;
     leakage_power () {
       when : "!CLK & !D & !Q";
-      value : 128.13;
+      value : 133.964;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !D & Q";
-      value : 141.884;
+      value : 147.669;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & !Q";
-      value : 140.974;
+      value : 148.434;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & Q";
-      value : 115.239;
+      value : 122.538;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !Q";
-      value : 144.306;
+      value : 141.894;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & Q";
-      value : 138.622;
+      value : 139.614;
       related_pg_pin : VDD;
     }
     latch (IQ, IQN) {

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 733619c on 2026-12-19 23:08 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 733619c on 2026-12-19 23:08 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit f10d661 on 2026-12-21 03:19 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit f10d661 on 2026-12-21 03:19 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -84,15 +84,15 @@ library (vestat_asap7_RVT_TT) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 36.4353;
+    cell_leakage_power : 37.1006;
     leakage_power () {
       when : "!A";
-      value : 35.3336;
+      value : 35.4055;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A";
-      value : 37.5369;
+      value : 38.7957;
       related_pg_pin : VDD;
     }
     pin (A) {

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 733619c on 2026-12-19 23:08 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 733619c on 2026-12-19 23:08 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit f10d661 on 2026-12-21 03:19 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit f10d661 on 2026-12-21 03:19 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -84,25 +84,25 @@ library (vestat_asap7_RVT_TT) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 35.0452;
+    cell_leakage_power : 35.8896;
     leakage_power () {
       when : "!A & !B";
-      value : 21.9664;
+      value : 21.8438;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!A & B";
-      value : 32.7085;
+      value : 32.8138;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & !B";
-      value : 35.3791;
+      value : 36.4014;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "A & B";
-      value : 50.1269;
+      value : 52.4995;
       related_pg_pin : VDD;
     }
     pin (A) {

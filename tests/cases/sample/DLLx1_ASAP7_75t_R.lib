@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit ad125c8 on 2026-12-20 16:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit ad125c8 on 2026-12-20 16:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit f10d661 on 2026-12-21 03:21 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit f10d661 on 2026-12-21 03:21 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -84,35 +84,35 @@ library (vestat_asap7_RVT_TT) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 139.47;
+    cell_leakage_power : 139.014;
     leakage_power () {
       when : "!CLK & !D & !Q";
-      value : 147.899;
+      value : 141.904;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & D & Q";
-      value : 142.176;
+      value : 139.616;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & !Q";
-      value : 133.129;
+      value : 133.929;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !D & Q";
-      value : 146.982;
+      value : 147.666;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & !Q";
-      value : 146.283;
+      value : 148.429;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & D & Q";
-      value : 120.348;
+      value : 122.538;
       related_pg_pin : VDD;
     }
     latch (IQ, IQN) {

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit e81bcd2 on 2026-12-20 21:07 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit e81bcd2 on 2026-12-20 21:07 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit f10d661 on 2026-12-21 03:21 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit f10d661 on 2026-12-21 03:21 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -85,65 +85,65 @@ library (vestat_asap7_RVT_TT) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 294.329;
+    cell_leakage_power : 271.866;
     leakage_power () {
       when : "!CLK & !ENA & !SE & !GCLK";
-      value : 257.038;
+      value : 258.522;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & !ENA & SE & !GCLK";
-      value : 268.932;
+      value : 264.336;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & ENA & !SE & !GCLK";
-      value : 268.521;
+      value : 265.512;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!CLK & ENA & SE & !GCLK";
-      value : 247.353;
+      value : 248.783;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !ENA & !SE & !GCLK";
-      value : 263.598;
+      value : 266.88;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !ENA & !SE & GCLK";
-      value : 316.366;
+      value : 321.976;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !ENA & SE & !GCLK";
-      value : 266.629;
+      value : 269.778;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & !ENA & SE & GCLK";
-      value : 357;
+      value : 285.216;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & ENA & !SE & !GCLK";
-      value : 333.297;
+      value : 270.985;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & ENA & !SE & GCLK";
-      value : 361.585;
+      value : 286.455;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & ENA & SE & !GCLK";
-      value : 250.646;
+      value : 254.235;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "CLK & ENA & SE & GCLK";
-      value : 340.981;
+      value : 269.714;
       related_pg_pin : VDD;
     }
     statetable ("CLK ENA SE", "IQ") {
@@ -178,7 +178,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "52.8906" \
+            "53.5156" \
           );
         }
         ocv_sigma_rise_constraint (constraint_template_7x7) {
@@ -186,7 +186,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "1.91222" \
+            "1.9289" \
           );
         }
       }
@@ -197,7 +197,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "-29.5703" \
+            "-29.6094" \
           );
         }
         ocv_sigma_fall_constraint (constraint_template_7x7) {
@@ -205,7 +205,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "1.74504" \
+            "1.74878" \
           );
         }
       }

@@ -4,7 +4,7 @@ vestat characterises ASAP7 standard cells for statistical timing. It runs the ki
 
 OpenSTA 3.1.0 in its `normal` statistical mode reads the four delay and transition sigma tables and moves arrivals and slews by them. It applies neither constraint sigma table, because it looks them up under the misspelled names `ocv_sigma_rise_constraiint` and `ocv_sigma_fall_constraiint`, so its setup and hold times are the mean tables in both modes. vestat therefore adds the constraint sigma to the slack sigma itself, in the path comparison of `vestat paths`. That comparison is not built yet and stands as the row `plan:paths` in `signoff/pending`. `tests/test_sta.py` runs `sta` on a small netlist of the project's own in both modes and fails when either part of this statement stops holding. The figures it measured are in `doc/method.rst`.
 
-The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its run times and the runs that made them are in `doc/method.rst`. `reports/mc_unseen.md`, written by `make mc-report`, compares every delay and transition sigma table with the Monte Carlo at its two unseen points and one setup and one hold sigma table of each sequential cell at the middle point, and names the run that made it. `reports/screening.md`, written by `make screening-report`, compares the screened constraint sigma with a re-solve of every device at three check points.
+The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its run times and the runs that made them are in `doc/method.rst`. `reports/mc_unseen.md`, written by `make mc-report`, compares every delay and transition sigma table with the Monte Carlo at its two unseen points and one setup and one hold sigma table of each sequential cell at the middle point, and names the run that made it. `reports/screening.md`, written by `make screening-report`, compares the screened constraint sigma with a re-solve of every device at three check points. `reports/leakage.md`, written by `vestat leakage`, gives the leakage of every state of every listed cell at its DC operating point with the route that reached it and the balance of the two supplies. `reports/history.md`, written by `make history-report`, compares the clock gate's constraints after one and after two clock cycles before the tested edge.
 
 ## Use
 
@@ -18,7 +18,7 @@ On a fresh machine with the tools below, from the project's root:
 
 `make test` is the command that `.ci/run` calls. Characterising a cell again is an explicit step, `make cell CELL=DFFHQNx1_ASAP7_75t_R`, which writes `lib/DFFHQNx1_ASAP7_75t_R.lib` and resumes from the run cache in `build/cache/`. Two vestat processes never share a `--build` folder, and the second stops with an error.
 
-The cell lists name each cell's class. `cells/comb_r.txt` holds the combinational cells with their functions, and `cells/seq_r.txt` the sequential cells with the storage nodes that the leakage runs set.
+The cell lists name each cell's class. `cells/comb_r.txt` holds the combinational cells with their functions, and `cells/seq_r.txt` the sequential cells with the storage nodes that the leakage runs hold.
 
 | Class | Cells | Liberty |
 |---|---|---|
@@ -38,6 +38,8 @@ The cell lists name each cell's class. `cells/comb_r.txt` holds the combinationa
 | `vestat mc --kind constraint --cells cells/seq_r.txt --points middle --tables setup:rise_constraint --lib lib --out build/mc/setup.csv` | constraint Monte Carlo, one search a sample, of the table named by its timing type or by its check |
 | `vestat mc --kind value --cells cells/seq_r.txt --points middle last --lib lib --out build/mc/values.csv` | a fresh search of every constraint table at the unseen points |
 | `vestat check constraints --results build/mc/values.csv --lib lib` | library constraint values against the fresh search |
+| `vestat leakage --cells cells/comb_r.txt cells/seq_r.txt --rewrite lib --out reports/leakage.csv --report reports/leakage.md` | leakage of every state at its DC operating point, written into each listed cell's library in `lib/` with its other groups as they were |
+| `vestat mc --kind history --cells cells/seq_r.txt --only ICGx2_ASAP7_75t_R --points sample --tables setup_rising:rise_constraint --out reports/history.csv` | a clock-gate table point solved after one and after two prior clock cycles |
 | `vestat check sample --views build/sample_views/*.lib --lib lib` | sample views against the committed full tables at the same point |
 | `vestat check sigma --results build/mc/points.csv --lib lib` | library sigma against the Monte Carlo reference, with the bound of `config/local.toml` |
 | `vestat rss --means 0.1,0.1,0.1,0.1 --sigmas 0.01,0.01,0.01,0.01 --nsigma 3 --flat 1.10` | path mean, path sigma, statistical late and flat late of a list of stages |
