@@ -1,6 +1,6 @@
 # Sigma at unseen points
 
-Written by `vestat check sigma --results reports/mc_unseen.csv build/mc/points/DHLx1_ASAP7_75t_R.csv build/mc/constraints/DHLx1_ASAP7_75t_R.csv build/mc/points/DLLx1_ASAP7_75t_R.csv build/mc/constraints/DLLx1_ASAP7_75t_R.csv --lib lib` at commit 27230bb on 2026-12-20 18:18 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 200, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
+Written by `vestat check sigma --results reports/mc_unseen.csv build/mc/points/DFFLQNx2_ASAP7_75t_R.csv build/mc/constraints/DFFLQNx2_ASAP7_75t_R.csv --lib lib` at commit 6a7b17d on 2026-12-21 03:32 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 200, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
 
 | Cell | Arc | Table | Point | Library | MC | MC interval | CV | CV interval | Error | Limit | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -82,3 +82,13 @@ Written by `vestat check sigma --results reports/mc_unseen.csv build/mc/points/D
 | DLLx1_ASAP7_75t_R | D to Q | fall_transition | last | 7.408 | 7.676 | 7.206 to 8.149 | 7.481 | 7.383 to 7.581 | -0.073 | 0.748 | pass |
 | DLLx1_ASAP7_75t_R | CLK to D | setup_rising rise_constraint | middle | 2.230 | 2.064 | 1.882 to 2.220 | 2.178 | 2.168 to 2.187 | +0.052 | 0.300 | pass |
 | DLLx1_ASAP7_75t_R | CLK to D | hold_rising fall_constraint | middle | 2.464 | 2.532 | 2.262 to 2.776 | 2.427 | 2.395 to 2.458 | +0.036 | 0.300 | pass |
+| DFFLQNx2_ASAP7_75t_R | CLK to QN | cell_rise | middle | 3.287 | 3.226 | 3.035 to 3.418 | 3.265 | 3.233 to 3.293 | +0.023 | 0.326 | pass |
+| DFFLQNx2_ASAP7_75t_R | CLK to QN | cell_fall | middle | 3.634 | 3.744 | 3.505 to 3.970 | 3.621 | 3.579 to 3.664 | +0.013 | 0.362 | pass |
+| DFFLQNx2_ASAP7_75t_R | CLK to QN | rise_transition | middle | 1.195 | 1.188 | 1.115 to 1.263 | 1.187 | 1.177 to 1.198 | +0.008 | 0.300 | pass |
+| DFFLQNx2_ASAP7_75t_R | CLK to QN | fall_transition | middle | 1.250 | 1.292 | 1.213 to 1.374 | 1.258 | 1.237 to 1.279 | -0.008 | 0.300 | pass |
+| DFFLQNx2_ASAP7_75t_R | CLK to QN | cell_rise | last | 7.579 | 7.490 | 7.074 to 7.896 | 7.571 | 7.529 to 7.610 | +0.008 | 0.757 | pass |
+| DFFLQNx2_ASAP7_75t_R | CLK to QN | cell_fall | last | 7.585 | 7.519 | 7.062 to 7.964 | 7.564 | 7.512 to 7.621 | +0.021 | 0.756 | pass |
+| DFFLQNx2_ASAP7_75t_R | CLK to QN | rise_transition | last | 3.793 | 3.751 | 3.526 to 3.970 | 3.794 | 3.761 to 3.828 | -0.001 | 0.379 | pass |
+| DFFLQNx2_ASAP7_75t_R | CLK to QN | fall_transition | last | 2.733 | 2.608 | 2.435 to 2.760 | 2.712 | 2.686 to 2.737 | +0.021 | 0.300 | pass |
+| DFFLQNx2_ASAP7_75t_R | CLK to D | setup_falling rise_constraint | middle | 2.701 | 2.882 | 2.575 to 3.175 | 2.711 | 2.662 to 2.774 | -0.011 | 0.300 | pass |
+| DFFLQNx2_ASAP7_75t_R | CLK to D | hold_falling fall_constraint | middle | 2.660 | 2.900 | 2.601 to 3.183 | 2.576 | 2.507 to 2.647 | +0.084 | 0.300 | pass |
