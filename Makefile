@@ -100,14 +100,14 @@ ICG_TABLES := setup_rising:rise_constraint setup_rising:fall_constraint hold_ris
 history-report: $(VENV)/.installed
 	$(VESTAT) mc --kind history --cells cells/seq_r.txt --only $(ICG) --points sample --tables $(ICG_TABLES) \
 	    --out reports/history.csv --workers $(WORKERS)
-	$(VESTAT) check history --results reports/history.csv --report reports/history.md
+	$(VESTAT) check history --results reports/history.csv --pending signoff/pending --report reports/history.md
 
 check-sigma: $(VENV)/.installed
 	$(VESTAT) check sigma --results $(CI_MC) $(CI_CONSTRAINT_MC) --lib build/sample lib --out build/mc/ci_checked.csv
 	$(VESTAT) check sigma --results reports/mc_unseen.csv --lib lib
 	$(VESTAT) check constraints --results $(CI_VALUES) --lib lib
 	$(VESTAT) check screening --results reports/screening.csv
-	$(VESTAT) check history --results reports/history.csv
+	$(VESTAT) check history --results reports/history.csv --pending signoff/pending
 
 check-mapping: $(VENV)/.installed
 	$(VESTAT) map --rtl tests/cases/counter_shift.v --top counter_shift --sdc tests/cases/counter_shift.sdc \

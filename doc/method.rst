@@ -156,9 +156,9 @@ A constraint deck gives the cell a full clock cycle that stores the inverse of t
    * - latch
      - For the pulse width, the write's enabling pulse opens the latch on the old value and closes it before the tested pulse. For setup and hold, the write only opens the latch, which passes the old value until the tested closing edge and sees no closing edge before it.
    * - clock gate
-     - A rising and a falling CLK edge at the stimulus slew, with the pin at its old level, close the latch on the inverse of the tested level and reopen it. Each phase lasts the settling time of a stimulus edge into the constraint load.
+     - Two cycles of a rising and a falling CLK edge at the stimulus slew, with the pin at its old level, each close the latch on the inverse of the tested level and reopen it. Each phase lasts the settling time of a stimulus edge into the constraint load.
 
-A clock-gate deck without that cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate point and its screened sigma once after one prior cycle and once after two, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the two-cycle sigma.
+A clock-gate deck without a prior cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate point and its screened sigma once with the deck's prior cycles and once with one more, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the sigma with one more cycle. With one prior cycle, every setup table at 40 ps on the pin and CLK came out 0.078 ps under its value after two cycles, so the decks carry two.
 
 The search simulates both ends of its bracket and needs the low end to fail and the high end to pass. When both agree the bracket moves towards the root and doubles, up to six times, and then the cell stops with an error. Bisection then narrows the bracket to 0.05 ps, and the table takes its passing end. A search stops with an error after 40 runs. The first point of a row starts from -10 to 30 ps (4 to 60 ps for a pulse), and each further point from the previous point's value plus and minus a tenth of the clock slew step, at least 2 ps.
 

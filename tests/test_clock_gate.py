@@ -33,8 +33,9 @@ OFFSET = 12.5
 RAMP = SLEW_PS / 0.8
 AMPLE = 150.0 + RAMP + RAMP
 
-# the prior clock cycle adds four pwl points and one edge of each sense before the tested edge
-PRIOR_POINTS = 4
+# each prior clock cycle adds four pwl points and one edge of each sense before the tested edge
+CYCLES = KIND.prior_cycles
+PRIOR_POINTS = 4 * CYCLES
 
 
 def gate():
@@ -126,7 +127,7 @@ def test_pin_edge_lies_the_offset_from_the_clock_edge(pin, check, captured, offs
 def test_reference_raises_the_pin_with_ample_setup_after_the_prior_cycle(pin):
     stimulus, waves, _ = gate_constraint("reference", 1, 0.0, pin)
     wave = waves[pin.lower()]
-    prior_fall = crossings(waves["clk"], 0.35, "fall")[0]
+    prior_fall = crossings(waves["clk"], 0.35, "fall")[CYCLES - 1]
     clock_edge = crossings(waves["clk"], 0.35, "rise")[-1]
     assert wave[0][1] == 0 and wave[-1][1] == VDD
     assert crossings(wave, 0.35, "rise") == [pytest.approx(clock_edge - AMPLE, abs=1e-3)]
@@ -137,12 +138,13 @@ def test_reference_raises_the_pin_with_ample_setup_after_the_prior_cycle(pin):
 @pytest.mark.parametrize("check, captured, offset", PIN_CASES + [("reference", 1, 0.0)])
 def test_prior_cycle_captures_the_inverse_of_the_tested_level(check, captured, offset):
     stimulus, waves, _ = gate_constraint(check, captured, offset)
-    prior_rise = crossings(waves["clk"], 0.35, "rise")[0]
-    prior_fall = crossings(waves["clk"], 0.35, "fall")[0]
-    assert prior_fall < crossings(waves["clk"], 0.35, "rise")[-1]
+    rises = crossings(waves["clk"], 0.35, "rise")[:CYCLES]
+    falls = crossings(waves["clk"], 0.35, "fall")[:CYCLES]
+    assert len(rises) == len(falls) == CYCLES and falls[-1] < crossings(waves["clk"], 0.35, "rise")[-1]
     wave = waves["ena"]
     level_at = lambda time: np.interp(time, [t for t, _ in wave], [v for _, v in wave])
-    assert level_at(prior_rise) == level_at(prior_fall) == VDD * (1 - captured)
+    for edge in rises + falls:
+        assert level_at(edge) == VDD * (1 - captured)
 
 
 @pytest.mark.parametrize("cycles", [0, -1, 1.5, None])
@@ -155,16 +157,16 @@ def test_deck_without_a_prior_cycle_is_refused(cycles):
         kind.constraint(cell, LEVELS, "setup", 1, SLEW_PS, SLEW_PS, LOAD_FF, 10.0, REFERENCE)
 
 
-def test_two_prior_cycles_move_the_tested_edge_by_one_cycle():
+def test_one_more_prior_cycle_moves_the_tested_edge_by_one_cycle():
     cell = gate()
     kind = copy.copy(cell.kind)
-    kind.prior_cycles = 2
+    kind.prior_cycles = CYCLES + 1
     one = cell.kind.constraint(cell, LEVELS, "setup", 1, SLEW_PS, SLEW_PS, LOAD_FF, 10.0, REFERENCE)
     two = kind.constraint(cell, LEVELS, "setup", 1, SLEW_PS, SLEW_PS, LOAD_FF, 10.0, REFERENCE)
     clock_one = parse_pwl(one.sources[0])[1]
     clock_two = parse_pwl(two.sources[0])[1]
     cycle = 2 * (20.0 / 0.8 + 20.0 / 0.8 + 100.0 + 20.0 * LOAD_FF)
-    assert len(crossings(clock_two, 0.35, "rise")) == 3
+    assert len(crossings(clock_two, 0.35, "rise")) == CYCLES + 2
     assert crossings(clock_two, 0.35, "rise")[-1] - crossings(clock_one, 0.35, "rise")[-1] == \
         pytest.approx(cycle, abs=1e-3)
     assert two.stop_ps - one.stop_ps == pytest.approx(cycle, abs=1e-3)
@@ -180,8 +182,8 @@ def test_two_prior_cycles_move_the_tested_edge_by_one_cycle():
 def test_clock_pulses_only_for_the_disabling_hold_and_the_reference(check, captured, offset, pulsed):
     stimulus, waves, _ = gate_constraint(check, captured, offset)
     clock = waves["clk"]
-    assert len(crossings(clock, 0.35, "rise")) == 2
-    falls = crossings(clock, 0.35, "fall")[1:]
+    assert len(crossings(clock, 0.35, "rise")) == CYCLES + 1
+    falls = crossings(clock, 0.35, "fall")[CYCLES:]
     if pulsed:
         assert len(falls) == 1
         assert clock[-1] == points((stimulus.stop_ps, 0))[0]
@@ -525,16 +527,16 @@ def measure_line(deck, name):
 
 
 def test_disabling_setup_peak_matches_its_waveform(tmp_path):
-    # hand timeline, settling for a ramp plus 100 ps and 20 ps a fF, one prior cycle of two settled phases
+    # hand timeline, settling for a ramp plus 100 ps and 20 ps a fF, two prior cycles of two settled phases
     write_ramp, ramp = 20.0 / 0.8, 40.0 / 0.8
     settle = write_ramp + 100.0 + 20.0 * LOAD_FF
     cycle = 2 * (write_ramp + settle)
     ample = 150.0 + ramp + ramp
-    capture = 10.0 + 50.0 + cycle + settle + ample + ramp + ramp / 2
+    capture = 10.0 + 50.0 + 2 * cycle + settle + ample + ramp + ramp / 2
     moved = capture - 35.0
     stop = capture + (ramp + 100.0 + 20.0 * LOAD_FF) + ramp + 35.0
     before = capture - ramp / 2 - 1.0
-    assert (cycle, ample, capture, moved, stop, before) == pytest.approx((415.2, 250.0, 982.8, 947.8, 1275.4, 956.8))
+    assert (cycle, ample, capture, moved, stop, before) == pytest.approx((415.2, 250.0, 1398.0, 1363.0, 1690.6, 1372.0))
 
     setup = Setup(CONFIG, tmp_path / "build", workers=1)
     assert setup.levels == LEVELS
@@ -542,22 +544,24 @@ def test_disabling_setup_peak_matches_its_waveform(tmp_path):
     deck = probes.constraint_deck(setup, cell, gate_point("setup", 0), {}, 35.0, REFERENCE)
     sources = deck_sources(deck)
     assert parse_pwl(sources["vclk"])[1] == points((0, 0), (60.0, 0), (85.0, VDD), (267.6, VDD), (292.6, 0),
-                                                   (957.8, 0), (1007.8, VDD), (1275.4, VDD))
-    assert parse_pwl(sources["vena"])[1] == points((0, VDD), (922.8, VDD), (972.8, 0), (1275.4, 0))
+                                                   (475.2, 0), (500.2, VDD), (682.8, VDD), (707.8, 0),
+                                                   (1373.0, 0), (1423.0, VDD), (1690.6, VDD))
+    assert parse_pwl(sources["vena"])[1] == points((0, VDD), (1338.0, VDD), (1388.0, 0), (1690.6, 0))
     assert sources["vse"] == "vse se 0 0"
 
     peak = measure_line(deck, "peak")
-    assert (word_value(peak, "from"), word_value(peak, "to")) == (956.8, 1274.4)
-    assert word_value(measure_line(deck, "level_end"), "at") == 1274.4
+    assert (word_value(peak, "from"), word_value(peak, "to")) == (1372.0, 1689.6)
+    assert word_value(measure_line(deck, "level_end"), "at") == 1689.6
 
     measures, (time, _, _, output) = run_with_waveform(setup, deck, tmp_path / "wave.txt")
-    inside = (time >= 956.8e-12) & (time <= 1274.4e-12)
+    inside = (time >= 1372.0e-12) & (time <= 1689.6e-12)
     assert measures["peak"] == pytest.approx(output[inside].max(), abs=1e-3)
-    assert measures["level_end"] == pytest.approx(np.interp(1274.4e-12, time, output), abs=1e-3)
+    assert measures["level_end"] == pytest.approx(np.interp(1689.6e-12, time, output), abs=1e-3)
 
-    # the prior cycle opened the gate, since ENA was high on its rising edge
-    prior = (time >= 85.0e-12) & (time <= 267.6e-12)
-    assert output[prior].max() > 0.9 * VDD
+    # each prior cycle opened the gate, since ENA was high on its rising edge
+    for start, end in ((85.0, 267.6), (500.2, 682.8)):
+        prior = (time >= start * 1e-12) & (time <= end * 1e-12)
+        assert output[prior].max() > 0.9 * VDD
 
     # 35 ps is short of this gate's disabling setup, so gclk opens and the run stores the wrong value
     assert measures["level_end"] > 0.9 * VDD
@@ -565,17 +569,17 @@ def test_disabling_setup_peak_matches_its_waveform(tmp_path):
 
 
 def test_disabling_hold_delays_and_dip_match_the_waveform(tmp_path):
-    # hand timeline, the pin back 10 ps after the clock edge, one prior cycle of 415.2 ps
+    # hand timeline, the pin back 10 ps after the clock edge, two prior cycles of 415.2 ps
     write_ramp, ramp = 20.0 / 0.8, 40.0 / 0.8
     settle = write_ramp + 100.0 + 20.0 * LOAD_FF
     ample = 150.0 + ramp + ramp
-    capture = 10.0 + 50.0 + 2 * (write_ramp + settle) + settle + ample + ramp + ramp / 2
+    capture = 10.0 + 50.0 + 4 * (write_ramp + settle) + settle + ample + ramp + ramp / 2
     arrive, back = capture - ample, capture + 10.0
     fall = capture + ample + ramp + ramp / 2 + 50.0
     stop = fall + (ramp + 100.0 + 20.0 * LOAD_FF)
     before, open_end = capture - ramp / 2 - 1.0, fall - ramp / 2 - 1.0
-    assert (capture, arrive, back, fall, stop) == pytest.approx((982.8, 732.8, 992.8, 1357.8, 1565.4))
-    assert (before, open_end) == pytest.approx((956.8, 1331.8))
+    assert (capture, arrive, back, fall, stop) == pytest.approx((1398.0, 1148.0, 1408.0, 1773.0, 1980.6))
+    assert (before, open_end) == pytest.approx((1372.0, 1747.0))
 
     setup = Setup(CONFIG, tmp_path / "build", workers=1)
     cell = setup.cell((NAME, "clock_gate", STORAGE))
@@ -584,21 +588,22 @@ def test_disabling_hold_delays_and_dip_match_the_waveform(tmp_path):
     deck = probes.constraint_deck(setup, cell, point, {}, 10.0, reference)
     sources = deck_sources(deck)
     assert parse_pwl(sources["vclk"])[1] == points((0, 0), (60.0, 0), (85.0, VDD), (267.6, VDD), (292.6, 0),
-                                                   (957.8, 0), (1007.8, VDD), (1332.8, VDD), (1382.8, 0),
-                                                   (1565.4, 0))
-    assert parse_pwl(sources["vena"])[1] == points((0, 0), (707.8, 0), (757.8, VDD), (967.8, VDD), (1017.8, 0),
-                                                   (1565.4, 0))
+                                                   (475.2, 0), (500.2, VDD), (682.8, VDD), (707.8, 0),
+                                                   (1373.0, 0), (1423.0, VDD), (1748.0, VDD), (1798.0, 0),
+                                                   (1980.6, 0))
+    assert parse_pwl(sources["vena"])[1] == points((0, 0), (1123.0, 0), (1173.0, VDD), (1383.0, VDD),
+                                                   (1433.0, 0), (1980.6, 0))
     assert sources["vse"] == "vse se 0 0"
 
-    settled = 982.8 + 1.1 * reference.delay_ps + 2 * reference.transition_ps
+    settled = 1398.0 + 1.1 * reference.delay_ps + 2 * reference.transition_ps
     dip = measure_line(deck, "dip")
     assert word_value(dip, "from") == pytest.approx(settled, abs=1e-4)
-    assert word_value(dip, "to") == 1331.8
+    assert word_value(dip, "to") == 1747.0
 
     measures, (time, clock, _, output) = run_with_waveform(setup, deck, tmp_path / "wave.txt")
-    rise = first_crossing(time, output, 0.35, 956.8e-12, "rise") - first_crossing(time, clock, 0.35, 956.8e-12, "rise")
-    drop = first_crossing(time, output, 0.35, 1331.8e-12, "fall") - first_crossing(time, clock, 0.35, 1331.8e-12, "fall")
-    inside = (time >= settled * 1e-12) & (time <= 1331.8e-12)
+    rise = first_crossing(time, output, 0.35, 1372.0e-12, "rise") - first_crossing(time, clock, 0.35, 1372.0e-12, "rise")
+    drop = first_crossing(time, output, 0.35, 1747.0e-12, "fall") - first_crossing(time, clock, 0.35, 1747.0e-12, "fall")
+    inside = (time >= settled * 1e-12) & (time <= 1747.0e-12)
     assert measures["delay"] * 1e12 == pytest.approx(rise * 1e12, abs=0.5)
     assert measures["fall_delay"] * 1e12 == pytest.approx(drop * 1e12, abs=0.5)
     assert measures["dip"] == pytest.approx(output[inside].min(), abs=1e-3)

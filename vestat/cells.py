@@ -620,8 +620,9 @@ class ClockGate:
     clock = "CLK"
     output = "GCLK"
     checks = ("reference", "setup", "hold")
-    # full clock cycles before the tested edge, each capturing the inverse of the tested level
-    prior_cycles = 1
+    # full clock cycles before the tested edge, each capturing the inverse of the tested level; one
+    # cycle left the setup 0.078 ps short of two, and two came within 0.04 ps of three
+    prior_cycles = 2
     pulse_checks = {}
     statetable = {"inputs": ("CLK", "ENA", "SE"), "internal": ("IQ",),
                   "rows": ("L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N")}

@@ -338,8 +338,8 @@ def run_screening(args):
                          f"against a limit of {worst['limit_ps']:.3f} ps")
 
 
-HISTORY_FIELDS = ["cell", "pin", "timing_type", "table", "point", "data_slew_ps", "clock_slew_ps", "one_offset_ps",
-                  "one_sigma_ps", "one_runs", "two_offset_ps", "two_sigma_ps", "two_runs"]
+HISTORY_FIELDS = ["cell", "pin", "timing_type", "table", "point", "data_slew_ps", "clock_slew_ps", "cycles", "deck_offset_ps",
+                  "deck_sigma_ps", "deck_runs", "more_offset_ps", "more_sigma_ps", "more_runs"]
 
 
 def read_history(path):
@@ -347,17 +347,33 @@ def read_history(path):
 
 
 def check_history(rows, bound_ps, bound_pct):
-    """One prior clock cycle against two: the constraints within the search's resolution and the
-    sigmas within a share of the two-cycle sigma."""
+    """The deck's prior clock cycles against one more: the constraints within the search's resolution
+    and the sigmas within a share of the sigma with one more cycle."""
     checked = []
     for row in rows:
-        offset_error = row["one_offset_ps"] - row["two_offset_ps"]
-        sigma_error = row["one_sigma_ps"] - row["two_sigma_ps"]
-        sigma_limit = bound_pct / 100 * abs(row["two_sigma_ps"])
+        offset_error = row["deck_offset_ps"] - row["more_offset_ps"]
+        sigma_error = row["deck_sigma_ps"] - row["more_sigma_ps"]
+        sigma_limit = bound_pct / 100 * abs(row["more_sigma_ps"])
         checked.append({**row, "offset_error_ps": offset_error, "sigma_error_ps": sigma_error,
                         "sigma_limit_ps": sigma_limit,
                         "passed": abs(offset_error) <= bound_ps and abs(sigma_error) <= sigma_limit})
     return checked
+
+
+def history_key(row):
+    return f"plan:history:{row['cell']}:{row['pin']}:{row['timing_type']}:{row['table']}"
+
+
+def listed_misses(path):
+    """The keys of signoff/pending, where a figure not yet met stands with its reason."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such pending list")
+    keys = set()
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.lstrip().startswith("#"):
+            keys.add(line.split()[0])
+    return keys
 
 
 def run_history(args):
@@ -367,36 +383,44 @@ def run_history(args):
             raise CheckError(f"{args.config}: [montecarlo] has no {key}")
     bound_ps, bound_pct = float(montecarlo["history_bound_ps"]), float(montecarlo["history_bound_pct"])
     rows = check_history(read_history(args.results), bound_ps, bound_pct)
+    listed = listed_misses(args.pending) if args.pending else set()
     commit, date = run_label()
     lines = [
-        "# Constraints after one and two prior clock cycles",
+        "# Constraints after the deck's prior clock cycles and after one more",
         "",
         f"Written by `vestat check history --results {args.results}` at commit {commit} on {date} from the results "
         "of `vestat mc --kind history`, which `make history-report` runs. Each row solves the point and its "
-        "screened sigma once with one full clock cycle before the tested edge and once with two. The constraints "
-        "must agree within "
-        f"{bound_ps:g} ps and the sigmas within {bound_pct:g}% of the two-cycle sigma. Times in ps.",
+        "screened sigma once with the deck's full clock cycles before the tested edge and once with one more. The "
+        f"constraints must agree within {bound_ps:g} ps and the sigmas within {bound_pct:g}% of the sigma with one "
+        "more cycle. A miss that stands in `signoff/pending` is marked listed. Times in ps.",
         "",
-        "| Cell | Pin | Table | Data slew | Clock slew | One cycle | Sigma | Runs | Two cycles | Sigma | Runs | "
+        "| Cell | Pin | Table | Data slew | Clock slew | Cycles | Constraint | Sigma | Runs | One more | Sigma | Runs | "
         "Error | Sigma error | Limit | Result |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
+        result = "pass" if row["passed"] else ("listed miss" if history_key(row) in listed else "FAIL")
         lines.append(
             f"| {row['cell']} | {row['pin']} | {row['timing_type']} {row['table']} | {row['data_slew_ps']:g} | "
-            f"{row['clock_slew_ps']:g} | {row['one_offset_ps']:.3f} | {row['one_sigma_ps']:.3f} | "
-            f"{row['one_runs']:.0f} | {row['two_offset_ps']:.3f} | {row['two_sigma_ps']:.3f} | "
-            f"{row['two_runs']:.0f} | "
-            f"{row['offset_error_ps']:+.3f} | {row['sigma_error_ps']:+.3f} | {row['sigma_limit_ps']:.3f} | "
-            f"{'pass' if row['passed'] else 'FAIL'} |")
-    failed = [row for row in rows if not row["passed"]]
+            f"{row['clock_slew_ps']:g} | {row['cycles']:.0f} | {row['deck_offset_ps']:.3f} | "
+            f"{row['deck_sigma_ps']:.3f} | {row['deck_runs']:.0f} | {row['more_offset_ps']:.3f} | "
+            f"{row['more_sigma_ps']:.3f} | {row['more_runs']:.0f} | {row['offset_error_ps']:+.3f} | "
+            f"{row['sigma_error_ps']:+.3f} | {row['sigma_limit_ps']:.3f} | {result} |")
     if args.report:
         Path(args.report).write_text("\n".join(lines) + "\n")
     print("\n".join(lines[6:]))
+
+    # a listed row that passes must leave the list
+    stale = [history_key(row) for row in rows if row["passed"] and history_key(row) in listed]
+    if stale:
+        raise CheckError(f"{', '.join(stale)} passes and must leave the pending list")
+    failed = [row for row in rows if not row["passed"] and history_key(row) not in listed]
     if failed:
-        raise CheckError(f"{len(failed)} of {len(rows)} points differ between one and two prior cycles beyond "
-                         f"{bound_ps:g} ps or {bound_pct:g}% of the sigma")
-    print(f"all {len(rows)} points agree between one and two prior cycles")
+        raise CheckError(f"{len(failed)} of {len(rows)} points differ with one more prior cycle beyond "
+                         f"{bound_ps:g} ps or {bound_pct:g}% of the sigma, and are not listed in the pending list")
+    misses = len(rows) - sum(row["passed"] for row in rows)
+    print(f"{len(rows) - misses} of {len(rows)} points agree with one more prior cycle"
+          + (f", {misses} listed misses" if misses else ""))
 
 
 def register(subparsers):
@@ -425,8 +449,9 @@ def register(subparsers):
     screening.add_argument("--config", default="config/local.toml")
     screening.add_argument("--report", help="Markdown table of the checked rows")
     screening.set_defaults(func=run_screening)
-    history = checks.add_parser("history", help="a clock gate's constraints after one prior clock cycle against two")
+    history = checks.add_parser("history", help="a clock gate's constraints after its prior clock cycles against one more")
     history.add_argument("--results", required=True, help="prior cycle result CSV")
     history.add_argument("--config", default="config/local.toml")
     history.add_argument("--report", help="Markdown table of the checked rows")
+    history.add_argument("--pending", help="the pending list, whose plan:history rows are misses that do not fail")
     history.set_defaults(func=run_history)

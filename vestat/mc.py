@@ -204,12 +204,12 @@ def screening_check(setup, cell, library, timing_type, table, point):
              "full_runs": full["runs"]}]
 
 
-HISTORY_FIELDS = ["cell", "pin", "timing_type", "table", "point", "data_slew_ps", "clock_slew_ps",
-                  "one_offset_ps", "one_sigma_ps", "one_runs", "two_offset_ps", "two_sigma_ps", "two_runs"]
+HISTORY_FIELDS = ["cell", "pin", "timing_type", "table", "point", "data_slew_ps", "clock_slew_ps", "cycles",
+                  "deck_offset_ps", "deck_sigma_ps", "deck_runs", "more_offset_ps", "more_sigma_ps", "more_runs"]
 
 
 def history_check(setup, cell, timing_type, table, point):
-    """A table point solved with its screened sigma after one prior clock cycle and after two."""
+    """A table point solved with its screened sigma after the deck's prior clock cycles and after one more."""
     if not hasattr(cell.kind, "prior_cycles"):
         raise MonteCarloError(f"{cell.name}: {cell.kind.name} writes its own clocked history and has no prior "
                               "cycle count to compare")
@@ -231,13 +231,15 @@ def history_check(setup, cell, timing_type, table, point):
         return kind_name, solved
 
     # both histories of every pin at once
+    deck_cycles = cell.kind.prior_cycles
+    histories = ((deck_cycles, "deck"), (deck_cycles + 1, "more"))
     rows = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=2 * len(pins)) as pool:
-        jobs = {(arc_pin, cycles): pool.submit(solve, arc_pin, cycles) for arc_pin in pins for cycles in (1, 2)}
+        jobs = {(arc_pin, cycles): pool.submit(solve, arc_pin, cycles) for arc_pin in pins for cycles, _ in histories}
         for arc_pin in pins:
             row = {"cell": cell.name, "pin": arc_pin, "table": table, "point": point["name"],
-                   "data_slew_ps": data_slew, "clock_slew_ps": clock_slew}
-            for cycles, name in ((1, "one"), (2, "two")):
+                   "data_slew_ps": data_slew, "clock_slew_ps": clock_slew, "cycles": deck_cycles}
+            for cycles, name in histories:
                 kind_name, solved = jobs[(arc_pin, cycles)].result()
                 row.update({"timing_type": kind_name, f"{name}_offset_ps": solved["offset"],
                             f"{name}_sigma_ps": solved["sigma"], f"{name}_runs": solved["runs"]})
@@ -373,7 +375,7 @@ def register(subparsers):
     parser.add_argument("--kind", choices=["delay", "constraint", "value", "screening", "history"], default="delay",
                         help="delay and transition sigma, constraint sigma, constraint values by a fresh search, "
                         "the screened constraint sigma against a re-solve of every device, or a clock gate's "
-                        "constraint after one prior clock cycle against two")
+                        "constraint after its deck's prior clock cycles against one more")
     parser.add_argument("--tables", nargs="+",
                         help="constraint tables as TIMING_TYPE:TABLE, or CHECK:TABLE with setup or hold for any edge")
     parser.add_argument("--lib", nargs="+", help="folders searched in order for CELL.lib (constraint kinds)")
