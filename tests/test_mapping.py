@@ -137,8 +137,9 @@ def test_library_missing(mapped, tmp_path):
 
 
 def test_unmapped_flop(tmp_path):
+    # every flip-flop goes, since Yosys builds a rising flop from DFFLQNx2 and an inverter
     liberty = tmp_path / "no_flop.lib"
-    liberty.write_text(without_cell(MERGED_LIBERTY.read_text(), FLOP))
+    liberty.write_text(without_cell(without_cell(MERGED_LIBERTY.read_text(), FLOP), "DFFLQNx2_ASAP7_75t_R"))
     with pytest.raises(MappingError, match="D flip-flops are not supported"):
         mapping.map_design(RTL, TOP, liberty, tmp_path / "mapping")
 
