@@ -601,8 +601,9 @@ def test_disabling_hold_delays_and_dip_match_the_waveform(tmp_path):
     assert word_value(dip, "to") == 1747.0
 
     measures, (time, clock, _, output) = run_with_waveform(setup, deck, tmp_path / "wave.txt")
-    rise = first_crossing(time, output, 0.35, 1372.0e-12, "rise") - first_crossing(time, clock, 0.35, 1372.0e-12, "rise")
-    drop = first_crossing(time, output, 0.35, 1747.0e-12, "fall") - first_crossing(time, clock, 0.35, 1747.0e-12, "fall")
+    before, open_end = 1372.0e-12, 1747.0e-12
+    rise = first_crossing(time, output, 0.35, before, "rise") - first_crossing(time, clock, 0.35, before, "rise")
+    drop = first_crossing(time, output, 0.35, open_end, "fall") - first_crossing(time, clock, 0.35, open_end, "fall")
     inside = (time >= settled * 1e-12) & (time <= 1747.0e-12)
     assert measures["delay"] * 1e12 == pytest.approx(rise * 1e12, abs=0.5)
     assert measures["fall_delay"] * 1e12 == pytest.approx(drop * 1e12, abs=0.5)

@@ -338,8 +338,8 @@ def run_screening(args):
                          f"against a limit of {worst['limit_ps']:.3f} ps")
 
 
-HISTORY_FIELDS = ["cell", "pin", "timing_type", "table", "point", "data_slew_ps", "clock_slew_ps", "cycles", "deck_offset_ps",
-                  "deck_sigma_ps", "deck_runs", "more_offset_ps", "more_sigma_ps", "more_runs"]
+HISTORY_FIELDS = ["cell", "pin", "timing_type", "table", "point", "data_slew_ps", "clock_slew_ps", "cycles",
+                  "deck_offset_ps", "deck_sigma_ps", "deck_runs", "more_offset_ps", "more_sigma_ps", "more_runs"]
 
 
 def read_history(path):
@@ -394,8 +394,8 @@ def run_history(args):
         f"constraints must agree within {bound_ps:g} ps and the sigmas within {bound_pct:g}% of the sigma with one "
         "more cycle. A miss that stands in `signoff/pending` is marked listed. Times in ps.",
         "",
-        "| Cell | Pin | Table | Data slew | Clock slew | Cycles | Constraint | Sigma | Runs | One more | Sigma | Runs | "
-        "Error | Sigma error | Limit | Result |",
+        "| Cell | Pin | Table | Data slew | Clock slew | Cycles | Constraint | Sigma | Runs | One more | Sigma | "
+        "Runs | Error | Sigma error | Limit | Result |",
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
@@ -449,7 +449,8 @@ def register(subparsers):
     screening.add_argument("--config", default="config/local.toml")
     screening.add_argument("--report", help="Markdown table of the checked rows")
     screening.set_defaults(func=run_screening)
-    history = checks.add_parser("history", help="a clock gate's constraints after its prior clock cycles against one more")
+    history = checks.add_parser("history",
+                                help="a clock gate's constraints after its prior clock cycles against one more")
     history.add_argument("--results", required=True, help="prior cycle result CSV")
     history.add_argument("--config", default="config/local.toml")
     history.add_argument("--report", help="Markdown table of the checked rows")

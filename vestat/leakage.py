@@ -74,5 +74,6 @@ def register(subparsers):
     parser.add_argument("--out", required=True, help="CSV of every state")
     parser.add_argument("--report", help="Markdown table of every state")
     parser.add_argument("--rewrite", nargs="+",
-                        help="folders whose CELL.lib of a listed cell gets the new leakage, its other groups as they were")
+                        help="folders whose CELL.lib of a listed cell gets the new leakage, its other groups as "
+                        "they were")
     parser.set_defaults(func=run)

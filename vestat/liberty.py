@@ -95,10 +95,7 @@ def replace_tables(path, cell_name, pin_name, related_pin, timing_type, tables):
     """Rewrite the named tables of one timing group in a library this writer wrote, leaving every other
     line as it was."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read library: {error.strerror}") from None
+    lines = _read_lines(path)
     where = f"{path}: cell {cell_name} pin {pin_name} {related_pin} {timing_type}"
     sigma = [name for name in tables if name.startswith(SIGMA_PREFIX)]
     if sigma:
@@ -188,6 +185,13 @@ def read_tables(path):
     return tables
 
 
+def _read_lines(path):
+    try:
+        return path.read_text().splitlines()
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read library: {error.strerror}") from None
+
+
 def _leakage_lines(leakage):
     lines = [f"    cell_leakage_power : {_number(leakage['cell_leakage_power'])};"]
     for when, value in leakage["states"]:
@@ -205,10 +209,7 @@ def replace_leakage(path, cell_name, leakage, note):
     """Rewrite the leakage of one cell in a one-cell library this writer wrote, leaving every other
     line as it was, and add `note` to the library's comment."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read library: {error.strerror}") from None
+    lines = _read_lines(path)
     where = f"{path}: cell {cell_name}"
     _check_leakage(leakage, where)
     _check_comment(note)

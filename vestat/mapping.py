@@ -1,7 +1,6 @@
 import json
 import os
 import re
-import signal
 import subprocess
 from pathlib import Path
 
@@ -39,11 +38,7 @@ def yosys(script, variables, timeout=TIMEOUT_S):
     output = result.stdout + result.stderr
     notices = [line for line in output.splitlines() if NOTICE.match(line)]
     if result.returncode < 0:
-        try:
-            name = signal.Signals(-result.returncode).name
-        except ValueError:
-            name = f"signal {-result.returncode}"
-        raise MappingError(f"yosys crashed with {name} on {script}:\n{_tail(output)}")
+        raise MappingError(f"yosys crashed with {sta.signal_name(result.returncode)} on {script}:\n{_tail(output)}")
     if result.returncode != 0:
         raise MappingError(f"yosys exited with status {result.returncode} on {script}:\n"
                            + "\n".join(notices or [_tail(output)]))

@@ -30,6 +30,14 @@ SIGMA_MODES_SECTIONS = ("setup_path", "hold_path", "setup_arcs", "hold_arcs", "l
 SIGMA_MODES_PINS = ("r1/CLK", "r1/QN", "r2/D")
 
 
+
+def signal_name(returncode):
+    """The name of the signal that ended a process, from subprocess's negative return code."""
+    try:
+        return signal.Signals(-returncode).name
+    except ValueError:
+        return f"signal {-returncode}"
+
 def run(script, variables, timeout=TIMEOUT_S):
     command = ["sta", "-no_init", "-no_splash", "-exit", str(script)]
     try:
@@ -43,11 +51,7 @@ def run(script, variables, timeout=TIMEOUT_S):
     # exit status
     output = result.stdout + result.stderr
     if result.returncode < 0:
-        try:
-            name = signal.Signals(-result.returncode).name
-        except ValueError:
-            name = f"signal {-result.returncode}"
-        raise StaError(f"sta crashed with {name} on {script}:\n{_tail(output)}")
+        raise StaError(f"sta crashed with {signal_name(result.returncode)} on {script}:\n{_tail(output)}")
     if result.returncode != 0:
         raise StaError(f"sta exited with status {result.returncode} on {script}:\n{_tail(output)}")
 
