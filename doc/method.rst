@@ -158,7 +158,49 @@ A constraint deck gives the cell a full clock cycle that stores the inverse of t
    * - clock gate
      - Two cycles of a rising and a falling CLK edge at the stimulus slew, with the pin at its old level, each close the latch on the inverse of the tested level and reopen it. Each phase lasts the settling time of a stimulus edge into the constraint load.
 
-A clock-gate deck without a prior cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate point and its screened sigma once with the deck's prior cycles and once with one more, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the sigma with one more cycle. With one prior cycle, every setup table at 40 ps on the pin and CLK came out 0.078 ps under its value after two cycles, so the decks carry two.
+A clock-gate deck without a prior cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate point and its screened sigma once with the deck's prior cycles and once with one more, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the sigma with one more cycle. The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, two and three prior cycles, the first column from a run of ``vestat mc --kind history`` at commit 38de1d3, when the decks carried one cycle, and the others from ``reports/history.csv``. With one cycle every setup came out 0.078 ps under its value after two, so the decks carry two. Two and three cycles agree within 0.039 ps on every table. The sigma of ENA's disabling setup, which is judged by GCLK's glitch, moves by 6.6% between two and three cycles and by as much between one and two, and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin and table
+     - One cycle (ps)
+     - Two cycles (ps)
+     - Three cycles (ps)
+   * - ENA ``setup_rising`` ``rise_constraint``
+     - 53.516, sigma 1.929
+     - 53.594, sigma 1.931
+     - 53.633, sigma 1.932
+   * - SE ``setup_rising`` ``rise_constraint``
+     - 54.453, sigma 1.935
+     - 54.531, sigma 1.938
+     - 54.570, sigma 1.939
+   * - ENA ``setup_rising`` ``fall_constraint``
+     - 38.438, sigma 1.908
+     - 38.516, sigma 2.038
+     - 38.516, sigma 1.911
+   * - SE ``setup_rising`` ``fall_constraint``
+     - 37.344, sigma 1.988
+     - 37.422, sigma 1.969
+     - 37.461, sigma 1.982
+   * - ENA ``hold_rising`` ``rise_constraint``
+     - -46.875, sigma 1.937
+     - -46.875, sigma 1.937
+     - -46.875, sigma 1.937
+   * - SE ``hold_rising`` ``rise_constraint``
+     - -47.812, sigma 2.019
+     - -47.812, sigma 2.017
+     - -47.812, sigma 2.020
+   * - ENA ``hold_rising`` ``fall_constraint``
+     - -29.609, sigma 1.749
+     - -29.609, sigma 1.749
+     - -29.609, sigma 1.749
+   * - SE ``hold_rising`` ``fall_constraint``
+     - -28.398, sigma 1.834
+     - -28.398, sigma 1.836
+     - -28.398, sigma 1.830
+
+The two prior cycles lengthen each ICGx2 constraint run. Four runs at 40 ps on ENA and CLK (setup and hold, enabling and disabling) took 1.47 to 4.62 s of ngspice CPU with them against 0.60 to 2.27 s without, the least of three runs each on this host while other runs shared it.
 
 The search simulates both ends of its bracket and needs the low end to fail and the high end to pass. When both agree the bracket moves towards the root and doubles, up to six times, and then the cell stops with an error. Bisection then narrows the bracket to 0.05 ps, and the table takes its passing end. A search stops with an error after 40 runs. The first point of a row starts from -10 to 30 ps (4 to 60 ps for a pulse), and each further point from the previous point's value plus and minus a tenth of the clock slew step, at least 2 ps.
 
