@@ -158,7 +158,7 @@ A constraint deck gives the cell a full clock cycle that stores the inverse of t
    * - clock gate
      - Two cycles of a rising and a falling CLK edge at the stimulus slew, with the pin at its old level, each close the latch on the inverse of the tested level and reopen it. Each phase lasts the settling time of a stimulus edge into the constraint load.
 
-A clock-gate deck without a prior cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate point and its screened sigma once with the deck's prior cycles and once with one more, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the sigma with one more cycle. The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, two and three prior cycles, the first column from a run of ``vestat mc --kind history`` at commit 38de1d3, when the decks carried one cycle, and the others from ``reports/history.csv``. With one cycle every setup came out 0.078 ps under its value after two, so the decks carry two. Two and three cycles agree within 0.039 ps on every table. The sigma of ENA's disabling setup, which is judged by GCLK's glitch, moves by 6.6% between two and three cycles and by as much between one and two, and stands in ``signoff/pending``.
+A clock-gate deck without a prior cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate point and its screened sigma once with the deck's prior cycles and once with one more, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the sigma with one more cycle. The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, two and three prior cycles, the first column from a run of ``vestat mc --kind history`` with the one-cycle decks of commit 38de1d3, and the others from ``reports/history.csv``. With one cycle every setup came out 0.078 ps under its value after two, so the decks carry two. Two and three cycles agree within 0.039 ps on every table. The sigma of ENA's disabling setup, which is judged by GCLK's glitch, moves by 6.6% between two and three cycles and by as much between one and two, and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
