@@ -1,0 +1,451 @@
+library (vestat_asap7_RVT_TT) {
+  /* written by vestat char at commit a1f8b4d on 2026-12-21 04:07 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit a1f8b4d on 2026-12-21 04:07 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  delay_model : table_lookup;
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, ff);
+  voltage_map (VDD, 0.7);
+  voltage_map (VSS, 0);
+  voltage_map (GND, 0);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 10;
+  slew_lower_threshold_pct_fall : 10;
+  slew_upper_threshold_pct_rise : 90;
+  slew_upper_threshold_pct_fall : 90;
+  slew_derate_from_library : 1;
+  default_max_transition : 320;
+  nom_process : 1;
+  nom_temperature : 25;
+  nom_voltage : 0.7;
+  operating_conditions (PVT_0P7V_25C) {
+    process : 1;
+    temperature : 25;
+    voltage : 0.7;
+  }
+  default_operating_conditions : PVT_0P7V_25C;
+  lu_table_template (constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  lu_table_template (delay_template_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (mpw_constraint_template_7x7) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  power_lut_template (passive_power_template_7x1) {
+    variable_1 : input_transition_time;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+  }
+  power_lut_template (power_template_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("5, 10, 20, 40, 80, 160, 320");
+    index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
+  }
+  lu_table_template (waveform_template_name) {
+    variable_1 : input_net_transition;
+    variable_2 : normalized_voltage;
+    index_1 ("0, 1000, 2000, 3000, 4000, 5000, 6000");
+    index_2 ("0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16");
+  }
+  input_voltage (default_VDD_VSS_input) {
+    vil : 0;
+    vih : 0.7;
+    vimin : 0;
+    vimax : 0.7;
+  }
+  output_voltage (default_VDD_VSS_output) {
+    vol : 0;
+    voh : 0.7;
+    vomin : 0;
+    vomax : 0.7;
+  }
+  cell (SDFHx1_ASAP7_75t_R) {
+    area : 0.3645;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 198.321;
+    leakage_power () {
+      when : "!CLK & !D & !SE & !SI & !QN";
+      value : 222.196;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !SE & !SI & QN";
+      value : 195.266;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !SE & SI & !QN";
+      value : 233.658;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & !SE & SI & QN";
+      value : 206.633;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & SE & !SI & !QN";
+      value : 223.286;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & SE & !SI & QN";
+      value : 196.358;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & SE & SI & !QN";
+      value : 226.177;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & !D & SE & SI & QN";
+      value : 238.638;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !SE & !SI & !QN";
+      value : 223.327;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !SE & !SI & QN";
+      value : 235.797;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !SE & SI & !QN";
+      value : 223.977;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & !SE & SI & QN";
+      value : 236.434;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & SE & !SI & !QN";
+      value : 234.823;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & SE & !SI & QN";
+      value : 207.746;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & SE & SI & !QN";
+      value : 226.843;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!CLK & D & SE & SI & QN";
+      value : 239.307;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !SE & !SI & !QN";
+      value : 185.262;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !SE & !SI & QN";
+      value : 163.062;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !SE & SI & !QN";
+      value : 185.87;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & !SE & SI & QN";
+      value : 164.646;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & SE & !SI & !QN";
+      value : 186.338;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & SE & !SI & QN";
+      value : 164.208;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & SE & SI & !QN";
+      value : 167.41;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & !D & SE & SI & QN";
+      value : 176.619;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !SE & !SI & !QN";
+      value : 165.844;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !SE & !SI & QN";
+      value : 175.494;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !SE & SI & !QN";
+      value : 166.74;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & !SE & SI & QN";
+      value : 176.16;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & SE & !SI & !QN";
+      value : 187.024;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & SE & !SI & QN";
+      value : 165.706;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & SE & SI & !QN";
+      value : 168.126;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "CLK & D & SE & SI & QN";
+      value : 177.286;
+      related_pg_pin : VDD;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "CLK";
+      next_state : "(D & !SE) | (SI & SE)";
+    }
+    test_cell () {
+      ff (IQ, IQN) {
+        clocked_on : "CLK";
+        next_state : "D";
+      }
+      pin (CLK) {
+        direction : input;
+      }
+      pin (D) {
+        direction : input;
+      }
+      pin (SE) {
+        direction : input;
+        signal_type : test_scan_enable;
+      }
+      pin (SI) {
+        direction : input;
+        signal_type : test_scan_in;
+      }
+      pin (QN) {
+        direction : output;
+        function : "IQN";
+        signal_type : test_scan_out_inverted;
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.468766;
+      rise_capacitance : 0.468717;
+      fall_capacitance : 0.468766;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_constraint_template_7x7) {
+          index_1 ("40");
+          values ("47.6406");
+        }
+        fall_constraint (mpw_constraint_template_7x7) {
+          index_1 ("40");
+          values ("40.7773");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.52623;
+      rise_capacitance : 0.525986;
+      fall_capacitance : 0.52623;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template_7x7) {
+          index_1 ("40");
+          index_2 ("40");
+          values ( \
+            "20.3516" \
+          );
+        }
+        ocv_sigma_rise_constraint (constraint_template_7x7) {
+          sigma_type : early_and_late;
+          index_1 ("40");
+          index_2 ("40");
+          values ( \
+            "2.10895" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        fall_constraint (constraint_template_7x7) {
+          index_1 ("40");
+          index_2 ("40");
+          values ( \
+            "5.54688" \
+          );
+        }
+        ocv_sigma_fall_constraint (constraint_template_7x7) {
+          sigma_type : early_and_late;
+          index_1 ("40");
+          index_2 ("40");
+          values ( \
+            "1.97351" \
+          );
+        }
+      }
+    }
+    pin (SE) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.970821;
+      rise_capacitance : 0.970821;
+      fall_capacitance : 0.96511;
+    }
+    pin (SI) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.561811;
+      rise_capacitance : 0.561711;
+      fall_capacitance : 0.561811;
+    }
+    pin (QN) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 5.76;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_template_7x7) {
+          index_1 ("40");
+          index_2 ("5.76");
+          values ( \
+            "87.7808" \
+          );
+        }
+        rise_transition (delay_template_7x7) {
+          index_1 ("40");
+          index_2 ("5.76");
+          values ( \
+            "62.3924" \
+          );
+        }
+        cell_fall (delay_template_7x7) {
+          index_1 ("40");
+          index_2 ("5.76");
+          values ( \
+            "87.7311" \
+          );
+        }
+        fall_transition (delay_template_7x7) {
+          index_1 ("40");
+          index_2 ("5.76");
+          values ( \
+            "55.4378" \
+          );
+        }
+        ocv_sigma_cell_rise (delay_template_7x7) {
+          sigma_type : early_and_late;
+          index_1 ("40");
+          index_2 ("5.76");
+          values ( \
+            "2.81234" \
+          );
+        }
+        ocv_sigma_rise_transition (delay_template_7x7) {
+          sigma_type : early_and_late;
+          index_1 ("40");
+          index_2 ("5.76");
+          values ( \
+            "1.99339" \
+          );
+        }
+        ocv_sigma_cell_fall (delay_template_7x7) {
+          sigma_type : early_and_late;
+          index_1 ("40");
+          index_2 ("5.76");
+          values ( \
+            "3.49857" \
+          );
+        }
+        ocv_sigma_fall_transition (delay_template_7x7) {
+          sigma_type : early_and_late;
+          index_1 ("40");
+          index_2 ("5.76");
+          values ( \
+            "1.47593" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        related_pg_pin : VDD;
+        rise_power (power_template_7x7) {
+          index_1 ("40");
+          index_2 ("5.76");
+          values ( \
+            "0.989779" \
+          );
+        }
+        fall_power (power_template_7x7) {
+          index_1 ("40");
+          index_2 ("5.76");
+          values ( \
+            "0.994836" \
+          );
+        }
+      }
+    }
+  }
+}
