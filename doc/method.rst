@@ -223,7 +223,7 @@ Constraint Monte Carlo and unseen constraint values
 Sample views
 ------------
 
-``vestat char --grid sample`` writes a Liberty cell on the one-point grid of ``[sample]`` in ``config/local.toml``, 40 ps input slew into 5.76 fF for the delay arcs and 40 ps on D and CLK for the constraints and pulse widths, with the same code as the full grid. A view carries every delay arc, the pulse widths, leakage, capacitance and internal power, and of the constraints one setup table (``rise_constraint``) and one hold table (``fall_constraint``). Both capture a 1, so they share their reference runs. CI writes the view of every sequential cell afresh into ``build/sample_views/``. ``[[rebuilt]]`` compares it with ``tests/cases/sample/``, and ``make check-sample`` compares every entry with the committed full table at the same grid point, means within 1% or 0.1 ps and sigmas within 3% or 0.05 ps. The view's search starts from the first bracket of a row where the full table starts from its neighbour, so the two solutions may differ by the 0.05 ps resolution of the search.
+``vestat char --grid sample`` writes a Liberty cell on the one-point grid of ``[sample]`` in ``config/local.toml``, 40 ps input slew into 5.76 fF for the delay arcs and 40 ps on D and CLK for the constraints and pulse widths, with the same code as the full grid. A view carries every delay arc, the pulse widths, leakage, capacitance and internal power, and of the constraints one setup table (``rise_constraint``) and one hold table (``fall_constraint``). Both capture a 1, so they share their reference runs. The constraint tables are those of the first constrained pin, D or, for ICGx2, ENA. CI writes the view of every sequential cell afresh into ``build/sample_views/``, six in all. ``[[rebuilt]]`` compares it with ``tests/cases/sample/``, and ``make check-sample`` compares every entry of a cell that has a full library with the committed full table at the same grid point, means within 1% or 0.1 ps and sigmas within 3% or 0.05 ps. The view's search starts from the first bracket of a row where the full table starts from its neighbour, so the two solutions may differ by the 0.05 ps resolution of the search.
 
 Long-channel fault
 ------------------
