@@ -50,12 +50,14 @@ A route is the set of nodes held before the release. The first route holds every
 
 Each state runs twice, once with VSS as the circuit's ground and once with VDD as ground and every source moved down by the supply. ngspice reads the current of a rail that sits at 0.7 V poorly. In DFFLQNx2's state ``!CLK & !D & QN`` the VDD current read 453.9 pA with VSS as ground and 256.7 pA with VDD as ground. The figure is therefore the current that VDD and the high inputs deliver, read in the run grounded at VDD, and the current that VSS and the low inputs return, read in the run grounded at VSS, must agree with it within 1%.
 
-Two settings make that balance hold. The kit's netlists carry 10 micro-ohm resistors, three or four in each sequential cell, whose 1e5 S leaves rounding residuals of picoamperes in the solved currents and moved a stack node of DHLx1 by 8 mV between the two grounds. The leakage deck reads a copy of the flat cell, ``build/netlist/CELL_leakage.sp``, whose resistors are raised to at least 1 milliohm, which changes no leakage current by a measurable amount. After source stepping, ngspice also leaves its gmin between every node and ground, which fed 96 pA into DLLx1's supply balance with CLK low and D high, so the deck sets gmin to 1e-15 S. With both, all 80 states of the nine cells reached their levels on the first route and balanced within 0.35% (``reports/leakage.md``, written by ``vestat leakage``). ``tests/test_leakage.py`` reaches DFFLQNx2's state ``!CLK & !D & QN`` and DHLx1's state ``!CLK & D & !Q`` a second way, with only one node of the holding latch held, and requires the same current within 1%.
+Two settings make that balance hold. The first is the resistor floor of every deck, described under Runs, since the kit's 10 micro-ohm resistors left rounding residuals of picoamperes in the solved currents and moved a stack node of DHLx1 by 8 mV between the two grounds. After source stepping, ngspice also leaves its gmin between every node and ground, which fed 96 pA into DLLx1's supply balance with CLK low and D high, so the deck sets gmin to 1e-15 S. With both, all 80 states of the nine cells reached their levels on the first route and balanced within 0.35% (``reports/leakage.md``, written by ``vestat leakage``). ``tests/test_leakage.py`` reaches DFFLQNx2's state ``!CLK & !D & QN`` and DHLx1's state ``!CLK & D & !Q`` a second way, with only one node of the holding latch held, and requires the same current within 1%.
 
 Earlier forms of the deck are not used. A 1 ns transient after ``.ic`` on the storage nodes gave DFFLQNx2 293.5 pW in ``!CLK & !D & QN``, where sign-off's own run gave 181.9 pW, because a stack node charged only by leakage takes microseconds to settle. Operating points with ``.nodeset`` met a singular matrix at internal device nodes and settled into the other value once gmin stepping dropped the nodesets, and ``.ic`` forcing failed under KLU in 17 of SDFHx1's 32 states.
 
 Runs
 ----
+
+Every deck reads a copy of the flat cell, ``build/netlist/CELL_floored.sp``, in which each resistor under 1 milliohm is raised to 1 milliohm. The kit's netlists hold three or four 10 micro-ohm resistors in each sequential cell and two in BUFx2, and their 1e5 S costs Newton iterations and leaves rounding residuals in the solved currents. With the floor, one SDFHx1 setup run at 40 ps on D and CLK took 2,314 iterations and 0.88 s of CPU against 11,697 and 3.57 s, two ICGx2 constraint runs with two prior cycles took 0.92 s and 1.44 s against 5.59 s and 4.66 s, and the measured delays of all three agreed to a part in a million. The flat cell itself keeps the kit's values, which ``tests/test_netlist.py`` proves.
 
 ``vestat/ngspice.py`` runs each deck in its own worker folder under ``build/runs/``, with a ``.spiceinit`` that loads ``bsimcmg.osdi`` and sets ``num_threads=1``. There are as many workers as ``nproc`` reports unless ``--workers`` gives fewer. The transient step and its maximum are 1 ps, the integration method is ``gear``, and every deck selects ngspice's KLU solver. With the default SPARSE solver and the threshold sources in series with the gates, the runs chattered at sub-picosecond steps in quiet stretches. One Monte Carlo sample of BUFx2 at the middle point took 37 s under ``gear`` against 0.09 s with KLU, another at the last point stalled under ``trap`` until its stop count against 0.24 s with KLU, and the operating point of BUFx2 with A low failed on its first iteration. The delays of these samples agree within 0.01 ps between the solvers where both finish.
 

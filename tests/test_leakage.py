@@ -147,7 +147,7 @@ def test_unknown_route_fails():
 
 def figure(setup, cell, when, state, held):
     runs = setup.runner.run([decks.leakage(f"{cell.name}/leakage/second/{ground}", "second route",
-                                           setup.leakage_config(cell), cell, state, VDD, held, ground)
+                                           setup.deck_config(cell), cell, state, VDD, held, ground)
                              for ground in decks.GROUNDS])
     return leakage_current(cell, when, state, dict(zip(decks.GROUNDS, runs)))[0]
 

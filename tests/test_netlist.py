@@ -7,8 +7,11 @@ from pathlib import Path
 import pytest
 
 from vestat import netlist
+from vestat.char import RESISTANCE_FLOOR, Setup
 from vestat.errors import VestatError
 from vestat.netlist import NetlistError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 KIT_NETLIST = Path(os.path.expandvars("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"))
 KIT_MODELS = Path(os.path.expandvars("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"))
@@ -335,3 +338,14 @@ def test_write_path_spice_takes_prepared_cells(tmp_path):
     written = sorted(tmp_path.glob("path_*.subckt"))
     assert written, f"write_path_spice wrote no subcircuit file; files: {sorted(p.name for p in tmp_path.iterdir())}"
     assert any(".subckt INVx1_ASAP7_75t_R" in path.read_text() for path in written)
+
+
+def test_decks_read_a_floored_copy_of_the_flat_cell(tmp_path):
+    setup = Setup(ROOT / "config" / "local.toml", tmp_path / "build", workers=1)
+    cell = setup.cell(("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising", "storage=N_M6_d,N_M3_d,N_M7_d,N_M10_d"))
+    flat = cell.netlist.read_text()
+    floored = Path(setup.deck_config(cell)["cells_netlist"])
+    assert floored != cell.netlist and floored.parent == cell.netlist.parent
+    assert " 1e-05" in flat and " 1e-05" not in floored.read_text()
+    assert floored.read_text() == netlist.floor_resistors(flat, RESISTANCE_FLOOR)
+    assert cell.netlist.read_text() == flat

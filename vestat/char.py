@@ -23,6 +23,12 @@ class CharError(VestatError):
     pass
 
 
+# raise the kit's 10 micro-ohm shorts to a milliohm in every deck. Their 1e5 S leaves rounding
+# residuals of picoamperes in the solved currents and costs the transient Newton iterations, and a
+# milliohm moves no measured delay, constraint or leakage by more than a part in a million.
+RESISTANCE_FLOOR = 1e-3
+
+
 class Setup:
     def __init__(self, config_path=configmod.DEFAULT_PATH, build="build", workers=None, simulate=True):
         self.config_path = config_path
@@ -56,11 +62,10 @@ class Setup:
         return cell
 
     def deck_config(self, cell):
-        return {**self.config, "cells_netlist": cell.netlist}
-
-    def leakage_config(self, cell):
-        path = self.build / "netlist" / f"{cell.name}_leakage.sp"
-        text = netlist.floor_resistors(cell.netlist.read_text(), LEAKAGE_RESISTANCE_FLOOR)
+        """The configuration of a deck, whose cell netlist is the flat cell with the kit's micro-ohm
+        shorts raised to RESISTANCE_FLOOR."""
+        path = self.build / "netlist" / f"{cell.name}_floored.sp"
+        text = netlist.floor_resistors(cell.netlist.read_text(), RESISTANCE_FLOOR)
         if not path.is_file() or path.read_text() != text:
             path.write_text(text)
         return {**self.config, "cells_netlist": path.resolve()}
@@ -198,9 +203,6 @@ def pin_capacitance(setup, cell, pin):
 LEAKAGE_ROUTES = ("storage", "holding")
 BALANCE_LIMIT = 0.01
 
-# raise the kit's 10 micro-ohm shorts to a milliohm in the leakage netlist. At 0.7 V their 1e5 S
-# leaves rounding residuals of picoamperes in the solved currents, and a milliohm changes no leakage.
-LEAKAGE_RESISTANCE_FLOOR = 1e-3
 
 
 def held_nodes(state, route):
@@ -216,7 +218,7 @@ def held_nodes(state, route):
 def leakage_decks(setup, cell, when, state, route):
     label = when.replace(" ", "").replace("&", "_").replace("!", "n")
     return [decks.leakage(f"{cell.name}/leakage/{label}/{route}/{ground}", f"leakage {cell.name} {when} {route}",
-                          setup.leakage_config(cell), cell, state, setup.levels.vdd, held_nodes(state, route), ground)
+                          setup.deck_config(cell), cell, state, setup.levels.vdd, held_nodes(state, route), ground)
             for ground in decks.GROUNDS]
 
 
