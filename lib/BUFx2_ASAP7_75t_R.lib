@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit f10d661 on 2026-12-21 03:19 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit f10d661 on 2026-12-21 03:19 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -123,7 +123,7 @@ library (vestat_asap7_RVT_TT) {
             "25.9663, 27.9814, 31.4052, 37.6064, 49.5179, 73.053, 119.944", \
             "34.4426, 36.6159, 40.1847, 46.4796, 58.4359, 81.9542, 128.845", \
             "46.1635, 48.6432, 52.4842, 58.9074, 70.8594, 94.4389, 141.318", \
-            "61.771, 64.7735, 69.2193, 76.0526, 88.0476, 111.487, 158.363" \
+            "61.771, 64.7734, 69.2193, 76.0526, 88.0476, 111.487, 158.363" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -145,10 +145,10 @@ library (vestat_asap7_RVT_TT) {
           values ( \
             "17.0332, 18.9999, 22.2115, 27.7116, 37.8683, 57.6828, 97.1067", \
             "18.571, 20.5315, 23.7411, 29.2465, 39.4058, 59.2227, 98.6465", \
-            "21.6986, 23.6494, 26.8542, 32.3649, 42.5345, 62.3592, 101.788", \
-            "27.8486, 29.8033, 33.0143, 38.5358, 48.723, 68.5621, 108.002", \
+            "21.6986, 23.6494, 26.8542, 32.3649, 42.5346, 62.3592, 101.788", \
+            "27.8486, 29.8033, 33.0143, 38.5359, 48.723, 68.5621, 108.002", \
             "37.3989, 39.5574, 42.9921, 48.7091, 58.9775, 78.7998, 118.228", \
-            "50.5438, 53.0155, 56.8379, 62.9009, 73.3881, 93.3289, 132.732", \
+            "50.5438, 53.0155, 56.838, 62.9009, 73.3881, 93.3289, 132.732", \
             "68.0829, 71.0076, 75.4514, 82.164, 93.0632, 113.032, 152.432" \
           );
         }
@@ -170,13 +170,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.579685, 0.611436, 0.66912, 0.788143, 1.06711, 1.7003, 3.0524", \
-            "0.646668, 0.677569, 0.731397, 0.843178, 1.10738, 1.72574, 3.06678", \
-            "0.787958, 0.817586, 0.866641, 0.963251, 1.20184, 1.78729, 3.10187", \
+            "0.579685, 0.611436, 0.669114, 0.788143, 1.06711, 1.7003, 3.0524", \
+            "0.646667, 0.677569, 0.731401, 0.843177, 1.10738, 1.72574, 3.06678", \
+            "0.787956, 0.817591, 0.866642, 0.963257, 1.20184, 1.78729, 3.10187", \
             "1.27679, 1.28512, 1.30865, 1.37784, 1.55833, 2.05137, 3.26928", \
-            "2.46754, 2.47317, 2.48546, 2.52218, 2.60865, 2.94243, 3.90796", \
-            "4.68532, 4.69612, 4.70821, 4.73011, 4.79064, 4.9893, 5.60853", \
-            "8.80139, 8.8218, 8.84687, 8.87163, 8.90138, 9.00434, 9.38403" \
+            "2.46755, 2.47317, 2.48546, 2.52218, 2.60865, 2.94244, 3.90799", \
+            "4.68532, 4.69612, 4.7082, 4.73011, 4.79064, 4.9893, 5.60853", \
+            "8.80139, 8.82181, 8.84687, 8.87164, 8.90137, 9.0043, 9.38404" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -184,13 +184,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.166724, 0.246129, 0.375116, 0.721501, 1.36777, 2.67934, 5.27986", \
+            "0.166724, 0.246129, 0.375119, 0.721501, 1.36777, 2.67934, 5.27986", \
             "0.142638, 0.204873, 0.375228, 0.705579, 1.37747, 2.68342, 5.28046", \
-            "0.167992, 0.223323, 0.376694, 0.714049, 1.37427, 2.68135, 5.27951", \
-            "0.0892584, 0.161875, 0.343488, 0.69285, 1.37077, 2.68132, 5.28088", \
-            "0.0418956, 0.116816, 0.31958, 0.650981, 1.34827, 2.67237, 5.27304", \
-            "0.129654, 0.114245, 0.235901, 0.593836, 1.30826, 2.65458, 5.27905", \
-            "0.292056, 0.32812, 0.295974, 0.500119, 1.20933, 2.61218, 5.27114" \
+            "0.167991, 0.223326, 0.376694, 0.714046, 1.37427, 2.68135, 5.27951", \
+            "0.089258, 0.161875, 0.343488, 0.69285, 1.37077, 2.68132, 5.28088", \
+            "0.041893, 0.116816, 0.31958, 0.650977, 1.34828, 2.67234, 5.27304", \
+            "0.129657, 0.114248, 0.235902, 0.593832, 1.30826, 2.65458, 5.27905", \
+            "0.292065, 0.328111, 0.29597, 0.500126, 1.20933, 2.61218, 5.27114" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -198,13 +198,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.695296, 0.732405, 0.79107, 0.88811, 1.08583, 1.54992, 2.59434", \
-            "0.756942, 0.793881, 0.850583, 0.943723, 1.13343, 1.5831, 2.61421", \
-            "0.889346, 0.924756, 0.977106, 1.06135, 1.23336, 1.65585, 2.6585", \
+            "0.695295, 0.732405, 0.79107, 0.888106, 1.08583, 1.54992, 2.59434", \
+            "0.756936, 0.793876, 0.850582, 0.943725, 1.13343, 1.5831, 2.61424", \
+            "0.889352, 0.924757, 0.977106, 1.06135, 1.23336, 1.65585, 2.6585", \
             "1.28587, 1.30712, 1.34552, 1.41332, 1.55321, 1.91244, 2.83221", \
-            "2.45523, 2.46073, 2.47299, 2.50126, 2.55956, 2.80735, 3.52073", \
-            "4.60263, 4.61324, 4.63039, 4.65425, 4.7045, 4.85045, 5.28671", \
-            "8.49043, 8.51376, 8.54639, 8.58724, 8.63173, 8.71596, 8.9901" \
+            "2.45523, 2.46073, 2.47298, 2.50126, 2.55955, 2.80735, 3.5207", \
+            "4.60264, 4.61324, 4.6304, 4.65426, 4.7045, 4.85045, 5.28671", \
+            "8.49043, 8.51376, 8.54639, 8.58724, 8.63173, 8.71594, 8.9901" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -212,13 +212,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.188425, 0.226439, 0.300824, 0.517587, 0.977051, 1.894, 3.71459", \
-            "0.20217, 0.221754, 0.314409, 0.522729, 0.976152, 1.89245, 3.71556", \
-            "0.18682, 0.21793, 0.310978, 0.512897, 0.976722, 1.89292, 3.71582", \
-            "0.104335, 0.10366, 0.246083, 0.500986, 0.968427, 1.89151, 3.71432", \
-            "0.032776, 0.0720469, 0.206633, 0.431236, 0.923748, 1.8698, 3.70653", \
-            "0.165076, 0.151338, 0.186506, 0.377936, 0.875729, 1.83429, 3.69378", \
-            "0.507383, 0.498151, 0.471877, 0.461116, 0.80311, 1.76671, 3.66376" \
+            "0.188425, 0.226443, 0.300824, 0.517587, 0.977055, 1.894, 3.71463", \
+            "0.20217, 0.221757, 0.314409, 0.522736, 0.976152, 1.89245, 3.7156", \
+            "0.18682, 0.217934, 0.310976, 0.512899, 0.976721, 1.89292, 3.71582", \
+            "0.104334, 0.10366, 0.246079, 0.500986, 0.968428, 1.89151, 3.71432", \
+            "0.0327765, 0.0720531, 0.206629, 0.431243, 0.923744, 1.8698, 3.7065", \
+            "0.165076, 0.151337, 0.186501, 0.377933, 0.875732, 1.83429, 3.69375", \
+            "0.507383, 0.498148, 0.471877, 0.461117, 0.803107, 1.76671, 3.6638" \
           );
         }
       }
@@ -231,10 +231,10 @@ library (vestat_asap7_RVT_TT) {
           values ( \
             "0.332323, 0.346578, 0.363193, 0.378196, 0.386987, 0.3919, 0.394189", \
             "0.327033, 0.340165, 0.356333, 0.371552, 0.381289, 0.386581, 0.389082", \
-            "0.31955, 0.33077, 0.34551, 0.36138, 0.37328, 0.380354, 0.38384", \
+            "0.319551, 0.33077, 0.34551, 0.36138, 0.37328, 0.380354, 0.38384", \
             "0.307771, 0.315977, 0.328259, 0.343304, 0.35722, 0.366987, 0.372444", \
-            "0.311049, 0.315867, 0.324747, 0.337188, 0.351715, 0.363914, 0.371917", \
-            "0.331878, 0.332231, 0.336554, 0.345809, 0.358762, 0.371969, 0.382402", \
+            "0.311049, 0.315867, 0.324747, 0.337188, 0.351722, 0.363914, 0.371917", \
+            "0.331879, 0.332231, 0.336554, 0.345809, 0.358762, 0.372039, 0.382402", \
             "0.391566, 0.385782, 0.383953, 0.387734, 0.396802, 0.409057, 0.420812" \
           );
         }
@@ -242,13 +242,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.645114, 0.658889, 0.674642, 0.687884, 0.69585, 0.700107, 0.70196", \
-            "0.640013, 0.653073, 0.668888, 0.682186, 0.6905, 0.694992, 0.697329", \
-            "0.631599, 0.643097, 0.657826, 0.671839, 0.681945, 0.687706, 0.690673", \
-            "0.624484, 0.633073, 0.645876, 0.660363, 0.672775, 0.680982, 0.685601", \
-            "0.628687, 0.633266, 0.642696, 0.656046, 0.669711, 0.68041, 0.687193", \
-            "0.655078, 0.653807, 0.658259, 0.668171, 0.681096, 0.693321, 0.702278", \
-            "0.725767, 0.714629, 0.710972, 0.714991, 0.724697, 0.736596, 0.747031" \
+            "0.645114, 0.658889, 0.674642, 0.687884, 0.695849, 0.70011, 0.701961", \
+            "0.640012, 0.653072, 0.668889, 0.682186, 0.6905, 0.694992, 0.697329", \
+            "0.631599, 0.643097, 0.657826, 0.671838, 0.681945, 0.687706, 0.690673", \
+            "0.624483, 0.633074, 0.645876, 0.660363, 0.672775, 0.680982, 0.685601", \
+            "0.628687, 0.633266, 0.642696, 0.656045, 0.669711, 0.680409, 0.687192", \
+            "0.655076, 0.653807, 0.658258, 0.66817, 0.681096, 0.69332, 0.702277", \
+            "0.725764, 0.714625, 0.710968, 0.714988, 0.724699, 0.736589, 0.747029" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit f10d661 on 2026-12-21 03:21 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit f10d661 on 2026-12-21 03:21 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -191,7 +191,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "2.10249" \
+            "2.1025" \
           );
         }
       }
@@ -239,7 +239,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "2.76091" \
+            "2.76092" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -255,7 +255,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "3.42075" \
+            "3.42076" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit f10d661 on 2026-12-21 03:21 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit f10d661 on 2026-12-21 03:21 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -172,7 +172,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "2.09449" \
+            "2.0945" \
           );
         }
       }
@@ -239,7 +239,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "2.94245" \
+            "2.94244" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -255,7 +255,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "3.33508" \
+            "3.33509" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -274,7 +274,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "1.31573" \
+            "1.31574" \
           );
         }
         fall_power (power_template_7x7) {

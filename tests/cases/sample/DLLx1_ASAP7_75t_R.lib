@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit f10d661 on 2026-12-21 03:21 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit f10d661 on 2026-12-21 03:21 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -177,7 +177,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "1.78109" \
+            "1.78108" \
           );
         }
       }
@@ -225,7 +225,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "2.03684" \
+            "2.03683" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -261,7 +261,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "52.0063" \
+            "52.0064" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -290,7 +290,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "1.79971" \
+            "1.79972" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -343,14 +343,14 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "0.501015" \
+            "0.501008" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "0.693849" \
+            "0.693848" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 2780df9 on 2026-12-21 03:41 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 2780df9 on 2026-12-21 03:41 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -186,7 +186,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "1.93112" \
+            "1.93123" \
           );
         }
       }
@@ -205,7 +205,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "1.74877" \
+            "1.74878" \
           );
         }
       }
@@ -305,7 +305,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "1.25147" \
+            "1.25148" \
           );
         }
       }

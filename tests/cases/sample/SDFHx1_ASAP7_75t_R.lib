@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit a1f8b4d on 2026-12-21 04:07 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit a1f8b4d on 2026-12-21 04:07 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -278,9 +278,9 @@ library (vestat_asap7_RVT_TT) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.468766;
+      capacitance : 0.468749;
       rise_capacitance : 0.468717;
-      fall_capacitance : 0.468766;
+      fall_capacitance : 0.468749;
       clock : true;
       timing () {
         related_pin : "CLK";
@@ -300,7 +300,7 @@ library (vestat_asap7_RVT_TT) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.52623;
-      rise_capacitance : 0.525986;
+      rise_capacitance : 0.525984;
       fall_capacitance : 0.52623;
       timing () {
         related_pin : "CLK";
@@ -317,7 +317,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "2.10895" \
+            "2.10896" \
           );
         }
       }
@@ -336,7 +336,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "1.97351" \
+            "1.97301" \
           );
         }
       }
@@ -371,7 +371,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "87.7808" \
+            "87.7823" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -400,7 +400,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "2.81234" \
+            "2.81241" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -408,7 +408,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "1.99339" \
+            "1.99448" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -416,7 +416,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "3.49857" \
+            "3.49858" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -435,14 +435,14 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "0.989779" \
+            "0.989593" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("40");
           index_2 ("5.76");
           values ( \
-            "0.994836" \
+            "0.994837" \
           );
         }
       }
