@@ -202,7 +202,7 @@ A clock-gate deck without a prior cycle is refused when it is assembled. ``vesta
      - -28.398, sigma 1.836
      - -28.398, sigma 1.830
 
-The two prior cycles lengthen each ICGx2 constraint run. Four runs at 40 ps on ENA and CLK (setup and hold, enabling and disabling) took 1.47 to 4.62 s of ngspice CPU with them against 0.60 to 2.27 s without, the least of three runs each on this host while other runs shared it.
+The two prior cycles lengthen each ICGx2 constraint run, and the resistor floor of every deck shortens it. Four runs at 40 ps on ENA and CLK (setup and hold, enabling and disabling) took 0.44 to 2.01 s of ngspice CPU with the decks of commit 57330f4, which had neither, 1.47 to 4.62 s with the two cycles alone, and 0.72 to 1.24 s with both, the least of three runs each on one core of this host while other runs shared it.
 
 The search simulates both ends of its bracket and needs the low end to fail and the high end to pass. When both agree the bracket moves towards the root and doubles, up to six times, and then the cell stops with an error. Bisection then narrows the bracket to 0.05 ps, and the table takes its passing end. A search stops with an error after 40 runs. The first point of a row starts from -10 to 30 ps (4 to 60 ps for a pulse), and each further point from the previous point's value plus and minus a tenth of the clock slew step, at least 2 ps.
 
