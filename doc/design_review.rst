@@ -197,9 +197,9 @@ Findings of the reviews of the changed plan
      - A start without clocked history moved one device's delay difference from 0.626 to 0.785 ps, and the constraint Monte Carlo shares the deck, so it cannot catch this.
      - high
      - Every constraint deck, the clock gate's included, has a full clock cycle that captures the opposite value before the tested edge, judged against two prior cycles.
-     - Built for the flip-flops, the scan flip-flop and the clock gate. ICGx2's decks have two prior cycles, since one left every setup 0.078 ps under two, and a deck without a prior cycle is refused (``tests/test_clock_gate.py``). ``reports/history.md`` compares two and three prior cycles at one point of each of ICGx2's eight tables, and ``make check-sigma`` checks it again in CI. Seven agree within 0.05 ps and 3%, and the sigma of ENA's disabling setup, judged by GCLK's glitch, stands in ``signoff/pending``. The latches' setup and hold decks open the latch once and close it only at the tested edge, ``plan:constraints:latch_history``.
+     - Built for the flip-flops, the scan flip-flop and the clock gate. ICGx2's decks have two prior cycles, since one left every setup 0.078 ps under two, and a deck without a prior cycle is refused (``tests/test_clock_gate.py``). ``reports/history.md`` compares two and three prior cycles at one point of each of ICGx2's eight tables, and ``make check-sigma`` checks it again in CI. Six agree within 0.05 ps and 3%. The sigmas of the two disabling setups, judged by GCLK's glitch, move by more than 3% under deck changes that move a delay by a part in a million, and stand in ``signoff/pending``. The latches' setup and hold decks open the latch once and close it only at the tested edge, ``plan:constraints:latch_history``.
    * - 28
      - A continuous margin for a glitch-judged table crosses zero where the latch node crosses its level, not where the 10% GCLK criterion changes.
      - medium
      - The continuous quantity only seeds the search, and every solve ends in a 0.05 ps bracket whose ends the glitch criterion judges.
-     - Not built. The glitch-judged tables keep the search on the glitch criterion itself, ``plan:constraints:glitch_seed``.
+     - Not built. The glitch-judged tables keep the search on the glitch criterion itself, ``plan:constraints:glitch_seed``. Their screened sigma moved by 6.7% and 42% between two and three prior cycles (``reports/history.md``).

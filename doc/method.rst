@@ -160,7 +160,9 @@ A constraint deck gives the cell a full clock cycle that stores the inverse of t
    * - clock gate
      - Two cycles of a rising and a falling CLK edge at the stimulus slew, with the pin at its old level, each close the latch on the inverse of the tested level and reopen it. Each phase lasts the settling time of a stimulus edge into the constraint load.
 
-A clock-gate deck without a prior cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate point and its screened sigma once with the deck's prior cycles and once with one more, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the sigma with one more cycle. The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, two and three prior cycles, the first column from a run of ``vestat mc --kind history`` with the one-cycle decks of commit 38de1d3, and the others from ``reports/history.csv``. With one cycle every setup came out 0.078 ps under its value after two, so the decks carry two. Two and three cycles agree within 0.039 ps on every table. The sigma of ENA's disabling setup, which is judged by GCLK's glitch, moves by 6.6% between two and three cycles and by as much between one and two, and stands in ``signoff/pending``.
+A clock-gate deck without a prior cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate point and its screened sigma once with the deck's prior cycles and once with one more, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the sigma with one more cycle.
+
+The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, two and three prior cycles. The first column comes from a run of ``vestat mc --kind history`` with the one-cycle decks of commit 38de1d3, before the resistor floor of every deck, and the others from ``reports/history.csv``, with the floor. With one cycle every setup came out 0.078 ps under its value after two, and a run before the floor gave the same two-cycle constraints, so the decks carry two. Two and three cycles agree within 0.039 ps on every table. The sigmas of the two disabling setups, which GCLK's glitch judges, moved by 6.7% (ENA) and 42% (SE) between two and three cycles, where SE's moved by 0.6% in the run before the floor. A deck change that moves a delay by a part in a million thus moves them by more than the 3% bound, which points at their re-solve by bisection rather than at the history, and both stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -179,28 +181,28 @@ A clock-gate deck without a prior cycle is refused when it is assembled. ``vesta
      - 54.570, sigma 1.939
    * - ENA ``setup_rising`` ``fall_constraint``
      - 38.438, sigma 1.908
-     - 38.516, sigma 2.038
-     - 38.516, sigma 1.911
+     - 38.516, sigma 2.041
+     - 38.516, sigma 1.912
    * - SE ``setup_rising`` ``fall_constraint``
      - 37.344, sigma 1.988
      - 37.422, sigma 1.969
-     - 37.461, sigma 1.982
+     - 37.461, sigma 2.789
    * - ENA ``hold_rising`` ``rise_constraint``
      - -46.875, sigma 1.937
      - -46.875, sigma 1.937
      - -46.875, sigma 1.937
    * - SE ``hold_rising`` ``rise_constraint``
      - -47.812, sigma 2.019
-     - -47.812, sigma 2.017
      - -47.812, sigma 2.020
+     - -47.812, sigma 2.021
    * - ENA ``hold_rising`` ``fall_constraint``
      - -29.609, sigma 1.749
      - -29.609, sigma 1.749
      - -29.609, sigma 1.749
    * - SE ``hold_rising`` ``fall_constraint``
      - -28.398, sigma 1.834
-     - -28.398, sigma 1.836
-     - -28.398, sigma 1.830
+     - -28.398, sigma 1.833
+     - -28.398, sigma 1.833
 
 The two prior cycles lengthen each ICGx2 constraint run, and the resistor floor of every deck shortens it. Four runs at 40 ps on ENA and CLK (setup and hold, enabling and disabling) took 0.44 to 2.01 s of ngspice CPU with the decks of commit 57330f4, which had neither, 1.47 to 4.62 s with the two cycles alone, and 0.72 to 1.24 s with both, the least of three runs each on one core of this host while other runs shared it.
 
