@@ -262,7 +262,7 @@ Monte Carlo at unseen points
 
 Each sample draws every device's shift from a normal distribution with numpy's PCG64 generator, seeded from the configured seed and the point's name, and one ``edge.sp`` run a sample gives all four quantities. A sample whose run fails is an error and is never dropped. At each point the 2N+1 sensitivity runs of that point give a linear model, evaluated on the same draws. The reference is the control-variate estimate ``sqrt(s_mc^2 - s_lin^2 + sigma_lin^2)``, where ``s_mc`` and ``s_lin`` are the sample standard deviations of the simulated and the linear values and ``sigma_lin`` is the root-sum-square at the point. A bootstrap of 2,000 resamples with a fixed seed gives the 95% interval of the plain and of the control-variate sigma.
 
-``vestat check sigma`` interpolates the library's sigma table bilinearly at the point, as OpenSTA does, and requires it within 10% of the reference or 0.3 ps, whichever is larger. A cell whose table misses stays out of the written library. The committed results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and the check fails when a table changed after its Monte Carlo ran. ``make mc-report`` runs one target a cell, ``build/mc/points/CELL.csv`` and, for a sequential cell, ``build/mc/constraints/CELL.csv`` with one setup and one hold table, each in a build folder of its own. The committed report was written at commit 27230bb from the latches' results of those targets (delay runs of 2,132 for each latch, 3,020 s and 3,044 s of ngspice CPU; constraint runs of 2,188 and 2,292, 1,434 s and 1,577 s) and from the committed results of the other cells, which ``vestat check sigma`` read from the earlier ``reports/mc_unseen.csv`` and judged again against ``lib/``. DFFLQNx2's rows come from the same two targets, run at commit 57330f4 with its library of commit fd67138 in ``lib/`` (1,106 delay runs in 2,225 s and 3,723 constraint runs in 2,959 s of ngspice CPU), and were added at commit 6a7b17d. All 88 figures lie within their bounds.
+``vestat check sigma`` interpolates the library's sigma table bilinearly at the point, as OpenSTA does, and requires it within 10% of the reference or 0.3 ps, whichever is larger. A cell whose table misses stays out of the written library. The committed results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and the check fails when a table changed after its Monte Carlo ran. ``make mc-report`` runs one target a cell, ``build/mc/points/CELL.csv`` and, for a sequential cell, ``build/mc/constraints/CELL.csv`` with one setup and one hold table, each in a build folder of its own. The committed report was written at commit 27230bb from the latches' results of those targets (delay runs of 2,132 for each latch, 3,020 s and 3,044 s of ngspice CPU; constraint runs of 2,188 and 2,292, 1,434 s and 1,577 s) and from the committed results of the other cells, which ``vestat check sigma`` read from the earlier ``reports/mc_unseen.csv`` and judged again against ``lib/``. DFFLQNx2's rows come from the same two targets, run at commit 57330f4 with its library of commit fd67138 in ``lib/`` (1,106 delay runs in 2,225 s and 3,723 constraint runs in 2,959 s of ngspice CPU), and were added at commit 6a7b17d. BUFx2's rows were run again with ``make build/mc/points/BUFx2_ASAP7_75t_R.csv`` at commit 83cf434, since the resistor floor moved its sigma tables in the sixth digit and the check refuses results recorded against other tables (1,026 runs, 304 s of ngspice CPU), and gave the same figures to three decimals. All 88 figures lie within their bounds.
 
 Statistical timing in OpenSTA
 -----------------------------

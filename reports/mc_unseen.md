@@ -1,6 +1,6 @@
 # Sigma at unseen points
 
-Written by `vestat check sigma --results reports/mc_unseen.csv build/mc/points/DFFLQNx2_ASAP7_75t_R.csv build/mc/constraints/DFFLQNx2_ASAP7_75t_R.csv --lib lib` at commit 6a7b17d on 2026-12-21 03:32 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 200, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
+Written by `vestat check sigma --results build/mc/without_BUFx2.csv build/mc/points/BUFx2_ASAP7_75t_R.csv --lib lib` at commit 83cf434 on 2026-12-21 05:31 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 200, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
 
 | Cell | Arc | Table | Point | Library | MC | MC interval | CV | CV interval | Error | Limit | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -28,14 +28,6 @@ Written by `vestat check sigma --results reports/mc_unseen.csv build/mc/points/D
 | NAND2xp5_ASAP7_75t_R | B to Y | cell_fall | last | 10.417 | 9.698 | 9.074 to 10.350 | 10.522 | 10.433 to 10.632 | -0.104 | 1.052 | pass |
 | NAND2xp5_ASAP7_75t_R | B to Y | rise_transition | last | 17.683 | 17.826 | 16.643 to 18.905 | 17.759 | 17.415 to 18.076 | -0.076 | 1.776 | pass |
 | NAND2xp5_ASAP7_75t_R | B to Y | fall_transition | last | 9.878 | 9.263 | 8.645 to 9.925 | 10.041 | 9.893 to 10.232 | -0.163 | 1.004 | pass |
-| BUFx2_ASAP7_75t_R | A to Y | cell_rise | middle | 1.910 | 1.873 | 1.754 to 1.989 | 1.888 | 1.884 to 1.892 | +0.023 | 0.300 | pass |
-| BUFx2_ASAP7_75t_R | A to Y | cell_fall | middle | 1.908 | 1.823 | 1.716 to 1.929 | 1.872 | 1.868 to 1.877 | +0.035 | 0.300 | pass |
-| BUFx2_ASAP7_75t_R | A to Y | rise_transition | middle | 0.960 | 0.981 | 0.921 to 1.042 | 0.969 | 0.960 to 0.979 | -0.010 | 0.300 | pass |
-| BUFx2_ASAP7_75t_R | A to Y | fall_transition | middle | 0.670 | 0.649 | 0.604 to 0.692 | 0.672 | 0.664 to 0.679 | -0.002 | 0.300 | pass |
-| BUFx2_ASAP7_75t_R | A to Y | cell_rise | last | 6.868 | 7.223 | 6.751 to 7.607 | 6.850 | 6.821 to 6.878 | +0.018 | 0.685 | pass |
-| BUFx2_ASAP7_75t_R | A to Y | cell_fall | last | 6.604 | 6.906 | 6.384 to 7.416 | 6.641 | 6.597 to 6.692 | -0.036 | 0.664 | pass |
-| BUFx2_ASAP7_75t_R | A to Y | rise_transition | last | 3.730 | 3.562 | 3.334 to 3.789 | 3.760 | 3.725 to 3.799 | -0.030 | 0.376 | pass |
-| BUFx2_ASAP7_75t_R | A to Y | fall_transition | last | 2.583 | 2.652 | 2.472 to 2.833 | 2.608 | 2.572 to 2.644 | -0.025 | 0.300 | pass |
 | DFFHQNx1_ASAP7_75t_R | CLK to QN | cell_rise | middle | 3.340 | 3.267 | 3.047 to 3.482 | 3.309 | 3.285 to 3.336 | +0.030 | 0.331 | pass |
 | DFFHQNx1_ASAP7_75t_R | CLK to QN | cell_fall | middle | 3.892 | 3.930 | 3.658 to 4.205 | 3.913 | 3.867 to 3.967 | -0.022 | 0.391 | pass |
 | DFFHQNx1_ASAP7_75t_R | CLK to QN | rise_transition | middle | 2.749 | 2.669 | 2.488 to 2.842 | 2.747 | 2.714 to 2.785 | +0.002 | 0.300 | pass |
@@ -92,3 +84,11 @@ Written by `vestat check sigma --results reports/mc_unseen.csv build/mc/points/D
 | DFFLQNx2_ASAP7_75t_R | CLK to QN | fall_transition | last | 2.733 | 2.608 | 2.435 to 2.760 | 2.712 | 2.686 to 2.737 | +0.021 | 0.300 | pass |
 | DFFLQNx2_ASAP7_75t_R | CLK to D | setup_falling rise_constraint | middle | 2.701 | 2.882 | 2.575 to 3.175 | 2.711 | 2.662 to 2.774 | -0.011 | 0.300 | pass |
 | DFFLQNx2_ASAP7_75t_R | CLK to D | hold_falling fall_constraint | middle | 2.660 | 2.900 | 2.601 to 3.183 | 2.576 | 2.507 to 2.647 | +0.084 | 0.300 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | cell_rise | middle | 1.910 | 1.873 | 1.754 to 1.989 | 1.888 | 1.884 to 1.892 | +0.023 | 0.300 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | cell_fall | middle | 1.908 | 1.823 | 1.716 to 1.929 | 1.872 | 1.868 to 1.877 | +0.035 | 0.300 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | rise_transition | middle | 0.960 | 0.981 | 0.921 to 1.042 | 0.969 | 0.960 to 0.979 | -0.010 | 0.300 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | fall_transition | middle | 0.670 | 0.649 | 0.604 to 0.692 | 0.672 | 0.664 to 0.679 | -0.002 | 0.300 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | cell_rise | last | 6.868 | 7.223 | 6.751 to 7.607 | 6.850 | 6.821 to 6.878 | +0.018 | 0.685 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | cell_fall | last | 6.604 | 6.906 | 6.384 to 7.416 | 6.641 | 6.597 to 6.692 | -0.036 | 0.664 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | rise_transition | last | 3.730 | 3.562 | 3.334 to 3.789 | 3.760 | 3.725 to 3.799 | -0.030 | 0.376 | pass |
+| BUFx2_ASAP7_75t_R | A to Y | fall_transition | last | 2.583 | 2.652 | 2.472 to 2.833 | 2.608 | 2.572 to 2.644 | -0.025 | 0.300 | pass |
