@@ -495,42 +495,34 @@ CI
    * - unit tests
      - small decks
      - not measured
-     - 19
+     - 28
    * - mapping check of ``counter_shift``
      - 0
      - 0
-     - not measured
+     - 2
    * - combinational sample, whole, into ``build/sample/``
-     - 1,776
-     - 398
-     - 207
-   * - sample views of DFFHQNx1, DHLx1 and DLLx1 into ``build/sample_views/``
-     - 953
-     - 772
-     - 398
+     - 1,784
+     - 269
+     - 141
+   * - sample views of DFFHQNx1, DFFLQNx2, DHLx1, DLLx1, SDFHx1 and ICGx2 into ``build/sample_views/``
+     - 2,376
+     - 1,357
+     - 693
    * - sample views against the committed full tables
      - 0
      - 0
-     - 2
-   * - delay Monte Carlo at the middle point of the sample cells and DFFHQNx1 CLK to QN, 200 samples
-     - 1,085
-     - 624
-     - 320
-   * - constraint Monte Carlo, DFFHQNx1 setup of a 1 at the middle point, 100 samples
-     - 803
-     - 775
-     - 400
-   * - fresh constraint values of DFFHQNx1 at the middle and last points
-     - 76
-     - 128
-     - 67
-   * - sigma, constraint value and screening checks
+     - 1
+   * - delay Monte Carlo at the middle point of the sample cells and DFFHQNx1 CLK to QN with 200 samples, constraint Monte Carlo of DFFHQNx1 setup of a 1 at the middle point with 100 samples, and fresh constraint values of DFFHQNx1 at the middle and last points
+     - 1,964
+     - 919
+     - 476
+   * - sigma, constraint value, screening and prior-cycle checks
      - 0
      - 0
-     - 7
+     - 6
    * - ``signoff run signoff/vestat.toml`` with its three faults
      - sign-off's own and the long-channel build
      - not measured
-     - 215
+     - 169
 
-These figures come from one run of ``.ci/run`` on a fresh clone at commit 375485b on 2026-12-20, held to 2 cores with ``taskset`` on the host of the latch runs while other runs used its other cores. It took 1,702 s in all with the installation, under the 50 minutes that CI allows itself, and its ngspice CPU came to 2,697 s. With ICGx2's sample view added, ``.ci/run`` at commit d1f5484 on 2026-12-20 took 1,985 s in all on 2 cores of the same host, while ICGx2's full run used the others. Its views step wrote four views in 648 s from 1,281 runs and 1,215 s of ngspice CPU, of which ICGx2's view took 599 s, and its other steps took 23 s (unit tests), 241 s (combinational sample), 2 s, 823 s (Monte Carlo), 6 s and 183 s (sign-off).
+These figures come from one run of ``.ci/run`` on a fresh clone at commit 4640f0b on 2026-12-21, held to 2 cores with ``taskset`` and an empty HOME while the host's other cores were mostly idle. It took 1,557 s in all with the installation, and its ngspice CPU came to 2,545 s. On this host a nominal DFFHQNx1 edge run at the middle point took 0.71 s, the least of three, against the 1.67 s of the slower host named in the plan. Scaled to that host, the ngspice CPU gives about 50 minutes on 2 cores, at the limit that CI allows itself, so a step that grows must move to a cheaper point. The resistor floor of every deck cut the views step from 778 s for five views at commit a1f8b4d to 693 s for six, and ICGx2's view from 945 s of ngspice CPU to 275 s.
