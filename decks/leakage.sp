@@ -1,7 +1,7 @@
 * {title}
 .include "{models}"
 .include "{cells}"
-.options klu gmin={gmin} abstol={abstol} reltol={reltol}
+.options klu gmin={gmin} abstol={abstol}
 .temp {temperature}
 
 vdd vdd 0 {vdd}

@@ -152,7 +152,7 @@ def test_leakage_deck_grounds_one_rail(ground, vdd, vss, high):
     lines = deck.text.splitlines()
     assert f"vdd vdd 0 {vdd}" in lines and f"vss vss 0 {vss}" in lines
     assert f"va a 0 {high}" in lines and f"vb b 0 {vss}" in lines
-    assert ".options klu gmin=1e-15 abstol=1e-15 reltol=0.001" in lines
+    assert ".options klu gmin=1e-15 abstol=1e-15" in lines
     assert '.include "/build/netlist/TINY_leakage.sp"' in lines
     assert not re.search(r"\{[a-z_]+\}", deck.text)
 

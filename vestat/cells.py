@@ -33,7 +33,6 @@ class Stimulus:
     levels: dict
     stop_ps: float
     window_ps: float = None
-    initial: list = None
     optional: list = None
 
 

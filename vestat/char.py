@@ -204,7 +204,6 @@ LEAKAGE_ROUTES = ("storage", "holding")
 BALANCE_LIMIT = 0.01
 
 
-
 def held_nodes(state, route):
     """The storage nodes that a route holds before it releases them: every storage node, or the latch
     that holds the state alone."""

@@ -70,15 +70,13 @@ def make(template_name, name, title, config, cell, stimulus, vdd, shifts, loads)
         "title": title,
         "models": config["kit"]["models"],
         "cells": config["cells_netlist"],
-        "supply": f"{vdd:.6g}" if stimulus.initial is not None else f"pwl(0 0 {POWER_UP_PS:g}p {vdd:.6g})",
+        "supply": f"pwl(0 0 {POWER_UP_PS:g}p {vdd:.6g})",
         "sources": "\n".join(stimulus.sources),
         "ports": instance_ports(cell),
         "cell": cell.name,
         "parameters": parameters(shifts),
         "measures": "\n".join(stimulus.measures),
     }
-    if stimulus.initial is not None:
-        fields["initial"] = "\n".join(stimulus.initial)
     if loads is not None:
         fields["loads"] = "\n".join(f"cload_{pin.lower()} {pin.lower()} 0 {value:.6g}f" for pin, value in loads.items())
     fields.update(simulation_fields(config, stimulus.stop_ps))
@@ -86,19 +84,17 @@ def make(template_name, name, title, config, cell, stimulus, vdd, shifts, loads)
     return Deck(name, text, stimulus.expected, stimulus.levels, vdd, list(stimulus.optional or []))
 
 
-# the leakage run holds the storage nodes with conductances of 1 S that follow the supply and
-# releases them to zero in a DC sweep, so each step starts from the last one's solution
-LEAKAGE_ABSTOL = 1e-15
 # lower gmin, since ngspice leaves it between every node and ground after source stepping, and
 # at 1e-12 S it carries tens of picoamperes past the supply sources
 LEAKAGE_GMIN = 1e-15
-LEAKAGE_RELTOL = 1e-3
+LEAKAGE_ABSTOL = 1e-15
 GROUNDS = ("vss", "vdd")
 
 
 def leakage(name, title, config, cell, state, vdd, held, ground):
-    """The operating point of `state` with the nodes `held` released, simulated with `ground`
-    as the circuit's ground, so that its own current is read where rounding is least."""
+    """The operating point of `state`: the nodes `held` are held by conductances of 1 S that follow
+    the supply and released to zero in a DC sweep, each step starting from the last one's solution.
+    `ground` is the circuit's ground, so that its own current is read where rounding is least."""
     if ground not in GROUNDS:
         raise DeckError(f"deck {name}: the ground rail is {ground!r}, not one of {', '.join(GROUNDS)}")
     unknown = [node for node in held if node not in state.storage]
@@ -126,7 +122,6 @@ def leakage(name, title, config, cell, state, vdd, held, ground):
         "cells": config["cells_netlist"],
         "gmin": f"{LEAKAGE_GMIN:g}",
         "abstol": f"{LEAKAGE_ABSTOL:g}",
-        "reltol": f"{LEAKAGE_RELTOL:g}",
         "temperature": config["temperature"],
         "vdd": f"{low + vdd:.6g}",
         "vss": f"{low:.6g}",
