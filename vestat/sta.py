@@ -1,7 +1,9 @@
+import json
 import os
 import re
 import signal
 import subprocess
+from pathlib import Path
 
 from vestat.errors import VestatError
 
@@ -227,3 +229,466 @@ def _check_arc(arc, name, where):
 
 def _tail(output, lines=40):
     return "\n".join(output.splitlines()[-lines:])
+
+
+PATHS_SCRIPT = Path(__file__).resolve().parent.parent / "tcl" / "paths.tcl"
+CLOCK_SOURCE = re.compile(r"^vestat clock (\S+) (.*)$")
+PATH_ARGS = re.compile(r"^vestat path_args (\d+) (.+)$")
+PATH_COUNT = re.compile(r"^vestat path_count (\d+) (\d+)$")
+PIN_EDGE = re.compile(r"^(\S+) ([\^v-])$")
+HEADER = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
+COLUMNS = ["Cap", "Slew", "Delay", "Time", "Description"]
+RULER = re.compile(r"^-{20,}$")
+CLOCK_EDGE = re.compile(r"^clock (\S+) \((rise|fall) edge\)$")
+PIN_DESCRIPTION = re.compile(r"^(\S+) \((\S+)\)$")
+SLACK_LABEL = re.compile(r"^slack \((MET|VIOLATED)\)$")
+EDGE_WORDS = {"^": "rise", "v": "fall"}
+ENDPOINT_KINDS = {"check": "register", "output_delay": "output"}
+# lines of the capture side that shift the required time and carry nothing the record holds
+REQUIRED_LABELS = ("clock source latency", "clock network delay (propagated)", "clock reconvergence pessimism",
+                   "clock uncertainty")
+# JSON prints 4 significant digits in seconds and farads, the text report 3 decimals in ps and fF
+JSON_RELATIVE = 5e-4
+TEXT_ROUNDING = 5e-4
+# two figures printed to 3 decimals from one value or from a difference of two such values
+PRINT_UNIT = 1e-3
+
+
+def tcl_word(text):
+    text = str(text)
+    if not text or re.search(r"[\s{}\\\[\]$\"]", text):
+        if re.search(r"[{}\\]", text):
+            raise StaError(f"{text!r} cannot be passed to sta as one word")
+        return "{" + text + "}"
+    return text
+
+
+def time_paths(liberty, netlist, top, sdc, count, folder, cells_netlist, models, endpoint_count=1):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    libraries = [liberty] if isinstance(liberty, (str, Path)) else list(liberty)
+    common = {"VESTAT_LIBERTY": " ".join(tcl_word(path) for path in libraries), "VESTAT_NETLIST": str(netlist),
+              "VESTAT_TOP": top, "VESTAT_SDC": str(sdc)}
+
+    # scalar paths
+    for stale in [*folder.glob("spice_*_1.sp"), *folder.glob("spice_*_1.subckt")]:
+        stale.unlink()
+    scalar = run(PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "scalar", "VESTAT_COUNT": str(count),
+                                "VESTAT_ENDPOINT_COUNT": str(endpoint_count), "VESTAT_FOLDER": str(folder),
+                                "VESTAT_CELLS_NETLIST": str(cells_netlist), "VESTAT_MODELS": str(models)})
+    records = read_scalar_paths(scalar, count)
+
+    # exact pins in normal mode
+    paths = " ".join(f"{record['index']} {{{' '.join(exact_arguments(record))}}}" for record in records)
+    normal = run(PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "normal", "VESTAT_PATHS": paths})
+    read_normal_paths(normal, records)
+
+    for record in records:
+        record["spice"] = place_spice(folder, record)
+        for pin in record["pins"]:
+            del pin["tcl_edge"], pin["delay_ps"]
+        for stage in record["stages"]:
+            del stage["position"]
+    (folder / "paths.json").write_text(json.dumps(records, indent=1) + "\n")
+    return records
+
+
+def read_settings(text, mode):
+    settings = {}
+    clocks = {}
+    for line in text.splitlines():
+        match = SETTING.match(line)
+        if match:
+            if match.group(1) in settings:
+                raise StaError(f"{mode} sta printed {match.group(1)} twice")
+            settings[match.group(1)] = match.group(2)
+        match = CLOCK_SOURCE.match(line)
+        if match:
+            clocks[match.group(1)] = match.group(2).split()
+    for key in ("pocv_mode", "pocv_quantile"):
+        if key not in settings:
+            raise StaError(f"{mode} sta printed no 'vestat {key}' line")
+    if settings["pocv_mode"] != mode:
+        raise StaError(f"sta ran in pocv mode {settings['pocv_mode']}, not {mode}")
+    if not re.fullmatch(NUMBER, settings["pocv_quantile"]):
+        raise StaError(f"sta printed the pocv quantile as {settings['pocv_quantile']!r}, not a number")
+    return float(settings["pocv_quantile"]), clocks
+
+
+def read_scalar_paths(text, count):
+    quantile, clocks = read_settings(text, "scalar")
+    found = sections(text)
+    for name in ("paths_json", "paths_text"):
+        if name not in found:
+            raise StaError(f"scalar sta printed no section {name}")
+    checks = json_paths(found["paths_json"])
+    texts = text_paths(found["paths_text"], "scalar paths_text")
+    if len(checks) != len(texts):
+        raise StaError(f"scalar sta printed {len(checks)} paths in JSON and {len(texts)} in text")
+    if len(checks) < count:
+        raise StaError(f"sta found {len(checks)} constrained paths where {count} were asked for")
+    arguments = {int(match.group(1)): match.group(2) for match in map(PATH_ARGS.match, text.splitlines()) if match}
+
+    records = []
+    for index, (check, report) in enumerate(zip(checks[:count], texts[:count]), 1):
+        where = f"scalar path {index}"
+        record = path_record(index, check, report, clocks, where)
+        tcl_pins = pin_list(found, index, where)
+        if tcl_pins != [(pin["pin"], pin["tcl_edge"]) for pin in record["pins"]]:
+            raise StaError(f"{where}: sta's own path has pins {tcl_pins}, the reports "
+                           f"{[pin['pin'] for pin in record['pins']]}")
+        record["stages"] = path_stages(found, index, record, where)
+        if not record["stages"]:
+            raise StaError(f"{where}: {record['startpoint']} to {record['endpoint']} crosses no cell arc, "
+                           "so write_path_spice cannot write it")
+        expected = " ".join(exact_arguments(record, launch_edge=False))
+        if arguments.get(index) != expected:
+            raise StaError(f"{where}: write_path_spice was given {arguments.get(index)!r}, not {expected!r}")
+        record["quantile"] = quantile
+        records.append(record)
+    return records
+
+
+def read_normal_paths(text, records):
+    quantile, _ = read_settings(text, "normal")
+    found = sections(text)
+    counts = {int(match.group(1)): int(match.group(2))
+              for match in map(PATH_COUNT.match, text.splitlines()) if match}
+    for record in records:
+        index = record["index"]
+        where = f"normal path {index}"
+        if f"path_{index}" not in found or index not in counts:
+            raise StaError(f"{where}: sta printed no report of the exact pins")
+        reports = text_paths(found[f"path_{index}"], where)
+        if counts[index] != 1 or len(reports) != 1:
+            raise StaError(f"{where}: sta found {counts[index]} paths through the exact pins of "
+                           f"{record['startpoint']} to {record['endpoint']}, not one")
+        report = reports[0]
+        seen = [(pin["pin"], pin["edge"]) for pin in report["pins"]]
+        wanted = [(pin["pin"], pin["edge"]) for pin in record["pins"]]
+        if seen != wanted:
+            raise StaError(f"{where}: normal mode timed pins {seen}, the scalar path has {wanted}")
+        tcl_pins = [name for name, _ in pin_list(found, index, where)]
+        if tcl_pins != [pin["pin"] for pin in record["pins"]]:
+            raise StaError(f"{where}: sta's own path has pins {tcl_pins}")
+
+        # sigma of each arc
+        for stage in record["stages"]:
+            arc = stage_arc(found, index, stage, where)
+            if abs(arc["Delay"] - stage["delay_ps"]) > PRINT_UNIT:
+                raise StaError(f"{where}: {stage['instance']} {arc_name(stage)} delays {arc['Delay']} ps in normal "
+                               f"mode and {stage['delay_ps']} ps in scalar mode")
+            if "Delay sigma(late)" not in arc:
+                raise StaError(f"{where}: {stage['instance']} {arc_name(stage)} prints no 'Delay sigma(late)'")
+            stage["sigma_ps"] = arc["Delay sigma(late)"]
+
+        record["late_arrival_ps"] = report["arrival"]
+        record["quantile"] = quantile
+        record["opensta_sigma_ps"] = (report["arrival"] - record["arrival_ps"]) / quantile
+
+
+def json_paths(lines):
+    try:
+        data = json.loads("\n".join(lines))
+    except json.JSONDecodeError as error:
+        raise StaError(f"the JSON path report does not parse: {error}") from None
+    if not isinstance(data, dict) or not isinstance(data.get("checks"), list):
+        raise StaError("the JSON path report holds no list of checks")
+    return data["checks"]
+
+
+def text_paths(lines, where):
+    blocks = []
+    for line in lines:
+        if line.startswith("Startpoint: "):
+            blocks.append([])
+        elif not blocks:
+            if line.strip() == "No paths found.":
+                return []
+            if line.strip():
+                raise StaError(f"{where}: unparsed line {line!r} before the first path")
+            continue
+        blocks[-1].append(line.rstrip())
+    return [text_path(block, f"{where} path {number}") for number, block in enumerate(blocks, 1)]
+
+
+def columns(line):
+    words = line.split()
+    numbers = []
+    while words and re.fullmatch(NUMBER, words[0]):
+        numbers.append(float(words.pop(0)))
+    edge = words.pop(0) if words and words[0] in EDGE_WORDS else None
+    return numbers, edge, " ".join(words)
+
+
+def text_path(block, where):
+    # header
+    header = {}
+    position = 1
+    while position < len(block) and block[position].strip():
+        match = HEADER.match(block[position])
+        if not match:
+            raise StaError(f"{where}: unparsed header line {block[position]!r}")
+        header[match.group(1)] = match.group(2)
+        position += 1
+    if header.get("Path Type") != "max":
+        raise StaError(f"{where}: path type is {header.get('Path Type')}, not max")
+    lines = [line for line in block[position:] if line.strip()]
+    if len(lines) < 2 or lines[0].split() != COLUMNS or not RULER.match(lines[1]):
+        raise StaError(f"{where}: the column heading is absent")
+
+    # launch side
+    report = {"group": header.get("Path Group"), "pins": [], "source_latency": 0.0, "input_delay": 0.0,
+              "capture_pins": [], "check": None, "output_delay": None}
+    rest = iter(lines[2:])
+    for line in rest:
+        numbers, edge, label = columns(line)
+        match = CLOCK_EDGE.match(label)
+        pin = PIN_DESCRIPTION.match(label)
+        if "ideal" in label:
+            raise StaError(f"{where}: the launch clock is ideal ({label.strip()}); the SDC must propagate the clock")
+        if match and numbers:
+            report["clock"], report["clock_edge"], report["edge_time"] = match.group(1), match.group(2), numbers[-1]
+        elif label in ("clock source latency", "clock network delay (propagated)") and len(numbers) == 2:
+            report["source_latency"] += numbers[0]
+        elif label == "input external delay" and len(numbers) == 2 and edge:
+            report["input_delay"] = numbers[0]
+        elif pin and edge and len(numbers) in (3, 4):
+            load = numbers[0] if len(numbers) == 4 else None
+            report["pins"].append({"pin": pin.group(1), "cell": pin.group(2), "edge": EDGE_WORDS[edge],
+                                   "load_ff": load, "slew_ps": numbers[-3], "delay_ps": numbers[-2],
+                                   "arrival_ps": numbers[-1]})
+        elif label == "data arrival time" and len(numbers) == 1:
+            report["arrival"] = numbers[0]
+            break
+        else:
+            raise StaError(f"{where}: unparsed line {line.strip()!r}")
+    else:
+        raise StaError(f"{where}: the data arrival time line is absent")
+    if "edge_time" not in report or not report["pins"]:
+        raise StaError(f"{where}: the launch clock edge or the path's pins are absent")
+
+    # capture side
+    for line in rest:
+        numbers, edge, label = columns(line)
+        pin = PIN_DESCRIPTION.match(label)
+        if "ideal" in label:
+            raise StaError(f"{where}: the capture clock is ideal ({label.strip()}); the SDC must propagate the clock")
+        if CLOCK_EDGE.match(label) and numbers:
+            continue
+        if pin and edge and len(numbers) in (3, 4):
+            report["capture_pins"].append({"pin": pin.group(1), "edge": EDGE_WORDS[edge], "slew_ps": numbers[-3]})
+        elif label in REQUIRED_LABELS and len(numbers) == 2:
+            continue
+        elif label == "library setup time" and len(numbers) == 2:
+            report["check"] = numbers[0]
+        elif label == "output external delay" and len(numbers) == 2:
+            report["output_delay"] = numbers[0]
+        elif label == "data required time" and len(numbers) == 1:
+            break
+        else:
+            raise StaError(f"{where}: unparsed line {line.strip()!r}")
+    else:
+        raise StaError(f"{where}: the data required time line is absent")
+    tail = [columns(line) for line in rest]
+    labels = [label for _, _, label in tail]
+    if len(tail) != 5 or labels[1:3] != ["data required time", "data arrival time"] or \
+            not SLACK_LABEL.match(labels[4]):
+        raise StaError(f"{where}: the slack lines are absent or unparsed: {labels}")
+    report["slack"] = tail[4][0][0]
+    return report
+
+
+def pin_list(found, index, where):
+    name = f"pins_{index}"
+    if name not in found:
+        raise StaError(f"{where}: sta printed no section {name}")
+    pins = []
+    for line in found[name]:
+        match = PIN_EDGE.match(line.strip())
+        if not match:
+            raise StaError(f"{where}: unparsed line {line!r} in section {name}")
+        pins.append(match.groups())
+    return pins
+
+
+def agrees(text_figure, json_figure, scale):
+    value = json_figure * scale
+    return abs(text_figure - value) <= JSON_RELATIVE * abs(value) + TEXT_ROUNDING
+
+
+def path_record(index, check, report, clocks, where):
+    endpoint_kind = ENDPOINT_KINDS.get(check.get("type"))
+    if endpoint_kind is None:
+        raise StaError(f"{where}: path type {check.get('type')!r} is not a register or output check")
+    clock_pins = check.get("source_clock_path") or []
+    json_pins = clock_pins + (check.get("source_path") or [])
+    names = [pin.get("pin") for pin in json_pins]
+    if names != [pin["pin"] for pin in report["pins"]]:
+        raise StaError(f"{where}: the JSON report has pins {names}, the text report "
+                       f"{[pin['pin'] for pin in report['pins']]}")
+    if check.get("source_clock") != report.get("clock") or check.get("source_clock_edge") != report["clock_edge"]:
+        raise StaError(f"{where}: the JSON report launches on {check.get('source_clock')} "
+                       f"{check.get('source_clock_edge')}, the text report on {report['clock']} {report['clock_edge']}")
+
+    # pins
+    pins = []
+    for position, (entry, printed) in enumerate(zip(json_pins, report["pins"])):
+        instance = entry.get("instance", "")
+        cell = entry.get("cell", "") if instance else ""
+        if instance and printed["cell"] != cell:
+            raise StaError(f"{where}: pin {printed['pin']} is on {cell} in JSON and {printed['cell']} in text")
+        for key, field, scale in (("arrival", "arrival_ps", 1e12), ("slew", "slew_ps", 1e12),
+                                  ("capacitance", "load_ff", 1e15)):
+            if printed[field] is None and key not in entry:
+                continue
+            if key not in entry or printed[field] is None or not agrees(printed[field], entry[key], scale):
+                raise StaError(f"{where}: pin {printed['pin']} {key} is {entry.get(key)} in JSON and "
+                               f"{printed[field]} in text")
+        pins.append({"pin": printed["pin"], "instance": instance, "cell": cell, "edge": printed["edge"],
+                     "arrival_ps": printed["arrival_ps"], "slew_ps": printed["slew_ps"],
+                     "load_ff": printed["load_ff"], "clock": position < len(clock_pins),
+                     "delay_ps": printed["delay_ps"]})
+
+    # launch
+    first_data = len(clock_pins)
+    if clock_pins:
+        launch_kind, launch = "register", pins[first_data - 1]
+    else:
+        launch_kind, launch = "port", pins[0]
+    if check.get("startpoint") != pins[first_data]["pin"]:
+        raise StaError(f"{where}: JSON starts the path at {check.get('startpoint')}, not {pins[first_data]['pin']}")
+    if check.get("endpoint") != pins[-1]["pin"]:
+        raise StaError(f"{where}: JSON ends the path at {check.get('endpoint')}, not {pins[-1]['pin']}")
+    if report["clock"] not in clocks:
+        raise StaError(f"{where}: sta printed no source of clock {report['clock']}")
+    offset = report["edge_time"] + report["source_latency"] + report["input_delay"]
+    if launch_kind == "port" and abs(pins[0]["arrival_ps"] - offset) > 3 * PRINT_UNIT:
+        raise StaError(f"{where}: port {pins[0]['pin']} arrives at {pins[0]['arrival_ps']} ps, not at the "
+                       f"launch edge, latency and input delay, {offset:.3f} ps")
+    for pin in pins:
+        pin["tcl_edge"] = "-" if pin["clock"] else {"rise": "^", "fall": "v"}[pin["edge"]]
+
+    return {
+        "index": index,
+        "group": report["group"],
+        "startpoint": launch["pin"],
+        "endpoint": pins[-1]["pin"],
+        "launch": {"clock": report["clock"], "clock_port": " ".join(clocks[report["clock"]]),
+                   "edge": report["clock_edge"], "edge_time_ps": report["edge_time"],
+                   "source_latency_ps": report["source_latency"], "input_delay_ps": report["input_delay"],
+                   "kind": launch_kind},
+        "pins": pins,
+        "stages": [],
+        "endpoint_check": endpoint_check(endpoint_kind, report, pins[-1], where),
+        "arrival_ps": report["arrival"],
+        "mean_ps": report["arrival"] - offset,
+    }
+
+
+def endpoint_check(endpoint_kind, report, endpoint, where):
+    if abs(endpoint["arrival_ps"] - report["arrival"]) > PRINT_UNIT:
+        raise StaError(f"{where}: endpoint {endpoint['pin']} arrives at {endpoint['arrival_ps']} ps and the data "
+                       f"arrival time is {report['arrival']} ps")
+    if endpoint_kind == "output":
+        if report["output_delay"] is None:
+            raise StaError(f"{where}: the output external delay line is absent")
+        return {"instance": "", "cell": "", "pin": endpoint["pin"], "related_pin": "", "check": "output_delay",
+                "data_edge": endpoint["edge"], "clock_edge": report["clock_edge"],
+                "data_slew_ps": endpoint["slew_ps"], "clock_slew_ps": None, "library_check_ps": None,
+                "output_delay_ps": report["output_delay"]}
+    if report["check"] is None:
+        raise StaError(f"{where}: the library setup time line is absent")
+    if not report["capture_pins"]:
+        raise StaError(f"{where}: the capture clock path is absent")
+    clock_pin = report["capture_pins"][-1]
+    instance = endpoint["instance"]
+    if not instance or not clock_pin["pin"].startswith(instance + "/"):
+        raise StaError(f"{where}: the capture clock reaches {clock_pin['pin']}, not a pin of {instance or 'a cell'}")
+    return {"instance": instance, "cell": endpoint["cell"], "pin": endpoint["pin"][len(instance) + 1:],
+            "related_pin": clock_pin["pin"][len(instance) + 1:], "check": "setup", "data_edge": endpoint["edge"],
+            "clock_edge": clock_pin["edge"], "data_slew_ps": endpoint["slew_ps"],
+            "clock_slew_ps": clock_pin["slew_ps"], "library_check_ps": report["check"]}
+
+
+def arc_name(stage):
+    edges = {"rise": "^", "fall": "v"}
+    return f"{stage['from_pin']} {edges[stage['from_edge']]} -> {stage['to_pin']} {edges[stage['to_edge']]}"
+
+
+def stage_arc(found, index, stage, where):
+    name = f"arc_{index}_{stage['position']}"
+    if name not in found:
+        raise StaError(f"{where}: sta printed no section {name} for {stage['instance']} {arc_name(stage)}")
+    arcs = dcalc_report(found[name], f"{where} {name}")
+    if arc_name(stage) not in arcs:
+        raise StaError(f"{where}: report_dcalc of {stage['instance']} prints no arc {arc_name(stage)}, "
+                       f"only {sorted(arcs)}")
+    return arcs[arc_name(stage)]["figures"]
+
+
+def path_stages(found, index, record, where):
+    stages = []
+    pins = record["pins"]
+    for position in range(1, len(pins)):
+        source, target = pins[position - 1], pins[position]
+        if not source["instance"] or source["instance"] != target["instance"]:
+            continue
+        instance = source["instance"]
+        stage = {"instance": instance, "cell": source["cell"], "from_pin": source["pin"][len(instance) + 1:],
+                 "to_pin": target["pin"][len(instance) + 1:], "from_edge": source["edge"],
+                 "to_edge": target["edge"], "input_slew_ps": source["slew_ps"], "load_ff": target["load_ff"],
+                 "delay_ps": target["delay_ps"], "output_slew_ps": target["slew_ps"],
+                 "clock": source["clock"] and target["clock"], "position": position}
+        # keep the arc's own slew beside the pin's, since sta gives a pin the worst slew of all arcs into it
+        arc = stage_arc(found, index, stage, where)
+        if abs(arc["Delay"] - stage["delay_ps"]) > PRINT_UNIT:
+            raise StaError(f"{where}: report_dcalc gives {instance} {arc_name(stage)} a delay of {arc['Delay']} ps "
+                           f"and the path report {stage['delay_ps']} ps")
+        stage["arc_output_slew_ps"] = arc["Slew"]
+        stages.append(stage)
+    extra = {name for name in found if name.startswith(f"arc_{index}_")} - \
+        {f"arc_{index}_{stage['position']}" for stage in stages}
+    if extra:
+        raise StaError(f"{where}: sta reported arcs {sorted(extra)} that the path report does not cross")
+    return stages
+
+
+def exact_arguments(record, launch_edge=True):
+    pins = record["pins"]
+    first = next(position for position, pin in enumerate(pins) if not pin["clock"])
+    if first == 0:
+        arguments = [f"-{pins[0]['edge']}_from", pins[0]["pin"]]
+    else:
+        launch = pins[first - 1]
+        arguments = [f"-{launch['edge']}_from" if launch_edge else "-from", launch["pin"],
+                     f"-{pins[first]['edge']}_through", pins[first]["pin"]]
+    for pin in pins[first + 1:-1]:
+        arguments += [f"-{pin['edge']}_through", pin["pin"]]
+    arguments += [f"-{pins[-1]['edge']}_to", pins[-1]["pin"]]
+    return arguments
+
+
+def place_spice(folder, record):
+    index = record["index"]
+    written = {suffix: folder / f"spice_{index}_1.{suffix}" for suffix in ("sp", "subckt")}
+    missing = [path.name for path in written.values() if not path.is_file()]
+    if missing:
+        raise StaError(f"path {index}: write_path_spice wrote no {', '.join(missing)} in {folder}")
+    deck = written["sp"].read_text().splitlines()
+    data = [pin for pin in record["pins"] if not pin["clock"]]
+    edges = {"rise": "^", "fall": "v"}
+    title = f"* Path from {data[0]['pin']} {edges[data[0]['edge']]} to {data[-1]['pin']} {edges[data[-1]['edge']]}"
+    if not deck or deck[0] != title:
+        raise StaError(f"path {index}: write_path_spice wrote {deck[0] if deck else 'an empty deck'!r}, "
+                       f"not {title!r}")
+    include = f'.include "{written["subckt"].name}"'
+    if deck.count(include) != 1:
+        raise StaError(f"path {index}: the deck includes its subcircuit file {deck.count(include)} times, not once")
+
+    names = {"deck": f"path_{index}.sp", "subckt": f"path_{index}.subckt"}
+    deck[deck.index(include)] = f'.include "{names["subckt"]}"'
+    (folder / names["deck"]).write_text("\n".join(deck) + "\n")
+    written["subckt"].replace(folder / names["subckt"])
+    written["sp"].unlink()
+    return names

@@ -1,0 +1,127 @@
+# design
+read_liberty $env(VESTAT_LIBERTY)
+read_verilog $env(VESTAT_NETLIST)
+link_design $env(VESTAT_TOP)
+read_sdc $env(VESTAT_SDC)
+
+# statistical mode
+# set the mode before the first timing update, since sta 3.1.0 crashes when the mode changes after one
+switch -- $env(VESTAT_POCV_MODE) {
+  scalar {}
+  normal { sta::set_pocv_mode normal }
+  default { error "VESTAT_POCV_MODE is $env(VESTAT_POCV_MODE), not scalar or normal" }
+}
+puts "vestat pocv_mode [sta::pocv_mode]"
+puts "vestat pocv_quantile [sta::pocv_quantile]"
+foreach clock [all_clocks] {
+  puts "vestat clock [get_name $clock] [get_full_name [get_property $clock sources]]"
+}
+
+proc section {name command} {
+  puts "vestat begin $name"
+  uplevel 1 $command
+  puts "vestat end $name"
+}
+
+set text_options {-format full_clock_expanded -fields {slew cap input_pin} -digits 3}
+
+# pins and edges of one path
+# copy them out of the path end at once, since write_path_spice deletes the path ends of an earlier search
+proc path_pins {path_end} {
+  set edges {}
+  foreach point [get_property $path_end points] {
+    dict set edges [get_full_name [$point pin]] [$point edge]
+  }
+  set pins {}
+  foreach pin [lreverse [[$path_end path] pins]] {
+    set name [get_full_name $pin]
+    lappend pins [list $name [expr {[dict exists $edges $name] ? [dict get $edges $name] : "-"}]]
+  }
+  return $pins
+}
+
+# every pin with its edge, and report_dcalc of each cell arc
+proc path_details {index pins} {
+  set arcs 0
+  section pins_$index {
+    foreach pin $pins { puts [join $pin] }
+  }
+  for {set position 1} {$position < [llength $pins]} {incr position} {
+    set from [get_pins -quiet [lindex $pins [expr {$position - 1}] 0]]
+    set to [get_pins -quiet [lindex $pins $position 0]]
+    if {$from eq "" || $to eq "" || [$from instance] ne [$to instance]} {
+      continue
+    }
+    section arc_${index}_$position {
+      report_dcalc -from $from -to $to -max -digits 3
+    }
+    incr arcs
+  }
+  return $arcs
+}
+
+# the arguments that name the path's exact pins, from the first data pin on
+proc exact_arguments {pins} {
+  set first [lsearch -exact -index 1 -not $pins -]
+  lassign [lindex $pins $first] name edge
+  if {$first == 0} {
+    set arguments [list -[edge_word $edge]_from $name]
+  } else {
+    set arguments [list -from [lindex $pins [expr {$first - 1}] 0] -[edge_word $edge]_through $name]
+  }
+  foreach pin [lrange $pins [expr {$first + 1}] end-1] {
+    lassign $pin name edge
+    lappend arguments -[edge_word $edge]_through $name
+  }
+  lassign [lindex $pins end] name edge
+  lappend arguments -[edge_word $edge]_to $name
+  return $arguments
+}
+
+proc edge_word {edge} {
+  switch -- $edge {
+    ^ { return rise }
+    v { return fall }
+    default { error "edge $edge is neither ^ nor v" }
+  }
+}
+
+switch -- $env(VESTAT_POCV_MODE) {
+  scalar {
+    # worst paths
+    set choice [list -path_delay max -group_path_count $env(VESTAT_COUNT) \
+                  -endpoint_path_count $env(VESTAT_ENDPOINT_COUNT) -unique_paths_to_endpoint -sort_by_slack]
+    section paths_json { report_checks {*}$choice -format json }
+    section paths_text { report_checks {*}$choice {*}$text_options }
+
+    set paths [lmap path_end [find_timing_paths {*}$choice] {path_pins $path_end}]
+    set index 0
+    foreach pins $paths {
+      incr index
+      set arcs [path_details $index $pins]
+      set arguments [exact_arguments $pins]
+      puts "vestat path_args $index $arguments"
+
+      # skip a path that crosses no cell, since write_path_spice crashes on one
+      if {$arcs == 0} {
+        continue
+      }
+
+      # write_path_spice appends the path's number within its arguments, always 1 here
+      write_path_spice -path_args $arguments -spice_file [file join $env(VESTAT_FOLDER) spice_$index] \
+        -lib_subckt_file $env(VESTAT_CELLS_NETLIST) -model_file $env(VESTAT_MODELS) \
+        -power VDD -ground VSS -simulator ngspice
+    }
+  }
+  normal {
+    # the scalar paths' exact pins
+    foreach {index arguments} $env(VESTAT_PATHS) {
+      section path_$index { report_checks -path_delay max {*}$arguments {*}$text_options }
+      set path_ends [find_timing_paths -path_delay max {*}$arguments]
+      puts "vestat path_count $index [llength $path_ends]"
+      if {[llength $path_ends] == 1} {
+        path_details $index [path_pins [lindex $path_ends 0]]
+      }
+    }
+  }
+}
