@@ -1,7 +1,20 @@
 # design
-read_liberty $env(VESTAT_LIBERTY)
+foreach library $env(VESTAT_LIBERTY) {
+  read_liberty $library
+}
 read_verilog $env(VESTAT_NETLIST)
 link_design $env(VESTAT_TOP)
+
+# stop on a cell the libraries lack, since sta times around its black box and its paths vanish
+set missing {}
+foreach instance [get_cells *] {
+  if {[$instance liberty_cell] eq "NULL"} {
+    lappend missing "[get_full_name $instance] ([get_property $instance ref_name])"
+  }
+}
+if {$missing ne {}} {
+  error "the libraries lack the cells of [join $missing {, }]"
+}
 read_sdc $env(VESTAT_SDC)
 
 # statistical mode

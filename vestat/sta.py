@@ -448,6 +448,8 @@ def text_path(block, where):
         if "ideal" in label:
             raise StaError(f"{where}: the launch clock is ideal ({label.strip()}); the SDC must propagate the clock")
         if match and numbers:
+            if "edge_time" in report:
+                raise StaError(f"{where}: the launch clock edge line appears twice; the data arrival line is absent")
             report["clock"], report["clock_edge"], report["edge_time"] = match.group(1), match.group(2), numbers[-1]
         elif label in ("clock source latency", "clock network delay (propagated)") and len(numbers) == 2:
             report["source_latency"] += numbers[0]

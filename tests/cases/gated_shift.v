@@ -1,0 +1,54 @@
+module gated_shift (CLK, ENA, TE, SE, SI, D, P, Q);
+  input CLK, ENA, TE, SE, SI, D, P;
+  output Q;
+  wire gclk, uclk, s1_q, s2_q, s3_q, sc_q, f_q, lh_q, ll_q, n1_1, n2_1, n2_2, n4_1, n4_2, n4_3, n4_4,
+    n8_1, n8_2, n8_3, n8_4, n8_5, n8_6, n8_7, n8_8, n12_1, n12_2, n12_3, n12_4, n12_5, n12_6,
+    n12_7, n12_8, n12_9, n12_10, n12_11, n12_12, u1_q, u2_q, u3_q, u4_q;
+
+  // clock gate and ungated branch
+  ICGx2_ASAP7_75t_R icg (.CLK(CLK), .ENA(ENA), .SE(TE), .GCLK(gclk));
+  BUFx2_ASAP7_75t_R cb (.A(CLK), .Y(uclk));
+
+  // gated shift register
+  DFFHQNx1_ASAP7_75t_R s1 (.CLK(gclk), .D(D), .QN(s1_q));
+  INVx1_ASAP7_75t_R c1_1 (.A(s1_q), .Y(n1_1));
+  DFFHQNx1_ASAP7_75t_R s2 (.CLK(gclk), .D(n1_1), .QN(s2_q));
+  INVx1_ASAP7_75t_R c2_1 (.A(s2_q), .Y(n2_1));
+  NAND2xp5_ASAP7_75t_R c2_2 (.A(n2_1), .B(P), .Y(n2_2));
+  DFFHQNx1_ASAP7_75t_R s3 (.CLK(gclk), .D(n2_2), .QN(s3_q));
+  INVx1_ASAP7_75t_R c4_1 (.A(s3_q), .Y(n4_1));
+  NAND2xp5_ASAP7_75t_R c4_2 (.A(n4_1), .B(P), .Y(n4_2));
+  BUFx2_ASAP7_75t_R c4_3 (.A(n4_2), .Y(n4_3));
+  INVx1_ASAP7_75t_R c4_4 (.A(n4_3), .Y(n4_4));
+  SDFHx1_ASAP7_75t_R sc (.CLK(gclk), .D(n4_4), .SE(SE), .SI(SI), .QN(sc_q));
+  INVx1_ASAP7_75t_R c8_1 (.A(sc_q), .Y(n8_1));
+  NAND2xp5_ASAP7_75t_R c8_2 (.A(n8_1), .B(P), .Y(n8_2));
+  BUFx2_ASAP7_75t_R c8_3 (.A(n8_2), .Y(n8_3));
+  INVx1_ASAP7_75t_R c8_4 (.A(n8_3), .Y(n8_4));
+  NAND2xp5_ASAP7_75t_R c8_5 (.A(n8_4), .B(P), .Y(n8_5));
+  BUFx2_ASAP7_75t_R c8_6 (.A(n8_5), .Y(n8_6));
+  INVx1_ASAP7_75t_R c8_7 (.A(n8_6), .Y(n8_7));
+  NAND2xp5_ASAP7_75t_R c8_8 (.A(n8_7), .B(P), .Y(n8_8));
+  DFFLQNx2_ASAP7_75t_R f (.CLK(gclk), .D(n8_8), .QN(f_q));
+  INVx1_ASAP7_75t_R c12_1 (.A(f_q), .Y(n12_1));
+  NAND2xp5_ASAP7_75t_R c12_2 (.A(n12_1), .B(P), .Y(n12_2));
+  BUFx2_ASAP7_75t_R c12_3 (.A(n12_2), .Y(n12_3));
+  INVx1_ASAP7_75t_R c12_4 (.A(n12_3), .Y(n12_4));
+  NAND2xp5_ASAP7_75t_R c12_5 (.A(n12_4), .B(P), .Y(n12_5));
+  BUFx2_ASAP7_75t_R c12_6 (.A(n12_5), .Y(n12_6));
+  INVx1_ASAP7_75t_R c12_7 (.A(n12_6), .Y(n12_7));
+  NAND2xp5_ASAP7_75t_R c12_8 (.A(n12_7), .B(P), .Y(n12_8));
+  BUFx2_ASAP7_75t_R c12_9 (.A(n12_8), .Y(n12_9));
+  INVx1_ASAP7_75t_R c12_10 (.A(n12_9), .Y(n12_10));
+  NAND2xp5_ASAP7_75t_R c12_11 (.A(n12_10), .B(P), .Y(n12_11));
+  BUFx2_ASAP7_75t_R c12_12 (.A(n12_11), .Y(n12_12));
+  DHLx1_ASAP7_75t_R lh (.CLK(gclk), .D(n12_12), .Q(lh_q));
+  DLLx1_ASAP7_75t_R ll (.CLK(gclk), .D(lh_q), .Q(ll_q));
+
+  // ungated registers
+  DFFHQNx1_ASAP7_75t_R u1 (.CLK(uclk), .D(ll_q), .QN(u1_q));
+  SDFHx1_ASAP7_75t_R u2 (.CLK(uclk), .D(u1_q), .SE(SE), .SI(SI), .QN(u2_q));
+  DFFLQNx2_ASAP7_75t_R u3 (.CLK(uclk), .D(u2_q), .QN(u3_q));
+  DHLx1_ASAP7_75t_R u4 (.CLK(uclk), .D(u3_q), .Q(u4_q));
+  DLLx1_ASAP7_75t_R u5 (.CLK(uclk), .D(u4_q), .Q(Q));
+endmodule

@@ -1,0 +1,297 @@
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy
+import pytest
+
+from vestat import config, netlist, sta
+from vestat.liberty import read_tables
+from vestat.sta import StaError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+MERGED_LIBERTY = ROOT / "lib" / "merged" / "vestat_asap7_RVT_TT.lib"
+SAMPLE_VIEWS = [CASES / "sample" / "ICGx2_ASAP7_75t_R.lib", CASES / "sample" / "SDFHx1_ASAP7_75t_R.lib"]
+CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
+RECORD_KEYS = {"index", "group", "startpoint", "endpoint", "launch", "pins", "stages", "endpoint_check", "arrival_ps",
+               "mean_ps", "late_arrival_ps", "quantile", "opensta_sigma_ps", "spice"}
+LAUNCH_KEYS = {"clock", "clock_port", "edge", "edge_time_ps", "source_latency_ps", "input_delay_ps", "kind"}
+PIN_KEYS = {"pin", "instance", "cell", "edge", "arrival_ps", "slew_ps", "load_ff", "clock"}
+STAGE_KEYS = {"instance", "cell", "from_pin", "to_pin", "from_edge", "to_edge", "input_slew_ps", "load_ff", "delay_ps",
+              "output_slew_ps", "clock", "sigma_ps", "arc_output_slew_ps"}
+CHECK_KEYS = {"instance", "cell", "pin", "related_pin", "check", "data_edge", "clock_edge", "data_slew_ps",
+              "clock_slew_ps", "library_check_ps"}
+FOUR_STAGES = [("cb", "A", "rise", "Y", "rise"), ("r1", "CLK", "rise", "QN", "fall"), ("u1", "A", "fall", "Y", "rise"),
+               ("u2", "A", "rise", "Y", "fall"), ("u3", "A", "fall", "Y", "fall"), ("u4", "A", "fall", "Y", "rise")]
+# three printed decimals round each figure by up to 0.0005 ps
+PRINT_PS = 5e-4
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return config.load(ROOT / "config" / "local.toml")["kit"]
+
+
+@pytest.fixture(scope="module")
+def cells_netlist(tmp_path_factory, kit):
+    path = tmp_path_factory.mktemp("cells") / "cells.sp"
+    netlist.prepare(kit["netlist"], CELLS, path)
+    return path
+
+
+def time_case(folder, kit, cells_netlist, design, count, sdc=None, endpoint_count=1, liberty=MERGED_LIBERTY):
+    return sta.time_paths(liberty, CASES / f"{design}.v", design, CASES / f"{sdc or design}.sdc", count, folder,
+                          cells_netlist, kit["models"], endpoint_count=endpoint_count)
+
+
+@pytest.fixture(scope="module")
+def four_stages(tmp_path_factory, kit, cells_netlist):
+    folder = tmp_path_factory.mktemp("four_stages")
+    return folder, time_case(folder, kit, cells_netlist, "four_stages", 1)
+
+
+def rss(stages):
+    return math.sqrt(sum(stage["sigma_ps"] ** 2 for stage in stages))
+
+
+def test_four_stages_record(four_stages):
+    folder, records = four_stages
+    assert json.loads((folder / "paths.json").read_text()) == records
+    assert len(records) == 1
+    record = records[0]
+    assert set(record) == RECORD_KEYS
+    assert set(record["launch"]) == LAUNCH_KEYS
+    assert all(set(pin) == PIN_KEYS for pin in record["pins"])
+    assert all(set(stage) == STAGE_KEYS for stage in record["stages"])
+    assert set(record["endpoint_check"]) == CHECK_KEYS
+
+    assert (record["index"], record["group"], record["startpoint"], record["endpoint"]) == (1, "clk", "r1/CLK", "r2/D")
+    assert record["launch"] == {"clock": "clk", "clock_port": "CLK", "edge": "rise", "edge_time_ps": 0.0,
+                                "source_latency_ps": 0.0, "input_delay_ps": 0.0, "kind": "register"}
+    assert [pin["pin"] for pin in record["pins"] if pin["clock"]] == ["CLK", "cb/A", "cb/Y", "r1/CLK"]
+    assert record["pins"][0]["slew_ps"] == 20.0
+    check = record["endpoint_check"]
+    assert (check["instance"], check["pin"], check["related_pin"], check["check"]) == ("r2", "D", "CLK", "setup")
+    assert check["library_check_ps"] < 0
+
+
+def test_four_stages_mean_is_arrival_less_launch(four_stages):
+    record = four_stages[1][0]
+    launch = record["launch"]
+    assert record["mean_ps"] == pytest.approx(
+        record["arrival_ps"] - launch["edge_time_ps"] - launch["source_latency_ps"] - launch["input_delay_ps"])
+
+    # the wires are ideal, so the arrival is the sum of the stage delays
+    assert record["arrival_ps"] == pytest.approx(sum(stage["delay_ps"] for stage in record["stages"]),
+                                                 abs=len(record["stages"]) * PRINT_PS)
+
+
+def test_four_stages_stages(four_stages):
+    stages = four_stages[1][0]["stages"]
+    assert [(stage["instance"], stage["from_pin"], stage["from_edge"], stage["to_pin"], stage["to_edge"])
+            for stage in stages] == FOUR_STAGES
+    assert [stage["clock"] for stage in stages] == [True] + [False] * 5
+    assert stages[0]["input_slew_ps"] == 20.0
+    for before, after in zip(stages, stages[1:]):
+        assert after["input_slew_ps"] == before["output_slew_ps"]
+    for stage in stages:
+        assert stage["delay_ps"] > 0 and stage["output_slew_ps"] > 0 and stage["load_ff"] > 0
+        assert stage["sigma_ps"] > 0
+
+
+def test_four_stages_sigma_is_rss_of_stages(four_stages):
+    record = four_stages[1][0]
+    assert record["quantile"] == 3.0
+    assert record["opensta_sigma_ps"] == pytest.approx((record["late_arrival_ps"] - record["arrival_ps"]) / 3.0)
+    assert record["opensta_sigma_ps"] == pytest.approx(rss(record["stages"]), rel=0.01)
+
+
+def extrapolated(table, slew, load):
+    def bracket(axis, x):
+        low = min(max(int(numpy.searchsorted(axis, x, side="right")) - 1, 0), len(axis) - 2)
+        return low, (x - axis[low]) / (axis[low + 1] - axis[low])
+
+    i, dx = bracket(table["index_1"], slew)
+    j, dy = bracket(table["index_2"], load)
+    values = table["values"]
+    return ((1 - dx) * (1 - dy) * values[i][j] + dx * (1 - dy) * values[i + 1][j]
+            + dx * dy * values[i + 1][j + 1] + (1 - dx) * dy * values[i][j + 1])
+
+
+def test_four_stages_sigma_by_hand(four_stages):
+    # u1 is INVx1 from a falling A to a rising Y, so its sigma is the cell_rise one, below the first load
+    stage = four_stages[1][0]["stages"][2]
+    tables = read_tables(MERGED_LIBERTY)
+    key = ("INVx1_ASAP7_75t_R", "Y", "A", "combinational")
+    rise = extrapolated(tables[(*key, "ocv_sigma_cell_rise")], stage["input_slew_ps"], stage["load_ff"])
+    fall = extrapolated(tables[(*key, "ocv_sigma_cell_fall")], stage["input_slew_ps"], stage["load_ff"])
+    assert abs(rise - fall) > 20 * PRINT_PS
+    assert stage["sigma_ps"] == pytest.approx(rise, abs=4 * PRINT_PS)
+
+
+def test_four_stages_spice_files(four_stages):
+    folder, records = four_stages
+    assert records[0]["spice"] == {"deck": "path_1.sp", "subckt": "path_1.subckt"}
+    deck = (folder / "path_1.sp").read_text()
+    assert deck.startswith("* Path from r1/QN v to r2/D ^\n")
+    assert '.include "path_1.subckt"' in deck
+    subckt = (folder / "path_1.subckt").read_text()
+    assert all(f".subckt {cell} " in subckt for cell in CELLS)
+    assert not list(folder.glob("spice_*"))
+
+
+# failed runs
+def test_ideal_clock(tmp_path, kit, cells_netlist):
+    with pytest.raises(StaError, match=r"launch clock is ideal \(clock network delay \(ideal\)\)"):
+        time_case(tmp_path, kit, cells_netlist, "four_stages", 1, sdc="four_stages_ideal")
+
+
+def test_more_paths_than_exist(tmp_path, kit, cells_netlist):
+    with pytest.raises(StaError, match="found 3 constrained paths where 4 were asked for"):
+        time_case(tmp_path, kit, cells_netlist, "four_stages", 4)
+
+
+def test_path_without_cell_arc(tmp_path, kit, cells_netlist):
+    # the third path runs from port D straight into r1/D
+    with pytest.raises(StaError, match="path 3: D to r1/D crosses no cell arc"):
+        time_case(tmp_path, kit, cells_netlist, "four_stages", 3)
+
+
+def test_library_lacking_cells(tmp_path, kit, cells_netlist):
+    with pytest.raises(StaError, match=r"lack the cells of icg \(ICGx2_ASAP7_75t_R\), sc \(SDFHx1_ASAP7_75t_R\)"):
+        time_case(tmp_path, kit, cells_netlist, "gated_shift", 1)
+
+
+def test_gated_shift_times_with_sample_views(tmp_path):
+    # read each view under its own library name, since sta warns when a second library takes a name already read
+    libraries = []
+    for view in SAMPLE_VIEWS:
+        renamed = tmp_path / view.name
+        text, count = re.subn(r"^library \(\S+\)", f"library (sample_{view.stem})", view.read_text(), count=1,
+                              flags=re.MULTILINE)
+        assert count == 1, f"{view} has no library line"
+        renamed.write_text(text)
+        libraries.append(renamed)
+
+    script = tmp_path / "gated_shift.tcl"
+    script.write_text("\n".join([
+        *(f"read_liberty {library}" for library in [MERGED_LIBERTY, *libraries]),
+        f"read_verilog {CASES / 'gated_shift.v'}",
+        "link_design gated_shift",
+        f"read_sdc {CASES / 'gated_shift.sdc'}",
+        "check_setup -verbose",
+        "report_checks -path_delay max -group_path_count 100 -format end",
+        "report_checks -path_delay max -unconstrained -group_path_count 100 -format end",
+        "",
+    ]))
+    output = sta.run(script, {})
+    endpoints = re.findall(r"^(\S+) \((\S+)\)\s", output, re.MULTILINE)
+    cells = {cell for _, cell in endpoints}
+    assert {"ICGx2_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "DFFLQNx2_ASAP7_75t_R",
+            "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "output"} <= cells, cells
+    assert "unconstrained" not in output
+
+
+def test_port_and_register_paths_keep_own_sigma(tmp_path, kit, cells_netlist):
+    port, register = time_case(tmp_path, kit, cells_netlist, "port_and_register", 2, endpoint_count=2)
+    assert (port["startpoint"], port["launch"]["kind"], port["endpoint"]) == ("P", "port", "r2/D")
+    assert (register["startpoint"], register["launch"]["kind"], register["endpoint"]) == ("r1/CLK", "register", "r2/D")
+    assert port["launch"]["input_delay_ps"] == 380.0
+    assert port["mean_ps"] == pytest.approx(port["arrival_ps"] - 380.0)
+
+    # the port path is the scalar worst and the register path the late worst
+    assert port["arrival_ps"] > register["arrival_ps"]
+    assert register["late_arrival_ps"] > port["late_arrival_ps"]
+    for record in (port, register):
+        assert record["opensta_sigma_ps"] == pytest.approx(rss(record["stages"]), rel=0.01), record["startpoint"]
+    assert register["opensta_sigma_ps"] > 3 * port["opensta_sigma_ps"]
+
+    # the endpoint's late worst less the scalar worst gives a sigma of neither path
+    mixed = (register["late_arrival_ps"] - port["arrival_ps"]) / port["quantile"]
+    assert mixed > 2 * port["opensta_sigma_ps"]
+    assert mixed < register["opensta_sigma_ps"] - 1.0
+
+
+# garbled reports
+@pytest.fixture(scope="module")
+def outputs(tmp_path_factory, kit, cells_netlist):
+    folder = tmp_path_factory.mktemp("garbled")
+    common = {"VESTAT_LIBERTY": str(MERGED_LIBERTY), "VESTAT_NETLIST": str(CASES / "four_stages.v"),
+              "VESTAT_TOP": "four_stages", "VESTAT_SDC": str(CASES / "four_stages.sdc")}
+    scalar = sta.run(sta.PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "scalar", "VESTAT_COUNT": "2",
+                                        "VESTAT_ENDPOINT_COUNT": "1", "VESTAT_FOLDER": str(folder),
+                                        "VESTAT_CELLS_NETLIST": str(cells_netlist),
+                                        "VESTAT_MODELS": str(kit["models"])})
+    records = sta.read_scalar_paths(scalar, 2)
+    paths = " ".join(f"{record['index']} {{{' '.join(sta.exact_arguments(record))}}}" for record in records)
+    normal = sta.run(sta.PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "normal", "VESTAT_PATHS": paths})
+    return scalar, normal
+
+
+def cut_after(text, line):
+    return text[: text.index(line) + len(line)]
+
+
+def drop_section(text, name):
+    return re.sub(rf"^vestat begin {name}\n(.*\n)*?vestat end {name}\n", "", text, count=1, flags=re.MULTILINE)
+
+
+def drop_arrival(text):
+    return re.sub(r"^ +114\.062   data arrival time\n", "", text, count=1, flags=re.MULTILINE)
+
+
+def truncate_json(text):
+    start = text.index("vestat begin paths_json\n")
+    end = text.index("vestat end paths_json\n")
+    return text[:start] + "vestat begin paths_json\n" + text[start + 24:end][:900] + "\n" + text[end:]
+
+
+SCALAR_GARBLES = {
+    "missing section": (lambda text: drop_section(text, "paths_text"), "no section paths_text"),
+    "truncated JSON": (truncate_json, "JSON path report does not parse"),
+    "text pins differ from JSON": (lambda text: text.replace(" u3/A (BUFx2", " u3/B (BUFx2", 1),
+                                   "the JSON report has pins"),
+    "ends inside a section": (lambda text: cut_after(text, "vestat begin pins_1"), "no end line"),
+    "no arc section": (lambda text: drop_section(text, "arc_1_8"), "no section arc_1_8"),
+    "unparsed path line": (lambda text: text.replace("clock source latency", "clock source lateness", 1),
+                           "unparsed line"),
+    "no arrival line": (drop_arrival, "the data arrival line is absent"),
+    "no slack": (lambda text: text.replace("slack (MET)", "slack", 1), "slack lines are absent or unparsed"),
+    "garbled arrival in JSON": (lambda text: text.replace('"arrival": 1.141e-10', '"arrival": 2.282e-10', 2),
+                                "arrival is 2.282e-10 in JSON and 114.062 in text"),
+    "no mode line": (lambda text: text.replace("vestat pocv_mode scalar\n", ""), "no 'vestat pocv_mode' line"),
+}
+
+
+@pytest.mark.parametrize("garble", SCALAR_GARBLES)
+def test_garbled_scalar_report(outputs, garble):
+    change, message = SCALAR_GARBLES[garble]
+    text = change(outputs[0])
+    assert text != outputs[0], f"{garble} changed nothing"
+    with pytest.raises(StaError, match=re.escape(message)):
+        sta.read_scalar_paths(text, 2)
+
+
+NORMAL_GARBLES = {
+    "missing path section": (lambda text: drop_section(text, "path_2"), "normal path 2: sta printed no report"),
+    "other pins than scalar": (lambda text: text.replace("v u3/Y (BUFx2", "^ u3/Y (BUFx2", 1),
+                               "normal mode timed pins"),
+    "no path found": (lambda text: text.replace("vestat path_count 1 1", "vestat path_count 1 0"), "not one"),
+    "no late sigma": (lambda text: text.replace("Delay sigma(late) = 2.572", "Delay sigma(early) = 2.572x"),
+                      "not a number"),
+    "ideal clock": (lambda text: text.replace("clock source latency", "clock network delay (ideal)", 1),
+                    "launch clock is ideal"),
+}
+
+
+@pytest.mark.parametrize("garble", NORMAL_GARBLES)
+def test_garbled_normal_report(outputs, garble):
+    change, message = NORMAL_GARBLES[garble]
+    records = sta.read_scalar_paths(outputs[0], 2)
+    sta.read_normal_paths(outputs[1], records)
+    text = change(outputs[1])
+    assert text != outputs[1], f"{garble} changed nothing"
+    with pytest.raises(StaError, match=re.escape(message)):
+        sta.read_normal_paths(text, sta.read_scalar_paths(outputs[0], 2))
