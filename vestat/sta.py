@@ -316,7 +316,7 @@ def read_settings(text, mode):
 
 
 def read_scalar_paths(text, count):
-    quantile, clocks = read_settings(text, "scalar")
+    _, clocks = read_settings(text, "scalar")
     found = sections(text)
     for name in ("paths_json", "paths_text"):
         if name not in found:
@@ -344,7 +344,6 @@ def read_scalar_paths(text, count):
         expected = " ".join(exact_arguments(record, launch_edge=False))
         if arguments.get(index) != expected:
             raise StaError(f"{where}: write_path_spice was given {arguments.get(index)!r}, not {expected!r}")
-        record["quantile"] = quantile
         records.append(record)
     return records
 
