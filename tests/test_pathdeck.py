@@ -1,0 +1,509 @@
+import json
+import os
+import re
+import resource
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vestat import netlist, pathdeck
+from vestat.char import Setup
+from vestat.decks import Deck
+from vestat.errors import VestatError
+from vestat.ngspice import RunError, Runner
+from vestat.pathdeck import PathDeckError
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "config" / "local.toml"
+BUILD = ROOT / "build" / "test_pathdeck"
+MERGED_LIBERTY = ROOT / "lib" / "merged" / "vestat_asap7_RVT_TT.lib"
+GATE_LIBERTY = ROOT / "tests" / "cases" / "sample" / "ICGx2_ASAP7_75t_R.lib"
+KIT_NETLIST = Path(os.path.expandvars("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"))
+KIT_MODELS = Path(os.path.expandvars("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm"))
+KIT_OSDI = Path(os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"))
+FLOP = "DFFHQNx1_ASAP7_75t_R"
+CELLS = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", FLOP, "DFFLQNx2_ASAP7_75t_R",
+         "ICGx2_ASAP7_75t_R"]
+VDD = 0.7
+
+REGISTERS = """\
+module top (clk, a, b, y);
+  input clk, a, b;
+  output y;
+  wire cb, q1, n1, n2, n3, n4, q2, q3;
+  BUFx2_ASAP7_75t_R cbuf (.A(clk), .Y(cb));
+  DFFHQNx1_ASAP7_75t_R r1 (.CLK(cb), .D(a), .QN(q1));
+  INVx1_ASAP7_75t_R u1 (.A(q1), .Y(n1));
+  NAND2xp5_ASAP7_75t_R u2 (.A(n1), .B(b), .Y(n2));
+  BUFx2_ASAP7_75t_R u3 (.A(n2), .Y(n3));
+  INVx1_ASAP7_75t_R u4 (.A(n3), .Y(n4));
+  DFFHQNx1_ASAP7_75t_R r2 (.CLK(cb), .D(n4), .QN(q2));
+  DFFHQNx1_ASAP7_75t_R r3 (.CLK(cb), .D(q2), .QN(q3));
+  INVx1_ASAP7_75t_R u5 (.A(q3), .Y(y));
+endmodule
+"""
+
+GATED = """\
+module top (clk, en, se, a, y);
+  input clk, en, se, a;
+  output y;
+  wire gclk, q1, n1, q2;
+  ICGx2_ASAP7_75t_R g1 (.CLK(clk), .ENA(en), .SE(se), .GCLK(gclk));
+  DFFHQNx1_ASAP7_75t_R r1 (.CLK(gclk), .D(a), .QN(q1));
+  INVx1_ASAP7_75t_R u1 (.A(q1), .Y(n1));
+  DFFHQNx1_ASAP7_75t_R r2 (.CLK(gclk), .D(n1), .QN(q2));
+  INVx1_ASAP7_75t_R u2 (.A(q2), .Y(y));
+endmodule
+"""
+
+FALLING = """\
+module top (clk, a, y);
+  input clk, a;
+  output y;
+  wire q1, n1, q2;
+  DFFLQNx2_ASAP7_75t_R r1 (.CLK(clk), .D(a), .QN(q1));
+  INVx1_ASAP7_75t_R u1 (.A(q1), .Y(n1));
+  DFFHQNx1_ASAP7_75t_R r2 (.CLK(clk), .D(n1), .QN(q2));
+  INVx1_ASAP7_75t_R u2 (.A(q2), .Y(y));
+endmodule
+"""
+
+CONSTRAINTS = """\
+create_clock -name clk -period 500 [get_ports clk]
+set_propagated_clock [all_clocks]
+set_input_delay 0 -clock clk [all_inputs -no_clocks]
+set_output_delay 0 -clock clk [all_outputs]
+set_input_transition 20 [all_inputs]
+"""
+
+CLOCK_EDGE_LINE = re.compile(r"^\s*-?\d+\.\d+\s+(-?\d+\.\d+)\s+clock \S+ \((?:rise|fall) edge\)$", re.MULTILINE)
+REPORT_LINE = re.compile(r"^\s*((?:-?\d+\.\d+\s+){3,4})([\^v])\s+(\S+)\s+\(([^)]*)\)$")
+
+
+def run_sta(folder, design, libraries, path_args):
+    prepared = folder / "cells.sp"
+    netlist.prepare(KIT_NETLIST, CELLS, prepared)
+    (folder / "top.v").write_text(design)
+    reads = "\n".join(f"read_liberty {library}" for library in libraries)
+    script = folder / "path.tcl"
+    script.write_text(f"""{reads}
+read_verilog {folder / 'top.v'}
+link_design top
+{CONSTRAINTS}
+puts "vestat begin text"
+report_checks {path_args} -format full_clock_expanded -fields {{slew cap input_pin}} -digits 3
+puts "vestat end text"
+puts "vestat begin json"
+report_checks {path_args} -format json
+puts "vestat end json"
+write_path_spice -path_args {{{path_args}}} -spice_file {folder / 'path'} -lib_subckt_file {prepared} \
+-model_file {KIT_MODELS} -power VDD -ground VSS -simulator ngspice
+""")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def section(output, name):
+    match = re.search(rf"^vestat begin {name}$(.*?)^vestat end {name}$", output, re.MULTILINE | re.DOTALL)
+    assert match, f"sta printed no {name} section:\n{output}"
+    return match.group(1)
+
+
+def path_record(output):
+    """The path record of the shared contract, from the full text report and the json report of one path."""
+    figures = {}
+    for line in section(output, "text").split("data arrival time")[0].splitlines():
+        match = REPORT_LINE.match(line)
+        if match:
+            numbers = [float(word) for word in match.group(1).split()]
+            load = numbers[0] if len(numbers) == 4 else None
+            edge = "rise" if match.group(2) == "^" else "fall"
+            figures[match.group(3)] = {"edge": edge, "load_ff": load, "slew_ps": numbers[-3],
+                                       "arrival_ps": numbers[-1]}
+    edge_time = float(CLOCK_EDGE_LINE.search(section(output, "text")).group(1))
+    [check] = json.loads(section(output, "json"))["checks"]
+    clock_pins = check.get("source_clock_path", [])
+    pins = []
+    for entry in clock_pins + check["source_path"]:
+        figure = figures[entry["pin"]]
+        pins.append({"pin": entry["pin"], "instance": entry["instance"],
+                     "cell": entry["cell"] if entry["instance"] else "", **figure,
+                     "clock": entry in clock_pins})
+    stages = []
+    for start, end in zip(pins, pins[1:]):
+        if start["instance"] and start["instance"] == end["instance"]:
+            stages.append({"instance": start["instance"], "cell": start["cell"],
+                           "from_pin": start["pin"].split("/")[-1], "to_pin": end["pin"].split("/")[-1],
+                           "from_edge": start["edge"], "to_edge": end["edge"], "input_slew_ps": start["slew_ps"],
+                           "load_ff": end["load_ff"], "delay_ps": end["arrival_ps"] - start["arrival_ps"],
+                           "output_slew_ps": end["slew_ps"], "clock": end["clock"]})
+    register = bool(clock_pins)
+    last = pins[-1]
+    arrival = last["arrival_ps"]
+    return {
+        "index": 1,
+        "group": check["path_group"],
+        "startpoint": clock_pins[-1]["pin"] if register else check["startpoint"],
+        "endpoint": check["endpoint"],
+        "launch": {"clock": check["source_clock"], "clock_port": pins[0]["pin"] if register else "",
+                   "edge": check["source_clock_edge"], "edge_time_ps": edge_time, "source_latency_ps": 0.0,
+                   "input_delay_ps": 0.0, "kind": "register" if register else "port"},
+        "pins": pins,
+        "stages": stages,
+        "endpoint_check": {"instance": last["instance"], "cell": last["cell"], "pin": last["pin"].split("/")[-1],
+                           "related_pin": "CLK", "check": "setup", "data_edge": last["edge"],
+                           "clock_edge": check["target_clock_edge"], "data_slew_ps": last["slew_ps"],
+                           "library_check_ps": -check["margin"] * 1e12},
+        "arrival_ps": arrival,
+        "mean_ps": arrival - edge_time,
+        "spice": {"deck": "path_1.sp", "subckt": "path_1.subckt"},
+    }
+
+
+@pytest.fixture(scope="module")
+def register_path(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("registers")
+    output = run_sta(folder, REGISTERS, [MERGED_LIBERTY], "-from r1/CLK -to r2/D")
+    return folder, path_record(output)
+
+
+@pytest.fixture(scope="module")
+def gated_path(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gated")
+    output = run_sta(folder, GATED, [MERGED_LIBERTY, GATE_LIBERTY], "-from r1/CLK -to r2/D")
+    return folder, path_record(output)
+
+
+@pytest.fixture(scope="module")
+def setup():
+    return Setup(CONFIG, BUILD, simulate=False)
+
+
+@pytest.fixture(scope="module")
+def library():
+    return pathdeck.load_cells([MERGED_LIBERTY, GATE_LIBERTY])
+
+
+@pytest.fixture(scope="module")
+def port_path(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("port")
+    output = run_sta(folder, REGISTERS, [MERGED_LIBERTY], "-from b -to r2/D")
+    return folder, path_record(output)
+
+
+@pytest.fixture(scope="module")
+def register_deck(register_path, setup, library):
+    folder, record = register_path
+    return pathdeck.path_deck(record, folder, setup, library, {}, "path_1/nominal")
+
+
+@pytest.fixture(scope="module")
+def runner():
+    return Runner(BUILD, KIT_OSDI, workers=1)
+
+
+def block(text, name):
+    match = re.search(rf"^\.subckt {name} .*?^\.ends$", text, re.MULTILINE | re.DOTALL)
+    assert match, f"the deck has no subcircuit {name}"
+    return match.group(0).splitlines()
+
+
+def lines_starting(text, prefix):
+    return [line for line in text.splitlines() if line.startswith(prefix)]
+
+
+def library_capacitance(path, cell, pin):
+    text = path.read_text()
+    start = text.index(f"cell ({cell})")
+    match = re.compile(rf"pin \({pin}\) \{{[^}}]*?\bcapacitance : ([0-9.]+);").search(text, start)
+    return float(match.group(1))
+
+
+def variant(folder, tmp_path, edit):
+    for name in ("path_1.sp", "path_1.subckt"):
+        shutil.copy(folder / name, tmp_path / name)
+    deck = tmp_path / "path_1.sp"
+    deck.write_text(edit(deck.read_text()))
+    return tmp_path
+
+
+def test_register_path_record(register_path):
+    _, record = register_path
+    assert [pin["pin"] for pin in record["pins"]] == ["clk", "cbuf/A", "cbuf/Y", "r1/CLK", "r1/QN", "u1/A", "u1/Y",
+                                                      "u2/A", "u2/Y", "u3/A", "u3/Y", "u4/A", "u4/Y", "r2/D"]
+    assert [stage["instance"] for stage in record["stages"]] == ["cbuf", "r1", "u1", "u2", "u3", "u4"]
+    assert record["stages"][1]["to_edge"] == "fall" and record["pins"][-1]["edge"] == "rise"
+
+
+def test_transient_line_and_options(register_path, register_deck):
+    _, record = register_path
+    latency = record["pins"][3]["arrival_ps"]
+    mean = record["mean_ps"]
+
+    # hand timeline: power-up, clock tree, 50 ps to settle, then half of the path and 50 ps between edges
+    write = 10.0 + latency + 50.0 + 25.0 / 2
+    launch = write + 2 * (mean / 2 + 50.0)
+    stop = launch + 1.25 * mean + 20.0
+    assert lines_starting(register_deck.text, ".tran") == [f".tran 1.0p {stop:.4f}p 0 1.0p uic"]
+    assert lines_starting(register_deck.text, ".options") == [".options noinit method=gear klu"]
+    assert lines_starting(register_deck.text, ".temp") == [".temp 25"]
+    assert "stop after 200000" in register_deck.text and "print vestat_end" in register_deck.text
+    [source] = lines_starting(register_deck.text, "vsource")
+    assert source == ("vsource clk 0 pwl(0.0000p 0 10.0000p 0 "
+                      f"{write - 12.5:.4f}p 0 {write + 12.5:.4f}p 0.7 "
+                      f"{write + mean / 2 + 50 - 12.5:.4f}p 0.7 {write + mean / 2 + 50 + 12.5:.4f}p 0 "
+                      f"{launch - 12.5:.4f}p 0 {launch + 12.5:.4f}p 0.7)")
+
+
+def test_transient_check_rejects_another_line(register_deck, setup):
+    stop = float(re.search(r"^\.tran \S+ (\S+)p", register_deck.text, re.MULTILINE).group(1))
+    pathdeck.check_transient(register_deck.text, setup.config, stop, "path_1.sp")
+    written = re.sub(r"^\.tran .*$", ".tran 1e-13 1.55e-09", register_deck.text, flags=re.MULTILINE)
+    number = written.splitlines().index(".tran 1e-13 1.55e-09") + 1
+    with pytest.raises(PathDeckError, match=rf"path_1.sp: line {number} of the edited deck is '.tran 1e-13 "):
+        pathdeck.check_transient(written, setup.config, stop, "path_1.sp")
+    doubled = register_deck.text.replace(".control", f".tran 1.0p {stop:.4f}p 0 1.0p uic\n.control")
+    with pytest.raises(PathDeckError, match="is a second .tran line"):
+        pathdeck.check_transient(doubled, setup.config, stop, "path_1.sp")
+    with pytest.raises(PathDeckError, match="no .tran line"):
+        pathdeck.check_transient(written.replace(".tran", "*"), setup.config, stop, "path_1.sp")
+
+
+def test_clock_gate_passes_the_clock(gated_path, setup, library):
+    folder, record = gated_path
+    deck = pathdeck.path_deck(record, folder, setup, library, {}, "gated")
+    written = (folder / "path_1.sp").read_text()
+    assert "v3 g1/ENA 0 0.000" in written and "v4 g1/SE 0 0.000" in written
+    stage = block(deck.text, "stage2")
+    assert "v3 g1/ENA 0 0.7" in stage and "v4 g1/SE 0 0" in stage
+
+    # gclk is pin 2, low before the launch edge and high after it
+    assert (deck.levels["gate_2_before"], deck.levels["gate_2_after"]) == ("low", "high")
+    [before] = [line for line in deck.text.splitlines() if line.startswith(".meas tran gate_2_before ")]
+    [after] = [line for line in deck.text.splitlines() if line.startswith(".meas tran gate_2_after ")]
+    assert before.startswith(".meas tran gate_2_before find v(g1/GCLK) at=")
+    assert after.startswith(".meas tran gate_2_after max v(g1/GCLK) from=")
+    assert {"gate_2_before", "gate_2_after"} <= set(deck.expected)
+
+
+def test_side_loads_are_capacitors(register_deck):
+    stage = block(register_deck.text, "stage2")
+    value = library_capacitance(MERGED_LIBERTY, FLOP, "CLK")
+    assert not [line for line in stage if line.startswith("x") and FLOP in line]
+    assert f"cload1 r2/CLK 0 {value:.6g}f" in stage and f"cload2 r3/CLK 0 {value:.6g}f" in stage
+    assert not [line for line in stage if line.split()[1:2] in (["r2/D"], ["r3/D"], ["r2/VDD"], ["r3/VDD"])]
+    assert [line for line in stage if line.startswith("R")] == ["R1 cbuf/Y r1/CLK 1.000e-04",
+                                                                "R2 cbuf/Y r2/CLK 1.000e-04",
+                                                                "R3 cbuf/Y r3/CLK 1.000e-04"]
+
+
+def test_capture_cell_loads_the_endpoint(register_deck):
+    assert lines_starting(register_deck.text, "xcapture") == [f"xcapture r2/VSS r2/VDD r2/CLK r2/D r2/QN {FLOP}"]
+    assert lines_starting(register_deck.text, "vcapture") == ["vcapture_vss r2/VSS 0 0",
+                                                              "vcapture_vdd r2/VDD 0 pwl(0 0 10p 0.7)",
+                                                              "vcapture_clk r2/CLK 0 0"]
+    assert re.search(rf'^\.include ".*/{FLOP}_floored\.sp"$', register_deck.text, re.MULTILINE)
+
+
+def test_instance_parameters(register_path, setup, library):
+    folder, record = register_path
+    shifts = {"u1": {0: 0.01, 1: -0.02}, "r1": {23: 0.005}, "r2": {3: 0.004}}
+    deck = pathdeck.path_deck(record, folder, setup, library, shifts, "shifted")
+    assert "xu1 u1/VSS u1/VDD u1/A u1/Y INVx1_ASAP7_75t_R dvt0=0.01 dvt1=-0.02" in block(deck.text, "stage4")
+    assert f"xr1 r1/VSS r1/VDD r1/CLK r1/D r1/QN {FLOP} dvt23=0.005" in block(deck.text, "stage3")
+    assert "xu2 u2/VSS u2/VDD u2/A u2/B u2/Y NAND2xp5_ASAP7_75t_R" in block(deck.text, "stage5")
+    assert lines_starting(deck.text, "xcapture") == [f"xcapture r2/VSS r2/VDD r2/CLK r2/D r2/QN {FLOP} dvt3=0.004"]
+
+    # the cells are read from files that the shifts leave alone
+    nominal = pathdeck.path_deck(record, folder, setup, library, {}, "nominal")
+    assert lines_starting(deck.text, ".include") == lines_starting(nominal.text, ".include")
+
+    with pytest.raises(PathDeckError, match="shifts name instance u9"):
+        pathdeck.path_deck(record, folder, setup, library, {"u9": {0: 0.01}}, "shifted")
+    with pytest.raises(PathDeckError, match="INVx1_ASAP7_75t_R u1 has no device 2"):
+        pathdeck.path_deck(record, folder, setup, library, {"u1": {2: 0.01}}, "shifted")
+
+
+def test_launch_state(register_deck):
+    stage = block(register_deck.text, "stage3")
+    [data] = [line for line in stage if line.startswith("v3 r1/D ")]
+    times = re.findall(r"([0-9.]+)p", data)
+    assert data == f"v3 r1/D 0 pwl(0.0000p 0 {times[1]}p 0 {float(times[1]) + 25:.4f}p 0.7)"
+
+    # the data changes after the middle edge of the write cycle reaches r1 and before the launch edge
+    edges = [float(word) for word in re.findall(r"([0-9.]+)p", lines_starting(register_deck.text, "vsource")[0])]
+    assert edges[4] + 22.146 < float(times[1]) < edges[6] - 25.0
+    assert register_deck.levels["launch_level"] == "high"
+    assert f".meas tran launch_level find v(r1/QN) at={edges[6] - 1:.4f}p" in register_deck.text
+    assert [register_deck.levels[f"level_{k}"] for k in range(14)] == ["low"] * 4 + ["high"] * 2 + ["low"] * 2 \
+        + ["high"] * 4 + ["low"] * 2
+
+
+def test_crossing_measures(register_deck):
+    measures = lines_starting(register_deck.text, ".meas tran crossing_")
+    assert len(measures) == 14
+    assert measures[0] == f".meas tran crossing_0 when v(clk)=0.35 rise=1 td={measures[0].split('td=')[1]}"
+    assert " v(r1/QN)=0.35 fall=1 " in measures[4] and " v(r2/D)=0.35 rise=1 " in measures[13]
+    assert register_deck.expected[:14] == [f"crossing_{k}" for k in range(14)]
+
+
+def test_port_path(port_path, setup, library):
+    folder, record = port_path
+    deck = pathdeck.path_deck(record, folder, setup, library, {}, "port")
+    assert "launch_level" not in deck.levels
+    [source] = lines_starting(deck.text, "vsource")
+    launch = 10.0 + record["mean_ps"] + 100.0 + 12.5
+    assert source == f"vsource b 0 pwl(0.0000p 0 10.0000p 0 {launch - 12.5:.4f}p 0 {launch + 12.5:.4f}p 0.7)"
+
+
+def test_delays_from_the_crossings(register_path):
+    _, record = register_path
+    measures = {f"crossing_{k}": (100.0 + 7.0 * k * k) * 1e-12 for k in range(14)}
+    assert pathdeck.path_delay_ps(record, measures) == pytest.approx(7.0 * 169)
+    delays = pathdeck.stage_delays_ps(record, measures)
+    # cbuf runs from pin 1 to pin 2, r1 from pin 3 to pin 4 and u4 from pin 11 to pin 12
+    assert delays[0] == pytest.approx(7.0 * 3) and delays[1] == pytest.approx(7.0 * 7)
+    assert delays[5] == pytest.approx(7.0 * 23)
+    with pytest.raises(PathDeckError, match="the run has no crossing_13"):
+        pathdeck.path_delay_ps(record, {**measures, "crossing_13": None})
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: re.sub(r"^v1 clk 0 pwl\($.*?^\+\)$\n", "", text, flags=re.MULTILINE | re.DOTALL),
+     "the deck has no input source"),
+    (lambda text: re.sub(r"^xu1 .*\n", "", text, flags=re.MULTILINE),
+     r"path_1.sp:\d+: stage stage4 names gate u1 but has no instance of it"),
+    (lambda text: text.replace("* Gate u1 A -> Y\n", ""), r"path_1.sp:\d+: unexpected line 'xu1 "),
+    (lambda text: text.replace(".tran 1e-13", ".tran 1e-13 1e-9\n.tran 1e-13"), "has 2 .tran lines"),
+    (lambda text: text.replace("v(u1/Y)", "v(u1/Z)"), r"path_1.sp:\d+: the deck's pins .* are not the record's"),
+    (lambda text: re.sub(r"^v1 clk 0 pwl\($.*?^\+\)$", "v1 clk 0 pwl(0 0.7 1e-9 0.7 1.1e-9 0)", text,
+                         flags=re.MULTILINE | re.DOTALL), "the input source makes no rise"),
+    (lambda text: text.replace("+6.250e-11 7.000e-01", "+6.250e-11 6.000e-01"),
+     "the first rise of the input source reaches 0.6 V"),
+    (lambda text: text.replace("v3 u2/B 0 0.700", "v3 u2/B 0 0.700\nl1 u2/B 0 1n"), r"unexpected line 'l1 u2/B"),
+    (lambda text: "", "the path deck is empty"),
+])
+def test_malformed_decks_fail(register_path, setup, library, tmp_path, edit, message):
+    folder, record = register_path
+    changed = variant(folder, tmp_path, edit)
+    with pytest.raises(PathDeckError, match=message):
+        pathdeck.path_deck(record, changed, setup, library, {}, "malformed")
+
+
+def test_cell_the_setup_cannot_build(register_path, setup, library, tmp_path):
+    folder, record = register_path
+    changed = variant(folder, tmp_path, lambda text: text.replace("u1/Y INVx1_ASAP7_75t_R", "u1/Y nokit_cell"))
+    stages = [{**stage, "cell": "nokit_cell"} if stage["instance"] == "u1" else stage for stage in record["stages"]]
+    with pytest.raises(PathDeckError, match=r"path_1.sp:\d+: cell nokit_cell is in no cell list"):
+        pathdeck.path_deck({**record, "stages": stages}, changed, setup, library, {}, "malformed")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: {**record, "endpoint": "r3/D"}, "the last pin r2/D is not the endpoint r3/D"),
+    (lambda record: {**record, "startpoint": "r3/CLK"}, "the record starts at r3/CLK"),
+    (lambda record: {**record, "mean_ps": float("nan")}, "mean_ps nan is not a positive time"),
+    (lambda record: {**record, "stages": record["stages"][:-1]}, "the deck has 6 gate stages, the record 5"),
+    (lambda record: {**record, "pins": [{**record["pins"][0], "slew_ps": 40.0}] + record["pins"][1:]},
+     "the input ramp of 25 ps does not give the slew of 40 ps at clk"),
+    (lambda record: {**record, "pins": record["pins"][:5] + [{**record["pins"][5], "edge": "up"}]
+                     + record["pins"][6:]}, "pin u1/A has edge 'up'"),
+    (lambda record: {**record, "endpoint_check": {**record["endpoint_check"], "related_pin": "D"}},
+     "is checked against 'D', not the clock"),
+])
+def test_record_that_does_not_match_fails(register_path, setup, library, change, message):
+    folder, record = register_path
+    with pytest.raises(PathDeckError, match=message):
+        pathdeck.path_deck(change(record), folder, setup, library, {}, "mismatch")
+
+
+def test_libraries_with_one_cell_twice_fail():
+    with pytest.raises(PathDeckError, match="cell ICGx2_ASAP7_75t_R is also in"):
+        pathdeck.load_cells([GATE_LIBERTY, GATE_LIBERTY])
+
+
+def test_errors_are_vestat_errors():
+    assert issubclass(PathDeckError, VestatError)
+
+
+def test_nominal_register_path_meets_opensta(register_path, register_deck, runner):
+    _, record = register_path
+    [measures] = runner.run([register_deck])
+    delay = pathdeck.path_delay_ps(record, measures)
+    print(f"\npath delay: ngspice {delay:.3f} ps, OpenSTA {record['mean_ps']:.3f} ps")
+    for stage, value in zip(record["stages"], pathdeck.stage_delays_ps(record, measures)):
+        print(f"  {stage['instance']:5s} {stage['from_pin']}->{stage['to_pin']}: ngspice {value:7.3f} ps, "
+              f"OpenSTA {stage['delay_ps']:7.3f} ps")
+    assert abs(record["mean_ps"] - delay) <= 0.10 * delay
+
+
+def wrong_launch_state(deck):
+    text = re.sub(r"^(v3 r1/D 0) pwl\(.*\)$", r"\1 0.7", deck.text, flags=re.MULTILINE)
+    assert text != deck.text
+    return text
+
+
+def test_wrong_launch_state_fails(register_deck, runner):
+    # D at its new value all along, so the write stores what the launch edge writes
+    text = wrong_launch_state(register_deck)
+    with pytest.raises(RunError, match="measure crossing_4, .* is absent"):
+        runner.run([Deck("path_1/wrong", text, register_deck.expected, register_deck.levels, VDD)])
+
+    # with the crossings that the wrong state removes allowed to fail, the level check stops the run
+    crossings = [name for name in register_deck.expected if name.startswith("crossing_")]
+    deck = Deck("path_1/wrong_levels", text, register_deck.expected, register_deck.levels, VDD, crossings)
+    with pytest.raises(RunError, match="launch_level is .* V where the state the deck sets makes it high"):
+        runner.run([deck])
+
+
+def test_nominal_gated_path_toggles_gclk(gated_path, setup, library, runner):
+    folder, record = gated_path
+    deck = pathdeck.path_deck(record, folder, setup, library, {}, "gated/nominal")
+    [measures] = runner.run([deck])
+    assert measures["gate_2_after"] > 0.9 * VDD
+    delay = pathdeck.path_delay_ps(record, measures)
+
+    # the sample view of ICGx2 holds one grid point, 40 ps and 5.76 fF, so OpenSTA's gate delay is not compared
+    print(f"\ngated path delay: ngspice {delay:.3f} ps, OpenSTA {record['mean_ps']:.3f} ps")
+    for stage, value in zip(record["stages"], pathdeck.stage_delays_ps(record, measures)):
+        print(f"  {stage['instance']:5s} {stage['from_pin']}->{stage['to_pin']}: ngspice {value:7.3f} ps, "
+              f"OpenSTA {stage['delay_ps']:7.3f} ps")
+
+
+def test_gclk_that_never_rises_fails(gated_path, setup, library, runner):
+    folder, record = gated_path
+    deck = pathdeck.path_deck(record, folder, setup, library, {}, "gated/closed")
+    text = deck.text.replace("v3 g1/ENA 0 0.7", "v3 g1/ENA 0 0")
+    crossings = [name for name in deck.expected if name.startswith("crossing_")]
+    closed = Deck("gated/closed", text, deck.expected, deck.levels, VDD, crossings)
+    with pytest.raises(RunError, match="gate_2_after is .* V where the state the deck sets makes it high"):
+        runner.run([closed])
+
+
+def test_cpu_time_of_one_nominal_run(register_deck, tmp_path):
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {KIT_OSDI}\n")
+    (tmp_path / "deck.sp").write_text(register_deck.text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    assert result.returncode == 0 and "vestat_end" in result.stdout, result.stdout + result.stderr
+    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    print(f"\nngspice CPU time of one nominal run of the register path: {cpu:.2f} s")
+
+
+def test_falling_launch(tmp_path, setup, library, runner):
+    output = run_sta(tmp_path, FALLING, [MERGED_LIBERTY], "-from r1/CLK -to r2/D")
+    record = path_record(output)
+    assert record["pins"][0]["edge"] == "fall" and record["launch"]["edge_time_ps"] == 250.0
+    deck = pathdeck.path_deck(record, tmp_path, setup, library, {}, "falling/nominal")
+
+    # a rise, the write on the fall, a rise, and the launching fall
+    words = re.findall(r"([0-9.]+)p ([0-9.]+)", lines_starting(deck.text, "vsource")[0])
+    assert [float(level) for _, level in words] == [0, 0, 0, VDD, VDD, 0, 0, VDD, VDD, 0]
+    [measures] = runner.run([deck])
+    delay = pathdeck.path_delay_ps(record, measures)
+    print(f"\nfalling launch path delay: ngspice {delay:.3f} ps, OpenSTA {record['mean_ps']:.3f} ps")
+    assert abs(record["mean_ps"] - delay) <= 0.10 * delay
