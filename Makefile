@@ -12,6 +12,7 @@ CELL_LIBS := $(sort $(wildcard lib/*.lib))
 CI_MC := build/mc/ci.csv
 CI_CONSTRAINT_MC := build/mc/ci_constraint.csv
 CI_VALUES := build/mc/ci_values.csv
+CI_PATHS := build/paths/ci/results.json
 SAMPLE_VIEWS := build/sample_views
 CI_FLOP := DFFHQNx1_ASAP7_75t_R
 CI_MC_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/ci_sample.txt) $(CI_FLOP)
@@ -23,7 +24,7 @@ MC_POINTS := $(patsubst %,build/mc/points/%.csv,$(LIB_CELLS))
 MC_CONSTRAINTS := $(patsubst %,build/mc/constraints/%.csv,$(filter $(SEQ_CELLS),$(LIB_CELLS)))
 
 .PHONY: all venv lib cell means sample views mc-ci mc-report screening-report history-report check-sigma check-sample \
-    check-mapping unit signoff test clean
+    check-mapping check-paths unit signoff test clean
 
 all: lib
 
@@ -108,6 +109,9 @@ check-sigma: $(VENV)/.installed
 	$(VESTAT) check constraints --results $(CI_VALUES) --lib lib
 	$(VESTAT) check screening --results reports/screening.csv
 	$(VESTAT) check history --results reports/history.csv --pending signoff/pending
+
+check-paths: $(VENV)/.installed
+	$(VESTAT) check paths --results $(CI_PATHS)
 
 check-mapping: $(VENV)/.installed
 	$(VESTAT) map --rtl tests/cases/counter_shift.v --top counter_shift --sdc tests/cases/counter_shift.sdc \

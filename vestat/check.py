@@ -4,7 +4,7 @@ import json
 import math
 from pathlib import Path
 
-from vestat import liberty, stats
+from vestat import liberty, pathstats, stats
 from vestat.char import run_label
 from vestat.config import load
 from vestat.errors import VestatError
@@ -423,6 +423,28 @@ def run_history(args):
           + (f", {misses} listed misses" if misses else ""))
 
 
+PATH_BOUNDS = ("bound_pct", "bound_ps", "mean_pct", "reading_pct")
+
+
+def run_paths(args):
+    config = load(args.config)
+    if "paths" not in config:
+        raise CheckError(f"{args.config}: section [paths] is missing")
+    missing = [key for key in PATH_BOUNDS if key not in config["paths"]]
+    if missing:
+        raise CheckError(f"{args.config}: [paths] has no {', '.join(missing)}")
+    bounds = {key: float(config["paths"][key]) for key in PATH_BOUNDS}
+    rows = pathstats.check_results(pathstats.read_results(args.results), **bounds)
+    print("\n".join(pathstats.table_lines(rows)))
+    for row in rows:
+        if row["tool"]:
+            print(f"path {row['index']} ({row['startpoint']} to {row['endpoint']}) {row['tool']}")
+    found = pathstats.misses(rows)
+    if found:
+        raise CheckError("; ".join(found))
+    print(f"all {len(rows)} paths meet the path mean, path sigma, reading and draws checks")
+
+
 def register(subparsers):
     parser = subparsers.add_parser("check", help="project checks of the written library")
     checks = parser.add_subparsers(dest="check", required=True)
@@ -456,3 +478,7 @@ def register(subparsers):
     history.add_argument("--report", help="Markdown table of the checked rows")
     history.add_argument("--pending", help="the pending list, whose plan:history rows are misses that do not fail")
     history.set_defaults(func=run_history)
+    paths = checks.add_parser("paths", help="path mean and sigma against ngspice, from the cached path results")
+    paths.add_argument("--results", required=True, help="path results JSON")
+    paths.add_argument("--config", default="config/local.toml")
+    paths.set_defaults(func=run_paths)
