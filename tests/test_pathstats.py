@@ -1,4 +1,3 @@
-import copy
 import json
 import math
 import shutil
@@ -213,6 +212,38 @@ def test_stage_arc_refuses_edges_the_arc_cannot_give(start, end, message):
 def test_stage_arc_refuses_a_pin_the_cell_lacks():
     with pytest.raises(VestatError, match="has 0 arcs from B to Y"):
         pathstats.stage_arc(inverter(), stage("u1", "rise", "fall", 20.0, 2.0, 1.0, pins=("B", "Y")))
+
+
+# draws
+
+def test_draws_key_every_device_of_every_instance():
+    path = record(HAND_STAGES, 42.0, 2.0)
+    devices = pathstats.path_devices(path, {INVERTER: inverter(), FLOP: flop()}, 0.025)
+    assert [item["instance"] for item in devices] == ["u1", "u2", "r2"]
+    keys, shifts = pathstats.path_draws(1729, "path_1", 50, devices)
+    assert keys == [("u1", 0), ("u1", 1), ("u2", 0), ("u2", 1), ("r2", 0), ("r2", 1), ("r2", 2), ("r2", 3)]
+    assert shifts.shape == (50, 8)
+    again = pathstats.path_draws(1729, "path_1", 50, devices)[1]
+    assert np.array_equal(shifts, again)
+    assert not np.array_equal(shifts, pathstats.path_draws(1729, "path_2", 50, devices)[1])
+
+    # each column spreads by its own device's sigma, 25 mV for one fin and 12.5 mV for four
+    assert np.std(shifts[:, 0], ddof=1) == pytest.approx(0.025, rel=0.3)
+    assert np.std(shifts[:, 1], ddof=1) == pytest.approx(0.0125, rel=0.3)
+    assert pathstats.sample_shifts(keys, shifts[7]) == {
+        "u1": {0: shifts[7, 0], 1: shifts[7, 1]}, "u2": {0: shifts[7, 2], 1: shifts[7, 3]},
+        "r2": {device: shifts[7, 4 + device] for device in range(4)}}
+
+
+def test_path_devices_refuse_an_instance_of_two_cells():
+    stages = [HAND_STAGES[0], {**HAND_STAGES[1], "instance": "u1", "cell": "BUFx2_ASAP7_75t_R"}]
+    with pytest.raises(VestatError, match="instance u1 is both INVx1_ASAP7_75t_R and BUFx2_ASAP7_75t_R"):
+        pathstats.path_devices(record(stages, 42.0, 2.0), {INVERTER: inverter(), FLOP: flop()}, 0.025)
+
+
+def test_path_devices_refuse_a_cell_not_given():
+    with pytest.raises(VestatError, match="no cell DFFHQNx1_ASAP7_75t_R to draw devices from"):
+        pathstats.path_devices(record(HAND_STAGES, 42.0, 2.0), {INVERTER: inverter()}, 0.025)
 
 
 # slope against input slew
@@ -430,7 +461,7 @@ def four_stage_entry(opensta_scale=1.0):
     """A stub path whose sample delays are the linear model on its draws with a small square term."""
     devices, stages, entries = [], [], []
     for number, (cell, pins, start, end, sigmas) in enumerate(FOUR_CELLS):
-        instance = f"r1" if number == 0 else f"u{number}"
+        instance = "r1" if number == 0 else f"u{number}"
         devices.append({"instance": instance, "cell": cell, "sigmas_v": sigmas})
         delay = {device: 80.0 + 30 * device for device in sigmas}
         transition = {device: 120.0 - 20 * device for device in sigmas}
