@@ -102,6 +102,73 @@ history-report: $(VENV)/.installed
 	    --out reports/history.csv --workers $(WORKERS)
 	$(VESTAT) check history --results reports/history.csv --pending signoff/pending --report reports/history.md
 
+reports: $(VENV)/.installed
+	$(VESTAT) report sigma-errors --results reports/mc_unseen.csv --out reports/sigma_errors.md
+	signoff run signoff/vestat.toml --only reference
+	$(VESTAT) report kit --signoff build/signoff/vestat --out reports/kit.md
+
+RELEASE := build/release
+PENDING ?= signoff/pending
+COMB_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/comb_r.txt)
+RELEASE_CELLS := $(COMB_CELLS) $(SEQ_CELLS)
+RELEASE_STAMPS := $(patsubst %,$(RELEASE)/cells/%.done,$(RELEASE_CELLS))
+RELEASE_POINTS := $(patsubst %,$(RELEASE)/mc/points/%.csv,$(RELEASE_CELLS))
+RELEASE_CONSTRAINTS := $(patsubst %,$(RELEASE)/mc/constraints/%.csv,$(SEQ_CELLS))
+# a cell is characterised again after any change to these, and its unchanged runs come back from build/cache
+RELEASE_INPUTS := $(wildcard vestat/*.py decks/*) config/local.toml $(CELL_LISTS)
+
+.PHONY: reports release release-pending release-mc release-paths $(addprefix release-cell-,$(RELEASE_CELLS))
+# keep the stamps, which make would otherwise delete as intermediate files, so that a stopped release resumes
+# at the cell it stopped in
+.SECONDARY: $(RELEASE_STAMPS)
+# one cell at a time, since every make cell claims build/
+.NOTPARALLEL: release-mc
+
+release-pending:
+	@test -f $(PENDING) || { echo "no $(PENDING) to check before a release"; exit 1; }
+	@if grep -v '^[[:space:]]*#' $(PENDING) | grep -q '[^[:space:]]'; then \
+	    echo "no release while $(PENDING) holds these rows:"; \
+	    grep -v '^[[:space:]]*#' $(PENDING) | grep '[^[:space:]]'; \
+	    exit 1; \
+	fi
+
+# an interrupted cell resumes from build/cache when its target runs again
+$(RELEASE)/cells/%.done: $(RELEASE_INPUTS) | $(VENV)/.installed
+	$(MAKE) --no-print-directory cell CELL=$*
+	@mkdir -p $(@D) && touch $@
+
+$(RELEASE)/mc/points/%.csv: $(RELEASE)/cells/%.done
+	$(VESTAT) mc --cells $(CELL_LISTS) --only $* --points middle last --out $@ --build build/mc_runs/$* \
+	    --workers $(WORKERS)
+
+# after the cell's delay Monte Carlo, whose build folder it shares
+$(RELEASE)/mc/constraints/%.csv: $(RELEASE)/cells/%.done | $(RELEASE)/mc/points/%.csv
+	$(VESTAT) mc --kind constraint --cells cells/seq_r.txt --only $* --points middle \
+	    --tables setup:rise_constraint hold:fall_constraint --lib lib --out $@ --build build/mc_runs/$* \
+	    --workers $(WORKERS)
+
+$(addprefix release-cell-,$(COMB_CELLS)): release-cell-%: $(RELEASE)/mc/points/%.csv
+$(addprefix release-cell-,$(SEQ_CELLS)): release-cell-%: $(RELEASE)/mc/points/%.csv $(RELEASE)/mc/constraints/%.csv
+
+release-mc: $(addprefix release-cell-,$(RELEASE_CELLS))
+	$(VESTAT) check sigma --results $(RELEASE_POINTS) $(RELEASE_CONSTRAINTS) --lib lib \
+	    --out reports/mc_unseen.csv --report reports/mc_unseen.md
+
+release-paths: $(VENV)/.installed
+	$(VESTAT) paths --design tests/cases/gated_shift.v --sdc tests/cases/gated_shift.sdc --top 20 --samples 200 \
+	    --out build/paths/release
+
+# each step is a make of its own, so that it runs in this order under -j and reads the libraries the step
+# before it wrote
+release: release-pending
+	$(MAKE) --no-print-directory release-mc
+	$(MAKE) --no-print-directory lib
+	$(MAKE) --no-print-directory release-paths
+	$(MAKE) --no-print-directory reports
+	$(MAKE) --no-print-directory sample
+	$(MAKE) --no-print-directory views
+	signoff run signoff/vestat.toml --release
+
 check-sigma: $(VENV)/.installed
 	$(VESTAT) check sigma --results $(CI_MC) $(CI_CONSTRAINT_MC) --lib build/sample lib --out build/mc/ci_checked.csv
 	$(VESTAT) check sigma --results reports/mc_unseen.csv --lib lib

@@ -460,20 +460,36 @@ def child_cpu():
     return times.children_user + times.children_system
 
 
-def progress_line(label):
-    started = time.time()
-    interactive = sys.stdout.isatty()
-    shown = [0]
+def duration(seconds):
+    if seconds < 100:
+        return f"{seconds:.0f} s"
+    if seconds < 6000:
+        return f"{seconds / 60:.0f} min"
+    hours, minutes = divmod(round(seconds / 60), 60)
+    return f"{hours} h {minutes:02d} min"
+
+
+def progress_line(label, clock=time.monotonic, stream=None):
+    stream = sys.stdout if stream is None else stream
+    started = clock()
+    interactive = stream.isatty()
+    shown = {"done": 0, "width": 0}
 
     def show(done, total):
-        elapsed = time.time() - started
-        remaining = elapsed / done * (total - done)
-        text = f"{label}: {done} of {total} runs done, {total - done} to go, about {remaining:.0f} s left"
+        elapsed = clock() - started
+        if done == total:
+            text = f"{label}: {total} runs done in {duration(elapsed)}"
+        else:
+            text = (f"{label}: {done} of {total} runs done, {total - done} to go, "
+                    f"about {duration(elapsed / done * (total - done))} left")
         if interactive:
-            print(text, end="\n" if done == total else "\r", flush=True)
-        elif done == total or done >= shown[0] + max(1, total // 4):
-            shown[0] = done
-            print(text, flush=True)
+            # pad to the previous line's width, since a carriage return clears nothing
+            stream.write("\r" + text.ljust(shown["width"]) + ("\n" if done == total else ""))
+            shown["width"] = len(text)
+        elif done == total or done >= shown["done"] + max(1, total // 4):
+            shown["done"] = done
+            stream.write(text + "\n")
+        stream.flush()
     return show
 
 

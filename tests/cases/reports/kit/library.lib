@@ -1,0 +1,3 @@
+library (vestat_report_case) {
+  time_unit : "1ps";
+}

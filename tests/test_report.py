@@ -1,0 +1,429 @@
+import csv
+import io
+import json
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from vestat import report
+from vestat.char import progress_line
+from vestat.cli import main
+from vestat.report import ReportError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "reports"
+SIGMA = CASES / "sigma.csv"
+CONFIG = CASES / "local.toml"
+KIT = CASES / "kit"
+
+
+@pytest.fixture(autouse=True)
+def project(monkeypatch):
+    monkeypatch.chdir(ROOT)
+
+
+def sigma_rows(path=SIGMA):
+    with path.open(newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def write_rows(path, rows):
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+def sigma_report(tmp_path, results=SIGMA):
+    out = tmp_path / "sigma_errors.md"
+    summaries = report.sigma_errors(results, CONFIG, out, "vestat report sigma-errors")
+    return summaries, out.read_text()
+
+
+# arc classes
+
+@pytest.mark.parametrize("timing_type, table, kind", [
+    ("combinational", "cell_rise", "delay"), ("rising_edge", "cell_fall", "delay"),
+    ("falling_edge", "rise_transition", "transition"), ("combinational", "fall_transition", "transition"),
+    ("setup_rising", "rise_constraint", "setup"), ("setup_falling", "fall_constraint", "setup"),
+    ("hold_rising", "fall_constraint", "hold"), ("hold_falling", "rise_constraint", "hold"),
+    ("min_pulse_width", "rise_constraint", "pulse width"),
+])
+def test_arc_classes(timing_type, table, kind):
+    assert report.arc_class(timing_type, table) == kind
+
+
+@pytest.mark.parametrize("timing_type, table", [
+    ("recovery_rising", "rise_constraint"), ("combinational", "rise_constraint"), ("setup_rising", "cell_rise"),
+    ("combinational", "ocv_sigma_cell_rise"),
+])
+def test_unknown_arc_class_or_table_fails(timing_type, table):
+    with pytest.raises(ReportError, match=f"{timing_type} {table} belongs to no arc class"):
+        report.arc_class(timing_type, table)
+
+
+# sigma errors
+
+def test_medians_and_worsts_by_class(tmp_path):
+    summaries, _ = sigma_report(tmp_path)
+
+    # delay: 5%, 5% and 10.02%; 0.1, 0.2 and 0.501 ps
+    delay = summaries["delay"]
+    assert delay["rows"] == 3
+    assert delay["median_pct"] == pytest.approx(5.0)
+    assert delay["median_ps"] == pytest.approx(0.2)
+    assert delay["worst_ps"]["error_ps"] == pytest.approx(0.501)
+    assert delay["worst_pct"]["error_pct"] == pytest.approx(10.02)
+
+    # transition: 15% at 0.3 ps and 4% at 0.4 ps, so the worsts are two rows
+    transition = summaries["transition"]
+    assert transition["median_pct"] == pytest.approx(9.5)
+    assert transition["median_ps"] == pytest.approx(0.35)
+    assert transition["worst_pct"]["table"] == "rise_transition"
+    assert transition["worst_ps"]["table"] == "fall_transition"
+
+    # setup: 12.5% at 0.25 ps and 10% at 0.3 ps
+    setup = summaries["setup"]
+    assert setup["worst_pct"]["cell"] == "DFFHQNx1_ASAP7_75t_R"
+    assert setup["worst_ps"]["cell"] == "DFFLQNx2_ASAP7_75t_R"
+    assert setup["samples"] == [200]
+    assert "pulse width" not in summaries
+
+
+def test_worst_rows_do_not_depend_on_the_row_order(tmp_path):
+    reversed_rows = write_rows(tmp_path / "reversed.csv", sigma_rows()[::-1])
+    forward, _ = sigma_report(tmp_path)
+    backward, _ = sigma_report(tmp_path, reversed_rows)
+    for kind in forward:
+        for key in ("worst_pct", "worst_ps"):
+            assert (forward[kind][key]["cell"], forward[kind][key]["table"], forward[kind][key]["point"]) == \
+                (backward[kind][key]["cell"], backward[kind][key]["table"], backward[kind][key]["point"])
+
+
+def test_row_just_past_its_bound_is_a_miss(tmp_path):
+    summaries, text = sigma_report(tmp_path)
+
+    # 0.501 ps against 0.5 ps, 0.31 ps against 0.3 ps, and -0.3 ps against 0.3 ps passes
+    assert summaries["delay"]["misses"] == 1
+    assert summaries["hold"]["misses"] == 1
+    assert summaries["transition"]["misses"] == 0
+    assert "| delay | 3 | 500 | 1 | 5.00% | 0.200 ps | +10.02% | +0.501 ps |" in text
+    assert ("| delay | ps | INVx1_ASAP7_75t_R A to Y cell_rise at last | 5.501 | 5.000 | +0.501 ps | +10.02% | "
+            "0.500 | miss |") in text
+    assert ("| hold | ps | DFFHQNx1_ASAP7_75t_R CLK to D hold_rising fall_constraint at middle | 2.810 | 2.500 | "
+            "+0.310 ps | +12.40% | 0.300 | miss |") in text
+
+
+def test_class_without_rows_is_stated_and_not_zero(tmp_path):
+    _, text = sigma_report(tmp_path)
+    assert "| pulse width | 0 | no Monte Carlo rows | | | | | |" in text
+    assert "Pulse width has no Monte Carlo rows" in text
+    assert not (tmp_path / "sigma_errors_pulse_width.png").exists()
+
+
+def test_report_names_its_command_inputs_and_seeds(tmp_path):
+    _, text = sigma_report(tmp_path)
+    assert text.startswith("# Sigma errors at unseen points\n\nGenerated by `vestat report` as "
+                           "`vestat report sigma-errors` at commit ")
+    assert "Threshold sigma 25 mV for one fin" in text
+    assert "Sample seed 31, 1729, 2000 bootstrap resamples with seed 4242." in text
+    assert f"| `{SIGMA}` | {report.hashlib.sha256(SIGMA.read_bytes()).hexdigest()[:16]} |" in text
+    assert f"| `{CONFIG}` |" in text
+    assert text.count("| `") == 2
+
+
+def test_histograms_are_small_pngs(tmp_path):
+    _, text = sigma_report(tmp_path)
+    for kind in ("delay", "transition", "setup", "hold"):
+        path = tmp_path / f"sigma_errors_{kind}.png"
+        assert f"]({path.name})" in text
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+        assert path.stat().st_size < 50_000
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(ReportError, match="no such Monte Carlo check"):
+        sigma_report(tmp_path, tmp_path / "absent.csv")
+
+
+def test_empty_results_fail(tmp_path):
+    empty = tmp_path / "empty.csv"
+    empty.write_text("")
+    with pytest.raises(ReportError, match="the Monte Carlo check is empty"):
+        sigma_report(tmp_path, empty)
+    empty.write_text(SIGMA.read_text().splitlines()[0] + "\n")
+    with pytest.raises(ReportError, match="has a header and no rows"):
+        sigma_report(tmp_path, empty)
+
+
+@pytest.mark.parametrize("column, value, message", [
+    ("cv_sigma_ps", "n/a", "cv_sigma_ps is 'n/a', not a number"),
+    ("error_ps", "nan", "error_ps is nan"),
+    ("passed", "maybe", "passed is 'maybe'"),
+    ("passed", "False", "passed is False for an error of \\+0.1 ps"),
+    ("error_ps", "0.2", "error_ps is 0.2 where the library and reference sigmas differ by 0.1"),
+    ("error_pct", "0.05", "error_pct is 0.05 where the error is 5% of the reference"),
+    ("limit_ps", "0.2", "limit_ps is 0.2 where the configuration gives 0.3"),
+    ("seed", "17.5", "seed is 17.5, not a whole number"),
+    ("samples", "499.5", "samples is 499.5, not a whole number"),
+    ("timing_type", "recovery_rising", "recovery_rising cell_rise belongs to no arc class"),
+])
+def test_garbled_results_fail(tmp_path, column, value, message):
+    rows = sigma_rows()
+    rows[0][column] = value
+    path = write_rows(tmp_path / "garbled.csv", rows)
+    with pytest.raises(ReportError, match=message):
+        sigma_report(tmp_path, path)
+
+
+def test_short_row_and_missing_column_fail(tmp_path):
+    lines = SIGMA.read_text().splitlines()
+    short = tmp_path / "short.csv"
+    short.write_text("\n".join(lines[:2] + [lines[2].rsplit(",", 1)[0]]) + "\n")
+    with pytest.raises(ReportError, match="short.csv:3: the row has fewer fields"):
+        sigma_report(tmp_path, short)
+    rows = [{key: value for key, value in row.items() if key != "limit_ps"} for row in sigma_rows()]
+    with pytest.raises(ReportError, match="has no column limit_ps"):
+        sigma_report(tmp_path, write_rows(tmp_path / "narrow.csv", rows))
+
+
+# kit
+
+def kit_report(tmp_path, folder=KIT):
+    out = tmp_path / "kit.md"
+    summaries = report.kit(folder, "tt", CONFIG, out, "vestat report kit")
+    return summaries, out.read_text()
+
+
+def kit_copy(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(KIT, folder)
+    return folder
+
+
+def test_kit_medians_and_worsts_by_table(tmp_path):
+    summaries, text = kit_report(tmp_path)
+
+    # cell_rise: 10.5, 19 and 33 ps against 10, 20 and 30 ps
+    cell_rise = summaries["cell_rise"]
+    assert cell_rise["median_pct"] == pytest.approx(5.0)
+    assert cell_rise["median_ps"] == pytest.approx(1.0)
+    assert cell_rise["worst_pct"]["error_pct"] == pytest.approx(10.0)
+    assert cell_rise["worst_ps"]["error_ps"] == pytest.approx(3.0)
+
+    # cell_fall: 8 and 41 ps against 10 and 40 ps
+    assert summaries["cell_fall"]["median_pct"] == pytest.approx(11.25)
+    assert summaries["cell_fall"]["worst_ps"]["error_ps"] == pytest.approx(-2.0)
+    assert summaries["min_pulse_width fall_constraint"]["worst_pct"]["error_pct"] == pytest.approx(25.0)
+    assert "| fall_transition | 0 | no entries |" in text
+
+    # six delay and transition entries of 5, 5, 10, 20, 2.5 and 6.25%, and constraints of 10, 20, 20, 25% and one
+    # whose kit entry is 0 ps
+    assert "| delay and transition | 6 | 5.62% | 5.62% |" in text
+    assert "| constraint | 5 | 20.00% | 20.00% |" in text
+
+
+def test_kit_entry_of_zero_is_an_unbounded_share(tmp_path):
+    summaries, text = kit_report(tmp_path)
+    setup = summaries["setup rise_constraint"]
+    assert math.isinf(setup["worst_pct"]["error_pct"])
+    assert setup["median_pct"] == pytest.approx(20.0)
+    assert setup["worst_ps"]["error_ps"] == pytest.approx(-3.0)
+    assert ("| setup rise_constraint | 3 | 20.00% | 2.000 ps | unbounded | DFFHQNx1_ASAP7_75t_R CLK-D setup_rising "
+            "rise_constraint [0 1] | -3.000 | 0.000 | -3.000 ps |") in text
+
+
+def test_kit_worst_does_not_depend_on_the_row_order(tmp_path):
+    folder = kit_copy(tmp_path)
+    table = folder / "models" / "reference.tt.csv"
+    lines = table.read_text().splitlines()
+    table.write_text("\n".join(lines[:1] + lines[1:][::-1]) + "\n")
+    forward, _ = kit_report(tmp_path)
+    backward, _ = kit_report(tmp_path, folder)
+    for kind in forward:
+        for key in ("worst_pct", "worst_ps"):
+            assert forward[kind][key]["index"] == backward[kind][key]["index"]
+
+
+def test_kit_report_names_the_signoff_run_and_its_inputs(tmp_path):
+    _, text = kit_report(tmp_path)
+    assert "Generated by `vestat report` as `vestat report kit` at commit " in text
+    assert f"the sign-off run in `{KIT}` (signoff 1.6c" in text
+    assert "left logic, liberty and arcs out, and ended PARTIAL" in text
+    for path in (KIT / "report.json", KIT / "models" / "reference.tt.csv", "tests/cases/reports/kit/library.lib",
+                 CONFIG):
+        assert f"| `{path}` |" in text
+    assert "no seed and no sample count" in text
+    assert (tmp_path / "kit_errors.png").stat().st_size < 50_000
+
+
+def test_kit_median_of_another_run_fails(tmp_path):
+    folder = kit_copy(tmp_path)
+    data = json.loads((folder / "report.json").read_text())
+    data["figures"]["kit_median_error_tt_plain_pct"] = 5.7
+    (folder / "report.json").write_text(json.dumps(data))
+    with pytest.raises(ReportError, match="the median of its 6 plain entries is 5.625% where .* gives 5.7%"):
+        kit_report(tmp_path, folder)
+
+
+def test_kit_library_changed_since_signoff_fails(tmp_path):
+    folder = kit_copy(tmp_path)
+    data = json.loads((folder / "report.json").read_text())
+    data["inputs"] = {"tests/cases/reports/kit/library.lib": "0" * 64}
+    (folder / "report.json").write_text(json.dumps(data))
+    with pytest.raises(ReportError, match="the sign-off run read it with SHA-256 0000000000000000"):
+        kit_report(tmp_path, folder)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda folder: (folder / "report.json").unlink(), "report.json: no such sign-off report"),
+    (lambda folder: (folder / "report.json").write_text(""), "the sign-off report is empty"),
+    (lambda folder: (folder / "report.json").write_text("{\"verdict\": "), "report.json: not JSON"),
+    (lambda folder: (folder / "report.json").write_text("{\"verdict\": \"PASS\"}"), "report.json: no 'version'"),
+    (lambda folder: (folder / "models" / "reference.tt.csv").unlink(), "no such kit comparison"),
+    (lambda folder: (folder / "models" / "reference.tt.csv").write_text("cell,arc,timing_type,table,index,own_ps,"
+                                                                        "kit_ps\n"), "has a header and no rows"),
+    (lambda folder: (folder / "models" / "reference.tt.csv").write_text(
+        "cell,arc,timing_type,table,index,own_ps,kit_ps\nINVx1_ASAP7_75t_R,A-Y,combinational,cell_rise,0 0,ten,10\n"),
+     "own_ps is 'ten', not a number"),
+    (lambda folder: (folder / "models" / "reference.tt.csv").write_text(
+        "cell,arc,timing_type,table,index,own_ps,kit_ps\nINVx1_ASAP7_75t_R,A-Y,combinational,cell_rose,0 0,10,10\n"),
+     "combinational cell_rose belongs to no arc class"),
+])
+def test_missing_empty_and_garbled_kit_inputs_fail(tmp_path, garble, message):
+    folder = kit_copy(tmp_path)
+    garble(folder)
+    with pytest.raises(ReportError, match=message):
+        kit_report(tmp_path, folder)
+
+
+def test_kit_without_reference_check_fails(tmp_path):
+    folder = kit_copy(tmp_path)
+    data = json.loads((folder / "report.json").read_text())
+    del data["checks"]["reference"]
+    (folder / "report.json").write_text(json.dumps(data))
+    with pytest.raises(ReportError, match="the sign-off run has no reference check"):
+        kit_report(tmp_path, folder)
+
+
+# command
+
+def test_command_writes_the_report(tmp_path, capsys):
+    out = tmp_path / "sigma_errors.md"
+    main(["report", "sigma-errors", "--results", str(SIGMA), "--config", str(CONFIG), "--out", str(out)])
+    printed = capsys.readouterr().out
+    assert "delay: 3 rows, 1 misses, median 5.00% and 0.200 ps, worst +10.02% and +0.501 ps" in printed
+    assert "pulse width: no Monte Carlo rows" in printed
+    assert f"`vestat report sigma-errors --results {SIGMA} --config {CONFIG} --out {out}`" in out.read_text()
+
+
+def test_command_fails_on_a_missing_input(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stopped:
+        main(["report", "kit", "--signoff", str(tmp_path / "absent"), "--config", str(CONFIG),
+              "--out", str(tmp_path / "kit.md")])
+    assert stopped.value.code == 1
+    assert "no such sign-off report" in capsys.readouterr().err
+    assert not (tmp_path / "kit.md").exists()
+
+
+# progress
+
+class Stream(io.StringIO):
+    def __init__(self, terminal):
+        super().__init__()
+        self.terminal = terminal
+
+    def isatty(self):
+        return self.terminal
+
+
+def stub_clock(times):
+    times = iter(times)
+    return lambda: next(times)
+
+
+def test_progress_updates_one_line_on_a_terminal():
+    stream = Stream(terminal=True)
+    show = progress_line("INVx1 A to Y", clock=stub_clock([100.0, 110.0, 130.0, 7360.0]), stream=stream)
+    show(1, 4)
+    show(2, 4)
+    show(4, 4)
+
+    # 10 s for one run leaves 30 s for three, 30 s for two leaves 30 s, and the batch took 2 h 01 min
+    first = "INVx1 A to Y: 1 of 4 runs done, 3 to go, about 30 s left"
+    second = "INVx1 A to Y: 2 of 4 runs done, 2 to go, about 30 s left"
+    last = "INVx1 A to Y: 4 runs done in 2 h 01 min"
+    assert stream.getvalue() == f"\r{first}\r{second}\r{last.ljust(len(second))}\n"
+
+
+def test_progress_prints_a_line_a_quarter_elsewhere():
+    stream = Stream(terminal=False)
+    show = progress_line("DFFHQNx1 setup", clock=stub_clock([0.0] + [60.0 * n for n in range(1, 9)]), stream=stream)
+    for done in range(1, 9):
+        show(done, 8)
+    assert stream.getvalue().splitlines() == [
+        "DFFHQNx1 setup: 2 of 8 runs done, 6 to go, about 6 min left",
+        "DFFHQNx1 setup: 4 of 8 runs done, 4 to go, about 4 min left",
+        "DFFHQNx1 setup: 6 of 8 runs done, 2 to go, about 2 min left",
+        "DFFHQNx1 setup: 8 runs done in 8 min",
+    ]
+
+
+@pytest.mark.parametrize("seconds, text", [(99.4, "99 s"), (100.0, "2 min"), (5999.0, "100 min"),
+                                           (6000.0, "1 h 40 min"), (36000.0, "10 h 00 min")])
+def test_durations(seconds, text):
+    from vestat.char import duration
+    assert duration(seconds) == text
+
+
+# release
+
+def make(*words):
+    return subprocess.run(["make", "--no-print-directory", *words], cwd=ROOT, capture_output=True, text=True,
+                          timeout=120)
+
+
+def test_release_refuses_while_rows_are_pending(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n\nplan:paths    not built yet\nplan:reports  not built yet\n")
+    result = make("release", f"PENDING={pending}")
+    assert result.returncode != 0
+    assert f"no release while {pending} holds these rows:" in result.stdout
+    assert "plan:paths    not built yet\nplan:reports  not built yet" in result.stdout
+    assert "vestat" not in result.stdout
+
+
+def test_release_refuses_without_a_pending_list(tmp_path):
+    result = make("release", f"PENDING={tmp_path / 'absent'}")
+    assert result.returncode != 0
+    assert "no " + str(tmp_path / "absent") + " to check before a release" in result.stdout
+
+
+def test_release_lists_every_step(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# nothing open\n\n")
+    result = make("-n", "release", f"PENDING={pending}")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    cells = [line.split()[0] for name in ("comb_r", "seq_r")
+             for line in (ROOT / "cells" / f"{name}.txt").read_text().splitlines()
+             if line.strip() and not line.startswith("#")]
+    sequential = [line.split()[0] for line in (ROOT / "cells" / "seq_r.txt").read_text().splitlines()
+                  if line.strip() and not line.startswith("#")]
+    text = result.stdout
+    for cell in cells:
+        assert f"vestat char --cells cells/comb_r.txt cells/seq_r.txt --only {cell} --out lib" in text
+        assert f"--only {cell} --points middle last --out build/release/mc/points/{cell}.csv" in text
+    for cell in sequential:
+        assert f"--only {cell} --points middle --tables setup:rise_constraint hold:fall_constraint" in \
+            text.replace(" \\\n    ", " ")
+    assert ("vestat paths --design tests/cases/gated_shift.v --sdc tests/cases/gated_shift.sdc --top 20 --samples "
+            "200 --out build/paths/release") in text.replace(" \\\n    ", " ")
+    assert "vestat report sigma-errors" in text and "vestat report kit" in text
+    assert lines[-1] == "signoff run signoff/vestat.toml --release"
+    assert text.index("--only ICGx2_ASAP7_75t_R --out lib") < text.index("vestat check sigma") < \
+        text.index("vestat paths") < text.index("vestat report kit")
