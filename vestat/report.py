@@ -433,10 +433,12 @@ def kit(folder, corner, config_path, out, command):
     left, right = figure.subplots(1, 2)
     histogram(left, [100 * row["error_ps"] / row["kit_ps"] for row in plain if row["kit_ps"]],
               "library less kit, % of kit", f"delay and transition, {len(plain)} entries", "entries")
-    histogram(right, [row["error_ps"] for row in constraints], "library less kit, ps",
-              f"constraint, {len(constraints)} entries", "entries")
+    setup_hold = [row for row in constraints if not row["kind"].startswith("min_pulse_width")]
+    histogram(right, [row["error_ps"] for row in setup_hold], "library less kit, ps",
+              f"setup and hold, {len(setup_hold)} entries", "entries")
     save(figure, plot)
-    lines += ["", "## Histograms", "", f"![library against the kit]({plot.name})", ""]
+    lines += ["", "## Histograms", "", "The pulse width entries are in the tables above and not in the plot.", "",
+              f"![library against the kit]({plot.name})", ""]
     write(out, lines)
     return summaries
 
