@@ -24,7 +24,7 @@ MC_POINTS := $(patsubst %,build/mc/points/%.csv,$(LIB_CELLS))
 MC_CONSTRAINTS := $(patsubst %,build/mc/constraints/%.csv,$(filter $(SEQ_CELLS),$(LIB_CELLS)))
 
 .PHONY: all venv lib cell means sample views mc-ci mc-report screening-report history-report check-sigma check-sample \
-    check-mapping check-paths unit signoff test clean
+    check-mapping paths-ci check-paths unit signoff test clean
 
 all: lib
 
@@ -157,7 +157,7 @@ release-mc: $(addprefix release-cell-,$(RELEASE_CELLS))
 
 release-paths: $(VENV)/.installed
 	$(VESTAT) paths --design tests/cases/gated_shift.v --sdc tests/cases/gated_shift.sdc --top 20 --samples 200 \
-	    --out build/paths/release
+	    --out build/paths/release --build build/paths_runs --workers $(WORKERS)
 
 # each step is a make of its own, so that it runs in this order under -j and reads the libraries the step
 # before it wrote
@@ -177,6 +177,13 @@ check-sigma: $(VENV)/.installed
 	$(VESTAT) check screening --results reports/screening.csv
 	$(VESTAT) check history --results reports/history.csv --pending signoff/pending
 
+# CI times the register path of four_stages and simulates it with 100 samples, where a release path takes 200
+$(CI_PATHS): | $(VENV)/.installed
+	$(VESTAT) paths --design tests/cases/four_stages.v --sdc tests/cases/four_stages.sdc --top 1 --samples 100 \
+	    --out $(dir $@) --build build/paths_runs --workers $(WORKERS)
+
+paths-ci: $(CI_PATHS)
+
 check-paths: $(VENV)/.installed
 	$(VESTAT) check paths --results $(CI_PATHS)
 
@@ -191,7 +198,7 @@ signoff:
 	signoff run signoff/vestat.toml
 
 test: $(VENV)/.installed
-	@for step in unit lib check-mapping sample views check-sample mc-ci check-sigma signoff; do \
+	@for step in unit lib check-mapping sample views check-sample mc-ci check-sigma paths-ci check-paths signoff; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || exit 1; \
 	    echo "step $$step took $$(( $$(date +%s) - begin )) s"; \

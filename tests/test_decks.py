@@ -9,6 +9,8 @@ from vestat.errors import VestatError
 
 TEMPLATES = sorted(path.name for path in decks.DECK_DIR.glob("*.sp"))
 POWER_UP = [name for name in TEMPLATES if name != "leakage.sp"]
+# the path deck is filled by vestat.pathdeck, with fields of its own
+CELL_DECKS = [name for name in POWER_UP if name != "path.sp"]
 LEAKAGE_CONFIG = {"kit": {"models": "/kit/models.pm"}, "cells_netlist": "/build/netlist/TINY_leakage.sp",
                   "temperature": 25}
 CONFIG = {
@@ -40,7 +42,7 @@ def made(template_name):
 
 
 def test_templates_found():
-    assert TEMPLATES == ["constraint.sp", "edge.sp", "leakage.sp"]
+    assert TEMPLATES == ["constraint.sp", "edge.sp", "leakage.sp", "path.sp"]
 
 
 def test_fill():
@@ -77,14 +79,14 @@ def test_template_control(name):
                        "let vestat_end = time[length(time)-1]", "print vestat_end", "quit 0", ".endc", ".end"]
 
 
-@pytest.mark.parametrize("name", POWER_UP)
+@pytest.mark.parametrize("name", CELL_DECKS)
 def test_made_power_up_deck(name):
     lines = made(name).text.splitlines()
     assert ".tran 1.0p 600.0000p 0 1.0p uic" in lines
     assert "vdd vdd 0 pwl(0 0 10p 0.7)" in lines
 
 
-@pytest.mark.parametrize("name", POWER_UP)
+@pytest.mark.parametrize("name", CELL_DECKS)
 def test_made_deck(name):
     deck = made(name)
     lines = deck.text.splitlines()

@@ -274,9 +274,27 @@ def test_slope_on_a_grid_slew_takes_the_interval_above():
     assert slope(40.0, 4.0) == pytest.approx(13.4 / 120, rel=1e-12)
 
 
-@pytest.mark.parametrize("slew, load", [(5.0, 7.0), (170.0, 7.0), (32.5, 17.0)])
-def test_slope_outside_the_table_fails(slew, load):
-    with pytest.raises(VestatError, match="outside the table's range"):
+def test_slope_outside_the_table_takes_the_end_interval():
+    # OpenSTA extrapolates along the end intervals: at 5 ps and 7 fF the first slew interval,
+    # at 170 ps the last, and at 17 fF the load interval 4 to 16 fF carried a twelfth past 16 fF
+    assert slope(5.0, 7.0) == pytest.approx(4.45 / 30, rel=1e-12)
+    assert slope(170.0, 7.0) == pytest.approx((0.75 * (29.0 - 15.6) + 0.25 * (38.7 - 24.1)) / 120, rel=1e-12)
+    assert slope(32.5, 17.0) == pytest.approx(((1 - 13 / 12) * (15.6 - 11.2) + 13 / 12 * (24.1 - 19.5)) / 30,
+                                              rel=1e-12)
+
+
+def test_table_value_under_the_first_load_extrapolates():
+    # at 10 ps and 0.4 fF the load interval 1 to 4 fF carried a fifth under 1 fF: 8.1 - 0.2 x (11.2 - 8.1)
+    assert pathstats.table_value(CORNERS["index_1"], CORNERS["index_2"], CORNERS["values"], 10.0, 0.4) == \
+        pytest.approx(8.1 - 0.2 * 3.1, rel=1e-12)
+    # at 200 ps and 16 fF, a third past the last slew interval: 38.7 + (40 / 120) x (38.7 - 24.1)
+    assert pathstats.table_value(CORNERS["index_1"], CORNERS["index_2"], CORNERS["values"], 200.0, 16.0) == \
+        pytest.approx(38.7 + 14.6 / 3, rel=1e-12)
+
+
+@pytest.mark.parametrize("slew, load", [(float("nan"), 7.0), (32.5, float("inf")), ("40", 7.0)])
+def test_slope_at_a_point_that_is_no_number_fails(slew, load):
+    with pytest.raises(VestatError, match="not a finite number"):
         slope(slew, load)
 
 

@@ -125,16 +125,40 @@ def stage_sensitivities(values, sigmas, stage):
 
 # library figures
 
-def slew_slope(index_1, index_2, values, slew, load):
-    # the interpolation at the point first, so that its checks of the table and the range apply
-    stats.bilinear(index_1, index_2, values, slew, load)
-    axis = [float(value) for value in index_1]
-    if len(axis) < 2:
-        raise PathStatsError("a table of one input slew has no slope against it")
+def table_value(index_1, index_2, values, x, y):
+    """The table at (x, y) as OpenSTA looks it up: bilinear inside, and outside it along the end
+    interval of each axis, since OpenSTA extrapolates where a path's load lies under the first index."""
+    axis_1, axis_2 = (_index_axis(name, index) for name, index in (("index_1", index_1), ("index_2", index_2)))
+    x, y = _finite(x, "index_1 point", "table"), _finite(y, "index_2 point", "table")
 
-    # the bracket that the interpolation takes, the last interval at the table's end
-    low = max(number for number, value in enumerate(axis[:-1]) if value <= slew)
-    ends = [stats.bilinear(index_1, index_2, values, axis[number], load) for number in (low, low + 1)]
+    # the interpolation at the clamped point first, so that its checks of the table apply
+    stats.bilinear(index_1, index_2, values, min(max(x, axis_1[0]), axis_1[-1]), min(max(y, axis_2[0]), axis_2[-1]))
+    i, fraction_1 = _interval(axis_1, x)
+    j, fraction_2 = _interval(axis_2, y)
+    table = [[float(value) for value in row] for row in values]
+    return ((1 - fraction_1) * (1 - fraction_2) * table[i][j] + fraction_1 * (1 - fraction_2) * table[i + 1][j]
+            + fraction_1 * fraction_2 * table[i + 1][j + 1] + (1 - fraction_1) * fraction_2 * table[i][j + 1])
+
+
+def _index_axis(name, index):
+    axis = [float(value) for value in index]
+    if len(axis) < 2:
+        raise PathStatsError(f"{name}: a table of one point has no interval to look up or extrapolate along")
+    return axis
+
+
+def _interval(axis, x):
+    low = max([0] + [number for number, value in enumerate(axis[:-1]) if value <= x])
+    return low, (x - axis[low]) / (axis[low + 1] - axis[low])
+
+
+def slew_slope(index_1, index_2, values, slew, load):
+    table_value(index_1, index_2, values, slew, load)
+    axis = _index_axis("index_1", index_1)
+
+    # the interval that the lookup takes, the end interval outside the table
+    low, _ = _interval(axis, slew)
+    ends = [table_value(index_1, index_2, values, axis[number], load) for number in (low, low + 1)]
     return (ends[1] - ends[0]) / (axis[low + 1] - axis[low])
 
 
@@ -165,8 +189,8 @@ def setup_sigma(tables, check):
                              f"by {check['related_pin']}")
     table = tables[key]
     try:
-        sigma = stats.bilinear(table["index_1"], table["index_2"], table["values"],
-                               _number(check, "data_slew_ps", where), _number(check, "clock_slew_ps", where))
+        sigma = table_value(table["index_1"], table["index_2"], table["values"],
+                            _number(check, "data_slew_ps", where), _number(check, "clock_slew_ps", where))
     except VestatError as error:
         raise PathStatsError(f"{where}: {timing_type} {name}: {error}") from None
     return {"timing_type": timing_type, "table": name, "sigma_ps": sigma}
