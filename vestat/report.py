@@ -8,10 +8,12 @@ from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
+import numpy
 from matplotlib.figure import Figure
 
-from vestat import stats
+from vestat import pathstats, stats
 from vestat.char import run_label
+from vestat.check import PATH_BOUNDS
 from vestat.config import DEFAULT_PATH, load
 from vestat.errors import VestatError
 from vestat.liberty import CONSTRAINT_TABLES, TRANSITION_TABLES
@@ -443,6 +445,261 @@ def kit(folder, corner, config_path, out, command):
     return summaries
 
 
+FIGURE_SOURCES = [
+    ("OpenSTA mean", "OpenSTA's scalar report, the data arrival less the launch edge time, the source latency and "
+     "any input delay."),
+    ("OpenSTA sigma", "OpenSTA's `normal` mode report of the same pins, its late arrival less the scalar arrival, "
+     "divided by three."),
+    ("Plain RSS", "The root-sum-square of the sigma of each arc of the path in OpenSTA's `report_dcalc`."),
+    ("ngspice mean", "The nominal ngspice run of the path deck."),
+    ("MC sigma", "The standard deviation of the Monte Carlo path delays, with its 95% bootstrap interval."),
+    ("Slew-aware RSS", "The stage sensitivity runs, each device's delay sensitivity plus the next stage's slope "
+     "against input slew times its transition sensitivity."),
+    ("Reference", "The Monte Carlo with the slew-aware linear model on the same draws as control variate, "
+     "`sqrt(s_mc^2 - s_lin^2 + sigma_lin^2)`, with its 95% bootstrap interval."),
+    ("Setup sigma", "The capture cell's `ocv_sigma` constraint table in the library at the endpoint's data and "
+     "clock slews."),
+    ("Slack sigma", "The root-sum-square of the slew-aware RSS and the setup sigma."),
+]
+RELEASE_PATHS = "build/paths/release/results.json"
+FLAT_DERATE = 1.10
+LATE_SIGMAS = 3.0
+LATE_QUANTILE = 0.9987
+LATE_FIGURES = [("slew_aware_late_ps", "mean plus three slew-aware sigma"),
+                ("reference_late_ps", "mean plus three reference sigma"),
+                ("quantile_ps", "Monte Carlo 99.87% quantile")]
+
+
+def path_rows(sources, results, config_path):
+    """The judged rows of a path results file, with the bounds of the configuration's [paths] section."""
+    sources.text(results, "path results file")
+    data = pathstats.read_results(results)
+    config = sources.config(config_path)
+    if not isinstance(config.get("paths"), dict):
+        raise ReportError(f"{config_path}: section [paths] is missing")
+    missing = [key for key in PATH_BOUNDS if key not in config["paths"]]
+    if missing:
+        raise ReportError(f"{config_path}: [paths] has no {', '.join(missing)}")
+    bounds = {key: number_of(config["paths"][key], f"{config_path}: [paths] {key}") for key in PATH_BOUNDS}
+    rows = pathstats.check_results(data, **bounds)
+    for row, entry in zip(rows, data["paths"], strict=True):
+        row["samples_ps"] = entry["samples_ps"]
+    return data, config, bounds, rows
+
+
+def path_draws_text(data):
+    seeds = sorted({entry["draw"]["seed"] for entry in data["paths"]})
+    counts = sorted({entry["samples"] for entry in data["paths"]})
+    bootstrap = data["bootstrap"]
+    return (f"Sample seed {joined([str(seed) for seed in seeds])} with each path's own label, "
+            f"{joined([str(count) for count in counts])} samples a path, {bootstrap['resamples']} bootstrap "
+            f"resamples with seed {bootstrap['seed']}.")
+
+
+def pin_pair(row):
+    return f"`{row['startpoint']}` to `{row['endpoint']}`"
+
+
+def verdict(row):
+    names = [pathstats.GATE_NAMES[name] for name in row["failures"]]
+    parts = [f"{joined(names)} {'miss' if len(names) == 1 else 'misses'}"] if names else []
+    if row["tool"]:
+        parts.append("tool")
+    return ", ".join(parts) or "pass"
+
+
+def half_width_pct(row):
+    return 100 * (row["mc_high_ps"] - row["mc_low_ps"]) / 2 / row["mc_sigma_ps"]
+
+
+def half_width_text(rows, bounds):
+    sentences = []
+    for count in sorted({row["samples"] for row in rows}):
+        widths = sorted(half_width_pct(row) for row in rows if row["samples"] == count)
+        if len(widths) == 1:
+            spread = f"is {widths[0]:.1f}% of it on the one path"
+        else:
+            spread = (f"is {widths[0]:.1f}% to {widths[-1]:.1f}% of it over {len(widths)} paths, with a median of "
+                      f"{statistics.median(widths):.1f}%")
+        sentences.append(f"At {count} samples a path, the half-width of the 95% bootstrap interval of the plain "
+                         f"Monte Carlo sigma {spread}.")
+    sentences.append(f"The path sigma bound of {bounds['bound_pct']:g}% or {bounds['bound_ps']:g} ps rests on "
+                     "this width.")
+    return " ".join(sentences)
+
+
+def paths_report(results, config_path, out, command):
+    sources = Sources()
+    data, config, bounds, rows = path_rows(sources, results, config_path)
+    lines = heading("Timed paths against the Monte Carlo", command, sources, config, path_draws_text(data))
+    lines += [
+        f"Each path of `{results}` was timed by OpenSTA and simulated in ngspice, in a nominal run, a Monte Carlo "
+        "that draws a threshold shift for every device of every instance, and the sensitivity runs of each "
+        "stage's cell at the stage's input slew and load. Delays run from the launching clock edge to the "
+        "endpoint's 50% crossing. A path's depth is the number of stages in its record, which counts its clock "
+        "tree and launch stages with its data stages.",
+        "",
+        "## Figures",
+        "",
+        "| Figure | Source |",
+        "|---|---|",
+    ]
+    lines += [f"| {name} | {source} |" for name, source in FIGURE_SOURCES]
+    lines += [
+        "",
+        f"The path mean gate requires OpenSTA's mean within {bounds['mean_pct']:g}% of the ngspice mean. The path "
+        f"sigma gate requires the slew-aware RSS within {bounds['bound_pct']:g}% of the reference or "
+        f"{bounds['bound_ps']:g} ps, whichever is larger, and OpenSTA's sigma is judged against the same limit. "
+        f"The reading check requires the plain RSS within {bounds['reading_pct']:g}% of OpenSTA's sigma, which "
+        "checks the reading of both reports. The draws check requires the spread of the linear model on the Monte "
+        "Carlo draws to agree with the slew-aware RSS, within the chi-square band that a correct sum leaves with a "
+        f"chance of {pathstats.DRAWS_TAIL:g} at each end. The mean error is a share of the ngspice mean, the "
+        "sigma errors are shares of the reference, and the reading error is a share of OpenSTA's sigma. A path "
+        "whose OpenSTA sigma misses while the slew-aware RSS passes has a tool verdict.",
+        "",
+        "## Paths",
+        "",
+        "| Path | Start | End | Depth | OpenSTA mean ps | ngspice mean ps | Mean error | Plain RSS ps | "
+        "Slew-aware RSS ps | OpenSTA sigma ps | MC sigma ps (95%) | Reference ps (95%) | Slew-aware error | "
+        "OpenSTA error | Reading | Setup sigma ps | Slack sigma ps | Verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        gates = row["gates"]
+        lines.append(
+            f"| {row['index']} | `{row['startpoint']}` | `{row['endpoint']}` | {row['depth']} | "
+            f"{row['opensta_mean_ps']:.3f} | {row['spice_mean_ps']:.3f} | {gates['mean']['error_pct']:+.2f}% | "
+            f"{row['plain_rss_ps']:.3f} | {row['sigma_lin_ps']:.3f} | {row['opensta_sigma_ps']:.3f} | "
+            f"{row['mc_sigma_ps']:.3f} ({row['mc_low_ps']:.3f} to {row['mc_high_ps']:.3f}) | "
+            f"{row['reference_ps']:.3f} ({row['reference_low_ps']:.3f} to {row['reference_high_ps']:.3f}) | "
+            f"{gates['sigma']['error_pct']:+.1f}% | {gates['opensta']['error_pct']:+.1f}% | "
+            f"{gates['reading']['error_pct']:+.2f}% | {row['setup_sigma_ps']:.3f} | {row['slack_sigma_ps']:.3f} | "
+            f"{verdict(row)} |")
+
+    lines += ["", half_width_text(rows, bounds), "", "## Tool verdicts", ""]
+    tools = [row for row in rows if row["tool"]]
+    if not tools:
+        lines += ["No path has a tool verdict.", ""]
+    for row in tools:
+        opensta, own = row["gates"]["opensta"], row["gates"]["sigma"]
+        lines += [f"On path {row['index']}, {pin_pair(row)}, OpenSTA's sigma of {row['opensta_sigma_ps']:.3f} ps "
+                  f"is {opensta['error_pct']:+.1f}% from the reference of {row['reference_ps']:.3f} ps, where the "
+                  f"slew-aware RSS of {row['sigma_lin_ps']:.3f} ps is {own['error_pct']:+.1f}%, against a limit "
+                  f"of {own['limit_ps']:.3f} ps. The path is signed off with the slew-aware RSS.", ""]
+
+    found = pathstats.misses(rows)
+    lines += ["## Misses", ""]
+    lines += [f"The {text}." for text in found] if found else ["No path misses a gate."]
+    write(out, lines)
+    return rows
+
+
+def late_rows(rows):
+    for row in rows:
+        mean = row["spice_mean_ps"]
+        row["flat_late_ps"] = FLAT_DERATE * mean
+        row["slew_aware_late_ps"] = mean + LATE_SIGMAS * row["sigma_lin_ps"]
+        row["reference_late_ps"] = mean + LATE_SIGMAS * row["reference_ps"]
+        row["quantile_ps"] = float(numpy.quantile(row["samples_ps"], LATE_QUANTILE))
+        row["largest_ps"] = max(row["samples_ps"])
+    return sorted(rows, key=lambda row: (row["depth"], str(row["startpoint"]), str(row["endpoint"])))
+
+
+def crossing(rows, key):
+    """The least depth whose every path has its late figure under the flat one, and that depth's closest path."""
+    for depth in sorted({row["depth"] for row in rows}):
+        members = [row for row in rows if row["depth"] == depth]
+        if all(row[key] < row["flat_late_ps"] for row in members):
+            return max(members, key=lambda row: row[key] - row["flat_late_ps"])
+    return None
+
+
+def quantile_text(rows):
+    sentences = []
+    for count in sorted({row["samples"] for row in rows}):
+        position = LATE_QUANTILE * (count - 1)
+        low = math.floor(position)
+        if low == count - 2:
+            sentences.append(f"With {count} samples the quantile lies {position - low:.3f} of the way from the "
+                             "second largest sample to the largest, so it stays near the largest sample and cannot "
+                             "reach past it.")
+        else:
+            sentences.append(f"With {count} samples the quantile lies {position - low:.3f} of the way from the "
+                             f"sorted sample {low} to sample {low + 1}, counting the smallest as sample 0.")
+    return " ".join(sentences)
+
+
+def depth_report(results, config_path, out, command):
+    sources = Sources()
+    data, config, _, rows = path_rows(sources, results, config_path)
+    rows = late_rows(rows)
+    crossings = {key: crossing(rows, key) for key, _ in LATE_FIGURES}
+    derate = f"{100 * (FLAT_DERATE - 1):.0f}%"
+
+    lines = heading("Three-sigma and flat margins by path depth", command, sources, config, path_draws_text(data))
+    lines += [
+        f"Each row is one path of `{results}`, and paths of one depth are each listed. A path's depth is the "
+        "number of stages in its record, which counts its clock tree and launch stages with its data stages. "
+        f"The flat late figure is the ngspice mean times {FLAT_DERATE:.2f}. The statistical late figures are the "
+        "ngspice mean plus three times the slew-aware RSS, the ngspice mean plus three times the Monte Carlo "
+        f"reference, and the {100 * LATE_QUANTILE:.2f}% quantile of the Monte Carlo path delays, taken with "
+        f"numpy's default linear interpolation between sorted samples. {quantile_text(rows)}",
+        "",
+        "## Late figures by depth",
+        "",
+        "| Depth | Path | Start | End | ngspice mean ps | Flat late ps | Slew-aware late ps | Reference late ps | "
+        "MC 99.87% ps | Largest sample ps |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in rows:
+        lines.append(f"| {row['depth']} | {row['index']} | `{row['startpoint']}` | `{row['endpoint']}` | "
+                     f"{row['spice_mean_ps']:.3f} | {row['flat_late_ps']:.3f} | {row['slew_aware_late_ps']:.3f} | "
+                     f"{row['reference_late_ps']:.3f} | {row['quantile_ps']:.3f} | {row['largest_ps']:.3f} |")
+
+    shallowest = rows[0]["depth"]
+    lines += [
+        "",
+        "## Crossing",
+        "",
+        f"The three-sigma margin crosses the flat {derate} margin at the least depth where the statistical late "
+        "figure of every path of that depth falls under the flat one. The row gives the path of that depth whose "
+        "statistical figure lies closest under the flat one.",
+        "",
+        "| Statistical figure | Crossing depth | Path | Statistical late ps | Flat late ps |",
+        "|---|---|---|---|---|",
+    ]
+    for key, name in LATE_FIGURES:
+        row = crossings[key]
+        if row is None:
+            lines.append(f"| {name} | none up to {rows[-1]['depth']} | | | |")
+        else:
+            lines.append(f"| {name} | {row['depth']} | {row['index']}, {pin_pair(row)} | {row[key]:.3f} | "
+                         f"{row['flat_late_ps']:.3f} |")
+    early = [name for key, name in LATE_FIGURES if crossings[key] and crossings[key]["depth"] == shallowest]
+    if early:
+        lines += ["", f"The {joined(early)} {'lies' if len(early) == 1 else 'lie'} under the flat figure already "
+                  f"at depth {shallowest}, the shallowest listed, so the crossing there is at or below that depth."]
+
+    plot = plot_path(out, "margins")
+    figure = Figure(figsize=(4.5, 3.0), dpi=100)
+    axes = figure.subplots()
+    depths = [row["depth"] for row in rows]
+    axes.plot(depths, [row["flat_late_ps"] - row["spice_mean_ps"] for row in rows], "s", color="0.0",
+              label=f"flat {derate}")
+    axes.plot(depths, [LATE_SIGMAS * row["sigma_lin_ps"] for row in rows], "o", color="0.4", fillstyle="none",
+              label="three slew-aware sigma")
+    axes.plot(depths, [LATE_SIGMAS * row["reference_ps"] for row in rows], "^", color="0.6", fillstyle="none",
+              label="three reference sigma")
+    axes.set_xlabel("path depth, stages", fontsize=8)
+    axes.set_ylabel("margin over the ngspice mean, ps", fontsize=8)
+    axes.tick_params(labelsize=7)
+    axes.legend(fontsize=7)
+    save(figure, plot)
+    lines += ["", "## Margins", "", f"![margins against depth]({plot.name})", ""]
+    write(out, lines)
+    return rows, crossings
+
+
 def joined(names):
     names = list(names)
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
@@ -472,6 +729,28 @@ def run_kit(args):
     print(f"wrote {args.out}")
 
 
+def run_paths(args):
+    command = f"vestat report paths --results {args.results} --config {args.config} --out {args.out}"
+    rows = paths_report(args.results, args.config, args.out, command)
+    for row in rows:
+        print(f"path {row['index']} ({row['startpoint']} to {row['endpoint']}, {row['depth']} stages): "
+              f"{verdict(row)}")
+    print(f"wrote {args.out}")
+
+
+def run_depth(args):
+    command = f"vestat report depth --results {args.results} --config {args.config} --out {args.out}"
+    rows, crossings = depth_report(args.results, args.config, args.out, command)
+    for key, name in LATE_FIGURES:
+        row = crossings[key]
+        if row is None:
+            print(f"{name}: no crossing up to depth {rows[-1]['depth']}")
+        else:
+            print(f"{name}: crosses at depth {row['depth']}, path {row['index']}, {row[key]:.3f} ps against "
+                  f"{row['flat_late_ps']:.3f} ps flat")
+    print(f"wrote {args.out}")
+
+
 def register(subparsers):
     parser = subparsers.add_parser("report", help="short Markdown reports with PNG plots")
     reports = parser.add_subparsers(dest="report", required=True)
@@ -486,3 +765,13 @@ def register(subparsers):
     against.add_argument("--config", default=DEFAULT_PATH)
     against.add_argument("--out", default="reports/kit.md")
     against.set_defaults(func=run_kit)
+    timed = reports.add_parser("paths", help="per-path means and sigmas from a vestat paths run")
+    timed.add_argument("--results", default=RELEASE_PATHS, help="results.json written by vestat paths")
+    timed.add_argument("--config", default=DEFAULT_PATH)
+    timed.add_argument("--out", default="reports/paths.md")
+    timed.set_defaults(func=run_paths)
+    depth = reports.add_parser("depth", help="three-sigma against flat margins by path depth")
+    depth.add_argument("--results", default=RELEASE_PATHS, help="results.json written by vestat paths")
+    depth.add_argument("--config", default=DEFAULT_PATH)
+    depth.add_argument("--out", default="reports/depth.md")
+    depth.set_defaults(func=run_depth)

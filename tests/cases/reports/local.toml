@@ -15,3 +15,11 @@ bootstrap_seed = 4242
 bound_pct = 10.0
 bound_ps = 0.3
 constraint_bound_ps = 0.3
+
+[paths]
+samples = 200
+seed = 2718
+bound_pct = 20.0
+bound_ps = 0.6
+mean_pct = 10.0
+reading_pct = 1.0
