@@ -103,10 +103,15 @@ history-report: $(VENV)/.installed
 	    --out reports/history.csv --workers $(WORKERS)
 	$(VESTAT) check history --results reports/history.csv --pending signoff/pending --report reports/history.md
 
+# the path and depth reports read the release's paths unless told another results file
+PATH_RESULTS ?= build/paths/release/results.json
+
 reports: $(VENV)/.installed
 	$(VESTAT) report sigma-errors --results reports/mc_unseen.csv --out reports/sigma_errors.md
 	signoff run signoff/vestat.toml --only reference
 	$(VESTAT) report kit --signoff build/signoff/vestat --out reports/kit.md
+	$(VESTAT) report paths --results $(PATH_RESULTS) --out reports/paths.md
+	$(VESTAT) report depth --results $(PATH_RESULTS) --out reports/depth.md
 
 RELEASE := build/release
 PENDING ?= signoff/pending
