@@ -19,7 +19,7 @@ Findings of the first review
      - ``write_path_spice`` ties ICGx2's ENA and SE low, so GCLK never rises on a path deck.
      - high
      - The path deck editor ties every clock gate's enable and test inputs to their passing values.
-     - Not built yet, ``plan:paths``.
+     - ``vestat/pathdeck.py``. ``tests/test_pathdeck.py::test_clock_gate_passes_the_clock`` checks the tie on a deck written through ICGx2's sample view, ``test_nominal_gated_path_toggles_gclk`` runs it in ngspice, and ``test_gclk_that_never_rises_fails`` shows that a GCLK held low fails the run.
    * - 2
      - Threshold parameters on the ``.subckt`` line make ``write_path_spice`` stop with error 1606.
      - high
@@ -34,12 +34,12 @@ Findings of the first review
      - The ``.tran`` that ``write_path_spice`` writes forces a 0.1 ps maximum step, and every register on GCLK is a full side load.
      - high
      - The path deck editor writes the configured ``.tran`` and replaces side loads by their pin capacitance.
-     - Not built yet, ``plan:paths``.
+     - ``vestat/pathdeck.py``. ``tests/test_pathdeck.py::test_transient_check_rejects_another_line`` rejects any other ``.tran`` line and ``test_side_loads_are_capacitors`` checks the capacitors against the library. CI runs one six-stage path with 100 samples, 195 runs in all, and prints the step's time.
    * - 5
      - Without ``set_propagated_clock`` OpenSTA's arrival misses the clock gate by 28%.
      - medium
      - ``gated_shift.sdc`` propagates the clock and ``vestat paths`` fails on an ideal clock network.
-     - Not built yet, ``plan:paths``.
+     - ``tests/test_paths_sta.py::test_ideal_clock`` times ``four_stages`` under an SDC without ``set_propagated_clock`` and must fail.
    * - 6
      - A bracket from the neighbouring point cannot hold the setup at the last related-slew point, and the bracket edge is written.
      - high
@@ -54,12 +54,12 @@ Findings of the first review
      - OpenSTA looks delays up at the mean slew, so transition sigma never reaches the next stage and the plain RSS reads 22% low on four INVx1 stages.
      - high
      - A plain and a slew-aware RSS, both reported.
-     - Not built yet, ``plan:paths``. The second review's case 1 moves the path gate to OpenSTA's own sigma.
+     - ``vestat/pathstats.py``. ``tests/test_pathstats.py::test_two_stages_by_hand`` works the slew term by hand, and the same case without it or with a swapped edge gives another figure. ``reports/paths.md`` gives both for seven paths, where OpenSTA's sigma lay 3.6% to 12.3% under the Monte Carlo reference and the slew-aware figure within 4.5%.
    * - 9
      - A library without ICGx2 links with warning 198 and the path gate passes on no paths.
      - medium
      - ``vestat paths`` fails on a link warning and on fewer paths than asked for.
-     - Not built yet, ``plan:paths``.
+     - ``tests/test_paths_sta.py::test_library_lacking_cells`` times ``gated_shift`` on the merged library, which lacks ICGx2 and SDFHx1, and must fail naming both. ``test_more_paths_than_exist`` asks for more paths than the design has.
    * - 10
      - The CI budget undercounted and came to 70 to 95 minutes on 2 cores.
      - high
@@ -69,12 +69,12 @@ Findings of the first review
      - The release needs about 48 CPU-hours, more than one session holds.
      - high
      - A target a cell and a cache that resumes an interrupted run.
-     - ``make cell CELL=...`` and the cache in ``build/cache/``, whose key covers the deck text and every file it loads (``tests/test_ngspice.py``). ``make release`` is not built yet, ``plan:release``.
+     - ``make cell CELL=...`` and the cache in ``build/cache/``, whose key covers the deck text and every file it loads (``tests/test_ngspice.py``). ``make release`` runs one resumable target a cell, the Monte Carlo, the paths and the reports, and refuses to start while ``signoff/pending`` holds a row (``tests/test_report.py``). No release has been cut, ``plan:release``.
    * - 12
      - With 200 samples a sigma has a standard error of 5.0%, so a 10% bound fails correct paths.
      - high
      - The control-variate reference with the 2N+1 runs of the point, and a path bound of 20% or 0.6 ps.
-     - ``vestat mc`` and ``tests/test_stats.py`` (a hand calculation of the control-variate sigma). The path half-width is not built yet, ``plan:paths``.
+     - ``vestat mc`` and ``tests/test_stats.py`` (a hand calculation of the control-variate sigma). The path Monte Carlo uses the same reference, and the plain sigma's bootstrap half-width at 200 samples, 9.0% to 12.1% over seven paths, is in ``reports/paths.md`` and ``doc/method.rst``.
    * - 13
      - CI rewrote only the combinational cells, so a change to a sequential writer left committed cells stale.
      - medium
@@ -102,7 +102,7 @@ Each case that held for the plan is entered here with the run or reasoning that 
    * - 1
      - The path gate tests vestat's slew-aware RSS and only reports OpenSTA's own statistical sigma, so OpenSTA can be 24% low on a four-stage path while CI stays green.
      - Worked from the plan's arithmetic. Four stages of 2 ps delay sigma, 4 ps transition sigma and a 0.2 ps/ps slope give 4.0 ps in OpenSTA against 5.25 ps slew-aware. The first review's probe of four INVx1 stages gave 2.24 ps against a Monte Carlo 2.88 ps.
-     - Not built yet. The rule stands in ``plan:paths:opensta_sigma_gate``: the path sigma bound applies to OpenSTA's statistical sigma against the Monte Carlo, and the slew-aware RSS is a diagnostic beside it.
+     - Built. OpenSTA's own sigma is judged against the Monte Carlo reference with the path bound, and a path where only that figure misses is a 'tool:' verdict with both errors, printed by ``vestat paths`` and entered in ``signoff/pending`` (``tests/test_pathstats.py::test_opensta_miss_alone_is_a_tool_verdict``). No path of the runs so far has one.
    * - 2
      - Constraint sigma from ``df/dv`` over ``df/dt`` fails where the criterion jumps between pass and fail.
      - At the hold solved by bisection the criterion is a step. Each of the three devices that move the hold most flips the outcome at plus or minus one sigma, so the predicted shift equals the offset step of the ``df/dt`` pair (1.000 ps) whatever the device does. Re-bisecting each device's shifted hold gave 0.669 to 0.762 ps, so the prediction was 31% to 50% high, and for a device that never flips it had the wrong sign.
@@ -141,12 +141,12 @@ Findings of the reviews of the changed plan
      - OpenSTA's path sigma is low by a one-sided bias, so a correct library fails top-20 paths on a bound sized for sampling noise.
      - high
      - A control variate for the path Monte Carlo from each stage's cell sensitivity runs, with the slew term, and a timer-only miss listed as a 'tool:' row with both figures.
-     - Not built yet, ``plan:paths:control_variate``.
+     - ``vestat/pathstats.py``, with the stage sensitivity runs at each stage's slew and load. ``test_inverter_stage_sigma_matches_its_library_table`` compares one stage's runs with the library's sigma table off the grid. A 'tool:' verdict has not occurred yet.
    * - 17
      - The worst endpoint arrival in ``normal`` mode can belong to another path than the scalar worst, giving a derived sigma 78% high.
      - medium
      - The ``normal`` process times each scalar path's exact pins, and the run fails when the two processes disagree.
-     - Not built yet, ``plan:paths:exact_pins``.
+     - ``tcl/paths.tcl`` and ``vestat/sta.py``. ``tests/test_paths_sta.py::test_port_and_register_paths_keep_own_sigma`` times a port path and a register path into one NAND2xp5, where the endpoint's worst normal arrival belongs to the register path, and each path keeps its own sigma.
    * - 18
      - The clock gate's disabling-edge hold allowed GCLK's rise to move by 10% of the pulse, and its dip criterion is flat where the secant starts.
      - medium
@@ -156,7 +156,7 @@ Findings of the reviews of the changed plan
      - The path mean had two definitions, and a falling-edge launch or an input delay puts the ideal edge time into OpenSTA's arrival.
      - medium
      - One definition, from the clock source's launching 50% crossing, within 10% of the ngspice figure.
-     - Not built yet, ``plan:paths:mean_definition``.
+     - ``vestat/sta.py`` forms the mean, and ``tests/test_paths_sta.py::test_four_stages_mean_is_arrival_less_launch`` and ``tests/test_pathdeck.py::test_falling_launch`` check a rising and a falling-edge launch. The falling-edge path of ``depth_chains`` met the 10% gate at +2.3% (``reports/paths.md``).
    * - 20
      - Setting the state by ``.ic`` still needs a restoring write, and the kit netlist names no storage nets.
      - high

@@ -267,7 +267,7 @@ Each sample draws every device's shift from a normal distribution with numpy's P
 Statistical timing in OpenSTA
 -----------------------------
 
-OpenSTA 3.1.0 in its ``normal`` statistical mode reads the delay and transition sigma tables and moves each arrival and slew by ``sta::pocv_quantile``, 3.0, times the sigma. It applies neither ``ocv_sigma_rise_constraint`` nor ``ocv_sigma_fall_constraint``, so a setup or hold time is its mean table in both modes. The ``sta`` binary holds the name ``ocv_sigma_{}_constraiint`` among its strings, and a library whose two constraint sigma tables carry that misspelled name does move its checks. vestat therefore adds the constraint sigma to the slack sigma itself, in the path comparison of ``vestat paths``. That comparison is not built yet and stands as the row ``plan:paths`` in ``signoff/pending``.
+OpenSTA 3.1.0 in its ``normal`` statistical mode reads the delay and transition sigma tables and moves each arrival and slew by ``sta::pocv_quantile``, 3.0, times the sigma. It applies neither ``ocv_sigma_rise_constraint`` nor ``ocv_sigma_fall_constraint``, so a setup or hold time is its mean table in both modes. The ``sta`` binary holds the name ``ocv_sigma_{}_constraiint`` among its strings, and a library whose two constraint sigma tables carry that misspelled name does move its checks. vestat therefore adds the constraint sigma to the slack sigma itself, in the path comparison of ``vestat paths`` (Paths, below).
 
 ``tests/test_sta.py`` holds this statement. It runs ``tcl/sigma_modes.tcl`` in ``sta`` on ``tests/cases/two_flops.v``, two DFFHQNx1 with an INVx1 between, under ``tests/cases/two_flops.sdc``, which sets 40 ps on the ports and propagates the clock. Each mode runs in a process of its own, because sta 3.1.0 stops with a segmentation fault when the mode changes after a timing update. ``vestat/sta.py`` reads the reports. A missing ``sta``, a crash, a non-zero exit, a time-out, a warning or error from ``sta``, and an absent or garbled report line are each an error. The test fails when the arrival or slew at r1/QN is equal in both modes or when the setup or hold time at r2 differs between them, and its message then says that this statement must change.
 
@@ -310,6 +310,107 @@ The table gives the figures of the command that the test runs in each mode, here
      - 40.329
 
 The normal arrivals are the mean moved by three times the ``Delay sigma(late)`` of 2.825 ps and the ``Delay sigma(early)`` of 2.141 ps that ``report_dcalc`` prints on the two CLK to QN arcs. On the setup and hold arcs it prints the table value and ``Check =`` with no sigma line. The library's constraint sigma at these two checks, interpolated at the slews of the report, is 1.535 ps for the setup and 1.546 ps for the hold time. With the misspelled table names the same normal run prints -8.558 ps on the setup line and 24.913 ps on the hold line, three sigma past the mean, while ``report_dcalc`` still prints no sigma on those arcs. ``test_misspelled_tables_move_setup_and_hold`` keeps that run.
+
+Paths
+-----
+
+``vestat paths`` checks the library where a user meets it, on timed paths. It times a design in ``sta`` with the merged library, writes each of the worst paths as an ngspice deck with ``write_path_spice``, edits the deck, and simulates the path at its nominal point and with a Monte Carlo of every device of every instance on it. The path's mean and sigma from ngspice are then compared with OpenSTA's.
+
+.. code-block:: sh
+
+   vestat paths --design tests/cases/four_stages.v --sdc tests/cases/four_stages.sdc --top 1 --samples 100 \
+       --out build/paths/ci
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Module
+     - Result
+   * - scalar timing, the worst paths, ``report_dcalc`` of every arc, ``write_path_spice``
+     - ``tcl/paths.tcl``, ``vestat/sta.py``
+     - ``paths.json``, ``path_N.sp``, ``path_N.subckt``
+   * - ``normal`` timing of each path's exact pins
+     - ``tcl/paths.tcl``, ``vestat/sta.py``
+     - OpenSTA's late arrival and each arc's ``Delay sigma(late)``
+   * - deck edits
+     - ``vestat/pathdeck.py``, ``decks/path.sp``
+     - one deck a sample
+   * - stage sensitivity runs, linear model, Monte Carlo reduction, gates
+     - ``vestat/pathstats.py``
+     - ``results.json`` and the path table
+
+The two modes run in separate ``sta`` processes, because sta 3.1.0 stops with a segmentation fault when ``sta::set_pocv_mode normal`` follows a timing update. The scalar process picks the paths with ``report_checks -group_path_count N``. The normal process times each of them with ``-from``, ``-rise_through`` or ``-fall_through`` and ``-to`` on its own pins, since the worst normal arrival at an endpoint can belong to another path, and the run fails when the path it gets back has other pins. Clock-tree pins cannot be named with ``-through`` in sta 3.1.0, so both processes read them from the full report. The run also fails on any ``sta`` warning (a cell the library lacks is named before the constraints are read), on an ideal clock network, on fewer paths than asked for, and on a path that crosses no cell, on which ``write_path_spice`` crashes. Every figure of the record comes from the text report at three decimals and is checked against the JSON report, which ignores ``-digits`` and prints four significant digits.
+
+The path mean is OpenSTA's data arrival less the launch edge time, the source latency and any input delay. The ngspice delay runs from the 50% crossing of the clock source's launching edge, or of the input port's edge, to the endpoint's 50% crossing. The path's depth is the number of cell arcs in the record, counted from the clock source, so it holds the clock buffers and the launch register.
+
+Deck edits
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edit
+     - Reason
+   * - ``.tran`` with the configured step and maximum step of 1 ps, ``uic``, stopping a quarter of the path mean and 20 ps after the expected endpoint crossing
+     - ``write_path_spice`` writes ``.tran 1e-13`` over three clock periods, a 0.1 ps maximum step
+   * - clock gates' ENA high and SE low
+     - ``write_path_spice`` ties side inputs low, so GCLK never toggles
+   * - side-load registers and gates replaced by capacitors of their Liberty pin capacitance
+     - every register on a clock net would otherwise be simulated in full
+   * - the capture cell on the endpoint, with its clock held before the capture edge
+     - ``write_path_spice`` leaves the endpoint unloaded
+   * - the ``dvt<k>`` of every instance on its instance line, and a ``.meas`` of every pin's 50% crossing after the launch edge
+     - the Monte Carlo and the per-stage delays
+   * - a power-up, a clock edge that writes the launch register's old value, and the launch edge once the path has settled, with the launch register's output level checked before it
+     - ngspice 45 ignores ``.ic`` under ``uic``, and an operating point that keeps ``.ic`` needed source stepping once the capture cell loaded the endpoint
+
+Every deck reads the floored flat cells, as the cell decks do, and the editor checks that the subcircuits that ``write_path_spice`` copied are the project's own. A clock gate on the path gets a measure that fails the run unless its GCLK toggles. ``tests/test_pathdeck.py`` covers each edit on a written deck, rejects a ``.tran`` line other than the configured one, and runs a register path, a falling-edge launch and a path through ICGx2's sample view in ngspice.
+
+Sigma of a path
+~~~~~~~~~~~~~~~
+
+The Monte Carlo draws every device of every stage instance and of the capture cell from a normal distribution with numpy's PCG64 and the seed of ``[paths]`` in ``config/local.toml``. The linear model comes from the cells' own decks. For each stage, the 2N+1 sensitivity runs of its cell at the stage's input slew and load from ``report_dcalc`` give each device's delay and transition sensitivity on the stage's output edge. A device's path sensitivity is its delay sensitivity plus the next stage's slope against input slew, from that stage's delay table, times its transition sensitivity. The slew-aware sigma ``sigma_lin`` is the root-sum-square of path sensitivity times device sigma. The linear values on the Monte Carlo draws give ``s_lin``, and the reference is ``sqrt(s_mc^2 - s_lin^2 + sigma_lin^2)`` with the bootstrap interval of 2,000 resamples, as at the cell points.
+
+OpenSTA looks a table up outside its index range by carrying the end interval on, and a path's loads are often under the first load index of 0.72 fF. The slope and the endpoint's setup sigma therefore use the same rule. On four_stages, r1's CLK to QN fall delay at 8.982 ps and 0.615 fF is 48.5356 ps by that rule, 49.342 ps with the load held at the table's edge, and 48.535 ps in OpenSTA's report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared with
+     - Bound
+   * - path mean, OpenSTA
+     - ngspice nominal delay
+     - ``mean_pct`` of the ngspice figure
+   * - slew-aware sigma ``sigma_lin``
+     - Monte Carlo reference
+     - ``bound_pct`` of the reference or ``bound_ps``, whichever is larger
+   * - plain RSS of the arcs' ``Delay sigma(late)``
+     - OpenSTA's sigma, its late arrival less its scalar arrival over the quantile
+     - ``reading_pct``, which checks the reading of both
+   * - ``s_lin``
+     - ``sigma_lin``
+     - a chi-square band with a tail of 1e-6 at each end, which checks the draws and the arithmetic of the linear model
+   * - OpenSTA's sigma
+     - Monte Carlo reference
+     - the path sigma bound, a 'tool:' verdict when only this figure misses
+
+A miss of the path mean, of ``sigma_lin``, of the reading check or of the draws check fails ``vestat paths`` and ``make check-paths``. A path where OpenSTA's own sigma misses while ``sigma_lin`` meets the bound is a limit of the timer, since no table can carry a receiver's slope, and it stands in ``signoff/pending`` with a reason that starts with 'tool:'. The slack sigma is the root-sum-square of the path sigma and the endpoint's setup sigma, which vestat reads from the library because sta 3.1.0 does not. ``tests/test_pathstats.py`` works a two-stage case by hand for the slew term and holds each gate just inside and just past its limit.
+
+Path results
+~~~~~~~~~~~~
+
+CI runs ``make paths-ci``, the register path r1 to r2 of ``tests/cases/four_stages.v`` (a BUFx2 clock buffer, DFFHQNx1 CLK to QN, INVx1, NAND2xp5, BUFx2 and INVx1, six stages) with 100 samples, and ``make check-paths`` judges its results again from the file. The run of the tree committed as 386e416 took 195 runs, 101 path runs and 94 stage sensitivity runs. OpenSTA's mean was 114.062 ps against 109.844 ps in ngspice (+3.8%), ``sigma_lin`` 3.137 ps against a reference of 3.042 ps (+3.1%), and OpenSTA's sigma 2.875 ps (-5.5%). The plain Monte Carlo sigma was 3.019 ps with a 95% interval of 2.636 to 3.384 ps, a half-width of 12.4% at 100 samples.
+
+``reports/paths.md`` and ``reports/depth.md`` were written by ``vestat report`` from the run below at commit ffcc8be, the seven worst paths of ``tests/cases/depth_chains.v``. That design holds chains of 1, 2, 4, 8 and 12 combinational stages between DFFHQNx1 registers and a falling-edge DFFLQNx2 launch into a four-stage chain, all on one buffered clock of 400 ps. The run simulated 1,260 runs in 1,704 s of ngspice CPU and took 844 runs from the cache of a 20-sample run of the same paths, about 290 s of ngspice CPU a path of 200 samples. All seven paths met every gate. OpenSTA's mean lay 0.8% to 3.0% over ngspice's, ``sigma_lin`` -4.5% to +1.4% from the reference, and OpenSTA's own sigma -3.6% to -12.3% under it, growing with depth because OpenSTA does not pass a stage's slew sigma to the next stage. The half-width of the plain Monte Carlo sigma's 95% interval was 9.0% to 12.1% of it at 200 samples, median 9.8%, which is the measured reason for the path bound of 20% or 0.6 ps.
+
+.. code-block:: sh
+
+   vestat paths --design tests/cases/depth_chains.v --sdc tests/cases/depth_chains.sdc --top 7 --samples 200 \
+       --out build/paths/depth --build build/paths_runs --workers 2
+
+The mean plus three slew-aware sigma falls under the mean times 1.10 from a depth of four stages, counted with the clock buffer and the launch register, where it is 110.095 ps against 113.026 ps. The Monte Carlo 99.87% quantile crosses at the same depth. ``gated_shift`` is not run yet, because ICGx2 and SDFHx1 are not in the merged library, and ``time_paths`` on it stops naming them.
 
 Mapping with Yosys
 ------------------

@@ -1,10 +1,10 @@
 # vestat
 
-vestat characterises ASAP7 standard cells for statistical timing. It runs the kit's own transistor netlists in ngspice 45 with the kit's BSIM-CMG models, fits a mean table and a sensitivity sigma table for every delay and transition arc, solves setup, hold and pulse width by a search on the offset with a sigma from re-solving the strong devices, and writes Liberty files whose timing groups carry the Liberty Variation Format tables `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint`. Yosys reads them for mapping. The sigma tables are then checked against a Monte Carlo run at table points that the fit never saw.
+vestat characterises ASAP7 standard cells for statistical timing. It runs the kit's own transistor netlists in ngspice 45 with the kit's BSIM-CMG models, fits a mean table and a sensitivity sigma table for every delay and transition arc, solves setup, hold and pulse width by a search on the offset with a sigma from re-solving the strong devices, and writes Liberty files whose timing groups carry the Liberty Variation Format tables `ocv_sigma_cell_rise`, `ocv_sigma_cell_fall`, `ocv_sigma_rise_transition`, `ocv_sigma_fall_transition`, `ocv_sigma_rise_constraint` and `ocv_sigma_fall_constraint`. Yosys reads them for mapping. The sigma tables are then checked against a Monte Carlo run at table points that the fit never saw. `vestat paths` then times a design with the library in OpenSTA, simulates its worst paths in ngspice with a Monte Carlo of every device, and compares OpenSTA's path mean and sigma with the transistor-level figures.
 
-OpenSTA 3.1.0 in its `normal` statistical mode reads the four delay and transition sigma tables and moves arrivals and slews by them. It applies neither constraint sigma table, because it looks them up under the misspelled names `ocv_sigma_rise_constraiint` and `ocv_sigma_fall_constraiint`, so its setup and hold times are the mean tables in both modes. vestat therefore adds the constraint sigma to the slack sigma itself, in the path comparison of `vestat paths`. That comparison is not built yet and stands as the row `plan:paths` in `signoff/pending`. `tests/test_sta.py` runs `sta` on a small netlist of the project's own in both modes and fails when either part of this statement stops holding. The figures it measured are in `doc/method.rst`.
+OpenSTA 3.1.0 in its `normal` statistical mode reads the four delay and transition sigma tables and moves arrivals and slews by them. It applies neither constraint sigma table, because it looks them up under the misspelled names `ocv_sigma_rise_constraiint` and `ocv_sigma_fall_constraiint`, so its setup and hold times are the mean tables in both modes. vestat therefore adds the constraint sigma to the slack sigma itself, in the path comparison of `vestat paths`. `tests/test_sta.py` runs `sta` on a small netlist of the project's own in both modes and fails when either part of this statement stops holding. The figures it measured are in `doc/method.rst`.
 
-The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its run times and the runs that made them are in `doc/method.rst`. `reports/mc_unseen.md`, written by `make mc-report`, compares every delay and transition sigma table with the Monte Carlo at its two unseen points and one setup and one hold sigma table of each sequential cell at the middle point, and names the run that made it. `reports/screening.md`, written by `make screening-report`, compares the screened constraint sigma with a re-solve of every device at three check points. `reports/leakage.md`, written by `vestat leakage`, gives the leakage of every state of every listed cell at its DC operating point with the route that reached it and the balance of the two supplies. `reports/history.md`, written by `make history-report`, compares the clock gate's constraints after one and after two clock cycles before the tested edge.
+The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its run times and the runs that made them are in `doc/method.rst`. `reports/mc_unseen.md`, written by `make mc-report`, compares every delay and transition sigma table with the Monte Carlo at its two unseen points and one setup and one hold sigma table of each sequential cell at the middle point, and names the run that made it. `reports/screening.md`, written by `make screening-report`, compares the screened constraint sigma with a re-solve of every device at three check points. `reports/leakage.md`, written by `vestat leakage`, gives the leakage of every state of every listed cell at its DC operating point with the route that reached it and the balance of the two supplies. `reports/history.md`, written by `make history-report`, compares the clock gate's constraints after one and after two clock cycles before the tested edge. `reports/sigma_errors.md` and `reports/kit.md`, written by `make reports`, give the error of the sigma tables against the Monte Carlo by arc class and of every table against the kit's own. `reports/paths.md` and `reports/depth.md`, written by `vestat report` from the 200-sample path run of `tests/cases/depth_chains.v` at commit ffcc8be, give each timed path's mean and sigma against ngspice and the depth at which three sigma falls under a flat 10% margin.
 
 ## Use
 
@@ -13,8 +13,10 @@ On a fresh machine with the tools below, from the project's root:
 | Command | Job |
 |---|---|
 | `make lib` | installs the Python environment in `.venv` and merges the committed cell libraries into `lib/merged/vestat_asap7_RVT_TT.lib` |
-| `make test` | the unit tests, the mapping check, a fresh characterisation of the CI sample cells and of the sequential sample views, the delay and constraint Monte Carlo at the CI points, the sigma, constraint and sample checks, and sign-off |
+| `make test` | the unit tests, the mapping check, a fresh characterisation of the CI sample cells and of the sequential sample views, the delay and constraint Monte Carlo at the CI points, the sigma, constraint and sample checks, one timed path of `tests/cases/four_stages.v` with its Monte Carlo, and sign-off |
 | `make check-mapping` | maps `tests/cases/counter_shift.v` with the merged library in Yosys, proves the netlist equal to the design and reads it in `sta` with no warning |
+| `make paths-ci` | times `tests/cases/four_stages.v` in `sta`, simulates its worst path with 100 Monte Carlo samples and judges its mean and sigma |
+| `make check-paths` | judges the path results of `make paths-ci` again from `build/paths/ci/results.json` alone |
 
 `make test` is the command that `.ci/run` calls. Characterising a cell again is an explicit step, `make cell CELL=DFFHQNx1_ASAP7_75t_R`, which writes `lib/DFFHQNx1_ASAP7_75t_R.lib` and resumes from the run cache in `build/cache/`. Two vestat processes never share a `--build` folder, and the second stops with an error.
 
@@ -42,6 +44,8 @@ The cell lists name each cell's class. `cells/comb_r.txt` holds the combinationa
 | `vestat mc --kind history --cells cells/seq_r.txt --only ICGx2_ASAP7_75t_R --points sample --tables setup_rising:rise_constraint --out reports/history.csv` | a clock-gate table point solved after one and after two prior clock cycles |
 | `vestat check sample --views build/sample_views/*.lib --lib lib` | sample views against the committed full tables at the same point |
 | `vestat check sigma --results build/mc/points.csv --lib lib` | library sigma against the Monte Carlo reference, with the bound of `config/local.toml` |
+| `vestat paths --design tests/cases/depth_chains.v --sdc tests/cases/depth_chains.sdc --top 7 --samples 200 --out build/paths/depth` | time the design in `sta`, simulate its seven worst paths in ngspice with their Monte Carlo and stage sensitivity runs, and compare path mean and sigma |
+| `vestat report paths --results build/paths/depth/results.json --out reports/paths.md` | the per-path table of a path run, and `vestat report depth` the margins by path depth |
 | `vestat rss --means 0.1,0.1,0.1,0.1 --sigmas 0.01,0.01,0.01,0.01 --nsigma 3 --flat 1.10` | path mean, path sigma, statistical late and flat late of a list of stages |
 | `vestat merge lib/*.lib --out lib/merged/vestat_asap7_RVT_TT.lib` | merge per-cell files under one header |
 | `vestat map --rtl tests/cases/counter_shift.v --top counter_shift --sdc tests/cases/counter_shift.sdc --out build/mapping` | map a design with `dfflibmap` and `abc` on the merged library, prove the netlist equal to the design by temporal induction, and read it in `sta` under the SDC |
