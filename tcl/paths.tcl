@@ -18,14 +18,7 @@ if {$missing ne {}} {
 read_sdc $env(VESTAT_SDC)
 
 # statistical mode
-# set the mode before the first timing update, since sta 3.1.0 crashes when the mode changes after one
-switch -- $env(VESTAT_POCV_MODE) {
-  scalar {}
-  normal { sta::set_pocv_mode normal }
-  default { error "VESTAT_POCV_MODE is $env(VESTAT_POCV_MODE), not scalar or normal" }
-}
-puts "vestat pocv_mode [sta::pocv_mode]"
-puts "vestat pocv_quantile [sta::pocv_quantile]"
+source [file join [file dirname [info script]] pocv_mode.tcl]
 foreach clock [all_clocks] {
   puts "vestat clock [get_name $clock] [get_full_name [get_property $clock sources]]"
 }

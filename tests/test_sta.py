@@ -1,4 +1,5 @@
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -177,6 +178,7 @@ def test_time_out(tmp_path, monkeypatch):
 def test_mode_change_after_timing_update_crashes(tmp_path, version):
     script = tmp_path / "change.tcl"
     script.write_text(SCRIPT.read_text().replace("# statistical mode", "report_checks\n", 1))
+    shutil.copy(SCRIPT.parent / "pocv_mode.tcl", tmp_path)
     with pytest.raises(StaError, match="crashed with SIGSEGV"):
         sta.run(script, variables("normal"))
 
