@@ -267,7 +267,7 @@ Each sample draws every device's shift from a normal distribution with numpy's P
 Statistical timing in OpenSTA
 -----------------------------
 
-OpenSTA 3.1.0 in its ``normal`` statistical mode reads the delay and transition sigma tables and moves each arrival and slew by ``sta::pocv_quantile``, 3.0, times the sigma. It applies neither ``ocv_sigma_rise_constraint`` nor ``ocv_sigma_fall_constraint``, so a setup or hold time is its mean table in both modes. The ``sta`` binary holds the name ``ocv_sigma_{}_constraiint`` among its strings, and a library whose two constraint sigma tables carry that misspelled name does move its checks. vestat therefore adds the constraint sigma to the slack sigma itself, in the path comparison of ``vestat paths`` (Paths, below).
+OpenSTA 3.1.0 in its ``normal`` statistical mode reads the delay and transition sigma tables and moves each arrival and slew by ``sta::pocv_quantile``, 3.0, times the sigma. It applies neither ``ocv_sigma_rise_constraint`` nor ``ocv_sigma_fall_constraint``, so a setup or hold time is its mean table in both modes. The ``sta`` binary holds the name ``ocv_sigma_{}_constraiint`` among its strings, and a library whose two constraint sigma tables carry that misspelled name does move its checks. vestat therefore adds the constraint sigma to the slack sigma itself, in the path comparison of ``vestat paths`` (Paths, below). Nor does it pass a stage's transition sigma on to the next stage's delay. It looks each delay up at the mean slew, and on every path of ``reports/paths.md`` its path sigma equals the root-sum-square of the arcs' ``Delay sigma(late)`` within 0.02%, with no slew term.
 
 ``tests/test_sta.py`` holds this statement. It runs ``tcl/sigma_modes.tcl`` in ``sta`` on ``tests/cases/two_flops.v``, two DFFHQNx1 with an INVx1 between, under ``tests/cases/two_flops.sdc``, which sets 40 ps on the ports and propagates the clock. Each mode runs in a process of its own, because sta 3.1.0 stops with a segmentation fault when the mode changes after a timing update. ``vestat/sta.py`` reads the reports. A missing ``sta``, a crash, a non-zero exit, a time-out, a warning or error from ``sta``, and an absent or garbled report line are each an error. The test fails when the arrival or slew at r1/QN is equal in both modes or when the setup or hold time at r2 differs between them, and its message then says that this statement must change.
 
