@@ -507,3 +507,31 @@ def test_falling_launch(tmp_path, setup, library, runner):
     delay = pathdeck.path_delay_ps(record, measures)
     print(f"\nfalling launch path delay: ngspice {delay:.3f} ps, OpenSTA {record['mean_ps']:.3f} ps")
     assert abs(record["mean_ps"] - delay) <= 0.10 * delay
+
+
+SHARED_LOAD = """\
+module top (clk, a, y, z);
+  input clk, a;
+  output y, z;
+  wire q1, n1, n2;
+  DFFHQNx1_ASAP7_75t_R r1 (.CLK(clk), .D(a), .QN(q1));
+  INVx1_ASAP7_75t_R u1 (.A(q1), .Y(n1));
+  INVx1_ASAP7_75t_R u2 (.A(n1), .Y(n2));
+  NAND2xp5_ASAP7_75t_R s1 (.A(n1), .B(n2), .Y(z));
+  DFFHQNx1_ASAP7_75t_R r2 (.CLK(clk), .D(n2), .QN(y));
+endmodule
+"""
+
+
+@pytest.mark.xfail(strict=True, reason="write_path_spice writes a side load once, in the first stage whose net it "
+                   "loads, so s1's B pin on n2 gets no capacitor in u2's stage; the deck editor has no other "
+                   "source for the pins of a path net (plan:paths:shared_side_load)")
+def test_side_load_on_two_path_nets_loads_both(tmp_path, setup, library):
+    output = run_sta(tmp_path, SHARED_LOAD, [MERGED_LIBERTY], "-from r1/CLK -to r2/D")
+    deck = pathdeck.path_deck(path_record(output), tmp_path, setup, library, {}, "shared/nominal")
+    stage = next(name for name in re.findall(r"^\.subckt (\S+)", deck.text, re.MULTILINE)
+                 if any(line.startswith("xu2 ") for line in block(deck.text, name)))
+    loads = [line for line in block(deck.text, stage) if line.startswith("cload")]
+    capacitance = library_capacitance(MERGED_LIBERTY, "NAND2xp5_ASAP7_75t_R", "B")
+    assert any(line.split()[1] == "u2/Y" and float(line.split()[3][:-1]) == pytest.approx(capacitance, rel=1e-3)
+               for line in loads), loads
