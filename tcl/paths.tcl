@@ -66,6 +66,39 @@ proc path_details {index pins} {
   return $arcs
 }
 
+# load pins of each path net
+# list them all, since write_path_spice writes a side load only in the first stage whose net it loads
+proc path_loads {index pins} {
+  section loads_$index {
+    for {set position 1} {$position < [llength $pins]} {incr position} {
+      set driver [lindex $pins [expr {$position - 1}] 0]
+      set from [get_pins -quiet $driver]
+      set to [get_pins -quiet [lindex $pins $position 0]]
+      if {$from ne "" && $to ne "" && [$from instance] eq [$to instance]} {
+        continue
+      }
+      if {$from eq "" && $to eq ""} {
+        continue
+      }
+      set net [expr {$to ne "" ? [$to net] : [$from net]}]
+      set connected [$net connected_pin_iterator]
+      while {[$connected has_next]} {
+        set pin [$connected next]
+        if {![$pin is_load]} {
+          continue
+        }
+        if {[$pin is_top_level_port]} {
+          puts "$driver [get_full_name $pin] - -"
+        } else {
+          set instance [$pin instance]
+          puts "$driver [get_full_name $pin] [get_full_name $instance] [get_property $instance ref_name]"
+        }
+      }
+      $connected finish
+    }
+  }
+}
+
 # the arguments that name the path's exact pins, from the first data pin on
 proc exact_arguments {pins} {
   set first [lsearch -exact -index 1 -not $pins -]
@@ -105,6 +138,7 @@ switch -- $env(VESTAT_POCV_MODE) {
     foreach pins $paths {
       incr index
       set arcs [path_details $index $pins]
+      path_loads $index $pins
       set arguments [exact_arguments $pins]
       puts "vestat path_args $index $arguments"
 

@@ -80,6 +80,10 @@ set_input_transition 20 [all_inputs]
 
 CLOCK_EDGE_LINE = re.compile(r"^\s*-?\d+\.\d+\s+(-?\d+\.\d+)\s+clock \S+ \((?:rise|fall) edge\)$", re.MULTILINE)
 REPORT_LINE = re.compile(r"^\s*((?:-?\d+\.\d+\s+){3,4})([\^v])\s+(\S+)\s+\(([^)]*)\)$")
+OUTPUT_PORTS = re.compile(r"^\s*output\s+([^;]+);", re.MULTILINE)
+INSTANCE_LINE = re.compile(r"^\s*(\w+)\s+(\w+)\s*\((\..*)\);$", re.MULTILINE)
+CONNECTION = re.compile(r"\.(\w+)\((\w+)\)")
+OUTPUT_PINS = ("Y", "QN", "GCLK")
 
 
 def run_sta(folder, design, libraries, path_args):
@@ -113,8 +117,24 @@ def section(output, name):
     return match.group(1)
 
 
-def path_record(output):
-    """The path record of the shared contract, from the full text report and the json report of one path."""
+def design_nets(design):
+    """The net of every pin and port of a test design, and the load pins of every net, read from its text."""
+    nets = {}
+    loads = {}
+    for ports in OUTPUT_PORTS.findall(design):
+        for port in (word.strip() for word in ports.split(",")):
+            loads.setdefault(port, []).append({"pin": port, "instance": "", "cell": ""})
+    for cell, instance, connections in INSTANCE_LINE.findall(design):
+        for pin, net in CONNECTION.findall(connections):
+            nets[f"{instance}/{pin}"] = net
+            if pin not in OUTPUT_PINS:
+                loads.setdefault(net, []).append({"pin": f"{instance}/{pin}", "instance": instance, "cell": cell})
+    return nets, loads
+
+
+def path_record(output, design):
+    """The path record of the shared contract, from the full text report and the json report of one path,
+    and the load pins of each net it crosses from the design."""
     figures = {}
     for line in section(output, "text").split("data arrival time")[0].splitlines():
         match = REPORT_LINE.match(line)
@@ -133,6 +153,11 @@ def path_record(output):
         pins.append({"pin": entry["pin"], "instance": entry["instance"],
                      "cell": entry["cell"] if entry["instance"] else "", **figure,
                      "clock": entry in clock_pins})
+    nets, loads = design_nets(design)
+    for pin, following in zip(pins, pins[1:] + [None]):
+        drives = following is not None and (not pin["instance"] or pin["instance"] != following["instance"])
+        net = nets.get(pin["pin"], pin["pin"])
+        pin["load_pins"] = sorted(loads[net], key=lambda load: load["pin"]) if drives else None
     stages = []
     for start, end in zip(pins, pins[1:]):
         if start["instance"] and start["instance"] == end["instance"]:
@@ -168,14 +193,14 @@ def path_record(output):
 def register_path(tmp_path_factory):
     folder = tmp_path_factory.mktemp("registers")
     output = run_sta(folder, REGISTERS, [MERGED_LIBERTY], "-from r1/CLK -to r2/D")
-    return folder, path_record(output)
+    return folder, path_record(output, REGISTERS)
 
 
 @pytest.fixture(scope="module")
 def gated_path(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gated")
     output = run_sta(folder, GATED, [MERGED_LIBERTY, GATE_LIBERTY], "-from r1/CLK -to r2/D")
-    return folder, path_record(output)
+    return folder, path_record(output, GATED)
 
 
 @pytest.fixture(scope="module")
@@ -192,7 +217,7 @@ def library():
 def port_path(tmp_path_factory):
     folder = tmp_path_factory.mktemp("port")
     output = run_sta(folder, REGISTERS, [MERGED_LIBERTY], "-from b -to r2/D")
-    return folder, path_record(output)
+    return folder, path_record(output, REGISTERS)
 
 
 @pytest.fixture(scope="module")
@@ -496,7 +521,7 @@ def test_cpu_time_of_one_nominal_run(register_deck, tmp_path):
 
 def test_falling_launch(tmp_path, setup, library, runner):
     output = run_sta(tmp_path, FALLING, [MERGED_LIBERTY], "-from r1/CLK -to r2/D")
-    record = path_record(output)
+    record = path_record(output, FALLING)
     assert record["pins"][0]["edge"] == "fall" and record["launch"]["edge_time_ps"] == 250.0
     deck = pathdeck.path_deck(record, tmp_path, setup, library, {}, "falling/nominal")
 
@@ -523,15 +548,75 @@ endmodule
 """
 
 
-@pytest.mark.xfail(strict=True, reason="write_path_spice writes a side load once, in the first stage whose net it "
-                   "loads, so s1's B pin on n2 gets no capacitor in u2's stage; the deck editor has no other "
-                   "source for the pins of a path net (plan:paths:shared_side_load)")
 def test_side_load_on_two_path_nets_loads_both(tmp_path, setup, library):
     output = run_sta(tmp_path, SHARED_LOAD, [MERGED_LIBERTY], "-from r1/CLK -to r2/D")
-    deck = pathdeck.path_deck(path_record(output), tmp_path, setup, library, {}, "shared/nominal")
+    deck = pathdeck.path_deck(path_record(output, SHARED_LOAD), tmp_path, setup, library, {}, "shared/nominal")
     stage = next(name for name in re.findall(r"^\.subckt (\S+)", deck.text, re.MULTILINE)
                  if any(line.startswith("xu2 ") for line in block(deck.text, name)))
     loads = [line for line in block(deck.text, stage) if line.startswith("cload")]
     capacitance = library_capacitance(MERGED_LIBERTY, "NAND2xp5_ASAP7_75t_R", "B")
     assert any(line.split()[1] == "u2/Y" and float(line.split()[3][:-1]) == pytest.approx(capacitance, rel=1e-3)
                for line in loads), loads
+
+
+def test_side_load_on_two_path_nets_is_loaded_once_on_each(tmp_path, setup, library):
+    output = run_sta(tmp_path, SHARED_LOAD, [MERGED_LIBERTY], "-from r1/CLK -to r2/D")
+    deck = pathdeck.path_deck(path_record(output, SHARED_LOAD), tmp_path, setup, library, {}, "shared/nominal")
+    nand = "NAND2xp5_ASAP7_75t_R"
+    loads = {name: [line for line in block(deck.text, name) if line.startswith("cload")]
+             for name in ("stage1", "stage3", "stage4")}
+
+    # s1's A is written with u1's stage, its B and r2's clock are not written at all
+    assert loads["stage3"] == [f"cload1 s1/A 0 {library_capacitance(MERGED_LIBERTY, nand, 'A'):.6g}f"]
+    assert loads["stage4"] == [f"cload1 u2/Y 0 {library_capacitance(MERGED_LIBERTY, nand, 'B'):.6g}f"]
+    assert loads["stage1"] == [f"cload1 clk 0 {library_capacitance(MERGED_LIBERTY, FLOP, 'CLK'):.6g}f"]
+    assert library_capacitance(MERGED_LIBERTY, nand, "A") != library_capacitance(MERGED_LIBERTY, nand, "B")
+
+
+def with_loads(record, pin, loads):
+    return {**record, "pins": [{**entry, "load_pins": loads} if entry["pin"] == pin else entry
+                               for entry in record["pins"]]}
+
+
+def clock_loads(record):
+    return next(pin["load_pins"] for pin in record["pins"] if pin["pin"] == "cbuf/Y")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda record: with_loads(record, "cbuf/Y", clock_loads(record)[:2]),
+     r"path_1.sp:\d+: net cb of stage stage2 loads r1/CLK r2/CLK r3/CLK in the deck and r1/CLK r2/CLK in the record"),
+    (lambda record: with_loads(record, "cbuf/Y", clock_loads(record)[:1] + [
+        {**clock_loads(record)[1], "cell": "DFFLQNx2_ASAP7_75t_R"}] + clock_loads(record)[2:]),
+     r"load r2/CLK is on DFFHQNx1_ASAP7_75t_R r2 in the deck and on DFFLQNx2_ASAP7_75t_R r2 in the record"),
+    (lambda record: with_loads(record, "cbuf/Y", None),
+     "the record lists no load pins of cbuf/Y, which drives net cb of stage stage2"),
+    (lambda record: with_loads(record, "cbuf/Y", ["r1/CLK", "r2/CLK", "r3/CLK"]),
+     "the load_pins of pin cbuf/Y are not pins with their instance and cell"),
+    (lambda record: {**record, "pins": [{key: value for key, value in pin.items() if key != "load_pins"}
+                                        for pin in record["pins"]]},
+     "pin clk has no load_pins"),
+])
+def test_record_loads_that_differ_from_the_deck_fail(register_path, setup, library, change, message):
+    folder, record = register_path
+    with pytest.raises(PathDeckError, match=message):
+        pathdeck.path_deck(change(record), folder, setup, library, {}, "loads")
+
+
+def test_deck_net_that_differs_from_the_record_fails(register_path, setup, library, tmp_path):
+    folder, record = register_path
+    changed = variant(folder, tmp_path, lambda text: text.replace("R3 cbuf/Y r3/CLK 1.000e-04\n", ""))
+    with pytest.raises(PathDeckError, match=r"net cb of stage stage2 loads r1/CLK r2/CLK in the deck and "
+                                            r"r1/CLK r2/CLK r3/CLK in the record"):
+        pathdeck.path_deck(record, changed, setup, library, {}, "loads")
+
+
+def test_side_port_fails(register_path, setup, library, tmp_path):
+    # y is no load of n4, so give both the deck and the record a wire to it
+    folder, record = register_path
+    changed = variant(folder, tmp_path, lambda text: text.replace("R1 u4/Y r2/D 1.000e-04\n",
+                                                                  "R1 u4/Y r2/D 1.000e-04\nR2 u4/Y y 1.000e-04\n"))
+    loads = next(pin["load_pins"] for pin in record["pins"] if pin["pin"] == "u4/Y")
+    wired = with_loads(record, "u4/Y", loads + [{"pin": "y", "instance": "", "cell": ""}])
+    with pytest.raises(PathDeckError, match="net n4 of stage stage7 loads port y, which has no Liberty pin "
+                                            "capacitance"):
+        pathdeck.path_deck(wired, changed, setup, library, {}, "loads")

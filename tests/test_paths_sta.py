@@ -18,13 +18,23 @@ CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND
 RECORD_KEYS = {"index", "group", "startpoint", "endpoint", "launch", "pins", "stages", "endpoint_check", "arrival_ps",
                "mean_ps", "late_arrival_ps", "quantile", "opensta_sigma_ps", "spice"}
 LAUNCH_KEYS = {"clock", "clock_port", "edge", "edge_time_ps", "source_latency_ps", "input_delay_ps", "kind"}
-PIN_KEYS = {"pin", "instance", "cell", "edge", "arrival_ps", "slew_ps", "load_ff", "clock"}
+PIN_KEYS = {"pin", "instance", "cell", "edge", "arrival_ps", "slew_ps", "load_ff", "clock", "load_pins"}
 STAGE_KEYS = {"instance", "cell", "from_pin", "to_pin", "from_edge", "to_edge", "input_slew_ps", "load_ff", "delay_ps",
               "output_slew_ps", "clock", "sigma_ps", "arc_output_slew_ps"}
 CHECK_KEYS = {"instance", "cell", "pin", "related_pin", "check", "data_edge", "clock_edge", "data_slew_ps",
               "clock_slew_ps", "library_check_ps"}
 FOUR_STAGES = [("cb", "A", "rise", "Y", "rise"), ("r1", "CLK", "rise", "QN", "fall"), ("u1", "A", "fall", "Y", "rise"),
                ("u2", "A", "rise", "Y", "fall"), ("u3", "A", "fall", "Y", "fall"), ("u4", "A", "fall", "Y", "rise")]
+# the loads of each net of four_stages that its register path drives, from tests/cases/four_stages.v
+FOUR_STAGES_LOADS = {
+    "CLK": [("cb/A", "cb", "BUFx2_ASAP7_75t_R")],
+    "cb/Y": [("r1/CLK", "r1", "DFFHQNx1_ASAP7_75t_R"), ("r2/CLK", "r2", "DFFHQNx1_ASAP7_75t_R")],
+    "r1/QN": [("u1/A", "u1", "INVx1_ASAP7_75t_R")],
+    "u1/Y": [("u2/A", "u2", "NAND2xp5_ASAP7_75t_R")],
+    "u2/Y": [("u3/A", "u3", "BUFx2_ASAP7_75t_R")],
+    "u3/Y": [("u4/A", "u4", "INVx1_ASAP7_75t_R")],
+    "u4/Y": [("r2/D", "r2", "DFFHQNx1_ASAP7_75t_R")],
+}
 # three printed decimals round each figure by up to 0.0005 ps
 PRINT_PS = 5e-4
 
@@ -129,6 +139,23 @@ def test_four_stages_sigma_by_hand(four_stages):
     fall = extrapolated(tables[(*key, "ocv_sigma_cell_fall")], stage["input_slew_ps"], stage["load_ff"])
     assert abs(rise - fall) > 20 * PRINT_PS
     assert stage["sigma_ps"] == pytest.approx(rise, abs=4 * PRINT_PS)
+
+
+def test_four_stages_load_pins(four_stages):
+    pins = four_stages[1][0]["pins"]
+    loads = {pin["pin"]: [(load["pin"], load["instance"], load["cell"]) for load in pin["load_pins"]]
+             for pin in pins if pin["load_pins"] is not None}
+    assert loads == FOUR_STAGES_LOADS
+    assert [pin["pin"] for pin in pins if pin["load_pins"] is None] == ["cb/A", "r1/CLK", "u1/A", "u2/A", "u3/A",
+                                                                       "u4/A", "r2/D"]
+
+
+def test_output_port_is_a_load_pin(tmp_path, kit, cells_netlist):
+    # the second path of four_stages runs from r2's clock to port Q
+    record = time_case(tmp_path, kit, cells_netlist, "four_stages", 2)[1]
+    assert record["endpoint"] == "Q"
+    assert record["pins"][-2]["load_pins"] == [{"pin": "Q", "instance": "", "cell": ""}]
+    assert record["pins"][-1]["load_pins"] is None
 
 
 def test_four_stages_spice_files(four_stages):
@@ -262,6 +289,20 @@ SCALAR_GARBLES = {
     "garbled arrival in JSON": (lambda text: text.replace('"arrival": 1.141e-10', '"arrival": 2.282e-10', 2),
                                 "arrival is 2.282e-10 in JSON and 114.062 in text"),
     "no mode line": (lambda text: text.replace("vestat pocv_mode scalar\n", ""), "no 'vestat pocv_mode' line"),
+    "no loads section": (lambda text: drop_section(text, "loads_1"), "path 1: sta printed no section loads_1"),
+    "unparsed load line": (lambda text: text.replace("u1/Y u2/A u2 NAND2xp5_ASAP7_75t_R\n", "u1/Y u2/A u2\n", 1),
+                           "unparsed line 'u1/Y u2/A u2' in section loads_1"),
+    "next pin left out": (lambda text: text.replace("cb/Y r1/CLK r1 DFFHQNx1_ASAP7_75t_R\n", "", 1),
+                          "the loads of the net that cb/Y drives leave out the path's next pin r1/CLK"),
+    "net without loads": (lambda text: text.replace("u1/Y u2/A u2 NAND2xp5_ASAP7_75t_R\n", "", 1),
+                          "sta listed no loads of the net that u1/Y drives"),
+    "load listed twice": (lambda text: text.replace("u1/Y u2/A u2 NAND2xp5_ASAP7_75t_R\n",
+                                                    "u1/Y u2/A u2 NAND2xp5_ASAP7_75t_R\n" * 2, 1),
+                          "sta listed load u2/A of the net that u1/Y drives twice"),
+    "loads of an input pin": (lambda text: text.replace("u1/Y u2/A u2 NAND2xp5", "u1/A u2/A u2 NAND2xp5", 1),
+                              "sta listed loads of u1/A, which drives no net of the path"),
+    "load on another instance": (lambda text: text.replace("cb/Y r2/CLK r2 ", "cb/Y r2/CLK r3 ", 1),
+                                 "load r2/CLK of the net that cb/Y drives is not a pin of instance r3"),
 }
 
 

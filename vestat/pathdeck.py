@@ -26,6 +26,7 @@ STOP_PS = 20.0
 WRITTEN_TOLERANCE = 0.01
 
 GATE_HEADER = re.compile(r"^\* Gate (\S+) (\S+) -> (\S+)$")
+NET_HEADER = re.compile(r"^\* Net (\S+)$")
 PRINTED = re.compile(r"^v\((\S+)\)$", re.IGNORECASE)
 SOURCE_WAVE = re.compile(r"^pwl\s*\((.*)\)$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)[^\n]*\n.*?^\.ends\b", re.IGNORECASE | re.MULTILINE | re.DOTALL)
@@ -76,6 +77,7 @@ class Stage:
     loads: list = field(default_factory=list)
     load_sources: list = field(default_factory=list)
     net: list = field(default_factory=list)
+    net_name: str = None
 
 
 @dataclass
@@ -256,6 +258,9 @@ def read_stage(path, body):
                 section = "loads"
             elif line.text.startswith("* Net "):
                 section = "net"
+                match = NET_HEADER.match(line.text)
+                if match:
+                    stage.net_name = match.group(1)
             continue
         letter = line.words[0][0].lower()
         if section == "gate" and letter == "x":
@@ -340,6 +345,14 @@ def check_record(record):
         for key in ("arrival_ps", "slew_ps"):
             if not isinstance(pin.get(key), (int, float)) or not math.isfinite(pin[key]):
                 raise PathDeckError(f"{where}: pin {pin.get('pin')} has {key} {pin.get(key)!r}, not a time")
+        if "load_pins" not in pin:
+            raise PathDeckError(f"{where}: pin {pin.get('pin')} has no load_pins")
+        loads = pin["load_pins"]
+        if loads is not None and (not isinstance(loads, list) or not all(
+                isinstance(load, dict) and all(isinstance(load.get(key), str) for key in ("pin", "instance", "cell"))
+                for load in loads)):
+            raise PathDeckError(f"{where}: the load_pins of pin {pin.get('pin')} are not pins with their instance "
+                                "and cell")
     if pins[-1]["pin"] != record["endpoint"]:
         raise PathDeckError(f"{where}: the last pin {pins[-1]['pin']} is not the endpoint {record['endpoint']}")
     mean = record["mean_ps"]
@@ -402,7 +415,7 @@ def find_launch(record, gates, cells, where):
     return stage
 
 
-def edit_stage(stage, cell, ties, parameters, library, vdd, path):
+def edit_stage(stage, cell, ties, parameters, record, library, vdd, path):
     gate = stage.gate
     where = f"{path}:{gate.number}"
     if len(gate.nodes) != len(cell.ports):
@@ -410,7 +423,8 @@ def edit_stage(stage, cell, ties, parameters, library, vdd, path):
                             f"which has {len(cell.ports)} ports")
     nodes = dict(zip(cell.ports, gate.nodes))
     _, from_pin, to_pin = stage.header
-    if nodes.get(from_pin) != stage.ports[0] or nodes.get(to_pin) != stage.ports[1]:
+    to_node = nodes.get(to_pin)
+    if nodes.get(from_pin) != stage.ports[0] or to_node != stage.ports[1]:
         raise PathDeckError(f"{where}: {gate.name} does not connect {from_pin} and {to_pin} to the stage's ports")
     lines = [" ".join([f"x{gate.name}", *gate.nodes, cell.name, parameters]).strip()]
 
@@ -438,26 +452,55 @@ def edit_stage(stage, cell, ties, parameters, library, vdd, path):
         raise PathDeckError(f"{where}: pin {loose[0]} of {gate.name} has no source")
 
     # side loads as their pin capacitance
-    net_nodes = set(stage.ports) | {word for line in stage.net for word in line.words[1:3]}
-    load_nodes = set()
+    lines += side_loads(stage, to_node, record, library, path)
+    lines += [line.text for line in stage.net]
+    return [f".subckt {stage.name} {' '.join(stage.ports)}"] + lines + [".ends"]
+
+
+def side_loads(stage, driver, record, library, path):
+    """Capacitors of Liberty pin capacitance for the loads of the stage's net other than the path's next pin,
+    which is the stage's last port."""
+    where = f"{path}:{stage.number}"
+    net = f"{f'net {stage.net_name}' if stage.net_name else 'the net'} of stage {stage.name}"
+    entry = next((pin for pin in record["pins"] if pin["pin"] == driver), None)
+    if entry is None or entry["load_pins"] is None:
+        raise PathDeckError(f"{where}: the record lists no load pins of {driver}, which drives {net}")
+    listed = {load["pin"]: load for load in entry["load_pins"]}
+    nodes = {word for line in stage.net for word in line.words[1:3]} - {"0", driver}
+    if set(listed) != nodes:
+        raise PathDeckError(f"{where}: {net} loads {' '.join(sorted(nodes))} in the deck and "
+                            f"{' '.join(sorted(listed))} in the record")
+
+    # loads that write_path_spice wrote here
+    lines = []
+    written = set()
     for load in stage.loads:
-        on_net = [node for node in load.nodes if node in net_nodes]
+        on_net = [node for node in load.nodes if node in nodes]
         if not on_net:
             raise PathDeckError(f"{path}:{load.number}: load {load.name} has no pin on the stage's net")
         for node in on_net:
             pin = load.pin(node)
             if pin is None:
                 raise PathDeckError(f"{path}:{load.number}: node {node} is not a pin of load {load.name}")
+            if (listed[node]["instance"], listed[node]["cell"]) != (load.name, load.cell):
+                raise PathDeckError(f"{path}:{load.number}: load {node} is on {load.cell} {load.name} in the deck "
+                                    f"and on {listed[node]['cell']} {listed[node]['instance']} in the record")
             value = library.capacitance(load.cell, pin, f"{path}:{load.number}")
-            lines.append(f"cload{len(load_nodes) + 1} {node} 0 {value:.6g}f")
-            load_nodes.add(node)
+            lines.append(f"cload{len(lines) + 1} {node} 0 {value:.6g}f")
+            written.add(node)
     owned = {node for load in stage.loads for node in load.nodes}
     for tie in stage.load_sources:
         if tie.node not in owned:
             raise PathDeckError(f"{path}:{tie.number}: source {tie.name} drives {tie.node}, no pin of a load")
 
-    lines += [line.text for line in stage.net]
-    return [f".subckt {stage.name} {' '.join(stage.ports)}"] + lines + [".ends"]
+    # loads it wrote in an earlier stage or not at all, on the driver's node since the net is ideal
+    for node in sorted(set(nodes) - written - {stage.ports[-1]}):
+        load = listed[node]
+        if not load["instance"]:
+            raise PathDeckError(f"{where}: {net} loads port {node}, which has no Liberty pin capacitance")
+        value = library.capacitance(load["cell"], node[len(load["instance"]) + 1:], where)
+        lines.append(f"cload{len(lines) + 1} {driver} 0 {value:.6g}f")
+    return lines
 
 
 def supply(port, vdd, level=None):
@@ -633,6 +676,7 @@ def path_deck(record, folder, setup, library, shifts, name):
     for stage in written.stages:
         if stage.gate is None:
             stages.append("\n".join([f".subckt {stage.name} {' '.join(stage.ports)}"]
+                                    + side_loads(stage, stage.ports[0], record, library, path)
                                     + [line.text for line in stage.net] + [".ends"]))
             continue
         cell = cells[stage.gate.cell]
@@ -661,7 +705,7 @@ def path_deck(record, folder, setup, library, shifts, name):
         elif is_register(cell):
             raise PathDeckError(f"{path}:{stage.gate.number}: register {instance_name} is not the launch register")
         parameters = decks.parameters(shifts.get(instance_name, {}))
-        stages.append("\n".join(edit_stage(stage, cell, ties, parameters, library, vdd, path)))
+        stages.append("\n".join(edit_stage(stage, cell, ties, parameters, record, library, vdd, path)))
 
     # levels before the launch edge and crossings after it
     threshold = setup.levels.delay

@@ -236,6 +236,7 @@ CLOCK_SOURCE = re.compile(r"^vestat clock (\S+) (.*)$")
 PATH_ARGS = re.compile(r"^vestat path_args (\d+) (.+)$")
 PATH_COUNT = re.compile(r"^vestat path_count (\d+) (\d+)$")
 PIN_EDGE = re.compile(r"^(\S+) ([\^v-])$")
+LOAD_PIN = re.compile(r"^(\S+) (\S+) (\S+) (\S+)$")
 HEADER = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
 COLUMNS = ["Cap", "Slew", "Delay", "Time", "Description"]
 RULER = re.compile(r"^-{20,}$")
@@ -341,6 +342,7 @@ def read_scalar_paths(text, count):
         if not record["stages"]:
             raise StaError(f"{where}: {record['startpoint']} to {record['endpoint']} crosses no cell arc, "
                            "so write_path_spice cannot write it")
+        path_loads(found, index, record, where)
         expected = " ".join(exact_arguments(record, launch_edge=False))
         if arguments.get(index) != expected:
             raise StaError(f"{where}: write_path_spice was given {arguments.get(index)!r}, not {expected!r}")
@@ -653,6 +655,47 @@ def path_stages(found, index, record, where):
     if extra:
         raise StaError(f"{where}: sta reported arcs {sorted(extra)} that the path report does not cross")
     return stages
+
+
+def drives_net(pins, position):
+    source = pins[position]
+    return position + 1 < len(pins) and (not source["instance"] or source["instance"] != pins[position + 1]["instance"])
+
+
+def path_loads(found, index, record, where):
+    name = f"loads_{index}"
+    if name not in found:
+        raise StaError(f"{where}: sta printed no section {name}")
+    loads = {}
+    for line in found[name]:
+        match = LOAD_PIN.match(line.strip())
+        if not match:
+            raise StaError(f"{where}: unparsed line {line!r} in section {name}")
+        driver, pin, instance, cell = match.groups()
+        if (instance == "-") != (cell == "-") or (instance != "-" and not pin.startswith(instance + "/")):
+            raise StaError(f"{where}: load {pin} of the net that {driver} drives is not a pin of instance {instance}")
+        if any(load["pin"] == pin for load in loads.get(driver, [])):
+            raise StaError(f"{where}: sta listed load {pin} of the net that {driver} drives twice")
+        loads.setdefault(driver, []).append({"pin": pin, "instance": "" if instance == "-" else instance,
+                                             "cell": "" if cell == "-" else cell})
+
+    # one list a net, holding the path's next pin
+    pins = record["pins"]
+    drivers = [position for position in range(len(pins)) if drives_net(pins, position)]
+    extra = sorted(set(loads) - {pins[position]["pin"] for position in drivers})
+    if extra:
+        raise StaError(f"{where}: sta listed loads of {extra[0]}, which drives no net of the path")
+    for position, pin in enumerate(pins):
+        pin["load_pins"] = None
+        if position not in drivers:
+            continue
+        following = pins[position + 1]["pin"]
+        if pin["pin"] not in loads:
+            raise StaError(f"{where}: sta listed no loads of the net that {pin['pin']} drives")
+        if not any(load["pin"] == following for load in loads[pin["pin"]]):
+            raise StaError(f"{where}: the loads of the net that {pin['pin']} drives leave out the path's next pin "
+                           f"{following}")
+        pin["load_pins"] = sorted(loads[pin["pin"]], key=lambda load: load["pin"])
 
 
 def exact_arguments(record, launch_edge=True):
