@@ -356,8 +356,8 @@ Deck edits
      - ``write_path_spice`` writes ``.tran 1e-13`` over three clock periods, a 0.1 ps maximum step
    * - clock gates' ENA high and SE low
      - ``write_path_spice`` ties side inputs low, so GCLK never toggles
-   * - side-load registers and gates replaced by capacitors of their Liberty pin capacitance
-     - every register on a clock net would otherwise be simulated in full
+   * - side-load registers and gates replaced by capacitors of their Liberty pin capacitance, with every load pin of a path net that ``sta`` lists and ``write_path_spice`` left out added the same way
+     - every register on a clock net would otherwise be simulated in full, and ``write_path_spice`` writes an instance that loads two path nets only in the first of their stages
    * - the capture cell on the endpoint, with its clock held before the capture edge
      - ``write_path_spice`` leaves the endpoint unloaded
    * - the ``dvt<k>`` of every instance on its instance line, and a ``.meas`` of every pin's 50% crossing after the launch edge
