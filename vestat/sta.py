@@ -172,21 +172,7 @@ def dcalc_report(lines, where):
 
 
 def read_sigma_modes(text, mode):
-    # mode and quantile
-    settings = {}
-    for line in text.splitlines():
-        match = SETTING.match(line)
-        if match:
-            if match.group(1) in settings:
-                raise StaError(f"sta printed {match.group(1)} twice")
-            settings[match.group(1)] = match.group(2)
-    for key in ("pocv_mode", "pocv_quantile"):
-        if key not in settings:
-            raise StaError(f"sta printed no 'vestat {key}' line")
-    if settings["pocv_mode"] != mode:
-        raise StaError(f"sta ran in pocv mode {settings['pocv_mode']}, not {mode}")
-    if not re.fullmatch(NUMBER, settings["pocv_quantile"]):
-        raise StaError(f"sta printed the pocv quantile as {settings['pocv_quantile']!r}, not a number")
+    quantile, _ = read_settings(text, mode)
 
     # reports
     found = sections(text)
@@ -196,7 +182,7 @@ def read_sigma_modes(text, mode):
 
     return {
         "mode": mode,
-        "quantile": float(settings["pocv_quantile"]),
+        "quantile": quantile,
         "setup_path": path_report(found["setup_path"], SIGMA_MODES_PINS, "max", "setup", f"{mode} setup_path"),
         "hold_path": path_report(found["hold_path"], SIGMA_MODES_PINS, "min", "hold", f"{mode} hold_path"),
         "setup_arcs": dcalc_report(found["setup_arcs"], f"{mode} setup_arcs"),
