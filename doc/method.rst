@@ -594,36 +594,40 @@ CI
      - ngspice CPU (s)
      - Wall on 2 cores (s)
    * - unit tests
-     - small decks
+     - small decks and short ``sta`` runs
      - not measured
-     - 28
+     - 66
    * - mapping check of ``counter_shift``
      - 0
      - 0
-     - 2
+     - 4
    * - combinational sample, whole, into ``build/sample/``
      - 1,784
-     - 269
-     - 141
+     - 298
+     - 158
    * - sample views of DFFHQNx1, DFFLQNx2, DHLx1, DLLx1, SDFHx1 and ICGx2 into ``build/sample_views/``
-     - 2,376
-     - 1,357
-     - 693
+     - 2,377
+     - 1,375
+     - 705
    * - sample views against the committed full tables
      - 0
      - 0
-     - 1
+     - 3
    * - delay Monte Carlo at the middle point of the sample cells and DFFHQNx1 CLK to QN with 200 samples, constraint Monte Carlo of DFFHQNx1 setup of a 1 at the middle point with 100 samples, and fresh constraint values of DFFHQNx1 at the middle and last points
      - 1,964
-     - 919
-     - 476
+     - 998
+     - 522
    * - sigma, constraint value, screening and prior-cycle checks
      - 0
      - 0
-     - 6
-   * - ``signoff run signoff/vestat.toml`` with its three faults
+     - 15
+   * - the register path of ``four_stages`` with 100 samples, and ``make check-paths``
+     - 195
+     - 163
+     - 91
+   * - ``signoff run signoff/vestat.toml`` with its four faults
      - sign-off's own and the long-channel build
      - not measured
-     - 169
+     - 198
 
-These figures come from one run of ``.ci/run`` on a fresh clone at commit 4640f0b on 2026-12-21, held to 2 cores with ``taskset`` and an empty HOME while the host's other cores were mostly idle. It took 1,557 s in all with the installation, and its ngspice CPU came to 2,545 s. On this host a nominal DFFHQNx1 edge run at the middle point took 0.71 s, the least of three, against the 1.67 s of the slower host named in the plan. Scaled to that host, the ngspice CPU gives about 50 minutes on 2 cores, at the limit that CI allows itself, so a step that grows must move to a cheaper point. The resistor floor of every deck cut the views step from 778 s for five views at commit a1f8b4d to 693 s for six, and ICGx2's view from 945 s of ngspice CPU to 275 s.
+These figures come from one run of ``.ci/run`` on a fresh clone at commit 46d1734 on 2026-12-21, held to 2 cores with ``taskset`` and an empty HOME while the host's other cores were idle but for the edge-run timing below. It took 1,808 s in all with the installation, and its ngspice CPU came to 2,834 s. On this host a nominal DFFHQNx1 edge run at the middle point took 0.967 s, the least of three, against the 1.67 s of the slower host named in the plan. Scaled to that host, the ngspice CPU gives about 41 minutes on 2 cores, under the 50 minutes that CI allows itself. The same edge run took 0.71 s in the session of the run at commit 4640f0b, whose CI took 1,557 s without the path step. The resistor floor of every deck cut the views step from 778 s for five views at commit a1f8b4d to 693 s for six, and ICGx2's view from 945 s of ngspice CPU to 275 s.
