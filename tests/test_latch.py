@@ -155,21 +155,25 @@ def points(*pairs):
 def test_setup_point_by_hand():
     _, stimulus, wave, measures = constraint("latch_high", "setup", 1, 10.0)
 
-    # hand timeline, settling for a ramp plus 100 ps and 20 ps a fF
+    # hand timeline, settling for a ramp plus 100 ps and 20 ps a fF, and one prior cycle as long as two writes
     vdd = 0.7
     write_ramp, ramp = 20.0 / 0.8, 40.0 / 0.8
     ample = 150.0 + ramp + ramp
     opening = 10.0 + 50.0
     written = opening + write_ramp + (write_ramp + 100.0 + 20.0 * LOAD_FF)
-    closing = written + 50.0 + ample + ramp + ramp / 2
+    cycle = 2 * (written - opening)
+    reopening = opening + cycle
+    closing = written + cycle + 50.0 + ample + ramp + ramp / 2
     data_edge = closing - 10.0
     stop = closing + (ramp + 100.0 + 20.0 * LOAD_FF) + ramp
-    assert (opening, written, closing, data_edge, stop) == pytest.approx((60.0, 267.6, 642.6, 632.6, 900.2))
+    assert (opening, written, reopening, closing, data_edge, stop) == pytest.approx(
+        (60.0, 267.6, 475.2, 1057.8, 1047.8, 1315.4))
 
-    assert wave["clk"] == points((0, 0), (opening, 0), (opening + write_ramp, vdd), (closing - ramp / 2, vdd),
-                                 (closing + ramp / 2, 0), (stop, 0))
+    assert wave["clk"] == points((0, 0), (opening, 0), (opening + write_ramp, vdd), (written, vdd),
+                                 (written + write_ramp, 0), (reopening, 0), (reopening + write_ramp, vdd),
+                                 (closing - ramp / 2, vdd), (closing + ramp / 2, 0), (stop, 0))
     assert wave["d"] == points((0, 0), (data_edge - ramp / 2, 0), (data_edge + ramp / 2, vdd), (stop, vdd))
-    [data_middle], [closing_middle] = crossings(wave["d"], 0.35, "rise"), crossings(wave["clk"], 0.35, "fall")
+    [data_middle], [_, closing_middle] = crossings(wave["d"], 0.35, "rise"), crossings(wave["clk"], 0.35, "fall")
     assert closing_middle - data_middle == pytest.approx(10.0, abs=1e-9)
 
     # data-to-output delay from just before the D ramp
@@ -202,9 +206,9 @@ def test_setup_point_delay_matches_its_waveform(tmp_path):
     measures = setup.runner.run([dataclasses.replace(deck, text=text)])[0]
 
     line = next(line for line in deck.text.splitlines() if line.startswith(".meas tran delay"))
-    assert word_value(line, "td") == 606.6
+    assert word_value(line, "td") == 1021.8
     time, data, output = np.loadtxt(wave, skiprows=1, unpack=True)
-    delay = first_rise(time, output, 0.35, 606.6e-12) - first_rise(time, data, 0.35, 606.6e-12)
+    delay = first_rise(time, output, 0.35, 1021.8e-12) - first_rise(time, data, 0.35, 1021.8e-12)
     assert measures["delay"] * 1e12 == pytest.approx(delay * 1e12, abs=0.5)
     assert measures["level_end"] > 0.9 * LEVELS.vdd
 
@@ -214,7 +218,7 @@ def test_setup_point_delay_matches_its_waveform(tmp_path):
 @pytest.mark.parametrize("offset", [-20.0, 10.0, 35.0])
 def test_setup_moves_the_data_edge_against_the_closing_edge(kind, captured, offset):
     _, _, wave, measures = constraint(kind, "setup", captured, offset)
-    [opening], [closing] = crossings(wave["clk"], 0.35, "rise"), crossings(wave["clk"], 0.35, "fall")
+    [_, opening], [_, closing] = crossings(wave["clk"], 0.35, "rise"), crossings(wave["clk"], 0.35, "fall")
     edge = "rise" if captured else "fall"
     assert crossings(wave["d"], 0.35, edge) == [pytest.approx(closing - offset, abs=1e-3)]
     assert opening < word_value(measures["delay"], "td") < closing - offset
@@ -228,7 +232,7 @@ def test_setup_moves_the_data_edge_against_the_closing_edge(kind, captured, offs
 @pytest.mark.parametrize("offset", [-15.0, 12.0])
 def test_hold_returns_the_old_value_after_the_closing_edge(kind, captured, offset):
     _, stimulus, wave, measures = constraint(kind, "hold", captured, offset)
-    [opening], [closing] = crossings(wave["clk"], 0.35, "rise"), crossings(wave["clk"], 0.35, "fall")
+    [_, opening], [_, closing] = crossings(wave["clk"], 0.35, "rise"), crossings(wave["clk"], 0.35, "fall")
     arrive, leave = ("rise", "fall") if captured else ("fall", "rise")
     [arrival] = crossings(wave["d"], 0.35, arrive)
     assert opening < arrival < closing
@@ -275,3 +279,50 @@ def test_pulse_reference_keeps_the_latch_open(kind, captured):
     assert all(volts == LEVELS.vdd for time, volts in wave["clk"] if time > rises[1])
     assert word_value(measures["delay"], "td") < rises[1] < word_value(measures["level_end"], "at")
     assert "transition" in stimulus.expected and stimulus.optional == []
+
+
+# prior cycles
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("check", ["setup", "hold", "reference"])
+@pytest.mark.parametrize("cycles", [1, 2])
+def test_latch_closes_on_the_old_value_before_the_tested_edge(kind, check, cycles):
+    cell = latch(kind)
+    cell.kind.prior_cycles = cycles
+    try:
+        reference = None if check == "reference" else REFERENCE
+        stimulus = cell.kind.constraint(cell, LEVELS, check, 1, 40.0, 40.0, LOAD_FF, 10.0, reference)
+    finally:
+        cell.kind.prior_cycles = 1
+    wave = waves(cell, stimulus)
+    rises, falls = crossings(wave["clk"], 0.35, "rise"), crossings(wave["clk"], 0.35, "fall")
+    assert len(rises) == len(falls) == cycles + 1
+
+    # d holds the old value through every prior closing edge and moves only in the last opening
+    [arrival] = crossings(wave["d"], 0.35, "rise")
+    assert falls[cycles - 1] < rises[cycles] < arrival < falls[cycles]
+    assert all(volts == 0.0 for time, volts in wave["d"] if time <= falls[cycles - 1])
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("cycles", [0, -1, 1.0, None])
+def test_latch_deck_without_a_prior_cycle_is_refused(kind, cycles):
+    cell = latch(kind)
+    cell.kind.prior_cycles = cycles
+    try:
+        with pytest.raises(CellError, match="a latch deck needs at least one clock cycle before the tested edge"):
+            cell.kind.constraint(cell, LEVELS, "setup", 1, 40.0, 40.0, LOAD_FF, 10.0, REFERENCE)
+    finally:
+        cell.kind.prior_cycles = 1
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_pulse_deck_keeps_its_write_as_the_prior_cycle(kind):
+    cell = latch(kind)
+    cell.kind.prior_cycles = 2
+    try:
+        stimulus = cell.kind.constraint(cell, LEVELS, "high_pulse", 1, 20.0, 40.0, LOAD_FF, 30.0, REFERENCE)
+    finally:
+        cell.kind.prior_cycles = 1
+    assert stimulus.sources == cell.kind.constraint(cell, LEVELS, "high_pulse", 1, 20.0, 40.0, LOAD_FF, 30.0,
+                                                    REFERENCE).sources

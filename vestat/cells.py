@@ -834,6 +834,8 @@ class Latch(Clocked):
             ("D", f"hold_{closing}", "hold", {"rise_constraint": 0, "fall_constraint": 1}),
         ]
         self.pulse_checks = {("fall_constraint" if low_enable else "rise_constraint"): "high_pulse"}
+        # full clock cycles on the old value before a setup or hold edge; the pulse-width deck's write is one
+        self.prior_cycles = 1
 
     def build(self, name, ports, devices, spec):
         storage = self._storage(name, spec, 2, "STORED,STORED_BAR, the nodes that hold the stored value and "
@@ -855,8 +857,8 @@ class Latch(Clocked):
 
     def constraint(self, cell, levels, check, captured, data_slew_ps, clock_slew_ps, load_ff, offset_ps,
                    reference=None):
-        """One closing edge after the open latch took the inverse of `captured`, or one enabling
-        pulse of a closed latch.
+        """One closing edge after prior clock cycles that stored the inverse of `captured` and a last
+        opening on it, or one enabling pulse of a closed latch.
 
         setup moves the D edge to `offset_ps` before the closing edge and measures the data-to-output
         delay; hold brings D back to the old value `offset_ps` after it; high_pulse opens the latch
@@ -872,10 +874,22 @@ class Latch(Clocked):
         # open the latch on the old value, then the tested edge
         write, written, capture, stop = self._constraint_times(cell, check, offset_ps, write_ramp, data_ramp,
                                                                clock_ramp, load_ff, ample, reference)
+        pulsed = check in ("high_pulse", "pulse_reference")
+        if not pulsed and not (isinstance(self.prior_cycles, int) and self.prior_cycles >= 1):
+            raise CellError(f"{cell.name}: a latch deck needs at least one clock cycle before the tested "
+                            f"edge, not {self.prior_cycles!r}")
+
+        # prior cycles that close the latch on the old value, each as long as the write
+        cycle = 2 * (written - write)
+        shift = 0.0 if pulsed else self.prior_cycles * cycle
+        capture, stop = capture + shift, stop + shift
 
         # clock
-        clock = [(0, 0)] + _ramp(write, write_ramp, 0, vdd)
-        if check in ("high_pulse", "pulse_reference"):
+        clock = [(0, 0)]
+        for k in range(0 if pulsed else self.prior_cycles):
+            clock += _ramp(write + k * cycle, write_ramp, 0, vdd) + _ramp(written + k * cycle, write_ramp, vdd, 0)
+        clock += _ramp(write + shift, write_ramp, 0, vdd)
+        if pulsed:
             clock += _ramp(written, write_ramp, vdd, 0)
             if check == "high_pulse":
                 clock += _pulse(capture, offset_ps, clock_ramp, 0, vdd) + [(stop, 0)]
