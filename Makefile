@@ -94,13 +94,12 @@ screening-report: $(VENV)/.installed
 	    --workers $(WORKERS)
 	$(VESTAT) check screening --results reports/screening.csv --report reports/screening.md
 
-ICG := ICGx2_ASAP7_75t_R
-ICG_TABLES := setup_rising:rise_constraint setup_rising:fall_constraint hold_rising:rise_constraint \
-    hold_rising:fall_constraint
+HISTORY_CELLS := ICGx2_ASAP7_75t_R DHLx1_ASAP7_75t_R DLLx1_ASAP7_75t_R
+HISTORY_TABLES := setup:rise_constraint setup:fall_constraint hold:rise_constraint hold:fall_constraint
 
 history-report: $(VENV)/.installed
-	$(VESTAT) mc --kind history --cells cells/seq_r.txt --only $(ICG) --points sample --tables $(ICG_TABLES) \
-	    --out reports/history.csv --workers $(WORKERS)
+	$(VESTAT) mc --kind history --cells cells/seq_r.txt --only $(HISTORY_CELLS) --points sample \
+	    --tables $(HISTORY_TABLES) --out reports/history.csv --workers $(WORKERS)
 	$(VESTAT) check history --results reports/history.csv --pending signoff/pending --report reports/history.md
 
 # the path and depth reports read the release's paths unless told another results file
