@@ -33,7 +33,7 @@ Deck templates are plain ngspice decks in ``decks/`` with ``{name}`` fields that
      - one input state and stored value, held and released to its DC operating point, with VSS or VDD as ground
      - every storage node's level, the output's level and every source's current at the released point
    * - ``constraint.sp``
-     - a flip-flop's clocked write and one tested capture, a latch opened on the old value and one closing edge or enabling pulse, or one rising CLK edge of the clock gate, with the constrained pin's edge or the clock pulse at the tested offset
+     - a flip-flop's clocked write and one tested capture, a latch that closes on the old value once and then on the tested edge, or opens for the tested pulse, or one rising CLK edge of the clock gate, with the constrained pin's edge or the clock pulse at the tested offset
      - ``delay`` from the tested edge to the output, the output level before the edge and at the end, and ``transition`` (reference runs) or ``excursion`` (hold runs); the clock gate's runs measure GCLK's ``peak``, ``fall_delay`` and ``dip`` as its criteria need
 
 Every deck sets ``.temp 25`` from the kit header's nominal temperature. An edge deck powers up from all nodes at zero with ``uic`` while the supply ramps to 0.7 V in 10 ps, and its stimulus starts only after the outputs have settled. The operating point of DFFHQNx1 with a load on QN did not converge in ngspice (gmin and source stepping both failed), while the same flip-flop without the load converged, so no deck relies on it.
@@ -85,7 +85,7 @@ Setup, hold and pulse width come from ``decks/constraint.sp``, one capture a run
 
 A flip-flop's table point starts with a reference run, a capture with the D edge 150 ps plus both ramps ahead of the clock and no later D edge, which gives the reference clock-to-output delay and output transition. The D edge of the reference run has the stimulus slew, so one reference run a shift vector serves every data slew of a clock slew and both setup and hold of the same captured value.
 
-A latch's deck opens the latch while D holds the old value and closes it on the tested edge, the falling CLK edge of DHLx1 and the rising edge of DLLx1, so its setup and hold tables are ``setup_falling`` and ``hold_falling`` or ``setup_rising`` and ``hold_rising``. The D edge that carries the new value arrives while the latch is open, and the delay that the criteria judge runs from that D edge to Q. The reference run is the setup run with the D edge 150 ps plus both ramps ahead of the closing edge, at the table's own data slew, since the data-to-output delay depends on it. The pulse-width deck closes the latch on the old value, changes D while it is closed, and opens it for the tested width. Its reference run opens the latch and leaves it open, and the delay runs from the opening clock edge to Q.
+A latch's setup and hold deck opens and closes the latch once while D holds the old value, opens it again and closes it on the tested edge, the falling CLK edge of DHLx1 and the rising edge of DLLx1, so its setup and hold tables are ``setup_falling`` and ``hold_falling`` or ``setup_rising`` and ``hold_rising``. The D edge that carries the new value arrives while the latch is open, and the delay that the criteria judge runs from that D edge to Q. The reference run is the setup run with the D edge 150 ps plus both ramps ahead of the closing edge, at the table's own data slew, since the data-to-output delay depends on it. The pulse-width deck closes the latch on the old value, changes D while it is closed, and opens it for the tested width. Its reference run opens the latch and leaves it open, and the delay runs from the opening clock edge to Q.
 
 A run has one of three outcomes. It passes when the output ends within 10% of the rail of the captured value and meets the criterion below. It fails when the output ends elsewhere, when the output never crosses 50% after the clock edge, or when it misses the criterion. It is an error when ngspice aborts it, when it lacks its end marker or any other measure, or when the level before the edge is wrong, and an error stops the cell. Each criterion is a margin normalised to its limit, zero at the limit and positive when met.
 
@@ -146,7 +146,7 @@ The flip-flop rows name the rising flip-flop's tables. DFFLQNx2 writes the same 
 
 A pulse narrower than its own ramp turns back before the rail at the same slope, so its 50% width is still the tested width.
 
-A constraint deck gives the cell a full clock cycle that stores the inverse of the tested value before the tested edge, because the charge that an earlier phase leaves on stack and transmission-gate nodes moves a result near the boundary. The table shows how each class meets this rule. The latch's setup and hold decks meet it only in part and stand in ``plan:constraints:latch_history``.
+A constraint deck gives the cell a full clock cycle that stores the inverse of the tested value before the tested edge, because the charge that an earlier phase leaves on stack and transmission-gate nodes moves a result near the boundary. The table shows how each class meets this rule.
 
 .. list-table::
    :header-rows: 1
@@ -156,11 +156,11 @@ A constraint deck gives the cell a full clock cycle that stores the inverse of t
    * - flip-flop and scan flip-flop
      - The clocked write at the stimulus slew stores the inverse of the captured value, and its clock returns to the idle level before the tested edge.
    * - latch
-     - For the pulse width, the write's enabling pulse opens the latch on the old value and closes it before the tested pulse. For setup and hold, the write only opens the latch, which passes the old value until the tested closing edge and sees no closing edge before it.
+     - For setup and hold, an opening and a closing CLK edge at the stimulus slew store the old value, and a third edge opens the latch again before the D edge and the tested closing edge. For the pulse width, the write's enabling pulse opens the latch on the old value and closes it before the tested pulse.
    * - clock gate
      - Two cycles of a rising and a falling CLK edge at the stimulus slew, with the pin at its old level, each close the latch on the inverse of the tested level and reopen it. Each phase lasts the settling time of a stimulus edge into the constraint load.
 
-A clock-gate deck without a prior cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate point and its screened sigma once with the deck's prior cycles and once with one more, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the sigma with one more cycle.
+A clock-gate or latch deck without a prior cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate or latch point and its screened sigma once with the deck's prior cycles and once with one more, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the sigma with one more cycle.
 
 The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, two and three prior cycles. The first column comes from a run of ``vestat mc --kind history`` with the one-cycle decks of commit 38de1d3, before the resistor floor of every deck, and the others from ``reports/history.csv``, with the floor. With one cycle every setup came out 0.078 ps under its value after two, and a run before the floor gave the same two-cycle constraints, so the decks carry two. Two and three cycles agree within 0.039 ps on every table. The sigmas of the two disabling setups, which GCLK's glitch judges, moved by 6.7% (ENA) and 42% (SE) between two and three cycles, where SE's moved by 0.6% in the run before the floor. A deck change that moves a delay by a part in a million thus moves them by more than the 3% bound, which points at their re-solve by bisection rather than at the history, and both stand in ``signoff/pending``.
 
