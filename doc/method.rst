@@ -206,6 +206,8 @@ The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, tw
 
 The two prior cycles lengthen each ICGx2 constraint run, and the resistor floor of every deck shortens it. Four runs at 40 ps on ENA and CLK (setup and hold, enabling and disabling) took 0.44 to 2.01 s of ngspice CPU with the decks of commit 57330f4, which had neither, 1.47 to 4.62 s with the two cycles alone, and 0.72 to 1.24 s with both, the least of three runs each on one core of this host while other runs shared it.
 
+The latches' setup and hold decks carry one prior cycle. ``reports/history.md`` holds one and two cycles at 40 ps on D and CLK for the eight tables of DHLx1 and DLLx1, from a run of ``vestat mc --kind history`` at commit f9c5612. Seven tables gave the same constraint and one moved by 0.039 ps, and every sigma agreed within 0.7%. Against the tables of commit fd67138, whose decks opened the latch once and closed it only at the tested edge, the prior cycle moved the setup tables by up to 0.508 ps (DHLx1's ``rise_constraint``) and 0.234 ps (DLLx1's ``fall_constraint``) and their sigma by up to 0.142 ps, and left the hold tables within 0.031 ps and the pulse-width tables unchanged.
+
 The search simulates both ends of its bracket and needs the low end to fail and the high end to pass. When both agree the bracket moves towards the root and doubles, up to six times, and then the cell stops with an error. Bisection then narrows the bracket to 0.05 ps, and the table takes its passing end. A search stops with an error after 40 runs. The first point of a row starts from -10 to 30 ps (4 to 60 ps for a pulse), and each further point from the previous point's value plus and minus a tenth of the clock slew step, at least 2 ps.
 
 Constraint sigma
@@ -262,7 +264,7 @@ Monte Carlo at unseen points
 
 Each sample draws every device's shift from a normal distribution with numpy's PCG64 generator, seeded from the configured seed and the point's name, and one ``edge.sp`` run a sample gives all four quantities. A sample whose run fails is an error and is never dropped. At each point the 2N+1 sensitivity runs of that point give a linear model, evaluated on the same draws. The reference is the control-variate estimate ``sqrt(s_mc^2 - s_lin^2 + sigma_lin^2)``, where ``s_mc`` and ``s_lin`` are the sample standard deviations of the simulated and the linear values and ``sigma_lin`` is the root-sum-square at the point. A bootstrap of 2,000 resamples with a fixed seed gives the 95% interval of the plain and of the control-variate sigma.
 
-``vestat check sigma`` interpolates the library's sigma table bilinearly at the point, as OpenSTA does, and requires it within 10% of the reference or 0.3 ps, whichever is larger. A cell whose table misses stays out of the written library. The committed results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and the check fails when a table changed after its Monte Carlo ran. ``make mc-report`` runs one target a cell, ``build/mc/points/CELL.csv`` and, for a sequential cell, ``build/mc/constraints/CELL.csv`` with one setup and one hold table, each in a build folder of its own. The committed report was written at commit 27230bb from the latches' results of those targets (delay runs of 2,132 for each latch, 3,020 s and 3,044 s of ngspice CPU; constraint runs of 2,188 and 2,292, 1,434 s and 1,577 s) and from the committed results of the other cells, which ``vestat check sigma`` read from the earlier ``reports/mc_unseen.csv`` and judged again against ``lib/``. DFFLQNx2's rows come from the same two targets, run at commit 57330f4 with its library of commit fd67138 in ``lib/`` (1,106 delay runs in 2,225 s and 3,723 constraint runs in 2,959 s of ngspice CPU), and were added at commit 6a7b17d. BUFx2's rows were run again with ``make build/mc/points/BUFx2_ASAP7_75t_R.csv`` at commit 83cf434, since the resistor floor moved its sigma tables in the sixth digit and the check refuses results recorded against other tables (1,026 runs, 304 s of ngspice CPU), and gave the same figures to three decimals. All 88 figures lie within their bounds.
+``vestat check sigma`` interpolates the library's sigma table bilinearly at the point, as OpenSTA does, and requires it within 10% of the reference or 0.3 ps, whichever is larger. A cell whose table misses stays out of the written library. The committed results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and the check fails when a table changed after its Monte Carlo ran. ``make mc-report`` runs one target a cell, ``build/mc/points/CELL.csv`` and, for a sequential cell, ``build/mc/constraints/CELL.csv`` with one setup and one hold table, each in a build folder of its own. The latches' rows come from those two targets, run again after the latches' tables were written with the prior-cycle decks (delay runs of 2,132 for each latch, 2,332 s and 2,276 s of ngspice CPU; constraint runs of 2,176 and 2,314, 1,315 s and 1,450 s). ``vestat check sigma`` wrote the committed report from them and from the other cells' rows, which it read from the earlier ``reports/mc_unseen.csv`` and judged again against ``lib/``. DFFLQNx2's rows come from the same two targets, run at commit 57330f4 with its library of commit fd67138 in ``lib/`` (1,106 delay runs in 2,225 s and 3,723 constraint runs in 2,959 s of ngspice CPU), and were added at commit 6a7b17d. BUFx2's rows were run again with ``make build/mc/points/BUFx2_ASAP7_75t_R.csv`` at commit 83cf434, since the resistor floor moved its sigma tables in the sixth digit and the check refuses results recorded against other tables (1,026 runs, 304 s of ngspice CPU), and gave the same figures to three decimals. All 88 figures lie within their bounds.
 
 Statistical timing in OpenSTA
 -----------------------------
@@ -580,6 +582,8 @@ DFFLQNx2 and the latches were characterised at commit fd67138 on another host, w
      - 21,029
 
 DFFLQNx2's run was stopped twice to change its worker count, after 13,512 s and 12,785 s of ngspice CPU, and its last run took 19,638 s with the earlier runs' results in the cache. An earlier start in another build folder, stopped after about 2,500 s, is not counted, since no later run used its results. DFFLQNx2's library was left out of ``lib/`` while its leakage came from the ``.ic`` transient deck, since sign-off found one state 1.61 times its own figure. It is back in ``lib/`` with its tables from that run and its leakage from the DC deck, rewritten by ``vestat leakage --rewrite``. DLLx1's run was stopped once, after 4,382 s of ngspice CPU, and started again with more workers. The second run took 13,250 s and found the first run's results in the cache. The table adds the CPU of each cell's runs, and the counts of the earlier runs' simulations were not recorded. A latch's reference runs depend on the data slew, so fewer of them come from the cache than a flip-flop's. Each latch's CLK to Q and D to Q tables are 1,617 runs each.
+
+The latches were characterised again after their setup and hold decks gained a prior cycle, DHLx1 at commit f9c5612 and DLLx1 at commit e2678cf, each as ``make cell`` with 8 workers on this session's host, where the nominal DFFHQNx1 edge deck took 0.967 s. DHLx1 took 18,447 s of ngspice CPU, its constraint and pulse tables 21,546 runs counted point by point in 15,829 s, with 21,993 runs simulated and 2,801 from its own cache. DLLx1 took 17,645 s, its constraint and pulse tables 21,032 runs in 15,092 s, with 21,334 runs simulated and 2,946 from the cache. Both ran beside other characterisations on the same 8 cores, so their wall times of 6,133 s and 5,879 s are long.
 
 CI
 --

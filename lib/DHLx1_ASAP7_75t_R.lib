@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit fd67138 on 2026-12-20 16:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC */
-  comment : "written by vestat char at commit fd67138 on 2026-12-20 16:00 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC";
+  /* written by vestat char at commit f9c5612 on 2026-12-21 08:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit f9c5612 on 2026-12-21 08:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -150,26 +150,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "2.14844, 0.773438, -2.03906, -8.00781, -17.6641, -30.6953, -47.2578", \
-            "3.35938, 1.89062, -0.921875, -6.73438, -16.2969, -29.2969, -45.9219", \
-            "5.58594, 3.99219, 1.08594, -4.72656, -14.2266, -27.2891, -44.1016", \
-            "10.2344, 8.54688, 5.35938, -0.703125, -10.4531, -23.8906, -41.3281", \
-            "18.0469, 16.2969, 12.9844, 6.60938, -3.64062, -17.8906, -36.3594", \
-            "29.2188, 27.5312, 24.1562, 17.6562, 7.28125, -7.71875, -27.6875", \
-            "43.75, 42.0938, 38.7812, 32.3438, 22.125, 7.28125, -13.375" \
+            "2.61719, 1.17969, -1.63281, -7.63281, -17.3828, -30.5078, -47.2266", \
+            "3.82812, 2.26562, -0.546875, -6.35938, -16.0156, -29.1094, -45.8594", \
+            "5.97656, 4.38281, 1.44531, -4.36719, -13.9609, -27.1484, -44.0547", \
+            "10.625, 8.90625, 5.71875, -0.375, -10.1875, -23.7188, -41.2812", \
+            "18.4766, 16.7266, 13.3828, 7.00781, -3.30469, -17.6797, -36.2734", \
+            "29.6875, 27.9688, 24.5938, 18.0938, 7.6875, -7.40625, -27.5312", \
+            "44.2578, 42.6016, 39.2891, 32.8516, 22.6016, 7.69531, -13.0859" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "16.4062, 15.1562, 13.625, 12.2812, 11.9375, 13.9375, 20.8125", \
-            "17.6172, 16.3672, 14.7734, 13.4609, 13.0859, 14.8984, 21.4609", \
-            "19.7656, 18.5156, 16.8906, 15.4219, 14.7344, 16.0469, 21.6719", \
-            "23.9453, 22.7578, 21.0078, 19.1016, 17.6328, 17.7266, 21.1641", \
+            "16.4062, 15.1562, 13.625, 12.2812, 11.9688, 13.9375, 20.8125", \
+            "17.6172, 16.3984, 14.7734, 13.4922, 13.0859, 14.9297, 21.4609", \
+            "19.7656, 18.5469, 16.8906, 15.4219, 14.7344, 16.0781, 21.6406", \
+            "23.9453, 22.7578, 21.0078, 19.1328, 17.6328, 17.7266, 21.1641", \
             "31.2109, 29.8984, 27.8984, 25.3984, 22.7734, 20.9609, 21.2109", \
-            "41.5625, 40.1562, 37.7812, 34.7812, 31.1562, 27.3125, 24.3438", \
-            "55.7812, 54.2188, 51.4375, 47.9062, 44, 38.875, 33.1875" \
+            "41.5625, 40.1562, 37.7812, 34.7812, 31.1562, 27.3125, 24.375", \
+            "55.7812, 54.25, 51.4688, 47.9062, 44, 38.875, 33.1875" \
           );
         }
         ocv_sigma_rise_constraint (constraint_template_7x7) {
@@ -177,13 +177,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "1.15603, 1.0251, 1.15902, 1.50495, 2.58118, 4.63657, 8.46014", \
-            "1.15855, 1.09305, 1.15458, 1.50333, 2.58992, 4.64111, 8.46126", \
-            "1.20365, 1.15877, 1.24999, 1.53404, 2.61472, 4.68175, 8.48893", \
-            "1.38273, 1.38761, 1.45552, 1.73639, 2.71622, 4.76505, 8.55946", \
-            "2.13523, 2.1447, 2.19566, 2.39619, 3.16755, 5.08441, 8.77325", \
-            "3.79974, 3.8154, 3.8584, 3.9815, 4.48868, 6.06511, 9.49114", \
-            "6.96586, 6.97468, 6.99088, 7.04739, 7.37651, 8.44348, 11.3059" \
+            "1.29766, 1.09572, 1.20473, 1.51859, 2.5736, 4.63822, 8.45747", \
+            "1.23541, 1.11783, 1.18331, 1.52, 2.57808, 4.64264, 8.47584", \
+            "1.23891, 1.20189, 1.27225, 1.54886, 2.60657, 4.66031, 8.50082", \
+            "1.39843, 1.39725, 1.46748, 1.75295, 2.71331, 4.76322, 8.56259", \
+            "2.13971, 2.15129, 2.19871, 2.38642, 3.17265, 5.08377, 8.78448", \
+            "3.79471, 3.81142, 3.85646, 3.97097, 4.5067, 6.0806, 9.50467", \
+            "6.95568, 6.96227, 6.97823, 7.05396, 7.36396, 8.44414, 11.3023" \
           );
         }
         ocv_sigma_fall_constraint (constraint_template_7x7) {
@@ -191,13 +191,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.974676, 0.985613, 0.971546, 1.28718, 2.12761, 3.88295, 7.44466", \
-            "1.00279, 1.01179, 1.04379, 1.31316, 2.14478, 3.88157, 7.45531", \
-            "1.07201, 1.08238, 1.15457, 1.41093, 2.18574, 3.90771, 7.46613", \
-            "1.23963, 1.27676, 1.38871, 1.6741, 2.35996, 4.00007, 7.53029", \
-            "2.07004, 2.11147, 2.17664, 2.40449, 2.95894, 4.44903, 7.71978", \
-            "3.64841, 3.65511, 3.70187, 3.88013, 4.31255, 5.37044, 8.31712", \
-            "6.49723, 6.48612, 6.48412, 6.55678, 6.92655, 7.76558, 9.97459" \
+            "0.973426, 0.98376, 0.976721, 1.28797, 2.1305, 3.87753, 7.44494", \
+            "1.00058, 1.00367, 1.03649, 1.3186, 2.13856, 3.88839, 7.45726", \
+            "1.06983, 1.07472, 1.15273, 1.41264, 2.18079, 3.91483, 7.4728", \
+            "1.2385, 1.28381, 1.37683, 1.67226, 2.35694, 3.99939, 7.52966", \
+            "2.07729, 2.08829, 2.17614, 2.40464, 2.97824, 4.43943, 7.7191", \
+            "3.64516, 3.65124, 3.70287, 3.88045, 4.31362, 5.37583, 8.32384", \
+            "6.51023, 6.50219, 6.49987, 6.55751, 6.90901, 7.77062, 9.98653" \
           );
         }
       }
@@ -235,12 +235,12 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.773215, 0.910825, 1.06446, 1.45386, 2.5283, 4.64882, 8.48447", \
-            "0.81503, 0.886527, 1.06779, 1.44886, 2.53932, 4.64962, 8.48335", \
-            "0.943308, 0.994066, 1.13245, 1.50761, 2.57813, 4.67417, 8.50847", \
-            "1.33555, 1.38162, 1.44779, 1.75946, 2.73979, 4.78215, 8.56918", \
-            "2.2226, 2.22521, 2.2783, 2.47934, 3.27642, 5.12049, 8.78988", \
-            "3.97626, 3.9876, 4.0256, 4.13034, 4.67806, 6.18262, 9.53179", \
+            "0.773231, 0.910824, 1.06445, 1.45387, 2.52829, 4.64881, 8.48447", \
+            "0.815028, 0.886526, 1.06779, 1.44885, 2.53931, 4.64962, 8.48335", \
+            "0.943308, 0.994066, 1.13244, 1.50761, 2.57815, 4.67417, 8.50848", \
+            "1.33555, 1.38162, 1.44779, 1.75946, 2.73978, 4.78215, 8.56918", \
+            "2.22259, 2.22518, 2.27829, 2.47934, 3.27642, 5.1205, 8.78988", \
+            "3.97626, 3.9876, 4.0256, 4.13035, 4.67806, 6.18262, 9.53179", \
             "7.33736, 7.34302, 7.35996, 7.42006, 7.72276, 8.74108, 11.5048" \
           );
         }
@@ -249,13 +249,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.832895, 0.855243, 0.951169, 1.43298, 2.49736, 4.44188, 8.01301", \
-            "0.86822, 0.891789, 0.986471, 1.43693, 2.47762, 4.4243, 8.02848", \
-            "0.989878, 0.98519, 1.07637, 1.48328, 2.46433, 4.40008, 8.02913", \
-            "1.27949, 1.29969, 1.39388, 1.72663, 2.57073, 4.37726, 8.02562", \
-            "2.15091, 2.17941, 2.2526, 2.48592, 3.12183, 4.68229, 8.0982", \
-            "3.81031, 3.80564, 3.85701, 3.9792, 4.41394, 5.63017, 8.64186", \
-            "6.78762, 6.79318, 6.78786, 6.8601, 7.08758, 7.89605, 10.2594" \
+            "0.832866, 0.8553, 0.951149, 1.43295, 2.49735, 4.44195, 8.01293", \
+            "0.868175, 0.89182, 0.986448, 1.43691, 2.47761, 4.42431, 8.0284", \
+            "0.989864, 0.985214, 1.07636, 1.48324, 2.46433, 4.40016, 8.02903", \
+            "1.27947, 1.29969, 1.39387, 1.7266, 2.57071, 4.37736, 8.02555", \
+            "2.1511, 2.17963, 2.25258, 2.4859, 3.12209, 4.68224, 8.09801", \
+            "3.81028, 3.80562, 3.85698, 3.97917, 4.41393, 5.63021, 8.64187", \
+            "6.78759, 6.79315, 6.78785, 6.86007, 7.08759, 7.89609, 10.2594" \
           );
         }
       }
@@ -279,8 +279,8 @@ library (vestat_asap7_RVT_TT) {
             "41.5094, 45.2574, 51.8789, 63.9942, 87.5137, 134.303, 227.745", \
             "47.16, 50.9113, 57.5334, 69.6483, 93.1644, 139.953, 233.394", \
             "55.5617, 59.3173, 65.9464, 78.0599, 101.571, 148.358, 241.799", \
-            "67.3524, 71.1141, 77.7483, 89.8629, 113.366, 160.149, 253.588", \
-            "83.208, 86.9713, 93.6117, 105.732, 129.237, 176.016, 269.45" \
+            "67.3523, 71.1141, 77.7483, 89.8629, 113.366, 160.149, 253.588", \
+            "83.2079, 86.9713, 93.6117, 105.732, 129.237, 176.016, 269.45" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -306,7 +306,7 @@ library (vestat_asap7_RVT_TT) {
             "44.5202, 48.2154, 54.3287, 64.9623, 84.8945, 124.265, 202.804", \
             "53.2218, 56.935, 63.0647, 73.7117, 93.6526, 133.029, 211.585", \
             "65.8386, 69.576, 75.7327, 86.4094, 106.373, 145.764, 224.336", \
-            "83.6075, 87.4305, 93.6668, 104.408, 124.407, 163.808, 242.395" \
+            "83.6074, 87.4305, 93.6668, 104.408, 124.406, 163.808, 242.395" \
           );
         }
         fall_transition (delay_template_7x7) {
@@ -327,13 +327,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.118, 1.19877, 1.36517, 1.7291, 2.60591, 4.50786, 8.4246", \
-            "1.15372, 1.23106, 1.39256, 1.75155, 2.62068, 4.51622, 8.42932", \
-            "1.23873, 1.30938, 1.46459, 1.80872, 2.65909, 4.53874, 8.44131", \
+            "1.11799, 1.19877, 1.36517, 1.72909, 2.60591, 4.50786, 8.42461", \
+            "1.15373, 1.23106, 1.39256, 1.75155, 2.62068, 4.51622, 8.42932", \
+            "1.23873, 1.30938, 1.4646, 1.80872, 2.65909, 4.53874, 8.44131", \
             "1.5976, 1.655, 1.77863, 2.07222, 2.84464, 4.64987, 8.50161", \
-            "2.66925, 2.70276, 2.77989, 2.97506, 3.55704, 5.11661, 8.76535", \
-            "4.80143, 4.82207, 4.86461, 4.97966, 5.34726, 6.49031, 9.63182", \
-            "8.86099, 8.87277, 8.89611, 8.95977, 9.16963, 9.87944, 12.1754" \
+            "2.66926, 2.70276, 2.77989, 2.97507, 3.55704, 5.11662, 8.76535", \
+            "4.80143, 4.82207, 4.86461, 4.97966, 5.34725, 6.49031, 9.63182", \
+            "8.86099, 8.87277, 8.89612, 8.95974, 9.16957, 9.87944, 12.1755" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -341,13 +341,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.360472, 0.586179, 1.0314, 1.94592, 3.78465, 7.49314, 14.8766", \
-            "0.387476, 0.591907, 1.03273, 1.94584, 3.78475, 7.49319, 14.8771", \
+            "0.360473, 0.586179, 1.0314, 1.94592, 3.78465, 7.49314, 14.8766", \
+            "0.38747, 0.591908, 1.03273, 1.94584, 3.78475, 7.49319, 14.8771", \
             "0.375114, 0.589749, 1.03196, 1.94521, 3.7846, 7.49269, 14.877", \
             "0.388321, 0.591612, 1.0327, 1.94601, 3.78475, 7.49299, 14.8772", \
-            "0.372005, 0.590858, 1.03159, 1.94707, 3.78601, 7.49359, 14.8765", \
-            "0.381963, 0.585684, 1.03242, 1.94746, 3.78465, 7.49344, 14.8767", \
-            "0.391409, 0.594174, 1.03567, 1.94717, 3.78475, 7.49279, 14.8769" \
+            "0.372004, 0.590858, 1.03159, 1.94707, 3.78601, 7.49359, 14.8765", \
+            "0.381963, 0.585689, 1.03242, 1.94746, 3.78465, 7.49344, 14.8767", \
+            "0.39141, 0.594173, 1.03567, 1.94717, 3.78475, 7.49279, 14.8769" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -356,12 +356,12 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "1.18558, 1.26966, 1.40897, 1.68987, 2.36394, 3.86713, 6.99909", \
-            "1.2214, 1.30143, 1.4379, 1.71386, 2.38131, 3.87761, 7.0053", \
+            "1.22139, 1.30142, 1.43789, 1.71386, 2.38131, 3.87756, 7.0053", \
             "1.31416, 1.38995, 1.51894, 1.78246, 2.43112, 3.90866, 7.02274", \
-            "1.66692, 1.72789, 1.8327, 2.05662, 2.63892, 4.04108, 7.09806", \
-            "2.70565, 2.73956, 2.80249, 2.95309, 3.38598, 4.56697, 7.41405", \
-            "4.86306, 4.88109, 4.91762, 5.00606, 5.27867, 6.10659, 8.4577", \
-            "9.01149, 9.01948, 9.03867, 9.08808, 9.24331, 9.74912, 11.3839" \
+            "1.66692, 1.72789, 1.83271, 2.05662, 2.63893, 4.04108, 7.09806", \
+            "2.70564, 2.73956, 2.80249, 2.95308, 3.38598, 4.56697, 7.41403", \
+            "4.86306, 4.8811, 4.91762, 5.00606, 5.27867, 6.10658, 8.4577", \
+            "9.01148, 9.01948, 9.03868, 9.08809, 9.2433, 9.74908, 11.3839" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -369,13 +369,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.315378, 0.442293, 0.726435, 1.35281, 2.6553, 5.27378, 10.4816", \
-            "0.294972, 0.447024, 0.729874, 1.34813, 2.65316, 5.27228, 10.4818", \
+            "0.315378, 0.442293, 0.72644, 1.35281, 2.6553, 5.27378, 10.4816", \
+            "0.294977, 0.447024, 0.729869, 1.34813, 2.65316, 5.27228, 10.4818", \
             "0.302241, 0.447471, 0.731711, 1.351, 2.65483, 5.27388, 10.4813", \
-            "0.300074, 0.446053, 0.732135, 1.35014, 2.65434, 5.27348, 10.4814", \
+            "0.300074, 0.446048, 0.73214, 1.35014, 2.65434, 5.27348, 10.4814", \
             "0.308084, 0.434144, 0.719962, 1.34577, 2.65207, 5.27288, 10.4815", \
             "0.268041, 0.415497, 0.695185, 1.32879, 2.64645, 5.27051, 10.482", \
-            "0.265389, 0.381023, 0.66287, 1.30362, 2.63096, 5.26381, 10.4802" \
+            "0.26539, 0.381029, 0.66287, 1.30362, 2.63096, 5.26381, 10.4802" \
           );
         }
       }
@@ -389,18 +389,18 @@ library (vestat_asap7_RVT_TT) {
           values ( \
             "21.8168, 25.6083, 32.2762, 44.4067, 67.9383, 114.745, 208.213", \
             "23.0782, 26.869, 33.5373, 45.6726, 69.2105, 116.023, 209.497", \
-            "25.2193, 29.0052, 35.6777, 47.8208, 71.3669, 118.187, 211.668", \
+            "25.2193, 29.0053, 35.6777, 47.8208, 71.3669, 118.187, 211.668", \
             "29.2612, 33.0659, 39.7496, 51.9082, 75.4663, 122.297, 215.786", \
-            "35.9188, 39.8526, 46.6665, 58.9224, 82.5162, 129.369, 222.873", \
+            "35.9188, 39.8526, 46.6665, 58.9224, 82.5163, 129.369, 222.873", \
             "45.7217, 49.8936, 56.9056, 69.2673, 92.9626, 139.881, 233.399", \
-            "59.1498, 63.8529, 71.3072, 83.8827, 107.584, 154.521, 248.116" \
+            "59.1498, 63.8529, 71.3073, 83.8827, 107.584, 154.521, 248.116" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "12.6947, 18.9245, 31.2001, 56.06, 106.487, 208.319, 412.878", \
+            "12.6947, 18.9245, 31.2001, 56.0601, 106.487, 208.319, 412.878", \
             "12.6995, 18.9189, 31.2052, 56.0648, 106.486, 208.319, 412.878", \
             "12.706, 18.9334, 31.2065, 56.0625, 106.486, 208.319, 412.878", \
             "12.89, 19.1067, 31.3163, 56.1152, 106.502, 208.323, 412.88", \
@@ -440,13 +440,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.71377, 0.838097, 1.05906, 1.50256, 2.46298, 4.42694, 8.38158", \
-            "0.75114, 0.871169, 1.08642, 1.52242, 2.47453, 4.43358, 8.38522", \
-            "0.8585, 0.966993, 1.16587, 1.58017, 2.51045, 4.45333, 8.39516", \
-            "1.2087, 1.28538, 1.44146, 1.79713, 2.65772, 4.54436, 8.45073", \
-            "2.12866, 2.17592, 2.27463, 2.51219, 3.19827, 4.90122, 8.67142", \
-            "3.92947, 3.96066, 4.02028, 4.17438, 4.64614, 5.9708, 9.3592", \
-            "7.24279, 7.27464, 7.31387, 7.39997, 7.6855, 8.598, 11.2704" \
+            "0.713771, 0.838092, 1.05907, 1.50256, 2.46298, 4.42689, 8.38158", \
+            "0.751141, 0.87117, 1.08642, 1.52243, 2.47453, 4.43353, 8.38517", \
+            "0.858502, 0.966993, 1.16586, 1.58017, 2.51045, 4.45328, 8.39511", \
+            "1.20869, 1.28537, 1.44147, 1.79713, 2.65772, 4.54436, 8.45074", \
+            "2.12866, 2.17592, 2.27463, 2.51219, 3.19827, 4.9012, 8.67142", \
+            "3.92947, 3.96067, 4.02028, 4.17438, 4.64614, 5.9708, 9.35924", \
+            "7.2428, 7.27464, 7.31387, 7.39997, 7.68549, 8.59801, 11.2705" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -454,13 +454,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.360564, 0.583982, 1.03069, 1.94478, 3.78282, 7.49388, 14.8768", \
+            "0.360563, 0.583983, 1.03069, 1.94478, 3.78282, 7.49388, 14.8768", \
             "0.367464, 0.586556, 1.03104, 1.94428, 3.78292, 7.49353, 14.8771", \
             "0.360745, 0.585312, 1.03114, 1.9449, 3.78302, 7.49378, 14.8769", \
-            "0.35775, 0.568205, 1.02005, 1.9404, 3.78182, 7.49408, 14.8765", \
+            "0.357745, 0.568205, 1.02005, 1.9404, 3.78182, 7.49408, 14.8765", \
             "0.348204, 0.560557, 0.998091, 1.91954, 3.76919, 7.48623, 14.8758", \
-            "0.288627, 0.468905, 0.926118, 1.88116, 3.74535, 7.48601, 14.876", \
-            "0.31986, 0.366237, 0.77484, 1.74978, 3.67695, 7.46614, 14.8841" \
+            "0.288624, 0.46891, 0.926118, 1.88116, 3.74535, 7.48601, 14.876", \
+            "0.319861, 0.366236, 0.774836, 1.74978, 3.67695, 7.46614, 14.8841" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -468,13 +468,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.939755, 1.05436, 1.21234, 1.5255, 2.24955, 3.79447, 6.94861", \
+            "0.939755, 1.05436, 1.21234, 1.5255, 2.24955, 3.79448, 6.94861", \
             "0.974114, 1.08639, 1.2417, 1.54963, 2.26633, 3.80462, 6.95474", \
             "1.06092, 1.16695, 1.31497, 1.61042, 2.30875, 3.83055, 6.96973", \
             "1.32928, 1.41593, 1.54237, 1.80414, 2.45079, 3.92144, 7.02491", \
             "2.16917, 2.22042, 2.2917, 2.46711, 2.98494, 4.29774, 7.26958", \
             "3.83744, 3.87699, 3.92605, 4.04227, 4.39995, 5.40024, 8.02004", \
-            "6.90091, 6.94956, 6.99176, 7.06568, 7.28703, 7.97143, 9.98327" \
+            "6.90091, 6.94956, 6.99176, 7.06569, 7.28703, 7.97142, 9.9833" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -483,12 +483,12 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "0.335761, 0.452739, 0.736116, 1.35214, 2.64036, 5.27801, 10.4821", \
-            "0.332037, 0.45274, 0.737691, 1.35072, 2.63921, 5.27716, 10.4819", \
+            "0.332037, 0.452745, 0.737691, 1.35072, 2.6392, 5.27716, 10.4819", \
             "0.331182, 0.454808, 0.73707, 1.35128, 2.63962, 5.27745, 10.4819", \
-            "0.31117, 0.434686, 0.727459, 1.34925, 2.63906, 5.2778, 10.482", \
-            "0.292902, 0.390058, 0.680454, 1.30826, 2.61276, 5.26889, 10.4807", \
+            "0.31117, 0.434685, 0.727459, 1.34925, 2.63906, 5.2778, 10.482", \
+            "0.292902, 0.390057, 0.68045, 1.30826, 2.61276, 5.26889, 10.4807", \
             "0.310979, 0.359507, 0.611029, 1.25784, 2.56905, 5.25102, 10.4762", \
-            "0.452613, 0.392712, 0.524553, 1.11979, 2.46988, 5.20985, 10.4775" \
+            "0.452612, 0.39271, 0.524548, 1.11979, 2.46987, 5.20985, 10.4775" \
           );
         }
       }
@@ -505,20 +505,20 @@ library (vestat_asap7_RVT_TT) {
             "0.834378, 0.840547, 0.8468, 0.849778, 0.832571, 0.756827, 0.559375", \
             "0.838863, 0.845235, 0.851738, 0.856117, 0.845453, 0.77916, 0.589985", \
             "0.860537, 0.867108, 0.873973, 0.879272, 0.877488, 0.832912, 0.667358", \
-            "0.912854, 0.91959, 0.926748, 0.932487, 0.935925, 0.921582, 0.810675" \
+            "0.912861, 0.919597, 0.926748, 0.932487, 0.935925, 0.921582, 0.810675" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.9243, 0.933705, 0.943254, 0.950286, 0.955416, 0.959151, 0.962855", \
-            "0.918756, 0.927614, 0.937433, 0.944644, 0.949782, 0.953524, 0.957325", \
-            "0.909236, 0.917952, 0.927756, 0.935161, 0.940482, 0.944245, 0.948077", \
-            "0.89707, 0.905508, 0.915135, 0.923004, 0.928398, 0.932278, 0.936394", \
-            "0.893367, 0.901325, 0.910795, 0.91921, 0.925222, 0.929448, 0.933605", \
-            "0.905035, 0.911946, 0.921046, 0.929902, 0.936761, 0.941616, 0.94564", \
-            "0.951943, 0.957251, 0.96522, 0.974234, 0.981816, 0.987475, 0.991667" \
+            "0.9243, 0.933705, 0.943255, 0.950287, 0.955417, 0.959152, 0.96285", \
+            "0.918757, 0.927614, 0.937433, 0.944644, 0.949783, 0.953525, 0.957327", \
+            "0.909237, 0.917952, 0.927757, 0.935161, 0.940483, 0.944246, 0.948079", \
+            "0.897071, 0.905508, 0.915135, 0.923005, 0.928398, 0.932279, 0.936389", \
+            "0.893368, 0.901325, 0.910795, 0.91921, 0.925222, 0.929449, 0.933608", \
+            "0.905035, 0.911947, 0.921047, 0.929903, 0.936762, 0.941617, 0.945642", \
+            "0.951944, 0.957252, 0.965221, 0.974236, 0.981824, 0.987477, 0.991663" \
           );
         }
       }
@@ -535,20 +535,20 @@ library (vestat_asap7_RVT_TT) {
             "0.474058, 0.480677, 0.488613, 0.495167, 0.487245, 0.426397, 0.243388", \
             "0.474113, 0.479354, 0.486343, 0.49382, 0.491484, 0.44109, 0.269025", \
             "0.488611, 0.491805, 0.497353, 0.504523, 0.508197, 0.477548, 0.331297", \
-            "0.54711, 0.547668, 0.550381, 0.555398, 0.561229, 0.554299, 0.460355" \
+            "0.54711, 0.547668, 0.550381, 0.555398, 0.561229, 0.554299, 0.460356" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.677895, 0.686188, 0.695041, 0.703297, 0.709996, 0.716282, 0.722024", \
-            "0.678796, 0.686913, 0.696011, 0.704032, 0.710848, 0.717496, 0.72404", \
-            "0.675095, 0.682959, 0.69198, 0.700142, 0.707369, 0.714642, 0.722104", \
-            "0.670561, 0.677656, 0.686592, 0.695333, 0.703215, 0.711587, 0.720835", \
-            "0.67087, 0.676696, 0.685115, 0.694331, 0.702948, 0.712432, 0.724336", \
-            "0.689025, 0.693098, 0.700128, 0.709148, 0.71831, 0.728023, 0.74227", \
-            "0.754154, 0.755696, 0.760553, 0.768401, 0.777629, 0.786842, 0.800173" \
+            "0.677895, 0.686188, 0.695041, 0.703298, 0.709996, 0.716283, 0.722026", \
+            "0.678796, 0.686913, 0.696011, 0.704033, 0.710848, 0.717497, 0.724042", \
+            "0.675095, 0.682958, 0.691981, 0.700143, 0.707363, 0.714636, 0.722099", \
+            "0.670561, 0.677656, 0.686593, 0.695334, 0.703216, 0.711588, 0.720837", \
+            "0.67087, 0.676696, 0.685114, 0.694331, 0.702949, 0.712433, 0.724338", \
+            "0.689025, 0.693098, 0.700129, 0.709149, 0.718311, 0.728024, 0.742265", \
+            "0.754155, 0.755696, 0.760554, 0.768395, 0.777631, 0.786844, 0.800168" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit fd67138 on 2026-12-20 17:25 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC */
-  comment : "written by vestat char at commit fd67138 on 2026-12-20 17:25 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC";
+  /* written by vestat char at commit e2678cf on 2026-12-21 09:04 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit e2678cf on 2026-12-21 09:04 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -150,26 +150,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "14.6875, 13.3438, 11.875, 10.5938, 9.8125, 10.875, 17.2188", \
-            "15.9766, 14.6016, 13.1016, 11.8203, 11.0391, 11.9453, 17.9453", \
-            "18.0469, 16.7031, 15.1406, 13.7969, 12.8281, 13.3281, 18.3594", \
-            "22.1094, 20.7969, 19.0781, 17.3281, 15.8281, 15.3906, 18.2969", \
-            "28.7891, 27.5078, 25.5703, 23.2891, 20.8828, 19.1016, 19.2578", \
-            "38.5547, 37.2422, 35.0859, 32.3047, 28.9922, 25.6797, 23.3359", \
-            "51.9141, 50.4766, 48.1328, 45.0391, 41.1328, 36.5703, 32.1328" \
+            "14.6875, 13.3125, 11.8438, 10.5938, 9.8125, 10.875, 17.1875", \
+            "15.9375, 14.5938, 13.0625, 11.8438, 11.0625, 11.9688, 17.9062", \
+            "18.0469, 16.6719, 15.1094, 13.7969, 12.8281, 13.3594, 18.3594", \
+            "22.0703, 20.7891, 19.0703, 17.3203, 15.8203, 15.4141, 18.2891", \
+            "28.7891, 27.4766, 25.5703, 23.2891, 20.8828, 19.1016, 19.2578", \
+            "38.5547, 37.2109, 35.0547, 32.2734, 28.9609, 25.6484, 23.3359", \
+            "51.875, 50.4375, 48.125, 45, 41.125, 36.5625, 32.0938" \
           );
         }
         fall_constraint (constraint_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "9.0625, 7.4375, 4.15625, -1.625, -10.0625, -21.2812, -35.1562", \
-            "10.1562, 8.5, 5.25, -0.46875, -8.78125, -19.9375, -33.8125", \
-            "12.1094, 10.4531, 7.26562, 1.64062, -6.57812, -17.7656, -31.8281", \
-            "16.25, 14.5938, 11.4062, 5.78125, -2.4375, -13.7812, -28.3438", \
-            "24.4141, 22.7578, 19.4141, 13.6016, 5.10156, -6.71094, -22.1797", \
-            "36.0156, 34.3594, 31.0469, 25.0781, 16.3594, 4.04688, -12.4531", \
-            "51.9141, 50.2891, 46.9766, 40.9453, 32.1328, 19.4453, 2.13281" \
+            "9.25781, 7.66406, 4.35156, -1.46094, -9.96094, -21.2109, -35.1172", \
+            "10.3906, 8.70312, 5.42188, -0.296875, -8.67188, -19.8906, -33.7969", \
+            "12.3047, 10.6797, 7.46094, 1.77344, -6.47656, -17.6953, -31.7891", \
+            "16.4453, 14.7891, 11.5703, 5.91406, -2.30469, -13.6797, -28.3047", \
+            "24.6094, 22.9219, 19.6094, 13.7344, 5.23438, -6.60938, -22.1094", \
+            "36.2109, 34.5547, 31.2422, 25.2422, 16.5234, 4.14844, -12.3828", \
+            "52.1094, 50.4844, 47.2031, 41.1406, 32.2969, 19.6094, 2.23438" \
           );
         }
         ocv_sigma_rise_constraint (constraint_template_7x7) {
@@ -177,13 +177,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.822401, 0.849264, 0.955469, 1.24835, 2.22342, 4.14187, 7.87386", \
-            "0.836037, 0.879945, 0.925213, 1.26244, 2.24087, 4.1486, 7.84681", \
-            "0.944452, 0.972885, 1.04323, 1.33755, 2.24955, 4.13594, 7.88166", \
-            "1.18313, 1.21034, 1.31488, 1.60614, 2.4432, 4.22801, 7.94401", \
-            "2.08476, 2.09537, 2.17565, 2.39081, 2.94627, 4.58907, 8.1365", \
-            "3.82574, 3.83424, 3.86433, 4.03165, 4.47647, 5.67122, 8.77027", \
-            "6.92218, 6.91371, 6.95545, 7.11102, 7.41731, 8.21023, 10.58" \
+            "0.815644, 0.849234, 0.953789, 1.24684, 2.22585, 4.15303, 7.84376", \
+            "0.855858, 0.880832, 0.941832, 1.26519, 2.24113, 4.15055, 7.84129", \
+            "0.939131, 0.973397, 1.0445, 1.33739, 2.2476, 4.13951, 7.87908", \
+            "1.18349, 1.20947, 1.30527, 1.6074, 2.4291, 4.21707, 7.94476", \
+            "2.08398, 2.10202, 2.16951, 2.39083, 2.97046, 4.57625, 8.13591", \
+            "3.82208, 3.82876, 3.89102, 4.03266, 4.47814, 5.67387, 8.76716", \
+            "6.92247, 6.92927, 6.95547, 7.08893, 7.45139, 8.23907, 10.5726" \
           );
         }
         ocv_sigma_fall_constraint (constraint_template_7x7) {
@@ -191,13 +191,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "1.43395, 1.27486, 1.33389, 1.62308, 2.63264, 4.72182, 8.71371", \
-            "1.41163, 1.37974, 1.34606, 1.63161, 2.63274, 4.72709, 8.69683", \
-            "1.4608, 1.3992, 1.37939, 1.67088, 2.65321, 4.74963, 8.7237", \
-            "1.50041, 1.52046, 1.57035, 1.83309, 2.77172, 4.83057, 8.80184", \
-            "2.1678, 2.18909, 2.20596, 2.44083, 3.18708, 5.12416, 9.01001", \
-            "3.71483, 3.7271, 3.7567, 3.91907, 4.44823, 6.01347, 9.58225", \
-            "6.68328, 6.70483, 6.72197, 6.85572, 7.19589, 8.28389, 11.2048" \
+            "1.41479, 1.27453, 1.35066, 1.63079, 2.63854, 4.72191, 8.71331", \
+            "1.44917, 1.37266, 1.34927, 1.63032, 2.63489, 4.72568, 8.71541", \
+            "1.47111, 1.43581, 1.40824, 1.67719, 2.65511, 4.74976, 8.72316", \
+            "1.52295, 1.53224, 1.57324, 1.83916, 2.77364, 4.83224, 8.80617", \
+            "2.17387, 2.1848, 2.23101, 2.44927, 3.19167, 5.12521, 8.99507", \
+            "3.74101, 3.72927, 3.75893, 3.91963, 4.45429, 6.01253, 9.58172", \
+            "6.68219, 6.70417, 6.74262, 6.84244, 7.19688, 8.30699, 11.2043" \
           );
         }
       }
@@ -221,11 +221,11 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "-0.9375, 0.375, 3.28125, 8.5625, 16.2812, 26.625, 40.0625", \
+            "-0.9375, 0.375, 3.28125, 8.5625, 16.25, 26.625, 40.0625", \
             "-2.14844, -0.804688, 2.03906, 7.22656, 14.8828, 25.2578, 38.6953", \
             "-4.29688, -2.89062, -0.109375, 5.04688, 12.7344, 23.2031, 36.7344", \
             "-8.82812, -7.32812, -4.39062, 0.796875, 8.64062, 19.4844, 33.5469", \
-            "-15.9766, -14.4453, -11.3516, -6.00781, 1.99219, 13.3359, 28.2109", \
+            "-15.9766, -14.4453, -11.3828, -6.03906, 1.99219, 13.3047, 28.2109", \
             "-26.3281, -24.7969, -21.6094, -16.0781, -7.85938, 3.85938, 19.7031", \
             "-40.7812, -39.2188, -36.0312, -30.2812, -21.9375, -9.96875, 6.625" \
           );
@@ -235,12 +235,12 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.610161, 0.614556, 0.805632, 1.34626, 2.41411, 4.46159, 8.33902", \
-            "0.633712, 0.652636, 0.811064, 1.34901, 2.40864, 4.45248, 8.33578", \
-            "0.732068, 0.779717, 0.926962, 1.39459, 2.41565, 4.4445, 8.34487", \
-            "1.15726, 1.18362, 1.29914, 1.65178, 2.54036, 4.48652, 8.33025", \
-            "2.10386, 2.12068, 2.17357, 2.41167, 3.0918, 4.77765, 8.43538", \
-            "3.88951, 3.89747, 3.93403, 4.062, 4.50224, 5.79183, 9.01759", \
+            "0.610173, 0.614529, 0.805632, 1.34626, 2.41411, 4.4616, 8.33902", \
+            "0.633712, 0.65264, 0.812227, 1.34901, 2.40864, 4.45249, 8.33578", \
+            "0.732068, 0.779709, 0.926963, 1.39459, 2.41565, 4.4445, 8.34487", \
+            "1.15726, 1.18362, 1.29914, 1.65178, 2.54036, 4.48653, 8.33025", \
+            "2.10386, 2.12068, 2.17357, 2.41167, 3.0918, 4.77766, 8.43537", \
+            "3.88951, 3.89747, 3.93403, 4.062, 4.50224, 5.79182, 9.0176", \
             "7.14403, 7.1329, 7.15414, 7.22174, 7.47341, 8.30529, 10.7997" \
           );
         }
@@ -249,13 +249,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("5, 10, 20, 40, 80, 160, 320");
           values ( \
-            "0.884904, 0.948635, 1.08666, 1.5303, 2.58075, 4.71664, 8.72079", \
-            "0.948075, 0.978942, 1.09164, 1.54005, 2.59233, 4.72457, 8.7218", \
-            "1.0335, 1.06308, 1.15741, 1.61553, 2.65679, 4.74868, 8.7342", \
-            "1.34519, 1.3644, 1.42491, 1.8014, 2.78638, 4.84524, 8.79277", \
-            "2.21273, 2.21425, 2.26121, 2.48825, 3.29685, 5.17643, 9.01745", \
-            "3.8741, 3.88203, 3.90447, 4.03721, 4.56611, 6.10045, 9.64232", \
-            "6.9421, 6.94616, 6.97319, 7.05378, 7.36789, 8.42319, 11.3201" \
+            "0.885157, 0.948611, 1.08681, 1.53023, 2.58116, 4.71669, 8.72079", \
+            "0.926874, 0.979268, 1.09202, 1.54015, 2.59243, 4.72461, 8.72181", \
+            "1.03594, 1.05396, 1.1601, 1.61568, 2.65691, 4.74871, 8.73421", \
+            "1.3532, 1.36434, 1.42642, 1.79556, 2.78645, 4.84158, 8.79283", \
+            "2.21339, 2.21442, 2.24709, 2.47024, 3.28544, 5.17113, 9.0175", \
+            "3.87431, 3.89714, 3.90733, 4.04835, 4.56389, 6.10057, 9.6423", \
+            "6.94224, 6.96115, 6.97336, 7.05392, 7.36814, 8.42331, 11.3084" \
           );
         }
       }
@@ -274,7 +274,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "29.3806, 33.2021, 39.8996, 52.0453, 75.5432, 122.305, 215.727", \
+            "29.3806, 33.2021, 39.8997, 52.0453, 75.5432, 122.305, 215.727", \
             "30.9203, 34.739, 41.439, 53.5841, 77.0833, 123.844, 217.266", \
             "34.0634, 37.8837, 44.5837, 56.73, 80.2289, 126.989, 220.41", \
             "39.9663, 43.7819, 50.481, 62.6353, 86.1402, 132.903, 226.324", \
@@ -327,11 +327,11 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.0461, 1.13794, 1.31387, 1.69091, 2.58136, 4.49394, 8.41739", \
-            "1.0833, 1.17186, 1.34653, 1.71553, 2.59752, 4.50337, 8.42242", \
-            "1.18194, 1.26456, 1.4274, 1.78032, 2.64086, 4.5285, 8.43593", \
-            "1.54119, 1.60553, 1.73646, 2.03684, 2.81972, 4.63524, 8.49419", \
-            "2.60545, 2.65085, 2.72837, 2.92757, 3.52158, 5.09823, 8.76156", \
+            "1.0461, 1.13794, 1.31386, 1.69091, 2.58136, 4.49394, 8.41739", \
+            "1.08331, 1.17186, 1.34652, 1.71553, 2.59752, 4.50337, 8.42242", \
+            "1.18194, 1.26456, 1.4274, 1.78033, 2.64086, 4.5285, 8.43592", \
+            "1.5412, 1.60552, 1.73646, 2.03683, 2.81972, 4.63523, 8.49419", \
+            "2.60544, 2.65085, 2.72837, 2.92757, 3.52159, 5.09823, 8.76156", \
             "4.70567, 4.72894, 4.77489, 4.89313, 5.27777, 6.44474, 9.6193", \
             "8.56828, 8.58878, 8.61692, 8.68465, 8.91047, 9.65957, 12.0299" \
           );
@@ -341,13 +341,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.41522, 0.609198, 1.0442, 1.95167, 3.78651, 7.49369, 14.8784", \
-            "0.391217, 0.607067, 1.04252, 1.95043, 3.78557, 7.49309, 14.8782", \
-            "0.397586, 0.606633, 1.04246, 1.95076, 3.78612, 7.49334, 14.878", \
-            "0.410683, 0.610324, 1.04332, 1.95053, 3.78511, 7.49279, 14.8787", \
+            "0.415219, 0.609198, 1.0442, 1.95167, 3.78651, 7.49369, 14.8784", \
+            "0.391213, 0.607068, 1.04252, 1.95043, 3.78557, 7.49309, 14.8782", \
+            "0.397582, 0.606629, 1.04246, 1.95076, 3.78612, 7.49334, 14.878", \
+            "0.410688, 0.610324, 1.04333, 1.95053, 3.78511, 7.49279, 14.8787", \
             "0.409718, 0.602965, 1.03634, 1.94607, 3.78213, 7.49254, 14.8782", \
             "0.401815, 0.584661, 1.02302, 1.93489, 3.77628, 7.48979, 14.8781", \
-            "0.455758, 0.573193, 0.99792, 1.92281, 3.76207, 7.48223, 14.8766" \
+            "0.455759, 0.573193, 0.99792, 1.92281, 3.76207, 7.48223, 14.8766" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -356,12 +356,12 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "1.35693, 1.43109, 1.55672, 1.81409, 2.45264, 3.9202, 7.02706", \
-            "1.38499, 1.45853, 1.58067, 1.83514, 2.46824, 3.9297, 7.03271", \
-            "1.4595, 1.52813, 1.64558, 1.89153, 2.51041, 3.95629, 7.04794", \
-            "1.76342, 1.82213, 1.92169, 2.136, 2.69963, 4.0791, 7.11782", \
-            "2.7413, 2.77994, 2.84652, 2.99536, 3.41971, 4.58704, 7.4206", \
-            "4.72696, 4.74896, 4.78839, 4.87835, 5.15021, 5.99, 8.36145", \
-            "8.46024, 8.47311, 8.49548, 8.54724, 8.70519, 9.2263, 10.9158" \
+            "1.38499, 1.45853, 1.58067, 1.83513, 2.46824, 3.9297, 7.03271", \
+            "1.4595, 1.52813, 1.64558, 1.89152, 2.51041, 3.95629, 7.04794", \
+            "1.76342, 1.82212, 1.92168, 2.136, 2.69963, 4.0791, 7.11782", \
+            "2.7413, 2.77994, 2.84652, 2.99536, 3.41972, 4.58704, 7.4206", \
+            "4.72695, 4.74895, 4.78839, 4.87835, 5.15021, 5.99, 8.36143", \
+            "8.46024, 8.47311, 8.49547, 8.54725, 8.70517, 9.22626, 10.9158" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -369,13 +369,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.308762, 0.454604, 0.738519, 1.35497, 2.65824, 5.27614, 10.4839", \
+            "0.308762, 0.4546, 0.738519, 1.35497, 2.65824, 5.27619, 10.484", \
             "0.318761, 0.45308, 0.725463, 1.35093, 2.65744, 5.27529, 10.485", \
-            "0.309099, 0.452618, 0.731095, 1.35199, 2.65735, 5.27489, 10.4847", \
-            "0.327932, 0.450327, 0.725429, 1.35507, 2.6584, 5.27619, 10.4845", \
-            "0.323432, 0.451503, 0.72405, 1.35259, 2.65815, 5.27564, 10.4849", \
-            "0.327876, 0.451424, 0.723024, 1.35568, 2.65852, 5.27584, 10.4853", \
-            "0.316977, 0.458783, 0.741479, 1.35685, 2.65973, 5.27534, 10.4833" \
+            "0.309099, 0.452613, 0.731095, 1.35199, 2.65735, 5.27494, 10.4847", \
+            "0.327937, 0.450327, 0.725428, 1.35507, 2.6584, 5.27619, 10.4845", \
+            "0.323432, 0.451503, 0.72405, 1.35259, 2.65815, 5.27559, 10.4849", \
+            "0.327876, 0.451428, 0.723025, 1.35568, 2.65852, 5.27584, 10.4853", \
+            "0.316976, 0.458783, 0.741479, 1.35685, 2.65974, 5.27534, 10.4833" \
           );
         }
       }
@@ -387,13 +387,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "21.8812, 25.676, 32.3468, 44.4839, 68.0209, 114.83, 208.301", \
+            "21.8813, 25.676, 32.3468, 44.4839, 68.0209, 114.83, 208.301", \
             "23.1609, 26.9554, 33.6262, 45.7682, 69.3116, 116.127, 209.603", \
             "25.3163, 29.1057, 35.7801, 47.9297, 71.4814, 118.304, 211.787", \
-            "29.3482, 33.1547, 39.8418, 52.0063, 75.5692, 122.402, 215.892", \
+            "29.3482, 33.1547, 39.8418, 52.0064, 75.5692, 122.402, 215.892", \
             "35.9992, 39.9341, 46.7507, 59.0126, 82.6112, 129.465, 222.971", \
-            "45.8139, 49.9847, 56.9968, 69.3632, 93.0653, 139.986, 233.505", \
-            "59.2689, 63.9678, 71.4187, 83.9962, 107.703, 154.643, 248.24" \
+            "45.814, 49.9847, 56.9968, 69.3632, 93.0653, 139.986, 233.505", \
+            "59.2689, 63.9678, 71.4187, 83.9962, 107.703, 154.643, 248.241" \
           );
         }
         rise_transition (delay_template_7x7) {
@@ -417,7 +417,7 @@ library (vestat_asap7_RVT_TT) {
             "26.9188, 30.6199, 36.786, 47.3747, 67.3054, 106.633, 184.975", \
             "29.1175, 32.8137, 38.9805, 49.5736, 69.5114, 108.853, 187.215", \
             "33.47, 37.1625, 43.3346, 53.9383, 73.8887, 113.254, 191.651", \
-            "40.9161, 44.7743, 51.1068, 61.8022, 81.7924, 121.195, 199.655", \
+            "40.9161, 44.7743, 51.1068, 61.8022, 81.7924, 121.195, 199.654", \
             "51.9399, 56.1168, 62.7857, 73.7435, 93.8923, 133.38, 211.914", \
             "67.6864, 72.4216, 79.6816, 91.052, 111.347, 150.875, 229.571" \
           );
@@ -440,13 +440,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.719152, 0.842843, 1.06375, 1.50739, 2.46696, 4.43084, 8.38533", \
-            "0.755397, 0.87534, 1.09097, 1.52709, 2.47859, 4.43727, 8.38889", \
-            "0.862739, 0.970705, 1.16994, 1.58445, 2.5141, 4.45679, 8.39867", \
-            "1.21092, 1.28771, 1.444, 1.79971, 2.66113, 4.54756, 8.45387", \
-            "2.12967, 2.17693, 2.27596, 2.51378, 3.20048, 4.90373, 8.67416", \
-            "3.93018, 3.96139, 4.0212, 4.17559, 4.64808, 5.9729, 9.36168", \
-            "7.24449, 7.276, 7.31545, 7.40143, 7.6873, 8.60042, 11.2729" \
+            "0.719151, 0.842841, 1.06375, 1.50739, 2.46696, 4.43079, 8.38533", \
+            "0.755391, 0.875335, 1.09097, 1.5271, 2.47859, 4.43727, 8.3889", \
+            "0.862737, 0.970696, 1.16994, 1.58445, 2.5141, 4.45685, 8.39873", \
+            "1.21092, 1.2877, 1.444, 1.79972, 2.66112, 4.54755, 8.45381", \
+            "2.12968, 2.17693, 2.27596, 2.51378, 3.20048, 4.90374, 8.67412", \
+            "3.93018, 3.96139, 4.02121, 4.17559, 4.64808, 5.97294, 9.36163", \
+            "7.24449, 7.276, 7.31545, 7.40144, 7.68734, 8.60045, 11.2729" \
           );
         }
         ocv_sigma_rise_transition (delay_template_7x7) {
@@ -454,13 +454,13 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.362576, 0.584474, 1.03144, 1.94599, 3.78471, 7.49523, 14.8785", \
+            "0.362576, 0.584473, 1.03144, 1.94599, 3.78471, 7.49523, 14.8785", \
             "0.370278, 0.587749, 1.03186, 1.94543, 3.78487, 7.49513, 14.8789", \
-            "0.365171, 0.586577, 1.03198, 1.94605, 3.78496, 7.49513, 14.8788", \
-            "0.353793, 0.570162, 1.02083, 1.94169, 3.78381, 7.49548, 14.8781", \
+            "0.365171, 0.586572, 1.03198, 1.94605, 3.78496, 7.49513, 14.8788", \
+            "0.353793, 0.570157, 1.02083, 1.94169, 3.78381, 7.49548, 14.8781", \
             "0.340845, 0.560546, 0.998472, 1.92053, 3.77153, 7.48748, 14.8775", \
             "0.286533, 0.478415, 0.924953, 1.88377, 3.74713, 7.48801, 14.8775", \
-            "0.309078, 0.361746, 0.772193, 1.75028, 3.67807, 7.46839, 14.8858" \
+            "0.309075, 0.361743, 0.772198, 1.75028, 3.67807, 7.46839, 14.8858" \
           );
         }
         ocv_sigma_cell_fall (delay_template_7x7) {
@@ -469,12 +469,12 @@ library (vestat_asap7_RVT_TT) {
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
             "0.940982, 1.05522, 1.2126, 1.52635, 2.25054, 3.79544, 6.94972", \
-            "0.97533, 1.08721, 1.24183, 1.55039, 2.26727, 3.80558, 6.95578", \
-            "1.06167, 1.16733, 1.31474, 1.61091, 2.30946, 3.83133, 6.97075", \
+            "0.975334, 1.08721, 1.24184, 1.55039, 2.26727, 3.80558, 6.95578", \
+            "1.06168, 1.16733, 1.31474, 1.61091, 2.30946, 3.83133, 6.97075", \
             "1.32962, 1.41639, 1.54244, 1.80476, 2.4517, 3.92249, 7.02619", \
             "2.17083, 2.22187, 2.29261, 2.46842, 2.9864, 4.29938, 7.27139", \
             "3.83864, 3.87828, 3.92752, 4.04415, 4.40226, 5.40235, 8.0226", \
-            "6.90379, 6.95208, 6.99396, 7.06822, 7.28957, 7.97463, 9.98639" \
+            "6.90379, 6.95208, 6.99396, 7.06822, 7.28959, 7.97463, 9.98639" \
           );
         }
         ocv_sigma_fall_transition (delay_template_7x7) {
@@ -484,11 +484,11 @@ library (vestat_asap7_RVT_TT) {
           values ( \
             "0.335263, 0.452266, 0.738532, 1.35205, 2.64146, 5.27971, 10.4846", \
             "0.331415, 0.452658, 0.73498, 1.35093, 2.64121, 5.27876, 10.4844", \
-            "0.328167, 0.455656, 0.737626, 1.35152, 2.64111, 5.2791, 10.4844", \
-            "0.314096, 0.435831, 0.730439, 1.34927, 2.64033, 5.2796, 10.4845", \
-            "0.293366, 0.39069, 0.681047, 1.30868, 2.61437, 5.27094, 10.4832", \
-            "0.3055, 0.360932, 0.612015, 1.25702, 2.57134, 5.25382, 10.4788", \
-            "0.45167, 0.384641, 0.533069, 1.11968, 2.47239, 5.21154, 10.4801" \
+            "0.328167, 0.455656, 0.737627, 1.35151, 2.64111, 5.2791, 10.4844", \
+            "0.314096, 0.435831, 0.730439, 1.34927, 2.64033, 5.27965, 10.4845", \
+            "0.293366, 0.390691, 0.681047, 1.30868, 2.61437, 5.27094, 10.4831", \
+            "0.305501, 0.360932, 0.612015, 1.25702, 2.57134, 5.25382, 10.4788", \
+            "0.451673, 0.38464, 0.533069, 1.11968, 2.47238, 5.21154, 10.4801" \
           );
         }
       }
@@ -499,26 +499,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.06382, 1.07235, 1.08044, 1.08367, 1.06458, 0.987354, 0.789679", \
-            "1.05788, 1.06641, 1.07464, 1.0779, 1.05976, 0.982857, 0.785834", \
-            "1.0483, 1.0568, 1.06516, 1.06878, 1.05176, 0.976755, 0.780519", \
-            "1.0393, 1.04744, 1.05592, 1.06056, 1.04597, 0.974495, 0.781145", \
-            "1.03628, 1.04402, 1.0526, 1.05886, 1.05041, 0.987967, 0.802854", \
-            "1.05158, 1.05821, 1.06658, 1.07417, 1.07429, 1.03255, 0.87074", \
-            "1.10296, 1.10837, 1.116, 1.12413, 1.12999, 1.11739, 1.00878" \
+            "1.06382, 1.07235, 1.08044, 1.08367, 1.06458, 0.987355, 0.789682", \
+            "1.05788, 1.06641, 1.07464, 1.0779, 1.05976, 0.982858, 0.785836", \
+            "1.0483, 1.0568, 1.06517, 1.06878, 1.05176, 0.976756, 0.780522", \
+            "1.0393, 1.04745, 1.05591, 1.06056, 1.04598, 0.974496, 0.781148", \
+            "1.03628, 1.04402, 1.05259, 1.05886, 1.05042, 0.987968, 0.802857", \
+            "1.05158, 1.05821, 1.06658, 1.07417, 1.07429, 1.03256, 0.870743", \
+            "1.10296, 1.10837, 1.116, 1.12413, 1.12999, 1.11739, 1.00879" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.19292, 1.20076, 1.2091, 1.21664, 1.22261, 1.22739, 1.23205", \
+            "1.19292, 1.20076, 1.2091, 1.21664, 1.2226, 1.22739, 1.23205", \
             "1.18687, 1.19491, 1.2031, 1.21047, 1.21644, 1.22123, 1.22607", \
-            "1.17891, 1.18697, 1.19531, 1.20257, 1.20848, 1.21329, 1.21821", \
-            "1.17396, 1.18198, 1.19039, 1.19773, 1.20373, 1.20861, 1.21348", \
-            "1.17686, 1.18491, 1.19356, 1.2009, 1.2068, 1.21152, 1.21625", \
-            "1.19634, 1.2043, 1.21291, 1.22019, 1.22589, 1.23043, 1.23458", \
-            "1.24927, 1.25702, 1.26554, 1.27251, 1.27791, 1.28214, 1.28577" \
+            "1.17891, 1.18697, 1.1953, 1.20256, 1.20848, 1.2133, 1.21821", \
+            "1.17395, 1.18198, 1.1904, 1.19773, 1.20373, 1.20861, 1.21348", \
+            "1.17686, 1.18491, 1.19356, 1.2009, 1.2068, 1.21151, 1.21625", \
+            "1.19634, 1.2043, 1.21292, 1.2202, 1.22589, 1.23042, 1.23459", \
+            "1.24928, 1.25702, 1.26553, 1.2725, 1.27791, 1.28213, 1.28577" \
           );
         }
       }
@@ -529,26 +529,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.488737, 0.497403, 0.505226, 0.510679, 0.49654, 0.427085, 0.236394", \
-            "0.487614, 0.495811, 0.50392, 0.509319, 0.496191, 0.427543, 0.237684", \
-            "0.484682, 0.492381, 0.500508, 0.506519, 0.495297, 0.429276, 0.241559", \
-            "0.479244, 0.486144, 0.494298, 0.501015, 0.493159, 0.43227, 0.249166", \
-            "0.47934, 0.484821, 0.491993, 0.499623, 0.497378, 0.446997, 0.27484", \
-            "0.493907, 0.497285, 0.50296, 0.510257, 0.514046, 0.48342, 0.337069", \
-            "0.552515, 0.553173, 0.555958, 0.561068, 0.567003, 0.560214, 0.466182" \
+            "0.488738, 0.497404, 0.505226, 0.510679, 0.496541, 0.427087, 0.236397", \
+            "0.487614, 0.495811, 0.50392, 0.50932, 0.496192, 0.427545, 0.237687", \
+            "0.484683, 0.492381, 0.500501, 0.50652, 0.495298, 0.429278, 0.241562", \
+            "0.479245, 0.486145, 0.494299, 0.501008, 0.49316, 0.432271, 0.249168", \
+            "0.479341, 0.484822, 0.491994, 0.499624, 0.497379, 0.446999, 0.274843", \
+            "0.493908, 0.497286, 0.502954, 0.510251, 0.514047, 0.483422, 0.337072", \
+            "0.552517, 0.553168, 0.555952, 0.561062, 0.567005, 0.560217, 0.466185" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.676763, 0.685084, 0.693965, 0.702191, 0.708876, 0.715155, 0.720908", \
-            "0.677461, 0.685632, 0.694732, 0.702745, 0.709567, 0.716208, 0.722715", \
-            "0.673695, 0.68159, 0.690634, 0.698799, 0.706005, 0.71327, 0.720716", \
-            "0.668988, 0.676123, 0.685093, 0.693849, 0.701725, 0.710103, 0.719342", \
-            "0.669057, 0.674932, 0.683391, 0.692641, 0.701278, 0.710778, 0.722687", \
-            "0.687096, 0.691195, 0.698258, 0.707322, 0.716518, 0.726254, 0.740515", \
-            "0.752187, 0.753753, 0.758636, 0.766515, 0.77579, 0.785033, 0.798391" \
+            "0.676763, 0.685084, 0.693966, 0.702192, 0.708877, 0.715157, 0.720912", \
+            "0.677461, 0.685632, 0.694732, 0.702746, 0.709569, 0.716211, 0.722719", \
+            "0.673695, 0.68159, 0.690634, 0.6988, 0.706007, 0.713266, 0.72072", \
+            "0.668988, 0.676123, 0.685092, 0.693848, 0.701726, 0.710105, 0.719346", \
+            "0.669057, 0.674932, 0.683391, 0.692641, 0.70128, 0.710773, 0.722685", \
+            "0.687096, 0.691195, 0.698259, 0.707324, 0.71652, 0.726258, 0.74052", \
+            "0.752189, 0.753755, 0.758632, 0.766518, 0.775786, 0.78503, 0.79839" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 1e6d66f on 2026-12-21 10:43 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 1e6d66f on 2026-12-21 10:43 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -150,7 +150,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "-0.703125" \
+            "-0.351562" \
           );
         }
         ocv_sigma_rise_constraint (constraint_template_7x7) {
@@ -158,7 +158,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "1.73639" \
+            "1.74112" \
           );
         }
       }
@@ -177,7 +177,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "1.72662" \
+            "1.72658" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:35 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 1e6d66f on 2026-12-21 10:43 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
+  comment : "written by vestat char at commit 1e6d66f on 2026-12-21 10:43 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -158,7 +158,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "1.60503" \
+            "1.60573" \
           );
         }
       }
@@ -177,7 +177,7 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("40");
           index_2 ("40");
           values ( \
-            "1.78108" \
+            "1.78202" \
           );
         }
       }

@@ -1,6 +1,6 @@
 # Sigma at unseen points
 
-Written by `vestat check sigma --results build/mc/without_BUFx2.csv build/mc/points/BUFx2_ASAP7_75t_R.csv --lib lib` at commit 83cf434 on 2026-12-21 05:31 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 200, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
+Written by `vestat check sigma --results build/mc/without_latches.csv build/mc/points/DHLx1_ASAP7_75t_R.csv build/mc/points/DLLx1_ASAP7_75t_R.csv build/mc/constraints/DHLx1_ASAP7_75t_R.csv build/mc/constraints/DLLx1_ASAP7_75t_R.csv --lib lib` at commit 1e6d66f on 2026-12-21 10:50 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 200, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
 
 | Cell | Arc | Table | Point | Library | MC | MC interval | CV | CV interval | Error | Limit | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -38,42 +38,6 @@ Written by `vestat check sigma --results build/mc/without_BUFx2.csv build/mc/poi
 | DFFHQNx1_ASAP7_75t_R | CLK to QN | fall_transition | last | 7.389 | 7.996 | 7.421 to 8.554 | 7.461 | 7.318 to 7.613 | -0.072 | 0.746 | pass |
 | DFFHQNx1_ASAP7_75t_R | CLK to D | setup_rising rise_constraint | middle | 2.442 | 2.373 | 2.131 to 2.603 | 2.401 | 2.374 to 2.427 | +0.041 | 0.300 | pass |
 | DFFHQNx1_ASAP7_75t_R | CLK to D | hold_rising fall_constraint | middle | 2.818 | 2.623 | 2.333 to 2.902 | 2.766 | 2.745 to 2.786 | +0.053 | 0.300 | pass |
-| DHLx1_ASAP7_75t_R | CLK to Q | cell_rise | middle | 2.733 | 2.647 | 2.497 to 2.793 | 2.689 | 2.674 to 2.706 | +0.044 | 0.300 | pass |
-| DHLx1_ASAP7_75t_R | CLK to Q | cell_fall | middle | 2.644 | 2.561 | 2.393 to 2.711 | 2.600 | 2.584 to 2.618 | +0.043 | 0.300 | pass |
-| DHLx1_ASAP7_75t_R | CLK to Q | rise_transition | middle | 2.708 | 2.757 | 2.588 to 2.926 | 2.727 | 2.695 to 2.762 | -0.019 | 0.300 | pass |
-| DHLx1_ASAP7_75t_R | CLK to Q | fall_transition | middle | 1.889 | 1.973 | 1.849 to 2.092 | 1.910 | 1.880 to 1.942 | -0.021 | 0.300 | pass |
-| DHLx1_ASAP7_75t_R | CLK to Q | cell_rise | last | 9.050 | 9.399 | 8.794 to 9.963 | 8.976 | 8.900 to 9.060 | +0.074 | 0.898 | pass |
-| DHLx1_ASAP7_75t_R | CLK to Q | cell_fall | last | 8.466 | 8.551 | 7.963 to 9.109 | 8.328 | 8.258 to 8.404 | +0.138 | 0.833 | pass |
-| DHLx1_ASAP7_75t_R | CLK to Q | rise_transition | last | 10.552 | 10.772 | 9.990 to 11.507 | 10.785 | 10.626 to 10.957 | -0.233 | 1.078 | pass |
-| DHLx1_ASAP7_75t_R | CLK to Q | fall_transition | last | 7.427 | 7.730 | 7.209 to 8.246 | 7.450 | 7.321 to 7.584 | -0.023 | 0.745 | pass |
-| DHLx1_ASAP7_75t_R | D to Q | cell_rise | middle | 2.420 | 2.534 | 2.383 to 2.663 | 2.375 | 2.356 to 2.395 | +0.045 | 0.300 | pass |
-| DHLx1_ASAP7_75t_R | D to Q | cell_fall | middle | 2.324 | 2.161 | 2.024 to 2.297 | 2.268 | 2.255 to 2.281 | +0.056 | 0.300 | pass |
-| DHLx1_ASAP7_75t_R | D to Q | rise_transition | middle | 2.696 | 2.763 | 2.574 to 2.936 | 2.706 | 2.667 to 2.748 | -0.010 | 0.300 | pass |
-| DHLx1_ASAP7_75t_R | D to Q | fall_transition | middle | 1.869 | 1.721 | 1.612 to 1.826 | 1.865 | 1.843 to 1.886 | +0.004 | 0.300 | pass |
-| DHLx1_ASAP7_75t_R | D to Q | cell_rise | last | 8.340 | 8.169 | 7.648 to 8.690 | 8.218 | 8.149 to 8.285 | +0.122 | 0.822 | pass |
-| DHLx1_ASAP7_75t_R | D to Q | cell_fall | last | 7.446 | 7.339 | 6.837 to 7.828 | 7.325 | 7.272 to 7.378 | +0.121 | 0.733 | pass |
-| DHLx1_ASAP7_75t_R | D to Q | rise_transition | last | 10.544 | 10.267 | 9.603 to 10.935 | 10.629 | 10.479 to 10.778 | -0.085 | 1.063 | pass |
-| DHLx1_ASAP7_75t_R | D to Q | fall_transition | last | 7.406 | 7.490 | 7.047 to 7.908 | 7.443 | 7.358 to 7.529 | -0.038 | 0.744 | pass |
-| DHLx1_ASAP7_75t_R | CLK to D | setup_falling rise_constraint | middle | 2.380 | 2.300 | 2.088 to 2.495 | 2.341 | 2.332 to 2.350 | +0.039 | 0.300 | pass |
-| DHLx1_ASAP7_75t_R | CLK to D | hold_falling fall_constraint | middle | 2.355 | 2.344 | 2.102 to 2.561 | 2.267 | 2.213 to 2.312 | +0.088 | 0.300 | pass |
-| DLLx1_ASAP7_75t_R | CLK to Q | cell_rise | middle | 2.698 | 2.597 | 2.421 to 2.769 | 2.660 | 2.635 to 2.691 | +0.038 | 0.300 | pass |
-| DLLx1_ASAP7_75t_R | CLK to Q | cell_fall | middle | 2.702 | 2.608 | 2.452 to 2.758 | 2.672 | 2.656 to 2.687 | +0.030 | 0.300 | pass |
-| DLLx1_ASAP7_75t_R | CLK to Q | rise_transition | middle | 2.709 | 2.741 | 2.532 to 2.959 | 2.746 | 2.689 to 2.816 | -0.037 | 0.300 | pass |
-| DLLx1_ASAP7_75t_R | CLK to Q | fall_transition | middle | 1.894 | 1.891 | 1.769 to 2.013 | 1.901 | 1.871 to 1.930 | -0.007 | 0.300 | pass |
-| DLLx1_ASAP7_75t_R | CLK to Q | cell_rise | last | 8.953 | 8.395 | 7.838 to 8.918 | 8.835 | 8.765 to 8.913 | +0.118 | 0.883 | pass |
-| DLLx1_ASAP7_75t_R | CLK to Q | cell_fall | last | 8.196 | 8.387 | 7.801 to 8.921 | 8.089 | 8.034 to 8.145 | +0.107 | 0.809 | pass |
-| DLLx1_ASAP7_75t_R | CLK to Q | rise_transition | last | 10.548 | 10.304 | 9.553 to 11.026 | 10.739 | 10.586 to 10.909 | -0.191 | 1.074 | pass |
-| DLLx1_ASAP7_75t_R | CLK to Q | fall_transition | last | 7.433 | 7.687 | 7.212 to 8.151 | 7.469 | 7.368 to 7.573 | -0.036 | 0.747 | pass |
-| DLLx1_ASAP7_75t_R | D to Q | cell_rise | middle | 2.422 | 2.483 | 2.331 to 2.640 | 2.385 | 2.361 to 2.413 | +0.037 | 0.300 | pass |
-| DLLx1_ASAP7_75t_R | D to Q | cell_fall | middle | 2.326 | 2.129 | 1.994 to 2.261 | 2.283 | 2.271 to 2.296 | +0.042 | 0.300 | pass |
-| DLLx1_ASAP7_75t_R | D to Q | rise_transition | middle | 2.697 | 2.780 | 2.596 to 2.971 | 2.717 | 2.669 to 2.772 | -0.019 | 0.300 | pass |
-| DLLx1_ASAP7_75t_R | D to Q | fall_transition | middle | 1.870 | 1.773 | 1.654 to 1.885 | 1.889 | 1.866 to 1.912 | -0.020 | 0.300 | pass |
-| DLLx1_ASAP7_75t_R | D to Q | cell_rise | last | 8.342 | 8.110 | 7.618 to 8.613 | 8.205 | 8.129 to 8.294 | +0.137 | 0.820 | pass |
-| DLLx1_ASAP7_75t_R | D to Q | cell_fall | last | 7.449 | 7.466 | 6.986 to 7.915 | 7.357 | 7.295 to 7.419 | +0.092 | 0.736 | pass |
-| DLLx1_ASAP7_75t_R | D to Q | rise_transition | last | 10.546 | 10.578 | 9.845 to 11.310 | 10.618 | 10.458 to 10.795 | -0.073 | 1.062 | pass |
-| DLLx1_ASAP7_75t_R | D to Q | fall_transition | last | 7.408 | 7.676 | 7.206 to 8.149 | 7.481 | 7.383 to 7.581 | -0.073 | 0.748 | pass |
-| DLLx1_ASAP7_75t_R | CLK to D | setup_rising rise_constraint | middle | 2.230 | 2.064 | 1.882 to 2.220 | 2.178 | 2.168 to 2.187 | +0.052 | 0.300 | pass |
-| DLLx1_ASAP7_75t_R | CLK to D | hold_rising fall_constraint | middle | 2.464 | 2.532 | 2.262 to 2.776 | 2.427 | 2.395 to 2.458 | +0.036 | 0.300 | pass |
 | DFFLQNx2_ASAP7_75t_R | CLK to QN | cell_rise | middle | 3.287 | 3.226 | 3.035 to 3.418 | 3.265 | 3.233 to 3.293 | +0.023 | 0.326 | pass |
 | DFFLQNx2_ASAP7_75t_R | CLK to QN | cell_fall | middle | 3.634 | 3.744 | 3.505 to 3.970 | 3.621 | 3.579 to 3.664 | +0.013 | 0.362 | pass |
 | DFFLQNx2_ASAP7_75t_R | CLK to QN | rise_transition | middle | 1.195 | 1.188 | 1.115 to 1.263 | 1.187 | 1.177 to 1.198 | +0.008 | 0.300 | pass |
@@ -92,3 +56,39 @@ Written by `vestat check sigma --results build/mc/without_BUFx2.csv build/mc/poi
 | BUFx2_ASAP7_75t_R | A to Y | cell_fall | last | 6.604 | 6.906 | 6.384 to 7.416 | 6.641 | 6.597 to 6.692 | -0.036 | 0.664 | pass |
 | BUFx2_ASAP7_75t_R | A to Y | rise_transition | last | 3.730 | 3.562 | 3.334 to 3.789 | 3.760 | 3.725 to 3.799 | -0.030 | 0.376 | pass |
 | BUFx2_ASAP7_75t_R | A to Y | fall_transition | last | 2.583 | 2.652 | 2.472 to 2.833 | 2.608 | 2.572 to 2.644 | -0.025 | 0.300 | pass |
+| DHLx1_ASAP7_75t_R | CLK to Q | cell_rise | middle | 2.733 | 2.647 | 2.497 to 2.793 | 2.689 | 2.674 to 2.706 | +0.044 | 0.300 | pass |
+| DHLx1_ASAP7_75t_R | CLK to Q | cell_fall | middle | 2.644 | 2.561 | 2.393 to 2.711 | 2.600 | 2.584 to 2.618 | +0.043 | 0.300 | pass |
+| DHLx1_ASAP7_75t_R | CLK to Q | rise_transition | middle | 2.708 | 2.757 | 2.588 to 2.926 | 2.727 | 2.695 to 2.762 | -0.019 | 0.300 | pass |
+| DHLx1_ASAP7_75t_R | CLK to Q | fall_transition | middle | 1.889 | 1.973 | 1.849 to 2.092 | 1.910 | 1.880 to 1.942 | -0.021 | 0.300 | pass |
+| DHLx1_ASAP7_75t_R | CLK to Q | cell_rise | last | 9.050 | 9.399 | 8.794 to 9.963 | 8.976 | 8.900 to 9.060 | +0.075 | 0.898 | pass |
+| DHLx1_ASAP7_75t_R | CLK to Q | cell_fall | last | 8.466 | 8.551 | 7.963 to 9.109 | 8.328 | 8.258 to 8.404 | +0.138 | 0.833 | pass |
+| DHLx1_ASAP7_75t_R | CLK to Q | rise_transition | last | 10.552 | 10.772 | 9.990 to 11.507 | 10.785 | 10.626 to 10.957 | -0.233 | 1.078 | pass |
+| DHLx1_ASAP7_75t_R | CLK to Q | fall_transition | last | 7.427 | 7.730 | 7.209 to 8.246 | 7.450 | 7.321 to 7.584 | -0.023 | 0.745 | pass |
+| DHLx1_ASAP7_75t_R | D to Q | cell_rise | middle | 2.420 | 2.534 | 2.383 to 2.663 | 2.375 | 2.356 to 2.395 | +0.045 | 0.300 | pass |
+| DHLx1_ASAP7_75t_R | D to Q | cell_fall | middle | 2.324 | 2.161 | 2.024 to 2.297 | 2.268 | 2.255 to 2.281 | +0.056 | 0.300 | pass |
+| DHLx1_ASAP7_75t_R | D to Q | rise_transition | middle | 2.696 | 2.763 | 2.574 to 2.936 | 2.706 | 2.667 to 2.748 | -0.010 | 0.300 | pass |
+| DHLx1_ASAP7_75t_R | D to Q | fall_transition | middle | 1.869 | 1.721 | 1.612 to 1.826 | 1.865 | 1.843 to 1.886 | +0.004 | 0.300 | pass |
+| DHLx1_ASAP7_75t_R | D to Q | cell_rise | last | 8.340 | 8.169 | 7.648 to 8.690 | 8.218 | 8.149 to 8.285 | +0.122 | 0.822 | pass |
+| DHLx1_ASAP7_75t_R | D to Q | cell_fall | last | 7.446 | 7.339 | 6.837 to 7.828 | 7.325 | 7.272 to 7.378 | +0.121 | 0.733 | pass |
+| DHLx1_ASAP7_75t_R | D to Q | rise_transition | last | 10.544 | 10.267 | 9.603 to 10.935 | 10.629 | 10.479 to 10.778 | -0.085 | 1.063 | pass |
+| DHLx1_ASAP7_75t_R | D to Q | fall_transition | last | 7.406 | 7.490 | 7.047 to 7.908 | 7.443 | 7.358 to 7.529 | -0.038 | 0.744 | pass |
+| DLLx1_ASAP7_75t_R | CLK to Q | cell_rise | middle | 2.698 | 2.597 | 2.421 to 2.769 | 2.660 | 2.635 to 2.691 | +0.038 | 0.300 | pass |
+| DLLx1_ASAP7_75t_R | CLK to Q | cell_fall | middle | 2.702 | 2.608 | 2.452 to 2.758 | 2.672 | 2.656 to 2.687 | +0.030 | 0.300 | pass |
+| DLLx1_ASAP7_75t_R | CLK to Q | rise_transition | middle | 2.709 | 2.741 | 2.532 to 2.959 | 2.746 | 2.689 to 2.816 | -0.037 | 0.300 | pass |
+| DLLx1_ASAP7_75t_R | CLK to Q | fall_transition | middle | 1.894 | 1.891 | 1.769 to 2.013 | 1.901 | 1.871 to 1.930 | -0.007 | 0.300 | pass |
+| DLLx1_ASAP7_75t_R | CLK to Q | cell_rise | last | 8.953 | 8.395 | 7.838 to 8.918 | 8.835 | 8.765 to 8.913 | +0.118 | 0.883 | pass |
+| DLLx1_ASAP7_75t_R | CLK to Q | cell_fall | last | 8.196 | 8.387 | 7.801 to 8.921 | 8.089 | 8.034 to 8.145 | +0.106 | 0.809 | pass |
+| DLLx1_ASAP7_75t_R | CLK to Q | rise_transition | last | 10.548 | 10.304 | 9.553 to 11.026 | 10.739 | 10.586 to 10.909 | -0.191 | 1.074 | pass |
+| DLLx1_ASAP7_75t_R | CLK to Q | fall_transition | last | 7.433 | 7.687 | 7.212 to 8.151 | 7.469 | 7.368 to 7.573 | -0.036 | 0.747 | pass |
+| DLLx1_ASAP7_75t_R | D to Q | cell_rise | middle | 2.422 | 2.483 | 2.331 to 2.640 | 2.385 | 2.361 to 2.413 | +0.037 | 0.300 | pass |
+| DLLx1_ASAP7_75t_R | D to Q | cell_fall | middle | 2.326 | 2.129 | 1.994 to 2.261 | 2.283 | 2.271 to 2.296 | +0.042 | 0.300 | pass |
+| DLLx1_ASAP7_75t_R | D to Q | rise_transition | middle | 2.697 | 2.780 | 2.596 to 2.971 | 2.717 | 2.669 to 2.772 | -0.019 | 0.300 | pass |
+| DLLx1_ASAP7_75t_R | D to Q | fall_transition | middle | 1.870 | 1.773 | 1.654 to 1.885 | 1.889 | 1.866 to 1.912 | -0.020 | 0.300 | pass |
+| DLLx1_ASAP7_75t_R | D to Q | cell_rise | last | 8.342 | 8.110 | 7.618 to 8.613 | 8.205 | 8.129 to 8.294 | +0.137 | 0.820 | pass |
+| DLLx1_ASAP7_75t_R | D to Q | cell_fall | last | 7.449 | 7.466 | 6.986 to 7.915 | 7.357 | 7.295 to 7.419 | +0.092 | 0.736 | pass |
+| DLLx1_ASAP7_75t_R | D to Q | rise_transition | last | 10.546 | 10.578 | 9.845 to 11.310 | 10.618 | 10.458 to 10.795 | -0.073 | 1.062 | pass |
+| DLLx1_ASAP7_75t_R | D to Q | fall_transition | last | 7.408 | 7.676 | 7.206 to 8.149 | 7.481 | 7.383 to 7.581 | -0.073 | 0.748 | pass |
+| DHLx1_ASAP7_75t_R | CLK to D | setup_falling rise_constraint | middle | 2.383 | 2.305 | 2.090 to 2.501 | 2.344 | 2.335 to 2.352 | +0.039 | 0.300 | pass |
+| DHLx1_ASAP7_75t_R | CLK to D | hold_falling fall_constraint | middle | 2.355 | 2.344 | 2.102 to 2.561 | 2.267 | 2.213 to 2.312 | +0.088 | 0.300 | pass |
+| DLLx1_ASAP7_75t_R | CLK to D | setup_rising rise_constraint | middle | 2.231 | 2.064 | 1.882 to 2.221 | 2.177 | 2.168 to 2.187 | +0.054 | 0.300 | pass |
+| DLLx1_ASAP7_75t_R | CLK to D | hold_rising fall_constraint | middle | 2.455 | 2.533 | 2.262 to 2.779 | 2.436 | 2.401 to 2.468 | +0.019 | 0.300 | pass |
