@@ -583,7 +583,7 @@ DFFLQNx2 and the latches were characterised at commit fd67138 on another host, w
 
 DFFLQNx2's run was stopped twice to change its worker count, after 13,512 s and 12,785 s of ngspice CPU, and its last run took 19,638 s with the earlier runs' results in the cache. An earlier start in another build folder, stopped after about 2,500 s, is not counted, since no later run used its results. DFFLQNx2's library was left out of ``lib/`` while its leakage came from the ``.ic`` transient deck, since sign-off found one state 1.61 times its own figure. It is back in ``lib/`` with its tables from that run and its leakage from the DC deck, rewritten by ``vestat leakage --rewrite``. DLLx1's run was stopped once, after 4,382 s of ngspice CPU, and started again with more workers. The second run took 13,250 s and found the first run's results in the cache. The table adds the CPU of each cell's runs, and the counts of the earlier runs' simulations were not recorded. A latch's reference runs depend on the data slew, so fewer of them come from the cache than a flip-flop's. Each latch's CLK to Q and D to Q tables are 1,617 runs each.
 
-The latches were characterised again after their setup and hold decks gained a prior cycle, DHLx1 at commit f9c5612 and DLLx1 at commit e2678cf, each as ``make cell`` with 8 workers on this session's host, where the nominal DFFHQNx1 edge deck took 0.967 s. DHLx1 took 18,447 s of ngspice CPU, its constraint and pulse tables 21,546 runs counted point by point in 15,829 s, with 21,993 runs simulated and 2,801 from its own cache. DLLx1 took 17,645 s, its constraint and pulse tables 21,032 runs in 15,092 s, with 21,334 runs simulated and 2,946 from the cache. Both ran beside other characterisations on the same 8 cores, so their wall times of 6,133 s and 5,879 s are long.
+The latches were characterised again after their setup and hold decks gained a prior cycle, DHLx1 at commit f9c5612 and DLLx1 at commit e2678cf, each as ``make cell`` with 8 workers on a host where the nominal DFFHQNx1 edge deck took 0.967 s. DHLx1 took 18,447 s of ngspice CPU, its constraint and pulse tables 21,546 runs counted point by point in 15,829 s, with 21,993 runs simulated and 2,801 from its own cache. DLLx1 took 17,645 s, its constraint and pulse tables 21,032 runs in 15,092 s, with 21,334 runs simulated and 2,946 from the cache. Both ran beside other characterisations on the same 8 cores, so their wall times of 6,133 s and 5,879 s are long.
 
 CI
 --
@@ -634,4 +634,4 @@ CI
      - not measured
      - 198
 
-These figures come from one run of ``.ci/run`` on a fresh clone at commit 46d1734 on 2026-12-21, held to 2 cores with ``taskset`` and an empty HOME while the host's other cores were idle but for the edge-run timing below. It took 1,808 s in all with the installation, and its ngspice CPU came to 2,834 s. On this host a nominal DFFHQNx1 edge run at the middle point took 0.967 s, the least of three, against the 1.67 s of the slower host named in the plan. Scaled to that host, the ngspice CPU gives about 41 minutes on 2 cores, under the 50 minutes that CI allows itself. The same edge run took 0.71 s in the session of the run at commit 4640f0b, whose CI took 1,557 s without the path step. The resistor floor of every deck cut the views step from 778 s for five views at commit a1f8b4d to 693 s for six, and ICGx2's view from 945 s of ngspice CPU to 275 s.
+These figures come from one run of ``.ci/run`` on a fresh clone at commit 46d1734 on 2026-12-21, held to 2 cores with ``taskset`` and an empty HOME while the host's other cores were idle but for the edge-run timing below. It took 1,808 s in all with the installation, and its ngspice CPU came to 2,834 s. On this host a nominal DFFHQNx1 edge run at the middle point took 0.967 s, the least of three, against the 1.67 s of the slower host named in the plan. Scaled to that host, the ngspice CPU gives about 41 minutes on 2 cores, under the 50 minutes that CI allows itself. The same edge run took 0.71 s on the host of the run at commit 4640f0b, whose CI took 1,557 s without the path step. The resistor floor of every deck cut the views step from 778 s for five views at commit a1f8b4d to 693 s for six, and ICGx2's view from 945 s of ngspice CPU to 275 s.
