@@ -25,7 +25,7 @@ KIT_MODELS = Path(os.path.expandvars("$PDK_ROOT/asap7/models/ngspice/7nm_TT.pm")
 KIT_OSDI = Path(os.path.expandvars("$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi"))
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 CELLS = ["INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "BUFx2_ASAP7_75t_R", FLOP, "DFFLQNx2_ASAP7_75t_R",
-         "ICGx2_ASAP7_75t_R"]
+         "ICGx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R"]
 VDD = 0.7
 
 REGISTERS = """\
@@ -66,6 +66,18 @@ module top (clk, a, y);
   DFFLQNx2_ASAP7_75t_R r1 (.CLK(clk), .D(a), .QN(q1));
   INVx1_ASAP7_75t_R u1 (.A(q1), .Y(n1));
   DFFHQNx1_ASAP7_75t_R r2 (.CLK(clk), .D(n1), .QN(q2));
+  INVx1_ASAP7_75t_R u2 (.A(q2), .Y(y));
+endmodule
+"""
+
+LATCH_ENDPOINT = """\
+module top (clk, a, y);
+  input clk, a;
+  output y;
+  wire q1, n1, q2;
+  DFFHQNx1_ASAP7_75t_R r1 (.CLK(clk), .D(a), .QN(q1));
+  INVx1_ASAP7_75t_R u1 (.A(q1), .Y(n1));
+  {cell} l1 (.CLK(clk), .D(n1), .Q(q2));
   INVx1_ASAP7_75t_R u2 (.A(q2), .Y(y));
 endmodule
 """
@@ -332,6 +344,18 @@ def test_capture_cell_loads_the_endpoint(register_deck):
                                                               "vcapture_vdd r2/VDD 0 pwl(0 0 10p 0.7)",
                                                               "vcapture_clk r2/CLK 0 0"]
     assert re.search(rf'^\.include ".*/{FLOP}_floored\.sp"$', register_deck.text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("cell, closing, closed", [("DHLx1_ASAP7_75t_R", "fall", "0"),
+                                                    ("DLLx1_ASAP7_75t_R", "rise", "0.7")])
+def test_latch_endpoint_is_held_closed(tmp_path, setup, library, cell, closing, closed):
+    # sta's record names a latch endpoint's closing edge, and the library measured the data pin with the latch closed
+    design = LATCH_ENDPOINT.format(cell=cell)
+    record = path_record(run_sta(tmp_path, design, [MERGED_LIBERTY], "-from r1/CLK -to l1/D"), design)
+    record["endpoint_check"]["clock_edge"] = closing
+    deck = pathdeck.path_deck(record, tmp_path, setup, library, {}, "latch")
+    assert lines_starting(deck.text, "xcapture") == [f"xcapture l1/VSS l1/VDD l1/CLK l1/D l1/Q {cell}"]
+    assert lines_starting(deck.text, "vcapture_clk") == [f"vcapture_clk l1/CLK 0 {closed}"]
 
 
 def test_instance_parameters(register_path, setup, library):

@@ -7,7 +7,7 @@ from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
 from vestat import decks
-from vestat.cells import SUPPLIES, ClockGate, Combinational, pwl, read_cell_list
+from vestat.cells import SUPPLIES, ClockGate, Combinational, Latch, pwl, read_cell_list
 from vestat.errors import VestatError
 from vestat.netlist import NetlistError, spice_number
 
@@ -539,6 +539,10 @@ def capture_load(record, library, setup, shifts, vdd, top_nodes, where):
     levels = {other: 0 for other in cell.inputs if other not in (pin, kind.clock)}
     levels.update(getattr(kind, "capacitance_side", {}).get(pin, {}))
     levels[kind.clock] = 0 if check["clock_edge"] == "rise" else 1
+
+    # hold a latch closed, as the library measured its data pin, since its check names the closing edge
+    if isinstance(kind, Latch):
+        levels[kind.clock] = 1 - kind.open_level
 
     nodes = [f"{instance_name}/{port}" for port in cell.ports]
     clash = [node for node in nodes if node in top_nodes and node != record["endpoint"]]
