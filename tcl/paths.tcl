@@ -31,6 +31,16 @@ proc section {name command} {
 
 set text_options {-format full_clock_expanded -fields {slew cap input_pin} -digits 3}
 
+# clock pin of a latch endpoint with its rise and fall slews
+# the latch's setup refers to its closing edge, which the path report does not show
+proc closing_clock {path_end} {
+  if {![$path_end is_latch_check]} {
+    return {}
+  }
+  set pin [get_property $path_end endpoint_clock_pin]
+  return [list [get_full_name $pin] [get_property $pin slew_max_rise] [get_property $pin slew_max_fall]]
+}
+
 # pins and edges of one path
 # copy them out of the path end at once, since write_path_spice deletes the path ends of an earlier search
 proc path_pins {path_end} {
@@ -133,17 +143,31 @@ switch -- $env(VESTAT_POCV_MODE) {
     section paths_json { report_checks {*}$choice -format json }
     section paths_text { report_checks {*}$choice {*}$text_options }
 
-    set paths [lmap path_end [find_timing_paths {*}$choice] {path_pins $path_end}]
+    set paths [lmap path_end [find_timing_paths {*}$choice] {
+      list [path_pins $path_end] [closing_clock $path_end]
+    }]
     set index 0
-    foreach pins $paths {
+    foreach path $paths {
+      lassign $path pins closing
       incr index
       set arcs [path_details $index $pins]
       path_loads $index $pins
+      if {$closing ne {}} {
+        puts "vestat closing_clock $index $closing"
+      }
       set arguments [exact_arguments $pins]
       puts "vestat path_args $index $arguments"
 
       # skip a path that crosses no cell, since write_path_spice crashes on one
       if {$arcs == 0} {
+        continue
+      }
+
+      # skip a path that its own pins do not name, such as one that starts with time a latch borrowed,
+      # since write_path_spice stops sta on it
+      set found [llength [find_timing_paths -path_delay max {*}$arguments]]
+      if {$found != 1} {
+        puts "vestat spice_skipped $index $found"
         continue
       }
 

@@ -35,6 +35,25 @@ FOUR_STAGES_LOADS = {
     "u3/Y": [("u4/A", "u4", "INVx1_ASAP7_75t_R")],
     "u4/Y": [("r2/D", "r2", "DFFHQNx1_ASAP7_75t_R")],
 }
+GATED_SHIFT_CELLS = [*CELLS, "DFFLQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "ICGx2_ASAP7_75t_R",
+                     "SDFHx1_ASAP7_75t_R"]
+# every constrained path of gated_shift, with its stages, launch edge and launch kind
+GATED_SHIFT_PATHS = {
+    ("f/CLK", "lh/D"): (14, "fall", "register"),
+    ("sc/CLK", "f/D"): (10, "rise", "register"),
+    ("u2/CLK", "u3/D"): (2, "rise", "register"),
+    ("u5/CLK", "Q"): (2, "fall", "register"),
+    ("u3/CLK", "u4/D"): (2, "fall", "register"),
+    ("ll/CLK", "u1/D"): (2, "fall", "register"),
+    ("lh/CLK", "ll/D"): (2, "rise", "register"),
+    ("u4/CLK", "u5/D"): (2, "rise", "register"),
+    ("s3/CLK", "sc/D"): (6, "rise", "register"),
+    ("s2/CLK", "s3/D"): (4, "rise", "register"),
+    ("ENA", "icg/ENA"): (1, "rise", "port"),
+    ("u1/CLK", "u2/D"): (2, "rise", "register"),
+    ("s1/CLK", "s2/D"): (3, "rise", "register"),
+    ("D", "s1/D"): (1, "rise", "port"),
+}
 # three printed decimals round each figure by up to 0.0005 ps
 PRINT_PS = 5e-4
 
@@ -191,20 +210,24 @@ def test_library_lacking_cells(tmp_path, kit, cells_netlist):
         time_case(tmp_path, kit, cells_netlist, "gated_shift", 1)
 
 
-def test_gated_shift_times_with_sample_views(tmp_path):
-    # read each view under its own library name, since sta warns when a second library takes a name already read
-    libraries = []
+def sample_libraries(folder):
+    """The merged library and the sample views, each view under its own library name, since sta warns when a
+    second library takes a name already read."""
+    libraries = [MERGED_LIBERTY]
     for view in SAMPLE_VIEWS:
-        renamed = tmp_path / view.name
+        renamed = folder / view.name
         text, count = re.subn(r"^library \(\S+\)", f"library (sample_{view.stem})", view.read_text(), count=1,
                               flags=re.MULTILINE)
         assert count == 1, f"{view} has no library line"
         renamed.write_text(text)
         libraries.append(renamed)
+    return libraries
 
+
+def test_gated_shift_times_with_sample_views(tmp_path):
     script = tmp_path / "gated_shift.tcl"
     script.write_text("\n".join([
-        *(f"read_liberty {library}" for library in [MERGED_LIBERTY, *libraries]),
+        *(f"read_liberty {library}" for library in sample_libraries(tmp_path)),
         f"read_verilog {CASES / 'gated_shift.v'}",
         "link_design gated_shift",
         f"read_sdc {CASES / 'gated_shift.sdc'}",
@@ -219,6 +242,91 @@ def test_gated_shift_times_with_sample_views(tmp_path):
     assert {"ICGx2_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "DFFLQNx2_ASAP7_75t_R",
             "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "output"} <= cells, cells
     assert "unconstrained" not in output
+
+
+@pytest.fixture(scope="module")
+def gated_cells(tmp_path_factory, kit):
+    path = tmp_path_factory.mktemp("gated_cells") / "cells.sp"
+    netlist.prepare(kit["netlist"], GATED_SHIFT_CELLS, path)
+    return path
+
+
+def time_gated_shift(folder, kit, cells_netlist, count, sdc=CASES / "gated_shift.sdc"):
+    return sta.time_paths(sample_libraries(folder), CASES / "gated_shift.v", "gated_shift", sdc, count, folder,
+                          cells_netlist, kit["models"])
+
+
+@pytest.fixture(scope="module")
+def gated_shift(tmp_path_factory, kit, gated_cells):
+    return time_gated_shift(tmp_path_factory.mktemp("gated_shift"), kit, gated_cells, len(GATED_SHIFT_PATHS))
+
+
+def test_gated_shift_paths(gated_shift):
+    found = {(record["startpoint"], record["endpoint"]): (len(record["stages"]), record["launch"]["edge"],
+                                                          record["launch"]["kind"]) for record in gated_shift}
+    assert found == GATED_SHIFT_PATHS
+
+    # the gated paths cross the clock gate on their launch clock
+    gated = {(record["startpoint"], record["endpoint"]) for record in gated_shift
+             if record["stages"][0]["cell"] == "ICGx2_ASAP7_75t_R" and record["stages"][0]["clock"]}
+    assert gated == {("f/CLK", "lh/D"), ("sc/CLK", "f/D"), ("ll/CLK", "u1/D"), ("lh/CLK", "ll/D"),
+                     ("s3/CLK", "sc/D"), ("s2/CLK", "s3/D"), ("s1/CLK", "s2/D")}
+
+
+def test_gated_shift_has_no_more_paths(tmp_path, kit, gated_cells):
+    with pytest.raises(StaError, match=f"found {len(GATED_SHIFT_PATHS)} constrained paths where "
+                                       f"{len(GATED_SHIFT_PATHS) + 1} were asked for"):
+        time_gated_shift(tmp_path, kit, gated_cells, len(GATED_SHIFT_PATHS) + 1)
+
+
+def launch_pin(records, pin):
+    """The launch clock pin of the path that `pin` starts, with its arrival and slew at the opening edge."""
+    record = next(record for record in records if record["startpoint"] == pin)
+    return next(entry for entry in record["pins"] if entry["pin"] == pin)
+
+
+@pytest.mark.parametrize("endpoint, closing", [("lh/D", "fall"), ("ll/D", "rise")])
+def test_latch_setup_by_hand(gated_shift, endpoint, closing):
+    # a latch's setup is looked up at its closing edge, whose clock slew differs from the opening edge's
+    record = next(record for record in gated_shift if record["endpoint"] == endpoint)
+    check = record["endpoint_check"]
+    assert (check["check"], check["related_pin"], check["clock_edge"], check["borrow_ps"]) == \
+        ("setup", "CLK", closing, 0.0)
+    opening = launch_pin(gated_shift, f"{check['instance']}/CLK")
+    assert opening["edge"] != closing
+    assert abs(opening["slew_ps"] - check["clock_slew_ps"]) > 1.0
+
+    timing_type = {"rise": "setup_rising", "fall": "setup_falling"}[closing]
+    table = read_tables(MERGED_LIBERTY)[(check["cell"], "D", "CLK", timing_type, f"{check['data_edge']}_constraint")]
+    setup = extrapolated(table, check["data_slew_ps"], check["clock_slew_ps"])
+    assert -check["library_check_ps"] == pytest.approx(setup, abs=4 * PRINT_PS)
+    assert abs(extrapolated(table, check["data_slew_ps"], opening["slew_ps"]) - setup) > 0.1
+
+
+def without_line(path, line, folder):
+    text = path.read_text()
+    assert text.count(line + "\n") == 1, f"{path} holds {line!r} {text.count(line)} times"
+    changed = folder / path.name
+    changed.write_text(text.replace(line + "\n", ""))
+    return changed
+
+
+def test_path_from_borrowed_time_fails(tmp_path, kit, gated_cells):
+    # with P timed, the twelve-stage chain borrows at lh and the path after lh starts with the borrowed time
+    sdc = without_line(CASES / "gated_shift.sdc", "set_false_path -from [get_ports P]", tmp_path)
+    with pytest.raises(StaError, match=r"ps that a latch borrowed, so no clock edge launches it"):
+        time_gated_shift(tmp_path, kit, gated_cells, 3, sdc)
+
+
+def test_endpoint_that_borrows(tmp_path, kit, gated_cells, gated_shift):
+    # the data reaches lh while it is open, so it borrows from the opening edge's arrival at lh/CLK
+    sdc = without_line(CASES / "gated_shift.sdc", "set_false_path -from [get_ports P]", tmp_path)
+    [record] = time_gated_shift(tmp_path, kit, gated_cells, 1, sdc)
+    assert (record["startpoint"], record["endpoint"], record["launch"]["kind"]) == ("P", "lh/D", "port")
+    check = record["endpoint_check"]
+    opening = launch_pin(gated_shift, "lh/CLK")
+    assert check["borrow_ps"] > 10.0
+    assert check["borrow_ps"] == pytest.approx(record["arrival_ps"] - opening["arrival_ps"], abs=3 * PRINT_PS)
 
 
 def test_port_and_register_paths_keep_own_sigma(tmp_path, kit, cells_netlist):
@@ -336,3 +444,79 @@ def test_garbled_normal_report(outputs, garble):
     assert text != outputs[1], f"{garble} changed nothing"
     with pytest.raises(StaError, match=re.escape(message)):
         sta.read_normal_paths(text, sta.read_scalar_paths(outputs[0], 2))
+
+
+def test_one_print_unit_apart():
+    # 9.159 - 9.158 is 0.0010000000000012 in binary floating point
+    assert not sta.apart(9.158, 9.159)
+    assert sta.apart(9.158, 9.1591)
+    assert sta.apart(9.1591, 9.158)
+
+
+@pytest.mark.parametrize("printed, reads", [("20.846", True), ("20.848", True), ("20.845", False),
+                                            ("20.849", False)])
+def test_dcalc_delay_one_unit_from_the_path_report(outputs, printed, reads):
+    text = outputs[0].replace("Delay = 20.847", f"Delay = {printed}", 1)
+    assert text != outputs[0]
+    if reads:
+        sta.read_scalar_paths(text, 2)
+    else:
+        with pytest.raises(StaError, match=re.escape(f"report_dcalc gives cb A ^ -> Y ^ a delay of {printed} ps")):
+            sta.read_scalar_paths(text, 2)
+
+
+@pytest.fixture(scope="module")
+def gated_output(tmp_path_factory, kit, gated_cells):
+    folder = tmp_path_factory.mktemp("gated_garbled")
+    return sta.run(sta.PATHS_SCRIPT, {
+        "VESTAT_LIBERTY": " ".join(map(str, sample_libraries(folder))), "VESTAT_NETLIST": str(CASES / "gated_shift.v"),
+        "VESTAT_TOP": "gated_shift", "VESTAT_SDC": str(CASES / "gated_shift.sdc"), "VESTAT_POCV_MODE": "scalar",
+        "VESTAT_COUNT": "2", "VESTAT_ENDPOINT_COUNT": "1", "VESTAT_FOLDER": str(folder),
+        "VESTAT_CELLS_NETLIST": str(gated_cells), "VESTAT_MODELS": str(kit["models"])})
+
+
+def drop_lines(text, pattern):
+    return re.sub(pattern, "", text, count=1, flags=re.MULTILINE)
+
+
+# the first path ends at latch lh and the second at flip-flop f
+LATCH_GARBLES = {
+    "no closing clock slews": (lambda text: drop_lines(text, r"^vestat closing_clock 1 .*\n"),
+                               "sta printed no slews of the latch clock pin lh/CLK"),
+    "slews of another pin": (lambda text: text.replace("closing_clock 1 lh/CLK", "closing_clock 1 ll/CLK"),
+                             "sta printed no slews of the latch clock pin lh/CLK"),
+    "opening slew differs": (lambda text: re.sub(r"^(vestat closing_clock 1 lh/CLK )\S+", r"\g<1>31.0", text,
+                                                 flags=re.MULTILINE),
+                             "the latch clock pin lh/CLK rises with a slew of"),
+    "no borrowed time line": (lambda text: drop_lines(text, r"^.*time borrowed from endpoint\n"),
+                              "come without each other"),
+    "no borrowing information": (lambda text: drop_lines(text, r"^Time Borrowing Information\n(.*\S.*\n)*"),
+                                 "come without each other"),
+    "no actual borrow": (lambda text: drop_lines(text, r"^actual time borrow .*\n"),
+                         "the time borrowing information has no actual time borrow"),
+    "unknown borrowing line": (lambda text: re.sub(r"^(max time borrow .*\n)", r"\g<1>user max time borrow 10.000\n",
+                                                   text, count=1, flags=re.MULTILINE),
+                               "unparsed line 'user max time borrow 10.000' in the time borrowing information"),
+    "borrow differs": (lambda text: re.sub(r"^(actual time borrow +)0\.000$", r"\g<1>0.500", text, count=1,
+                                           flags=re.MULTILINE),
+                       "the endpoint borrows 0.0 ps and the time borrowing information 0.5 ps"),
+    "unknown check type": (lambda text: text.replace('"type": "latch_check"', '"type": "latch_gate"', 1),
+                           "path type 'latch_gate' is not a register, latch or output check"),
+    "latch typed as register": (lambda text: text.replace('"type": "latch_check"', '"type": "check"', 1),
+                                "a register endpoint with a latch's time borrowing"),
+    "register typed as latch": (lambda text: text.replace('"type": "check"', '"type": "latch_check"', 1),
+                                "scalar path 2: the latch endpoint has no time borrowed from endpoint line"),
+    "no spice written": (lambda text: text + "vestat spice_skipped 2 0\n",
+                         "sta finds 0 paths through the pins of sc/CLK to f/D, so write_path_spice cannot write it"),
+}
+
+
+@pytest.mark.parametrize("garble", LATCH_GARBLES)
+def test_garbled_latch_report(gated_output, garble):
+    records = sta.read_scalar_paths(gated_output, 2)
+    assert [record["endpoint"] for record in records] == ["lh/D", "f/D"]
+    change, message = LATCH_GARBLES[garble]
+    text = change(gated_output)
+    assert text != gated_output, f"{garble} changed nothing"
+    with pytest.raises(StaError, match=re.escape(message)):
+        sta.read_scalar_paths(text, 2)

@@ -221,6 +221,8 @@ PATHS_SCRIPT = Path(__file__).resolve().parent.parent / "tcl" / "paths.tcl"
 CLOCK_SOURCE = re.compile(r"^vestat clock (\S+) (.*)$")
 PATH_ARGS = re.compile(r"^vestat path_args (\d+) (.+)$")
 PATH_COUNT = re.compile(r"^vestat path_count (\d+) (\d+)$")
+SPICE_SKIPPED = re.compile(r"^vestat spice_skipped (\d+) (\d+)$")
+CLOSING_CLOCK = re.compile(rf"^vestat closing_clock (\d+) (\S+) ({NUMBER}) ({NUMBER})$")
 PIN_EDGE = re.compile(r"^(\S+) ([\^v-])$")
 LOAD_PIN = re.compile(r"^(\S+) (\S+) (\S+) (\S+)$")
 HEADER = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
@@ -230,15 +232,29 @@ CLOCK_EDGE = re.compile(r"^clock (\S+) \((rise|fall) edge\)$")
 PIN_DESCRIPTION = re.compile(r"^(\S+) \((\S+)\)$")
 SLACK_LABEL = re.compile(r"^slack \((MET|VIOLATED)\)$")
 EDGE_WORDS = {"^": "rise", "v": "fall"}
-ENDPOINT_KINDS = {"check": "register", "output_delay": "output"}
+ENDPOINT_KINDS = {"check": "register", "latch_check": "latch", "output_delay": "output"}
 # lines of the capture side that shift the required time and carry nothing the record holds
 REQUIRED_LABELS = ("clock source latency", "clock network delay (propagated)", "clock reconvergence pessimism",
                    "clock uncertainty")
+# lines under a latch endpoint's slack, which sta prints even when the latch borrows nothing, the first after the
+# clock's name
+BORROW_LABELS = ("nominal pulse width", "clock latency difference", "library setup time", "max time borrow",
+                 "actual time borrow")
+# printed in normal mode, where the clock reconvergence pessimism is statistical
+BORROW_EXTRA_LABELS = ("CRPR difference",)
+BORROW_LINE = re.compile(rf"^(\S.*?)\s+({NUMBER})$")
 # JSON prints 4 significant digits in seconds and farads, the text report 3 decimals in ps and fF
 JSON_RELATIVE = 5e-4
 TEXT_ROUNDING = 5e-4
 # two figures printed to 3 decimals from one value or from a difference of two such values
 PRINT_UNIT = 1e-3
+# a difference of two printed figures carries a binary rounding error, so one print unit apart can read as more
+FLOAT_SLACK = 1e-9
+
+
+def apart(first, second, limit=PRINT_UNIT):
+    """Whether two printed figures differ by more than `limit`."""
+    return abs(first - second) > limit + FLOAT_SLACK
 
 
 def tcl_word(text):
@@ -314,12 +330,19 @@ def read_scalar_paths(text, count):
         raise StaError(f"scalar sta printed {len(checks)} paths in JSON and {len(texts)} in text")
     if len(checks) < count:
         raise StaError(f"sta found {len(checks)} constrained paths where {count} were asked for")
-    arguments = {int(match.group(1)): match.group(2) for match in map(PATH_ARGS.match, text.splitlines()) if match}
+    lines = text.splitlines()
+    arguments = {int(match.group(1)): match.group(2) for match in map(PATH_ARGS.match, lines) if match}
+    skipped = {int(match.group(1)): int(match.group(2)) for match in map(SPICE_SKIPPED.match, lines) if match}
+    closing = {}
+    for match in map(CLOSING_CLOCK.match, lines):
+        if match:
+            closing[int(match.group(1))] = {"pin": match.group(2), "rise": float(match.group(3)),
+                                            "fall": float(match.group(4))}
 
     records = []
     for index, (check, report) in enumerate(zip(checks[:count], texts[:count]), 1):
         where = f"scalar path {index}"
-        record = path_record(index, check, report, clocks, where)
+        record = path_record(index, check, report, clocks, where, closing.get(index))
         tcl_pins = pin_list(found, index, where)
         if tcl_pins != [(pin["pin"], pin["tcl_edge"]) for pin in record["pins"]]:
             raise StaError(f"{where}: sta's own path has pins {tcl_pins}, the reports "
@@ -332,6 +355,9 @@ def read_scalar_paths(text, count):
         expected = " ".join(exact_arguments(record, launch_edge=False))
         if arguments.get(index) != expected:
             raise StaError(f"{where}: write_path_spice was given {arguments.get(index)!r}, not {expected!r}")
+        if index in skipped:
+            raise StaError(f"{where}: sta finds {skipped[index]} paths through the pins of {record['startpoint']} to "
+                           f"{record['endpoint']}, so write_path_spice cannot write it")
         records.append(record)
     return records
 
@@ -362,7 +388,7 @@ def read_normal_paths(text, records):
         # sigma of each arc
         for stage in record["stages"]:
             arc = stage_arc(found, index, stage, where)
-            if abs(arc["Delay"] - stage["delay_ps"]) > PRINT_UNIT:
+            if apart(arc["Delay"], stage["delay_ps"]):
                 raise StaError(f"{where}: {stage['instance']} {arc_name(stage)} delays {arc['Delay']} ps in normal "
                                f"mode and {stage['delay_ps']} ps in scalar mode")
             if "Delay sigma(late)" not in arc:
@@ -426,7 +452,7 @@ def text_path(block, where):
 
     # launch side
     report = {"group": header.get("Path Group"), "pins": [], "source_latency": 0.0, "input_delay": 0.0,
-              "capture_pins": [], "check": None, "output_delay": None}
+              "capture_pins": [], "check": None, "output_delay": None, "borrow": None, "borrowing": None}
     rest = iter(lines[2:])
     for line in rest:
         numbers, edge, label = columns(line)
@@ -442,6 +468,9 @@ def text_path(block, where):
             report["source_latency"] += numbers[0]
         elif label == "input external delay" and len(numbers) == 2 and edge:
             report["input_delay"] = numbers[0]
+        elif label == "time given to startpoint" and len(numbers) == 2:
+            raise StaError(f"{where}: the path starts with {numbers[0]} ps that a latch borrowed, so no clock edge "
+                           "launches it; the design must keep its latches from borrowing")
         elif pin and edge and len(numbers) in (3, 4):
             load = numbers[0] if len(numbers) == 4 else None
             report["pins"].append({"pin": pin.group(1), "cell": pin.group(2), "edge": EDGE_WORDS[edge],
@@ -471,6 +500,8 @@ def text_path(block, where):
             continue
         elif label == "library setup time" and len(numbers) == 2:
             report["check"] = numbers[0]
+        elif label == "time borrowed from endpoint" and len(numbers) == 2:
+            report["borrow"] = numbers[0]
         elif label == "output external delay" and len(numbers) == 2:
             report["output_delay"] = numbers[0]
         elif label == "data required time" and len(numbers) == 1:
@@ -479,13 +510,43 @@ def text_path(block, where):
             raise StaError(f"{where}: unparsed line {line.strip()!r}")
     else:
         raise StaError(f"{where}: the data required time line is absent")
-    tail = [columns(line) for line in rest]
+    rest = list(rest)
+    tail = [columns(line) for line in rest[:5]]
     labels = [label for _, _, label in tail]
     if len(tail) != 5 or labels[1:3] != ["data required time", "data arrival time"] or \
             not SLACK_LABEL.match(labels[4]):
         raise StaError(f"{where}: the slack lines are absent or unparsed: {labels}")
     report["slack"] = tail[4][0][0]
+    report["borrowing"] = borrowing(rest[5:], where)
+    if (report["borrow"] is None) != (report["borrowing"] is None):
+        raise StaError(f"{where}: the time borrowed from the endpoint and the time borrowing information "
+                       "come without each other")
+    if report["borrow"] is not None and apart(report["borrow"], report["borrowing"]["actual time borrow"]):
+        raise StaError(f"{where}: the endpoint borrows {report['borrow']} ps and the time borrowing information "
+                       f"{report['borrowing']['actual time borrow']} ps")
     return report
+
+
+def borrowing(lines, where):
+    """The figures under a latch endpoint's slack, or None when nothing follows the slack."""
+    if not lines:
+        return None
+    if lines[0].strip() != "Time Borrowing Information" or len(lines) < 2 or not RULER.match(lines[1].strip()):
+        raise StaError(f"{where}: unparsed line {lines[0].strip()!r} after the slack")
+    figures = {}
+    for line in lines[2:]:
+        line = line.strip()
+        if RULER.match(line):
+            continue
+        match = BORROW_LINE.match(line)
+        label = match and re.sub(r"^\S+ (?=nominal pulse width$)", "", match.group(1))
+        if label not in BORROW_LABELS + BORROW_EXTRA_LABELS or label in figures:
+            raise StaError(f"{where}: unparsed line {line!r} in the time borrowing information")
+        figures[label] = float(match.group(2))
+    missing = [label for label in BORROW_LABELS if label not in figures]
+    if missing:
+        raise StaError(f"{where}: the time borrowing information has no {', '.join(missing)}")
+    return figures
 
 
 def pin_list(found, index, where):
@@ -506,10 +567,10 @@ def agrees(text_figure, json_figure, scale):
     return abs(text_figure - value) <= JSON_RELATIVE * abs(value) + TEXT_ROUNDING
 
 
-def path_record(index, check, report, clocks, where):
+def path_record(index, check, report, clocks, where, closing=None):
     endpoint_kind = ENDPOINT_KINDS.get(check.get("type"))
     if endpoint_kind is None:
-        raise StaError(f"{where}: path type {check.get('type')!r} is not a register or output check")
+        raise StaError(f"{where}: path type {check.get('type')!r} is not a register, latch or output check")
     clock_pins = check.get("source_clock_path") or []
     json_pins = clock_pins + (check.get("source_path") or [])
     names = [pin.get("pin") for pin in json_pins]
@@ -552,7 +613,7 @@ def path_record(index, check, report, clocks, where):
     if report["clock"] not in clocks:
         raise StaError(f"{where}: sta printed no source of clock {report['clock']}")
     offset = report["edge_time"] + report["source_latency"] + report["input_delay"]
-    if launch_kind == "port" and abs(pins[0]["arrival_ps"] - offset) > 3 * PRINT_UNIT:
+    if launch_kind == "port" and apart(pins[0]["arrival_ps"], offset, 3 * PRINT_UNIT):
         raise StaError(f"{where}: port {pins[0]['pin']} arrives at {pins[0]['arrival_ps']} ps, not at the "
                        f"launch edge, latency and input delay, {offset:.3f} ps")
     for pin in pins:
@@ -569,14 +630,14 @@ def path_record(index, check, report, clocks, where):
                    "kind": launch_kind},
         "pins": pins,
         "stages": [],
-        "endpoint_check": endpoint_check(endpoint_kind, report, pins[-1], where),
+        "endpoint_check": endpoint_check(endpoint_kind, report, pins[-1], where, closing),
         "arrival_ps": report["arrival"],
         "mean_ps": report["arrival"] - offset,
     }
 
 
-def endpoint_check(endpoint_kind, report, endpoint, where):
-    if abs(endpoint["arrival_ps"] - report["arrival"]) > PRINT_UNIT:
+def endpoint_check(endpoint_kind, report, endpoint, where, closing=None):
+    if apart(endpoint["arrival_ps"], report["arrival"]):
         raise StaError(f"{where}: endpoint {endpoint['pin']} arrives at {endpoint['arrival_ps']} ps and the data "
                        f"arrival time is {report['arrival']} ps")
     if endpoint_kind == "output":
@@ -586,18 +647,36 @@ def endpoint_check(endpoint_kind, report, endpoint, where):
                 "data_edge": endpoint["edge"], "clock_edge": report["clock_edge"],
                 "data_slew_ps": endpoint["slew_ps"], "clock_slew_ps": None, "library_check_ps": None,
                 "output_delay_ps": report["output_delay"]}
-    if report["check"] is None:
-        raise StaError(f"{where}: the library setup time line is absent")
     if not report["capture_pins"]:
         raise StaError(f"{where}: the capture clock path is absent")
     clock_pin = report["capture_pins"][-1]
     instance = endpoint["instance"]
     if not instance or not clock_pin["pin"].startswith(instance + "/"):
         raise StaError(f"{where}: the capture clock reaches {clock_pin['pin']}, not a pin of {instance or 'a cell'}")
-    return {"instance": instance, "cell": endpoint["cell"], "pin": endpoint["pin"][len(instance) + 1:],
-            "related_pin": clock_pin["pin"][len(instance) + 1:], "check": "setup", "data_edge": endpoint["edge"],
-            "clock_edge": clock_pin["edge"], "data_slew_ps": endpoint["slew_ps"],
-            "clock_slew_ps": clock_pin["slew_ps"], "library_check_ps": report["check"]}
+    check = {"instance": instance, "cell": endpoint["cell"], "pin": endpoint["pin"][len(instance) + 1:],
+             "related_pin": clock_pin["pin"][len(instance) + 1:], "check": "setup", "data_edge": endpoint["edge"],
+             "clock_edge": clock_pin["edge"], "data_slew_ps": endpoint["slew_ps"],
+             "clock_slew_ps": clock_pin["slew_ps"], "library_check_ps": report["check"]}
+    if endpoint_kind == "register":
+        if report["borrow"] is not None or closing is not None:
+            raise StaError(f"{where}: a register endpoint with a latch's time borrowing")
+        if report["check"] is None:
+            raise StaError(f"{where}: the library setup time line is absent")
+        return check
+
+    # a latch's setup refers to its closing edge, the other edge of the clock that opens it
+    if report["borrow"] is None:
+        raise StaError(f"{where}: the latch endpoint has no time borrowed from endpoint line")
+    if report["check"] is not None:
+        raise StaError(f"{where}: the latch endpoint has a library setup time line on its capture side")
+    if closing is None or closing["pin"] != clock_pin["pin"]:
+        raise StaError(f"{where}: sta printed no slews of the latch clock pin {clock_pin['pin']}")
+    edge = {"rise": "fall", "fall": "rise"}[clock_pin["edge"]]
+    if apart(closing[clock_pin["edge"]], clock_pin["slew_ps"], TEXT_ROUNDING + PRINT_UNIT):
+        raise StaError(f"{where}: the latch clock pin {clock_pin['pin']} {clock_pin['edge']}s with a slew of "
+                       f"{clock_pin['slew_ps']} ps in the report and {closing[clock_pin['edge']]} ps in its slews")
+    return {**check, "clock_edge": edge, "clock_slew_ps": closing[edge],
+            "library_check_ps": report["borrowing"]["library setup time"], "borrow_ps": report["borrow"]}
 
 
 def arc_name(stage):
@@ -631,7 +710,7 @@ def path_stages(found, index, record, where):
                  "clock": source["clock"] and target["clock"], "position": position}
         # keep the arc's own slew beside the pin's, since sta gives a pin the worst slew of all arcs into it
         arc = stage_arc(found, index, stage, where)
-        if abs(arc["Delay"] - stage["delay_ps"]) > PRINT_UNIT:
+        if apart(arc["Delay"], stage["delay_ps"]):
             raise StaError(f"{where}: report_dcalc gives {instance} {arc_name(stage)} a delay of {arc['Delay']} ps "
                            f"and the path report {stage['delay_ps']} ps")
         stage["arc_output_slew_ps"] = arc["Slew"]

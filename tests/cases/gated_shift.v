@@ -1,16 +1,18 @@
 module gated_shift (CLK, ENA, TE, SE, SI, D, P, Q);
   input CLK, ENA, TE, SE, SI, D, P;
   output Q;
-  wire gclk, uclk, s1_q, s2_q, s3_q, sc_q, f_q, lh_q, ll_q, n1_1, n2_1, n2_2, n4_1, n4_2, n4_3, n4_4,
+  wire gclk, uclk, enable, data, s1_q, s2_q, s3_q, sc_q, f_q, lh_q, ll_q, n1_1, n2_1, n2_2, n4_1, n4_2, n4_3, n4_4,
     n8_1, n8_2, n8_3, n8_4, n8_5, n8_6, n8_7, n8_8, n12_1, n12_2, n12_3, n12_4, n12_5, n12_6,
     n12_7, n12_8, n12_9, n12_10, n12_11, n12_12, u1_q, u2_q, u3_q, u4_q;
 
   // clock gate and ungated branch
-  ICGx2_ASAP7_75t_R icg (.CLK(CLK), .ENA(ENA), .SE(TE), .GCLK(gclk));
+  BUFx2_ASAP7_75t_R eb (.A(ENA), .Y(enable));
+  ICGx2_ASAP7_75t_R icg (.CLK(CLK), .ENA(enable), .SE(TE), .GCLK(gclk));
   BUFx2_ASAP7_75t_R cb (.A(CLK), .Y(uclk));
 
   // gated shift register
-  DFFHQNx1_ASAP7_75t_R s1 (.CLK(gclk), .D(D), .QN(s1_q));
+  BUFx2_ASAP7_75t_R db (.A(D), .Y(data));
+  DFFHQNx1_ASAP7_75t_R s1 (.CLK(gclk), .D(data), .QN(s1_q));
   INVx1_ASAP7_75t_R c1_1 (.A(s1_q), .Y(n1_1));
   DFFHQNx1_ASAP7_75t_R s2 (.CLK(gclk), .D(n1_1), .QN(s2_q));
   INVx1_ASAP7_75t_R c2_1 (.A(s2_q), .Y(n2_1));
