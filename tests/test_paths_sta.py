@@ -37,22 +37,35 @@ FOUR_STAGES_LOADS = {
 }
 GATED_SHIFT_CELLS = [*CELLS, "DFFLQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R", "DLLx1_ASAP7_75t_R", "ICGx2_ASAP7_75t_R",
                      "SDFHx1_ASAP7_75t_R"]
+REGISTER_CELLS = ["DFFHQNx1_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R", "DFFLQNx2_ASAP7_75t_R", "DHLx1_ASAP7_75t_R",
+                  "DLLx1_ASAP7_75t_R"]
 # every constrained path of gated_shift, with its stages, launch edge and launch kind
+# the design has 20 constrained endpoints, so the release's worst 20, one an endpoint, are all of them whatever
+# order the libraries' slacks give them
 GATED_SHIFT_PATHS = {
-    ("f/CLK", "lh/D"): (14, "fall", "register"),
-    ("sc/CLK", "f/D"): (10, "rise", "register"),
-    ("u2/CLK", "u3/D"): (2, "rise", "register"),
-    ("u5/CLK", "Q"): (2, "fall", "register"),
-    ("u3/CLK", "u4/D"): (2, "fall", "register"),
-    ("ll/CLK", "u1/D"): (2, "fall", "register"),
-    ("lh/CLK", "ll/D"): (2, "rise", "register"),
-    ("u4/CLK", "u5/D"): (2, "rise", "register"),
-    ("s3/CLK", "sc/D"): (6, "rise", "register"),
-    ("s2/CLK", "s3/D"): (4, "rise", "register"),
-    ("ENA", "icg/ENA"): (1, "rise", "port"),
-    ("u1/CLK", "u2/D"): (2, "rise", "register"),
-    ("s1/CLK", "s2/D"): (3, "rise", "register"),
+    # gated shift register and its chains of 1, 2, 4, 8 and 12 stages
     ("D", "s1/D"): (1, "rise", "port"),
+    ("s1/CLK", "s2/D"): (3, "rise", "register"),
+    ("s2/CLK", "s3/D"): (4, "rise", "register"),
+    ("s3/CLK", "sc/D"): (6, "rise", "register"),
+    ("sc/CLK", "f/D"): (10, "rise", "register"),
+    ("f/CLK", "lh/D"): (14, "fall", "register"),
+    ("lh/CLK", "ll/D"): (2, "rise", "register"),
+    ("ll/CLK", "u1/D"): (2, "fall", "register"),
+    ("ENA", "icg/ENA"): (1, "rise", "port"),
+    # ungated registers
+    ("u1/CLK", "u2/D"): (2, "rise", "register"),
+    ("u2/CLK", "u3/D"): (2, "rise", "register"),
+    ("u3/CLK", "u4/D"): (2, "fall", "register"),
+    ("u4/CLK", "u5/D"): (2, "rise", "register"),
+    ("u5/CLK", "Q"): (2, "fall", "register"),
+    # ungated chains, a second register of each kind
+    ("u1/CLK", "u6/D"): (4, "rise", "register"),
+    ("u6/CLK", "u7/D"): (6, "rise", "register"),
+    ("u7/CLK", "u8/D"): (10, "rise", "register"),
+    ("u8/CLK", "u9/D"): (4, "fall", "register"),
+    ("u9/CLK", "u10/D"): (4, "rise", "register"),
+    ("u10/CLK", "u11/D"): (4, "fall", "register"),
 }
 # three printed decimals round each figure by up to 0.0005 ps
 PRINT_PS = 5e-4
@@ -272,6 +285,21 @@ def test_gated_shift_paths(gated_shift):
     assert gated == {("f/CLK", "lh/D"), ("sc/CLK", "f/D"), ("ll/CLK", "u1/D"), ("lh/CLK", "ll/D"),
                      ("s3/CLK", "sc/D"), ("s2/CLK", "s3/D"), ("s1/CLK", "s2/D")}
 
+    # each register kind launches on both clocks, and each kind captures
+    launches = {}
+    for record in gated_shift:
+        if record["launch"]["kind"] == "register":
+            clock, launch = record["stages"][:2]
+            launches.setdefault(clock["cell"], set()).add(launch["cell"])
+    assert launches == {"ICGx2_ASAP7_75t_R": set(REGISTER_CELLS), "BUFx2_ASAP7_75t_R": set(REGISTER_CELLS)}
+    captures = {(record["endpoint_check"]["cell"], record["endpoint_check"]["check"]) for record in gated_shift}
+    assert captures == {*((cell, "setup") for cell in REGISTER_CELLS), ("ICGx2_ASAP7_75t_R", "setup"),
+                        ("", "output_delay")}
+
+    # data stages between registers, the twelve-stage chain among them
+    chains = sorted(len(record["stages"]) - 2 for record in gated_shift if record["launch"]["kind"] == "register")
+    assert chains == [0] * 7 + [1] + [2] * 5 + [4] * 2 + [8] * 2 + [12]
+
 
 def test_gated_shift_has_no_more_paths(tmp_path, kit, gated_cells):
     with pytest.raises(StaError, match=f"found {len(GATED_SHIFT_PATHS)} constrained paths where "
@@ -315,7 +343,7 @@ def test_path_from_borrowed_time_fails(tmp_path, kit, gated_cells):
     # with P timed, the twelve-stage chain borrows at lh and the path after lh starts with the borrowed time
     sdc = without_line(CASES / "gated_shift.sdc", "set_false_path -from [get_ports P]", tmp_path)
     with pytest.raises(StaError, match=r"ps that a latch borrowed, so no clock edge launches it"):
-        time_gated_shift(tmp_path, kit, gated_cells, 3, sdc)
+        time_gated_shift(tmp_path, kit, gated_cells, len(GATED_SHIFT_PATHS), sdc)
 
 
 def test_endpoint_that_borrows(tmp_path, kit, gated_cells, gated_shift):

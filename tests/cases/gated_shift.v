@@ -3,7 +3,9 @@ module gated_shift (CLK, ENA, TE, SE, SI, D, P, Q);
   output Q;
   wire gclk, uclk, enable, data, s1_q, s2_q, s3_q, sc_q, f_q, lh_q, ll_q, n1_1, n2_1, n2_2, n4_1, n4_2, n4_3, n4_4,
     n8_1, n8_2, n8_3, n8_4, n8_5, n8_6, n8_7, n8_8, n12_1, n12_2, n12_3, n12_4, n12_5, n12_6,
-    n12_7, n12_8, n12_9, n12_10, n12_11, n12_12, u1_q, u2_q, u3_q, u4_q;
+    n12_7, n12_8, n12_9, n12_10, n12_11, n12_12, u1_q, u2_q, u3_q, u4_q, u6_q, u7_q, u8_q, u9_q, u10_q, u11_q,
+    nu6_1, nu6_2, nu7_1, nu7_2, nu7_3, nu7_4, nu8_1, nu8_2, nu8_3, nu8_4, nu8_5, nu8_6, nu8_7, nu8_8, nu9_1, nu9_2,
+    nu10_1, nu10_2, nu11_1, nu11_2;
 
   // clock gate and ungated branch
   BUFx2_ASAP7_75t_R eb (.A(ENA), .Y(enable));
@@ -53,4 +55,32 @@ module gated_shift (CLK, ENA, TE, SE, SI, D, P, Q);
   DFFLQNx2_ASAP7_75t_R u3 (.CLK(uclk), .D(u2_q), .QN(u3_q));
   DHLx1_ASAP7_75t_R u4 (.CLK(uclk), .D(u3_q), .Q(u4_q));
   DLLx1_ASAP7_75t_R u5 (.CLK(uclk), .D(u4_q), .Q(Q));
+
+  // ungated chains
+  INVx1_ASAP7_75t_R cu6_1 (.A(u1_q), .Y(nu6_1));
+  NAND2xp5_ASAP7_75t_R cu6_2 (.A(nu6_1), .B(P), .Y(nu6_2));
+  DFFHQNx1_ASAP7_75t_R u6 (.CLK(uclk), .D(nu6_2), .QN(u6_q));
+  INVx1_ASAP7_75t_R cu7_1 (.A(u6_q), .Y(nu7_1));
+  NAND2xp5_ASAP7_75t_R cu7_2 (.A(nu7_1), .B(P), .Y(nu7_2));
+  BUFx2_ASAP7_75t_R cu7_3 (.A(nu7_2), .Y(nu7_3));
+  INVx1_ASAP7_75t_R cu7_4 (.A(nu7_3), .Y(nu7_4));
+  SDFHx1_ASAP7_75t_R u7 (.CLK(uclk), .D(nu7_4), .SE(SE), .SI(SI), .QN(u7_q));
+  INVx1_ASAP7_75t_R cu8_1 (.A(u7_q), .Y(nu8_1));
+  NAND2xp5_ASAP7_75t_R cu8_2 (.A(nu8_1), .B(P), .Y(nu8_2));
+  BUFx2_ASAP7_75t_R cu8_3 (.A(nu8_2), .Y(nu8_3));
+  INVx1_ASAP7_75t_R cu8_4 (.A(nu8_3), .Y(nu8_4));
+  NAND2xp5_ASAP7_75t_R cu8_5 (.A(nu8_4), .B(P), .Y(nu8_5));
+  BUFx2_ASAP7_75t_R cu8_6 (.A(nu8_5), .Y(nu8_6));
+  INVx1_ASAP7_75t_R cu8_7 (.A(nu8_6), .Y(nu8_7));
+  NAND2xp5_ASAP7_75t_R cu8_8 (.A(nu8_7), .B(P), .Y(nu8_8));
+  DFFLQNx2_ASAP7_75t_R u8 (.CLK(uclk), .D(nu8_8), .QN(u8_q));
+  INVx1_ASAP7_75t_R cu9_1 (.A(u8_q), .Y(nu9_1));
+  NAND2xp5_ASAP7_75t_R cu9_2 (.A(nu9_1), .B(P), .Y(nu9_2));
+  DHLx1_ASAP7_75t_R u9 (.CLK(uclk), .D(nu9_2), .Q(u9_q));
+  INVx1_ASAP7_75t_R cu10_1 (.A(u9_q), .Y(nu10_1));
+  NAND2xp5_ASAP7_75t_R cu10_2 (.A(nu10_1), .B(P), .Y(nu10_2));
+  DLLx1_ASAP7_75t_R u10 (.CLK(uclk), .D(nu10_2), .Q(u10_q));
+  INVx1_ASAP7_75t_R cu11_1 (.A(u10_q), .Y(nu11_1));
+  NAND2xp5_ASAP7_75t_R cu11_2 (.A(nu11_1), .B(P), .Y(nu11_2));
+  DFFHQNx1_ASAP7_75t_R u11 (.CLK(uclk), .D(nu11_2), .QN(u11_q));
 endmodule
