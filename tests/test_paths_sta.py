@@ -2,12 +2,14 @@ import json
 import math
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy
 import pytest
 
-from vestat import config, netlist, sta
+from vestat import config, netlist, pathstats, sta
 from vestat.liberty import read_tables
+from vestat.netlist import Device
 from vestat.sta import StaError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -299,6 +301,17 @@ def test_gated_shift_paths(gated_shift):
     # data stages between registers, the twelve-stage chain among them
     chains = sorted(len(record["stages"]) - 2 for record in gated_shift if record["launch"]["kind"] == "register")
     assert chains == [0] * 7 + [1] + [2] * 5 + [4] * 2 + [8] * 2 + [12]
+
+
+def test_output_port_path_draws_no_capture_cell(gated_shift):
+    record = next(record for record in gated_shift if record["endpoint"] == "Q")
+    check = record["endpoint_check"]
+    assert (check["check"], check["instance"], check["cell"], check["output_delay_ps"]) == ("output_delay", "", "", 0.0)
+    cells = {stage["cell"]: SimpleNamespace(name=stage["cell"], devices=[Device(0, "NM0", "n", 2, "a")])
+             for stage in record["stages"]}
+    devices = pathstats.path_devices(record, cells, 0.025)
+    assert [item["instance"] for item in devices] == ["cb", "u5"]
+    assert pathstats.setup_sigma({}, check) == {"timing_type": "output_delay", "table": None, "sigma_ps": 0.0}
 
 
 def test_gated_shift_has_no_more_paths(tmp_path, kit, gated_cells):

@@ -52,6 +52,14 @@ def record(stages, mean, sigma, data_edge="rise"):
             "opensta_sigma_ps": sigma, "spice": {"deck": "path_1.sp", "subckt": "path_1.subckt"}}
 
 
+def port_record(stages, mean, sigma):
+    """A path that ends at output port Q, with the check that sta's record gives an output delay."""
+    return {**record(stages, mean, sigma), "endpoint": "Q",
+            "endpoint_check": {"instance": "", "cell": "", "pin": "Q", "related_pin": "", "check": "output_delay",
+                               "data_edge": "rise", "clock_edge": "rise", "data_slew_ps": 30.0,
+                               "clock_slew_ps": None, "library_check_ps": None, "output_delay_ps": 0.0}}
+
+
 def runs(nominal_ps, slopes, sigmas):
     """Runs of a point whose tables move linearly with each device, slopes in ps/V."""
     def values(shifts):
@@ -98,8 +106,8 @@ HAND_SETUP = 1.275
 HAND_NOMINAL = 41.0
 
 
-def hand_entry(stages=HAND_STAGES, samples=40, gradient=HAND_GRADIENT, data_edge="rise"):
-    path = record(stages, 42.0, 2.0, data_edge)
+def hand_entry(stages=HAND_STAGES, samples=40, gradient=HAND_GRADIENT, data_edge="rise", path=None):
+    path = path or record(stages, 42.0, 2.0, data_edge)
     cells = {INVERTER: inverter(), FLOP: flop()}
     devices = pathstats.path_devices(path, cells, 0.025)
     keys, shifts = pathstats.path_draws(1729, "path_1", samples, devices)
@@ -160,6 +168,96 @@ def test_setup_sigma_of_a_missing_group_fails():
     check = {**record(HAND_STAGES, 42.0, 2.0)["endpoint_check"], "clock_edge": "fall"}
     with pytest.raises(VestatError, match="no setup_falling ocv_sigma_rise_constraint of DFFHQNx1_ASAP7_75t_R"):
         pathstats.setup_sigma(TABLES, check)
+
+
+# output port endpoint
+
+def test_output_port_path_by_hand(tmp_path):
+    # with no capture cell the setup sigma is zero, and the slack sigma is sigma_lin, sqrt(27.5) = 5.2440 ps
+    entry = round_trip(tmp_path, [hand_entry(path=port_record(HAND_STAGES, 42.0, 2.0))])["paths"][0]
+    assert [item["instance"] for item in entry["devices"]] == ["u1", "u2"]
+    assert entry["setup"] == {"timing_type": "output_delay", "table": None, "sigma_ps": 0.0}
+    figures = pathstats.path_figures(entry, BOOTSTRAP)
+    assert figures["check"] == "output_delay"
+    assert figures["setup_sigma_ps"] == 0.0
+    assert figures["sigma_lin_ps"] == pytest.approx(HAND_SIGMA, rel=1e-9)
+    assert figures["slack_sigma_ps"] == pytest.approx(5.2440, abs=1e-4)
+    assert figures["reference_ps"] == pytest.approx(HAND_SIGMA, rel=1e-9)
+
+
+def test_output_port_row_names_its_check(tmp_path):
+    entries = [hand_entry(), hand_entry(path=port_record(HAND_STAGES, 42.0, 2.0))]
+    rows = pathstats.check_results(round_trip(tmp_path, entries), **BOUNDS)
+    assert [row["check"] for row in rows] == ["setup_rising", "output_delay"]
+    lines = pathstats.table_lines(rows)
+    assert " setup_rising  1.275  5.397 " in lines[1]
+    assert " output delay  0.000  5.244 " in lines[2]
+
+
+def test_output_delay_check_naming_a_capture_cell_fails():
+    path = port_record(HAND_STAGES, 42.0, 2.0)
+    path["endpoint_check"].update(instance="r2", cell=FLOP)
+    with pytest.raises(VestatError, match="an output delay check names capture cell 'DFFHQNx1_ASAP7_75t_R' 'r2'"):
+        pathstats.path_devices(path, {INVERTER: inverter(), FLOP: flop()}, 0.025)
+    with pytest.raises(VestatError, match="an output delay check names capture cell"):
+        pathstats.setup_sigma(TABLES, path["endpoint_check"])
+
+
+def test_setup_check_without_a_capture_cell_fails():
+    path = record(HAND_STAGES, 42.0, 2.0)
+    path["endpoint_check"].update(instance="", cell="")
+    with pytest.raises(VestatError, match="endpoint_check: instance is '', not a name"):
+        pathstats.path_devices(path, {INVERTER: inverter(), FLOP: flop()}, 0.025)
+    with pytest.raises(VestatError, match="cell is '', not a name"):
+        pathstats.setup_sigma(TABLES, path["endpoint_check"])
+
+
+def test_output_delay_check_without_its_delay_fails():
+    check = port_record(HAND_STAGES, 42.0, 2.0)["endpoint_check"]
+    del check["output_delay_ps"]
+    with pytest.raises(VestatError, match="endpoint Q: no 'output_delay_ps'"):
+        pathstats.setup_sigma(TABLES, check)
+
+
+def test_check_of_another_kind_fails():
+    check = {**record(HAND_STAGES, 42.0, 2.0)["endpoint_check"], "check": "hold"}
+    with pytest.raises(VestatError, match="the check is 'hold', not setup or output_delay"):
+        pathstats.setup_sigma(TABLES, check)
+
+
+def port_rewritten(tmp_path, change):
+    path = tmp_path / "results.json"
+    pathstats.write_results(path, [hand_entry(path=port_record(HAND_STAGES, 42.0, 2.0))], 2000, 4242)
+    raw = json.loads(path.read_text())
+    change(raw["paths"][0])
+    path.write_text(json.dumps(raw))
+    return path
+
+
+def capture_drawn(entry):
+    entry["devices"].append({"instance": "r2", "cell": FLOP, "sigmas_v": {"0": 0.0125}})
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda entry: entry["setup"].update(sigma_ps=1e-12), "an output delay has no table and a sigma of zero"),
+    (lambda entry: entry["setup"].update(table="ocv_sigma_rise_constraint"),
+     "an output delay has no table and a sigma of zero, not 'ocv_sigma_rise_constraint'"),
+    (lambda entry: entry["setup"].update(timing_type="setup_rising", table="ocv_sigma_rise_constraint"),
+     "the setup sigma is of setup_rising, the endpoint check output_delay"),
+    (lambda entry: entry["record"]["endpoint_check"].pop("output_delay_ps"), "no 'output_delay_ps'"),
+    (lambda entry: entry["record"]["endpoint_check"].update(instance="r2"), "names capture cell"),
+    (capture_drawn, "devices drawn for \\['r2', 'u1', 'u2'\\], but the path holds \\['u1', 'u2'\\]"),
+])
+def test_garbled_output_port_entry_fails(tmp_path, change, message):
+    with pytest.raises(VestatError, match=message):
+        pathstats.read_results(port_rewritten(tmp_path, change))
+
+
+def test_register_entry_with_an_output_delay_fails(tmp_path):
+    path = rewritten(tmp_path, lambda raw: raw["paths"][0]["setup"].update(timing_type="output_delay", table=None,
+                                                                           sigma_ps=0.0))
+    with pytest.raises(VestatError, match="the setup sigma is of output_delay, the endpoint check setup"):
+        pathstats.read_results(path)
 
 
 # stage runs

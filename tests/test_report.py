@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from vestat import report
+from vestat import pathstats, report
 from vestat.char import progress_line
 from vestat.cli import main
 from vestat.errors import VestatError
@@ -372,10 +372,45 @@ def test_tool_verdict_gives_both_figures(tmp_path):
     # OpenSTA's 1.0 ps against sqrt(3) is -42.3%, past the 0.6 ps limit, where sigma_lin meets the reference
     assert rows[3]["tool"] is not None
     assert [index for index, row in rows.items() if row["tool"]] == [3]
-    assert text.split("| 3 | `e/CLK` |")[1].splitlines()[0].endswith("| -42.3% | +0.00% | 1.000 | 2.000 | tool |")
+    assert text.split("| 3 | `e/CLK` |")[1].splitlines()[0].endswith(
+        "| -42.3% | +0.00% | setup_rising | 1.000 | 2.000 | tool |")
     assert ("On path 3, `e/CLK` to `f/D`, OpenSTA's sigma of 1.000 ps is -42.3% from the reference of 1.732 ps, "
             "where the slew-aware RSS of 1.732 ps is -0.0%, against a limit of 0.600 ps. The path is signed off "
             "with the slew-aware RSS.") in text
+
+
+def test_output_port_path_names_its_check(tmp_path):
+    data = json.loads(PATHS.read_text())
+    entry = data["paths"][0]
+    entry["record"]["endpoint"] = "Q"
+    entry["record"]["endpoint_check"] = {"instance": "", "cell": "", "pin": "Q", "related_pin": "",
+                                         "check": "output_delay", "data_edge": "rise", "clock_edge": "rise",
+                                         "data_slew_ps": 15.0, "clock_slew_ps": None, "library_check_ps": None,
+                                         "output_delay_ps": 0.0}
+    entry["devices"] = [item for item in entry["devices"] if item["instance"] != "b"]
+    entry["setup"] = {"timing_type": "output_delay", "table": None, "sigma_ps": 0.0}
+
+    # samples on the linear model again, since one device fewer changes every draw
+    stages = entry["stages"]
+    sensitivity = {}
+    for number, stage in enumerate(stages):
+        slope = stages[number + 1]["slope"] if number + 1 < len(stages) else 0.0
+        for device, delay in stage["delay_ps_per_v"].items():
+            sensitivity[(stage["instance"], device)] = delay + slope * stage["transition_ps_per_v"][device]
+    keys, shifts = pathstats.path_draws(entry["draw"]["seed"], entry["draw"]["label"], entry["samples"],
+                                        entry["devices"])
+    linear = entry["nominal_ps"] + shifts @ [sensitivity[key] for key in keys]
+    entry["samples_ps"] = [round(float(value), 3) for value in linear]
+    case = tmp_path / "port.json"
+    case.write_text(json.dumps(data))
+    rows, text = paths_report(tmp_path, case)
+
+    # no setup sigma at the port, so the slack sigma is sigma_lin, sqrt(2)
+    assert rows[1]["slack_sigma_ps"] == pytest.approx(math.sqrt(2), rel=1e-12)
+    assert "| output delay | 0.000 | 1.414 |" in text.split("| 1 | `a/CLK` | `Q` | 2 |")[1].splitlines()[0]
+    assert "| setup_rising | 1.000 | 2.000 |" in text.split("| 2 | `c/CLK` | `d/D` | 3 |")[1].splitlines()[0]
+    assert ("| Setup sigma | The capture cell's `ocv_sigma` constraint table in the library at the endpoint's data "
+            "and clock slews, and zero at an output port, which has no capture cell. |") in text
 
 
 def test_paths_report_gives_the_bootstrap_half_width(tmp_path):

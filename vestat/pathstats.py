@@ -28,6 +28,10 @@ STAGE_FIELDS = ("instance", "cell", "from_pin", "to_pin", "from_edge", "to_edge"
 STAGE_NUMBERS = ("input_slew_ps", "load_ff", "sigma_ps")
 CHECK_FIELDS = ("instance", "cell", "pin", "related_pin", "check", "data_edge", "clock_edge")
 CHECK_NUMBERS = ("data_slew_ps", "clock_slew_ps")
+# an output port has no capture cell, and its check is the output delay of the constraints
+OUTPUT_DELAY = "output_delay"
+OUTPUT_FIELDS = ("pin", "check", "data_edge", "clock_edge")
+OUTPUT_NUMBERS = ("data_slew_ps", "output_delay_ps")
 
 
 def root_sum_square(values):
@@ -177,13 +181,28 @@ def stage_slope(tables, stage):
         raise PathStatsError(f"{where}: {stage['cell']} {delay}: {error}") from None
 
 
+def check_name(timing_type):
+    return "output delay" if timing_type == OUTPUT_DELAY else timing_type
+
+
+def _no_capture_cell(check, where):
+    if check.get("instance") or check.get("cell"):
+        raise PathStatsError(f"{where}: an output delay check names capture cell {check.get('cell')!r} "
+                             f"{check.get('instance')!r}")
+
+
 def setup_sigma(tables, check):
+    if check.get("check") == OUTPUT_DELAY:
+        where = f"endpoint {check.get('pin')}"
+        _number(check, "output_delay_ps", where)
+        _no_capture_cell(check, where)
+        return {"timing_type": OUTPUT_DELAY, "table": None, "sigma_ps": 0.0}
     where = f"endpoint {check.get('instance')}/{check.get('pin')}"
     if check.get("check") != "setup":
-        raise PathStatsError(f"{where}: the check is {check.get('check')!r}, not setup")
+        raise PathStatsError(f"{where}: the check is {check.get('check')!r}, not setup or {OUTPUT_DELAY}")
     timing_type = {"rise": "setup_rising", "fall": "setup_falling"}[_edge(check, "clock_edge", where)]
     name = f"ocv_sigma_{_edge(check, 'data_edge', where)}_constraint"
-    key = (check["cell"], check["pin"], check["related_pin"], timing_type, name)
+    key = (_text(check, "cell", where), check["pin"], check["related_pin"], timing_type, name)
     if key not in tables:
         raise PathStatsError(f"{where}: the library has no {timing_type} {name} of {check['cell']} on {check['pin']} "
                              f"by {check['related_pin']}")
@@ -198,10 +217,19 @@ def setup_sigma(tables, check):
 
 # draws
 
+def capture(record):
+    """The capture cell's instance and cell in a list, which is empty at an output port."""
+    where = f"{path_name(record)} endpoint_check"
+    check = _field(record, "endpoint_check", path_name(record))
+    if _text(check, "check", where) == OUTPUT_DELAY:
+        _no_capture_cell(check, where)
+        return []
+    return [{"instance": _text(check, "instance", where), "cell": _text(check, "cell", where)}]
+
+
 def path_devices(record, cells, sigma_one_fin):
     instances = {}
-    check = _field(record, "endpoint_check", path_name(record))
-    for item in [*_field(record, "stages", path_name(record)), check]:
+    for item in [*_field(record, "stages", path_name(record)), *capture(record)]:
         instance, cell = item["instance"], item["cell"]
         if instances.setdefault(instance, cell) != cell:
             raise PathStatsError(f"{path_name(record)}: instance {instance} is both {instances[instance]} and {cell}")
@@ -274,10 +302,12 @@ def _record(record, where):
         for key in STAGE_NUMBERS:
             _number(stage, key, at)
     check = _field(record, "endpoint_check", where)
-    for key in CHECK_FIELDS:
+    output = check.get("check") == OUTPUT_DELAY
+    for key in OUTPUT_FIELDS if output else CHECK_FIELDS:
         (_edge if key.endswith("_edge") else _text)(check, key, f"{where} endpoint_check")
-    for key in CHECK_NUMBERS:
+    for key in OUTPUT_NUMBERS if output else CHECK_NUMBERS:
         _number(check, key, f"{where} endpoint_check")
+    capture(record)
 
 
 def _entry(raw, number):
@@ -307,7 +337,7 @@ def _entry(raw, number):
     sigmas = {item["instance"]: item["sigmas_v"] for item in devices}
     if len(sigmas) != len(devices):
         raise PathStatsError(f"{where}: an instance is drawn twice")
-    wanted = {stage["instance"] for stage in record["stages"]} | {record["endpoint_check"]["instance"]}
+    wanted = {item["instance"] for item in [*record["stages"], *capture(record)]}
     if set(sigmas) != wanted:
         raise PathStatsError(f"{where}: devices drawn for {sorted(sigmas)}, but the path holds {sorted(wanted)}")
 
@@ -333,12 +363,22 @@ def _entry(raw, number):
                                      f"{sorted(sigmas[listed['instance']])}")
         parsed.append(entry)
 
-    setup = _field(raw, "setup", where)
     return {"record": record, "nominal_ps": _number(raw, "nominal_ps", where), "samples": samples,
             "samples_ps": values, "draw": {"seed": seed, "label": label}, "devices": devices, "stages": parsed,
-            "setup": {"timing_type": _text(setup, "timing_type", f"{where} setup"),
-                      "table": _text(setup, "table", f"{where} setup"),
-                      "sigma_ps": _number(setup, "sigma_ps", f"{where} setup")}}
+            "setup": _setup(_field(raw, "setup", where), record["endpoint_check"], f"{where} setup")}
+
+
+def _setup(setup, check, where):
+    timing_type = _text(setup, "timing_type", where)
+    sigma = _number(setup, "sigma_ps", where)
+    if (timing_type == OUTPUT_DELAY) != (check["check"] == OUTPUT_DELAY):
+        raise PathStatsError(f"{where}: the setup sigma is of {timing_type}, the endpoint check {check['check']}")
+    if timing_type != OUTPUT_DELAY:
+        return {"timing_type": timing_type, "table": _text(setup, "table", where), "sigma_ps": sigma}
+    if _field(setup, "table", where) is not None or sigma != 0.0:
+        raise PathStatsError(f"{where}: an output delay has no table and a sigma of zero, not "
+                             f"{setup['table']!r} and {sigma!r}")
+    return {"timing_type": timing_type, "table": None, "sigma_ps": sigma}
 
 
 def _results(raw, where):
@@ -418,7 +458,8 @@ def path_figures(entry, bootstrap):
             "opensta_sigma_ps": record["opensta_sigma_ps"], **figures,
             "mc_low_ps": intervals["plain"][0], "mc_high_ps": intervals["plain"][1],
             "reference_low_ps": intervals["control_variate"][0], "reference_high_ps": intervals["control_variate"][1],
-            "s_lin_ps": float(numpy.std(linear, ddof=1)), "setup_sigma_ps": entry["setup"]["sigma_ps"],
+            "s_lin_ps": float(numpy.std(linear, ddof=1)), "check": entry["setup"]["timing_type"],
+            "setup_sigma_ps": entry["setup"]["sigma_ps"],
             "slack_sigma_ps": root_sum_square([sigma_lin, entry["setup"]["sigma_ps"]])}
 
 
@@ -496,7 +537,7 @@ def misses(rows):
 def table_lines(rows):
     lines = [f"{'path':>4} {'depth':>5} {'sta mean':>9} {'spice':>9} {'error':>7} {'plain rss':>9} {'slew rss':>9} "
              f"{'cell rss':>9} {'sta sigma':>9} {'mc sigma (95%)':>23} {'reference (95%)':>23} {'error':>7} "
-             f"{'sta error':>9} {'reading':>7} {'setup':>6} {'slack':>6}  result"]
+             f"{'sta error':>9} {'reading':>7} {'check':>13} {'setup':>6} {'slack':>6}  result"]
     for row in rows:
         gates = row["gates"]
         result = ", ".join(GATE_NAMES[name] for name in row["failures"]) or "pass"
@@ -509,6 +550,7 @@ def table_lines(rows):
             f"{row['mc_sigma_ps']:7.3f} ({row['mc_low_ps']:6.3f}-{row['mc_high_ps']:6.3f}) "
             f"{row['reference_ps']:7.3f} ({row['reference_low_ps']:6.3f}-{row['reference_high_ps']:6.3f}) "
             f"{gates['sigma']['error_pct']:+6.1f}% {gates['opensta']['error_pct']:+8.1f}% "
-            f"{gates['reading']['error_pct']:+6.2f}% {row['setup_sigma_ps']:6.3f} {row['slack_sigma_ps']:6.3f}  "
+            f"{gates['reading']['error_pct']:+6.2f}% {check_name(row['check']):>13} {row['setup_sigma_ps']:6.3f} "
+            f"{row['slack_sigma_ps']:6.3f}  "
             f"{result}")
     return lines

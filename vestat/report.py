@@ -457,8 +457,10 @@ FIGURE_SOURCES = [
      "against input slew times its transition sensitivity."),
     ("Reference", "The Monte Carlo with the slew-aware linear model on the same draws as control variate, "
      "`sqrt(s_mc^2 - s_lin^2 + sigma_lin^2)`, with its 95% bootstrap interval."),
+    ("Endpoint check", "The timing type of the capture cell's setup at the clock edge that sta checks, or the output "
+     "delay of the constraints at an output port."),
     ("Setup sigma", "The capture cell's `ocv_sigma` constraint table in the library at the endpoint's data and "
-     "clock slews."),
+     "clock slews, and zero at an output port, which has no capture cell."),
     ("Slack sigma", "The root-sum-square of the slew-aware RSS and the setup sigma."),
 ]
 RELEASE_PATHS = "build/paths/release/results.json"
@@ -561,8 +563,8 @@ def paths_report(results, config_path, out, command):
         "",
         "| Path | Start | End | Depth | OpenSTA mean ps | ngspice mean ps | Mean error | Plain RSS ps | "
         "Slew-aware RSS ps | OpenSTA sigma ps | MC sigma ps (95%) | Reference ps (95%) | Slew-aware error | "
-        "OpenSTA error | Reading | Setup sigma ps | Slack sigma ps | Verdict |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "OpenSTA error | Reading | Endpoint check | Setup sigma ps | Slack sigma ps | Verdict |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for row in rows:
         gates = row["gates"]
@@ -573,7 +575,8 @@ def paths_report(results, config_path, out, command):
             f"{row['mc_sigma_ps']:.3f} ({row['mc_low_ps']:.3f} to {row['mc_high_ps']:.3f}) | "
             f"{row['reference_ps']:.3f} ({row['reference_low_ps']:.3f} to {row['reference_high_ps']:.3f}) | "
             f"{gates['sigma']['error_pct']:+.1f}% | {gates['opensta']['error_pct']:+.1f}% | "
-            f"{gates['reading']['error_pct']:+.2f}% | {row['setup_sigma_ps']:.3f} | {row['slack_sigma_ps']:.3f} | "
+            f"{gates['reading']['error_pct']:+.2f}% | {pathstats.check_name(row['check'])} | "
+            f"{row['setup_sigma_ps']:.3f} | {row['slack_sigma_ps']:.3f} | "
             f"{verdict(row)} |")
 
     lines += ["", half_width_text(rows, bounds), "", "## Tool verdicts", ""]
