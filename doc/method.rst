@@ -400,6 +400,17 @@ OpenSTA looks a table up outside its index range by carrying the end interval on
 
 A miss of the path mean, of ``sigma_lin``, of the reading check or of the draws check fails ``vestat paths`` and ``make check-paths``. A path where OpenSTA's own sigma misses while ``sigma_lin`` meets the bound is a limit of the timer, since no table can carry a receiver's slope, and it stands in ``signoff/pending`` with a reason that starts with 'tool:'. The slack sigma is the root-sum-square of the path sigma and the endpoint's setup sigma, which vestat reads from the library because sta 3.1.0 does not. ``tests/test_pathstats.py`` works a two-stage case by hand for the slew term and holds each gate just inside and just past its limit.
 
+A path that ends at an output port has no capture cell. Its deck leaves the port unloaded, as sta times it without a ``set_load``, and its Monte Carlo draws the devices of its stage instances alone. Its setup sigma is zero, so its slack sigma is the path sigma, and ``results.json`` and the path report name its check as an output delay.
+
+Release design
+~~~~~~~~~~~~~~
+
+``make release-paths`` times ``tests/cases/gated_shift.v`` and simulates its worst 20 paths, one an endpoint. A port clock drives ICGx2, whose gated clock reaches a shift register of three DFFHQNx1 cells with chains of 1, 2 and 4 combinational stages after them, the SDFHx1 scan stage, an 8-stage chain to the DFFLQNx2 falling-edge stage, a 12-stage chain to DHLx1, and DLLx1 after it. A BUFx2 on the port clock drives the ungated branch, which holds one register of each kind in a row, the last a DLLx1 that drives output port Q. From its DFFHQNx1, chains of 2, 4, 8, 2, 2 and 2 stages run through a second ungated register of each kind and end at a third DFFHQNx1. ENA and D reach the clock gate and the first register through a BUFx2 each, because ``write_path_spice`` crashes on a path that crosses no cell.
+
+The design has 20 constrained endpoints, so its worst 20 paths are all of them, in whatever order the libraries' slacks put them. ``tests/test_paths_sta.py`` pins the list with each path's stages and launch, and requires each register kind to launch on both clocks and to capture.
+
+``tests/cases/gated_shift.sdc`` sets a propagated clock on CLK, the slew of every input, an input delay of zero on every data port and an output delay of zero on Q. Port P holds the side inputs of the NAND2 stages at their passing level and is a false path. Timed, it would reach DHLx1 through the end of the 12-stage chain while the latch is open, the latch would borrow, and the path after it would start with borrowed time that no clock edge launches, on which ``vestat paths`` fails. SE and TE are held at 0 by case analysis, which is the functional mode, and SI is a false path, since it then passes nowhere.
+
 Path results
 ~~~~~~~~~~~~
 
@@ -412,7 +423,9 @@ CI runs ``make paths-ci``, the register path r1 to r2 of ``tests/cases/four_stag
    vestat paths --design tests/cases/depth_chains.v --sdc tests/cases/depth_chains.sdc --top 7 --samples 200 \
        --out build/paths/depth --build build/paths_runs --workers 2
 
-The mean plus three slew-aware sigma falls under the mean times 1.10 from a depth of four stages, counted with the clock buffer and the launch register, where it is 110.095 ps against 113.026 ps. The Monte Carlo 99.87% quantile crosses at the same depth. ``gated_shift`` is not run yet, because ICGx2 and SDFHx1 are not in the merged library, and ``time_paths`` on it stops naming them.
+The mean plus three slew-aware sigma falls under the mean times 1.10 from a depth of four stages, counted with the clock buffer and the launch register, where it is 110.095 ps against 113.026 ps. The Monte Carlo 99.87% quantile crosses at the same depth.
+
+``gated_shift`` has not been run with full libraries, because ICGx2 and SDFHx1 are not in the merged library yet, and ``time_paths`` on the merged library alone stops naming them. A nominal dry run at commit 0aaa8d4 read the merged library with the one-point sample views of the two cells and timed the 20 paths. All 20 decks were built and simulated, and every stage crossing was measured. OpenSTA's mean lay -0.3% to +3.4% from ngspice's on the 11 paths that have neither cell as a stage, and 8.6% to 38.8% over it on the nine that have one, because a table of one point gives a constant delay. SDFHx1's CLK to QN fall read 87.731 ps at every slew and load against 52.6 to 55.1 ps in ngspice, and ICGx2's CLK to GCLK rise 33.393 ps against 23.21 ps. For the same reason the slope of an SDFHx1 launch stage and the setup sigma at ICGx2's ENA and SDFHx1's D fail with 'a table of one point', as they will until the full libraries of both cells exist. The draws of the path from u5 to Q held the devices of its clock buffer and latch alone, and its setup sigma was zero.
 
 Mapping with Yosys
 ------------------
