@@ -1,7 +1,10 @@
+import concurrent.futures
 import os
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -49,24 +52,24 @@ def test_good_deck(runner):
     assert 0 < measures["delay"] < 60e-12
     assert measures["level_high"] > 0.9 * VDD
     assert measures["level_low"] < 0.1 * VDD
-    assert runner.counts == {"cached": 0, "simulated": 1}
+    assert runner.counts == {"cached": 0, "simulated": 1, "shared": 0}
 
 
 def test_second_run_from_cache(runner, tmp_path):
     first = runner.run([good_deck()])
     second = runner.run([good_deck()])
     assert second == first
-    assert runner.counts == {"cached": 1, "simulated": 1}
+    assert runner.counts == {"cached": 1, "simulated": 1, "shared": 0}
 
     fresh = Runner(tmp_path / "build", KIT_OSDI)
     assert fresh.run([good_deck()]) == first
-    assert fresh.counts == {"cached": 1, "simulated": 0}
+    assert fresh.counts == {"cached": 1, "simulated": 0, "shared": 0}
 
 
 def test_runaway_deck(runner):
     with pytest.raises(RunError, match=r"deck rc_runaway: the transient ended at 1\.073e-10 s before its stop time 4e-10 s"):
         runner.run([deck("rc_runaway", ["level_high"])])
-    assert runner.counts == {"cached": 0, "simulated": 0}
+    assert runner.counts == {"cached": 0, "simulated": 0, "shared": 0}
 
 
 def test_undefined_model_deck(runner):
@@ -103,7 +106,7 @@ def test_failure_is_not_cached(runner):
         runner.run([good_deck({"level_high": "low"})])
     with pytest.raises(RunError):
         runner.run([good_deck({"level_high": "low"})])
-    assert runner.counts == {"cached": 0, "simulated": 0}
+    assert runner.counts == {"cached": 0, "simulated": 0, "shared": 0}
 
 
 def test_parse_good_output():
@@ -335,7 +338,7 @@ def test_optional_measure_that_failed_deck(runner):
     assert measures["delay"] is None
     assert measures["level_high"] > 0.9 * VDD
     assert runner.run([checked]) == [measures]
-    assert runner.counts == {"cached": 1, "simulated": 1}
+    assert runner.counts == {"cached": 1, "simulated": 1, "shared": 0}
 
 
 def test_key_follows_optional(runner):
@@ -358,3 +361,79 @@ def test_second_process_on_one_build_folder_stops(tmp_path):
 def test_one_process_may_open_its_build_folder_twice(tmp_path):
     Runner(tmp_path / "build", KIT_OSDI, workers=1)
     Runner(tmp_path / "build", KIT_OSDI, workers=1)
+
+
+# decks asked for at once
+
+def blocking_simulator(runner, outcome):
+    started, release, calls = threading.Event(), threading.Event(), []
+
+    def simulate(deck, folder):
+        calls.append(deck.name)
+        started.set()
+        assert release.wait(10), "the test never released the run"
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    runner._simulate = simulate
+    return started, release, calls
+
+
+def run_beside(runner, method, started, release):
+    # start a caller, wait until its run is in ngspice, ask for the same deck again, and release the
+    # run once the second caller waits for it
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(method, [good_deck()])
+        assert started.wait(10), "the first caller never started its run"
+        second = pool.submit(method, [good_deck()])
+        for _ in range(1000):
+            if runner.counts["shared"]:
+                break
+            time.sleep(0.01)
+        release.set()
+    return first, second
+
+
+def test_deck_asked_for_twice_at_once_runs_once(runner):
+    started, release, calls = blocking_simulator(runner, {"delay": 1e-11})
+    first, second = run_beside(runner, runner.run, started, release)
+
+    assert first.result(10) == second.result(10) == [{"delay": 1e-11}]
+    assert calls == ["rc_good"]
+    assert runner.counts == {"cached": 0, "simulated": 1, "shared": 1}
+
+
+def test_deck_twice_in_one_batch_runs_once(runner):
+    runner._simulate = lambda deck, folder: {"delay": 2e-11}
+    assert runner.run([good_deck(), good_deck()]) == [{"delay": 2e-11}] * 2
+    assert runner.counts == {"cached": 0, "simulated": 1, "shared": 1}
+
+
+def test_failed_run_fails_every_caller(runner):
+    started, release, _ = blocking_simulator(runner, RunError("deck rc_good: ngspice exited with status 1"))
+    first, second = run_beside(runner, runner.run, started, release)
+
+    for caller in (first, second):
+        with pytest.raises(RunError, match="exited with status 1"):
+            caller.result(10)
+    assert runner.counts["simulated"] == 0
+
+
+def test_failed_run_is_returned_to_every_attempt(runner):
+    started, release, _ = blocking_simulator(runner, RunError("deck rc_good: ngspice exited with status 1"))
+    first, second = run_beside(runner, runner.attempt, started, release)
+
+    for caller in (first, second):
+        (error,) = caller.result(10)
+        assert isinstance(error, RunError)
+
+
+def test_failed_shared_run_is_simulated_again_later(runner):
+    started, release, calls = blocking_simulator(runner, RunError("deck rc_good: ngspice exited with status 1"))
+    first, second = run_beside(runner, runner.attempt, started, release)
+    first.result(10), second.result(10)
+
+    runner._simulate = lambda deck, folder: {"delay": 3e-11}
+    assert runner.run([good_deck()]) == [{"delay": 3e-11}]
+    assert calls == ["rc_good"]

@@ -599,7 +599,8 @@ def run(args):
         liberty.write_cell_library(out / f"{entry[0]}.lib", header, model, comment, view=args.grid == "sample")
         simulated = setup.runner.counts
         print(f"{entry[0]}: wrote {out / (entry[0] + '.lib')} ({cpu:.1f} s ngspice CPU, {wall:.1f} s wall, "
-              f"{simulated['simulated']} runs simulated and {simulated['cached']} from the cache so far)")
+              f"{simulated['simulated']} runs simulated and {simulated['cached']} from the cache so far, "
+              f"{simulated['shared']} shared with a concurrent search)")
 
 
 def register(subparsers):

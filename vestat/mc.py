@@ -311,7 +311,8 @@ def run(args):
                 rows += point_results(setup, cell, arc, point, samples)
     write_results(args.out, rows)
     print(f"wrote {args.out}: {len(rows)} rows, {setup.runner.counts['simulated']} runs simulated and "
-          f"{setup.runner.counts['cached']} from the cache, {child_cpu() - started:.0f} s ngspice CPU, "
+          f"{setup.runner.counts['cached']} from the cache, {setup.runner.counts['shared']} shared with a concurrent "
+          f"search, {child_cpu() - started:.0f} s ngspice CPU, "
           f"{time.time() - wall:.0f} s wall")
 
 
@@ -357,7 +358,8 @@ def run_constraints(setup, args):
               "constraint": FIELDS}[args.kind]
     write_results(args.out, rows, fields)
     print(f"wrote {args.out}: {len(rows)} rows, {setup.runner.counts['simulated']} runs simulated and "
-          f"{setup.runner.counts['cached']} from the cache, {child_cpu() - started:.0f} s ngspice CPU, "
+          f"{setup.runner.counts['cached']} from the cache, {setup.runner.counts['shared']} shared with a concurrent "
+          f"search, {child_cpu() - started:.0f} s ngspice CPU, "
           f"{time.time() - wall:.0f} s wall")
 
 

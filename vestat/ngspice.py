@@ -155,8 +155,9 @@ class Runner:
         self.cache_dir = self.root / "cache"
         self.runs_dir = self.root / "runs"
         self.failed_dir = self.root / "failed"
-        self.counts = {"cached": 0, "simulated": 0}
+        self.counts = {"cached": 0, "simulated": 0, "shared": 0}
         self._lock = threading.Lock()
+        self._running = {}
 
         claim(self.runs_dir)
 
@@ -204,26 +205,37 @@ class Runner:
     def run(self, decks, progress=None, keep_errors=False):
         results = [None] * len(decks)
         pending = []
+        shared = []
         digests = {}
-        for i, deck in enumerate(decks):
-            key = self.key(deck, digests)
-            path = self._cache_path(key)
-            if path.is_file():
-                results[i] = json.loads(path.read_text())["measures"]
-                self.counts["cached"] += 1
-            else:
-                pending.append((i, deck, key))
-        if not pending:
-            return results
+        keys = [self.key(deck, digests) for deck in decks]
+
+        # a deck another caller is simulating is waited for, not simulated again, since many
+        # points of a table share one reference run and ask for it at once
+        with self._lock:
+            for i, (deck, key) in enumerate(zip(decks, keys)):
+                path = self._cache_path(key)
+                if key in self._running:
+                    shared.append((i, self._running[key]))
+                    self.counts["shared"] += 1
+                elif path.is_file():
+                    results[i] = json.loads(path.read_text())["measures"]
+                    self.counts["cached"] += 1
+                else:
+                    self._running[key] = concurrent.futures.Future()
+                    pending.append((i, deck, key))
 
         def task(deck, key):
             folder = self._folders.get()
             try:
                 measures = self._simulate(deck, folder)
             except RunError as error:
+                self._finish(key, error=error)
                 if not keep_errors:
                     raise
                 return error
+            except BaseException as error:
+                self._finish(key, error=RunError(f"deck {deck.name}: the run stopped: {error}"))
+                raise
             finally:
                 self._folders.put(folder)
             path = self._cache_path(key)
@@ -233,17 +245,36 @@ class Runner:
             temporary.replace(path)
             with self._lock:
                 self.counts["simulated"] += 1
+            self._finish(key, measures=measures)
             return measures
 
-        with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.workers, len(pending))) as pool:
-            futures = {pool.submit(task, deck, key): i for i, deck, key in pending}
+        if pending:
+            with concurrent.futures.ThreadPoolExecutor(max_workers=min(self.workers, len(pending))) as pool:
+                futures = {pool.submit(task, deck, key): (i, key) for i, deck, key in pending}
+                try:
+                    for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+                        results[futures[future][0]] = future.result()
+                        if progress:
+                            progress(done, len(pending))
+                except BaseException:
+                    for future, (_, key) in futures.items():
+                        if future.cancel():
+                            self._finish(key, error=RunError(f"run of {key[:12]} was cancelled"))
+                    raise
+
+        for i, owner in shared:
             try:
-                for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
-                    results[futures[future]] = future.result()
-                    if progress:
-                        progress(done, len(pending))
-            except BaseException:
-                for future in futures:
-                    future.cancel()
-                raise
+                results[i] = owner.result()
+            except RunError as error:
+                if not keep_errors:
+                    raise
+                results[i] = error
         return results
+
+    def _finish(self, key, measures=None, error=None):
+        with self._lock:
+            owner = self._running.pop(key)
+        if error is None:
+            owner.set_result(measures)
+        else:
+            owner.set_exception(error)

@@ -110,6 +110,7 @@ def run(args):
                             int(montecarlo["bootstrap_seed"]))
     print(f"wrote {results_path}: {len(entries)} paths of {samples} samples, "
           f"{setup.runner.counts['simulated']} runs simulated and {setup.runner.counts['cached']} from the cache, "
+          f"{setup.runner.counts['shared']} shared with a concurrent search, "
           f"{child_cpu() - started:.0f} s ngspice CPU, {time.time() - wall:.0f} s wall")
 
     # comparison
