@@ -1,3 +1,4 @@
+import json
 from types import SimpleNamespace
 
 import pytest
@@ -272,3 +273,145 @@ def test_run_label_judges_the_package_checkout_by_default():
 ])
 def test_listing_names_three_paths_then_a_count(count, expected):
     assert listing(["a", "b", "c", "d", "e", "f"][:count]) == expected
+
+
+# table groups
+
+from vestat import char
+
+DATA_SLEWS = [10.0, 40.0]
+CLOCK_SLEWS = [20.0, 80.0, 320.0]
+
+
+def two_pin_cell(pulse=False):
+    kind = SimpleNamespace(
+        constraint_arcs=[("ENA", "setup_rising", "setup", {"rise_constraint": 1, "fall_constraint": 0}),
+                         ("SE", "hold_rising", "hold", {"rise_constraint": 0})],
+        variants=lambda pin, level: [({"CLK": 0}, level)],
+        pulse_checks={"rise_constraint": "high_pulse"} if pulse else {})
+    return SimpleNamespace(name="ICGx2_ASAP7_75t_R", kind=kind, clock="CLK")
+
+
+def group_world(monkeypatch, solved_by):
+    # a row's offsets name its pin, table and data slew, so that rows taken from a file can be traced
+    def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, pin="D", side=None, level=None):
+        solved_by.append(pin)
+        base = {"ENA": 100.0, "SE": 200.0}[pin] + 10 * captured + data_slew / 100
+        return [{"offset": base + j, "sigma": 1.0 + j / 8, "runs": 40 + j, "strong": [3, 7]}
+                for j, _ in enumerate(clock_slews)]
+
+    def pulse_row(setup, cell, check, clock_slews, load):
+        solved_by.append("CLK")
+        return [{"widths": [30.0 + j, 31.5 + j], "offset": 31.5 + j, "runs": 12} for j, _ in enumerate(clock_slews)]
+
+    monkeypatch.setattr(char, "constraint_row", constraint_row)
+    monkeypatch.setattr(char, "pulse_row", pulse_row)
+    monkeypatch.setattr(char, "group_identity", lambda setup, cell, name, *rest: f"decks-of-{name}")
+    monkeypatch.setattr(char, "run_label", lambda: ("abc1234", "2000-01-01 00:00 UTC"))
+    return SimpleNamespace(config={"characterisation": {"constraint_load_ff": 2.88}},
+                           runner=SimpleNamespace(workers=1))
+
+
+def test_groups_are_written_and_taken_back(monkeypatch, tmp_path):
+    solved_by = []
+    setup = group_world(monkeypatch, solved_by)
+    first = char.characterise_constraints(setup, two_pin_cell(True), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
+
+    assert sorted((tmp_path / "ICGx2_ASAP7_75t_R").iterdir()) == [
+        tmp_path / "ICGx2_ASAP7_75t_R" / f"{name}.json" for name in ("CLK", "ENA", "SE")]
+    assert sorted(set(solved_by)) == ["CLK", "ENA", "SE"]
+
+    solved_by.clear()
+    monkeypatch.setattr(char, "run_label", lambda: ("def5678", "2000-01-02 00:00 UTC"))
+    second = char.characterise_constraints(setup, two_pin_cell(True), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
+
+    assert solved_by == []
+    assert second[:2] == first[:2]
+    assert second[2] == [("ENA", "abc1234"), ("SE", "abc1234"), ("CLK", "abc1234")]
+
+
+def test_only_the_missing_group_is_solved_again(monkeypatch, tmp_path):
+    solved_by = []
+    setup = group_world(monkeypatch, solved_by)
+    char.characterise_constraints(setup, two_pin_cell(), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
+    (tmp_path / "ICGx2_ASAP7_75t_R" / "SE.json").unlink()
+
+    solved_by.clear()
+    timing, rows, sources = char.characterise_constraints(setup, two_pin_cell(), DATA_SLEWS, CLOCK_SLEWS,
+                                                          groups=tmp_path)
+
+    assert solved_by == ["SE", "SE"]
+    assert timing["ENA"][0]["tables"]["fall_constraint"] == [[100.1, 101.1, 102.1], [100.4, 101.4, 102.4]]
+    assert timing["ENA"][0]["tables"]["ocv_sigma_rise_constraint"][1] == [1.0, 1.125, 1.25]
+    assert len(rows) == 3 * 2 * 3
+
+
+def test_a_run_without_a_groups_folder_writes_none(monkeypatch, tmp_path):
+    setup = group_world(monkeypatch, [])
+    _, _, sources = char.characterise_constraints(setup, two_pin_cell(), DATA_SLEWS, CLOCK_SLEWS)
+
+    assert sources == []
+    assert list(tmp_path.iterdir()) == []
+
+
+def stored_group(monkeypatch, tmp_path):
+    setup = group_world(monkeypatch, [])
+    char.characterise_constraints(setup, two_pin_cell(), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
+    return tmp_path / "ICGx2_ASAP7_75t_R" / "ENA.json"
+
+
+def test_group_records_its_runs_and_commit(monkeypatch, tmp_path):
+    stored = json.loads(stored_group(monkeypatch, tmp_path).read_text())
+
+    assert (stored["cell"], stored["group"], stored["commit"]) == ("ICGx2_ASAP7_75t_R", "ENA", "abc1234")
+    # two tables of two rows, each of 40, 41 and 42 runs
+    assert stored["runs"] == 4 * 123
+
+
+def test_group_from_other_decks_is_refused(monkeypatch, tmp_path):
+    path = stored_group(monkeypatch, tmp_path)
+
+    with pytest.raises(CharError, match="made at commit abc1234 from other decks, netlist or models than this "
+                                        "run's; remove it to characterise ENA again"):
+        char.read_group(path, two_pin_cell(), "ENA", "decks-of-another-commit", DATA_SLEWS, CLOCK_SLEWS)
+
+
+@pytest.mark.parametrize("data_slews, clock_slews", [([10.0, 40.0, 160.0], CLOCK_SLEWS), (DATA_SLEWS, [20.0, 80.0])])
+def test_group_on_another_grid_is_refused(monkeypatch, tmp_path, data_slews, clock_slews):
+    path = stored_group(monkeypatch, tmp_path)
+
+    with pytest.raises(CharError, match="made on another constraint grid"):
+        char.read_group(path, two_pin_cell(), "ENA", "decks-of-ENA", data_slews, clock_slews)
+
+
+def test_group_of_another_pin_is_refused(monkeypatch, tmp_path):
+    path = stored_group(monkeypatch, tmp_path)
+
+    with pytest.raises(CharError, match="holds ENA of ICGx2_ASAP7_75t_R, not SE of ICGx2_ASAP7_75t_R"):
+        char.read_group(path, two_pin_cell(), "SE", "decks-of-SE", DATA_SLEWS, CLOCK_SLEWS)
+
+
+@pytest.mark.parametrize("garble", ["truncate", "drop point", "drop key"])
+def test_garbled_group_is_refused(monkeypatch, tmp_path, garble):
+    path = stored_group(monkeypatch, tmp_path)
+    text = path.read_text()
+    if garble == "truncate":
+        path.write_text(text[:len(text) // 2])
+    else:
+        stored = json.loads(text)
+        if garble == "drop point":
+            stored["tables"][1]["points"].pop()
+        else:
+            del stored["tables"][0]["points"][2]["offset"]
+        path.write_text(json.dumps(stored))
+
+    with pytest.raises(CharError, match=f"{path}: "):
+        char.read_group(path, two_pin_cell(), "ENA", "decks-of-ENA", DATA_SLEWS, CLOCK_SLEWS)
+
+
+def test_library_comment_names_groups_of_other_commits():
+    comment = library_comment(SimpleNamespace(sigma_one_fin=0.025), "def5678", "2000-01-02 00:00 UTC",
+                              [("ENA", "abc1234"), ("SE", "def5678")])
+
+    assert comment.startswith("written by vestat char at commit def5678 on 2000-01-02 00:00 UTC; ENA tables from "
+                              "commit abc1234; threshold sigma")

@@ -1,5 +1,6 @@
 import concurrent.futures
 import csv
+import json
 import os
 import subprocess
 import sys
@@ -351,22 +352,114 @@ def constraint_tables(cell, view_tables=None):
     return chosen
 
 
-def characterise_constraints(setup, cell, data_slews, clock_slews, view_tables=None):
-    load = float(setup.config["characterisation"]["constraint_load_ff"])
+def table_groups(cell, chosen):
+    """The constrained pins in the order of the cell's arcs, then the clock for its pulse widths."""
+    names = list(dict.fromkeys(pin for pin, *_ in chosen))
+    return names + ([cell.clock] if cell.kind.pulse_checks else [])
+
+
+def solve_group(setup, cell, name, chosen, variants, data_slews, clock_slews, load):
     jobs = {}
-    variants = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=4 * setup.runner.workers) as pool:
-        for pin, timing_type, check, table, level in constraint_tables(cell, view_tables):
-            variants[(pin, timing_type, table)] = cell.kind.variants(pin, level)
+        for pin, timing_type, check, table, level in chosen:
+            if pin != name:
+                continue
             for i, data_slew in enumerate(data_slews):
                 jobs[(pin, timing_type, table, i)] = [
                     pool.submit(constraint_row, setup, cell, check, captured, data_slew, clock_slews, load, pin,
                                 side, level)
                     for side, captured in variants[(pin, timing_type, table)]]
-        for table, check in cell.kind.pulse_checks.items():
-            jobs[(cell.clock, "min_pulse_width", table, 0)] = [pool.submit(
-                pulse_row, setup, cell, check, clock_slews, load)]
-        solved = {key: worst_variant([job.result() for job in group]) for key, group in jobs.items()}
+        if name == cell.clock:
+            for table, check in cell.kind.pulse_checks.items():
+                jobs[(cell.clock, "min_pulse_width", table, 0)] = [pool.submit(
+                    pulse_row, setup, cell, check, clock_slews, load)]
+        return {key: worst_variant([job.result() for job in group]) for key, group in jobs.items()}
+
+
+def group_identity(setup, cell, name, chosen, data_slews, clock_slews, load):
+    """The runner's key of the group's first reference deck, which names the decks, netlist and models."""
+    if name == cell.clock:
+        check = next(iter(cell.kind.pulse_checks.values()))
+        point = probes.Point(check, 0, setup.levels.stimulus_slew_ps, clock_slews[0], load)
+    else:
+        pin, _, check, _, level = next(entry for entry in chosen if entry[0] == name)
+        side, captured = cell.kind.variants(pin, level)[0]
+        point = constraint_point(check, captured, data_slews[0], clock_slews[0], load, pin, side, level)
+    reference = probes.point_reference(setup, cell, point)
+    return setup.runner.key(probes.constraint_deck(setup, cell, reference, {}, 0.0, None))
+
+
+GROUP_POINT_KEYS = ("offset", "runs", "variant")
+
+
+def write_group(path, cell, name, identity, data_slews, clock_slews, solved, cpu, commit, date):
+    tables = []
+    for (pin, timing_type, table, i), row in solved.items():
+        tables.append({"pin": pin, "timing_type": timing_type, "table": table, "row": i,
+                       "points": [{key: point[key] for key in (*GROUP_POINT_KEYS, "sigma", "strong", "widths")
+                                   if key in point} for point in row]})
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = json.dumps({"cell": cell.name, "group": name, "commit": commit, "date": date, "cpu_s": round(cpu, 1),
+                       "runs": sum(point["runs"] for entry in tables for point in entry["points"]),
+                       "identity": identity, "data_slews": list(data_slews), "clock_slews": list(clock_slews),
+                       "tables": tables}, indent=1)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(text + "\n")
+    temporary.replace(path)
+
+
+def read_group(path, cell, name, identity, data_slews, clock_slews):
+    try:
+        stored = json.loads(path.read_text())
+        if (stored["cell"], stored["group"]) != (cell.name, name):
+            raise CharError(f"{path}: holds {stored['group']} of {stored['cell']}, not {name} of {cell.name}")
+        if stored["data_slews"] != list(data_slews) or stored["clock_slews"] != list(clock_slews):
+            raise CharError(f"{path}: made on another constraint grid")
+        if stored["identity"] != identity:
+            raise CharError(f"{path}: made at commit {stored['commit']} from other decks, netlist or models than "
+                            f"this run's; remove it to characterise {name} again")
+        solved = {}
+        for entry in stored["tables"]:
+            points = entry["points"]
+            if len(points) != len(clock_slews) or any(key not in point for point in points
+                                                        for key in GROUP_POINT_KEYS):
+                raise CharError(f"{path}: {entry['pin']} {entry['timing_type']} {entry['table']} row "
+                                f"{entry['row']} is incomplete")
+            solved[(entry["pin"], entry["timing_type"], entry["table"], int(entry["row"]))] = points
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CharError(f"{path}: not a table group written by vestat char ({error})") from error
+    return solved, stored
+
+
+def characterise_constraints(setup, cell, data_slews, clock_slews, view_tables=None, groups=None):
+    """The constraint tables, one table group at a time; with a groups folder, each finished group is
+    written there and a later run takes it from there."""
+    load = float(setup.config["characterisation"]["constraint_load_ff"])
+    chosen = constraint_tables(cell, view_tables)
+    variants = {(pin, timing_type, table): cell.kind.variants(pin, level)
+                for pin, timing_type, _, table, level in chosen}
+    solved = {}
+    sources = []
+    for name in table_groups(cell, chosen):
+        path = None if groups is None else groups / cell.name / f"{name}.json"
+        identity = None if path is None else group_identity(setup, cell, name, chosen, data_slews, clock_slews,
+                                                             load)
+        if path is not None and path.is_file():
+            found, stored = read_group(path, cell, name, identity, data_slews, clock_slews)
+            print(f"{cell.name}: {name} tables from {path}, written at commit {stored['commit']} in "
+                  f"{stored['cpu_s']:.0f} s ngspice CPU", flush=True)
+            sources.append((name, stored["commit"]))
+        else:
+            begun = child_cpu()
+            found = solve_group(setup, cell, name, chosen, variants, data_slews, clock_slews, load)
+            cpu = child_cpu() - begun
+            print(f"{cell.name}: {name} tables took {sum(p['runs'] for row in found.values() for p in row)} runs "
+                  f"and {cpu:.0f} s ngspice CPU", flush=True)
+            if path is not None:
+                commit, date = run_label()
+                write_group(path, cell, name, identity, data_slews, clock_slews, found, cpu, commit, date)
+                sources.append((name, commit))
+        solved.update(found)
 
     groups = {}
     rows = []
@@ -397,21 +490,21 @@ def characterise_constraints(setup, cell, data_slews, clock_slews, view_tables=N
                      "template": "constraint_template_7x7", "index_1": list(data_slews),
                      "index_2": list(clock_slews), "tables": tables}
         timing.setdefault(pin, []).append(entry)
-    return timing, rows
+    return timing, rows, sources
 
 
-def characterise(setup, entry, slews=None, loads=None, constraint_slews=None, view_tables=None):
+def characterise(setup, entry, slews=None, loads=None, constraint_slews=None, view_tables=None, groups=None):
     started = child_cpu()
     wall = time.time()
     cell = setup.cell(entry)
     slews = slews or setup.grid[0]
     loads = loads or setup.grid[1]
-    constraint_timing, constraint_rows = {}, []
+    constraint_timing, constraint_rows, sources = {}, [], []
     if getattr(cell.kind, "constraint_arcs", None):
         data_slews, clock_slews = constraint_slews or setup.constraint_grid
         begun = child_cpu()
-        constraint_timing, constraint_rows = characterise_constraints(setup, cell, data_slews, clock_slews,
-                                                                      view_tables)
+        constraint_timing, constraint_rows, sources = characterise_constraints(setup, cell, data_slews, clock_slews,
+                                                                               view_tables, groups)
         print(f"{cell.name}: constraint tables took {sum(row['runs'] for row in constraint_rows)} runs and "
               f"{child_cpu() - begun:.0f} s ngspice CPU", flush=True)
     pins = []
@@ -451,6 +544,7 @@ def characterise(setup, entry, slews=None, loads=None, constraint_slews=None, vi
         "attributes": cell.attributes or {},
         "test_cell": cell.test_cell,
         "pins": pins,
+        "groups": sources,
     }
     return model, rows, constraint_rows, child_cpu() - started, time.time() - wall
 
@@ -501,8 +595,9 @@ def write_rows(path, rows):
         writer.writerows(rows)
 
 
-def library_comment(setup, commit, date):
-    return (f"written by vestat char at commit {commit} on {date}; threshold sigma "
+def library_comment(setup, commit, date, groups=()):
+    taken = "".join(f"; {name} tables from commit {source}" for name, source in groups if source != commit)
+    return (f"written by vestat char at commit {commit} on {date}{taken}; threshold sigma "
             f"{setup.sigma_one_fin * 1e3:g} mV for one fin, divided by sqrt(nfin)")
 
 
@@ -588,9 +683,12 @@ def run(args):
             print(f"{cell.name}: rewrote the delay and transition means of {path}, its other tables as they were")
         return
 
-    comment = library_comment(setup, commit, date)
+    # finished table groups of a full run are kept beside the libraries, so that a cell too large for
+    # one run is characterised over several
+    groups = out / "groups" if grid_name == "kit" else None
     for entry in entries:
-        model, rows, constraint_rows, cpu, wall = characterise(setup, entry, **grid)
+        model, rows, constraint_rows, cpu, wall = characterise(setup, entry, **grid, groups=groups)
+        comment = library_comment(setup, commit, date, model["groups"])
         folder = setup.build / "char" / args.grid
         write_rows(folder / f"{entry[0]}.csv", rows)
         if constraint_rows:
