@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from vestat.constraint import ConstraintError, Probe, resolve, screen, sigma, solve
+from vestat.constraint import ConstraintError, Probe, from_bracket, last_bracket, resolve, screen, sigma, solve
 from vestat.ngspice import RunError
 
 
@@ -194,3 +194,127 @@ def test_sigma_by_hand(resolved):
 def test_sigma_needs_a_missing_estimate_resolved():
     with pytest.raises(ConstraintError, match="device 6"):
         sigma({1: 0.3, 6: None}, {})
+
+
+# last bracket of the search
+
+def test_last_bracket_keeps_the_failing_end_of_the_solve():
+    evaluate = stub(lambda offset: (offset - 3.2,))
+    failing, passing, probes = last_bracket(evaluate, 0.0, 10.0)
+
+    assert (passing.offset, probes) == solve(evaluate, 0.0, 10.0)
+    assert not failing.passed and passing.passed
+    assert failing.offset < 3.2 <= passing.offset
+    assert passing.offset - failing.offset <= 0.05
+    assert max(item.offset for item in probes if not item.passed) == failing.offset
+
+
+# search from the nominal bracket
+
+FAILING, PASSING = 38.46875, 38.5
+
+
+def step(boundary, calls=None):
+    # below the boundary the run stores the wrong value, as a glitch-judged run does
+    return stub(lambda offset: (0.02,) if offset >= boundary else (None, True), calls)
+
+
+def from_ends(boundary, **limits):
+    calls = []
+    evaluate = step(boundary, calls)
+    at_failing, at_passing = evaluate([FAILING, PASSING])
+    calls.clear()
+    offset, probes = from_bracket(evaluate, at_failing, at_passing, **limits)
+    assert [item.offset for item in probes] == [offset for batch in calls for offset in batch]
+    return offset, [item.offset for item in probes]
+
+
+def test_from_bracket_keeps_the_passing_end_for_a_boundary_inside():
+    assert from_ends(38.49) == (PASSING, [])
+
+
+def test_from_bracket_searches_upward_from_the_passing_end():
+    # steps of 0.05, 0.1 and 0.2 reach 38.85, then the 0.2 ps step is halved twice
+    offset, offsets = from_ends(38.77)
+
+    assert offset == pytest.approx(38.8, abs=1e-9)
+    assert offsets == pytest.approx([38.55, 38.65, 38.85, 38.75, 38.8], abs=1e-9)
+
+
+def test_from_bracket_searches_downward_from_the_failing_end():
+    # steps of 0.05 to 0.4 reach 37.71875, then the 0.4 ps step is halved three times
+    offset, offsets = from_ends(37.95)
+
+    assert offset == pytest.approx(37.96875, abs=1e-9)
+    assert offsets == pytest.approx([38.41875, 38.31875, 38.11875, 37.71875, 37.91875, 38.01875, 37.96875],
+                                    abs=1e-9)
+
+
+@pytest.mark.parametrize("boundary, expected, offsets", [
+    (38.53, 38.55, [38.55]),
+    (38.45, FAILING, [38.41875]),
+], ids=["up", "down"])
+def test_from_bracket_move_of_one_step(boundary, expected, offsets):
+    offset, found = from_ends(boundary)
+
+    assert offset == pytest.approx(expected, abs=1e-9)
+    assert found == pytest.approx(offsets, abs=1e-9)
+
+
+@pytest.mark.parametrize("boundary", [38.501, 38.549, 38.551, 39.3, 41.07, 44.84, 38.468, 38.42, 38.3, 36.01, 32.2])
+def test_from_bracket_ends_on_the_boundary(boundary):
+    offset, _ = from_ends(boundary)
+
+    assert boundary <= offset < boundary + 0.05 + 1e-9
+
+
+@pytest.mark.parametrize("boundary, passed", [
+    (PASSING + 6.34, True), (PASSING + 6.36, False), (FAILING - 6.34, True), (FAILING - 6.36, False),
+], ids=["up inside", "up past", "down inside", "down past"])
+def test_from_bracket_stops_after_six_doublings(boundary, passed):
+    if passed:
+        offset, _ = from_ends(boundary)
+        assert boundary <= offset < boundary + 0.05
+    else:
+        with pytest.raises(ConstraintError, match="after 6 doublings"):
+            from_ends(boundary)
+
+
+@pytest.mark.parametrize("max_runs, passed", [(13, True), (12, False)])
+def test_from_bracket_stops_at_the_run_limit(max_runs, passed):
+    # seven steps reach 44.85, and six halvings of the 3.2 ps step follow
+    if passed:
+        offset, offsets = from_ends(44.8, max_runs=max_runs)
+        assert len(offsets) == 13
+        assert offset == pytest.approx(44.8, abs=1e-9)
+    else:
+        with pytest.raises(ConstraintError, match="limit of 12 runs"):
+            from_ends(44.8, max_runs=max_runs)
+
+
+def test_from_bracket_refuses_a_side_that_is_not_monotone():
+    evaluate = stub(lambda offset: (0.02,) if offset < 38.49 else (None, True))
+    at_failing, at_passing = evaluate([FAILING, PASSING])
+
+    with pytest.raises(ConstraintError, match="38.4688 ps passes and 38.5 ps fails: the outcome is not monotone"):
+        from_bracket(evaluate, at_failing, at_passing)
+
+
+def test_from_bracket_refuses_a_garbled_probe():
+    evaluate = step(39.0)
+    with pytest.raises(ConstraintError, match="probe at 38.5 ps passes with margin -0.5"):
+        from_bracket(evaluate, probe(FAILING, None, True), Probe(PASSING, True, -0.5, False))
+
+
+def test_from_bracket_refuses_a_probe_at_another_offset():
+    def evaluate(offsets):
+        return [probe(offset + 0.01, None, True) for offset in offsets]
+
+    with pytest.raises(ConstraintError, match="run for 38.55 ps returned a probe at 38.56 ps"):
+        from_bracket(evaluate, probe(FAILING, None, True), probe(PASSING, None, True))
+
+
+@pytest.mark.parametrize("ends", [(PASSING, FAILING), (PASSING, PASSING)], ids=["reversed", "empty"])
+def test_from_bracket_refuses_an_empty_bracket(ends):
+    with pytest.raises(ConstraintError, match="is empty"):
+        from_bracket(step(39.0), probe(ends[0], None, True), probe(ends[1], 0.02))

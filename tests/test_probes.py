@@ -206,3 +206,99 @@ def test_point_reference(kind, check, reference_check, data_slew):
     setup = SimpleNamespace(levels=Levels(VDD, 50.0, 10.0, 90.0, 20.0))
     found = probes.point_reference(setup, cell, Point(check, 1, 160.0, 80.0, 2.88))
     assert found == Point(reference_check, 1, data_slew, 80.0, 2.88)
+
+
+# verdict-judged points
+
+GATE = CLASSES["clock_gate"]
+SIGMA_V = 0.01
+BOUNDARY = 38.49
+
+
+@pytest.mark.parametrize("check, captured, judged", [
+    ("setup", 0, True), ("hold", 0, True), ("setup", 1, False), ("hold", 1, False),
+])
+def test_clock_gate_tables_judged_by_verdict(check, captured, judged):
+    assert probes.verdict_judged(GATE, point(check, captured)) is judged
+
+
+def test_flip_flop_tables_not_judged_by_verdict():
+    assert not any(probes.verdict_judged(FLOP, point(check, captured))
+                   for check in ("setup", "hold") for captured in (0, 1))
+
+
+def glitch_world(monkeypatch, gains, flipped=()):
+    # the boundary moves by each device's gain a sigma; a passing run shows a small bump unrelated to it
+    def boundary(shifts):
+        return BOUNDARY + sum(gains[device] * value / SIGMA_V for device, value in shifts.items())
+
+    def judged(shifts, offset):
+        passed = offset >= boundary(shifts)
+        if any(device in flipped for device in shifts):
+            passed = not passed
+        return Probe(offset, True, 0.002, False) if passed else Probe(offset, False, None, True)
+
+    calls = []
+
+    def outcomes(setup, cell, where, runs):
+        calls.append(len(runs))
+        return [judged(shifts, offset) for shifts, _, offset in runs]
+
+    monkeypatch.setattr(probes, "device_sigmas", lambda cell, sigma: dict.fromkeys(gains, SIGMA_V))
+    monkeypatch.setattr(probes, "references", lambda setup, cell, where, shift_list: [REFERENCE] * len(shift_list))
+    monkeypatch.setattr(probes, "outcomes", outcomes)
+    return calls
+
+
+def solve_glitch(gains, monkeypatch, flipped=()):
+    glitch_world(monkeypatch, gains, flipped)
+    setup = SimpleNamespace(sigma_one_fin=SIGMA_V)
+    cell = SimpleNamespace(name="ICGx2_ASAP7_75t_R", kind=GATE)
+    return probes.solve_point(setup, cell, point("setup", 0), (30.0, 46.0))
+
+
+def test_verdict_sigma_of_devices_inside_and_outside_the_bracket(monkeypatch):
+    # device 1 moves the boundary by less than the bracket, devices 2 and 3 by more, in both senses
+    gains = {1: 0.001, 2: 1.2, 3: -0.7}
+    solved = solve_glitch(gains, monkeypatch)
+    failing, passing = solved["bracket"]
+
+    assert failing < BOUNDARY <= passing == solved["offset"]
+    assert passing - failing <= 0.05
+    assert solved["sensitivities"][1] == 0.0
+    assert solved["sensitivities"][2] * SIGMA_V == pytest.approx(1.2, abs=0.05)
+    assert solved["sensitivities"][3] * SIGMA_V == pytest.approx(-0.7, abs=0.05)
+    assert sorted(solved["strong"]) == [2, 3]
+    assert solved["sigma"] == pytest.approx(math.hypot(1.2, 0.7), abs=0.05)
+    assert "slope" not in solved
+
+
+def test_verdict_sigma_by_hand(monkeypatch):
+    # a boundary at 38.49 ps puts the nominal bracket at 38.46875 to 38.5 ps from a 30 to 46 ps search;
+    # device 2 at +1 sigma moves it to 38.89 ps, found at 38.9 ps by steps up from 38.5 ps and halvings,
+    # and at -1 sigma to 38.09 ps, found at 38.09375 ps by steps down from 38.46875 ps and halvings
+    solved = solve_glitch({2: 0.4}, monkeypatch)
+
+    assert solved["bracket"] == pytest.approx((38.46875, 38.5))
+    assert solved["sigma"] == pytest.approx((38.9 - 38.09375) / 2)
+
+
+def test_verdict_sigma_runs(monkeypatch):
+    # one reference and one run at each end of the nominal bracket a shift, then the searches
+    calls = glitch_world(monkeypatch, {1: 0.001, 2: 0.001})
+    solved = probes.solve_point(SimpleNamespace(sigma_one_fin=SIGMA_V),
+                                SimpleNamespace(name="ICGx2_ASAP7_75t_R", kind=GATE), point("setup", 0), (30.0, 46.0))
+
+    nominal_probes = sum(calls) - 8
+    assert solved["runs"] == 1 + nominal_probes + 3 * 4
+
+
+def test_verdict_sigma_refuses_a_side_that_passes_below_and_fails_above(monkeypatch):
+    with pytest.raises(ProbeError, match=r"device 3 at -1 sigma: .* the outcome is not monotone"):
+        solve_glitch({1: 0.001, 3: 0.001}, monkeypatch, flipped=(3,))
+
+
+def test_verdict_sigma_refuses_a_side_beyond_six_doublings(monkeypatch):
+    with pytest.raises(ProbeError, match=r"device 2 at -1 sigma: 38.4688 ps passes and so does every run below "
+                                         r"it .* after 6 doublings"):
+        solve_glitch({2: 6.5}, monkeypatch)

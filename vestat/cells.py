@@ -623,6 +623,9 @@ class ClockGate:
     # cycle left the setup 0.078 ps short of two, and two came within 0.04 ps of three
     prior_cycles = 2
     pulse_checks = {}
+    # GCLK's bump in a passing run of a closed gate does not track the latch's metastable point, so these
+    # (check, captured) pairs take each device's sigma from verdicts alone
+    verdict_checks = (("setup", 0), ("hold", 0))
     statetable = {"inputs": ("CLK", "ENA", "SE"), "internal": ("IQ",),
                   "rows": ("L L L : - : L", "L L H : - : H", "L H L : - : H", "L H H : - : H", "H - - : - : N")}
     # the tables give the constrained pin's level on the clock edge, high enabling the clock

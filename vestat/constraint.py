@@ -54,6 +54,12 @@ def measure(evaluate, offsets, probes, max_runs):
 
 
 def solve(evaluate, low, high, resolution=0.05, max_runs=40, doublings=6):
+    _, passing, probes = last_bracket(evaluate, low, high, resolution, max_runs, doublings)
+    return passing.offset, probes
+
+
+def last_bracket(evaluate, low, high, resolution=0.05, max_runs=40, doublings=6):
+    """The failing and the passing probe at the ends of the search's last bracket, and every probe."""
     require_finite(low=low, high=high, resolution=resolution)
     if low >= high:
         raise ConstraintError(f"bracket {low:g} to {high:g} ps is empty")
@@ -84,13 +90,58 @@ def solve(evaluate, low, high, resolution=0.05, max_runs=40, doublings=6):
             (upper,) = measure(evaluate, [lower.offset + 2 * width], probes, max_runs)
         moves += 1
 
-    # bisect
+    lower, upper = bisect(evaluate, lower, upper, resolution, probes, max_runs)
+    return lower, upper, probes
+
+
+def bisect(evaluate, lower, upper, resolution, probes, max_runs):
     while upper.offset - lower.offset > resolution:
         (middle,) = measure(evaluate, [(lower.offset + upper.offset) / 2], probes, max_runs)
         if middle.passed:
             upper = middle
         else:
             lower = middle
+    return lower, upper
+
+
+def from_bracket(evaluate, at_failing, at_passing, resolution=0.05, max_runs=40, doublings=6):
+    """The passing end of a shifted run's own bracket, from its verdicts at the ends of the nominal one.
+
+    A run that fails at the failing end and passes at the passing end keeps the passing end. Otherwise
+    the search steps away from the end that has the other verdict, by a step that doubles from the
+    resolution, and bisects the step that changes the verdict."""
+    require_finite(resolution=resolution)
+    if resolution <= 0:
+        raise ConstraintError(f"resolution {resolution:g} ps is not positive")
+    if doublings < 0:
+        raise ConstraintError(f"{doublings} doublings is negative")
+    require_consistent(at_failing)
+    require_consistent(at_passing)
+    if not at_failing.offset < at_passing.offset:
+        raise ConstraintError(f"bracket {at_failing.offset:g} to {at_passing.offset:g} ps is empty")
+    if at_failing.passed and not at_passing.passed:
+        raise ConstraintError(f"{at_failing.offset:g} ps passes and {at_passing.offset:g} ps fails: the outcome "
+                              "is not monotone")
+    if at_passing.passed and not at_failing.passed:
+        return at_passing.offset, []
+
+    # step out until the verdict changes
+    start = at_failing if at_failing.passed else at_passing
+    direction = -1 if start.passed else 1
+    probes = []
+    near, step = start, resolution
+    for _ in range(doublings + 1):
+        (far,) = measure(evaluate, [near.offset + direction * step], probes, max_runs)
+        if far.passed != start.passed:
+            break
+        near, step = far, 2 * step
+    else:
+        raise ConstraintError(f"{start.offset:g} ps {outcome(start.passed)} and so does every run "
+                              f"{'below' if start.passed else 'above'} it to {near.offset:g} ps after "
+                              f"{doublings} doublings")
+
+    lower, upper = (far, near) if start.passed else (near, far)
+    lower, upper = bisect(evaluate, lower, upper, resolution, probes, max_runs)
     return upper.offset, probes
 
 

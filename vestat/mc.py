@@ -124,7 +124,8 @@ def constraint_point_results(setup, cell, library, timing_type, table, point, sa
     pin, timing_type, where, bracket = unseen_point(setup, cell, library, timing_type, table, point)
     data_slew, clock_slew = where.data_slew_ps, where.clock_slew_ps
     solved = probes.solve_point(setup, cell, where, bracket)
-    nominal, slope = solved["offset"], solved["slope"]
+    nominal = solved["offset"]
+    verdicts = probes.verdict_judged(cell.kind, where)
 
     sigmas = device_sigmas(cell, setup.sigma_one_fin)
     label = f"{cell.name}/{pin}/{timing_type}/{table}/{point['name']}"
@@ -136,8 +137,11 @@ def constraint_point_results(setup, cell, library, timing_type, table, point, sa
         values = dict(zip(sigmas, shifts[number]))
         reference = probes.references(setup, cell, where, [values])[0]
         evaluate = probes.evaluator(setup, cell, where, values, reference)
+        if verdicts:
+            return sample_from_bracket(evaluate, solved["bracket"], f"{label} sample {number}")
         screening = evaluate([nominal])[0]
-        offset, _ = constraint.resolve(evaluate, nominal, screening, float(linear[number] - nominal), slope)
+        offset, _ = constraint.resolve(evaluate, nominal, screening, float(linear[number] - nominal),
+                                       solved["slope"])
         return offset
 
     show = progress_line(f"{label} Monte Carlo")
@@ -160,6 +164,21 @@ def constraint_point_results(setup, cell, library, timing_type, table, point, sa
         "cv_sigma_ps": stats.control_variate_sigma(simulated, linear, sigma_lin),
         "cv_low_ps": intervals["control_variate"][0], "cv_high_ps": intervals["control_variate"][1],
     }]
+
+
+# a sample moves by up to several sigma of the table, so its search may double eight times (25.55 ps)
+# where one device's side doubles six (6.35 ps)
+SAMPLE_DOUBLINGS = 8
+
+
+def sample_from_bracket(evaluate, bracket, name):
+    failing, passing = bracket
+    at_failing, at_passing = evaluate([failing, passing])
+    try:
+        offset, _ = constraint.from_bracket(evaluate, at_failing, at_passing, doublings=SAMPLE_DOUBLINGS)
+    except constraint.ConstraintError as error:
+        raise MonteCarloError(f"{name}: {error}") from error
+    return offset
 
 
 def constraint_values(setup, cell, library, point):

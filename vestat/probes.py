@@ -127,17 +127,24 @@ def evaluator(setup, cell, point, shifts, reference):
     return evaluate
 
 
+def verdict_judged(kind, point):
+    return (point.check, point.captured) in getattr(kind, "verdict_checks", ())
+
+
 def solve_point(setup, cell, point, bracket, with_sigma=True, cut=SCREEN_CUT):
     """The constraint at one table point and, with sigma, its screened re-solve sigma; a cut of zero
-    re-solves every device."""
+    re-solves every device. A verdict-judged point takes every device from verdicts instead."""
     sigmas = device_sigmas(cell, setup.sigma_one_fin)
     nominal_reference = references(setup, cell, point, [{}])[0]
     evaluate = evaluator(setup, cell, point, {}, nominal_reference)
     low, high = bracket
-    offset, probes = constraint.solve(evaluate, low, high)
+    failing, passing, probes = constraint.last_bracket(evaluate, low, high)
+    offset = passing.offset
     result = {"offset": offset, "runs": len(probes) + 1, "reference": nominal_reference}
     if not with_sigma:
         return result
+    if verdict_judged(cell.kind, point):
+        return verdict_sigma(setup, cell, point, sigmas, failing.offset, result)
 
     # slope of the margin
     below, above = evaluate([offset - SLOPE_SPAN_PS, offset + SLOPE_SPAN_PS])
@@ -188,4 +195,38 @@ def solve_point(setup, cell, point, bracket, with_sigma=True, cut=SCREEN_CUT):
     result["sensitivities"] = {
         device: ((resolved[device][1] - resolved[device][0]) / 2 if device in resolved else estimates[device]) / sigma
         for device, sigma in sigmas.items()}
+    return result
+
+
+def verdict_sigma(setup, cell, point, sigmas, failing, result):
+    """Each device's sides searched from their verdicts at both ends of the nominal's last bracket."""
+    passing = result["offset"]
+    shift_list = [{device: sign * sigma} for device, sigma in sigmas.items() for sign in (-1, 1)]
+    shifted = references(setup, cell, point, shift_list)
+    judged = outcomes(setup, cell, point, [(shifts, reference, offset)
+                                           for shifts, reference in zip(shift_list, shifted)
+                                           for offset in (failing, passing)])
+    result["runs"] += 3 * len(shift_list)
+
+    # search the sides that leave the bracket
+    def side(index):
+        ((device, shift),) = shift_list[index].items()
+        try:
+            return constraint.from_bracket(evaluator(setup, cell, point, shift_list[index], shifted[index]),
+                                           judged[2 * index], judged[2 * index + 1])
+        except constraint.ConstraintError as error:
+            raise ProbeError(f"{cell.name} {point.label}: device {device} at {'+' if shift > 0 else '-'}1 sigma: "
+                             f"{error}") from error
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(shift_list))) as pool:
+        found = list(pool.map(side, range(len(shift_list))))
+    result["runs"] += sum(len(runs) for _, runs in found)
+    resolved = {device: (found[2 * i][0], found[2 * i + 1][0]) for i, device in enumerate(sigmas)}
+
+    # the Monte Carlo searches each sample from the same bracket and has no margin slope
+    result["bracket"] = (failing, passing)
+    result["sigma"] = constraint.sigma(dict.fromkeys(sigmas), resolved)
+    result["strong"] = [device for i, device in enumerate(sigmas) if found[2 * i][1] or found[2 * i + 1][1]]
+    result["sensitivities"] = {device: (resolved[device][1] - resolved[device][0]) / 2 / sigma
+                               for device, sigma in sigmas.items()}
     return result
