@@ -294,13 +294,18 @@ def two_pin_cell(pulse=False):
 
 def group_world(monkeypatch, solved_by):
     # a row's offsets name its pin, table and data slew, so that rows taken from a file can be traced
-    def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, pin="D", side=None, level=None):
+    def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, pin="D", side=None, level=None,
+                       tick=None):
+        for _ in clock_slews:
+            tick()
         solved_by.append(pin)
         base = {"ENA": 100.0, "SE": 200.0}[pin] + 10 * captured + data_slew / 100
         return [{"offset": base + j, "sigma": 1.0 + j / 8, "runs": 40 + j, "strong": [3, 7]}
                 for j, _ in enumerate(clock_slews)]
 
-    def pulse_row(setup, cell, check, clock_slews, load):
+    def pulse_row(setup, cell, check, clock_slews, load, tick=None):
+        for _ in clock_slews:
+            tick()
         solved_by.append("CLK")
         return [{"widths": [30.0 + j, 31.5 + j], "offset": 31.5 + j, "runs": 12} for j, _ in enumerate(clock_slews)]
 
@@ -312,10 +317,16 @@ def group_world(monkeypatch, solved_by):
                            runner=SimpleNamespace(workers=1))
 
 
-def test_groups_are_written_and_taken_back(monkeypatch, tmp_path):
+def test_groups_are_written_and_taken_back(monkeypatch, tmp_path, capsys):
     solved_by = []
     setup = group_world(monkeypatch, solved_by)
     first = char.characterise_constraints(setup, two_pin_cell(True), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
+
+    # two tables of two data slews and three clock slews on ENA, one on SE, one pulse row on CLK
+    shown = capsys.readouterr().out
+    assert "ICGx2_ASAP7_75t_R ENA tables: 12 points done in" in shown
+    assert "ICGx2_ASAP7_75t_R SE tables: 6 points done in" in shown
+    assert "ICGx2_ASAP7_75t_R CLK tables: 3 points done in" in shown
 
     assert sorted((tmp_path / "ICGx2_ASAP7_75t_R").iterdir()) == [
         tmp_path / "ICGx2_ASAP7_75t_R" / f"{name}.json" for name in ("CLK", "ENA", "SE")]

@@ -4,6 +4,7 @@ import json
 import os
 import subprocess
 import sys
+import threading
 import time
 from datetime import datetime, timezone
 from pathlib import Path
@@ -291,7 +292,8 @@ def neighbour_bracket(solved, previous_slew, slew):
     return solved - half, solved + half
 
 
-def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, pin="D", side=None, level=None):
+def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, pin="D", side=None, level=None,
+                   tick=None):
     row = []
     for j, clock_slew in enumerate(clock_slews):
         if j == 0:
@@ -300,6 +302,8 @@ def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, p
             bracket = neighbour_bracket(row[-1]["offset"], clock_slews[j - 1], clock_slew)
         point = constraint_point(check, captured, data_slew, clock_slew, load, pin, side, level)
         row.append(probes.solve_point(setup, cell, point, bracket))
+        if tick:
+            tick()
     return row
 
 
@@ -321,7 +325,7 @@ def worst_variant(rows):
     return worst
 
 
-def pulse_row(setup, cell, check, clock_slews, load):
+def pulse_row(setup, cell, check, clock_slews, load, tick=None):
     """The wider of the pulses that capture a 1 and a 0, so one table serves both values of D."""
     solved = []
     for j, clock_slew in enumerate(clock_slews):
@@ -336,6 +340,8 @@ def pulse_row(setup, cell, check, clock_slews, load):
             widths.append(probes.solve_point(setup, cell, point, bracket, with_sigma=False))
         solved.append({"widths": [width["offset"] for width in widths], "offset": max(w["offset"] for w in widths),
                        "runs": sum(width["runs"] for width in widths)})
+        if tick:
+            tick()
     return solved
 
 
@@ -358,21 +364,34 @@ def table_groups(cell, chosen):
     return names + ([cell.clock] if cell.kind.pulse_checks else [])
 
 
+def point_counter(label, total):
+    show = progress_line(label, unit="points")
+    lock = threading.Lock()
+    done = [0]
+
+    def tick():
+        with lock:
+            done[0] += 1
+            show(done[0], total)
+    return tick
+
+
 def solve_group(setup, cell, name, chosen, variants, data_slews, clock_slews, load):
+    rows = [(pin, timing_type, check, table, level, i, data_slew, side, captured)
+            for pin, timing_type, check, table, level in chosen if pin == name
+            for i, data_slew in enumerate(data_slews)
+            for side, captured in variants[(pin, timing_type, table)]]
+    pulses = list(cell.kind.pulse_checks.items()) if name == cell.clock else []
+    tick = point_counter(f"{cell.name} {name} tables", (len(rows) + len(pulses)) * len(clock_slews))
     jobs = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=4 * setup.runner.workers) as pool:
-        for pin, timing_type, check, table, level in chosen:
-            if pin != name:
-                continue
-            for i, data_slew in enumerate(data_slews):
-                jobs[(pin, timing_type, table, i)] = [
-                    pool.submit(constraint_row, setup, cell, check, captured, data_slew, clock_slews, load, pin,
-                                side, level)
-                    for side, captured in variants[(pin, timing_type, table)]]
-        if name == cell.clock:
-            for table, check in cell.kind.pulse_checks.items():
-                jobs[(cell.clock, "min_pulse_width", table, 0)] = [pool.submit(
-                    pulse_row, setup, cell, check, clock_slews, load)]
+        for pin, timing_type, check, table, level, i, data_slew, side, captured in rows:
+            jobs.setdefault((pin, timing_type, table, i), []).append(pool.submit(
+                constraint_row, setup, cell, check, captured, data_slew, clock_slews, load, pin, side, level,
+                tick=tick))
+        for table, check in pulses:
+            jobs[(cell.clock, "min_pulse_width", table, 0)] = [pool.submit(
+                pulse_row, setup, cell, check, clock_slews, load, tick=tick)]
         return {key: worst_variant([job.result() for job in group]) for key, group in jobs.items()}
 
 
@@ -563,7 +582,7 @@ def duration(seconds):
     return f"{hours} h {minutes:02d} min"
 
 
-def progress_line(label, clock=time.monotonic, stream=None):
+def progress_line(label, clock=time.monotonic, stream=None, unit="runs"):
     stream = sys.stdout if stream is None else stream
     started = clock()
     interactive = stream.isatty()
@@ -572,9 +591,9 @@ def progress_line(label, clock=time.monotonic, stream=None):
     def show(done, total):
         elapsed = clock() - started
         if done == total:
-            text = f"{label}: {total} runs done in {duration(elapsed)}"
+            text = f"{label}: {total} {unit} done in {duration(elapsed)}"
         else:
-            text = (f"{label}: {done} of {total} runs done, {total - done} to go, "
+            text = (f"{label}: {done} of {total} {unit} done, {total - done} to go, "
                     f"about {duration(elapsed / done * (total - done))} left")
         if interactive:
             # pad to the previous line's width, since a carriage return clears nothing
