@@ -7,6 +7,7 @@ import pytest
 
 from vestat import cells, config, mc, netlist
 from vestat.cells import Combinational
+from vestat.constraint import Probe
 from vestat.errors import VestatError
 
 KIT_NETLIST = Path(os.path.expandvars("$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp"))
@@ -240,3 +241,26 @@ def test_fresh_values_take_the_worst_side_state(scan_flip_flop, monkeypatch, off
     assert (row["pin"], row["timing_type"], row["table"]) == ("SE", "setup_rising", "rise_constraint")
     assert row["fresh_ps"] == expected
     assert row["runs"] == 20
+
+
+# samples of a verdict-judged table
+
+def verdicts(boundary):
+    def evaluate(offsets):
+        return [Probe(offset, True, 0.002, False) if offset >= boundary else Probe(offset, False, None, True)
+                for offset in offsets]
+    return evaluate
+
+
+@pytest.mark.parametrize("boundary", [38.49, 41.2, 30.05], ids=["inside", "above", "below"])
+def test_sample_from_bracket_ends_within_the_resolution(boundary):
+    found = mc.sample_from_bracket(verdicts(boundary), (38.46875, 38.5), "sample 3")
+
+    assert boundary <= found < boundary + 0.05
+
+
+def test_sample_from_bracket_reaches_eight_doublings():
+    # steps of 0.05 ps doubled eight times reach 25.55 ps above the passing end
+    assert 63.9 <= mc.sample_from_bracket(verdicts(63.9), (38.46875, 38.5), "sample 3") < 63.95
+    with pytest.raises(mc.MonteCarloError, match="sample 3: .* after 8 doublings"):
+        mc.sample_from_bracket(verdicts(64.1), (38.46875, 38.5), "sample 3")
