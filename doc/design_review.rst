@@ -197,9 +197,27 @@ Findings of the reviews of the changed plan
      - A start without clocked history moved one device's delay difference from 0.626 to 0.785 ps, and the constraint Monte Carlo shares the deck, so it cannot catch this.
      - high
      - Every constraint deck, the clock gate's included, has a full clock cycle that captures the opposite value before the tested edge, judged against two prior cycles.
-     - Built for every class. ICGx2's decks have two prior cycles, since one left every setup 0.078 ps under two, and the latches' setup and hold decks one, which closes the latch on the old value and reopens it before the tested edge. A clock-gate or latch deck without a prior cycle is refused (``tests/test_clock_gate.py``, ``tests/test_latch.py``). ``reports/history.md`` compares the deck's cycles with one more at one point of each of ICGx2's eight tables and of the latches' eight, and ``make check-sigma`` checks it again in CI. Fourteen agree within 0.05 ps and 3%. The sigmas of ICGx2's two disabling setups, judged by GCLK's glitch, move by more than 3% under deck changes that move a delay by a part in a million, and stand in ``signoff/pending``.
+     - Built for every class. ICGx2's decks have two prior cycles, since one left every setup 0.078 ps under two, and the latches' setup and hold decks one, which closes the latch on the old value and reopens it before the tested edge. A clock-gate or latch deck without a prior cycle is refused (``tests/test_clock_gate.py``, ``tests/test_latch.py``). ``reports/history.md`` compares the deck's cycles with one more at one point of each of ICGx2's eight tables and of the latches' eight, and ``make check-sigma`` checks it again in CI. All sixteen agree within 0.05 ps and 3% in the run with the code of commit 6cacf1e, the glitch-judged tables after finding 29's repair.
    * - 28
      - A continuous margin for a glitch-judged table crosses zero where the latch node crosses its level, not where the 10% GCLK criterion changes.
      - medium
      - The continuous quantity only seeds the search, and every solve ends in a 0.05 ps bracket whose ends the glitch criterion judges.
-     - Not built. The glitch-judged tables keep the search on the glitch criterion itself, ``plan:constraints:glitch_seed``. Their screened sigma moved by 6.7% and 42% between two and three prior cycles (``reports/history.md``).
+     - Not built. The glitch-judged tables keep the search on the glitch criterion itself, ``plan:constraints:glitch_seed``. Since finding 29's repair every device's sides also end in such a bracket, but no continuous quantity seeds any search.
+
+Findings of the project's runs
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 29
+     - The screened sigma of a glitch-judged clock-gate table kept margin estimates of 0.5 to 8.8 ps for devices whose move, re-solved at commit ed09f5a, was about 0.016 ps, since a passing run's margin there is GCLK's bump of a few millivolts and does not track the latch's metastable point. ENA's disabling setup at 40 ps came to 2.041 ps with two prior cycles and 1.912 ps with three, and SE's to 1.969 ps and 2.789 ps.
+     - high
+     - The disabling setups and enabling holds take every device's sides from verdicts at both ends of the nominal search's last bracket, and search a side only where it leaves that bracket, so no estimate is kept. Their Monte Carlo samples are searched from the same bracket.
+     - Built in ``vestat/constraint.py`` and ``vestat/probes.py`` (``doc/method.rst``, Constraint sigma), with ``tests/test_constraint.py``, ``tests/test_probes.py`` and ``tests/test_mc_constraints.py``. In ``reports/history.md`` the two disabling setups now give 1.901 and 1.909 ps (ENA) and 1.989 and 1.994 ps (SE) with two and three cycles, at 328 to 336 runs a point against 524 to 620 before.

@@ -73,6 +73,10 @@ The failed deck and its output are kept in ``build/failed/``. No value is filled
 
 Results are cached in ``build/cache/`` under a key that covers the deck text with every included file replaced by the digest of its content, the ``.spiceinit`` with the OSDI binary's digest, and the ngspice version. A changed netlist, model file or simulator therefore runs again, and a copy of the project elsewhere finds the same keys.
 
+A deck that one search asks for while another search is running it waits for that run and is not simulated again. The points of a row and the rows of a table ask for the same reference runs at once, and before this rule the first minutes of an ICGx2 run at commit 11dfa6d on six workers held one reference deck in up to three workers at a time.
+
+A full run solves a cell's constraint tables one table group at a time, a group being the tables of one constrained pin or the clock's pulse widths. Each finished group is written to ``lib/groups/CELL/PIN.json`` with its values, sigmas, runs, ngspice CPU and commit, and a later full run takes it back instead of solving it again, so a cell too large for one run is finished over several. The group stores the runner key of its first reference deck, and a group made from other decks, netlist or models, or on another grid, is refused with an error that names the file. The library's comment names every group taken from another commit. Removing a cell's folder characterises all its groups afresh. Sample views keep no groups.
+
 Mean and sigma tables
 ---------------------
 
@@ -162,7 +166,7 @@ A constraint deck gives the cell a full clock cycle that stores the inverse of t
 
 A clock-gate or latch deck without a prior cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate or latch point and its screened sigma once with the deck's prior cycles and once with one more, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the sigma with one more cycle.
 
-The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, two and three prior cycles. The first column comes from a run of ``vestat mc --kind history`` with the one-cycle decks of commit 38de1d3, before the resistor floor of every deck, and the others from ``reports/history.csv``, with the floor. With one cycle every setup came out 0.078 ps under its value after two, and a run before the floor gave the same two-cycle constraints, so the decks carry two. Two and three cycles agree within 0.039 ps on every table. The sigmas of the two disabling setups, which GCLK's glitch judges, moved by 6.7% (ENA) and 42% (SE) between two and three cycles, where SE's moved by 0.6% in the run before the floor. A deck change that moves a delay by a part in a million thus moves them by more than the 3% bound, which points at their re-solve by bisection rather than at the history, and both stand in ``signoff/pending``.
+The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, two and three prior cycles. The first column comes from a run of ``vestat mc --kind history`` with the one-cycle decks of commit 38de1d3, before the resistor floor of every deck, and the others from ``reports/history.csv``, written by the run of ``make history-report`` with the code of commit 6cacf1e on 2 workers (2,950 runs simulated, 4,816 s of ngspice CPU). With one cycle every setup came out 0.078 ps under its value after two, and a run before the floor gave the same two-cycle constraints, so the decks carry two. Two and three cycles agree within 0.039 ps on every table and within 0.5% on every sigma. The disabling setups and the enabling holds (``setup_rising`` ``fall_constraint`` and ``hold_rising`` ``rise_constraint``) are judged by GCLK's glitch and take their sigma from verdicts alone, as described under Constraint sigma. The first column's sigmas of those four tables, and the sigmas of the runs before commit 6cacf1e, kept margin estimates, and under them the disabling setups had moved by 6.7% (ENA) and 42% (SE) between two and three cycles.
 
 .. list-table::
    :header-rows: 1
@@ -181,20 +185,20 @@ The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, tw
      - 54.570, sigma 1.939
    * - ENA ``setup_rising`` ``fall_constraint``
      - 38.438, sigma 1.908
-     - 38.516, sigma 2.041
-     - 38.516, sigma 1.912
+     - 38.516, sigma 1.901
+     - 38.516, sigma 1.909
    * - SE ``setup_rising`` ``fall_constraint``
      - 37.344, sigma 1.988
-     - 37.422, sigma 1.969
-     - 37.461, sigma 2.789
+     - 37.422, sigma 1.989
+     - 37.461, sigma 1.994
    * - ENA ``hold_rising`` ``rise_constraint``
      - -46.875, sigma 1.937
-     - -46.875, sigma 1.937
-     - -46.875, sigma 1.937
+     - -46.875, sigma 1.933
+     - -46.875, sigma 1.933
    * - SE ``hold_rising`` ``rise_constraint``
      - -47.812, sigma 2.019
-     - -47.812, sigma 2.020
-     - -47.812, sigma 2.021
+     - -47.812, sigma 1.942
+     - -47.812, sigma 1.942
    * - ENA ``hold_rising`` ``fall_constraint``
      - -29.609, sigma 1.749
      - -29.609, sigma 1.749
@@ -206,7 +210,7 @@ The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, tw
 
 The two prior cycles lengthen each ICGx2 constraint run, and the resistor floor of every deck shortens it. Four runs at 40 ps on ENA and CLK (setup and hold, enabling and disabling) took 0.44 to 2.01 s of ngspice CPU with the decks of commit 57330f4, which had neither, 1.47 to 4.62 s with the two cycles alone, and 0.72 to 1.24 s with both, the least of three runs each on one core of this host while other runs shared it.
 
-The latches' setup and hold decks carry one prior cycle. ``reports/history.md`` holds one and two cycles at 40 ps on D and CLK for the eight tables of DHLx1 and DLLx1, from a run of ``vestat mc --kind history`` at commit f9c5612. Seven tables gave the same constraint and one moved by 0.039 ps, and every sigma agreed within 0.7%. Against the tables of commit fd67138, whose decks opened the latch once and closed it only at the tested edge, the prior cycle moved the setup tables by up to 0.508 ps (DHLx1's ``rise_constraint``) and 0.234 ps (DLLx1's ``fall_constraint``) and their sigma by up to 0.142 ps, and left the hold tables within 0.031 ps and the pulse-width tables unchanged.
+The latches' setup and hold decks carry one prior cycle. ``reports/history.md`` holds one and two cycles at 40 ps on D and CLK for the eight tables of DHLx1 and DLLx1, from the same run as ICGx2's rows. Seven tables gave the same constraint and one moved by 0.039 ps, and every sigma agreed within 0.7%. Against the tables of commit fd67138, whose decks opened the latch once and closed it only at the tested edge, the prior cycle moved the setup tables by up to 0.508 ps (DHLx1's ``rise_constraint``) and 0.234 ps (DLLx1's ``fall_constraint``) and their sigma by up to 0.142 ps, and left the hold tables within 0.031 ps and the pulse-width tables unchanged.
 
 The search simulates both ends of its bracket and needs the low end to fail and the high end to pass. When both agree the bracket moves towards the root and doubles, up to six times, and then the cell stops with an error. Bisection then narrows the bracket to 0.05 ps, and the table takes its passing end. A search stops with an error after 40 runs. The first point of a row starts from -10 to 30 ps (4 to 60 ps for a pulse), and each further point from the previous point's value plus and minus a tenth of the clock slew step, at least 2 ps.
 
@@ -215,12 +219,14 @@ Constraint sigma
 
 The sigma of a constraint is the root-sum-square over devices of the move of the solved offset when that device's threshold shifts by one sigma. At the solved offset ``t0``, two nominal runs at ``t0`` plus and minus 1 ps give the margin's slope. A run at ``t0`` with each device at minus and at plus its sigma, each with its own reference run, gives each device's margin pair, and ``-(m_plus - m_minus) / (2 slope)`` estimates its move. A device is re-solved when its pair lacks a margin or ends in the wrong state, or when its estimate squared exceeds 2% of the sum of the squares. A re-solve runs a secant from the screening run and ``t0`` plus the signed estimate, and stops when the offset moves by less than 0.05 ps or the margin is within the slope times 0.05 ps. A secant that meets a run without a margin, a flat margin or six runs without converging falls back to the search in a bracket of ``t0`` plus and minus the larger of 4 ps and three estimates. Half the difference of the two re-solved offsets is the device's contribution, and the other devices keep their estimates.
 
+The clock gate's disabling setup and enabling hold are judged by GCLK's glitch, and a passing run there has no margin that tracks the boundary. Its margin is GCLK's bump of a few millivolts, which moves with the latch's leak and not with the latch's metastable point. These tables therefore take each device from verdicts alone. The nominal search keeps both ends of its last bracket, the failing end ``f`` and the passing end ``p`` 0.05 ps or less above it. Each device at minus and at plus its sigma runs its reference and one run at each end. A side that fails at ``f`` and passes at ``p`` has its boundary inside the bracket and takes ``p``. A side that passes at ``f`` is searched downward from ``f`` and one that fails at ``p`` upward from ``p``, by a step of 0.05 ps that doubles up to six times until the verdict changes, and bisection narrows the last step to 0.05 ps. A side that passes at ``f`` and fails at ``p`` is an error. Half the difference of the two sides is the device's contribution, so no device keeps an estimate, and a point costs three runs a side and the searches. The devices whose sides left the bracket are the strong devices of ``build/char/CELL.constraints.csv``.
+
 The 1 ps slope span follows from the run-to-run noise of the margin. Forty-one nominal runs of DFFHQNx1 at 40 ps on D and CLK, from ``t0`` less 1 ps to ``t0`` plus 1 ps in steps of 0.05 ps, scattered about a quadratic fit by 0.039 of the normalised margin for setup (0.057 ps of offset) and 0.0024 for hold (0.007 ps). The two slope runs differ by 35 times the setup scatter.
 
 Constraint Monte Carlo and unseen constraint values
 ---------------------------------------------------
 
-``vestat mc --kind constraint`` checks a constraint sigma table at the middle point of ``config/local.toml``, 56.5685 ps on D and on CLK. It solves the point afresh with its screened sigma, which gives the offset ``t0``, the margin's slope and each device's move per volt. Each sample draws every device's shift as the delay Monte Carlo does, runs its own reference, a run at ``t0``, and a re-solve from there with the linear model's move as the estimate, the same secant with the same fallback as a strong device's re-solve. A sample that errs stops the run. The linear model on the same draws gives the control-variate reference, and ``vestat check sigma`` requires the library's sigma table, interpolated bilinearly, within 0.3 ps of it.
+``vestat mc --kind constraint`` checks a constraint sigma table at the middle point of ``config/local.toml``, 56.5685 ps on D and on CLK. It solves the point afresh with its screened sigma, which gives the offset ``t0``, the margin's slope and each device's move per volt. Each sample draws every device's shift as the delay Monte Carlo does, runs its own reference, a run at ``t0``, and a re-solve from there with the linear model's move as the estimate, the same secant with the same fallback as a strong device's re-solve. A sample of a table judged by verdicts alone runs at both ends of the nominal bracket and is searched from them as a device's side is, with up to eight doublings (25.55 ps), since a sample moves by several of the table's sigmas. A sample that errs stops the run. The linear model on the same draws gives the control-variate reference, and ``vestat check sigma`` requires the library's sigma table, interpolated bilinearly, within 0.3 ps of it.
 
 ``vestat mc --kind value`` searches every constraint table afresh at the middle point and at the last-interval point, 226.274 ps on D and CLK, from a bracket of the library's interpolated value plus and minus 4 ps, which the search widens where the value lies outside. ``vestat check constraints`` requires the library value within 5% of the fresh value or 2 ps, whichever is larger.
 

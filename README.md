@@ -18,7 +18,7 @@ On a fresh machine with the tools below, from the project's root:
 | `make paths-ci` | times `tests/cases/four_stages.v` in `sta`, simulates its worst path with 100 Monte Carlo samples and judges its mean and sigma |
 | `make check-paths` | judges the path results of `make paths-ci` again from `build/paths/ci/results.json` alone |
 
-`make test` is the command that `.ci/run` calls. Characterising a cell again is an explicit step, `make cell CELL=DFFHQNx1_ASAP7_75t_R`, which writes `lib/DFFHQNx1_ASAP7_75t_R.lib` and resumes from the run cache in `build/cache/`. Two vestat processes never share a `--build` folder, and the second stops with an error.
+`make test` is the command that `.ci/run` calls. Characterising a cell again is an explicit step, `make cell CELL=DFFHQNx1_ASAP7_75t_R`, which writes `lib/DFFHQNx1_ASAP7_75t_R.lib` and resumes from the run cache in `build/cache/`. Each finished table group of its constraint tables is kept in `lib/groups/`, committed with the libraries, so that a cell too large for one run is finished by later runs, even on another machine. Two vestat processes never share a `--build` folder, and the second stops with an error.
 
 The cell lists name each cell's class. `cells/comb_r.txt` holds the combinational cells with their functions, and `cells/seq_r.txt` the sequential cells with the storage nodes that the leakage runs hold.
 

@@ -1,17 +1,9 @@
 # Constraints after the deck's prior clock cycles and after one more
 
-Written by `vestat check history --results reports/history.csv` at commit 4533a88 on 2026-12-21 08:58 UTC from the results of `vestat mc --kind history`, which `make history-report` runs. Each row solves the point and its screened sigma once with the deck's full clock cycles before the tested edge and once with one more. The constraints must agree within 0.05 ps and the sigmas within 3% of the sigma with one more cycle. A miss that stands in `signoff/pending` is marked listed. Times in ps.
+Written by `vestat check history --results reports/history.csv` at commit a767fa0 on 2026-12-21 13:50 UTC from the results of `vestat mc --kind history`, which `make history-report` runs. Each row solves the point and its screened sigma once with the deck's full clock cycles before the tested edge and once with one more. The constraints must agree within 0.05 ps and the sigmas within 3% of the sigma with one more cycle. A miss that stands in `signoff/pending` is marked listed. Times in ps.
 
 | Cell | Pin | Table | Data slew | Clock slew | Cycles | Constraint | Sigma | Runs | One more | Sigma | Runs | Error | Sigma error | Limit | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ICGx2_ASAP7_75t_R | ENA | setup_rising rise_constraint | 40 | 40 | 2 | 53.594 | 1.931 | 135 | 53.633 | 1.932 | 135 | -0.039 | -0.001 | 0.058 | pass |
-| ICGx2_ASAP7_75t_R | SE | setup_rising rise_constraint | 40 | 40 | 2 | 54.531 | 1.938 | 135 | 54.570 | 1.939 | 135 | -0.039 | -0.001 | 0.058 | pass |
-| ICGx2_ASAP7_75t_R | ENA | setup_rising fall_constraint | 40 | 40 | 2 | 38.516 | 2.041 | 524 | 38.516 | 1.912 | 620 | +0.000 | +0.129 | 0.057 | listed miss |
-| ICGx2_ASAP7_75t_R | SE | setup_rising fall_constraint | 40 | 40 | 2 | 37.422 | 1.969 | 562 | 37.461 | 2.789 | 526 | -0.039 | -0.820 | 0.084 | listed miss |
-| ICGx2_ASAP7_75t_R | ENA | hold_rising rise_constraint | 40 | 40 | 2 | -46.875 | 1.937 | 606 | -46.875 | 1.937 | 606 | +0.000 | -0.000 | 0.058 | pass |
-| ICGx2_ASAP7_75t_R | SE | hold_rising rise_constraint | 40 | 40 | 2 | -47.812 | 2.020 | 484 | -47.812 | 2.021 | 484 | +0.000 | -0.001 | 0.061 | pass |
-| ICGx2_ASAP7_75t_R | ENA | hold_rising fall_constraint | 40 | 40 | 2 | -29.609 | 1.749 | 137 | -29.609 | 1.749 | 137 | +0.000 | +0.000 | 0.052 | pass |
-| ICGx2_ASAP7_75t_R | SE | hold_rising fall_constraint | 40 | 40 | 2 | -28.398 | 1.833 | 143 | -28.398 | 1.833 | 143 | +0.000 | +0.000 | 0.055 | pass |
 | DHLx1_ASAP7_75t_R | D | setup_falling rise_constraint | 40 | 40 | 1 | -0.352 | 1.741 | 89 | -0.352 | 1.753 | 87 | +0.000 | -0.012 | 0.053 | pass |
 | DHLx1_ASAP7_75t_R | D | setup_falling fall_constraint | 40 | 40 | 1 | 19.141 | 1.671 | 89 | 19.141 | 1.673 | 89 | +0.000 | -0.001 | 0.050 | pass |
 | DHLx1_ASAP7_75t_R | D | hold_falling rise_constraint | 40 | 40 | 1 | 5.195 | 1.760 | 132 | 5.195 | 1.760 | 132 | +0.000 | +0.000 | 0.053 | pass |
@@ -20,3 +12,11 @@ Written by `vestat check history --results reports/history.csv` at commit 4533a8
 | DLLx1_ASAP7_75t_R | D | setup_rising fall_constraint | 40 | 40 | 1 | 5.938 | 1.831 | 93 | 5.977 | 1.842 | 91 | -0.039 | -0.011 | 0.055 | pass |
 | DLLx1_ASAP7_75t_R | D | hold_rising rise_constraint | 40 | 40 | 1 | -11.328 | 1.652 | 89 | -11.328 | 1.652 | 89 | +0.000 | +0.000 | 0.050 | pass |
 | DLLx1_ASAP7_75t_R | D | hold_rising fall_constraint | 40 | 40 | 1 | 0.820 | 1.782 | 130 | 0.820 | 1.782 | 130 | +0.000 | -0.000 | 0.053 | pass |
+| ICGx2_ASAP7_75t_R | ENA | setup_rising rise_constraint | 40 | 40 | 2 | 53.594 | 1.931 | 135 | 53.633 | 1.932 | 135 | -0.039 | -0.001 | 0.058 | pass |
+| ICGx2_ASAP7_75t_R | SE | setup_rising rise_constraint | 40 | 40 | 2 | 54.531 | 1.938 | 135 | 54.570 | 1.939 | 135 | -0.039 | -0.001 | 0.058 | pass |
+| ICGx2_ASAP7_75t_R | ENA | setup_rising fall_constraint | 40 | 40 | 2 | 38.516 | 1.901 | 333 | 38.516 | 1.909 | 336 | +0.000 | -0.008 | 0.057 | pass |
+| ICGx2_ASAP7_75t_R | SE | setup_rising fall_constraint | 40 | 40 | 2 | 37.422 | 1.989 | 328 | 37.461 | 1.994 | 329 | -0.039 | -0.005 | 0.060 | pass |
+| ICGx2_ASAP7_75t_R | ENA | hold_rising rise_constraint | 40 | 40 | 2 | -46.875 | 1.933 | 305 | -46.875 | 1.933 | 305 | +0.000 | +0.000 | 0.058 | pass |
+| ICGx2_ASAP7_75t_R | SE | hold_rising rise_constraint | 40 | 40 | 2 | -47.812 | 1.942 | 303 | -47.812 | 1.942 | 303 | +0.000 | +0.000 | 0.058 | pass |
+| ICGx2_ASAP7_75t_R | ENA | hold_rising fall_constraint | 40 | 40 | 2 | -29.609 | 1.749 | 137 | -29.609 | 1.749 | 137 | +0.000 | +0.000 | 0.052 | pass |
+| ICGx2_ASAP7_75t_R | SE | hold_rising fall_constraint | 40 | 40 | 2 | -28.398 | 1.833 | 143 | -28.398 | 1.833 | 143 | +0.000 | +0.000 | 0.055 | pass |
