@@ -219,14 +219,14 @@ Constraint sigma
 
 The sigma of a constraint is the root-sum-square over devices of the move of the solved offset when that device's threshold shifts by one sigma. At the solved offset ``t0``, two nominal runs at ``t0`` plus and minus 1 ps give the margin's slope. A run at ``t0`` with each device at minus and at plus its sigma, each with its own reference run, gives each device's margin pair, and ``-(m_plus - m_minus) / (2 slope)`` estimates its move. A device is re-solved when its pair lacks a margin or ends in the wrong state, or when its estimate squared exceeds 2% of the sum of the squares. A re-solve runs a secant from the screening run and ``t0`` plus the signed estimate, and stops when the offset moves by less than 0.05 ps or the margin is within the slope times 0.05 ps. A secant that meets a run without a margin, a flat margin or six runs without converging falls back to the search in a bracket of ``t0`` plus and minus the larger of 4 ps and three estimates. Half the difference of the two re-solved offsets is the device's contribution, and the other devices keep their estimates.
 
-The clock gate's disabling setup and enabling hold are judged by GCLK's glitch, and a passing run there has no margin that tracks the boundary. Its margin is GCLK's bump of a few millivolts, which moves with the latch's leak and not with the latch's metastable point. These tables therefore take each device from verdicts alone. The nominal search keeps both ends of its last bracket, the failing end ``f`` and the passing end ``p`` 0.05 ps or less above it. Each device at minus and at plus its sigma runs its reference and one run at each end. A side that fails at ``f`` and passes at ``p`` has its boundary inside the bracket and takes ``p``. A side that passes at ``f`` is searched downward from ``f`` and one that fails at ``p`` upward from ``p``, by a step of 0.05 ps that doubles up to six times until the verdict changes, and bisection narrows the last step to 0.05 ps. A side that passes at ``f`` and fails at ``p`` is an error. Half the difference of the two sides is the device's contribution, so no device keeps an estimate, and a point costs three runs a side and the searches. The devices whose sides left the bracket are the strong devices of ``build/char/CELL.constraints.csv``.
+The clock gate's disabling setup and enabling hold are judged by GCLK's glitch, and a passing run there has no margin that tracks the boundary. Its margin is GCLK's bump of a few millivolts, which moves with the latch's leak and not with the latch's metastable point. These tables therefore take each device from verdicts alone. The nominal search keeps both ends of its last bracket, the failing end ``f`` and the passing end ``p`` 0.05 ps or less above it. Each device at minus and at plus its sigma runs its reference and one run at each end. A side that fails at ``f`` and passes at ``p`` has its boundary inside the bracket and takes ``p``. A side that passes at ``f`` is searched downward from ``f`` and one that fails at ``p`` upward from ``p``, by a step of 0.05 ps that doubles up to nine times (51.15 ps) until the verdict changes, and bisection narrows the last step to 0.05 ps. A side that passes at ``f`` and fails at ``p`` is an error. Six doublings (6.35 ps) stopped ICGx2's first full run at commit 7ac6e4a, where device 14 at minus one sigma still passed 6.35 ps under ``f`` for ENA's disabling setup at 320 ps on ENA and 5 ps on CLK, since a slow ramp's threshold crossing moves with the device. Half the difference of the two sides is the device's contribution, so no device keeps an estimate, and a point costs three runs a side and the searches. The devices whose sides left the bracket are the strong devices of ``build/char/CELL.constraints.csv``.
 
 The 1 ps slope span follows from the run-to-run noise of the margin. Forty-one nominal runs of DFFHQNx1 at 40 ps on D and CLK, from ``t0`` less 1 ps to ``t0`` plus 1 ps in steps of 0.05 ps, scattered about a quadratic fit by 0.039 of the normalised margin for setup (0.057 ps of offset) and 0.0024 for hold (0.007 ps). The two slope runs differ by 35 times the setup scatter.
 
 Constraint Monte Carlo and unseen constraint values
 ---------------------------------------------------
 
-``vestat mc --kind constraint`` checks a constraint sigma table at the middle point of ``config/local.toml``, 56.5685 ps on D and on CLK. It solves the point afresh with its screened sigma, which gives the offset ``t0``, the margin's slope and each device's move per volt. Each sample draws every device's shift as the delay Monte Carlo does, runs its own reference, a run at ``t0``, and a re-solve from there with the linear model's move as the estimate, the same secant with the same fallback as a strong device's re-solve. A sample of a table judged by verdicts alone runs at both ends of the nominal bracket and is searched from them as a device's side is, with up to eight doublings (25.55 ps), since a sample moves by several of the table's sigmas. A sample that errs stops the run. The linear model on the same draws gives the control-variate reference, and ``vestat check sigma`` requires the library's sigma table, interpolated bilinearly, within 0.3 ps of it.
+``vestat mc --kind constraint`` checks a constraint sigma table at the middle point of ``config/local.toml``, 56.5685 ps on D and on CLK. It solves the point afresh with its screened sigma, which gives the offset ``t0``, the margin's slope and each device's move per volt. Each sample draws every device's shift as the delay Monte Carlo does, runs its own reference, a run at ``t0``, and a re-solve from there with the linear model's move as the estimate, the same secant with the same fallback as a strong device's re-solve. A sample of a table judged by verdicts alone runs at both ends of the nominal bracket and is searched from them as a device's side is, with up to eleven doublings (204.75 ps), since a sample moves by several of the table's sigmas. A sample that errs stops the run. The linear model on the same draws gives the control-variate reference, and ``vestat check sigma`` requires the library's sigma table, interpolated bilinearly, within 0.3 ps of it.
 
 ``vestat mc --kind value`` searches every constraint table afresh at the middle point and at the last-interval point, 226.274 ps on D and CLK, from a bracket of the library's interpolated value plus and minus 4 ps, which the search widens where the value lies outside. ``vestat check constraints`` requires the library value within 5% of the fresh value or 2 ps, whichever is larger.
 

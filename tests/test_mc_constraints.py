@@ -259,8 +259,8 @@ def test_sample_from_bracket_ends_within_the_resolution(boundary):
     assert boundary <= found < boundary + 0.05
 
 
-def test_sample_from_bracket_reaches_eight_doublings():
-    # steps of 0.05 ps doubled eight times reach 25.55 ps above the passing end
-    assert 63.9 <= mc.sample_from_bracket(verdicts(63.9), (38.46875, 38.5), "sample 3") < 63.95
-    with pytest.raises(mc.MonteCarloError, match="sample 3: .* after 8 doublings"):
-        mc.sample_from_bracket(verdicts(64.1), (38.46875, 38.5), "sample 3")
+def test_sample_from_bracket_reaches_eleven_doublings():
+    # steps of 0.05 ps doubled eleven times reach 204.75 ps above the passing end
+    assert 243.2 <= mc.sample_from_bracket(verdicts(243.2), (38.46875, 38.5), "sample 3") < 243.25
+    with pytest.raises(mc.MonteCarloError, match="sample 3: .* after 11 doublings"):
+        mc.sample_from_bracket(verdicts(243.3), (38.46875, 38.5), "sample 3")

@@ -298,7 +298,14 @@ def test_verdict_sigma_refuses_a_side_that_passes_below_and_fails_above(monkeypa
         solve_glitch({1: 0.001, 3: 0.001}, monkeypatch, flipped=(3,))
 
 
-def test_verdict_sigma_refuses_a_side_beyond_six_doublings(monkeypatch):
+def test_verdict_sigma_reaches_nine_doublings(monkeypatch):
+    # a side 14 ps above the passing end, as one device moves ICGx2's disabling setup at a 320 ps data slew
+    solved = solve_glitch({2: 14.0}, monkeypatch)
+
+    assert solved["sigma"] == pytest.approx(14.0, abs=0.05)
+
+
+def test_verdict_sigma_refuses_a_side_beyond_nine_doublings(monkeypatch):
     with pytest.raises(ProbeError, match=r"device 2 at -1 sigma: 38.4688 ps passes and so does every run below "
-                                         r"it .* after 6 doublings"):
-        solve_glitch({2: 6.5}, monkeypatch)
+                                         r"it .* after 9 doublings"):
+        solve_glitch({2: 51.5}, monkeypatch)

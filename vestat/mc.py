@@ -166,9 +166,9 @@ def constraint_point_results(setup, cell, library, timing_type, table, point, sa
     }]
 
 
-# a sample moves by up to several sigma of the table, so its search may double eight times (25.55 ps)
-# where one device's side doubles six (6.35 ps)
-SAMPLE_DOUBLINGS = 8
+# a sample moves by up to several sigma of the table, so its search may double eleven times (204.75 ps)
+# where one device's side doubles nine (51.15 ps)
+SAMPLE_DOUBLINGS = 11
 
 
 def sample_from_bracket(evaluate, bracket, name):

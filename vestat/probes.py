@@ -11,6 +11,9 @@ from vestat.sensitivity import device_sigmas
 
 SLOPE_SPAN_PS = 1.0
 SCREEN_CUT = 0.02
+# one sigma of a single device moves ICGx2's disabling setup by more than 6.35 ps at a 320 ps data slew,
+# where the input's threshold crossing moves with the ramp, so a side's search may double nine times (51.15 ps)
+SIDE_DOUBLINGS = 9
 
 
 class ProbeError(VestatError):
@@ -213,7 +216,7 @@ def verdict_sigma(setup, cell, point, sigmas, failing, result):
         ((device, shift),) = shift_list[index].items()
         try:
             return constraint.from_bracket(evaluator(setup, cell, point, shift_list[index], shifted[index]),
-                                           judged[2 * index], judged[2 * index + 1])
+                                           judged[2 * index], judged[2 * index + 1], doublings=SIDE_DOUBLINGS)
         except constraint.ConstraintError as error:
             raise ProbeError(f"{cell.name} {point.label}: device {device} at {'+' if shift > 0 else '-'}1 sigma: "
                              f"{error}") from error
