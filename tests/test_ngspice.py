@@ -437,3 +437,18 @@ def test_failed_shared_run_is_simulated_again_later(runner):
     runner._simulate = lambda deck, folder: {"delay": 3e-11}
     assert runner.run([good_deck()]) == [{"delay": 3e-11}]
     assert calls == ["rc_good"]
+
+
+def test_cache_that_cannot_be_written_fails_every_caller(runner, monkeypatch):
+    started, release, _ = blocking_simulator(runner, {"delay": 1e-11})
+
+    def refuse(self, *args, **kwargs):
+        raise OSError("no space left on device")
+
+    monkeypatch.setattr(Path, "write_text", refuse)
+    first, second = run_beside(runner, runner.run, started, release)
+
+    with pytest.raises(OSError, match="no space left"):
+        first.result(10)
+    with pytest.raises(RunError, match="deck rc_good: the run stopped: no space left on device"):
+        second.result(10)

@@ -228,21 +228,22 @@ class Runner:
             folder = self._folders.get()
             try:
                 measures = self._simulate(deck, folder)
+                path = self._cache_path(key)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                temporary = path.with_suffix(f".{threading.get_ident()}.tmp")
+                temporary.write_text(json.dumps({"deck": deck.name, "measures": measures}))
+                temporary.replace(path)
             except RunError as error:
                 self._finish(key, error=error)
                 if not keep_errors:
                     raise
                 return error
             except BaseException as error:
+                # a caller waiting for this deck must not wait for ever, whatever stopped it
                 self._finish(key, error=RunError(f"deck {deck.name}: the run stopped: {error}"))
                 raise
             finally:
                 self._folders.put(folder)
-            path = self._cache_path(key)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            temporary = path.with_suffix(f".{threading.get_ident()}.tmp")
-            temporary.write_text(json.dumps({"deck": deck.name, "measures": measures}))
-            temporary.replace(path)
             with self._lock:
                 self.counts["simulated"] += 1
             self._finish(key, measures=measures)
