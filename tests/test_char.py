@@ -426,3 +426,21 @@ def test_library_comment_names_groups_of_other_commits():
 
     assert comment.startswith("written by vestat char at commit def5678 on 2000-01-02 00:00 UTC; ENA tables from "
                               "commit abc1234; threshold sigma")
+
+
+def test_every_failed_row_of_a_group_is_named(monkeypatch, tmp_path):
+    setup = group_world(monkeypatch, [])
+    solved = char.constraint_row
+
+    def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, pin="D", side=None, level=None,
+                       tick=None):
+        if data_slew == 40.0:
+            raise char.probes.ProbeError(f"{pin} capture{captured} at {data_slew:g} ps failed")
+        return solved(setup, cell, check, captured, data_slew, clock_slews, load, pin, side, level, tick)
+
+    monkeypatch.setattr(char, "constraint_row", constraint_row)
+
+    with pytest.raises(CharError, match="ICGx2_ASAP7_75t_R ENA tables: 2 rows failed: ENA capture1 at 40 ps failed; "
+                                        "ENA capture0 at 40 ps failed"):
+        char.characterise_constraints(setup, two_pin_cell(), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
+    assert not (tmp_path / "ICGx2_ASAP7_75t_R" / "ENA.json").exists()

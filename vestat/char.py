@@ -392,7 +392,17 @@ def solve_group(setup, cell, name, chosen, variants, data_slews, clock_slews, lo
         for table, check in pulses:
             jobs[(cell.clock, "min_pulse_width", table, 0)] = [pool.submit(
                 pulse_row, setup, cell, check, clock_slews, load, tick=tick)]
-        return {key: worst_variant([job.result() for job in group]) for key, group in jobs.items()}
+
+    # every row runs to its end, so name every row that failed and not only the first
+    solved, failures = {}, []
+    for key, group in jobs.items():
+        try:
+            solved[key] = worst_variant([job.result() for job in group])
+        except VestatError as error:
+            failures.append(str(error))
+    if failures:
+        raise CharError(f"{cell.name} {name} tables: {len(failures)} rows failed: " + "; ".join(failures))
+    return solved
 
 
 def group_identity(setup, cell, name, chosen, data_slews, clock_slews, load):
