@@ -946,7 +946,7 @@ def test_sample_without_views(flop_folders):
 def test_sample_view_without_a_full_library(folders, tmp_path, header):
     view = write_view(tmp_path / "views", header, sample_model())
 
-    with pytest.raises(check.CheckError, match=f"no library file for {FLOP}"):
+    with pytest.raises(liberty.LibertyError, match=f"no library file for {FLOP}"):
         check.check_sample([view], [folders["lib"]], 1.0, 0.1, 3.0, 0.05)
 
 

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from vestat import mc
+from vestat import mc, stats
 from vestat.cells import Combinational, Levels
 from vestat.char import TABLES
 from vestat.errors import VestatError
@@ -79,18 +79,18 @@ def by_table(rows):
 def test_draws_repeat_for_the_same_seed_and_label():
     sigmas = {0: 0.025, 1: 0.0125}
 
-    first = mc.draws(1729, "INV/A_Y/56.5685ps/8.14587fF", 100, sigmas)
-    second = mc.draws(1729, "INV/A_Y/56.5685ps/8.14587fF", 100, sigmas)
+    first = stats.draws(1729, "INV/A_Y/56.5685ps/8.14587fF", 100, sigmas)
+    second = stats.draws(1729, "INV/A_Y/56.5685ps/8.14587fF", 100, sigmas)
 
     np.testing.assert_array_equal(first, second)
 
 
 def test_draws_differ_for_another_label_or_seed():
     sigmas = {0: 0.025, 1: 0.0125}
-    base = mc.draws(1729, "INV/A_Y/56.5685ps/8.14587fF", 100, sigmas)
+    base = stats.draws(1729, "INV/A_Y/56.5685ps/8.14587fF", 100, sigmas)
 
-    other_label = mc.draws(1729, "INV/A_Y/226.274ps/32.5835fF", 100, sigmas)
-    other_seed = mc.draws(1730, "INV/A_Y/56.5685ps/8.14587fF", 100, sigmas)
+    other_label = stats.draws(1729, "INV/A_Y/226.274ps/32.5835fF", 100, sigmas)
+    other_seed = stats.draws(1730, "INV/A_Y/56.5685ps/8.14587fF", 100, sigmas)
 
     assert not np.any(np.isclose(base, other_label))
     assert not np.any(np.isclose(base, other_seed))
@@ -99,7 +99,7 @@ def test_draws_differ_for_another_label_or_seed():
 def test_draws_shape_and_spread():
     sigmas = {3: 0.025, 7: 0.0125, 1: 0.05}
 
-    shifts = mc.draws(1729, "INV/A_Y/56.5685ps/8.14587fF", 20000, sigmas)
+    shifts = stats.draws(1729, "INV/A_Y/56.5685ps/8.14587fF", 20000, sigmas)
 
     assert shifts.shape == (20000, 3)
     # the standard error of a sample sigma over 20,000 draws is 0.5%
@@ -145,7 +145,7 @@ def test_point_results_decks_carry_the_draws():
 
     sigmas = device_sigmas(cell, SIGMA_ONE_FIN)
     label = point_label(cell, cell.arcs[0], 56.5685, 8.14587)
-    expected = mc.draws(1729, label, 40, sigmas)
+    expected = stats.draws(1729, label, 40, sigmas)
     decks = setup.runner.decks
     assert len(decks) == 1 + 2 * 3 + 40
     assert deck_shifts(decks[0].text) == {}

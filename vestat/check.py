@@ -54,14 +54,6 @@ def settle(rows, key, figures, missed, met, describe):
     print(f"all {len(rows)} {figures} {met}")
 
 
-def library_file(cell, folders):
-    for folder in folders:
-        path = Path(folder) / f"{cell}.lib"
-        if path.is_file():
-            return path
-    raise CheckError(f"no library file for {cell} in {', '.join(str(f) for f in folders)}")
-
-
 def sigma_digest(tables, cell):
     entries = []
     for key in sorted(k for k in tables if k[0] == cell and k[4].startswith("ocv_sigma_")):
@@ -82,7 +74,7 @@ def check_sigma(rows, folders, bound_pct, bound_ps, constraint_bound_ps=None):
     for row in rows:
         cell = row["cell"]
         if cell not in loaded:
-            tables = liberty.read_tables(library_file(cell, folders))
+            tables = liberty.read_tables(liberty.library_file(cell, folders))
             loaded[cell] = (tables, sigma_digest(tables, cell))
         tables, digest = loaded[cell]
         key = (cell, row["pin"], row["related_pin"], row["timing_type"], f"ocv_sigma_{row['table']}")
@@ -213,7 +205,7 @@ def check_values(rows, folders, bound_pct, bound_ps):
     for row in rows:
         cell = row["cell"]
         if cell not in loaded:
-            loaded[cell] = liberty.read_tables(library_file(cell, folders))
+            loaded[cell] = liberty.read_tables(liberty.library_file(cell, folders))
         key = (cell, row["pin"], row["related_pin"], row["timing_type"], row["table"])
         if key not in loaded[cell]:
             raise CheckError(f"{cell}: the library has no {row['timing_type']} {row['table']} on {row['pin']}")
@@ -261,7 +253,7 @@ def check_sample(view_paths, folders, mean_pct, mean_ps, sigma_pct, sigma_ps):
         if len(cells) != 1:
             raise CheckError(f"{path}: a sample view holds one cell, not {sorted(cells)}")
         cell = cells.pop()
-        full = liberty.read_tables(library_file(cell, folders))
+        full = liberty.read_tables(liberty.library_file(cell, folders))
         for key, table in sorted(view.items()):
             where = f"{cell} {key[2]} to {key[1]} {key[3]} {key[4]}"
             if key not in full:

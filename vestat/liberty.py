@@ -15,6 +15,14 @@ class LibertyError(VestatError):
     pass
 
 
+def library_file(cell, folders):
+    for folder in folders:
+        path = Path(folder) / f"{cell}.lib"
+        if path.is_file():
+            return path
+    raise LibertyError(f"no library file for {cell} in {', '.join(str(f) for f in folders)}")
+
+
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 POWER_TABLES = ("rise_power", "fall_power")

@@ -3,14 +3,13 @@ import copy
 import csv
 import dataclasses
 import time
-import zlib
 from pathlib import Path
 
 import numpy as np
 
 from vestat import cells as cellmod
 from vestat import config as configmod
-from vestat import check, constraint, decks, liberty, probes, stats
+from vestat import constraint, decks, liberty, probes, stats
 from vestat.char import FIRST_BRACKET, TABLES, Setup, child_cpu, constraint_point, progress_line
 from vestat.errors import VestatError
 from vestat.sensitivity import device_sigmas, point_decks, point_label, sensitivities
@@ -24,23 +23,13 @@ class MonteCarloError(VestatError):
     pass
 
 
-def sample_seed(base, label):
-    return np.random.SeedSequence([int(base), zlib.crc32(label.encode())])
-
-
-def draws(base_seed, label, samples, sigmas):
-    generator = np.random.Generator(np.random.PCG64(sample_seed(base_seed, label)))
-    normal = generator.standard_normal((samples, len(sigmas)))
-    return normal * np.array(list(sigmas.values()))
-
-
 def point_results(setup, cell, arc, point, samples):
     montecarlo = setup.config["montecarlo"]
     slew, load = float(point["slew_ps"]), float(point["load_ff"])
     sigmas = device_sigmas(cell, setup.sigma_one_fin)
     stimulus = cell.kind.edge(cell, arc, setup.levels, slew, load)
     label = point_label(cell, arc, slew, load)
-    shifts = draws(montecarlo["seed"], label, samples, sigmas)
+    shifts = stats.draws(montecarlo["seed"], label, samples, sigmas)
     loads = {output: load for output in cell.outputs}
     config = setup.deck_config(cell)
     sample_decks = []
@@ -129,7 +118,7 @@ def constraint_point_results(setup, cell, library, timing_type, table, point, sa
 
     sigmas = device_sigmas(cell, setup.sigma_one_fin)
     label = f"{cell.name}/{pin}/{timing_type}/{table}/{point['name']}"
-    shifts = draws(montecarlo["seed"], label, samples, sigmas)
+    shifts = stats.draws(montecarlo["seed"], label, samples, sigmas)
     gradient = np.array([solved["sensitivities"][device] for device in sigmas])
     linear = nominal + shifts @ gradient
 
@@ -360,7 +349,7 @@ def run_constraints(setup, args):
     started, wall = child_cpu(), time.time()
     for entry in entries:
         cell = setup.cell(entry)
-        library = None if args.kind == "history" else liberty.read_tables(check.library_file(cell.name, args.lib))
+        library = None if args.kind == "history" else liberty.read_tables(liberty.library_file(cell.name, args.lib))
         for point in points:
             if args.kind == "value":
                 rows += constraint_values(setup, cell, library, point)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 from scipy.stats import chi2
 
-from vestat import mc, stats
+from vestat import stats
 from vestat.errors import VestatError
 from vestat.sensitivity import device_sigmas, point_decks, sensitivities
 
@@ -242,7 +242,7 @@ def path_devices(record, cells, sigma_one_fin):
 
 def path_draws(seed, label, samples, devices):
     flat = {(item["instance"], device): sigma for item in devices for device, sigma in item["sigmas_v"].items()}
-    return list(flat), mc.draws(seed, label, samples, flat)
+    return list(flat), stats.draws(seed, label, samples, flat)
 
 
 def sample_shifts(keys, row):

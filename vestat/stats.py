@@ -1,5 +1,6 @@
 import math
 import numbers
+import zlib
 from collections.abc import Mapping
 
 import numpy
@@ -206,3 +207,13 @@ def worst(rows, key):
         if size > best_size:
             best, best_size = row, size
     return best
+
+
+def sample_seed(base, label):
+    return numpy.random.SeedSequence([int(base), zlib.crc32(label.encode())])
+
+
+def draws(base_seed, label, samples, sigmas):
+    generator = numpy.random.Generator(numpy.random.PCG64(sample_seed(base_seed, label)))
+    normal = generator.standard_normal((samples, len(sigmas)))
+    return normal * numpy.array(list(sigmas.values()))
