@@ -12,7 +12,9 @@ from vestat import cells, constraint, probes
 from vestat.cells import CLASSES, CellError, Levels, Reference, read_cell_list
 from vestat.char import Setup, constraint_point
 from vestat.constraint import Probe
+from vestat.ngspice import RunError
 from vestat.probes import Point, ProbeError, outcome
+from vestat.sensitivity import device_sigmas
 
 from test_cells import crossings, parse_measures, parse_pwl, word_value
 
@@ -545,7 +547,7 @@ def test_disabling_setup_peak_matches_its_waveform(tmp_path):
     sources = deck_sources(deck)
     assert parse_pwl(sources["vclk"])[1] == points((0, 0), (60.0, 0), (85.0, VDD), (267.6, VDD), (292.6, 0),
                                                    (475.2, 0), (500.2, VDD), (682.8, VDD), (707.8, 0),
-                                                   (1373.0, 0), (1423.0, VDD), (1690.6, VDD))
+                                                   (1373.0, 0), (1423.0, VDD), (1690.1, VDD), (1690.6, VDD))
     assert parse_pwl(sources["vena"])[1] == points((0, VDD), (1338.0, VDD), (1388.0, 0), (1690.6, 0))
     assert sources["vse"] == "vse se 0 0"
 
@@ -589,7 +591,7 @@ def test_disabling_hold_delays_and_dip_match_the_waveform(tmp_path):
     sources = deck_sources(deck)
     assert parse_pwl(sources["vclk"])[1] == points((0, 0), (60.0, 0), (85.0, VDD), (267.6, VDD), (292.6, 0),
                                                    (475.2, 0), (500.2, VDD), (682.8, VDD), (707.8, 0),
-                                                   (1373.0, 0), (1423.0, VDD), (1748.0, VDD), (1798.0, 0),
+                                                   (1373.0, 0), (1423.0, VDD), (1748.0, VDD), (1798.0, 0), (1980.1, 0),
                                                    (1980.6, 0))
     assert parse_pwl(sources["vena"])[1] == points((0, 0), (1123.0, 0), (1173.0, VDD), (1383.0, VDD),
                                                    (1433.0, 0), (1980.6, 0))
@@ -608,3 +610,55 @@ def test_disabling_hold_delays_and_dip_match_the_waveform(tmp_path):
     assert measures["delay"] * 1e12 == pytest.approx(rise * 1e12, abs=0.5)
     assert measures["fall_delay"] * 1e12 == pytest.approx(drop * 1e12, abs=0.5)
     assert measures["dip"] == pytest.approx(output[inside].min(), abs=1e-3)
+
+
+# the enabling-hold deck that aborted
+
+ABORTED_DECK = ROOT / "tests" / "cases" / "decks" / "icgx2_enabling_hold_dvt11.sp"
+GENERATED = "* written by vestat's probes.constraint_deck; {models} and {cells} stand for the kit's models and the cell\n"
+STOP_BREAK = re.compile(r" \S+p \S+ (\S+p \S+\))$")
+
+
+def enabling_hold_deck(tmp_path):
+    # ENA's enabling hold at 160 ps on ENA and 5 ps on CLK, device 11 at +1 sigma, one step past the
+    # nominal bracket's passing end of -54.375 ps
+    setup = Setup(CONFIG, tmp_path / "build", workers=1)
+    cell = setup.cell((NAME, "clock_gate", STORAGE))
+    point = constraint_point("hold", 0, 160.0, 5.0, LOAD_FF, "ENA", {"SE": 0})
+    shifts = {11: device_sigmas(cell, setup.sigma_one_fin)[11]}
+    [reference] = probes.references(setup, cell, point, [shifts])
+    deck = probes.constraint_deck(setup, cell, point, shifts, -54.325, reference)
+    return setup, cell, point, reference, deck
+
+
+def fixture_deck(setup, cell, deck):
+    title, generated, rest = ABORTED_DECK.read_text().split("\n", 2)
+    assert generated + "\n" == GENERATED
+    text = f"{title}\n{rest}".replace("{models}", str(setup.config["kit"]["models"])).replace(
+        "{cells}", str(setup.deck_config(cell)["cells_netlist"]))
+    return dataclasses.replace(deck, text=text)
+
+
+def test_enabling_hold_deck_that_aborted_completes_with_a_verdict(tmp_path):
+    setup, cell, point, reference, written = enabling_hold_deck(tmp_path)
+    deck = fixture_deck(setup, cell, written)
+    assert deck.text == written.text
+
+    [measures] = setup.runner.run([deck])
+    found = outcome(cell.kind, point, -54.325, measures, reference, VDD)
+
+    # GCLK's bump of 86 mV is over the 70 mV glitch limit, so the run fails
+    assert measures["peak"] == pytest.approx(0.0860, abs=0.002)
+    assert (found.passed, found.wrong_state) == (False, False)
+
+
+def test_enabling_hold_deck_without_its_stop_break_aborts(tmp_path):
+    setup, cell, point, reference, written = enabling_hold_deck(tmp_path)
+    deck = fixture_deck(setup, cell, written)
+    clock = next(line for line in deck.text.splitlines() if line.startswith("vclk "))
+    unbroken = dataclasses.replace(deck, text=deck.text.replace(clock, STOP_BREAK.sub(r" \1", clock)))
+    assert len(unbroken.text) == len(deck.text) - len(" 2050.0500p 0.7")
+
+    with pytest.raises(RunError, match=r"ngspice aborted the transient at 2\.05055e-09 s of 2\.05055e-09 s: TRAN: "
+                                       r"Timestep too small; time = 2\.05055e-09, timestep = 1\.25e-24"):
+        setup.runner.run([unbroken])

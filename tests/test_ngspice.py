@@ -67,9 +67,49 @@ def test_second_run_from_cache(runner, tmp_path):
 
 
 def test_runaway_deck(runner):
-    with pytest.raises(RunError, match=r"deck rc_runaway: the transient ended at 1\.073e-10 s before its stop time 4e-10 s"):
+    with pytest.raises(RunError, match=r"deck rc_runaway: ngspice aborted the transient at 1\.0733e-10 s of 4e-10 s: "
+                                       r"TRAN: Timestep too small; time = 1\.0733e-10, timestep = 1\.25e-24: "
+                                       r'trouble with node "out"'):
         runner.run([deck("rc_runaway", ["level_high"])])
     assert runner.counts == {"cached": 0, "simulated": 0, "shared": 0}
+
+
+ABORT_AT_STOP = """Using SPARSE 1.3 as Direct Linear Solver
+doAnalyses: TRAN:  Timestep too small; time = 4e-10, timestep = 1.25e-24: trouble with node "out"
+run simulation(s) aborted
+No. of Data Rows : 412
+vestat_end = 4.000000000000e-10
+ngspice-45 done
+"""
+
+
+@pytest.fixture
+def aborting_runner(tmp_path):
+    # ngspice stand-in whose every run aborts on the last time point, as ICGx2's enabling hold did
+    stub = tmp_path / "stub_ngspice"
+    (tmp_path / "abort.out").write_text(ABORT_AT_STOP)
+    stub.write_text(f'#!/bin/sh\nif [ "$1" = "-v" ]; then echo "ngspice-45"; exit 0; fi\n'
+                    f'cat "{tmp_path / "abort.out"}"\nexit 0\n')
+    stub.chmod(0o755)
+    return Runner(tmp_path / "build", KIT_OSDI, workers=2, executable=str(stub))
+
+
+def test_abort_on_the_last_time_point_is_an_error(aborting_runner):
+    with pytest.raises(RunError, match=r"deck rc_good: ngspice aborted the transient at 4e-10 s of 4e-10 s: TRAN: "
+                                       r"Timestep too small; time = 4e-10, timestep = 1\.25e-24: trouble with node"):
+        aborting_runner.run([good_deck()])
+
+    assert aborting_runner.counts == {"cached": 0, "simulated": 0, "shared": 0}
+    assert not list((aborting_runner.root / "cache").rglob("*.json"))
+    assert "Timestep too small" in (aborting_runner.failed_dir / "rc_good.out").read_text()
+
+
+def test_abort_on_the_last_time_point_is_kept_as_an_error(aborting_runner):
+    first, second = aborting_runner.attempt([good_deck(), good_deck()])
+
+    assert isinstance(first, RunError) and first is second
+    assert "aborted the transient" in str(first)
+    assert aborting_runner.counts == {"cached": 0, "simulated": 0, "shared": 1}
 
 
 def test_undefined_model_deck(runner):

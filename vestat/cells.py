@@ -41,6 +41,8 @@ REFERENCE_CHECKS = ("reference", "pulse_reference")
 
 
 DELAY_LIMIT = 0.10
+# a clock-gate deck's clock has a last breakpoint this far before the stop time, half the 1 ps maximum step
+STOP_BREAK_PS = 0.5
 EXCURSION_LIMIT = 0.10
 
 
@@ -771,7 +773,11 @@ class ClockGate:
         clock += _ramp(capture - clock_ramp / 2, clock_ramp, 0, vdd)
         if pulsed:
             clock += _ramp(fall - clock_ramp / 2, clock_ramp, vdd, 0)
-        clock.append((stop, clock[-1][1]))
+
+        # cut ngspice's last step onto the stop time with a breakpoint. Whole 1 ps steps from the
+        # enable's last edge fell 1.3e-22 s short of the stop, and the step that followed was too
+        # small for the settled latch node
+        clock += [(stop - STOP_BREAK_PS, clock[-1][1]), (stop, clock[-1][1])]
 
         # enable
         if check == "reference":

@@ -20,6 +20,8 @@ STOP_TIME = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 OP_FAILED = re.compile(r"DC solution failed|operating point could not be simulated|op failed", re.IGNORECASE)
 RELEASE_ABORTED = re.compile(r"simulation\(s\) aborted|Transient op failed", re.IGNORECASE)
 MEASURE_FAILED = re.compile(r"^Error: measure\s+([A-Za-z_][A-Za-z0-9_]*)\s", re.MULTILINE)
+TRAN_ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
+ANALYSIS_MESSAGE = re.compile(r"^\s*doAnalyses:\s*(.*?)\s*$", re.MULTILINE)
 
 
 class RunError(VestatError):
@@ -77,6 +79,13 @@ def parse_output(deck, output):
         if not stop:
             raise RunError(f"deck {name}: the deck has no .tran line")
         wanted = spice_time(stop.group(1))
+
+        # an abort on the last time point leaves the end marker at the stop time, so it is read from
+        # ngspice's own message and not from the time reached
+        if TRAN_ABORTED.search(output):
+            message = ANALYSIS_MESSAGE.search(output)
+            raise RunError(f"deck {name}: ngspice aborted the transient at {last:.6g} s of {wanted:.6g} s: "
+                           f"{' '.join(message.group(1).split()) if message else 'no message'}")
         if not math.isfinite(last) or abs(last - wanted) > 1e-9 * wanted:
             raise RunError(f"deck {name}: the transient ended at {last:.4g} s before its stop time {wanted:.4g} s "
                            "(ngspice aborted the run)")
