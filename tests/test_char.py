@@ -317,6 +317,11 @@ def group_world(monkeypatch, solved_by):
                            runner=SimpleNamespace(workers=1))
 
 
+ENA_RISE = ("ENA", "setup_rising", "rise_constraint")
+FILES = ["CLK.min_pulse_width.rise_constraint", "ENA.setup_rising.fall_constraint", "ENA.setup_rising.rise_constraint",
+         "SE.hold_rising.rise_constraint"]
+
+
 def test_groups_are_written_and_taken_back(monkeypatch, tmp_path, capsys):
     solved_by = []
     setup = group_world(monkeypatch, solved_by)
@@ -324,12 +329,12 @@ def test_groups_are_written_and_taken_back(monkeypatch, tmp_path, capsys):
 
     # two tables of two data slews and three clock slews on ENA, one on SE, one pulse row on CLK
     shown = capsys.readouterr().out
-    assert "ICGx2_ASAP7_75t_R ENA tables: 12 points done in" in shown
-    assert "ICGx2_ASAP7_75t_R SE tables: 6 points done in" in shown
-    assert "ICGx2_ASAP7_75t_R CLK tables: 3 points done in" in shown
+    assert "ICGx2_ASAP7_75t_R 4 tables: 21 points done in" in shown
+    assert "ICGx2_ASAP7_75t_R: ENA setup_rising fall_constraint took 246 runs and" in shown
+    assert "ICGx2_ASAP7_75t_R: CLK min_pulse_width rise_constraint took 36 runs and" in shown
 
     assert sorted((tmp_path / "ICGx2_ASAP7_75t_R").iterdir()) == [
-        tmp_path / "ICGx2_ASAP7_75t_R" / f"{name}.json" for name in ("CLK", "ENA", "SE")]
+        tmp_path / "ICGx2_ASAP7_75t_R" / f"{name}.json" for name in FILES]
     assert sorted(set(solved_by)) == ["CLK", "ENA", "SE"]
 
     solved_by.clear()
@@ -338,14 +343,16 @@ def test_groups_are_written_and_taken_back(monkeypatch, tmp_path, capsys):
 
     assert solved_by == []
     assert second[:2] == first[:2]
-    assert second[2] == [("ENA", "abc1234"), ("SE", "abc1234"), ("CLK", "abc1234")]
+    assert second[2] == [(label, "abc1234") for label in (
+        "ENA setup_rising rise_constraint", "ENA setup_rising fall_constraint", "SE hold_rising rise_constraint",
+        "CLK min_pulse_width rise_constraint")]
 
 
 def test_only_the_missing_group_is_solved_again(monkeypatch, tmp_path):
     solved_by = []
     setup = group_world(monkeypatch, solved_by)
-    char.characterise_constraints(setup, two_pin_cell(), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
-    (tmp_path / "ICGx2_ASAP7_75t_R" / "SE.json").unlink()
+    first = char.characterise_constraints(setup, two_pin_cell(), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
+    (tmp_path / "ICGx2_ASAP7_75t_R" / "SE.hold_rising.rise_constraint.json").unlink()
 
     solved_by.clear()
     timing, rows, sources = char.characterise_constraints(setup, two_pin_cell(), DATA_SLEWS, CLOCK_SLEWS,
@@ -355,6 +362,7 @@ def test_only_the_missing_group_is_solved_again(monkeypatch, tmp_path):
     assert timing["ENA"][0]["tables"]["fall_constraint"] == [[100.1, 101.1, 102.1], [100.4, 101.4, 102.4]]
     assert timing["ENA"][0]["tables"]["ocv_sigma_rise_constraint"][1] == [1.0, 1.125, 1.25]
     assert len(rows) == 3 * 2 * 3
+    assert (timing, rows) == first[:2]
 
 
 def test_a_run_without_a_groups_folder_writes_none(monkeypatch, tmp_path):
@@ -368,23 +376,24 @@ def test_a_run_without_a_groups_folder_writes_none(monkeypatch, tmp_path):
 def stored_group(monkeypatch, tmp_path):
     setup = group_world(monkeypatch, [])
     char.characterise_constraints(setup, two_pin_cell(), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
-    return tmp_path / "ICGx2_ASAP7_75t_R" / "ENA.json"
+    return tmp_path / "ICGx2_ASAP7_75t_R" / "ENA.setup_rising.rise_constraint.json"
 
 
 def test_group_records_its_runs_and_commit(monkeypatch, tmp_path):
     stored = json.loads(stored_group(monkeypatch, tmp_path).read_text())
 
-    assert (stored["cell"], stored["group"], stored["commit"]) == ("ICGx2_ASAP7_75t_R", "ENA", "abc1234")
-    # two tables of two rows, each of 40, 41 and 42 runs
-    assert stored["runs"] == 4 * 123
+    assert (stored["cell"], stored["pin"], stored["timing_type"], stored["table"], stored["commit"]) == (
+        "ICGx2_ASAP7_75t_R", *ENA_RISE, "abc1234")
+    # two rows, each of 40, 41 and 42 runs
+    assert stored["runs"] == 2 * 123
 
 
 def test_group_from_other_decks_is_refused(monkeypatch, tmp_path):
     path = stored_group(monkeypatch, tmp_path)
 
     with pytest.raises(CharError, match="made at commit abc1234 from other decks, netlist or models than this "
-                                        "run's; remove it to characterise ENA again"):
-        char.read_group(path, two_pin_cell(), "ENA", "decks-of-another-commit", DATA_SLEWS, CLOCK_SLEWS)
+                                        "run's; remove it to characterise ENA setup_rising rise_constraint again"):
+        char.read_group(path, two_pin_cell(), ENA_RISE, "decks-of-another-commit", DATA_SLEWS, CLOCK_SLEWS)
 
 
 @pytest.mark.parametrize("data_slews, clock_slews", [([10.0, 40.0, 160.0], CLOCK_SLEWS), (DATA_SLEWS, [20.0, 80.0])])
@@ -392,17 +401,19 @@ def test_group_on_another_grid_is_refused(monkeypatch, tmp_path, data_slews, clo
     path = stored_group(monkeypatch, tmp_path)
 
     with pytest.raises(CharError, match="made on another constraint grid"):
-        char.read_group(path, two_pin_cell(), "ENA", "decks-of-ENA", data_slews, clock_slews)
+        char.read_group(path, two_pin_cell(), ENA_RISE, "decks-of-ENA", data_slews, clock_slews)
 
 
-def test_group_of_another_pin_is_refused(monkeypatch, tmp_path):
+def test_group_of_another_table_is_refused(monkeypatch, tmp_path):
     path = stored_group(monkeypatch, tmp_path)
 
-    with pytest.raises(CharError, match="holds ENA of ICGx2_ASAP7_75t_R, not SE of ICGx2_ASAP7_75t_R"):
-        char.read_group(path, two_pin_cell(), "SE", "decks-of-SE", DATA_SLEWS, CLOCK_SLEWS)
+    with pytest.raises(CharError, match="holds ENA setup_rising rise_constraint of ICGx2_ASAP7_75t_R, not ENA "
+                                        "setup_rising fall_constraint of ICGx2_ASAP7_75t_R"):
+        char.read_group(path, two_pin_cell(), ("ENA", "setup_rising", "fall_constraint"), "decks-of-ENA",
+                        DATA_SLEWS, CLOCK_SLEWS)
 
 
-@pytest.mark.parametrize("garble", ["truncate", "drop point", "drop key"])
+@pytest.mark.parametrize("garble", ["truncate", "drop point", "drop key", "drop row", "row twice"])
 def test_garbled_group_is_refused(monkeypatch, tmp_path, garble):
     path = stored_group(monkeypatch, tmp_path)
     text = path.read_text()
@@ -411,36 +422,42 @@ def test_garbled_group_is_refused(monkeypatch, tmp_path, garble):
     else:
         stored = json.loads(text)
         if garble == "drop point":
-            stored["tables"][1]["points"].pop()
+            stored["rows"][1]["points"].pop()
+        elif garble == "drop key":
+            del stored["rows"][0]["points"][2]["offset"]
+        elif garble == "drop row":
+            stored["rows"].pop()
         else:
-            del stored["tables"][0]["points"][2]["offset"]
+            stored["rows"][1]["row"] = 0
         path.write_text(json.dumps(stored))
 
     with pytest.raises(CharError, match=f"{path}: "):
-        char.read_group(path, two_pin_cell(), "ENA", "decks-of-ENA", DATA_SLEWS, CLOCK_SLEWS)
+        char.read_group(path, two_pin_cell(), ENA_RISE, "decks-of-ENA", DATA_SLEWS, CLOCK_SLEWS)
 
 
 def test_library_comment_names_groups_of_other_commits():
     comment = library_comment(SimpleNamespace(sigma_one_fin=0.025), "def5678", "2000-01-02 00:00 UTC",
-                              [("ENA", "abc1234"), ("SE", "def5678")])
+                              [("ENA setup_rising rise_constraint", "abc1234"), ("SE hold_rising rise_constraint",
+                                                                                 "def5678")])
 
-    assert comment.startswith("written by vestat char at commit def5678 on 2000-01-02 00:00 UTC; ENA tables from "
-                              "commit abc1234; threshold sigma")
+    assert comment.startswith("written by vestat char at commit def5678 on 2000-01-02 00:00 UTC; ENA setup_rising "
+                              "rise_constraint from commit abc1234; threshold sigma")
 
 
-def test_every_failed_row_of_a_group_is_named(monkeypatch, tmp_path):
+def test_every_failed_row_is_named_and_finished_tables_are_kept(monkeypatch, tmp_path):
     setup = group_world(monkeypatch, [])
     solved = char.constraint_row
 
     def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, pin="D", side=None, level=None,
                        tick=None):
-        if data_slew == 40.0:
+        if data_slew == 40.0 and pin == "ENA":
             raise char.probes.ProbeError(f"{pin} capture{captured} at {data_slew:g} ps failed")
         return solved(setup, cell, check, captured, data_slew, clock_slews, load, pin, side, level, tick)
 
     monkeypatch.setattr(char, "constraint_row", constraint_row)
 
-    with pytest.raises(CharError, match="ICGx2_ASAP7_75t_R ENA tables: 2 rows failed: ENA capture1 at 40 ps failed; "
+    with pytest.raises(CharError, match="ICGx2_ASAP7_75t_R tables: 2 rows failed: ENA capture1 at 40 ps failed; "
                                         "ENA capture0 at 40 ps failed"):
         char.characterise_constraints(setup, two_pin_cell(), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
-    assert not (tmp_path / "ICGx2_ASAP7_75t_R" / "ENA.json").exists()
+    assert sorted(path.name for path in (tmp_path / "ICGx2_ASAP7_75t_R").iterdir()) == [
+        "SE.hold_rising.rise_constraint.json"]

@@ -359,9 +359,17 @@ def constraint_tables(cell, view_tables=None):
 
 
 def table_groups(cell, chosen):
-    """The constrained pins in the order of the cell's arcs, then the clock for its pulse widths."""
-    names = list(dict.fromkeys(pin for pin, *_ in chosen))
-    return names + ([cell.clock] if cell.kind.pulse_checks else [])
+    """One group a table, in the order of the cell's arcs, then the clock's pulse-width tables."""
+    keys = [(pin, timing_type, table) for pin, timing_type, _, table, _ in chosen]
+    return keys + [(cell.clock, "min_pulse_width", table) for table in cell.kind.pulse_checks]
+
+
+def group_label(key):
+    return " ".join(key)
+
+
+def group_file(folder, cell, key):
+    return folder / cell.name / f"{'.'.join(key)}.json"
 
 
 def point_counter(label, total):
@@ -376,42 +384,66 @@ def point_counter(label, total):
     return tick
 
 
-def solve_group(setup, cell, name, chosen, variants, data_slews, clock_slews, load):
-    rows = [(pin, timing_type, check, table, level, i, data_slew, side, captured)
-            for pin, timing_type, check, table, level in chosen if pin == name
-            for i, data_slew in enumerate(data_slews)
-            for side, captured in variants[(pin, timing_type, table)]]
-    pulses = list(cell.kind.pulse_checks.items()) if name == cell.clock else []
-    tick = point_counter(f"{cell.name} {name} tables", (len(rows) + len(pulses)) * len(clock_slews))
-    jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=4 * setup.runner.workers) as pool:
-        for pin, timing_type, check, table, level, i, data_slew, side, captured in rows:
-            jobs.setdefault((pin, timing_type, table, i), []).append(pool.submit(
-                constraint_row, setup, cell, check, captured, data_slew, clock_slews, load, pin, side, level,
-                tick=tick))
-        for table, check in pulses:
-            jobs[(cell.clock, "min_pulse_width", table, 0)] = [pool.submit(
-                pulse_row, setup, cell, check, clock_slews, load, tick=tick)]
+def group_rows(cell, key, chosen, variants, data_slews):
+    pin, timing_type, table = key
+    if timing_type == "min_pulse_width":
+        return [("pulse", cell.kind.pulse_checks[table], 0, None, None, None, None)]
+    check, level = next((check, level) for entry_pin, entry_type, check, entry_table, level in chosen
+                        if (entry_pin, entry_type, entry_table) == key)
+    return [("constraint", check, i, data_slew, side, captured, level)
+            for i, data_slew in enumerate(data_slews) for side, captured in variants[key]]
 
-    # every row runs to its end, so name every row that failed and not only the first
-    solved, failures = {}, []
-    for key, group in jobs.items():
-        try:
-            solved[key] = worst_variant([job.result() for job in group])
-        except VestatError as error:
-            failures.append(str(error))
+
+def solve_groups(setup, cell, keys, chosen, variants, data_slews, clock_slews, load, finished):
+    """Solve the tables of `keys` in one pool of rows, taken in table order, and hand each table to
+    `finished` as soon as its rows are done, so that a run that stops keeps the tables it finished."""
+    rows = {key: group_rows(cell, key, chosen, variants, data_slews) for key in keys}
+    tick = point_counter(f"{cell.name} {len(keys)} tables", sum(len(r) for r in rows.values()) * len(clock_slews))
+    begun = child_cpu()
+    failures = []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, setup.runner.workers)) as pool:
+        jobs = {}
+        for key in keys:
+            pin = key[0]
+            for row in rows[key]:
+                if row[0] == "pulse":
+                    job = pool.submit(pulse_row, setup, cell, row[1], clock_slews, load, tick=tick)
+                else:
+                    _, check, i, data_slew, side, captured, level = row
+                    job = pool.submit(constraint_row, setup, cell, check, captured, data_slew, clock_slews, load,
+                                      pin, side, level, tick=tick)
+                jobs.setdefault(key, []).append((row[2], job))
+
+        # every row runs to its end, so name every row that failed and not only the first
+        for key in keys:
+            by_row, failed = {}, False
+            for i, job in jobs[key]:
+                try:
+                    by_row.setdefault(i, []).append(job.result())
+                except VestatError as error:
+                    failures.append(str(error))
+                    failed = True
+            if not failed:
+                solved = {(*key, i): worst_variant(found) for i, found in by_row.items()}
+                # tables overlap in the pool, so a table is given the CPU spent since the one before it
+                # finished, and the tables of a run add up to the run's CPU
+                now = child_cpu()
+                finished(key, solved, now - begun)
+                begun = now
     if failures:
-        raise CharError(f"{cell.name} {name} tables: {len(failures)} rows failed: " + "; ".join(failures))
-    return solved
+        raise CharError(f"{cell.name} tables: {len(failures)} rows failed: " + "; ".join(failures))
 
 
-def group_identity(setup, cell, name, chosen, data_slews, clock_slews, load):
-    """The runner's key of the group's first reference deck, which names the decks, netlist and models."""
-    if name == cell.clock:
-        check = next(iter(cell.kind.pulse_checks.values()))
-        point = probes.Point(check, 0, setup.levels.stimulus_slew_ps, clock_slews[0], load)
+def group_identity(setup, cell, key, chosen, data_slews, clock_slews, load):
+    """The runner's key of the table's first reference deck, which names the decks, netlist and models."""
+    pin, timing_type, table = key
+    if timing_type == "min_pulse_width":
+        point = probes.Point(cell.kind.pulse_checks[table], 0, setup.levels.stimulus_slew_ps, clock_slews[0], load)
     else:
-        pin, _, check, _, level = next(entry for entry in chosen if entry[0] == name)
+        level = next(level for entry_pin, entry_type, _, entry_table, level in chosen
+                     if (entry_pin, entry_type, entry_table) == key)
+        check = next(check for entry_pin, entry_type, check, entry_table, _ in chosen
+                     if (entry_pin, entry_type, entry_table) == key)
         side, captured = cell.kind.variants(pin, level)[0]
         point = constraint_point(check, captured, data_slews[0], clock_slews[0], load, pin, side, level)
     reference = probes.point_reference(setup, cell, point)
@@ -421,78 +453,91 @@ def group_identity(setup, cell, name, chosen, data_slews, clock_slews, load):
 GROUP_POINT_KEYS = ("offset", "runs", "variant")
 
 
-def write_group(path, cell, name, identity, data_slews, clock_slews, solved, cpu, commit, date):
-    tables = []
-    for (pin, timing_type, table, i), row in solved.items():
-        tables.append({"pin": pin, "timing_type": timing_type, "table": table, "row": i,
-                       "points": [{key: point[key] for key in (*GROUP_POINT_KEYS, "sigma", "strong", "widths")
-                                   if key in point} for point in row]})
+def write_group(path, cell, key, identity, data_slews, clock_slews, solved, cpu, commit, date):
+    rows = [{"row": i, "points": [{name: point[name] for name in (*GROUP_POINT_KEYS, "sigma", "strong", "widths")
+                                    if name in point} for point in row]}
+            for (*_, i), row in sorted(solved.items(), key=lambda item: item[0][3])]
     path.parent.mkdir(parents=True, exist_ok=True)
-    text = json.dumps({"cell": cell.name, "group": name, "commit": commit, "date": date, "cpu_s": round(cpu, 1),
-                       "runs": sum(point["runs"] for entry in tables for point in entry["points"]),
+    pin, timing_type, table = key
+    text = json.dumps({"cell": cell.name, "pin": pin, "timing_type": timing_type, "table": table,
+                       "commit": commit, "date": date, "cpu_s": round(cpu, 1),
+                       "runs": sum(point["runs"] for row in rows for point in row["points"]),
                        "identity": identity, "data_slews": list(data_slews), "clock_slews": list(clock_slews),
-                       "tables": tables}, indent=1)
+                       "rows": rows}, indent=1)
     temporary = path.with_suffix(".tmp")
     temporary.write_text(text + "\n")
     temporary.replace(path)
 
 
-def read_group(path, cell, name, identity, data_slews, clock_slews):
+def read_group(path, cell, key, identity, data_slews, clock_slews):
+    label = group_label(key)
     try:
         stored = json.loads(path.read_text())
-        if (stored["cell"], stored["group"]) != (cell.name, name):
-            raise CharError(f"{path}: holds {stored['group']} of {stored['cell']}, not {name} of {cell.name}")
+        found = (stored["cell"], stored["pin"], stored["timing_type"], stored["table"])
+        if found != (cell.name, *key):
+            raise CharError(f"{path}: holds {' '.join(found[1:])} of {found[0]}, not {label} of {cell.name}")
         if stored["data_slews"] != list(data_slews) or stored["clock_slews"] != list(clock_slews):
             raise CharError(f"{path}: made on another constraint grid")
         if stored["identity"] != identity:
             raise CharError(f"{path}: made at commit {stored['commit']} from other decks, netlist or models than "
-                            f"this run's; remove it to characterise {name} again")
+                            f"this run's; remove it to characterise {label} again")
+        wanted = 1 if key[1] == "min_pulse_width" else len(data_slews)
+        if sorted(int(row["row"]) for row in stored["rows"]) != list(range(wanted)):
+            raise CharError(f"{path}: holds rows {[row['row'] for row in stored['rows']]}, not {wanted}")
         solved = {}
-        for entry in stored["tables"]:
-            points = entry["points"]
-            if len(points) != len(clock_slews) or any(key not in point for point in points
-                                                        for key in GROUP_POINT_KEYS):
-                raise CharError(f"{path}: {entry['pin']} {entry['timing_type']} {entry['table']} row "
-                                f"{entry['row']} is incomplete")
-            solved[(entry["pin"], entry["timing_type"], entry["table"], int(entry["row"]))] = points
+        for row in stored["rows"]:
+            points = row["points"]
+            if len(points) != len(clock_slews) or any(name not in point for point in points
+                                                        for name in GROUP_POINT_KEYS):
+                raise CharError(f"{path}: row {row['row']} is incomplete")
+            solved[(*key, int(row["row"]))] = points
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CharError(f"{path}: not a table group written by vestat char ({error})") from error
     return solved, stored
 
 
 def characterise_constraints(setup, cell, data_slews, clock_slews, view_tables=None, groups=None):
-    """The constraint tables, one table group at a time; with a groups folder, each finished group is
-    written there and a later run takes it from there."""
+    """The constraint tables; with a groups folder, each finished table is written there as soon as
+    it is done and a later run takes it from there."""
     load = float(setup.config["characterisation"]["constraint_load_ff"])
     chosen = constraint_tables(cell, view_tables)
     variants = {(pin, timing_type, table): cell.kind.variants(pin, level)
                 for pin, timing_type, _, table, level in chosen}
     solved = {}
-    sources = []
-    for name in table_groups(cell, chosen):
-        path = None if groups is None else groups / cell.name / f"{name}.json"
-        identity = None if path is None else group_identity(setup, cell, name, chosen, data_slews, clock_slews,
-                                                             load)
+    sources = {}
+    missing = []
+    identities = {}
+    keys = table_groups(cell, chosen)
+    for key in keys:
+        path = None if groups is None else group_file(groups, cell, key)
+        if path is not None:
+            identities[key] = group_identity(setup, cell, key, chosen, data_slews, clock_slews, load)
         if path is not None and path.is_file():
-            found, stored = read_group(path, cell, name, identity, data_slews, clock_slews)
-            print(f"{cell.name}: {name} tables from {path}, written at commit {stored['commit']} in "
+            found, stored = read_group(path, cell, key, identities[key], data_slews, clock_slews)
+            print(f"{cell.name}: {group_label(key)} from {path}, written at commit {stored['commit']} in "
                   f"{stored['cpu_s']:.0f} s ngspice CPU", flush=True)
-            sources.append((name, stored["commit"]))
+            sources[key] = stored["commit"]
+            solved.update(found)
         else:
-            begun = child_cpu()
-            found = solve_group(setup, cell, name, chosen, variants, data_slews, clock_slews, load)
-            cpu = child_cpu() - begun
-            print(f"{cell.name}: {name} tables took {sum(p['runs'] for row in found.values() for p in row)} runs "
-                  f"and {cpu:.0f} s ngspice CPU", flush=True)
-            if path is not None:
-                commit, date = run_label()
-                write_group(path, cell, name, identity, data_slews, clock_slews, found, cpu, commit, date)
-                sources.append((name, commit))
+            missing.append(key)
+
+    def finished(key, found, cpu):
+        print(f"{cell.name}: {group_label(key)} took {sum(p['runs'] for row in found.values() for p in row)} runs "
+              f"and {cpu:.0f} s ngspice CPU", flush=True)
+        if groups is not None:
+            commit, date = run_label()
+            write_group(group_file(groups, cell, key), cell, key, identities[key], data_slews, clock_slews, found,
+                        cpu, commit, date)
+            sources[key] = commit
         solved.update(found)
+
+    if missing:
+        solve_groups(setup, cell, missing, chosen, variants, data_slews, clock_slews, load, finished)
+    order = {key: n for n, key in enumerate(keys)}
 
     groups = {}
     rows = []
-    for (pin, timing_type, table, i), row in solved.items():
+    for (pin, timing_type, table, i), row in sorted(solved.items(), key=lambda item: (order[item[0][:3]], item[0][3])):
         group = groups.setdefault((pin, timing_type), {"tables": {}})
         values = group["tables"].setdefault(table, {})
         values[i] = [point["offset"] for point in row]
@@ -519,7 +564,7 @@ def characterise_constraints(setup, cell, data_slews, clock_slews, view_tables=N
                      "template": "constraint_template_7x7", "index_1": list(data_slews),
                      "index_2": list(clock_slews), "tables": tables}
         timing.setdefault(pin, []).append(entry)
-    return timing, rows, sources
+    return timing, rows, [(group_label(key), sources[key]) for key in keys if key in sources]
 
 
 def characterise(setup, entry, slews=None, loads=None, constraint_slews=None, view_tables=None, groups=None):
@@ -625,7 +670,7 @@ def write_rows(path, rows):
 
 
 def library_comment(setup, commit, date, groups=()):
-    taken = "".join(f"; {name} tables from commit {source}" for name, source in groups if source != commit)
+    taken = "".join(f"; {name} from commit {source}" for name, source in groups if source != commit)
     return (f"written by vestat char at commit {commit} on {date}{taken}; threshold sigma "
             f"{setup.sigma_one_fin * 1e3:g} mV for one fin, divided by sqrt(nfin)")
 
