@@ -221,3 +221,8 @@ Findings of the project's runs
      - high
      - The disabling setups and enabling holds take every device's sides from verdicts at both ends of the nominal search's last bracket, and search a side only where it leaves that bracket, so no estimate is kept. Their Monte Carlo samples are searched from the same bracket.
      - Built in ``vestat/constraint.py`` and ``vestat/probes.py`` (``doc/method.rst``, Constraint sigma), with ``tests/test_constraint.py``, ``tests/test_probes.py`` and ``tests/test_mc_constraints.py``. In ``reports/history.md`` the two disabling setups now give 1.901 and 1.909 ps (ENA) and 1.989 and 1.994 ps (SE) with two and three cycles, at 328 to 336 runs a point against 524 to 620 before.
+   * - 35
+     - ICGx2's full run at commit 8e6d779 stopped in ENA's enabling hold at 160 ps on ENA and 5 ps on CLK, where 15 runs at -54.325 ps aborted with ngspice's ``Timestep too small`` at the stop time. The circuit had settled, and the run's 1 ps steps had come to 1.3e-22 s short of the stop, leaving a remainder too small to step.
+     - high
+     - A clock-gate deck's clock has a breakpoint 0.5 ps before the stop, so that ngspice cuts its last step onto the stop. An abort names ngspice's message and the time reached, even at the stop time.
+     - ``tests/cases/decks/icgx2_enabling_hold_dvt11.sp`` runs to a verdict and, without the breakpoint, to the abort (``tests/test_clock_gate.py``). ``tests/test_ngspice.py`` gives a stub of ngspice that aborts on the last time point. The point rebuilt at commit 69f7e65 came to -54.375 ps with a sigma of 4.782 ps (``doc/method.rst``, Constraints).
