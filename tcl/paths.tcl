@@ -76,9 +76,10 @@ proc path_details {index pins} {
   return $arcs
 }
 
-# load pins of each path net
+# load pins of each path net, a port with its own load, and the net's wire capacitance
 # list them all, since write_path_spice writes a side load only in the first stage whose net it loads
 proc path_loads {index pins} {
+  set scene [sta::cmd_scene]
   section loads_$index {
     for {set position 1} {$position < [llength $pins]} {incr position} {
       set driver [lindex $pins [expr {$position - 1}] 0]
@@ -91,6 +92,7 @@ proc path_loads {index pins} {
         continue
       }
       set net [expr {$to ne "" ? [$to net] : [$from net]}]
+      puts "wire $driver [format %.6f [expr {[$net wire_capacitance $scene max] * 1e15}]]"
       set connected [$net connected_pin_iterator]
       while {[$connected has_next]} {
         set pin [$connected next]
@@ -98,7 +100,8 @@ proc path_loads {index pins} {
           continue
         }
         if {[$pin is_top_level_port]} {
-          puts "$driver [get_full_name $pin] - -"
+          set load [sta::port_ext_pin_cap [get_ports [get_full_name $pin]] max]
+          puts "$driver [get_full_name $pin] - - [format %.6f [expr {$load * 1e15}]]"
         } else {
           set instance [$pin instance]
           puts "$driver [get_full_name $pin] [get_full_name $instance] [get_property $instance ref_name]"
@@ -107,6 +110,27 @@ proc path_loads {index pins} {
       $connected finish
     }
   }
+}
+
+# the rise and fall slews of the path's first pin when it is a port
+proc port_slews {path_end} {
+  set pin [lindex [[$path_end path] pins] end]
+  if {![$pin is_top_level_port]} {
+    return {}
+  }
+  return [list [get_full_name $pin] [get_property $pin slew_max_rise] [get_property $pin slew_max_fall]]
+}
+
+# whether two successive pins of a path share an instance
+proc crosses_cell {pins} {
+  for {set position 1} {$position < [llength $pins]} {incr position} {
+    set from [get_pins -quiet [lindex $pins [expr {$position - 1}] 0]]
+    set to [get_pins -quiet [lindex $pins $position 0]]
+    if {$from ne "" && $to ne "" && [$from instance] eq [$to instance]} {
+      return 1
+    }
+  }
+  return 0
 }
 
 # the arguments that name the path's exact pins, from the first data pin on
@@ -137,15 +161,53 @@ proc edge_word {edge} {
 
 switch -- $env(VESTAT_POCV_MODE) {
   scalar {
-    # worst paths
-    set choice [list -path_delay max -group_path_count $env(VESTAT_COUNT) \
+    # worst paths, asking for more until the count of paths that cross a cell is met, since a path that crosses
+    # none is listed and not simulated
+    set wanted $env(VESTAT_COUNT)
+    set asked $wanted
+    while 1 {
+      set choice [list -path_delay max -group_path_count $asked \
+                    -endpoint_path_count $env(VESTAT_ENDPOINT_COUNT) -unique_paths_to_endpoint -sort_by_slack]
+      set path_ends [find_timing_paths {*}$choice]
+      set crossing 0
+      set counted 0
+      foreach path_end $path_ends {
+        incr counted
+        incr crossing [crosses_cell [path_pins $path_end]]
+        if {$crossing == $wanted} {
+          break
+        }
+      }
+      if {$crossing == $wanted || [llength $path_ends] < $asked} {
+        break
+      }
+      set asked [expr {$asked + $wanted - $crossing}]
+    }
+    set counted [expr {max($counted, 1)}]
+    set choice [list -path_delay max -group_path_count $counted \
                   -endpoint_path_count $env(VESTAT_ENDPOINT_COUNT) -unique_paths_to_endpoint -sort_by_slack]
     section paths_json { report_checks {*}$choice -format json }
     section paths_text { report_checks {*}$choice {*}$text_options }
 
-    set paths [lmap path_end [find_timing_paths {*}$choice] {
-      list [path_pins $path_end] [closing_clock $path_end]
+    set paths [lmap path_end [lrange [find_timing_paths {*}$choice] 0 [expr {$counted - 1}]] {
+      list [path_pins $path_end] [closing_clock $path_end] [port_slews $path_end]
     }]
+
+    # stop before any deck on a port that starts a simulated path with no slew, since the deck's source needs a ramp
+    set flat 0
+    set index 0
+    foreach path $paths {
+      incr index
+      set slews [lindex $path 2]
+      if {$slews ne {} && [crosses_cell [lindex $path 0]] && ([lindex $slews 1] == 0 || [lindex $slews 2] == 0)} {
+        puts "vestat zero_slew $index [join $slews]"
+        incr flat
+      }
+    }
+    if {$flat} {
+      set paths {}
+    }
+
     set index 0
     foreach path $paths {
       lassign $path pins closing

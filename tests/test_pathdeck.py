@@ -8,10 +8,11 @@ from pathlib import Path
 
 import pytest
 
-from vestat import netlist, pathdeck
+from vestat import netlist, pathdeck, sta
 from vestat.char import Setup
 from vestat.decks import Deck
 from vestat.errors import VestatError
+from vestat.liberty import read_tables
 from vestat.ngspice import RunError, Runner
 from vestat.pathdeck import PathDeckError
 
@@ -135,12 +136,13 @@ def design_nets(design):
     loads = {}
     for ports in OUTPUT_PORTS.findall(design):
         for port in (word.strip() for word in ports.split(",")):
-            loads.setdefault(port, []).append({"pin": port, "instance": "", "cell": ""})
+            loads.setdefault(port, []).append({"pin": port, "instance": "", "cell": "", "port_load_ff": 0.0})
     for cell, instance, connections in INSTANCE_LINE.findall(design):
         for pin, net in CONNECTION.findall(connections):
             nets[f"{instance}/{pin}"] = net
             if pin not in OUTPUT_PINS:
-                loads.setdefault(net, []).append({"pin": f"{instance}/{pin}", "instance": instance, "cell": cell})
+                loads.setdefault(net, []).append({"pin": f"{instance}/{pin}", "instance": instance, "cell": cell,
+                                                  "port_load_ff": None})
     return nets, loads
 
 
@@ -170,6 +172,7 @@ def path_record(output, design):
         drives = following is not None and (not pin["instance"] or pin["instance"] != following["instance"])
         net = nets.get(pin["pin"], pin["pin"])
         pin["load_pins"] = sorted(loads[net], key=lambda load: load["pin"]) if drives else None
+        pin["wire_ff"] = 0.0 if drives else None
     stages = []
     for start, end in zip(pins, pins[1:]):
         if start["instance"] and start["instance"] == end["instance"]:
@@ -253,11 +256,16 @@ def lines_starting(text, prefix):
     return [line for line in text.splitlines() if line.startswith(prefix)]
 
 
-def library_capacitance(path, cell, pin):
+def library_capacitance(path, cell, pin, edge=None):
     text = path.read_text()
     start = text.index(f"cell ({cell})")
-    match = re.compile(rf"pin \({pin}\) \{{[^}}]*?\bcapacitance : ([0-9.]+);").search(text, start)
+    name = f"{edge}_capacitance" if edge else r"\bcapacitance"
+    match = re.compile(rf"pin \({pin}\) \{{[^}}]*?{name} : ([0-9.]+);").search(text, start)
     return float(match.group(1))
+
+
+def pin_edge(record, pin):
+    return next(entry["edge"] for entry in record["pins"] if entry["pin"] == pin)
 
 
 def variant(folder, tmp_path, edit):
@@ -328,8 +336,10 @@ def test_clock_gate_passes_the_clock(gated_path, setup, library):
 
 
 def test_side_loads_are_capacitors(register_deck):
+    # the clock net rises, and sta loads it with the rise capacitance, which differs from the fall one
     stage = block(register_deck.text, "stage2")
-    value = library_capacitance(MERGED_LIBERTY, FLOP, "CLK")
+    value = library_capacitance(MERGED_LIBERTY, FLOP, "CLK", "rise")
+    assert value != library_capacitance(MERGED_LIBERTY, FLOP, "CLK", "fall")
     assert not [line for line in stage if line.startswith("x") and FLOP in line]
     assert f"cload1 r2/CLK 0 {value:.6g}f" in stage and f"cload2 r3/CLK 0 {value:.6g}f" in stage
     assert not [line for line in stage if line.split()[1:2] in (["r2/D"], ["r3/D"], ["r2/VDD"], ["r3/VDD"])]
@@ -585,15 +595,19 @@ def test_side_load_on_two_path_nets_loads_both(tmp_path, setup, library):
 
 def test_side_load_on_two_path_nets_is_loaded_once_on_each(tmp_path, setup, library):
     output = run_sta(tmp_path, SHARED_LOAD, [MERGED_LIBERTY], "-from r1/CLK -to r2/D")
-    deck = pathdeck.path_deck(path_record(output, SHARED_LOAD), tmp_path, setup, library, {}, "shared/nominal")
+    record = path_record(output, SHARED_LOAD)
+    deck = pathdeck.path_deck(record, tmp_path, setup, library, {}, "shared/nominal")
     nand = "NAND2xp5_ASAP7_75t_R"
     loads = {name: [line for line in block(deck.text, name) if line.startswith("cload")]
              for name in ("stage1", "stage3", "stage4")}
 
     # s1's A is written with u1's stage, its B and r2's clock are not written at all
-    assert loads["stage3"] == [f"cload1 s1/A 0 {library_capacitance(MERGED_LIBERTY, nand, 'A'):.6g}f"]
-    assert loads["stage4"] == [f"cload1 u2/Y 0 {library_capacitance(MERGED_LIBERTY, nand, 'B'):.6g}f"]
-    assert loads["stage1"] == [f"cload1 clk 0 {library_capacitance(MERGED_LIBERTY, FLOP, 'CLK'):.6g}f"]
+    a = library_capacitance(MERGED_LIBERTY, nand, "A", pin_edge(record, "u1/Y"))
+    b = library_capacitance(MERGED_LIBERTY, nand, "B", pin_edge(record, "u2/Y"))
+    clock = library_capacitance(MERGED_LIBERTY, FLOP, "CLK", pin_edge(record, "clk"))
+    assert loads["stage3"] == [f"cload1 s1/A 0 {a:.6g}f"]
+    assert loads["stage4"] == [f"cload1 u2/Y 0 {b:.6g}f"]
+    assert loads["stage1"] == [f"cload1 clk 0 {clock:.6g}f"]
     assert library_capacitance(MERGED_LIBERTY, nand, "A") != library_capacitance(MERGED_LIBERTY, nand, "B")
 
 
@@ -634,13 +648,215 @@ def test_deck_net_that_differs_from_the_record_fails(register_path, setup, libra
         pathdeck.path_deck(record, changed, setup, library, {}, "loads")
 
 
-def test_side_port_fails(register_path, setup, library, tmp_path):
-    # y is no load of n4, so give both the deck and the record a wire to it
+def test_side_port_carries_its_own_load(register_path, setup, library, tmp_path):
+    # y is no load of n4, so give the deck, the record and sta's Cap a wire to it with a load of 1.25 fF
     folder, record = register_path
     changed = variant(folder, tmp_path, lambda text: text.replace("R1 u4/Y r2/D 1.000e-04\n",
                                                                   "R1 u4/Y r2/D 1.000e-04\nR2 u4/Y y 1.000e-04\n"))
     loads = next(pin["load_pins"] for pin in record["pins"] if pin["pin"] == "u4/Y")
-    wired = with_loads(record, "u4/Y", loads + [{"pin": "y", "instance": "", "cell": ""}])
-    with pytest.raises(PathDeckError, match="net n4 of stage stage7 loads port y, which has no Liberty pin "
-                                            "capacitance"):
-        pathdeck.path_deck(wired, changed, setup, library, {}, "loads")
+    wired = with_loads(record, "u4/Y", loads + [{"pin": "y", "instance": "", "cell": "", "port_load_ff": 1.25}])
+    wired = with_cap(wired, "u4/Y", 1.25)
+    deck = pathdeck.path_deck(wired, changed, setup, library, {}, "loads")
+    assert [line for line in block(deck.text, "stage7") if line.startswith("cload")] == ["cload1 y 0 1.25f"]
+
+    without = with_loads(wired, "u4/Y", loads + [{"pin": "y", "instance": "", "cell": "", "port_load_ff": None}])
+    with pytest.raises(PathDeckError, match="pin u4/Y drives a net with port_load_ff of y None, not a capacitance"):
+        pathdeck.path_deck(without, changed, setup, library, {}, "loads")
+
+
+def with_cap(record, pin, added):
+    return {**record, "pins": [{**entry, "load_ff": round(entry["load_ff"] + added, 3)} if entry["pin"] == pin
+                               else entry for entry in record["pins"]]}
+
+
+# users' loads and ports, timed by vestat's own sta run
+def timed(folder, design, sdc=None, liberty=MERGED_LIBERTY, count=1):
+    prepared = folder / "cells.sp"
+    netlist.prepare(KIT_NETLIST, CELLS, prepared)
+    cases = ROOT / "tests" / "cases"
+    records, _ = sta.time_paths(liberty, cases / f"{design}.v", design, sdc or cases / f"{design}.sdc", count,
+                                folder, prepared, KIT_MODELS)
+    return folder, records[-1]
+
+
+@pytest.fixture(scope="module")
+def loaded_port(tmp_path_factory):
+    return timed(tmp_path_factory.mktemp("loaded_port"), "loaded_port")
+
+
+@pytest.fixture(scope="module")
+def loaded_port_deck(loaded_port, setup, library):
+    folder, record = loaded_port
+    return pathdeck.path_deck(record, folder, setup, library, {}, "loaded_port/nominal")
+
+
+def capacitors(text, stage):
+    return {line.split()[1]: float(line.split()[3][:-1]) for line in block(text, stage) if line.startswith("cload")}
+
+
+def test_port_load_adds_up_to_sta_cap(loaded_port, loaded_port_deck):
+    _, record = loaded_port
+    driver = next(pin for pin in record["pins"] if pin["pin"] == "u2/Y")
+    inverter = library_capacitance(MERGED_LIBERTY, "INVx1_ASAP7_75t_R", "A", driver["edge"])
+    loads = capacitors(loaded_port_deck.text, "stage5")
+    assert loads == {"Q": 2.0, "s1/A": pytest.approx(inverter, abs=1e-6), "s2/A": pytest.approx(inverter, abs=1e-6)}
+    assert sum(loads.values()) == pytest.approx(driver["load_ff"], abs=5e-4)
+
+
+def bracket(axis, x):
+    """The interval of a sorted axis that holds x, its end interval outside it, and x's fraction along it."""
+    low = 0
+    while low < len(axis) - 2 and axis[low + 1] <= x:
+        low += 1
+    return low, (x - axis[low]) / (axis[low + 1] - axis[low])
+
+
+def by_hand(table, slew, load):
+    i, across = bracket(table["index_1"], slew)
+    j, along = bracket(table["index_2"], load)
+    values = table["values"]
+    low = values[i][j] + along * (values[i][j + 1] - values[i][j])
+    high = values[i + 1][j] + along * (values[i + 1][j + 1] - values[i + 1][j])
+    return low + across * (high - low)
+
+
+def test_port_load_moves_the_last_stage_as_the_library_says(loaded_port, loaded_port_deck, runner):
+    # the last stage with the port's 2 fF and with none, against the library table between the same loads
+    _, record = loaded_port
+    stage = record["stages"][-1]
+    bare_text = re.sub(r"^cload\d+ Q 0 2f\n", "", loaded_port_deck.text, flags=re.MULTILINE)
+    assert bare_text != loaded_port_deck.text
+    bare = Deck("loaded_port/bare", bare_text, loaded_port_deck.expected, loaded_port_deck.levels, VDD)
+    loaded, unloaded = runner.run([loaded_port_deck, bare])
+    move = pathdeck.stage_delays_ps(record, loaded)[-1] - pathdeck.stage_delays_ps(record, unloaded)[-1]
+
+    table = read_tables(MERGED_LIBERTY)[("BUFx2_ASAP7_75t_R", "Y", "A", "combinational", f"cell_{stage['to_edge']}")]
+    full = by_hand(table, stage["input_slew_ps"], stage["load_ff"])
+    assert full == pytest.approx(stage["delay_ps"], abs=0.002)
+    expected = full - by_hand(table, stage["input_slew_ps"], stage["load_ff"] - 2.0)
+    print(f"\nport load move of {stage['instance']}: ngspice {move:.3f} ps, library {expected:.3f} ps")
+    assert expected > 3.0
+    assert move == pytest.approx(expected, rel=0.10)
+
+    # and the path as a whole meets OpenSTA's mean
+    delay = pathdeck.path_delay_ps(record, loaded)
+    print(f"loaded port path delay: ngspice {delay:.3f} ps, OpenSTA {record['mean_ps']:.3f} ps")
+    assert abs(record["mean_ps"] - delay) <= 0.10 * delay
+
+
+def test_hand_interpolation_off_the_grid():
+    # corners that all differ, off the grid in both axes, in the last interval and outside the table
+    table = {"index_1": [1.0, 2.0, 4.0], "index_2": [10.0, 20.0, 40.0],
+             "values": [[1.0, 2.0, 5.0], [3.0, 7.0, 11.0], [4.0, 13.0, 17.0]]}
+    assert by_hand(table, 1.5, 15.0) == pytest.approx(0.25 * (1.0 + 2.0 + 3.0 + 7.0))
+    assert by_hand(table, 3.0, 30.0) == pytest.approx(0.25 * (7.0 + 11.0 + 13.0 + 17.0))
+    assert by_hand(table, 5.0, 40.0) == pytest.approx(17.0 + 0.5 * (17.0 - 11.0))
+    assert by_hand(table, 0.5, 5.0) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("offset, passes", [(4.5e-4, True), (-4.5e-4, True), (5.5e-4, False), (-5.5e-4, False)])
+def test_net_total_just_inside_and_past_sta_cap(loaded_port, setup, library, offset, passes):
+    # sta prints its Cap to three decimals, so a deck's total may lie half a unit from it
+    folder, record = loaded_port
+    driver = next(pin for pin in record["pins"] if pin["pin"] == "u2/Y")
+    total = 2.0 + 2 * library_capacitance(MERGED_LIBERTY, "INVx1_ASAP7_75t_R", "A", driver["edge"])
+    cap = total + offset
+    shifted = {**record, "pins": [{**pin, "load_ff": cap} if pin["pin"] == "u2/Y" else pin for pin in record["pins"]]}
+    if passes:
+        pathdeck.path_deck(shifted, folder, setup, library, {}, "cap")
+    else:
+        with pytest.raises(PathDeckError, match=rf"net Q of stage stage5 carries {total:.4f} fF in the deck and "
+                                                rf"sta's Cap at u2/Y is {cap:.3f} fF"):
+            pathdeck.path_deck(shifted, folder, setup, library, {}, "cap")
+
+
+def test_register_through_one_inverter_to_a_loaded_port(tmp_path, setup, library, runner):
+    # the third path of port_to_register that crosses a cell, r0 through u0 to port q0, loaded with 3 fF beside u1
+    folder, record = timed(tmp_path, "port_to_register", count=3)
+    assert (record["startpoint"], record["endpoint"]) == ("r0/CLK", "q0")
+    deck = pathdeck.path_deck(record, folder, setup, library, {}, "port_to_register/nominal")
+    loads = capacitors(deck.text, "stage3")
+    assert loads["q0"] == 3.0 and set(loads) == {"q0", "u1/A"}
+    [measures] = runner.run([deck])
+    delay = pathdeck.path_delay_ps(record, measures)
+    print(f"\nregister to loaded port delay: ngspice {delay:.3f} ps, OpenSTA {record['mean_ps']:.3f} ps")
+    assert abs(record["mean_ps"] - delay) <= 0.10 * delay
+
+
+@pytest.fixture(scope="module")
+def loaded_net(tmp_path_factory):
+    return timed(tmp_path_factory.mktemp("loaded_net"), "loaded_net")
+
+
+def test_wire_load_at_the_driver(loaded_net, setup, library, runner):
+    folder, record = loaded_net
+    deck = pathdeck.path_deck(record, folder, setup, library, {}, "loaded_net/nominal")
+    assert capacitors(deck.text, "stage2") == {"u1/Y": 1.5}
+    [measures] = runner.run([deck])
+    delay = pathdeck.path_delay_ps(record, measures)
+    print(f"\nloaded net path delay: ngspice {delay:.3f} ps, OpenSTA {record['mean_ps']:.3f} ps")
+    assert abs(record["mean_ps"] - delay) <= 0.10 * delay
+
+    # without the wire the deck falls 1.5 fF short of sta's Cap, and the run fails naming the net
+    bare = {**record, "pins": [{**pin, "wire_ff": 0.0} if pin["pin"] == "u1/Y" else pin for pin in record["pins"]]}
+    with pytest.raises(PathDeckError, match=r"net first of stage stage2 carries 0\.\d{4} fF in the deck and sta's Cap "
+                                            r"at u1/Y is 2\.115 fF"):
+        pathdeck.path_deck(bare, folder, setup, library, {}, "loaded_net/bare")
+
+
+def test_driving_cell_path_starts_at_the_port(tmp_path, setup, library, runner):
+    folder, record = timed(tmp_path, "driving_cell")
+    port = record["pins"][0]
+    deck = pathdeck.path_deck(record, folder, setup, library, {}, "driving_cell/nominal")
+
+    # the source ramps at the driving cell's slew, not the 20 ps of the clock port
+    [source] = lines_starting(deck.text, "vsource")
+    times = [float(word) for word in re.findall(r"([0-9.]+)p", source)]
+    assert times[-1] - times[-2] == pytest.approx(setup.levels.ramp(port["slew_ps"]), abs=1e-3)
+    [measures] = runner.run([deck])
+    delay = pathdeck.path_delay_ps(record, measures)
+    print(f"\ndriving cell path delay: ngspice {delay:.3f} ps, OpenSTA {record['mean_ps']:.3f} ps after a drive "
+          f"delay of {record['launch']['drive_delay_ps']:.3f} ps")
+    assert abs(record["mean_ps"] - delay) <= 0.10 * delay
+
+
+WIRE_LOAD = """\
+  wire_load ("vestat_wires") {
+    capacitance : 1.0;
+    resistance : 0.0;
+    slope : 0.25;
+    fanout_length (1, 0.5);
+    fanout_length (2, 0.75);
+  }
+"""
+
+
+def test_wire_load_model_reaches_each_driver(tmp_path, setup, library):
+    # a copy of the merged library with a wire-load model, 0.5 fF at a fanout of 1 and 0.25 fF more for each further
+    text = MERGED_LIBERTY.read_text()
+    start = text.index("  cell (")
+    liberty = tmp_path / "wires.lib"
+    liberty.write_text(text[:start] + WIRE_LOAD + text[start:])
+    sdc = tmp_path / "wires.sdc"
+    sdc.write_text((ROOT / "tests" / "cases" / "loaded_port.sdc").read_text()
+                   + "set_wire_load_model -name vestat_wires\n")
+    folder, record = timed(tmp_path, "loaded_port", sdc, liberty)
+    wires = {pin["pin"]: pin["wire_ff"] for pin in record["pins"] if pin["load_pins"] is not None}
+    assert wires == {"CLK": 0.5, "cb/Y": 0.5, "r1/QN": 0.5, "u1/Y": 0.5, "u2/Y": 1.0}
+
+    # each wire sits on its driver beside the pin loads, and every net's total meets sta's Cap
+    deck = pathdeck.path_deck(record, folder, setup, library, {}, "wires/nominal")
+    assert capacitors(deck.text, "stage5") == {"Q": 2.0, "s1/A": pytest.approx(0.6149, abs=1e-4),
+                                               "s2/A": pytest.approx(0.6149, abs=1e-4), "u2/Y": 1.0}
+    assert capacitors(deck.text, "stage4") == {"u1/Y": 0.5}
+
+    # write_path_spice reduces each such net to a pi model with its loads behind unity sources, and a delay to a
+    # load, held in its capacitor, is refused
+    written = (folder / "path_1.sp").read_text()
+    assert "E3 el3 0 u2/Y 0 1.0\nR3 el3 Q 1.0\nC3 Q 0 0.000e+00\n" in written
+    delayed = tmp_path / "delayed"
+    delayed.mkdir()
+    changed = variant(folder, delayed, lambda text: text.replace("C3 Q 0 0.000e+00", "C3 Q 0 2.000e-12"))
+    with pytest.raises(PathDeckError, match=r"net Q of stage stage5 has a wire resistance or far capacitance under "
+                                            r"its wire-load model \(C3 Q 0 2.000e-12\)"):
+        pathdeck.path_deck(record, changed, setup, library, {}, "wires/delayed")

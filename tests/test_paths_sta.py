@@ -19,8 +19,9 @@ SAMPLE_VIEWS = [CASES / "sample" / "ICGx2_ASAP7_75t_R.lib", CASES / "sample" / "
 CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
 RECORD_KEYS = {"index", "group", "startpoint", "endpoint", "launch", "pins", "stages", "endpoint_check", "arrival_ps",
                "mean_ps", "late_arrival_ps", "quantile", "opensta_sigma_ps", "spice"}
-LAUNCH_KEYS = {"clock", "clock_port", "edge", "edge_time_ps", "source_latency_ps", "input_delay_ps", "kind"}
-PIN_KEYS = {"pin", "instance", "cell", "edge", "arrival_ps", "slew_ps", "load_ff", "clock", "load_pins"}
+LAUNCH_KEYS = {"clock", "clock_port", "edge", "edge_time_ps", "source_latency_ps", "input_delay_ps", "drive_delay_ps",
+               "drive_sigma_ps", "kind"}
+PIN_KEYS = {"pin", "instance", "cell", "edge", "arrival_ps", "slew_ps", "load_ff", "clock", "load_pins", "wire_ff"}
 STAGE_KEYS = {"instance", "cell", "from_pin", "to_pin", "from_edge", "to_edge", "input_slew_ps", "load_ff", "delay_ps",
               "output_slew_ps", "clock", "sigma_ps", "arc_output_slew_ps"}
 CHECK_KEYS = {"instance", "cell", "pin", "related_pin", "check", "data_edge", "clock_edge", "data_slew_ps",
@@ -85,9 +86,16 @@ def cells_netlist(tmp_path_factory, kit):
     return path
 
 
-def time_case(folder, kit, cells_netlist, design, count, sdc=None, endpoint_count=1, liberty=MERGED_LIBERTY):
+def time_listed(folder, kit, cells_netlist, design, count, sdc=None, endpoint_count=1, liberty=MERGED_LIBERTY):
+    """The records of the paths that cross a cell, and the paths listed as not simulated."""
     return sta.time_paths(liberty, CASES / f"{design}.v", design, CASES / f"{sdc or design}.sdc", count, folder,
                           cells_netlist, kit["models"], endpoint_count=endpoint_count)
+
+
+def time_case(folder, kit, cells_netlist, design, count, sdc=None, endpoint_count=1, liberty=MERGED_LIBERTY):
+    records, listed = time_listed(folder, kit, cells_netlist, design, count, sdc, endpoint_count, liberty)
+    assert listed == []
+    return records
 
 
 @pytest.fixture(scope="module")
@@ -102,7 +110,7 @@ def rss(stages):
 
 def test_four_stages_record(four_stages):
     folder, records = four_stages
-    assert json.loads((folder / "paths.json").read_text()) == records
+    assert json.loads((folder / "paths.json").read_text()) == {"paths": records, "not_simulated": []}
     assert len(records) == 1
     record = records[0]
     assert set(record) == RECORD_KEYS
@@ -113,7 +121,8 @@ def test_four_stages_record(four_stages):
 
     assert (record["index"], record["group"], record["startpoint"], record["endpoint"]) == (1, "clk", "r1/CLK", "r2/D")
     assert record["launch"] == {"clock": "clk", "clock_port": "CLK", "edge": "rise", "edge_time_ps": 0.0,
-                                "source_latency_ps": 0.0, "input_delay_ps": 0.0, "kind": "register"}
+                                "source_latency_ps": 0.0, "input_delay_ps": 0.0, "drive_delay_ps": 0.0,
+                                "drive_sigma_ps": 0.0, "kind": "register"}
     assert [pin["pin"] for pin in record["pins"] if pin["clock"]] == ["CLK", "cb/A", "cb/Y", "r1/CLK"]
     assert record["pins"][0]["slew_ps"] == 20.0
     check = record["endpoint_check"]
@@ -188,7 +197,7 @@ def test_output_port_is_a_load_pin(tmp_path, kit, cells_netlist):
     # the second path of four_stages runs from r2's clock to port Q
     record = time_case(tmp_path, kit, cells_netlist, "four_stages", 2)[1]
     assert record["endpoint"] == "Q"
-    assert record["pins"][-2]["load_pins"] == [{"pin": "Q", "instance": "", "cell": ""}]
+    assert record["pins"][-2]["load_pins"] == [{"pin": "Q", "instance": "", "cell": "", "port_load_ff": 0.0}]
     assert record["pins"][-1]["load_pins"] is None
 
 
@@ -210,13 +219,8 @@ def test_ideal_clock(tmp_path, kit, cells_netlist):
 
 
 def test_more_paths_than_exist(tmp_path, kit, cells_netlist):
-    with pytest.raises(StaError, match="found 3 constrained paths where 4 were asked for"):
-        time_case(tmp_path, kit, cells_netlist, "four_stages", 4)
-
-
-def test_path_without_cell_arc(tmp_path, kit, cells_netlist):
-    # the third path runs from port D straight into r1/D
-    with pytest.raises(StaError, match="path 3: D to r1/D crosses no cell arc"):
+    # the third path, from port D straight into r1/D, crosses no cell
+    with pytest.raises(StaError, match="found 2 constrained paths that cross a cell where 3 were asked for"):
         time_case(tmp_path, kit, cells_netlist, "four_stages", 3)
 
 
@@ -267,8 +271,10 @@ def gated_cells(tmp_path_factory, kit):
 
 
 def time_gated_shift(folder, kit, cells_netlist, count, sdc=CASES / "gated_shift.sdc"):
-    return sta.time_paths(sample_libraries(folder), CASES / "gated_shift.v", "gated_shift", sdc, count, folder,
-                          cells_netlist, kit["models"])
+    records, listed = sta.time_paths(sample_libraries(folder), CASES / "gated_shift.v", "gated_shift", sdc, count,
+                                     folder, cells_netlist, kit["models"])
+    assert listed == []
+    return records
 
 
 @pytest.fixture(scope="module")
@@ -315,7 +321,7 @@ def test_output_port_path_draws_no_capture_cell(gated_shift):
 
 
 def test_gated_shift_has_no_more_paths(tmp_path, kit, gated_cells):
-    with pytest.raises(StaError, match=f"found {len(GATED_SHIFT_PATHS)} constrained paths where "
+    with pytest.raises(StaError, match=f"found {len(GATED_SHIFT_PATHS)} constrained paths that cross a cell where "
                                        f"{len(GATED_SHIFT_PATHS) + 1} were asked for"):
         time_gated_shift(tmp_path, kit, gated_cells, len(GATED_SHIFT_PATHS) + 1)
 
@@ -390,6 +396,100 @@ def test_port_and_register_paths_keep_own_sigma(tmp_path, kit, cells_netlist):
     assert mixed < register["opensta_sigma_ps"] - 1.0
 
 
+def liberty_capacitance(cell, pin, edge):
+    text = MERGED_LIBERTY.read_text()
+    start = text.index(f"cell ({cell})")
+    match = re.compile(rf"pin \({pin}\) \{{[^}}]*?{edge}_capacitance : ([0-9.]+);").search(text, start)
+    return float(match.group(1))
+
+
+def pin_entry(record, name):
+    return next(pin for pin in record["pins"] if pin["pin"] == name)
+
+
+def test_loaded_port_on_a_shared_net(tmp_path, kit, cells_netlist):
+    [record] = time_case(tmp_path, kit, cells_netlist, "loaded_port", 1)
+    assert (record["startpoint"], record["endpoint"]) == ("r1/CLK", "Q")
+    driver = pin_entry(record, "u2/Y")
+    assert driver["load_pins"] == [{"pin": "Q", "instance": "", "cell": "", "port_load_ff": 2.0},
+                                   {"pin": "s1/A", "instance": "s1", "cell": "INVx1_ASAP7_75t_R", "port_load_ff": None},
+                                   {"pin": "s2/A", "instance": "s2", "cell": "INVx1_ASAP7_75t_R", "port_load_ff": None}]
+    assert driver["wire_ff"] == 0.0
+
+    # sta's Cap is the port's own load and both inverter inputs once, not the net's pin capacitance again
+    inverter = liberty_capacitance("INVx1_ASAP7_75t_R", "A", driver["edge"])
+    assert driver["load_ff"] == pytest.approx(2.0 + 2 * inverter, abs=PRINT_PS)
+    assert abs(driver["load_ff"] - (2.0 + 4 * inverter)) > 1.0
+    assert record["stages"][-1]["load_ff"] == driver["load_ff"]
+    assert record["opensta_sigma_ps"] == pytest.approx(rss(record["stages"]), rel=0.01)
+
+
+def test_loaded_inner_net(tmp_path, kit, cells_netlist):
+    [record] = time_case(tmp_path / "loaded", kit, cells_netlist, "loaded_net", 1)
+    driver = pin_entry(record, "u1/Y")
+    assert driver["wire_ff"] == 1.5
+    buffer = liberty_capacitance("INVx1_ASAP7_75t_R", "A", driver["edge"])
+    assert driver["load_ff"] == pytest.approx(1.5 + buffer, abs=PRINT_PS)
+    assert [pin_entry(record, name)["wire_ff"] for name in ("D", "u2/Y")] == [0.0, 0.0]
+
+    # the same path without the net's load is much faster, so the load must reach the deck
+    sdc = without_line(CASES / "loaded_net.sdc", "set_load 1.5 [get_nets first]", tmp_path)
+    [bare] = time_case(tmp_path / "bare", kit, cells_netlist, "loaded_net", 1, sdc=sdc.with_suffix(""))
+    assert pin_entry(bare, "u1/Y")["wire_ff"] == 0.0
+    assert record["mean_ps"] - bare["mean_ps"] > 5.0
+    assert record["opensta_sigma_ps"] == pytest.approx(rss(record["stages"]), rel=0.01)
+
+
+def test_driving_cell_port(tmp_path, kit, cells_netlist):
+    [record] = time_case(tmp_path, kit, cells_netlist, "driving_cell", 1)
+    launch, port = record["launch"], record["pins"][0]
+    assert (record["startpoint"], launch["kind"], launch["input_delay_ps"]) == ("D", "port", 400.0)
+
+    # the port's own arrival holds the drive delay, and the mean runs from it as the deck's first crossing does
+    assert launch["drive_delay_ps"] > 1.0
+    assert port["arrival_ps"] == pytest.approx(400.0 + launch["drive_delay_ps"], abs=PRINT_PS)
+    assert record["mean_ps"] == pytest.approx(record["arrival_ps"] - port["arrival_ps"])
+    assert record["mean_ps"] == pytest.approx(sum(stage["delay_ps"] for stage in record["stages"]),
+                                              abs=2 * PRINT_PS)
+    assert port["slew_ps"] > 0 and port["slew_ps"] != 20.0
+
+    # normal mode adds the drive cell's variance, so the path's own sigma leaves it in quadrature
+    assert launch["drive_sigma_ps"] > 0.3
+    assert record["opensta_sigma_ps"] == pytest.approx(rss(record["stages"]), rel=0.01)
+    whole = (record["late_arrival_ps"] - record["arrival_ps"]) / record["quantile"]
+    assert whole > 1.5 * rss(record["stages"])
+
+
+def test_path_without_a_cell_is_listed_and_not_counted(tmp_path, kit, cells_netlist):
+    # din arrives 450 ps late and goes straight into r0/D, so it is the worst path
+    records, listed = time_listed(tmp_path, kit, cells_netlist, "port_to_register", 4)
+    assert listed == [{"index": 1, "startpoint": "din", "endpoint": "r0/D", "reason": sta.NOT_SIMULATED}]
+    assert [(record["index"], record["startpoint"], record["endpoint"]) for record in records] == [
+        (2, "r0/CLK", "r1/D"), (3, "r1/CLK", "r2/D"), (4, "r0/CLK", "q0"), (5, "r2/CLK", "q2")]
+    assert json.loads((tmp_path / "paths.json").read_text()) == {"paths": records, "not_simulated": listed}
+    assert sorted(path.name for path in tmp_path.glob("path_*.sp")) == [f"path_{index}.sp" for index in (2, 3, 4, 5)]
+
+    # port q0 loads the net of the path into r1/D with its own 3 fF beside u1's input
+    loads = pin_entry(records[0], "u0/Y")["load_pins"]
+    assert loads == [{"pin": "q0", "instance": "", "cell": "", "port_load_ff": 3.0},
+                     {"pin": "u1/A", "instance": "u1", "cell": "NAND2xp5_ASAP7_75t_R", "port_load_ff": None}]
+
+
+def test_paths_after_the_count_are_not_listed(tmp_path, kit, cells_netlist):
+    records, listed = time_listed(tmp_path, kit, cells_netlist, "port_to_register", 1)
+    assert [record["index"] for record in records] == [2]
+    assert [item["index"] for item in listed] == [1]
+    with pytest.raises(StaError, match="found 4 constrained paths that cross a cell where 5 were asked for"):
+        time_listed(tmp_path, kit, cells_netlist, "port_to_register", 5)
+
+
+def test_clock_port_without_input_transition(tmp_path, kit, cells_netlist):
+    # a propagated clock ignores set_clock_transition, so sta gives port clk no slew
+    with pytest.raises(StaError, match=r"sta gives port clk a slew of 0 ps, .* set_input_transition"):
+        time_listed(tmp_path, kit, cells_netlist, "port_to_register", 2, sdc="port_to_register_clock_transition")
+    assert not list(tmp_path.glob("spice_*")) and not list(tmp_path.glob("path_*"))
+
+
 # garbled reports
 @pytest.fixture(scope="module")
 def outputs(tmp_path_factory, kit, cells_netlist):
@@ -400,7 +500,7 @@ def outputs(tmp_path_factory, kit, cells_netlist):
                                         "VESTAT_ENDPOINT_COUNT": "1", "VESTAT_FOLDER": str(folder),
                                         "VESTAT_CELLS_NETLIST": str(cells_netlist),
                                         "VESTAT_MODELS": str(kit["models"])})
-    records = sta.read_scalar_paths(scalar, 2)
+    records, _ = sta.read_scalar_paths(scalar, 2)
     paths = " ".join(f"{record['index']} {{{' '.join(sta.exact_arguments(record))}}}" for record in records)
     normal = sta.run(sta.PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "normal", "VESTAT_PATHS": paths})
     return scalar, normal
@@ -422,6 +522,12 @@ def truncate_json(text):
     start = text.index("vestat begin paths_json\n")
     end = text.index("vestat end paths_json\n")
     return text[:start] + "vestat begin paths_json\n" + text[start + 24:end][:900] + "\n" + text[end:]
+
+
+def flat_clock(text):
+    text = re.sub(r"^(\s+\d+\.\d+\s+)20\.000(\s+0\.000\s+0\.000 \^ CLK \(in\))$", r"\g<1>0.000\g<2>", text, count=1,
+                  flags=re.MULTILINE)
+    return text.replace('"slew": 2.000e-11', '"slew": 0.000e+00', 1)
 
 
 SCALAR_GARBLES = {
@@ -452,6 +558,22 @@ SCALAR_GARBLES = {
                               "sta listed loads of u1/A, which drives no net of the path"),
     "load on another instance": (lambda text: text.replace("cb/Y r2/CLK r2 ", "cb/Y r2/CLK r3 ", 1),
                                  "load r2/CLK of the net that cb/Y drives is not a pin of instance r3"),
+    "port without its own load": (lambda text: text.replace("r2/QN Q - - 0.000000\n", "r2/QN Q - -\n", 1),
+                                  "load Q of the net that r2/QN drives is a port without its own load"),
+    "cell pin with a port load": (lambda text: text.replace("u1/Y u2/A u2 NAND2xp5_ASAP7_75t_R\n",
+                                                            "u1/Y u2/A u2 NAND2xp5_ASAP7_75t_R 0.5\n", 1),
+                                  "load u2/A of the net that u1/Y drives is a cell pin with a port load"),
+    "no wire capacitance": (lambda text: text.replace("wire u1/Y 0.000000\n", "", 1),
+                            "sta gave no wire capacitance of the net that u1/Y drives"),
+    "wire capacitance twice": (lambda text: text.replace("wire u1/Y 0.000000\n", "wire u1/Y 0.000000\n" * 2, 1),
+                               "sta gave the net that u1/Y drives two wire capacitances"),
+    "wire of another pin": (lambda text: text.replace("wire u1/Y 0.000000\n", "wire u1/Y 0.000000\nwire u1/A 0.1\n",
+                                                      1), "sta listed loads of u1/A, which drives no net of the path"),
+    "garbled wire capacitance": (lambda text: text.replace("wire u1/Y 0.000000\n", "wire u1/Y 0.0x\n", 1),
+                                 "unparsed line 'wire u1/Y 0.0x' in section loads_1"),
+    "port with no slew": (lambda text: text + "vestat zero_slew 1 CLK 0.000000 0.000000\n",
+                          "sta gives port CLK a slew of 0 ps"),
+    "port with no slew in the reports": (flat_clock, "scalar path 1: sta gives port CLK a slew of 0 ps"),
 }
 
 
@@ -479,12 +601,12 @@ NORMAL_GARBLES = {
 @pytest.mark.parametrize("garble", NORMAL_GARBLES)
 def test_garbled_normal_report(outputs, garble):
     change, message = NORMAL_GARBLES[garble]
-    records = sta.read_scalar_paths(outputs[0], 2)
+    records, _ = sta.read_scalar_paths(outputs[0], 2)
     sta.read_normal_paths(outputs[1], records)
     text = change(outputs[1])
     assert text != outputs[1], f"{garble} changed nothing"
     with pytest.raises(StaError, match=re.escape(message)):
-        sta.read_normal_paths(text, sta.read_scalar_paths(outputs[0], 2))
+        sta.read_normal_paths(text, sta.read_scalar_paths(outputs[0], 2)[0])
 
 
 def test_one_print_unit_apart():
@@ -554,7 +676,7 @@ LATCH_GARBLES = {
 
 @pytest.mark.parametrize("garble", LATCH_GARBLES)
 def test_garbled_latch_report(gated_output, garble):
-    records = sta.read_scalar_paths(gated_output, 2)
+    records, _ = sta.read_scalar_paths(gated_output, 2)
     assert [record["endpoint"] for record in records] == ["lh/D", "f/D"]
     change, message = LATCH_GARBLES[garble]
     text = change(gated_output)

@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,7 @@ from vestat import cli, liberty, pathstats, stats
 from vestat.cells import Combinational, Levels
 from vestat.char import Setup
 from vestat.errors import VestatError
+from vestat.pathstats import PathStatsError
 from vestat.netlist import Device
 from vestat.sensitivity import device_sigmas
 
@@ -43,7 +45,7 @@ def stage(instance, start, end, slew, load, sigma, cell=INVERTER, pins=("A", "Y"
 def record(stages, mean, sigma, data_edge="rise"):
     return {"index": 1, "group": "clk", "startpoint": "u1/A", "endpoint": "r2/D",
             "launch": {"clock": "clk", "clock_port": "CLK", "edge": "rise", "edge_time_ps": 0.0,
-                       "source_latency_ps": 0.0, "input_delay_ps": 0.0, "kind": "port"},
+                       "source_latency_ps": 0.0, "input_delay_ps": 0.0, "drive_delay_ps": 0.0, "kind": "port"},
             "pins": [], "stages": stages,
             "endpoint_check": {"instance": "r2", "cell": FLOP, "pin": "D", "related_pin": "CLK", "check": "setup",
                                "data_edge": data_edge, "clock_edge": "rise", "data_slew_ps": 30.0,
@@ -741,3 +743,51 @@ def test_inverter_stage_sigma_matches_its_library_table(start, end):
         entry = tables[(INVERTER, "Y", "A", "combinational", name)]
         library = stats.bilinear(entry["index_1"], entry["index_2"], entry["values"], 28.0, 4.0)
         assert own == pytest.approx(library, rel=0.03), name
+
+
+FAILED_PATH = {"index": 2, "startpoint": "r0/CLK", "endpoint": "r1/D", "reason": "the deck failed"}
+
+
+def test_results_of_failed_paths_alone(tmp_path):
+    path = tmp_path / "results.json"
+    pathstats.write_results(path, [], 2000, 4242, failed=[FAILED_PATH])
+    results = pathstats.read_results(path)
+    assert pathstats.check_results(results) == []
+    assert pathstats.failures(results) == ["path 2 (r0/CLK to r1/D) failed: the deck failed"]
+    with pytest.raises(PathStatsError, match="no paths"):
+        pathstats.write_results(path, [], 2000, 4242, not_simulated=[{**FAILED_PATH, "reason": "crosses no cell"}])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("failed"), "no 'failed'"),
+    (lambda data: data.update(failed={}), "failed is {}, not a list"),
+    (lambda data: data["failed"][0].update(index="2"), "failed entry 1: index '2' is not a path number"),
+    (lambda data: data["failed"][0].update(index=0), "failed entry 1: index 0 is not a path number"),
+    (lambda data: data["failed"][0].pop("reason"), "failed entry 1: no 'reason'"),
+    (lambda data: data["not_simulated"].append({**FAILED_PATH, "reason": ""}),
+     "not_simulated entry 1: reason is '', not a name"),
+    (lambda data: data["not_simulated"].append(dict(FAILED_PATH)), "is listed twice or also judged"),
+    (lambda data: data["failed"][0].update(index=1), "is listed twice or also judged"),
+])
+def test_garbled_unjudged_paths_fail(tmp_path, change, message):
+    path = tmp_path / "results.json"
+    pathstats.write_results(path, [hand_entry()], 2000, 4242, failed=[FAILED_PATH])
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    with pytest.raises(PathStatsError, match=re.escape(message)):
+        pathstats.read_results(path)
+
+
+def test_drive_delay_is_listed_beside_the_row(tmp_path):
+    driven = record(HAND_STAGES, 42.0, 2.0)
+    driven["launch"] = {**driven["launch"], "drive_delay_ps": 1.726}
+    results = round_trip(tmp_path, [hand_entry(path=driven)])
+    rows = pathstats.check_results(results, **BOUNDS)
+    assert rows[0]["drive_delay_ps"] == 1.726
+    assert pathstats.listed_lines(results, rows) == [
+        "path 1 (u1/A to r2/D) starts at its port's own arrival, which holds a drive delay of 1.726 ps left out "
+        "of both means"]
+    driven["launch"]["drive_delay_ps"] = -0.5
+    with pytest.raises(PathStatsError, match="launch drive_delay_ps is -0.5, not a delay"):
+        round_trip(tmp_path, [hand_entry(path=driven)])

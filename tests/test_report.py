@@ -535,7 +535,8 @@ def test_garbled_path_results_fail(tmp_path, write, garble, message):
     (None, "no such path results file"),
     ("", "the path results file is empty"),
     ("{\"bootstrap\": ", "not a JSON file"),
-    ("{\"bootstrap\": {\"resamples\": 2000, \"seed\": 4242}, \"paths\": []}", "no paths"),
+    ("{\"bootstrap\": {\"resamples\": 2000, \"seed\": 4242}, \"paths\": [], \"not_simulated\": [], \"failed\": []}",
+     "no paths"),
 ])
 @pytest.mark.parametrize("write", [paths_report, depth_report])
 def test_missing_and_empty_path_results_fail(tmp_path, write, text, message):

@@ -426,12 +426,16 @@ def run_paths(args):
     if missing:
         raise CheckError(f"{args.config}: [paths] has no {', '.join(missing)}")
     bounds = {key: float(config["paths"][key]) for key in PATH_BOUNDS}
-    rows = pathstats.check_results(pathstats.read_results(args.results), **bounds)
-    print("\n".join(pathstats.table_lines(rows)))
+    results = pathstats.read_results(args.results)
+    rows = pathstats.check_results(results, **bounds)
+    if rows:
+        print("\n".join(pathstats.table_lines(rows)))
     for row in rows:
         if row["tool"]:
             print(f"path {row['index']} ({row['startpoint']} to {row['endpoint']}) {row['tool']}")
-    found = pathstats.misses(rows)
+    for line in pathstats.listed_lines(results, rows):
+        print(line)
+    found = pathstats.misses(rows) + pathstats.failures(results)
     if found:
         raise CheckError("; ".join(found))
     print(f"all {len(rows)} paths meet the path mean, path sigma, reading and draws checks")

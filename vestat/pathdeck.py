@@ -24,6 +24,9 @@ STOP_SHARE = 0.25
 STOP_PS = 20.0
 # a written level or ramp may differ from the configured one by this much, for write_path_spice prints four digits
 WRITTEN_TOLERANCE = 0.01
+# sta prints a net's Cap to three decimals, and the deck writes each capacitor to six significant digits
+CAP_PRINT_FF = 5e-4
+CAP_WRITTEN_FF = 1e-6
 
 GATE_HEADER = re.compile(r"^\* Gate (\S+) (\S+) -> (\S+)$")
 NET_HEADER = re.compile(r"^\* Net (\S+)$")
@@ -105,10 +108,12 @@ class PathCells:
             raise PathDeckError(f"{where}: cell {name} is in no cell list, so the setup cannot build it")
         return setup.cell(self.entries[name])
 
-    def capacitance(self, cell, pin, where):
+    def capacitance(self, cell, pin, where, edge=None):
+        """The pin's capacitance for an edge, its rise or fall capacitance where the library gives one, as
+        OpenSTA loads a net with."""
         if (cell, pin) not in self.capacitances:
             raise PathDeckError(f"{where}: the libraries give no capacitance for pin {pin} of {cell}")
-        return self.capacitances[(cell, pin)]
+        return self.capacitances.get((cell, pin, edge), self.capacitances[(cell, pin)])
 
 
 def load_cells(libraries, cell_lists=CELL_LISTS):
@@ -135,11 +140,14 @@ def pin_capacitances(libraries):
                 raise PathDeckError(f"{path}: cell {name} is also in {owners[name]}")
             owners[name] = path
             for pin in cell.get_groups("pin"):
-                values = pin.get_attributes("capacitance")
-                if len(values) > 1:
-                    raise PathDeckError(f"{path}: pin {group_name(pin)} of {name} has {len(values)} capacitances")
-                if values:
-                    capacitances[(name, group_name(pin))] = float(values[0])
+                for edge in (None, *EDGES):
+                    attribute = f"{edge}_capacitance" if edge else "capacitance"
+                    values = pin.get_attributes(attribute)
+                    if len(values) > 1:
+                        raise PathDeckError(f"{path}: pin {group_name(pin)} of {name} has {len(values)} "
+                                            f"{attribute.replace('_', ' ')}s")
+                    if values:
+                        capacitances[(name, group_name(pin), *([edge] if edge else []))] = float(values[0])
     return capacitances
 
 
@@ -273,7 +281,7 @@ def read_stage(path, body):
             stage.loads.append(instance(path, line))
         elif section == "loads" and letter == "v":
             stage.load_sources.append(source(path, line))
-        elif section == "net" and letter in "rc":
+        elif section == "net" and letter in "rce":
             stage.net.append(line)
         else:
             raise PathDeckError(f"{path}:{line.number}: unexpected line {line.text!r} in stage {stage.name}")
@@ -353,12 +361,23 @@ def check_record(record):
                 for load in loads)):
             raise PathDeckError(f"{where}: the load_pins of pin {pin.get('pin')} are not pins with their instance "
                                 "and cell")
+        if loads is not None:
+            for key, value in [("wire_ff", pin.get("wire_ff")), ("load_ff", pin.get("load_ff")),
+                               *((f"port_load_ff of {load['pin']}", load.get("port_load_ff"))
+                                 for load in loads if not load["instance"])]:
+                if not capacitance(value):
+                    raise PathDeckError(f"{where}: pin {pin.get('pin')} drives a net with {key} {value!r}, not a "
+                                        "capacitance")
     if pins[-1]["pin"] != record["endpoint"]:
         raise PathDeckError(f"{where}: the last pin {pins[-1]['pin']} is not the endpoint {record['endpoint']}")
     mean = record["mean_ps"]
     if not isinstance(mean, (int, float)) or not math.isfinite(mean) or mean <= 0:
         raise PathDeckError(f"{where}: mean_ps {mean!r} is not a positive time")
     return where
+
+
+def capacitance(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value >= 0
 
 
 def match_record(record, written, levels):
@@ -453,26 +472,35 @@ def edit_stage(stage, cell, ties, parameters, record, library, vdd, path):
 
     # side loads as their pin capacitance
     lines += side_loads(stage, to_node, record, library, path)
-    lines += [line.text for line in stage.net]
+    lines += ideal_net(stage, to_node, path)
     return [f".subckt {stage.name} {' '.join(stage.ports)}"] + lines + [".ends"]
 
 
 def side_loads(stage, driver, record, library, path):
-    """Capacitors of Liberty pin capacitance for the loads of the stage's net other than the path's next pin,
-    which is the stage's last port."""
+    """Capacitors for the net of a stage where sta puts its capacitance: Liberty pin capacitance for each load
+    other than the path's next pin, which is the stage's last port, a port's own load at the port, and the
+    net's wire capacitance at the driver. The deck's total, with the next pin's Liberty capacitance, must be
+    sta's Cap at the driver."""
     where = f"{path}:{stage.number}"
     net = f"{f'net {stage.net_name}' if stage.net_name else 'the net'} of stage {stage.name}"
     entry = next((pin for pin in record["pins"] if pin["pin"] == driver), None)
     if entry is None or entry["load_pins"] is None:
         raise PathDeckError(f"{where}: the record lists no load pins of {driver}, which drives {net}")
     listed = {load["pin"]: load for load in entry["load_pins"]}
-    nodes = {word for line in stage.net for word in line.words[1:3]} - {"0", driver}
+    nodes = {line.split()[2] for line in ideal_net(stage, driver, path)}
     if set(listed) != nodes:
         raise PathDeckError(f"{where}: {net} loads {' '.join(sorted(nodes))} in the deck and "
                             f"{' '.join(sorted(listed))} in the record")
+    edge = entry["edge"]
+    following = stage.ports[-1]
+    lines = []
+    values = []
+
+    def capacitor(node, value):
+        lines.append(f"cload{len(lines) + 1} {node} 0 {value:.6g}f")
+        values.append(value)
 
     # loads that write_path_spice wrote here
-    lines = []
     written = set()
     for load in stage.loads:
         on_net = [node for node in load.nodes if node in nodes]
@@ -485,22 +513,80 @@ def side_loads(stage, driver, record, library, path):
             if (listed[node]["instance"], listed[node]["cell"]) != (load.name, load.cell):
                 raise PathDeckError(f"{path}:{load.number}: load {node} is on {load.cell} {load.name} in the deck "
                                     f"and on {listed[node]['cell']} {listed[node]['instance']} in the record")
-            value = library.capacitance(load.cell, pin, f"{path}:{load.number}")
-            lines.append(f"cload{len(lines) + 1} {node} 0 {value:.6g}f")
+            capacitor(node, library.capacitance(load.cell, pin, f"{path}:{load.number}", edge))
             written.add(node)
     owned = {node for load in stage.loads for node in load.nodes}
     for tie in stage.load_sources:
         if tie.node not in owned:
             raise PathDeckError(f"{path}:{tie.number}: source {tie.name} drives {tie.node}, no pin of a load")
 
+    # ports with their own load, the path's next pin among them
+    ports = sorted(node for node in nodes if not listed[node]["instance"])
+    for node in ports:
+        if listed[node]["port_load_ff"] > 0:
+            capacitor(node, listed[node]["port_load_ff"])
+
     # loads it wrote in an earlier stage or not at all, on the driver's node since the net is ideal
-    for node in sorted(set(nodes) - written - {stage.ports[-1]}):
+    for node in sorted(nodes - written - set(ports) - {following}):
         load = listed[node]
-        if not load["instance"]:
-            raise PathDeckError(f"{where}: {net} loads port {node}, which has no Liberty pin capacitance")
-        value = library.capacitance(load["cell"], node[len(load["instance"]) + 1:], where)
-        lines.append(f"cload{len(lines) + 1} {driver} 0 {value:.6g}f")
+        capacitor(driver, library.capacitance(load["cell"], node[len(load["instance"]) + 1:], where, edge))
+
+    # the net's wire capacitance on the driver's node
+    if entry["wire_ff"] > 0:
+        capacitor(driver, entry["wire_ff"])
+
+    # the next pin's cell is simulated in full, and sta loads the net with its Liberty capacitance
+    total = sum(values)
+    if listed[following]["instance"]:
+        load = listed[following]
+        total += library.capacitance(load["cell"], following[len(load["instance"]) + 1:], where, edge)
+    if abs(total - entry["load_ff"]) > CAP_PRINT_FF + CAP_WRITTEN_FF * len(values):
+        raise PathDeckError(f"{where}: {net} carries {total:.4f} fF in the deck and sta's Cap at {driver} is "
+                            f"{entry['load_ff']:.3f} fF")
     return lines
+
+
+def ideal_net(stage, driver, path):
+    """The stage's net as write_path_spice writes a net without parasitics, a resistor of 0.1 milliohm from the
+    driver to each load. Under a wire-load model it writes the net reduced to a pi model whose first capacitor
+    holds sta's whole Cap, and each load behind a unity voltage source. Its wire capacitance then goes on the
+    driver with the other capacitors, and a net whose model has any resistance is refused, since the deck's
+    nets are ideal."""
+    where = f"{path}:{stage.number}"
+    net = f"{f'net {stage.net_name}' if stage.net_name else 'the net'} of stage {stage.name}"
+    if not any(line.words[0][0].lower() == "e" for line in stage.net):
+        for line in stage.net:
+            words = line.words
+            if words[0][0].lower() != "r" or len(words) != 4 or words[1] != driver:
+                raise PathDeckError(f"{path}:{line.number}: {line.text!r} is not a resistor from the driver of {net}")
+        return [line.text for line in stage.net]
+
+    # the reduced form: its resistors and every capacitor but the driver's must be zero
+    loads = []
+    for line in stage.net:
+        words = line.words
+        letter = words[0][0].lower()
+        try:
+            value = spice_number(words[-1])
+        except NetlistError as error:
+            raise PathDeckError(f"{path}:{line.number}: {error}") from None
+        if letter == "e":
+            if len(words) != 6 or words[2:5] != ["0", driver, "0"] or value != 1.0:
+                raise PathDeckError(f"{path}:{line.number}: {line.text!r} is not a unity source that follows {driver}")
+        elif letter == "r" and len(words) == 4 and words[1].startswith("el"):
+            if value > 1.0:
+                raise PathDeckError(f"{where}: {net} reaches {words[2]} through {value:g} ohm under its wire-load "
+                                    "model, which the deck's ideal nets do not simulate")
+            loads.append(words[2])
+        elif letter == "r" or (letter == "c" and words[1] != driver):
+            if value != 0.0:
+                raise PathDeckError(f"{where}: {net} has a wire resistance or far capacitance under its wire-load "
+                                    f"model ({line.text}), which the deck's ideal nets do not simulate")
+        elif letter != "c" or len(words) != 4 or words[2] != "0":
+            raise PathDeckError(f"{path}:{line.number}: unexpected line {line.text!r} in {net}")
+    if not loads:
+        raise PathDeckError(f"{where}: {net} reaches no load")
+    return [f"R{number} {driver} {node} 1.000e-04" for number, node in enumerate(loads, 1)]
 
 
 def supply(port, vdd, level=None):
@@ -681,7 +767,7 @@ def path_deck(record, folder, setup, library, shifts, name):
         if stage.gate is None:
             stages.append("\n".join([f".subckt {stage.name} {' '.join(stage.ports)}"]
                                     + side_loads(stage, stage.ports[0], record, library, path)
-                                    + [line.text for line in stage.net] + [".ends"]))
+                                    + ideal_net(stage, stage.ports[0], path) + [".ends"]))
             continue
         cell = cells[stage.gate.cell]
         instance_name, from_pin, to_pin = stage.header

@@ -95,33 +95,46 @@ def run(args):
     cells = {name: library.cell(setup, name, str(args.design)) for name in names}
 
     # timing
-    records = sta.time_paths(liberty_path, args.design, top, sdc, args.top, folder, cells_netlist,
-                             setup.config["kit"]["models"])
+    records, not_simulated = sta.time_paths(liberty_path, args.design, top, sdc, args.top, folder, cells_netlist,
+                                            setup.config["kit"]["models"])
     tables = liberty.read_tables(liberty_path)
 
-    # simulation
+    # simulation, naming a path that fails and going on with the others
     started, wall = child_cpu(), time.time()
     seed = int(settings["seed"])
-    entries = [simulate_path(setup, record, folder, library, cells, samples, seed,
-                             f"{top}/path_{record['index']}", tables) for record in records]
+    entries = []
+    failed = []
+    for record in records:
+        try:
+            entries.append(simulate_path(setup, record, folder, library, cells, samples, seed,
+                                         f"{top}/path_{record['index']}", tables))
+        except VestatError as error:
+            failed.append({"index": record["index"], "startpoint": record["startpoint"],
+                           "endpoint": record["endpoint"], "reason": str(error)})
+            print(f"path {record['index']} ({record['startpoint']} to {record['endpoint']}) failed: {error}")
     montecarlo = setup.config["montecarlo"]
     results_path = folder / "results.json"
     pathstats.write_results(results_path, entries, int(montecarlo["bootstrap_resamples"]),
-                            int(montecarlo["bootstrap_seed"]))
-    print(f"wrote {results_path}: {len(entries)} paths of {samples} samples, "
+                            int(montecarlo["bootstrap_seed"]), not_simulated, failed)
+    print(f"wrote {results_path}: {len(entries)} paths of {samples} samples, {len(failed)} failed and "
+          f"{len(not_simulated)} not simulated, "
           f"{setup.runner.counts['simulated']} runs simulated and {setup.runner.counts['cached']} from the cache, "
           f"{setup.runner.counts['shared']} shared with a concurrent search, "
           f"{child_cpu() - started:.0f} s ngspice CPU, {time.time() - wall:.0f} s wall")
 
     # comparison
     bounds = {key: float(settings[key]) for key in ("bound_pct", "bound_ps", "mean_pct", "reading_pct")}
-    rows = pathstats.check_results(pathstats.read_results(results_path), **bounds)
-    print("\n".join(pathstats.table_lines(rows)))
+    results = pathstats.read_results(results_path)
+    rows = pathstats.check_results(results, **bounds)
+    if rows:
+        print("\n".join(pathstats.table_lines(rows)))
     for row in rows:
         if row["tool"]:
             print(f"path {row['index']} ({row['startpoint']} to {row['endpoint']}) {row['tool']}; "
                   "sign off with vestat's slew-aware sigma")
-    found = pathstats.misses(rows)
+    for line in pathstats.listed_lines(results, rows):
+        print(line)
+    found = pathstats.misses(rows) + pathstats.failures(results)
     if found:
         raise PathsError("; ".join(found))
 

@@ -292,6 +292,9 @@ def _record(record, where):
         _field(record, key, where)
     for key in ("mean_ps", "opensta_sigma_ps"):
         _number(record, key, where)
+    drive = _number(_field(record, "launch", where), "drive_delay_ps", f"{where} launch")
+    if drive < 0:
+        raise PathStatsError(f"{where}: launch drive_delay_ps is {drive!r}, not a delay")
     stages = _field(record, "stages", where)
     if not isinstance(stages, list) or not stages:
         raise PathStatsError(f"{where}: no stages")
@@ -381,6 +384,22 @@ def _setup(setup, check, where):
     return {"timing_type": timing_type, "table": None, "sigma_ps": sigma}
 
 
+def _listed(raw, key, where):
+    """The paths that the results name without judging them, each with its reason."""
+    items = _field(raw, key, where)
+    if not isinstance(items, list):
+        raise PathStatsError(f"{where}: {key} is {items!r}, not a list")
+    listed = []
+    for number, item in enumerate(items, 1):
+        at = f"{where} {key} entry {number}"
+        index = _field(item, "index", at)
+        if isinstance(index, bool) or not isinstance(index, int) or index < 1:
+            raise PathStatsError(f"{at}: index {index!r} is not a path number")
+        listed.append({"index": index, **{name: _text(item, name, at) for name in ("startpoint", "endpoint",
+                                                                                    "reason")}})
+    return listed
+
+
 def _results(raw, where):
     bootstrap = _field(raw, "bootstrap", where)
     resamples, seed = _field(bootstrap, "resamples", where), _field(bootstrap, "seed", where)
@@ -388,19 +407,26 @@ def _results(raw, where):
         if isinstance(value, bool) or not isinstance(value, int) or value < 0:
             raise PathStatsError(f"{where}: bootstrap {name} {value!r} is not a non-negative integer")
     paths = _field(raw, "paths", where)
-    if not isinstance(paths, list) or not paths:
+    not_simulated = _listed(raw, "not_simulated", where)
+    failed = _listed(raw, "failed", where)
+    if not isinstance(paths, list) or not (paths or failed):
         raise PathStatsError(f"{where}: no paths")
     try:
-        return {"bootstrap": {"resamples": resamples, "seed": seed},
-                "paths": [_entry(entry, number) for number, entry in enumerate(paths, 1)]}
+        entries = [_entry(entry, number) for number, entry in enumerate(paths, 1)]
     except PathStatsError as error:
         raise PathStatsError(f"{where}: {error}") from None
+    judged = {entry["record"]["index"] for entry in entries}
+    listed = [item["index"] for item in not_simulated + failed]
+    if len(set(listed)) != len(listed) or judged & set(listed):
+        raise PathStatsError(f"{where}: a path that is not simulated or failed is listed twice or also judged")
+    return {"bootstrap": {"resamples": resamples, "seed": seed}, "paths": entries, "not_simulated": not_simulated,
+            "failed": failed}
 
 
-def write_results(path, entries, bootstrap_resamples, bootstrap_seed):
+def write_results(path, entries, bootstrap_resamples, bootstrap_seed, not_simulated=(), failed=()):
     path = Path(path)
-    text = json.dumps({"bootstrap": {"resamples": bootstrap_resamples, "seed": bootstrap_seed}, "paths": entries},
-                      indent=1)
+    text = json.dumps({"bootstrap": {"resamples": bootstrap_resamples, "seed": bootstrap_seed}, "paths": entries,
+                       "not_simulated": list(not_simulated), "failed": list(failed)}, indent=1)
     _results(json.loads(text), str(path))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text + "\n")
@@ -451,7 +477,8 @@ def path_figures(entry, bootstrap):
         raise PathStatsError(f"{path_name(record)}: {error}") from None
 
     return {"index": record["index"], "startpoint": record["startpoint"], "endpoint": record["endpoint"],
-            "depth": len(stages), "samples": entry["samples"], "opensta_mean_ps": record["mean_ps"],
+            "drive_delay_ps": record["launch"]["drive_delay_ps"], "depth": len(stages), "samples": entry["samples"],
+            "opensta_mean_ps": record["mean_ps"],
             "spice_mean_ps": entry["nominal_ps"], "plain_rss_ps": root_sum_square(
                 [stage["sigma_ps"] for stage in record["stages"]]),
             "sigma_lin_ps": sigma_lin, "cell_rss_ps": root_sum_square(cell_terms),
@@ -532,6 +559,24 @@ def misses(rows):
             found.append(f"{GATE_NAMES[gate]} misses on {count} of {len(rows)} paths, worst "
                          f"{describe(worst_path(rows, gate), gate)}")
     return found
+
+
+def failures(results):
+    """A message for each path that failed before it could be judged."""
+    return [f"path {item['index']} ({item['startpoint']} to {item['endpoint']}) failed: {item['reason']}"
+            for item in results["failed"]]
+
+
+def listed_lines(results, rows):
+    """The paths that were not simulated or failed, each with its reason, and the drive delay of each judged
+    path that starts at a driven port."""
+    lines = [f"path {item['index']} ({item['startpoint']} to {item['endpoint']}) is not simulated and not "
+             f"counted as checked: it {item['reason']}" for item in results["not_simulated"]]
+    lines += failures(results)
+    lines += [f"path {row['index']} ({row['startpoint']} to {row['endpoint']}) starts at its port's own arrival, "
+              f"which holds a drive delay of {row['drive_delay_ps']:.3f} ps left out of both means"
+              for row in rows if row["drive_delay_ps"] > 0]
+    return lines
 
 
 def table_lines(rows):

@@ -590,7 +590,13 @@ def paths_report(results, config_path, out, command):
                   f"slew-aware RSS of {row['sigma_lin_ps']:.3f} ps is {own['error_pct']:+.1f}%, against a limit "
                   f"of {own['limit_ps']:.3f} ps. The path is signed off with the slew-aware RSS.", ""]
 
-    found = pathstats.misses(rows)
+    lines += ["## Paths not judged and drive delays", ""]
+    listed = pathstats.listed_lines(data, rows)
+    lines += [f"- {line[0].upper()}{line[1:]}." for line in listed] if listed else [
+        "Every path was simulated and judged, and none starts at a driven port."]
+    lines += [""]
+
+    found = pathstats.misses(rows) + pathstats.failures(data)
     lines += ["## Misses", ""]
     lines += [f"The {text}." for text in found] if found else ["No path misses a gate."]
     write(out, lines)

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import signal
@@ -224,7 +225,10 @@ PATH_COUNT = re.compile(r"^vestat path_count (\d+) (\d+)$")
 SPICE_SKIPPED = re.compile(r"^vestat spice_skipped (\d+) (\d+)$")
 CLOSING_CLOCK = re.compile(rf"^vestat closing_clock (\d+) (\S+) ({NUMBER}) ({NUMBER})$")
 PIN_EDGE = re.compile(r"^(\S+) ([\^v-])$")
-LOAD_PIN = re.compile(r"^(\S+) (\S+) (\S+) (\S+)$")
+LOAD_PIN = re.compile(rf"^(\S+) (\S+) (\S+) (\S+)(?: ({NUMBER}))?$")
+WIRE = re.compile(rf"^wire (\S+) ({NUMBER})$")
+ZERO_SLEW = re.compile(rf"^vestat zero_slew (\d+) (\S+) ({NUMBER}) ({NUMBER})$")
+NOT_SIMULATED = "crosses no cell arc, so write_path_spice cannot write it"
 HEADER = re.compile(r"^(Startpoint|Endpoint|Path Group|Path Type): (.+)$")
 COLUMNS = ["Cap", "Slew", "Delay", "Time", "Description"]
 RULER = re.compile(r"^-{20,}$")
@@ -279,7 +283,7 @@ def time_paths(liberty, netlist, top, sdc, count, folder, cells_netlist, models,
     scalar = run(PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "scalar", "VESTAT_COUNT": str(count),
                                 "VESTAT_ENDPOINT_COUNT": str(endpoint_count), "VESTAT_FOLDER": str(folder),
                                 "VESTAT_CELLS_NETLIST": str(cells_netlist), "VESTAT_MODELS": str(models)})
-    records = read_scalar_paths(scalar, count)
+    records, listed = read_scalar_paths(scalar, count)
 
     # exact pins in normal mode
     paths = " ".join(f"{record['index']} {{{' '.join(exact_arguments(record))}}}" for record in records)
@@ -292,8 +296,8 @@ def time_paths(liberty, netlist, top, sdc, count, folder, cells_netlist, models,
             del pin["tcl_edge"], pin["delay_ps"]
         for stage in record["stages"]:
             del stage["position"]
-    (folder / "paths.json").write_text(json.dumps(records, indent=1) + "\n")
-    return records
+    (folder / "paths.json").write_text(json.dumps({"paths": records, "not_simulated": listed}, indent=1) + "\n")
+    return records, listed
 
 
 def read_settings(text, mode):
@@ -319,7 +323,15 @@ def read_settings(text, mode):
 
 
 def read_scalar_paths(text, count):
+    """The records of the first `count` paths that cross a cell, and the paths before them that cross none."""
     _, clocks = read_settings(text, "scalar")
+    lines = text.splitlines()
+    flat = [match.groups() for match in map(ZERO_SLEW.match, lines) if match]
+    if flat:
+        ports = sorted({port for _, port, _, _ in flat})
+        raise StaError(f"sta gives {'port' if len(ports) == 1 else 'ports'} {', '.join(ports)} a slew of 0 ps, so no "
+                       "deck can ramp the path's source; set its slew with set_input_transition, since a "
+                       "propagated clock ignores set_clock_transition")
     found = sections(text)
     for name in ("paths_json", "paths_text"):
         if name not in found:
@@ -328,9 +340,6 @@ def read_scalar_paths(text, count):
     texts = text_paths(found["paths_text"], "scalar paths_text")
     if len(checks) != len(texts):
         raise StaError(f"scalar sta printed {len(checks)} paths in JSON and {len(texts)} in text")
-    if len(checks) < count:
-        raise StaError(f"sta found {len(checks)} constrained paths where {count} were asked for")
-    lines = text.splitlines()
     arguments = {int(match.group(1)): match.group(2) for match in map(PATH_ARGS.match, lines) if match}
     skipped = {int(match.group(1)): int(match.group(2)) for match in map(SPICE_SKIPPED.match, lines) if match}
     closing = {}
@@ -340,7 +349,10 @@ def read_scalar_paths(text, count):
                                             "fall": float(match.group(4))}
 
     records = []
-    for index, (check, report) in enumerate(zip(checks[:count], texts[:count]), 1):
+    listed = []
+    for index, (check, report) in enumerate(zip(checks, texts), 1):
+        if len(records) == count:
+            break
         where = f"scalar path {index}"
         record = path_record(index, check, report, clocks, where, closing.get(index))
         tcl_pins = pin_list(found, index, where)
@@ -349,8 +361,13 @@ def read_scalar_paths(text, count):
                            f"{[pin['pin'] for pin in record['pins']]}")
         record["stages"] = path_stages(found, index, record, where)
         if not record["stages"]:
-            raise StaError(f"{where}: {record['startpoint']} to {record['endpoint']} crosses no cell arc, "
-                           "so write_path_spice cannot write it")
+            listed.append({"index": index, "startpoint": record["startpoint"], "endpoint": record["endpoint"],
+                           "reason": NOT_SIMULATED})
+            continue
+        first = record["pins"][0]
+        if not first["instance"] and first["slew_ps"] == 0:
+            raise StaError(f"{where}: sta gives port {first['pin']} a slew of 0 ps, so no deck can ramp the path's "
+                           "source; set its slew with set_input_transition")
         path_loads(found, index, record, where)
         expected = " ".join(exact_arguments(record, launch_edge=False))
         if arguments.get(index) != expected:
@@ -359,7 +376,9 @@ def read_scalar_paths(text, count):
             raise StaError(f"{where}: sta finds {skipped[index]} paths through the pins of {record['startpoint']} to "
                            f"{record['endpoint']}, so write_path_spice cannot write it")
         records.append(record)
-    return records
+    if len(records) < count:
+        raise StaError(f"sta found {len(records)} constrained paths that cross a cell where {count} were asked for")
+    return records, listed
 
 
 def read_normal_paths(text, records):
@@ -395,9 +414,17 @@ def read_normal_paths(text, records):
                 raise StaError(f"{where}: {stage['instance']} {arc_name(stage)} prints no 'Delay sigma(late)'")
             stage["sigma_ps"] = arc["Delay sigma(late)"]
 
+        # OpenSTA adds the variances along the path, so the drive cell's leaves in quadrature
+        first = record["pins"][0]
+        drive = (report["pins"][0]["arrival_ps"] - first["arrival_ps"]) / quantile
+        whole = (report["arrival"] - record["arrival_ps"]) / quantile
+        if drive < -PRINT_UNIT or whole < drive - PRINT_UNIT:
+            raise StaError(f"{where}: {first['pin']} arrives {drive * quantile:.3f} ps late in normal mode and the "
+                           f"endpoint {whole * quantile:.3f} ps, which leaves the path no variance of its own")
         record["late_arrival_ps"] = report["arrival"]
         record["quantile"] = quantile
-        record["opensta_sigma_ps"] = (report["arrival"] - record["arrival_ps"]) / quantile
+        record["launch"]["drive_sigma_ps"] = max(drive, 0.0)
+        record["opensta_sigma_ps"] = math.sqrt(max(whole * whole - max(drive, 0.0) ** 2, 0.0))
 
 
 def json_paths(lines):
@@ -588,11 +615,15 @@ def path_record(index, check, report, clocks, where, closing=None):
         cell = entry.get("cell", "") if instance else ""
         if instance and printed["cell"] != cell:
             raise StaError(f"{where}: pin {printed['pin']} is on {cell} in JSON and {printed['cell']} in text")
+        # the JSON report gives the first port its arrival before the delay of its driving cell
+        text = dict(printed)
+        if position == 0 and not instance:
+            text["arrival_ps"] = printed["arrival_ps"] - printed["delay_ps"]
         for key, field, scale in (("arrival", "arrival_ps", 1e12), ("slew", "slew_ps", 1e12),
                                   ("capacitance", "load_ff", 1e15)):
             if printed[field] is None and key not in entry:
                 continue
-            if key not in entry or printed[field] is None or not agrees(printed[field], entry[key], scale):
+            if key not in entry or printed[field] is None or not agrees(text[field], entry[key], scale):
                 raise StaError(f"{where}: pin {printed['pin']} {key} is {entry.get(key)} in JSON and "
                                f"{printed[field]} in text")
         pins.append({"pin": printed["pin"], "instance": instance, "cell": cell, "edge": printed["edge"],
@@ -612,10 +643,12 @@ def path_record(index, check, report, clocks, where, closing=None):
         raise StaError(f"{where}: JSON ends the path at {check.get('endpoint')}, not {pins[-1]['pin']}")
     if report["clock"] not in clocks:
         raise StaError(f"{where}: sta printed no source of clock {report['clock']}")
+    # a port's own line holds the delay of its driving cell, which the deck's first crossing follows
     offset = report["edge_time"] + report["source_latency"] + report["input_delay"]
-    if launch_kind == "port" and apart(pins[0]["arrival_ps"], offset, 3 * PRINT_UNIT):
+    drive = pins[0]["delay_ps"]
+    if drive < 0 or apart(pins[0]["arrival_ps"], offset + drive, 3 * PRINT_UNIT):
         raise StaError(f"{where}: port {pins[0]['pin']} arrives at {pins[0]['arrival_ps']} ps, not at the "
-                       f"launch edge, latency and input delay, {offset:.3f} ps")
+                       f"launch edge, latency and input delay, {offset:.3f} ps, and its drive delay of {drive} ps")
     for pin in pins:
         pin["tcl_edge"] = "-" if pin["clock"] else {"rise": "^", "fall": "v"}[pin["edge"]]
 
@@ -627,12 +660,12 @@ def path_record(index, check, report, clocks, where, closing=None):
         "launch": {"clock": report["clock"], "clock_port": " ".join(clocks[report["clock"]]),
                    "edge": report["clock_edge"], "edge_time_ps": report["edge_time"],
                    "source_latency_ps": report["source_latency"], "input_delay_ps": report["input_delay"],
-                   "kind": launch_kind},
+                   "drive_delay_ps": drive, "kind": launch_kind},
         "pins": pins,
         "stages": [],
         "endpoint_check": endpoint_check(endpoint_kind, report, pins[-1], where, closing),
         "arrival_ps": report["arrival"],
-        "mean_ps": report["arrival"] - offset,
+        "mean_ps": report["arrival"] - pins[0]["arrival_ps"],
     }
 
 
@@ -732,31 +765,46 @@ def path_loads(found, index, record, where):
     if name not in found:
         raise StaError(f"{where}: sta printed no section {name}")
     loads = {}
+    wires = {}
     for line in found[name]:
+        match = WIRE.match(line.strip())
+        if match:
+            if match.group(1) in wires:
+                raise StaError(f"{where}: sta gave the net that {match.group(1)} drives two wire capacitances")
+            wires[match.group(1)] = float(match.group(2))
+            continue
         match = LOAD_PIN.match(line.strip())
         if not match:
             raise StaError(f"{where}: unparsed line {line!r} in section {name}")
-        driver, pin, instance, cell = match.groups()
+        driver, pin, instance, cell, load = match.groups()
         if (instance == "-") != (cell == "-") or (instance != "-" and not pin.startswith(instance + "/")):
             raise StaError(f"{where}: load {pin} of the net that {driver} drives is not a pin of instance {instance}")
+        if (instance == "-") != (load is not None):
+            raise StaError(f"{where}: load {pin} of the net that {driver} drives "
+                           f"{'is a port without its own load' if load is None else 'is a cell pin with a port load'}")
         if any(load["pin"] == pin for load in loads.get(driver, [])):
             raise StaError(f"{where}: sta listed load {pin} of the net that {driver} drives twice")
         loads.setdefault(driver, []).append({"pin": pin, "instance": "" if instance == "-" else instance,
-                                             "cell": "" if cell == "-" else cell})
+                                             "cell": "" if cell == "-" else cell,
+                                             "port_load_ff": None if load is None else float(load)})
 
     # one list a net, holding the path's next pin
     pins = record["pins"]
     drivers = [position for position in range(len(pins)) if drives_net(pins, position)]
-    extra = sorted(set(loads) - {pins[position]["pin"] for position in drivers})
+    extra = sorted((set(loads) | set(wires)) - {pins[position]["pin"] for position in drivers})
     if extra:
         raise StaError(f"{where}: sta listed loads of {extra[0]}, which drives no net of the path")
     for position, pin in enumerate(pins):
         pin["load_pins"] = None
+        pin["wire_ff"] = None
         if position not in drivers:
             continue
         following = pins[position + 1]["pin"]
         if pin["pin"] not in loads:
             raise StaError(f"{where}: sta listed no loads of the net that {pin['pin']} drives")
+        if pin["pin"] not in wires:
+            raise StaError(f"{where}: sta gave no wire capacitance of the net that {pin['pin']} drives")
+        pin["wire_ff"] = wires[pin["pin"]]
         if not any(load["pin"] == following for load in loads[pin["pin"]]):
             raise StaError(f"{where}: the loads of the net that {pin['pin']} drives leave out the path's next pin "
                            f"{following}")

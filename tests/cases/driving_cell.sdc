@@ -1,0 +1,6 @@
+create_clock -name clk -period 500 [get_ports CLK]
+set_input_transition 20 [get_ports CLK]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports D]
+set_input_delay 400 -clock clk [get_ports D]
+set_output_delay 0 -clock clk [get_ports Q]
+set_propagated_clock [all_clocks]

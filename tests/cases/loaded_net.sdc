@@ -1,0 +1,6 @@
+create_clock -name clk -period 500 [get_ports CLK]
+set_input_transition 20 [all_inputs]
+set_input_delay 400 -clock clk [get_ports D]
+set_output_delay 0 -clock clk [get_ports Q]
+set_load 1.5 [get_nets first]
+set_propagated_clock [all_clocks]

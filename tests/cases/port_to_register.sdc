@@ -1,0 +1,7 @@
+create_clock -name clk -period 500 [get_ports clk]
+set_input_transition 20 [all_inputs]
+set_input_delay 0 -clock clk [get_ports en]
+set_input_delay 450 -clock clk [get_ports din]
+set_output_delay 0 -clock clk [get_ports {q0 q2}]
+set_load 3.0 [get_ports {q0 q2}]
+set_propagated_clock [all_clocks]
