@@ -13,6 +13,8 @@ CI_MC := build/mc/ci.csv
 CI_CONSTRAINT_MC := build/mc/ci_constraint.csv
 CI_VALUES := build/mc/ci_values.csv
 CI_PATHS := build/paths/ci/results.json
+CI_LOADED_PORT := build/paths/loaded_port/results.json
+CI_DRIVING_CELL := build/paths/driving_cell/results.json
 SAMPLE_VIEWS := build/sample_views
 CI_FLOP := DFFHQNx1_ASAP7_75t_R
 CI_MC_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/ci_sample.txt) $(CI_FLOP)
@@ -24,7 +26,8 @@ MC_POINTS := $(patsubst %,build/mc/points/%.csv,$(LIB_CELLS))
 MC_CONSTRAINTS := $(patsubst %,build/mc/constraints/%.csv,$(filter $(SEQ_CELLS),$(LIB_CELLS)))
 
 .PHONY: all venv lib cell means sample views mc-ci mc-report screening-report history-report check-sigma check-sample \
-    check-mapping paths-ci check-paths unit signoff test clean
+    check-mapping paths-ci check-paths paths-ci-loaded-port check-paths-loaded-port paths-ci-driving-cell \
+    check-paths-driving-cell unit signoff test clean
 
 all: lib
 
@@ -191,6 +194,26 @@ paths-ci: $(CI_PATHS)
 check-paths: $(VENV)/.installed
 	$(VESTAT) check paths --results $(CI_PATHS)
 
+# CI also times two shapes of users' designs, a loaded output port on a net shared with gate inputs and an input
+# port with a driving cell, with 100 samples and one path each
+$(CI_LOADED_PORT): | $(VENV)/.installed
+	$(VESTAT) paths --design tests/cases/loaded_port.v --sdc tests/cases/loaded_port.sdc --top 1 --samples 100 \
+	    --out $(dir $@) --build build/paths_runs --workers $(WORKERS)
+
+paths-ci-loaded-port: $(CI_LOADED_PORT)
+
+check-paths-loaded-port: $(VENV)/.installed
+	$(VESTAT) check paths --results $(CI_LOADED_PORT)
+
+$(CI_DRIVING_CELL): | $(VENV)/.installed
+	$(VESTAT) paths --design tests/cases/driving_cell.v --sdc tests/cases/driving_cell.sdc --top 1 --samples 100 \
+	    --out $(dir $@) --build build/paths_runs --workers $(WORKERS)
+
+paths-ci-driving-cell: $(CI_DRIVING_CELL)
+
+check-paths-driving-cell: $(VENV)/.installed
+	$(VESTAT) check paths --results $(CI_DRIVING_CELL)
+
 check-mapping: $(VENV)/.installed
 	$(VESTAT) map --rtl tests/cases/counter_shift.v --top counter_shift --sdc tests/cases/counter_shift.sdc \
 	    --lib $(MERGED) --out build/mapping
@@ -202,7 +225,8 @@ signoff:
 	signoff run signoff/vestat.toml
 
 test: $(VENV)/.installed
-	@for step in unit lib check-mapping sample views check-sample mc-ci check-sigma paths-ci check-paths signoff; do \
+	@for step in unit lib check-mapping sample views check-sample mc-ci check-sigma paths-ci check-paths \
+	    paths-ci-loaded-port check-paths-loaded-port paths-ci-driving-cell check-paths-driving-cell signoff; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || exit 1; \
 	    echo "step $$step took $$(( $$(date +%s) - begin )) s"; \
