@@ -226,3 +226,81 @@ Findings of the project's runs
      - high
      - A clock-gate deck's clock has a breakpoint 0.5 ps before the stop, so that ngspice cuts its last step onto the stop. An abort names ngspice's message and the time reached, even at the stop time.
      - ``tests/cases/decks/icgx2_enabling_hold_dvt11.sp`` runs to a verdict and, without the breakpoint, to the abort (``tests/test_clock_gate.py``). ``tests/test_ngspice.py`` gives a stub of ngspice that aborts on the last time point. The point rebuilt at commit 69f7e65 came to -54.375 ps with a sigma of 4.782 ps (``doc/method.rst``, Constraints).
+
+Cases of the review of the path check on users' designs
+-------------------------------------------------------
+
+A design written outside the project, three DFFHQNx1 stages with INVx1, NAND2xp5 and BUFx2 between them, ``set_load
+3.0`` on both output ports and a propagated clock, gave wrong answers and stopped ``vestat paths``. Each case below has
+a design of the project's own in ``tests/cases/``, timed in ``sta`` in both modes by ``tests/test_paths_sta.py``. The
+CI figures come from the two ``vestat paths`` runs of ``doc/method.rst`` (Paths, Path results) with the code of commit
+3df410a. Findings 32 to 34, on latches that borrow, are not entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 30
+     - A register path through one INVx1 to an output port with ``set_load 3.0`` read 75.253 ps in OpenSTA and
+       59.304 ps in ngspice (+26.9%), since the deck put no capacitor on a port. A BUFx2 driving port Q (``set_load
+       2.0``) and two INVx1 inputs has a Cap of 3.230 fF in sta, where "the net's load at the port" and the pin
+       capacitors make 4.46 fF, because the net's pin capacitance in ``report_net`` already holds the port's load.
+       A ``set_load 1.5`` on an inner net moved a two-inverter path from 14.6 to 22.9 ps, and ``write_path_spice``
+       writes that net with no capacitance.
+     - high
+     - ``tcl/paths.tcl`` prints each path net's wire capacitance (``wire_capacitance`` of the net, which holds a
+       ``set_load`` on the net, a port's ``-wire_load`` and a wire-load model's estimate) and each port's own load
+       (``sta::port_ext_pin_cap``). The deck puts a port's load at the port, the wire capacitance at the driver and
+       every other load at its Liberty rise or fall capacitance for the net's edge, and the run fails naming the net
+       when the total with the next pin's Liberty capacitance is not sta's Cap at the driver within 0.5 of its last
+       printed digit. A net that ``write_path_spice`` reduces to a pi model under a wire-load model is written as an
+       ideal net, and one whose model has resistance is refused.
+     - ``tests/test_paths_sta.py::test_loaded_port_on_a_shared_net`` (Cap 3.230 fF, the port's 2.0 fF and two
+       inverter inputs) and ``test_loaded_inner_net``. ``tests/test_pathdeck.py::test_port_load_adds_up_to_sta_cap``
+       and ``test_port_load_moves_the_last_stage_as_the_library_says``, where the port's 2 fF moves u2 by 4.481 ps
+       in ngspice and 4.452 ps in the library's table, interpolated in the test.
+       ``test_net_total_just_inside_and_past_sta_cap``, ``test_wire_load_at_the_driver`` (25.339 ps in OpenSTA,
+       23.666 ps in ngspice), ``test_wire_load_model_reaches_each_driver`` and
+       ``test_register_through_one_inverter_to_a_loaded_port`` (74.334 ps against 72.499 ps). In CI the path of
+       ``loaded_port`` met every gate, its mean +2.2%.
+   * - 31
+     - ``set_driving_cell BUFx2`` on a data port puts a drive delay of 1.726 ps, 11.8% of a two-inverter path, into
+       OpenSTA's arrival at the port, which the deck, starting at the port's own crossing, does not simulate. The code
+       refused the port.
+     - high
+     - A path's mean runs from its first pin's own arrival, and the drive delay, the delay on the port's own line of
+       the report, is kept in the record and printed beside the path. The normal mode adds the drive cell's variance
+       at the port (0.699 ps), so OpenSTA's sigma of the path leaves it in quadrature.
+     - ``tests/test_paths_sta.py::test_driving_cell_port`` and
+       ``tests/test_pathdeck.py::test_driving_cell_path_starts_at_the_port``. In CI the path of ``driving_cell`` met
+       every gate, its mean 12.850 ps against 11.832 ps in ngspice (+8.6%) and its reading check +0.03%.
+   * - none
+     - With ``--top 6`` the sixth path ran from an input port straight to a register's D, and the run stopped with
+       "din to r0/D crosses no cell arc", so the five good paths were not judged.
+     - high
+     - ``--top N`` counts paths that cross a cell, and ``tcl/paths.tcl`` asks ``sta`` for more paths until N of
+       them do. A path that crosses none before the Nth is listed in ``paths.json``, ``results.json``, the printed
+       table and the path report as not simulated, with its reason, and is not counted as checked.
+     - ``tests/test_paths_sta.py::test_path_without_a_cell_is_listed_and_not_counted`` and
+       ``test_paths_after_the_count_are_not_listed`` on ``tests/cases/port_to_register.v``.
+   * - none
+     - A clock port with ``set_clock_transition`` and a propagated clock but no ``set_input_transition`` has a slew
+       of 0 ps in ``sta``, and the run stopped with "the input ramp of 6.2 ps does not give the slew of 0 ps at
+       clk", which does not say what to change.
+     - medium
+     - ``tcl/paths.tcl`` checks the first pin of every path that crosses a cell before ``write_path_spice`` writes
+       any deck, and the run stops naming the port and ``set_input_transition``.
+     - ``tests/test_paths_sta.py::test_clock_port_without_input_transition`` on
+       ``tests/cases/port_to_register_clock_transition.sdc``, which also requires that no deck was written.
+   * - none
+     - One path that failed in its deck stopped the run, and the results of the other paths were lost.
+     - high
+     - Each path is simulated on its own. A path that fails is written to ``results.json`` with its reason beside the
+       judged paths, and ``vestat paths`` and ``vestat check paths`` name it and exit non-zero.
+     - ``tests/test_paths_run.py``, which fails the deck of one of two paths and checks the results file, the
+       message and ``vestat check paths``.

@@ -351,9 +351,9 @@ Paths
      - ``vestat/pathstats.py``
      - ``results.json`` and the path table
 
-The two modes run in separate ``sta`` processes, because sta 3.1.0 stops with a segmentation fault when ``sta::set_pocv_mode normal`` follows a timing update. The scalar process picks the paths with ``report_checks -group_path_count N``. The normal process times each of them with ``-from``, ``-rise_through`` or ``-fall_through`` and ``-to`` on its own pins, since the worst normal arrival at an endpoint can belong to another path, and the run fails when the path it gets back has other pins. Clock-tree pins cannot be named with ``-through`` in sta 3.1.0, so both processes read them from the full report. The run also fails on any ``sta`` warning (a cell the library lacks is named before the constraints are read), on an ideal clock network, on fewer paths than asked for, and on a path that crosses no cell, on which ``write_path_spice`` crashes. Every figure of the record comes from the text report at three decimals and is checked against the JSON report, which ignores ``-digits`` and prints four significant digits.
+The two modes run in separate ``sta`` processes, because sta 3.1.0 stops with a segmentation fault when ``sta::set_pocv_mode normal`` follows a timing update. The scalar process picks the paths with ``report_checks -group_path_count N``. The normal process times each of them with ``-from``, ``-rise_through`` or ``-fall_through`` and ``-to`` on its own pins, since the worst normal arrival at an endpoint can belong to another path, and the run fails when the path it gets back has other pins. Clock-tree pins cannot be named with ``-through`` in sta 3.1.0, so both processes read them from the full report. The run also fails on any ``sta`` warning (a cell the library lacks is named before the constraints are read), on an ideal clock network and on fewer paths than asked for. Every figure of the record comes from the text report at three decimals and is checked against the JSON report, which ignores ``-digits`` and prints four significant digits.
 
-The path mean is OpenSTA's data arrival less the launch edge time, the source latency and any input delay. The ngspice delay runs from the 50% crossing of the clock source's launching edge, or of the input port's edge, to the endpoint's 50% crossing. The path's depth is the number of cell arcs in the record, counted from the clock source, so it holds the clock buffers and the launch register.
+The path mean is OpenSTA's data arrival less the arrival of the path's first pin, the clock port or the input port, which is the launch edge time, the source latency, any input delay and any drive delay. The ngspice delay runs from the 50% crossing of the clock source's launching edge, or of the input port's edge, to the endpoint's 50% crossing. The path's depth is the number of cell arcs in the record, counted from the clock source, so it holds the clock buffers and the launch register.
 
 Deck edits
 ~~~~~~~~~~
@@ -367,8 +367,10 @@ Deck edits
      - ``write_path_spice`` writes ``.tran 1e-13`` over three clock periods, a 0.1 ps maximum step
    * - clock gates' ENA high and SE low
      - ``write_path_spice`` ties side inputs low, so GCLK never toggles
-   * - side-load registers and gates replaced by capacitors of their Liberty pin capacitance, with every load pin of a path net that ``sta`` lists and ``write_path_spice`` left out added the same way
+   * - side-load registers and gates replaced by capacitors of their Liberty rise or fall capacitance for the net's edge, with every load pin of a path net that ``sta`` lists and ``write_path_spice`` left out added on the driver's node
      - every register on a clock net would otherwise be simulated in full, and ``write_path_spice`` writes an instance that loads two path nets only in the first of their stages
+   * - a port's own load on the port's node and the net's wire capacitance on the driver's node
+     - ``write_path_spice`` writes neither, and both are in sta's Cap
    * - the capture cell on the endpoint, with its clock held before the capture edge
      - ``write_path_spice`` leaves the endpoint unloaded
    * - the ``dvt<k>`` of every instance on its instance line, and a ``.meas`` of every pin's 50% crossing after the launch edge
@@ -398,7 +400,7 @@ OpenSTA looks a table up outside its index range by carrying the end interval on
      - Monte Carlo reference
      - ``bound_pct`` of the reference or ``bound_ps``, whichever is larger
    * - plain RSS of the arcs' ``Delay sigma(late)``
-     - OpenSTA's sigma, its late arrival less its scalar arrival over the quantile
+     - OpenSTA's sigma, its late arrival less its scalar arrival over the quantile, less in quadrature the same figure at the path's first pin
      - ``reading_pct``, which checks the reading of both
    * - ``s_lin``
      - ``sigma_lin``
@@ -409,7 +411,69 @@ OpenSTA looks a table up outside its index range by carrying the end interval on
 
 A miss of the path mean, of ``sigma_lin``, of the reading check or of the draws check fails ``vestat paths`` and ``make check-paths``. A path where OpenSTA's own sigma misses while ``sigma_lin`` meets the bound is a limit of the timer, since no table can carry a receiver's slope, and it stands in ``signoff/pending`` with a reason that starts with 'tool:'. The slack sigma is the root-sum-square of the path sigma and the endpoint's setup sigma, which vestat reads from the library because sta 3.1.0 does not. ``tests/test_pathstats.py`` works a two-stage case by hand for the slew term and holds each gate just inside and just past its limit.
 
-A path that ends at an output port has no capture cell. Its deck leaves the port unloaded, as sta times it without a ``set_load``, and its Monte Carlo draws the devices of its stage instances alone. Its setup sigma is zero, so its slack sigma is the path sigma, and ``results.json`` and the path report name its check as an output delay.
+A path that ends at an output port has no capture cell. Its deck loads the port with the port's own load, as sta does, and its Monte Carlo draws the devices of its stage instances alone. Its setup sigma is zero, so its slack sigma is the path sigma, and ``results.json`` and the path report name its check as an output delay.
+
+Users' designs
+~~~~~~~~~~~~~~
+
+A user's design carries loads, driven ports and paths that the project's own cases avoid, and ``vestat paths`` times
+each of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shape
+     - Handling
+   * - an output port with ``set_load``
+     - a capacitor of the port's own load on the port's node
+   * - a net with ``set_load``, a port with ``set_load -wire_load``, a wire-load model
+     - a capacitor of the net's wire capacitance on the driver's node
+   * - a load pin of a path net
+     - the next pin's cell simulated in full, every other load a capacitor of its Liberty rise or fall capacitance
+       for the net's edge
+   * - an input port with ``set_driving_cell``
+     - the path runs from the port pin's own arrival, and the drive delay is reported beside it
+   * - a path that crosses no cell
+     - not counted in ``--top N``, listed as not simulated with its reason
+   * - a port that ``sta`` gives a slew of 0 ps
+     - the run stops before any deck, naming the port and ``set_input_transition``
+   * - a path whose deck, runs or figures fail
+     - named with its reason in ``results.json``, the other paths judged, and the run exits non-zero
+
+``tcl/paths.tcl`` prints, for each path net, the net's wire capacitance from ``wire_capacitance`` and the own load of
+each port on it from ``sta::port_ext_pin_cap``. The pin capacitance of ``report_net`` is no use here, since it holds a
+port's load together with the pins'. For each path net the deck's capacitors and the next pin's Liberty capacitance
+must add up to sta's Cap at the driver within half a unit of its third decimal, or the run fails naming the net. Under
+a wire-load model ``write_path_spice`` reduces each net to a pi model whose first capacitor holds sta's whole Cap, with
+each load behind a unity voltage source. vestat writes such a net as an ideal net with the same capacitors as any
+other, and refuses one whose model has resistance or a capacitor past the driver, since its nets are ideal.
+
+A port's line in the path report holds the delay of its driving cell, and the JSON report gives the port the arrival
+before it. The deck's source ramps at the port's slew, which is the driving cell's output slew, so the path from the
+port's own arrival is what the deck simulates. In ``normal`` mode OpenSTA adds the drive cell's variance at the port,
+and OpenSTA's sigma of the path is the root of the endpoint's variance less the port's. On ``driving_cell`` the port
+arrives 0.699 ps sigma late, and the path's own sigma of 0.353 ps meets the plain RSS of its arcs within 0.03%.
+
+The scalar process asks ``sta`` for more paths until N of them cross a cell, since ``write_path_spice`` crashes on one
+that crosses none. Each path is simulated on its own, so a path that fails leaves the others' results in
+``results.json``. ``vestat check paths`` and the path report list the paths not simulated and the failed paths with
+their reasons, and fail on a failed path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design in ``tests/cases/``
+     - Case
+   * - ``loaded_port``
+     - port Q with ``set_load 2.0`` on the net that BUFx2 u2 drives, shared with two INVx1 inputs
+   * - ``loaded_net``
+     - ``set_load 1.5`` on the net between two INVx1
+   * - ``driving_cell``
+     - ``set_driving_cell -lib_cell BUFx2_ASAP7_75t_R`` on port D before two INVx1
+   * - ``port_to_register``
+     - a path from port din straight into r0/D as the worst path, and port q0 with ``set_load 3.0`` on a path net
+   * - ``port_to_register_clock_transition.sdc``
+     - a propagated clock with ``set_clock_transition`` and no ``set_input_transition`` on its port
 
 Release design
 ~~~~~~~~~~~~~~
@@ -424,6 +488,44 @@ Path results
 ~~~~~~~~~~~~
 
 CI runs ``make paths-ci``, the register path r1 to r2 of ``tests/cases/four_stages.v`` (a BUFx2 clock buffer, DFFHQNx1 CLK to QN, INVx1, NAND2xp5, BUFx2 and INVx1, six stages) with 100 samples, and ``make check-paths`` judges its results again from the file. The run of the tree committed as 386e416 took 195 runs, 101 path runs and 94 stage sensitivity runs. OpenSTA's mean was 114.062 ps against 109.844 ps in ngspice (+3.8%), ``sigma_lin`` 3.137 ps against a reference of 3.042 ps (+3.1%), and OpenSTA's sigma 2.875 ps (-5.5%). The plain Monte Carlo sigma was 3.019 ps with a 95% interval of 2.636 to 3.384 ps, a half-width of 12.4% at 100 samples.
+
+CI also simulates one path of each of two users' shapes with 100 samples, ``make paths-ci-loaded-port`` and ``make
+paths-ci-driving-cell``, and judges each again from its results with ``make check-paths-loaded-port`` and ``make
+check-paths-driving-cell``. Both ran with the package, decks and configuration of commit 3df410a, with ``--workers 2``
+in a fresh build folder, on a host whose 8 cores a characterisation run shared, with a load average of about 12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``loaded_port``, r1/CLK to Q
+     - ``driving_cell``, D to r1/D
+   * - stages
+     - 4
+     - 2
+   * - runs, ngspice CPU, wall of ``vestat paths``
+     - 181, 169 s, 99 s
+     - 111, 35 s, 29 s
+   * - OpenSTA mean against ngspice
+     - 100.862 ps against 98.665 ps, +2.2%
+     - 12.850 ps against 11.832 ps, +8.6%, after a drive delay of 1.726 ps
+   * - ``sigma_lin`` against the reference
+     - 2.304 ps against 2.322 ps, -0.8%
+     - 0.376 ps against 0.361 ps, +4.1%
+   * - OpenSTA's sigma against the reference
+     - 2.196 ps, -5.4%
+     - 0.353 ps, -2.1%
+   * - reading check
+     - +0.01%
+     - +0.03%
+   * - plain Monte Carlo sigma (95%)
+     - 2.035 ps (1.755 to 2.291 ps)
+     - 0.366 ps (0.314 to 0.411 ps)
+
+Both paths met every gate, and each ``vestat check paths`` took 4 to 6 s. The register path of ``four_stages``, run
+right after them on the same host and commit, gave the figures above again and took 264 s of ngspice CPU and 151 s of
+wall time, against 163 s and 91 s in the CI run at commit 46d1734, so the shared host's load inflated these times about
+1.6 times.
 
 ``reports/paths.md`` and ``reports/depth.md`` were written by ``vestat report`` from the run below at commit ffcc8be, the seven worst paths of ``tests/cases/depth_chains.v``. That design holds chains of 1, 2, 4, 8 and 12 combinational stages between DFFHQNx1 registers and a falling-edge DFFLQNx2 launch into a four-stage chain, all on one buffered clock of 400 ps. The run simulated 1,260 runs in 1,704 s of ngspice CPU and took 844 runs from the cache of a 20-sample run of the same paths, about 290 s of ngspice CPU a path of 200 samples. All seven paths met every gate. OpenSTA's mean lay 0.8% to 3.0% over ngspice's, ``sigma_lin`` -4.5% to +1.4% from the reference, and OpenSTA's own sigma -3.6% to -12.3% under it, growing with depth because OpenSTA does not pass a stage's slew sigma to the next stage. The half-width of the plain Monte Carlo sigma's 95% interval was 9.0% to 12.1% of it at 200 samples, median 9.8%, which is the measured reason for the path bound of 20% or 0.6 ps.
 
@@ -651,6 +753,11 @@ CI
      - 195
      - 163
      - 91
+   * - the paths of ``loaded_port`` and ``driving_cell`` with 100 samples each, and their checks, measured at commit
+       3df410a on the shared host of Path results with ``--workers 2``, not in this run
+     - 292
+     - 204
+     - 138
    * - ``signoff run signoff/vestat.toml`` with its four faults
      - sign-off's own and the long-channel build
      - not measured
