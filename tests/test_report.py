@@ -413,6 +413,25 @@ def test_output_port_path_names_its_check(tmp_path):
             "and clock slews, and zero at an output port, which has no capture cell. |") in text
 
 
+def test_paths_report_lists_paths_not_judged(tmp_path):
+    _, text = paths_report(tmp_path)
+    assert "Every path was simulated and judged, and none starts at a driven port." in text
+
+    data = json.loads(PATHS.read_text())
+    data["not_simulated"] = [{"index": 4, "startpoint": "din", "endpoint": "r0/D", "reason": "crosses no cell arc"}]
+    data["failed"] = [{"index": 5, "startpoint": "r0/CLK", "endpoint": "q0", "reason": "the deck failed"}]
+    data["paths"][0]["record"]["launch"]["drive_delay_ps"] = 1.726
+    case = tmp_path / "listed.json"
+    case.write_text(json.dumps(data))
+    rows, text = paths_report(tmp_path, case)
+    assert len(rows) == 3
+    assert "- Path 4 (din to r0/D) is not simulated and not counted as checked: it crosses no cell arc." in text
+    assert "- Path 5 (r0/CLK to q0) failed: the deck failed." in text
+    assert ("- Path 1 (a/CLK to b/D) starts at its port's own arrival, which holds a drive delay of 1.726 ps left out "
+            "of both means.") in text
+    assert "The path 5 (r0/CLK to q0) failed: the deck failed." in text.split("## Misses")[1]
+
+
 def test_paths_report_gives_the_bootstrap_half_width(tmp_path):
     rows, text = paths_report(tmp_path)
     widths = sorted(50 * (row["mc_high_ps"] - row["mc_low_ps"]) / row["mc_sigma_ps"] for row in rows.values())
