@@ -459,6 +459,17 @@ that crosses none. Each path is simulated on its own, so a path that fails leave
 ``results.json``. ``vestat check paths`` and the path report list the paths not simulated and the failed paths with
 their reasons, and fail on a failed path.
 
+The shape of the design that showed these cases is ``tests/cases/port_to_register.v``, run with the package of commit
+c34cad8 as below on a shared host. It listed din to r0/D as not simulated and judged the next four paths, which met
+every gate. OpenSTA's means lay +2.5%, +2.7%, +2.5% and -0.1% from ngspice's, the path from r0 through one INVx1 to
+port q0 with its 3 fF at 74.334 ps against 72.499 ps, and ``sigma_lin`` -4.5% to +7.8% from the reference at 20
+samples. The run took 263 runs, 218 s of ngspice CPU and 123 s of wall time.
+
+.. code-block:: sh
+
+   vestat paths --design tests/cases/port_to_register.v --sdc tests/cases/port_to_register.sdc --top 4 --samples 20 \
+       --out build/paths/port_to_register --build build/paths_runs_ptr --workers 2
+
 .. list-table::
    :header-rows: 1
 

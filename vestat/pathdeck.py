@@ -24,7 +24,7 @@ STOP_SHARE = 0.25
 STOP_PS = 20.0
 # a written level or ramp may differ from the configured one by this much, for write_path_spice prints four digits
 WRITTEN_TOLERANCE = 0.01
-# sta prints a net's Cap to three decimals, and the deck writes each capacitor to six significant digits
+# sta prints a net's Cap to three decimals, and vestat's sta script each port and wire load to six
 CAP_PRINT_FF = 5e-4
 CAP_WRITTEN_FF = 1e-6
 
