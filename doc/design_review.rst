@@ -279,7 +279,7 @@ CI figures come from the two ``vestat paths`` runs of ``doc/method.rst`` (Paths,
      - ``tests/test_paths_sta.py::test_driving_cell_port`` and
        ``tests/test_pathdeck.py::test_driving_cell_path_starts_at_the_port``. In CI the path of ``driving_cell`` met
        every gate, its mean 12.850 ps against 11.832 ps in ngspice (+8.6%) and its reading check +0.03%.
-   * - none
+   * - 36
      - With ``--top 6`` the sixth path ran from an input port straight to a register's D, and the run stopped with
        "din to r0/D crosses no cell arc", so the five good paths were not judged.
      - high
@@ -288,7 +288,7 @@ CI figures come from the two ``vestat paths`` runs of ``doc/method.rst`` (Paths,
        table and the path report as not simulated, with its reason, and is not counted as checked.
      - ``tests/test_paths_sta.py::test_path_without_a_cell_is_listed_and_not_counted`` and
        ``test_paths_after_the_count_are_not_listed`` on ``tests/cases/port_to_register.v``.
-   * - none
+   * - 37
      - A clock port with ``set_clock_transition`` and a propagated clock but no ``set_input_transition`` has a slew
        of 0 ps in ``sta``, and the run stopped with "the input ramp of 6.2 ps does not give the slew of 0 ps at
        clk", which does not say what to change.
@@ -297,7 +297,7 @@ CI figures come from the two ``vestat paths`` runs of ``doc/method.rst`` (Paths,
        any deck, and the run stops naming the port and ``set_input_transition``.
      - ``tests/test_paths_sta.py::test_clock_port_without_input_transition`` on
        ``tests/cases/port_to_register_clock_transition.sdc``, which also requires that no deck was written.
-   * - none
+   * - 38
      - One path that failed in its deck stopped the run, and the results of the other paths were lost.
      - high
      - Each path is simulated on its own. A path that fails is written to ``results.json`` with its reason beside the
