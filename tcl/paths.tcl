@@ -133,6 +133,58 @@ proc crosses_cell {pins} {
   return 0
 }
 
+# the latch data pin before the first pin with an edge, on a path that starts with time the latch borrowed
+proc borrowing_pin {pins} {
+  set first [lsearch -exact -index 1 -not $pins -]
+  if {$first < 1} {
+    return {}
+  }
+  set name [lindex $pins [expr {$first - 1}] 0]
+  if {[get_property [get_pins $name] is_clock]} {
+    return {}
+  }
+  return $name
+}
+
+# the edges of a latch data pin whose arcs give the latch output's edge, read from report_dcalc of the arcs, since
+# a -through on the data pin also finds the path of the other edge
+proc latch_data_edges {pin output} {
+  lassign $output name edge
+  sta::redirect_string_begin
+  report_dcalc -from [get_pins $pin] -to [get_pins $name] -max -digits 3
+  set text [sta::redirect_string_end]
+  set edges {}
+  foreach {line from to} [regexp -all -inline -line {^\S+ ([\^v]) -> \S+ ([\^v])$} $text] {
+    if {$to eq $edge} {
+      lappend edges [edge_word $from]
+    }
+  }
+  return [lsort -unique $edges]
+}
+
+# the arguments that name a path's pins after a latch data pin
+proc following_arguments {pins} {
+  set first [lsearch -exact -index 1 -not $pins -]
+  set arguments {}
+  foreach pin [lrange $pins $first end-1] {
+    lassign $pin name edge
+    lappend arguments -[edge_word $edge]_through $name
+  }
+  lassign [lindex $pins end] name edge
+  lappend arguments -[edge_word $edge]_to $name
+  return $arguments
+}
+
+# report_dcalc of the setup arc from a latch endpoint's clock pin to its data pin
+proc check_arc {name closing endpoint} {
+  if {$closing eq {}} {
+    return
+  }
+  section $name {
+    report_dcalc -from [get_pins [lindex $closing 0]] -to [get_pins $endpoint] -max -digits 3
+  }
+}
+
 # the arguments that name the path's exact pins, from the first data pin on
 proc exact_arguments {pins} {
   set first [lsearch -exact -index 1 -not $pins -]
@@ -212,13 +264,45 @@ switch -- $env(VESTAT_POCV_MODE) {
     foreach path $paths {
       lassign $path pins closing
       incr index
+      # a path that starts with borrowed time continues the worst path into the latch's data pin on its edge
+      set latch_pin [borrowing_pin $pins]
+      if {$latch_pin ne {}} {
+        set following [following_arguments $pins]
+        set edges [latch_data_edges $latch_pin [lindex $pins [lsearch -exact -index 1 -not $pins -]]]
+        puts "vestat borrowed $index $latch_pin $edges"
+        if {[llength $edges] != 1} {
+          continue
+        }
+        set lending_choice [list -path_delay max -${edges}_to $latch_pin]
+        section lending_json_$index { report_checks {*}$lending_choice -format json }
+        section lending_text_$index { report_checks {*}$lending_choice {*}$text_options }
+        set lending_end [lindex [find_timing_paths {*}$lending_choice] 0]
+        set lending [path_pins $lending_end]
+        set lending_closing [closing_clock $lending_end]
+        if {$lending_closing ne {}} {
+          puts "vestat lending_closing $index $lending_closing"
+        }
+        check_arc lending_check_$index $lending_closing $latch_pin
+        puts "vestat lending_args $index [exact_arguments $lending]"
+        set start [lsearch -exact -index 1 -not $pins -]
+        set pins [concat $lending [lrange $pins $start end]]
+        set arguments [list -${edges}_through $latch_pin {*}$following]
+      } else {
+        set arguments [exact_arguments $pins]
+      }
+
       set arcs [path_details $index $pins]
       path_loads $index $pins
       if {$closing ne {}} {
         puts "vestat closing_clock $index $closing"
       }
-      set arguments [exact_arguments $pins]
+      check_arc check_$index $closing [lindex $pins end 0]
       puts "vestat path_args $index $arguments"
+
+      # vestat writes the deck of a continuation itself, since write_path_spice stops sta on it
+      if {$latch_pin ne {}} {
+        continue
+      }
 
       # skip a path that crosses no cell, since write_path_spice crashes on one
       if {$arcs == 0} {
@@ -248,6 +332,12 @@ switch -- $env(VESTAT_POCV_MODE) {
       if {[llength $path_ends] == 1} {
         path_details $index [path_pins [lindex $path_ends 0]]
       }
+    }
+
+    # the lending paths of the continuations
+    foreach {index arguments} $env(VESTAT_LENDING) {
+      section lending_$index { report_checks -path_delay max {*}$arguments {*}$text_options }
+      puts "vestat lending_count $index [llength [find_timing_paths -path_delay max {*}$arguments]]"
     }
   }
 }

@@ -358,11 +358,18 @@ def without_line(path, line, folder):
     return changed
 
 
-def test_path_from_borrowed_time_fails(tmp_path, kit, gated_cells):
+def test_path_from_borrowed_time_is_a_chain(tmp_path, kit, gated_cells):
     # with P timed, the twelve-stage chain borrows at lh and the path after lh starts with the borrowed time
     sdc = without_line(CASES / "gated_shift.sdc", "set_false_path -from [get_ports P]", tmp_path)
-    with pytest.raises(StaError, match=r"ps that a latch borrowed, so no clock edge launches it"):
-        time_gated_shift(tmp_path, kit, gated_cells, len(GATED_SHIFT_PATHS), sdc)
+    records = time_gated_shift(tmp_path, kit, gated_cells, len(GATED_SHIFT_PATHS), sdc)
+    [record] = [record for record in records if "borrowed" in record]
+    borrowed = record["borrowed"]
+    assert (record["startpoint"], record["endpoint"], borrowed["pin"]) == ("P", "ll/D", "lh/D")
+    assert record["launch"]["kind"] == "port"
+    pins = [pin["pin"] for pin in record["pins"]]
+    assert pins[0] == "P" and pins[borrowed["position"]:borrowed["position"] + 2] == ["lh/D", "lh/Q"]
+    assert record["mean_ps"] == pytest.approx(record["arrival_ps"] - record["launch"]["input_delay_ps"])
+    assert borrowed["given_ps"] == pytest.approx(borrowed["lending_check"]["borrow_ps"], abs=PRINT_PS)
 
 
 def test_endpoint_that_borrows(tmp_path, kit, gated_cells, gated_shift):
@@ -502,7 +509,8 @@ def outputs(tmp_path_factory, kit, cells_netlist):
                                         "VESTAT_MODELS": str(kit["models"])})
     records, _ = sta.read_scalar_paths(scalar, 2)
     paths = " ".join(f"{record['index']} {{{' '.join(sta.exact_arguments(record))}}}" for record in records)
-    normal = sta.run(sta.PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "normal", "VESTAT_PATHS": paths})
+    normal = sta.run(sta.PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "normal", "VESTAT_PATHS": paths,
+                                        "VESTAT_LENDING": ""})
     return scalar, normal
 
 
@@ -656,10 +664,15 @@ LATCH_GARBLES = {
     "no borrowing information": (lambda text: drop_lines(text, r"^Time Borrowing Information\n(.*\S.*\n)*"),
                                  "come without each other"),
     "no actual borrow": (lambda text: drop_lines(text, r"^actual time borrow .*\n"),
-                         "the time borrowing information has no actual time borrow"),
-    "unknown borrowing line": (lambda text: re.sub(r"^(max time borrow .*\n)", r"\g<1>user max time borrow 10.000\n",
+                         "the time borrowing information has lines nominal pulse width, clock latency difference, "
+                         "library setup time, ruler, max time borrow, ruler, in no form that sta prints"),
+    "unknown borrowing line": (lambda text: re.sub(r"^(max time borrow .*\n)", r"\g<1>min time borrow 10.000\n",
                                                    text, count=1, flags=re.MULTILINE),
-                               "unparsed line 'user max time borrow 10.000' in the time borrowing information"),
+                               "unparsed line 'min time borrow 10.000' in the time borrowing information"),
+    "user limit beside the pulse width": (
+        lambda text: re.sub(r"^(max time borrow .*\n)", r"\g<1>user max time borrow 10.000\n", text, count=1,
+                            flags=re.MULTILINE),
+        "ruler, max time borrow, user max time borrow, actual time borrow, ruler, in no form that sta prints"),
     "borrow differs": (lambda text: re.sub(r"^(actual time borrow +)0\.000$", r"\g<1>0.500", text, count=1,
                                            flags=re.MULTILINE),
                        "the endpoint borrows 0.0 ps and the time borrowing information 0.5 ps"),
@@ -683,3 +696,319 @@ def test_garbled_latch_report(gated_output, garble):
     assert text != gated_output, f"{garble} changed nothing"
     with pytest.raises(StaError, match=re.escape(message)):
         sta.read_scalar_paths(text, 2)
+
+
+# latches that borrow
+LATCH_CHAIN = [("cb", "A", "Y"), ("r2", "CLK", "QN"), ("v1", "A", "Y"), ("v2", "A", "Y"), ("v3", "A", "Y"),
+               ("lh", "D", "Q"), ("w1", "A", "Y"), ("w2", "A", "Y"), ("w3", "A", "Y")]
+# library setup times that report_dcalc and the path report print apart
+CHECK_PS = 3 * PRINT_PS * 2
+
+
+@pytest.fixture(scope="module")
+def latch_borrow(tmp_path_factory, kit, gated_cells):
+    folder = tmp_path_factory.mktemp("latch_borrow")
+    return folder, time_case(folder, kit, gated_cells, "latch_borrow", 2)
+
+
+def segment_start(record):
+    return next(number for number, stage in enumerate(record["stages"])
+                if f"{stage['instance']}/{stage['from_pin']}" == record["borrowed"]["pin"])
+
+
+def test_continuation_is_the_chain_through_the_latch(latch_borrow):
+    folder, (chain, lending) = latch_borrow
+    borrowed = chain["borrowed"]
+    assert (chain["startpoint"], chain["endpoint"], borrowed["pin"]) == ("r2/CLK", "r3/D", "lh/D")
+    assert (lending["startpoint"], lending["endpoint"], "borrowed" in lending) == ("r2/CLK", "lh/D", False)
+    assert [(stage["instance"], stage["from_pin"], stage["to_pin"]) for stage in chain["stages"]] == LATCH_CHAIN
+
+    # the chain holds the lending path's pins up to the latch's data pin
+    names = [pin["pin"] for pin in chain["pins"]]
+    assert names[:borrowed["position"] + 1] == [pin["pin"] for pin in lending["pins"]]
+    assert names[borrowed["position"] + 1] == "lh/Q"
+
+    # the latch gives the data pin the time it borrowed from the opening edge, and the chain runs from r2's launch
+    assert borrowed["given_ps"] == lending["endpoint_check"]["borrow_ps"]
+    assert borrowed["given_ps"] == pytest.approx(borrowed["arrival_ps"] - borrowed["opening_arrival_ps"], abs=PRINT_PS)
+    assert borrowed["arrival_ps"] == lending["arrival_ps"]
+    assert chain["mean_ps"] == chain["arrival_ps"]
+    assert chain["arrival_ps"] == pytest.approx(sum(stage["delay_ps"] for stage in chain["stages"]),
+                                                abs=len(chain["stages"]) * PRINT_PS)
+
+    # vestat writes the chain's deck, since write_path_spice crashes sta on it
+    assert chain["spice"] == {"deck": "path_1.sp", "subckt": "path_1.subckt"}
+    assert not (folder / "path_1.sp").exists() and (folder / "path_2.sp").is_file()
+
+
+def test_continuation_sigma_carries_the_lending_spread(latch_borrow):
+    chain, lending = latch_borrow[1]
+    start = segment_start(chain)
+    segment = rss(chain["stages"][start:])
+
+    # OpenSTA's sigma of the continuation is the whole chain's, several times its own arcs'
+    assert chain["opensta_sigma_ps"] == pytest.approx(rss(chain["stages"]), rel=0.01)
+    assert chain["opensta_sigma_ps"] > 2 * segment
+    assert chain["borrowed"]["opensta_sigma_ps"] == pytest.approx(rss(chain["stages"][:start]), rel=0.01)
+    assert lending["opensta_sigma_ps"] == pytest.approx(rss(lending["stages"]), rel=0.01)
+
+
+def test_borrowing_endpoint_in_both_modes(latch_borrow):
+    chain, lending = latch_borrow[1]
+    check = lending["endpoint_check"]
+
+    # the latch borrows with zero slack in scalar mode and more in normal mode, whose slack is negative
+    assert 50.0 < check["borrow_ps"] < check["normal_borrow_ps"] < check["max_borrow_ps"]
+    assert check["normal_slack_ps"] < -5.0
+    assert chain["borrowed"]["lending_check"] == check
+
+    # the limit is half the 280 ps period, the latency difference and the library setup time
+    assert check["max_borrow_ps"] == pytest.approx(140.0 + 1.350 + check["library_check_ps"], abs=0.01)
+
+
+def test_borrowing_under_clock_uncertainty(tmp_path, kit, gated_cells, latch_borrow):
+    chain, lending = time_case(tmp_path, kit, gated_cells, "latch_borrow", 2, sdc="latch_borrow_uncertainty")
+    plain_chain, plain_lending = latch_borrow[1]
+
+    # the opening edge comes 5 ps earlier, so the latch borrows 5 ps more and gives the data pin the same time
+    assert lending["endpoint_check"]["borrow_ps"] == pytest.approx(plain_lending["endpoint_check"]["borrow_ps"] + 5.0,
+                                                                   abs=PRINT_PS)
+    assert chain["borrowed"]["given_ps"] == plain_chain["borrowed"]["given_ps"]
+    assert chain["mean_ps"] == plain_chain["mean_ps"]
+
+
+def test_borrowing_under_a_user_limit(tmp_path, kit, gated_cells, latch_borrow):
+    chain, lending = time_case(tmp_path, kit, gated_cells, "latch_borrow", 2, sdc="latch_borrow_limit")
+    plain_check = latch_borrow[1][1]["endpoint_check"]
+    check = lending["endpoint_check"]
+
+    # the report holds the limit and the borrow alone, and the setup time comes from report_dcalc
+    assert check["max_borrow_ps"] == 120.0
+    assert check["borrow_ps"] == plain_check["borrow_ps"]
+    assert check["library_check_ps"] == pytest.approx(plain_check["library_check_ps"], abs=CHECK_PS)
+    assert chain["mean_ps"] == latch_borrow[1][0]["mean_ps"]
+
+
+def test_negative_latch_clocked_from_the_port(tmp_path, kit, gated_cells):
+    lending, chain = time_case(tmp_path, kit, gated_cells, "latch_low", 2)
+    check = lending["endpoint_check"]
+    borrowed = chain["borrowed"]
+
+    # both edges reach ll/CLK from the port with no latency, so its borrowing information has no latency difference
+    assert (lending["endpoint"], borrowed["pin"], borrowed["opening_pin"]) == ("ll/D", "ll/D", "ll/CLK")
+    assert borrowed["opening_arrival_ps"] == 80.0
+    assert check["max_borrow_ps"] == pytest.approx(80.0 + check["library_check_ps"], abs=PRINT_PS)
+    assert 0.0 < check["borrow_ps"] < check["normal_borrow_ps"]
+    assert [stage["instance"] for stage in chain["stages"]][5] == "ll"
+
+
+def test_latch_near_its_opening_edge(tmp_path, kit, gated_cells):
+    records = time_case(tmp_path, kit, gated_cells, "latch_opening", 3)
+    check = records[0]["endpoint_check"]
+
+    # the data reaches lh just before it opens in scalar mode and after it opens in normal mode
+    assert (records[0]["startpoint"], records[0]["endpoint"]) == ("D", "lh/D")
+    assert check["borrow_ps"] == 0.0 and check["normal_borrow_ps"] > 3.0
+    assert not any("borrowed" in record for record in records)
+
+
+@pytest.fixture(scope="module")
+def latch_outputs(tmp_path_factory, kit, gated_cells):
+    folder = tmp_path_factory.mktemp("latch_garbled")
+    common = {"VESTAT_LIBERTY": str(MERGED_LIBERTY), "VESTAT_NETLIST": str(CASES / "latch_borrow.v"),
+              "VESTAT_TOP": "latch_borrow", "VESTAT_SDC": str(CASES / "latch_borrow.sdc")}
+    scalar = sta.run(sta.PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "scalar", "VESTAT_COUNT": "2",
+                                        "VESTAT_ENDPOINT_COUNT": "1", "VESTAT_FOLDER": str(folder),
+                                        "VESTAT_CELLS_NETLIST": str(gated_cells), "VESTAT_MODELS": str(kit["models"])})
+    records = sta.read_scalar_paths(scalar, 2)
+    paths = " ".join(f"{record['index']} {{{' '.join(sta.normal_arguments(record))}}}" for record in records)
+    lending = " ".join(f"{record['index']} {{{' '.join(record['borrowed']['lending_arguments'])}}}"
+                       for record in records if "borrowed" in record)
+    normal = sta.run(sta.PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "normal", "VESTAT_PATHS": paths,
+                                        "VESTAT_LENDING": lending})
+    return scalar, normal
+
+
+def user_limit(text):
+    """The borrowing blocks in the form that set_max_time_borrow gives them."""
+    return re.sub(r"^clk nominal pulse width .*\n(.*\n){3}max time borrow +\S+\n", "user max time borrow 120.000\n",
+                  text, flags=re.MULTILINE)
+
+
+CHAIN_SCALAR_GARBLES = {
+    "no lending report": (lambda text: drop_section(text, "lending_text_1"), "sta printed no section lending_text_1"),
+    "data pin of both edges": (lambda text: text.replace("vestat borrowed 1 lh/D fall", "vestat borrowed 1 lh/D fall rise"),
+                               "sta finds the path from lh/D on the edges ['fall', 'rise'], not on its fall alone"),
+    "no latch named": (lambda text: drop_lines(text, r"^vestat borrowed 1 .*\n"), "and sta named no latch data pin"),
+    "continuation elsewhere": (lambda text: text.replace("  110.509 v lh/D (DHLx1", "  110.609 v lh/D (DHLx1", 1),
+                               "the lending path ends at lh/D fall at 110.509 ps, the continuation starts at lh/D "
+                               "fall at 110.609 ps"),
+    "setup hidden and not looked up": (lambda text: drop_section(user_limit(text), "lending_check_1"),
+                                       "the time borrowing information hides the library setup time of lh, and sta "
+                                       "printed no report_dcalc of its setup arc"),
+    "setup looked up elsewhere": (lambda text: text.replace("Check = 15.330", "Check = 15.340", 1),
+                                  "the library setup time of lh is -15.33 ps in the path report and -15.34 ps in "
+                                  "report_dcalc"),
+}
+
+
+@pytest.mark.parametrize("garble", CHAIN_SCALAR_GARBLES)
+def test_garbled_continuation(latch_outputs, garble):
+    sta.read_scalar_paths(latch_outputs[0], 2)
+    change, message = CHAIN_SCALAR_GARBLES[garble]
+    text = change(latch_outputs[0])
+    assert text != latch_outputs[0], f"{garble} changed nothing"
+    with pytest.raises(StaError, match=re.escape(message)):
+        sta.read_scalar_paths(text, 2)
+
+
+def no_path(text, index):
+    text = re.sub(rf"^(vestat begin path_{index}\n)(.*\n)*?(vestat end path_{index}\n)", r"\g<1>No paths found.\n\g<3>",
+                  text, count=1, flags=re.MULTILINE)
+    return text.replace(f"vestat path_count {index} 1", f"vestat path_count {index} 0")
+
+
+CHAIN_NORMAL_GARBLES = {
+    "no path from the data pin": (lambda text: no_path(text, 1),
+                                  "normal path 1: mode disagreement, scalar mode gives 87.232 ps to lh/D and normal "
+                                  "mode finds no path from it"),
+    "no lending report": (lambda text: drop_section(text, "lending_1"), "sta printed no report of the lending path"),
+    "lending path not found": (lambda text: text.replace("vestat lending_count 1 1", "vestat lending_count 1 0"),
+                               "sta found 0 lending paths into lh/D, not one"),
+}
+
+
+@pytest.mark.parametrize("garble", CHAIN_NORMAL_GARBLES)
+def test_garbled_continuation_in_normal_mode(latch_outputs, garble):
+    sta.read_normal_paths(latch_outputs[1], sta.read_scalar_paths(latch_outputs[0], 2))
+    change, message = CHAIN_NORMAL_GARBLES[garble]
+    text = change(latch_outputs[1])
+    assert text != latch_outputs[1], f"{garble} changed nothing"
+    with pytest.raises(StaError, match=re.escape(message)):
+        sta.read_normal_paths(text, sta.read_scalar_paths(latch_outputs[0], 2))
+
+
+BORROW_FORMS = {
+    # design, constraints, mode, the labels of the block in order
+    "pulse width": ("latch_borrow", "latch_borrow", "scalar",
+                    ["nominal pulse width", "clock latency difference", "library setup time", "max time borrow",
+                     "actual time borrow"]),
+    "statistical CRPR": ("latch_borrow", "latch_borrow", "normal",
+                         ["nominal pulse width", "clock latency difference", "library setup time", "CRPR difference",
+                          "max time borrow", "actual time borrow"]),
+    "no latency difference": ("latch_low", "latch_low", "scalar",
+                              ["nominal pulse width", "library setup time", "max time borrow", "actual time borrow"]),
+    "clock uncertainty": ("latch_borrow", "latch_borrow_uncertainty", "scalar",
+                          ["nominal pulse width", "clock latency difference", "library setup time", "max time borrow",
+                           "actual time borrow", "open edge uncertainty", "time given to startpoint"]),
+    "user limit": ("latch_borrow", "latch_borrow_limit", "scalar", ["user max time borrow", "actual time borrow"]),
+}
+
+
+@pytest.fixture(scope="module")
+def borrow_blocks(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("borrow_blocks")
+    blocks = {}
+    for name, (design, sdc, mode, _) in BORROW_FORMS.items():
+        script = folder / f"{sdc}_{mode}.tcl"
+        script.write_text("\n".join([
+            f"read_liberty {MERGED_LIBERTY}", f"read_verilog {CASES / f'{design}.v'}", f"link_design {design}",
+            f"read_sdc {CASES / f'{sdc}.sdc'}", *(["sta::set_pocv_mode normal"] if mode == "normal" else []),
+            f"report_checks -path_delay max -to {'ll' if design == 'latch_low' else 'lh'}/D -digits 3", ""]))
+        text = sta.run(script, {})
+        block = re.search(r"^Time Borrowing Information\n(.*\S.*\n)*", text, re.MULTILINE)
+        assert block, f"{name}: sta printed no time borrowing information"
+        blocks[name] = block.group(0).splitlines()
+    return blocks
+
+
+@pytest.mark.parametrize("form", BORROW_FORMS)
+def test_borrowing_forms(borrow_blocks, form):
+    mode, labels = BORROW_FORMS[form][2:]
+    figures = sta.borrowing(borrow_blocks[form], form, scalar=mode == "scalar")
+    assert list(figures) == labels
+
+
+def test_borrowing_arithmetic(borrow_blocks):
+    figures = sta.borrowing(borrow_blocks["clock uncertainty"], "uncertainty")
+    given = figures["actual time borrow"] + figures["open edge uncertainty"]
+    assert figures["open edge uncertainty"] == -5.0
+    assert figures["time given to startpoint"] == pytest.approx(given, abs=PRINT_PS)
+    limit = figures["nominal pulse width"] + figures["clock latency difference"] + figures["library setup time"]
+    assert figures["max time borrow"] == pytest.approx(limit, abs=2 * PRINT_PS)
+
+
+def changed(lines, label, value):
+    found = [number for number, line in enumerate(lines) if line.startswith(label)]
+    assert len(found) == 1, f"{label} appears {len(found)} times"
+    result = list(lines)
+    result[found[0]] = f"{label:<38}{value:>7}"
+    return result
+
+
+@pytest.mark.parametrize("label, shift, reads", [
+    ("max time borrow", 0.004, True), ("max time borrow", 0.006, False), ("max time borrow", -0.006, False),
+    ("time given to startpoint", 0.002, True), ("time given to startpoint", 0.003, False),
+    ("time given to startpoint", -0.003, False)])
+def test_borrowing_arithmetic_limits(borrow_blocks, label, shift, reads):
+    lines = borrow_blocks["clock uncertainty"]
+    value = sta.borrowing(lines, "uncertainty")[label]
+    moved = changed(lines, label, f"{value + shift:.3f}")
+    if reads:
+        sta.borrowing(moved, "uncertainty")
+    else:
+        with pytest.raises(StaError, match="not the (max time borrow|time given to the startpoint)"):
+            sta.borrowing(moved, "uncertainty")
+
+
+def test_normal_mode_figures_do_not_add_up(borrow_blocks):
+    # normal mode prints each figure at the mean plus its quantile of sigmas, so the lines do not add up
+    lines = borrow_blocks["statistical CRPR"]
+    figures = sta.borrowing(lines, "normal", scalar=False)
+    total = sum(figures[label] for label in ("nominal pulse width", "clock latency difference", "library setup time",
+                                             "CRPR difference"))
+    assert abs(total - figures["max time borrow"]) > 1.0
+    with pytest.raises(StaError, match="not the max time borrow"):
+        sta.borrowing(lines, "normal")
+
+
+def garbled_orders(lines, garble):
+    """The block with a garbled line before and after the line it follows, in both orders."""
+    figures = [number for number, line in enumerate(lines) if sta.BORROW_LINE.match(line.strip())]
+    first, second = figures[0], figures[-1]
+    return [lines[:first] + [garble] + lines[first:], lines[:second + 1] + [garble] + lines[second + 1:]]
+
+
+@pytest.mark.parametrize("form", BORROW_FORMS)
+@pytest.mark.parametrize("garble, message", [
+    ("min time borrow                        10.000", "unparsed line 'min time borrow                        10.000'"),
+    ("actual time borrow                     1O.000", "unparsed line 'actual time borrow                     1O.000'"),
+    ("max time borrow                         -", "unparsed line 'max time borrow                         -'")])
+def test_garbled_borrowing_line(borrow_blocks, form, garble, message):
+    for lines in garbled_orders(borrow_blocks[form], garble):
+        with pytest.raises(StaError, match=re.escape(message)):
+            sta.borrowing(lines, form, scalar=BORROW_FORMS[form][2] == "scalar")
+
+
+@pytest.mark.parametrize("form", BORROW_FORMS)
+def test_borrowing_lines_out_of_order(borrow_blocks, form):
+    lines = borrow_blocks[form]
+    figures = [number for number, line in enumerate(lines) if sta.BORROW_LINE.match(line.strip())]
+    for first, second in ((figures[0], figures[1]), (figures[-2], figures[-1])):
+        swapped = list(lines)
+        swapped[first], swapped[second] = swapped[second], swapped[first]
+        with pytest.raises(StaError, match="in no form that sta prints"):
+            sta.borrowing(swapped, form, scalar=BORROW_FORMS[form][2] == "scalar")
+
+
+@pytest.mark.parametrize("form", BORROW_FORMS)
+def test_borrowing_line_missing(borrow_blocks, form):
+    lines = borrow_blocks[form]
+    for number, line in enumerate(lines):
+        match = sta.BORROW_LINE.match(line.strip())
+        label = match and re.sub(r"^\S+ (?=nominal pulse width$)", "", match.group(1))
+        # sta itself leaves these out at zero
+        if not match or label in ("clock latency difference", "CRPR difference", "open edge uncertainty"):
+            continue
+        with pytest.raises(StaError, match="in no form that sta prints"):
+            sta.borrowing(lines[:number] + lines[number + 1:], form, scalar=BORROW_FORMS[form][2] == "scalar")

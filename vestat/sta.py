@@ -223,7 +223,10 @@ CLOCK_SOURCE = re.compile(r"^vestat clock (\S+) (.*)$")
 PATH_ARGS = re.compile(r"^vestat path_args (\d+) (.+)$")
 PATH_COUNT = re.compile(r"^vestat path_count (\d+) (\d+)$")
 SPICE_SKIPPED = re.compile(r"^vestat spice_skipped (\d+) (\d+)$")
-CLOSING_CLOCK = re.compile(rf"^vestat closing_clock (\d+) (\S+) ({NUMBER}) ({NUMBER})$")
+CLOSING_CLOCK = re.compile(rf"^vestat (closing_clock|lending_closing) (\d+) (\S+) ({NUMBER}) ({NUMBER})$")
+BORROWED = re.compile(r"^vestat borrowed (\d+) (\S+) ?(.*)$")
+LENDING_ARGS = re.compile(r"^vestat lending_args (\d+) (.+)$")
+LENDING_COUNT = re.compile(r"^vestat lending_count (\d+) (\d+)$")
 PIN_EDGE = re.compile(r"^(\S+) ([\^v-])$")
 LOAD_PIN = re.compile(rf"^(\S+) (\S+) (\S+) (\S+)(?: ({NUMBER}))?$")
 WIRE = re.compile(rf"^wire (\S+) ({NUMBER})$")
@@ -240,13 +243,18 @@ ENDPOINT_KINDS = {"check": "register", "latch_check": "latch", "output_delay": "
 # lines of the capture side that shift the required time and carry nothing the record holds
 REQUIRED_LABELS = ("clock source latency", "clock network delay (propagated)", "clock reconvergence pessimism",
                    "clock uncertainty")
-# lines under a latch endpoint's slack, which sta prints even when the latch borrows nothing, the first after the
-# clock's name
-BORROW_LABELS = ("nominal pulse width", "clock latency difference", "library setup time", "max time borrow",
-                 "actual time borrow")
-# printed in normal mode, where the clock reconvergence pessimism is statistical
-BORROW_EXTRA_LABELS = ("CRPR difference",)
+# lines under a latch endpoint's slack, which sta prints even when the latch borrows nothing, each with a letter
+# for the forms below, the pulse width after the clock's name
+BORROW_CODES = {"nominal pulse width": "P", "clock latency difference": "L", "library setup time": "S",
+                "CRPR difference": "C", "max time borrow": "M", "user max time borrow": "U", "actual time borrow": "A",
+                "open edge uncertainty": "E", "open edge CRPR": "O", "time given to startpoint": "G"}
+# the forms of ReportPath's borrowing section, '-' a ruler: the limit from the pulse width or set_max_time_borrow,
+# then the borrow alone or with the open edge's uncertainty and CRPR and the time given to the startpoint. sta
+# leaves out the latency difference and each CRPR line at zero.
+BORROW_FORM = re.compile(r"^(PL?S-C?M|U)(A|-A(?:EO?|O)-G)-$")
 BORROW_LINE = re.compile(rf"^(\S.*?)\s+({NUMBER})$")
+# report_dcalc and the path report look the latch's setup up apart and print it 0.002 ps apart
+CHECK_ROUNDING = 3 * 1e-3
 # JSON prints 4 significant digits in seconds and farads, the text report 3 decimals in ps and fF
 JSON_RELATIVE = 5e-4
 TEXT_ROUNDING = 5e-4
@@ -286,12 +294,19 @@ def time_paths(liberty, netlist, top, sdc, count, folder, cells_netlist, models,
     records, listed = read_scalar_paths(scalar, count)
 
     # exact pins in normal mode
-    paths = " ".join(f"{record['index']} {{{' '.join(exact_arguments(record))}}}" for record in records)
-    normal = run(PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "normal", "VESTAT_PATHS": paths})
+    paths = " ".join(f"{record['index']} {{{' '.join(normal_arguments(record))}}}" for record in records)
+    lending = " ".join(f"{record['index']} {{{' '.join(record['borrowed']['lending_arguments'])}}}"
+                       for record in records if "borrowed" in record)
+    normal = run(PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "normal", "VESTAT_PATHS": paths,
+                                "VESTAT_LENDING": lending})
     read_normal_paths(normal, records)
 
+    # vestat writes the deck of a continuation from the record
     for record in records:
-        record["spice"] = place_spice(folder, record)
+        if "borrowed" in record:
+            record["spice"] = {"deck": f"path_{record['index']}.sp", "subckt": f"path_{record['index']}.subckt"}
+        else:
+            record["spice"] = place_spice(folder, record)
         for pin in record["pins"]:
             del pin["tcl_edge"], pin["delay_ps"]
         for stage in record["stages"]:
@@ -345,8 +360,11 @@ def read_scalar_paths(text, count):
     closing = {}
     for match in map(CLOSING_CLOCK.match, lines):
         if match:
-            closing[int(match.group(1))] = {"pin": match.group(2), "rise": float(match.group(3)),
-                                            "fall": float(match.group(4))}
+            closing[(match.group(1), int(match.group(2)))] = {"pin": match.group(3), "rise": float(match.group(4)),
+                                                              "fall": float(match.group(5))}
+    borrowed = {int(match.group(1)): (match.group(2), match.group(3).split())
+                for match in map(BORROWED.match, lines) if match}
+    lending_arguments = {int(match.group(1)): match.group(2) for match in map(LENDING_ARGS.match, lines) if match}
 
     records = []
     listed = []
@@ -354,7 +372,14 @@ def read_scalar_paths(text, count):
         if len(records) == count:
             break
         where = f"scalar path {index}"
-        record = path_record(index, check, report, clocks, where, closing.get(index))
+        record = path_record(index, check, report, clocks, where, closing.get(("closing_clock", index)),
+                             setup_arcs(found, f"check_{index}", where))
+        if report["given"] is not None:
+            record = continuation(index, record, report, found, clocks, borrowed.get(index),
+                                  closing.get(("lending_closing", index)), lending_arguments.get(index), where)
+        elif index in borrowed:
+            raise StaError(f"{where}: sta found a latch data pin {borrowed[index][0]} before {record['startpoint']}, "
+                           "and the report gives it no time")
         tcl_pins = pin_list(found, index, where)
         if tcl_pins != [(pin["pin"], pin["tcl_edge"]) for pin in record["pins"]]:
             raise StaError(f"{where}: sta's own path has pins {tcl_pins}, the reports "
@@ -369,7 +394,8 @@ def read_scalar_paths(text, count):
             raise StaError(f"{where}: sta gives port {first['pin']} a slew of 0 ps, so no deck can ramp the path's "
                            "source; set its slew with set_input_transition")
         path_loads(found, index, record, where)
-        expected = " ".join(exact_arguments(record, launch_edge=False))
+        expected = " ".join(record["borrowed"]["arguments"] if "borrowed" in record else
+                            exact_arguments(record, launch_edge=False))
         if arguments.get(index) != expected:
             raise StaError(f"{where}: write_path_spice was given {arguments.get(index)!r}, not {expected!r}")
         if index in skipped:
@@ -381,25 +407,101 @@ def read_scalar_paths(text, count):
     return records, listed
 
 
+def setup_arcs(found, name, where):
+    """report_dcalc of a latch endpoint's setup arc, or None where sta printed none."""
+    return dcalc_report(found[name], f"{where} {name}") if name in found else None
+
+
+def continuation(index, record, report, found, clocks, borrowed, closing, lending_arguments, where):
+    """The chain of the worst path into a borrowing latch's data pin and the path that starts there with the
+    time the latch borrowed, launched by the lending path's clock edge."""
+    given = report["given"]
+    if borrowed is None or borrowed[0] != given["pin"]:
+        raise StaError(f"{where}: the path starts with time given to {given['pin']}, and sta named "
+                       f"{borrowed[0] if borrowed else 'no latch data pin'}")
+    if borrowed[1] != [given["edge"]]:
+        raise StaError(f"{where}: sta finds the path from {given['pin']} on the edges {borrowed[1]}, "
+                       f"not on its {given['edge']} alone")
+    for name in (f"lending_json_{index}", f"lending_text_{index}"):
+        if name not in found:
+            raise StaError(f"{where}: sta printed no section {name}")
+    checks = json_paths(found[f"lending_json_{index}"])
+    texts = text_paths(found[f"lending_text_{index}"], f"{where} lending")
+    if len(checks) != 1 or len(texts) != 1:
+        raise StaError(f"{where}: sta printed {len(checks)} and {len(texts)} paths into {given['pin']}, not one")
+    lending = path_record(index, checks[0], texts[0], clocks, f"{where} lending path", closing,
+                          setup_arcs(found, f"lending_check_{index}", where))
+    if texts[0]["given"] is not None:
+        raise StaError(f"{where}: the lending path into {given['pin']} itself starts with borrowed time")
+
+    # the lending path ends where the continuation starts
+    end = lending["pins"][-1]
+    if (end["pin"], end["edge"]) != (given["pin"], given["edge"]) or apart(end["arrival_ps"], given["arrival_ps"]):
+        raise StaError(f"{where}: the lending path ends at {end['pin']} {end['edge']} at {end['arrival_ps']} ps, "
+                       f"the continuation starts at {given['pin']} {given['edge']} at {given['arrival_ps']} ps")
+    opening = [pin for pin in record["pins"] if pin["clock"]]
+    if not opening or apart(opening[-1]["arrival_ps"] + given["delay_ps"], given["arrival_ps"]):
+        raise StaError(f"{where}: the opening edge and the time given to {given['pin']} do not add up to its "
+                       f"arrival of {given['arrival_ps']} ps")
+    instance = given["pin"].rsplit("/", 1)[0]
+    check = lending["endpoint_check"]
+    if check.get("instance") != instance or check.get("borrow_ps") is None:
+        raise StaError(f"{where}: the lending path into {given['pin']} does not end at a latch check of {instance}")
+
+    pins = lending["pins"] + [pin for pin in record["pins"] if not pin["clock"]]
+    arguments = [f"-{given['edge']}_through", given["pin"]]
+    for pin in pins[len(lending["pins"]):-1]:
+        arguments += [f"-{pin['edge']}_through", pin["pin"]]
+    arguments += [f"-{pins[-1]['edge']}_to", pins[-1]["pin"]]
+    named = " ".join(exact_arguments(lending, launch_edge=False))
+    if lending_arguments != named:
+        raise StaError(f"{where}: the lending path was named by {lending_arguments!r}, not {named!r}")
+    return {
+        **record,
+        "startpoint": lending["startpoint"],
+        "launch": lending["launch"],
+        "pins": pins,
+        "mean_ps": record["arrival_ps"] - pins[0]["arrival_ps"],
+        "borrowed": {"instance": instance, "cell": given["cell"], "pin": given["pin"], "edge": given["edge"],
+                     "position": len(lending["pins"]) - 1, "given_ps": given["delay_ps"],
+                     "arrival_ps": given["arrival_ps"], "opening_pin": opening[-1]["pin"],
+                     "opening_arrival_ps": opening[-1]["arrival_ps"],
+                     "lending_mean_ps": lending["mean_ps"], "lending_check": check,
+                     "pins": [[pin["pin"], pin["edge"]] for pin in record["pins"]],
+                     "arguments": arguments, "lending_arguments": exact_arguments(lending)},
+    }
+
+
 def read_normal_paths(text, records):
     quantile, _ = read_settings(text, "normal")
     found = sections(text)
-    counts = {int(match.group(1)): int(match.group(2))
-              for match in map(PATH_COUNT.match, text.splitlines()) if match}
+    lines = text.splitlines()
+    counts = {int(match.group(1)): int(match.group(2)) for match in map(PATH_COUNT.match, lines) if match}
+    lending_counts = {int(match.group(1)): int(match.group(2)) for match in map(LENDING_COUNT.match, lines) if match}
     for record in records:
         index = record["index"]
         where = f"normal path {index}"
+        borrowed = record.get("borrowed")
         if f"path_{index}" not in found or index not in counts:
             raise StaError(f"{where}: sta printed no report of the exact pins")
-        reports = text_paths(found[f"path_{index}"], where)
+        reports = text_paths(found[f"path_{index}"], where, scalar=False)
+        if borrowed and counts[index] == 0 and not reports:
+            raise StaError(f"{where}: mode disagreement, scalar mode gives {borrowed['given_ps']} ps to "
+                           f"{borrowed['pin']} and normal mode finds no path from it")
         if counts[index] != 1 or len(reports) != 1:
             raise StaError(f"{where}: sta found {counts[index]} paths through the exact pins of "
                            f"{record['startpoint']} to {record['endpoint']}, not one")
         report = reports[0]
         seen = [(pin["pin"], pin["edge"]) for pin in report["pins"]]
-        wanted = [(pin["pin"], pin["edge"]) for pin in record["pins"]]
+        wanted = [tuple(pin) for pin in borrowed["pins"]] if borrowed else \
+            [(pin["pin"], pin["edge"]) for pin in record["pins"]]
         if seen != wanted:
             raise StaError(f"{where}: normal mode timed pins {seen}, the scalar path has {wanted}")
+        if bool(borrowed) != (report["given"] is not None) or \
+                (borrowed and (report["given"]["pin"], report["given"]["edge"]) != (borrowed["pin"], borrowed["edge"])):
+            raise StaError(f"{where}: normal mode starts the path with time given to "
+                           f"{report['given']['pin'] if report['given'] else 'no pin'}, scalar mode to "
+                           f"{borrowed['pin'] if borrowed else 'no pin'}")
         tcl_pins = [name for name, _ in pin_list(found, index, where)]
         if tcl_pins != [pin["pin"] for pin in record["pins"]]:
             raise StaError(f"{where}: sta's own path has pins {tcl_pins}")
@@ -416,7 +518,8 @@ def read_normal_paths(text, records):
 
         # OpenSTA adds the variances along the path, so the drive cell's leaves in quadrature
         first = record["pins"][0]
-        drive = (report["pins"][0]["arrival_ps"] - first["arrival_ps"]) / quantile
+        start = lending_normal(found, lending_counts, record, where) if borrowed else report
+        drive = (start["pins"][0]["arrival_ps"] - first["arrival_ps"]) / quantile
         whole = (report["arrival"] - record["arrival_ps"]) / quantile
         if drive < -PRINT_UNIT or whole < drive - PRINT_UNIT:
             raise StaError(f"{where}: {first['pin']} arrives {drive * quantile:.3f} ps late in normal mode and the "
@@ -425,6 +528,38 @@ def read_normal_paths(text, records):
         record["quantile"] = quantile
         record["launch"]["drive_sigma_ps"] = max(drive, 0.0)
         record["opensta_sigma_ps"] = math.sqrt(max(whole * whole - max(drive, 0.0) ** 2, 0.0))
+        if borrowed:
+            lending = (borrowed["late_arrival_ps"] - borrowed["arrival_ps"]) / quantile
+            borrowed["opensta_sigma_ps"] = math.sqrt(max(lending * lending - max(drive, 0.0) ** 2, 0.0))
+        check = record["endpoint_check"]
+        if check.get("borrow_ps") is not None:
+            if report["borrow"] is None:
+                raise StaError(f"{where}: normal mode times {record['endpoint']} as no latch endpoint")
+            check["normal_borrow_ps"] = report["borrow"]
+            check["normal_slack_ps"] = report["slack"]
+
+
+def lending_normal(found, counts, record, where):
+    """The normal-mode report of a continuation's lending path into the latch's data pin."""
+    borrowed = record["borrowed"]
+    index = record["index"]
+    name = f"lending_{index}"
+    if name not in found or index not in counts:
+        raise StaError(f"{where}: sta printed no report of the lending path into {borrowed['pin']}")
+    reports = text_paths(found[name], f"{where} lending", scalar=False)
+    if counts[index] != 1 or len(reports) != 1:
+        raise StaError(f"{where}: sta found {counts[index]} lending paths into {borrowed['pin']}, not one")
+    report = reports[0]
+    wanted = [(pin["pin"], pin["edge"]) for pin in record["pins"][:borrowed["position"] + 1]]
+    seen = [(pin["pin"], pin["edge"]) for pin in report["pins"]]
+    if seen != wanted:
+        raise StaError(f"{where}: normal mode timed the lending path on pins {seen}, the scalar path has {wanted}")
+    if report["borrow"] is None:
+        raise StaError(f"{where}: normal mode times {borrowed['pin']} as no latch endpoint")
+    borrowed["late_arrival_ps"] = report["arrival"]
+    borrowed["lending_check"]["normal_borrow_ps"] = report["borrow"]
+    borrowed["lending_check"]["normal_slack_ps"] = report["slack"]
+    return report
 
 
 def json_paths(lines):
@@ -437,7 +572,7 @@ def json_paths(lines):
     return data["checks"]
 
 
-def text_paths(lines, where):
+def text_paths(lines, where, scalar=True):
     blocks = []
     for line in lines:
         if line.startswith("Startpoint: "):
@@ -449,7 +584,7 @@ def text_paths(lines, where):
                 raise StaError(f"{where}: unparsed line {line!r} before the first path")
             continue
         blocks[-1].append(line.rstrip())
-    return [text_path(block, f"{where} path {number}") for number, block in enumerate(blocks, 1)]
+    return [text_path(block, f"{where} path {number}", scalar) for number, block in enumerate(blocks, 1)]
 
 
 def columns(line):
@@ -461,7 +596,7 @@ def columns(line):
     return numbers, edge, " ".join(words)
 
 
-def text_path(block, where):
+def text_path(block, where, scalar=True):
     # header
     header = {}
     position = 1
@@ -479,7 +614,8 @@ def text_path(block, where):
 
     # launch side
     report = {"group": header.get("Path Group"), "pins": [], "source_latency": 0.0, "input_delay": 0.0,
-              "capture_pins": [], "check": None, "output_delay": None, "borrow": None, "borrowing": None}
+              "capture_pins": [], "check": None, "output_delay": None, "borrow": None, "borrowing": None,
+              "given": None}
     rest = iter(lines[2:])
     for line in rest:
         numbers, edge, label = columns(line)
@@ -496,8 +632,13 @@ def text_path(block, where):
         elif label == "input external delay" and len(numbers) == 2 and edge:
             report["input_delay"] = numbers[0]
         elif label == "time given to startpoint" and len(numbers) == 2:
-            raise StaError(f"{where}: the path starts with {numbers[0]} ps that a latch borrowed, so no clock edge "
-                           "launches it; the design must keep its latches from borrowing")
+            if report["given"] is not None or "edge_time" not in report:
+                raise StaError(f"{where}: the time given to the startpoint appears twice or before the launch edge")
+            report["given"] = {"delay_ps": numbers[0]}
+        elif pin and edge and len(numbers) == 3 and report["given"] is not None and "pin" not in report["given"]:
+            # the latch's data pin, which the JSON report leaves out of the path
+            report["given"].update({"pin": pin.group(1), "cell": pin.group(2), "edge": EDGE_WORDS[edge],
+                                    "slew_ps": numbers[0], "arrival_ps": numbers[2]})
         elif pin and edge and len(numbers) in (3, 4):
             load = numbers[0] if len(numbers) == 4 else None
             report["pins"].append({"pin": pin.group(1), "cell": pin.group(2), "edge": EDGE_WORDS[edge],
@@ -512,6 +653,8 @@ def text_path(block, where):
         raise StaError(f"{where}: the data arrival time line is absent")
     if "edge_time" not in report or not report["pins"]:
         raise StaError(f"{where}: the launch clock edge or the path's pins are absent")
+    if report["given"] is not None and "pin" not in report["given"]:
+        raise StaError(f"{where}: no latch data pin follows the time given to the startpoint")
 
     # capture side
     for line in rest:
@@ -544,7 +687,7 @@ def text_path(block, where):
             not SLACK_LABEL.match(labels[4]):
         raise StaError(f"{where}: the slack lines are absent or unparsed: {labels}")
     report["slack"] = tail[4][0][0]
-    report["borrowing"] = borrowing(rest[5:], where)
+    report["borrowing"] = borrowing(rest[5:], where, scalar)
     if (report["borrow"] is None) != (report["borrowing"] is None):
         raise StaError(f"{where}: the time borrowed from the endpoint and the time borrowing information "
                        "come without each other")
@@ -554,25 +697,49 @@ def text_path(block, where):
     return report
 
 
-def borrowing(lines, where):
+def borrowing(lines, where, scalar=True):
     """The figures under a latch endpoint's slack, or None when nothing follows the slack."""
     if not lines:
         return None
     if lines[0].strip() != "Time Borrowing Information" or len(lines) < 2 or not RULER.match(lines[1].strip()):
         raise StaError(f"{where}: unparsed line {lines[0].strip()!r} after the slack")
+
+    # lines
     figures = {}
+    form = ""
     for line in lines[2:]:
         line = line.strip()
         if RULER.match(line):
+            form += "-"
             continue
         match = BORROW_LINE.match(line)
         label = match and re.sub(r"^\S+ (?=nominal pulse width$)", "", match.group(1))
-        if label not in BORROW_LABELS + BORROW_EXTRA_LABELS or label in figures:
+        if label not in BORROW_CODES or label in figures:
             raise StaError(f"{where}: unparsed line {line!r} in the time borrowing information")
         figures[label] = float(match.group(2))
-    missing = [label for label in BORROW_LABELS if label not in figures]
-    if missing:
-        raise StaError(f"{where}: the time borrowing information has no {', '.join(missing)}")
+        form += BORROW_CODES[label]
+    if not BORROW_FORM.match(form):
+        names = {code: label for label, code in BORROW_CODES.items()}
+        order = ", ".join(names.get(code, "ruler") for code in form)
+        raise StaError(f"{where}: the time borrowing information has lines {order}, in no form that sta prints")
+
+    # arithmetic, which normal mode's figures of mean and sigma do not keep
+    borrow = figures["actual time borrow"]
+    limit = figures.get("user max time borrow", figures.get("max time borrow"))
+    if scalar and "max time borrow" in figures:
+        total = sum(figures.get(label, 0.0) for label in ("nominal pulse width", "clock latency difference",
+                                                         "library setup time", "CRPR difference"))
+        if apart(total, figures["max time borrow"], 4 * PRINT_UNIT):
+            raise StaError(f"{where}: the borrowing limit's lines add up to {total:.3f} ps, not the max time borrow "
+                           f"{figures['max time borrow']} ps")
+    if scalar and apart(max(borrow - limit, 0.0), 0.0):
+        raise StaError(f"{where}: the actual time borrow {borrow} ps exceeds its limit of {limit} ps")
+    if scalar and "time given to startpoint" in figures:
+        given = borrow + figures.get("open edge uncertainty", 0.0) + figures.get("open edge CRPR", 0.0)
+        if apart(given, figures["time given to startpoint"], 2 * PRINT_UNIT):
+            raise StaError(f"{where}: the actual time borrow {borrow} ps and the open edge's uncertainty and CRPR "
+                           f"give {given:.3f} ps, not the time given to the startpoint "
+                           f"{figures['time given to startpoint']} ps")
     return figures
 
 
@@ -594,7 +761,7 @@ def agrees(text_figure, json_figure, scale):
     return abs(text_figure - value) <= JSON_RELATIVE * abs(value) + TEXT_ROUNDING
 
 
-def path_record(index, check, report, clocks, where, closing=None):
+def path_record(index, check, report, clocks, where, closing=None, arcs=None):
     endpoint_kind = ENDPOINT_KINDS.get(check.get("type"))
     if endpoint_kind is None:
         raise StaError(f"{where}: path type {check.get('type')!r} is not a register, latch or output check")
@@ -663,13 +830,13 @@ def path_record(index, check, report, clocks, where, closing=None):
                    "drive_delay_ps": drive, "kind": launch_kind},
         "pins": pins,
         "stages": [],
-        "endpoint_check": endpoint_check(endpoint_kind, report, pins[-1], where, closing),
+        "endpoint_check": endpoint_check(endpoint_kind, report, pins[-1], where, closing, arcs),
         "arrival_ps": report["arrival"],
         "mean_ps": report["arrival"] - pins[0]["arrival_ps"],
     }
 
 
-def endpoint_check(endpoint_kind, report, endpoint, where, closing=None):
+def endpoint_check(endpoint_kind, report, endpoint, where, closing=None, arcs=None):
     if apart(endpoint["arrival_ps"], report["arrival"]):
         raise StaError(f"{where}: endpoint {endpoint['pin']} arrives at {endpoint['arrival_ps']} ps and the data "
                        f"arrival time is {report['arrival']} ps")
@@ -708,8 +875,24 @@ def endpoint_check(endpoint_kind, report, endpoint, where, closing=None):
     if apart(closing[clock_pin["edge"]], clock_pin["slew_ps"], TEXT_ROUNDING + PRINT_UNIT):
         raise StaError(f"{where}: the latch clock pin {clock_pin['pin']} {clock_pin['edge']}s with a slew of "
                        f"{clock_pin['slew_ps']} ps in the report and {closing[clock_pin['edge']]} ps in its slews")
+    figures = report["borrowing"]
+    printed = figures.get("library setup time")
+    looked_up = None
+    if arcs is not None:
+        edges = {"rise": "^", "fall": "v"}
+        name = f"{check['related_pin']} {edges[edge]} -> {check['pin']} {edges[check['data_edge']]}"
+        if name not in arcs or arcs[name]["arc_type"] != "setup":
+            raise StaError(f"{where}: report_dcalc prints no setup arc {name} of {instance}, only {sorted(arcs)}")
+        looked_up = -arcs[name]["figures"]["Check"]
+    if printed is None and looked_up is None:
+        raise StaError(f"{where}: the time borrowing information hides the library setup time of {instance}, and "
+                       "sta printed no report_dcalc of its setup arc")
+    if printed is not None and looked_up is not None and apart(printed, looked_up, CHECK_ROUNDING):
+        raise StaError(f"{where}: the library setup time of {instance} is {printed} ps in the path report and "
+                       f"{looked_up} ps in report_dcalc")
     return {**check, "clock_edge": edge, "clock_slew_ps": closing[edge],
-            "library_check_ps": report["borrowing"]["library setup time"], "borrow_ps": report["borrow"]}
+            "library_check_ps": printed if printed is not None else looked_up, "borrow_ps": report["borrow"],
+            "max_borrow_ps": figures.get("user max time borrow", figures.get("max time borrow"))}
 
 
 def arc_name(stage):
@@ -809,6 +992,10 @@ def path_loads(found, index, record, where):
             raise StaError(f"{where}: the loads of the net that {pin['pin']} drives leave out the path's next pin "
                            f"{following}")
         pin["load_pins"] = sorted(loads[pin["pin"]], key=lambda load: load["pin"])
+
+
+def normal_arguments(record):
+    return record["borrowed"]["arguments"] if "borrowed" in record else exact_arguments(record)
 
 
 def exact_arguments(record, launch_edge=True):
