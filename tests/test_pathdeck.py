@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from vestat import netlist, pathdeck, sta
+from vestat.cells import pwl
 from vestat.char import Setup
 from vestat.decks import Deck
 from vestat.errors import VestatError
@@ -860,3 +861,121 @@ def test_wire_load_model_reaches_each_driver(tmp_path, setup, library):
     with pytest.raises(PathDeckError, match=r"net Q of stage stage5 has a wire resistance or far capacitance under "
                                             r"its wire-load model \(C3 Q 0 2.000e-12\)"):
         pathdeck.path_deck(record, changed, setup, library, {}, "wires/delayed")
+
+
+# decks that vestat writes
+CHAIN_CELLS = ["BUFx2_ASAP7_75t_R", FLOP, "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R", "DHLx1_ASAP7_75t_R",
+               "DFFLQNx2_ASAP7_75t_R"]
+
+
+def timed_records(folder, design, count):
+    cells_netlist = folder / "cells.sp"
+    netlist.prepare(str(KIT_NETLIST), CHAIN_CELLS, cells_netlist)
+    cases = ROOT / "tests" / "cases"
+    records, listed = sta.time_paths(MERGED_LIBERTY, cases / f"{design}.v", design, cases / f"{design}.sdc", count,
+                                     folder, cells_netlist, str(KIT_MODELS))
+    assert listed == []
+    return records
+
+
+@pytest.fixture(scope="module")
+def four_stages(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("written_four_stages")
+    return folder, timed_records(folder, "four_stages", 1)[0]
+
+
+@pytest.fixture(scope="module")
+def chain(tmp_path_factory, setup, library):
+    folder = tmp_path_factory.mktemp("chain")
+    record = timed_records(folder, "latch_borrow", 1)[0]
+    pathdeck.write_chain(record, folder, setup, library)
+    return folder, record
+
+
+def test_written_deck_matches_write_path_spice(four_stages, setup, library, runner):
+    # the same register path from write_path_spice's deck and from vestat's gives the same crossings
+    folder, record = four_stages
+    written = {**record, "spice": {"deck": "written_1.sp", "subckt": "written_1.subckt"}}
+    pathdeck.write_chain(written, folder, setup, library)
+    decks = [pathdeck.path_deck(record, folder, setup, library, {}, "written/sta"),
+             pathdeck.path_deck(written, folder, setup, library, {}, "written/vestat")]
+    theirs, ours = runner.run(decks)
+    for index in range(len(record["pins"])):
+        name = pathdeck.crossing_name(index)
+        assert ours[name] == pytest.approx(theirs[name], abs=0.01e-12), record["pins"][index]["pin"]
+
+
+def test_chain_deck_holds_the_latch_open(chain, setup, library):
+    folder, record = chain
+    deck = pathdeck.path_deck(record, folder, setup, library, {}, "chain/nominal")
+    stage = next(lines for lines in (block(deck.text, f"stage{number}") for number in range(2, 11))
+                 if any(line.startswith("xlh ") for line in lines))
+
+    # the latch passes its data as the library measured its D to Q arc, and its clock pin loads the clock net
+    assert [line for line in stage if line.startswith("v") and " lh/CLK " in line] == ["v3 lh/CLK 0 0.7"]
+    clock = block(deck.text, "stage2")
+    assert any(line.startswith("cload") and line.split()[1] == "cb/Y" for line in clock)
+    assert lines_starting(deck.text, "xr2 ") and lines_starting(deck.text, "xcapture r3/")
+
+
+def test_written_deck_refuses_unpaired_pins(chain, setup, library, tmp_path):
+    _, record = chain
+    cut = {**record, "pins": record["pins"][:-1], "endpoint": record["pins"][-2]["pin"]}
+    with pytest.raises(PathDeckError, match="pins do not pair into a source net and cell arcs"):
+        pathdeck.write_chain(cut, tmp_path, setup, library)
+    pins = list(record["pins"])
+    pins[4], pins[5] = pins[5], pins[4]
+    moved = {**record, "pins": pins}
+    with pytest.raises(PathDeckError, match="are not an arc of one cell"):
+        pathdeck.write_chain(moved, tmp_path, setup, library)
+
+
+def latch_alone(record):
+    """The continuation from the net that drives the latch's data pin, as a path that a port launches with the
+    lending path's slew."""
+    start = record["borrowed"]["position"] - 1
+    pins = [{**pin, "clock": False} for pin in record["pins"][start:]]
+    stages = [stage for stage in record["stages"] if pathdeck.pin_index(record, f"{stage['instance']}/"
+                                                                        f"{stage['from_pin']}", "test") > start]
+    return {**record, "index": 9, "startpoint": pins[0]["pin"], "pins": pins, "stages": stages,
+            "launch": {**record["launch"], "kind": "port"},
+            "mean_ps": record["arrival_ps"] - record["borrowed"]["arrival_ps"],
+            "spice": {"deck": "latch_9.sp", "subckt": "latch_9.subckt"}}
+
+
+def test_segment_against_the_latch_alone(chain, setup, library, runner):
+    # the latch alone opens the borrowed time before its data arrives, on the opening slew, after a first opening
+    # that stores the old value
+    folder, record = chain
+    alone = latch_alone(record)
+    pathdeck.write_chain(alone, folder, setup, library)
+    deck = pathdeck.path_deck(alone, folder, setup, library, {}, "chain/alone")
+    times = pathdeck.timeline(alone, None, setup.levels.ramp(alone["pins"][0]["slew_ps"]))
+    opening = times.launch_ps - record["borrowed"]["given_ps"]
+    ramp = setup.levels.ramp(next(pin["slew_ps"] for pin in record["pins"] if pin["pin"] == "cb/Y"))
+    wave = pwl([(0, 0.0), (10, VDD), (opening - 60, VDD), (opening - 60 + ramp, 0.0), (opening - ramp / 2, 0.0),
+                (opening + ramp / 2, VDD)])
+    text, count = re.subn(r"^(v\d+ lh/CLK 0) 0\.7$", rf"\1 {wave}", deck.text, flags=re.MULTILINE)
+    assert count == 1
+    clocked = Deck("chain/alone_clocked", text, deck.expected, deck.levels, VDD)
+    nominal = pathdeck.path_deck(record, folder, setup, library, {}, "chain/nominal")
+    whole, part = runner.run([nominal, clocked])
+    segment = pathdeck.segment_delay_ps(record, whole)
+    alone_ps = pathdeck.segment_delay_ps(alone, part)
+    print(f"\nsegment: {segment:.3f} ps in the chain, {alone_ps:.3f} ps from the latch alone, "
+          f"OpenSTA {alone['mean_ps']:.3f} ps")
+    assert abs(segment - alone_ps) <= 0.10 * alone_ps
+
+
+@pytest.mark.parametrize("given, passed", [(8.651, True), (8.650, False)])
+def test_latch_opening_within_the_lending_spread(chain, setup, library, tmp_path, given, passed):
+    # the lending path's late arrival lies 8.65 ps after its mean
+    _, record = chain
+    borrowed = {**record["borrowed"], "given_ps": given, "arrival_ps": 100.0, "late_arrival_ps": 108.65}
+    changed = {**record, "borrowed": borrowed}
+    if passed:
+        pathdeck.write_chain(changed, tmp_path, setup, library)
+    else:
+        with pytest.raises(PathDeckError, match="lh opens 8.65 ps before its data arrives, within the lending "
+                                                "path's spread of 8.650 ps"):
+            pathdeck.write_chain(changed, tmp_path, setup, library)

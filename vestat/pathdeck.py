@@ -414,8 +414,17 @@ def is_register(cell):
     return not isinstance(cell.kind, (Combinational, ClockGate))
 
 
+def borrowing_stage(record, stage):
+    """Whether the stage is the latch that a continuation passes through, held open as the library measured its
+    data to output arc."""
+    borrowed = record.get("borrowed")
+    return bool(borrowed) and stage.header[0] == borrowed["instance"] and \
+        f"{stage.header[0]}/{stage.header[1]}" == borrowed["pin"]
+
+
 def find_launch(record, gates, cells, where):
-    registers = [k for k, stage in enumerate(gates) if is_register(cells[stage.gate.cell])]
+    registers = [k for k, stage in enumerate(gates)
+                 if is_register(cells[stage.gate.cell]) and not borrowing_stage(record, stage)]
     if record["launch"]["kind"] == "port":
         if registers:
             stage = gates[registers[0]]
@@ -792,7 +801,7 @@ def path_deck(record, folder, setup, library, shifts, name):
                          f"to={times.stop_ps:.4f}p"]
             levels[f"gate_{index}_before"] = "high" if before[output] else "low"
             levels[f"gate_{index}_after"] = "low" if before[output] else "high"
-        elif is_register(cell):
+        elif is_register(cell) and not borrowing_stage(record, stage):
             raise PathDeckError(f"{path}:{stage.gate.number}: register {instance_name} is not the launch register")
         parameters = decks.parameters(shifts.get(instance_name, {}))
         stages.append("\n".join(edit_stage(stage, cell, ties, parameters, record, library, vdd, path)))
@@ -843,6 +852,14 @@ def path_delay_ps(record, measures):
     return (measured(measures, crossing_name(last), where) - measured(measures, crossing_name(0), where)) * 1e12
 
 
+def segment_delay_ps(record, measures):
+    """The delay of a continuation from the latch's data pin to the endpoint."""
+    where = f"path {record.get('index')}"
+    last = len(record["pins"]) - 1
+    start = pin_index(record, record["borrowed"]["pin"], where)
+    return (measured(measures, crossing_name(last), where) - measured(measures, crossing_name(start), where)) * 1e12
+
+
 def stage_delays_ps(record, measures):
     where = f"path {record.get('index')}"
     delays = []
@@ -852,3 +869,88 @@ def stage_delays_ps(record, measures):
         delays.append((measured(measures, crossing_name(end), where)
                        - measured(measures, crossing_name(start), where)) * 1e12)
     return delays
+
+
+def write_chain(record, folder, setup, library):
+    """The deck of a path that continues through a borrowing latch, in the form that write_path_spice writes,
+    since write_path_spice stops sta on such a path. It holds the path's pins from the clock source or port,
+    a stage a cell arc with the other inputs tied low, and every net's load pins beside the path's next pin."""
+    where = check_record(record)
+    folder = Path(folder)
+    pins = record["pins"]
+    vdd = setup.levels.vdd
+    edges = {"rise": "^", "fall": "v"}
+
+    # hold a borrowing latch open only where its data arrives well after it opens, since a sample whose data came
+    # before the opening edge would leave the latch on the clock
+    borrowed = record.get("borrowed")
+    if borrowed and borrowed["given_ps"] <= borrowed["late_arrival_ps"] - borrowed["arrival_ps"]:
+        raise PathDeckError(f"{where}: {borrowed['instance']} opens {borrowed['given_ps']} ps before its data "
+                            f"arrives, within the lending path's spread of "
+                            f"{borrowed['late_arrival_ps'] - borrowed['arrival_ps']:.3f} ps to its late arrival, so "
+                            "a latch held open does not time the chain")
+
+    # a net from the source, then a cell arc and the net it drives, to the endpoint
+    if len(pins) % 2:
+        raise PathDeckError(f"{where}: {len(pins)} pins do not pair into a source net and cell arcs")
+    cells = {}
+    for position in range(1, len(pins) - 1, 2):
+        source, target = pins[position], pins[position + 1]
+        if not source["instance"] or source["instance"] != target["instance"]:
+            raise PathDeckError(f"{where}: pins {source['pin']} and {target['pin']} are not an arc of one cell")
+        cells.setdefault(source["cell"], library.cell(setup, source["cell"], where))
+
+    lines = [f"* Path from {first_data(record)['pin']} {edges[first_data(record)['edge']]} to "
+             f"{pins[-1]['pin']} {edges[pins[-1]['edge']]}",
+             f'.include "{setup.config["kit"]["models"]}"', f'.include "{record["spice"]["subckt"]}"',
+             ".tran 1e-13 1e-09", "", ".print tran " + " ".join(f"v({pin['pin']})" for pin in pins), ""]
+    ramp = setup.levels.ramp(pins[0]["slew_ps"])
+    lines.append(f"v1 {pins[0]['pin']} 0 " + pwl([(0, 0.0), (100, 0.0), (100 + ramp, vdd), (600, vdd),
+                                                (600 + ramp, 0.0)]))
+    lines.append("")
+
+    # instances and subcircuits
+    instances = [f"xstage1 {pins[0]['pin']} {pins[1]['pin']} stage1"]
+    bodies = [[f".subckt stage1 {pins[0]['pin']} {pins[1]['pin']}", *chain_net(pins, 0), ".ends"]]
+    for number, position in enumerate(range(1, len(pins) - 1, 2), 2):
+        source, target = pins[position], pins[position + 1]
+        following = pins[position + 2]["pin"]
+        cell = cells[source["cell"]]
+        instance = source["instance"]
+        from_pin, to_pin = source["pin"][len(instance) + 1:], target["pin"][len(instance) + 1:]
+        ports = [source["pin"], target["pin"], following]
+        instances.append(f"xstage{number} {' '.join(ports)} stage{number}")
+        body = [f".subckt stage{number} {' '.join(ports)}", f"* Gate {instance} {from_pin} -> {to_pin}",
+                f"x{instance} {' '.join(f'{instance}/{port}' for port in cell.ports)} {cell.name}"]
+        ties = [port for port in cell.ports if port in SUPPLIES or (port in cell.inputs and port != from_pin)]
+        for count, port in enumerate(ties, 1):
+            level = vdd if port == "VDD" else 0.0
+            body.append(f"v{count} {instance}/{port} 0 {level:.3f}")
+        body += ["", "* Load pins", *chain_net(pins, position + 1), ".ends"]
+        bodies.append(body)
+
+    # the cells as the project flattens them, the capture cell among them
+    used = dict.fromkeys(cells)
+    check = record.get("endpoint_check") or {}
+    if check.get("cell"):
+        used[check["cell"]] = None
+    (folder / record["spice"]["subckt"]).write_text("".join(setup.flat_cell(name).text for name in used))
+    text = "\n".join(lines + instances + [""] + ["\n".join(body) for body in bodies] + [".end"]) + "\n"
+    (folder / record["spice"]["deck"]).write_text(text)
+    return folder / record["spice"]["deck"]
+
+
+def first_data(record):
+    return next(pin for pin in record["pins"] if not pin["clock"])
+
+
+def chain_net(pins, position):
+    """The net that the pin at `position` drives, a 0.1 milliohm resistor to each load pin as write_path_spice
+    writes it."""
+    driver = pins[position]
+    if driver["load_pins"] is None:
+        raise PathDeckError(f"path pin {driver['pin']} drives a net whose load pins the record does not list")
+    lines = [f"* Net {driver['pin']}"]
+    for count, load in enumerate(driver["load_pins"], 1):
+        lines.append(f"R{count} {driver['pin']} {load['pin']} 1.000e-04")
+    return lines
