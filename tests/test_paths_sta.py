@@ -810,6 +810,17 @@ def test_latch_near_its_opening_edge(tmp_path, kit, gated_cells):
     assert (records[0]["startpoint"], records[0]["endpoint"]) == ("D", "lh/D")
     assert check["borrow_ps"] == 0.0 and check["normal_borrow_ps"] > 3.0
     assert not any("borrowed" in record for record in records)
+    figures = pathstats.borrowing_figures(check, 1.0, 0.5, 3.0)
+    assert figures["mode_disagreement"]
+    row = pathstats.judge({**figures_of(records[0]), "borrowing": figures})
+    assert f"mode disagreement: lh/D borrows 0.000 ps in scalar mode and {check['normal_borrow_ps']:.3f} ps in " \
+           "normal mode" in row["findings"]
+
+
+def figures_of(record):
+    return {"index": record["index"], "startpoint": record["startpoint"], "endpoint": record["endpoint"], "depth": 1,
+            "samples": 100, "opensta_mean_ps": record["mean_ps"], "spice_mean_ps": record["mean_ps"],
+            "plain_rss_ps": 1.0, "opensta_sigma_ps": 1.0, "sigma_lin_ps": 1.0, "reference_ps": 1.0, "s_lin_ps": 1.0}
 
 
 @pytest.fixture(scope="module")
@@ -820,7 +831,7 @@ def latch_outputs(tmp_path_factory, kit, gated_cells):
     scalar = sta.run(sta.PATHS_SCRIPT, {**common, "VESTAT_POCV_MODE": "scalar", "VESTAT_COUNT": "2",
                                         "VESTAT_ENDPOINT_COUNT": "1", "VESTAT_FOLDER": str(folder),
                                         "VESTAT_CELLS_NETLIST": str(gated_cells), "VESTAT_MODELS": str(kit["models"])})
-    records = sta.read_scalar_paths(scalar, 2)
+    records, _ = sta.read_scalar_paths(scalar, 2)
     paths = " ".join(f"{record['index']} {{{' '.join(sta.normal_arguments(record))}}}" for record in records)
     lending = " ".join(f"{record['index']} {{{' '.join(record['borrowed']['lending_arguments'])}}}"
                        for record in records if "borrowed" in record)
@@ -880,12 +891,12 @@ CHAIN_NORMAL_GARBLES = {
 
 @pytest.mark.parametrize("garble", CHAIN_NORMAL_GARBLES)
 def test_garbled_continuation_in_normal_mode(latch_outputs, garble):
-    sta.read_normal_paths(latch_outputs[1], sta.read_scalar_paths(latch_outputs[0], 2))
+    sta.read_normal_paths(latch_outputs[1], sta.read_scalar_paths(latch_outputs[0], 2)[0])
     change, message = CHAIN_NORMAL_GARBLES[garble]
     text = change(latch_outputs[1])
     assert text != latch_outputs[1], f"{garble} changed nothing"
     with pytest.raises(StaError, match=re.escape(message)):
-        sta.read_normal_paths(text, sta.read_scalar_paths(latch_outputs[0], 2))
+        sta.read_normal_paths(text, sta.read_scalar_paths(latch_outputs[0], 2)[0])
 
 
 BORROW_FORMS = {

@@ -791,3 +791,165 @@ def test_drive_delay_is_listed_beside_the_row(tmp_path):
     driven["launch"]["drive_delay_ps"] = -0.5
     with pytest.raises(PathStatsError, match="launch drive_delay_ps is -0.5, not a delay"):
         round_trip(tmp_path, [hand_entry(path=driven)])
+
+
+# a continuation by hand: u1 lends, and the segment starts at u2's input as if u2 were the borrowing latch
+LENDING_CHECK = {"instance": "u2", "cell": FLOP, "pin": "D", "related_pin": "CLK", "check": "setup",
+                 "data_edge": "rise", "clock_edge": "rise", "data_slew_ps": 30.0, "clock_slew_ps": 20.0,
+                 "library_check_ps": -8.8, "borrow_ps": 60.0, "max_borrow_ps": 100.0, "normal_borrow_ps": 70.0,
+                 "normal_slack_ps": -12.0}
+# the segment takes u1 through its transition on u2's slope alone: 0.5 x 200 and 0.5 x 80 ps/V, and u2 whole,
+# so 2.5, 0.5, 1.5 and 0.5 ps, an RSS of 3.0 ps. The lending path takes u1's delays alone, 2.5 and -0.5 ps.
+SEGMENT_GRADIENT = {("u1", 0): 100.0, ("u1", 1): 40.0, ("u2", 0): 60.0, ("u2", 1): 40.0}
+SEGMENT_SIGMA = 3.0
+LENDING_SIGMA = math.sqrt(6.5)
+SEGMENT_NOMINAL = 22.0
+
+
+def chain_record():
+    path = record(HAND_STAGES, 42.0, 2.0)
+    path["pins"] = [{"pin": name} for name in ("u1/A", "u1/Y", "u2/A", "u2/Y", "r2/D")]
+    path["borrowed"] = {"instance": "u2", "cell": INVERTER, "pin": "u2/A", "edge": "fall", "position": 2,
+                        "given_ps": 60.0, "arrival_ps": 20.0, "lending_mean_ps": 20.0, "late_arrival_ps": 25.1,
+                        "opensta_sigma_ps": 1.7, "lending_check": dict(LENDING_CHECK)}
+    return path
+
+
+def chain_entry(samples=40, segment_gradient=SEGMENT_GRADIENT, segment=True):
+    path = chain_record()
+    devices = pathstats.path_devices(path, {INVERTER: inverter(), FLOP: flop()}, 0.025)
+    keys, shifts = pathstats.path_draws(1729, "path_1", samples, devices)
+    delays = HAND_NOMINAL + shifts @ np.array([HAND_GRADIENT.get(key, 0.0) for key in keys])
+    parts = SEGMENT_NOMINAL + shifts @ np.array([segment_gradient.get(key, 0.0) for key in keys])
+    values = [runs(NOMINAL, slopes, devices[number]["sigmas_v"]) for number, slopes in enumerate((FIRST, SECOND))]
+    return pathstats.path_entry(path, HAND_NOMINAL, list(delays), 1729, "path_1", devices, values, TABLES,
+                                (SEGMENT_NOMINAL, list(parts)) if segment else None)
+
+
+def test_continuation_by_hand(tmp_path):
+    entry = round_trip(tmp_path, [chain_entry()])["paths"][0]
+    figures = pathstats.path_figures(entry, BOOTSTRAP)
+
+    # the chain is judged whole, and its lending path and segment on the same draws
+    assert figures["sigma_lin_ps"] == pytest.approx(HAND_SIGMA, rel=1e-9)
+    assert figures["segment"]["sigma_lin_ps"] == pytest.approx(SEGMENT_SIGMA, rel=1e-9)
+    assert figures["segment"]["reference_ps"] == pytest.approx(SEGMENT_SIGMA, rel=1e-9)
+    assert figures["lending"]["sigma_lin_ps"] == pytest.approx(LENDING_SIGMA, rel=1e-9)
+    assert figures["lending"]["reference_ps"] == pytest.approx(LENDING_SIGMA, rel=1e-9)
+    assert figures["segment"]["plain_rss_ps"] == pytest.approx(1.6, rel=1e-12)
+    assert (figures["segment"]["opensta_mean_ps"], figures["segment"]["spice_mean_ps"]) == (22.0, SEGMENT_NOMINAL)
+    assert figures["lending"]["spice_mean_ps"] == pytest.approx(HAND_NOMINAL - SEGMENT_NOMINAL, rel=1e-12)
+
+    # the latch's margin to its closing edge, with the lending path's sigma and the setup sigma
+    borrowing = figures["borrowing"]
+    sigma = math.sqrt(6.5 + HAND_SETUP ** 2)
+    assert borrowing["margin_ps"] == 40.0
+    assert borrowing["margin_sigma_ps"] == pytest.approx(sigma, rel=1e-9)
+    assert borrowing["statistical_margin_ps"] == pytest.approx(40.0 - 3 * sigma, rel=1e-9)
+    assert (borrowing["slack_ps"], borrowing["slack_error_ps"]) == (0.0, -12.0)
+
+
+def test_continuation_sensitivities_add_up():
+    entry = chain_entry()
+    stages = [{**stage, "slope": 0.5 if number else None} for number, stage in enumerate(entry["stages"])]
+    sigmas = {(item["instance"], device): sigma for item in entry["devices"] for device, sigma in
+              item["sigmas_v"].items()}
+    whole = pathstats.sensitivities_between(stages, sigmas, 0, 2)
+    lending = pathstats.sensitivities_between(stages, sigmas, 0, 1)
+    segment = pathstats.sensitivities_between(stages, sigmas, 1, 2)
+    stage_keys = [key for key in whole if key[0] in ("u1", "u2")]
+    assert {key: segment[key] for key in stage_keys} == pytest.approx(SEGMENT_GRADIENT)
+    assert {key: lending[key] for key in stage_keys} == pytest.approx({("u1", 0): 100.0, ("u1", 1): -40.0,
+                                                                      ("u2", 0): 0.0, ("u2", 1): 0.0})
+    assert {key: lending[key] + segment[key] for key in whole} == pytest.approx(whole)
+    assert all(whole[key] == 0.0 for key in whole if key[0] == "r2")
+
+
+def test_continuation_gates(tmp_path):
+    entry = round_trip(tmp_path, [chain_entry()])["paths"][0]
+    row = pathstats.judge(pathstats.path_figures(entry, BOOTSTRAP), **BOUNDS)
+    assert {"segment_mean", "segment_sigma", "segment_rss"} <= set(row["gates"])
+    assert row["gates"]["segment_mean"]["passed"] and row["gates"]["segment_sigma"]["passed"]
+
+    # the segment's arcs, 1.6 ps against 3.0 ps, miss only as a tool finding
+    assert not row["gates"]["segment_rss"]["passed"] and "segment_rss" not in row["failures"]
+    assert any(text.startswith("tool: the segment's RSS 1.600 ps") for text in row["findings"])
+    assert any("so the reading check takes the arcs of the whole chain" in text for text in row["findings"])
+    assert any(text.startswith("tool: OpenSTA's normal-mode slack at u2/D is -12.000 ps (VIOLATED)")
+               for text in row["findings"])
+
+
+@pytest.mark.parametrize("opensta_mean, passed", [(24.19, True), (24.21, False), (19.81, True), (19.79, False)])
+def test_segment_mean_gate(opensta_mean, passed):
+    segment = {"opensta_mean_ps": opensta_mean, "spice_mean_ps": 22.0, "sigma_lin_ps": 3.0, "reference_ps": 3.0,
+               "plain_rss_ps": 3.0}
+    row = judged(segment=segment)
+    assert row["gates"]["segment_mean"]["passed"] is passed
+    assert ("segment_mean" in row["failures"]) is not passed
+    assert bool(pathstats.misses([row])) is not passed
+
+
+@pytest.mark.parametrize("sigma_lin, passed", [(3.59, True), (3.61, False), (2.41, True), (2.39, False)])
+def test_segment_sigma_gate(sigma_lin, passed):
+    segment = {"opensta_mean_ps": 22.0, "spice_mean_ps": 22.0, "sigma_lin_ps": sigma_lin, "reference_ps": 3.0,
+               "plain_rss_ps": 3.0}
+    row = judged(segment=segment)
+    assert ("segment_sigma" in row["failures"]) is not passed
+
+
+@pytest.mark.parametrize("margin, slack", [(30.01, 0.0), (29.99, -0.01)])
+def test_borrowing_margin_just_past_the_closing_edge(margin, slack):
+    # a sigma of 10 ps at three sigmas takes 30 ps of the margin
+    check = {**LENDING_CHECK, "borrow_ps": 100.0 - margin}
+    figures = pathstats.borrowing_figures(check, 8.0, 6.0, 3.0)
+    assert figures["margin_sigma_ps"] == pytest.approx(10.0)
+    assert figures["slack_ps"] == pytest.approx(slack, abs=1e-9)
+    assert figures["slack_error_ps"] == pytest.approx(-12.0 - slack, abs=1e-9)
+
+
+@pytest.mark.parametrize("scalar, normal, disagree", [(0.0, 3.958, True), (3.958, 0.0, True), (0.0, 0.0, False),
+                                                      (0.25, 4.2, False)])
+def test_mode_disagreement_in_both_orders(scalar, normal, disagree):
+    check = {**LENDING_CHECK, "borrow_ps": scalar, "normal_borrow_ps": normal}
+    figures = pathstats.borrowing_figures(check, 1.0, 0.5, 3.0)
+    assert figures["mode_disagreement"] is disagree
+    found = pathstats.findings({"gates": {}, "borrowing": figures})
+    assert any(text.startswith("mode disagreement: u2/D") for text in found) is disagree
+
+
+@pytest.mark.parametrize("normal_slack, named", [(0.0, False), (-0.001, False), (-0.0015, True), (0.0015, True)])
+def test_normal_slack_finding_one_print_unit_either_way(normal_slack, named):
+    check = {**LENDING_CHECK, "normal_slack_ps": normal_slack}
+    figures = pathstats.borrowing_figures(check, 1.0, 0.5, 3.0)
+    found = pathstats.findings({"gates": {}, "borrowing": figures})
+    assert any(text.startswith("tool: OpenSTA's normal-mode slack") for text in found) is named
+
+
+def chain_rewritten(tmp_path, change):
+    raw = json.loads(json.dumps({"bootstrap": BOOTSTRAP, "paths": [chain_entry()], "not_simulated": [],
+                                 "failed": []}))
+    change(raw["paths"][0])
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(raw))
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda entry: entry.pop("segment"), "no 'segment'"),
+    (lambda entry: entry["segment"]["samples_ps"].pop(), "the segment has 39 sample delays for 40 samples"),
+    (lambda entry: entry["segment"].update(nominal_ps="22"), "nominal_ps is '22', not a finite number"),
+    (lambda entry: entry.pop("lending_setup"), "no 'lending_setup'"),
+    (lambda entry: entry["record"]["borrowed"].pop("late_arrival_ps"), "no 'late_arrival_ps'"),
+    (lambda entry: entry["record"]["borrowed"]["lending_check"].pop("normal_slack_ps"), "no 'normal_slack_ps'"),
+    (lambda entry: entry["record"]["borrowed"].update(pin="r2/D"),
+     "0 stages start at the latch data pin r2/D, not one after the lending path"),
+    (lambda entry: entry["record"].pop("borrowed"), "segment runs of a path that passes through no borrowing latch"),
+])
+def test_garbled_continuation_entry_fails(tmp_path, change, message):
+    with pytest.raises(PathStatsError, match=re.escape(message)):
+        pathstats.read_results(chain_rewritten(tmp_path, change))
+
+
+def test_continuation_without_segment_runs_fails():
+    with pytest.raises(PathStatsError, match="a continuation needs the runs of its segment"):
+        chain_entry(segment=False)

@@ -50,6 +50,10 @@ def simulate_path(setup, record, folder, library, cells, samples, seed, label, t
     devices = pathstats.path_devices(record, cells, setup.sigma_one_fin)
     keys, shifts = pathstats.path_draws(seed, label, samples, devices)
 
+    # a continuation's deck, which vestat writes where write_path_spice cannot
+    if record.get("borrowed"):
+        pathdeck.write_chain(record, folder, setup, library)
+
     # nominal, samples and stage sensitivity runs in one batch
     nominal = pathdeck.path_deck(record, folder, setup, library, {}, f"{label}/nominal")
     sample_decks = [pathdeck.path_deck(record, folder, setup, library, pathstats.sample_shifts(keys, row),
@@ -66,7 +70,11 @@ def simulate_path(setup, record, folder, library, cells, samples, seed, label, t
     for group in stage_decks:
         stage_values.append(results[position:position + len(group)])
         position += len(group)
-    return pathstats.path_entry(record, nominal_ps, samples_ps, seed, label, devices, stage_values, tables)
+    segment = None
+    if record.get("borrowed"):
+        segment = (pathdeck.segment_delay_ps(record, results[0]),
+                   [pathdeck.segment_delay_ps(record, values) for values in results[1:1 + samples]])
+    return pathstats.path_entry(record, nominal_ps, samples_ps, seed, label, devices, stage_values, tables, segment)
 
 
 def run(args):

@@ -16,9 +16,13 @@ class PathStatsError(VestatError):
 
 
 EDGES = ("rise", "fall")
-GATES = ("mean", "sigma", "reading", "draws")
+GATES = ("mean", "sigma", "reading", "draws", "segment_mean", "segment_sigma")
 GATE_NAMES = {"mean": "path mean", "sigma": "path sigma", "reading": "reading check", "draws": "draws check",
-              "opensta": "OpenSTA sigma"}
+              "opensta": "OpenSTA sigma", "segment_mean": "segment mean", "segment_sigma": "segment sigma",
+              "segment_rss": "segment RSS"}
+BORROWED_FIELDS = ("instance", "cell", "pin")
+BORROWED_NUMBERS = ("given_ps", "arrival_ps", "lending_mean_ps", "late_arrival_ps", "opensta_sigma_ps")
+BORROW_NUMBERS = ("borrow_ps", "max_borrow_ps", "normal_borrow_ps", "normal_slack_ps")
 
 # sigma_lin is checked against the spread of the linear values on the draws, because the control-variate
 # reference follows sigma_lin and cannot show it wrong. Correct sums leave the band with this chance at each end.
@@ -254,7 +258,7 @@ def sample_shifts(keys, row):
 
 # results file
 
-def path_entry(record, nominal_ps, samples_ps, seed, label, devices, stage_values, tables):
+def path_entry(record, nominal_ps, samples_ps, seed, label, devices, stage_values, tables, segment=None):
     stages = record["stages"]
     if len(stage_values) != len(stages):
         raise PathStatsError(f"{path_name(record)}: runs of {len(stage_values)} stages for {len(stages)}")
@@ -267,9 +271,16 @@ def path_entry(record, nominal_ps, samples_ps, seed, label, devices, stage_value
         # the first stage's input comes from a port or a clock source that no device moves
         entry["slope"] = None if number == 0 else stage_slope(tables, stage)
         entries.append(entry)
-    return {"record": record, "nominal_ps": float(nominal_ps), "samples": len(samples_ps),
-            "samples_ps": [float(value) for value in samples_ps], "draw": {"seed": int(seed), "label": label},
-            "devices": devices, "stages": entries, "setup": setup_sigma(tables, record["endpoint_check"])}
+    entry = {"record": record, "nominal_ps": float(nominal_ps), "samples": len(samples_ps),
+             "samples_ps": [float(value) for value in samples_ps], "draw": {"seed": int(seed), "label": label},
+             "devices": devices, "stages": entries, "setup": setup_sigma(tables, record["endpoint_check"])}
+    if record.get("borrowed"):
+        if segment is None:
+            raise PathStatsError(f"{path_name(record)}: a continuation needs the runs of its segment")
+        nominal, values = segment
+        entry["segment"] = {"nominal_ps": float(nominal), "samples_ps": [float(value) for value in values]}
+        entry["lending_setup"] = setup_sigma(tables, record["borrowed"]["lending_check"])
+    return entry
 
 
 def _device_map(mapping, where, positive=False):
@@ -310,7 +321,34 @@ def _record(record, where):
         (_edge if key.endswith("_edge") else _text)(check, key, f"{where} endpoint_check")
     for key in OUTPUT_NUMBERS if output else CHECK_NUMBERS:
         _number(check, key, f"{where} endpoint_check")
+    _borrow(check, f"{where} endpoint_check")
     capture(record)
+    borrowed = record.get("borrowed")
+    if borrowed is not None:
+        for key in BORROWED_FIELDS:
+            _text(borrowed, key, f"{where} borrowed")
+        for key in BORROWED_NUMBERS:
+            _number(borrowed, key, f"{where} borrowed")
+        _borrow(_field(borrowed, "lending_check", f"{where} borrowed"), f"{where} lending_check")
+        segment_start(record)
+
+
+def _borrow(check, where):
+    if check.get("borrow_ps") is None:
+        return
+    for key in BORROW_NUMBERS:
+        _number(check, key, where)
+
+
+def segment_start(record):
+    """The index of the stage from the borrowing latch's data pin, the first of the continuation's segment."""
+    borrowed = record["borrowed"]
+    starts = [number for number, stage in enumerate(record["stages"])
+              if f"{stage['instance']}/{stage['from_pin']}" == borrowed["pin"]]
+    if len(starts) != 1 or starts[0] == 0:
+        raise PathStatsError(f"{path_name(record)}: {len(starts)} stages start at the latch data pin "
+                             f"{borrowed['pin']}, not one after the lending path")
+    return starts[0]
 
 
 def _entry(raw, number):
@@ -366,9 +404,24 @@ def _entry(raw, number):
                                      f"{sorted(sigmas[listed['instance']])}")
         parsed.append(entry)
 
-    return {"record": record, "nominal_ps": _number(raw, "nominal_ps", where), "samples": samples,
-            "samples_ps": values, "draw": {"seed": seed, "label": label}, "devices": devices, "stages": parsed,
-            "setup": _setup(_field(raw, "setup", where), record["endpoint_check"], f"{where} setup")}
+    entry = {"record": record, "nominal_ps": _number(raw, "nominal_ps", where), "samples": samples,
+             "samples_ps": values, "draw": {"seed": seed, "label": label}, "devices": devices, "stages": parsed,
+             "setup": _setup(_field(raw, "setup", where), record["endpoint_check"], f"{where} setup")}
+    if record.get("borrowed") is None:
+        if "segment" in raw:
+            raise PathStatsError(f"{where}: segment runs of a path that passes through no borrowing latch")
+        return entry
+    segment = _field(raw, "segment", where)
+    runs = _field(segment, "samples_ps", f"{where} segment")
+    if not isinstance(runs, list) or len(runs) != samples:
+        raise PathStatsError(f"{where}: the segment has {len(runs) if isinstance(runs, list) else 'no'} sample "
+                             f"delays for {samples} samples")
+    entry["segment"] = {"nominal_ps": _number(segment, "nominal_ps", f"{where} segment"),
+                        "samples_ps": [_finite(value, f"segment sample {number}", where)
+                                       for number, value in enumerate(runs)]}
+    entry["lending_setup"] = _setup(_field(raw, "lending_setup", where), record["borrowed"]["lending_check"],
+                                    f"{where} lending_setup")
+    return entry
 
 
 def _setup(setup, check, where):
@@ -449,45 +502,97 @@ def path_figures(entry, bootstrap):
     record = entry["record"]
     sigmas = {(item["instance"], device): sigma for item in entry["devices"]
               for device, sigma in item["sigmas_v"].items()}
+    keys, shifts = path_draws(entry["draw"]["seed"], entry["draw"]["label"], entry["samples"], entry["devices"])
+    stages = entry["stages"]
 
     # device path sensitivities, with the next stage's slope on each transition
+    whole = sensitivities_between(stages, sigmas, 0, len(stages))
+    cell_terms = [delay * sigmas[(stage["instance"], device)] for stage in stages
+                  for device, delay in stage["delay_ps_per_v"].items()]
+    figures = spread(entry["nominal_ps"], entry["samples_ps"], whole, sigmas, shifts, bootstrap, path_name(record))
+
+    result = {"index": record["index"], "startpoint": record["startpoint"], "endpoint": record["endpoint"],
+              "drive_delay_ps": record["launch"]["drive_delay_ps"], "depth": len(stages), "samples": entry["samples"],
+              "opensta_mean_ps": record["mean_ps"],
+              "spice_mean_ps": entry["nominal_ps"], "plain_rss_ps": root_sum_square(
+                  [stage["sigma_ps"] for stage in record["stages"]]),
+              "cell_rss_ps": root_sum_square(cell_terms), "opensta_sigma_ps": record["opensta_sigma_ps"], **figures,
+              "check": entry["setup"]["timing_type"], "setup_sigma_ps": entry["setup"]["sigma_ps"],
+              "slack_sigma_ps": root_sum_square([figures["sigma_lin_ps"], entry["setup"]["sigma_ps"]]),
+              "quantile": record.get("quantile", 3.0), "segment": None, "lending": None, "borrowing": None}
+
+    # a continuation splits at the latch's data pin into its lending path and its segment
+    borrowed = record.get("borrowed")
+    if borrowed:
+        start = segment_start(record)
+        segment = spread(entry["segment"]["nominal_ps"], entry["segment"]["samples_ps"],
+                         sensitivities_between(stages, sigmas, start, len(stages)), sigmas, shifts, bootstrap,
+                         f"{path_name(record)} segment")
+        lending_samples = numpy.array(entry["samples_ps"]) - numpy.array(entry["segment"]["samples_ps"])
+        lending = spread(entry["nominal_ps"] - entry["segment"]["nominal_ps"], lending_samples,
+                         sensitivities_between(stages, sigmas, 0, start), sigmas, shifts, bootstrap,
+                         f"{path_name(record)} lending path")
+        result["segment"] = {**segment, "opensta_mean_ps": record["arrival_ps"] - borrowed["arrival_ps"],
+                             "spice_mean_ps": entry["segment"]["nominal_ps"], "plain_rss_ps": root_sum_square(
+                                 [stage["sigma_ps"] for stage in record["stages"][start:]])}
+        result["lending"] = {**lending, "opensta_mean_ps": borrowed["lending_mean_ps"],
+                             "spice_mean_ps": entry["nominal_ps"] - entry["segment"]["nominal_ps"],
+                             "opensta_sigma_ps": borrowed["opensta_sigma_ps"]}
+        result["borrowing"] = borrowing_figures(borrowed["lending_check"], lending["reference_ps"],
+                                                entry["lending_setup"]["sigma_ps"], result["quantile"])
+    elif record["endpoint_check"].get("borrow_ps") is not None:
+        result["borrowing"] = borrowing_figures(record["endpoint_check"], figures["reference_ps"],
+                                                entry["setup"]["sigma_ps"], result["quantile"])
+    return result
+
+
+def sensitivities_between(stages, sigmas, first, last):
+    """Each device's sensitivity of the delay from the input of stage `first` to the output of stage `last` - 1.
+    A stage before `first` moves it through its transition alone, on the slope of stage `first`, and the last
+    stage's transition moves nothing that the delay holds."""
     sensitivity = dict.fromkeys(sigmas, 0.0)
-    cell_terms = []
-    stages = entry["stages"]
-    for number, stage in enumerate(stages):
-        slope = stages[number + 1]["slope"] if number + 1 < len(stages) else 0.0
+    for number in range(max(first - 1, 0), last):
+        stage = stages[number]
+        slope = stages[number + 1]["slope"] if number + 1 < last else 0.0
         for device, delay in stage["delay_ps_per_v"].items():
-            key = (stage["instance"], device)
-            sensitivity[key] += delay + slope * stage["transition_ps_per_v"][device]
-            cell_terms.append(delay * sigmas[key])
+            own = delay if number >= first else 0.0
+            sensitivity[(stage["instance"], device)] += own + slope * stage["transition_ps_per_v"][device]
+    return sensitivity
+
+
+def spread(nominal, samples, sensitivity, sigmas, shifts, bootstrap, where):
+    """The slew-aware sigma of a delay, its linear values on the draws and the Monte Carlo reference."""
     gradient = numpy.array([sensitivity[key] for key in sigmas])
     sigma_lin = root_sum_square(gradient * numpy.array(list(sigmas.values())))
     if not sigma_lin > 0:
-        raise PathStatsError(f"{path_name(record)}: the path sensitivities are all zero")
-
-    # linear values on the same draws
-    keys, shifts = path_draws(entry["draw"]["seed"], entry["draw"]["label"], entry["samples"], entry["devices"])
-    linear = entry["nominal_ps"] + shifts @ gradient
-    simulated = numpy.array(entry["samples_ps"])
+        raise PathStatsError(f"{where}: the path sensitivities are all zero")
+    linear = nominal + shifts @ gradient
+    simulated = numpy.array(samples)
     try:
         intervals = stats.bootstrap_intervals(simulated, linear, sigma_lin, bootstrap["resamples"], bootstrap["seed"])
         figures = {"mc_sigma_ps": stats.plain_sigma(simulated),
                    "reference_ps": stats.control_variate_sigma(simulated, linear, sigma_lin)}
     except VestatError as error:
-        raise PathStatsError(f"{path_name(record)}: {error}") from None
+        raise PathStatsError(f"{where}: {error}") from None
+    return {"sigma_lin_ps": sigma_lin, **figures, "mc_low_ps": intervals["plain"][0],
+            "mc_high_ps": intervals["plain"][1], "reference_low_ps": intervals["control_variate"][0],
+            "reference_high_ps": intervals["control_variate"][1], "s_lin_ps": float(numpy.std(linear, ddof=1))}
 
-    return {"index": record["index"], "startpoint": record["startpoint"], "endpoint": record["endpoint"],
-            "drive_delay_ps": record["launch"]["drive_delay_ps"], "depth": len(stages), "samples": entry["samples"],
-            "opensta_mean_ps": record["mean_ps"],
-            "spice_mean_ps": entry["nominal_ps"], "plain_rss_ps": root_sum_square(
-                [stage["sigma_ps"] for stage in record["stages"]]),
-            "sigma_lin_ps": sigma_lin, "cell_rss_ps": root_sum_square(cell_terms),
-            "opensta_sigma_ps": record["opensta_sigma_ps"], **figures,
-            "mc_low_ps": intervals["plain"][0], "mc_high_ps": intervals["plain"][1],
-            "reference_low_ps": intervals["control_variate"][0], "reference_high_ps": intervals["control_variate"][1],
-            "s_lin_ps": float(numpy.std(linear, ddof=1)), "check": entry["setup"]["timing_type"],
-            "setup_sigma_ps": entry["setup"]["sigma_ps"],
-            "slack_sigma_ps": root_sum_square([sigma_lin, entry["setup"]["sigma_ps"]])}
+
+def borrowing_figures(check, arrival_sigma, setup_sigma, quantile):
+    """A borrowing endpoint's margin to its closing edge, the borrowing limit less the borrow, with the sigma of the
+    arrival at the data pin and of the setup, against OpenSTA's normal-mode slack."""
+    margin = check["max_borrow_ps"] - check["borrow_ps"]
+    sigma = root_sum_square([arrival_sigma, setup_sigma])
+    statistical = margin - quantile * sigma
+    # a latch that borrows within its limit has no slack to lose
+    slack = min(statistical, 0.0)
+    return {"borrow_ps": check["borrow_ps"], "normal_borrow_ps": check["normal_borrow_ps"],
+            "max_borrow_ps": check["max_borrow_ps"], "margin_ps": margin, "margin_sigma_ps": sigma,
+            "statistical_margin_ps": statistical, "slack_ps": slack, "normal_slack_ps": check["normal_slack_ps"],
+            "slack_error_ps": check["normal_slack_ps"] - slack,
+            "mode_disagreement": (check["borrow_ps"] > 0) != (check["normal_borrow_ps"] > 0),
+            "pin": f"{check['instance']}/{check['pin']}"}
 
 
 def draws_band(samples):
@@ -517,8 +622,17 @@ def judge(figures, bound_pct=20.0, bound_ps=0.6, mean_pct=10.0, reading_pct=1.0)
     gates["draws"] = {"ratio": ratio, "low": low, "high": high, "passed": low <= ratio <= high,
                       "excess": max(low / ratio, ratio / high)}
 
-    row = {**figures, "gates": gates, "failures": [name for name in GATES if not gates[name]["passed"]]}
+    # a continuation's segment, from the latch's data pin, on the crossing differences of the same runs
+    segment = figures.get("segment")
+    if segment:
+        gates["segment_mean"] = compare(segment["opensta_mean_ps"], segment["spice_mean_ps"], mean_pct, 0.0)
+        gates["segment_sigma"] = compare(segment["sigma_lin_ps"], segment["reference_ps"], bound_pct, bound_ps)
+        gates["segment_rss"] = compare(segment["plain_rss_ps"], segment["reference_ps"], bound_pct, bound_ps)
+
+    row = {**figures, "gates": gates, "failures": [name for name in GATES if name in gates
+                                                   and not gates[name]["passed"]]}
     row["tool"] = None if gates["opensta"]["passed"] or not gates["sigma"]["passed"] else tool_reason(row)
+    row["findings"] = findings(row)
     return row
 
 
@@ -529,13 +643,50 @@ def tool_reason(row):
             f"{row['sigma_lin_ps']:.3f} ps is {own['error_pct']:+.1f}%, against a limit of {own['limit_ps']:.3f} ps")
 
 
+def findings(row):
+    """What the row records beside its gates: the reading exemption of a continuation, the segment's RSS where
+    only it misses, OpenSTA's normal-mode slack at a borrowing endpoint and a borrow that the modes disagree on."""
+    found = []
+    segment, gates = row.get("segment"), row["gates"]
+    if segment:
+        found.append(f"the segment's own arcs give an RSS of {segment['plain_rss_ps']:.3f} ps against OpenSTA's "
+                     f"(late less scalar)/{row.get('quantile', 3.0):g} of {row['opensta_sigma_ps']:.3f} ps, which carries "
+                     "the lending path's spread from the latch's data pin, so the reading check takes the arcs of "
+                     "the whole chain")
+        if not gates["segment_rss"]["passed"] and gates["segment_sigma"]["passed"]:
+            found.append(f"tool: the segment's RSS {segment['plain_rss_ps']:.3f} ps is "
+                         f"{gates['segment_rss']['error_pct']:+.1f}% from its Monte Carlo reference "
+                         f"{segment['reference_ps']:.3f} ps, where vestat's slew-aware sigma "
+                         f"{segment['sigma_lin_ps']:.3f} ps is {gates['segment_sigma']['error_pct']:+.1f}%")
+    borrowing = row.get("borrowing")
+    if borrowing:
+        verdict = "VIOLATED" if borrowing["normal_slack_ps"] < 0 else "MET"
+        if apart_ps(borrowing["slack_error_ps"]):
+            found.append(f"tool: OpenSTA's normal-mode slack at {borrowing['pin']} is "
+                         f"{borrowing['normal_slack_ps']:.3f} ps ({verdict}) where the latch borrows "
+                         f"{borrowing['borrow_ps']:.3f} ps of {borrowing['max_borrow_ps']:.3f} ps in scalar mode; "
+                         f"its margin to the closing edge is {borrowing['margin_ps']:.3f} ps with a sigma of "
+                         f"{borrowing['margin_sigma_ps']:.3f} ps, {borrowing['statistical_margin_ps']:+.3f} ps at "
+                         f"{row.get('quantile', 3.0):g} sigma, so OpenSTA's slack is {borrowing['slack_error_ps']:+.3f} ps "
+                         f"from vestat's {borrowing['slack_ps']:.3f} ps")
+        if borrowing["mode_disagreement"]:
+            found.append(f"mode disagreement: {borrowing['pin']} borrows {borrowing['borrow_ps']:.3f} ps in scalar "
+                         f"mode and {borrowing['normal_borrow_ps']:.3f} ps in normal mode")
+    return found
+
+
+def apart_ps(value):
+    # two figures printed to 3 decimals
+    return abs(value) > 1e-3 + 1e-9
+
+
 def check_results(results, bound_pct=20.0, bound_ps=0.6, mean_pct=10.0, reading_pct=1.0):
     return [judge(path_figures(entry, results["bootstrap"]), bound_pct, bound_ps, mean_pct, reading_pct)
             for entry in results["paths"]]
 
 
 def worst_path(rows, gate):
-    misses = [row for row in rows if not row["gates"][gate]["passed"]]
+    misses = [row for row in rows if gate in row["gates"] and not row["gates"][gate]["passed"]]
     if not misses:
         raise PathStatsError(f"no path misses the {GATE_NAMES[gate]}")
     return max(misses, key=lambda row: row["gates"][gate]["excess"])
@@ -554,7 +705,7 @@ def describe(row, gate):
 def misses(rows):
     found = []
     for gate in GATES:
-        count = sum(not row["gates"][gate]["passed"] for row in rows)
+        count = sum(gate in row["gates"] and not row["gates"][gate]["passed"] for row in rows)
         if count:
             found.append(f"{GATE_NAMES[gate]} misses on {count} of {len(rows)} paths, worst "
                          f"{describe(worst_path(rows, gate), gate)}")
@@ -598,4 +749,27 @@ def table_lines(rows):
             f"{gates['reading']['error_pct']:+6.2f}% {check_name(row['check']):>13} {row['setup_sigma_ps']:6.3f} "
             f"{row['slack_sigma_ps']:6.3f}  "
             f"{result}")
+        lines += part_lines(row)
+    return lines
+
+
+def part_lines(row):
+    """The lending path and the segment of a continuation, a borrowing endpoint's margin, and the findings."""
+    lines = []
+    for name in ("lending", "segment"):
+        part = row.get(name)
+        if not part:
+            continue
+        mean_error = 100 * (part["opensta_mean_ps"] - part["spice_mean_ps"]) / part["spice_mean_ps"]
+        sigma_error = 100 * (part["sigma_lin_ps"] - part["reference_ps"]) / part["reference_ps"]
+        lines.append(f"{'':>4} {name:>7} sta mean {part['opensta_mean_ps']:.3f} ps, spice {part['spice_mean_ps']:.3f} ps "
+                     f"({mean_error:+.1f}%), slew rss {part['sigma_lin_ps']:.3f} ps, reference {part['reference_ps']:.3f} "
+                     f"ps ({part['reference_low_ps']:.3f}-{part['reference_high_ps']:.3f}, {sigma_error:+.1f}%)")
+    borrowing = row.get("borrowing")
+    if borrowing:
+        lines.append(f"{'':>4} {'borrow':>7} {borrowing['pin']} borrows {borrowing['borrow_ps']:.3f} of "
+                     f"{borrowing['max_borrow_ps']:.3f} ps, margin {borrowing['margin_ps']:.3f} ps, sigma "
+                     f"{borrowing['margin_sigma_ps']:.3f} ps, {borrowing['statistical_margin_ps']:+.3f} ps at "
+                     f"{row.get('quantile', 3.0):g} sigma")
+    lines += [f"{'':>4} {'note':>7} {text}" for text in row["findings"]]
     return lines
