@@ -15,6 +15,7 @@ CI_VALUES := build/mc/ci_values.csv
 CI_PATHS := build/paths/ci/results.json
 CI_LOADED_PORT := build/paths/loaded_port/results.json
 CI_DRIVING_CELL := build/paths/driving_cell/results.json
+CI_LATCH_BORROW := build/paths/latch_borrow/results.json
 SAMPLE_VIEWS := build/sample_views
 CI_FLOP := DFFHQNx1_ASAP7_75t_R
 CI_MC_CELLS := $(shell awk '!/^\#/ && NF {print $$1}' cells/ci_sample.txt) $(CI_FLOP)
@@ -27,7 +28,7 @@ MC_CONSTRAINTS := $(patsubst %,build/mc/constraints/%.csv,$(filter $(SEQ_CELLS),
 
 .PHONY: all venv lib cell means sample views mc-ci mc-report screening-report history-report check-sigma check-sample \
     check-mapping paths-ci check-paths paths-ci-loaded-port check-paths-loaded-port paths-ci-driving-cell \
-    check-paths-driving-cell unit signoff test clean
+    check-paths-driving-cell paths-ci-latch-borrow check-paths-latch-borrow unit signoff test clean
 
 all: lib
 
@@ -214,6 +215,16 @@ paths-ci-driving-cell: $(CI_DRIVING_CELL)
 check-paths-driving-cell: $(VENV)/.installed
 	$(VESTAT) check paths --results $(CI_DRIVING_CELL)
 
+# and the path that continues through latch_borrow's borrowing DHLx1, its worst path
+$(CI_LATCH_BORROW): | $(VENV)/.installed
+	$(VESTAT) paths --design tests/cases/latch_borrow.v --sdc tests/cases/latch_borrow.sdc --top 1 --samples 100 \
+	    --out $(dir $@) --build build/paths_runs --workers $(WORKERS)
+
+paths-ci-latch-borrow: $(CI_LATCH_BORROW)
+
+check-paths-latch-borrow: $(VENV)/.installed
+	$(VESTAT) check paths --results $(CI_LATCH_BORROW)
+
 check-mapping: $(VENV)/.installed
 	$(VESTAT) map --rtl tests/cases/counter_shift.v --top counter_shift --sdc tests/cases/counter_shift.sdc \
 	    --lib $(MERGED) --out build/mapping
@@ -226,7 +237,8 @@ signoff:
 
 test: $(VENV)/.installed
 	@for step in unit lib check-mapping sample views check-sample mc-ci check-sigma paths-ci check-paths \
-	    paths-ci-loaded-port check-paths-loaded-port paths-ci-driving-cell check-paths-driving-cell signoff; do \
+	    paths-ci-loaded-port check-paths-loaded-port paths-ci-driving-cell check-paths-driving-cell \
+	    paths-ci-latch-borrow check-paths-latch-borrow signoff; do \
 	    begin=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step || exit 1; \
 	    echo "step $$step took $$(( $$(date +%s) - begin )) s"; \
