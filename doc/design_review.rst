@@ -234,7 +234,7 @@ A design written outside the project, three DFFHQNx1 stages with INVx1, NAND2xp5
 3.0`` on both output ports and a propagated clock, gave wrong answers and stopped ``vestat paths``. Each case below has
 a design of the project's own in ``tests/cases/``, timed in ``sta`` in both modes by ``tests/test_paths_sta.py``. The
 CI figures come from the two ``vestat paths`` runs of ``doc/method.rst`` (Paths, Path results) with the code of commit
-3df410a. Findings 32 to 34, on latches that borrow, are not entered here.
+3df410a. Findings 32 to 34 and case 39, the same design with DLLx1 in DHLx1's place, are on latches that borrow.
 
 .. list-table::
    :header-rows: 1
@@ -279,6 +279,44 @@ CI figures come from the two ``vestat paths`` runs of ``doc/method.rst`` (Paths,
      - ``tests/test_paths_sta.py::test_driving_cell_port`` and
        ``tests/test_pathdeck.py::test_driving_cell_path_starts_at_the_port``. In CI the path of ``driving_cell`` met
        every gate, its mean 12.850 ps against 11.832 ps in ngspice (+8.6%) and its reading check +0.03%.
+   * - 32
+     - With ``set_clock_uncertainty 5`` a borrowing latch's time borrowing information adds ``open edge uncertainty``
+       and the time given to the startpoint, and with ``set_max_time_borrow`` it holds only ``user max time borrow`` and
+       ``actual time borrow``, so the reader refused every borrowing latch under ordinary SDC.
+     - high
+     - ``vestat/sta.py`` reads each form that OpenSTA's ``ReportPath`` prints and checks the arithmetic of the scalar
+       report. The setup time that a user limit hides comes from ``report_dcalc`` of the latch's setup arc, and any
+       other line, order or missing line fails.
+     - ``tests/test_paths_sta.py`` reads the block of each form from ``sta`` in its mode, moves each sum just past its
+       limit, puts a line of another name and a number that is not one before the first and after the last figure, swaps
+       the first two and the last two lines, and drops each line in turn. Under ``tests/cases/latch_borrow_limit.sdc``
+       the setup of 15.33 ps comes from ``report_dcalc``, as printed without the limit.
+   * - 33
+     - The continuation path's OpenSTA sigma, (late less scalar)/3, is 2.267 ps where the segment's own arcs give 0.818
+       ps, because the lending path's spread enters at the latch. The 1% reading check would miss by 177% on every such
+       path.
+     - high
+     - The continuation is simulated as one chain from the lending path's launch, in a deck that vestat writes, and
+       OpenSTA's late arrival is compared with the Monte Carlo of the whole chain. The segment from the latch's data pin
+       is judged with vestat's slew-aware RSS of its own arcs against the crossing differences of the same runs. The
+       reading check takes the arcs of the whole chain, and the results say why the segment's arcs are not compared with
+       OpenSTA's figure.
+     - ``make paths-borrow-ci`` (Characterisation method, Latches that borrow). On ``tests/cases/latch_borrow.v``
+       OpenSTA's (late less scalar)/3 is 3.158 ps where the segment's arcs give 1.288 ps, and the RSS of the chain's
+       nine arcs is within 0.01% of it. ``tests/test_pathdeck.py`` compares the segment with a second simulation of the
+       latch alone.
+   * - 34
+     - A borrowing endpoint's slack is zero in scalar mode but -11.827 ps VIOLATED in ``normal`` mode, and near the
+       opening edge one mode borrows 0.25 ps while the other borrows nothing and finds no path from the latch's D.
+     - high
+     - A borrowing endpoint is judged on its margin to the closing edge, with the Monte Carlo of its arrival and the
+       setup sigma. OpenSTA's normal-mode slack is written down as a tool finding with its error, a borrow that is
+       positive in one mode only as a mode disagreement, and a normal run that finds no path from the latch's D stops
+       with a mode disagreement.
+     - ``tests/test_paths_sta.py`` times ``latch_borrow``, where lh borrows 87.232 ps with zero slack in scalar mode and
+       95.514 ps with -12.234 ps in normal mode, and ``latch_opening``, where lh borrows nothing in scalar mode and
+       3.958 ps in normal mode. A normal report without the continuation fails. ``tests/test_pathstats.py`` works the
+       margin by hand and names the disagreement in both orders.
    * - 36
      - With ``--top 6`` the sixth path ran from an input port straight to a register's D, and the run stopped with
        "din to r0/D crosses no cell arc", so the five good paths were not judged.
@@ -304,3 +342,11 @@ CI figures come from the two ``vestat paths`` runs of ``doc/method.rst`` (Paths,
        judged paths, and ``vestat paths`` and ``vestat check paths`` name it and exit non-zero.
      - ``tests/test_paths_run.py``, which fails the deck of one of two paths and checks the results file, the
        message and ``vestat check paths``.
+   * - 39
+     - A DLLx1 clocked straight from the clock port has no clock latency difference, and OpenSTA leaves that line and
+       the ``CRPR difference`` out at zero, so the run stopped with "the time borrowing information has no clock latency
+       difference".
+     - high
+     - The reader of finding 32, which takes both lines as optional.
+     - ``tests/test_paths_sta.py`` times ``tests/cases/latch_low.v`` in both modes. ll borrows 28.787 ps in scalar mode
+       and 37.403 ps in normal mode, and the path through it is timed as a chain.

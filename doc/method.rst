@@ -486,6 +486,84 @@ samples. The run took 263 runs, 218 s of ngspice CPU and 123 s of wall time.
    * - ``port_to_register_clock_transition.sdc``
      - a propagated clock with ``set_clock_transition`` and no ``set_input_transition`` on its port
 
+Latches that borrow
+~~~~~~~~~~~~~~~~~~~
+
+A latch whose data arrives while it is open borrows the time from its opening edge, and OpenSTA starts the path after
+it at the latch's data pin with that time given to the startpoint. The path into the latch lends the time and the path
+after it continues it. ``vestat paths`` times both, and ``tests/cases/latch_borrow.v`` holds one of each, a DHLx1 that
+opens on the edge that launches its data and borrows 87.232 ps.
+
+The lending path ends at the latch's D like any other path to a latch, and it is compared on its arrival there, mean
+and sigma. Its endpoint is judged on its margin to the closing edge, the max time borrow less the actual borrow of the
+scalar report. The margin's sigma is the root-sum-square of the Monte Carlo reference of the arrival and the setup
+sigma, and the margin less the quantile times that sigma is the statistical margin. The endpoint's slack is zero while
+the statistical margin is positive and equals it otherwise. OpenSTA's ``normal`` mode prints a negative slack at a
+latch that borrows in both modes (-12.234 ps against a scalar borrow of 87.232 ps with zero slack on
+``latch_borrow``), and the results write that slack down as a 'tool:' finding with its error against vestat's slack. A
+borrow that is positive in one mode and zero in the other is written down as a mode disagreement. On
+``tests/cases/latch_opening.v`` the data reaches lh 0.02 ps before it opens in scalar mode and borrows 3.958 ps in
+normal mode, since normal mode's borrow there jumps from zero to about 3.7 ps as the input delay passes the opening
+edge.
+
+The scalar ``sta`` process knows a continuation by the pin before its first data pin, a pin of the latch that is not a
+clock pin. It reads the data pin's edge from ``report_dcalc`` of the latch's data-to-output arcs, since a
+``-through`` on the data pin also finds the path of the other edge. It then reports the worst path into the data pin
+on that edge, and the record joins that lending path's pins to the continuation's pins from the latch's output on. The
+record runs from the lending path's launch, and its mean is the continuation's arrival less the lending path's launch
+edge, source latency and input delay. The ``normal`` process times the continuation through the data pin and the
+lending path on its own pins. Where ``normal`` mode finds no path through the data pin, the run stops with a mode
+disagreement, since OpenSTA's figure for the chain is missing.
+
+``write_path_spice`` crashes ``sta`` on a continuation, so vestat writes its deck in ``write_path_spice``'s form from
+the record's pins and load pins and the project's flat cells, with every side input tied low. The deck editor then
+makes the same edits and checks as on every other deck. The latch is held open, as the library measured its data to
+output arc, so its clock pin is a load of the clock net. A latch whose data arrives within the lending path's spread of
+its opening edge, OpenSTA's late arrival at the data pin less its scalar arrival, is refused, since a sample whose data
+came first would leave the latch on its clock. A register path written this way gives the crossings of
+``write_path_spice``'s deck within 0.01 ps (``tests/test_pathdeck.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of a continuation
+     - Compared with
+     - Bound
+   * - OpenSTA's mean of the chain, its arrival less the lending path's launch
+     - ngspice delay from the lending path's launching clock edge to the endpoint
+     - ``mean_pct``
+   * - ``sigma_lin`` of the chain, and OpenSTA's (late less scalar)/3 as a 'tool:' verdict
+     - Monte Carlo reference of the chain
+     - ``bound_pct`` or ``bound_ps``
+   * - plain RSS of the chain's arcs
+     - OpenSTA's (late less scalar)/3
+     - ``reading_pct``
+   * - OpenSTA's mean of the segment, the arrival less the data pin's arrival
+     - ngspice delay from the data pin's crossing to the endpoint's in the same run
+     - ``mean_pct``
+   * - ``sigma_lin`` of the segment's arcs, and their plain RSS as a 'tool:' verdict
+     - Monte Carlo reference of the crossing differences
+     - ``bound_pct`` or ``bound_ps``
+
+The segment's ``sigma_lin`` takes the stage before the latch through its transition on the latch's slope, and the
+lending path's takes the arcs up to the data pin, so the two add up to the chain's sensitivities. OpenSTA's (late less
+scalar)/3 of a continuation carries the lending path's spread from the latch's data pin, so it is not compared with the
+segment's own arcs, and the results say so. On ``latch_borrow`` it is 3.158 ps, where the segment's arcs give 1.288 ps
+and the RSS of all nine arcs of the chain 3.159 ps. A miss of the segment's mean or ``sigma_lin`` fails ``vestat
+paths`` as the chain's gates do. ``tests/test_pathdeck.py`` simulates the segment a second time as the latch alone,
+driven at its data pin with the lending path's slew and opened the borrowed 87.232 ps earlier on the opening slew, after
+a first opening that stores the old value. The latch alone gave 57.946 ps against 58.357 ps in the chain (0.7%), and
+OpenSTA 60.655 ps.
+
+The time borrowing information takes several forms, and each is read. OpenSTA leaves out the clock latency
+difference and the CRPR difference when they are zero, so a DLLx1 clocked from the clock port (``latch_low.v``) has
+neither. Under ``set_clock_uncertainty`` the report adds the open edge's uncertainty and CRPR and the time given to
+the startpoint, and under ``set_max_time_borrow`` it holds only the user's limit and the actual borrow, and the latch's
+setup time then comes from ``report_dcalc`` of its setup arc. In scalar mode the lines of the limit must add up to the
+max time borrow within 0.004 ps, and the actual borrow with the open edge's uncertainty and CRPR must give the time
+given within 0.002 ps. ``normal`` mode prints each figure at its mean plus three sigma, so its lines do not add up and
+are read alone. A line of another name, a number that is not one, a line out of order and a missing line fail.
+
 Release design
 ~~~~~~~~~~~~~~
 
@@ -493,7 +571,7 @@ Release design
 
 The design has 20 constrained endpoints, so its worst 20 paths are all of them, in whatever order the libraries' slacks put them. ``tests/test_paths_sta.py`` pins the list with each path's stages and launch, and requires each register kind to launch on both clocks and to capture.
 
-``tests/cases/gated_shift.sdc`` sets a propagated clock on CLK, the slew of every input, an input delay of zero on every data port and an output delay of zero on Q. Port P holds the side inputs of the NAND2 stages at their passing level and is a false path. Timed, it would reach DHLx1 through the end of the 12-stage chain while the latch is open, the latch would borrow, and the path after it would start with borrowed time that no clock edge launches, on which ``vestat paths`` fails. SE and TE are held at 0 by case analysis, which is the functional mode, and SI is a false path, since it then passes nowhere.
+``tests/cases/gated_shift.sdc`` sets a propagated clock on CLK, the slew of every input, an input delay of zero on every data port and an output delay of zero on Q. Port P holds the side inputs of the NAND2 stages at their passing level and is a false path. Timed, it would reach DHLx1 through the end of the 12-stage chain while the latch is open, the latch would borrow, and the path after it would be timed as a chain from P (Latches that borrow). SE and TE are held at 0 by case analysis, which is the functional mode, and SI is a false path, since it then passes nowhere.
 
 Path results
 ~~~~~~~~~~~~
@@ -537,6 +615,62 @@ Both paths met every gate, and each ``vestat check paths`` took 4 to 6 s. The re
 right after them on the same host and commit, gave the figures above again and took 264 s of ngspice CPU and 151 s of
 wall time, against 163 s and 91 s in the CI run at commit 46d1734, so the shared host's load inflated these times about
 1.6 times.
+
+CI also runs ``make paths-ci-latch-borrow``, the path of ``tests/cases/latch_borrow.v`` that continues through the
+borrowing DHLx1, its worst path, with 100 samples, and ``make check-paths-latch-borrow`` judges it again. The chain runs from
+r2's launch through the clock buffer, DFFHQNx1, INVx1, NAND2xp5, BUFx2, DHLx1 from D to Q, INVx1, NAND2xp5 and BUFx2
+into the falling-edge DFFLQNx2 r3, nine stages. The run with the path code of commit 181925a on 2 workers simulated
+250 runs, 101 chain runs and 149 stage sensitivity runs, in 455 s of ngspice CPU and 245 s of wall time on this host
+while a characterisation run shared it. A second run at that commit took all 250 decks from the cache and gave the same
+figures, which the table gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - OpenSTA or vestat
+     - ngspice
+     - Error
+   * - chain mean
+     - 171.164 ps
+     - 165.695 ps
+     - +3.3%
+   * - chain ``sigma_lin``
+     - 3.429 ps
+     - 3.409 ps reference (3.346 to 3.476 ps)
+     - +0.6%
+   * - chain, OpenSTA's sigma
+     - 3.158 ps
+     - 3.409 ps reference
+     - -7.3%
+   * - plain RSS of the chain's arcs against OpenSTA's sigma
+     - 3.158 ps
+     -
+     - -0.01%
+   * - segment mean
+     - 60.655 ps
+     - 58.357 ps
+     - +3.9%
+   * - segment ``sigma_lin``
+     - 1.368 ps
+     - 1.401 ps reference (1.367 to 1.440 ps)
+     - -2.4%
+   * - segment, plain RSS of its arcs
+     - 1.288 ps
+     - 1.401 ps reference
+     - -8.1%
+   * - lending path's arrival at lh/D
+     - 110.509 ps
+     - 107.338 ps
+     - +3.0%
+
+lh borrows 87.232 ps of its 126.020 ps limit, so its margin to the closing edge is 38.788 ps with a sigma of 3.246 ps,
+29.049 ps at three sigma, and OpenSTA's ``normal`` slack of -12.234 ps is written down as a tool finding.
+
+.. code-block:: sh
+
+   vestat paths --design tests/cases/latch_borrow.v --sdc tests/cases/latch_borrow.sdc --top 1 --samples 100 \
+       --out build/paths/latch_borrow --build build/paths_runs --workers 2
 
 ``reports/paths.md`` and ``reports/depth.md`` were written by ``vestat report`` from the run below at commit ffcc8be, the seven worst paths of ``tests/cases/depth_chains.v``. That design holds chains of 1, 2, 4, 8 and 12 combinational stages between DFFHQNx1 registers and a falling-edge DFFLQNx2 launch into a four-stage chain, all on one buffered clock of 400 ps. The run simulated 1,260 runs in 1,704 s of ngspice CPU and took 844 runs from the cache of a 20-sample run of the same paths, about 290 s of ngspice CPU a path of 200 samples. All seven paths met every gate. OpenSTA's mean lay 0.8% to 3.0% over ngspice's, ``sigma_lin`` -4.5% to +1.4% from the reference, and OpenSTA's own sigma -3.6% to -12.3% under it, growing with depth because OpenSTA does not pass a stage's slew sigma to the next stage. The half-width of the plain Monte Carlo sigma's 95% interval was 9.0% to 12.1% of it at 200 samples, median 9.8%, which is the measured reason for the path bound of 20% or 0.6 ps.
 
