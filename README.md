@@ -13,12 +13,14 @@ On a fresh machine with the tools below, from the project's root:
 | Command | Job |
 |---|---|
 | `make lib` | installs the Python environment in `.venv` and merges the committed cell libraries into `lib/merged/vestat_asap7_RVT_TT.lib` |
-| `make test` | the unit tests, the mapping check, a fresh characterisation of the CI sample cells and of the sequential sample views, the delay and constraint Monte Carlo at the CI points, the sigma, constraint and sample checks, one timed path of `tests/cases/four_stages.v` with its Monte Carlo, one path each of `tests/cases/loaded_port.v` and `tests/cases/driving_cell.v`, and sign-off |
+| `make test` | the unit tests, the mapping check, a fresh characterisation of the CI sample cells and of the sequential sample views, the delay and constraint Monte Carlo at the CI points, the sigma, constraint and sample checks, one timed path of `tests/cases/four_stages.v` with its Monte Carlo, one path each of `tests/cases/loaded_port.v`, `tests/cases/driving_cell.v` and `tests/cases/latch_borrow.v`, and sign-off |
 | `make check-mapping` | maps `tests/cases/counter_shift.v` with the merged library in Yosys, proves the netlist equal to the design and reads it in `sta` with no warning |
 | `make paths-ci` | times `tests/cases/four_stages.v` in `sta`, simulates its worst path with 100 Monte Carlo samples and judges its mean and sigma |
 | `make check-paths` | judges the path results of `make paths-ci` again from `build/paths/ci/results.json` alone |
 | `make paths-ci-loaded-port`, `make paths-ci-driving-cell` | simulate with 100 samples the path of `tests/cases/loaded_port.v` to its loaded output port and the path of `tests/cases/driving_cell.v` from its driven input port, and judge them |
 | `make check-paths-loaded-port`, `make check-paths-driving-cell` | judge those two paths again from their `results.json` alone |
+| `make paths-ci-latch-borrow` | times `tests/cases/latch_borrow.v` in `sta` and simulates its worst path, which continues through a borrowing DHLx1, as one chain from its lending path's launch with 100 Monte Carlo samples |
+| `make check-paths-latch-borrow` | judges that path again from `build/paths/latch_borrow/results.json` alone |
 
 `make test` is the command that `.ci/run` calls. Characterising a cell again is an explicit step, `make cell CELL=DFFHQNx1_ASAP7_75t_R`, which writes `lib/DFFHQNx1_ASAP7_75t_R.lib` and resumes from the run cache in `build/cache/`. Each finished table group of its constraint tables is kept in `lib/groups/`, committed with the libraries, so that a cell too large for one run is finished by later runs, even on another machine. Two vestat processes never share a `--build` folder, and the second stops with an error.
 
