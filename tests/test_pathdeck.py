@@ -979,3 +979,11 @@ def test_latch_opening_within_the_lending_spread(chain, setup, library, tmp_path
         with pytest.raises(PathDeckError, match="lh opens 8.65 ps before its data arrives, within the lending "
                                                 "path's spread of 8.650 ps"):
             pathdeck.write_chain(changed, tmp_path, setup, library)
+
+
+def test_chain_deck_without_its_borrowing_latch_fails(chain, setup, library):
+    # the held-open latch is the only register beside the launch register
+    folder, record = chain
+    plain = {key: value for key, value in record.items() if key != "borrowed"}
+    with pytest.raises(PathDeckError, match="a register path needs one launch register, the deck has 2"):
+        pathdeck.path_deck(plain, folder, setup, library, {}, "chain/plain")

@@ -1023,3 +1023,29 @@ def test_borrowing_line_missing(borrow_blocks, form):
             continue
         with pytest.raises(StaError, match="in no form that sta prints"):
             sta.borrowing(lines[:number] + lines[number + 1:], form, scalar=BORROW_FORMS[form][2] == "scalar")
+
+
+@pytest.mark.parametrize("looked_up, reads", [("15.333", True), ("15.327", True), ("15.334", False),
+                                              ("15.326", False)])
+def test_setup_time_one_rounding_from_report_dcalc(latch_outputs, looked_up, reads):
+    # the path report prints lh's setup as -15.330 ps
+    text = latch_outputs[0].replace("Check = 15.330", f"Check = {looked_up}", 1)
+    assert text != latch_outputs[0]
+    if reads:
+        sta.read_scalar_paths(text, 2)
+    else:
+        with pytest.raises(StaError, match=re.escape(f"is -15.33 ps in the path report and -{looked_up} ps")):
+            sta.read_scalar_paths(text, 2)
+
+
+@pytest.mark.parametrize("arrival, reads", [("110.510", True), ("110.508", True), ("110.511", False),
+                                            ("110.507", False)])
+def test_continuation_one_print_unit_from_its_lending_path(latch_outputs, arrival, reads):
+    # the continuation's data pin line in the scalar report, where the lending path ends at 110.509 ps
+    text = latch_outputs[0].replace("  110.509 v lh/D (DHLx1", f"  {arrival} v lh/D (DHLx1", 1)
+    assert text != latch_outputs[0]
+    if reads:
+        sta.read_scalar_paths(text, 2)
+    else:
+        with pytest.raises(StaError, match=f"the continuation starts at lh/D fall at {arrival} ps"):
+            sta.read_scalar_paths(text, 2)
