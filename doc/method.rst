@@ -503,8 +503,10 @@ latch that borrows in both modes (-12.234 ps against a scalar borrow of 87.232 p
 ``latch_borrow``), and the results write that slack down as a 'tool:' finding with its error against vestat's slack. A
 borrow that is positive in one mode and zero in the other is written down as a mode disagreement. On
 ``tests/cases/latch_opening.v`` the data reaches lh 0.02 ps before it opens in scalar mode and borrows 3.958 ps in
-normal mode, since normal mode's borrow there jumps from zero to about 3.7 ps as the input delay passes the opening
-edge.
+normal mode. Normal mode's borrow there jumps from zero to 3.658 ps between input delays of 15.40 and 15.45 ps, about
+0.35 ps before scalar mode starts to borrow, so on this design only normal mode borrows in the band between. These
+figures come from ``report_checks -to lh/D`` in each mode at commit 7771e4a, with the input delay of
+``latch_opening.sdc`` changed.
 
 The scalar ``sta`` process knows a continuation by the pin before its first data pin, a pin of the latch that is not a
 clock pin. It reads the data pin's edge from ``report_dcalc`` of the latch's data-to-output arcs, since a
