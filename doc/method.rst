@@ -501,7 +501,8 @@ sigma, and the margin less the quantile times that sigma is the statistical marg
 the statistical margin is positive and equals it otherwise. OpenSTA's ``normal`` mode prints a negative slack at a
 latch that borrows in both modes (-12.234 ps against a scalar borrow of 87.232 ps with zero slack on
 ``latch_borrow``), and the results write that slack down as a 'tool:' finding with its error against vestat's slack. A
-borrow that is positive in one mode and zero in the other is written down as a mode disagreement. On
+borrow that is positive in one mode and zero in the other is written down as a mode disagreement. A latch endpoint
+that borrows in neither mode keeps the slack of its report. On
 ``tests/cases/latch_opening.v`` the data reaches lh 0.02 ps before it opens in scalar mode and borrows 3.958 ps in
 normal mode. Normal mode's borrow there jumps from zero to 3.658 ps between input delays of 15.40 and 15.45 ps, about
 0.35 ps before scalar mode starts to borrow, so on this design only normal mode borrows in the band between. These

@@ -953,3 +953,15 @@ def test_garbled_continuation_entry_fails(tmp_path, change, message):
 def test_continuation_without_segment_runs_fails():
     with pytest.raises(PathStatsError, match="a continuation needs the runs of its segment"):
         chain_entry(segment=False)
+
+
+@pytest.mark.parametrize("scalar, normal, judged", [(0.0, 0.0, False), (0.0, 0.001, True), (0.001, 0.0, True)])
+def test_latch_that_borrows_in_neither_mode_keeps_its_slack(tmp_path, scalar, normal, judged):
+    check = {**LENDING_CHECK, "borrow_ps": scalar, "normal_borrow_ps": normal, "normal_slack_ps": 5.0}
+    path = record(HAND_STAGES, 42.0, 2.0)
+    path["endpoint_check"] = {**path["endpoint_check"], **{key: check[key] for key in (
+        "borrow_ps", "max_borrow_ps", "normal_borrow_ps", "normal_slack_ps")}}
+    entry = round_trip(tmp_path, [hand_entry(path=path)])["paths"][0]
+    row = pathstats.judge(pathstats.path_figures(entry, BOOTSTRAP), **BOUNDS)
+    assert (row["borrowing"] is not None) is judged
+    assert any("normal-mode slack" in text for text in row["findings"]) is judged

@@ -540,10 +540,15 @@ def path_figures(entry, bootstrap):
                              "opensta_sigma_ps": borrowed["opensta_sigma_ps"]}
         result["borrowing"] = borrowing_figures(borrowed["lending_check"], lending["reference_ps"],
                                                 entry["lending_setup"]["sigma_ps"], result["quantile"])
-    elif record["endpoint_check"].get("borrow_ps") is not None:
+    elif borrows(record["endpoint_check"]):
         result["borrowing"] = borrowing_figures(record["endpoint_check"], figures["reference_ps"],
                                                 entry["setup"]["sigma_ps"], result["quantile"])
     return result
+
+
+def borrows(check):
+    """Whether a latch endpoint borrows in either mode; one that borrows in neither has a slack of its own."""
+    return check.get("borrow_ps") is not None and (check["borrow_ps"] > 0 or check["normal_borrow_ps"] > 0)
 
 
 def sensitivities_between(stages, sigmas, first, last):
