@@ -215,7 +215,7 @@ paths-ci-driving-cell: $(CI_DRIVING_CELL)
 check-paths-driving-cell: $(VENV)/.installed
 	$(VESTAT) check paths --results $(CI_DRIVING_CELL)
 
-# and the path that continues through latch_borrow's borrowing DHLx1, its worst path
+# CI times the path that continues through latch_borrow's borrowing DHLx1, its worst path, with 100 samples
 $(CI_LATCH_BORROW): | $(VENV)/.installed
 	$(VESTAT) paths --design tests/cases/latch_borrow.v --sdc tests/cases/latch_borrow.sdc --top 1 --samples 100 \
 	    --out $(dir $@) --build build/paths_runs --workers $(WORKERS)
