@@ -301,7 +301,7 @@ CI figures come from the two ``vestat paths`` runs of ``doc/method.rst`` (Paths,
        is judged with vestat's slew-aware RSS of its own arcs against the crossing differences of the same runs. The
        reading check takes the arcs of the whole chain, and the results say why the segment's arcs are not compared with
        OpenSTA's figure.
-     - ``make paths-borrow-ci`` (Characterisation method, Latches that borrow). On ``tests/cases/latch_borrow.v``
+     - ``make paths-ci-latch-borrow`` (Characterisation method, Latches that borrow). On ``tests/cases/latch_borrow.v``
        OpenSTA's (late less scalar)/3 is 3.158 ps where the segment's arcs give 1.288 ps, and the RSS of the chain's
        nine arcs is within 0.01% of it. ``tests/test_pathdeck.py`` compares the segment with a second simulation of the
        latch alone.

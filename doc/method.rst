@@ -622,10 +622,10 @@ wall time, against 163 s and 91 s in the CI run at commit 46d1734, so the shared
 CI also runs ``make paths-ci-latch-borrow``, the path of ``tests/cases/latch_borrow.v`` that continues through the
 borrowing DHLx1, its worst path, with 100 samples, and ``make check-paths-latch-borrow`` judges it again. The chain runs from
 r2's launch through the clock buffer, DFFHQNx1, INVx1, NAND2xp5, BUFx2, DHLx1 from D to Q, INVx1, NAND2xp5 and BUFx2
-into the falling-edge DFFLQNx2 r3, nine stages. The run with the path code of commit 181925a on 2 workers simulated
-250 runs, 101 chain runs and 149 stage sensitivity runs, in 455 s of ngspice CPU and 245 s of wall time on this host
-while a characterisation run shared it. A second run at that commit took all 250 decks from the cache and gave the same
-figures, which the table gives.
+into the falling-edge DFFLQNx2 r3, nine stages. The run with the code of commit 420f2dc, ``--workers 2`` and a fresh
+build folder simulated 250 runs, 101 chain runs and 149 stage sensitivity runs, in 416 s of ngspice CPU and 218 s of
+wall time, on the same shared host as the two paths above, whose load inflated their times about 1.6 times. The table
+gives its figures, and the path met every gate.
 
 .. list-table::
    :header-rows: 1
@@ -636,7 +636,7 @@ figures, which the table gives.
      - Error
    * - chain mean
      - 171.164 ps
-     - 165.695 ps
+     - 165.693 ps
      - +3.3%
    * - chain ``sigma_lin``
      - 3.429 ps
@@ -664,7 +664,7 @@ figures, which the table gives.
      - -8.1%
    * - lending path's arrival at lh/D
      - 110.509 ps
-     - 107.338 ps
+     - 107.336 ps
      - +3.0%
 
 lh borrows 87.232 ps of its 126.020 ps limit, so its margin to the closing edge is 38.788 ps with a sigma of 3.246 ps,
