@@ -461,3 +461,26 @@ def test_every_failed_row_is_named_and_finished_tables_are_kept(monkeypatch, tmp
         char.characterise_constraints(setup, two_pin_cell(), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
     assert sorted(path.name for path in (tmp_path / "ICGx2_ASAP7_75t_R").iterdir()) == [
         "SE.hold_rising.rise_constraint.json"]
+
+
+def test_rows_run_at_the_priority_of_their_table_and_row(monkeypatch, tmp_path):
+    setup = group_world(monkeypatch, [])
+    solved, pulsed = char.constraint_row, char.pulse_row
+    seen = []
+
+    def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, pin="D", side=None, level=None,
+                       tick=None):
+        seen.append((pin, captured, data_slew, char.PRIORITY.get()))
+        return solved(setup, cell, check, captured, data_slew, clock_slews, load, pin, side, level, tick)
+
+    def pulse_row(setup, cell, check, clock_slews, load, tick=None):
+        seen.append(("CLK", None, None, char.PRIORITY.get()))
+        return pulsed(setup, cell, check, clock_slews, load, tick)
+
+    monkeypatch.setattr(char, "constraint_row", constraint_row)
+    monkeypatch.setattr(char, "pulse_row", pulse_row)
+    char.characterise_constraints(setup, two_pin_cell(True), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
+
+    assert sorted(seen, key=lambda entry: entry[3]) == [
+        ("ENA", 1, 10.0, (0, 0)), ("ENA", 1, 40.0, (0, 1)), ("ENA", 0, 10.0, (1, 0)), ("ENA", 0, 40.0, (1, 1)),
+        ("SE", 0, 10.0, (2, 0)), ("SE", 0, 40.0, (2, 1)), ("CLK", None, None, (3, 0))]

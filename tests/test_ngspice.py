@@ -492,3 +492,79 @@ def test_cache_that_cannot_be_written_fails_every_caller(runner, monkeypatch):
         first.result(10)
     with pytest.raises(RunError, match="deck rc_good: the run stopped: no space left on device"):
         second.result(10)
+
+
+# worker folders by priority
+
+def queue_waiters(pool, arrivals):
+    """A thread for each (name, priority), in that order of arrival, that takes a folder, notes its name and
+    gives the folder back."""
+    served = []
+
+    def run(name, priority):
+        folder = pool.get(priority)
+        served.append(name)
+        pool.put(folder)
+
+    threads = []
+    for count, (name, priority) in enumerate(arrivals, 1):
+        threads.append(threading.Thread(target=run, args=(name, priority)))
+        threads[-1].start()
+        deadline = time.monotonic() + 5
+        while len(pool._waiting) < count and time.monotonic() < deadline:
+            time.sleep(0.005)
+    return served, threads
+
+
+@pytest.mark.parametrize("arrivals", [
+    [("late table", (2,)), ("row 5", (1, 5)), ("row 0", (1, 0))],
+    [("row 0", (1, 0)), ("row 5", (1, 5)), ("late table", (2,))],
+])
+def test_waiting_runs_get_a_folder_by_priority(arrivals):
+    pool = ngspice.FolderPool(["worker0"])
+    held = pool.get((0,))
+    served, threads = queue_waiters(pool, arrivals)
+
+    pool.put(held)
+    for thread in threads:
+        thread.join(timeout=5)
+
+    assert served == ["row 0", "row 5", "late table"]
+
+
+def test_equal_priorities_are_served_in_arrival_order():
+    pool = ngspice.FolderPool(["worker0"])
+    held = pool.get()
+    served, threads = queue_waiters(pool, [("first", (1,)), ("second", (1,)), ("third", (1,))])
+
+    pool.put(held)
+    for thread in threads:
+        thread.join(timeout=5)
+
+    assert served == ["first", "second", "third"]
+
+
+def test_a_free_folder_is_taken_at_once_whatever_the_priority():
+    pool = ngspice.FolderPool(["worker0", "worker1"])
+
+    assert {pool.get((9,)), pool.get((0,))} == {"worker0", "worker1"}
+
+
+def test_priority_reaches_the_tasks_of_a_thread_pool():
+    seen = []
+
+    def task(number):
+        seen.append((number, ngspice.PRIORITY.get()))
+
+    def row():
+        ngspice.PRIORITY.set((3, 1))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+            list(pool.map(ngspice.with_priority(task), range(8)))
+
+    threading.Thread(target=row).start()
+    deadline = time.monotonic() + 5
+    while len(seen) < 8 and time.monotonic() < deadline:
+        time.sleep(0.01)
+
+    assert sorted(seen) == [(number, (3, 1)) for number in range(8)]
+    assert ngspice.PRIORITY.get() == ()

@@ -13,7 +13,7 @@ from vestat import cells as cellmod
 from vestat import config as configmod
 from vestat import decks, kit, liberty, netlist, probes
 from vestat.errors import VestatError
-from vestat.ngspice import Runner
+from vestat.ngspice import PRIORITY, Runner
 from vestat.sensitivity import device_sigmas, point_decks, reduce_point
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
@@ -394,6 +394,12 @@ def group_rows(cell, key, chosen, variants, data_slews):
             for i, data_slew in enumerate(data_slews) for side, captured in variants[key]]
 
 
+def prioritised(priority, function, *args, **kwargs):
+    """`function` with its runs served before those of any later table or row."""
+    PRIORITY.set(priority)
+    return function(*args, **kwargs)
+
+
 def solve_groups(setup, cell, keys, chosen, variants, data_slews, clock_slews, load, finished):
     """Solve the tables of `keys` in one pool of rows, taken in table order, and hand each table to
     `finished` as soon as its rows are done, so that a run that stops keeps the tables it finished."""
@@ -403,15 +409,17 @@ def solve_groups(setup, cell, keys, chosen, variants, data_slews, clock_slews, l
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, setup.runner.workers)) as pool:
         jobs = {}
-        for key in keys:
+        for position, key in enumerate(keys):
             pin = key[0]
             for row in rows[key]:
+                priority = (position, row[2])
                 if row[0] == "pulse":
-                    job = pool.submit(pulse_row, setup, cell, row[1], clock_slews, load, tick=tick)
+                    job = pool.submit(prioritised, priority, pulse_row, setup, cell, row[1], clock_slews, load,
+                                      tick=tick)
                 else:
                     _, check, i, data_slew, side, captured, level = row
-                    job = pool.submit(constraint_row, setup, cell, check, captured, data_slew, clock_slews, load,
-                                      pin, side, level, tick=tick)
+                    job = pool.submit(prioritised, priority, constraint_row, setup, cell, check, captured, data_slew,
+                                      clock_slews, load, pin, side, level, tick=tick)
                 jobs.setdefault(key, []).append((row[2], job))
 
         # every row runs to its end, so name every row that failed and not only the first

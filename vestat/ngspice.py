@@ -1,10 +1,12 @@
 import concurrent.futures
+import contextvars
 import fcntl
 import hashlib
+import heapq
+import itertools
 import json
 import math
 import os
-import queue
 import re
 import shutil
 import subprocess
@@ -153,6 +155,49 @@ def claim(runs_dir):
     _CLAIMED[key] = handle
 
 
+# the order in which waiting runs get a worker folder, least first; a caller sets it for the runs of one
+# table row, so that a row of an earlier table is not starved by the batches of later ones
+PRIORITY = contextvars.ContextVar("run_priority", default=())
+
+
+def with_priority(function):
+    """`function` wrapped to run at the caller's priority, so that a thread pool's tasks keep it."""
+    priority = PRIORITY.get()
+
+    def run(*args, **kwargs):
+        PRIORITY.set(priority)
+        return function(*args, **kwargs)
+    return run
+
+
+class FolderPool:
+    """Worker folders handed to waiting runs by priority, then by arrival."""
+
+    def __init__(self, folders):
+        self._free = list(reversed(folders))
+        self._waiting = []
+        self._arrival = itertools.count()
+        self._lock = threading.Lock()
+
+    def get(self, priority=()):
+        with self._lock:
+            if self._free and not self._waiting:
+                return self._free.pop()
+            entry = [tuple(priority), next(self._arrival), threading.Event(), None]
+            heapq.heappush(self._waiting, entry)
+        entry[2].wait()
+        return entry[3]
+
+    def put(self, folder):
+        with self._lock:
+            if not self._waiting:
+                self._free.append(folder)
+                return
+            entry = heapq.heappop(self._waiting)
+        entry[3] = folder
+        entry[2].set()
+
+
 class Runner:
     def __init__(self, root, osdi, workers=None, executable="ngspice"):
         self.root = Path(root)
@@ -172,9 +217,7 @@ class Runner:
 
         # one folder a running ngspice, shared by every caller, so that searches on many
         # threads never run more than `workers` simulations at once
-        self._folders = queue.Queue()
-        for worker in range(self.workers):
-            self._folders.put(self.runs_dir / f"worker{worker}")
+        self._folders = FolderPool([self.runs_dir / f"worker{worker}" for worker in range(self.workers)])
 
     def key(self, deck, memo=None):
         memo = {} if memo is None else memo
@@ -233,8 +276,10 @@ class Runner:
                     self._running[key] = concurrent.futures.Future()
                     pending.append((i, deck, key))
 
+        priority = PRIORITY.get()
+
         def task(deck, key):
-            folder = self._folders.get()
+            folder = self._folders.get(priority)
             try:
                 measures = self._simulate(deck, folder)
                 path = self._cache_path(key)

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from vestat import constraint, decks
 from vestat.cells import Reference
 from vestat.errors import VestatError
+from vestat.ngspice import with_priority
 from vestat.sensitivity import device_sigmas
 
 SLOPE_SPAN_PS = 1.0
@@ -189,7 +190,7 @@ def solve_point(setup, cell, point, bracket, with_sigma=True, cut=SCREEN_CUT):
     resolved = {}
     positions = {device: i for i, device in enumerate(sigmas)}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(strong))) as pool:
-        for device, moves in pool.map(lambda device: resolve(device, positions[device]), strong):
+        for device, moves in pool.map(with_priority(lambda device: resolve(device, positions[device])), strong):
             resolved[device] = (moves[0][0], moves[1][0])
             result["runs"] += moves[0][1] + moves[1][1]
     result["sigma"] = constraint.sigma(estimates, resolved)
@@ -222,7 +223,7 @@ def verdict_sigma(setup, cell, point, sigmas, failing, result):
                              f"{error}") from error
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(shift_list))) as pool:
-        found = list(pool.map(side, range(len(shift_list))))
+        found = list(pool.map(with_priority(side), range(len(shift_list))))
     result["runs"] += sum(len(runs) for _, runs in found)
     resolved = {device: (found[2 * i][0], found[2 * i + 1][0]) for i, device in enumerate(sigmas)}
 
