@@ -197,7 +197,7 @@ Findings of the reviews of the changed plan
      - A start without clocked history moved one device's delay difference from 0.626 to 0.785 ps, and the constraint Monte Carlo shares the deck, so it cannot catch this.
      - high
      - Every constraint deck, the clock gate's included, has a full clock cycle that captures the opposite value before the tested edge, judged against two prior cycles.
-     - Built for every class. ICGx2's decks have two prior cycles, since one left every setup 0.078 ps under two, and the latches' setup and hold decks one, which closes the latch on the old value and reopens it before the tested edge. A clock-gate or latch deck without a prior cycle is refused (``tests/test_clock_gate.py``, ``tests/test_latch.py``). ``reports/history.md`` compares the deck's cycles with one more at one point of each of ICGx2's eight tables and of the latches' eight, and ``make check-sigma`` checks it again in CI. All sixteen agree within 0.05 ps and 3% in the run with the code of commit 6cacf1e, the glitch-judged tables after finding 29's repair.
+     - Built for every class. ICGx2's decks have two prior cycles, since one left every setup 0.078 ps under two, and the latches' setup and hold decks one, which closes the latch on the old value and reopens it before the tested edge. A clock-gate or latch deck without a prior cycle is refused (``tests/test_clock_gate.py``, ``tests/test_latch.py``). ``reports/history.md`` compares the deck's cycles with one more at one point of each of ICGx2's eight tables and of the latches' eight, and ``make check-sigma`` checks it again in CI. All sixteen agree within 0.05 ps and 3% in the runs with the code of commit 6cacf1e, the glitch-judged tables after finding 29's repair, and of commit 4cf41a0, with the clock-gate decks of finding 35, which gave the same values.
    * - 28
      - A continuous margin for a glitch-judged table crosses zero where the latch node crosses its level, not where the 10% GCLK criterion changes.
      - medium

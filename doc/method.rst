@@ -169,7 +169,7 @@ A constraint deck gives the cell a full clock cycle that stores the inverse of t
 
 A clock-gate or latch deck without a prior cycle is refused when it is assembled. ``vestat mc --kind history`` solves a clock-gate or latch point and its screened sigma once with the deck's prior cycles and once with one more, and ``vestat check history`` requires the constraints within the search's 0.05 ps and the sigmas within 3% of the sigma with one more cycle.
 
-The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, two and three prior cycles. The first column comes from a run of ``vestat mc --kind history`` with the one-cycle decks of commit 38de1d3, before the resistor floor of every deck, and the others from ``reports/history.csv``, written by the run of ``make history-report`` with the code of commit 6cacf1e on 2 workers (2,950 runs simulated, 4,816 s of ngspice CPU). With one cycle every setup came out 0.078 ps under its value after two, and a run before the floor gave the same two-cycle constraints, so the decks carry two. Two and three cycles agree within 0.039 ps on every table and within 0.5% on every sigma. The disabling setups and the enabling holds (``setup_rising`` ``fall_constraint`` and ``hold_rising`` ``rise_constraint``) are judged by GCLK's glitch and take their sigma from verdicts alone, as described under Constraint sigma. The first column's sigmas of those four tables, and the sigmas of the runs before commit 6cacf1e, kept margin estimates, and under them the disabling setups had moved by 6.7% (ENA) and 42% (SE) between two and three cycles.
+The table gives each of ICGx2's tables at 40 ps on the pin and CLK after one, two and three prior cycles. The first column comes from a run of ``vestat mc --kind history`` with the one-cycle decks of commit 38de1d3, before the resistor floor of every deck, and the others from ``reports/history.csv``, written by the run of ``make history-report`` with the code of commit 4cf41a0, whose clock-gate decks end on the stop breakpoint, on 2 workers (4,268 runs simulated, 7,193 s of ngspice CPU and 3,713 s wall on a host shared with a characterisation run). It gave every value of the run at commit 6cacf1e, before the breakpoint. With one cycle every setup came out 0.078 ps under its value after two, and a run before the floor gave the same two-cycle constraints, so the decks carry two. Two and three cycles agree within 0.039 ps on every table and within 0.5% on every sigma. The disabling setups and the enabling holds (``setup_rising`` ``fall_constraint`` and ``hold_rising`` ``rise_constraint``) are judged by GCLK's glitch and take their sigma from verdicts alone, as described under Constraint sigma. The first column's sigmas of those four tables, and the sigmas of the runs before commit 6cacf1e, kept margin estimates, and under them the disabling setups had moved by 6.7% (ENA) and 42% (SE) between two and three cycles.
 
 .. list-table::
    :header-rows: 1

@@ -1,6 +1,6 @@
 # Constraints after the deck's prior clock cycles and after one more
 
-Written by `vestat check history --results reports/history.csv` at commit a767fa0 on 2026-12-21 13:50 UTC from the results of `vestat mc --kind history`, which `make history-report` runs. Each row solves the point and its screened sigma once with the deck's full clock cycles before the tested edge and once with one more. The constraints must agree within 0.05 ps and the sigmas within 3% of the sigma with one more cycle. A miss that stands in `signoff/pending` is marked listed. Times in ps.
+Written by `vestat check history --results reports/history.csv` at commit 4cf41a0 on 2026-12-21 20:00 UTC from the results of `vestat mc --kind history`, which `make history-report` runs. Each row solves the point and its screened sigma once with the deck's full clock cycles before the tested edge and once with one more. The constraints must agree within 0.05 ps and the sigmas within 3% of the sigma with one more cycle. A miss that stands in `signoff/pending` is marked listed. Times in ps.
 
 | Cell | Pin | Table | Data slew | Clock slew | Cycles | Constraint | Sigma | Runs | One more | Sigma | Runs | Error | Sigma error | Limit | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
