@@ -76,7 +76,7 @@ Results are cached in ``build/cache/`` under a key that covers the deck text wit
 
 A deck that one search asks for while another search is running it waits for that run and is not simulated again. The points of a row and the rows of a table ask for the same reference runs at once, and before this rule the first minutes of an ICGx2 run at commit 11dfa6d on six workers held one reference deck in up to three workers at a time.
 
-A full run writes each finished constraint table to ``lib/groups/CELL/PIN.TIMING_TYPE.TABLE.json``, the pulse widths under the clock's name and ``min_pulse_width``, with its values, sigmas, runs, ngspice CPU and commit, as soon as the table's rows are done. A later full run takes it back instead of solving it again, so a cell too large for one run is finished over several. A run solves its missing tables in one pool of rows, as many rows at once as it has workers, taken in table order, so that the first tables finish while later ones start and a run that stops keeps every table it finished. Tables overlap in the pool, so a table's CPU is the ngspice CPU spent since the table before it finished, and the tables of one run add up to the run's CPU. The file stores the runner key of the table's first reference deck, and a table made from other decks, netlist or models, or on another grid, is refused with an error that names the file. The library's comment names every table taken from another commit. Removing a cell's folder characterises all its tables afresh. Sample views keep no groups.
+A full run writes each finished constraint table to ``lib/groups/CELL/PIN.TIMING_TYPE.TABLE.json``, the pulse widths under the clock's name and ``min_pulse_width``, with its values, sigmas, runs, ngspice CPU and commit, as soon as the table's rows are done. A later full run takes it back instead of solving it again, so a cell too large for one run is finished over several. A run solves its missing tables in one pool of rows, as many rows at once as it has workers, taken in table order, so that the first tables finish while later ones start and a run that stops keeps every table it finished. Waiting runs get a worker folder by the place of their table and row, least first, so that the last rows of a table are not held up behind the batches of later tables. The runner reads each ngspice run's own CPU from the child's resource usage, keeps it in the run's cache entry, and charges it to the table whose row asked for the run, also when the run comes from the cache. A table's file holds that CPU and the count of its runs taken from cache entries written before the CPU was kept. The file stores the runner key of the table's first reference deck, and a table made from other decks, netlist or models, or on another grid, is refused with an error that names the file. The library's comment names every table taken from another commit. Removing a cell's folder characterises all its tables afresh. Sample views keep no groups.
 
 Mean and sigma tables
 ---------------------

@@ -292,12 +292,23 @@ def two_pin_cell(pulse=False):
     return SimpleNamespace(name="ICGx2_ASAP7_75t_R", kind=kind, clock="CLK")
 
 
+def charge(runner, cpu, unrecorded=0):
+    # as the runner does, by the first place of the row's priority
+    place = char.PRIORITY.get()[:1]
+    runner.cpu[place] = runner.cpu.get(place, 0.0) + cpu
+    runner.unrecorded[place] = runner.unrecorded.get(place, 0) + unrecorded
+
+
 def group_world(monkeypatch, solved_by):
-    # a row's offsets name its pin, table and data slew, so that rows taken from a file can be traced
+    # a row's offsets name its pin, table and data slew, so that rows taken from a file can be traced, and each
+    # point charges 0.5 s of CPU, with one run of a row of SE from a cache that holds none
     def constraint_row(setup, cell, check, captured, data_slew, clock_slews, load, pin="D", side=None, level=None,
                        tick=None):
         for _ in clock_slews:
+            charge(setup.runner, 0.5)
             tick()
+        if pin == "SE":
+            charge(setup.runner, 0.0, 1)
         solved_by.append(pin)
         base = {"ENA": 100.0, "SE": 200.0}[pin] + 10 * captured + data_slew / 100
         return [{"offset": base + j, "sigma": 1.0 + j / 8, "runs": 40 + j, "strong": [3, 7]}
@@ -305,6 +316,7 @@ def group_world(monkeypatch, solved_by):
 
     def pulse_row(setup, cell, check, clock_slews, load, tick=None):
         for _ in clock_slews:
+            charge(setup.runner, 0.5)
             tick()
         solved_by.append("CLK")
         return [{"widths": [30.0 + j, 31.5 + j], "offset": 31.5 + j, "runs": 12} for j, _ in enumerate(clock_slews)]
@@ -314,7 +326,7 @@ def group_world(monkeypatch, solved_by):
     monkeypatch.setattr(char, "group_identity", lambda setup, cell, name, *rest: f"decks-of-{name}")
     monkeypatch.setattr(char, "run_label", lambda: ("abc1234", "2000-01-01 00:00 UTC"))
     return SimpleNamespace(config={"characterisation": {"constraint_load_ff": 2.88}},
-                           runner=SimpleNamespace(workers=1))
+                           runner=SimpleNamespace(workers=1, cpu={}, unrecorded={}))
 
 
 ENA_RISE = ("ENA", "setup_rising", "rise_constraint")
@@ -330,8 +342,10 @@ def test_groups_are_written_and_taken_back(monkeypatch, tmp_path, capsys):
     # two tables of two data slews and three clock slews on ENA, one on SE, one pulse row on CLK
     shown = capsys.readouterr().out
     assert "ICGx2_ASAP7_75t_R 4 tables: 21 points done in" in shown
-    assert "ICGx2_ASAP7_75t_R: ENA setup_rising fall_constraint took 246 runs and" in shown
-    assert "ICGx2_ASAP7_75t_R: CLK min_pulse_width rise_constraint took 36 runs and" in shown
+    assert "ICGx2_ASAP7_75t_R: ENA setup_rising fall_constraint took 246 runs and 3 s ngspice CPU\n" in shown
+    assert ("ICGx2_ASAP7_75t_R: SE hold_rising rise_constraint took 246 runs and 3 s ngspice CPU, 2 of them from a "
+            "cache that holds no CPU\n") in shown
+    assert "ICGx2_ASAP7_75t_R: CLK min_pulse_width rise_constraint took 36 runs and 2 s ngspice CPU\n" in shown
 
     assert sorted((tmp_path / "ICGx2_ASAP7_75t_R").iterdir()) == [
         tmp_path / "ICGx2_ASAP7_75t_R" / f"{name}.json" for name in FILES]
@@ -384,8 +398,9 @@ def test_group_records_its_runs_and_commit(monkeypatch, tmp_path):
 
     assert (stored["cell"], stored["pin"], stored["timing_type"], stored["table"], stored["commit"]) == (
         "ICGx2_ASAP7_75t_R", *ENA_RISE, "abc1234")
-    # two rows, each of 40, 41 and 42 runs
+    # two rows, each of 40, 41 and 42 runs and three points of 0.5 s
     assert stored["runs"] == 2 * 123
+    assert (stored["cpu_s"], stored["runs_without_cpu"]) == (3.0, 0)
 
 
 def test_group_from_other_decks_is_refused(monkeypatch, tmp_path):

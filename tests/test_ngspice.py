@@ -1,5 +1,8 @@
 import concurrent.futures
+import contextvars
+import json
 import os
+import resource
 import shutil
 import subprocess
 import sys
@@ -414,7 +417,7 @@ def blocking_simulator(runner, outcome):
         assert release.wait(10), "the test never released the run"
         if isinstance(outcome, Exception):
             raise outcome
-        return outcome
+        return outcome, 0.5
 
     runner._simulate = simulate
     return started, release, calls
@@ -445,7 +448,7 @@ def test_deck_asked_for_twice_at_once_runs_once(runner):
 
 
 def test_deck_twice_in_one_batch_runs_once(runner):
-    runner._simulate = lambda deck, folder: {"delay": 2e-11}
+    runner._simulate = lambda deck, folder: ({"delay": 2e-11}, 0.5)
     assert runner.run([good_deck(), good_deck()]) == [{"delay": 2e-11}] * 2
     assert runner.counts == {"cached": 0, "simulated": 1, "shared": 1}
 
@@ -474,7 +477,7 @@ def test_failed_shared_run_is_simulated_again_later(runner):
     first, second = run_beside(runner, runner.attempt, started, release)
     first.result(10), second.result(10)
 
-    runner._simulate = lambda deck, folder: {"delay": 3e-11}
+    runner._simulate = lambda deck, folder: ({"delay": 3e-11}, 0.5)
     assert runner.run([good_deck()]) == [{"delay": 3e-11}]
     assert calls == ["rc_good"]
 
@@ -568,3 +571,34 @@ def test_priority_reaches_the_tasks_of_a_thread_pool():
 
     assert sorted(seen) == [(number, (3, 1)) for number in range(8)]
     assert ngspice.PRIORITY.get() == ()
+
+
+# ngspice CPU by priority
+
+def test_run_records_its_cpu_by_priority(runner):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    context = contextvars.copy_context()
+    context.run(lambda: (ngspice.PRIORITY.set((4, 2)), runner.run([good_deck()])))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # the children's own usage, read a second way, holds the one run
+    children = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    assert runner.cpu[(4,)] == pytest.approx(children, rel=0.2, abs=0.01)
+    assert runner.cpu[(4,)] > 0 and runner.unrecorded == {}
+    [entry] = list(runner.cache_dir.rglob("*.json"))
+    assert json.loads(entry.read_text())["cpu_s"] == pytest.approx(runner.cpu[(4,)], abs=1e-4)
+
+
+def test_cached_run_charges_its_stored_cpu_or_counts_as_unrecorded(runner, tmp_path):
+    runner.run([good_deck()])
+    [entry] = list(runner.cache_dir.rglob("*.json"))
+    stored = json.loads(entry.read_text())
+
+    fresh = Runner(tmp_path / "build", KIT_OSDI)
+    contextvars.copy_context().run(lambda: (ngspice.PRIORITY.set((1, 0)), fresh.run([good_deck()])))
+    assert fresh.cpu == {(1,): pytest.approx(stored["cpu_s"])} and fresh.unrecorded == {}
+
+    del stored["cpu_s"]
+    entry.write_text(json.dumps(stored))
+    contextvars.copy_context().run(lambda: (ngspice.PRIORITY.set((2, 0)), fresh.run([good_deck()])))
+    assert fresh.unrecorded == {(2,): 1} and (2,) not in fresh.cpu

@@ -405,7 +405,9 @@ def solve_groups(setup, cell, keys, chosen, variants, data_slews, clock_slews, l
     `finished` as soon as its rows are done, so that a run that stops keeps the tables it finished."""
     rows = {key: group_rows(cell, key, chosen, variants, data_slews) for key in keys}
     tick = point_counter(f"{cell.name} {len(keys)} tables", sum(len(r) for r in rows.values()) * len(clock_slews))
-    begun = child_cpu()
+    runner = setup.runner
+    charged = {place: (runner.cpu.get(place, 0.0), runner.unrecorded.get(place, 0))
+               for place in [(position,) for position in range(len(keys))]}
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, setup.runner.workers)) as pool:
         jobs = {}
@@ -423,7 +425,7 @@ def solve_groups(setup, cell, keys, chosen, variants, data_slews, clock_slews, l
                 jobs.setdefault(key, []).append((row[2], job))
 
         # every row runs to its end, so name every row that failed and not only the first
-        for key in keys:
+        for position, key in enumerate(keys):
             by_row, failed = {}, False
             for i, job in jobs[key]:
                 try:
@@ -433,11 +435,9 @@ def solve_groups(setup, cell, keys, chosen, variants, data_slews, clock_slews, l
                     failed = True
             if not failed:
                 solved = {(*key, i): worst_variant(found) for i, found in by_row.items()}
-                # tables overlap in the pool, so a table is given the CPU spent since the one before it
-                # finished, and the tables of a run add up to the run's CPU
-                now = child_cpu()
-                finished(key, solved, now - begun)
-                begun = now
+                cpu, unrecorded = charged[(position,)]
+                finished(key, solved, runner.cpu.get((position,), 0.0) - cpu,
+                         runner.unrecorded.get((position,), 0) - unrecorded)
     if failures:
         raise CharError(f"{cell.name} tables: {len(failures)} rows failed: " + "; ".join(failures))
 
@@ -461,14 +461,14 @@ def group_identity(setup, cell, key, chosen, data_slews, clock_slews, load):
 GROUP_POINT_KEYS = ("offset", "runs", "variant")
 
 
-def write_group(path, cell, key, identity, data_slews, clock_slews, solved, cpu, commit, date):
+def write_group(path, cell, key, identity, data_slews, clock_slews, solved, cpu, unrecorded, commit, date):
     rows = [{"row": i, "points": [{name: point[name] for name in (*GROUP_POINT_KEYS, "sigma", "strong", "widths")
                                     if name in point} for point in row]}
             for (*_, i), row in sorted(solved.items(), key=lambda item: item[0][3])]
     path.parent.mkdir(parents=True, exist_ok=True)
     pin, timing_type, table = key
     text = json.dumps({"cell": cell.name, "pin": pin, "timing_type": timing_type, "table": table,
-                       "commit": commit, "date": date, "cpu_s": round(cpu, 1),
+                       "commit": commit, "date": date, "cpu_s": round(cpu, 1), "runs_without_cpu": unrecorded,
                        "runs": sum(point["runs"] for row in rows for point in row["points"]),
                        "identity": identity, "data_slews": list(data_slews), "clock_slews": list(clock_slews),
                        "rows": rows}, indent=1)
@@ -529,13 +529,14 @@ def characterise_constraints(setup, cell, data_slews, clock_slews, view_tables=N
         else:
             missing.append(key)
 
-    def finished(key, found, cpu):
+    def finished(key, found, cpu, unrecorded):
+        without = f", {unrecorded} of them from a cache that holds no CPU" if unrecorded else ""
         print(f"{cell.name}: {group_label(key)} took {sum(p['runs'] for row in found.values() for p in row)} runs "
-              f"and {cpu:.0f} s ngspice CPU", flush=True)
+              f"and {cpu:.0f} s ngspice CPU{without}", flush=True)
         if groups is not None:
             commit, date = run_label()
             write_group(group_file(groups, cell, key), cell, key, identities[key], data_slews, clock_slews, found,
-                        cpu, commit, date)
+                        cpu, unrecorded, commit, date)
             sources[key] = commit
         solved.update(found)
 

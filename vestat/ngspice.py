@@ -210,6 +210,9 @@ class Runner:
         self.runs_dir = self.root / "runs"
         self.failed_dir = self.root / "failed"
         self.counts = {"cached": 0, "simulated": 0, "shared": 0}
+        # ngspice CPU and runs without a recorded CPU, by the first place of the callers' priority
+        self.cpu = {}
+        self.unrecorded = {}
         self._lock = threading.Lock()
         self._running = {}
 
@@ -234,15 +237,23 @@ class Runner:
         return self.cache_dir / key[:2] / f"{key}.json"
 
     def _simulate(self, deck, folder):
+        """The deck's measures and the ngspice CPU of its run."""
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.spiceinit)
         (folder / "deck.sp").write_text(deck.text)
-        result = subprocess.run([self.executable, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-        output = result.stdout + result.stderr
+
+        # reap the child with wait4, whose resource usage is this run's alone among the threads
+        process = subprocess.Popen([self.executable, "-b", "deck.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        output = process.stdout.read()
+        process.stdout.close()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        cpu = usage.ru_utime + usage.ru_stime
         try:
-            if result.returncode != 0:
-                raise RunError(f"deck {deck.name}: ngspice exited with status {result.returncode}")
-            return parse_output(deck, output)
+            if process.returncode != 0:
+                raise RunError(f"deck {deck.name}: ngspice exited with status {process.returncode}")
+            return parse_output(deck, output), cpu
         except RunError:
             self.failed_dir.mkdir(parents=True, exist_ok=True)
             safe = re.sub(r"[^A-Za-z0-9_.+-]", "_", deck.name)
@@ -260,6 +271,7 @@ class Runner:
         shared = []
         digests = {}
         keys = [self.key(deck, digests) for deck in decks]
+        priority = PRIORITY.get()
 
         # a deck another caller is simulating is waited for, not simulated again, since many
         # points of a table share one reference run and ask for it at once
@@ -270,22 +282,23 @@ class Runner:
                     shared.append((i, self._running[key]))
                     self.counts["shared"] += 1
                 elif path.is_file():
-                    results[i] = json.loads(path.read_text())["measures"]
+                    stored = json.loads(path.read_text())
+                    results[i] = stored["measures"]
                     self.counts["cached"] += 1
+                    self._charge_locked(priority, stored.get("cpu_s"))
                 else:
                     self._running[key] = concurrent.futures.Future()
                     pending.append((i, deck, key))
 
-        priority = PRIORITY.get()
 
         def task(deck, key):
             folder = self._folders.get(priority)
             try:
-                measures = self._simulate(deck, folder)
+                measures, cpu = self._simulate(deck, folder)
                 path = self._cache_path(key)
                 path.parent.mkdir(parents=True, exist_ok=True)
                 temporary = path.with_suffix(f".{threading.get_ident()}.tmp")
-                temporary.write_text(json.dumps({"deck": deck.name, "measures": measures}))
+                temporary.write_text(json.dumps({"deck": deck.name, "measures": measures, "cpu_s": round(cpu, 4)}))
                 temporary.replace(path)
             except RunError as error:
                 self._finish(key, error=error)
@@ -300,6 +313,7 @@ class Runner:
                 self._folders.put(folder)
             with self._lock:
                 self.counts["simulated"] += 1
+            self._charge(priority, cpu)
             self._finish(key, measures=measures)
             return measures
 
@@ -325,6 +339,17 @@ class Runner:
                     raise
                 results[i] = error
         return results
+
+    def _charge(self, priority, cpu):
+        with self._lock:
+            self._charge_locked(priority, cpu)
+
+    def _charge_locked(self, priority, cpu):
+        place = tuple(priority)[:1]
+        if cpu is None:
+            self.unrecorded[place] = self.unrecorded.get(place, 0) + 1
+        else:
+            self.cpu[place] = self.cpu.get(place, 0.0) + cpu
 
     def _finish(self, key, measures=None, error=None):
         with self._lock:
