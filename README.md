@@ -22,7 +22,7 @@ On a fresh machine with the tools below, from the project's root:
 | `make paths-ci-latch-borrow` | times `tests/cases/latch_borrow.v` in `sta` and simulates its worst path, which continues through a borrowing DHLx1, as one chain from its lending path's launch with 100 Monte Carlo samples |
 | `make check-paths-latch-borrow` | judges that path again from `build/paths/latch_borrow/results.json` alone |
 
-`make test` is the command that `.ci/run` calls. Characterising a cell again is an explicit step, `make cell CELL=DFFHQNx1_ASAP7_75t_R`, which writes `lib/DFFHQNx1_ASAP7_75t_R.lib` and resumes from the run cache in `build/cache/`. Each finished table group of its constraint tables is kept in `lib/groups/`, committed with the libraries, so that a cell too large for one run is finished by later runs, even on another machine. Two vestat processes never share a `--build` folder, and the second stops with an error.
+`make test` is the command that `.ci/run` calls. Characterising a cell again is an explicit step, `make cell CELL=DFFHQNx1_ASAP7_75t_R`, which writes `lib/DFFHQNx1_ASAP7_75t_R.lib` and resumes from the run cache in `build/cache/`. Each finished constraint table is kept in `lib/groups/` as soon as it is done, committed with the libraries, so that a cell too large for one run is finished by later runs, even on another machine. Two vestat processes never share a `--build` folder, and the second stops with an error.
 
 The cell lists name each cell's class. `cells/comb_r.txt` holds the combinational cells with their functions, and `cells/seq_r.txt` the sequential cells with the storage nodes that the leakage runs hold.
 
