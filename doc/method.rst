@@ -872,43 +872,46 @@ CI
    * - unit tests
      - small decks and short ``sta`` runs
      - not measured
-     - 66
+     - 143
    * - mapping check of ``counter_shift``
      - 0
      - 0
-     - 4
+     - 5
    * - combinational sample, whole, into ``build/sample/``
      - 1,784
-     - 298
-     - 158
+     - 484
+     - 261
    * - sample views of DFFHQNx1, DFFLQNx2, DHLx1, DLLx1, SDFHx1 and ICGx2 into ``build/sample_views/``
-     - 2,377
-     - 1,375
-     - 705
+     - 2,088
+     - 2,236
+     - 1,175
    * - sample views against the committed full tables
      - 0
      - 0
-     - 3
+     - 5
    * - delay Monte Carlo at the middle point of the sample cells and DFFHQNx1 CLK to QN with 200 samples, constraint Monte Carlo of DFFHQNx1 setup of a 1 at the middle point with 100 samples, and fresh constraint values of DFFHQNx1 at the middle and last points
-     - 1,964
-     - 998
-     - 522
+     - 1,961
+     - 1,427
+     - 747
    * - sigma, constraint value, screening and prior-cycle checks
      - 0
      - 0
-     - 15
+     - 19
    * - the register path of ``four_stages`` with 100 samples, and ``make check-paths``
      - 195
-     - 163
-     - 91
-   * - the paths of ``loaded_port`` and ``driving_cell`` with 100 samples each, and their checks, measured at commit
-       3df410a on the shared host of Path results with ``--workers 2``, not in this run
+     - 264
+     - 147
+   * - the paths of ``loaded_port`` and ``driving_cell`` with 100 samples each, and their checks
      - 292
+     - 185
+     - 119
+   * - the path of ``latch_borrow`` through its borrowing DHLx1 with 100 samples, and its check
+     - 250
+     - 380
      - 204
-     - 138
    * - ``signoff run signoff/vestat.toml`` with its four faults
      - sign-off's own and the long-channel build
      - not measured
-     - 198
+     - 269
 
-These figures come from one run of ``.ci/run`` on a fresh clone at commit 46d1734 on 2026-12-21, held to 2 cores with ``taskset`` and an empty HOME while the host's other cores were idle but for the edge-run timing below. It took 1,808 s in all with the installation, and its ngspice CPU came to 2,834 s. On this host a nominal DFFHQNx1 edge run at the middle point took 0.967 s, the least of three, against the 1.67 s of the slower host named in the plan. Scaled to that host, the ngspice CPU gives about 41 minutes on 2 cores, under the 50 minutes that CI allows itself. The same edge run took 0.71 s on the host of the run at commit 4640f0b, whose CI took 1,557 s without the path step. The resistor floor of every deck cut the views step from 778 s for five views at commit a1f8b4d to 693 s for six, and ICGx2's view from 945 s of ngspice CPU to 275 s.
+These figures come from one run of ``.ci/run`` on a fresh clone at commit 42f51fd on 2026-12-21, held to 2 cores with ``taskset`` and an empty HOME while the host's other cores were idle but for one edge-run timing. It took 3,160 s in all with the installation, and its ngspice CPU came to 4,976 s. On this host a nominal DFFHQNx1 edge run at the middle point took 1.46 s, the least of three, against the 1.67 s of the slower host named in the plan. Scaled to that host, the ngspice CPU gives about 47 minutes on 2 cores, under the 50 minutes that CI allows itself, and the whole run about 59 minutes. The margin is thin. The three paths of users' shapes add 565 s of ngspice CPU. The run at commit 46d1734, on a host where the edge run took 0.967 s, took 1,808 s with 2,834 s of ngspice CPU and none of those paths.
