@@ -14,6 +14,8 @@ from vestat.cli import main
 from vestat.errors import VestatError
 from vestat.report import ReportError
 
+from test_pathstats import chain_entry
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "reports"
 SIGMA = CASES / "sigma.csv"
@@ -364,6 +366,23 @@ def test_path_just_past_the_mean_bound_is_a_miss(tmp_path):
     assert text.split("| 1 | `a/CLK` |")[1].splitlines()[0].endswith("| pass |")
     assert ("The path mean misses on 1 of 3 paths, worst path 2 (c/CLK to d/D, 3 stages), +5.510 ps (+10.0%) "
             "against 5.500 ps.") in text
+
+
+def test_report_lists_continuations_or_says_there_are_none(tmp_path):
+    _, text = paths_report(tmp_path)
+    assert ("## Continuations and borrowing latches\n\nNo path continues through a borrowing latch or ends at "
+            "one.") in text
+
+    # the hand continuation of tests/test_pathstats.py, whose segment and lending sigmas are 3.0 and sqrt(6.5) ps
+    results = tmp_path / "chain.json"
+    pathstats.write_results(results, [chain_entry()], 2000, 4242)
+    rows, text = paths_report(tmp_path, results=results)
+    section = text.split("## Continuations and borrowing latches\n\n")[1].split("\n## ")[0]
+
+    assert section.startswith(f"Path 1, {report.pin_pair(rows[1])}:\n\n")
+    assert "- lending sta mean 20.000 ps, spice 19.000 ps (+5.3%), slew rss 2.550 ps" in section
+    assert "- segment sta mean 22.000 ps, spice 22.000 ps (+0.0%), slew rss 3.000 ps" in section
+    assert "- borrow u2/D borrows 60.000 of 100.000 ps, margin 40.000 ps" in section
 
 
 def test_tool_verdict_gives_both_figures(tmp_path):

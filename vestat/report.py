@@ -590,6 +590,15 @@ def paths_report(results, config_path, out, command):
                   f"slew-aware RSS of {row['sigma_lin_ps']:.3f} ps is {own['error_pct']:+.1f}%, against a limit "
                   f"of {own['limit_ps']:.3f} ps. The path is signed off with the slew-aware RSS.", ""]
 
+    lines += ["## Continuations and borrowing latches", ""]
+    parts = [(row, pathstats.part_lines(row)) for row in rows]
+    parts = [(row, found) for row, found in parts if found]
+    if not parts:
+        lines += ["No path continues through a borrowing latch or ends at one.", ""]
+    for row, found in parts:
+        lines += [f"Path {row['index']}, {pin_pair(row)}:", ""]
+        lines += [f"- {' '.join(text.split())}" for text in found] + [""]
+
     lines += ["## Paths not judged and drive delays", ""]
     listed = pathstats.listed_lines(data, rows)
     lines += [f"- {line[0].upper()}{line[1:]}." for line in listed] if listed else [
