@@ -384,12 +384,17 @@ def point_counter(label, total):
     return tick
 
 
+def table_check(chosen, key):
+    """The check and the pin level of the chosen table `key`."""
+    return next((check, level) for pin, timing_type, check, table, level in chosen
+                if (pin, timing_type, table) == key)
+
+
 def group_rows(cell, key, chosen, variants, data_slews):
     pin, timing_type, table = key
     if timing_type == "min_pulse_width":
         return [("pulse", cell.kind.pulse_checks[table], 0, None, None, None, None)]
-    check, level = next((check, level) for entry_pin, entry_type, check, entry_table, level in chosen
-                        if (entry_pin, entry_type, entry_table) == key)
+    check, level = table_check(chosen, key)
     return [("constraint", check, i, data_slew, side, captured, level)
             for i, data_slew in enumerate(data_slews) for side, captured in variants[key]]
 
@@ -448,10 +453,7 @@ def group_identity(setup, cell, key, chosen, data_slews, clock_slews, load):
     if timing_type == "min_pulse_width":
         point = probes.Point(cell.kind.pulse_checks[table], 0, setup.levels.stimulus_slew_ps, clock_slews[0], load)
     else:
-        level = next(level for entry_pin, entry_type, _, entry_table, level in chosen
-                     if (entry_pin, entry_type, entry_table) == key)
-        check = next(check for entry_pin, entry_type, check, entry_table, _ in chosen
-                     if (entry_pin, entry_type, entry_table) == key)
+        check, level = table_check(chosen, key)
         side, captured = cell.kind.variants(pin, level)[0]
         point = constraint_point(check, captured, data_slews[0], clock_slews[0], load, pin, side, level)
     reference = probes.point_reference(setup, cell, point)

@@ -290,7 +290,6 @@ class Runner:
                     self._running[key] = concurrent.futures.Future()
                     pending.append((i, deck, key))
 
-
         def task(deck, key):
             folder = self._folders.get(priority)
             try:
