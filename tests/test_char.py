@@ -343,8 +343,8 @@ def test_groups_are_written_and_taken_back(monkeypatch, tmp_path, capsys):
     shown = capsys.readouterr().out
     assert "ICGx2_ASAP7_75t_R 4 tables: 21 points done in" in shown
     assert "ICGx2_ASAP7_75t_R: ENA setup_rising fall_constraint took 246 runs and 3 s ngspice CPU\n" in shown
-    assert ("ICGx2_ASAP7_75t_R: SE hold_rising rise_constraint took 246 runs and 3 s ngspice CPU, 2 of them from a "
-            "cache that holds no CPU\n") in shown
+    assert ("ICGx2_ASAP7_75t_R: SE hold_rising rise_constraint took 246 runs and 3 s ngspice CPU for 244 of them, "
+            "2 from a cache that holds no CPU\n") in shown
     assert "ICGx2_ASAP7_75t_R: CLK min_pulse_width rise_constraint took 36 runs and 2 s ngspice CPU\n" in shown
 
     assert sorted((tmp_path / "ICGx2_ASAP7_75t_R").iterdir()) == [
@@ -356,10 +356,20 @@ def test_groups_are_written_and_taken_back(monkeypatch, tmp_path, capsys):
     second = char.characterise_constraints(setup, two_pin_cell(True), DATA_SLEWS, CLOCK_SLEWS, groups=tmp_path)
 
     assert solved_by == []
+    shown = capsys.readouterr().out
+    assert (f"ICGx2_ASAP7_75t_R: SE hold_rising rise_constraint from {tmp_path}/ICGx2_ASAP7_75t_R/"
+            "SE.hold_rising.rise_constraint.json, written at commit abc1234: 246 runs and 3 s ngspice CPU for 244 "
+            "of them, 2 from a cache that holds no CPU\n") in shown
     assert second[:2] == first[:2]
     assert second[2] == [(label, "abc1234") for label in (
         "ENA setup_rising rise_constraint", "ENA setup_rising fall_constraint", "SE hold_rising rise_constraint",
         "CLK min_pulse_width rise_constraint")]
+
+
+def test_cpu_label_names_runs_without_cpu():
+    assert char.cpu_label(246, 3.4, 0) == "246 runs and 3 s ngspice CPU"
+    assert char.cpu_label(246, 3.4, 2) == "246 runs and 3 s ngspice CPU for 244 of them, 2 from a cache that holds no CPU"
+    assert char.cpu_label(6904, 0.0, 6904) == "6904 runs, ngspice CPU not recorded"
 
 
 def test_only_the_missing_group_is_solved_again(monkeypatch, tmp_path):

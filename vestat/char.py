@@ -506,6 +506,16 @@ def read_group(path, cell, key, identity, data_slews, clock_slews):
     return solved, stored
 
 
+def cpu_label(runs, cpu, unrecorded):
+    """A table's runs and CPU, naming the runs whose CPU no cache entry holds."""
+    if not unrecorded:
+        return f"{runs} runs and {cpu:.0f} s ngspice CPU"
+    if unrecorded == runs:
+        return f"{runs} runs, ngspice CPU not recorded"
+    return (f"{runs} runs and {cpu:.0f} s ngspice CPU for {runs - unrecorded} of them, "
+            f"{unrecorded} from a cache that holds no CPU")
+
+
 def characterise_constraints(setup, cell, data_slews, clock_slews, view_tables=None, groups=None):
     """The constraint tables; with a groups folder, each finished table is written there as soon as
     it is done and a later run takes it from there."""
@@ -524,17 +534,16 @@ def characterise_constraints(setup, cell, data_slews, clock_slews, view_tables=N
             identities[key] = group_identity(setup, cell, key, chosen, data_slews, clock_slews, load)
         if path is not None and path.is_file():
             found, stored = read_group(path, cell, key, identities[key], data_slews, clock_slews)
-            print(f"{cell.name}: {group_label(key)} from {path}, written at commit {stored['commit']} in "
-                  f"{stored['cpu_s']:.0f} s ngspice CPU", flush=True)
+            print(f"{cell.name}: {group_label(key)} from {path}, written at commit {stored['commit']}: "
+                  f"{cpu_label(stored['runs'], stored['cpu_s'], stored['runs_without_cpu'])}", flush=True)
             sources[key] = stored["commit"]
             solved.update(found)
         else:
             missing.append(key)
 
     def finished(key, found, cpu, unrecorded):
-        without = f", {unrecorded} of them from a cache that holds no CPU" if unrecorded else ""
-        print(f"{cell.name}: {group_label(key)} took {sum(p['runs'] for row in found.values() for p in row)} runs "
-              f"and {cpu:.0f} s ngspice CPU{without}", flush=True)
+        runs = sum(p["runs"] for row in found.values() for p in row)
+        print(f"{cell.name}: {group_label(key)} took {cpu_label(runs, cpu, unrecorded)}", flush=True)
         if groups is not None:
             commit, date = run_label()
             write_group(group_file(groups, cell, key), cell, key, identities[key], data_slews, clock_slews, found,
