@@ -368,7 +368,8 @@ def test_groups_are_written_and_taken_back(monkeypatch, tmp_path, capsys):
 
 def test_cpu_label_names_runs_without_cpu():
     assert char.cpu_label(246, 3.4, 0) == "246 runs and 3 s ngspice CPU"
-    assert char.cpu_label(246, 3.4, 2) == "246 runs and 3 s ngspice CPU for 244 of them, 2 from a cache that holds no CPU"
+    assert char.cpu_label(246, 3.4, 2) == ("246 runs and 3 s ngspice CPU for 244 of them, "
+                                          "2 from a cache that holds no CPU")
     assert char.cpu_label(6904, 0.0, 6904) == "6904 runs, ngspice CPU not recorded"
 
 
