@@ -1,5 +1,6 @@
 import copy
 import dataclasses
+import json
 import math
 import re
 from pathlib import Path
@@ -8,7 +9,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from vestat import cells, constraint, probes
+from vestat import cells, constraint, ngspice, probes
 from vestat.cells import CLASSES, CellError, Levels, Reference, read_cell_list
 from vestat.char import Setup, constraint_point
 from vestat.constraint import Probe
@@ -662,3 +663,57 @@ def test_enabling_hold_deck_without_its_stop_break_aborts(tmp_path):
     with pytest.raises(RunError, match=r"ngspice aborted the transient at 2\.05055e-09 s of 2\.05055e-09 s: TRAN: "
                                        r"Timestep too small; time = 2\.05055e-09, timestep = 1\.25e-24"):
         setup.runner.run([unbroken])
+
+
+# the disabling-setup deck stuck on SE's corner
+
+STUCK_DECK = ROOT / "tests" / "cases" / "decks" / "icgx2_disabling_setup_dvt2.sp"
+
+
+def disabling_setup_deck(tmp_path, offset, shifted=True):
+    # SE's disabling setup at 10 ps on SE and 5 ps on CLK, device 2 at -1 sigma, a step of its side's search
+    setup = Setup(CONFIG, tmp_path / "build", workers=2)
+    cell = setup.cell((NAME, "clock_gate", STORAGE))
+    point = constraint_point("setup", 0, 10.0, 5.0, LOAD_FF, "SE", {"ENA": 0})
+    shifts = {2: -device_sigmas(cell, setup.sigma_one_fin)[2]} if shifted else {}
+    [reference] = probes.references(setup, cell, point, [shifts])
+    deck = probes.constraint_deck(setup, cell, point, shifts, offset, reference)
+    return setup, cell, point, reference, deck
+
+
+def test_disabling_setup_deck_stuck_on_a_corner_completes_with_a_verdict(tmp_path):
+    setup, cell, point, reference, written = disabling_setup_deck(tmp_path, 33.775)
+    title, generated, rest = STUCK_DECK.read_text().split("\n", 2)
+    assert generated + "\n" == GENERATED
+    deck = dataclasses.replace(written, text=f"{title}\n{rest}".replace("{models}", str(setup.config["kit"]["models"]))
+                               .replace("{cells}", str(setup.deck_config(cell)["cells_netlist"])))
+    assert deck.text == written.text
+
+    # whole 1 ps steps from SE's first corner end 8.4e-22 s short of its second, at 1229.85 ps
+    with pytest.raises(ngspice.TransientAborted, match=r"aborted the transient at 1\.22985e-09 s of 1\.4675e-09 s: "
+                                                       r"TRAN: Timestep too small"):
+        setup.runner._simulate(deck, tmp_path / "alone")
+
+    [measures] = setup.runner.run([deck])
+    found = outcome(cell.kind, point, 33.775, measures, reference, VDD)
+    assert measures["peak"] == pytest.approx(0.00416, abs=0.0005)
+    assert (found.passed, found.wrong_state) == (True, False)
+    [entry] = [json.loads(path.read_text()) for path in (setup.runner.root / "cache").rglob("*.json")
+               if "33.775" in path.read_text()]
+    assert entry["corner_break_s"] == pytest.approx(1229.85e-12, abs=1e-21)
+
+
+@pytest.mark.parametrize("offset, shifted", [(33.7, True), (33.75, True), (33.8, False)])
+def test_corner_break_keeps_the_verdict_and_levels_of_a_run_that_completes(tmp_path, offset, shifted):
+    setup, cell, point, reference, deck = disabling_setup_deck(tmp_path, offset, shifted)
+    text, corner = ngspice.corner_breaks(deck.text, (1229.85 + 33.775 - offset) * 1e-12)
+    broken = dataclasses.replace(deck, name=f"{deck.name}/broken", text=text)
+
+    plain, moved = setup.runner.run([deck, broken])
+
+    assert corner == pytest.approx((1229.85 + 33.775 - offset) * 1e-12, abs=1e-21)
+    first = outcome(cell.kind, point, offset, plain, reference, VDD)
+    second = outcome(cell.kind, point, offset, moved, reference, VDD)
+    assert (second.passed, second.wrong_state) == (first.passed, first.wrong_state)
+    for name in plain:
+        assert moved[name] == pytest.approx(plain[name], abs=5e-6)

@@ -115,6 +115,94 @@ def test_abort_on_the_last_time_point_is_kept_as_an_error(aborting_runner):
     assert aborting_runner.counts == {"cached": 0, "simulated": 0, "shared": 1}
 
 
+# a transient stuck just short of a source corner
+
+STUCK_AT_CORNER = ABORT_AT_STOP.replace("time = 4e-10", "time = 1.2e-10").replace(
+    "vestat_end = 4.000000000000e-10", "vestat_end = 1.199999999999e-10")
+COMPLETED = "delay = 1.5e-11 targ= 1.2e-10\nlevel_high = 6.999994e-01\nlevel_low = 0\n" + END
+
+
+def stub_runner(tmp_path, first, second):
+    # ngspice stand-in that prints `first` for a deck without the corner's breakpoint and `second` for one with it
+    stub = tmp_path / "stub_ngspice"
+    (tmp_path / "first.out").write_text(first)
+    (tmp_path / "second.out").write_text(second)
+    stub.write_text(f'#!/bin/sh\nif [ "$1" = "-v" ]; then echo "ngspice-45"; exit 0; fi\n'
+                    f'if grep -q "119.5000p" deck.sp; then cat "{tmp_path / "second.out"}"; '
+                    f'else cat "{tmp_path / "first.out"}"; fi\nexit 0\n')
+    stub.chmod(0o755)
+    return Runner(tmp_path / "build", KIT_OSDI, workers=1, executable=str(stub))
+
+
+def test_corner_breaks_puts_a_point_on_the_segment_into_the_corner():
+    text, corner = ngspice.corner_breaks(good_deck().text, 1.199999999999e-10)
+
+    assert corner == pytest.approx(120e-12, abs=1e-24)
+    assert "vin in 0 pwl(0 0 100p 0 119.5000p 0.6825 120p 0.7)" in text
+    assert text.replace("119.5000p 0.6825 ", "") == good_deck().text
+
+
+def test_corner_breaks_on_a_short_segment_takes_its_middle():
+    text, _ = ngspice.corner_breaks("vclk clk 0 pwl(0p 0 0.4p 0.7 2p 0.7)\n", 0.4e-12)
+    assert text == "vclk clk 0 pwl(0p 0 0.2000p 0.35 0.4p 0.7 2p 0.7)\n"
+
+
+def test_corner_breaks_limit():
+    assert ngspice.corner_breaks(good_deck().text, 120e-12 - 0.9e-18) is not None
+    assert ngspice.corner_breaks(good_deck().text, 120e-12 + 0.9e-18) is not None
+    assert ngspice.corner_breaks(good_deck().text, 120e-12 - 1.1e-18) is None
+    assert ngspice.corner_breaks(good_deck().text, 120e-12 + 1.1e-18) is None
+
+
+def test_corner_breaks_refuses_a_garbled_source():
+    with pytest.raises(RunError, match="odd count of pwl words"):
+        ngspice.corner_breaks("vin in 0 pwl(0 0 100p)\n", 100e-12)
+    with pytest.raises(RunError, match="'100x' has an unknown unit"):
+        ngspice.corner_breaks("vin in 0 pwl(0 0 100x 0.7)\n", 100e-12)
+
+
+def test_run_stuck_at_a_corner_runs_again_with_its_breakpoint(tmp_path):
+    stub = stub_runner(tmp_path, STUCK_AT_CORNER, COMPLETED)
+
+    [measures] = stub.run([good_deck()])
+
+    assert measures == {"delay": 1.5e-11, "level_high": 0.6999994, "level_low": 0.0}
+    assert stub.counts == {"cached": 0, "simulated": 1, "shared": 0}
+    [entry] = [json.loads(path.read_text()) for path in (stub.root / "cache").rglob("*.json")]
+    assert entry["corner_break_s"] == pytest.approx(120e-12, abs=1e-24)
+    assert "Timestep too small" in (stub.failed_dir / "rc_good.out").read_text()
+
+
+def test_run_stuck_at_a_corner_twice_is_an_error(tmp_path):
+    stub = stub_runner(tmp_path, STUCK_AT_CORNER, STUCK_AT_CORNER)
+
+    with pytest.raises(RunError, match=r"deck rc_good: ngspice aborted the transient at 1\.2e-10 s of 4e-10 s: .*; run "
+                                       r"again with a breakpoint 0\.5 ps before the source corner at 1\.2e-10 s, it "
+                                       r"failed too: deck rc_good/corner_break: ngspice aborted"):
+        stub.run([good_deck()])
+    assert not list((stub.root / "cache").rglob("*.json"))
+    assert "119.5000p" in (stub.failed_dir / "rc_good_corner_break.sp").read_text()
+
+
+def test_run_stuck_away_from_a_corner_is_not_run_again(tmp_path):
+    stuck = STUCK_AT_CORNER.replace("vestat_end = 1.199999999999e-10", "vestat_end = 1.1999999e-10")
+    stub = stub_runner(tmp_path, stuck, COMPLETED)
+
+    with pytest.raises(RunError, match=r"aborted the transient at 1\.2e-10 s of 4e-10 s: TRAN: Timestep too small; "
+                                       r'time = 1\.2e-10, timestep = 1\.25e-24: trouble with node "out"$'):
+        stub.run([good_deck()])
+    assert not (stub.failed_dir / "rc_good_corner_break.sp").exists()
+
+
+def test_run_that_aborts_otherwise_at_a_corner_is_not_run_again(tmp_path):
+    other = STUCK_AT_CORNER.replace("Timestep too small", "iteration limit reached")
+    stub = stub_runner(tmp_path, other, COMPLETED)
+
+    with pytest.raises(RunError, match=r"iteration limit reached; time = 1\.2e-10, timestep = 1\.25e-24: trouble "
+                                       r'with node "out"$'):
+        stub.run([good_deck()])
+
+
 def test_undefined_model_deck(runner):
     with pytest.raises(RunError, match="deck rc_undefined_model: ngspice exited with status 1"):
         runner.run([deck("rc_undefined_model", ["level_high"])])

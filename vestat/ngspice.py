@@ -1,5 +1,6 @@
 import concurrent.futures
 import contextvars
+import dataclasses
 import fcntl
 import hashlib
 import heapq
@@ -24,10 +25,24 @@ RELEASE_ABORTED = re.compile(r"simulation\(s\) aborted|Transient op failed", re.
 MEASURE_FAILED = re.compile(r"^Error: measure\s+([A-Za-z_][A-Za-z0-9_]*)\s", re.MULTILINE)
 TRAN_ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
 ANALYSIS_MESSAGE = re.compile(r"^\s*doAnalyses:\s*(.*?)\s*$", re.MULTILINE)
+TOO_SMALL = re.compile(r"Timestep too small", re.IGNORECASE)
+PWL_SOURCE = re.compile(r"^(v\S*\s+\S+\s+\S+\s+pwl\()([^)]*)(\).*)$", re.IGNORECASE | re.MULTILINE)
+
+# a transient that stops this close to a source's corner is stuck on the remainder of its step
+STUCK_S = 1e-18
+# its second run gets a breakpoint this far before the corner, half the 1 ps maximum step
+BREAK_BEFORE_S = 0.5e-12
 
 
 class RunError(VestatError):
     pass
+
+
+class TransientAborted(RunError):
+    def __init__(self, message, last, stuck):
+        super().__init__(message)
+        self.last = last
+        self.stuck = stuck
 
 
 def file_digest(path, memo):
@@ -61,6 +76,33 @@ def spice_time(word):
     return float(match.group(1)) * scale[match.group(2)]
 
 
+def corner_breaks(text, time):
+    """The deck with a breakpoint BREAK_BEFORE_S ahead of every source corner within STUCK_S of `time`,
+    on the segment into it so that the waveform is unchanged, and the corner's time; None where no
+    corner lies there."""
+    found = []
+
+    def broken(match):
+        words = match.group(2).split()
+        if len(words) % 2:
+            raise RunError(f"the source {match.group(0)[:40]!r} has an odd count of pwl words")
+        points = [(spice_time(words[i]), float(words[i + 1])) for i in range(0, len(words), 2)]
+        for k in range(1, len(points)):
+            corner, level = points[k]
+            if abs(corner - time) > STUCK_S:
+                continue
+            before, was = points[k - 1]
+            moved = max(corner - BREAK_BEFORE_S, (before + corner) / 2)
+            value = was + (level - was) * (moved - before) / (corner - before)
+            found.append(corner)
+            words[2 * k:2 * k] = [f"{moved * 1e12:.4f}p", f"{value:.12g}"]
+            break
+        return match.group(1) + " ".join(words) + match.group(3)
+
+    text = PWL_SOURCE.sub(broken, text)
+    return (text, found[0]) if found else None
+
+
 def parse_output(deck, output):
     name = deck.name
     end = END.findall(output)
@@ -86,8 +128,9 @@ def parse_output(deck, output):
         # ngspice's own message and not from the time reached
         if TRAN_ABORTED.search(output):
             message = ANALYSIS_MESSAGE.search(output)
-            raise RunError(f"deck {name}: ngspice aborted the transient at {last:.6g} s of {wanted:.6g} s: "
-                           f"{' '.join(message.group(1).split()) if message else 'no message'}")
+            said = " ".join(message.group(1).split()) if message else "no message"
+            raise TransientAborted(f"deck {name}: ngspice aborted the transient at {last:.6g} s of {wanted:.6g} s: "
+                                   f"{said}", last, bool(TOO_SMALL.search(said)))
         if not math.isfinite(last) or abs(last - wanted) > 1e-9 * wanted:
             raise RunError(f"deck {name}: the transient ended at {last:.4g} s before its stop time {wanted:.4g} s "
                            "(ngspice aborted the run)")
@@ -254,12 +297,31 @@ class Runner:
             if process.returncode != 0:
                 raise RunError(f"deck {deck.name}: ngspice exited with status {process.returncode}")
             return parse_output(deck, output), cpu
-        except RunError:
+        except RunError as error:
             self.failed_dir.mkdir(parents=True, exist_ok=True)
             safe = re.sub(r"[^A-Za-z0-9_.+-]", "_", deck.name)
             (self.failed_dir / f"{safe}.sp").write_text(deck.text)
             (self.failed_dir / f"{safe}.out").write_text(output)
+            error.cpu_s = cpu
             raise
+
+    def _simulate_past_corners(self, deck, folder):
+        """As _simulate, but a transient stuck just short of a source corner runs once more with a
+        breakpoint before that corner; the measures, the CPU of both runs and the corner's time."""
+        try:
+            return (*self._simulate(deck, folder), None)
+        except TransientAborted as error:
+            broken = corner_breaks(deck.text, error.last) if error.stuck else None
+            if broken is None:
+                raise
+            text, corner = broken
+            try:
+                measures, cpu = self._simulate(dataclasses.replace(deck, name=f"{deck.name}/corner_break", text=text),
+                                               folder)
+            except RunError as again:
+                raise RunError(f"{error}; run again with a breakpoint {BREAK_BEFORE_S * 1e12:g} ps before the "
+                               f"source corner at {corner:.6g} s, it failed too: {again}") from None
+            return measures, cpu + error.cpu_s, corner
 
     def attempt(self, decks, progress=None):
         """As run, but a deck that fails gives its RunError in place of its measures."""
@@ -293,11 +355,14 @@ class Runner:
         def task(deck, key):
             folder = self._folders.get(priority)
             try:
-                measures, cpu = self._simulate(deck, folder)
+                measures, cpu, corner = self._simulate_past_corners(deck, folder)
                 path = self._cache_path(key)
                 path.parent.mkdir(parents=True, exist_ok=True)
                 temporary = path.with_suffix(f".{threading.get_ident()}.tmp")
-                temporary.write_text(json.dumps({"deck": deck.name, "measures": measures, "cpu_s": round(cpu, 4)}))
+                entry = {"deck": deck.name, "measures": measures, "cpu_s": round(cpu, 4)}
+                if corner is not None:
+                    entry["corner_break_s"] = corner
+                temporary.write_text(json.dumps(entry))
                 temporary.replace(path)
             except RunError as error:
                 self._finish(key, error=error)
