@@ -226,6 +226,11 @@ Findings of the project's runs
      - high
      - A clock-gate deck's clock has a breakpoint 0.5 ps before the stop, so that ngspice cuts its last step onto the stop. An abort names ngspice's message and the time reached, even at the stop time.
      - ``tests/cases/decks/icgx2_enabling_hold_dvt11.sp`` runs to a verdict and, without the breakpoint, to the abort (``tests/test_clock_gate.py``). ``tests/test_ngspice.py`` gives a stub of ngspice that aborts on the last time point. The point rebuilt at commit 69f7e65 came to -54.375 ps with a sigma of 4.782 ps (``doc/method.rst``, Constraints).
+   * - 40
+     - ICGx2's run at commit b89b0ea stopped in SE's disabling setup at 10 ps on SE and 5 ps on CLK, where three runs at 33.775 ps aborted with ``Timestep too small`` 8.4e-22 s short of the corner at the end of SE's fall, 1229.85 ps. The breakpoint of finding 35 covers the stop time alone.
+     - high
+     - A transient that aborts with ``Timestep too small`` within 1e-18 s of a corner of a ``pwl`` source runs once more with one more point 0.5 ps before that corner on the same segment. A second failure is an error with both messages.
+     - ``tests/cases/decks/icgx2_disabling_setup_dvt2.sp`` aborts alone and passes through the runner, and three neighbours that complete give the same verdicts both ways (``tests/test_clock_gate.py``). ``tests/test_ngspice.py`` holds the limit of 1e-18 s on both sides, a second abort, and aborts away from a corner or of another kind (``doc/method.rst``, Constraints).
 
 Cases of the review of the path check on users' designs
 -------------------------------------------------------

@@ -147,6 +147,8 @@ The clock gate's reference run raises the pin with ample setup and pulses CLK, a
 
 A clock-gate deck's clock source has one more breakpoint 0.5 ps, half the maximum step, before the stop time, so that ngspice cuts its last step onto the stop time. Without it, ICGx2's full run at commit 8e6d779 stopped in ENA's enabling hold at 160 ps on ENA and 5 ps on CLK. The nominal search's last bracket there ran from -54.4141 ps (failing) to -54.375 ps (passing), and the 15 device sides that failed at both ends stepped up to -54.325 ps, where all 15 runs aborted with ngspice's ``Timestep too small`` at the stop time, 2050.55 ps, 14 on the latch node ``n_m6_d`` and one on device 24's threshold source. The point rebuilt at commit 87b5968 gave the same 15 aborts, and the nominal run and four other devices at -54.325 ps, run from the same deck, aborted too, so the shift was not the cause. After the enable's last edge at 1678.05 ps the run stepped at its 1 ps maximum, and its last accepted point came to 2050.54999999986819 ps, 1.3e-22 s short of the stop. ngspice then tried the remainder as a step of its own, rejected it and cut it to 1.25e-24 s, below its least step. Nothing was moving. Over the last 100 ps GCLK stayed at 0.7 V in the 8 runs that enabled it and under 0.4 uV in the others, the latch nodes ``n_m6_d`` and ``n_m3_d`` stayed within 0.5 mV of their rails, and CLK and ENA were flat, their last edges 415 ps and 372.5 ps before the stop. Removing the sources' own points at the stop time left all 15 aborts, and the breakpoint cleared all 15. Of those 15 runs, 8 ended with GCLK high, 2 failed on GCLK's bump (85.2 and 86.0 mV against 70 mV) and 5 passed (23.1 to 69.2 mV). With the breakpoint, at commit 69f7e65, the point came to -54.375 ps with a sigma of 4.782 ps from 320 runs. In the 249 runs of the point simulated with and without the breakpoint, every delay, transition, peak and level before the edge is identical, and the level at the end differs by at most 4e-12 V. ``tests/cases/decks/icgx2_enabling_hold_dvt11.sp`` holds the deck of device 11 at plus one sigma, the first to abort in the rebuilt point, and ``tests/test_clock_gate.py`` runs it to a verdict and, without the breakpoint, to the abort. The other classes' decks are unchanged.
 
+The same remainder can be left before any corner of a source. ICGx2's run at commit b89b0ea stopped in SE's disabling setup at 10 ps on SE and 5 ps on CLK, where device 2 at minus one sigma, one step of its side's search at 33.775 ps, aborted at 1229.85 ps, the end of SE's 12.5 ps fall. After the breakpoint at the start of that fall the run took steps of 0.1, 0.2, 0.4 and 0.8 ps and then whole 1 ps steps, and its last accepted point came to 1229.84999999916408 ps, 8.4e-22 s short of the corner. The nominal run and device 2 at plus one sigma, from the same deck at that offset, aborted at the same point. ngspice tried the 8.4e-22 s remainder as a step of its own and cut it below its least step, as at the stop time. The runner therefore treats an abort with ``Timestep too small`` within 1e-18 s of a corner of a ``pwl`` source as stuck on that corner. It runs the deck once more with one more point on the segment into the corner, 0.5 ps before it or at the segment's middle if the segment is shorter, so the waveform is unchanged and ngspice cuts its step onto the corner. The measures of that second run are the deck's, the cache entry names the corner, and the CPU of both runs is charged. A second run that fails too is an error that gives both messages, and any other abort is an error as before. The three runs at 33.775 ps then completed, the nominal run and device 2 at plus one sigma with GCLK high and device 2 at minus one sigma passing with a bump of 4.16 mV. Eight runs of the same point at 33.7 to 33.85 ps that complete without the extra point gave the same verdicts with it, GCLK's peak within 0.3 uV, its level before the edge within 0.5 uV and its level at the end within 2 uV. ``tests/cases/decks/icgx2_disabling_setup_dvt2.sp`` holds the deck of device 2 at minus one sigma, and ``tests/test_clock_gate.py`` runs it alone to the abort and through the runner to its verdict, and runs three of those neighbours both ways. ``tests/test_ngspice.py`` covers the rule with a stub of ngspice.
+
 SDFHx1 is judged as the rising flip-flop, with a side state on the data inputs that are not constrained. D is judged with SE low and SI at D's old value, and SI with SE high and D at SI's old value, so that a leak through the unselected input opposes the capture. SE is judged under both states in which D and SI differ, and each table point takes the greater constraint of the two with that state's sigma. The tables of every pin give its level on the clock edge, so a ``rise_constraint`` of SE is judged with SE rising to select SI. The write before the tested edge stores the inverse of the captured value, which the pin's old level selects.
 
 The flip-flop rows name the rising flip-flop's tables. DFFLQNx2 writes the same checks as ``setup_falling`` and ``hold_falling``. Its clock is inverted, so the pulse that starts with the capturing edge is a low pulse of CLK, written as the ``fall_constraint`` of ``min_pulse_width``, and the pulse before that edge is a high pulse of CLK, the ``rise_constraint``.
