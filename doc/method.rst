@@ -859,6 +859,50 @@ DFFLQNx2's run was stopped twice to change its worker count, after 13,512 s and 
 
 The latches were characterised again after their setup and hold decks gained a prior cycle, DHLx1 at commit f9c5612 and DLLx1 at commit e2678cf, each as ``make cell`` with 8 workers on a host where the nominal DFFHQNx1 edge deck took 0.967 s. DHLx1 took 18,447 s of ngspice CPU, its constraint and pulse tables 21,546 runs counted point by point in 15,829 s, with 21,993 runs simulated and 2,801 from its own cache. DLLx1 took 17,645 s, its constraint and pulse tables 21,032 runs in 15,092 s, with 21,334 runs simulated and 2,946 from the cache. Both ran beside other characterisations on the same 8 cores, so their wall times of 6,133 s and 5,879 s are long.
 
+ICGx2 was characterised table by table in three runs of ``make cell``, each table written to ``lib/groups/`` when its rows were done. Each ran with 4 to 8 workers on 8 cores. The run of the two ENA setups ran at commits 4cf41a0 to 1e84d81 and was restarted from its cache twice. The next run, at commit b89b0ea, ran where the nominal DFFHQNx1 edge deck took 0.88 s, the least of three while other runs shared the host. That run wrote the ENA holds and three of SE's tables, and it stopped in SE's disabling setup on the run that stood on a source's corner. The run at commit fbb1db6 took the seven tables back, finished that table with the second-run rule, and wrote the delay, transition, power, capacitance and leakage groups. Its last run took 3,641 s of ngspice CPU and 710 s wall, with 4,543 runs simulated and 15,157 from its cache.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ICGx2 table
+     - Written at commit
+     - Runs counted point by point
+     - ngspice CPU (s)
+   * - ENA ``setup_rising`` ``rise_constraint``, enabling setup
+     - 1e84d81
+     - 6,904
+     - not recorded, its runs predate per-run CPU
+   * - ENA ``setup_rising`` ``fall_constraint``, disabling setup
+     - 1e84d81
+     - 16,923
+     - 11,009 for 4,002 runs, 12,921 from the cache without CPU
+   * - ENA ``hold_rising`` ``rise_constraint``, enabling hold
+     - b89b0ea
+     - 16,263
+     - 14,747
+   * - ENA ``hold_rising`` ``fall_constraint``, disabling hold
+     - b89b0ea
+     - 6,983
+     - 7,363
+   * - SE ``setup_rising`` ``rise_constraint``, enabling setup
+     - b89b0ea
+     - 6,934
+     - 6,684
+   * - SE ``setup_rising`` ``fall_constraint``, disabling setup
+     - fbb1db6
+     - 16,880
+     - 16,564
+   * - SE ``hold_rising`` ``rise_constraint``, enabling hold
+     - b89b0ea
+     - 16,414
+     - 16,917
+   * - SE ``hold_rising`` ``fall_constraint``, disabling hold
+     - b89b0ea
+     - 7,034
+     - 8,612
+
+The eight tables took 94,335 runs. The 74,510 runs with a recorded CPU took 81,896 s, 1.10 s a run. The glitch-judged tables, the disabling setups and enabling holds, take 2.3 to 2.5 times the runs of the delay-judged ones.
+
 CI
 --
 
