@@ -1,6 +1,6 @@
 # Sigma at unseen points
 
-Written by `vestat check sigma --results build/mc/without_latches.csv build/mc/points/DHLx1_ASAP7_75t_R.csv build/mc/points/DLLx1_ASAP7_75t_R.csv build/mc/constraints/DHLx1_ASAP7_75t_R.csv build/mc/constraints/DLLx1_ASAP7_75t_R.csv --lib lib` at commit 1e6d66f on 2026-12-21 10:50 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 200, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
+Written by `vestat check sigma --results build/mc/without_clock_gate.csv build/mc/points/ICGx2_ASAP7_75t_R.csv build/mc/constraints/ICGx2_ASAP7_75t_R.csv --lib lib` at commit 12d361f on 2026-12-22 03:05 UTC from the Monte Carlo results it names. Threshold sigma 25 mV for one fin, divided by sqrt(nfin). Sample seed 1729, 200, 500 samples a point, 2000 bootstrap resamples with seed 4242. Bound 10% of the control-variate reference or 0.3 ps, whichever is larger. Times in ps, intervals at 95%.
 
 | Cell | Arc | Table | Point | Library | MC | MC interval | CV | CV interval | Error | Limit | Result |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -92,3 +92,13 @@ Written by `vestat check sigma --results build/mc/without_latches.csv build/mc/p
 | DHLx1_ASAP7_75t_R | CLK to D | hold_falling fall_constraint | middle | 2.355 | 2.344 | 2.102 to 2.561 | 2.267 | 2.213 to 2.312 | +0.088 | 0.300 | pass |
 | DLLx1_ASAP7_75t_R | CLK to D | setup_rising rise_constraint | middle | 2.231 | 2.064 | 1.882 to 2.221 | 2.177 | 2.168 to 2.187 | +0.054 | 0.300 | pass |
 | DLLx1_ASAP7_75t_R | CLK to D | hold_rising fall_constraint | middle | 2.455 | 2.533 | 2.262 to 2.779 | 2.436 | 2.401 to 2.468 | +0.019 | 0.300 | pass |
+| ICGx2_ASAP7_75t_R | CLK to GCLK | cell_rise | middle | 1.238 | 1.148 | 1.067 to 1.223 | 1.216 | 1.210 to 1.221 | +0.022 | 0.300 | pass |
+| ICGx2_ASAP7_75t_R | CLK to GCLK | cell_fall | middle | 1.344 | 1.274 | 1.198 to 1.353 | 1.328 | 1.323 to 1.332 | +0.016 | 0.300 | pass |
+| ICGx2_ASAP7_75t_R | CLK to GCLK | rise_transition | middle | 0.968 | 0.986 | 0.921 to 1.055 | 0.980 | 0.968 to 0.992 | -0.011 | 0.300 | pass |
+| ICGx2_ASAP7_75t_R | CLK to GCLK | fall_transition | middle | 0.657 | 0.678 | 0.632 to 0.723 | 0.663 | 0.653 to 0.676 | -0.006 | 0.300 | pass |
+| ICGx2_ASAP7_75t_R | CLK to GCLK | cell_rise | last | 4.288 | 4.121 | 3.851 to 4.363 | 4.247 | 4.220 to 4.272 | +0.041 | 0.425 | pass |
+| ICGx2_ASAP7_75t_R | CLK to GCLK | cell_fall | last | 4.554 | 4.313 | 4.058 to 4.565 | 4.522 | 4.488 to 4.555 | +0.031 | 0.452 | pass |
+| ICGx2_ASAP7_75t_R | CLK to GCLK | rise_transition | last | 3.751 | 3.807 | 3.573 to 4.034 | 3.773 | 3.737 to 3.808 | -0.022 | 0.377 | pass |
+| ICGx2_ASAP7_75t_R | CLK to GCLK | fall_transition | last | 2.594 | 2.811 | 2.610 to 3.010 | 2.608 | 2.568 to 2.648 | -0.014 | 0.300 | pass |
+| ICGx2_ASAP7_75t_R | CLK to ENA | setup_rising rise_constraint | middle | 2.476 | 2.220 | 2.028 to 2.415 | 2.376 | 2.363 to 2.388 | +0.100 | 0.300 | pass |
+| ICGx2_ASAP7_75t_R | CLK to ENA | hold_rising fall_constraint | middle | 2.329 | 2.369 | 2.117 to 2.630 | 2.266 | 2.246 to 2.285 | +0.063 | 0.300 | pass |
