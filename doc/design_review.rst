@@ -110,7 +110,7 @@ Each case that held for the plan is entered here with the run or reasoning that 
    * - 3
      - CI does not test the committed sigma tables of the sequential cells, and a miss at an unseen point in the release run fails nothing in CI.
      - Read from the plan. Sign-off does not judge sigma, and the sample views are compared only with committed sample views.
-     - Fixed for the cells built so far: the committed Monte Carlo results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and ``make check-sigma`` applies the bound to them against ``lib/`` in CI and fails when a table changed after its Monte Carlo. The sample views of DFFHQNx1, DHLx1 and DLLx1 lie on the release grid, and ``make check-sample`` compares them with the committed full tables in CI. DFFLQNx2 stands out of ``lib/`` on a leakage miss, and SDFHx1 and ICGx2 have no written library yet.
+     - Fixed for the cells built so far: the committed Monte Carlo results in ``reports/mc_unseen.csv`` carry a digest of each cell's sigma tables, and ``make check-sigma`` applies the bound to them against ``lib/`` in CI and fails when a table changed after its Monte Carlo. The sample views of DFFHQNx1, DFFLQNx2, DHLx1, DLLx1 and ICGx2 lie on the release grid, and ``make check-sample`` compares them with the committed full tables in CI. SDFHx1 has no written library yet.
    * - 4
      - The run cache ignored the netlist, models and simulator, so a corrected netlist returned the old tables.
      - Read from the plan, whose key was the deck text alone.
@@ -151,7 +151,7 @@ Findings of the reviews of the changed plan
      - The clock gate's disabling-edge hold allowed GCLK's rise to move by 10% of the pulse, and its dip criterion is flat where the secant starts.
      - medium
      - GCLK's edges each within 10% of their delay with ample hold, in the same run, and its dip under 10% of the supply, with bisection where the margin is flat.
-     - ``ClockGate`` in ``vestat/cells.py`` applies these criteria. ``tests/test_clock_gate.py::test_disabling_hold_delays_and_dip_match_the_waveform`` checks the waveform of one ICGx2 ENA disabling hold point (40 ps slews, 10 ps offset) against edge times worked out in the test from the slews and the offset, and compares the ngspice rise delay, fall delay and dip with the 50% crossings and the minimum of the same run's waveform. A secant whose margin does not change, or whose step leaves the fallback bracket, falls back to bisection (``tests/test_constraint.py``). ICGx2's full tables stand in ``plan:cell:ICGx2_ASAP7_75t_R``.
+     - ``ClockGate`` in ``vestat/cells.py`` applies these criteria. ``tests/test_clock_gate.py::test_disabling_hold_delays_and_dip_match_the_waveform`` checks the waveform of one ICGx2 ENA disabling hold point (40 ps slews, 10 ps offset) against edge times worked out in the test from the slews and the offset, and compares the ngspice rise delay, fall delay and dip with the 50% crossings and the minimum of the same run's waveform. A secant whose margin does not change, or whose step leaves the fallback bracket, falls back to bisection (``tests/test_constraint.py``). ICGx2's full tables are in ``lib/ICGx2_ASAP7_75t_R.lib``.
    * - 19
      - The path mean had two definitions, and a falling-edge launch or an input delay puts the ideal edge time into OpenSTA's arrival.
      - medium
