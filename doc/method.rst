@@ -723,7 +723,7 @@ Mapping with Yosys
 
 ``vestat map`` runs ``tcl/yosys_map.tcl`` in ``yosys -c``, which reads the design, runs ``synth -flatten``, maps the registers with ``dfflibmap`` and the logic with ``abc``, both on the merged library, and writes the netlist and its cell counts into ``build/mapping/``. It sets ``TMPDIR`` to ``/tmp`` for Yosys, since its ``abc`` hangs under a long ``TMPDIR``. A cell in the netlist that the library does not hold is an error. ``dfflibmap`` maps each register to DFFHQNx1, whose only output is QN, and puts an inverter after QN, so the flop stores the register's own value.
 
-``tcl/yosys_prove.tcl`` then proves the netlist equal to the design. It reads the library without ``-lib``, so that each cell becomes a model of its ``function``, ``ff`` or ``latch`` group, flattens the netlist onto these models and requires that no cell of the library is left as a blackbox. ``miter -equiv`` compares the two at every output on every cycle, and ``sat -verify -tempinduct -set-init-zero -maxsteps 8`` proves the miter's assertion by temporal induction with every register of both sides at zero in the base case. The induction step starts from any state in which the outputs agree, and the outputs are the registers, so the proof holds from every common start and not only from zero. A failed base case, a step still failing at the eighth length and a Yosys run past 120 s are each an error.
+``tcl/yosys_prove.tcl`` then proves the netlist equal to the design. It reads the library without ``-lib``, so that each cell becomes a model of its ``function``, ``ff`` or ``latch`` group, flattens the netlist onto these models and requires that no cell of the library is left as a blackbox. A cell with an output that has no ``function`` is left out with ``-ignore_miss_func``, since Yosys cannot model it. That is ICGx2, whose GCLK has a ``state_function``, and a netlist that uses it fails the hierarchy check. ``miter -equiv`` compares the two at every output on every cycle, and ``sat -verify -tempinduct -set-init-zero -maxsteps 8`` proves the miter's assertion by temporal induction with every register of both sides at zero in the base case. The induction step starts from any state in which the outputs agree, and the outputs are the registers, so the proof holds from every common start and not only from zero. A failed base case, a step still failing at the eighth length and a Yosys run past 120 s are each an error.
 
 ``tcl/mapped_sta.tcl`` reads the merged library and the netlist in ``sta``, links it, reads ``tests/cases/counter_shift.sdc`` (a 500 ps clock, 40 ps on the inputs, zero input and output delays and a propagated clock), runs ``check_setup -verbose`` and ``report_checks -path_delay min_max``. ``vestat/sta.py`` fails the run on any line that begins with ``Warning`` or ``Error``, ``check_setup`` must print nothing, and the report must hold one min and one max path with their slacks.
 
@@ -756,7 +756,7 @@ The command below, run from the project's root at commit 5aa1d9c with the merged
    * - hold slack (ps)
      - 10.249
 
-``tests/test_mapping.py`` runs the same steps and adds the cases that must fail. Swapping the D nets of two flops or replacing an inverter by BUFx2 in the netlist fails the proof. Two rings of ten registers that agree from zero but need more than eight induction steps fail as undecided. A proof script that reads the library with ``-lib`` stops at the blackbox check. A missing ``yosys``, a missing library, a library without DFFHQNx1, a netlist with a cell that the library lacks and an SDC that names an absent port are each an error.
+``tests/test_mapping.py`` runs the same steps and adds the cases that must fail. Swapping the D nets of two flops or replacing an inverter by BUFx2 in the netlist fails the proof. Two rings of ten registers that agree from zero but need more than eight induction steps fail as undecided. A proof script that reads the library with ``-lib`` stops at the blackbox check, and a netlist with ICGx2 in an inverter's place stops at the hierarchy check. A missing ``yosys``, a missing library, a library without DFFHQNx1, a netlist with a cell that the library lacks and an SDC that names an absent port are each an error.
 
 Run times
 ---------

@@ -6,8 +6,9 @@ yosys design -stash gold
 
 # mapped netlist
 # read the library without -lib, so that each cell becomes a model of its function, ff or latch group and
-# not a blackbox whose outputs the solver could choose freely
-yosys read_liberty $::env(VESTAT_LIBERTY)
+# not a blackbox whose outputs the solver could choose freely. a cell with an output that has no function,
+# the clock gate's GCLK with its state_function, is left out, and a netlist that uses it fails the hierarchy check
+yosys read_liberty -ignore_miss_func $::env(VESTAT_LIBERTY)
 yosys read_verilog $::env(VESTAT_NETLIST)
 yosys hierarchy -check -top $::env(VESTAT_TOP)
 yosys flatten

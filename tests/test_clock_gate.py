@@ -662,7 +662,11 @@ def test_enabling_hold_deck_without_its_stop_break_aborts(tmp_path):
 
     with pytest.raises(RunError, match=r"ngspice aborted the transient at 2\.05055e-09 s of 2\.05055e-09 s: TRAN: "
                                        r"Timestep too small; time = 2\.05055e-09, timestep = 1\.25e-24"):
-        setup.runner.run([unbroken])
+        setup.runner._simulate(unbroken, tmp_path / "alone")
+
+    # the runner's second run puts the same breakpoint back
+    [measures] = setup.runner.run([unbroken])
+    assert measures["peak"] == pytest.approx(0.0860, abs=0.002)
 
 
 # the disabling-setup deck stuck on SE's corner

@@ -102,6 +102,16 @@ def test_changed_netlist_fails_proof(mapped, tmp_path, change):
         mapping.prove(RTL, changed, TOP, MERGED_LIBERTY)
 
 
+def test_cell_without_a_model_fails_proof(mapped, tmp_path):
+    # ICGx2's GCLK has a state_function and no function, so the proof has no model of it
+    netlist, counts = mapped
+    changed = tmp_path / netlist.name
+    changed.write_text(netlist.read_text().replace("INVx1_ASAP7_75t_R", "ICGx2_ASAP7_75t_R", 1))
+    with pytest.raises(MappingError, match=r"Module `\\ICGx2_ASAP7_75t_R' referenced in module `\\counter_shift' .* "
+                                           r"is not part of the design"):
+        mapping.prove(RTL, changed, TOP, MERGED_LIBERTY)
+
+
 def test_undecided_proof_fails(tmp_path):
     rtl = tmp_path / "ring_rtl.v"
     rtl.write_text(RING_RTL)

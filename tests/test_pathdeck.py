@@ -215,7 +215,7 @@ def register_path(tmp_path_factory):
 @pytest.fixture(scope="module")
 def gated_path(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gated")
-    output = run_sta(folder, GATED, [MERGED_LIBERTY, GATE_LIBERTY], "-from r1/CLK -to r2/D")
+    output = run_sta(folder, GATED, [MERGED_LIBERTY], "-from r1/CLK -to r2/D")
     return folder, path_record(output, GATED)
 
 
@@ -226,7 +226,7 @@ def setup():
 
 @pytest.fixture(scope="module")
 def library():
-    return pathdeck.load_cells([MERGED_LIBERTY, GATE_LIBERTY])
+    return pathdeck.load_cells([MERGED_LIBERTY])
 
 
 @pytest.fixture(scope="module")

@@ -8,14 +8,17 @@ import numpy
 import pytest
 
 from vestat import config, netlist, pathstats, sta
-from vestat.liberty import read_tables
+from vestat.kit import read_header
+from vestat.liberty import merge, read_tables
 from vestat.netlist import Device
 from vestat.sta import StaError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MERGED_LIBERTY = ROOT / "lib" / "merged" / "vestat_asap7_RVT_TT.lib"
-SAMPLE_VIEWS = [CASES / "sample" / "ICGx2_ASAP7_75t_R.lib", CASES / "sample" / "SDFHx1_ASAP7_75t_R.lib"]
+# the sample views of gated_shift's cells that the merged library does not hold yet
+SAMPLE_VIEWS = [CASES / "sample" / f"{name}.lib" for name in ("ICGx2_ASAP7_75t_R", "SDFHx1_ASAP7_75t_R")
+                if f"cell ({name})" not in MERGED_LIBERTY.read_text()]
 CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_R"]
 RECORD_KEYS = {"index", "group", "startpoint", "endpoint", "launch", "pins", "stages", "endpoint_check", "arrival_ps",
                "mean_ps", "late_arrival_ps", "quantile", "opensta_sigma_ps", "spice"}
@@ -225,8 +228,14 @@ def test_more_paths_than_exist(tmp_path, kit, cells_netlist):
 
 
 def test_library_lacking_cells(tmp_path, kit, cells_netlist):
-    with pytest.raises(StaError, match=r"lack the cells of icg \(ICGx2_ASAP7_75t_R\), sc \(SDFHx1_ASAP7_75t_R\)"):
-        time_case(tmp_path, kit, cells_netlist, "gated_shift", 1)
+    # the committed libraries merged without NAND2xp5, which four_stages instantiates once as u2
+    lacking = tmp_path / "lacking.lib"
+    header = {**read_header(kit["header"]), "name": kit["library"]}
+    kept = [path for path in sorted((ROOT / "lib").glob("*.lib")) if path.stem != "NAND2xp5_ASAP7_75t_R"]
+    merge(kept, lacking, header, "four_stages without NAND2xp5")
+
+    with pytest.raises(StaError, match=r"the libraries lack the cells of u2 \(NAND2xp5_ASAP7_75t_R\)$"):
+        time_case(tmp_path, kit, cells_netlist, "four_stages", 1, liberty=lacking)
 
 
 def sample_libraries(folder):
