@@ -282,7 +282,7 @@ Statistical timing in OpenSTA
 
 OpenSTA 3.1.0 in its ``normal`` statistical mode reads the delay and transition sigma tables and moves each arrival and slew by ``sta::pocv_quantile``, 3.0, times the sigma. It applies neither ``ocv_sigma_rise_constraint`` nor ``ocv_sigma_fall_constraint``, so a setup or hold time is its mean table in both modes. The ``sta`` binary holds the name ``ocv_sigma_{}_constraiint`` among its strings, and a library whose two constraint sigma tables carry that misspelled name does move its checks. vestat therefore adds the constraint sigma to the slack sigma itself, in the path comparison of ``vestat paths`` (Paths, below). Nor does it pass a stage's transition sigma on to the next stage's delay. It looks each delay up at the mean slew, and on every path of ``reports/paths.md`` its path sigma equals the root-sum-square of the arcs' ``Delay sigma(late)`` within 0.02%, with no slew term.
 
-``tests/test_sta.py`` holds this statement. It runs ``tcl/sigma_modes.tcl`` in ``sta`` on ``tests/cases/two_flops.v``, two DFFHQNx1 with an INVx1 between, under ``tests/cases/two_flops.sdc``, which sets 40 ps on the ports and propagates the clock. Each mode runs in a process of its own, because sta 3.1.0 stops with a segmentation fault when the mode changes after a timing update. ``vestat/sta.py`` reads the reports. A missing ``sta``, a crash, a non-zero exit, a time-out, a warning or error from ``sta``, and an absent or garbled report line are each an error. The test fails when the arrival or slew at r1/QN is equal in both modes or when the setup or hold time at r2 differs between them, and its message then says that this statement must change.
+``tests/test_sta.py`` holds this statement. It runs ``tcl/sigma_modes.tcl`` in ``sta`` on ``tests/cases/two_flops.v``, two DFFHQNx1 with an INVx1 between, under ``tests/cases/two_flops.sdc``, which sets 40 ps on the ports and propagates the clock. Each mode runs in a process of its own, because sta 3.1.0 crashes when the mode changes after a timing update. ``vestat/sta.py`` reads the reports. A missing ``sta``, a crash, a non-zero exit, a time-out, a warning or error from ``sta``, and an absent or garbled report line are each an error. The test fails when the arrival or slew at r1/QN is equal in both modes or when the setup or hold time at r2 differs between them, and its message then says that this statement must change.
 
 The table gives the figures of the command that the test runs in each mode, here from the project's root with the merged library of commit edac11f.
 
@@ -353,7 +353,7 @@ Paths
      - ``vestat/pathstats.py``
      - ``results.json`` and the path table
 
-The two modes run in separate ``sta`` processes, because sta 3.1.0 stops with a segmentation fault when ``sta::set_pocv_mode normal`` follows a timing update. The scalar process picks the paths with ``report_checks -group_path_count N``. The normal process times each of them with ``-from``, ``-rise_through`` or ``-fall_through`` and ``-to`` on its own pins, since the worst normal arrival at an endpoint can belong to another path, and the run fails when the path it gets back has other pins. Clock-tree pins cannot be named with ``-through`` in sta 3.1.0, so both processes read them from the full report. The run also fails on any ``sta`` warning (a cell the library lacks is named before the constraints are read), on an ideal clock network and on fewer paths than asked for. Every figure of the record comes from the text report at three decimals and is checked against the JSON report, which ignores ``-digits`` and prints four significant digits.
+The two modes run in separate ``sta`` processes, because sta 3.1.0 crashes when ``sta::set_pocv_mode normal`` follows a timing update, with a segmentation fault or, on some runs, with glibc's abort on a corrupted heap. The scalar process picks the paths with ``report_checks -group_path_count N``. The normal process times each of them with ``-from``, ``-rise_through`` or ``-fall_through`` and ``-to`` on its own pins, since the worst normal arrival at an endpoint can belong to another path, and the run fails when the path it gets back has other pins. Clock-tree pins cannot be named with ``-through`` in sta 3.1.0, so both processes read them from the full report. The run also fails on any ``sta`` warning (a cell the library lacks is named before the constraints are read), on an ideal clock network and on fewer paths than asked for. Every figure of the record comes from the text report at three decimals and is checked against the JSON report, which ignores ``-digits`` and prints four significant digits.
 
 The path mean is OpenSTA's data arrival less the arrival of the path's first pin, the clock port or the input port, which is the launch edge time, the source latency, any input delay and any drive delay. The ngspice delay runs from the 50% crossing of the clock source's launching edge, or of the input port's edge, to the endpoint's 50% crossing. The path's depth is the number of cell arcs in the record, counted from the clock source, so it holds the clock buffers and the launch register.
 

@@ -179,7 +179,8 @@ def test_mode_change_after_timing_update_crashes(tmp_path, version):
     script = tmp_path / "change.tcl"
     script.write_text(SCRIPT.read_text().replace("# statistical mode", "report_checks\n", 1))
     shutil.copy(SCRIPT.parent / "pocv_mode.tcl", tmp_path)
-    with pytest.raises(StaError, match="crashed with SIGSEGV"):
+    # the mode change corrupts sta's heap, and on some runs glibc's heap check aborts before the fault
+    with pytest.raises(StaError, match="crashed with SIG(SEGV|ABRT)"):
         sta.run(script, variables("normal"))
 
 
