@@ -159,6 +159,8 @@ def test_corner_breaks_refuses_a_garbled_source():
         ngspice.corner_breaks("vin in 0 pwl(0 0 100p)\n", 100e-12)
     with pytest.raises(RunError, match="'100x' has an unknown unit"):
         ngspice.corner_breaks("vin in 0 pwl(0 0 100x 0.7)\n", 100e-12)
+    with pytest.raises(RunError, match="has a pwl level that is not a number"):
+        ngspice.corner_breaks("vin in 0 pwl(0 0 100p {vdd})\n", 100e-12)
 
 
 def test_run_stuck_at_a_corner_runs_again_with_its_breakpoint(tmp_path):
@@ -184,23 +186,18 @@ def test_run_stuck_at_a_corner_twice_is_an_error(tmp_path):
     assert "119.5000p" in (stub.failed_dir / "rc_good_corner_break.sp").read_text()
 
 
-def test_run_stuck_away_from_a_corner_is_not_run_again(tmp_path):
-    stuck = STUCK_AT_CORNER.replace("vestat_end = 1.199999999999e-10", "vestat_end = 1.1999999e-10")
-    stub = stub_runner(tmp_path, stuck, COMPLETED)
+@pytest.mark.parametrize("first, said", [
+    (STUCK_AT_CORNER.replace("vestat_end = 1.199999999999e-10", "vestat_end = 1.1999999e-10"),
+     r"TRAN: Timestep too small; time = 1\.2e-10, timestep = 1\.25e-24: trouble with node \"out\"$"),
+    (STUCK_AT_CORNER.replace("Timestep too small", "iteration limit reached"),
+     r"TRAN: iteration limit reached; time = 1\.2e-10, timestep = 1\.25e-24: trouble with node \"out\"$"),
+], ids=["away from a corner", "another abort"])
+def test_other_aborts_are_not_run_again(tmp_path, first, said):
+    stub = stub_runner(tmp_path, first, COMPLETED)
 
-    with pytest.raises(RunError, match=r"aborted the transient at 1\.2e-10 s of 4e-10 s: TRAN: Timestep too small; "
-                                       r'time = 1\.2e-10, timestep = 1\.25e-24: trouble with node "out"$'):
+    with pytest.raises(RunError, match=r"aborted the transient at 1\.2e-10 s of 4e-10 s: " + said):
         stub.run([good_deck()])
     assert not (stub.failed_dir / "rc_good_corner_break.sp").exists()
-
-
-def test_run_that_aborts_otherwise_at_a_corner_is_not_run_again(tmp_path):
-    other = STUCK_AT_CORNER.replace("Timestep too small", "iteration limit reached")
-    stub = stub_runner(tmp_path, other, COMPLETED)
-
-    with pytest.raises(RunError, match=r"iteration limit reached; time = 1\.2e-10, timestep = 1\.25e-24: trouble "
-                                       r'with node "out"$'):
-        stub.run([good_deck()])
 
 
 def test_undefined_model_deck(runner):

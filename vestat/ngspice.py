@@ -86,7 +86,10 @@ def corner_breaks(text, time):
         words = match.group(2).split()
         if len(words) % 2:
             raise RunError(f"the source {match.group(0)[:40]!r} has an odd count of pwl words")
-        points = [(spice_time(words[i]), float(words[i + 1])) for i in range(0, len(words), 2)]
+        try:
+            points = [(spice_time(words[i]), float(words[i + 1])) for i in range(0, len(words), 2)]
+        except ValueError:
+            raise RunError(f"the source {match.group(0)[:40]!r} has a pwl level that is not a number") from None
         for k in range(1, len(points)):
             corner, level = points[k]
             if abs(corner - time) > STUCK_S:
