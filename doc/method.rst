@@ -918,46 +918,46 @@ CI
    * - unit tests
      - small decks and short ``sta`` runs
      - not measured
-     - 143
+     - 79
    * - mapping check of ``counter_shift``
      - 0
      - 0
-     - 5
+     - 2
    * - combinational sample, whole, into ``build/sample/``
      - 1,784
-     - 484
-     - 261
+     - 202
+     - 108
    * - sample views of DFFHQNx1, DFFLQNx2, DHLx1, DLLx1, SDFHx1 and ICGx2 into ``build/sample_views/``
      - 2,088
-     - 2,236
-     - 1,175
+     - 1,074
+     - 567
    * - sample views against the committed full tables
      - 0
      - 0
-     - 5
+     - 2
    * - delay Monte Carlo at the middle point of the sample cells and DFFHQNx1 CLK to QN with 200 samples, constraint Monte Carlo of DFFHQNx1 setup of a 1 at the middle point with 100 samples, and fresh constraint values of DFFHQNx1 at the middle and last points
      - 1,961
-     - 1,427
-     - 747
+     - 795
+     - 416
    * - sigma, constraint value, screening and prior-cycle checks
      - 0
      - 0
-     - 19
+     - 13
    * - the register path of ``four_stages`` with 100 samples, and ``make check-paths``
      - 195
-     - 264
-     - 147
+     - 128
+     - 72
    * - the paths of ``loaded_port`` and ``driving_cell`` with 100 samples each, and their checks
      - 292
-     - 185
-     - 119
+     - 89
+     - 57
    * - the path of ``latch_borrow`` through its borrowing DHLx1 with 100 samples, and its check
      - 250
-     - 380
-     - 204
+     - 222
+     - 120
    * - ``signoff run signoff/vestat.toml`` with its four faults
      - sign-off's own and the long-channel build
      - not measured
-     - 269
+     - 193
 
-These figures come from one run of ``.ci/run`` on a fresh clone at commit 42f51fd on 2026-12-21, held to 2 cores with ``taskset`` and an empty HOME while the host's other cores were idle but for one edge-run timing. It took 3,160 s in all with the installation, and its ngspice CPU came to 4,976 s. On this host a nominal DFFHQNx1 edge run at the middle point took 1.46 s, the least of three, against the 1.67 s of the slower host named in the plan. Scaled to that host, the ngspice CPU gives about 47 minutes on 2 cores, under the 50 minutes that CI allows itself, and the whole run about 59 minutes. The margin is thin. The three paths of users' shapes add 565 s of ngspice CPU. The run at commit 46d1734, on a host where the edge run took 0.967 s, took 1,808 s with 2,834 s of ngspice CPU and none of those paths.
+These figures come from one run of ``.ci/run`` on a fresh clone at commit 31c1aeb on 2026-12-22, held to 2 cores with ``taskset`` and an empty HOME while a characterisation run used the host's other six cores. It took 1,664 s in all with the installation, and the ngspice CPU of its steps came to 2,509 s. On this host a nominal DFFHQNx1 edge run at the middle point took 0.88 s, the least of three with the host shared in the same way, against the 1.67 s of the slower host named in the plan. Scaled to that host, the ngspice CPU gives about 40 minutes on 2 cores, under the 50 minutes that CI allows itself, and the whole run about 53 minutes. The run at commit 42f51fd, on a host where the edge run took 1.46 s, took 3,160 s with 4,976 s of ngspice CPU, which scales to about 59 minutes, before ICGx2 stood in the merged library and in sign-off's cells.
