@@ -3,6 +3,7 @@ from pathlib import Path
 
 from vestat.decks import POWER_UP_PS
 from vestat.errors import VestatError
+from vestat.ngspice import BREAK_BEFORE_PS
 from vestat.logic import Function, assignments, sensitizing_states
 
 SUPPLIES = ("VDD", "VSS")
@@ -41,8 +42,8 @@ REFERENCE_CHECKS = ("reference", "pulse_reference")
 
 
 DELAY_LIMIT = 0.10
-# a clock-gate deck's clock has a last breakpoint this far before the stop time, half the 1 ps maximum step
-STOP_BREAK_PS = 0.5
+# a clock-gate deck's clock has a last breakpoint this far before the stop time
+STOP_BREAK_PS = BREAK_BEFORE_PS
 EXCURSION_LIMIT = 0.10
 
 

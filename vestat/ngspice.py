@@ -31,7 +31,7 @@ PWL_SOURCE = re.compile(r"^(v\S*\s+\S+\s+\S+\s+pwl\()([^)]*)(\).*)$", re.IGNOREC
 # a transient that stops this close to a source's corner is stuck on the remainder of its step
 STUCK_S = 1e-18
 # its second run gets a breakpoint this far before the corner, half the 1 ps maximum step
-BREAK_BEFORE_S = 0.5e-12
+BREAK_BEFORE_PS = 0.5
 
 
 class RunError(VestatError):
@@ -77,7 +77,7 @@ def spice_time(word):
 
 
 def corner_breaks(text, time):
-    """The deck with a breakpoint BREAK_BEFORE_S ahead of every source corner within STUCK_S of `time`,
+    """The deck with a breakpoint BREAK_BEFORE_PS ahead of every source corner within STUCK_S of `time`,
     on the segment into it so that the waveform is unchanged, and the corner's time; None where no
     corner lies there."""
     found = []
@@ -95,7 +95,7 @@ def corner_breaks(text, time):
             if abs(corner - time) > STUCK_S:
                 continue
             before, was = points[k - 1]
-            moved = max(corner - BREAK_BEFORE_S, (before + corner) / 2)
+            moved = max(corner - BREAK_BEFORE_PS * 1e-12, (before + corner) / 2)
             value = was + (level - was) * (moved - before) / (corner - before)
             found.append(corner)
             words[2 * k:2 * k] = [f"{moved * 1e12:.4f}p", f"{value:.12g}"]
@@ -322,7 +322,7 @@ class Runner:
                 measures, cpu = self._simulate(dataclasses.replace(deck, name=f"{deck.name}/corner_break", text=text),
                                                folder)
             except RunError as again:
-                raise RunError(f"{error}; run again with a breakpoint {BREAK_BEFORE_S * 1e12:g} ps before the "
+                raise RunError(f"{error}; run again with a breakpoint {BREAK_BEFORE_PS:g} ps before the "
                                f"source corner at {corner:.6g} s, it failed too: {again}") from None
             return measures, cpu + error.cpu_s, corner
 
