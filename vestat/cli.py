@@ -4,7 +4,7 @@ import sys
 
 from vestat.errors import VestatError
 
-COMMANDS = ["rss", "char", "mc", "check", "merge", "mapping", "leakage", "paths", "report"]
+COMMANDS = ["rss", "char", "mc", "check", "merge", "mapping", "leakage", "paths", "report", "bench"]
 
 
 def main(argv=None):

@@ -225,13 +225,7 @@ def replace_leakage(path, cell_name, leakage, note):
     if cells != [cell_name]:
         raise LibertyError(f"{where}: the library holds the cells {cells}, not {cell_name} alone")
 
-    # comment
-    comments = [i for i, line in enumerate(lines) if line.startswith("  /* ") or line.startswith("  comment : ")]
-    if len(comments) != 2:
-        raise LibertyError(f"{path}: no library comment to add the note to")
-    old = lines[comments[1]][len('  comment : "'):-len('";')]
-    lines[comments[0]] = f"  /* {old}; {note} */"
-    lines[comments[1]] = f'  comment : "{old}; {note}";'
+    _add_note(path, lines, note)
 
     # leakage groups
     out, first, index = [], None, 0
@@ -254,6 +248,103 @@ def replace_leakage(path, cell_name, leakage, note):
     if first is None:
         raise LibertyError(f"{where}: no leakage to replace")
     out[first:first] = _leakage_lines(leakage)
+    _write(path, "\n".join(out) + "\n")
+
+
+def _add_note(path, lines, note):
+    comments = [i for i, line in enumerate(lines) if line.startswith("  /* ") or line.startswith("  comment : ")]
+    if len(comments) != 2:
+        raise LibertyError(f"{path}: no library comment to add the note to")
+    old = lines[comments[1]][len('  comment : "'):-len('";')]
+    lines[comments[0]] = f"  /* {old}; {note} */"
+    lines[comments[1]] = f'  comment : "{old}; {note}";'
+
+
+def read_power(path):
+    """Every internal_power table of a library by cell, pin, related pin and table, each with its template,
+    indexes and values."""
+    path = Path(path)
+    try:
+        library = parse_liberty(path.read_text())
+    except OSError as error:
+        raise LibertyError(f"{path}: cannot read library: {error.strerror}") from None
+    except Exception as error:
+        raise LibertyError(f"{path}: does not parse: {error}") from None
+    tables = {}
+    for cell in library.get_groups("cell"):
+        cell_name = _group_name(path, cell)
+        for pin in cell.get_groups("pin"):
+            pin_name = _group_name(path, pin)
+            for power in pin.get_groups("internal_power"):
+                where = f"{path}: cell {cell_name} pin {pin_name} internal_power group"
+                related = _read_attribute(power, "related_pin", where)
+                for table in power.groups:
+                    if table.group_name not in POWER_TABLES:
+                        continue
+                    key = (cell_name, pin_name, related, table.group_name)
+                    if key in tables:
+                        raise LibertyError(f"{where} {related} has {table.group_name} twice")
+                    read = _read_table(table, f"{where} {related} table {table.group_name}")
+                    tables[key] = {"template": str(table.args[0]) if table.args else None, **read}
+    return tables
+
+
+def replace_power(path, cell_name, powers, note):
+    """Rewrite the rise_power and fall_power tables of a one-cell library this writer wrote, `powers` by output
+    pin and related pin, leaving every other line as it was, and add `note` to the library's comment."""
+    path = Path(path)
+    lines = _read_lines(path)
+    where = f"{path}: cell {cell_name}"
+    _check_comment(note)
+    cells = [line.strip()[len("cell ("):].split(")")[0] for line in lines if line.startswith("  cell (")]
+    if cells != [cell_name]:
+        raise LibertyError(f"{where}: the library holds the cells {cells}, not {cell_name} alone")
+    _add_note(path, lines, note)
+
+    pin, group, related = None, None, None
+    done = set()
+    out = []
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        stripped = line.strip()
+        indent = line[: len(line) - len(stripped)]
+        if stripped.startswith("pin ("):
+            pin = stripped[len("pin ("):].split(")")[0]
+        elif stripped == "internal_power () {":
+            group, related = indent, None
+        elif stripped == "}" and group is not None and indent == group:
+            group, related = None, None
+        elif stripped.startswith("related_pin :") and group is not None:
+            related = stripped.split(":", 1)[1].strip().strip(";").strip('"')
+        name = stripped.split(" (", 1)[0]
+        if group is not None and (pin, related) in powers and name in POWER_TABLES and stripped.endswith("{"):
+            table = {"template": stripped.split("(", 1)[1].split(")")[0]}
+            end = index
+            while lines[end].strip() != "}":
+                if lines[end].strip().startswith("index_1"):
+                    table["index_1"] = _index_values(lines[end], where)
+                elif lines[end].strip().startswith("index_2"):
+                    table["index_2"] = _index_values(lines[end], where)
+                end += 1
+                if end == len(lines):
+                    raise LibertyError(f"{where}: table {name} of pin {pin} related to {related} is not closed")
+            if "index_1" not in table or "index_2" not in table:
+                raise LibertyError(f"{where}: table {name} of pin {pin} related to {related} has no two indexes")
+            if name not in powers[(pin, related)]:
+                raise LibertyError(f"{where}: no new {name} of pin {pin} related to {related}")
+            values = powers[(pin, related)][name]
+            _check_values(values, table, f"{where} pin {pin} related to {related} table {name}")
+            out += _table_lines(name, table, values, sigma=False)
+            done.add((pin, related, name))
+            index = end + 1
+            continue
+        out.append(line)
+        index += 1
+    missing = sorted(f"{name} of pin {pin} related to {related}" for (pin, related), tables in powers.items()
+                     for name in tables if (pin, related, name) not in done)
+    if missing:
+        raise LibertyError(f"{where}: has no {', '.join(missing)} to replace")
     _write(path, "\n".join(out) + "\n")
 
 
