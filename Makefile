@@ -26,9 +26,10 @@ VIEW_CELLS := $(basename $(notdir $(wildcard tests/cases/sample/*.lib)))
 MC_POINTS := $(patsubst %,build/mc/points/%.csv,$(LIB_CELLS))
 MC_CONSTRAINTS := $(patsubst %,build/mc/constraints/%.csv,$(filter $(SEQ_CELLS),$(LIB_CELLS)))
 
-.PHONY: all venv lib cell means sample views mc-ci mc-report screening-report history-report check-sigma check-sample \
-    check-mapping paths-ci check-paths paths-ci-loaded-port check-paths-loaded-port paths-ci-driving-cell \
-    check-paths-driving-cell paths-ci-latch-borrow check-paths-latch-borrow unit signoff test clean
+.PHONY: all venv lib cell means power power-report sample views mc-ci mc-report screening-report history-report \
+    check-sigma check-sample check-mapping paths-ci check-paths paths-ci-loaded-port check-paths-loaded-port \
+    paths-ci-driving-cell check-paths-driving-cell paths-ci-latch-borrow check-paths-latch-borrow unit signoff test \
+    clean
 
 all: lib
 
@@ -52,6 +53,14 @@ cell: $(VENV)/.installed
 means: $(VENV)/.installed
 	test -n "$(CELL)" || { echo "make means needs CELL=<cell name>"; exit 1; }
 	$(VESTAT) char --cells $(CELL_LISTS) --only $(CELL) --means-only --out lib --workers $(WORKERS)
+
+# the internal power of every cell in lib/ and of every sample view, or of CELL alone
+power: $(VENV)/.installed
+	$(VESTAT) power --cells $(CELL_LISTS) $(if $(CELL),--only $(CELL)) --rewrite lib tests/cases/sample \
+	    --workers $(WORKERS)
+
+power-report: $(VENV)/.installed
+	$(VESTAT) bench --bench benches/power.toml --lib $(MERGED) --sweep --report reports/power.md --workers $(WORKERS)
 
 sample: $(VENV)/.installed
 	$(VESTAT) char --cells cells/ci_sample.txt --out build/sample --workers $(WORKERS)

@@ -1,8 +1,9 @@
+import shutil
 from pathlib import Path
 
 import pytest
 
-from vestat import bench, netlist
+from vestat import bench, char, netlist
 from vestat.bench import BenchError, Point, Sequence
 
 CASES = Path(__file__).parent / "cases" / "bench"
@@ -225,3 +226,31 @@ def test_the_sweep_has_grid_points_and_points_off_the_grid_in_both_axes():
     off = [(point.slew_ps, point.load_ff) for point, grid in points if not grid]
     assert on == [(10.0, 1.0), (10.0, 4.0), (40.0, 1.0), (40.0, 4.0), (20.0, 2.0)]
     assert [value for pair in off for value in pair] == pytest.approx([200 ** 0.5, 2 ** 0.5, 800 ** 0.5, 8 ** 0.5])
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+def test_the_bench_and_the_characteriser_agree_on_an_inverter(tmp_path):
+    # a second simulation of one written figure: the bench's own deck against the characteriser's energy run
+    setup = char.Setup(build=tmp_path / "char", workers=2)
+    entry = ("INVx1_ASAP7_75t_R", "combinational", "Y=!A")
+    cell = setup.cell(entry)
+    power = char.arc_energy(setup, cell, cell.arcs[0], [20.0], [5.76])
+
+    history, sequences, _ = bench.load_bench(BENCH)
+    header = tmp_path / "header.sp"
+    header.write_text(f'.include "{setup.config["kit"]["models"]}"\n.temp 25\n')
+    subckts = netlist.read_subckts(setup.config["kit"]["netlist"])
+    library = ({"nom_voltage": 0.7, "slew_lower_threshold_pct_rise": 10.0, "slew_upper_threshold_pct_rise": 90.0,
+                "slew_lower_threshold_pct_fall": 10.0, "slew_upper_threshold_pct_fall": 90.0},
+               {("INVx1_ASAP7_75t_R", "Y", "A", table): ([20.0], [5.76], [[power[table][0][0]]])
+                for table in ("rise_power", "fall_power")})
+    points = [(Point(f"inv_{table}", "INVx1_ASAP7_75t_R", "A", table, 20.0, 5.76), True)
+              for table in ("rise_power", "fall_power")]
+
+    rows = bench.measure(points, sequences, history, library, header, bench.cell_netlist(subckts, "INVx1_ASAP7_75t_R"),
+                         setup.config["kit"]["osdi"], 2, tmp_path / "bench")
+
+    by_table = {row["point"].table: row for row in rows}
+    assert by_table["rise_power"]["measured_fj"] == pytest.approx(power["rise_power"][0][0], rel=0.02)
+    assert by_table["fall_power"]["measured_fj"] == pytest.approx(power["fall_power"][0][0], rel=0.05)
+    assert power["rise_power"][0][0] > 0.1

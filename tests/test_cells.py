@@ -525,3 +525,67 @@ def test_falling_flip_flop_leakage_opens_the_master_on_a_high_clock(falling_flip
     assert state.storage == {"N_M6_d": master, "N_M3_d": 1 - master, "N_M7_d": stored, "N_M10_d": output}
     assert state.holding == (("N_M7_d", "N_M10_d") if clock == 1 else ("N_M6_d", "N_M3_d"))
     assert (state.inputs, state.level) == ({"CLK": clock, "D": data}, output)
+
+
+# energy runs
+
+@pytest.fixture
+def inverter(flat):
+    return cells.build_cell(("INVx1_ASAP7_75t_R", "combinational", "Y=!A"), flat["INVx1_ASAP7_75t_R"])
+
+
+@pytest.mark.parametrize("slew, load", POINTS)
+def test_energy_edge_integrates_each_edge_over_its_energy_window(inverter, slew, load):
+    stimulus = inverter.kind.edge(inverter, inverter.arcs[0], LEVELS, slew, load, energy=True)
+    measures = parse_measures(stimulus.measures)
+    ramp = LEVELS.ramp(slew)
+    window = ramp + 3 * (100.0 + 20.0 * load)
+    assert stimulus.window_ps == pytest.approx(window)
+    assert sorted(measures) == sorted(stimulus.expected) == sorted(cells.ENERGY_MEASURES)
+
+    # the input rises and falls once, each edge a window from the next
+    _, wave = parse_pwl(stimulus.sources[0])
+    starts = [t0 for t0, t1, _ in ramps(wave)]
+    assert starts[0] == pytest.approx(cells.POWER_UP_PS + LEVELS.ramp(20.0) + 3 * (100.0 + 20.0 * load))
+    assert starts[1] - starts[0] == pytest.approx(window)
+    assert stimulus.stop_ps == pytest.approx(starts[1] + window)
+
+    # an inverter's output falls on the input's rise
+    for edge, start in (("fall", starts[0]), ("rise", starts[1])):
+        assert word_value(measures[f"supply_{edge}"], "from") == pytest.approx(start)
+        assert word_value(measures[f"supply_{edge}"], "to") == pytest.approx(start + window)
+        for name in (f"leak_{edge}", f"final_{edge}"):
+            assert word_value(measures[name], "from") == pytest.approx(start + window - 20.0)
+            assert word_value(measures[name], "to") == pytest.approx(start + window)
+
+
+def test_delay_edge_carries_no_energy_measure(inverter, flip_flop):
+    for cell in (inverter, flip_flop):
+        stimulus = cell.kind.edge(cell, cell.arcs[0], LEVELS, 20.0, 2.88)
+        assert not [line for line in stimulus.measures if "i(vdd)" in line]
+        assert not [name for name in stimulus.expected if name.startswith(("supply", "leak", "final"))]
+
+
+@pytest.mark.parametrize("slew, load", POINTS)
+def test_flip_flop_energy_edge_settles_every_event_before_a_tested_edge(flip_flop, slew, load):
+    stimulus = flip_flop.kind.edge(flip_flop, flip_flop.arcs[0], LEVELS, slew, load, energy=True)
+    measures = parse_measures(stimulus.measures)
+    waves = dict(parse_pwl(source) for source in stimulus.sources)
+    clock_rises = [t0 for t0, t1, up in ramps(waves["clk"]) if up]
+    window = LEVELS.ramp(slew) + 3 * (100.0 + 20.0 * load)
+    assert stimulus.window_ps == pytest.approx(window)
+
+    # the write's window and a data edge's settling without load come before each tested edge
+    write_window = LEVELS.ramp(20.0) + 3 * (100.0 + 20.0 * load)
+    assert [t0 for t0, t1, up in ramps(waves["clk"]) if not up][0] - clock_rises[0] == pytest.approx(write_window)
+    for t0, t1, _ in ramps(waves["d"]):
+        following = min(time for time in clock_rises if time > t1)
+        assert following - t1 >= LEVELS.ramp(20.0) + 300.0 - 1e-3
+
+    # no clock or data edge inside a tested window
+    for edge, rise in (("fall", clock_rises[1]), ("rise", clock_rises[2])):
+        assert word_value(measures[f"supply_{edge}"], "from") == pytest.approx(rise)
+        end = word_value(measures[f"supply_{edge}"], "to")
+        assert end == pytest.approx(rise + window)
+        for wave in waves.values():
+            assert not [t0 for t0, t1, _ in ramps(wave) if rise < t0 < end]

@@ -11,8 +11,10 @@ from vestat.errors import VestatError
 MEASURES = {
     "supply_rise": -8.0e-15,
     "leak_rise": -2.0e-7,
+    "final_rise": 0.7,
     "supply_fall": -1.5e-15,
     "leak_fall": -1.0e-8,
+    "final_fall": 0.0,
 }
 
 
@@ -45,11 +47,42 @@ def test_internal_energy_subtracts_the_leakage_over_the_window():
     assert short - long == pytest.approx(1.4e-3, rel=1e-9)
 
 
-def test_internal_energy_refuses_a_missing_measure():
-    measures = {key: value for key, value in MEASURES.items() if key != "leak_rise"}
+@pytest.mark.parametrize("name", ["leak_rise", "supply_rise", "final_rise"])
+def test_internal_energy_refuses_a_missing_measure(name):
+    measures = {key: value for key, value in MEASURES.items() if key != name}
 
-    with pytest.raises(VestatError, match="leak_rise"):
+    with pytest.raises(VestatError, match=name):
         internal_energy(measures, "rise", 0.7, 5.0, 200.0)
+
+
+@pytest.mark.parametrize("edge, rail, sign", [("rise", 0.7, -1), ("fall", 0.0, 1)])
+def test_internal_energy_takes_an_output_within_one_percent_of_its_rail(edge, rail, sign):
+    near = {**MEASURES, f"final_{edge}": rail + sign * 0.0069}
+    far = {**MEASURES, f"final_{edge}": rail + sign * 0.0071}
+
+    internal_energy(near, edge, 0.7, 5.0, 200.0)
+    with pytest.raises(VestatError, match="from its rail"):
+        internal_energy(far, edge, 0.7, 5.0, 200.0)
+
+
+def test_internal_energy_refuses_a_window_whose_leakage_passes_two_percent():
+    # 0.7 x (1.5 fC - I x 150 ps) is the energy, and 0.7 x I x 150 ps its leakage; at I = 190 nA the
+    # leakage is 19.95 aJ of 1.03005 fJ, 1.94%, and at 200 nA 21 aJ of 1.029 fJ, 2.04%
+    inside = {**MEASURES, "leak_fall": -1.9e-7}
+    past = {**MEASURES, "leak_fall": -2.0e-7}
+
+    internal_energy(inside, "fall", 0.7, 0.0, 150.0)
+    with pytest.raises(VestatError, match="still delivers 200 nA"):
+        internal_energy(past, "fall", 0.7, 0.0, 150.0)
+
+
+def test_internal_energy_near_zero_is_judged_against_the_load_energy():
+    # an energy of 1.4 aJ with 0.7 aJ of leakage, half of it, against 2% of 5 fF x 0.49 V^2 = 49 aJ
+    measures = {**MEASURES, "supply_fall": -3.0e-18, "leak_fall": -1.0e-8}
+
+    assert internal_energy(measures, "fall", 0.7, 5.0, 100.0) == pytest.approx(1.4e-3, rel=1e-9)
+    with pytest.raises(VestatError, match="more than 2%"):
+        internal_energy(measures, "fall", 0.7, 0.0, 100.0)
 
 
 def test_library_comment_names_the_threshold_sigma():

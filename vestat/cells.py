@@ -152,8 +152,17 @@ def settle_ps(ramp_ps, load_ff):
     return ramp_ps + 100.0 + 20.0 * load_ff
 
 
-def first_event_ps(levels, load_ff):
-    return POWER_UP_PS + settle_ps(levels.ramp(levels.stimulus_slew_ps), load_ff)
+# a weak output into a large load and a flip-flop's inner nodes still draw microamperes at the end
+# of settle_ps, so an energy window lasts three times as long past its ramp
+def energy_settle_ps(ramp_ps, load_ff):
+    return ramp_ps + 3 * (100.0 + 20.0 * load_ff)
+
+
+LEAK_WINDOW_PS = 20.0
+
+
+def first_event_ps(levels, load_ff, settle=settle_ps):
+    return POWER_UP_PS + settle(levels.ramp(levels.stimulus_slew_ps), load_ff)
 
 
 def _edge_measures(levels, trigger, trigger_edge, output, output_edge, start, window):
@@ -166,13 +175,22 @@ def _edge_measures(levels, trigger, trigger_edge, output, output_edge, start, wi
         f".meas tran {output_edge}_transition trig v({output}) val={first:.6g} td={start:.4f}p {output_edge}=1 "
         f"targ v({output}) val={second:.6g} td={start:.4f}p {output_edge}=1",
         f".meas tran level_{output_edge} find v({output}) at={start:.4f}p",
-        f".meas tran supply_{output_edge} integ i(vdd) from={start:.4f}p to={start + window:.4f}p",
-        f".meas tran leak_{output_edge} avg i(vdd) from={start + window - 20:.4f}p to={start + window:.4f}p",
     ]
 
 
-EDGE_MEASURES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                 "level_rise", "level_fall", "supply_rise", "supply_fall", "leak_rise", "leak_fall"]
+def _energy_measures(levels, trigger, trigger_edge, output, output_edge, start, window):
+    end = start + window
+    return [
+        f".meas tran level_{output_edge} find v({output}) at={start:.4f}p",
+        f".meas tran final_{output_edge} avg v({output}) from={end - LEAK_WINDOW_PS:.4f}p to={end:.4f}p",
+        f".meas tran supply_{output_edge} integ i(vdd) from={start:.4f}p to={end:.4f}p",
+        f".meas tran leak_{output_edge} avg i(vdd) from={end - LEAK_WINDOW_PS:.4f}p to={end:.4f}p",
+    ]
+
+
+EDGE_MEASURES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition", "level_rise", "level_fall"]
+ENERGY_MEASURES = ["level_rise", "level_fall", "final_rise", "final_fall", "supply_rise", "supply_fall",
+                   "leak_rise", "leak_fall"]
 
 
 def _toggle(levels, slew_ps, load_ff):
@@ -233,10 +251,13 @@ class Combinational:
             arcs.append(Arc(pin, output, "combinational", sense, side))
         return Cell(name, self, ports, inputs, [output], {output: text}, arcs, devices)
 
-    def edge(self, cell, arc, levels, slew_ps, load_ff):
+    def edge(self, cell, arc, levels, slew_ps, load_ff, energy=False):
+        """Both edges of the related pin, each with a window for delay and transition or, with `energy`,
+        a longer one for the supply charge."""
+        settle, measure = (energy_settle_ps, _energy_measures) if energy else (settle_ps, _edge_measures)
         ramp = levels.ramp(slew_ps)
-        window = settle_ps(ramp, load_ff)
-        start = first_event_ps(levels, load_ff)
+        window = settle(ramp, load_ff)
+        start = first_event_ps(levels, load_ff, settle)
         second = start + window
         stop = second + window
         vdd = levels.vdd
@@ -252,12 +273,14 @@ class Combinational:
         after_fall = "fall" if after_rise == "rise" else "rise"
         related = arc.related.lower()
         output = arc.output.lower()
-        measures = _edge_measures(levels, related, "rise", output, after_rise, start, window)
-        measures += _edge_measures(levels, related, "fall", output, after_fall, second, window)
-        measures += _input_measures(arc.related, start, second, window)
+        measures = measure(levels, related, "rise", output, after_rise, start, window)
+        measures += measure(levels, related, "fall", output, after_fall, second, window)
         expected = {"rise": "low", "fall": "high"}
-        return Stimulus(sources, measures, EDGE_MEASURES + ["input_rise", "input_fall"],
-                        {f"level_{edge}": expected[edge] for edge in ("rise", "fall")}, stop, window)
+        levels_before = {f"level_{edge}": expected[edge] for edge in ("rise", "fall")}
+        if energy:
+            return Stimulus(sources, measures, list(ENERGY_MEASURES), levels_before, stop, window)
+        measures += _input_measures(arc.related, start, second, window)
+        return Stimulus(sources, measures, EDGE_MEASURES + ["input_rise", "input_fall"], levels_before, stop, window)
 
     def leakage_states(self, cell):
         return list(assignments(cell.inputs))
@@ -329,21 +352,25 @@ class Clocked:
     def _storage(self, name, spec, count, form):
         return storage_nodes(self.name, name, spec, count, form)
 
-    def _timeline(self, levels, slew_ps, load_ff):
+    def _timeline(self, levels, slew_ps, load_ff, energy=False):
+        settle = energy_settle_ps if energy else settle_ps
         ramp = levels.ramp(slew_ps)
         write_ramp = levels.ramp(levels.stimulus_slew_ps)
-        write_window = settle_ps(write_ramp, load_ff)
-        window = settle_ps(ramp, load_ff)
-        setup = 150.0
+        write_window = settle(write_ramp, load_ff)
+        window = settle(ramp, load_ff)
+        # the data's edge before a tested clock edge drives inner nodes alone, with no load
+        setup = settle(write_ramp, 0.0) if energy else 150.0
         write = POWER_UP_PS + 50.0
         first = write + write_window + 2 * write_ramp + 50.0 + setup
         second = first + window + ramp + 50.0 + write_ramp + setup
         return ramp, write_ramp, write_window, window, write, first, second
 
-    def clocked_edge(self, cell, levels, slew_ps, load_ff):
-        """A write of 0, then the tested clock edges storing a 1 and then a 0."""
+    def clocked_edge(self, cell, levels, slew_ps, load_ff, energy=False):
+        """A write of 0, then the tested clock edges storing a 1 and then a 0, each with a window for
+        delay and transition or, with `energy`, a longer one for the supply charge."""
         vdd = levels.vdd
-        ramp, write_ramp, write_window, window, write, first, second = self._timeline(levels, slew_ps, load_ff)
+        ramp, write_ramp, write_window, window, write, first, second = self._timeline(levels, slew_ps, load_ff,
+                                                                                      energy)
         stop = second + window
         clock = [
             (0, 0), (write, 0), (write + write_ramp, vdd),
@@ -358,10 +385,11 @@ class Clocked:
         output = self.output.lower()
         trigger = self.clock_edge("rise")
         one, zero = self.output_edge(1), self.output_edge(0)
-        measures = _edge_measures(levels, "clk", trigger, output, one, first, window)
-        measures += _edge_measures(levels, "clk", trigger, output, zero, second, window)
+        measure = _energy_measures if energy else _edge_measures
+        measures = measure(levels, "clk", trigger, output, one, first, window)
+        measures += measure(levels, "clk", trigger, output, zero, second, window)
         before = {"rise": "low", "fall": "high"}
-        return Stimulus(sources, measures, list(EDGE_MEASURES),
+        return Stimulus(sources, measures, list(ENERGY_MEASURES if energy else EDGE_MEASURES),
                         {f"level_{one}": before[one], f"level_{zero}": before[zero]}, stop, window)
 
     def capacitance(self, cell, pin, levels, slew_ps, load_ff):
@@ -474,8 +502,8 @@ class FlipFlop(Clocked):
         ff = {"variables": ("IQ", "IQN"), "clocked_on": self.clocked_on, "next_state": "D"}
         return Cell(name, self, ports, ["CLK", "D"], ["QN"], {"QN": "IQN"}, arcs, devices, ff, "CLK", storage)
 
-    def edge(self, cell, arc, levels, slew_ps, load_ff):
-        return self.clocked_edge(cell, levels, slew_ps, load_ff)
+    def edge(self, cell, arc, levels, slew_ps, load_ff, energy=False):
+        return self.clocked_edge(cell, levels, slew_ps, load_ff, energy)
 
     def reference_check(self, check):
         return "reference"
@@ -657,8 +685,8 @@ class ClockGate:
                     clock="CLK", storage=storage, statetable=dict(self.statetable), attributes=attributes,
                     pin_attributes=pin_attributes, state_functions=("GCLK",))
 
-    def edge(self, cell, arc, levels, slew_ps, load_ff):
-        return Combinational().edge(cell, arc, levels, slew_ps, load_ff)
+    def edge(self, cell, arc, levels, slew_ps, load_ff, energy=False):
+        return Combinational().edge(cell, arc, levels, slew_ps, load_ff, energy)
 
     def capacitance(self, cell, pin, levels, slew_ps, load_ff):
         # CLK is measured with the gate enabled, so that GCLK follows it
@@ -857,10 +885,10 @@ class Latch(Clocked):
         return Cell(name, self, ports, ["CLK", "D"], ["Q"], {"Q": "IQ"}, arcs, devices, None, "CLK", storage,
                     latch=latch)
 
-    def edge(self, cell, arc, levels, slew_ps, load_ff):
+    def edge(self, cell, arc, levels, slew_ps, load_ff, energy=False):
         if arc.timing_type == "combinational":
-            return Combinational().edge(cell, arc, levels, slew_ps, load_ff)
-        return self.clocked_edge(cell, levels, slew_ps, load_ff)
+            return Combinational().edge(cell, arc, levels, slew_ps, load_ff, energy)
+        return self.clocked_edge(cell, levels, slew_ps, load_ff, energy)
 
     def reference_check(self, check):
         return "pulse_reference" if check == "high_pulse" else "reference"

@@ -14,11 +14,11 @@ from vestat import config as configmod
 from vestat import decks, kit, liberty, netlist, probes
 from vestat.errors import VestatError
 from vestat.ngspice import PRIORITY, Runner
-from vestat.sensitivity import device_sigmas, point_decks, reduce_point
+from vestat.sensitivity import device_sigmas, point_decks, point_label, reduce_point
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 PROJECT = Path(__file__).resolve().parent.parent
-INPUTS = ("vestat", "decks", "config", "cells", "Makefile", "pyproject.toml")
+INPUTS = ("vestat", "decks", "benches", "config", "cells", "Makefile", "pyproject.toml")
 
 
 class CharError(VestatError):
@@ -134,11 +134,13 @@ def characterise_arc(setup, cell, arc, slews, loads):
             plan.append((i, j, slew, load, stimulus,
                          point_decks(setup, cell, arc, stimulus, slew, load, sigmas, "edge.sp")))
     flat = [deck for *_, group in plan for deck in group]
-    results = setup.runner.run(flat, progress=progress_line(f"{cell.name} {arc.name}"))
+    energy_plan = energy_decks(setup, cell, arc, slews, loads)
+    results = setup.runner.run(flat + [deck for *_, deck in energy_plan],
+                               progress=progress_line(f"{cell.name} {arc.name}"))
+    power = energy_tables(setup, energy_plan, results[len(flat):], slews, loads)
 
     tables = {name: [[None] * len(loads) for _ in slews] for name in TABLES}
     sigma_tables = {f"ocv_sigma_{name}": [[None] * len(loads) for _ in slews] for name in TABLES}
-    power = {"rise_power": [[None] * len(loads) for _ in slews], "fall_power": [[None] * len(loads) for _ in slews]}
     rows = []
     position = 0
     for i, j, slew, load, stimulus, group in plan:
@@ -151,10 +153,35 @@ def characterise_arc(setup, cell, arc, slews, loads):
             for device, (minus, plus) in reduced[name]["deltas"].items():
                 rows.append({"arc": arc.name, "slew_ps": slew, "load_ff": load, "table": name, "device": device,
                              "sigma_v": sigmas[device], "delta_minus_ps": minus * 1e12, "delta_plus_ps": plus * 1e12})
-        nominal = values[0]
-        for edge in ("rise", "fall"):
-            power[f"{edge}_power"][i][j] = internal_energy(nominal, edge, setup.levels.vdd, load, stimulus.window_ps)
     return tables, sigma_tables, power, rows
+
+
+def energy_decks(setup, cell, arc, slews, loads):
+    """One nominal run a point, of the arc's edges with energy windows."""
+    plan = []
+    for i, slew in enumerate(slews):
+        for j, load in enumerate(loads):
+            stimulus = cell.kind.edge(cell, arc, setup.levels, slew, load, energy=True)
+            label = point_label(cell, arc, slew, load)
+            deck = decks.make("edge.sp", f"{label}/energy", f"edge.sp {label} energy", setup.deck_config(cell), cell,
+                              stimulus, setup.levels.vdd, {}, {output: load for output in cell.outputs})
+            plan.append((i, j, load, stimulus, deck))
+    return plan
+
+
+def energy_tables(setup, plan, results, slews, loads):
+    power = {f"{edge}_power": [[None] * len(loads) for _ in slews] for edge in ("rise", "fall")}
+    for (i, j, load, stimulus, deck), measures in zip(plan, results):
+        for edge in ("rise", "fall"):
+            power[f"{edge}_power"][i][j] = internal_energy(measures, edge, setup.levels.vdd, load,
+                                                           stimulus.window_ps, deck.name)
+    return power
+
+
+def arc_energy(setup, cell, arc, slews, loads):
+    plan = energy_decks(setup, cell, arc, slews, loads)
+    results = setup.runner.run([deck for *_, deck in plan], progress=progress_line(f"{cell.name} {arc.name} energy"))
+    return energy_tables(setup, plan, results, slews, loads)
 
 
 def nominal_tables(setup, cell, arc, slews, loads):
@@ -173,15 +200,34 @@ def nominal_tables(setup, cell, arc, slews, loads):
     return tables
 
 
-def internal_energy(measures, edge, vdd, load_ff, window_ps):
-    for name in (f"supply_{edge}", f"leak_{edge}"):
+# an energy window is settled when its output ends this close to the rail, as a share of the supply,
+# and the leakage it subtracts is no more than this share of the edge's energy or, where that energy
+# is near zero, of the load's C V squared
+FINAL_SHARE = 0.01
+LEAKAGE_SHARE = 0.02
+
+
+def internal_energy(measures, edge, vdd, load_ff, window_ps, where="the energy run"):
+    for name in (f"supply_{edge}", f"leak_{edge}", f"final_{edge}"):
         if name not in measures:
-            raise CharError(f"the edge run has no {name} for the internal power of the {edge} edge")
+            raise CharError(f"{where} has no {name} for the internal power of the {edge} edge")
     charge = -measures[f"supply_{edge}"]
-    leakage = -measures[f"leak_{edge}"]
-    energy = vdd * (charge - leakage * window_ps * 1e-12)
+    leakage = -measures[f"leak_{edge}"] * window_ps * 1e-12
+    energy = vdd * (charge - leakage)
     if edge == "rise":
         energy -= load_ff * 1e-15 * vdd * vdd
+
+    # settled window
+    rail = vdd if edge == "rise" else 0.0
+    final = measures[f"final_{edge}"]
+    if abs(final - rail) > FINAL_SHARE * vdd:
+        raise CharError(f"{where}: the output ends the {edge} edge's {window_ps:.1f} ps window at {final:.4g} V, "
+                        f"more than {FINAL_SHARE:.0%} of the supply from its rail")
+    scale = max(abs(energy), load_ff * 1e-15 * vdd * vdd)
+    if abs(vdd * leakage) > LEAKAGE_SHARE * scale:
+        raise CharError(f"{where}: the {edge} edge's window ends while VDD still delivers "
+                        f"{-measures[f'leak_{edge}'] * 1e9:.4g} nA, {abs(vdd * leakage) * 1e15:.4g} fJ over the "
+                        f"{window_ps:.1f} ps window, more than {LEAKAGE_SHARE:.0%} of {scale * 1e15:.4g} fJ")
     return energy * 1e15
 
 

@@ -4,7 +4,7 @@ import sys
 
 from vestat.errors import VestatError
 
-COMMANDS = ["rss", "char", "mc", "check", "merge", "mapping", "leakage", "paths", "report", "bench"]
+COMMANDS = ["rss", "char", "mc", "check", "merge", "mapping", "leakage", "paths", "report", "bench", "power"]
 
 
 def main(argv=None):
