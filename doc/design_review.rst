@@ -231,6 +231,11 @@ Findings of the project's runs
      - high
      - A transient that aborts with ``Timestep too small`` within 1e-18 s of a corner of a ``pwl`` source runs once more with one more point 0.5 ps before that corner on the same segment. A second failure is an error with both messages.
      - ``tests/cases/decks/icgx2_disabling_setup_dvt2.sp`` aborts alone and passes through the runner, and three neighbours that complete give the same verdicts both ways (``tests/test_clock_gate.py``). ``tests/test_ngspice.py`` holds the limit of 1e-18 s on both sides, a second abort, and aborts away from a corner or of another kind (``doc/method.rst``, Constraints).
+   * - 41
+     - Energy windows ended before the supply settled, so weak cells' ``rise_power`` fell negative.
+     - high
+     - Nominal energy runs with three-times windows, checked settled.
+     - The energy bench's ``spec`` rows, 5% against direct runs.
 
 Cases of the review of the path check on users' designs
 -------------------------------------------------------

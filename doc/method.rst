@@ -28,7 +28,7 @@ Deck templates are plain ngspice decks in ``decks/`` with ``{name}`` fields that
      - Measures
    * - ``edge.sp``
      - one related-pin edge up and one down at a table point, into the table's load
-     - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, the output level before each edge, the supply charge and the end current of each edge window, and the input charge of each edge
+     - ``cell_rise``, ``cell_fall``, ``rise_transition``, ``fall_transition``, the output level before each edge and the input charge of each edge, or in the energy form the supply charge, the end current and the output's end level of each window
    * - ``leakage.sp``
      - one input state and stored value, held and released to its DC operating point, with VSS or VDD as ground
      - every storage node's level, the output's level and every source's current at the released point
@@ -250,7 +250,14 @@ Long-channel fault
 Capacitance, leakage and internal power
 ---------------------------------------
 
-Input capacitance is the charge that the input source delivers over an edge window divided by the supply, measured with ``edge.sp`` at a 20 ps slew into 2.88 fF. ``rise_capacitance`` comes from the rising edge, ``fall_capacitance`` from the falling one, and ``capacitance`` is the larger. Leakage is measured in every input state of a combinational cell, in every state of CLK, D and QN of a flip-flop, and in the six states of CLK, D and Q of a latch that can hold (Q equals D while the latch is open), and ``cell_leakage_power`` is their mean. A latch's capacitance runs hold CLK at the closed level while D toggles. SDFHx1's SI is measured with SE high, where its transmission path adds to the gate charge, and its other inputs with SE low. ICGx2's CLK is measured with ENA high, so that GCLK follows it, and ENA and SE with CLK low. The clock gate's leakage states are those of CLK, ENA, SE and GCLK in which GCLK can stand, 12 in all, and the scan flip-flop's are the 32 states of CLK, D, SE, SI and QN. Internal energy of an output edge is the supply charge over its window times the supply, less the window's leakage and, for a rising output, less the load's C V squared.
+Input capacitance is the charge that the input source delivers over an edge window divided by the supply, measured with ``edge.sp`` at a 20 ps slew into 2.88 fF. ``rise_capacitance`` comes from the rising edge, ``fall_capacitance`` from the falling one, and ``capacitance`` is the larger. Leakage is measured in every input state of a combinational cell, in every state of CLK, D and QN of a flip-flop, and in the six states of CLK, D and Q of a latch that can hold (Q equals D while the latch is open), and ``cell_leakage_power`` is their mean. A latch's capacitance runs hold CLK at the closed level while D toggles. SDFHx1's SI is measured with SE high, where its transmission path adds to the gate charge, and its other inputs with SE low. ICGx2's CLK is measured with ENA high, so that GCLK follows it, and ENA and SE with CLK low. The clock gate's leakage states are those of CLK, ENA, SE and GCLK in which GCLK can stand, 12 in all, and the scan flip-flop's are the 32 states of CLK, D, SE, SI and QN. 
+Internal energy comes from one nominal run a table point, the arc's edge deck in its energy form. The sigma runs carry no energy measure. In the energy form every window lasts three times as long past its ramp as the delay deck's, 300 ps plus 60 ps/fF, and so do the power-up before the first edge and a flip-flop's clocked write. A flip-flop's or latch's data edge gets the stimulus ramp plus 300 ps before the next clock edge. The internal energy of an output edge is the supply charge over its window times the supply, less the window's leakage and, for a rising output, less the load's C V squared. The leakage is the mean supply current over the window's last 20 ps. A window is settled when the output ends it within 1% of the supply from its rail and its leakage is at most 2% of the edge's energy or, where the load's C V squared is larger, of that. An unsettled window is an error that names the run. ``vestat power`` rewrites the ``internal_power`` tables of every library that holds a listed cell, at each table's own grid, and leaves its other groups as they were.
+
+The delay window of 100 ps plus 20 ps/fF past the ramp is too short for energy. A weak output into a large load outlasts it, and so do a flip-flop's inner nodes at small loads. At the end of such a window VDD still delivered microamperes, and that current, taken for leakage over the whole window, made NAND2xp5's ``rise_power`` at 20 ps into 46.08 fF -2.351 fJ where a direct run gives 0.284 fJ.
+
+The energy bench checks the written tables against direct runs. ``vestat bench`` reads ``benches/power.toml``, which gives for each ``internal_power`` table a sequence of input levels that ends on the table's output edge. Its deck, ``benches/energy.sp``, powers the cell up at the first step's levels and takes one step a window, the history at a 20 ps slew and the last step at the point's slew. Each window lasts its ramp plus 600 ps and 120 ps/fF, twice the characteriser's energy window, so the bench also tests that window. The energy follows the definition above. The output must end within 1% of the supply from its rail, and the current at the window's end must carry at most 1% of the edge's energy or of the load's C V squared. The library's figure is its table at the point, interpolated between grid points. The error is the distance between the two over the measured energy.
+
+Sign-off's ``spec`` check runs the bench once a cell on sign-off's own netlist and holds each of the file's points to 5%. ``make power-report`` runs every table at its four corners, its middle and three points off the grid in both axes, and the file's points, into ``reports/power.md``. The fall energies of INVx1 and NAND2xp5 cross zero at the 320 ps slew, and near their least magnitudes, of 0.006 to 0.03 fJ, those tables miss 5%. There a direct run's energy still moves with the window by some 5% a doubling, since a supply current of a fraction of a nanoampere lasts for nanoseconds. The misses stand in ``signoff/pending``.
 
 Monte Carlo at unseen points
 ----------------------------

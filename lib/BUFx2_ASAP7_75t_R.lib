@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC */
+  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -229,26 +229,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.332323, 0.346578, 0.363193, 0.378196, 0.386987, 0.3919, 0.394189", \
-            "0.327033, 0.340165, 0.356333, 0.371552, 0.381289, 0.386581, 0.389082", \
-            "0.319551, 0.33077, 0.34551, 0.36138, 0.37328, 0.380354, 0.38384", \
-            "0.307771, 0.315977, 0.328259, 0.343304, 0.35722, 0.366987, 0.372444", \
-            "0.311049, 0.315867, 0.324747, 0.337188, 0.351722, 0.363914, 0.371917", \
-            "0.331879, 0.332231, 0.336554, 0.345809, 0.358762, 0.372039, 0.382402", \
-            "0.391566, 0.385782, 0.383953, 0.387734, 0.396802, 0.409057, 0.420812" \
+            "0.332779, 0.346126, 0.363611, 0.377742, 0.386984, 0.392398, 0.394436", \
+            "0.327261, 0.339952, 0.356562, 0.371329, 0.381292, 0.386868, 0.389255", \
+            "0.319664, 0.33076, 0.345759, 0.361269, 0.373276, 0.380497, 0.384074", \
+            "0.307828, 0.316162, 0.32825, 0.343248, 0.357215, 0.367124, 0.372662", \
+            "0.311077, 0.315877, 0.324773, 0.337161, 0.351723, 0.363969, 0.372097", \
+            "0.331893, 0.332213, 0.336573, 0.345789, 0.358762, 0.372009, 0.382448", \
+            "0.391572, 0.385779, 0.384083, 0.387728, 0.396802, 0.409091, 0.420858" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.645114, 0.658889, 0.674642, 0.687884, 0.695849, 0.70011, 0.701961", \
-            "0.640012, 0.653072, 0.668889, 0.682186, 0.6905, 0.694992, 0.697329", \
-            "0.631599, 0.643097, 0.657826, 0.671838, 0.681945, 0.687706, 0.690673", \
-            "0.624483, 0.633074, 0.645876, 0.660363, 0.672775, 0.680982, 0.685601", \
-            "0.628687, 0.633266, 0.642696, 0.656045, 0.669711, 0.680409, 0.687192", \
-            "0.655076, 0.653807, 0.658258, 0.66817, 0.681096, 0.69332, 0.702277", \
-            "0.725764, 0.714625, 0.710968, 0.714988, 0.724699, 0.736589, 0.747029" \
+            "0.644809, 0.658889, 0.674945, 0.687582, 0.695849, 0.699806, 0.701956", \
+            "0.639944, 0.653154, 0.668645, 0.682088, 0.690447, 0.694938, 0.69723", \
+            "0.631675, 0.643021, 0.657826, 0.671914, 0.681944, 0.687705, 0.69067", \
+            "0.624445, 0.633074, 0.645875, 0.660363, 0.672775, 0.680943, 0.685558", \
+            "0.628671, 0.63329, 0.642695, 0.656027, 0.66971, 0.68039, 0.687187", \
+            "0.655075, 0.653806, 0.658259, 0.66817, 0.681095, 0.693321, 0.702266", \
+            "0.725769, 0.71462, 0.710978, 0.714979, 0.724695, 0.736595, 0.747024" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 8b9dcb0 on 2026-12-20 04:15 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC */
-  comment : "written by vestat char at commit 8b9dcb0 on 2026-12-20 04:15 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC";
+  /* written by vestat char at commit 8b9dcb0 on 2026-12-20 04:15 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC; internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC */
+  comment : "written by vestat char at commit 8b9dcb0 on 2026-12-20 04:15 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC; internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -400,26 +400,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.979666, 0.995088, 1.00624, 1.00426, 0.972869, 0.88323, 0.682394", \
-            "0.975489, 0.989658, 1.00066, 0.999342, 0.9687, 0.879598, 0.679163", \
-            "0.96978, 0.982253, 0.992474, 0.992162, 0.963215, 0.875294, 0.675479", \
-            "0.967351, 0.977025, 0.985942, 0.987483, 0.961916, 0.876958, 0.679054", \
-            "0.976946, 0.982806, 0.989803, 0.994322, 0.977424, 0.901447, 0.709614", \
-            "0.999425, 1.00323, 1.00896, 1.01577, 1.01291, 0.960453, 0.788985", \
-            "1.05213, 1.05562, 1.06124, 1.06818, 1.07395, 1.05776, 0.940277" \
+            "1.00371, 1.00751, 1.01272, 1.02046, 1.02757, 1.0326, 1.03661", \
+            "0.997728, 1.00113, 1.00676, 1.01401, 1.02112, 1.02685, 1.03038", \
+            "0.988667, 0.992068, 0.997721, 1.00498, 1.01207, 1.01754, 1.02121", \
+            "0.980618, 0.984011, 0.989719, 0.996971, 1.00402, 1.00947, 1.01315", \
+            "0.982553, 0.986008, 0.991763, 0.998959, 1.00595, 1.01134, 1.01502", \
+            "1.00062, 1.0042, 1.00971, 1.01682, 1.02369, 1.02915, 1.03284", \
+            "1.05211, 1.05561, 1.06125, 1.06815, 1.07487, 1.08038, 1.08416" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.889332, 0.926055, 0.958255, 0.974023, 0.980829, 0.984484, 0.98722", \
-            "0.886168, 0.922707, 0.953364, 0.968881, 0.97567, 0.979387, 0.982126", \
-            "0.883992, 0.917688, 0.945905, 0.960622, 0.967304, 0.971051, 0.973871", \
-            "0.886524, 0.912896, 0.936337, 0.949447, 0.955935, 0.959699, 0.962738", \
-            "0.905887, 0.920811, 0.935766, 0.946134, 0.95248, 0.956392, 0.959786", \
-            "0.93546, 0.940469, 0.948516, 0.956756, 0.963142, 0.967251, 0.971293", \
-            "0.982196, 0.984572, 0.990543, 0.998134, 1.0048, 1.00949, 1.01414" \
+            "0.959496, 0.96315, 0.970414, 0.977639, 0.982867, 0.98667, 0.988353", \
+            "0.954214, 0.95805, 0.96522, 0.972441, 0.977687, 0.981268, 0.983198", \
+            "0.945712, 0.949616, 0.956792, 0.964042, 0.969315, 0.972789, 0.974841", \
+            "0.934356, 0.938153, 0.945293, 0.952599, 0.957948, 0.961404, 0.963525", \
+            "0.931001, 0.934586, 0.941492, 0.948853, 0.954426, 0.958031, 0.960276", \
+            "0.941915, 0.945028, 0.951591, 0.959048, 0.964995, 0.968922, 0.97127", \
+            "0.984431, 0.986769, 0.992612, 1.00004, 1.00648, 1.01096, 1.01381" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit fd67138 on 2026-12-20 18:51 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC */
-  comment : "written by vestat char at commit fd67138 on 2026-12-20 18:51 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC";
+  /* written by vestat char at commit fd67138 on 2026-12-20 18:51 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC; internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC */
+  comment : "written by vestat char at commit fd67138 on 2026-12-20 18:51 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); leakage rewritten by vestat leakage at commit f10d661 on 2026-12-21 03:19 UTC; internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -400,26 +400,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.17934, 1.2441, 1.30158, 1.33224, 1.34949, 1.36299, 1.37178", \
-            "1.18174, 1.24445, 1.29938, 1.32888, 1.34602, 1.35949, 1.36835", \
-            "1.18755, 1.24543, 1.29562, 1.32304, 1.33988, 1.3534, 1.36227", \
-            "1.20332, 1.25093, 1.29203, 1.31573, 1.33225, 1.34584, 1.35473", \
-            "1.24769, 1.2738, 1.29784, 1.31497, 1.33061, 1.34443, 1.35372", \
-            "1.31283, 1.31413, 1.31962, 1.32963, 1.34394, 1.35813, 1.36822", \
-            "1.37761, 1.37159, 1.37115, 1.37786, 1.3907, 1.40499, 1.41608" \
+            "1.32893, 1.32413, 1.32636, 1.33614, 1.35101, 1.36468, 1.37355", \
+            "1.32536, 1.3208, 1.32285, 1.33291, 1.34779, 1.36096, 1.37012", \
+            "1.31917, 1.31461, 1.31655, 1.32661, 1.34149, 1.35494, 1.36395", \
+            "1.31141, 1.30681, 1.30873, 1.31872, 1.33359, 1.34708, 1.35624", \
+            "1.31046, 1.30579, 1.30747, 1.31696, 1.33157, 1.34531, 1.35482", \
+            "1.32655, 1.32134, 1.32221, 1.33056, 1.34448, 1.35849, 1.36872", \
+            "1.37809, 1.37193, 1.37137, 1.37798, 1.39076, 1.40481, 1.41597" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.05483, 1.18391, 1.33383, 1.42499, 1.4501, 1.46166, 1.47002", \
-            "1.05155, 1.18578, 1.33293, 1.42137, 1.44602, 1.45753, 1.46577", \
-            "1.0594, 1.19167, 1.33303, 1.41599, 1.43956, 1.4511, 1.45938", \
-            "1.09467, 1.21328, 1.34016, 1.41278, 1.43417, 1.4456, 1.45395", \
-            "1.19687, 1.28248, 1.37041, 1.42057, 1.43816, 1.4494, 1.45777", \
-            "1.38438, 1.40403, 1.42799, 1.44635, 1.45903, 1.47021, 1.4787", \
-            "1.51928, 1.50507, 1.49867, 1.50293, 1.51328, 1.5244, 1.533" \
+            "1.46266, 1.44685, 1.43884, 1.44227, 1.45256, 1.46311, 1.47153", \
+            "1.4587, 1.44268, 1.43462, 1.43815, 1.44836, 1.45909, 1.46737", \
+            "1.45224, 1.43625, 1.42821, 1.43175, 1.44196, 1.45265, 1.46087", \
+            "1.44681, 1.43079, 1.42278, 1.42635, 1.43654, 1.44724, 1.45542", \
+            "1.45077, 1.43472, 1.42672, 1.43031, 1.44046, 1.45108, 1.45925", \
+            "1.47188, 1.45576, 1.44772, 1.45114, 1.46117, 1.47184, 1.48015", \
+            "1.52661, 1.51037, 1.5021, 1.50531, 1.51519, 1.52591, 1.53448" \
           );
         }
       }

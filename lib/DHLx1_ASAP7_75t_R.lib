@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit f9c5612 on 2026-12-21 08:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit f9c5612 on 2026-12-21 08:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit f9c5612 on 2026-12-21 08:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC */
+  comment : "written by vestat char at commit f9c5612 on 2026-12-21 08:58 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -499,26 +499,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.852307, 0.858336, 0.864742, 0.865801, 0.843761, 0.76217, 0.56046", \
-            "0.846697, 0.85265, 0.858839, 0.860316, 0.839415, 0.758131, 0.557057", \
-            "0.839758, 0.845786, 0.851917, 0.85396, 0.834358, 0.754808, 0.55465", \
-            "0.834378, 0.840547, 0.8468, 0.849778, 0.832571, 0.756827, 0.559375", \
-            "0.838863, 0.845235, 0.851738, 0.856117, 0.845453, 0.77916, 0.589985", \
-            "0.860537, 0.867108, 0.873973, 0.879272, 0.877488, 0.832912, 0.667358", \
-            "0.912861, 0.919597, 0.926748, 0.932487, 0.935925, 0.921582, 0.810675" \
+            "0.853368, 0.858899, 0.865035, 0.870827, 0.875808, 0.879883, 0.881755", \
+            "0.847485, 0.853226, 0.859341, 0.865119, 0.870094, 0.873932, 0.876014", \
+            "0.840472, 0.846333, 0.852455, 0.858178, 0.863111, 0.866858, 0.869081", \
+            "0.83505, 0.84112, 0.847355, 0.85296, 0.857727, 0.861322, 0.863616", \
+            "0.839482, 0.845846, 0.852313, 0.857842, 0.862367, 0.86579, 0.868086", \
+            "0.861143, 0.867759, 0.874598, 0.880053, 0.884289, 0.887465, 0.889555", \
+            "0.913555, 0.92024, 0.927388, 0.933144, 0.937212, 0.940125, 0.942154" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.9243, 0.933705, 0.943255, 0.950287, 0.955417, 0.959152, 0.96285", \
-            "0.918757, 0.927614, 0.937433, 0.944644, 0.949783, 0.953525, 0.957327", \
-            "0.909237, 0.917952, 0.927757, 0.935161, 0.940483, 0.944246, 0.948079", \
-            "0.897071, 0.905508, 0.915135, 0.923005, 0.928398, 0.932279, 0.936389", \
-            "0.893368, 0.901325, 0.910795, 0.91921, 0.925222, 0.929449, 0.933608", \
-            "0.905035, 0.911947, 0.921047, 0.929903, 0.936762, 0.941617, 0.945642", \
-            "0.951944, 0.957252, 0.965221, 0.974236, 0.981824, 0.987477, 0.991663" \
+            "0.930886, 0.939832, 0.948476, 0.956002, 0.960811, 0.963807, 0.967097", \
+            "0.925353, 0.933781, 0.942841, 0.949908, 0.954711, 0.958393, 0.961226", \
+            "0.915757, 0.924152, 0.933281, 0.940429, 0.94527, 0.948728, 0.951666", \
+            "0.903644, 0.911776, 0.920823, 0.928209, 0.933258, 0.936817, 0.939737", \
+            "0.89988, 0.907456, 0.916521, 0.924434, 0.930066, 0.933936, 0.936998", \
+            "0.910974, 0.917701, 0.926511, 0.935016, 0.941484, 0.946029, 0.949328", \
+            "0.956624, 0.961932, 0.969984, 0.978854, 0.986281, 0.991745, 0.995679" \
           );
         }
       }
@@ -529,26 +529,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.483111, 0.491445, 0.498966, 0.504262, 0.490031, 0.420578, 0.229895", \
-            "0.482519, 0.490392, 0.498227, 0.50347, 0.490278, 0.421688, 0.23185", \
-            "0.479531, 0.486927, 0.494808, 0.500669, 0.489386, 0.423431, 0.235815", \
-            "0.474058, 0.480677, 0.488613, 0.495167, 0.487245, 0.426397, 0.243388", \
-            "0.474113, 0.479354, 0.486343, 0.49382, 0.491484, 0.44109, 0.269025", \
-            "0.488611, 0.491805, 0.497353, 0.504523, 0.508197, 0.477548, 0.331297", \
-            "0.54711, 0.547668, 0.550381, 0.555398, 0.561229, 0.554299, 0.460356" \
+            "0.485174, 0.492385, 0.501222, 0.507126, 0.511526, 0.515042, 0.516564", \
+            "0.484268, 0.491444, 0.499967, 0.506291, 0.510782, 0.51406, 0.516143", \
+            "0.481106, 0.488275, 0.496713, 0.503549, 0.508405, 0.511747, 0.51383", \
+            "0.475405, 0.482091, 0.490152, 0.49757, 0.5031, 0.506842, 0.509276", \
+            "0.47498, 0.480274, 0.487476, 0.495372, 0.501849, 0.506418, 0.509342", \
+            "0.488416, 0.491681, 0.497415, 0.504776, 0.511845, 0.517257, 0.520741", \
+            "0.545418, 0.545997, 0.54883, 0.553963, 0.560331, 0.566097, 0.570003" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.677895, 0.686188, 0.695041, 0.703298, 0.709996, 0.716283, 0.722026", \
-            "0.678796, 0.686913, 0.696011, 0.704033, 0.710848, 0.717497, 0.724042", \
-            "0.675095, 0.682958, 0.691981, 0.700143, 0.707363, 0.714636, 0.722099", \
-            "0.670561, 0.677656, 0.686593, 0.695334, 0.703216, 0.711588, 0.720837", \
-            "0.67087, 0.676696, 0.685114, 0.694331, 0.702949, 0.712433, 0.724338", \
-            "0.689025, 0.693098, 0.700129, 0.709149, 0.718311, 0.728024, 0.742265", \
-            "0.754155, 0.755696, 0.760554, 0.768395, 0.777631, 0.786844, 0.800168" \
+            "0.685081, 0.693436, 0.702328, 0.709761, 0.71623, 0.721123, 0.725804", \
+            "0.686379, 0.694276, 0.702954, 0.710858, 0.716963, 0.722192, 0.727087", \
+            "0.68268, 0.690204, 0.699057, 0.707033, 0.71351, 0.718883, 0.723688", \
+            "0.677963, 0.684919, 0.693638, 0.702134, 0.709307, 0.715116, 0.72018", \
+            "0.678325, 0.684003, 0.692131, 0.701042, 0.709059, 0.715593, 0.72107", \
+            "0.696681, 0.700464, 0.707122, 0.715724, 0.724376, 0.731774, 0.737736", \
+            "0.762385, 0.763611, 0.768003, 0.775247, 0.783831, 0.791931, 0.798633" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit e2678cf on 2026-12-21 09:04 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit e2678cf on 2026-12-21 09:04 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit e2678cf on 2026-12-21 09:04 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC */
+  comment : "written by vestat char at commit e2678cf on 2026-12-21 09:04 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -499,26 +499,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.06382, 1.07235, 1.08044, 1.08367, 1.06458, 0.987355, 0.789682", \
-            "1.05788, 1.06641, 1.07464, 1.0779, 1.05976, 0.982858, 0.785836", \
-            "1.0483, 1.0568, 1.06517, 1.06878, 1.05176, 0.976756, 0.780522", \
-            "1.0393, 1.04745, 1.05591, 1.06056, 1.04598, 0.974496, 0.781148", \
-            "1.03628, 1.04402, 1.05259, 1.05886, 1.05042, 0.987968, 0.802857", \
-            "1.05158, 1.05821, 1.06658, 1.07417, 1.07429, 1.03256, 0.870743", \
-            "1.10296, 1.10837, 1.116, 1.12413, 1.12999, 1.11739, 1.00879" \
+            "1.06405, 1.0728, 1.08119, 1.08696, 1.09005, 1.09134, 1.09245", \
+            "1.05821, 1.06673, 1.07514, 1.08092, 1.08402, 1.08553, 1.0865", \
+            "1.04869, 1.05724, 1.06569, 1.07156, 1.07468, 1.07615, 1.07697", \
+            "1.03972, 1.04787, 1.05638, 1.06268, 1.06616, 1.06781, 1.06864", \
+            "1.03666, 1.04443, 1.05301, 1.06005, 1.06432, 1.06646, 1.0675", \
+            "1.05198, 1.05861, 1.06699, 1.07468, 1.08001, 1.08294, 1.08441", \
+            "1.10336, 1.10877, 1.11643, 1.1246, 1.13104, 1.13494, 1.13706" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.19292, 1.20076, 1.2091, 1.21664, 1.2226, 1.22739, 1.23205", \
-            "1.18687, 1.19491, 1.2031, 1.21047, 1.21644, 1.22123, 1.22607", \
-            "1.17891, 1.18697, 1.1953, 1.20256, 1.20848, 1.2133, 1.21821", \
-            "1.17395, 1.18198, 1.1904, 1.19773, 1.20373, 1.20861, 1.21348", \
-            "1.17686, 1.18491, 1.19356, 1.2009, 1.2068, 1.21151, 1.21625", \
-            "1.19634, 1.2043, 1.21292, 1.2202, 1.22589, 1.23042, 1.23459", \
-            "1.24928, 1.25702, 1.26553, 1.2725, 1.27791, 1.28213, 1.28577" \
+            "1.20022, 1.20729, 1.21526, 1.22175, 1.22733, 1.23203, 1.23534", \
+            "1.19414, 1.20146, 1.20924, 1.21596, 1.22152, 1.22573, 1.2293", \
+            "1.18622, 1.19356, 1.20125, 1.20796, 1.21351, 1.21796, 1.22147", \
+            "1.18121, 1.18871, 1.19646, 1.20319, 1.20869, 1.21312, 1.21666", \
+            "1.18384, 1.19146, 1.19956, 1.20636, 1.21173, 1.21607, 1.21959", \
+            "1.20255, 1.21028, 1.2186, 1.22548, 1.23075, 1.23492, 1.23837", \
+            "1.25413, 1.26186, 1.27033, 1.27733, 1.28244, 1.28651, 1.28987" \
           );
         }
       }
@@ -529,26 +529,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.488738, 0.497404, 0.505226, 0.510679, 0.496541, 0.427087, 0.236397", \
-            "0.487614, 0.495811, 0.50392, 0.50932, 0.496192, 0.427545, 0.237687", \
-            "0.484683, 0.492381, 0.500501, 0.50652, 0.495298, 0.429278, 0.241562", \
-            "0.479245, 0.486145, 0.494299, 0.501008, 0.49316, 0.432271, 0.249168", \
-            "0.479341, 0.484822, 0.491994, 0.499624, 0.497379, 0.446999, 0.274843", \
-            "0.493908, 0.497286, 0.502954, 0.510251, 0.514047, 0.483422, 0.337072", \
-            "0.552517, 0.553168, 0.555952, 0.561062, 0.567005, 0.560217, 0.466185" \
+            "0.490975, 0.498487, 0.507534, 0.513634, 0.518139, 0.521689, 0.52328", \
+            "0.489516, 0.497014, 0.505739, 0.512245, 0.516835, 0.520147, 0.522228", \
+            "0.486409, 0.493823, 0.502451, 0.509448, 0.514409, 0.517834, 0.519915", \
+            "0.480729, 0.487639, 0.49589, 0.503461, 0.509103, 0.512928, 0.515431", \
+            "0.480311, 0.485794, 0.493164, 0.5012, 0.507795, 0.512434, 0.515357", \
+            "0.493732, 0.497165, 0.503026, 0.510519, 0.517714, 0.523203, 0.526756", \
+            "0.550761, 0.551452, 0.55437, 0.559615, 0.566109, 0.571973, 0.576017" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.676763, 0.685084, 0.693966, 0.702192, 0.708877, 0.715157, 0.720912", \
-            "0.677461, 0.685632, 0.694732, 0.702746, 0.709569, 0.716211, 0.722719", \
-            "0.673695, 0.68159, 0.690634, 0.6988, 0.706007, 0.713266, 0.72072", \
-            "0.668988, 0.676123, 0.685092, 0.693848, 0.701726, 0.710105, 0.719346", \
-            "0.669057, 0.674932, 0.683391, 0.692641, 0.70128, 0.710773, 0.722685", \
-            "0.687096, 0.691195, 0.698259, 0.707324, 0.71652, 0.726258, 0.74052", \
-            "0.752189, 0.753755, 0.758632, 0.766518, 0.775786, 0.78503, 0.79839" \
+            "0.683822, 0.692211, 0.701144, 0.708606, 0.715063, 0.719973, 0.724649", \
+            "0.684907, 0.692849, 0.701609, 0.709528, 0.715621, 0.720845, 0.725757", \
+            "0.681123, 0.688714, 0.697614, 0.705612, 0.712098, 0.717474, 0.722267", \
+            "0.676258, 0.683272, 0.692048, 0.70058, 0.707776, 0.713595, 0.718661", \
+            "0.676406, 0.682144, 0.690335, 0.699303, 0.707351, 0.71391, 0.71939", \
+            "0.694659, 0.698487, 0.705198, 0.713852, 0.722548, 0.729985, 0.735956", \
+            "0.760344, 0.761595, 0.766025, 0.773319, 0.781962, 0.790107, 0.796825" \
           );
         }
       }

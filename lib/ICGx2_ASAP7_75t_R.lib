@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit fbb1db6 on 2026-12-22 02:42 UTC; ENA setup_rising rise_constraint from commit 1e84d81; ENA setup_rising fall_constraint from commit 1e84d81; ENA hold_rising rise_constraint from commit b89b0ea; ENA hold_rising fall_constraint from commit b89b0ea; SE setup_rising rise_constraint from commit b89b0ea; SE hold_rising rise_constraint from commit b89b0ea; SE hold_rising fall_constraint from commit b89b0ea; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit fbb1db6 on 2026-12-22 02:42 UTC; ENA setup_rising rise_constraint from commit 1e84d81; ENA setup_rising fall_constraint from commit 1e84d81; ENA hold_rising rise_constraint from commit b89b0ea; ENA hold_rising fall_constraint from commit b89b0ea; SE setup_rising rise_constraint from commit b89b0ea; SE hold_rising rise_constraint from commit b89b0ea; SE hold_rising fall_constraint from commit b89b0ea; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit fbb1db6 on 2026-12-22 02:42 UTC; ENA setup_rising rise_constraint from commit 1e84d81; ENA setup_rising fall_constraint from commit 1e84d81; ENA hold_rising rise_constraint from commit b89b0ea; ENA hold_rising fall_constraint from commit b89b0ea; SE setup_rising rise_constraint from commit b89b0ea; SE hold_rising rise_constraint from commit b89b0ea; SE hold_rising fall_constraint from commit b89b0ea; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC */
+  comment : "written by vestat char at commit fbb1db6 on 2026-12-22 02:42 UTC; ENA setup_rising rise_constraint from commit 1e84d81; ENA setup_rising fall_constraint from commit 1e84d81; ENA hold_rising rise_constraint from commit b89b0ea; ENA hold_rising fall_constraint from commit b89b0ea; SE setup_rising rise_constraint from commit b89b0ea; SE hold_rising rise_constraint from commit b89b0ea; SE hold_rising fall_constraint from commit b89b0ea; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -540,26 +540,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.223106, 0.243864, 0.263, 0.277643, 0.283491, 0.28671, 0.288208", \
-            "0.201326, 0.219784, 0.239123, 0.254995, 0.263225, 0.267588, 0.269584", \
-            "0.178305, 0.194188, 0.212777, 0.230245, 0.241732, 0.248385, 0.251797", \
-            "0.173822, 0.184606, 0.201858, 0.218927, 0.233068, 0.242667, 0.248074", \
-            "0.203461, 0.211646, 0.223728, 0.238796, 0.25405, 0.266373, 0.274301", \
-            "0.294041, 0.297027, 0.3042, 0.316108, 0.330789, 0.344718, 0.355229", \
-            "0.505327, 0.50351, 0.505752, 0.513291, 0.525476, 0.539483, 0.551882" \
+            "0.231769, 0.248049, 0.266698, 0.278124, 0.284677, 0.288758, 0.289314", \
+            "0.210136, 0.224799, 0.242436, 0.255951, 0.264369, 0.269083, 0.270759", \
+            "0.187332, 0.199798, 0.216084, 0.231532, 0.242933, 0.249752, 0.252903", \
+            "0.182029, 0.18962, 0.204519, 0.22039, 0.234318, 0.24392, 0.249248", \
+            "0.208913, 0.215251, 0.226236, 0.240366, 0.255373, 0.267607, 0.275399", \
+            "0.296728, 0.29947, 0.30641, 0.317884, 0.33226, 0.345992, 0.356329", \
+            "0.507829, 0.506134, 0.508294, 0.515453, 0.527197, 0.540842, 0.552983" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "1.25857, 1.27541, 1.29002, 1.3, 1.30426, 1.30592, 1.30591", \
-            "1.23508, 1.2494, 1.26545, 1.27622, 1.28084, 1.28309, 1.28485", \
-            "1.21389, 1.22697, 1.24224, 1.25553, 1.26435, 1.26876, 1.27077", \
-            "1.21091, 1.22214, 1.23657, 1.25148, 1.2634, 1.27069, 1.2745", \
-            "1.24292, 1.2503, 1.26224, 1.27675, 1.29053, 1.3006, 1.30664", \
-            "1.33915, 1.3425, 1.35084, 1.36353, 1.37768, 1.38986, 1.39825", \
-            "1.56226, 1.55962, 1.56275, 1.57176, 1.58456, 1.59763, 1.60806" \
+            "1.25759, 1.27529, 1.2907, 1.29948, 1.30434, 1.30535, 1.30595", \
+            "1.23395, 1.25007, 1.26439, 1.2755, 1.28149, 1.28372, 1.284", \
+            "1.21371, 1.22673, 1.24235, 1.25584, 1.26446, 1.26884, 1.27082", \
+            "1.21076, 1.22224, 1.23679, 1.25171, 1.26357, 1.27071, 1.27448", \
+            "1.24336, 1.25084, 1.26272, 1.2771, 1.2908, 1.30073, 1.30674", \
+            "1.34031, 1.34355, 1.35174, 1.36423, 1.37816, 1.39016, 1.3984", \
+            "1.56412, 1.56133, 1.56427, 1.57295, 1.58541, 1.59817, 1.60838" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC */
+  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -229,26 +229,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.235454, 0.242307, 0.24716, 0.249916, 0.241304, 0.184704, 0.00862498", \
-            "0.230318, 0.237974, 0.245438, 0.250174, 0.243239, 0.188109, 0.0133822", \
-            "0.225792, 0.232108, 0.239972, 0.246816, 0.242659, 0.190223, 0.0175676", \
-            "0.228656, 0.229783, 0.23461, 0.241438, 0.240015, 0.191926, 0.0233521", \
-            "0.240415, 0.237817, 0.236681, 0.23881, 0.237773, 0.195464, 0.0340047", \
-            "0.275566, 0.266982, 0.257769, 0.250365, 0.243759, 0.206759, 0.0563059", \
-            "0.357542, 0.341441, 0.320923, 0.298335, 0.277018, 0.24006, 0.105069" \
+            "0.235249, 0.242305, 0.24737, 0.250297, 0.252245, 0.25299, 0.253432", \
+            "0.229991, 0.238168, 0.245214, 0.250626, 0.253848, 0.25565, 0.256581", \
+            "0.225843, 0.232056, 0.239977, 0.247349, 0.252664, 0.25586, 0.257701", \
+            "0.228631, 0.229788, 0.234615, 0.241804, 0.248841, 0.253899, 0.257", \
+            "0.240408, 0.237843, 0.236678, 0.239003, 0.244577, 0.250537, 0.255108", \
+            "0.275567, 0.26698, 0.257765, 0.25043, 0.247667, 0.249694, 0.253425", \
+            "0.357541, 0.341439, 0.320926, 0.298331, 0.278159, 0.264946, 0.259648" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0476542, -0.0414169, -0.0379668, -0.0350178, -0.0342422, -0.0334453, -0.0328837", \
-            "-0.055493, -0.0478388, -0.0419111, -0.0374682, -0.0352762, -0.0337438, -0.0326411", \
-            "-0.0629277, -0.055794, -0.0482093, -0.0417507, -0.0376624, -0.0348432, -0.032733", \
-            "-0.0650287, -0.0611871, -0.054825, -0.0473923, -0.0413058, -0.0365639, -0.0326806", \
-            "-0.0561329, -0.0573828, -0.0561423, -0.0515563, -0.04533, -0.0387318, -0.0321811", \
-            "-0.0253685, -0.0334528, -0.0408139, -0.0449202, -0.0443179, -0.0388811, -0.0297706", \
-            "0.0511687, 0.0334514, 0.0129687, -0.00681812, -0.0216977, -0.0268419, -0.0199617" \
+            "-0.0471106, -0.0419654, -0.0374148, -0.0355725, -0.0342625, -0.0330226, -0.0332307", \
+            "-0.0552224, -0.0481074, -0.0416313, -0.0377422, -0.0353112, -0.0337196, -0.033319", \
+            "-0.0627926, -0.0559305, -0.0480718, -0.0418906, -0.0377337, -0.0351964, -0.0340464", \
+            "-0.0649613, -0.0612552, -0.0547564, -0.047464, -0.0414309, -0.0374105, -0.0352076", \
+            "-0.0560992, -0.0574168, -0.0561084, -0.0515945, -0.0455272, -0.0403056, -0.0368994", \
+            "-0.0253516, -0.03347, -0.0407968, -0.0449416, -0.0445826, -0.0414041, -0.0380744", \
+            "0.0511772, 0.0334429, 0.0129772, -0.00683091, -0.0219948, -0.0302396, -0.0330732" \
           );
         }
       }

@@ -1,6 +1,6 @@
 library (vestat_asap7_RVT_TT) {
-  /* written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin) */
-  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin)";
+  /* written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC */
+  comment : "written by vestat char at commit 0579d18 on 2026-12-21 04:34 UTC; threshold sigma 25 mV for one fin, divided by sqrt(nfin); internal power rewritten by vestat power at commit 44f74fd on 2026-12-22 17:57 UTC";
   delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
@@ -360,26 +360,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.268047, 0.269976, 0.270249, 0.244162, 0.0427853, -0.661475, -2.38577", \
-            "0.265663, 0.268687, 0.27045, 0.246123, 0.048358, -0.651953, -2.37354", \
-            "0.261944, 0.2655, 0.268407, 0.247208, 0.0567612, -0.635258, -2.35134", \
-            "0.260853, 0.262811, 0.265567, 0.248634, 0.0713988, -0.604117, -2.30866", \
-            "0.267459, 0.266264, 0.26601, 0.253122, 0.0983604, -0.545213, -2.22574", \
-            "0.290324, 0.284583, 0.278703, 0.267232, 0.147718, -0.435332, -2.06598", \
-            "0.348464, 0.336542, 0.321386, 0.304045, 0.230506, -0.238579, -1.7635" \
+            "0.270646, 0.272928, 0.274654, 0.275863, 0.277151, 0.278138, 0.27915", \
+            "0.268331, 0.271763, 0.274535, 0.276856, 0.278548, 0.279952, 0.281177", \
+            "0.264833, 0.26851, 0.27255, 0.275986, 0.278591, 0.280571, 0.282082", \
+            "0.263835, 0.265975, 0.269596, 0.273709, 0.277334, 0.280058, 0.282071", \
+            "0.270847, 0.269688, 0.269903, 0.272308, 0.275808, 0.279102, 0.28163", \
+            "0.294504, 0.288671, 0.282802, 0.278823, 0.278076, 0.279573, 0.281658", \
+            "0.353866, 0.341767, 0.326385, 0.310291, 0.297188, 0.289552, 0.286474" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.026466, -0.0242529, -0.0234218, -0.022263, -0.0217762, -0.0202127, -0.0184313", \
-            "-0.0295403, -0.0265368, -0.0246219, -0.0230097, -0.0215109, -0.0184577, -0.0149504", \
-            "-0.0335954, -0.0300159, -0.026954, -0.0244393, -0.021362, -0.0154112, -0.00845843", \
-            "-0.0365638, -0.0335266, -0.029983, -0.0264683, -0.0209673, -0.00958048, 0.00422525", \
-            "-0.0347089, -0.0337512, -0.0316262, -0.0282479, -0.0198703, 0.000951306, 0.0281707", \
-            "-0.0194595, -0.0228415, -0.0252627, -0.0254022, -0.016011, 0.0186382, 0.071013", \
-            "0.029842, 0.0178136, 0.00533958, -0.00482281, -0.00151939, 0.046283, 0.140589" \
+            "-0.0260949, -0.0246649, -0.0230475, -0.0227227, -0.0223332, -0.0217371, -0.0220341", \
+            "-0.0293826, -0.0267676, -0.0244611, -0.023329, -0.0225795, -0.0219857, -0.0219845", \
+            "-0.0335691, -0.0301845, -0.0269285, -0.0247674, -0.0233938, -0.022537, -0.0222409", \
+            "-0.0366777, -0.0337263, -0.0300818, -0.0269291, -0.0246913, -0.0233046, -0.022624", \
+            "-0.0350702, -0.0341093, -0.0319049, -0.0289581, -0.026219, -0.0242729, -0.0231522", \
+            "-0.0202878, -0.0235675, -0.0258615, -0.0264619, -0.025577, -0.0242583, -0.0232424", \
+            "0.0284166, 0.016506, 0.00420141, -0.00636278, -0.013692, -0.0177806, -0.0198195" \
           );
         }
       }
@@ -390,26 +390,26 @@ library (vestat_asap7_RVT_TT) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "0.230592, 0.237152, 0.240639, 0.217425, 0.0201394, -0.679632, -2.40045", \
-            "0.223394, 0.232049, 0.238547, 0.218267, 0.0252725, -0.670214, -2.38825", \
-            "0.215163, 0.223916, 0.232589, 0.216912, 0.0323216, -0.654458, -2.36685", \
-            "0.211572, 0.216657, 0.224675, 0.214293, 0.0443394, -0.625077, -2.3258", \
-            "0.217492, 0.217517, 0.220383, 0.213435, 0.0670712, -0.569153, -2.24557", \
-            "0.241252, 0.235426, 0.230447, 0.222319, 0.110619, -0.463651, -2.0897", \
-            "0.300597, 0.28787, 0.272453, 0.25595, 0.186912, -0.27274, -1.79156" \
+            "0.230435, 0.23716, 0.241651, 0.24413, 0.245699, 0.246254, 0.246518", \
+            "0.223256, 0.232148, 0.239187, 0.243997, 0.246686, 0.248144, 0.248759", \
+            "0.215203, 0.22388, 0.233243, 0.240671, 0.245453, 0.248144, 0.24946", \
+            "0.211553, 0.216656, 0.22513, 0.234349, 0.241673, 0.246324, 0.248831", \
+            "0.217486, 0.217529, 0.220599, 0.22767, 0.236029, 0.242753, 0.246945", \
+            "0.241253, 0.235431, 0.230493, 0.229185, 0.232932, 0.239042, 0.244362", \
+            "0.300598, 0.287868, 0.272458, 0.257276, 0.246799, 0.243519, 0.245003" \
           );
         }
         fall_power (power_template_7x7) {
           index_1 ("5, 10, 20, 40, 80, 160, 320");
           index_2 ("0.72, 1.44, 2.88, 5.76, 11.52, 23.04, 46.08");
           values ( \
-            "-0.0309347, -0.0268404, -0.0248253, -0.0229552, -0.0221189, -0.0203601, -0.018484", \
-            "-0.0366786, -0.0310955, -0.0272438, -0.0243999, -0.0222162, -0.0187863, -0.0150906", \
-            "-0.0433764, -0.0371179, -0.0314538, -0.0270048, -0.022722, -0.0160795, -0.00877043", \
-            "-0.0473534, -0.0427306, -0.0367353, -0.0307563, -0.023399, -0.0108336, 0.00361478", \
-            "-0.043499, -0.0429064, -0.0398974, -0.0344938, -0.0238563, -0.00125982, 0.0270433", \
-            "-0.0235419, -0.0288083, -0.0325993, -0.0326673, -0.0217044, 0.015026, 0.0690238", \
-            "0.0301188, 0.0164528, 0.00170762, -0.0105633, -0.0078708, 0.04114, 0.137292" \
+            "-0.0305234, -0.027255, -0.0244089, -0.0234214, -0.0226671, -0.0218588, -0.0220843", \
+            "-0.0364737, -0.0312993, -0.0270338, -0.0246966, -0.0232661, -0.0222996, -0.0221254", \
+            "-0.043274, -0.0372212, -0.0313514, -0.0272729, -0.0247162, -0.0231951, -0.0225571", \
+            "-0.0473023, -0.0427821, -0.0366857, -0.031085, -0.0270386, -0.0245373, -0.0232418", \
+            "-0.0434735, -0.0429321, -0.0398746, -0.0349313, -0.0300158, -0.0264224, -0.0242833", \
+            "-0.0235291, -0.0288214, -0.0325894, -0.0331936, -0.0308673, -0.0276937, -0.0252066", \
+            "0.0301252, 0.0164464, 0.00171099, -0.0111163, -0.0192605, -0.0224834, -0.0229887" \
           );
         }
       }

@@ -4,7 +4,7 @@ vestat characterises ASAP7 standard cells for statistical timing. It runs the ki
 
 OpenSTA 3.1.0 in its `normal` statistical mode reads the four delay and transition sigma tables and moves arrivals and slews by them. It applies neither constraint sigma table, because it looks them up under the misspelled names `ocv_sigma_rise_constraiint` and `ocv_sigma_fall_constraiint`, so its setup and hold times are the mean tables in both modes. vestat therefore adds the constraint sigma to the slack sigma itself, in the path comparison of `vestat paths`. `tests/test_sta.py` runs `sta` on a small netlist of the project's own in both modes and fails when either part of this statement stops holding. The figures it measured are in `doc/method.rst`.
 
-The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its run times and the runs that made them are in `doc/method.rst`. `reports/mc_unseen.md`, written by `make mc-report`, compares every delay and transition sigma table with the Monte Carlo at its two unseen points and one setup and one hold sigma table of each sequential cell at the middle point, and names the run that made it. `reports/screening.md`, written by `make screening-report`, compares the screened constraint sigma with a re-solve of every device at three check points. `reports/leakage.md`, written by `vestat leakage`, gives the leakage of every state of every listed cell at its DC operating point with the route that reached it and the balance of the two supplies. `reports/history.md`, written by `make history-report`, compares the clock gate's constraints after one and after two clock cycles before the tested edge. `reports/sigma_errors.md` and `reports/kit.md`, written by `make reports`, give the error of the sigma tables against the Monte Carlo by arc class and of every table against the kit's own. `reports/paths.md` and `reports/depth.md`, written by `vestat report` from the 200-sample path run of `tests/cases/depth_chains.v` at commit ffcc8be, give each timed path's mean and sigma against ngspice and the depth at which three sigma falls under a flat 10% margin.
+The written libraries are in `lib/`, one file a cell, and `lib/merged/vestat_asap7_RVT_TT.lib` holds all of them under one header. The method, its run times and the runs that made them are in `doc/method.rst`. `reports/mc_unseen.md`, written by `make mc-report`, compares every delay and transition sigma table with the Monte Carlo at its two unseen points and one setup and one hold sigma table of each sequential cell at the middle point, and names the run that made it. `reports/screening.md`, written by `make screening-report`, compares the screened constraint sigma with a re-solve of every device at three check points. `reports/leakage.md`, written by `vestat leakage`, gives the leakage of every state of every listed cell at its DC operating point with the route that reached it and the balance of the two supplies. `reports/power.md`, written by `make power-report`, compares every `internal_power` table with direct runs of the energy bench. `reports/history.md`, written by `make history-report`, compares the clock gate's constraints after one and after two clock cycles before the tested edge. `reports/sigma_errors.md` and `reports/kit.md`, written by `make reports`, give the error of the sigma tables against the Monte Carlo by arc class and of every table against the kit's own. `reports/paths.md` and `reports/depth.md`, written by `vestat report` from the 200-sample path run of `tests/cases/depth_chains.v` at commit ffcc8be, give each timed path's mean and sigma against ngspice and the depth at which three sigma falls under a flat 10% margin.
 
 ## Use
 
@@ -14,6 +14,8 @@ On a fresh machine with the tools below, from the project's root:
 |---|---|
 | `make lib` | installs the Python environment in `.venv` and merges the committed cell libraries into `lib/merged/vestat_asap7_RVT_TT.lib` |
 | `make test` | the unit tests, the mapping check, a fresh characterisation of the CI sample cells and of the sequential sample views, the delay and constraint Monte Carlo at the CI points, the sigma, constraint and sample checks, one timed path of `tests/cases/four_stages.v` with its Monte Carlo, one path each of `tests/cases/loaded_port.v`, `tests/cases/driving_cell.v` and `tests/cases/latch_borrow.v`, and sign-off |
+| `make power` | rewrites the `internal_power` tables of every cell in `lib/` and of every sample view from its energy runs, keeping their other groups, or of `CELL=` alone |
+| `make power-report` | runs the energy bench at eight points of every `internal_power` table and at its own points, into `reports/power.md` |
 | `make check-mapping` | maps `tests/cases/counter_shift.v` with the merged library in Yosys, proves the netlist equal to the design and reads it in `sta` with no warning |
 | `make paths-ci` | times `tests/cases/four_stages.v` in `sta`, simulates its worst path with 100 Monte Carlo samples and judges its mean and sigma |
 | `make check-paths` | judges the path results of `make paths-ci` again from `build/paths/ci/results.json` alone |
@@ -45,6 +47,8 @@ The cell lists name each cell's class. `cells/comb_r.txt` holds the combinationa
 | `vestat mc --kind value --cells cells/seq_r.txt --points middle last --lib lib --out build/mc/values.csv` | a fresh search of every constraint table at the unseen points |
 | `vestat check constraints --results build/mc/values.csv --lib lib` | library constraint values against the fresh search |
 | `vestat leakage --cells cells/comb_r.txt cells/seq_r.txt --rewrite lib --out reports/leakage.csv --report reports/leakage.md` | leakage of every state at its DC operating point, written into each listed cell's library in `lib/` with its other groups as they were |
+| `vestat power --cells cells/comb_r.txt cells/seq_r.txt --rewrite lib tests/cases/sample` | internal power of every arc from one nominal energy run a table point, written into each library that holds the cell with its other groups as they were |
+| `vestat bench --bench benches/power.toml --lib lib/merged/vestat_asap7_RVT_TT.lib --cell INVx1_ASAP7_75t_R` | the bench's points of the cell, each a direct run against the library's `internal_power` table, printed as the error in percent and the two energies in fJ; `--sweep --report FILE` adds eight points a table and writes a Markdown table |
 | `vestat mc --kind history --cells cells/seq_r.txt --only ICGx2_ASAP7_75t_R --points sample --tables setup_rising:rise_constraint --out reports/history.csv` | a clock-gate table point solved after one and after two prior clock cycles |
 | `vestat check sample --views build/sample_views/*.lib --lib lib` | sample views against the committed full tables at the same point |
 | `vestat check sigma --results build/mc/points.csv --lib lib` | library sigma against the Monte Carlo reference, with the bound of `config/local.toml` |
@@ -60,7 +64,7 @@ The file named by `--vth-sigma` states the threshold sigma assumption together w
 
 ## Run label
 
-Every library and report that vestat writes names the commit of the project's checkout that wrote it. The label marks the commit as having uncommitted changes only when an input of the run differs from it. The inputs are the package in `vestat/`, the deck templates in `decks/`, the configuration in `config/`, the cell lists in `cells/`, the `Makefile` and `pyproject.toml`, and a new file in those folders that git does not ignore counts as well. The label names up to three changed inputs and then gives the count of the others. The outputs under `lib/` and `reports/` are tracked but never make the label dirty, so a run at a clean commit that rewrites `lib/` and then merges labels the merged library with that commit alone. Outside a git checkout the label reads `unknown (not a git checkout)`.
+Every library and report that vestat writes names the commit of the project's checkout that wrote it. The label marks the commit as having uncommitted changes only when an input of the run differs from it. The inputs are the package in `vestat/`, the deck templates in `decks/`, the energy bench in `benches/`, the configuration in `config/`, the cell lists in `cells/`, the `Makefile` and `pyproject.toml`, and a new file in those folders that git does not ignore counts as well. The label names up to three changed inputs and then gives the count of the others. The outputs under `lib/` and `reports/` are tracked but never make the label dirty, so a run at a clean commit that rewrites `lib/` and then merges labels the merged library with that commit alone. Outside a git checkout the label reads `unknown (not a git checkout)`.
 
 ## Tools
 
