@@ -589,3 +589,14 @@ def test_flip_flop_energy_edge_settles_every_event_before_a_tested_edge(flip_flo
         assert end == pytest.approx(rise + window)
         for wave in waves.values():
             assert not [t0 for t0, t1, _ in ramps(wave) if rise < t0 < end]
+
+
+def test_listed_entries_keep_the_named_cells(tmp_path):
+    path = write_list(tmp_path, "INVx1_ASAP7_75t_R combinational Y=!A\n"
+                                f"DFFHQNx1_ASAP7_75t_R flip_flop_rising {STORAGE}\n")
+
+    assert cells.listed_entries([path]) == read_cell_list(path)
+    assert cells.listed_entries([path], ["DFFHQNx1_ASAP7_75t_R"]) == [("DFFHQNx1_ASAP7_75t_R", "flip_flop_rising",
+                                                                     STORAGE)]
+    with pytest.raises(CellError, match=r"none of \['nokit_cell'\] is in the cell lists"):
+        cells.listed_entries([path], ["nokit_cell"])

@@ -4,7 +4,7 @@ import pytest
 
 from vestat import liberty, power
 from vestat.cells import Arc
-from vestat.char import CharError
+from vestat.char import CharError, rewrite_folders
 
 NOTE = "internal power rewritten by vestat power at commit def5678 on 2026-12-22 17:00 UTC"
 
@@ -135,3 +135,8 @@ def test_new_tables_refuse_a_group_without_both_tables(tmp_path):
 
     with pytest.raises(CharError, match="lacks a rise_power and fall_power on one grid"):
         power.new_tables(None, cell("A"), path)
+
+
+def test_a_missing_folder_to_rewrite_fails(tmp_path):
+    with pytest.raises(CharError, match="no folder .*absent to rewrite libraries in"):
+        rewrite_folders([tmp_path, tmp_path / "absent"])

@@ -4,8 +4,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
 from vestat import config as configmod
 from vestat import liberty, netlist, stats
 from vestat.char import run_label
@@ -149,11 +147,9 @@ def read_library(path):
     table, each as slew index, load index and values."""
     path = Path(path)
     try:
-        library = parse_liberty(path.read_text())
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read library: {error.strerror}") from None
-    except Exception as error:
-        raise BenchError(f"{path}: does not parse: {error}") from None
+        library = liberty.parse_file(path)
+    except VestatError as error:
+        raise BenchError(str(error)) from None
 
     def number(group, key, where):
         try:

@@ -1036,6 +1036,16 @@ def read_cell_list(path):
     return entries
 
 
+def listed_entries(cell_lists, only=None):
+    """The entries of the cell list files, or those of the cells named in `only`."""
+    entries = [entry for path in cell_lists for entry in read_cell_list(path)]
+    if only:
+        entries = [entry for entry in entries if entry[0] in only]
+        if not entries:
+            raise CellError(f"none of {only} is in the cell lists")
+    return entries
+
+
 def build_cell(entry, flat):
     name, kind, spec = entry
     return CLASSES[kind].build(name, flat.ports, flat.devices, spec)

@@ -73,6 +73,14 @@ class Setup:
         return {**self.config, "cells_netlist": path.resolve()}
 
 
+def rewrite_folders(names):
+    folders = [Path(folder) for folder in names or []]
+    missing = [str(folder) for folder in folders if not folder.is_dir()]
+    if missing:
+        raise CharError(f"no folder {', '.join(missing)} to rewrite libraries in")
+    return folders
+
+
 def run_label(root=PROJECT):
     return commit_label(Path(root)), datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
@@ -798,11 +806,7 @@ def run(args):
     setup = Setup(config_path, args.build, args.workers, simulate=not args.dry_run)
     out = Path(args.out)
     header = {**setup.header, "name": setup.config["kit"]["library"]}
-    entries = [entry for path in args.cells for entry in cellmod.read_cell_list(path)]
-    if args.only:
-        entries = [entry for entry in entries if entry[0] in args.only]
-        if not entries:
-            raise CharError(f"none of {args.only} is in the cell lists")
+    entries = cellmod.listed_entries(args.cells, args.only)
 
     # the means are rewritten on the kit's grid, whatever --grid says
     grid_name = "kit" if args.means_only else args.grid

@@ -3,7 +3,7 @@ from pathlib import Path
 from vestat import cells as cellmod
 from vestat import config as configmod
 from vestat import liberty
-from vestat.char import CharError, Setup, leakage, run_label, write_rows
+from vestat.char import Setup, leakage, rewrite_folders, run_label, write_rows
 
 
 def report_lines(rows, cpu, command, commit, date):
@@ -30,15 +30,8 @@ def report_lines(rows, cpu, command, commit, date):
 
 def run(args):
     setup = Setup(configmod.chosen_path(args), args.build, args.workers)
-    entries = [entry for path in args.cells for entry in cellmod.read_cell_list(path)]
-    if args.only:
-        entries = [entry for entry in entries if entry[0] in args.only]
-        if not entries:
-            raise CharError(f"none of {args.only} is in the cell lists")
-    folders = [Path(folder) for folder in args.rewrite or []]
-    missing = [str(folder) for folder in folders if not folder.is_dir()]
-    if missing:
-        raise CharError(f"no folder {', '.join(missing)} to rewrite libraries in")
+    entries = cellmod.listed_entries(args.cells, args.only)
+    folders = rewrite_folders(args.rewrite)
 
     commit, date = run_label()
     note = f"leakage rewritten by vestat leakage at commit {commit} on {date}"

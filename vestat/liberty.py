@@ -130,23 +130,9 @@ def replace_tables(path, cell_name, pin_name, related_pin, timing_type, tables):
         name = stripped.split(" (", 1)[0]
         if ((cell, pin, related, kind) == (cell_name, pin_name, related_pin, timing_type) and name in tables
                 and stripped.endswith("{")):
-            group = {"template": stripped.split("(", 1)[1].split(")")[0]}
-            end = index
-            while lines[end].strip() != "}":
-                if lines[end].strip().startswith("index_1"):
-                    group["index_1"] = _index_values(lines[end], where)
-                elif lines[end].strip().startswith("index_2"):
-                    group["index_2"] = _index_values(lines[end], where)
-                end += 1
-                if end == len(lines):
-                    raise LibertyError(f"{where}: table {name} is not closed")
-            if "index_1" not in group or "index_2" not in group:
-                raise LibertyError(f"{where}: table {name} has no two indexes")
-            values = tables[name]
-            _check_values(values, group, f"{where} table {name}")
-            out += _table_lines(name, group, values, sigma=False)
+            written, index = _replaced_table(lines, index, name, tables[name], f"{where} table {name}")
+            out += written
             done.add(name)
-            index = end + 1
             continue
         out.append(line)
         index += 1
@@ -156,6 +142,26 @@ def replace_tables(path, cell_name, pin_name, related_pin, timing_type, tables):
     _write(path, "\n".join(out) + "\n")
 
 
+def _replaced_table(lines, index, name, values, where):
+    """The lines of the table that opens at `index` with new values on its own template and indexes, and the
+    index of the line after it."""
+    stripped = lines[index].strip()
+    group = {"template": stripped.split("(", 1)[1].split(")")[0]}
+    end = index
+    while lines[end].strip() != "}":
+        if lines[end].strip().startswith("index_1"):
+            group["index_1"] = _index_values(lines[end], where)
+        elif lines[end].strip().startswith("index_2"):
+            group["index_2"] = _index_values(lines[end], where)
+        end += 1
+        if end == len(lines):
+            raise LibertyError(f"{where}: is not closed")
+    if "index_1" not in group or "index_2" not in group:
+        raise LibertyError(f"{where}: has no two indexes")
+    _check_values(values, group, where)
+    return _table_lines(name, group, values, sigma=False), end + 1
+
+
 def _index_values(line, where):
     try:
         return [float(word) for word in line.split('"')[1].split(",")]
@@ -163,16 +169,20 @@ def _index_values(line, where):
         raise LibertyError(f"{where}: garbled index line {line.strip()!r}") from None
 
 
-def read_tables(path):
-    path = Path(path)
+def parse_file(path):
     try:
-        text = path.read_text()
+        text = Path(path).read_text()
     except OSError as error:
         raise LibertyError(f"{path}: cannot read library: {error.strerror}") from None
     try:
-        library = parse_liberty(text)
+        return parse_liberty(text)
     except Exception as error:
         raise LibertyError(f"{path}: does not parse: {error}") from None
+
+
+def read_tables(path):
+    path = Path(path)
+    library = parse_file(path)
 
     tables = {}
     for cell in library.get_groups("cell"):
@@ -264,12 +274,7 @@ def read_power(path):
     """Every internal_power table of a library by cell, pin, related pin and table, each with its template,
     indexes and values."""
     path = Path(path)
-    try:
-        library = parse_liberty(path.read_text())
-    except OSError as error:
-        raise LibertyError(f"{path}: cannot read library: {error.strerror}") from None
-    except Exception as error:
-        raise LibertyError(f"{path}: does not parse: {error}") from None
+    library = parse_file(path)
     tables = {}
     for cell in library.get_groups("cell"):
         cell_name = _group_name(path, cell)
@@ -319,25 +324,12 @@ def replace_power(path, cell_name, powers, note):
             related = stripped.split(":", 1)[1].strip().strip(";").strip('"')
         name = stripped.split(" (", 1)[0]
         if group is not None and (pin, related) in powers and name in POWER_TABLES and stripped.endswith("{"):
-            table = {"template": stripped.split("(", 1)[1].split(")")[0]}
-            end = index
-            while lines[end].strip() != "}":
-                if lines[end].strip().startswith("index_1"):
-                    table["index_1"] = _index_values(lines[end], where)
-                elif lines[end].strip().startswith("index_2"):
-                    table["index_2"] = _index_values(lines[end], where)
-                end += 1
-                if end == len(lines):
-                    raise LibertyError(f"{where}: table {name} of pin {pin} related to {related} is not closed")
-            if "index_1" not in table or "index_2" not in table:
-                raise LibertyError(f"{where}: table {name} of pin {pin} related to {related} has no two indexes")
             if name not in powers[(pin, related)]:
                 raise LibertyError(f"{where}: no new {name} of pin {pin} related to {related}")
-            values = powers[(pin, related)][name]
-            _check_values(values, table, f"{where} pin {pin} related to {related} table {name}")
-            out += _table_lines(name, table, values, sigma=False)
+            written, index = _replaced_table(lines, index, name, powers[(pin, related)][name],
+                                             f"{where} pin {pin} related to {related} table {name}")
+            out += written
             done.add((pin, related, name))
-            index = end + 1
             continue
         out.append(line)
         index += 1

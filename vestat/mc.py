@@ -304,11 +304,7 @@ def run(args):
     samples = args.samples or int(setup.config["montecarlo"]["samples"])
     if samples < 10:
         raise MonteCarloError(f"{samples} samples are too few for a sigma")
-    entries = [entry for path in args.cells for entry in cellmod.read_cell_list(path)]
-    if args.only:
-        entries = [entry for entry in entries if entry[0] in args.only]
-        if not entries:
-            raise MonteCarloError(f"none of {args.only} is in the cell lists")
+    entries = cellmod.listed_entries(args.cells, args.only)
     rows = []
     started, wall = child_cpu(), time.time()
     for entry in entries:
@@ -331,11 +327,7 @@ def run_constraints(setup, args):
         raise MonteCarloError(f"{samples} samples are too few for a sigma")
     if not args.lib and args.kind != "history":
         raise MonteCarloError("constraint runs need --lib, the folders whose CELL.lib predicts the search bracket")
-    entries = [entry for path in args.cells for entry in cellmod.read_cell_list(path)]
-    if args.only:
-        entries = [entry for entry in entries if entry[0] in args.only]
-        if not entries:
-            raise MonteCarloError(f"none of {args.only} is in the cell lists")
+    entries = cellmod.listed_entries(args.cells, args.only)
     entries = [entry for entry in entries if getattr(cellmod.CLASSES[entry[1]], "constraint_arcs", None)]
     if not entries:
         raise MonteCarloError("none of the listed cells has constraint arcs")

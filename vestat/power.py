@@ -1,9 +1,7 @@
-from pathlib import Path
-
 from vestat import cells as cellmod
 from vestat import config as configmod
 from vestat import liberty
-from vestat.char import CharError, Setup, arc_energy, run_label
+from vestat.char import CharError, Setup, arc_energy, rewrite_folders, run_label
 
 
 def new_tables(setup, cell, path):
@@ -28,15 +26,8 @@ def new_tables(setup, cell, path):
 
 def run(args):
     setup = Setup(configmod.chosen_path(args), args.build, args.workers)
-    entries = [entry for path in args.cells for entry in cellmod.read_cell_list(path)]
-    if args.only:
-        entries = [entry for entry in entries if entry[0] in args.only]
-        if not entries:
-            raise CharError(f"none of {args.only} is in the cell lists")
-    folders = [Path(folder) for folder in args.rewrite]
-    missing = [str(folder) for folder in folders if not folder.is_dir()]
-    if missing:
-        raise CharError(f"no folder {', '.join(missing)} to rewrite libraries in")
+    entries = cellmod.listed_entries(args.cells, args.only)
+    folders = rewrite_folders(args.rewrite)
 
     commit, date = run_label()
     note = f"internal power rewritten by vestat power at commit {commit} on {date}"
