@@ -968,3 +968,5 @@ CI
      - 193
 
 These figures come from one run of ``.ci/run`` on a fresh clone at commit 31c1aeb on 2026-12-22, held to 2 cores with ``taskset`` and an empty HOME while a characterisation run used the host's other six cores. It took 1,664 s in all with the installation, and the ngspice CPU of its steps came to 2,509 s. On this host a nominal DFFHQNx1 edge run at the middle point took 0.88 s, the least of three with the host shared in the same way, against the 1.67 s of the slower host named in the plan. Scaled to that host, the ngspice CPU gives about 40 minutes on 2 cores, under the 50 minutes that CI allows itself, and the whole run about 53 minutes. The run at commit 42f51fd, on a host where the edge run took 1.46 s, took 3,160 s with 4,976 s of ngspice CPU, which scales to about 59 minutes, before ICGx2 stood in the merged library and in sign-off's cells.
+
+The energy runs of the sample cells and views, the energy bench's 19 ``spec`` rows and a fifth fault came in at commits 44f74fd and 91efd6d. Runs of ``.ci/run`` under the same conditions took 1,402 s at commit 91efd6d and 1,678 s at commit 312b8a7, and their sign-off steps 191 s and 202 s, of which the bench took 49 s and 60 s and the five faults 133 s and 136 s. Their ngspice CPU was not summed.
